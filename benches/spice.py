@@ -1,0 +1,133 @@
+"""Running ngspice for the benches, inside signoff or on a designer's desk."""
+# Inside `signoff run` and `signoff sim` the corner comes from SIGNOFF_* and the
+# header and cells from SIGNOFF_HEADER and SIGNOFF_NETLIST. Outside signoff we
+# build the same header from the locked corner table, so that a designer can
+# run one bench at one corner with `python3 benches/X.py --corner ss`.
+
+import os
+import re
+import subprocess
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = os.path.join(PDK_ROOT, "asap7/models/osdi/bsimcmg.osdi")
+KIT_CELLS = os.path.join(ROOT, "build/kit/cells.sp")
+PARENTS = ["analog/divider.sp", "analog/pll_core.sp"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\b")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def _config():
+    with open(os.path.join(ROOT, "signoff/fracn.limits.toml"), "rb") as limits:
+        corners = {c["name"]: c for c in tomllib.load(limits)["corner"]}
+    with open(os.path.join(ROOT, "signoff/fracn.toml"), "rb") as config:
+        cells = tomllib.load(config)["library"]["cells"]
+    return corners, cells
+
+
+def corner(name=None):
+    """The corner as a dict: name, process, vdd, temp and its params."""
+    if name is None and "SIGNOFF_CORNER" in os.environ:
+        env = os.environ
+        params = {key[len("SIGNOFF_"):].lower(): float(value)
+                  for key, value in env.items()
+                  if key in ("SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE",
+                             "SIGNOFF_CWIRE", "SIGNOFF_SIGMA_VT")}
+        return {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"],
+                "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"]),
+                "params": params}
+    corners, _ = _config()
+    return corners[name or "tt"]
+
+
+def workdir(bench, name=None):
+    """Run folder: SIGNOFF_DIR inside signoff, build/bench/BENCH/CORNER outside."""
+    if "SIGNOFF_DIR" in os.environ:
+        path = os.environ["SIGNOFF_DIR"]
+    else:
+        path = os.path.join(ROOT, "build/bench", bench, corner(name)["name"])
+    os.makedirs(path, exist_ok=True)
+    return path
+
+
+def _local_header(folder, spec, overrides):
+    models = os.path.join(PDK_ROOT, "asap7/models/ngspice",
+                          f"7nm_{spec['process'].upper()}.pm")
+    lines = [f"* {spec['name']}", f".include {models}", f".temp {spec['temp']}",
+             f".param vdd={spec['vdd']}"]
+    params = dict(spec["params"])
+    params.update(overrides)
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    path = os.path.join(folder, "header.local.spice")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+    return path
+
+
+def _local_netlist(folder):
+    _, cells = _config()
+    path = os.path.join(folder, "cells.local.spice")
+    with open(path, "w") as out:
+        for cell in cells:
+            source = os.path.join(ROOT, "analog", cell + ".sp")
+            # A deck that uses a missing cell fails in ngspice as an unknown subcircuit.
+            if os.path.exists(source):
+                with open(source) as text:
+                    out.write(text.read() + "\n")
+    return path
+
+
+def preamble(folder, corner_name=None, overrides=None, parents=True):
+    """Lines that a deck starts with: models, corner, cells, kit cells, mismatch off."""
+    overrides = overrides or {}
+    if "SIGNOFF_HEADER" in os.environ and not overrides:
+        header = os.environ["SIGNOFF_HEADER"]
+    else:
+        header = _local_header(folder, corner(corner_name), overrides)
+    netlist = os.environ.get("SIGNOFF_NETLIST") or _local_netlist(folder)
+    if not os.path.exists(KIT_CELLS):
+        raise SimulationError(f"{KIT_CELLS} is missing: run `make kit` first")
+    lines = [f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+             ".param mismatch=0"]
+    if parents:
+        lines += [f".include {os.path.join(ROOT, p)}" for p in PARENTS
+                  if os.path.exists(os.path.join(ROOT, p))]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, deck, expect=(), timeout=3600):
+    """Run one deck with ngspice in batch mode; return the printed figures.
+
+    A run fails when ngspice exits non-zero, reports an error, stops early,
+    or leaves out any figure named in `expect`."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write(f"set num_threads=1\nosdi {OSDI}\n")
+    deck_path = os.path.join(folder, name + ".sp")
+    with open(deck_path, "w") as out:
+        out.write(deck)
+    log_path = os.path.join(folder, name + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    with open(log_path) as log:
+        text = log.read()
+    problems = [line for line in text.splitlines()
+                if re.search(r"^\s*error|fatal|aborted|timestep too small"
+                             r"|failed|no such vector|not found", line, re.I)]
+    if result.returncode != 0 or problems:
+        raise SimulationError(f"{log_path}: exit {result.returncode}; "
+                              + "; ".join(problems[:5]))
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    missing = [key for key in expect if key.lower() not in figures]
+    if missing:
+        raise SimulationError(f"{log_path}: no value for {', '.join(missing)}")
+    return figures, text
