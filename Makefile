@@ -1,5 +1,6 @@
-# robin-frac build and benches
+# robin-frac build, tests and benches
 PYTHON ?= python3
+CXX ?= g++
 CORNER ?= tt
 KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
@@ -11,6 +12,38 @@ kit: build/kit/cells.sp
 
 build/kit/cells.sp: tools/kitcells.py
 	$(PYTHON) tools/kitcells.py --out $@ $(KIT_CELLS)
+
+# modulator
+RTL_MODULATOR = rtl/modulator_pkg.sv rtl/channel_words.sv rtl/modulator.sv
+MODULATOR_TRACES = 77,1000 -640,1600 1,3 -409,1023
+modulator_field = $(patsubst $(1)%,%,$(filter $(1)%,$(subst _, ,$(2))))
+.PHONY: rtl-test rtl-cosim-check kmax-table
+build/rtl/kmax_search: tools/kmax_search.cpp
+	@mkdir -p $(@D)
+	$(CXX) -O2 -std=c++17 -Wall -Wextra -o $@ $<
+build/rtl/modulator_tb.vvp: $(RTL_MODULATOR) tests/rtl/modulator_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+rtl-test: build/rtl/modulator_tb.vvp build/rtl/kmax_search
+	verilator --lint-only -Wall --top-module modulator $(RTL_MODULATOR)
+	verilator --lint-only -Wall --top-module modulator_cosim $(RTL_MODULATOR) rtl/cosim/modulator_cosim.sv
+	yosys -q -p 'read_slang $(RTL_MODULATOR) --top modulator; hierarchy -check -top modulator; proc; check -assert'
+	vvp -n build/rtl/modulator_tb.vvp
+	for channel in $(MODULATOR_TRACES); do k=$${channel%,*}; m=$${channel#*,}; \
+	  build/rtl/kmax_search trace $$m $$k 4096 > build/rtl/trace_$${k}_$${m}.txt || exit 1; \
+	  vvp -n build/rtl/modulator_tb.vvp +trace=build/rtl/trace_$${k}_$${m}.txt +k=$$k +m=$$m || exit 1; done
+kmax-table: build/rtl/kmax_search
+	build/rtl/kmax_search table --widths 16,18,19 > build/rtl/kmax_search.txt
+	diff tools/kmax_search.txt build/rtl/kmax_search.txt
+build/rtl/modulator_n%_int.vvp: $(RTL_MODULATOR) rtl/cosim/modulator_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s modulator_cosim -Pmodulator_cosim.N=$* -Pmodulator_cosim.FRAC_EN=0 -o $@ $^
+build/rtl/modulator_%.vvp: $(RTL_MODULATOR) rtl/cosim/modulator_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s modulator_cosim -Pmodulator_cosim.N=$(call modulator_field,n,$*) \
+	  -Pmodulator_cosim.K=$(call modulator_field,k,$*) -Pmodulator_cosim.M=$(call modulator_field,m,$*) -o $@ $^
+rtl-cosim-check: build/rtl/modulator_n18_k77_m1000.vvp build/rtl/kmax_search build/kit/cells.sp
+	$(PYTHON) tests/rtl/cosim_check.py $<
 
 clean:
 	rm -rf build

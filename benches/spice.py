@@ -105,6 +105,7 @@ def run(folder, name, deck, expect=(), timeout=3600):
 
     A run fails when ngspice exits non-zero, reports an error, stops early,
     or leaves out any figure named in `expect`."""
+    folder = os.path.abspath(folder)
     with open(os.path.join(folder, ".spiceinit"), "w") as init:
         init.write(f"set num_threads=1\nosdi {OSDI}\n")
     deck_path = os.path.join(folder, name + ".sp")
