@@ -117,9 +117,12 @@ def run(folder, name, deck, expect=(), timeout=3600):
                                 stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     with open(log_path) as log:
         text = log.read()
+    # gmin and source stepping report their own failures before a fallback
+    # that may still succeed; a final failure shows up as an abort.
     problems = [line for line in text.splitlines()
                 if re.search(r"^\s*error|fatal|aborted|timestep too small"
-                             r"|failed|no such vector|not found", line, re.I)]
+                             r"|failed|no such vector|not found", line, re.I)
+                and not re.search(r"stepping failed", line, re.I)]
     if result.returncode != 0 or problems:
         raise SimulationError(f"{log_path}: exit {result.returncode}; "
                               + "; ".join(problems[:5]))
