@@ -13,6 +13,14 @@ kit: build/kit/cells.sp
 build/kit/cells.sp: tools/kitcells.py
 	$(PYTHON) tools/kitcells.py --out $@ $(KIT_CELLS)
 
+# device tables
+TABLE_CORNERS = tt ss ff
+.PHONY: tables
+tables: $(TABLE_CORNERS:%=build/tables/%/gmid.csv)
+
+build/tables/%/gmid.csv: tools/gmid_sweep.py benches/spice.py signoff/fracn.limits.toml
+	$(PYTHON) tools/gmid_sweep.py --corner $* --out build/tables/$*
+
 # modulator
 RTL_MODULATOR = rtl/modulator_pkg.sv rtl/channel_words.sv rtl/modulator.sv
 MODULATOR_TRACES = 77,1000 -640,1600 1,3 -409,1023

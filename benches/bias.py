@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Bias generator bench: reference currents, preset levels, power and start-up."""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
+
+FIGURES = ["nbias_ua", "pbias_ua", "nring_ua", "vpre0_v", "vpre1_v", "vpre2_v", "power_uw"]
+EXTRA = ["vpre3_v", "vpre_rout_kohm", "vref_v", "nbias_v", "pbias_v", "nring_v",
+         "startup_us", "settle_ppm"]
+
+# Times in the run
+RAMP = 1e-6
+SAMPLE = 6.9e-6
+EARLIER = 5.9e-6
+STEP = 7e-6
+STOP = 8.9e-6
+TEST_CURRENT = 1e-6
+
+# ASAP7 under OSDI has no voltage limiting, and the first Newton steps of an
+# operating point can go singular or NaN (more often at -40 C and with
+# mismatch). The bench therefore ramps the supply from zero with uic and reads
+# the settled values, which also shows that the references start unaided.
+# The 10 GOhm shunt on every node keeps the floating nodes of the ramp
+# solvable and moves no current by more than 70 pA.
+SHUNT = ".option rshunt=1e10"
+
+
+def loads(code):
+    """The pump's mirror gates and the oscillator's current sources."""
+    return f"""
+Nmirror_n{code} drain_n nbias{code} 0 0 nmos_rvt nfin=52 l=40n
+Nmirror_p{code} drain_p pbias{code} vdd_load vdd_load pmos_rvt nfin=5 l=40n
+Nring_src{code} drain_ring nring{code} 0 0 nmos_rvt nfin=100 l=40n
+"""
+
+
+def deck(header, spec):
+    """One instance a select code, each with its own supply and loads."""
+    vdd = spec["vdd"]
+    lines = [f"* bias generator at {spec['name']}", header, SHUNT,
+             "vload vdd_load 0 {vdd}", "vhigh high 0 {vdd}",
+             "vmirror_n drain_n 0 0.35", "vmirror_p drain_p 0 0.35",
+             "vring_src drain_ring 0 0.35"]
+    for code in range(4):
+        select = ["high" if code & 1 else "0", "high" if code & 2 else "0"]
+        outputs = " ".join(f"{net}{code}" for net in ("nbias", "pbias", "nring", "vpre"))
+        lines += [f"vsupply{code} vdd_bias{code} 0 pwl(0 0 {RAMP} {{vdd}})",
+                  f"xbias{code} {select[0]} {select[1]} {outputs} vdd_bias{code} 0 bias",
+                  loads(code)]
+    lines += [f"itest vpre1 0 pwl(0 0 {STEP} 0 {STEP + 1e-8} {TEST_CURRENT})",
+              ".option method=trap",
+              ".control",
+              "save all @n.xbias0.nnnbias[ids] @n.xbias0.nppbias[ids] @n.xbias0.nnring[ids]",
+              f"tran 2n {STOP} 0 5n uic",
+              "let nbias_i = @n.xbias0.nnnbias[ids]",
+              "let pbias_i = -@n.xbias0.nppbias[ids]",
+              "let nring_i = @n.xbias0.nnring[ids]",
+              f"meas tran nbias_a find nbias_i at={SAMPLE}",
+              f"meas tran pbias_a find pbias_i at={SAMPLE}",
+              f"meas tran nring_a find nring_i at={SAMPLE}",
+              f"meas tran nring_early find nring_i at={EARLIER}",
+              f"meas tran supply_a find i(vsupply0) at={SAMPLE}",
+              f"meas tran vref_v find v(xbias0.vref) at={SAMPLE}",
+              f"meas tran nbias_v find v(nbias0) at={SAMPLE}",
+              f"meas tran pbias_v find v(pbias0) at={SAMPLE}",
+              f"meas tran nring_v find v(nring0) at={SAMPLE}"]
+    lines += [f"meas tran vpre{code}_v find v(vpre{code}) at={SAMPLE}" for code in range(4)]
+    lines += [f"meas tran vpre_loaded find v(vpre1) at={STOP}",
+              "let target = 0.98 * nring_v",
+              "meas tran startup_s when v(nring0)=$&target rise=1",
+              "let nbias_ua = nbias_a * 1e6", "let pbias_ua = pbias_a * 1e6",
+              "let nring_ua = nring_a * 1e6",
+              f"let power_uw = -supply_a * {vdd} * 1e6",
+              f"let vpre_rout_kohm = (vpre1_v - vpre_loaded) / {TEST_CURRENT} / 1e3",
+              "let startup_us = startup_s * 1e6",
+              "let settle_ppm = abs(nring_a - nring_early) / nring_a * 1e6",
+              "print nbias_ua pbias_ua nring_ua power_uw",
+              "print vpre0_v vpre1_v vpre2_v vpre3_v vpre_rout_kohm",
+              "print vref_v nbias_v pbias_v nring_v startup_us settle_ppm",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args(argv)
+
+    spec = spice.corner(args.corner)
+    folder = spice.workdir("bias", args.corner)
+    header = spice.preamble(folder, args.corner)
+    figures, _ = spice.run(folder, "bias", deck(header, spec), expect=FIGURES + EXTRA)
+
+    for name in FIGURES + EXTRA:
+        print(f"{name} = {figures[name]:.4g}")
+
+    # Values still moving 1 us before the sample mean the run has not settled
+    if figures["settle_ppm"] > 1000:
+        print(f"bias: nring still moving ({figures['settle_ppm']:.0f} ppm)", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

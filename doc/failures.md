@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure met while designing or integrating a block, with its cause and the fix that was made.
+
+## Modulator running-sum bound
+
+A bound of 2 cycles on the running sum of b minus its mean failed at K = −409, M = 1023 (2.04 cycles). The testbench sums the ratio actually used, which lags the first accumulator by one step because b starts at 0 after reset. The bound is now 3 cycles, the model's worst case of 1.75 plus one step.
+
+## Detector could not detect frequency
+
+A two-stage TSPC flop let `up` fall again when `ref` went low, so with `ref` faster the detector gave `dn` at 8% duty instead of holding `up`. Each flop now has a held third stage with reset. A full keeper latch on that stage gave two operating points, so only its NMOS half was kept.
+
+## Pump current moved with the output voltage
+
+Plain mirrors at twice the minimum length moved the up and down currents by about 8% each way over 0.2 to 0.45 V. A replica of the largest slice with a small op-amp now sets the PMOS gates so that the replica node follows `out`. Widening the PMOS steering switches from 8 to 16 fins took the up/down mismatch at code 31 at ss from 10.8% to 2.9%.
+
+## Operating point of the detector and pump decks
+
+With the default solver the detector decks ended in NaN at ff, and with KLU the pump's DC sweeps and one mismatch seed met a singular matrix. A 1 TΩ shunt on every node (`.option rshunt=1e12`) and start guesses (`.nodeset`) on the pump's internal nodes pass every case and add under 1 pA to `out`.
+
+## Clock sources stopped the simulator
+
+Pulse sources with edges a few picoseconds apart stopped ngspice with "timestep too small". The benches now drive the kit inverters from sources with smooth (tanh) edges of about 20 ps.
+
+## Operating point at the fast corner
+
+At ff (−40 °C) and with mismatch, the operating point of the bias decks sometimes went NaN or singular, because the OSDI model has no voltage limiting. The bias bench now ramps the supply from zero with `uic`, and the decks carry `.option rshunt=1e10`.
+
+## Ring reference drifted with temperature
+
+The first resistor-free `nring` reference, a PTAT core with triode degeneration gated at vdd, moved by −21% at ss and +22% at ff. A branch that grows with temperature, added in parallel, cancels most of the drift (+7.6% at ss, +2.0% at ff).
+
+## Bias mismatch
+
+The first bias cut had a mismatch sigma of 21% on `nring` and 10% on `nbias`. Stacked PMOS mirrors, resistor degeneration on the pump mirrors and larger pairs brought them to 7.5% and 5.3% (20 seeds at tt).
+
+## Binary capacitor banks cannot give equal steps
+
+With plain binary weights, the filter trim steps ran from 21% down to 7%. Two extra pieces, switched by bits 0 and 1 only while bit 2 is set, make the steps 11.2 to 14.8%.
