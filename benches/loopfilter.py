@@ -2,6 +2,7 @@
 """Loop filter bench: zero, poles, transimpedance and C1 trim ratio for every ctrim code."""
 
 import argparse
+import cmath
 import math
 import os
 import sys
@@ -82,6 +83,8 @@ def elements(figures, code, res_scale):
     c3 = current("out", 1e8).imag / (2 * math.pi * 1e8)
     omega = 2 * math.pi * 1e6
     branch = current("in", 1e6) - 1j * omega * c2
+    if not (abs(branch) > 0 and cmath.isfinite(branch)):
+        raise FitError(f"code {code}: no current left in the R1-C1 branch")
     impedance = 1 / branch
     c1 = -1 / (omega * impedance.imag)
     r1 = impedance.real
