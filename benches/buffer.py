@@ -207,10 +207,10 @@ def simulate(folder, corner_name, band, vctrl, seed=None):
         mismatch = ""
     else:
         name = f"seed{seed:02d}"
-        mismatch = f".param mismatch=1\n.option seed={seed}\n"
+        mismatch = ""
     # Start the ring from a differential state, so it settles well inside SETTLE.
     initial = f".ic v(xvco.ring1p)={vdd} v(xvco.ring1n)=0\n"
-    deck = (f"* buffer {name}\n" + spice.preamble(folder, corner_name) + mismatch
+    deck = (f"* buffer {name}\n" + spice.preamble(folder, corner_name, seed=seed) + mismatch
             + _circuit(band, vctrl) + initial + SHUNT
             + "\n.options method=trap\n.control\n"
             + f"tran 0.5p {TSTOP:g} 0 {MAX_STEP:g}\n"

@@ -202,12 +202,6 @@ def _nodeset_lines():
             f"v(xpump.replica)={HOLD_VOLTS}\n")
 
 
-def _mismatch_lines(seed):
-    if seed is None:
-        return ""
-    return f".param mismatch=1\n.option seed={seed}\n"
-
-
 def iv_deck(folder, spec):
     vdd = spec["vdd"]
     step = OUT_VOLTS[1] - OUT_VOLTS[0]
@@ -277,7 +271,7 @@ def lock_deck(folder, spec, offsets_ps, code, seed, max_step):
     ref_edges, div_edges = schedule(offsets_ps)
     stop = ref_edges[-1] + PERIOD * 0.75 + 20e-12
     lines = [f"* pfdcp detector and pump at lock, {spec['name']}",
-             spice.preamble(folder, spec["name"]), _mismatch_lines(seed), _bias_lines(),
+             spice.preamble(folder, spec["name"], seed=seed), _bias_lines(),
              _nodeset_lines()]
     levels = "\n".join(f"Vicp{bit} icp{bit} 0 {{vdd*{level}}}"
                        for bit, level in enumerate(_bits(code)))

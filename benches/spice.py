@@ -82,18 +82,37 @@ def _local_netlist(folder):
     return path
 
 
-def preamble(folder, corner_name=None, overrides=None, parents=True):
-    """Lines that a deck starts with: models, corner, cells, kit cells, mismatch off."""
+def _seeded_header(folder, header, seed):
+    # The sign-off header fixes `.option seed`, and ngspice keeps the first
+    # seed it reads, so a mismatch sample gets a copy with its own seed.
+    with open(header) as text:
+        lines = [line for line in text.read().splitlines()
+                 if not re.match(r"\s*\.options?\s+seed\s*=", line, re.I)]
+    if len(lines) < 2:
+        raise SimulationError(f"{header}: header is empty")
+    lines.append(f".option seed={int(seed)}")
+    path = os.path.join(folder, f"header.seed{int(seed)}.spice")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+    return path
+
+
+def preamble(folder, corner_name=None, overrides=None, parents=True, seed=None):
+    """Lines that a deck starts with: models, corner, cells, kit cells and mismatch.
+
+    Mismatch is off unless a seed is given, which turns it on with that seed."""
     overrides = overrides or {}
     if "SIGNOFF_HEADER" in os.environ and not overrides:
         header = os.environ["SIGNOFF_HEADER"]
     else:
         header = _local_header(folder, corner(corner_name), overrides)
+    if seed is not None:
+        header = _seeded_header(folder, header, seed)
     netlist = os.environ.get("SIGNOFF_NETLIST") or _local_netlist(folder)
     if not os.path.exists(KIT_CELLS):
         raise SimulationError(f"{KIT_CELLS} is missing: run `make kit` first")
     lines = [f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
-             ".param mismatch=0"]
+             f".param mismatch={0 if seed is None else 1}"]
     if parents:
         lines += [f".include {os.path.join(ROOT, p)}" for p in PARENTS
                   if os.path.exists(os.path.join(ROOT, p))]

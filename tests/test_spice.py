@@ -1,0 +1,41 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import spice  # noqa: E402
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_seeded_header_replaces_the_fixed_seed(tmp_path):
+    header = write(tmp_path / "header.spice",
+                   "* tt\n.include models.pm\n.option seed=1 \n.temp 25\n.param vdd=0.7\n")
+    seeded = spice._seeded_header(str(tmp_path), header, 7)
+    lines = open(seeded).read().splitlines()
+    assert [line for line in lines if "seed" in line] == [".option seed=7"]
+    assert ".temp 25" in lines and ".param vdd=0.7" in lines
+
+
+def test_seeded_headers_differ_by_seed(tmp_path):
+    header = write(tmp_path / "header.spice", "* tt\n.options seed=1\n.temp 25\n")
+    first = open(spice._seeded_header(str(tmp_path), header, 3)).read()
+    second = open(spice._seeded_header(str(tmp_path), header, 4)).read()
+    assert first != second
+
+
+def test_seeded_header_rejects_an_empty_header(tmp_path):
+    header = write(tmp_path / "header.spice", "")
+    with pytest.raises(spice.SimulationError):
+        spice._seeded_header(str(tmp_path), header, 1)
+
+
+def test_figure_lines():
+    assert spice.FIGURE.match("fmin_ghz = 3.52e0").groups() == ("fmin_ghz", "3.52e0")
+    assert spice.FIGURE.match("  lock_drift_ps = -0.25").group(2) == "-0.25"
+    assert spice.FIGURE.match("fmin_ghz = abc") is None
+    assert spice.FIGURE.match("no figure here") is None

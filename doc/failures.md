@@ -37,3 +37,7 @@ The first bias cut had a mismatch sigma of 21% on `nring` and 10% on `nbias`. St
 ## Binary capacitor banks cannot give equal steps
 
 With plain binary weights, the filter trim steps ran from 21% down to 7%. Two extra pieces, switched by bits 0 and 1 only while bit 2 is set, make the steps 11.2 to 14.8%.
+
+## Every mismatch seed gave the same sample under the sign-off
+
+Inside `signoff`, all 20 seeds of the buffer bench gave the same duty cycle, while they differed outside it. The sign-off header fixes `.option seed=1`, and ngspice kept that seed over the one that the bench added after it. A sample now gets its own copy of the header with the fixed seed replaced (`spice.preamble(..., seed=N)`), and the buffer and detector benches use it.
