@@ -4,9 +4,40 @@ CXX ?= g++
 CORNER ?= tt
 KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
-.PHONY: all kit clean
+LOOP_CHANNEL = n18_k77_m1000
 
-all: kit
+.PHONY: all deps kit test loop vco buffer pfdcp plots clean
+
+all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# tests and benches
+test: deps kit rtl-test rtl-cosim-check
+	$(PYTHON) -m pytest -q tests
+
+loop: deps kit build/rtl/modulator_$(LOOP_CHANNEL).vvp
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot plots/lock_$(CORNER).png
+
+vco: deps kit
+	$(PYTHON) benches/vco.py --corner $(CORNER)
+
+buffer: deps kit
+	$(PYTHON) benches/buffer.py --corner $(CORNER) --seeds 1-20
+
+pfdcp: deps kit
+	$(PYTHON) benches/pfdcp.py --corner $(CORNER) --seeds 1-20
+
+plots: deps kit
+	$(PYTHON) benches/vco.py --corner tt
+	$(PYTHON) tools/plot_tuning.py build/bench/vco/tt/vco_points.csv plots/tuning_tt.png \
+	  --title "Band tuning curves, schematic, tt"
+	$(PYTHON) benches/loop.py --corner tt --plot plots/lock_tt.png
 
 kit: build/kit/cells.sp
 

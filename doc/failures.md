@@ -41,3 +41,15 @@ With plain binary weights, the filter trim steps ran from 21% down to 7%. Two ex
 ## Every mismatch seed gave the same sample under the sign-off
 
 Inside `signoff`, all 20 seeds of the buffer bench gave the same duty cycle, while they differed outside it. The sign-off header fixes `.option seed=1`, and ngspice kept that seed over the one that the bench added after it. A sample now gets its own copy of the header with the fixed seed replaced (`spice.preamble(..., seed=N)`), and the buffer and detector benches use it.
+
+## Divider decks have no operating point
+
+ngspice found no DC operating point with the divider in a deck (gmin stepping, source stepping and the fallback all failed), because the TSPC nodes float and the static latches are bistable. Decks with the divider start with `uic`, or bring the divider's supply up after the operating point (`pll_core` has its own `vdd_div` pin for that).
+
+## Divider output inside the read window of p
+
+Taking `out` from a modout put its edge inside the window in which cells 0 and 1 read p, so a p change just after the edge landed mid-read. `out` is now the last cell's clkout, buffered, and the chain reads p from about 8 input periods after that edge.
+
+## Divider too slow at twice the minimum length
+
+With every device of the static cells at 40 nm, the delay to `out` reached about 250 ps at ss (more than one 5 GHz period) and moved with p at 10 GHz. The clkout path is now at 20 nm, which gives 184 ps.
