@@ -35,8 +35,8 @@ pfdcp: deps kit
 
 plots: deps kit
 	$(PYTHON) benches/vco.py --corner tt
-	$(PYTHON) tools/plot_tuning.py build/bench/vco/tt/vco_points.csv plots/tuning_tt.png \
-	  --title "Band tuning curves, schematic, tt"
+	$(PYTHON) tools/plot_tuning.py build/dev/vco/tt/vco_points.csv plots/tuning_tt.png \
+	  --title "Band tuning curves, schematic, tt (vco bench)"
 	$(PYTHON) benches/loop.py --corner tt --plot plots/lock_tt.png
 
 kit: build/kit/cells.sp

@@ -1,0 +1,1 @@
+"""Behavioural blocks for the closed-loop decks."""

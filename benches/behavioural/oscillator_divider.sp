@@ -1,0 +1,32 @@
+* Fitted oscillator and divider by 16 + p for the settling run
+* The phase is an integral in oscillator cycles. sigma holds the phase of the edge that
+* starts a cycle and mu the phase of the next one, sigma + 16 + p, so the count is exact.
+* Each state is a 1 pF node fed by a current, so rates come out in 1/s.
+.subckt oscillator_divider vctrl p0 p1 p2 p3 div vdd vss
++ f0=4.6e9 v0=0.325 k1=1.6e9 k2=0 k3=0 lead=0 high=9 width=0.01
+
+* phase
+Bphase vss phase I={1p*(f0 + k1*(v(vctrl)-v0) + k2*(v(vctrl)-v0)**2 + k3*(v(vctrl)-v0)**3)}
+Cphase phase vss 1p
+
+* ratio of the running cycle
+Bratio ratio vss V={16 + 0.5*(1 + tanh((v(p0) - v(vdd)/2)/0.02)) + (1 + tanh((v(p1) - v(vdd)/2)/0.02))
++ + 2*(1 + tanh((v(p2) - v(vdd)/2)/0.02)) + 4*(1 + tanh((v(p3) - v(vdd)/2)/0.02))}
+
+* output latch, set at the threshold while armed, cleared high cycles later
+Barmed armed vss V={0.5*(1 + tanh((0.5 - (v(mu) - v(sigma)))/width))}
+Bset set vss V={v(armed)*0.5*(1 + tanh((v(phase) - v(sigma) - lead)/width))}
+Bclear clear vss V={0.5*(1 + tanh((v(phase) - v(sigma) - lead - high)/width))}
+Bout vss out I={1p/2p*((1 - v(clear))*(v(set) + (1 - v(set))*0.5*(1 + tanh((v(out) - 0.5)/0.02))) - v(out))}
+Cout out vss 1p
+
+* next threshold follows sigma + ratio while the output is firmly high
+Bmu vss mu I={1p/10p*0.5*(1 + tanh((v(out) - 0.7)/0.02))*(v(sigma) + v(ratio) - v(mu))}
+Cmu mu vss 1p
+
+* sigma takes it over once the output is firmly low
+Bsigma vss sigma I={1p/10p*0.5*(1 + tanh((0.3 - v(out))/0.02))*(v(mu) - v(sigma))}
+Csigma sigma vss 1p
+
+Bdiv div vss V={v(vdd)*v(out)}
+.ends oscillator_divider

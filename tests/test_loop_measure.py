@@ -1,0 +1,296 @@
+"""Known answers and broken inputs for the closed-loop measurements."""
+
+import os
+import sys
+
+import numpy
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests/cases/loop")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loopmeasure  # noqa: E402
+from behavioural import modulator  # noqa: E402
+from loopmeasure import MeasureError  # noqa: E402
+
+PERIOD = 4e-9
+OSC = PERIOD / modulator.mean_ratio(18, 77, 1000)
+
+
+def clock(first, period, count):
+    return first + period * numpy.arange(count)
+
+
+# reading
+
+def test_table_columns():
+    wave = loopmeasure.read_table(os.path.join(CASES, "wave.txt"), ["time", "v(div)"])
+    assert list(wave["v(div)"]) == [0.7, 0.5, 0.1, 0.0]
+    assert wave["time"][-1] == pytest.approx(3e-12)
+
+
+def test_table_broken(tmp_path):
+    with pytest.raises(MeasureError):
+        loopmeasure.read_table(str(tmp_path / "missing.txt"), ["time"])
+    with pytest.raises(MeasureError):
+        loopmeasure.read_table(os.path.join(CASES, "wave.txt"), ["time", "v(up)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(ref)\n0 0.1\n1e-12 0.x\n")
+    with pytest.raises(MeasureError):
+        loopmeasure.read_table(str(garbled), ["time"])
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("time v(ref)\n0 0.1\n1e-12\n")
+    with pytest.raises(MeasureError):
+        loopmeasure.read_table(str(ragged), ["time"])
+    nan = tmp_path / "nan.txt"
+    nan.write_text("time v(ref)\n0 0.1\n1e-12 nan\n")
+    with pytest.raises(MeasureError):
+        loopmeasure.read_table(str(nan), ["time"])
+
+
+def test_vcd_levels():
+    events = loopmeasure.read_vcd(os.path.join(CASES, "events.vcd"), ["b_d", "modulator_clock"])
+    times, levels = events["b_d"]
+    assert list(levels) == [0, 1, 0]
+    assert times[1] == pytest.approx(1.051e-9)
+    rises = loopmeasure.digital_rises(*events["modulator_clock"])
+    assert list(rises) == pytest.approx([1e-9, 5e-9])
+    assert loopmeasure.level_at(*events["b_d"], 2e-9) == 1
+    assert loopmeasure.level_at(*events["b_d"], 6e-9) == 0
+
+
+def test_vcd_broken(tmp_path):
+    with pytest.raises(MeasureError):
+        loopmeasure.read_vcd(os.path.join(CASES, "events.vcd"), ["p0_d"])
+    text = open(os.path.join(CASES, "events.vcd")).read()
+    unknown = tmp_path / "unknown.vcd"
+    unknown.write_text(text.replace("#5051000\n0!", "#5051000\nx!"))
+    with pytest.raises(MeasureError):
+        loopmeasure.read_vcd(str(unknown), ["b_d"])
+    garbled = tmp_path / "garbled.vcd"
+    garbled.write_text(text.replace("#3000000", "#3ooo000"))
+    with pytest.raises(MeasureError):
+        loopmeasure.read_vcd(str(garbled), ["b_d"])
+    scale = tmp_path / "scale.vcd"
+    scale.write_text(text.replace("1 fs", "1 furlong"))
+    with pytest.raises(MeasureError):
+        loopmeasure.read_vcd(str(scale), ["b_d"])
+    with pytest.raises(MeasureError):
+        loopmeasure.read_vcd(str(tmp_path / "missing.vcd"), ["b_d"])
+
+
+# edges
+
+def test_rising_edges_interpolated():
+    times = numpy.linspace(0, 10e-12, 11)
+    ramp = numpy.clip((times - 2.5e-12) * 0.1e12, 0, 0.7)
+    edges = loopmeasure.rising_edges(times, ramp, 0.35, 0.175)
+    assert list(edges) == pytest.approx([6e-12])
+
+
+def test_rising_edges_ignore_falls_and_ringing():
+    times = numpy.arange(8) * 1e-12
+    ringing = numpy.array([0.0, 0.7, 0.3, 0.7, 0.7, 0.0, 0.0, 0.7])
+    edges = loopmeasure.rising_edges(times, ringing, 0.35, 0.175)
+    # the dip to 0.3 does not re-arm, the fall to 0 does
+    assert list(edges) == pytest.approx([0.5e-12, 6.5e-12])
+    falling = loopmeasure.rising_edges(times, 0.7 - numpy.linspace(0, 0.7, 8), 0.35, 0.175)
+    assert len(falling) == 0
+
+
+def test_rising_edges_broken():
+    with pytest.raises(MeasureError):
+        loopmeasure.rising_edges([0, 1, 1], [0, 1, 0], 0.5, 0.2)
+    with pytest.raises(MeasureError):
+        loopmeasure.rising_edges([0, 1], [0, 1, 0], 0.5, 0.2)
+    with pytest.raises(MeasureError):
+        loopmeasure.rising_edges([0, 1], [0, 1], 0.5, 0.6)
+
+
+def test_phase_error_sign():
+    reference = clock(1e-9, PERIOD, 5)
+    divided = reference + numpy.array([20e-12, -30e-12, 0.0, 5e-12, -1e-12])
+    errors, partners = loopmeasure.phase_errors(reference, divided, PERIOD)
+    assert list(errors) == pytest.approx([20e-12, -30e-12, 0.0, 5e-12, -1e-12])
+    assert list(partners) == [0, 1, 2, 3, 4]
+
+
+def test_phase_error_pairing_broken():
+    reference = clock(1e-9, PERIOD, 4)
+    with pytest.raises(MeasureError):
+        loopmeasure.phase_errors(reference, numpy.delete(reference, 2), PERIOD)
+    doubled = numpy.sort(numpy.append(reference, reference[1] + 0.4 * PERIOD))
+    with pytest.raises(MeasureError):
+        loopmeasure.phase_errors(reference, doubled, PERIOD)
+    with pytest.raises(MeasureError):
+        loopmeasure.phase_errors(reference, [], PERIOD)
+
+
+def test_edge_counts():
+    edges = clock(10e-12, OSC, 200)
+    boundaries = numpy.array([0.5, 18.5, 37.5, 55.5]) * OSC
+    assert list(loopmeasure.edge_counts(edges, boundaries)) == [18, 19, 18]
+    with pytest.raises(MeasureError):
+        loopmeasure.edge_counts(edges, [OSC, 18 * OSC, 18 * OSC])
+    with pytest.raises(MeasureError):
+        loopmeasure.edge_counts(edges, [OSC, 300 * OSC])
+    with pytest.raises(MeasureError):
+        loopmeasure.edge_counts(edges, [0.0, 18 * OSC])
+
+
+def test_count_errors():
+    assert loopmeasure.count_errors([18, 19, 18, 18], [18, 19, 19, 18]) == 1
+    assert loopmeasure.count_errors([19, 18], [18, 19]) == 2
+    with pytest.raises(MeasureError):
+        loopmeasure.count_errors([18, 19], [18])
+
+
+# settling figures
+
+def test_quantization_phase_removes_dither_exactly():
+    bits = modulator.bits(77, 1000, 129)
+    counts = [18 + bit for bit in bits]
+    dither = loopmeasure.quantization_phase(counts, modulator.mean_ratio(18, 77, 1000), OSC)
+    assert dither[0] == 0
+    assert dither[1] == pytest.approx((19 - 18.5385) * OSC)
+    assert numpy.ptp(dither) > 40e-12
+
+    # a drift of 3 ps over 32 cycles with the dither on top
+    drift = -150e-12 + 3e-12 / 32 * numpy.arange(len(dither))
+    measured = drift + dither
+    corrected = measured - loopmeasure.quantization_phase(
+        counts, modulator.mean_ratio(18, 77, 1000), OSC)
+    assert numpy.allclose(corrected, drift, rtol=0, atol=1e-18)
+    assert loopmeasure.window_drift(corrected, 32) == pytest.approx(3e-12)
+    assert abs(loopmeasure.window_drift(measured, 32) - 3e-12) > 0.2e-12
+    with pytest.raises(MeasureError):
+        loopmeasure.quantization_phase(counts, 18.5, 0.0)
+
+
+def test_window_drift_sign_and_size():
+    ramp = 0.5 * numpy.arange(72)
+    assert loopmeasure.window_drift(ramp, 32) == pytest.approx(16.0)
+    steps = numpy.concatenate((numpy.full(40, 2.0), numpy.full(32, 5.0)))
+    assert loopmeasure.window_drift(steps, 32) == pytest.approx(3.0)
+    assert loopmeasure.window_drift(steps[::-1][:64], 32) == pytest.approx(-3.0)
+    with pytest.raises(MeasureError):
+        loopmeasure.window_drift(numpy.zeros(63), 32)
+    with pytest.raises(MeasureError):
+        loopmeasure.window_drift(numpy.append(numpy.zeros(63), numpy.nan), 32)
+
+
+def test_modulator_model_matches_trace():
+    with open(os.path.join(CASES, "modulator_k77_m1000.txt")) as trace:
+        lines = [line for line in trace if not line.startswith("#")]
+    expected = [int(word) for word in lines[0].split()]
+    assert modulator.bits(77, 1000, len(expected)) == expected
+    long = modulator.bits(77, 1000, 20000)
+    assert numpy.mean(long) == pytest.approx(0.5 + 77 / 2000, abs=2e-4)
+    with pytest.raises(ValueError):
+        modulator.bits(77, 2, 10)
+
+
+def test_loop_channel_repeats_within_a_window():
+    bits = numpy.array(modulator.bits(125, 1000, 300))
+    assert numpy.array_equal(bits[3 + 32:], bits[3:-32])
+    assert bits[3:35].sum() == 18
+    assert not numpy.array_equal(bits[3 + 16:], bits[3:-16])
+
+
+# transistor figures
+
+def test_correction_share():
+    errors = [20e-12, -30e-12, 2e-12, 8e-12, -6e-12]
+    charges = [1e-15, -2e-15, -1e-15, 0.5e-15, 0.3e-15]
+    # the 2 ps cycle is below the threshold, the last one pumps the wrong way
+    assert loopmeasure.correction_share(errors, charges, 5e-12) == pytest.approx(3 / 4)
+    swapped = [-charge for charge in charges]
+    assert loopmeasure.correction_share(errors, swapped, 5e-12) == pytest.approx(1 / 4)
+    with pytest.raises(MeasureError):
+        loopmeasure.correction_share([1e-12, 2e-12], [1e-15, 1e-15], 5e-12)
+    with pytest.raises(MeasureError):
+        loopmeasure.correction_share([10e-12], [], 5e-12)
+
+
+def test_cycle_charges_of_pulses():
+    times = numpy.array([0, 1, 1.001, 1.101, 1.102, 3, 5, 5.001, 5.051, 5.052, 7]) * 1e-9
+    current = numpy.array([0, 0, 40e-6, 40e-6, 0, 0, 0, -40e-6, -40e-6, 0, 0])
+    charges = loopmeasure.cycle_charges(times, current, [0, 3e-9, 7e-9])
+    assert charges[0] == pytest.approx(40e-6 * 101e-12, rel=1e-6)
+    assert charges[1] == pytest.approx(-40e-6 * 51e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        loopmeasure.integrate(times, current, 0, 8e-9)
+
+
+def test_average_power_sign():
+    times = numpy.linspace(0, 10e-9, 11)
+    supply = numpy.full(11, -2e-3)
+    assert loopmeasure.average_power(times, supply, 0.7, 1e-9, 9e-9) == pytest.approx(1.4e-3)
+    supply[5:] = -4e-3
+    assert loopmeasure.average_power(times, supply, 0.7, 0, 10e-9) == pytest.approx(
+        0.7 * (2e-3 * 4.5 + 4e-3 * 5.5) / 10)
+
+
+# oscillator and divider
+
+def test_frequency_of_edges():
+    edges = clock(0.2e-9, 1 / 4.6e9, 20)
+    assert loopmeasure.frequency(edges, 1e-9) == pytest.approx(4.6e9)
+    assert loopmeasure.frequency(edges[::2], 1e-9) == pytest.approx(2.3e9)
+    with pytest.raises(MeasureError):
+        loopmeasure.frequency(edges, 10e-9)
+
+
+def test_ripple_delay():
+    osc = clock(0, 200e-12, 40)
+    cell1 = osc[::2] + 30e-12
+    cell2 = cell1[::2] + 40e-12
+    cell3 = cell2[::2] + 40e-12
+    cell4 = cell3[::2] + 40e-12
+    out = cell4[-1] + 25e-12
+    delay = loopmeasure.ripple_delay(out, [cell1, cell2, cell3, cell4], osc)
+    assert delay == pytest.approx(175e-12)
+    with pytest.raises(MeasureError):
+        loopmeasure.ripple_delay(out, [cell1, cell2, cell3, cell4], osc + 20e-9)
+    with pytest.raises(MeasureError):
+        loopmeasure.ripple_delay(out, [cell1, cell2, [], cell4], osc)
+
+
+def test_choose_band_in_both_orders():
+    window = (0.20, 0.45)
+    volts = [0.20, 0.325, 0.45]
+    near_top = (volts, [4.40e9, 4.60e9, 4.65e9])
+    centred = (volts, [4.45e9, 4.63e9, 4.80e9])
+    target = 4.6346e9
+    for measured in ({5: near_top, 6: centred}, {6: centred, 5: near_top}):
+        band, lock, margin = loopmeasure.choose_band(measured, target, window)
+        assert band == 6
+        assert lock == pytest.approx(0.325 + 0.125 * 4.6e6 / 0.17e9)
+        assert margin == pytest.approx(0.45 - lock)
+    with pytest.raises(MeasureError):
+        loopmeasure.choose_band({3: (volts, [5.0e9, 5.2e9, 5.4e9])}, target, window)
+    with pytest.raises(MeasureError):
+        loopmeasure.lock_point(volts, [4.7e9, 4.6e9, 4.5e9], target)
+
+
+def test_capacitor_values():
+    params = {"cap_scale": 1.2, "cwire": 0.15e-15, "res_scale": 0.8}
+    assert loopmeasure.capacitor_value("{16p*cap_scale}", params) == pytest.approx(19.2e-12)
+    assert loopmeasure.capacitor_value("{0.65*0.32p*cap_scale}", params) == pytest.approx(
+        0.2496e-12)
+    assert loopmeasure.capacitor_value("{cwire}", params) == pytest.approx(0.15e-15)
+    assert loopmeasure.capacitor_value("160f", params) == pytest.approx(0.16e-12)
+    for broken in ("{16p*trim}", "{16p*}", "{-1p}", "{__import__('os')}", ""):
+        with pytest.raises(MeasureError):
+            loopmeasure.capacitor_value(broken, params)
+
+
+def test_fitted_lock_on_a_curve():
+    volts = numpy.array([0.26, 0.295, 0.32, 0.345, 0.38])
+    hertz = 4.6e9 + 3.3e9 * (volts - 0.32) + 20e9 * (volts - 0.32) ** 2
+    lock = loopmeasure.fitted_lock(volts, hertz, 4.62e9)
+    root = 0.32 + (-3.3e9 + numpy.sqrt(3.3e9 ** 2 + 4 * 20e9 * 0.02e9)) / (2 * 20e9)
+    assert lock == pytest.approx(root, abs=1e-9)
+    assert abs(loopmeasure.lock_point(volts, hertz, 4.62e9) - root) > 1e-5
+    with pytest.raises(MeasureError):
+        loopmeasure.fitted_lock(volts, hertz, 5.0e9)
