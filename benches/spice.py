@@ -111,8 +111,10 @@ def preamble(folder, corner_name=None, overrides=None, parents=True, seed=None):
     netlist = os.environ.get("SIGNOFF_NETLIST") or _local_netlist(folder)
     if not os.path.exists(KIT_CELLS):
         raise SimulationError(f"{KIT_CELLS} is missing: run `make kit` first")
+    # The OSDI cards have no voltage limiting, so the bias block's operating
+    # point fails at ff without a shunt; 1 TOhm on every node adds under 1 pA.
     lines = [f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
-             f".param mismatch={0 if seed is None else 1}"]
+             f".param mismatch={0 if seed is None else 1}", ".option rshunt=1e12"]
     if parents:
         lines += [f".include {os.path.join(ROOT, p)}" for p in PARENTS
                   if os.path.exists(os.path.join(ROOT, p))]

@@ -26,6 +26,7 @@ READY = 0.2e-9
 MAX_STEP = 2e-12
 RATIO = 16
 TOP_RATIO = 20
+POWER_BAND = 8
 STARTUP_BAND = 8
 STARTUP_VCTRL = 0.32
 STARTUP_RAMP = 100e-12
@@ -397,13 +398,14 @@ def main():
         print("# divider cells missing: divider_errors not measured")
     print(f"startup_ok = {int(started)}")
     print(f"startup_ns = {start * 1e9:.3f}")
+    # The end-to-end slope is also the mid-window slope of a parabola through the three points.
     for band in BANDS:
         low, mid, high = table[band]
         print(f"f_b{band}_lo = {low:.4f}")
         print(f"f_b{band}_mid = {mid:.4f}")
         print(f"f_b{band}_hi = {high:.4f}")
         print(f"kvco_b{band} = {(high - low) / (VCTRL[-1] - VCTRL[0]):.4f}")
-    vco_mw, buffer_mw = powers[(STARTUP_BAND, VCTRL[1])]
+    vco_mw, buffer_mw = powers[(POWER_BAND, VCTRL[1])]
     print(f"vco_power_mw = {vco_mw:.4f}")
     print(f"buffer_power_mw = {buffer_mw:.4f}")
 
