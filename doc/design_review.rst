@@ -115,9 +115,12 @@ belongs to a part that is not built yet, it says so, and the part stands in
        only the weak cross-coupled latches oppose that state. No bench
        started the ring from it, so the band search would count no edges.
      - serious
-     - See the ``vco`` bench: every corner starts once from that state with
-       the supply ramped, and a ring that fails to start counts as a
-       divider error.
+     - The latches are sized at 0.58 of the inverter, which makes the equal
+       state unstable (at ss the ring stays latched with 0.35 and leaves it
+       with 0.41), and a small stack on stage 1 pulls its pair apart
+       whenever both outputs sit at one rail. The ``vco`` bench starts the
+       ring once from that state at every corner with the supply ramped, and
+       a ring that fails to start counts as a divider error.
      - Row ``divider_count`` of the ``vco`` bench at every corner.
    * - 11
      - The RC calibration cannot resolve R1·C1 by counting divider edges.

@@ -36,7 +36,7 @@ All figures come from the schematic (transistors with their wire loads, no layou
 | `power_analog` | 1.03 mW | at most 12 mW | `loop` bench, ten transistor cycles |
 | `duty` (ss with mismatch) | 1.90% from 50% at ss, 20 seeds | at most 5% | `buffer` bench at ss |
 
-The settling run took 1582 s of CPU at tt, and the ten transistor cycles 400 s (32 s of CPU per reference cycle of the whole transistor loop, so 300 cycles would take about 2.7 hours, far over the 30 minutes that would let the whole loop replace the settling run).
+The loop runs on n = 18, K = 125, M = 1000. Its bit stream repeats every 32 cycles, which the drift measure needs for now (see the datasheet and `lock_channel` in the pending list). The settling run took 1582 s of CPU at tt, and the ten transistor cycles 400 s (32 s of CPU per reference cycle of the whole transistor loop, so 300 cycles would take about 2.7 hours, far over the 30 minutes that would let the whole loop replace the settling run).
 
 The full table of rows, corners and margins is in the [datasheet](doc/datasheet.md). What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
 

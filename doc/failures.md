@@ -53,3 +53,27 @@ Taking `out` from a modout put its edge inside the window in which cells 0 and 1
 ## Divider too slow at twice the minimum length
 
 With every device of the static cells at 40 nm, the delay to `out` reached about 250 ps at ss (more than one 5 GHz period) and moved with p at 10 GHz. The clkout path is now at 20 nm, which gives 184 ps.
+
+## Weak tuning with a current source for each stage
+
+With a source for each stage, the stage rails recharged to the supply between transitions, so the frequency followed the current only as about I^0.35 and ss tuned 5% a band. Shared rails fed by one header and one footer, with low-density sources (1.3 µA a fin), give 14% a band at tt and 8 to 9% at ss.
+
+## Ring stuck in the equal-output state
+
+With the latches at 0.35 of the inverter, the ring stayed in the state with both outputs of every stage equal at ss, and a perfectly symmetric simulation never left it. The latches are now at 0.58 of the inverter, and one-sided stacks on stage 1 pull the pair apart when both outputs sit at one rail.
+
+## Divider count off by one at ss
+
+At ss (5.4 GHz) the divider delay is about one clock period, so its output edges land on clock edges and a plain count of clock edges between output edges gave 17. Each counted cycle is now shifted to start in the middle of a clock gap, and a test covers it.
+
+## Stop time on a time step
+
+A stop time of 6.575 ns ended with "timestep too small" on the last step. The oscillator bench now rounds its stop times up to 10 ps.
+
+## Operating point at ff in the sign-off
+
+Under the sign-off, the `vco` and `loop` benches stopped at ff because the bias block found no operating point (`Transient op failed`). Every deck now carries `.option rshunt=1e12` through `spice.preamble`, which adds under 1 pA to any node.
+
+## Lock drift depends on the channel
+
+On n = 18, K = 77, M = 1000 the settling run read a drift of 3.1 ps at tt, because adding back the divider's quantization phase leaves the loop's own response to the dither in the 32-cycle means. On K = 125 the bit stream repeats every 32 cycles and the drift reads 0.004 ps. The loop bench uses K = 125 for now, and the limitation is on the pending list.
