@@ -77,3 +77,35 @@ Under the sign-off, the `vco` and `loop` benches stopped at ff because the bias 
 ## Lock drift depends on the channel
 
 On n = 18, K = 77, M = 1000 the settling run read a drift of 3.1 ps at tt, because adding back the divider's quantization phase leaves the loop's own response to the dither in the 32-cycle means. On K = 125 the bit stream repeats every 32 cycles and the drift reads 0.004 ps. The loop bench uses K = 125 for now, and the limitation is on the pending list.
+
+## Behavioural divider from XSPICE gates
+
+A behavioural divider built from XSPICE digital models and bridges stopped ngspice with "timestep too small" near the kit inverters. The settling run now uses an analog phase integral with held thresholds, which drives the kit inverter pair through 1 kΩ and 5 fF.
+
+## Two Icarus co-simulations in one deck
+
+A second Icarus `d_cosim` instance in the same ngspice run failed ("VVP simulation has already run"). Only the modulator is co-simulated, and the divider has no Verilog.
+
+## Co-simulation delay of 1 ps
+
+With `delay=1p`, `d_cosim` cut steps backwards ("time reversal in Icarus Shim VPI"). The delay is 100 ps, so outputs are scheduled ahead of the step.
+
+## Detector convergence limits the settling step
+
+The transistor detector stops converging when `div` rises after a step of 5 to 10 ps. The settling run uses a maximum step of 2 ps, which is the main reason it takes about 26 minutes of CPU. A 4 ps step was slower because of rejected steps.
+
+## KLU in the closed loop
+
+KLU needed about 9 Newton iterations a time point against 2.2 for the default solver, about four times slower. The loop decks use the default solver.
+
+## Early pump charge after the divider ramp
+
+The divider supply ramp gave a divider edge at 50 ps, and the detector pumped 16 fC down before the first reference edge. The pump code is held at 0 until 0.5 ns after the first edge.
+
+## Oscillator table not monotonic
+
+The ring was still settling by 0.1% at 2 ns, so short and long runs disagreed and the fitted frequency table was not monotonic. The table now comes from one 4.5 ns run, measured after 1.5 ns.
+
+## Start error counted one inverter twice
+
+The reference ended 170 ps late instead of 150 ps, because a 20 ps kit-inverter delay was counted on one path only. The delay is now counted on both paths.
