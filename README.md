@@ -21,7 +21,7 @@ robin-frac is a fractional-N clock synthesizer for the general clock generator o
 
 ## Results
 
-All figures come from the schematic (transistors with their wire loads, no layout). The `vco` figures are from `signoff sim signoff/fracn.toml vco --corner tt`; the `loop` figures from `python3 benches/loop.py --corner tt`, whose log names the run behind each figure; the `buffer` figures from `signoff sim signoff/fracn.toml buffer --corner tt`. The figures at every corner are in the sign-off's `spec/values.csv` of each CI run.
+All figures come from the schematic (transistors with their wire loads, no layout). The figures are from the sign-off run of CI (`signoff run signoff/fracn.toml`, benches `vco`, `loop` and `buffer`); the `loop` bench's log names the run behind each figure. The figures at every corner are in the sign-off's `spec/values.csv` of each CI run.
 
 | Row | Figure at tt | Limit | Run |
 |---|---|---|---|
@@ -29,14 +29,14 @@ All figures come from the schematic (transistors with their wire loads, no layou
 | `osc_high` | 6.29 GHz | at least 5.0 GHz | `vco` bench, band 0 at 0.45 V |
 | `band_overlap` | 64.5% | at least 20% | `vco` bench, smallest overlap of neighbours |
 | `divider_count` | 0 | 0 | `vco` bench, loaded divider at every point and a start from the latched state |
-| `lock_typical` | 0.004 ps drift | at most 2 ps | `loop` bench, settling run (behavioural oscillator and divider, transistor detector, pump, filter and bias, modulator by `d_cosim`) |
-| `lock_start` | 170 ps | at least 100 ps | `loop` bench, settling run |
+| `lock_typical` | 0.006 ps drift | at most 2 ps | `loop` bench, settling run (behavioural oscillator and divider, transistor detector, pump, filter and bias, modulator by `d_cosim`) |
+| `lock_start` | 150 ps | at least 100 ps | `loop` bench, settling run |
 | `cycle_count` | 0 | 0 | `loop` bench, ten cycles with every analog block on transistors |
 | `correction` | 1.00 | 1 | `loop` bench, ten transistor cycles |
 | `power_analog` | 1.03 mW | at most 12 mW | `loop` bench, ten transistor cycles |
-| `duty` (ss with mismatch) | 1.90% from 50% at ss, 20 seeds | at most 5% | `buffer` bench at ss |
+| `duty` (ss with mismatch) | 1.34% from 50% at ss, 20 seeds | at most 5% | `buffer` bench at ss |
 
-The loop runs on n = 18, K = 125, M = 1000. Its bit stream repeats every 32 cycles, which the drift measure needs for now (see the datasheet and `lock_channel` in the pending list). The settling run took 1582 s of CPU at tt, and the ten transistor cycles 400 s (32 s of CPU per reference cycle of the whole transistor loop, so 300 cycles would take about 2.7 hours, far over the 30 minutes that would let the whole loop replace the settling run).
+The loop runs on n = 18, K = 125, M = 1000. Its bit stream repeats every 32 cycles, which the drift measure needs for now (see the datasheet and `lock_channel` in the pending list). The settling run took 1582 s of CPU at tt on an idle machine (1653 s in CI), and the ten transistor cycles 400 s (496 s in CI), that is 32 to 42 s of CPU per reference cycle of the whole transistor loop, so 300 cycles would take about 2.7 hours, far over the 30 minutes that would let the whole loop replace the settling run).
 
 The full table of rows, corners and margins is in the [datasheet](doc/datasheet.md). What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
 
