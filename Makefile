@@ -86,3 +86,6 @@ rtl-cosim-check: build/rtl/modulator_n18_k77_m1000.vvp build/rtl/kmax_search bui
 
 clean:
 	rm -rf build
+
+# rules of the logic, the model and their benches, one file a part
+include $(wildcard mk/*.mk)

@@ -1,5 +1,5 @@
 * Bias generator: pump reference, ring reference and preset levels
-.subckt bias vsel0 vsel1 nbias pbias nring vpre vdd vss
+.subckt bias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd vss
 
 * Ring reference core
 NPcore_a_1 pcore_a_1 pcore vdd vdd pmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} $ 4-stack for matching, 0.38 uA/fin

@@ -1,5 +1,5 @@
 * Current-steering charge pump, dummy node held at out, replica-matched up current
-.subckt chargepump up upb dn dnb preset icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd vss
+.subckt chargepump up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd vss
 
 * code complements
 Nicpb0_up icpb0 icp0 vdd vdd pmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ static, minimum size

@@ -1,5 +1,5 @@
 * Third-order passive loop filter with ctrim capacitor banks
-.subckt loopfilter in out ctrim0 ctrim1 ctrim2 vss
+.subckt loopfilter in out ctrim0 ctrim1 ctrim2 ctrim3 vss
 
 * Resistors
 R1 in c1top {10k*res_scale}

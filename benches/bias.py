@@ -49,7 +49,7 @@ def deck(header, spec):
         select = ["high" if code & 1 else "0", "high" if code & 2 else "0"]
         outputs = " ".join(f"{net}{code}" for net in ("nbias", "pbias", "nring", "vpre"))
         lines += [f"vsupply{code} vdd_bias{code} 0 pwl(0 0 {RAMP} {{vdd}})",
-                  f"xbias{code} {select[0]} {select[1]} {outputs} vdd_bias{code} 0 bias",
+                  f"xbias{code} {select[0]} {select[1]} 0 {outputs} vdd_bias{code} 0 bias",
                   loads(code)]
     lines += [f"itest vpre1 0 pwl(0 0 {STEP} 0 {STEP + 1e-8} {TEST_CURRENT})",
               ".option method=trap",

@@ -188,7 +188,7 @@ def _circuit(band, vctrl):
     for bit in range(4):
         lines.append(f"Vband{bit} band{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}")
     lines += ["Vsel0 vsel0 0 {vdd}", "Vsel1 vsel1 0 0",
-              "Xbias vsel0 vsel1 nbias pbias nring vpre vdd vss bias",
+              "Xbias vsel0 vsel1 vss nbias pbias nring vpre vdd vss bias",
               "Xvco vctrl band0 band1 band2 band3 nring outp outn vdd vss vco",
               "Xclock outp outn clk_out vdd vss outbuf",
               f"Cclock clk_out vss {CLOCK_LOAD:g}",

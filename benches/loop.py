@@ -53,7 +53,7 @@ FIT_STOP = 4.5e-9
 FIT_SETTLE = 1.5e-9
 CYCLE_SETTLED = 1e-9
 
-FILTER_PORTS = ["in", "out", "ctrim0", "ctrim1", "ctrim2", "vss"]
+FILTER_PORTS = ["in", "out", "ctrim0", "ctrim1", "ctrim2", "ctrim3", "vss"]
 STANDIN_NAMES = {"pfd": "pfd", "pump": "chargepump", "filter": "loopfilter", "bias": "bias"}
 
 STANDINS = os.path.join(spice.ROOT, "benches/behavioural/standins.sp")
@@ -85,8 +85,8 @@ def _controls(band, enable=0.0):
                         for bit in range(5))
     else:
         lines = _code_sources("icp", ICP_CODE, 5)
-    lines += _code_sources("ctrim", CTRIM_CODE, 3)
-    lines += _code_sources("vsel", VSEL_CODE, 2) + "Vpreset preset 0 0\n"
+    lines += _code_sources("ctrim", CTRIM_CODE, 4)
+    lines += _code_sources("vsel", VSEL_CODE, 3) + "Vpreset preset 0 0\nVforce force 0 0\n"
     if band is not None:
         lines += _code_sources("band", band, 4)
     return lines
@@ -173,9 +173,9 @@ def settling_deck(folder, corner_name, table, divider_delay, standins=()):
     deck.append("Vdd vdd 0 {vdd}\nVdd_bench vdd_bench 0 {vdd}\n" + _controls(None))
     deck.append(_reference_pulse(first_ref) + _buffered("ref", "ref_source", "ref"))
     deck.append(f"""Xpfd ref div up upb dn dnb vdd 0 {cells['pfd']}
-Xpump up upb dn dnb preset icp0 icp1 icp2 icp3 icp4 nbias pbias vpre cpout vdd 0 {cells['chargepump']}
-Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 0 {cells['loopfilter']}
-Xbias vsel0 vsel1 nbias pbias nring vpre vdd 0 {cells['bias']}
+Xpump up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre cpout vdd 0 {cells['chargepump']}
+Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 0 {cells['loopfilter']}
+Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 {cells['bias']}
 Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
 + f0={f0:.9e} v0={lock_volts:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e} lead={lead:.6f}
 """)
@@ -257,7 +257,7 @@ def oscillator_deck(folder, corner_name, points, stop, name):
     deck = [f"* loop oscillator points, {corner_name}", spice.preamble(folder, corner_name),
             "Vdd vdd 0 {vdd}\nVdd_bench vdd_bench 0 {vdd}\n" + _controls(None)]
     deck.append(_code_sources("p", N - 16, 4) + _divider_supply("vdd_div"))
-    deck.append("Xbias vsel0 vsel1 nbias pbias nring vpre vdd 0 bias\n")
+    deck.append("Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 bias\n")
     for band in sorted({band for band, _ in points}):
         deck.append("".join(f"Vband{band}_{bit} band{band}_{bit} 0 {{vdd*{(band >> bit) & 1}}}\n"
                             for bit in range(4)))
@@ -375,7 +375,7 @@ def filter_capacitors(folder, corner_name):
     """Capacitors of the loop filter as (node, node, farads), nodes as seen from the top."""
     params = dict(spice.corner(corner_name)["params"])
     ports = {"in": "xpll.cpout", "out": "xpll.vctrl", "vss": "0",
-             "ctrim0": "ctrim0", "ctrim1": "ctrim1", "ctrim2": "ctrim2"}
+             "ctrim0": "ctrim0", "ctrim1": "ctrim1", "ctrim2": "ctrim2", "ctrim3": "ctrim3"}
     path = os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.local.spice")
     with open(path) as netlist:
         text = netlist.read()
@@ -413,7 +413,7 @@ def transistor_deck(folder, corner_name, table, ref_edges, stop, name, capacitor
         deck.append("Vref_source ref_source 0 0\n")
     deck.append(_buffered("ref", "ref_source", "ref"))
     deck.append("""Xpll ref p0 p1 p2 p3 band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
-+ ctrim0 ctrim1 ctrim2 vsel0 vsel1 preset div clk_out vdd vdd_div 0 pll_core
++ ctrim0 ctrim1 ctrim2 ctrim3 vsel0 vsel1 vsel2 preset force div clk_out vdd vdd_div 0 pll_core
 Cclk_out clk_out 0 20f
 """)
     # the logic takes the divider output through a kit inverter of its own

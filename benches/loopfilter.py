@@ -30,7 +30,7 @@ class FitError(RuntimeError):
 
 
 def select(code):
-    return " ".join("high" if code >> bit & 1 else "0" for bit in range(3))
+    return " ".join("high" if code >> bit & 1 else "0" for bit in range(4))
 
 
 def response_deck(header, spec, folder):

@@ -218,7 +218,7 @@ Vicp2 icp2 0 0
 Vicp3 icp3 0 0
 Vicp4 icp4 0 {{vdd}}
 Vout out 0 {HOLD_VOLTS}
-Xpump up upb dn dnb preset icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd 0 chargepump
+Xpump up upb dn dnb preset 0 icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd 0 chargepump
 .control
 set wr_singlescale
 set wr_vecnames
@@ -283,7 +283,7 @@ Vdd_kit vdd_kit 0 {{vdd}}
 Xref_inverter 0 vdd_kit ref_source ref INVx1_ASAP7_75t_R
 Xdiv_inverter 0 vdd_kit div_source div INVx1_ASAP7_75t_R
 Xpfd ref div up upb dn dnb vdd 0 pfd
-Xpump up upb dn dnb preset icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd 0 chargepump
+Xpump up upb dn dnb preset 0 icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd 0 chargepump
 Vsense out hold 0
 Chold hold 0 100p
 .ic v(hold)={HOLD_VOLTS}

@@ -219,7 +219,7 @@ def _has_divider():
 def _reference(bench_diode):
     if _has_cell("bias") and not bench_diode:
         return ("Vbias vdd_bias 0 {vdd}\n"
-                "Xbias vss vss nbias pbias nring vpre vdd_bias vss bias\n")
+                "Xbias vss vss vss nbias pbias nring vpre vdd_bias vss bias\n")
     return (f"Iring vdd nring {NRING_AMPS}\n"
             "Nring nring nring vss vss nmos_rvt nfin=4 l=40n\n")
 

@@ -18,7 +18,7 @@ Azero zero low
 .ends pfd_standin
 
 * Pump current is 2.5 uA a code step, steered by up and dn.
-.subckt chargepump_standin up upb dn dnb preset icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd vss
+.subckt chargepump_standin up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd vss
 Bcode code vss V={(v(icp0) > vdd/2) + 2*(v(icp1) > vdd/2) + 4*(v(icp2) > vdd/2)
 + + 8*(v(icp3) > vdd/2) + 16*(v(icp4) > vdd/2)}
 Bpump vss out I={2.5u*v(code)*(v(up) - v(dn))/vdd*(v(preset) < vdd/2)}
@@ -27,7 +27,7 @@ Spreset out vpre preset vss preset_switch
 .ends chargepump_standin
 
 * Nominal filter with the trim taken as a parameter; the ctrim ports are not read.
-.subckt loopfilter_standin in out ctrim0 ctrim1 ctrim2 vss trim=3
+.subckt loopfilter_standin in out ctrim0 ctrim1 ctrim2 ctrim3 vss trim=3
 .param scale={0.65*(1.6/0.65)**(trim/7)}
 R1 in c1_top {10k*res_scale}
 C1 c1_top vss {16p*scale*cap_scale}
@@ -37,7 +37,7 @@ C3 out vss {0.16p*scale*cap_scale}
 .ends loopfilter_standin
 
 * Diodes of the bias interface at their currents, vpre from the select code
-.subckt bias_standin vsel0 vsel1 nbias pbias nring vpre vdd vss
+.subckt bias_standin vsel0 vsel1 vsel2 nbias pbias nring vpre vdd vss
 Inbias vdd nbias {10u/res_scale}
 Nnbias nbias nbias vss vss nmos_rvt nfin=4 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)}
 Ipbias pbias vss {10u/res_scale}
