@@ -1,0 +1,178 @@
+# Logic
+
+The logic of the synthesizer is the SystemVerilog module `pll_logic` (`rtl/pll_logic.sv` and the modules it instantiates). It runs in two clock domains. The reference domain holds the register port, the sequencer that calibrates the analog blocks and closes the loop, and the lock detector. The divider domain holds the fractional modulator (see the document "Fractional modulator"), a counter of divider edges and a watchdog that notices a stopped reference.
+
+At start-up the loop is open and the filter is held at a `vpre` level. The sequencer first picks the oscillator band by counting divider edges against the reference. It then counts two `vpre` levels around the predicted lock voltage to measure the local tuning slope and sets the pump code from it. Next it gives the filter a short forced pump burst and counts the voltage it holds, which gives R1·C and sets `ctrim`. Finally it closes the loop and leaves the rest to the lock detector. A cold start takes about 140 µs to lock.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `ref` | in | 1 | Reference clock, 250 MHz |
+| `div` | in | 1 | Divider output, clocks the divider domain |
+| `rst_n` | in | 1 | Asynchronous reset, active low, released in each domain by its own two-flop synchronizer |
+| `channel` | in | 18 | Channel word {`integer`, n[4:0], K[11:0] signed} |
+| `channel_load` | in | 1 | The word is taken, with the shadowed M, on the first `ref` edge that sees this input high |
+| `reg_addr`, `reg_wdata`, `reg_write` | in | 2, 16, 1 | Register write on a `ref` edge |
+| `reg_read` | in | 1 | Read strobe. A `ref` edge with `reg_read` high and `reg_addr` = 3 clears `lol` |
+| `reg_rdata` | out | 16 | Register selected by `reg_addr`, combinational |
+| `p` | out | 4 | Divider control n − 16 + b, from a `div` flip-flop |
+| `band`, `icp`, `ctrim`, `vsel` | out | 4, 5, 4, 3 | Oscillator band, pump code, filter trim, `vpre` level |
+| `preset`, `force` | out | 1 each | Filter preset and the pump's forced up current |
+| `lock`, `lol` | out | 1 each | Lock and loss of lock |
+
+`reg_read` is an addition to the port list of the architecture. Without a read strobe the logic cannot tell a read of STATUS from an address that merely sits at 3. The names `ref` and `force` are keywords in SystemVerilog, so the source declares them as escaped identifiers (`\ref `, `\force `). Verilator and Yosys keep the plain names.
+
+## Registers
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | MODULUS | [11:0] M, read and write. The value is a shadow that the next `channel_load` checks and takes. | 0 |
+| 1 | CONTROL | [0] autorelock, [1] icp_override, [2] band_override, [3] ctrim_override, [7:4] band, [12:8] icp, read and write | band 8, the rest 0 |
+| 2 | TRIM | [3:0] ctrim override value, read and write. [11:8] ctrim in use, read only. | 8 |
+| 3 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] reg_error, [4] trim_at_end, [8:5] band in use, [13:9] icp in use, read only | 0 |
+
+CONTROL has 17 bits of fields, one more than a register holds, so the override value of `ctrim` lives in TRIM. STATUS likewise has 18 bits, so the `ctrim` in use is read from TRIM. Unused bits read as zero.
+
+`reg_error` shows the result of the last `channel_load`. `cal_fail` is set by a failed calibration and cleared when the next sequence starts, and `trim_at_end` comes from the last RC calibration. `lol` is sticky until STATUS is read. A new loss in the same cycle as the read wins.
+
+A channel word is legal when:
+
+- an integer channel has n from 16 to 20 (K and M are ignored);
+- a fractional channel has n from 16 to 19, M of at least 3 and 5·|K| ≤ 2·M, which is |K| ≤ floor(2M/5).
+
+A legal word replaces the channel in use and starts the channel change described below. An illegal word raises `reg_error` and changes nothing else. Because M waits in its shadow, a move from M = 1000, K = 400 to M = 100, K = 38 is made by writing M = 100 and then loading K = 38, and the channel in use is never the illegal pair (400, 100).
+
+## Clock domains
+
+A channel crosses to the divider domain by a toggle handshake. The sequencer sets the fields (fractional flag, n, K, M) and toggles a request. The divider domain passes the request through two flip-flops. On the first `div` edge that sees it, the domain loads n and the six words of `channel_words` (K+M, K−M, ±5M, ±13M) together and runs the modulator for that one step with `frac_en` low. That step clears every accumulator and sets `p` to the new n − 16, and the modulator runs the new channel from the next edge. The acknowledge toggles on the same edge and returns through two flip-flops. The sequencer changes the fields only while the request and the synchronized acknowledge agree.
+
+Divider edges are counted by a 16-bit counter in the divider domain whose Gray code is registered there and read in the reference domain through two flip-flops. Between two reference samples the count moves by at most two, each step one bit, so a sample is either the old or the new value. Every window count and the lock detector's running count are differences of this synchronized count.
+
+The watchdog counts divider edges in the divider domain. It is cleared by a toggle from the reference domain that flips on every second reference edge. A toggle at every edge would not work. In fractional lock the divider edge sits on the reference edge, so the sampled toggle depends on the sign of the phase error, and an alternating sign hides every flip. After 8 divider edges without a flip the watchdog raises `reference_stopped`. This clears `lock` and raises `lol` at the outputs directly, because the reference domain is not clocked. The flag is held until the divider domain has seen four flips again, so the reference domain sees it after the reference returns and treats it as a loss of lock. Every flip is sampled as long as the divider period is shorter than the 8 ns between flips, that is above 125 MHz, and the divider never runs below 150 MHz.
+
+For timing, the two clocks are asynchronous groups and every path between them ends in a two-flop synchronizer or in a register loaded only by the handshake. The handshake fields, the Gray count, the toggles and the stopped flag therefore need no timed path across. The reference domain runs at 4 ns. The divider domain must count at the fastest divider rate of the band search, about 6.6 GHz/16 (2.4 ns), and the modulator must close its path within the shortest closed-loop divider cycle (3.2 ns).
+
+## Sequence
+
+Times are in reference cycles of 4 ns.
+
+| Step | Outputs | What happens |
+|---|---|---|
+| Reset | `icp` 0, `preset` 1, `vsel` 3 (0.313 V), `band` 8, `ctrim` 8, `force` 0, `p` 0 | The modulator is cleared and the divider runs at 16. `lock` and `lol` are low. The sequencer waits for a legal channel. |
+| Start | `preset` 1, `vsel` 3, `band` 8, `ctrim` 8 | The divider gets n with the modulator off. 512 cycles of settling. A handshake still open after them means that the divider does not run, which is a calibration failure. |
+| Band search | `band` trial | For each trial band: 16 cycles of wait, then a count C of divider edges over 512 cycles. Bands 8, then ±4, ±2, ±1 by the sign of the error, then the unmeasured neighbour of the last pair in the direction of the error (band 0 and band 15 included). The measured band with the smallest error wins. |
+| Gain calibration | `vsel` L+1, then L | 512 cycles of settling and an 8192-cycle count at each level. The pump code follows from the difference of the two counts. |
+| RC calibration | `preset` 0, `force` 1, `icp` 1 for 48 cycles, then `icp` 0, `force` 0 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level L. |
+| Close | `preset` 1 at the level nearest the predicted lock voltage, `ctrim` calibrated | 512 cycles of settling. The divider gets the channel with the modulator on, and once the divider domain acknowledges, `preset` falls and `icp` takes the calibrated code. |
+| Closed loop | `icp` calibrated | The lock detector runs. If lock has not been reached 16384 cycles (65.5 µs) after closing, `lol` rises as for a loss, and with autorelock the sequence starts again. |
+| Calibration failure | `preset` 1, `vsel` 3, `icp` 0, band and `ctrim` of the last good channel | `cal_fail` and `lol` rise. The divider goes back to the last good channel and the loop stays open until the next `channel_load`. |
+
+Band 0 is the fastest band. All three calibrations work with the divider at n and the modulator off, so a count C over W cycles measures the oscillator at C·n/W times the reference.
+
+### Band search
+
+For a channel of ratio N = n + F/D (D = 2M and F = M + K on a fractional channel, D = 1 and F = 0 on an integer one), the error of a trial band is
+
+```
+e = D·n·C − 512·(n·D + F)
+```
+
+which is positive when the band is too fast, so the search moves to a higher code. No division is needed. The search fails when the best band has |e| above 64·(n·D + F), an eighth of the target count, which is about one band width.
+
+### Gain calibration
+
+The middle-level count predicts the lock voltage in `vpre` levels as 3 − e/(197·D). Here 197 is n·C per level at the nominal slope of 2.8 GHz/V (8 levels of 34.3 mV over 0.21 to 0.45 V). The lower level L of the straddling pair is that prediction rounded down and limited to 0 to 5. Level 6 is not used as L, because the RC burst that starts from L must stay under 0.45 V. So a lock voltage above 0.416 V is calibrated on the 0.381 to 0.416 V span, one level low.
+
+With S = n·(C(L+1) − C(L)) from the two 8192-cycle counts, the oscillator gain is Kvco = S·250 MHz/(8192·34.3 mV). The pump code is the nearest integer to
+
+```
+code = GAIN_SCALE · N / S,   GAIN_SCALE = 2π·fc·(0.24 V/7)·8192 / (R1 · 2.5 µA · 250 MHz)
+```
+
+so that Icp·R1·Kvco/(2πN) equals the target crossover fc. The sequencer finds the code by repeated subtraction in at most 32 cycles, and a code outside 1 to 31 (or a slope of zero or below) is a failure. The target crossover is the one constant of the gain calibration, `CROSSOVER_KHZ` in `rtl/sequencer.sv`:
+
+| Constant | Value |
+|---|---|
+| `CROSSOVER_KHZ` | 5700, which aims at a −3 dB bandwidth of about 9 MHz |
+| `GAIN_SCALE` | 1609, derived from it with π taken as 355/113 |
+
+For example, n = 18, K = 77, M = 1000 at 2.8 GHz/V gives S = 3146 and a code of 1609 × 18.54/3146 = 9.5. Rounding leaves at most half a code, which is ±5% at code 10.
+
+### RC calibration
+
+The burst starts from level L with `preset` released, at pump code 1 (2.5 µA) for 48 cycles (192 ns). That is 480 fC into C1 + C2 + C3 = 16.48 pF, so the held voltage rises by about 29 mV, 36 mV with the capacitors at ×0.8. During the burst the output also carries the 25 mV drop across R1. From level 5 the peak is 0.381 + 0.036 + 0.025 = 0.442 V, inside the pump's window, and the held step stays close to the one-level span whose slope was just measured.
+
+Because Icp·R1 is fixed by the bias, the held step gives R1·C. With Δ = 2·C(held, 12288 cycles) − 3·C(L, 8192 cycles), the trim code c that brings R1·C1 to nominal satisfies
+
+```
+90 + 11·c = (90 + 11·c_used) · (402/1024) · Δ / (C(L+1) − C(L))
+```
+
+where 90 + 11·c is the trim law 0.6 + c·1.1/15 in units of 1/150, and c_used is the trim in force during the burst (8 unless overridden). The factor 402/1024 is 10 kΩ · 16.48 pF · 34.3 mV/(3 · 25 mV · 192 ns), to 0.05%. The sequencer rounds c by repeated subtraction. A code from −2 to −1 or from 16 to 17 takes the end code (0 or 15) and sets `trim_at_end`. A code below −2 or above 17 is a failure.
+
+## Lock detection
+
+The running count is the synchronized divider count minus a count of reference cycles. While the loop is closed, the detector holds an anchor value. Whenever the running count moves more than 1 from the anchor, the anchor is taken again and the four windows of 256 cycles start over. After 1024 cycles within ±1, `lock` rises. After lock, a move of more than 2 from the anchor drops `lock` and raises `lol`, and with autorelock the sequence starts again from the band search. Every cycle slip moves the count by one, so an oscillator 10 MHz short at 4.6 GHz (a slip every 1.85 µs) never holds ±1 for 1024 cycles.
+
+`lock` is forced low whenever the sequencer is not in the closed loop, whenever a channel change is pending and while the watchdog holds `reference_stopped`.
+
+## Channel change
+
+A legal `channel_load` drops `lock` one reference cycle after the edge that takes the word, without `lol`. If the loop was closed, the sequencer predicts the new lock voltage from the calibration counts of the band in use, extrapolating the measured line through C(L) and C(L+1):
+
+```
+level = L + (8192·N − n_cal·C(L)) / S
+```
+
+If the prediction lies within levels 0 to 7 (0.21 to 0.45 V), the band, trim and slope stay. Only the divider and modulator get the new words, and the pump code is recomputed for the new N. The lock windows restart once the divider domain has acknowledged the new words. Otherwise, or if the loop was not closed, the sequence runs again from the start.
+
+We keep the band whenever we can because the relock must complete within 1 µs, while a band search alone takes 11 µs and the whole sequence about 140 µs. Keeping it is only safe while the new lock voltage stays inside the pump's compliance window. Outside it the up and down currents no longer match and the loop may not settle at all. The prediction uses counts the sequencer already holds, so the decision takes two cycles. Note that the line is extrapolated from one level span, so with a slope that changes by ±25% over the window a target very near either end may be misjudged. A wrong "keep" ends as a loop that does not lock within 65.5 µs, which raises `lol`.
+
+## Overrides
+
+With `band_override` the search counts only the override band. With `ctrim_override` the RC calibration still runs, with the override code as c_used, and reports `trim_at_end`. With `icp_override` the override code replaces the calibrated one while the loop is closed, and the burst still uses code 1. The STATUS and TRIM fields show the codes in use.
+
+## Use from C++
+
+`make logic-verilated` Verilates `pll_logic` with the class name `Vpll_logic` into `build/logic/verilated/`. Link `Vpll_logic__ALL.a` and `libverilated.a` from that folder, with the include paths `build/logic/verilated`, `$VERILATOR_ROOT/include` and `$VERILATOR_ROOT/include/vltstd`. `mk/logic.mk` gives them as `LOGIC_VERILATED_LIBS` and `LOGIC_VERILATED_INCLUDES`. The link also needs `-pthread`. The ports are the members of the same names (`ref`, `div`, `rst_n`, `channel`, ..., `force`, `lock`, `lol`).
+
+Both clocks drive the one model. Set `ref` or `div` to its new level and call `eval()` once for each edge of either clock, in time order. Inputs of the reference domain (`channel`, `channel_load`, the register port) change between `ref` edges, followed by an `eval()`. `p` changes only on a rising `div` edge and is read right after that edge's `eval()`, for the divider cycle that starts there. For reset, hold `rst_n` low with an `eval()` and keep both clocks running. The reference domain leaves reset on the second `ref` edge after `rst_n` rises and the divider domain on the second `div` edge.
+
+## Verification
+
+`make logic-test` runs the checks below (about 40 s of CPU on this machine, one process).
+
+| Check | What it covers | Result |
+|---|---|---|
+| `verilator --lint-only -Wall` on `pll_logic` | Lint | Clean |
+| Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert` | Synthesizable, no multiple drivers or loops | Clean |
+| `tests/rtl/pll_registers_tb.sv` | Legal and illegal sets at both signs and at Kmax, M before K and K before M, shadowing, CONTROL and TRIM fields, STATUS read clearing `lol` and a loss on the read cycle | 150 checks, none failed |
+| `tests/rtl/pll_logic_reset_tb.sv` | Whole `pll_logic` with both clocks running, 40000 reference cycles through a channel load and the calibrations, then a second reset. It counts the samples, at every edge of either clock, at which any output bit is unknown or floating, and prints `reset_unknowns = N` | `reset_unknowns = 0` |
+| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 49 checks, none failed |
+
+The sequence testbench gave these results (Icarus, behavioural loop, 31 s of CPU for the whole run):
+
+| Case | Band | Code | `ctrim` | Gain error | Result |
+|---|---|---|---|---|---|
+| Start-up, n = 18, K = 77, M = 1000 | 8 | 10 | 8 | +5.4% | Lock 140 µs after the load |
+| In-band change to K = −77 | 8 | 9 | 8 | −4.7% | Lock 4.2 µs after the load (the detector needs 4.1 µs), no search, no `lol` |
+| Change to integer n = 16, then 20 | 11, 6 | 8, 10 | 8 | −2.3% | Search and lock |
+| Passives ×1.2 (R1·C1 ×1.44) | 8 | 9 | 3 | −5.1% | Lock |
+| Passives ×0.8 (R1·C1 ×0.64) | 8 | 10 | 15, `trim_at_end` | +5.4% | Lock |
+| Target only in band 0, only in band 15 | 0, 15 | 10, 8 | 8 | −2.3% | Lock |
+| Kvco −30% at n = 20 | 6 | 14 | 8 | −4.2% | Lock |
+| Slope ±25% over the window, band forced to 7 and to 9 (lock at 0.27 and 0.40 V) | 7, 9 | 11, 8 | 8 | +1.3%, −3.8% | Lock |
+| Reference stopped for 500 ns, autorelock | 8 | 10 | 8 | | `lock` low and `lol` high within 100 ns, search and lock after, `lol` held until read |
+| Oscillator pinned 10 MHz short after lock, and from closure | | | | | `lock` never rises again, `lol` rises |
+| No band near the target | | 0 | | | `cal_fail`, `lol`, `preset` high |
+| Oscillator not running | | 0 | | | `cal_fail`, `lol`, `preset` high |
+| Illegal set while locked | | | | | `reg_error`, lock kept |
+| Overrides band 6, icp 12, ctrim 5 | 6 | 12 | 5 | | Codes applied |
+
+Six broken copies of the logic were each caught: a flop left without reset (101 unknown samples), `<` in place of `<=` in the Kmax test (35 failed register checks), M taken without its shadow (8), the search without its neighbour step (band 0 not found), a loss-of-lock range of 100 (the pinned oscillator never raised `lol`), and the start step without its handshake time-out (the stopped oscillator never failed). The behavioural loop has no R3, C3, pump mismatch or detector delay. It checks the sequence and the arithmetic, while the loop's figures come from the model.
+
+## Known limits
+
+- The `vpre` levels follow the supply, but the logic takes 0.24/7 V a level. At a supply 5% low the measured slope per volt reads 5% low and the pump code comes out 5% high. Together with rounding that can reach the 10% budget at the lowest codes.
+- The sequencer's arithmetic uses combinational multipliers between registers, the largest 23 by 14 bits after width reduction. A generic Yosys synthesis gives about 17000 gates and 920 flip-flops in all. Their timing at 250 MHz is shown only by the flow.
