@@ -1,0 +1,448 @@
+// pllmodel: loop figures and closed-loop trajectories from a corner's parameters
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <tuple>
+
+#include "loop.hpp"
+#include "measure.hpp"
+
+using namespace pllmodel;
+
+namespace {
+
+constexpr int kModulus = 1000;
+constexpr long kLockLimitCycles = 200000;
+constexpr long kSettleCycles = 256;
+constexpr long kStepRunCycles = 600;
+constexpr double kStepSeconds = 5e-12;
+constexpr long kRelockRunCycles = 1250;
+constexpr long kSteadyRunCycles = 2500;
+constexpr double kRelockTolerance = 1e-12;
+constexpr std::size_t kRelockHold = 50;
+constexpr double kRelockMargin = 0.005;
+
+double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+std::unique_ptr<Logic> make_logic() {
+    if (auto logic = make_verilated_logic()) return logic;
+    return std::make_unique<StandInLogic>();
+}
+
+bool logic_is_standin() {
+    static const bool standin = make_verilated_logic() == nullptr;
+    return standin;
+}
+
+void wait_for_lock(Loop& loop) {
+    const long limit = loop.reference_cycle() + kLockLimitCycles;
+    while (!loop.lock() && loop.reference_cycle() < limit) loop.run_cycles(16);
+}
+
+std::string describe(const Channel& c) {
+    std::ostringstream text;
+    if (c.integer) text << "integer n " << c.n;
+    else text << "n " << c.n << " K " << c.k << " M " << c.m;
+    return text.str();
+}
+
+// Reset, channel load and calibration, then the wait for lock. The stand-in takes the table codes,
+// and the logic takes only the band when it is forced.
+std::unique_ptr<Loop> cold_start(const Parameters& params, const Channel& channel, const Codes& codes,
+                                 bool force_band = false) {
+    auto loop = std::make_unique<Loop>(params, make_logic());
+    loop->reset();
+    Control control;
+    control.band = static_cast<unsigned>(codes.band);
+    if (logic_is_standin()) {
+        control.icp = static_cast<unsigned>(codes.icp);
+        loop->write_register(kControl, control.word());
+        loop->write_register(kTrim, static_cast<unsigned>(codes.ctrim));
+    } else if (force_band) {
+        control.band_override = true;
+        loop->write_register(kControl, control.word());
+    }
+    loop->write_register(kModulus, static_cast<unsigned>(channel.m));
+    loop->load_channel(channel);
+    wait_for_lock(*loop);
+    return loop;
+}
+
+void print_codes(const Loop& loop, const Channel& channel) {
+    const auto& out = loop.outputs();
+    std::printf("# %s (%.4f GHz): band %u, icp %u, ctrim %u, vctrl %.3f V, lock %d after %.1f us\n",
+                describe(channel).c_str(), channel.ratio() * loop.parameters().ref_hz * 1e-9, out.band,
+                out.icp, out.ctrim, loop.filter_state().vctrl, out.lock ? 1 : 0, loop.time() * 1e6);
+}
+
+// Two loops in the same state, one of them given a small reference step
+Response step_response(Loop& still, Loop& stepped) {
+    const long step_cycle = still.reference_cycle() + kSettleCycles;
+    stepped.step_reference(kStepSeconds, step_cycle);
+    for (Loop* loop : {&still, &stepped}) loop->run_cycles(kSettleCycles + kStepRunCycles);
+
+    const double step_time = still.reference_edge_time(step_cycle) - 0.5 * still.reference_period();
+    const auto& a = stepped.divider_edges();
+    const auto& b = still.divider_edges();
+    const std::size_t first = std::lower_bound(b.begin(), b.end(), step_time) - b.begin();
+    std::vector<double> response;
+    for (std::size_t j = first; j < std::min(a.size(), b.size()); j++)
+        response.push_back((a[j] - b[j]) / kStepSeconds);
+    return phase_step_response(response, still.reference_period());
+}
+
+// Step response of one channel, after a cold start on it, or after a change to it from a prior
+// channel of the same band once the loop has locked again
+Response bandwidth_run(const Parameters& params, const Channel& channel, const Codes& codes,
+                       const Channel* prior = nullptr) {
+    auto still = cold_start(params, prior ? *prior : channel, codes, prior != nullptr);
+    auto stepped = cold_start(params, prior ? *prior : channel, codes, prior != nullptr);
+    if (prior) {
+        for (Loop* loop : {still.get(), stepped.get()}) {
+            loop->load_channel(channel);
+            wait_for_lock(*loop);
+        }
+    }
+    print_codes(*still, channel);
+    if (!still->lock()) return Response{};
+
+    return step_response(*still, *stepped);
+}
+
+// A channel without lock gets no figures, and the command fails at the end
+bool print_response(const Channel& channel, const Response& r) {
+    if (r.bandwidth_hz <= 0) {
+        std::printf("# %s: no lock or no -3 dB point, so no bandwidth or peaking\n", describe(channel).c_str());
+        std::fflush(stdout);
+        return false;
+    }
+    std::printf("# %s: settled step response %.3f\n", describe(channel).c_str(), r.final_value);
+    std::printf("bandwidth_mhz = %.3f\n", r.bandwidth_hz * 1e-6);
+    std::printf("peaking_db = %.3f\n", r.peaking_db);
+    std::fflush(stdout);
+    return true;
+}
+
+// Relock from one end of a band's window to the other, against a run that has locked on the new
+// channel and loads it again in the same cycle
+double relock_run(const Parameters& params, const Channel& from, const Channel& to, int band) {
+    const Codes codes = table_codes(params, from.ratio(), band);
+    auto changed = cold_start(params, from, codes, true);
+    auto steady = cold_start(params, from, codes, true);
+    print_codes(*changed, from);
+
+    steady->load_channel(to);
+    wait_for_lock(*steady);
+    const long load_cycle = steady->reference_cycle() + kSteadyRunCycles;
+    steady->run_cycles(load_cycle - steady->reference_cycle());
+    changed->run_cycles(load_cycle - changed->reference_cycle());
+    for (Loop* loop : {changed.get(), steady.get()}) loop->load_channel(to);
+    steady->run_cycles(kRelockRunCycles);
+    bool reopened = false;
+    for (long k = 0; k < kRelockRunCycles; k++) {
+        changed->run_cycles(1);
+        reopened = reopened || changed->outputs().preset;
+    }
+    print_codes(*changed, to);
+    if (reopened) std::printf("# the logic opened the loop after the change to calibrate again\n");
+
+    const auto errors_changed = divider_phase_errors(changed->reference_edges(), changed->divider_edges());
+    const auto errors_steady = divider_phase_errors(steady->reference_edges(), steady->divider_edges());
+    return settling_time(changed->divider_edges(), errors_changed, steady->divider_edges(), errors_steady,
+                         changed->last_channel_load(), kRelockTolerance, kRelockHold);
+}
+
+int figures(const std::string& path) {
+    const Parameters params = read_parameters(path);
+    const double start = cpu_seconds();
+    std::printf("# model run: pllmodel figures, corner %s, parameters %s, logic: %s\n", params.corner.c_str(),
+                path.c_str(), make_logic()->name().c_str());
+    if (logic_is_standin())
+        std::printf("# codes come from the parameter tables, not from the logic's calibration\n");
+
+    bool complete = true;
+
+    // Channel set: both ends of the range, and the cold-start channels that lock lowest and highest.
+    // Those lie where the band search changes band, so we try a channel either side of the point
+    // halfway between the middle frequencies of each pair of neighbouring bands.
+    const double low = 4.0e9 / params.ref_hz, high = 5.0e9 / params.ref_hz;
+    std::map<double, Channel> set;
+    set[low] = channel_near(low, kModulus);
+    set[high] = channel_near(high, kModulus);
+    const double middle = params.vpre[Parameters::kPresetLevels / 2 - 1];
+    Channel lowest_lock, highest_lock;
+    double lowest = INFINITY, highest = -INFINITY;
+    std::set<uint32_t> tried;
+    for (int band = 0; band + 1 < Parameters::kBands; band++) {
+        const double faster = params.vco_hz(band, middle), slower = params.vco_hz(band + 1, middle);
+        for (double share : {0.35, 0.65}) {
+            const double hz = slower + share * (faster - slower);
+            if (hz < 4.0e9 || hz > 5.0e9) continue;
+            const Channel channel = channel_near(hz / params.ref_hz, kModulus);
+            if (!tried.insert(channel.word()).second) continue;
+            auto loop = cold_start(params, channel, table_codes(params, channel.ratio()));
+            if (!loop->lock()) {
+                std::printf("# cold start on %s does not lock\n", describe(channel).c_str());
+                complete = false;
+                continue;
+            }
+            const double vlock = loop->filter_state().vctrl;
+            std::printf("# cold start on %s locks at %.3f V in band %u\n", describe(channel).c_str(), vlock,
+                        loop->outputs().band);
+            if (vlock < lowest) lowest = vlock, lowest_lock = channel;
+            if (vlock > highest) highest = vlock, highest_lock = channel;
+        }
+    }
+    if (lowest <= highest) {
+        set[lowest_lock.ratio()] = lowest_lock;
+        set[highest_lock.ratio()] = highest_lock;
+    }
+
+    std::printf("# bandwidth and peaking: %.0f ps reference step after lock, %ld cycles, with and without "
+                "the step on the same modulator bits\n",
+                kStepSeconds * 1e12, kStepRunCycles);
+    for (const auto& [ratio, channel] : set)
+        complete &= print_response(channel, bandwidth_run(params, channel, table_codes(params, channel.ratio())));
+
+    // Both ends of one band's window, reached by a change inside the band from the other end
+    const int band = nearest_band(params, 4.5e9);
+    const double low_hz = params.vco_hz(band, Loop::kWindowLow + kRelockMargin);
+    const double high_hz = params.vco_hz(band, Loop::kWindowHigh - kRelockMargin);
+    const Channel bottom = channel_near(low_hz / params.ref_hz, kModulus);
+    const Channel top = channel_near(high_hz / params.ref_hz, kModulus);
+    std::printf("# window ends of band %d, each after a change from the other end\n", band);
+    complete &= print_response(top, bandwidth_run(params, top, table_codes(params, bottom.ratio(), band), &bottom));
+    complete &= print_response(bottom, bandwidth_run(params, bottom, table_codes(params, top.ratio(), band), &top));
+
+    // Relock across the same window, both ways
+    std::printf("# relock: band %d, %.1f MHz change, tolerance 1 ps against a run on the new channel all "
+                "along, %ld cycles after the load\n",
+                band, (top.ratio() - bottom.ratio()) * params.ref_hz * 1e-6, kRelockRunCycles);
+    for (const auto& [from, to, name] : {std::tuple{bottom, top, "up"}, std::tuple{top, bottom, "down"}}) {
+        const double seconds = relock_run(params, from, to, band);
+        if (seconds < 0) {
+            std::printf("# relock %s not reached within the %.1f us run\n", name,
+                        kRelockRunCycles / params.ref_hz * 1e6);
+            std::printf("relock_ns = %.1f\n", kRelockRunCycles / params.ref_hz * 1e9);
+        } else {
+            std::printf("# relock %s\n", name);
+            std::printf("relock_ns = %.1f\n", seconds * 1e9);
+        }
+        std::fflush(stdout);
+    }
+    std::printf("# cpu %.1f s\n", cpu_seconds() - start);
+    if (!complete) {
+        std::fprintf(stderr, "pllmodel: a channel did not lock, so its figures are missing\n");
+        return 1;
+    }
+    return 0;
+}
+
+// Trajectory options
+
+struct Options {
+    std::map<std::string, std::string> values;
+
+    bool has(const std::string& key) const { return values.count(key) != 0; }
+    double number(const std::string& key, double fallback) const {
+        auto it = values.find(key);
+        if (it == values.end()) return fallback;
+        char* end = nullptr;
+        const double value = std::strtod(it->second.c_str(), &end);
+        if (end == it->second.c_str() || *end != '\0' || !std::isfinite(value))
+            throw UsageError("--" + key + " takes a number, not '" + it->second + "'");
+        return value;
+    }
+};
+
+Options parse_options(int argc, char** argv, int first) {
+    static const std::set<std::string> known{"cycles", "vctrl", "vin", "vc1", "frequency", "phase-error",
+                                             "band", "icp", "ctrim", "channel", "modulus", "step",
+                                             "step-cycle", "bits", "out"};
+    Options options;
+    for (int i = first; i < argc; i++) {
+        std::string key = argv[i];
+        if (key.rfind("--", 0) != 0 || !known.count(key.substr(2)))
+            throw UsageError("unknown option '" + key + "'");
+        if (i + 1 >= argc) throw UsageError(key + " needs a value");
+        options.values[key.substr(2)] = argv[++i];
+    }
+    return options;
+}
+
+Channel parse_channel(const std::string& text, int modulus) {
+    Channel channel;
+    channel.m = modulus;
+    int n = 0, k = 0;
+    char tail = 0;
+    if (std::sscanf(text.c_str(), "%d:%d%c", &n, &k, &tail) == 2) {
+        channel.n = n;
+        channel.k = k;
+    } else if (std::sscanf(text.c_str(), "%d%c", &n, &tail) == 1) {
+        channel.integer = true;
+        channel.n = n;
+    } else {
+        throw UsageError("--channel takes N:K or N, not '" + text + "'");
+    }
+    return channel;
+}
+
+std::vector<int> read_bits(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw UsageError(path + ": cannot open the bit file");
+    std::vector<int> bits;
+    std::string token;
+    while (file >> token) {
+        if (token != "0" && token != "1") throw UsageError(path + ": '" + token + "' is not a bit");
+        bits.push_back(token == "1");
+    }
+    if (bits.empty()) throw UsageError(path + ": no bits");
+    return bits;
+}
+
+int trajectory(const std::string& path, const Options& options) {
+    const Parameters params = read_parameters(path);
+    const double start = cpu_seconds();
+    if (!options.has("out")) throw UsageError("--out FILE is required");
+    if (!options.has("channel")) throw UsageError("--channel is required");
+    const int modulus = static_cast<int>(options.number("modulus", kModulus));
+    const Channel channel = parse_channel(options.values.at("channel"), modulus);
+    const Codes table = table_codes(params, channel.ratio());
+    const int band = static_cast<int>(options.number("band", table.band));
+    const int icp = static_cast<int>(options.number("icp", table.icp));
+    const int ctrim = static_cast<int>(options.number("ctrim", table.ctrim));
+    const long cycles = static_cast<long>(options.number("cycles", 300));
+
+    const std::vector<int> bits = options.has("bits") ? read_bits(options.values.at("bits")) : std::vector<int>{};
+    auto logic = bits.empty() ? std::make_unique<StandInLogic>() : std::make_unique<StandInLogic>(bits);
+    logic->start_closed(channel, static_cast<unsigned>(band), static_cast<unsigned>(icp),
+                        static_cast<unsigned>(ctrim));
+    Loop loop(params, std::move(logic));
+
+    FilterState x;
+    x.vctrl = options.number("vctrl", params.vco[band].inverse(channel.ratio() * params.ref_hz));
+    x.vin = options.number("vin", x.vctrl);
+    x.vc1 = options.number("vc1", x.vctrl);
+    loop.set_filter_state(x);
+    if (options.has("frequency")) loop.oscillator().offset_hz = options.number("frequency", 0) - loop.frequency_hz();
+    if (options.has("step"))
+        loop.step_reference(options.number("step", 0), static_cast<long>(options.number("step-cycle", 0)));
+    loop.place_divider_edge(loop.reference_edge_time(0) + options.number("phase-error", 0));
+    loop.run_cycles(cycles);
+    // Bit i sets divider cycle i + 2, so the last two bits drawn never reach a recorded edge
+    if (!bits.empty() && bits.size() + 2 < loop.divider_edges().size())
+        throw UsageError(options.values.at("bits") + ": fewer bits than divider cycles in the run");
+
+    std::ofstream out(options.values.at("out"));
+    if (!out) throw UsageError(options.values.at("out") + ": cannot write");
+    out << "# cycle reference_edge_s phase_error_ps vctrl_v\n";
+    const auto errors = loop.phase_error_per_reference();
+    char row[160];
+    for (std::size_t k = 0; k < errors.size(); k++) {
+        std::snprintf(row, sizeof row, "%zu %.12e %.4f %.6f\n", k, loop.reference_edges()[k], errors[k] * 1e12,
+                      loop.vctrl_at_reference()[k]);
+        out << row;
+    }
+    if (!out) throw UsageError(options.values.at("out") + ": write failed");
+
+    std::printf("# model run: pllmodel trajectory, corner %s, parameters %s, %s, band %d, icp %d, ctrim %d\n",
+                params.corner.c_str(), path.c_str(), describe(channel).c_str(), band, icp, ctrim);
+    std::printf("cycles = %zu\n", errors.size());
+    std::printf("final_vctrl_v = %.6f\n", loop.filter_state().vctrl);
+    std::printf("# cpu %.2f s\n", cpu_seconds() - start);
+    return 0;
+}
+
+// Relock across a band's window at fixed codes, with the stand-in, for trying the loop's levers
+std::unique_ptr<Loop> closed_at(const Parameters& params, const Channel& channel, const Codes& codes) {
+    auto logic = std::make_unique<StandInLogic>();
+    logic->start_closed(channel, static_cast<unsigned>(codes.band), static_cast<unsigned>(codes.icp),
+                        static_cast<unsigned>(codes.ctrim));
+    auto loop = std::make_unique<Loop>(params, std::move(logic));
+    const double v = params.vco[codes.band].inverse(channel.ratio() * params.ref_hz);
+    loop->set_filter_state({v, v, v});
+    loop->place_divider_edge(loop->reference_edge_time(0));
+    loop->run_cycles(kSteadyRunCycles);
+    return loop;
+}
+
+int relock(const std::string& path, const Options& options) {
+    const Parameters params = read_parameters(path);
+    const double start = cpu_seconds();
+    const int band = static_cast<int>(options.number("band", nearest_band(params, 4.5e9)));
+    if (band < 0 || band >= Parameters::kBands) throw UsageError("--band takes 0 to 15");
+    const Channel bottom = channel_near(params.vco_hz(band, Loop::kWindowLow + kRelockMargin) / params.ref_hz, kModulus);
+    const Channel top = channel_near(params.vco_hz(band, Loop::kWindowHigh - kRelockMargin) / params.ref_hz, kModulus);
+    std::printf("# model run: pllmodel relock, corner %s, parameters %s, stand-in at fixed codes, band %d\n",
+                params.corner.c_str(), path.c_str(), band);
+
+    for (const auto& [from, to, name] : {std::tuple{bottom, top, "up"}, std::tuple{top, bottom, "down"}}) {
+        Codes codes = table_codes(params, from.ratio(), band);
+        codes.icp = static_cast<int>(options.number("icp", codes.icp));
+        codes.ctrim = static_cast<int>(options.number("ctrim", codes.ctrim));
+        auto changed = closed_at(params, from, codes);
+        auto steady = closed_at(params, to, codes);
+        for (Loop* loop : {changed.get(), steady.get()}) {
+            loop->load_channel(to);
+            loop->run_cycles(kRelockRunCycles);
+        }
+        const double seconds =
+            settling_time(changed->divider_edges(), divider_phase_errors(changed->reference_edges(), changed->divider_edges()),
+                          steady->divider_edges(), divider_phase_errors(steady->reference_edges(), steady->divider_edges()),
+                          changed->last_channel_load(), kRelockTolerance, kRelockHold);
+        std::printf("# %s to %s, icp %d, ctrim %d%s\n", describe(from).c_str(), describe(to).c_str(), codes.icp,
+                    codes.ctrim, seconds < 0 ? ", not relocked within the run" : "");
+        std::printf("relock_%s_ns = %.1f\n", name, (seconds < 0 ? kRelockRunCycles / params.ref_hz : seconds) * 1e9);
+
+        const Response r = step_response(*closed_at(params, to, codes), *closed_at(params, to, codes));
+        std::printf("# %s after the change\n", describe(to).c_str());
+        std::printf("bandwidth_mhz = %.3f\npeaking_db = %.3f\n", r.bandwidth_hz * 1e-6, r.peaking_db);
+    }
+    std::printf("# cpu %.2f s\n", cpu_seconds() - start);
+    return 0;
+}
+
+void usage() {
+    std::fprintf(stderr,
+                 "usage: pllmodel figures PARAMS\n"
+                 "       pllmodel trajectory PARAMS --channel N:K|N --out FILE [options]\n"
+                 "       pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T]\n");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 3) {
+        usage();
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        if (command == "figures" && argc == 3) return figures(argv[2]);
+        if (command == "trajectory") return trajectory(argv[2], parse_options(argc, argv, 3));
+        if (command == "relock") return relock(argv[2], parse_options(argc, argv, 3));
+        usage();
+        return 2;
+    } catch (const ParameterError& e) {
+        std::fprintf(stderr, "pllmodel: %s\n", e.what());
+        return 1;
+    } catch (const UsageError& e) {
+        std::fprintf(stderr, "pllmodel: %s\n", e.what());
+        return 2;
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "pllmodel: %s\n", e.what());
+        return 1;
+    }
+}

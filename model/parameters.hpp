@@ -1,0 +1,69 @@
+// Corner parameters of the loop, as the block benches write them
+#pragma once
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace pllmodel {
+
+struct ParameterError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct FilterValues {
+    double r1 = 0, c1 = 0, c2 = 0, r3 = 0, c3 = 0;
+};
+
+// Monotone cubic (Fritsch-Carlson) through sorted points, straight past both ends
+class MonotoneTable {
+public:
+    MonotoneTable() = default;
+    MonotoneTable(std::vector<double> x, std::vector<double> y);
+    double value(double x) const;
+    double slope(double x) const;
+    double inverse(double y) const;
+    const std::vector<double>& xs() const { return x_; }
+    const std::vector<double>& ys() const { return y_; }
+
+private:
+    std::size_t segment(double x) const;
+    std::vector<double> x_, y_, d_;
+};
+
+struct PumpPoint {
+    double vout, up, down;
+};
+
+struct Parameters {
+    static constexpr int kTrimCodes = 16;
+    static constexpr int kBands = 16;
+    static constexpr int kPresetLevels = 8;
+
+    std::string source;
+    std::string corner;
+    double vdd = 0;
+    double ref_hz = 0;
+    std::array<FilterValues, kTrimCodes> filter{};
+    std::array<MonotoneTable, kBands> vco{};
+    std::map<int, std::vector<PumpPoint>> pump;
+    std::array<double, kPresetLevels> vpre{};
+    double preset_ohms = 0;
+    double pfd_reset_s = 0;
+    double pfd_up_delay_s = 0;
+    double pfd_dn_delay_s = 0;
+    double divider_delay_s = 0;
+
+    double vco_hz(int band, double vctrl) const { return vco.at(band).value(vctrl); }
+    double vco_slope(int band, double vctrl) const { return vco.at(band).slope(vctrl); }
+
+    // Pump currents at any code 0 to 31; an unmeasured code scales the nearest measured one
+    double pump_up(int code, double vout) const;
+    double pump_down(int code, double vout) const;
+};
+
+Parameters read_parameters(const std::string& path);
+
+}  // namespace pllmodel

@@ -1,0 +1,502 @@
+// Unit tests of the loop model
+
+#include <unsupported/Eigen/MatrixFunctions>
+
+#include <unistd.h>
+
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+#include "measure.hpp"
+#include "network.hpp"
+#include "parameters.hpp"
+
+using namespace pllmodel;
+
+namespace {
+
+int failures = 0;
+int checks = 0;
+
+void check(bool ok, const std::string& what) {
+    checks++;
+    if (!ok) {
+        failures++;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& what) {
+    std::ostringstream text;
+    text << what << ": " << value << " against " << expected << " (tolerance " << tolerance << ")";
+    check(std::abs(value - expected) <= tolerance, text.str());
+}
+
+std::string cases_dir;
+std::string example() { return cases_dir + "/example_tt.txt"; }
+
+std::string read_text(const std::string& path) {
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string scratch(const std::string& name, const std::string& text) {
+    const auto dir = std::filesystem::temp_directory_path() / ("pllmodel_tests_" + std::to_string(getpid()));
+    std::filesystem::create_directories(dir);
+    const auto path = (dir / name).string();
+    std::ofstream(path) << text;
+    return path;
+}
+
+// Closed form of vctrl for a constant current into the filter from rest:
+// V(s) = I (1 + s tau1) / (s^2 P(s)), P(s) = C2 (1 + s tau1)(1 + s tau3) + C1 (1 + s tau3) + C3 (1 + s tau1)
+double analytic_vctrl(const FilterValues& f, double amps, double t) {
+    const double tau1 = f.r1 * f.c1, tau3 = f.r3 * f.c3;
+    const double a2 = f.c2 * tau1 * tau3;
+    const double a1 = f.c2 * (tau1 + tau3) + f.c1 * tau3 + f.c3 * tau1;
+    const double a0 = f.c1 + f.c2 + f.c3;
+    const double root = std::sqrt(a1 * a1 - 4 * a2 * a0);
+    const double poles[2] = {(-a1 + root) / (2 * a2), (-a1 - root) / (2 * a2)};
+
+    const double ramp = 1 / a0;
+    const double offset = (tau1 * a0 - a1) / (a0 * a0);
+    double v = ramp * t + offset;
+    for (double p : poles) v += (1 + p * tau1) / (p * p * (2 * a2 * p + a1)) * std::exp(p * t);
+    return amps * v;
+}
+
+const std::vector<double> kTimes{0.3e-9, 1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6};
+
+// Filter
+
+void filter_step_response() {
+    const Parameters params = read_parameters(example());
+    const FilterValues nominal = params.filter[8];
+    const double amps = 20e-6;
+
+    // The network stepped in uneven pieces, as the loop does between events
+    FilterNetwork net(nominal, 0.0);
+    FilterState x;
+    double t = 0;
+    double worst = 0;
+    for (double target : kTimes) {
+        while (t < target) {
+            const double h = std::min(target - t, 37e-12 + 0.013 * t);
+            x = net.at(net.begin(x, amps), h);
+            t += h;
+        }
+        const double expected = analytic_vctrl(nominal, amps, t);
+        worst = std::max(worst, std::abs(x.vctrl - expected) / std::abs(expected));
+        check_near(x.vctrl, expected, 1e-6 * std::abs(expected) + 1e-12, "vctrl at " + std::to_string(t * 1e9) + " ns");
+    }
+    std::printf("filter step response: worst relative error %.2e over %zu times\n", worst, kTimes.size());
+
+    // Against the exponential of the augmented state matrix
+    Eigen::Matrix4d a = Eigen::Matrix4d::Zero();
+    const double g1 = 1 / nominal.r1, g3 = 1 / nominal.r3;
+    a(0, 0) = -(g1 + g3) / nominal.c2;
+    a(0, 1) = g1 / nominal.c2;
+    a(0, 2) = g3 / nominal.c2;
+    a(1, 0) = g1 / nominal.c1;
+    a(1, 1) = -g1 / nominal.c1;
+    a(2, 0) = g3 / nominal.c3;
+    a(2, 2) = -g3 / nominal.c3;
+    a(0, 3) = amps / nominal.c2;
+    for (double when : {2e-9, 50e-9}) {
+        const Eigen::Matrix4d step = (a * when).exp();
+        const FilterState modal = net.at(net.begin(FilterState{}, amps), when);
+        check_near(modal.vctrl, step(2, 3), 1e-9 * std::abs(step(2, 3)), "modal against expm, vctrl");
+        check_near(modal.vin, step(0, 3), 1e-9 * std::abs(step(0, 3)), "modal against expm, vin");
+    }
+
+    // The tolerance above catches any element off by a factor of 2
+    const std::vector<std::pair<std::string, std::function<void(FilterValues&)>>> doubled{
+        {"R1", [](FilterValues& f) { f.r1 *= 2; }}, {"C1", [](FilterValues& f) { f.c1 *= 2; }},
+        {"C2", [](FilterValues& f) { f.c2 *= 2; }}, {"R3", [](FilterValues& f) { f.r3 *= 2; }},
+        {"C3", [](FilterValues& f) { f.c3 *= 2; }}};
+    for (const auto& [name, change] : doubled) {
+        FilterValues wrong = nominal;
+        change(wrong);
+        FilterNetwork model(wrong, 0.0);
+        double gap = 0;
+        for (double when : kTimes) {
+            const double expected = analytic_vctrl(nominal, amps, when);
+            const double got = model.vctrl_at(model.begin(FilterState{}, amps), when);
+            gap = std::max(gap, std::abs(got - expected) / std::abs(expected));
+        }
+        check(gap > 1e-2, name + " doubled must miss the analytic response, gap " + std::to_string(gap));
+    }
+}
+
+void preset_pulls_to_level() {
+    const Parameters params = read_parameters(example());
+    FilterNetwork net(params.filter[8], params.preset_ohms);
+    FilterState x{0.1, 0.1, 0.1};
+    const double level = 0.35;
+    x = net.at(net.begin(x, level / params.preset_ohms), 5e-6);
+    check_near(x.vctrl, level, 1e-6, "preset settles vctrl at vpre");
+    check_near(x.vc1, level, 1e-6, "preset settles C1 at vpre");
+}
+
+// Parameter file
+
+void expect_failure(const std::string& name, const std::string& text, const std::string& needle) {
+    const std::string path = scratch(name, text);
+    try {
+        read_parameters(path);
+        check(false, name + " was accepted");
+    } catch (const ParameterError& e) {
+        const std::string message = e.what();
+        check(message.find(path) != std::string::npos && message.find(needle) != std::string::npos,
+              name + " message '" + message + "' lacks '" + needle + "'");
+    }
+}
+
+std::string replace_line(const std::string& text, const std::string& start, const std::string& with) {
+    std::istringstream lines(text);
+    std::string out, line;
+    bool done = false;
+    while (std::getline(lines, line)) {
+        if (!done && line.rfind(start, 0) == 0) {
+            done = true;
+            if (!with.empty()) out += with + "\n";
+            continue;
+        }
+        out += line + "\n";
+    }
+    check(done, "test file has a line starting '" + start + "'");
+    return out;
+}
+
+int line_of(const std::string& text, const std::string& start) {
+    std::istringstream lines(text);
+    std::string line;
+    for (int n = 1; std::getline(lines, line); n++)
+        if (line.rfind(start, 0) == 0) return n;
+    return 0;
+}
+
+void parameter_reader() {
+    const Parameters params = read_parameters(example());
+    check(params.corner == "tt", "corner name");
+    check_near(params.filter[8].r1, 10e3, 1e-9, "R1 at ctrim 8");
+    check_near(params.filter[8].c1, 16e-12, 1e-16, "C1 at ctrim 8");
+    check_near(params.pfd_reset_s, 60e-12, 1e-18, "reset pulse");
+    check_near(params.pump_up(9, 0.3), 22.5e-6, 0.05e-6, "up current at code 9, 0.3 V");
+    check_near(params.pump_up(10, 0.3), 25e-6, 0.05e-6, "unmeasured code 10 scaled from its neighbour");
+    check(params.pump_up(9, 0.69) < 0.2 * params.pump_up(9, 0.3), "up current falls near the supply");
+    check(params.pump_down(9, 0.01) < 0.2 * params.pump_down(9, 0.3), "down current falls near ground");
+    check(params.vco_hz(0, 0.325) > params.vco_hz(15, 0.325), "band 0 is the fastest");
+
+    const std::string text = read_text(example());
+    const int garbled_line = line_of(text, "pfd_reset_s");
+    expect_failure("garbled.txt", replace_line(text, "pfd_reset_s", "pfd_reset_s 60e-12x"),
+                   ":" + std::to_string(garbled_line) + ": '60e-12x' is not a number");
+    expect_failure("short_row.txt", replace_line(text, "filter  3", "filter 3 10e3 1e-12 1e-13 6e3"),
+                   "takes 6 values, found 5");
+    expect_failure("unknown_key.txt", text + "ripple 3\n", "unknown key 'ripple'");
+    expect_failure("missing_key.txt", replace_line(text, "divider_delay_s", ""), "missing key 'divider_delay_s'");
+    expect_failure("missing_trim.txt", replace_line(text, "filter 15", ""), "trim code 15");
+    expect_failure("unsorted_vco.txt", replace_line(text, "vco  4 0.15", "vco  4 0.95 5e9"), "not sorted");
+    expect_failure("empty.txt", "", "missing key");
+    try {
+        read_parameters(cases_dir + "/nofile.txt");
+        check(false, "a missing file was accepted");
+    } catch (const ParameterError& e) {
+        check(std::string(e.what()).find("nofile.txt") != std::string::npos, "missing file is named");
+    }
+}
+
+void monotone_table() {
+    const MonotoneTable table({0.0, 1.0, 2.0, 3.0}, {0.0, 1.0, 1.1, 4.0});
+    double last = -1;
+    for (double x = 0; x <= 3.0; x += 0.01) {
+        check(table.value(x) >= last, "monotone between points");
+        last = table.value(x);
+    }
+    check_near(table.value(1.0), 1.0, 1e-12, "passes through its points");
+    check_near(table.value(5.0), 4.0 + 2 * 2.9, 1e-12, "holds the end slope above");
+    check_near(table.value(-1.0), -1.0, 1e-12, "holds the end slope below");
+    check_near(table.inverse(table.value(2.5)), 2.5, 1e-9, "inverse");
+}
+
+// Detector
+
+struct Pulse {
+    double up = 0, dn = 0;
+};
+
+Pulse detector_pulses(double ref_at, double div_at) {
+    const Parameters params = read_parameters(example());
+    Detector detector(params.pfd_up_delay_s, params.pfd_dn_delay_s, params.pfd_reset_s);
+    std::vector<std::pair<double, int>> inputs{{ref_at, 0}, {div_at, 1}};
+    std::sort(inputs.begin(), inputs.end());
+    double up_rise = NAN, dn_rise = NAN;
+    Pulse pulse;
+    bool up = false, dn = false;
+    std::size_t next = 0;
+    for (int i = 0; i < 100; i++) {
+        const double input_at = next < inputs.size() ? inputs[next].first : Detector::kNever;
+        const double at = std::min(input_at, detector.next_event());
+        if (at == Detector::kNever) break;
+        if (at == input_at) {
+            if (inputs[next].second == 0) detector.reference_edge(at);
+            else detector.divider_edge(at);
+            next++;
+        } else {
+            detector.process(at);
+        }
+        if (detector.up() && !up) up_rise = at;
+        if (!detector.up() && up) pulse.up = at - up_rise;
+        if (detector.dn() && !dn) dn_rise = at;
+        if (!detector.dn() && dn) pulse.dn = at - dn_rise;
+        up = detector.up();
+        dn = detector.dn();
+    }
+    return pulse;
+}
+
+void detector_pulse_widths() {
+    const double reset = 60e-12;
+    const Pulse lead = detector_pulses(1e-9, 1e-9 + 150e-12);
+    check_near(lead.up, 150e-12 + reset, 1e-15, "reference leading 150 ps: up width");
+    check_near(lead.dn, reset, 1e-15, "reference leading 150 ps: dn width");
+    const Pulse lag = detector_pulses(1e-9 + 70e-12, 1e-9);
+    check_near(lag.dn, 70e-12 + reset, 1e-15, "divider leading 70 ps: dn width");
+    check_near(lag.up, reset, 1e-15, "divider leading 70 ps: up width");
+}
+
+// Closed loop with the stand-in
+
+Loop closed_loop(const Channel& channel, double phase_error) {
+    const Parameters params = read_parameters(example());
+    const Codes codes = table_codes(params, channel.ratio());
+    auto logic = std::make_unique<StandInLogic>();
+    logic->start_closed(channel, static_cast<unsigned>(codes.band), static_cast<unsigned>(codes.icp),
+                        static_cast<unsigned>(codes.ctrim));
+    Loop loop(params, std::move(logic));
+    const double v = codes.vlock;
+    loop.set_filter_state({v, v, v});
+    loop.place_divider_edge(loop.reference_edge_time(0) + phase_error);
+    return loop;
+}
+
+void loop_corrects_phase() {
+    Channel channel;
+    channel.integer = true;
+    channel.n = 18;
+    for (double start : {-100e-12, 100e-12}) {
+        Loop loop = closed_loop(channel, start);
+        loop.run_cycles(3);
+        const double vctrl = loop.filter_state().vctrl;
+        const double initial = loop.vctrl_at_reference().front();
+        // A late divider means a slow oscillator, which up pulses must speed up
+        check(start > 0 ? vctrl > initial : vctrl < initial, "first pulses push vctrl the right way");
+        loop.run_cycles(1000);
+        const auto errors = loop.phase_error_per_reference();
+        check_near(errors.front(), start, 2e-12, "starting phase error as placed");
+        check(std::abs(errors.back()) < 1e-12, "phase error settles, last " + std::to_string(errors.back() * 1e12) + " ps");
+        check(loop.divider_ratios().back() == 18, "integer channel divides by n");
+    }
+}
+
+void fractional_mean_ratio() {
+    Channel channel;
+    channel.n = 18;
+    channel.k = 77;
+    channel.m = 1000;
+    Loop loop = closed_loop(channel, 0);
+    loop.run_cycles(2000);
+    const auto& ratios = loop.divider_ratios();
+    double sum = 0;
+    for (std::size_t i = 1; i < ratios.size(); i++) sum += ratios[i];
+    check_near(sum / (ratios.size() - 1), channel.ratio(), 2e-3, "mean divide ratio of n 18 K 77 M 1000");
+    const double hz = loop.frequency_hz();
+    check_near(hz, channel.ratio() * 250e6, 2e-3 * hz, "locked oscillator frequency");
+}
+
+// The event loop against the continuous linear loop with the same filter, gain and pump current
+void loop_matches_linear_model() {
+    const Parameters params = read_parameters(example());
+    Channel channel;
+    channel.integer = true;
+    channel.n = 18;
+    const Codes codes = table_codes(params, channel.ratio());
+    const double step = 5e-12;
+    const long step_cycle = 20;
+
+    Loop still = closed_loop(channel, 0);
+    Loop stepped = closed_loop(channel, 0);
+    stepped.step_reference(step, step_cycle);
+    still.run_cycles(700);
+    stepped.run_cycles(700);
+    std::vector<double> response;
+    const auto& a = stepped.divider_edges();
+    const auto& b = still.divider_edges();
+    const double from = still.reference_edge_time(step_cycle) - 0.5 * still.reference_period();
+    for (std::size_t j = 0; j < std::min(a.size(), b.size()); j++)
+        if (b[j] >= from) response.push_back((a[j] - b[j]) / step);
+    const Response event = phase_step_response(response, still.reference_period());
+
+    const FilterValues& f = params.filter[codes.ctrim];
+    const double amps = params.pump_up(codes.icp, codes.vlock);
+    const double kvco = params.vco_slope(codes.band, codes.vlock);
+    double bandwidth = 0, peak = 0;
+    for (double hz = 10e3; hz < 100e6; hz += 10e3) {
+        const std::complex<double> s(0, 2 * M_PI * hz);
+        const std::complex<double> in = 1.0 / (s * f.c2 + 1.0 / (f.r1 + 1.0 / (s * f.c1)) + 1.0 / (f.r3 + 1.0 / (s * f.c3)));
+        const std::complex<double> open = amps * kvco * in / (1.0 + s * f.r3 * f.c3) / (channel.ratio() * s);
+        const double gain = std::abs(open / (1.0 + open));
+        peak = std::max(peak, gain);
+        if (gain < M_SQRT1_2) {
+            bandwidth = hz;
+            break;
+        }
+    }
+    std::printf("event loop %.2f MHz %.2f dB, linear loop %.2f MHz %.2f dB\n", event.bandwidth_hz * 1e-6,
+                event.peaking_db, bandwidth * 1e-6, 20 * std::log10(peak));
+    check_near(event.final_value, 1.0, 1e-3, "divider follows a reference step");
+    check_near(event.bandwidth_hz, bandwidth, 0.05 * bandwidth, "bandwidth against the linear loop");
+    check_near(event.peaking_db, 20 * std::log10(peak), 0.15, "peaking against the linear loop");
+}
+
+// The stand-in's modulator against the first bits of the RTL's Icarus trace for K = 77, M = 1000
+void standin_modulator_bits() {
+    const std::vector<int> trace{1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0,
+                                 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1};
+    StandInLogic logic;
+    LogicInputs in;
+    LogicOutputs out;
+    in.rst_n = true;
+    auto reference_cycle = [&] {
+        in.ref = true;
+        logic.eval(in, out);
+        in.ref = false;
+        logic.eval(in, out);
+    };
+    in.reg_write = true;
+    in.reg_addr = kModulus;
+    in.reg_wdata = 1000;
+    reference_cycle();
+    in.reg_write = false;
+    Channel channel;
+    channel.n = 18;
+    channel.k = 77;
+    in.channel = channel.word();
+    in.channel_load = true;
+    reference_cycle();
+
+    std::vector<int> bits;
+    for (std::size_t i = 0; i < trace.size(); i++) {
+        in.div = true;
+        logic.eval(in, out);
+        in.div = false;
+        logic.eval(in, out);
+        bits.push_back(static_cast<int>(out.p) - 2);
+    }
+    check(bits == trace, "stand-in modulator matches the RTL trace");
+
+    in.channel_load = false;
+    reference_cycle();
+    in.reg_read = true;
+    in.reg_addr = kStatus;
+    reference_cycle();
+    check(!Status(out.reg_rdata).reg_error, "legal channel raises no reg_error");
+}
+
+void stopped_reference_raises_lol() {
+    Channel channel;
+    channel.integer = true;
+    channel.n = 18;
+    Loop loop = closed_loop(channel, 0);
+    loop.run_cycles(1300);
+    check(loop.lock() && !loop.lol(), "stand-in locks");
+    loop.oscillator().pinned_hz = channel.ratio() * 250e6 - 10e6;
+    loop.run_cycles(2000);
+    check(!loop.lock() && loop.lol(), "an oscillator pinned 10 MHz short raises lol");
+    check(Status(loop.status()).lol, "STATUS shows lol");
+    check(!loop.lol(), "reading STATUS clears lol");
+
+    Loop stopped = closed_loop(channel, 0);
+    stopped.run_cycles(1300);
+    stopped.stop_reference();
+    stopped.run_cycles(20);
+    check(!stopped.lock() && stopped.lol(), "the watchdog drops lock when the reference stops");
+}
+
+// Figures from synthetic responses
+
+void step_response_figures() {
+    const double period = 4e-9;
+    // Second order with zeta 0.5: peaking 1.249 dB, -3 dB at 1.272 fn
+    const double fn = 5e6, zeta = 0.5, wn = 2 * M_PI * fn, wd = wn * std::sqrt(1 - zeta * zeta);
+    std::vector<double> step;
+    for (int k = 0; k < 2000; k++) {
+        const double t = k * period;
+        step.push_back(1 - std::exp(-zeta * wn * t) * (std::cos(wd * t) + zeta * wn / wd * std::sin(wd * t)));
+    }
+    const Response r = phase_step_response(step, period);
+    check_near(r.bandwidth_hz, 1.272 * fn, 0.03 * 1.272 * fn, "bandwidth of a known second-order response");
+    check_near(r.peaking_db, 1.249, 0.05, "peaking of a known second-order response");
+
+    std::vector<double> slow;
+    const double tau = 1 / (2 * M_PI * 2e6);
+    for (int k = 0; k < 3000; k++) slow.push_back(1 - std::exp(-k * period / tau));
+    const Response first = phase_step_response(slow, period);
+    check_near(first.bandwidth_hz, 2e6, 0.03 * 2e6, "bandwidth of a first-order response");
+    check(first.peaking_db < 0.01, "no peaking in a first-order response");
+}
+
+void settling_figure() {
+    std::vector<double> edges, a, b;
+    for (int j = 0; j < 400; j++) {
+        edges.push_back(j * 4e-9);
+        b.push_back(1e-12 * std::sin(j));
+        a.push_back(b.back() + (j < 100 ? 10e-12 : j == 150 ? 1.5e-12 : 0.2e-12));
+    }
+    check_near(settling_time(edges, a, edges, b, 0, 1e-12, 50), 151 * 4e-9, 1e-15, "settling after the last miss");
+    check_near(settling_time(edges, b, edges, a, 0, 1e-12, 50), 151 * 4e-9, 1e-15, "settling in either order");
+    a[380] = b[380] + 5e-12;
+    check(settling_time(edges, a, edges, b, 0, 1e-12, 50) < 0, "a miss near the end is no settling");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: model_tests CASES_DIR\n");
+        return 2;
+    }
+    cases_dir = argv[1];
+    try {
+        filter_step_response();
+        preset_pulls_to_level();
+        parameter_reader();
+        monotone_table();
+        detector_pulse_widths();
+        loop_corrects_phase();
+        fractional_mean_ratio();
+        loop_matches_linear_model();
+        stopped_reference_raises_lol();
+        standin_modulator_bits();
+        step_response_figures();
+        settling_figure();
+    } catch (const std::exception& e) {
+        std::printf("FAIL unexpected exception: %s\n", e.what());
+        failures++;
+    }
+    std::error_code ignored;
+    std::filesystem::remove_all(std::filesystem::temp_directory_path() / ("pllmodel_tests_" + std::to_string(getpid())), ignored);
+    std::printf("%d checks, %d failures\n", checks, failures);
+    return failures == 0 ? 0 : 1;
+}

@@ -1,0 +1,64 @@
+#include "logic.hpp"
+
+#ifdef PLLMODEL_VERILATED
+
+#include "Vpll_logic.h"
+#include "verilated.h"
+
+namespace pllmodel {
+
+namespace {
+
+class VerilatedLogic : public Logic {
+public:
+    VerilatedLogic() : context_(std::make_unique<VerilatedContext>()) {
+        context_->debug(0);
+        top_ = std::make_unique<Vpll_logic>(context_.get(), "pll_logic");
+    }
+    ~VerilatedLogic() override { top_->final(); }
+
+    void eval(const LogicInputs& in, LogicOutputs& out) override {
+        top_->ref = in.ref;
+        top_->div = in.div;
+        top_->rst_n = in.rst_n;
+        top_->channel = in.channel & 0x3ffff;
+        top_->channel_load = in.channel_load;
+        top_->reg_addr = in.reg_addr & 3;
+        top_->reg_wdata = in.reg_wdata & 0xffff;
+        top_->reg_write = in.reg_write;
+        top_->reg_read = in.reg_read;
+        top_->eval();
+        out.p = top_->p;
+        out.band = top_->band;
+        out.icp = top_->icp;
+        out.ctrim = top_->ctrim;
+        out.vsel = top_->vsel;
+        out.preset = top_->preset;
+        out.force = top_->force;
+        out.lock = top_->lock;
+        out.lol = top_->lol;
+        out.reg_rdata = top_->reg_rdata;
+    }
+
+    std::string name() const override { return "pll_logic, Verilated"; }
+
+private:
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vpll_logic> top_;
+};
+
+}  // namespace
+
+std::unique_ptr<Logic> make_verilated_logic() { return std::make_unique<VerilatedLogic>(); }
+
+}  // namespace pllmodel
+
+#else
+
+namespace pllmodel {
+
+std::unique_ptr<Logic> make_verilated_logic() { return nullptr; }
+
+}  // namespace pllmodel
+
+#endif

@@ -1,0 +1,162 @@
+# Loop model
+
+The loop model is an event-driven simulator of the synthesizer's loop, written in C++17 around the Verilated `pll_logic`. The logic sees the same pins as on the chip, so cold start, band search, both calibrations, lock and channel changes all run through the real RTL. Between events we solve the loop filter exactly and integrate the oscillator phase over the exact `vctrl` trajectory. Every analog number comes from one parameter file per corner, which the block benches write (`benches/blocks.py`). The sources are in `model/`, and `make model` builds `build/model/pllmodel`.
+
+## Loop equations
+
+**Reference.** Edge k rises at (k + 1/2)·T, T = 1/`ref_hz`. A phase step of Δ delays every edge from a chosen cycle on, and a stopped reference has no edges after a chosen cycle.
+
+**Detector.** `up` rises `pfd_up_delay_s` after a reference edge and `dn` rises `pfd_dn_delay_s` after a divider edge. Once both are high, both fall `pfd_reset_s` later. An edge that arrives while its own output is already set, or during the reset, is lost, as in the tri-state flip-flop detector. With equal delays, a reference edge that leads by t gives an `up` pulse of t plus the reset pulse and a `dn` pulse of the reset pulse alone.
+
+**Pump.** The pump current into the filter node is
+
+```
+i = up·Iup(code, vin) − dn·Idn(code, vin)
+```
+
+with Iup and Idn read from the pump tables by linear interpolation in `vin`, the pump output. A code without its own rows is scaled from the nearest measured code. `force` switches the up current on alone and keeps `dn` off. `preset` adds a conductance 1/`preset_ohms` from `vin` to the selected `vpre` level. Because the currents depend on `vin`, a pump pulse is cut into sub-steps of 25 ps, each taking the current at its own midpoint. That keeps a relock that drives `vin` outside the 0.20 to 0.45 V window right.
+
+**Filter.** R1 in series with C1 and C2 across them form the pump node, and R3 leads to C3 at `vctrl`. With x = (vin, vc1, vctrl),
+
+```
+C2·vin'   = i − (vin − vc1)/R1 − (vin − vctrl)/R3 (− (vin − vpre)/Rpre while preset)
+C1·vc1'   = (vin − vc1)/R1
+C3·vctrl' = (vin − vctrl)/R3
+```
+
+which is C·x' = −G·x + e·i. The matrix C^−1/2·G·C^−1/2 is symmetric, so its eigenvectors Q give real modes with V = C^−1/2·Q. Under a constant current each mode z = V^−1·x follows
+
+```
+z(t) = exp(λt)·z(0) + t·φ1(λt)·w,   φ1(u) = (exp(u) − 1)/u,   w = Q^T·C^−1/2·e·i
+```
+
+which is the matrix exponential of the state equations, with the constant input included. One decomposition is kept for each `ctrim` code with the preset open and closed. The unit test checks it against `exp()` of the augmented 4×4 matrix from Eigen's MatrixFunctions and against the closed-form step response.
+
+**Oscillator and divider.** The frequency is f(band, vctrl), a monotone cubic (Fritsch-Carlson) through the band's rows, with the end slopes held outside them. The phase in oscillator cycles is the integral of f over the exact `vctrl(t)` of each interval, taken by four-point Gauss-Legendre quadrature on pieces of at most 0.5 ns. The divider counts n + b cycles, where 16 + `p` is sampled at the count edge. Its output rises `divider_delay_s` later and stays high for 1 ns. The count edge inside an interval is found by Newton steps on the phase, kept inside a bracket. Since the logic updates `p` on the delayed edge, the ratio of each cycle comes from the `p` written one divider cycle before, as in the 2/3 chain.
+
+Events are the reference edges, the detector transitions, the divider's count edges and its output edges. After every pin change the logic is evaluated, and a change of `band`, `icp`, `ctrim`, `vsel`, `preset` or `force` takes effect at that instant.
+
+## Parameter file
+
+One record a line, fields separated by white space, SI units, `#` starts a comment.
+
+| Key | Fields | Rows |
+|---|---|---|
+| `corner` | name | 1 |
+| `vdd` | volts | 1 |
+| `ref_hz` | hertz | 1 |
+| `filter` | CODE R1 C1 C2 R3 C3 | 16, `ctrim` 0 to 15 |
+| `vco` | BAND VCTRL HZ | two or more per band 0 to 15, rising in `vctrl` and frequency |
+| `pump` | CODE VOUT UP_AMPS DOWN_AMPS | for each measured code, `vout` rising from 0 V to `vdd` |
+| `vpre` | LEVEL VOLTS | 8, levels 0 to 7 |
+| `preset_ohms`, `pfd_reset_s`, `pfd_up_delay_s`, `pfd_dn_delay_s`, `divider_delay_s` | value | 1 each |
+
+An unknown key, a missing key or table row, a row with too few or too many fields, a value that is not a number, a duplicate and an unsorted table all stop the model with the file name and line. `tests/cases/model/example_tt.txt` is a test input on the values of the architecture's first cut, not a measurement.
+
+## Commands
+
+Every command prints its figures as `name = value` lines, with comment lines that name the run behind them and its CPU time.
+
+### `pllmodel figures PARAMS`
+
+Every run starts from reset: MODULUS written, the channel loaded, and the logic left to search the band and calibrate until `lock` rises. Its band, `icp`, `ctrim` and lock voltage are printed in a comment.
+
+| Figure | Run |
+|---|---|
+| `bandwidth_mhz`, `peaking_db` | One pair for each channel of the set. The run is made twice on the same modulator bits, with and without a 5 ps reference step 256 cycles after lock, and the difference of the divider edge times over 600 cycles, divided by the step, is the phase step response s(k). The transfer H(f) = Σ (s(k) − s(k−1))·exp(−j2πfkT) gives the peak and the first −3 dB point, both relative to the settled value. |
+| `relock_ns` | Up and down across the window of the band nearest 4.5 GHz, from 0.205 V to 0.445 V and back, with that band forced. The reference run sits on the new channel for 10 µs and then loads it again in the same cycle in which the changed run loads it, so both modulators restart together. Relock is the time from the load to the divider edge after which the two phase errors, matched by divider cycle, stay within 1 ps to the end of the 5 µs record. A run that never settles prints the record length and says so. |
+
+The set contains 4.0 GHz and 5.0 GHz, and the two channels that lock lowest and highest in the window after a cold start. Those lie where the band search moves from one band to the next, so the command first cold-starts a channel either side of the point halfway between the middle frequencies of each pair of neighbouring bands and prints where each locks. A cold start never locks near the window ends, because neighbouring bands overlap by far more than a band step. The ends are reached only by a change inside a band, so we also measure both ends of the relock band, each after a change from the other end once the loop has locked again. A channel that does not lock gets no figures, and the command then exits with an error.
+
+### `pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T]`
+
+This command repeats the relock measurement with the stand-in at fixed codes (by default the table codes of the old channel), and prints `relock_up_ns`, `relock_down_ns` and the bandwidth and peaking after each change. We use it to try the loop's levers on a corner's parameters. It takes under 2 s of CPU.
+
+### `pllmodel trajectory PARAMS --channel N:K|N --out FILE [options]`
+
+This command runs the closed loop from a given state for the closed-loop bench. It uses the stand-in controller at fixed codes (below), with the loop closed from the first cycle, and writes one row per reference cycle: the cycle, the reference edge time in seconds, the phase error (divider edge minus the nearest reference edge) in ps, and `vctrl` at the reference edge.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--channel` | required | `N:K` for a fractional channel, `N` for an integer one |
+| `--modulus` | 1000 | M |
+| `--out` | required | trajectory file |
+| `--cycles` | 300 | reference cycles to run |
+| `--vctrl` | table lock voltage | `vctrl` (C3) at the start |
+| `--vin`, `--vc1` | `--vctrl` | pump node (C2) and C1 at the start |
+| `--frequency` | table | oscillator frequency at the start, by an offset on the band's curve |
+| `--phase-error` | 0 | divider edge minus reference edge of cycle 0, in seconds, set from the starting frequency |
+| `--band`, `--icp`, `--ctrim` | table codes | codes |
+| `--step`, `--step-cycle` | none | reference phase step in seconds (positive is a later reference) and its first cycle |
+| `--bits` | the channel's own modulator | file of 0 and 1 in place of the modulator, one for each divider cycle. The divider takes `p` on the edge after the logic writes it, so the first two divider cycles (from reference edge 0) divide by n and bit i sets cycle i + 2. The run fails if a recorded cycle has no bit. |
+
+For example, the ten-cycle comparison runs the same state twice, with and without `--step 30e-12 --step-cycle 2`, and compares the difference of the two files with the transistor runs.
+
+## Programming interface
+
+`model/loop.hpp` declares the class `Loop`, which the logic bench drives. `make_loop(file)` builds one around `pll_logic` when the program links `build/model/logic_verilated.o` and the Verilated library (see `mk/model.mk`), and around the stand-in when it links `build/model/logic_standin.o`. The rest of the model is `build/model/libpllmodel.a`.
+
+| Call | Action |
+|---|---|
+| `oscillator().kvco_scale`, `.offset_hz`, `.pinned_hz` | Scale the slope about the window middle, offset the frequency, or pin it |
+| `stop_reference()`, `stop_reference(cycle)` | No reference edge from now, or from a given cycle |
+| `step_reference(seconds, cycle)` | Delay every reference edge from a given cycle on |
+| `reset()` | Pulse `rst_n` and wait four cycles for the logic's reset synchronizer |
+| `write_register(address, data)`, `read_register(address)` | One reference cycle each, with `reg_write` or `reg_read` held for it. The read data is taken just before the edge that ends the read, because a STATUS read clears `lol` on that edge. |
+| `load_channel(channel)` | Holds `channel_load` for two reference cycles |
+| `run_cycles(n)`, `run_until(t)` | Run for n reference edges (n periods when the reference is stopped), or to a time |
+| `lock()`, `lol()`, `status()`, `outputs()` | Flags, the STATUS word (`Status` decodes it), and every logic output with the codes |
+| `reference_edges()`, `divider_edges()`, `divider_ratios()`, `phase_error_per_reference()` | Records of the run |
+
+The register map follows `pll_logic` (MODULUS 0, CONTROL 1, TRIM 2, STATUS 3), and `Control` builds the CONTROL word.
+
+## Stand-in controller
+
+`StandInLogic` has the pins and registers of `pll_logic` but no calibration. It holds the preset for 64 reference cycles after the first channel load and then closes the loop at the band and pump code of CONTROL and the trim of TRIM, whatever the override bits say. It carries the bit-exact modulator, the running-count lock detector and the watchdog. It serves the trajectory command, which needs fixed codes and a given bit sequence, the relock command and the unit tests.
+
+## Tests
+
+`make model-test` runs `model/tests/model_tests.cpp`, which checks the following.
+
+- The filter under a constant 20 µA from rest against the closed-form `vctrl` at eight times from 0.3 ns to 1 µs, stepped in uneven pieces, within 1 ppm (each element doubled misses by more than 1%), and against Eigen's matrix exponential.
+- The preset settling every node at `vpre`.
+- The parameter reader on the example file, and its failures on a garbled number, a short row, an unknown key, a missing key, a missing trim row, an unsorted band, an empty file and a missing file, each naming the file and, where there is one, the line.
+- The detector with the reference leading by 150 ps (up 210 ps, dn 60 ps) and the divider leading by 70 ps (dn 130 ps, up 60 ps).
+- The closed loop started 100 ps early and late (right direction of the first correction, settling under 1 ps), the mean divide ratio of n = 18, K = 77, M = 1000, and the stand-in's first 40 bits against the RTL's Icarus trace.
+- The event loop's bandwidth and peaking against the continuous linear loop with the same filter, pump current and tuning slope (within 5% and 0.15 dB).
+- `lol` with the oscillator pinned 10 MHz short, STATUS showing it and clearing it, and the watchdog when the reference stops.
+- Bandwidth and peaking of a known second-order response (ζ = 0.5, 1.249 dB, 1.272·fn) and of a first-order one, and the relock measurement with the two runs in both orders.
+
+It then runs a 100-cycle trajectory with a step and checks that the file has a row for every cycle.
+
+## Figures on the example parameters
+
+`pllmodel figures tests/cases/model/example_tt.txt` with the Verilated `pll_logic` takes 20 s of CPU. These are figures of the test input, not of any corner.
+
+| Channel | Band | icp | ctrim | Lock vctrl | Bandwidth | Peaking |
+|---|---|---|---|---|---|---|
+| integer 16, 4.0 GHz | 11 | 8 | 8 | 0.336 V | 7.89 MHz | 1.13 dB |
+| n 17, K 142, 4.393 GHz | 9 | 9 | 8 | 0.338 V | 8.13 MHz | 1.11 dB |
+| n 19, K 113, 4.889 GHz | 6 | 10 | 8 | 0.281 V | 7.61 MHz | 1.15 dB |
+| integer 20, 5.0 GHz | 6 | 10 | 8 | 0.324 V | 7.79 MHz | 1.14 dB |
+| n 19, K 346, 4.918 GHz, after a change | 8 | 9 | 8 | 0.444 V | 7.94 MHz | 1.12 dB |
+| integer 17, 4.25 GHz, after a change | 8 | 8 | 8 | 0.207 V | 6.33 MHz | 1.31 dB |
+
+The 668 MHz change down the window of band 8 relocks in 1060 ns, over the specification's 1 µs. The same change up is not kept inside the band. The logic predicts the new lock voltage beyond its window and runs the calibration again, so the loop has not relocked at the end of the 5 µs record (`relock_ns = 5000`).
+
+## What sets the relock time
+
+The last picoseconds of a relock settle with the time constant of the filter zero, R1·C1 (160 ns at the nominal trim). Getting from nanoseconds of phase error to 1 ps takes about seven of them, whatever the pump current. `pllmodel relock` on the example parameters (band 8, stand-in) shows this:
+
+| icp | ctrim | R1·C1 | Relock up | Relock down | Bandwidth after the change | Peaking after the change |
+|---|---|---|---|---|---|---|
+| 9 (8 down) | 8 | 160 ns | 1120 ns | 1072 ns | 7.9 and 6.3 MHz | 1.12 and 1.31 dB |
+| 14 | 8 | 160 ns | 1152 ns | 1132 ns | 12.9 and 11.5 MHz | 0.82 and 0.88 dB |
+| 11 | 4 | 120 ns | 808 ns | 764 ns | 9.7 and 8.8 MHz | 1.19 and 1.28 dB |
+| 12 | 2 | 101 ns | 648 ns | 604 ns | 10.6 and 9.6 MHz | 1.28 and 1.37 dB |
+
+So a higher pump current alone does not help. The lever is to move the zero up with the crossover, which keeps the damping, as the architecture's 10 MHz option and fast-lock gear both do.
+
+## What the model does not do
+
+It has no noise, so it gives no jitter and no spurs yet. The pump switches in zero time, and the divider's output high time is a fixed 1 ns, which only the logic sees.
