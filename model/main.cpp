@@ -135,6 +135,32 @@ bool print_response(const Channel& channel, const Response& r) {
     return true;
 }
 
+// Time from the load until the phase errors of the changed run and the steady run stay within the
+// tolerance, matched by divider cycle once their modulator bits are lined up. Negative when they
+// never settle, or when no shift lines the bits up.
+double relock_time(const Loop& changed, const Loop& steady) {
+    constexpr std::size_t kRestartCycles = 32;
+    constexpr int kShiftReach = 4;
+    const double from = changed.last_channel_load();
+    const auto first_after = [from](const Loop& loop) {
+        const auto& edges = loop.divider_edges();
+        return static_cast<std::size_t>(std::lower_bound(edges.begin(), edges.end(), from) - edges.begin());
+    };
+    const std::size_t first_changed = first_after(changed), first_steady = first_after(steady);
+    const auto shift = modulator_shift(changed.divider_ratios(), first_changed, steady.divider_ratios(),
+                                       first_steady, kRestartCycles, kShiftReach);
+    if (!shift) {
+        std::printf("# the two runs' modulator bits never line up after the load\n");
+        return -1;
+    }
+    if (*shift != 0) std::printf("# modulator restarts %+d divider cycles apart, matched by bits\n", *shift);
+    const auto errors_changed = divider_phase_errors(changed.reference_edges(), changed.divider_edges());
+    const auto errors_steady = divider_phase_errors(steady.reference_edges(), steady.divider_edges());
+    return settling_time(changed.divider_edges(), errors_changed, first_changed, errors_steady,
+                         static_cast<std::size_t>(static_cast<long>(first_steady) + *shift), from, kRelockTolerance,
+                         kRelockHold);
+}
+
 // Relock from one end of a band's window to the other, against a run that has locked on the new
 // channel and loads it again in the same cycle
 double relock_run(const Parameters& params, const Channel& from, const Channel& to, int band) {
@@ -158,10 +184,7 @@ double relock_run(const Parameters& params, const Channel& from, const Channel& 
     print_codes(*changed, to);
     if (reopened) std::printf("# the logic opened the loop after the change to calibrate again\n");
 
-    const auto errors_changed = divider_phase_errors(changed->reference_edges(), changed->divider_edges());
-    const auto errors_steady = divider_phase_errors(steady->reference_edges(), steady->divider_edges());
-    return settling_time(changed->divider_edges(), errors_changed, steady->divider_edges(), errors_steady,
-                         changed->last_channel_load(), kRelockTolerance, kRelockHold);
+    return relock_time(*changed, *steady);
 }
 
 int figures(const std::string& path) {
@@ -218,10 +241,8 @@ int figures(const std::string& path) {
 
     // Both ends of one band's window, reached by a change inside the band from the other end
     const int band = nearest_band(params, 4.5e9);
-    const double low_hz = params.vco_hz(band, Loop::kWindowLow + kRelockMargin);
-    const double high_hz = params.vco_hz(band, Loop::kWindowHigh - kRelockMargin);
-    const Channel bottom = channel_near(low_hz / params.ref_hz, kModulus);
-    const Channel top = channel_near(high_hz / params.ref_hz, kModulus);
+    const Channel bottom = channel_in_window(params, band, Loop::kWindowLow + kRelockMargin, kModulus);
+    const Channel top = channel_in_window(params, band, Loop::kWindowHigh - kRelockMargin, kModulus);
     std::printf("# window ends of band %d, each after a change from the other end\n", band);
     complete &= print_response(top, bandwidth_run(params, top, table_codes(params, bottom.ratio(), band), &bottom));
     complete &= print_response(bottom, bandwidth_run(params, bottom, table_codes(params, top.ratio(), band), &top));
@@ -383,8 +404,8 @@ int relock(const std::string& path, const Options& options) {
     const double start = cpu_seconds();
     const int band = static_cast<int>(options.number("band", nearest_band(params, 4.5e9)));
     if (band < 0 || band >= Parameters::kBands) throw UsageError("--band takes 0 to 15");
-    const Channel bottom = channel_near(params.vco_hz(band, Loop::kWindowLow + kRelockMargin) / params.ref_hz, kModulus);
-    const Channel top = channel_near(params.vco_hz(band, Loop::kWindowHigh - kRelockMargin) / params.ref_hz, kModulus);
+    const Channel bottom = channel_in_window(params, band, Loop::kWindowLow + kRelockMargin, kModulus);
+    const Channel top = channel_in_window(params, band, Loop::kWindowHigh - kRelockMargin, kModulus);
     std::printf("# model run: pllmodel relock, corner %s, parameters %s, stand-in at fixed codes, band %d\n",
                 params.corner.c_str(), path.c_str(), band);
 
@@ -398,10 +419,7 @@ int relock(const std::string& path, const Options& options) {
             loop->load_channel(to);
             loop->run_cycles(kRelockRunCycles);
         }
-        const double seconds =
-            settling_time(changed->divider_edges(), divider_phase_errors(changed->reference_edges(), changed->divider_edges()),
-                          steady->divider_edges(), divider_phase_errors(steady->reference_edges(), steady->divider_edges()),
-                          changed->last_channel_load(), kRelockTolerance, kRelockHold);
+        const double seconds = relock_time(*changed, *steady);
         std::printf("# %s to %s, icp %d, ctrim %d%s\n", describe(from).c_str(), describe(to).c_str(), codes.icp,
                     codes.ctrim, seconds < 0 ? ", not relocked within the run" : "");
         std::printf("relock_%s_ns = %.1f\n", name, (seconds < 0 ? kRelockRunCycles / params.ref_hz : seconds) * 1e9);

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <stdexcept>
 
 #include "loop.hpp"
 
@@ -61,9 +62,18 @@ std::vector<double> divider_phase_errors(const std::vector<double>& reference_ed
 double settling_time(const std::vector<double>& edges_a, const std::vector<double>& errors_a,
                      const std::vector<double>& edges_b, const std::vector<double>& errors_b,
                      double from, double tolerance, std::size_t hold) {
-    const auto first_a = std::lower_bound(edges_a.begin(), edges_a.end(), from) - edges_a.begin();
-    const auto first_b = std::lower_bound(edges_b.begin(), edges_b.end(), from) - edges_b.begin();
-    const std::size_t count = std::min(edges_a.size() - first_a, edges_b.size() - first_b);
+    const std::size_t first_a = std::lower_bound(edges_a.begin(), edges_a.end(), from) - edges_a.begin();
+    const std::size_t first_b = std::lower_bound(edges_b.begin(), edges_b.end(), from) - edges_b.begin();
+    if (errors_b.size() != edges_b.size()) throw std::invalid_argument("settling_time: edges and errors differ in length");
+    return settling_time(edges_a, errors_a, first_a, errors_b, first_b, from, tolerance, hold);
+}
+
+double settling_time(const std::vector<double>& edges_a, const std::vector<double>& errors_a, std::size_t first_a,
+                     const std::vector<double>& errors_b, std::size_t first_b, double from, double tolerance,
+                     std::size_t hold) {
+    if (errors_a.size() != edges_a.size()) throw std::invalid_argument("settling_time: edges and errors differ in length");
+    if (first_a > edges_a.size() || first_b > errors_b.size()) return -1;
+    const std::size_t count = std::min(edges_a.size() - first_a, errors_b.size() - first_b);
     if (count <= hold) return -1;
 
     std::size_t last_miss = 0;
@@ -78,6 +88,27 @@ double settling_time(const std::vector<double>& edges_a, const std::vector<doubl
     if (!missed) return edges_a[first_a] - from;
     if (last_miss + hold >= count) return -1;
     return edges_a[first_a + last_miss + 1] - from;
+}
+
+std::optional<int> modulator_shift(const std::vector<int>& ratios_a, std::size_t first_a,
+                                   const std::vector<int>& ratios_b, std::size_t first_b, std::size_t skip,
+                                   int reach) {
+    constexpr std::size_t kLeast = 100;
+    for (int distance = 0; distance <= reach; distance++) {
+        for (int d : {distance, -distance}) {
+            const long start_b = static_cast<long>(first_b) + d;
+            if (start_b < 0 || first_a > ratios_a.size() || static_cast<std::size_t>(start_b) > ratios_b.size())
+                continue;
+            const std::size_t count =
+                std::min(ratios_a.size() - first_a, ratios_b.size() - static_cast<std::size_t>(start_b));
+            if (count < skip + kLeast) continue;
+            bool same = true;
+            for (std::size_t i = skip; i < count && same; i++) same = ratios_a[first_a + i] == ratios_b[start_b + i];
+            if (same) return d;
+            if (distance == 0) break;
+        }
+    }
+    return std::nullopt;
 }
 
 Channel channel_near(double ratio, int modulus) {
@@ -96,6 +127,32 @@ Channel channel_near(double ratio, int modulus) {
     channel.n = static_cast<int>(std::lround(ratio));
     channel.k = 0;
     return channel;
+}
+
+Channel channel_in_window(const Parameters& params, int band, double volts, int modulus) {
+    const auto& curve = params.vco.at(band);
+    const double ratio = curve.value(volts) / params.ref_hz;
+    const int kmax = 2 * modulus / 5;
+    std::vector<Channel> candidates;
+    for (int n = 16; n <= 20; n++) {
+        Channel c;
+        c.integer = true;
+        c.n = n;
+        c.m = modulus;
+        candidates.push_back(c);
+        if (n == 20) break;
+        c.integer = false;
+        c.k = std::clamp(static_cast<int>(std::lround((ratio - n - 0.5) * 2 * modulus)), -kmax, kmax);
+        candidates.push_back(c);
+    }
+    Channel best = channel_near(ratio, modulus);
+    double best_distance = INFINITY;
+    for (const Channel& c : candidates) {
+        const double v = curve.inverse(c.ratio() * params.ref_hz);
+        if (v < Loop::kWindowLow || v > Loop::kWindowHigh) continue;
+        if (std::abs(v - volts) < best_distance) best_distance = std::abs(v - volts), best = c;
+    }
+    return best;
 }
 
 int nearest_band(const Parameters& params, double hz) {

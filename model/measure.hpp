@@ -1,6 +1,7 @@
 // Loop figures from recorded edges, and codes read off the parameter tables
 #pragma once
 
+#include <optional>
 #include <vector>
 
 #include "logic.hpp"
@@ -29,8 +30,26 @@ double settling_time(const std::vector<double>& edges_a, const std::vector<doubl
                      const std::vector<double>& edges_b, const std::vector<double>& errors_b,
                      double from, double tolerance, std::size_t hold);
 
+// The same from given first edges, errors_a[first_a + j] against errors_b[first_b + j]
+double settling_time(const std::vector<double>& edges_a, const std::vector<double>& errors_a, std::size_t first_a,
+                     const std::vector<double>& errors_b, std::size_t first_b, double from, double tolerance,
+                     std::size_t hold);
+
+// Shift d within +-reach for which ratios_b[first_b + d + i] equals ratios_a[first_a + i] for every
+// i from skip to the end of the shorter record, the smallest |d| first. A new channel reaches each
+// run's divider domain through its own synchronizer, so two runs loaded in the same reference cycle
+// can restart their modulators one divider cycle apart. Empty when no shift matches.
+std::optional<int> modulator_shift(const std::vector<int>& ratios_a, std::size_t first_a,
+                                   const std::vector<int>& ratios_b, std::size_t first_b, std::size_t skip,
+                                   int reach);
+
 // Nearest channel to a divide ratio: fractional at M when the fraction is accepted, else integer
 Channel channel_near(double ratio, int modulus);
+
+// Accepted channel whose lock voltage in a band is nearest the given one, among those that lock
+// inside the window. channel_near can return an integer channel outside the window when the
+// ratio falls in the gap between it and the fractional range.
+Channel channel_in_window(const Parameters& params, int band, double volts, int modulus);
 
 // Codes that the logic's calibration aims at, taken straight from the tables
 struct Codes {
@@ -41,8 +60,8 @@ struct Codes {
     double vlock = 0;
 };
 
-constexpr double kTargetCrossoverHz = 5.3e6;
-constexpr double kNominalZeroSeconds = 10e3 * 16e-12;
+constexpr double kTargetCrossoverHz = 7.0e6;
+constexpr double kNominalZeroSeconds = 120e-9;
 
 int nearest_band(const Parameters& params, double hz);
 Codes table_codes(const Parameters& params, double ratio);

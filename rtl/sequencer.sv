@@ -4,8 +4,9 @@
 // at a vpre level, it finds the band by counting divider edges, counts two vpre levels around
 // the predicted lock voltage to set the pump code from the local tuning slope, and trims the
 // filter from the held step that a short forced pump burst leaves. It then closes the loop and
-// leaves lock to the lock detector. A channel change whose lock voltage stays inside the window
-// of the band in use only reloads the divider.
+// leaves lock to the lock detector. The counts at the lowest and highest vpre level give the
+// span of the band in use, and a channel change whose target lies inside it only reloads the
+// divider.
 module sequencer
   import modulator_pkg::*;
 #(
@@ -60,6 +61,7 @@ module sequencer
   localparam int BAND_WAIT_CYCLES   = 16;
   localparam int BAND_COUNT_CYCLES  = 512;
   localparam int GAIN_COUNT_CYCLES  = 8192;
+  localparam int END_COUNT_CYCLES   = 2048;
   localparam int BURST_CYCLES       = 48;
   localparam int HOLD_CYCLES        = 1024;
   localparam int RC_COUNT_CYCLES    = 12288;
@@ -68,12 +70,16 @@ module sequencer
   // Levels and codes
   localparam logic [2:0] MIDDLE_LEVEL = 3'd3;
   localparam logic [2:0] TOP_PAIR_LEVEL = 3'd5;
+  localparam logic [2:0] TOP_LEVEL = 3'd7;
   localparam logic [3:0] START_BAND = 4'd8;
   localparam logic [3:0] NOMINAL_TRIM = 4'd8;
   localparam logic [4:0] BURST_CODE = 5'd1;
 
   // Target crossover Icp*R1*Kvco/(2*pi*N) in kHz, which sets the pump code
-  localparam int CROSSOVER_KHZ = 5700;
+  localparam int CROSSOVER_KHZ = 7000;
+
+  // Target filter zero R1*C1 in ns, against 160 ns for 10 kOhm and 16 pF
+  localparam int ZERO_TARGET_NS = 120;
 
   // Pump code = GAIN_SCALE * N / S, with S the count over 8192 cycles times n per vpre level:
   // GAIN_SCALE = 2*pi*f_c * (0.24 V / 7) * 8192 / (10 kOhm * 2.5 uA * 250 MHz), pi as 355/113.
@@ -85,10 +91,19 @@ module sequencer
   localparam int LEVEL_COUNT = 197;
 
   // Trim law 90 + 11 c (in 1/150 of the smallest capacitance) against
-  // (90 + 11 c_used) * RC_SCALE/1024 * (2 C_held - 3 C_low) / S_raw
+  // (90 + 11 c_used) * RC_SCALE/1024 * (2 C_held - 3 C_low) / S_raw, where 402/1024 would
+  // bring R1*C1 to 160 ns
   localparam int TRIM_BASE = 90;
   localparam int TRIM_STEP = 11;
-  localparam int RC_SCALE = 402;
+  localparam int RC_SCALE = (402 * ZERO_TARGET_NS + 80) / 160;
+
+  // Gain calibration counts, window ends first
+  typedef enum logic [1:0] {
+    COUNT_TOP,
+    COUNT_BOTTOM,
+    COUNT_UPPER,
+    COUNT_LOWER
+  } gain_phase_t;
 
   typedef enum logic [4:0] {
     IDLE,
@@ -117,6 +132,8 @@ module sequencer
     CLOSE_WAIT,
     CLOSED,
     CHANGE_PRODUCTS,
+    CHANGE_HIGH,
+    CHANGE_ABOVE,
     CHANGE_DECIDE,
     CHANGE_WAIT,
     FAIL
@@ -157,8 +174,12 @@ module sequencer
 
   // Gain and RC calibration
   logic               [2:0] level, vsel_work;
-  logic                     count_high;
+  gain_phase_t              gain_phase;
   logic              [15:0] count_high_value, count_low_value;
+  logic              [15:0] count_top_value, count_bottom_value;
+  logic signed       [22:0] keep_low, keep_high;
+  logic signed       [22:0] high_scaled, upper_slope, lower_slope, gain_slope;
+  logic               [2:0] gain_levels;
   logic signed       [17:0] slope_raw;
   logic signed       [22:0] slope_scaled;
   logic signed       [22:0] low_scaled;
@@ -208,14 +229,16 @@ module sequencer
   end
 
   // Arithmetic shared by the steps below, all signed and 40 bits wide
-  logic signed [39:0] scale_d_wide, ratio_wide, level_wide, trim_used_wide;
+  logic signed [39:0] scale_d_wide, ratio_wide, trim_used_wide;
   logic signed [39:0] count_wide, count_low_wide, slope_raw_wide;
-  logic signed [39:0] level_unit, target_g_d, low_g_d, slope_g_d, trim_unit, trim_base_term;
+  logic signed [39:0] level_unit, target_g_d, trim_unit, trim_base_term;
   logic signed [39:0] rc_delta, rc_right, gain_target;
+  logic signed [39:0] operand_d, low_product;
+  logic signed [22:0] operand;
+  logic               target_above;
 
   assign scale_d_wide   = 40'(scale_d);
   assign ratio_wide     = 40'(ratio_num);
-  assign level_wide     = 40'(level);
   assign trim_used_wide = 40'(TRIM_BASE) + 40'(TRIM_STEP) * 40'(ctrim);
   assign count_wide     = 40'(window_count);
   assign count_low_wide = 40'(count_low_value);
@@ -223,13 +246,35 @@ module sequencer
 
   assign level_unit     = 40'(LEVEL_COUNT) * scale_d_wide;
   assign target_g_d     = ratio_wide <<< 13;
-  assign low_g_d        = 40'(low_scaled) * scale_d_wide;
-  assign slope_g_d      = 40'(slope_scaled) * scale_d_wide;
   assign gain_target    = 40'(GAIN_SCALE) * ratio_wide;
   assign trim_unit      = 40'(TRIM_STEP * 1024) * slope_raw_wide;
   assign trim_base_term = 40'(TRIM_BASE * 1024) * slope_raw_wide;
   assign rc_delta       = 2 * count_wide - 3 * count_low_wide;
   assign rc_right       = 40'(RC_SCALE) * trim_used_wide * rc_delta;
+
+  // One multiplier by D, shared by the steps that compare counts with the target
+  always_comb begin
+    case (state)
+      GAIN_START:      operand = gain_slope;
+      RC_CHECK:        operand = slope_scaled;
+      CHANGE_PRODUCTS: operand = keep_low;
+      CHANGE_HIGH:     operand = keep_high;
+      CHANGE_ABOVE:    operand = high_scaled;
+      default:         operand = low_scaled;
+    endcase
+  end
+  assign operand_d = 40'(operand) * scale_d_wide;
+
+  // Window ends scaled to the 8192-cycle counts, widened by an eighth of the span either side
+  logic signed [22:0] top_scaled, bottom_scaled, span_eighth;
+  assign top_scaled    = ($signed({7'd0, count_top_value}) * 23'(target_n)) <<< 2;
+  assign bottom_scaled = ($signed({7'd0, count_bottom_value}) * 23'(target_n)) <<< 2;
+  assign span_eighth   = (top_scaled - bottom_scaled) >>> 3;
+
+  logic signed [22:0] low_scaled_now, high_scaled_now, slope_scaled_now;
+  assign low_scaled_now   = $signed({7'd0, count_low_value}) * 23'(target_n);
+  assign high_scaled_now  = $signed({7'd0, count_high_value}) * 23'(target_n);
+  assign slope_scaled_now = 23'(slope_raw) * 23'(target_n);
 
   // Search error D*n*C - 512*(n*D + F), positive when the band is too fast
   logic signed [31:0] error_now, scale_dn_wide, band_count_wide;
@@ -276,9 +321,20 @@ module sequencer
       band_fail_limit  <= '0;
       level            <= MIDDLE_LEVEL;
       vsel_work        <= MIDDLE_LEVEL;
-      count_high       <= 1'b0;
+      gain_phase       <= COUNT_TOP;
       count_high_value <= '0;
       count_low_value  <= '0;
+      count_top_value  <= '0;
+      count_bottom_value <= '0;
+      keep_low         <= '0;
+      keep_high        <= '0;
+      high_scaled      <= '0;
+      low_product      <= '0;
+      target_above     <= 1'b0;
+      upper_slope      <= '0;
+      lower_slope      <= '0;
+      gain_slope       <= '0;
+      gain_levels      <= 3'd1;
       slope_raw        <= '0;
       slope_scaled     <= '0;
       low_scaled       <= '0;
@@ -311,7 +367,8 @@ module sequencer
 
       // A new channel interrupts any step but the ones that wait on the handshake
       if ((pending || channel_new) && state != SETUP && state != CLOSE_WAIT &&
-          state != CHANGE_WAIT && state != CHANGE_PRODUCTS && state != CHANGE_DECIDE &&
+          state != CHANGE_WAIT && state != CHANGE_PRODUCTS && state != CHANGE_HIGH &&
+          state != CHANGE_ABOVE && state != CHANGE_DECIDE &&
           !(retune && (state == GAIN_START || state == GAIN_CODE || state == GAIN_CHECK))) begin
         pending        <= 1'b0;
         target_integer <= channel_integer;
@@ -436,46 +493,71 @@ module sequencer
               work_remainder <= work_remainder - level_unit;
               level          <= level + 1'b1;
             end else begin
-              vsel_work  <= level + 1'b1;
-              count_high <= 1'b1;
+              vsel_work  <= TOP_LEVEL;
+              gain_phase <= COUNT_TOP;
               timer      <= cycles(SETTLE_CYCLES);
               state      <= GAIN_SETTLE;
             end
 
-          // Gain calibration, upper level first so that the lower one is held for the burst
+          // Gain calibration: both window ends, then the upper level of the pair and the lower one,
+          // which stays held for the burst
           GAIN_SETTLE:
             if (timer == '0) begin
-              timer        <= cycles(GAIN_COUNT_CYCLES);
+              if (gain_phase == COUNT_TOP || gain_phase == COUNT_BOTTOM)
+                timer <= cycles(END_COUNT_CYCLES);
+              else
+                timer <= cycles(GAIN_COUNT_CYCLES);
               window_start <= divider_count;
               state        <= GAIN_COUNT;
             end
 
           GAIN_COUNT:
             if (timer == '0) begin
-              if (count_high) begin
-                count_high_value <= count_now;
-                count_high       <= 1'b0;
-                vsel_work        <= level;
-                timer            <= cycles(SETTLE_CYCLES);
-                state            <= GAIN_SETTLE;
-              end else begin
-                count_low_value <= count_now;
-                slope_raw       <= $signed({2'b00, count_high_value}) - $signed({2'b00, count_now});
-                state           <= GAIN_PRODUCTS;
-              end
+              timer <= cycles(SETTLE_CYCLES);
+              state <= GAIN_SETTLE;
+              case (gain_phase)
+                COUNT_TOP: begin
+                  count_top_value <= count_now;
+                  vsel_work       <= '0;
+                  gain_phase      <= COUNT_BOTTOM;
+                end
+                COUNT_BOTTOM: begin
+                  count_bottom_value <= count_now;
+                  vsel_work          <= level + 1'b1;
+                  gain_phase         <= COUNT_UPPER;
+                end
+                COUNT_UPPER: begin
+                  count_high_value <= count_now;
+                  vsel_work        <= level;
+                  gain_phase       <= COUNT_LOWER;
+                end
+                default: begin
+                  count_low_value <= count_now;
+                  slope_raw       <= $signed({2'b00, count_high_value}) - $signed({2'b00, count_now});
+                  state           <= GAIN_PRODUCTS;
+                end
+              endcase
             end
 
           GAIN_PRODUCTS: begin
-            slope_scaled <= 23'(slope_raw) * 23'(target_n);
-            low_scaled   <= $signed({7'd0, count_low_value}) * 23'(target_n);
+            slope_scaled <= slope_scaled_now;
+            low_scaled   <= low_scaled_now;
+            high_scaled  <= high_scaled_now;
+            upper_slope  <= top_scaled - high_scaled_now;
+            lower_slope  <= low_scaled_now - bottom_scaled;
+            gain_slope   <= slope_scaled_now;
+            gain_levels  <= 3'd1;
+            keep_low     <= bottom_scaled - span_eighth;
+            keep_high    <= top_scaled + span_eighth;
             state        <= GAIN_START;
           end
 
-          // Nearest pump code by repeated subtraction, stopped past 31
+          // Nearest pump code by repeated subtraction, stopped past 31. The slope is taken over
+          // gain_levels vpre steps.
           GAIN_START: begin
-            work_remainder <= 2 * gain_target + slope_g_d;
-            work_step      <= 2 * slope_g_d;
-            code_count     <= slope_raw > 0 ? 6'd0 : 6'd32;
+            work_remainder <= 2 * 40'(gain_levels) * gain_target + operand_d;
+            work_step      <= 2 * operand_d;
+            code_count     <= gain_slope > 0 ? 6'd0 : 6'd32;
             state          <= GAIN_CODE;
           end
 
@@ -531,6 +613,7 @@ module sequencer
             end
 
           RC_PRODUCTS: begin
+            low_product    <= operand_d;
             work_remainder <= 2 * (rc_right - trim_base_term) + trim_unit;
             work_step      <= 2 * trim_unit;
             trim_count     <= '0;
@@ -564,7 +647,7 @@ module sequencer
               else
                 trim_work <= 4'(trim_count);
               preset_work <= 1'b1;
-              if (2 * target_g_d >= 2 * low_g_d + slope_g_d)
+              if (2 * target_g_d >= 2 * low_product + operand_d)
                 vsel_work <= level + 1'b1;
               timer <= cycles(SETTLE_CYCLES);
               state <= CLOSE_PRESET;
@@ -616,16 +699,36 @@ module sequencer
               state <= START;
           end
 
-          // Channel change: predicted lock level of the new target on the band in use
+          // Channel change: the new target against the span of the band in use
           CHANGE_PRODUCTS: begin
-            work_remainder <= target_g_d - low_g_d;
-            work_step      <= slope_g_d;
-            state          <= CHANGE_DECIDE;
+            work_remainder <= target_g_d - operand_d;
+            state          <= CHANGE_HIGH;
+          end
+
+          CHANGE_HIGH: begin
+            work_step <= operand_d - target_g_d;
+            state     <= CHANGE_ABOVE;
+          end
+
+          CHANGE_ABOVE: begin
+            target_above <= target_g_d > operand_d;
+            state        <= CHANGE_DECIDE;
           end
 
           CHANGE_DECIDE: begin
-            if (work_remainder >= -(level_wide * work_step) &&
-                work_remainder <= (7 - level_wide) * work_step && transfer_idle) begin
+            if (work_remainder >= 0 && work_step >= 0 && transfer_idle) begin
+              // Slope nearest the new lock voltage: the calibrated pair, or the chord from it to
+              // the window end on the side of the target
+              if (target_above) begin
+                gain_slope  <= upper_slope;
+                gain_levels <= 3'd6 - level;
+              end else if (target_g_d < operand_d && level != '0) begin
+                gain_slope  <= lower_slope;
+                gain_levels <= level;
+              end else begin
+                gain_slope  <= slope_scaled;
+                gain_levels <= 3'd1;
+              end
               divider_frac    <= !target_integer;
               divider_n       <= target_n;
               divider_k       <= target_k;

@@ -11,6 +11,7 @@
 #include <fstream>
 #include <functional>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -468,6 +469,52 @@ void settling_figure() {
     check_near(settling_time(edges, b, edges, a, 0, 1e-12, 50), 151 * 4e-9, 1e-15, "settling in either order");
     a[380] = b[380] + 5e-12;
     check(settling_time(edges, a, edges, b, 0, 1e-12, 50) < 0, "a miss near the end is no settling");
+    a[380] = b[380];
+    std::vector<double> late = b;
+    late.insert(late.begin(), 0.0);
+    check_near(settling_time(edges, a, 0, late, 1, 0, 1e-12, 50), 151 * 4e-9, 1e-15, "settling with given first edges");
+    bool thrown = false;
+    try {
+        settling_time(edges, a, edges, std::vector<double>(b.begin(), b.end() - 1), 0, 1e-12, 50);
+    } catch (const std::invalid_argument&) {
+        thrown = true;
+    }
+    check(thrown, "errors shorter than their edges are refused");
+}
+
+// Window ends of a band whose bottom falls between integer n = 17 and the fractional range of n = 17
+void window_channels() {
+    Parameters params = read_parameters(example());
+    params.vco[8] = MonotoneTable({0.1, 0.45}, {4.30e9 - 2.2e9 * 0.105, 4.30e9 + 2.2e9 * 0.245});
+    const Channel near = channel_near(4.30e9 / params.ref_hz, 1000);
+    check(near.integer && near.n == 17, "the nearest channel of all is integer n 17, outside the window");
+    const Channel bottom = channel_in_window(params, 8, 0.205, 1000);
+    check(!bottom.integer && bottom.n == 17 && bottom.k == -400, "window bottom takes n 17, K -400 inside the window");
+    const Channel top = channel_in_window(params, 8, 0.445, 1000);
+    const double v = params.vco[8].inverse(top.ratio() * params.ref_hz);
+    check(v >= 0.43 && v <= 0.45, "window top locks within 20 mV of it");
+}
+
+// Modulator bits of two runs that restart one divider cycle apart
+void modulator_alignment() {
+    std::vector<int> a, b;
+    unsigned state = 12345;
+    for (int j = 0; j < 600; j++) {
+        state = state * 1103515245u + 12345u;
+        a.push_back(j < 8 ? 17 : 19 + static_cast<int>((state >> 16) & 1));
+    }
+    b = a;
+    b.insert(b.begin(), 20);
+    const auto forward = modulator_shift(a, 5, b, 5, 32, 4);
+    const auto backward = modulator_shift(b, 5, a, 5, 32, 4);
+    check(forward && *forward == 1, "modulator shift of a run one cycle late");
+    check(backward && *backward == -1, "modulator shift in the other order");
+    const std::vector<int> steady(600, 17);
+    const auto integer = modulator_shift(steady, 0, steady, 5, 32, 4);
+    check(integer && *integer == 0, "integer channels need no shift");
+    std::vector<int> other = a;
+    other[300] = other[300] == 19 ? 20 : 19;
+    check(!modulator_shift(a, 0, other, 0, 32, 4), "bits that never line up give no shift");
 }
 
 }  // namespace
@@ -491,6 +538,8 @@ int main(int argc, char** argv) {
         standin_modulator_bits();
         step_response_figures();
         settling_figure();
+        modulator_alignment();
+        window_channels();
     } catch (const std::exception& e) {
         std::printf("FAIL unexpected exception: %s\n", e.what());
         failures++;

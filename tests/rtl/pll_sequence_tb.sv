@@ -21,7 +21,7 @@ module pll_sequence_tb;
   localparam real R1 = 10.0e3;
   localparam real C1 = 16.0e-12;
   localparam real C2 = 0.32e-12;
-  localparam real GAIN_TARGET = 2.0 * 3.14159265 * 5.7e6 / R1;
+  localparam real GAIN_TARGET = 2.0 * 3.14159265 * 7.0e6 / R1;
 
   logic        ref_clock = 1'b0;
   logic        div_clock = 1'b0;
@@ -282,6 +282,7 @@ module pll_sequence_tb;
   logic [15:0] status;
   bit          locked;
   int          lock_band;
+  int          rate_start;
   logic  [3:0] tilt_bands[2] = '{4'd7, 4'd9};
 
   initial begin
@@ -295,7 +296,7 @@ module pll_sequence_tb;
     check("start-up locks", locked);
     check("start-up gain within 10%", gain_error(ratio(0, 18, 77)) < 0.1 &&
                                       gain_error(ratio(0, 18, 77)) > -0.1);
-    check("start-up trim nominal", ctrim >= 7 && ctrim <= 9);
+    check("start-up trim nominal", ctrim >= 3 && ctrim <= 5);
     check("start-up no lol", !lol);
     read_status(status);
     check("start-up status", status[4:0] == 5'b00001 && status[8:5] == band &&
@@ -392,7 +393,7 @@ module pll_sequence_tb;
     report("passives x1.2", ratio(0, 18, 77));
     read_status(status);
     check("slow passives lock", locked);
-    check("slow passives trim", ctrim >= 2 && ctrim <= 4 && !status[4]);
+    check("slow passives trim", ctrim <= 1 && !status[4]);
 
     res_scale = 0.8;
     cap_scale = 0.8;
@@ -402,7 +403,7 @@ module pll_sequence_tb;
     report("passives x0.8", ratio(0, 18, 77));
     read_status(status);
     check("fast passives lock", locked);
-    check("fast passives trim at the end", ctrim == 15 && status[4]);
+    check("fast passives trim", ctrim >= 10 && ctrim <= 12 && !status[4]);
     res_scale = 1.0;
     cap_scale = 1.0;
 
@@ -445,6 +446,25 @@ module pll_sequence_tb;
                       gain_error(ratio(0, 18, 77))),
             gain_error(ratio(0, 18, 77)) < 0.1 && gain_error(ratio(0, 18, 77)) > -0.1);
     end
+
+    // Change from 0.39 V to 0.22 V, near the bottom of the window, with the slope falling by 25%
+    // across it. A straight line through the calibrated pair puts this target at 0.18 V.
+    slope_tilt = -0.25;
+    restart();
+    write(2'd1, {3'b000, 5'd0, 4'd9, 4'b0100});
+    load(1'b0, 18, 77);
+    wait_lock(400, locked);
+    lock_band = band;
+    load(1'b0, 16, -300);
+    wait_lock(60, locked);
+    report("window bottom after a change, slope falling 25%", ratio(0, 16, -300));
+    check("change to the window bottom relocks", locked);
+    check("change to the window bottom keeps the band", band == lock_band && !preset_seen);
+    // Rate alone, because at this fraction the pump node of the behavioural filter, which has no
+    // R3 and C3, jumps by a few percent of frequency within a cycle
+    rate_start = divider_edges;
+    #20000;
+    check("window bottom divider rate", divider_edges - rate_start >= 4998 && divider_edges - rate_start <= 5002);
     slope_tilt = 0.0;
     write(2'd1, 16'h0000);
 

@@ -2,7 +2,7 @@
 
 The logic of the synthesizer is the SystemVerilog module `pll_logic` (`rtl/pll_logic.sv` and the modules it instantiates). It runs in two clock domains. The reference domain holds the register port, the sequencer that calibrates the analog blocks and closes the loop, and the lock detector. The divider domain holds the fractional modulator (see the document "Fractional modulator"), a counter of divider edges and a watchdog that notices a stopped reference.
 
-At start-up the loop is open and the filter is held at a `vpre` level. The sequencer first picks the oscillator band by counting divider edges against the reference. It then counts two `vpre` levels around the predicted lock voltage to measure the local tuning slope and sets the pump code from it. Next it gives the filter a short forced pump burst and counts the voltage it holds, which gives R1·C and sets `ctrim`. Finally it closes the loop and leaves the rest to the lock detector. A cold start takes about 140 µs to lock.
+At start-up the loop is open and the filter is held at a `vpre` level. The sequencer first picks the oscillator band by counting divider edges against the reference. It then counts the lowest and highest `vpre` levels, which give the band's reach over the window, and two levels around the predicted lock voltage, which give the local tuning slope and with it the pump code. Next it gives the filter a short forced pump burst and counts the voltage it holds, which gives R1·C and sets `ctrim`. Finally it closes the loop and leaves the rest to the lock detector. A cold start takes about 160 µs to lock. A later channel change whose target the band in use reaches inside the window only reloads the divider and relocks in under 1 µs.
 
 ## Ports
 
@@ -62,7 +62,7 @@ Times are in reference cycles of 4 ns.
 | Reset | `icp` 0, `preset` 1, `vsel` 3 (0.313 V), `band` 8, `ctrim` 8, `force` 0, `p` 0 | The modulator is cleared and the divider runs at 16. `lock` and `lol` are low. The sequencer waits for a legal channel. |
 | Start | `preset` 1, `vsel` 3, `band` 8, `ctrim` 8 | The divider gets n with the modulator off. 512 cycles of settling. A handshake still open after them means that the divider does not run, which is a calibration failure. |
 | Band search | `band` trial | For each trial band: 16 cycles of wait, then a count C of divider edges over 512 cycles. Bands 8, then ±4, ±2, ±1 by the sign of the error, then the unmeasured neighbour of the last pair in the direction of the error (band 0 and band 15 included). The measured band with the smallest error wins. |
-| Gain calibration | `vsel` L+1, then L | 512 cycles of settling and an 8192-cycle count at each level. The pump code follows from the difference of the two counts. |
+| Gain calibration | `vsel` 7, 0, L+1, then L | 512 cycles of settling at each level. A 2048-cycle count at levels 7 and 0 gives the band's reach, and an 8192-cycle count at L+1 and at L gives the slope. The pump code follows from the difference of the last two counts. |
 | RC calibration | `preset` 0, `force` 1, `icp` 1 for 48 cycles, then `icp` 0, `force` 0 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level L. |
 | Close | `preset` 1 at the level nearest the predicted lock voltage, `ctrim` calibrated | 512 cycles of settling. The divider gets the channel with the modulator on, and once the divider domain acknowledges, `preset` falls and `icp` takes the calibrated code. |
 | Closed loop | `icp` calibrated | The lock detector runs. If lock has not been reached 16384 cycles (65.5 µs) after closing, `lol` rises as for a loss, and with autorelock the sequence starts again. |
@@ -94,22 +94,35 @@ so that Icp·R1·Kvco/(2πN) equals the target crossover fc. The sequencer finds
 
 | Constant | Value |
 |---|---|
-| `CROSSOVER_KHZ` | 5700, which aims at a −3 dB bandwidth of about 9 MHz |
-| `GAIN_SCALE` | 1609, derived from it with π taken as 355/113 |
+| `CROSSOVER_KHZ` | 7000, which aims at a −3 dB bandwidth of about 10 MHz |
+| `GAIN_SCALE` | 1977, derived from it with π taken as 355/113 |
 
-For example, n = 18, K = 77, M = 1000 at 2.8 GHz/V gives S = 3146 and a code of 1609 × 18.54/3146 = 9.5. Rounding leaves at most half a code, which is ±5% at code 10.
+For example, n = 18, K = 77, M = 1000 at 2.8 GHz/V gives S = 3146 and a code of 1977 × 18.54/3146 = 11.6, so 12. Rounding leaves at most half a code, which is ±4% at code 12.
 
 ### RC calibration
 
 The burst starts from level L with `preset` released, at pump code 1 (2.5 µA) for 48 cycles (192 ns). That is 480 fC into C1 + C2 + C3 = 16.48 pF, so the held voltage rises by about 29 mV, 36 mV with the capacitors at ×0.8. During the burst the output also carries the 25 mV drop across R1. From level 5 the peak is 0.381 + 0.036 + 0.025 = 0.442 V, inside the pump's window, and the held step stays close to the one-level span whose slope was just measured.
 
-Because Icp·R1 is fixed by the bias, the held step gives R1·C. With Δ = 2·C(held, 12288 cycles) − 3·C(L, 8192 cycles), the trim code c that brings R1·C1 to nominal satisfies
+Because Icp·R1 is fixed by the bias, the held step gives R1·C. With Δ = 2·C(held, 12288 cycles) − 3·C(L, 8192 cycles), the trim code c that brings R1·C1 to its target satisfies
 
 ```
-90 + 11·c = (90 + 11·c_used) · (402/1024) · Δ / (C(L+1) − C(L))
+90 + 11·c = (90 + 11·c_used) · (RC_SCALE/1024) · Δ / (C(L+1) − C(L))
 ```
 
-where 90 + 11·c is the trim law 0.6 + c·1.1/15 in units of 1/150, and c_used is the trim in force during the burst (8 unless overridden). The factor 402/1024 is 10 kΩ · 16.48 pF · 34.3 mV/(3 · 25 mV · 192 ns), to 0.05%. The sequencer rounds c by repeated subtraction. A code from −2 to −1 or from 16 to 17 takes the end code (0 or 15) and sets `trim_at_end`. A code below −2 or above 17 is a failure.
+where 90 + 11·c is the trim law 0.6 + c·1.1/15 in units of 1/150, and c_used is the trim in force during the burst (8 unless overridden). A factor of 402/1024, which is 10 kΩ · 16.48 pF · 34.3 mV/(3 · 25 mV · 192 ns) to 0.05%, would bring R1·C1 to the first cut's 160 ns. `RC_SCALE` scales it to the target:
+
+| Constant | Value |
+|---|---|
+| `ZERO_TARGET_NS` | 120, the target R1·C1 (zero at 1.33 MHz) |
+| `RC_SCALE` | 302, that is 402 × 120/160 |
+
+C1 is 9.6 pF plus 1.173 pF a code, so at tt R1·C1 is 96 + 11.7·c ns and the target takes code 2 (119.5 ns). At ff (×0.64) it takes code 8 (121.5 ns). The sequencer rounds c by repeated subtraction. A code from −2 to −1 or from 16 to 17 takes the end code (0 or 15) and sets `trim_at_end`. A code below −2 or above 17 is a failure.
+
+### Loop targets
+
+The two calibrations aim at a crossover Icp·R1·Kvco/(2πN) of 7.0 MHz and a filter zero R1·C1 of 120 ns. The relock after a change across a whole band must come within 1 ps of the steady phase in 1 µs, and those last picoseconds decay with the time constant of the zero, about seven of them from a nanosecond of error, whatever the pump current. At the first cut's 160 ns the whole-band relock took 1.06 µs. So we moved the zero to 120 ns and raised the crossover from 5.7 to 7.0 MHz along with it. That keeps 2π·fc·R1·C1, which sets the damping, near its old value (5.3 against 5.7), and puts the −3 dB bandwidth near 10 MHz. The distance to the 4 and 12 MHz limits is the margin for the spread that the calibration leaves: code rounding (±4% at code 12), `vpre` levels that follow the supply (±5%) and the slope after a change inside the band (see Channel change). On the example parameters of the loop model, a crossover of 7.3 MHz with a zero of 110 ns already gave 11.6 MHz at the top of a band's window after a change, and a zero of 101 ns at 9.6 MHz gave 1.37 dB of peaking at the bottom. At ff a zero of 115 ns still left 1.44 dB after a change to the bottom of the window, and 120 ns brought that to 1.37 dB.
+
+R1·C1 can't be trimmed below 0.6 of the nominal 16 pF (code 0), so at ss, where the passives put R1·C1 at ×1.44, the smallest value is 0.864 × 160 = 138 ns. The target lies below that floor. A nominal ss die reads about −1.1, so it takes code 0 and raises `trim_at_end`, and its relock is set by 138 ns rather than by the target. On the tt block measurements of the oscillator and filter, scaled to ss, the whole-band relock took 0.94 µs, against 0.79 µs at tt. Raising the target to 138 ns would clear the flag but slow tt and ff to the same figure. A die fails the calibration only below code −2, at about ×1.8 of the nominal R1·C1.
 
 ## Lock detection
 
@@ -119,15 +132,17 @@ The running count is the synchronized divider count minus a count of reference c
 
 ## Channel change
 
-A legal `channel_load` drops `lock` one reference cycle after the edge that takes the word, without `lol`. If the loop was closed, the sequencer predicts the new lock voltage from the calibration counts of the band in use, extrapolating the measured line through C(L) and C(L+1):
+A legal `channel_load` drops `lock` one reference cycle after the edge that takes the word, without `lol`. If the loop was closed, the sequencer checks the new target against the counts at levels 0 and 7 of the band in use, taken at its calibration. Scaled to 8192 cycles and multiplied by the calibration's n, they are B = 4·n_cal·C(0) and T = 4·n_cal·C(7), and the band is kept when
 
 ```
-level = L + (8192·N − n_cal·C(L)) / S
+B − (T − B)/8  ≤  8192·N  ≤  T + (T − B)/8
 ```
 
-If the prediction lies within levels 0 to 7 (0.21 to 0.45 V), the band, trim and slope stay. Only the divider and modulator get the new words, and the pump code is recomputed for the new N. The lock windows restart once the divider domain has acknowledged the new words. Otherwise, or if the loop was not closed, the sequence runs again from the start.
+(both sides times D, so no division is needed). The band and trim then stay, and only the divider and modulator get the new words. The pump code is recomputed for the new N with the slope nearest the new lock voltage. That is the calibrated pair when the target lies between C(L) and C(L+1), and otherwise the chord from the pair to the window end on the target's side, (T − n_cal·C(L+1))/(6 − L) above or (n_cal·C(L) − B)/L below. The lock windows restart once the divider domain has acknowledged the new words. A target outside the range, a recomputed code outside 1 to 31, or a change while the loop was not closed runs the sequence again from the start.
 
-We keep the band whenever we can because the relock must complete within 1 µs, while a band search alone takes 11 µs and the whole sequence about 140 µs. Keeping it is only safe while the new lock voltage stays inside the pump's compliance window. Outside it the up and down currents no longer match and the loop may not settle at all. The prediction uses counts the sequencer already holds, so the decision takes two cycles. Note that the line is extrapolated from one level span, so with a slope that changes by ±25% over the window a target very near either end may be misjudged. A wrong "keep" ends as a loop that does not lock within 65.5 µs, which raises `lol`.
+We keep the band whenever we can because the relock must complete within 1 µs, while a band search alone takes 11 µs and the whole sequence about 160 µs. Keeping it is only safe while the new lock voltage stays near the pump's compliance window of 0.20 to 0.45 V. The `vpre` levels follow the supply, so levels 0 and 7 sit at 0.1995 and 0.4275 V at ss (0.665 V) and at 0.2205 and 0.4725 V at ff (0.735 V). The eighth of the span added at either end (0.875 of a level) covers the whole window at both corners, with room for a slope 25% off the chord near the end. At tt the range reaches from 0.18 to 0.48 V. A wrong "keep" ends as a loop that does not lock within 65.5 µs, which raises `lol`.
+
+An earlier version extrapolated the straight line through C(L) and C(L+1) instead. On a slope that rises by a quarter across the window, a target at 0.444 V seen from a calibration at 0.21 V was predicted at 0.47 V and went through the whole sequence, which put its relock at about 150 µs. Counting the ends adds 20 µs to the start-up and removes that guess.
 
 ## Overrides
 
@@ -141,7 +156,7 @@ Both clocks drive the one model. Set `ref` or `div` to its new level and call `e
 
 ## Verification
 
-`make logic-test` runs the checks below (about 40 s of CPU on this machine, one process).
+`make logic-test` runs the checks below (about 55 s of CPU on this machine, one process).
 
 | Check | What it covers | Result |
 |---|---|---|
@@ -149,30 +164,32 @@ Both clocks drive the one model. Set `ref` or `div` to its new level and call `e
 | Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert` | Synthesizable, no multiple drivers or loops | Clean |
 | `tests/rtl/pll_registers_tb.sv` | Legal and illegal sets at both signs and at Kmax, M before K and K before M, shadowing, CONTROL and TRIM fields, STATUS read clearing `lol` and a loss on the read cycle | 150 checks, none failed |
 | `tests/rtl/pll_logic_reset_tb.sv` | Whole `pll_logic` with both clocks running, 40000 reference cycles through a channel load and the calibrations, then a second reset. It counts the samples, at every edge of either clock, at which any output bit is unknown or floating, and prints `reset_unknowns = N` | `reset_unknowns = 0` |
-| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 49 checks, none failed |
+| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 52 checks, none failed |
 
-The sequence testbench gave these results (Icarus, behavioural loop, 31 s of CPU for the whole run):
+The sequence testbench gave these results (Icarus, behavioural loop, 50 s of CPU for the whole run):
 
 | Case | Band | Code | `ctrim` | Gain error | Result |
 |---|---|---|---|---|---|
-| Start-up, n = 18, K = 77, M = 1000 | 8 | 10 | 8 | +5.4% | Lock 140 µs after the load |
-| In-band change to K = −77 | 8 | 9 | 8 | −4.7% | Lock 4.2 µs after the load (the detector needs 4.1 µs), no search, no `lol` |
-| Change to integer n = 16, then 20 | 11, 6 | 8, 10 | 8 | −2.3% | Search and lock |
-| Passives ×1.2 (R1·C1 ×1.44) | 8 | 9 | 3 | −5.1% | Lock |
-| Passives ×0.8 (R1·C1 ×0.64) | 8 | 10 | 15, `trim_at_end` | +5.4% | Lock |
-| Target only in band 0, only in band 15 | 0, 15 | 10, 8 | 8 | −2.3% | Lock |
-| Kvco −30% at n = 20 | 6 | 14 | 8 | −4.2% | Lock |
-| Slope ±25% over the window, band forced to 7 and to 9 (lock at 0.27 and 0.40 V) | 7, 9 | 11, 8 | 8 | +1.3%, −3.8% | Lock |
-| Reference stopped for 500 ns, autorelock | 8 | 10 | 8 | | `lock` low and `lol` high within 100 ns, search and lock after, `lol` held until read |
+| Start-up, n = 18, K = 77, M = 1000 | 8 | 12 | 4 | +3.0% | Lock 160 µs after the load |
+| In-band change to K = −77 | 8 | 12 | 4 | +3.5% | Lock 4.2 µs after the load (the detector needs 4.1 µs), no search, no `lol` |
+| Change to integer n = 16, then 20 | 11, 6 | 10, 13 | 4 | −0.5%, +3.5% | Search and lock |
+| Passives ×1.2 (R1·C1 ×1.44) | 8 | 12 | 0 | +3.0% | Lock, `trim_at_end` clear (ideal code 0.25) |
+| Passives ×0.8 (R1·C1 ×0.64) | 8 | 12 | 11 | +3.0% | Lock |
+| Target only in band 0, only in band 15 | 0, 15 | 13, 10 | 4 | +3.5%, −0.5% | Lock |
+| Kvco −30% at n = 20 | 6 | 18 | 4 | +0.3% | Lock |
+| Slope ±25% over the window, band forced to 7 and to 9 (lock at 0.27 and 0.40 V) | 7, 9 | 13, 10 | 4 | −2.8%, −2.3% | Lock |
+| Slope falling by 25% across the window, band 9 forced, change from 0.39 V to n = 16, K = −300 at 0.22 V | 9 | 10 | 4 | +20% | Band kept, lock 4.2 µs after the load. A straight line through the calibrated pair would have put the target at 0.18 V |
+| Reference stopped for 500 ns, autorelock | 8 | 12 | 4 | | `lock` low and `lol` high within 100 ns, search and lock after, `lol` held until read |
 | Oscillator pinned 10 MHz short after lock, and from closure | | | | | `lock` never rises again, `lol` rises |
 | No band near the target | | 0 | | | `cal_fail`, `lol`, `preset` high |
 | Oscillator not running | | 0 | | | `cal_fail`, `lol`, `preset` high |
 | Illegal set while locked | | | | | `reg_error`, lock kept |
 | Overrides band 6, icp 12, ctrim 5 | 6 | 12 | 5 | | Codes applied |
 
-Six broken copies of the logic were each caught: a flop left without reset (101 unknown samples), `<` in place of `<=` in the Kmax test (35 failed register checks), M taken without its shadow (8), the search without its neighbour step (band 0 not found), a loss-of-lock range of 100 (the pinned oscillator never raised `lol`), and the start step without its handshake time-out (the stopped oscillator never failed). The behavioural loop has no R3, C3, pump mismatch or detector delay. It checks the sequence and the arithmetic, while the loop's figures come from the model.
+Seven broken copies of the logic were each caught: a flop left without reset (101 unknown samples), `<` in place of `<=` in the Kmax test (35 failed register checks), M taken without its shadow (8), the search without its neighbour step (band 0 not found), a loss-of-lock range of 100 (the pinned oscillator never raised `lol`), the start step without its handshake time-out (the stopped oscillator never failed), and the channel change ruled by the straight line through the calibrated pair in place of the end counts (the window-bottom change went through the whole sequence, three failed checks). The behavioural filter has 16 pF of C1 at code 8, as the loop model's example parameters do, while the filter bank reaches 16 pF near code 5.5, so the testbench's trim codes sit two to three codes above the chip's. The behavioural loop has no R3, C3, pump mismatch or detector delay. It checks the sequence and the arithmetic, while the loop's figures come from the model.
 
 ## Known limits
 
+- After a change inside the band the pump code comes from a chord slope, not from a slope measured at the new lock voltage. With a slope that changes by ±25% across the window the loop gain can then be 20% off (the window-bottom case above). On the loop model's example parameters, whose slope rises from 2.5 to 3.1 GHz/V, the chord left +8% at the top of the window.
 - The `vpre` levels follow the supply, but the logic takes 0.24/7 V a level. At a supply 5% low the measured slope per volt reads 5% low and the pump code comes out 5% high. Together with rounding that can reach the 10% budget at the lowest codes.
-- The sequencer's arithmetic uses combinational multipliers between registers, the largest 23 by 14 bits after width reduction. A generic Yosys synthesis gives about 17000 gates and 920 flip-flops in all. Their timing at 250 MHz is shown only by the flow.
+- The sequencer's arithmetic uses combinational multipliers between registers, the largest 23 by 14 bits after width reduction. A generic Yosys synthesis gives about 17000 cells and 1130 flip-flops in all. Their timing at 250 MHz is shown only by the flow.
