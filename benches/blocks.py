@@ -1,0 +1,949 @@
+"""Block measurements at one corner for the loop model, and its parameter file."""
+
+import concurrent.futures
+import math
+import os
+import re
+import resource
+
+import numpy
+
+import loopmeasure
+import spice
+
+REF_HZ = 250e6
+EDGE = 20e-12
+KIT_INVERTER = "INVx1_ASAP7_75t_R"
+KIT_DRIVER = "INVx2_ASAP7_75t_R"
+
+BIAS_RAMP = 100e-9
+BIAS_SETTLED = 700e-9
+BIAS_LEVEL_TIME = 150e-9
+BIAS_STEP = 1e-9
+BIAS_TOLERANCE = 1e-4
+VPRE_LEVELS = 8
+VPRE_CHECK = 20e-9
+VPRE_TOLERANCE = 1e-4
+BIAS_PORTS = ("nbias", "pbias", "nring", "vpre")
+BIAS_HOLD = 1e-3
+
+FILTER_CODES = range(16)
+FILTER_BAND = (1e5, 1e9)
+FILTER_FIT_TOP = 3e8
+FILTER_BIAS_VOLTS = 0.325
+FILTER_FIT_LIMIT = 0.08
+
+BANDS = range(16)
+VCTRL_LEVELS = (0.10, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.60)
+VCTRL_ORDER = tuple(sorted(VCTRL_LEVELS, reverse=True))
+LEVEL_STEP = 0.05
+RING_RAMP = 100e-12
+RING_FIRST_SETTLE = 4.0e-9
+LEVEL_SETTLE = 0.3e-9
+LEVEL_MEASURE = 0.9e-9
+LEVEL_SLEW = 20e-12
+RING_MAX_STEP = 2e-12
+RING_SETTLE_LIMIT = 1e-3
+CLOCK_LOAD = "20f"
+DIVIDER_P = 2
+DELAY_BAND = 8
+TWIN = "twin8"
+TWIN_LIMIT = 5e-4
+WORKERS = 2
+
+PUMP_CODES = range(1, 32)
+PUMP_STEPS = 14
+PUMP_HOLD = BIAS_SETTLED
+PUMP_RAMP = 150e-9
+PUMP_TOP = 20e-9
+PUMP_MAX_STEP = BIAS_STEP
+PUMP_SETTLE_CHECK = 50e-9
+PUMP_SETTLE_LIMIT = 2e-3
+PUMP_RAMP_LIMIT = 0.02
+PRESET_PROBE = 1e-6
+PUMP_HOLD_VOLTS = 0.35
+
+PFD_PERIOD = 1e-9
+PFD_LEAD = 150e-12
+PFD_BIAS_HOLD = 10e-3
+PFD_MAX_STEP = 5e-12
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def children_cpu():
+    """CPU seconds of every child process waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def _level(bit, high="vdd_bench"):
+    return high if bit else "0"
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
+
+
+def _buffered(name, source, node):
+    """Bench source into a block input through 1 kOhm, 5 fF and two kit inverters."""
+    return (f"R{name}_source {source} {name}_a 1k\n"
+            f"C{name}_source {name}_a 0 5f\n"
+            f"X{name}_inverter 0 vdd_bench {name}_a {name}_b {KIT_INVERTER}\n"
+            f"X{name}_driver 0 vdd_bench {name}_b {node} {KIT_DRIVER}\n")
+
+
+def _control(body, saves=""):
+    save = f"save {saves}\n" if saves else ""
+    return (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+            f"{save}{body}\nrusage all\necho blocks_done = 1\n.endc\n.end\n")
+
+
+def _crossings(times, values, level, rising):
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("need matching times and values")
+    if not numpy.all(numpy.isfinite(values)) or not numpy.all(numpy.diff(times) > 0):
+        raise MeasureError("samples must be finite with rising times")
+    if rising:
+        index = numpy.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    else:
+        index = numpy.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def _first_in(edges, start, stop, what):
+    inside = edges[(edges >= start) & (edges < stop)]
+    if len(inside) == 0:
+        raise MeasureError(f"no {what} between {start:.4e} and {stop:.4e} s")
+    return float(inside[0])
+
+
+# bias start-up and preset levels
+
+def bias_deck(preamble):
+    """One bias block from a supply ramp, then vsel through every level."""
+    steps = [BIAS_SETTLED + (level - 1) * BIAS_LEVEL_TIME for level in range(1, VPRE_LEVELS)]
+    sources = []
+    for bit in range(3):
+        points = [(0.0, 0)]
+        state = 0
+        for level, when in enumerate(steps, start=1):
+            value = (level >> bit) & 1
+            if value != state:
+                points += [(when, f"{{vdd*{state}}}"), (when + EDGE, f"{{vdd*{value}}}")]
+                state = value
+        sources.append(f"Vvsel{bit} vsel{bit} 0 {_pwl(points)}")
+    stop = BIAS_SETTLED + (VPRE_LEVELS - 1) * BIAS_LEVEL_TIME
+    deck = ["* blocks bias start-up and preset levels", preamble,
+            f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})", *sources,
+            "Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 bias",
+            ".option method=trap",
+            _control(f"tran 1n {stop:.6e} 0 {BIAS_STEP:.3e} uic\n"
+                     "wrdata bias.txt all", "all")]
+    return "\n".join(deck), stop
+
+
+def bias_state(folder, stop):
+    """Node voltages of the bias at BIAS_SETTLED, and vpre at the end of each level."""
+    path = os.path.join(folder, "bias.txt")
+    try:
+        with open(path) as table:
+            header = table.readline().split()
+    except OSError as problem:
+        raise MeasureError(f"{path}: {problem}") from problem
+    wave = loopmeasure.read_table(path, header)
+    times = wave["time"]
+    if times[-1] < stop * 0.999:
+        raise spice.SimulationError(f"{path}: bias run ended at {times[-1]:.4e} s")
+    state = {}
+    for name in header:
+        match = re.fullmatch(r"(?:v\()?((?:n\.)?xbias\.[\w.#]+|nbias|pbias|nring|vpre|vdd)\)?",
+                             name.lower())
+        if match:
+            values = wave[name]
+            now = float(numpy.interp(BIAS_SETTLED, times, values))
+            before = float(numpy.interp(BIAS_SETTLED - BIAS_LEVEL_TIME, times, values))
+            state[match.group(1)] = (now, before)
+    missing = [port for port in BIAS_PORTS + ("vdd",) if port not in state]
+    if missing:
+        raise MeasureError(f"{path}: no bias output {', '.join(missing)}")
+    for port in ("nbias", "pbias", "nring"):
+        now, before = state[port]
+        if abs(now - before) > BIAS_TOLERANCE * max(abs(now), 0.1):
+            raise MeasureError(f"bias {port} still moves {abs(now - before) * 1e3:.3f} mV "
+                               f"in the {BIAS_LEVEL_TIME * 1e9:.0f} ns before {BIAS_SETTLED:.1e} s")
+    vpre = wave["vpre"] if "vpre" in wave else wave["v(vpre)"]
+    levels = []
+    for level in range(VPRE_LEVELS):
+        sample = BIAS_SETTLED + level * BIAS_LEVEL_TIME - BIAS_STEP
+        now, before = numpy.interp([sample, sample - VPRE_CHECK], times, vpre)
+        if abs(now - before) > VPRE_TOLERANCE:
+            raise MeasureError(f"vpre level {level} still moves {abs(now - before) * 1e3:.3f} mV")
+        levels.append(float(now))
+    return {node: values[0] for node, values in state.items()}, levels
+
+
+def bias_nodeset(state):
+    """.nodeset lines that put the bias where its own power-up left it."""
+    # The later decks power their blocks from 0 V, but the bias starts from the
+    # operating point next to the state of its own power-up run. Its core takes 100 to
+    # 300 ns to settle, which a ring deck at 2 ps a step could not afford, and a uic
+    # start from that state fails because .ic can't reach the devices' internal nodes.
+    words = [f"v({node})={volts:.9f}" for node, volts in sorted(state.items())
+             if "#" not in node]
+    lines = []
+    for start in range(0, len(words), 6):
+        lines.append(("" if start == 0 else "+ ") + " ".join(words[start:start + 6]))
+    return ".nodeset " + "\n".join(lines) + "\n"
+
+
+def check_bias(times, waves, state, what, since, limit=BIAS_HOLD, ports=BIAS_PORTS):
+    """The bias outputs of a deck must be back at the state of the power-up run by since.
+
+    The blocks' own power-up kicks nring by about 12 mV for a nanosecond, which is left out."""
+    times = numpy.asarray(times)
+    for port in ports:
+        values = numpy.asarray(waves[f"v({port})"])[times >= since]
+        if len(values) == 0:
+            raise MeasureError(f"{what}: no {port} samples after {since:.3e} s")
+        worst = float(numpy.max(numpy.abs(values - state[port])))
+        if worst > limit:
+            raise MeasureError(f"{what}: {port} moves {worst * 1e3:.2f} mV from the "
+                               f"{state[port]:.4f} V of the bias power-up")
+
+
+BIAS_SAVES = " ".join(f"v({port})" for port in BIAS_PORTS)
+
+
+# loop filter
+
+def filter_deck(preamble, folder):
+    """AC current into in of every ctrim code; out is left open."""
+    lines = ["* blocks loop filter response", preamble, ".option rshunt=1e10",
+             "Vhigh high 0 {vdd}", f"Vfilter_bias filter_bias 0 {FILTER_BIAS_VOLTS}"]
+    vectors = []
+    for code in FILTER_CODES:
+        select = " ".join("high" if bit else "0" for bit in _bits(code, 4))
+        lines += [f"Iin{code} 0 in{code} dc 0 ac 1",
+                  f"Rfeed{code} in{code} filter_bias 1g",
+                  f"Xfilter{code} in{code} out{code} {select} 0 loopfilter"]
+        vectors += [f"v(in{code})", f"v(out{code})"]
+    low, high = FILTER_BAND
+    lines.append(_control(f"ac dec 20 {low:g} {high:g}\n"
+                          f"wrdata {os.path.join(folder, 'filter.txt')} {' '.join(vectors)}"))
+    return "\n".join(lines)
+
+
+def read_filter(path):
+    """Frequencies, input impedances and transfers of every code from the AC table."""
+    try:
+        with open(path) as table:
+            header = table.readline().split()
+            rows = [line.split() for line in table if line.strip()]
+        data = numpy.array(rows, dtype=float)
+    except (OSError, ValueError) as problem:
+        raise MeasureError(f"{path}: {problem}") from problem
+    width = 1 + 4 * len(FILTER_CODES)
+    if data.ndim != 2 or data.shape[1] != width or len(data) < 10:
+        raise MeasureError(f"{path}: expected {width} columns and ten or more rows")
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    hertz = data[:, 0]
+    impedances, transfers = [], []
+    for index in range(len(FILTER_CODES)):
+        base = 1 + 4 * index
+        voltage_in = data[:, base] + 1j * data[:, base + 1]
+        voltage_out = data[:, base + 2] + 1j * data[:, base + 3]
+        impedances.append(voltage_in)
+        transfers.append(voltage_out / voltage_in)
+    return hertz, impedances, transfers
+
+
+def network(hertz, r1, c1, c2, r3, c3):
+    """Input impedance and transfer to out of the ideal third-order network."""
+    s = 2j * math.pi * numpy.asarray(hertz, dtype=float)
+    shunt = 1 / (r3 + 1 / (s * c3))
+    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + shunt
+    impedance = 1 / admittance
+    return impedance, 1 / (1 + s * r3 * c3)
+
+
+def fit_filter(hertz, impedance, transfer):
+    """R1, C1, C2, R3 and C3 that best match a measured impedance and transfer.
+
+    A linear solve gives the start, and Gauss-Newton on the logarithms of the five
+    values then fits both curves to equal relative error."""
+    hertz = numpy.asarray(hertz, dtype=float)
+    impedance = numpy.asarray(impedance, dtype=complex)
+    transfer = numpy.asarray(transfer, dtype=complex)
+    if not (len(hertz) == len(impedance) == len(transfer)) or len(hertz) < 10:
+        raise MeasureError("need ten or more points of impedance and transfer")
+    if not (numpy.all(numpy.isfinite(impedance)) and numpy.all(numpy.isfinite(transfer))):
+        raise MeasureError("non-finite filter response")
+    s = 2j * math.pi * hertz
+
+    # R3 C3 from the transfer
+    excess = 1 / transfer - 1
+    tau3 = float(numpy.real(numpy.sum(numpy.conj(s) * excess)) / numpy.sum(numpy.abs(s) ** 2))
+
+    # Y (1 + s t1) = s (C1 + C2) + s^2 t1 C2 + s C3 T (1 + s t1), and s^2 T = (s - s T) / t3,
+    # so four unknowns: t1, C1 + C2 + C3 t1 / t3, t1 C2 and C3 (1 - t1 / t3).
+    admittance = 1 / impedance
+    columns = [-s * admittance, s, s ** 2, s * transfer]
+    weight = 1 / numpy.abs(admittance)
+    matrix = numpy.stack(columns, axis=1) * weight[:, None]
+    target = admittance * weight
+    scale = numpy.max(numpy.abs(matrix), axis=0)
+    solution, *_ = numpy.linalg.lstsq(
+        numpy.vstack([(matrix / scale).real, (matrix / scale).imag]),
+        numpy.concatenate([target.real, target.imag]), rcond=None)
+    tau1, total, product, share = solution / scale
+    if not (tau1 > 0 and tau3 > 0 and abs(tau1 / tau3 - 1) > 0.05):
+        raise MeasureError(f"filter time constants {tau1:.3e} and {tau3:.3e} s do not fit")
+    c2 = product / tau1
+    c3 = share / (1 - tau1 / tau3)
+    c1 = total - c2 - c3 * tau1 / tau3
+    start = numpy.array([tau1 / c1, c1, c2, tau3 / c3, c3])
+    if not numpy.all(start > 0):
+        # a rough start from the lowest frequency: the capacitance split 50 : 1 : 1/2
+        lowest = float(admittance[0].imag / (2 * math.pi * hertz[0]))
+        c1, c2, c3 = lowest / 1.03, lowest / 51.5, lowest / 103
+        start = numpy.array([tau1 / c1, c1, c2, tau3 / c3, c3])
+    if not numpy.all(start > 0):
+        raise MeasureError(f"filter response does not fit the network (start {start})")
+
+    def residual(logs):
+        model_impedance, model_transfer = network(hertz, *numpy.exp(logs))
+        errors = numpy.concatenate([model_impedance / impedance - 1,
+                                    model_transfer / transfer - 1])
+        return numpy.concatenate([errors.real, errors.imag])
+
+    def cost(logs):
+        with numpy.errstate(all="ignore"):
+            total = float(numpy.sum(residual(logs) ** 2))
+        return total if math.isfinite(total) else math.inf
+
+    logs = numpy.log(start)
+    damping = 1e-3
+    try:
+        for _ in range(80):
+            errors = residual(logs)
+            jacobian = numpy.empty((len(errors), 5))
+            for index in range(5):
+                shifted = logs.copy()
+                shifted[index] += 1e-6
+                jacobian[:, index] = (residual(shifted) - errors) / 1e-6
+            normal = jacobian.T @ jacobian
+            gradient = jacobian.T @ errors
+            step = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)),
+                                      -gradient)
+            # steps are held to a factor of e a value, so a poor start can't run off
+            step = numpy.clip(step, -1, 1)
+            if cost(logs + step) < cost(logs):
+                logs = logs + step
+                damping = max(damping / 3, 1e-9)
+                if numpy.max(numpy.abs(step)) < 1e-9:
+                    break
+            else:
+                damping *= 10
+    except numpy.linalg.LinAlgError as problem:
+        raise MeasureError(f"filter fit: {problem}") from problem
+    values = numpy.exp(logs)
+    worst = float(numpy.max(numpy.abs(residual(logs))))
+    if worst > FILTER_FIT_LIMIT:
+        raise MeasureError(f"filter fit error {worst * 100:.2f}% (ports swapped or not "
+                           "a third-order network)")
+    return tuple(float(value) for value in values), worst
+
+
+# oscillator and divider
+
+def ring_schedule():
+    """(start of measurement, end) of each vctrl level in VCTRL_ORDER, and the PWL of vctrl.
+
+    The ring powers up at the top level, where its bias leg carries the most current
+    and settles fastest, and larger steps get a longer settling time."""
+    windows = []
+    points = [(0.0, VCTRL_ORDER[0])]
+    start = RING_FIRST_SETTLE
+    for index, volts in enumerate(VCTRL_ORDER):
+        if index:
+            previous = VCTRL_ORDER[index - 1]
+            points += [(start, previous), (start + LEVEL_SLEW, volts)]
+            begin = start + LEVEL_SETTLE * max(1.0, abs(volts - previous) / LEVEL_STEP)
+        else:
+            begin = start
+        windows.append((begin, begin + LEVEL_MEASURE))
+        start = begin + LEVEL_MEASURE
+    return windows, points, start
+
+
+def oscillator_deck(preamble, state, rings):
+    """Rings on one bias block, each with both buffers, listed as (name, band, whole divider).
+
+    A ring without the whole divider drives the divider's first cell alone, which is all
+    that its buffer sees; the later cells cost twice the ring and load only that cell."""
+    windows, points, stop = ring_schedule()
+    ramp = f"PWL(0 0 {RING_RAMP:.3e} {{vdd}})"
+    lines = [f"* blocks oscillator, rings {', '.join(name for name, _, _ in rings)}", preamble,
+             "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}", f"Vdd_ring vdd_ring 0 {ramp}",
+             f"Vvctrl vctrl 0 {_pwl([(t, f'{v:.4f}') for t, v in points])}",
+             "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
+    lines += [f"Vp{bit} p{bit} 0 {ramp if bit_on else 0}"
+              for bit, bit_on in enumerate(_bits(DIVIDER_P, 4))]
+    saves = []
+    for name, band, whole in rings:
+        select = " ".join(_level(bit, "vdd_ring") for bit in _bits(band, 4))
+        # A short pull on outp breaks the symmetry of the start from 0 V.
+        lines.append(f"""Xvco{name} vctrl {select} nring outp{name} outn{name} vdd_ring 0 vco
+Ikick{name} outp{name} 0 PULSE(0 50u 50p 10p 10p 50p 1)
+Xclock{name} outp{name} outn{name} clk_out{name} vdd_ring 0 outbuf
+Cclock{name} clk_out{name} 0 {CLOCK_LOAD}
+Xdivclock{name} outp{name} outn{name} divclk{name} vdd_ring 0 outbuf""")
+        saves.append(f"v(clk_out{name})")
+        if whole:
+            lines.append(f"""Xdivider{name} divclk{name} p0 p1 p2 p3 div{name} vdd_ring 0 divider
+Xdiv_load{name} 0 vdd_ring div{name} div_load{name} {KIT_INVERTER}
+Cdiv_load{name} div_load{name} 0 1f""")
+            saves += [f"v(divclk{name})", f"v(div{name})", f"v(outp{name})", f"v(outn{name})"]
+            saves += [f"v(xdivider{name}.clk{cell})" for cell in range(1, 5)]
+        else:
+            lines.append(f"""Xfirst{name} divclk{name} 0 0 first_mod{name} first_out{name} vdd_ring 0 div23_tspc
+Cfirst{name} first_out{name} 0 1f""")
+    lines.append(bias_nodeset(state))
+    lines.append(".option method=trap")
+    deck_name = f"ring_{rings[0][0]}"
+    saves += [f"v({port})" for port in BIAS_PORTS]
+    lines.append(_control(f"tran 0.5p {stop:.6e} 0 {RING_MAX_STEP:.3e}\n"
+                          f"wrdata {deck_name}.txt {' '.join(saves)}", " ".join(saves)))
+    return "\n".join(lines), deck_name, saves, stop
+
+
+def ring_groups():
+    """One ring a deck, because rings side by side force every deck onto the edges of all.
+
+    Band 8 runs twice, once on the whole divider and once on its first cell like the rest."""
+    groups = [[(str(band), band, band == DELAY_BAND)] for band in BANDS]
+    return groups + [[(TWIN, DELAY_BAND, False)]]
+
+
+def level_frequency(rising, falling, begin, end):
+    """Frequency from the clock edges in [begin, end], and how much the period grew across it.
+
+    Rising and falling edges share one period and keep their own offsets, so a window
+    of two cycles is enough."""
+    series = []
+    for edges in (rising, falling):
+        edges = numpy.asarray(edges, dtype=float)
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if len(inside) < 2:
+            raise MeasureError(f"only {len(inside)} edges of one sense between "
+                               f"{begin:.4e} and {end:.4e} s")
+        gaps = numpy.diff(inside)
+        if numpy.max(gaps) > 1.2 * numpy.min(gaps):
+            raise MeasureError(f"irregular edges between {begin:.4e} and {end:.4e} s")
+        series.append(inside)
+    if len(series[0]) + len(series[1]) < 4:
+        raise MeasureError(f"fewer than four edges between {begin:.4e} and {end:.4e} s")
+    counts = [numpy.arange(len(edges)) for edges in series]
+    matrix = numpy.zeros((sum(len(edges) for edges in series), 3))
+    matrix[:len(series[0]), 0] = counts[0]
+    matrix[len(series[0]):, 0] = counts[1]
+    matrix[:len(series[0]), 1] = 1
+    matrix[len(series[0]):, 2] = 1
+    (period, _, _), *_ = numpy.linalg.lstsq(matrix, numpy.concatenate(series), rcond=None)
+    if not period > 0:
+        raise MeasureError("edges do not advance")
+    growth = [(edges[-1] - edges[-2]) - (edges[1] - edges[0]) for edges in series
+              if len(edges) >= 3]
+    drift = float(numpy.mean(growth) / period) if growth else 0.0
+    return 1 / period, drift
+
+
+def oscillator_table(times, waves, names, vdd):
+    """{name: [(vctrl, hertz)]} and the largest period change within a level."""
+    windows, _, _ = ring_schedule()
+    table = {}
+    worst = 0.0
+    for name in names:
+        wave = waves[f"v(clk_out{name})"]
+        rising = _crossings(times, wave, vdd / 2, True)
+        falling = _crossings(times, wave, vdd / 2, False)
+        rows = []
+        for volts, (begin, end) in zip(VCTRL_ORDER, windows):
+            hertz, drift = level_frequency(rising, falling, begin, end)
+            rows.append((volts, hertz))
+            worst = max(worst, abs(drift))
+        table[name] = sorted(rows)
+    return table, worst
+
+
+def divider_delay(times, waves, band, vdd):
+    """Delay from the ring edge that completes a count to div rising, both buffers' worth included.
+
+    The ring edge is the rising crossing of outp and outn before the divider clock edge
+    that starts the ripple."""
+    def edges(name, rising=True):
+        return loopmeasure.rising_edges(times, waves[name] if rising else vdd - waves[name],
+                                        vdd / 2, vdd / 4)
+
+    out = edges(f"v(div{band})")
+    out = out[out > RING_FIRST_SETTLE]
+    if len(out) == 0:
+        raise MeasureError(f"no divider edge after the ring of band {band} settled")
+    stages = []
+    for cell in range(1, 5):
+        name = f"v(xdivider{band}.clk{cell})"
+        stages.append(numpy.sort(numpy.concatenate((edges(name), edges(name, False)))))
+    clock = edges(f"v(divclk{band})")
+    ring = _crossings(times, waves[f"v(outp{band})"] - waves[f"v(outn{band})"], 0.0, True)
+    delays = []
+    for edge in out:
+        start = edge - loopmeasure.ripple_delay(edge, stages, clock)
+        before = ring[ring < start]
+        if len(before) == 0:
+            raise MeasureError(f"no ring edge before the clock edge at {start:.4e} s")
+        delays.append(edge - before[-1])
+    return float(numpy.median(delays))
+
+
+# charge pump and preset switch
+
+def pump_schedule(vdd):
+    """Times of the out ramp: held at 0 V, up to the supply, held, and back down."""
+    rise = PUMP_HOLD
+    top = rise + PUMP_RAMP
+    fall = top + PUMP_TOP
+    return rise, top, fall, fall + PUMP_RAMP
+
+
+def pump_deck(preamble, state, vdd):
+    """Every code with up alone and dn alone while out ramps from 0 V to the supply and back."""
+    rise, top, fall, stop = pump_schedule(vdd)
+    ramp = _pwl([(0, 0), (rise, 0), (top, "{vdd}"), (fall, "{vdd}"), (stop, 0)])
+    # The pumps power up with their own bias block here: an operating point with the
+    # pumps in it does not converge, and uic can't carry the bias over from its own run.
+    lines = ["* blocks pump currents", preamble, f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
+             f"Vdd_pump vdd_pump 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
+             f"Vout out 0 {ramp}", "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
+    saves = ["v(out)"]
+    for held in ("up", "dn"):
+        up, dn = (1, 0) if held == "up" else (0, 1)
+        for code in PUMP_CODES:
+            name = f"{held}{code}"
+            icp = " ".join("vdd_pump" if bit else "0" for bit in _bits(code, 5))
+            lines += [f"Vsense_{name} out out_{name} 0",
+                      f"Xpump_{name} {_level(up, 'vdd_pump')} {_level(1 - up, 'vdd_pump')} "
+                      f"{_level(dn, 'vdd_pump')} {_level(1 - dn, 'vdd_pump')} 0 0 {icp} "
+                      f"nbias pbias vpre out_{name} vdd_pump 0 chargepump"]
+            saves.append(f"i(vsense_{name})")
+    # two preset probes with opposite currents, so vpre carries none
+    for sign, label in ((1, "plus"), (-1, "minus")):
+        lines += [f"Iprobe_{label} 0 preset_{label} PWL(0 0 1n {sign * PRESET_PROBE:.3e})",
+                  f"Xpreset_{label} 0 vdd_pump 0 vdd_pump vdd_pump 0 0 0 0 0 0 nbias pbias vpre "
+                  f"preset_{label} vdd_pump 0 chargepump"]
+    saves += ["v(preset_plus)", "v(preset_minus)"]
+    lines.append(".option method=trap")
+    saves += [f"v({port})" for port in BIAS_PORTS]
+    lines.append(_control(f"tran 10p {stop:.6e} 0 {PUMP_MAX_STEP:.3e} uic\n"
+                          f"wrdata pump.txt {' '.join(saves)}", " ".join(saves)))
+    return "\n".join(lines), saves, stop
+
+
+def pump_table(times, waves, vdd):
+    """{code: [(vout, up amps, down amps)]}, the preset resistance, and the worst mismatch
+    between the rising and the falling ramp.
+
+    i(Vsense) is the current from the ramp into the pump's out. Each point averages the
+    two ramps, which cancels the charging of out and the lag of the pump's loops."""
+    rise, top, fall, stop = pump_schedule(vdd)
+    if times[-1] < stop * 0.999:
+        raise MeasureError(f"pump run ended at {times[-1]:.4e} s")
+    volts = numpy.linspace(0, vdd, PUMP_STEPS + 1)
+    going = rise + volts / vdd * PUMP_RAMP
+    coming = stop - volts / vdd * PUMP_RAMP
+    settled = rise - PUMP_SETTLE_CHECK
+    table, worst = {}, 0.0
+    for code in PUMP_CODES:
+        rows = []
+        for held, sign in (("up", -1), ("dn", 1)):
+            current = sign * waves[f"i(vsense_{held}{code})"]
+            early, late = numpy.interp([settled, rise - 1e-9], times, current)
+            if abs(late - early) > PUMP_SETTLE_LIMIT * max(abs(late), 1e-7):
+                raise MeasureError(f"pump {held} code {code} still settling before the ramp")
+            first = numpy.interp(going, times, current)
+            second = numpy.interp(coming, times, current)
+            scale = numpy.max(numpy.abs(first))
+            if not scale > 0:
+                raise MeasureError(f"pump {held} code {code} carries no current")
+            worst = max(worst, float(numpy.max(numpy.abs(first - second)) / scale))
+            rows.append((first + second) / 2)
+        table[code] = [(float(v), float(a), float(b)) for v, a, b in zip(volts, *rows)]
+    plus, minus = (numpy.interp(rise, times, waves[f"v(preset_{label})"])
+                   for label in ("plus", "minus"))
+    ohms = float((plus - minus) / (2 * PRESET_PROBE))
+    return table, ohms, worst
+
+
+def check_pump(table, vdd):
+    """The pump must source with up and sink with dn inside the window, rising with the code."""
+    middle = []
+    for code, rows in sorted(table.items()):
+        inside = [(up, down) for volts, up, down in rows if 0.2 <= volts <= 0.45]
+        if not inside or min(min(pair) for pair in inside) <= 0:
+            raise MeasureError(f"pump code {code} does not source and sink inside the window")
+        middle.append(numpy.mean([pair[0] for pair in inside]))
+    if not all(later > earlier for earlier, later in zip(middle, middle[1:])):
+        raise MeasureError("pump up current does not rise with the code")
+
+
+# detector
+
+def pfd_schedule():
+    """Reference and divider edges: warm-up, ref leading, div leading, aligned."""
+    starts = [PFD_PERIOD * (index + 0.5) for index in range(4)]
+    ref = [starts[0], starts[1], starts[2] + PFD_LEAD, starts[3]]
+    div = [starts[0], starts[1] + PFD_LEAD, starts[2], starts[3]]
+    return ref, div, starts
+
+
+def _clock_pwl(edges):
+    points = [(0.0, 0)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, 0), (edge + EDGE / 2, "{vdd}"),
+                   (edge + PFD_PERIOD / 2 - EDGE / 2, "{vdd}"),
+                   (edge + PFD_PERIOD / 2 + EDGE / 2, 0)]
+    return _pwl(points)
+
+
+def pfd_deck(preamble, state):
+    """Detector driven through kit inverters into the pump, bias from its power-up state."""
+    ref, div, starts = pfd_schedule()
+    # the kit pair delays both clocks alike; edges are read at the detector pins
+    stop = starts[-1] + PFD_PERIOD * 0.75
+    lines = ["* blocks detector delays and reset", preamble,
+             "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}",
+             "Vdd_core vdd_core 0 PWL(0 0 100p {vdd})",
+             "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias",
+             f"Vref_source ref_source 0 {_clock_pwl(ref)}",
+             f"Vdiv_source div_source 0 {_clock_pwl(div)}",
+             _buffered("ref", "ref_source", "ref"), _buffered("div", "div_source", "div"),
+             "Xpfd ref div up upb dn dnb vdd_core 0 pfd",
+             "Xpump up upb dn dnb 0 0 vdd_bench 0 0 vdd_bench 0 nbias pbias vpre out vdd_core 0 "
+             "chargepump",
+             f"Vout out 0 {PUMP_HOLD_VOLTS}", bias_nodeset(state), ".option method=trap"]
+    saves = ["v(ref)", "v(div)", "v(up)", "v(dn)"] + [f"v({port})" for port in BIAS_PORTS]
+    lines.append(_control(f"tran 0.5p {stop:.6e} 0 {PFD_MAX_STEP:.3e}\n"
+                          f"wrdata pfd.txt {' '.join(saves)}", " ".join(saves)))
+    return "\n".join(lines), saves, stop
+
+
+def _overlap(times, first, second, level, start, stop):
+    both = numpy.minimum(first, second)
+    grid = numpy.linspace(start, stop, 20001)
+    above = numpy.interp(grid, times, both) >= level
+    return float(numpy.sum(above) * (grid[1] - grid[0]))
+
+
+def pfd_figures(times, waves, vdd):
+    """Reset pulse (both outputs high), ref-to-up and div-to-dn delays."""
+    _, _, starts = pfd_schedule()
+    half = vdd / 2
+    edges = {name: _crossings(times, waves[f"v({name})"], half, True)
+             for name in ("ref", "div", "up", "dn")}
+    window = PFD_PERIOD / 2
+
+    def delay(cause, effect, start):
+        begin = _first_in(edges[cause], start - window / 2, start + window, cause + " edge")
+        return _first_in(edges[effect], begin, begin + window, effect + " edge") - begin
+
+    up_delay = delay("ref", "up", starts[1])
+    dn_delay = delay("div", "dn", starts[2])
+    aligned = starts[3]
+    reset = _overlap(times, waves["v(up)"], waves["v(dn)"], half,
+                     aligned - window / 2, aligned + window)
+    if reset <= 0:
+        raise MeasureError("up and dn are never high together on aligned edges")
+    for figure in (up_delay, dn_delay, reset):
+        if not 0 < figure < window:
+            raise MeasureError(f"detector time {figure:.3e} s outside (0, {window:.1e})")
+    return {"pfd_reset_s": reset, "pfd_up_delay_s": up_delay, "pfd_dn_delay_s": dn_delay}
+
+
+# parameter file
+
+SCALARS = ("preset_ohms", "pfd_reset_s", "pfd_up_delay_s", "pfd_dn_delay_s", "divider_delay_s")
+
+
+def check_parameters(record):
+    """Raise MeasureError unless the record holds everything the model reads."""
+    def positive(value, what):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{what} is {value!r}, not a positive number")
+
+    for key in ("corner", "vdd", "ref_hz", "filter", "vco", "pump", "vpre") + SCALARS:
+        if key not in record:
+            raise MeasureError(f"no {key} in the parameters")
+    if not re.fullmatch(r"\w+", str(record["corner"])):
+        raise MeasureError(f"corner name {record['corner']!r}")
+    positive(record["vdd"], "vdd")
+    positive(record["ref_hz"], "ref_hz")
+    for key in SCALARS:
+        positive(record[key], key)
+    if sorted(record["filter"]) != list(FILTER_CODES):
+        raise MeasureError("filter rows must cover ctrim codes 0 to 15")
+    for code, values in record["filter"].items():
+        if len(values) != 5:
+            raise MeasureError(f"filter code {code} needs R1 C1 C2 R3 C3")
+        for value in values:
+            positive(value, f"filter code {code}")
+    if sorted(record["vco"]) != list(BANDS):
+        raise MeasureError("vco rows must cover bands 0 to 15")
+    for band, rows in record["vco"].items():
+        if len(rows) < 2:
+            raise MeasureError(f"band {band} has fewer than two rows")
+        volts = [row[0] for row in rows]
+        if any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+            raise MeasureError(f"band {band} rows are not sorted by vctrl")
+        for volts_value, hertz in rows:
+            if not math.isfinite(volts_value):
+                raise MeasureError(f"band {band}: vctrl {volts_value!r}")
+            positive(hertz, f"band {band} frequency")
+        hertz = [row[1] for row in rows]
+        if any(later <= earlier for earlier, later in zip(hertz, hertz[1:])):
+            raise MeasureError(f"band {band} frequency does not rise with vctrl")
+    if not record["pump"]:
+        raise MeasureError("no pump rows")
+    for code, rows in record["pump"].items():
+        if not (isinstance(code, int) and 1 <= code <= 31):
+            raise MeasureError(f"pump code {code!r} outside 1 to 31")
+        volts = [row[0] for row in rows]
+        if len(rows) < 2 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+            raise MeasureError(f"pump code {code} rows are not sorted by vout")
+        if volts[0] > 1e-9 or volts[-1] < record["vdd"] - 1e-6:
+            raise MeasureError(f"pump code {code} does not span 0 V to vdd")
+        for row in rows:
+            if len(row) != 3 or not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"pump code {code}: row {row!r}")
+    if len(record["vpre"]) != VPRE_LEVELS:
+        raise MeasureError(f"vpre needs {VPRE_LEVELS} levels")
+    for level, volts in enumerate(record["vpre"]):
+        positive(volts, f"vpre level {level}")
+
+
+def format_parameters(record):
+    check_parameters(record)
+    lines = [f"corner {record['corner']}", f"vdd {record['vdd']:.6g}",
+             f"ref_hz {record['ref_hz']:.6g}", "# ctrim code, R1, C1, C2, R3, C3"]
+    for code in FILTER_CODES:
+        lines.append(f"filter {code} " + " ".join(f"{value:.6e}" for value in record["filter"][code]))
+    lines.append("# band, vctrl, frequency")
+    for band in BANDS:
+        lines += [f"vco {band} {volts:.4f} {hertz:.7e}" for volts, hertz in record["vco"][band]]
+    lines.append("# pump code, out, up current, down current")
+    for code in sorted(record["pump"]):
+        lines += [f"pump {code} {volts:.4f} {up:.6e} {down:.6e}"
+                  for volts, up, down in record["pump"][code]]
+    lines += [f"vpre {level} {volts:.5f}" for level, volts in enumerate(record["vpre"])]
+    lines += [f"{key} {record[key]:.6e}" for key in SCALARS]
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(path, record):
+    text = format_parameters(record)
+    with open(path, "w") as out:
+        out.write(text)
+
+
+def read_parameters(path):
+    """The record of a parameter file; any unknown, short or garbled line fails."""
+    record = {"filter": {}, "vco": {}, "pump": {}, "vpre": {}}
+    try:
+        with open(path) as text:
+            lines = text.read().splitlines()
+    except OSError as problem:
+        raise MeasureError(f"{path}: {problem}") from problem
+    for number, line in enumerate(lines, start=1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        where = f"{path}:{number}"
+        try:
+            if key == "corner" and len(values) == 1:
+                record["corner"] = values[0]
+            elif key in ("vdd", "ref_hz") + SCALARS and len(values) == 1:
+                record[key] = float(values[0])
+            elif key == "filter" and len(values) == 6:
+                record["filter"][int(values[0])] = tuple(float(value) for value in values[1:])
+            elif key == "vco" and len(values) == 3:
+                record["vco"].setdefault(int(values[0]), []).append(
+                    (float(values[1]), float(values[2])))
+            elif key == "pump" and len(values) == 4:
+                record["pump"].setdefault(int(values[0]), []).append(
+                    tuple(float(value) for value in values[1:]))
+            elif key == "vpre" and len(values) == 2:
+                record["vpre"][int(values[0])] = float(values[1])
+            else:
+                raise MeasureError(f"{where}: unreadable line {line.strip()!r}")
+        except ValueError as problem:
+            raise MeasureError(f"{where}: {problem}") from problem
+    levels = record["vpre"]
+    if sorted(levels) != list(range(VPRE_LEVELS)):
+        raise MeasureError(f"{path}: vpre levels {sorted(levels)}")
+    record["vpre"] = [levels[level] for level in range(VPRE_LEVELS)]
+    check_parameters(record)
+    return record
+
+
+# one corner
+
+def characterise(folder, corner_name=None, log=print):
+    """Every block measurement at one corner; returns the record and CPU seconds by stage.
+
+    A block that fails is reported and the others are still measured; any failure
+    raises at the end, so no parameter file is written from a partial record."""
+    spec = spice.corner(corner_name)
+    vdd = spec["vdd"]
+    preamble = spice.preamble(folder, corner_name)
+    seconds = {}
+    failures = []
+    record = {"corner": spec["name"], "vdd": vdd, "ref_hz": REF_HZ}
+
+    def run(name, deck, subfolder=folder):
+        os.makedirs(subfolder, exist_ok=True)
+        _, text = spice.run(subfolder, name, deck, expect=["blocks_done"])
+        analysis = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+        log(f"# deck {name}: {float(analysis[-1]) if analysis else float('nan'):.1f} s "
+            "of ngspice analysis")
+        return text
+
+    def stage(name, tasks):
+        """Run the tasks two at a time; a failing task is logged and kept."""
+        def guarded(task):
+            try:
+                task()
+            except (spice.SimulationError, MeasureError, OSError, ValueError,
+                    ArithmeticError, numpy.linalg.LinAlgError) as problem:
+                failures.append(problem)
+                log(f"# failed: {problem}")
+
+        before = children_cpu()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            list(pool.map(guarded, tasks))
+        seconds[name] = children_cpu() - before
+        log(f"# {name}: {seconds[name]:.1f} s of CPU")
+
+    # bias power-up and preset levels
+    deck, stop = bias_deck(preamble)
+    stage("bias deck", [lambda: run("bias", deck)])
+    if failures:
+        raise failures[0]
+    state, levels = bias_state(folder, stop)
+    record["vpre"] = levels
+    log("# vpre levels " + " ".join(f"{volts:.4f}" for volts in levels) + " V")
+
+    # oscillator, one ring a deck
+    waves = {}
+
+    def ring_task(index, rings):
+        def task():
+            subfolder = os.path.join(folder, f"ring{index}")
+            deck, name, saves, stop = oscillator_deck(preamble, state, rings)
+            run(name, deck, subfolder)
+            wave = loopmeasure.read_table(os.path.join(subfolder, f"{name}.txt"),
+                                          ["time"] + saves)
+            if wave["time"][-1] < stop * 0.999:
+                raise spice.SimulationError(f"{name} ended at {wave['time'][-1]:.4e} s")
+            check_bias(wave["time"], wave, state, name, RING_FIRST_SETTLE)
+            waves[index] = (wave, rings)
+        return task
+
+    # filter, pump and detector
+    def filter_task():
+        run("filter", filter_deck(preamble, folder))
+        hertz, impedances, transfers = read_filter(os.path.join(folder, "filter.txt"))
+        # The switch resistances of the banks bend the response above a few hundred MHz.
+        band = hertz <= FILTER_FIT_TOP
+        fitted, worst = {}, 0.0
+        for code in FILTER_CODES:
+            values, error = fit_filter(hertz[band], impedances[code][band], transfers[code][band])
+            fitted[code] = values
+            worst = max(worst, error)
+        log(f"# filter fit error at most {worst * 100:.3f}%")
+        record["filter"] = fitted
+
+    def pump_task():
+        deck, saves, stop = pump_deck(preamble, state, vdd)
+        run("pump", deck)
+        wave = loopmeasure.read_table(os.path.join(folder, "pump.txt"), ["time"] + saves)
+        shift = float(numpy.interp(PUMP_HOLD, wave["time"], wave["v(nbias)"]) - state["nbias"])
+        log(f"# nbias with the pumps on it {shift * 1e3:+.2f} mV from the bias alone")
+        table, ohms, ramps = pump_table(wave["time"], wave, vdd)
+        log(f"# pump currents on the rising and falling ramps differ by {ramps * 100:.3f}% "
+            "at most")
+        if ramps > PUMP_RAMP_LIMIT:
+            raise MeasureError(f"pump ramps differ by {ramps * 100:.2f}%: ramp too fast")
+        check_pump(table, vdd)
+        record["pump"], record["preset_ohms"] = table, ohms
+
+    def pfd_task():
+        deck, saves, stop = pfd_deck(preamble, state)
+        run("pfd", deck)
+        wave = loopmeasure.read_table(os.path.join(folder, "pfd.txt"), ["time"] + saves)
+        if wave["time"][-1] < stop * 0.999:
+            raise spice.SimulationError(f"pfd ended at {wave['time'][-1]:.4e} s")
+        # The pump here is only the detector's load. Its power-up lifts nbias a little, and
+        # its preset gate is open until its supply is up, which pulls vpre for 100 ns.
+        check_bias(wave["time"], wave, state, "pfd deck", PFD_PERIOD / 2, PFD_BIAS_HOLD,
+                   ("nbias", "pbias", "nring"))
+        record.update(pfd_figures(wave["time"], wave, vdd))
+
+    # the pump deck is the longest, so it starts first
+    groups = ring_groups()
+    rings = [ring_task(index, group) for index, group in enumerate(groups)]
+    stage(f"pump, filter, detector and {len(groups)} ring decks",
+          [pump_task, filter_task, pfd_task] + rings)
+    if len(waves) == len(groups):
+        try:
+            record.update(oscillator_record(waves, vdd, log))
+        except MeasureError as problem:
+            failures.append(problem)
+            log(f"# failed: {problem}")
+
+    if failures:
+        raise MeasureError(f"{len(failures)} measurement(s) failed, first: {failures[0]}")
+    check_parameters(record)
+    return record, seconds
+
+
+def oscillator_record(waves, vdd, log):
+    """The vco table and divider delay from the ring runs, with their settling checks."""
+    table, result = {}, {}
+    worst = 0.0
+    for _, (wave, rings) in sorted(waves.items()):
+        found, drift = oscillator_table(wave["time"], wave, [name for name, _, _ in rings], vdd)
+        table.update(found)
+        worst = max(worst, drift)
+        for name, _, whole in rings:
+            if whole:
+                result["divider_delay_s"] = divider_delay(wave["time"], wave, name, vdd)
+    log(f"# largest period change within a vctrl level {worst * 100:.3f}%")
+    if worst > RING_SETTLE_LIMIT:
+        raise MeasureError(f"oscillator still settling: {worst * 100:.3f}% within a level")
+    twin = max(abs(a[1] / b[1] - 1) for a, b in zip(table[TWIN], table[str(DELAY_BAND)]))
+    log(f"# band {DELAY_BAND} on the divider's first cell against the whole divider: "
+        f"{twin * 100:.4f}% at most")
+    if twin > TWIN_LIMIT:
+        raise MeasureError(f"the first cell alone moves band {DELAY_BAND} by {twin * 100:.3f}%")
+    result["vco"] = {band: table[str(band)] for band in BANDS}
+    return result

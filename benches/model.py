@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Loop model bench: block measurements at one corner, then the model's figures."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
+import spice  # noqa: E402
+
+MODEL = os.path.join(spice.ROOT, "build/model/pllmodel")
+MODEL_TIMEOUT = 600
+
+
+def check_model(model=MODEL):
+    if not os.access(model, os.X_OK):
+        raise spice.SimulationError(f"{model} is missing: build the model first")
+
+
+def run_model(params, model=MODEL):
+    """The model's figure and comment lines; any failure or a run without figures raises."""
+    check_model(model)
+    result = subprocess.run([model, "figures", params], capture_output=True, text=True,
+                            timeout=MODEL_TIMEOUT)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"pllmodel exit {result.returncode}: "
+                                    + result.stderr.strip()[-2000:])
+    lines = result.stdout.splitlines()
+    if not any(spice.FIGURE.match(line) for line in lines):
+        raise spice.SimulationError("pllmodel printed no figures")
+    return [line for line in lines if spice.FIGURE.match(line) or line.startswith("#")]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="tt, ss or ff outside signoff")
+    parser.add_argument("--folder", help="run folder (default: the bench folder of the corner)")
+    parser.add_argument("--params-only", action="store_true",
+                        help="stop after writing the parameter file")
+    args = parser.parse_args()
+    spec = spice.corner(args.corner)
+    if not args.params_only:
+        check_model()
+    folder = os.path.abspath(args.folder or spice.workdir("model", args.corner))
+    os.makedirs(folder, exist_ok=True)
+
+    def log(line):
+        print(line, flush=True)
+
+    start = blocks.children_cpu()
+    record, seconds = blocks.characterise(folder, args.corner, log)
+    params = os.path.join(folder, "params.txt")
+    blocks.write_parameters(params, record)
+    blocks.read_parameters(params)
+    measured = blocks.children_cpu() - start
+    log(f"# parameters of {spec['name']} written to {params}")
+    log(f"# block decks (schematic, {spec['name']}): {measured:.1f} s of CPU, "
+        + ", ".join(f"{name} {value:.1f}" for name, value in seconds.items()))
+    if args.params_only:
+        log(f"cpu_blocks_s = {measured:.1f}")
+        return
+
+    before = blocks.children_cpu()
+    for line in run_model(params):
+        log(line)
+    model_seconds = blocks.children_cpu() - before
+    log(f"# model run (pllmodel figures, {spec['name']}): {model_seconds:.1f} s of CPU")
+    log(f"cpu_blocks_s = {measured:.1f}")
+    log(f"cpu_model_s = {model_seconds:.1f}")
+    log(f"cpu_total_s = {measured + model_seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, blocks.MeasureError, OSError,
+            subprocess.TimeoutExpired) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        sys.exit(1)

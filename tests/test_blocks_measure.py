@@ -1,0 +1,400 @@
+import copy
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import blocks  # noqa: E402
+import model  # noqa: E402
+
+NOMINAL = (10e3, 16e-12, 0.32e-12, 6e3, 0.16e-12)
+HERTZ = numpy.logspace(5, 8.5, 71)
+
+
+def square(times, rises, falls, vdd, edge=10e-12):
+    """A rail-to-rail wave with linear edges at the given rise and fall times."""
+    wave = numpy.zeros_like(times)
+    for rise in rises:
+        wave += numpy.clip((times - rise) / edge + 0.5, 0, 1)
+    for fall in falls:
+        wave -= numpy.clip((times - fall) / edge + 0.5, 0, 1)
+    return wave * vdd
+
+
+# loop filter fit
+
+@pytest.mark.parametrize("factors", [(1.25, 0.8, 1.3, 0.75, 1.2), (0.8, 1.25, 0.7, 1.3, 0.85)])
+def test_filter_fit_follows_the_network(factors):
+    values = [nominal * factor for nominal, factor in zip(NOMINAL, factors)]
+    impedance, transfer = blocks.network(HERTZ, *values)
+    fitted, error = blocks.fit_filter(HERTZ, impedance, transfer)
+    assert error < 1e-6
+    for got, want in zip(fitted, values):
+        assert got == pytest.approx(want, rel=1e-4)
+
+
+def test_filter_fit_tells_r1_from_r3():
+    values = (12e3, 16e-12, 0.32e-12, 4e3, 0.16e-12)
+    fitted, _ = blocks.fit_filter(HERTZ, *blocks.network(HERTZ, *values))
+    assert fitted[0] == pytest.approx(12e3, rel=1e-4)
+    assert fitted[3] == pytest.approx(4e3, rel=1e-4)
+
+
+def test_filter_fit_rejects_swapped_ports():
+    impedance, transfer = blocks.network(HERTZ, *NOMINAL)
+    with pytest.raises(blocks.MeasureError):
+        blocks.fit_filter(HERTZ, impedance * transfer, 1 / transfer)
+
+
+def test_filter_fit_rejects_non_finite_and_short_input():
+    impedance, transfer = blocks.network(HERTZ, *NOMINAL)
+    impedance[5] = numpy.nan
+    with pytest.raises(blocks.MeasureError):
+        blocks.fit_filter(HERTZ, impedance, transfer)
+    with pytest.raises(blocks.MeasureError):
+        blocks.fit_filter(HERTZ[:5], impedance[:5], transfer[:5])
+
+
+def test_filter_table_reader(tmp_path):
+    path = tmp_path / "filter.txt"
+    with pytest.raises(blocks.MeasureError):
+        blocks.read_filter(str(path))
+    path.write_text("frequency v(in0)\n1e5 1.0 x\n")
+    with pytest.raises(blocks.MeasureError):
+        blocks.read_filter(str(path))
+
+
+def test_filter_table_reader_takes_complex_pairs(tmp_path):
+    impedance, transfer = blocks.network(HERTZ, *NOMINAL)
+    columns = [HERTZ]
+    for _ in blocks.FILTER_CODES:
+        out = impedance * transfer
+        columns += [impedance.real, impedance.imag, out.real, out.imag]
+    path = tmp_path / "filter.txt"
+    numpy.savetxt(path, numpy.column_stack(columns), header="frequency", comments="")
+    hertz, impedances, transfers = blocks.read_filter(str(path))
+    assert numpy.allclose(impedances[15], impedance)
+    assert numpy.allclose(transfers[0], transfer)
+
+
+# oscillator
+
+def test_level_frequency_and_drift():
+    rising = 1e-9 + numpy.arange(6) * 200e-12
+    falling = rising + 80e-12
+    hertz, drift = blocks.level_frequency(rising, falling, 1e-9, 2.2e-9)
+    assert hertz == pytest.approx(5e9, rel=1e-9)
+    assert drift == pytest.approx(0, abs=1e-9)
+    slowing = numpy.cumsum(200e-12 * (1 + 0.002 * numpy.arange(6)))
+    _, drift = blocks.level_frequency(slowing, slowing + 90e-12, 0, 2e-9)
+    assert drift > 0.005
+
+
+def test_level_frequency_needs_edges_in_its_window():
+    edges = numpy.arange(20) * 200e-12
+    with pytest.raises(blocks.MeasureError):
+        blocks.level_frequency(edges, edges + 100e-12, 0, 0.25e-9)
+    gap = numpy.delete(edges, 7)
+    with pytest.raises(blocks.MeasureError):
+        blocks.level_frequency(gap, edges + 100e-12, 0, 3e-9)
+
+
+def test_oscillator_table_reads_each_level_in_order():
+    windows, _, stop = blocks.ring_schedule()
+    times = numpy.arange(0, stop, 0.25e-12)
+    hertz = numpy.full_like(times, 3e9 + 4e9 * blocks.VCTRL_ORDER[0])
+    for (begin, _), volts in zip(windows[1:], blocks.VCTRL_ORDER[1:]):
+        hertz[times >= begin - blocks.LEVEL_SETTLE] = 3e9 + 4e9 * volts
+    phase = numpy.concatenate(([0], numpy.cumsum(hertz[1:] * numpy.diff(times))))
+    wave = 0.35 + 0.35 * numpy.sin(2 * numpy.pi * phase)
+    table, drift = blocks.oscillator_table(times, {"v(clk_out3)": wave}, [3], 0.7)
+    assert [row[0] for row in table[3]] == sorted(blocks.VCTRL_LEVELS)
+    for volts, measured in table[3]:
+        assert measured == pytest.approx(3e9 + 4e9 * volts, rel=2e-4)
+    assert drift < 1e-4
+
+
+def toggles(times, transitions, vdd):
+    """A wave that starts low and changes level at each transition."""
+    return square(times, transitions[0::2], transitions[1::2], vdd)
+
+
+@pytest.mark.parametrize("stage_delays", [(20e-12, 30e-12, 35e-12, 40e-12, 25e-12),
+                                          (45e-12, 15e-12, 20e-12, 10e-12, 60e-12)])
+def test_divider_delay_follows_the_ripple(stage_delays):
+    _, _, stop = blocks.ring_schedule()
+    begin = blocks.RING_FIRST_SETTLE
+    times = numpy.arange(0, stop, 0.5e-12)
+    clock = list(numpy.arange(0.1e-9, stop - 0.3e-9, 200e-12))
+    waves = {"v(divclk8)": square(times, clock, [edge + 100e-12 for edge in clock], 0.7)}
+    # ring crossings 18 ps ahead of the clock, outn the mirror of outp
+    outp = square(times, [edge - 18e-12 for edge in clock],
+                  [edge + 82e-12 for edge in clock], 0.4) + 0.15
+    waves["v(outp8)"], waves["v(outn8)"] = outp, 0.7 - outp
+    previous = numpy.array(clock)
+    for cell, delay in enumerate(stage_delays[:4], start=1):
+        previous = previous + delay
+        waves[f"v(xdivider8.clk{cell})"] = toggles(times, list(previous), 0.7)
+    start = previous[numpy.searchsorted(previous, begin + 100e-12)]
+    out = start + stage_delays[4]
+    waves["v(div8)"] = square(times, [out], [out + 1e-9], 0.7)
+    assert blocks.divider_delay(times, waves, 8, 0.7) == pytest.approx(
+        sum(stage_delays) + 18e-12, abs=0.3e-12)
+
+
+# pump
+
+def pump_waves(vdd, lag=0.0):
+    """Ramp run of a pump whose up current is 1.1 times its down current, 2.5 uA a code.
+
+    lag adds a current that follows the slope of the ramp, as the charging of out would."""
+    rise, top, fall, stop = blocks.pump_schedule(vdd)
+    times = numpy.linspace(0, stop, 20001)
+    out = numpy.interp(times, [0, rise, top, fall, stop], [0, 0, vdd, vdd, 0])
+    slope = numpy.gradient(out, times)
+    waves = {"v(out)": out}
+    for code in blocks.PUMP_CODES:
+        # the ramp takes current out of the pump's out when up sources it
+        shape = 1 - (out / vdd) ** 4
+        waves[f"i(vsense_up{code})"] = -1.1 * 2.5e-6 * code * shape + lag * slope
+        waves[f"i(vsense_dn{code})"] = 2.5e-6 * code * (0.5 + out / vdd) + lag * slope
+    waves["v(preset_plus)"] = times * 0 + 0.3 + 3000 * blocks.PRESET_PROBE
+    waves["v(preset_minus)"] = times * 0 + 0.3 - 3000 * blocks.PRESET_PROBE
+    return times, waves
+
+
+def test_pump_table_signs_and_points():
+    times, waves = pump_waves(0.7)
+    table, ohms, ramps = blocks.pump_table(times, waves, 0.7)
+    vout, up, down = table[9][3]
+    assert vout == pytest.approx(0.15)
+    assert up == pytest.approx(1.1 * 22.5e-6 * (1 - (0.15 / 0.7) ** 4), rel=1e-3)
+    assert down == pytest.approx(22.5e-6 * (0.5 + 0.15 / 0.7), rel=1e-3)
+    assert table[31][0][0] == 0 and table[31][-1][0] == pytest.approx(0.7)
+    assert ohms == pytest.approx(3000)
+    assert ramps < 1e-3
+    blocks.check_pump(table, 0.7)
+
+
+def test_pump_table_cancels_the_ramp_current():
+    times, waves = pump_waves(0.7, lag=2e-15 * 1e3)
+    table, _, ramps = blocks.pump_table(times, waves, 0.7)
+    assert ramps > 1e-3
+    assert table[1][7][2] == pytest.approx(2.5e-6, rel=1e-3)
+
+
+def test_pump_table_needs_the_whole_run():
+    times, waves = pump_waves(0.7)
+    keep = times < times[-1] * 0.9
+    with pytest.raises(blocks.MeasureError):
+        blocks.pump_table(times[keep], {key: value[keep] for key, value in waves.items()}, 0.7)
+
+
+def test_pump_table_refuses_a_pump_still_settling():
+    times, waves = pump_waves(0.7)
+    rise = blocks.pump_schedule(0.7)[0]
+    waves["i(vsense_dn5)"] = waves["i(vsense_dn5)"] + 1e-6 * (times > rise - 20e-9)
+    with pytest.raises(blocks.MeasureError):
+        blocks.pump_table(times, waves, 0.7)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_check_pump_wants_rising_codes(swap):
+    rows = lambda amps: [(0.3, amps, amps), (0.4, amps, amps)]  # noqa: E731
+    table = {1: rows(2.5e-6), 2: rows(5e-6)}
+    if swap:
+        table = {1: rows(5e-6), 2: rows(2.5e-6)}
+        with pytest.raises(blocks.MeasureError):
+            blocks.check_pump(table, 0.7)
+    else:
+        blocks.check_pump(table, 0.7)
+    with pytest.raises(blocks.MeasureError):
+        blocks.check_pump({1: rows(-2.5e-6)}, 0.7)
+
+
+# detector
+
+def _detector_waves(up_delay, dn_delay, reset):
+    ref, div, starts = blocks.pfd_schedule()
+    times = numpy.arange(0, starts[-1] + blocks.PFD_PERIOD, 0.2e-12)
+    vdd = 0.7
+    half = blocks.PFD_PERIOD / 2
+    up_rise = [edge + up_delay for edge in ref]
+    dn_rise = [edge + dn_delay for edge in div]
+    both = [max(a, b) + reset for a, b in zip(up_rise, dn_rise)]
+    waves = {"v(ref)": square(times, ref, [edge + half for edge in ref], vdd),
+             "v(div)": square(times, div, [edge + half for edge in div], vdd),
+             "v(up)": square(times, up_rise, both, vdd),
+             "v(dn)": square(times, dn_rise, both, vdd)}
+    return times, waves
+
+
+def test_detector_delays_and_reset():
+    times, waves = _detector_waves(30e-12, 45e-12, 60e-12)
+    figures = blocks.pfd_figures(times, waves, 0.7)
+    assert figures["pfd_up_delay_s"] == pytest.approx(30e-12, abs=0.5e-12)
+    assert figures["pfd_dn_delay_s"] == pytest.approx(45e-12, abs=0.5e-12)
+    # on aligned edges both are high from the later rise until the reset
+    assert figures["pfd_reset_s"] == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_detector_delays_follow_their_own_edges():
+    times, waves = _detector_waves(45e-12, 30e-12, 60e-12)
+    figures = blocks.pfd_figures(times, waves, 0.7)
+    assert figures["pfd_up_delay_s"] == pytest.approx(45e-12, abs=0.5e-12)
+    assert figures["pfd_dn_delay_s"] == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_detector_without_overlap_fails():
+    times, waves = _detector_waves(30e-12, 45e-12, 60e-12)
+    waves["v(dn)"] = numpy.zeros_like(times)
+    with pytest.raises(blocks.MeasureError):
+        blocks.pfd_figures(times, waves, 0.7)
+
+
+# parameter file
+
+def record():
+    vco = {band: [(volts, 5e9 - 0.15e9 * band + 2e9 * volts) for volts in blocks.VCTRL_LEVELS]
+           for band in blocks.BANDS}
+    pump = {code: [(volts, 2.5e-6 * code, 2.4e-6 * code)
+                   for volts in numpy.linspace(0, 0.7, 15)] for code in (1, 9, 31)}
+    return {"corner": "tt", "vdd": 0.7, "ref_hz": 250e6,
+            "filter": {code: NOMINAL for code in blocks.FILTER_CODES},
+            "vco": vco, "pump": pump, "vpre": [0.21 + 0.034 * level for level in range(8)],
+            "preset_ohms": 3000.0, "pfd_reset_s": 60e-12, "pfd_up_delay_s": 30e-12,
+            "pfd_dn_delay_s": 32e-12, "divider_delay_s": 150e-12}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    blocks.write_parameters(str(path), record())
+    text = path.read_text()
+    assert text.count("\nfilter ") == 16
+    assert "\nvpre 7 0.44800" in text
+    back = blocks.read_parameters(str(path))
+    assert back["filter"][8] == pytest.approx(NOMINAL)
+    assert back["vco"][15][0][1] == pytest.approx(5e9 - 2.25e9 + 0.2e9)
+    assert back["pump"][9][3][1] == pytest.approx(22.5e-6)
+    assert back["pfd_dn_delay_s"] == pytest.approx(32e-12)
+
+
+@pytest.mark.parametrize("spoil", ["no filter code", "unsorted band", "falling band", "no scalar",
+                                   "nan",
+                                   "pump short of vdd", "seven levels", "bad corner"])
+def test_parameter_writer_refuses_incomplete_records(tmp_path, spoil):
+    bad = copy.deepcopy(record())
+    if spoil == "no filter code":
+        del bad["filter"][15]
+    elif spoil == "unsorted band":
+        bad["vco"][4] = bad["vco"][4][::-1]
+    elif spoil == "falling band":
+        bad["vco"][4] = [(volts, 6e9 - hertz) for volts, hertz in bad["vco"][4]]
+    elif spoil == "no scalar":
+        del bad["pfd_reset_s"]
+    elif spoil == "nan":
+        bad["divider_delay_s"] = float("nan")
+    elif spoil == "pump short of vdd":
+        bad["pump"][9] = bad["pump"][9][:-1]
+    elif spoil == "seven levels":
+        bad["vpre"] = bad["vpre"][:7]
+    elif spoil == "bad corner":
+        bad["corner"] = "t t"
+    with pytest.raises(blocks.MeasureError):
+        blocks.write_parameters(str(tmp_path / "params.txt"), bad)
+    assert not (tmp_path / "params.txt").exists()
+
+
+@pytest.mark.parametrize("change", [("vdd 0.7", "vdd 0.7x"), ("ref_hz", "ref_rate"),
+                                    ("vpre 3 ", "vpre 9 "), ("filter 4 ", "filter 4 1 ")])
+def test_parameter_reader_refuses_garbled_files(tmp_path, change):
+    path = tmp_path / "params.txt"
+    blocks.write_parameters(str(path), record())
+    path.write_text(path.read_text().replace(*change, 1))
+    with pytest.raises(blocks.MeasureError):
+        blocks.read_parameters(str(path))
+
+
+def test_parameter_reader_refuses_missing_and_truncated_files(tmp_path):
+    with pytest.raises(blocks.MeasureError):
+        blocks.read_parameters(str(tmp_path / "absent.txt"))
+    path = tmp_path / "params.txt"
+    blocks.write_parameters(str(path), record())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(blocks.MeasureError):
+        blocks.read_parameters(str(path))
+
+
+# bias
+
+def test_bias_state_needs_its_table(tmp_path):
+    with pytest.raises(blocks.MeasureError):
+        blocks.bias_state(str(tmp_path), 1e-6)
+
+
+def test_bias_state_refuses_a_bias_still_moving(tmp_path):
+    _, stop = blocks.bias_deck("")
+    times = numpy.linspace(0, stop, 2001)
+    nring = 0.44 * (1 - numpy.exp(-times / 200e-9))
+    columns = {"time": times, "vdd": times * 0 + 0.7, "v(nbias)": times * 0 + 0.37,
+               "v(pbias)": times * 0 + 0.29,
+               "v(nring)": nring, "v(vpre)": times * 0 + 0.3, "v(xbias.pcore)": times * 0 + 0.4}
+    numpy.savetxt(tmp_path / "bias.txt", numpy.column_stack(list(columns.values())),
+                  header=" ".join(columns), comments="")
+    with pytest.raises(blocks.MeasureError):
+        blocks.bias_state(str(tmp_path), stop)
+    columns["v(nring)"] = times * 0 + 0.44
+    numpy.savetxt(tmp_path / "bias.txt", numpy.column_stack(list(columns.values())),
+                  header=" ".join(columns), comments="")
+    state, levels = blocks.bias_state(str(tmp_path), stop)
+    assert state["nring"] == pytest.approx(0.44)
+    assert state["xbias.pcore"] == pytest.approx(0.4)
+    assert len(levels) == 8
+
+
+def test_check_bias_catches_a_moved_output():
+    state = {"nbias": 0.37, "pbias": 0.29, "nring": 0.41, "vpre": 0.21}
+    times = numpy.linspace(0, 1e-9, 11)
+    waves = {f"v({port})": times * 0 + volts for port, volts in state.items()}
+    waves["v(nring)"] = waves["v(nring)"] + 0.012 * (times < 0.2e-9)
+    blocks.check_bias(times, waves, state, "test deck", 0.3e-9)
+    with pytest.raises(blocks.MeasureError):
+        blocks.check_bias(times, waves, state, "test deck", 0)
+    waves["v(nring)"] = waves["v(nring)"] - 0.002 * (times > 0.5e-9)
+    with pytest.raises(blocks.MeasureError):
+        blocks.check_bias(times, waves, state, "test deck", 0.3e-9)
+
+
+def test_nodeset_leaves_out_internal_device_nodes():
+    text = blocks.bias_nodeset({"nring": 0.41, "n.xbias.nnring#di": 0.0, "vdd": 0.7})
+    assert text.startswith(".nodeset ")
+    assert "v(nring)=0.41" in text and "v(vdd)=0.7" in text and "#" not in text
+
+
+# model bench
+
+def fake_model(tmp_path, body):
+    path = tmp_path / "pllmodel"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_model_lines_pass_through(tmp_path):
+    path = fake_model(tmp_path, 'echo "# model run"; echo "bandwidth_mhz = 8.4"; echo noise')
+    assert model.run_model("params.txt", path) == ["# model run", "bandwidth_mhz = 8.4"]
+
+
+@pytest.mark.parametrize("body", ["exit 3", "echo nothing to see", ""])
+def test_model_failures_fail(tmp_path, body):
+    path = fake_model(tmp_path, body)
+    with pytest.raises(model.spice.SimulationError):
+        model.run_model("params.txt", path)
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(model.spice.SimulationError):
+        model.run_model("params.txt", str(tmp_path / "absent"))
