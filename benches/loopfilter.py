@@ -12,7 +12,7 @@ import numpy
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 
-CODES = range(8)
+CODES = range(16)
 R1, C1, C2, C3 = 10e3, 16e-12, 0.32e-12, 0.16e-12
 VCTRL = 0.325
 LOAD = "1f"
@@ -161,6 +161,20 @@ def fit(hertz, response):
     return zeros[0], poles[0], poles[1], error
 
 
+def trim_steps(ratios):
+    """Smallest and largest C1 step, in % of the value below it and in units of nominal."""
+    ratios = numpy.asarray(ratios, dtype=float)
+    if len(ratios) < 2 or not numpy.all(numpy.isfinite(ratios)):
+        raise FitError("need two or more finite trim ratios")
+    increments = numpy.diff(ratios)
+    if not numpy.all(increments > 0):
+        raise FitError("C1 does not grow with the trim code")
+    relative = increments / ratios[:-1] * 100
+    return {"c1_step_min_pct": float(relative.min()), "c1_step_max_pct": float(relative.max()),
+            "c1_increment_min": float(increments.min()),
+            "c1_increment_max": float(increments.max())}
+
+
 def magnitude_at(hertz, response, target):
     """|response| at target, interpolated in log-log between sweep points."""
     if not hertz[0] <= target <= hertz[-1]:
@@ -175,6 +189,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     spec = spice.corner(args.corner)
+    start = os.times()
     cap_scale = spec["params"]["cap_scale"]
     folder = spice.workdir("loopfilter", args.corner)
     header = spice.preamble(folder, args.corner)
@@ -204,13 +219,14 @@ def main(argv=None):
             f"r1_ratio_code{code}": r1_ratio,
         })
 
-    steps = [figures[f"c1_ratio_code{code + 1}"] / figures[f"c1_ratio_code{code}"]
-             for code in range(7)]
-    figures["c1_step_min_pct"] = (min(steps) - 1) * 100
-    figures["c1_step_max_pct"] = (max(steps) - 1) * 100
+    figures.update(trim_steps([figures[f"c1_ratio_code{code}"] for code in CODES]))
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    end = os.times()
+    seconds = end.children_user - start.children_user + end.children_system - start.children_system
+    print(f"# cpu_total_s over both ngspice runs (schematic, {spec['name']})")
+    print(f"cpu_total_s = {seconds:.1f}")
     return 0
 
 

@@ -165,3 +165,31 @@ def test_read_response_rejects_garbled_file(tmp_path, garble):
     path.write_text("\n".join(garble(lines)) + "\n")
     with pytest.raises(loopfilter.FitError):
         loopfilter.read_response(path)
+
+
+# trim steps
+
+def test_trim_steps_of_the_equal_step_law():
+    ratios = 0.6 + 1.1 * np.arange(16) / 15
+    steps = loopfilter.trim_steps(ratios)
+    assert steps["c1_increment_min"] == pytest.approx(1.1 / 15, rel=1e-9)
+    assert steps["c1_increment_max"] == pytest.approx(1.1 / 15, rel=1e-9)
+    assert steps["c1_step_max_pct"] == pytest.approx(100 * (1.1 / 15) / 0.6, rel=1e-9)
+    assert steps["c1_step_min_pct"] == pytest.approx(100 * (1.1 / 15) / (0.6 + 1.1 * 14 / 15),
+                                                     rel=1e-9)
+
+
+@pytest.mark.parametrize("where", [2, 11])
+def test_trim_steps_find_one_double_step(where):
+    ratios = list(0.6 + 0.05 * np.arange(16))
+    ratios[where:] = [value + 0.05 for value in ratios[where:]]
+    steps = loopfilter.trim_steps(ratios)
+    assert steps["c1_increment_max"] == pytest.approx(0.10, rel=1e-9)
+    assert steps["c1_increment_min"] == pytest.approx(0.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratios", [[1.0], [1.0, 0.9, 1.2], [1.0, 1.0, 1.1], [1.0, float("nan")]],
+                         ids=["one", "falling", "flat", "nan"])
+def test_trim_steps_reject_bad_ratios(ratios):
+    with pytest.raises(loopfilter.FitError):
+        loopfilter.trim_steps(ratios)
