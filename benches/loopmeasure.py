@@ -346,3 +346,143 @@ def fitted_lock(volts, hertz, target):
     if not min(volts) <= lock <= max(volts) or abs(curve(lock) - target) > 1e-6 * target:
         raise MeasureError("the fitted curve does not meet the channel inside its points")
     return float(lock)
+
+
+def local_slope(volts, hertz, at):
+    """Slope of the least-squares cubic (or lower) through the points, at one voltage."""
+    volts = numpy.asarray(volts, dtype=float)
+    hertz = numpy.asarray(hertz, dtype=float)
+    if len(volts) != len(hertz) or len(volts) < 2:
+        raise MeasureError("need two or more oscillator points")
+    if not min(volts) <= at <= max(volts):
+        raise MeasureError(f"{at} V lies outside the fitted points")
+    curve = numpy.polynomial.Polynomial.fit(volts, hertz, min(3, len(volts) - 1))
+    slope = float(curve.deriv()(at))
+    if not slope > 0:
+        raise MeasureError("oscillator frequency does not rise with vctrl at the lock point")
+    return slope
+
+
+# linear loop
+
+def _expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = numpy.max(numpy.sum(numpy.abs(matrix), axis=1))
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2 ** squarings
+    result = numpy.eye(len(matrix))
+    term = numpy.eye(len(matrix))
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def step_response(kvco, current, ratio, r1, c1, c2, r3, c3, step, period, cycles):
+    """Phase error at each reference edge of the averaged linear loop after a phase step.
+
+    The pump gives current*error/period on average. States are the divider edge
+    error and the voltages of C1, C2 (pump node) and C3 (oscillator input)."""
+    values = [kvco, current, ratio, r1, c1, c2, r3, c3, period]
+    if not all(value > 0 and math.isfinite(value) for value in values) or cycles < 1:
+        raise MeasureError("the loop needs positive, finite parameters")
+    gain = period * kvco / ratio
+    system = numpy.array([
+        [0, 0, 0, -gain],
+        [0, -1 / (r1 * c1), 1 / (r1 * c1), 0],
+        [current / (period * c2), 1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r3 * c2)],
+        [0, 0, 1 / (r3 * c3), -1 / (r3 * c3)]])
+    transition = _expm(system * period)
+    state = numpy.array([step, 0.0, 0.0, 0.0])
+    errors = []
+    for _ in range(cycles):
+        errors.append(state[0])
+        state = transition @ state
+    return numpy.array(errors)
+
+
+def settled_length(response, window, limit):
+    """Cycles after which every change of two successive window means stays under limit."""
+    response = numpy.asarray(response, dtype=float)
+    if window < 1 or len(response) < 2 * window or not limit > 0:
+        raise MeasureError(f"need two windows of {window} and a positive limit")
+    if not numpy.all(numpy.isfinite(response)):
+        raise MeasureError("non-finite value in the response")
+    sums = numpy.concatenate(([0.0], numpy.cumsum(response)))
+    ends = numpy.arange(2 * window, len(response) + 1)
+    drifts = numpy.abs((sums[ends] - 2 * sums[ends - window] + sums[ends - 2 * window]) / window)
+    above = numpy.nonzero(drifts >= limit)[0]
+    if len(above) == 0:
+        return int(ends[0])
+    if above[-1] == len(ends) - 1:
+        return len(response)
+    return int(ends[above[-1] + 1])
+
+
+# model agreement
+
+def block_means(series, size):
+    """Means of successive blocks of size values; a short last block is left out."""
+    series = numpy.asarray(series, dtype=float)
+    if size < 1 or len(series) < size:
+        raise MeasureError(f"need at least one block of {size} values")
+    whole = len(series) // size * size
+    return series[:whole].reshape(-1, size).mean(axis=1)
+
+
+def model_error_pct(model, simulated, step, average=1):
+    """Largest difference of two phase-error trajectories, as a share of the applied step.
+
+    Both trajectories give one value for each reference cycle from the same first
+    cycle; they are averaged over blocks of average cycles before comparing."""
+    model = numpy.asarray(model, dtype=float)
+    simulated = numpy.asarray(simulated, dtype=float)
+    if len(model) != len(simulated) or len(model) == 0:
+        raise MeasureError(f"trajectories of {len(model)} and {len(simulated)} cycles")
+    if not (numpy.all(numpy.isfinite(model)) and numpy.all(numpy.isfinite(simulated))):
+        raise MeasureError("non-finite value in a trajectory")
+    if not step != 0 or not math.isfinite(step):
+        raise MeasureError("the applied step must be non-zero")
+    difference = block_means(model, average) - block_means(simulated, average)
+    return float(numpy.max(numpy.abs(difference)) / abs(step) * 100)
+
+
+def lock_residual(corrected, model_dither):
+    """Phase error with the loop's response to the known dither taken out.
+
+    corrected has the quantization phase added back; model_dither is the model's
+    corrected phase error from the same bits, started in lock."""
+    corrected = numpy.asarray(corrected, dtype=float)
+    model_dither = numpy.asarray(model_dither, dtype=float)
+    if len(corrected) != len(model_dither) or len(corrected) == 0:
+        raise MeasureError(f"{len(corrected)} simulated and {len(model_dither)} model cycles")
+    return corrected - model_dither
+
+
+def settled_frequency(edges, start):
+    """Final frequency of edges whose period settles exponentially after start.
+
+    The periods p_k after start are fitted to p + a*r**k over a grid of r, so a
+    ring that is still recovering from its power-up is read at its settled rate."""
+    edges = numpy.asarray(edges, dtype=float)
+    if not numpy.all(numpy.isfinite(edges)):
+        raise MeasureError("non-finite edge time")
+    edges = edges[edges >= start]
+    if len(edges) < 6:
+        raise MeasureError(f"only {len(edges)} edges after {start}")
+    periods = numpy.diff(edges)
+    if not numpy.all(periods > 0):
+        raise MeasureError("edges do not advance")
+    index = numpy.arange(len(periods))
+    best = None
+    for ratio in numpy.linspace(0.30, 0.97, 135):
+        matrix = numpy.column_stack((numpy.ones(len(periods)), ratio ** index))
+        solution, *_ = numpy.linalg.lstsq(matrix, periods, rcond=None)
+        residual = float(numpy.sum((matrix @ solution - periods) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, solution[0])
+    if not best[1] > 0:
+        raise MeasureError("the fitted settled period is not positive")
+    return 1 / best[1]

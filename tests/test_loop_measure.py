@@ -294,3 +294,166 @@ def test_fitted_lock_on_a_curve():
     assert abs(loopmeasure.lock_point(volts, hertz, 4.62e9) - root) > 1e-5
     with pytest.raises(MeasureError):
         loopmeasure.fitted_lock(volts, hertz, 5.0e9)
+
+
+# local slope
+
+def test_local_slope_of_a_quadratic():
+    volts = [0.26, 0.30, 0.34]
+    hertz = [4e9 + 3e9 * (v - 0.3) + 5e9 * (v - 0.3) ** 2 for v in volts]
+    assert loopmeasure.local_slope(volts, hertz, 0.32) == pytest.approx(3.2e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("volts, hertz, at", [
+    ([0.26, 0.30, 0.34], [4.2e9, 4.1e9, 4.0e9], 0.30),
+    ([0.26, 0.30, 0.34], [4.0e9, 4.1e9, 4.2e9], 0.40),
+    ([0.30], [4.0e9], 0.30),
+], ids=["falling", "outside", "one point"])
+def test_local_slope_rejects(volts, hertz, at):
+    with pytest.raises(MeasureError):
+        loopmeasure.local_slope(volts, hertz, at)
+
+
+# linear loop
+
+def proportional_loop(current, step):
+    """A loop whose C1 is so large that only R1 acts: the error decays as exp(-rate t)."""
+    return loopmeasure.step_response(kvco=2.5e9, current=current, ratio=18.5, r1=10e3, c1=1e-6,
+                                     c2=1e-16, r3=1.0, c3=1e-16, step=step, period=4e-9,
+                                     cycles=20)
+
+
+@pytest.mark.parametrize("current", [10e-6, 20e-6])
+def test_step_response_of_a_proportional_loop(current):
+    rate = 2.5e9 * 10e3 * current / 18.5
+    expected = 150e-12 * numpy.exp(-rate * 4e-9 * numpy.arange(20))
+    assert proportional_loop(current, 150e-12) == pytest.approx(expected, rel=2e-3, abs=1e-15)
+
+
+def test_step_response_corrects_either_sign():
+    late = proportional_loop(10e-6, 150e-12)
+    early = proportional_loop(10e-6, -150e-12)
+    assert late[-1] < late[0] and late[-1] > 0
+    assert early == pytest.approx(-late, rel=1e-9)
+
+
+def test_step_response_rejects_bad_parameters():
+    with pytest.raises(MeasureError):
+        loopmeasure.step_response(kvco=-1, current=1e-5, ratio=18.5, r1=1e4, c1=1e-11, c2=1e-13,
+                                  r3=6e3, c3=1e-13, step=1e-10, period=4e-9, cycles=10)
+    with pytest.raises(MeasureError):
+        loopmeasure.step_response(kvco=2e9, current=float("nan"), ratio=18.5, r1=1e4, c1=1e-11,
+                                  c2=1e-13, r3=6e3, c3=1e-13, step=1e-10, period=4e-9, cycles=10)
+
+
+def test_settled_length_after_a_step():
+    response = numpy.where(numpy.arange(120) < 50, 10.0, 0.0)
+    assert loopmeasure.settled_length(response, 8, 0.5) == 66
+    assert loopmeasure.settled_length(-response, 8, 0.5) == 66
+
+
+def test_settled_length_of_a_response_that_never_settles():
+    response = numpy.arange(100, dtype=float)
+    assert loopmeasure.settled_length(response, 8, 0.5) == 100
+
+
+@pytest.mark.parametrize("response, window, limit", [
+    (numpy.zeros(10), 8, 0.5), (numpy.zeros(40), 8, 0.0),
+    (numpy.array([0.0] * 30 + [float("nan")]), 8, 0.5),
+], ids=["short", "no limit", "nan"])
+def test_settled_length_rejects(response, window, limit):
+    with pytest.raises(MeasureError):
+        loopmeasure.settled_length(response, window, limit)
+
+
+# model agreement
+
+def test_model_error_of_one_cycle():
+    simulated = numpy.zeros(12)
+    simulated[5] = 6e-12
+    model = numpy.zeros(12)
+    assert loopmeasure.model_error_pct(model, simulated, 30e-12) == pytest.approx(20.0)
+    assert loopmeasure.model_error_pct(simulated, model, 30e-12) == pytest.approx(20.0)
+    assert loopmeasure.model_error_pct(model, simulated, 30e-12, average=4) == pytest.approx(5.0)
+
+
+def test_model_error_takes_the_largest_difference():
+    model = numpy.array([0.0, 1.0, 2.0, 3.0]) * 1e-12
+    simulated = numpy.array([0.0, 4.0, 2.0, 1.0]) * 1e-12
+    assert loopmeasure.model_error_pct(model, simulated, -150e-12) == pytest.approx(2.0)
+    assert loopmeasure.model_error_pct(model[::-1], simulated[::-1], 150e-12) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("model, simulated, step", [
+    (numpy.zeros(4), numpy.zeros(5), 30e-12),
+    (numpy.zeros(4), numpy.array([0, 0, float("nan"), 0]), 30e-12),
+    (numpy.zeros(4), numpy.zeros(4), 0.0),
+    (numpy.zeros(0), numpy.zeros(0), 30e-12),
+], ids=["lengths", "nan", "no step", "empty"])
+def test_model_error_rejects(model, simulated, step):
+    with pytest.raises(MeasureError):
+        loopmeasure.model_error_pct(model, simulated, step)
+
+
+def test_lock_residual_takes_out_the_dither_response():
+    dither = numpy.sin(numpy.arange(64)) * 3e-12
+    drift = numpy.concatenate((numpy.zeros(32), numpy.full(32, 1e-12)))
+    residual = loopmeasure.lock_residual(drift + dither, dither)
+    assert loopmeasure.window_drift(residual, 32) == pytest.approx(1e-12)
+    with pytest.raises(MeasureError):
+        loopmeasure.lock_residual(drift, dither[:-1])
+
+
+# codes of the closed-loop runs
+
+import loop  # noqa: E402
+
+
+@pytest.mark.parametrize("kvco, code", [(2.8e9, 9), (1.4e9, 18), (5.6e9, 4), (0.2e9, 31)])
+def test_pump_code_follows_the_gain(kvco, code):
+    assert loop.pump_code(kvco, 18.5385) == code
+
+
+@pytest.mark.parametrize("kvco, ratio", [(0.0, 18.5), (float("nan"), 18.5), (2.8e9, -1)])
+def test_pump_code_rejects(kvco, ratio):
+    with pytest.raises(MeasureError):
+        loop.pump_code(kvco, ratio)
+
+
+@pytest.mark.parametrize("res_scale, cap_scale, code", [
+    (1.0, 1.0, 5), (0.8, 0.8, 13), (1.2, 1.2, 1), (1.25, 0.8, 5), (0.4, 0.4, 15), (2.0, 2.0, 0)])
+def test_trim_code_brings_r1_c1_to_nominal(res_scale, cap_scale, code):
+    assert loop.trim_code(res_scale, cap_scale) == code
+
+
+def test_trim_code_rejects_a_missing_scale():
+    with pytest.raises(MeasureError):
+        loop.trim_code(0.0, 1.0)
+
+
+# settled frequency
+
+def edges_of(periods, start=1e-9):
+    return start + numpy.concatenate(([0.0], numpy.cumsum(periods)))
+
+
+@pytest.mark.parametrize("ratio, amount", [(0.66, -30e-12), (0.8, 20e-12), (0.5, 0.0)])
+def test_settled_frequency_of_a_settling_ring(ratio, amount):
+    periods = 240e-12 + amount * ratio ** numpy.arange(14)
+    assert loopmeasure.settled_frequency(edges_of(periods), 0.0) == pytest.approx(
+        1 / 240e-12, rel=1e-6)
+
+
+def test_settled_frequency_starts_at_start():
+    periods = numpy.concatenate((numpy.full(5, 100e-12), numpy.full(10, 200e-12)))
+    edges = edges_of(periods)
+    assert loopmeasure.settled_frequency(edges, edges[5]) == pytest.approx(5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [edges_of(numpy.full(3, 2e-10)),
+                                   edges_of(numpy.array([2e-10] * 6 + [-1e-10, 2e-10])),
+                                   edges_of(numpy.array([2e-10] * 6 + [float("nan")]))],
+                         ids=["few", "backwards", "nan"])
+def test_settled_frequency_rejects(edges):
+    with pytest.raises(MeasureError):
+        loopmeasure.settled_frequency(edges, 0.0)

@@ -3,10 +3,11 @@
 * starts a cycle and mu the phase of the next one, sigma + 16 + p, so the count is exact.
 * Each state is a 1 pF node fed by a current, so rates come out in 1/s.
 .subckt oscillator_divider vctrl p0 p1 p2 p3 div vdd vss
-+ f0=4.6e9 v0=0.325 k1=1.6e9 k2=0 k3=0 lead=0 high=9 width=0.01
++ f0=4.6e9 v0=0.325 k1=1.6e9 k2=0 k3=0 lead=0 high=9 width=0.01 start=0
 
-* phase
-Bphase vss phase I={1p*(f0 + k1*(v(vctrl)-v0) + k2*(v(vctrl)-v0)**2 + k3*(v(vctrl)-v0)**3)}
+* phase, held until start while the bias block powers up
+Bphase vss phase I={1p*(f0 + k1*(v(vctrl)-v0) + k2*(v(vctrl)-v0)**2 + k3*(v(vctrl)-v0)**3)
++ *0.5*(1 + tanh((time - start)/20p))}
 Cphase phase vss 1p
 
 * ratio of the running cycle
@@ -29,4 +30,16 @@ Bsigma vss sigma I={1p/10p*0.5*(1 + tanh((0.3 - v(out))/0.02))*(v(mu) - v(sigma)
 Csigma sigma vss 1p
 
 Bdiv div vss V={v(vdd)*v(out)}
+
+* Time to the next output edge window, for the deck's step control
+* The windows run from 0.2 cycles before a rising edge to 0.8 after it, and from
+* 0.2 before a falling edge to 0.6 after it. sigma moves on within picoseconds of
+* the falling edge, so the time after it is counted by its own node (since, in
+* cycles, held near 10 while idle), which the high output holds at zero.
+Bedge edge vss V={v(phase) - v(sigma) - lead}
+Bsince vss since I={1p*(f0*(1 - v(out))*0.5*(1 + tanh(10 - v(since))) - v(out)*v(since)/5p)}
+Csince since vss 1p
+Bdistance distance vss V={min(max(max(-0.2 - v(edge), v(edge) - 0.8), 0),
++ v(out)*max(max(high - 0.2 - v(edge), v(edge) - high - 0.6), 0)
++ + (1 - v(out))*max(v(since) - 0.6, 0))/f0}
 .ends oscillator_divider
