@@ -8,7 +8,7 @@ LOOP_CHANNEL = n18_k125_m1000
 
 .PHONY: all deps kit test loop vco buffer pfdcp plots clean
 
-all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp
+all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp model logicbench
 
 deps: build/deps.stamp
 
@@ -18,7 +18,7 @@ build/deps.stamp: requirements.txt
 	touch $@
 
 # tests and benches
-test: deps kit rtl-test rtl-cosim-check logic-test model-test
+test: deps kit rtl-test rtl-cosim-check logic-test model-test logicbench-test
 	$(PYTHON) -m pytest -q tests
 
 loop: deps kit build/rtl/modulator_$(LOOP_CHANNEL).vvp
