@@ -2,9 +2,14 @@
 .subckt vco vctrl band0 band1 band2 band3 nring outp outn vdd vss
 
 * Bias leg, fixed share plus vctrl share
-Nfixed pmirror nring vss vss nmos_rvt nfin=24 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} $ 6x the nring diode, 120 uA
-Nvctrl pmirror vctrl vss vss nmos_slvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ slvt to conduct at 0.2 V, 0.7 to 17 uA over the window
-Nvctrl_trim pmirror vctrl vss vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ lvt half, 0.1 to 11 uA, sets the gain between 1 and 2 slvt fins
+Nfixed pmirror nring vss vss nmos_rvt nfin=768 l=320n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(768),1)} $ copy of the nring diode, 1:1, 108 uA at tt
+
+* Source degeneration keeps the vctrl share linear. Its slvt device stays
+* near weak inversion even at 0.45 V, so 1/gm stays well under Rdegen.
+Nvctrl pmirror vctrl degen vss nmos_slvt nfin=128 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(128),1)} $ 10 to 40 uA over the window at tt
+Rdegen degen vss {6.6k*res_scale}
+
+* Leg mirrors
 Npdiode pmirror pmirror vdd vdd pmos_rvt nfin=100 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(100),1)} $ 1.3 uA/fin, gm/ID 17, long for flicker
 Npcopy nmirror pmirror vdd vdd pmos_rvt nfin=100 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(100),1)} $ copies the leg into the nmos diode
 Nndiode nmirror nmirror vss vss nmos_rvt nfin=100 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(100),1)} $ 1.3 uA/fin, gm/ID 22
@@ -135,6 +140,7 @@ Nkick_up_b kick_up ring1p top vdd pmos_lvt nfin=4 l=40n delvtrand={mismatch*agau
 
 * Wire loads
 Cw_pmirror pmirror vss {cwire}
+Cw_degen degen vss {cwire}
 Cw_nmirror nmirror vss {cwire}
 Cw_top top vss {cwire}
 Cw_bottom bottom vss {cwire}

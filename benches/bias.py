@@ -2,15 +2,17 @@
 """Bias generator bench: reference currents, preset levels, power and start-up."""
 
 import argparse
+import math
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 
-FIGURES = ["nbias_ua", "pbias_ua", "nring_ua", "vpre0_v", "vpre1_v", "vpre2_v", "power_uw"]
-EXTRA = ["vpre3_v", "vpre_rout_kohm", "vref_v", "nbias_v", "pbias_v", "nring_v",
-         "startup_us", "settle_ppm"]
+CODES = range(8)
+FIGURES = ["nbias_ua", "pbias_ua", "nring_ua", "power_uw"] + [f"vpre{code}_v" for code in CODES]
+EXTRA = ["vpre_rout_kohm", "vref_v", "nbias_v", "pbias_v", "nring_v", "startup_us", "settle_ppm"]
 
 # Times in the run
 RAMP = 1e-6
@@ -29,6 +31,18 @@ TEST_CURRENT = 1e-6
 SHUNT = ".option rshunt=1e10"
 
 
+def step_spread_mv(levels):
+    """Smallest and largest step between successive preset levels, in mV.
+
+    The levels must rise with the code."""
+    if len(levels) < 2 or any(math.isnan(level) for level in levels):
+        raise ValueError("need two or more finite levels")
+    steps = [(high - low) * 1e3 for low, high in zip(levels, levels[1:])]
+    if min(steps) <= 0:
+        raise ValueError("preset levels do not rise with the code")
+    return min(steps), max(steps)
+
+
 def loads(code):
     """The pump's mirror gates and the oscillator's current sources."""
     return f"""
@@ -45,18 +59,18 @@ def deck(header, spec):
              "vload vdd_load 0 {vdd}", "vhigh high 0 {vdd}",
              "vmirror_n drain_n 0 0.35", "vmirror_p drain_p 0 0.35",
              "vring_src drain_ring 0 0.35"]
-    for code in range(4):
-        select = ["high" if code & 1 else "0", "high" if code & 2 else "0"]
+    for code in CODES:
+        select = " ".join("high" if code >> bit & 1 else "0" for bit in range(3))
         outputs = " ".join(f"{net}{code}" for net in ("nbias", "pbias", "nring", "vpre"))
         lines += [f"vsupply{code} vdd_bias{code} 0 pwl(0 0 {RAMP} {{vdd}})",
-                  f"xbias{code} {select[0]} {select[1]} 0 {outputs} vdd_bias{code} 0 bias",
+                  f"xbias{code} {select} {outputs} vdd_bias{code} 0 bias",
                   loads(code)]
     lines += [f"itest vpre1 0 pwl(0 0 {STEP} 0 {STEP + 1e-8} {TEST_CURRENT})",
               ".option method=trap",
               ".control",
-              "save all @n.xbias0.nnnbias[ids] @n.xbias0.nppbias[ids] @n.xbias0.nnring[ids]",
+              "save all @n.xbias0.nnnbias_1[ids] @n.xbias0.nppbias[ids] @n.xbias0.nnring[ids]",
               f"tran 2n {STOP} 0 5n uic",
-              "let nbias_i = @n.xbias0.nnnbias[ids]",
+              "let nbias_i = @n.xbias0.nnnbias_1[ids]",
               "let pbias_i = -@n.xbias0.nppbias[ids]",
               "let nring_i = @n.xbias0.nnring[ids]",
               f"meas tran nbias_a find nbias_i at={SAMPLE}",
@@ -68,7 +82,7 @@ def deck(header, spec):
               f"meas tran nbias_v find v(nbias0) at={SAMPLE}",
               f"meas tran pbias_v find v(pbias0) at={SAMPLE}",
               f"meas tran nring_v find v(nring0) at={SAMPLE}"]
-    lines += [f"meas tran vpre{code}_v find v(vpre{code}) at={SAMPLE}" for code in range(4)]
+    lines += [f"meas tran vpre{code}_v find v(vpre{code}) at={SAMPLE}" for code in CODES]
     lines += [f"meas tran vpre_loaded find v(vpre1) at={STOP}",
               "let target = 0.98 * nring_v",
               "meas tran startup_s when v(nring0)=$&target rise=1",
@@ -79,7 +93,7 @@ def deck(header, spec):
               "let startup_us = startup_s * 1e6",
               "let settle_ppm = abs(nring_a - nring_early) / nring_a * 1e6",
               "print nbias_ua pbias_ua nring_ua power_uw",
-              "print vpre0_v vpre1_v vpre2_v vpre3_v vpre_rout_kohm",
+              "print " + " ".join(f"vpre{code}_v" for code in CODES) + " vpre_rout_kohm",
               "print vref_v nbias_v pbias_v nring_v startup_us settle_ppm",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -97,6 +111,10 @@ def main(argv=None):
 
     for name in FIGURES + EXTRA:
         print(f"{name} = {figures[name]:.4g}")
+    smallest, largest = step_spread_mv([figures[f"vpre{code}_v"] for code in CODES])
+    print(f"vpre_step_min_mv = {smallest:.4g}")
+    print(f"vpre_step_max_mv = {largest:.4g}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
     # Values still moving 1 us before the sample mean the run has not settled
     if figures["settle_ppm"] > 1000:

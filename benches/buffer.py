@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+from traces import MeasureError, crossings  # noqa: E402
 
 TARGET_GHZ = 5.0
 TOLERANCE = 0.02
@@ -23,9 +24,14 @@ BAND_STEP = 1.05
 SEARCH_RUNS = 6
 START_POINT = {"tt": (5, 0.29), "ss": (4, 0.26), "ff": (6, 0.30)}
 
-TSTOP = 2e-9
-MAX_STEP = 1e-12
-SETTLE = 0.6e-9
+SUPPLY_RAMP = 100e-12
+# The bias supply ramps first and the ring's and the buffers' once the bias has
+# settled, as in the oscillator bench.
+RING_DELAY = 4e-9
+SETTLE = RING_DELAY + SUPPLY_RAMP + 1.5e-9
+TSTOP = SETTLE + 1.4e-9
+# 2 ps keeps the duty within 0.05% of a 1 ps run on 15 ps edges.
+MAX_STEP = 2e-12
 MIN_CYCLES = 5
 FILTER_OHMS = 6e3
 FILTER_FARADS = 0.16e-12
@@ -38,36 +44,7 @@ SHUNT = ".option rshunt=1e10"
 DEFAULT_SEEDS = "1-20"
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # Measurement
-
-def _check_trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasureError("time and signal must be 1-D arrays of equal length")
-    if len(t) < 3:
-        raise MeasureError("trace has fewer than three points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("trace holds NaN or inf")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time is not strictly increasing")
-    return t, v
-
-
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level, rising or falling, by linear interpolation."""
-    t, v = _check_trace(t, v)
-    if rising:
-        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
 
 def _cycles(rises, falls, start):
     """Rise, fall and next rise of every whole cycle that begins at or after start."""
@@ -181,14 +158,16 @@ def _folder(corner_name):
 
 def _circuit(band, vctrl):
     """Oscillator at one band and vctrl with both buffers and their loads."""
-    lines = ["Vss vss 0 0", "Vdd vdd 0 {vdd}",
+    late = f"pwl(0 0 {RING_DELAY:g} 0 {RING_DELAY + SUPPLY_RAMP:g} {{vdd}})"
+    lines = ["Vss vss 0 0", f"Vbias vdd_bias 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
+             f"Vdd vdd 0 {late}",
              f"Vset vset 0 {vctrl}",
              f"Rfilter vset vctrl {{{FILTER_OHMS:g}*res_scale}}",
              f"Cfilter vctrl vss {{{FILTER_FARADS:g}*cap_scale}}"]
     for bit in range(4):
-        lines.append(f"Vband{bit} band{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}")
-    lines += ["Vsel0 vsel0 0 {vdd}", "Vsel1 vsel1 0 0",
-              "Xbias vsel0 vsel1 vss nbias pbias nring vpre vdd vss bias",
+        lines.append(f"Vband{bit} band{bit} 0 {late if (band >> bit) & 1 else 0}")
+    lines += ["Vsel1 vsel1 0 0",
+              "Xbias vdd_bias vsel1 vss nbias pbias nring vpre vdd_bias vss bias",
               "Xvco vctrl band0 band1 band2 band3 nring outp outn vdd vss vco",
               "Xclock outp outn clk_out vdd vss outbuf",
               f"Cclock clk_out vss {CLOCK_LOAD:g}",
@@ -208,12 +187,12 @@ def simulate(folder, corner_name, band, vctrl, seed=None):
     else:
         name = f"seed{seed:02d}"
         mismatch = ""
-    # Start the ring from a differential state, so it settles well inside SETTLE.
-    initial = f".ic v(xvco.ring1p)={vdd} v(xvco.ring1n)=0\n"
+    # The filter capacitor starts charged, as the preset leaves it in the loop.
+    initial = f".ic v(vctrl)={vctrl}\n"
     deck = (f"* buffer {name}\n" + spice.preamble(folder, corner_name, seed=seed) + mismatch
             + _circuit(band, vctrl) + initial + SHUNT
             + "\n.options method=trap\n.control\n"
-            + f"tran 0.5p {TSTOP:g} 0 {MAX_STEP:g}\n"
+            + f"tran 0.5p {TSTOP:g} 0 {MAX_STEP:g} uic\n"
             + "set wr_singlescale\n"
             + f"wrdata {name}.txt v(clk_out) v(nring)\n"
             + "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")

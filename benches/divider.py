@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+from traces import MeasureError, check_trace, crossings  # noqa: E402
 
 HIGH_GHZ = {"tt": 7.3, "ss": 6.6, "ff": 8.0}
 LOW_GHZ = 3.3
@@ -21,38 +22,11 @@ SWITCH_CYCLES = 14
 FAST_LAG_PS = 150
 SLOW_LAG_PS = 500
 RING_SWING = (0.18, 0.52)
-
-
-class MeasureError(ValueError):
-    pass
+# Every supply and level starts from 0 V, and the clock's first edge comes after the ramp.
+SUPPLY_RAMP = 40e-12
 
 
 # Measurement
-
-def _check_trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasureError("time and signal must be 1-D arrays of equal length")
-    if len(t) < 3:
-        raise MeasureError("trace has fewer than three points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("trace holds NaN or inf")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time is not strictly increasing")
-    return t, v
-
-
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level, rising or falling, by linear interpolation."""
-    t, v = _check_trace(t, v)
-    if rising:
-        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
 
 def _check_clock(clk_rises):
     clk_rises = np.asarray(clk_rises, dtype=float)
@@ -99,7 +73,7 @@ def edge_delay(clk_rises, out_rises, near=None):
 
 def average_power(t, current, vdd, start, stop):
     """Mean power drawn from a supply between start and stop."""
-    t, current = _check_trace(t, current)
+    t, current = check_trace(t, current)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError("power window lies outside the trace")
     inside = (t > start) & (t < stop)
@@ -110,7 +84,7 @@ def average_power(t, current, vdd, start, stop):
 
 def switched_capacitance(t, current, vdd, start, stop, edges):
     """Charge drawn into a node per rising edge, over vdd."""
-    t, current = _check_trace(t, current)
+    t, current = check_trace(t, current)
     if edges < 1:
         raise MeasureError("no edge to share the charge")
     if not (t[0] <= start < stop <= t[-1]):
@@ -125,7 +99,7 @@ def ratio_at(t, bits, times, vdd):
     """16 + p, with p read from the p0..p3 pin voltages at the given times."""
     ratio = np.full(len(times), 16)
     for weight, v in zip((1, 2, 4, 8), bits):
-        t, v = _check_trace(t, v)
+        t, v = check_trace(t, v)
         level = np.interp(times, t, v)
         if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
             raise MeasureError("p pin between logic levels when read")
@@ -147,11 +121,16 @@ def _has_cell(cell):
     return os.path.exists(os.path.join(spice.ROOT, "analog", cell + ".sp"))
 
 
+def _ramp(level="{vdd}"):
+    return f"pwl(0 0 {SUPPLY_RAMP:g} {level})"
+
+
 def _clock(period):
     edge = 15e-12
-    return (f"Vclock source 0 pulse(0 {{vdd}} {period / 4:.4e} {edge} {edge} "
+    delay = SUPPLY_RAMP + period / 4
+    return (f"Vclock source 0 pulse(0 {{vdd}} {delay:.4e} {edge} {edge} "
             f"{period / 2 - edge:.4e} {period:.4e})\n"
-            f"Vclockb sourceb 0 pulse({{vdd}} 0 {period / 4:.4e} {edge} {edge} "
+            f"Vclockb sourceb 0 pulse({{vdd}} 0 {delay:.4e} {edge} {edge} "
             f"{period / 2 - edge:.4e} {period:.4e})\n")
 
 
@@ -159,8 +138,8 @@ def _driver(k):
     """Kit inverters, or the output buffer once it exists, into divider k's clk."""
     if _has_cell("outbuf"):
         # The buffer expects the ring's swing, so its kit inverters run between those levels.
-        return (f"Vring_low{k} ring_low{k} 0 {RING_SWING[0]}\n"
-                f"Vring_high{k} ring_high{k} 0 {RING_SWING[1]}\n"
+        return (f"Vring_low{k} ring_low{k} 0 {_ramp(RING_SWING[0])}\n"
+                f"Vring_high{k} ring_high{k} 0 {_ramp(RING_SWING[1])}\n"
                 f"Xdrive{k}a vss vkit source inp{k}a INVx1_ASAP7_75t_R\n"
                 f"Xdrive{k}b ring_low{k} ring_high{k} inp{k}a inp{k} INVx2_ASAP7_75t_R\n"
                 f"Xdrive{k}c vss vkit sourceb inn{k}a INVx1_ASAP7_75t_R\n"
@@ -181,14 +160,14 @@ def _load(k):
 
 def _divider(k, bits):
     pins = " ".join(bits)
-    return (f"Vdd{k} vdd{k} 0 {{vdd}}\n" + _driver(k)
+    return (f"Vdd{k} vdd{k} 0 {_ramp()}\n" + _driver(k)
             + f"Xdivider{k} clk{k} {pins} out{k} vdd{k} vss divider\n" + _load(k))
 
 
 def _static_bits(k, p):
     lines, pins = "", []
     for bit in range(4):
-        level = "{vdd}" if (p >> bit) & 1 else "0"
+        level = _ramp() if (p >> bit) & 1 else "0"
         lines += f"Vp{k}_{bit} p{k}_{bit} 0 {level}\n"
         pins.append(f"p{k}_{bit}")
     return lines, pins
@@ -198,7 +177,7 @@ def _deck(folder, corner_name, title, body, vectors, tstop, tmax):
     # The TSPC and static latches leave floating and bistable nodes that defeat
     # the DC operating point, so every run starts from zero with uic.
     return (f"* {title}\n" + spice.preamble(folder, corner_name)
-            + "Vss vss 0 0\nVkit vkit 0 {vdd}\n" + body
+            + f"Vss vss 0 0\nVkit vkit 0 {_ramp()}\n" + body
             + ".options method=trap\n.control\n"
             + f"tran 0.5p {tstop:.6e} 0 {tmax} uic\n"
             + f"wrdata {title}.txt {' '.join(vectors)}\n"
@@ -314,7 +293,7 @@ def run_switch(folder, corner_name, freq_ghz, pattern):
         if level.startswith("bit"):
             pins.append(level)
         else:
-            body += f"Vp0_{bit} p0_{bit} 0 {level}\n"
+            body += f"Vp0_{bit} p0_{bit} 0 {_ramp() if level == '{vdd}' else level}\n"
             pins.append(f"p0_{bit}")
     body += _divider(0, pins)
     vectors = ["v(clk0)", "v(out0)"] + [f"v({pin})" for pin in dict.fromkeys(pins)]

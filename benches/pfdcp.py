@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Detector and pump bench: pump currents, reset pulse, charge per cycle and static phase."""
+"""Detector and pump bench: pump currents against out, dummy buffer, force, static phase with mismatch."""
 
 import argparse
 import math
 import os
+import resource
+import statistics
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -11,15 +13,23 @@ import spice  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 20e-12
-HOLD_VOLTS = 0.325
-OUT_VOLTS = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+LOW_CODE = 7
+HIGH_CODE = 17
+BURST_CODE = 4
+TOP_CODE = 31
 COMPLIANCE = (0.2, 0.45)
-CODES = [1, 8, 16, 31]
-OFFSETS_PS = [-20, -5, 0, 5, 20]
-SWEEP_OFFSETS_PS = [-40, -20, -5, 0, 5, 20, 40]
-SEED_OFFSETS_PS = [-40, 0, 40]
-WARMUP_CYCLES = 1
-DELAY_OFFSET_PS = 40
+IV_STEP = 0.05
+OFFSETS_PS = [-100, 0, 100]
+VSEL_CODE = 3
+CTRIM_CODE = 8
+
+# Times in the runs
+RAMP = 1e-6
+SETTLE = 2.2e-6
+SWEEP = 3e-6
+CODE_SETTLE_CYCLES = 2
+FORCE_TIME = 6e-9
+FORCE_WINDOW = (3e-9, 5e-9)
 
 
 # measurement
@@ -43,6 +53,15 @@ def read_table(path, columns):
         except (IndexError, ValueError) as problem:
             raise ValueError(f"{path}: garbled column {name}") from problem
     return data
+
+
+def drop_repeats(table, key="time"):
+    """The table without rows whose key repeats the one before (ngspice writes a
+    breakpoint twice); the later row is kept."""
+    keys = table[key]
+    keep = [index for index in range(len(keys))
+            if index + 1 == len(keys) or keys[index + 1] != keys[index]]
+    return {name: [column[index] for index in keep] for name, column in table.items()}
 
 
 def _check_samples(times, values):
@@ -89,26 +108,6 @@ def crossing(times, values, level, rising, start, stop):
                 return when
     raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} "
                      f"in {start}..{stop}")
-
-
-def overlap(times, first, second, level, start, stop):
-    """Time in [start, stop] during which both waveforms are above level."""
-    _check_samples(times, first)
-    _check_samples(times, second)
-    both = [min(a, b) - level for a, b in zip(first, second)]
-    total = 0.0
-    for index in range(1, len(times)):
-        t0, t1 = max(times[index - 1], start), min(times[index], stop)
-        if t1 <= t0:
-            continue
-        v0 = _value_at(times, both, t0)
-        v1 = _value_at(times, both, t1)
-        if v0 >= 0 and v1 >= 0:
-            total += t1 - t0
-        elif v0 >= 0 or v1 >= 0:
-            edge = t0 + v0 / (v0 - v1) * (t1 - t0)
-            total += edge - t0 if v0 >= 0 else t1 - edge
-    return total
 
 
 def zero_crossing(offsets, charges):
@@ -173,8 +172,52 @@ def parse_seeds(text):
     return seeds
 
 
-def offset_name(offset_ps):
-    return f"m{-offset_ps:g}" if offset_ps < 0 else f"{offset_ps:g}"
+def sigma_pct(values):
+    """Standard deviation over the mean, in percent, of two or more samples."""
+    if len(values) < 2 or any(math.isnan(value) for value in values):
+        raise ValueError("need two or more finite samples")
+    mean = statistics.mean(values)
+    if mean <= 0:
+        raise ValueError("samples must have a positive mean")
+    return 100 * statistics.stdev(values) / mean
+
+
+def slope_currents(offsets_ps, charges_fc):
+    """Up and down currents in uA from the charge steps either side of offset 0.
+
+    A late divider edge lengthens only the up pulse, an early one only the down
+    pulse, so each side's slope is that side's current."""
+    pairs = dict(zip(offsets_ps, charges_fc))
+    if len(pairs) != len(offsets_ps) or 0 not in pairs:
+        raise ValueError("offsets must be distinct and include 0")
+    late = [offset for offset in pairs if offset > 0]
+    early = [offset for offset in pairs if offset < 0]
+    if not late or not early:
+        raise ValueError("need offsets on both sides of 0")
+    step_up, step_dn = min(late), max(early)
+    up = (pairs[step_up] - pairs[0]) / step_up * 1e3
+    down = (pairs[0] - pairs[step_dn]) / -step_dn * 1e3
+    if up <= 0 or down <= 0:
+        raise ValueError("charge does not rise with the offset")
+    return up, down
+
+
+def sample_sweep(times, volts, values, levels):
+    """Values at the times where a rising sweep of volts passes each level."""
+    _check_samples(times, volts)
+    _check_samples(times, values)
+    points = []
+    for level in levels:
+        when = crossing(times, volts, level, True, times[0], times[-1]) \
+            if volts[0] < level else times[0]
+        points.append(_value_at(times, values, when))
+    return points
+
+
+def iv_levels(vdd):
+    """Output voltages of the sweep table: every 50 mV from 0 V, then 1 mV below the supply."""
+    count = int(math.ceil((vdd - 0.001) / IV_STEP)) - 1
+    return [round(index * IV_STEP, 4) for index in range(count + 1)] + [round(vdd - 0.001, 4)]
 
 
 # decks
@@ -183,251 +226,298 @@ def _bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def _bias_lines():
-    # Stand-in for the bias block: the diodes of its interface at their currents.
-    return """Vdd_bias vdd_bias 0 {vdd}
-Inbias vdd_bias nbias {10u/res_scale}
-Nnbias nbias nbias 0 0 nmos_rvt nfin=4 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)}
-Ipbias pbias 0 {10u/res_scale}
-Npbias pbias pbias vdd_bias vdd_bias pmos_rvt nfin=4 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)}
-Vvpre vpre 0 0.32
-Vpreset preset 0 0
-"""
+def _ramp():
+    return f"pwl(0 0 {RAMP:.6e} {{vdd}})"
 
 
-def _nodeset_lines():
-    # Starting guesses for the two loops of the pump: without them some mismatch
-    # seeds reach the operating point only by source stepping.
-    return (f".nodeset v(xpump.pctl)={{vdd-0.41}} v(xpump.dummy)={HOLD_VOLTS} "
-            f"v(xpump.replica)={HOLD_VOLTS}\n")
+def _level(high):
+    return _ramp() if high else "0"
 
 
-def iv_deck(folder, spec):
+def _code_steps(bit, phases):
+    """PWL for one code bit over (start time, code) phases, supply-following."""
+    points = ["0 0", f"{RAMP:.6e} {{{(phases[0][1] >> bit & 1)}*vdd}}"]
+    for (start, code), (_, before) in zip(phases[1:], phases):
+        points.append(f"{start:.6e} {{{(before >> bit & 1)}*vdd}}")
+        points.append(f"{start + EDGE:.6e} {{{(code >> bit & 1)}*vdd}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def iv_cases(low, high):
+    cases = []
+    for code in sorted({BURST_CODE, low, high, TOP_CODE}):
+        cases += [("up", code), ("dn", code)]
+    cases.append(("force", BURST_CODE))
+    return cases
+
+
+def iv_deck(folder, spec, cases):
+    """One bias block and a pump for each case, out swept from 0 V to the supply."""
     vdd = spec["vdd"]
-    step = OUT_VOLTS[1] - OUT_VOLTS[0]
-    lines = [f"* pfdcp pump currents, {spec['name']}", spice.preamble(folder, spec["name"]),
-             _bias_lines(), _nodeset_lines()]
-    lines.append(f"""Vdd vdd 0 {{vdd}}
-Vup up 0 0
-Vupb upb 0 {{vdd}}
-Vdn dn 0 0
-Vdnb dnb 0 {{vdd}}
-Vicp0 icp0 0 0
-Vicp1 icp1 0 0
-Vicp2 icp2 0 0
-Vicp3 icp3 0 0
-Vicp4 icp4 0 {{vdd}}
-Vout out 0 {HOLD_VOLTS}
-Xpump up upb dn dnb preset 0 icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd 0 chargepump
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-op
-let quiescent_ua = -i(Vdd) * 1e6
-print quiescent_ua""")
-
-    def sweep(code, held, name):
-        for bit, level in enumerate(_bits(code)):
-            lines.append(f"alter Vicp{bit} dc={level * vdd}")
-        for source in ("up", "dn"):
-            on = source == held
-            lines.append(f"alter V{source} dc={vdd if on else 0}")
-            lines.append(f"alter V{source}b dc={0 if on else vdd}")
-        lines.append(f"dc Vout {OUT_VOLTS[0]} {OUT_VOLTS[-1] + step / 2:.4f} {step:.4f}")
-        lines.append("let iout = i(Vout)")
-        lines.append(f"wrdata {name} iout")
-
-    for code in CODES:
-        for held in ("up", "dn"):
-            sweep(code, held, f"iv_{held}_{code}.txt")
-    sweep(16, None, "iv_off_16.txt")
-    lines.append("echo pfdcp_iv_done = 1")
-    lines.append(".endc\n.end\n")
-    return "\n".join(lines)
+    sweep_start = SETTLE
+    lines = [f"* pfdcp pump currents against out, {spec['name']}",
+             spice.preamble(folder, spec["name"]),
+             f"Vdd vdd 0 {_ramp()}", f"Vhigh high 0 {_ramp()}",
+             "Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 bias"]
+    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}" for bit in range(3)]
+    lines.append(f"Vout out 0 pwl(0 0 {sweep_start:.6e} 0 {sweep_start + SWEEP:.6e} {vdd})")
+    for index, (held, code) in enumerate(cases):
+        up, dn, force = held == "up", held == "dn", held == "force"
+        pins = ["high" if up else "0", "0" if up else "high",
+                "high" if dn else "0", "0" if dn else "high", "0", "high" if force else "0"]
+        pins += ["high" if bit else "0" for bit in _bits(code)]
+        lines.append(f"Vsense{index} out out{index} 0")
+        lines.append(f"Xpump{index} {' '.join(pins)} nbias pbias vpre out{index} vdd 0 chargepump")
+    method, step, _ = solver(spec)
+    lines += [f".option method={method} klu", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=7",
+              f"tran 1n {sweep_start + SWEEP:.6e} 0 {step} uic",
+              f"meas tran quiescent_a find i(Vdd) at={sweep_start - 10e-9:.6e}",
+              "let quiescent_ua = -quiescent_a * 1e6", "print quiescent_ua"]
+    vectors = ["v(out)"] + [f"i(Vsense{index})" for index in range(len(cases))]
+    vectors += [f"v(xpump{index}.dummy)" for index in range(len(cases))]
+    lines.append("wrdata iv.txt " + " ".join(vectors))
+    lines += ["echo pfdcp_iv_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def _clock_source(name, node, edges):
-    # Smooth tanh edges (20 ps from 10% to 90%) instead of PWL corners: breakpoints a few
-    # ps apart on ref and div made ngspice stop with "timestep too small".
-    tau = EDGE / (2 * math.atanh(0.8))
-    pulses = [f"tanh((time-{edge:.6e})/{tau:.4e}) - tanh((time-{edge + PERIOD / 2:.6e})/{tau:.4e})"
-              for edge in edges]
-    body = "\n+ + ".join(pulses)
-    # The kit inverter after the source turns its falling edge into the clock's rising one.
-    return f"B{name} {node} 0 V = {{vdd}} * (1 - 0.5 * (\n+ {body}))"
+def pump_currents(folder, spec, cases):
+    """Currents into out (uA, down as positive sink) and |dummy - out| (mV) per case."""
+    figures, _ = spice.run(folder, "iv", iv_deck(folder, spec, cases),
+                           expect=["quiescent_ua", "pfdcp_iv_done"])
+    columns = ["time", "v(out)"] + [f"i(vsense{index})" for index in range(len(cases))] \
+        + [f"v(xpump{index}.dummy)" for index in range(len(cases))]
+    wave = drop_repeats(read_table(os.path.join(folder, "iv.txt"), columns))
+    times = wave["time"]
+    if times[-1] < (SETTLE + SWEEP) * 0.999:
+        raise spice.SimulationError(f"{folder}: sweep ended at {times[-1]}")
+    start = next(index for index, t in enumerate(times) if t >= SETTLE)
+    times, volts = times[start:], wave["v(out)"][start:]
+    levels = iv_levels(spec["vdd"])
+    currents, errors = {}, {}
+    for index, (held, code) in enumerate(cases):
+        # i(Vsense) runs from out into the pump, so a pushing pump reads negative.
+        sign = 1 if held == "dn" else -1
+        current = [sign * value * 1e6 for value in wave[f"i(vsense{index})"][start:]]
+        currents[held, code] = sample_sweep(times, volts, current, levels)
+        error = [abs(d - v) * 1e3 for d, v in zip(wave[f"v(xpump{index}.dummy)"][start:], volts)]
+        errors[held, code] = sample_sweep(times, volts, error, levels)
+    return levels, currents, errors, figures["quiescent_ua"]
+
+
+def solver(spec):
+    """Integration method, largest step and whether falling clock edges get small
+    steps too, for a deck at this corner.
+
+    Below 0 C (ff, -40 C) trap ends in "timestep too small" at the bias start-up and
+    at the clock edges, with 5 ns and with 1 ns steps. Gear with 1 ns steps gets
+    through once the falling edges are guarded as well, at about twice the CPU."""
+    return ("gear", "1n", True) if spec["temp"] < 0 else ("trap", "5n", False)
+
+
+def die_deck(folder, spec, samples, seed, low, high):
+    """Detector, pump, bias and filter for each sample, at the low code, the high code,
+    then the burst code with force."""
+    vdd = spec["vdd"]
+    first = SETTLE
+    plan_low = [0.0] + OFFSETS_PS
+    plan_high = OFFSETS_PS
+    ref_edges, div_edges = [], []
+    edge = first
+    phases = [(0.0, low)]
+    for offset in plan_low:
+        ref_edges.append(edge)
+        div_edges.append(edge + offset * 1e-12)
+        edge += PERIOD
+    phases.append((edge - PERIOD / 4, high))
+    edge += CODE_SETTLE_CYCLES * PERIOD
+    for offset in plan_high:
+        ref_edges.append(edge)
+        div_edges.append(edge + offset * 1e-12)
+        edge += PERIOD
+    burst_start = edge - PERIOD / 4
+    phases.append((burst_start, BURST_CODE))
+    force_on = burst_start + PERIOD / 2
+    stop = force_on + FORCE_TIME
+    # The detector powers up in any state, so the first pair of edges comes while
+    # preset still holds out, and preset lets go a quarter period later.
+    release = first + PERIOD / 4
+    method, step, guard_falling = solver(spec)
+    guarded = ref_edges + div_edges + [start for start, _ in phases[1:]] + [force_on]
+    if guard_falling:
+        guarded += [edge + PERIOD / 2 for edge in ref_edges + div_edges]
+    lines = [f"* pfdcp detector and pump with mismatch, {spec['name']}",
+             spice.preamble(folder, spec["name"], seed=seed),
+             f"Vdd vdd 0 {_ramp()}", f"Vdd_kit vdd_kit 0 {_ramp()}", f"Vhigh high 0 {_ramp()}",
+             _clock_source("ref_source", ref_edges), _clock_source("div_source", div_edges),
+             _pilot(guarded),
+             f"Vpreset preset 0 pwl(0 0 {RAMP:.6e} {{vdd}} {release:.6e} {{vdd}} "
+             f"{release + EDGE:.6e} 0)",
+             f"Vforce force 0 pwl(0 0 {force_on:.6e} 0 {force_on + EDGE:.6e} {{vdd}})"]
+    lines += [f"Vicp{bit} icp{bit} 0 {_code_steps(bit, phases)}" for bit in range(5)]
+    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}" for bit in range(3)]
+    lines += [f"Vctrim{bit} ctrim{bit} 0 {_level(CTRIM_CODE >> bit & 1)}" for bit in range(4)]
+    hold = 0.3 + VSEL_CODE * 0.049
+    ics = []
+    for k in range(samples):
+        lines += [
+            f"Xref_inverter{k} 0 vdd_kit ref_source ref{k} INVx1_ASAP7_75t_R",
+            f"Xdiv_inverter{k} 0 vdd_kit div_source div{k} INVx1_ASAP7_75t_R",
+            f"Xbias{k} vsel0 vsel1 vsel2 nbias{k} pbias{k} nring{k} vpre{k} vdd 0 bias",
+            f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
+            f"Xpump{k} up{k} upb{k} dn{k} dnb{k} preset force icp0 icp1 icp2 icp3 icp4 "
+            f"nbias{k} pbias{k} vpre{k} out{k} vdd 0 chargepump",
+            f"Vsense{k} out{k} in{k} 0",
+            f"Xfilter{k} in{k} vctrl{k} ctrim0 ctrim1 ctrim2 ctrim3 0 loopfilter"]
+        ics.append(f"v(xfilter{k}.c1top)={{{hold:.4f}*vdd}}")
+    # C1 (16 pF) would take microseconds to follow vpre through the preset gate,
+    # so it starts at the preset level and the ramp only trims it.
+    lines.append(".ic " + " ".join(ics))
+    lines += [f".option method={method} klu", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=7",
+              f"tran 1n {stop:.6e} 0 {step} uic",
+              "wrdata die.txt " + " ".join(f"i(Vsense{k})" for k in range(samples))
+              + " " + " ".join(f"v(out{k})" for k in range(samples)),
+              "echo pfdcp_die_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ref_edges, (force_on, stop)
+
+
+def _clock_source(name, edges):
+    """A PWL source with 20 ps ramps, low at every clock edge (the kit inverter after
+    it turns that into the rising edge), behind 1 kOhm and 5 fF."""
+    points = ["0 {vdd}"]
+    for edge in edges:
+        for when, level in ((edge - EDGE / 2, "{vdd}"), (edge + EDGE / 2, "0"),
+                            (edge + PERIOD / 2 - EDGE / 2, "0"), (edge + PERIOD / 2 + EDGE / 2, "{vdd}")):
+            points.append(f"{when:.6e} {level}")
+    return (f"V{name}_pwl {name}_pwl 0 pwl({' '.join(points)})\n"
+            f"R{name} {name}_pwl {name} 1k\nC{name} {name} 0 5f")
+
+
+def _nearest(edges):
+    terms = [f"abs(time-{edge:.6e})" for edge in sorted(edges)]
+    while len(terms) > 1:
+        terms = [f"min({a},{b})" if b else a
+                 for a, b in zip(terms[::2], terms[1::2] + [None] * (len(terms) % 2))]
+    return terms[0]
+
+
+def _pilot(edges):
+    # ngspice takes one maximum step for the whole run. The pilot is a sine whose
+    # period shrinks to 15 ps within 120 ps of a rising clock edge or a code change,
+    # so its truncation error keeps the step near 2 ps there and lets it grow to the
+    # deck's largest step through the power-up. Steps of 4 ps, or a 60 ps window,
+    # end in "timestep too small" at the first edge or at the detector's reset.
+    return (f"Bpilot_distance pilot_distance 0 V={{max({_nearest(edges)} - 120p, 0)}}\n"
+            "Bpilot_phase 0 pilot_phase I={1p/(15p + 0.5*v(pilot_distance))}\n"
+            "Cpilot_phase pilot_phase 0 1p\n"
+            "Bpilot pilot 0 V={sin(6.2831853*v(pilot_phase))}\n"
+            "Cpilot pilot 0 1p")
 
 
 def schedule(offsets_ps):
-    """Reference edges and the matching divider edges: warm-up cycles, then one per offset."""
-    plan = [0.0] * WARMUP_CYCLES + [offset * 1e-12 for offset in offsets_ps]
-    first = PERIOD / 2
-    ref_edges = [first + index * PERIOD for index in range(len(plan))]
+    """Reference edges and the matching divider edges: one warm-up cycle, then one per offset."""
+    plan = [0.0] + [offset * 1e-12 for offset in offsets_ps]
+    ref_edges = [PERIOD / 2 + index * PERIOD for index in range(len(plan))]
     div_edges = [edge + offset for edge, offset in zip(ref_edges, plan)]
     return ref_edges, div_edges
 
 
-def lock_deck(folder, spec, offsets_ps, code, seed, max_step):
-    ref_edges, div_edges = schedule(offsets_ps)
-    stop = ref_edges[-1] + PERIOD * 0.75 + 20e-12
-    lines = [f"* pfdcp detector and pump at lock, {spec['name']}",
-             spice.preamble(folder, spec["name"], seed=seed), _bias_lines(),
-             _nodeset_lines()]
-    levels = "\n".join(f"Vicp{bit} icp{bit} 0 {{vdd*{level}}}"
-                       for bit, level in enumerate(_bits(code)))
-    lines.append(f"""Vdd vdd 0 {{vdd}}
-Vdd_kit vdd_kit 0 {{vdd}}
-{levels}
-{_clock_source("ref_source", "ref_source", ref_edges)}
-{_clock_source("div_source", "div_source", div_edges)}
-Xref_inverter 0 vdd_kit ref_source ref INVx1_ASAP7_75t_R
-Xdiv_inverter 0 vdd_kit div_source div INVx1_ASAP7_75t_R
-Xpfd ref div up upb dn dnb vdd 0 pfd
-Xpump up upb dn dnb preset 0 icp0 icp1 icp2 icp3 icp4 nbias pbias vpre out vdd 0 chargepump
-Vsense out hold 0
-Chold hold 0 100p
-.ic v(hold)={HOLD_VOLTS}
-* A 1 TOhm shunt on every node: without it the operating point fails at ff and on some
-* mismatch seeds, where the detector's dynamic nodes float. It adds under 1 pA to out.
-.option method=trap rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 1p {stop * 1e9:.4f}n 0 {max_step * 1e12:g}p
-let iout = i(Vsense)
-let isupply = -i(Vdd)
-wrdata lock.txt v(ref) v(div) v(up) v(dn) v(upb) v(dnb) iout isupply
-echo pfdcp_lock_done = 1
-.endc
-.end
-""")
-    return "\n".join(lines), ref_edges, stop
-
-
 # runs
 
-def measure_lock(folder, spec, offsets_ps, seed=None, code=16, max_step=2e-12):
-    deck, ref_edges, stop = lock_deck(folder, spec, offsets_ps, code, seed, max_step)
-    name = "lock" if seed is None else f"lock_seed{seed}"
-    spice.run(folder, name, deck, expect=["pfdcp_lock_done"])
-    columns = ["time", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(upb)", "v(dnb)",
-               "iout", "isupply"]
-    wave = read_table(os.path.join(folder, "lock.txt"), columns)
+def die_run(folder, spec, samples, seed, low, high):
+    deck, ref_edges, (force_on, stop) = die_deck(folder, spec, samples, seed, low, high)
+    spice.run(folder, "die", deck, expect=["pfdcp_die_done"])
+    columns = ["time"] + [f"i(vsense{k})" for k in range(samples)]
+    wave = drop_repeats(read_table(os.path.join(folder, "die.txt"), columns))
     times = wave["time"]
     if times[-1] < stop * 0.999:
         raise spice.SimulationError(f"{folder}: transient ended at {times[-1]}")
-    charges = {}
-    for index, offset in enumerate(offsets_ps):
-        edge = ref_edges[WARMUP_CYCLES + index]
-        window = (edge - PERIOD / 4, edge + 3 * PERIOD / 4)
-        charges[offset] = integrate(times, wave["iout"], *window) * 1e15
-    return wave, ref_edges, charges
+    cycles = len(OFFSETS_PS) + 1
+    results = {"low": [], "high": [], "burst": []}
+    for k in range(samples):
+        # i(Vsense) is positive when the pump pushes charge into the filter.
+        current = wave[f"i(vsense{k})"]
+        for name, first in (("low", 1), ("high", cycles)):
+            charges = []
+            for index in range(len(OFFSETS_PS)):
+                edge = ref_edges[first + index]
+                charges.append(integrate(times, current, edge - PERIOD / 4,
+                                         edge + 3 * PERIOD / 4) * 1e15)
+            static = zero_crossing(OFFSETS_PS, charges)
+            up, down = slope_currents(OFFSETS_PS, charges)
+            results[name].append((static, up, down))
+        window = (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1])
+        burst = integrate(times, current, *window) / (window[1] - window[0]) * 1e6
+        results["burst"].append(burst)
+    return results
 
 
-def _read_sweep(folder, name):
-    table = read_table(os.path.join(folder, name), ["v-sweep", "iout"])
-    if len(table["iout"]) != len(OUT_VOLTS):
-        raise ValueError(f"{name}: {len(table['iout'])} points, {len(OUT_VOLTS)} expected")
-    return [value * 1e6 for value in table["iout"]]
-
-
-def pump_currents(folder, spec):
-    figures, _ = spice.run(folder, "iv", iv_deck(folder, spec),
-                           expect=["quiescent_ua", "pfdcp_iv_done"])
-    # i(Vout) is positive when the pump pushes current into out.
-    currents = {("off", 16): _read_sweep(folder, "iv_off_16.txt")}
-    for code in CODES:
-        currents["up", code] = _read_sweep(folder, f"iv_up_{code}.txt")
-        currents["dn", code] = [-value for value in _read_sweep(folder, f"iv_dn_{code}.txt")]
-    return currents, figures["quiescent_ua"]
-
-
-def nominal(folder, spec):
-    vdd = spec["vdd"]
-    figures = {}
-
-    currents, quiescent = pump_currents(folder, spec)
-    figures["quiescent_uw"] = quiescent * vdd
-    for code in CODES:
-        for direction in ("up", "dn"):
-            for volts, value in zip(OUT_VOLTS, currents[direction, code]):
-                suffix = "" if code == 16 else f"_code{code}"
-                figures[f"i{direction}_ua_{volts:g}{suffix}"] = value
-    inside = [index for index, volts in enumerate(OUT_VOLTS)
-              if COMPLIANCE[0] - 1e-9 <= volts <= COMPLIANCE[1] + 1e-9]
-    for code in CODES:
-        up = [currents["up", code][index] for index in inside]
-        down = [currents["dn", code][index] for index in inside]
-        suffix = "" if code == 16 else f"_code{code}"
-        figures[f"updn_mismatch_pct{suffix}"] = mismatch_pct(up, down)
-    figures["leak_na"] = worst_abs([currents["off", 16][index] for index in inside]) * 1e3
-    below, above = OUT_VOLTS.index(0.3), OUT_VOLTS.index(0.35)
-    icp = (currents["up", 16][below] + currents["up", 16][above]) / 2
-    figures["icp_ua"] = icp
-
-    offsets = SWEEP_OFFSETS_PS
-    wave, ref_edges, charges = measure_lock(folder, spec, offsets)
-    times = wave["time"]
-    for offset in OFFSETS_PS:
-        figures[f"charge_fc_{offset_name(offset)}"] = charges[offset]
-    ordered = [charges[offset] for offset in offsets]
-    figures["charge_monotonic"] = 1 if is_monotonic(ordered) else 0
-    figures["static_phase_ps"] = zero_crossing(offsets, ordered)
-    figures["slope_ua"] = (charges[5] - charges[-5]) / 10 * 1e3
-
-    half = vdd / 2
-    aligned = ref_edges[WARMUP_CYCLES + offsets.index(0)]
-    figures["reset_ps"] = overlap(times, wave["v(up)"], wave["v(dn)"], half,
-                                  aligned - PERIOD / 4, aligned + PERIOD / 4) * 1e12
-
-    lead = ref_edges[WARMUP_CYCLES + offsets.index(DELAY_OFFSET_PS)]
-    window = (lead - PERIOD / 4, lead + PERIOD / 4)
-    ref_time = crossing(times, wave["v(ref)"], half, True, *window)
-    up_time = crossing(times, wave["v(up)"], half, True, *window)
-    upb_time = crossing(times, wave["v(upb)"], half, False, *window)
-    current_time = crossing(times, wave["iout"], icp * 0.5e-6, True, *window)
-    figures["pfd_delay_ps"] = (up_time - ref_time) * 1e12
-    figures["up_skew_ps"] = (upb_time - up_time) * 1e12
-    figures["delay_ps"] = (current_time - ref_time) * 1e12
-
-    first = ref_edges[WARMUP_CYCLES] - PERIOD / 4
-    last = ref_edges[-1] + 3 * PERIOD / 4
-    supply = integrate(times, wave["isupply"], first, last) / (last - first)
-    figures["power_uw"] = supply * vdd * 1e6
-    return figures
-
-
-def seeds_run(folder, spec, seeds):
-    figures = {}
-    offsets = SEED_OFFSETS_PS
-    for seed in seeds:
-        _, _, charges = measure_lock(folder, spec, offsets, seed=seed)
-        static = zero_crossing(offsets, [charges[offset] for offset in offsets])
-        figures[f"static_phase_ps_seed{seed}"] = static
-    statics = [figures[f"static_phase_ps_seed{seed}"] for seed in seeds]
-    figures["phase_error_ps"] = worst_abs(statics)
-    figures["samples"] = len(seeds)
-    return figures
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--seeds", help="mismatch seeds, for example 1-20")
+    parser.add_argument("--seeds", default="1-20",
+                        help="mismatch samples, one per seed, all in one deck seeded by the first")
+    parser.add_argument("--codes", default=f"{LOW_CODE},{HIGH_CODE}",
+                        help="lowest and highest pump code that the calibration picks")
     parser.add_argument("--dir", help="run folder (default: the bench folder of spice.py)")
     args = parser.parse_args()
 
     spec = spice.corner(args.corner)
     folder = os.path.abspath(args.dir or spice.workdir("pfdcp", args.corner))
     os.makedirs(folder, exist_ok=True)
-    if args.seeds:
-        figures = seeds_run(folder, spec, parse_seeds(args.seeds))
-    else:
-        figures = nominal(folder, spec)
-    print(f"# pfdcp at {spec['name']}, schematic")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    seeds = parse_seeds(args.seeds)
+    low, high = (int(code) for code in args.codes.split(","))
+    if not 1 <= low <= high <= TOP_CODE:
+        raise ValueError(f"bad codes {args.codes}")
+    print(f"# pfdcp at {spec['name']}, schematic, codes {low} and {high}, burst code {BURST_CODE}")
+
+    cases = iv_cases(low, high)
+    levels, currents, errors, quiescent = pump_currents(folder, spec, cases)
+    print("# pump currents in uA against out, no mismatch (iv deck)")
+    print("# out_v " + " ".join(f"{held}{code}" for held, code in cases))
+    for index, volts in enumerate(levels):
+        print(f"# {volts:.3f} " + " ".join(f"{currents[case][index]:.3f}" for case in cases))
+    inside = [index for index, volts in enumerate(levels)
+              if COMPLIANCE[0] - 1e-9 <= volts <= COMPLIANCE[1] + 1e-9]
+    for code in sorted({BURST_CODE, low, high, TOP_CODE}):
+        up = [currents["up", code][index] for index in inside]
+        down = [currents["dn", code][index] for index in inside]
+        print(f"updn_mismatch_pct_code{code} = {mismatch_pct(up, down):.4g}")
+        middle = levels.index(0.3) if 0.3 in levels else inside[len(inside) // 2]
+        print(f"icp_ua_code{code} = {currents['up', code][middle]:.4g}")
+    # The buffer's error grows in proportion to the current it carries while it has
+    # margin, and faster once a pair runs out of tail current.
+    for code in sorted({BURST_CODE, low, high, TOP_CODE}):
+        for held in ("up", "dn"):
+            worst = max(errors[held, code][index] for index in inside)
+            print(f"buffer_error_mv_{held}_code{code} = {worst:.4g}")
+    force = [currents["force", BURST_CODE][index] for index in inside]
+    burst = [currents["up", BURST_CODE][index] for index in inside]
+    print(f"force_vs_up_pct = {mismatch_pct(force, burst):.4g}")
+    print(f"quiescent_uw = {quiescent * spec['vdd']:.4g}")
+
+    results = die_run(folder, spec, len(seeds), seeds[0], low, high)
+    statics = []
+    for name, code in (("low", low), ("high", high)):
+        rows = results[name]
+        for k, (static, up, down) in enumerate(rows):
+            print(f"# sample {k + 1} code {code}: static {static:.3f} ps, up {up:.3f} uA, "
+                  f"dn {down:.3f} uA")
+        statics += [row[0] for row in rows]
+        print(f"icp_up_sigma_pct_code{code} = {sigma_pct([row[1] for row in rows]):.4g}")
+        print(f"icp_dn_sigma_pct_code{code} = {sigma_pct([row[2] for row in rows]):.4g}")
+        print(f"phase_error_ps_code{code} = {worst_abs([row[0] for row in rows]):.4g}")
+    print(f"icp_burst_ua_code{BURST_CODE} = {statistics.mean(results['burst']):.4g}")
+    print(f"icp_burst_sigma_pct_code{BURST_CODE} = {sigma_pct(results['burst']):.4g}")
+    print(f"phase_error_ps = {worst_abs(statics):.6g}")
+    print(f"samples = {len(seeds)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

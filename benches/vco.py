@@ -2,15 +2,19 @@
 """Oscillator testbench: tuning of every band, band overlap, loaded divider counts and start-up."""
 
 import argparse
+import concurrent.futures
 import csv
 import math
 import os
+import resource
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+from traces import MeasureError, check_trace, crossings  # noqa: E402
 
 BANDS = range(16)
 VCTRL = (0.20, 0.325, 0.45)
@@ -18,54 +22,41 @@ FILTER_OHMS = 6e3
 FILTER_FARADS = 0.16e-12
 CLOCK_LOAD = 20e-15
 STAND_IN_LOAD = 2e-15
-NRING_AMPS = 20e-6
+NRING_AMPS = 108e-6
+SUPPLY_RAMP = 100e-12
+# The rings and the divider ramp up once the bias has settled, so the solver
+# takes cheap steps through the bias start. Ramping every supply at once also
+# stopped the divider deck at ff with "timestep too small" in the bias core.
+RING_DELAY = 4e-9
+FIRST_SETTLE = 2.5e-9
+SEGMENT_SETTLE = 0.5e-9
+VCTRL_SETTLE = 0.6e-9
+EDGE = 20e-12
+CYCLES = 4
 FIRST_CYCLE = 5
 LAST_CYCLE = 15
-READY = 0.2e-9
-# 2 ps moves the band 0 frequency by 0.07% against 1 ps and halves the run time.
-MAX_STEP = 2e-12
+# Band 0 at ff with 4 ps steps shows 0.3% between two-cycle halves that does not
+# settle out, so the limit sits just above it.
+DRIFT = 0.005
+# A 3.5 ps step read band 0 0.14% low against 2 ps at tt; 4 ps saves another
+# eighth of the run for a little more.
+MAX_STEP = 4e-12
+# At ff the divider deck stopped with "timestep too small" a few hundred ps after
+# the ring started into the divider whenever the step was allowed past 3.5 ps.
+DIVIDER_MAX_STEP = 2e-12
+# Band 0 at 0.20 V lies above these at each corner, with room for mismatch, and
+# each code slows the ring by about BAND_STEP of band 0's speed; segments are
+# sized from them. A segment that gets too few edges fails the bench.
+BAND0_GHZ = {"tt": 4.9, "ss": 5.0, "ff": 4.6}
+BAND_STEP = 0.054
 RATIO = 16
 TOP_RATIO = 20
+DIVIDER_CYCLES = 2
 POWER_BAND = 8
-STARTUP_BAND = 8
-STARTUP_VCTRL = 0.32
-STARTUP_RAMP = 100e-12
-STARTUP_LIMIT = 5e-9
-STARTUP_STOP = 6.5e-9
-GUESS_GHZ = 6.0
-DIVIDER_RAMP = 50e-12
-
-
-class MeasureError(ValueError):
-    pass
+STARTUP_LIMIT = 2e-9
 
 
 # Measurement
-
-def _check_trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasureError("time and signal must be 1-D arrays of equal length")
-    if len(t) < 3:
-        raise MeasureError("trace has fewer than three points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("trace holds NaN or inf")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time is not strictly increasing")
-    return t, v
-
-
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level, rising or falling, by linear interpolation."""
-    t, v = _check_trace(t, v)
-    if rising:
-        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
 
 def frequency(rises, first=FIRST_CYCLE, last=LAST_CYCLE):
     """Mean frequency from rising edge `first` to rising edge `last`."""
@@ -161,8 +152,8 @@ def startup_time(t, clock, ring, vdd, share=0.8):
     Full swing is a ring amplitude (|outp - outn| peak in each half cycle) of at least
     `share` of the amplitude over the last three cycles. Returns inf if the
     oscillation never gets there."""
-    t, clock = _check_trace(t, clock)
-    _, ring = _check_trace(t, ring)
+    t, clock = check_trace(t, clock)
+    _, ring = check_trace(t, ring)
     if vdd <= 0:
         raise MeasureError("vdd must be positive")
     ups = crossings(t, clock, 0.9 * vdd)
@@ -198,6 +189,41 @@ def startup_time(t, clock, ring, vdd, share=0.8):
     return since if since < start else math.inf
 
 
+def steady_frequency(rises, start, cycles=CYCLES, drift=DRIFT):
+    """Mean frequency over `cycles` periods from the first rising edge after start.
+
+    The two halves of the window must agree within `drift`, so a ring that is
+    still settling fails instead of giving a figure."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)):
+        raise MeasureError("edge times must be a 1-D list of numbers")
+    if cycles < 2 or cycles % 2:
+        raise MeasureError("the window needs an even number of cycles")
+    rises = rises[rises >= start]
+    whole = frequency(rises, 0, cycles)
+    half = cycles // 2
+    early, late = frequency(rises, 0, half), frequency(rises, half, cycles)
+    if abs(late / early - 1) > drift:
+        raise MeasureError(f"frequency moves by {100 * (late / early - 1):.2f}% inside the window")
+    return whole
+
+
+def slope_spread(low, mid, high):
+    """Largest deviation of the local tuning slope from its mean over the window, in %.
+
+    The parabola through three equally spaced points has its steepest and
+    flattest slope at the ends, each off the mean by the difference of the
+    two half-window slopes."""
+    values = [float(x) for x in (low, mid, high)]
+    if not all(math.isfinite(x) and x > 0 for x in values):
+        raise MeasureError("frequencies must be positive numbers")
+    low, mid, high = values
+    if high <= low:
+        raise MeasureError("frequency does not rise over the window")
+    first, second = mid - low, high - mid
+    return 100 * abs(second - first) / (first + second) * 2
+
+
 # Decks
 
 def _folder(corner_name):
@@ -216,198 +242,319 @@ def _has_divider():
     return all(_has_cell(cell) for cell in ("div23_tspc", "div23", "divider"))
 
 
-def _reference(bench_diode):
+def _ramp(delay=0.0, level="{vdd}"):
+    return f"pwl(0 0 {delay:.4e} 0 {delay + SUPPLY_RAMP:.4e} {level})"
+
+
+def _reference(tag, bench_diode=False):
+    """The oscillator's own bias block on a supply that ramps from t = 0."""
+    lines = [f"Vbias_{tag} vdd_bias_{tag} 0 {_ramp()}"]
     if _has_cell("bias") and not bench_diode:
-        return ("Vbias vdd_bias 0 {vdd}\n"
-                "Xbias vss vss vss nbias pbias nring vpre vdd_bias vss bias\n")
-    return (f"Iring vdd nring {NRING_AMPS}\n"
-            "Nring nring nring vss vss nmos_rvt nfin=4 l=40n\n")
-
-
-def _circuit(band, vctrl, ratio, bench_diode):
-    """Oscillator, both buffers and the divider (or its stand-in) at one point."""
-    lines = ["Vss vss 0 0", "Vdd vdd 0 {vdd}", "Vbuffer vdd_buffer 0 {vdd}",
-             f"Vset vset 0 {vctrl}",
-             f"Rfilter vset vctrl {{{FILTER_OHMS:g}*res_scale}}",
-             f"Cfilter vctrl vss {{{FILTER_FARADS:g}*cap_scale}}"]
-    for bit in range(4):
-        lines.append(f"Vband{bit} band{bit} 0 {'{vdd}' if (band >> bit) & 1 else 0}")
-    lines.append(_reference(bench_diode).rstrip())
-    lines += ["Xvco vctrl band0 band1 band2 band3 nring outp outn vdd vss vco",
-              "Xclock outp outn clk_out vdd_buffer vss outbuf",
-              f"Cclock clk_out vss {CLOCK_LOAD:g}",
-              "Xdivclock outp outn clk vdd_buffer vss outbuf"]
-    if _has_divider():
-        # The divider's dynamic and bistable nodes defeat the operating point, so
-        # its supply and its p pins start from zero and ramp up after it.
-        ramp = f"pwl(0 0 {DIVIDER_RAMP:g} {{vdd}})"
-        p = ratio - RATIO
-        for bit in range(4):
-            lines.append(f"Vp{bit} p{bit} 0 {ramp if (p >> bit) & 1 else 0}")
-        lines += [f"Vdivider vdd_divider 0 {ramp}",
-                  "Xdivider clk p0 p1 p2 p3 divided vdd_divider vss divider",
-                  "Xdetector_load vss vdd_divider divided divided_b INVx1_ASAP7_75t_R"]
+        lines.append(f"Xbias_{tag} vss vss vss nbias_{tag} pbias_{tag} nring_{tag} vpre_{tag} "
+                     f"vdd_bias_{tag} vss bias")
     else:
-        lines.append(f"Cdivider clk vss {STAND_IN_LOAD:g}")
-    return "\n".join(lines) + "\n"
+        lines += [f"Iring_{tag} vdd_bias_{tag} nring_{tag} {NRING_AMPS}",
+                  f"Nring_{tag} nring_{tag} nring_{tag} vss vss nmos_rvt nfin=768 l=320n"]
+    return lines
 
 
-def _vectors():
-    names = ["v(clk_out)", "v(outp)", "v(outn)", "i(Vdd)", "i(Vbuffer)"]
-    if _has_divider():
-        names += ["v(clk)", "v(divided)"]
-    return names
+def _oscillator(tag, band, vctrl, delay, divider_ratio=None):
+    """One oscillator with both buffers, its own supplies and its own vctrl source."""
+    lines = [f"Vdd_{tag} vdd_{tag} 0 {_ramp(delay)}",
+             f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp(delay)}",
+             f"Vset_{tag} vset_{tag} 0 {vctrl}",
+             f"Rfilter_{tag} vset_{tag} vctrl_{tag} {{{FILTER_OHMS:g}*res_scale}}",
+             f"Cfilter_{tag} vctrl_{tag} vss {{{FILTER_FARADS:g}*cap_scale}}"]
+    pins = [f"band_{tag}" if (band >> bit) & 1 else "vss" for bit in range(4)]
+    lines.append(f"Vband_{tag} band_{tag} 0 {_ramp(delay)}")
+    lines += [f"Xvco_{tag} vctrl_{tag} {' '.join(pins)} nring_{tag} outp_{tag} outn_{tag} "
+              f"vdd_{tag} vss vco",
+              f"Xclock_{tag} outp_{tag} outn_{tag} clk_out_{tag} vbuf_{tag} vss outbuf",
+              f"Cclock_{tag} clk_out_{tag} vss {CLOCK_LOAD:g}",
+              f"Xdivclock_{tag} outp_{tag} outn_{tag} clk_{tag} vbuf_{tag} vss outbuf"]
+    if divider_ratio is None:
+        lines.append(f"Cdivider_{tag} clk_{tag} vss {STAND_IN_LOAD:g}")
+    else:
+        p = divider_ratio - RATIO
+        for bit in range(4):
+            level = _ramp(delay) if (p >> bit) & 1 else "0"
+            lines.append(f"Vp{bit}_{tag} p{bit}_{tag} 0 {level}")
+        lines += [f"Vdivider_{tag} vdiv_{tag} 0 {_ramp(delay)}",
+                  f"Xdivider_{tag} clk_{tag} p0_{tag} p1_{tag} p2_{tag} p3_{tag} divided_{tag} "
+                  f"vdiv_{tag} vss divider",
+                  f"Xdetector_load_{tag} vss vdiv_{tag} divided_{tag} divided_b_{tag} "
+                  "INVx1_ASAP7_75t_R"]
+    return lines
 
 
-def _simulate(folder, corner_name, name, circuit, tstop, initial="", uic=False):
-    # A stop time off the 10 ps grid has ended runs with "timestep too small" on the last step.
+def _simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
+              max_step=MAX_STEP):
+    # Decks run side by side, so each gets its own folder for the header and
+    # cell files that the preamble rewrites.
+    folder = os.path.join(folder, name)
+    os.makedirs(folder, exist_ok=True)
     tstop = math.ceil(tstop / 10e-12) * 10e-12
-    vectors = _vectors()
-    deck = (f"* {name}\n" + spice.preamble(folder, corner_name) + circuit + initial
+    probes = [vector for vector in vectors if vector.startswith("@")]
+    deck = (f"* {name}\n" + spice.preamble(folder, corner_name, seed=seed) + "Vss vss 0 0\n"
+            + "\n".join(lines) + "\n" + initial
             + ".options method=trap\n.control\n"
-            + f"tran 0.5p {tstop:.6e} 0 {MAX_STEP:g}{' uic' if uic else ''}\n"
+            + (f"save all {' '.join(probes)}\n" if probes else "")
+            + f"tran 0.5p {tstop:.6e} 0 {max_step:g} uic\n"
             + "set wr_singlescale\n"
             + f"wrdata {name}.txt {' '.join(vectors)}\n"
             + "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
+    path = os.path.join(folder, name + ".txt")
+    if os.path.exists(path):
+        os.remove(path)
+    begun = time.monotonic()
     figures, _ = spice.run(folder, name, deck, expect=["tend"])
     if figures["tend"] < tstop * (1 - 1e-5):
         raise spice.SimulationError(f"{name}: stopped at {figures['tend']:.4e} s")
-    data = np.loadtxt(os.path.join(folder, name + ".txt"), ndmin=2)
+    print(f"# deck {name}: {tstop * 1e9:.1f} ns in {time.monotonic() - begun:.0f} s")
+    data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 1 + len(vectors):
         raise MeasureError(f"{name}: {data.shape[1]} columns for {len(vectors)} vectors")
     return data[:, 0], {vec: data[:, n + 1] for n, vec in enumerate(vectors)}
 
 
-def _mean_power(t, current, vdd, start):
-    inside = t >= start
-    return -vdd * np.trapezoid(current[inside], t[inside]) / (t[-1] - t[inside][0])
+def _tag(band, vctrl):
+    return f"b{band}v{round(vctrl * 1000)}"
 
 
-def _stop_time(guess_ghz, ratio):
-    """Long enough for the frequency window and one divider cycle at the guessed frequency."""
-    return READY + max(LAST_CYCLE + 3, ratio + 5) / (guess_ghz * 1e9)
+def estimate_ghz(band, corner_name):
+    """A low guess of the frequency of a band at 0.20 V, which sizes its segment."""
+    return BAND0_GHZ.get(corner_name, min(BAND0_GHZ.values())) / (1 + BAND_STEP * band)
 
 
-def run_point(folder, corner_name, band, vctrl, guess_ghz, ratio=RATIO, bench_diode=False):
-    """One band at one vctrl: frequency, whether the divider counted wrong, supply powers."""
+def segment_times(steps, start, corner_name):
+    """Start, first measured instant and end of each segment of a walk through
+    (band, vctrl) settings. The first segment also covers the ring's own start,
+    and a segment that moves vctrl waits for the drive to settle."""
+    if not steps:
+        raise MeasureError("a walk needs at least one setting")
+    times, begin = [], start
+    for k, (band, vctrl) in enumerate(steps):
+        if k == 0:
+            settle = FIRST_SETTLE
+        elif vctrl != steps[k - 1][1]:
+            settle = VCTRL_SETTLE
+        else:
+            settle = SEGMENT_SETTLE
+        end = begin + settle + (CYCLES + 1.2) / (estimate_ghz(band, corner_name) * 1e9)
+        times.append((begin, begin + settle, end))
+        begin = end
+    return times
+
+
+def _pwl(levels, times, first_level=None):
+    """Source holding levels[k] over segment k, with EDGE-long steps between them."""
+    points = [f"0 {levels[0] if first_level is None else first_level}"]
+    if first_level is not None:
+        points.append(f"{times[0][0]:.4e} {levels[0]}")
+    for k in range(1, len(levels)):
+        begin = times[k][0]
+        points.append(f"{begin:.4e} {levels[k - 1]}")
+        points.append(f"{begin + EDGE:.4e} {levels[k]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def _walker(tag, steps, times, vdd, drive_ohms, bench_diode=False):
+    """One die (bias, oscillator, both buffers) taken through the settings in turn."""
+    lines = _reference(tag, bench_diode)
+    lines += [f"Vdd_{tag} vdd_{tag} 0 {_ramp(RING_DELAY)}",
+              f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp(RING_DELAY)}",
+              f"Vset_{tag} vset_{tag} 0 {_pwl([vctrl for _, vctrl in steps], times)}",
+              f"Rfilter_{tag} vset_{tag} vctrl_{tag} {{{drive_ohms:g}*res_scale}}",
+              f"Cfilter_{tag} vctrl_{tag} vss {{{FILTER_FARADS:g}*cap_scale}}"]
+    pins = []
+    for bit in range(4):
+        levels = [vdd if (band >> bit) & 1 else 0 for band, _ in steps]
+        lines.append(f"Vband{bit}_{tag} band{bit}_{tag} 0 {_pwl(levels, times, 0)}")
+        pins.append(f"band{bit}_{tag}")
+    lines += [f"Xvco_{tag} vctrl_{tag} {' '.join(pins)} nring_{tag} outp_{tag} outn_{tag} "
+              f"vdd_{tag} vss vco",
+              f"Xclock_{tag} outp_{tag} outn_{tag} clk_out_{tag} vbuf_{tag} vss outbuf",
+              f"Cclock_{tag} clk_out_{tag} vss {CLOCK_LOAD:g}",
+              f"Xdivclock_{tag} outp_{tag} outn_{tag} clk_{tag} vbuf_{tag} vss outbuf",
+              f"Cdivider_{tag} clk_{tag} vss {STAND_IN_LOAD:g}"]
+    # The filter capacitor starts charged, as the preset leaves it in the loop.
+    return lines, f"v(vctrl_{tag})={steps[0][1]}"
+
+
+def segment_frequencies(rises, times, cycles=CYCLES):
+    """Frequency of each segment of a walk, from its edges after the settling time."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)):
+        raise MeasureError("edge times must be a 1-D list of numbers")
+    result = []
+    for k, (_, measure, end) in enumerate(times):
+        inside = rises[(rises >= measure) & (rises <= end)]
+        try:
+            result.append(steady_frequency(inside, measure, cycles))
+        except MeasureError as problem:
+            raise MeasureError(f"segment {k}: {problem}") from problem
+    return result
+
+
+def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHMS,
+              bench_diode=False, power_step=None, fixed_current=False):
+    """Walks of (band, vctrl) settings in one deck, one die each; returns the GHz of
+    every setting of every walk, and the supply powers at power_step if it is given.
+
+    With fixed_current, the powers are replaced by the mean Nfixed current of each
+    walk over its first measuring window."""
     vdd = spice.corner(corner_name)["vdd"]
-    divider = _has_divider()
-    tstop = _stop_time(guess_ghz, ratio)
-    name = f"band{band}_{vctrl:.3f}_r{ratio}".replace(".", "p")
-    # Start the ring from a differential state, so it settles in a few cycles.
-    initial = f".ic v(xvco.ring1p)={vdd} v(xvco.ring1n)=0\n"
-    circuit = _circuit(band, vctrl, ratio, bench_diode)
-    for attempt in range(3):
-        t, wave = _simulate(folder, corner_name, name, circuit, tstop, initial)
-        rises = crossings(t, wave["v(clk_out)"], vdd / 2)
-        rises = rises[rises > READY]
-        period = (t[-1] - READY) / max(len(rises), 1)
-        missing = max(0, LAST_CYCLE + 1 - len(rises))
-        if divider:
-            clk = crossings(t, wave["v(clk)"], vdd / 2)
-            out = crossings(t, wave["v(divided)"], vdd / 2)
-            out = out[out > READY]
-            if len(out) < 2:
-                missing = max(missing, ratio)
-            elif clk[-1] < out[1] + period:
-                missing = max(missing, 2)
-        if not missing or attempt == 2:
-            break
-        tstop = t[-1] + (missing + 2) * period
-    ghz = frequency(rises) / 1e9
-    wrong = None
-    if divider:
-        counts = count_cycles(clk, out)
-        wrong = int(np.any(counts != ratio))
-        print(f"# band {band} vctrl {vctrl:.3f} ratio {ratio}: counts {counts.tolist()}")
-    vco_mw = _mean_power(t, wave["i(Vdd)"], vdd, READY) * 1e3
-    buffer_mw = _mean_power(t, wave["i(Vbuffer)"], vdd, READY) * 1e3
-    print(f"# band {band} vctrl {vctrl:.3f}: {ghz:.4f} GHz, vco {vco_mw:.3f} mW, "
-          f"buffers {buffer_mw:.3f} mW")
-    return ghz, wrong, vco_mw, buffer_mw
+    start = RING_DELAY + SUPPLY_RAMP
+    lines, initial, vectors, plans = [], [], [], []
+    for index, steps in enumerate(walks):
+        tag = f"w{index}"
+        times = segment_times(steps, start, corner_name)
+        walk_lines, preset = _walker(tag, steps, times, vdd, drive_ohms, bench_diode)
+        lines += walk_lines
+        initial.append(preset)
+        vectors.append(f"v(clk_out_{tag})")
+        plans.append((tag, steps, times))
+        if power_step in steps:
+            vectors += [f"i(Vdd_{tag})", f"i(Vbuffer_{tag})"]
+        if fixed_current:
+            vectors.append(f"@n.xvco_{tag}.nfixed[ids]")
+    tstop = max(times[-1][2] for _, _, times in plans)
+    t, wave = _simulate(folder, corner_name, name, lines, vectors, tstop,
+                        ".ic " + " ".join(initial) + "\n", seed)
+    results, powers = [], None
+    for tag, steps, times in plans:
+        rises = crossings(t, wave[f"v(clk_out_{tag})"], vdd / 2)
+        try:
+            ghz = [f / 1e9 for f in segment_frequencies(rises, times)]
+        except MeasureError as problem:
+            raise MeasureError(f"{name} walk {tag}: {problem}") from problem
+        results.append(ghz)
+        if power_step in steps:
+            _, measure, end = times[steps.index(power_step)]
+            inside = (t >= measure) & (t <= end)
+            powers = tuple(-vdd * np.trapezoid(wave[f"i({source}_{tag})"][inside], t[inside])
+                           / (t[inside][-1] - t[inside][0]) * 1e3
+                           for source in ("Vdd", "Vbuffer"))
+    if fixed_current:
+        powers = []
+        for tag, _, times in plans:
+            _, measure, end = times[0]
+            inside = (t >= measure) & (t <= end)
+            powers.append(float(np.mean(wave[f"@n.xvco_{tag}.nfixed[ids]"][inside])))
+    return results, powers
 
 
-def run_startup(folder, corner_name):
-    """Supply ramp with equal outputs on every stage; returns the time to full swing."""
+def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
+    """Band 0 at the top of the window into the divider at ratio 20; returns the
+    divider's cycle counts and the ring's start-up time from its supply ramp."""
     vdd = spice.corner(corner_name)["vdd"]
-    high, low = f"{vdd}", "0"
-    levels = {"ring1": high, "ring2": low, "ring3": high}
-    initial = ".ic " + " ".join(f"v(xvco.{stage}{side})={level}"
-                                for stage, level in levels.items() for side in "pn")
-    initial += f" v(outp)={low} v(outn)={low} v(vctrl)={STARTUP_VCTRL}\n"
-    # The bias generator takes microseconds to start, which its own bench covers,
-    # so this run feeds nring from the bench diode to see the ring's own start.
-    circuit = _circuit(STARTUP_BAND, STARTUP_VCTRL, RATIO, True)
-    ramp = f"pwl(0 0 {STARTUP_RAMP:g} {{vdd}})"
-    for source in ("Vdd vdd 0 {vdd}", "Vbuffer vdd_buffer 0 {vdd}"):
-        circuit = circuit.replace(source, source.replace("{vdd}", ramp))
-    circuit = circuit.replace(f"pwl(0 0 {DIVIDER_RAMP:g} {{vdd}})", ramp)
-    t, wave = _simulate(folder, corner_name, "startup", circuit, STARTUP_STOP, initial, uic=True)
-    ring = wave["v(outp)"] - wave["v(outn)"]
-    return startup_time(t, wave["v(clk_out)"], ring, vdd)
+    tag = _tag(0, VCTRL[-1])
+    lines = (_reference(tag, bench_diode)
+             + _oscillator(tag, 0, VCTRL[-1], RING_DELAY, TOP_RATIO))
+    initial = f".ic v(vctrl_{tag})={VCTRL[-1]}\n"
+    vectors = [f"v(clk_out_{tag})", f"v(outp_{tag})", f"v(outn_{tag})", f"v(clk_{tag})",
+               f"v(divided_{tag})"]
+    ring_on = RING_DELAY + SUPPLY_RAMP
+    tstop = ring_on + STARTUP_LIMIT + (DIVIDER_CYCLES + 1.3) * TOP_RATIO / (guess_ghz * 1e9)
+    t, wave = _simulate(folder, corner_name, "divider", lines, vectors, tstop, initial,
+                        max_step=DIVIDER_MAX_STEP)
+    ring = wave[f"v(outp_{tag})"] - wave[f"v(outn_{tag})"]
+    start = startup_time(t, wave[f"v(clk_out_{tag})"], ring, vdd) - ring_on
+    clk = crossings(t, wave[f"v(clk_{tag})"], vdd / 2)
+    out = crossings(t, wave[f"v(divided_{tag})"], vdd / 2)
+    out = out[out > ring_on + min(start, STARTUP_LIMIT)]
+    counts = []
+    if len(out) >= 2:
+        counts = count_cycles(clk[clk > ring_on + min(start, STARTUP_LIMIT)], out)
+    print(f"# band 0 vctrl {VCTRL[-1]:.3f} ratio {TOP_RATIO}: counts {list(counts)}")
+    return np.asarray(counts, dtype=int), start
+
+
+def _cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _run_parallel(jobs):
+    """Run the tuning decks two at a time, one ngspice each."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        return [future.result() for future in [pool.submit(*job) for job in jobs]]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff (signoff sets it)")
     parser.add_argument("--bench-diode", action="store_true",
-                        help="feed nring from a bench diode and 20 uA, not from the bias generator")
+                        help="feed nring from a bench diode, not from the bias generator")
     args = parser.parse_args()
-    corner_name = spice.corner(args.corner)["name"]
-    folder = _folder(args.corner)
+    try:
+        corner_name = spice.corner(args.corner)["name"]
+        folder = _folder(args.corner)
+        # Six walks of eight bands, even and odd codes apart, so the walks take about
+        # equally long; a deck holds three, and the two decks run side by side.
+        walks = [[(band, vctrl) for band in BANDS if band % 2 == parity]
+                 for vctrl in VCTRL for parity in (0, 1)]
+        decks = [walks[0::2], walks[1::2]]
+        power_step = (POWER_BAND, VCTRL[1])
+        jobs = [(run_walks, folder, args.corner, deck, f"tuning{k}", None, FILTER_OHMS,
+                 args.bench_diode, power_step) for k, deck in enumerate(decks)]
+        frequencies, powers = {}, None
+        for deck, (results, power) in zip(decks, _run_parallel(jobs)):
+            for steps, ghz in zip(deck, results):
+                frequencies.update(zip(steps, ghz))
+            powers = power or powers
+        table = {band: [frequencies[(band, vctrl)] for vctrl in VCTRL] for band in BANDS}
 
-    table, errors, powers = {}, 0, {}
-    guess = GUESS_GHZ
-    for band in BANDS:
-        row = []
-        for vctrl in VCTRL:
-            ghz, wrong, vco_mw, buffer_mw = run_point(folder, args.corner, band, vctrl, guess,
-                                                      bench_diode=args.bench_diode)
-            row.append(float(ghz))
-            errors += wrong or 0
-            powers[(band, vctrl)] = (vco_mw, buffer_mw)
-            guess = ghz
-        table[band] = row
-        guess = 0.9 * row[0]
-    if _has_divider():
-        _, wrong, _, _ = run_point(folder, args.corner, 0, VCTRL[-1], table[0][-1] * 0.95,
-                                   ratio=TOP_RATIO, bench_diode=args.bench_diode)
-        errors += wrong
+        errors = 0
+        if _has_divider():
+            counts, start = run_divider(folder, args.corner, table[0][-1], args.bench_diode)
+            if len(counts) < DIVIDER_CYCLES:
+                errors += DIVIDER_CYCLES
+            errors += int(np.sum(counts != TOP_RATIO))
+        else:
+            start = math.inf
+        started = start <= STARTUP_LIMIT
 
-    start = run_startup(folder, corner_name)
-    started = start <= STARTUP_LIMIT
-    errors += 0 if started else 1
+        ranges = {band: (table[band][0], table[band][-1]) for band in BANDS}
+        overlap, pair = smallest_overlap(ranges)
+        fmin, fmax = tuning_span(table)
+        spreads = {band: slope_spread(*table[band]) for band in BANDS}
+    except (spice.SimulationError, MeasureError, OSError, ValueError) as problem:
+        print(f"# vco bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
 
-    with open(os.path.join(folder, "vco_points.csv"), "w", newline="") as points:
-        writer = csv.writer(points)
+    with open(os.path.join(folder, "vco_points.csv"), "w", newline="") as points_file:
+        writer = csv.writer(points_file)
         writer.writerow(["band", "vctrl", "f_ghz"])
         for band in BANDS:
             for vctrl, ghz in zip(VCTRL, table[band]):
                 writer.writerow([band, f"{vctrl:.3f}", f"{ghz:.5f}"])
 
-    ranges = {band: (table[band][0], table[band][-1]) for band in BANDS}
-    overlap, pair = smallest_overlap(ranges)
-    print(f"# smallest overlap between bands {pair} and {pair + 1}")
-    fmin, fmax = tuning_span(table)
+    print(f"# corner {corner_name}, smallest overlap between bands {pair} and {pair + 1}")
     print(f"fmin_ghz = {fmin:.4f}")
     print(f"fmax_ghz = {fmax:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     if _has_divider():
         print(f"divider_errors = {errors}")
+        print(f"startup_ok = {int(started)}")
+        print(f"startup_ns = {start * 1e9:.3f}")
     else:
-        print("# divider cells missing: divider_errors not measured")
-    print(f"startup_ok = {int(started)}")
-    print(f"startup_ns = {start * 1e9:.3f}")
-    # The end-to-end slope is also the mid-window slope of a parabola through the three points.
+        print("# divider cells missing: divider_errors and start-up not measured")
     for band in BANDS:
         low, mid, high = table[band]
         print(f"f_b{band}_lo = {low:.4f}")
         print(f"f_b{band}_mid = {mid:.4f}")
         print(f"f_b{band}_hi = {high:.4f}")
         print(f"kvco_b{band} = {(high - low) / (VCTRL[-1] - VCTRL[0]):.4f}")
-    vco_mw, buffer_mw = powers[(POWER_BAND, VCTRL[1])]
-    print(f"vco_power_mw = {vco_mw:.4f}")
-    print(f"buffer_power_mw = {buffer_mw:.4f}")
+        print(f"tuning_b{band}_pct = {100 * (high - low) / mid:.2f}")
+        print(f"slope_spread_b{band}_pct = {spreads[band]:.1f}")
+    steps = [100 * (table[band][1] / table[band + 1][1] - 1) for band in BANDS[:-1]]
+    print(f"largest_step_pct = {max(steps):.2f}")
+    print(f"slope_spread_pct = {max(spreads.values()):.1f}")
+    if powers:
+        print(f"vco_power_mw = {powers[0]:.4f}")
+        print(f"buffer_power_mw = {powers[1]:.4f}")
+    print(f"# cpu_s = {_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -39,33 +39,6 @@ def irregular_times(stop, seed=7):
 
 # crossings
 
-def test_crossings_interpolate_between_samples():
-    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    v = np.array([0.0, 0.2, 0.6, 0.2, 0.0])
-    assert buffer.crossings(t, v, 0.35) == pytest.approx([1.375])
-    assert buffer.crossings(t, v, 0.35, rising=False) == pytest.approx([2.625])
-
-
-def test_crossings_find_edges_on_irregular_samples():
-    rises, falls = clock(8, 0.4)
-    t = irregular_times(rises[-1] + PERIOD)
-    wave = square(t, rises, falls)
-    assert buffer.crossings(t, wave, VDD / 2) == pytest.approx(rises, abs=0.05e-12)
-    assert buffer.crossings(t, wave, VDD / 2, rising=False) == pytest.approx(falls, abs=0.05e-12)
-
-
-@pytest.mark.parametrize("t, v", [
-    (np.array([0.0, 1.0]), np.array([0.0, 1.0])),
-    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),
-    (np.array([0.0, 2.0, 1.0, 3.0]), np.array([0.0, 1.0, 0.0, 1.0])),
-    (np.array([0.0, 1.0, 1.0, 3.0]), np.array([0.0, 1.0, 0.0, 1.0])),
-    (np.array([0.0, 1.0, 2.0, 3.0]), np.array([0.0, np.nan, 0.0, 1.0])),
-    (np.array([[0.0, 1.0], [2.0, 3.0]]), np.array([[0.0, 1.0], [0.0, 1.0]])),
-])
-def test_crossings_reject_garbled_traces(t, v):
-    with pytest.raises(buffer.MeasureError):
-        buffer.crossings(t, v, 0.5)
-
 
 # duty cycle
 

@@ -45,13 +45,6 @@ def ratio_18():
     return t, square(t, rises, falls), square(t, out_rises, out_falls)
 
 
-def test_crossings_interpolate_between_samples():
-    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    v = np.array([0.0, 0.2, 0.6, 0.2, 0.0])
-    assert divider.crossings(t, v, 0.35) == pytest.approx([1.375])
-    assert divider.crossings(t, v, 0.35, rising=False) == pytest.approx([2.625])
-
-
 def test_counts_exact_ratio(ratio_18):
     t, clk, out = ratio_18
     counts = divider.count_cycles(divider.crossings(t, clk, VDD / 2),
@@ -120,17 +113,6 @@ def test_ratio_from_p_pins():
     ratios = divider.ratio_at(t, [step, high, low, low], [0.2e-9, 0.8e-9], VDD)
     assert ratios.tolist() == [18, 19]
     assert divider.ratio_at(t, [low, low, high, low], [0.3e-9], VDD).tolist() == [20]
-
-
-@pytest.mark.parametrize("t, v", [
-    ([], []),
-    ([0.0, 1.0, 2.0], [0.0, 0.7]),
-    ([0.0, 1.0, 1.0, 2.0], [0.0, 0.7, 0.7, 0.0]),
-    ([0.0, 1.0, 2.0, 3.0], [0.0, np.nan, 0.7, 0.0]),
-])
-def test_garbled_trace_raises(t, v):
-    with pytest.raises(divider.MeasureError):
-        divider.crossings(t, v, VDD / 2)
 
 
 def test_missing_output_raises(ratio_18):

@@ -72,7 +72,7 @@ def test_broken_samples_fail(times, values):
         pfdcp.integrate(times, values, 0.0, 0.5)
 
 
-# crossings and overlap
+# crossings
 
 def test_rising_and_falling_crossings():
     times, wave = pulse(0.7, 100 * PS, 50 * PS, rise=20 * PS)
@@ -86,27 +86,6 @@ def test_crossing_outside_the_window_fails():
         pfdcp.crossing(times, wave, 0.35, True, 200 * PS, 1000 * PS)
     with pytest.raises(ValueError):
         pfdcp.crossing(times, wave, 0.8, True, 0, 1000 * PS)
-
-
-@pytest.mark.parametrize("order", ["up first", "dn first"])
-def test_overlap_of_two_pulses(order):
-    times, early = pulse(0.7, 100 * PS, 80 * PS, rise=20 * PS)
-    _, late = pulse(0.7, 140 * PS, 80 * PS, rise=20 * PS)
-    first, second = (early, late) if order == "up first" else (late, early)
-    # early is above half from 110 to 210 ps, late from 150 to 250 ps
-    assert pfdcp.overlap(times, first, second, 0.35, 0, 1000 * PS) == pytest.approx(60 * PS)
-
-
-def test_no_overlap_is_zero():
-    times, early = pulse(0.7, 100 * PS, 20 * PS, rise=20 * PS)
-    _, late = pulse(0.7, 400 * PS, 20 * PS, rise=20 * PS)
-    assert pfdcp.overlap(times, early, late, 0.35, 0, 1000 * PS) == 0
-
-
-def test_overlap_with_short_wave_fails():
-    times, early = pulse(0.7, 100 * PS, 20 * PS)
-    with pytest.raises(ValueError):
-        pfdcp.overlap(times, early, early[:-5], 0.35, 0, 900 * PS)
 
 
 # static phase
@@ -159,12 +138,6 @@ def test_schedule_puts_div_late_for_positive_offset():
     assert div_edges[-2] - ref_edges[-2] == pytest.approx(5e-12)
     assert div_edges[-1] - ref_edges[-1] == pytest.approx(-20e-12)
     assert ref_edges[-1] - ref_edges[-2] == pytest.approx(pfdcp.PERIOD)
-
-
-def test_offset_names():
-    assert pfdcp.offset_name(-20) == "m20"
-    assert pfdcp.offset_name(5) == "5"
-    assert pfdcp.offset_name(0) == "0"
 
 
 # worst values
@@ -247,3 +220,100 @@ def test_is_monotonic():
     assert pfdcp.is_monotonic([-1.0, 0.0, 2.0])
     assert not pfdcp.is_monotonic([-1.0, 0.0, 0.0])
     assert not pfdcp.is_monotonic([0.0, -1.0])
+
+
+# pump currents from the charge steps
+
+def test_slope_currents_known_answer():
+    # 40 ps of reset, up 20 uA and down 18 uA: Q = up * (40 + late) - down * (40 + early)
+    def charge(offset):
+        return (20 * (40 + max(offset, 0)) - 18 * (40 + max(-offset, 0))) * 1e-3
+    offsets = [-100, 0, 100]
+    up, down = pfdcp.slope_currents(offsets, [charge(offset) for offset in offsets])
+    assert up == pytest.approx(20)
+    assert down == pytest.approx(18)
+
+
+def test_slope_currents_any_order():
+    up, down = pfdcp.slope_currents([100, -100, 0], [2.8, -1.0, 0.8])
+    assert up == pytest.approx(20)
+    assert down == pytest.approx(18)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([-100, 100], [-1.0, 2.8]),
+    ([0, 50, 100], [0.8, 1.8, 2.8]),
+    ([-100, 0, 100], [2.8, 0.8, -1.0]),
+    ([-100, 0, 0], [-1.0, 0.8, 0.8]),
+])
+def test_slope_currents_broken_sweeps_fail(offsets, charges):
+    with pytest.raises(ValueError):
+        pfdcp.slope_currents(offsets, charges)
+
+
+# sigma
+
+def test_sigma_known_answer():
+    assert pfdcp.sigma_pct([9.0, 11.0]) == pytest.approx(100 * 2 ** 0.5 / 10)
+
+
+def test_sigma_of_scaled_samples_is_unchanged():
+    samples = [10.0, 10.3, 9.8, 10.1]
+    assert pfdcp.sigma_pct([2 * value for value in samples]) == \
+        pytest.approx(pfdcp.sigma_pct(samples))
+
+
+@pytest.mark.parametrize("samples", [[10.0], [], [10.0, float("nan")], [-1.0, -2.0]])
+def test_sigma_of_broken_samples_fails(samples):
+    with pytest.raises(ValueError):
+        pfdcp.sigma_pct(samples)
+
+
+# current against out
+
+def test_sample_sweep_reads_values_at_levels():
+    times = [0.0, 1.0, 2.0, 3.0]
+    volts = [0.0, 0.2, 0.4, 0.6]
+    current = [5.0, 6.0, 8.0, 8.0]
+    assert pfdcp.sample_sweep(times, volts, current, [0.1, 0.3, 0.5]) == \
+        pytest.approx([5.5, 7.0, 8.0])
+
+
+def test_sample_sweep_past_the_end_fails():
+    with pytest.raises(ValueError):
+        pfdcp.sample_sweep([0.0, 1.0], [0.0, 0.2], [1.0, 2.0], [0.3])
+
+
+def test_iv_levels_reach_the_supply():
+    levels = pfdcp.iv_levels(0.7)
+    assert levels[0] == 0
+    assert 0.2 in levels and 0.45 in levels
+    assert levels[-2] == pytest.approx(0.65)
+    assert levels[-1] == pytest.approx(0.699)
+    assert levels == sorted(levels)
+
+
+def test_code_steps_follow_the_phases():
+    text = pfdcp._code_steps(0, [(0.0, 7), (1.5e-6, 16), (2e-6, 5)])
+    points = text[len("pwl("):-1].split()
+    levels = points[1::2]
+    assert levels == ["0", "{1*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}"]
+
+
+def test_drop_repeats_keeps_the_later_row():
+    table = {"time": [0.0, 1.0, 1.0, 2.0], "iout": [5.0, 6.0, 7.0, 8.0]}
+    assert pfdcp.drop_repeats(table) == {"time": [0.0, 1.0, 2.0], "iout": [5.0, 7.0, 8.0]}
+
+
+def test_drop_repeats_leaves_a_clean_table():
+    table = {"time": [0.0, 1.0, 2.0], "iout": [5.0, 6.0, 7.0]}
+    assert pfdcp.drop_repeats(table) == table
+
+
+@pytest.mark.parametrize("count", [1, 2, 5, 12])
+def test_pilot_distance_is_the_nearest_edge(count):
+    edges = [index * 1.3e-9 for index in range(count)]
+    expression = pfdcp._nearest(edges)
+    for when in (0.0, 0.6e-9, 7.2e-9, 20e-9):
+        distance = eval(expression, {"abs": abs, "min": min, "time": when})
+        assert distance == pytest.approx(min(abs(when - edge) for edge in edges))

@@ -10,6 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import vco  # noqa: E402
+import vco_mismatch  # noqa: E402
 
 VDD = 0.7
 STEP = 1e-12
@@ -31,20 +32,6 @@ def clock(freq, cycles, start=40e-12, duty=0.5):
 
 
 # crossings and frequency
-
-def test_crossings_interpolate_between_samples():
-    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    v = np.array([0.0, 0.2, 0.6, 0.2, 0.0])
-    assert vco.crossings(t, v, 0.35) == pytest.approx([1.375])
-    assert vco.crossings(t, v, 0.35, rising=False) == pytest.approx([2.625])
-
-
-def test_crossings_keep_rising_and_falling_apart():
-    rises, falls = clock(5e9, 6, duty=0.3)
-    t = np.arange(0, 1.4e-9, STEP)
-    wave = square(t, rises, falls)
-    assert vco.crossings(t, wave, VDD / 2) == pytest.approx(rises, abs=0.1e-12)
-    assert vco.crossings(t, wave, VDD / 2, rising=False) == pytest.approx(falls, abs=0.1e-12)
 
 
 @pytest.mark.parametrize("freq", [3.3e9, 5e9, 6.6e9])
@@ -85,18 +72,6 @@ def test_frequency_rejects_short_irregular_and_garbled_edges():
         vco.frequency(garbled)
     with pytest.raises(vco.MeasureError):
         vco.frequency(rises, first=8, last=8)
-
-
-def test_trace_checks():
-    t = np.arange(0, 10e-12, STEP)
-    with pytest.raises(vco.MeasureError):
-        vco.crossings(t, np.zeros(len(t) - 1), 0.35)
-    with pytest.raises(vco.MeasureError):
-        vco.crossings(t[::-1], np.zeros(len(t)), 0.35)
-    bad = np.zeros(len(t))
-    bad[3] = np.inf
-    with pytest.raises(vco.MeasureError):
-        vco.crossings(t, bad, 0.35)
 
 
 # overlap and span
@@ -259,3 +234,131 @@ def test_count_cycles_with_output_on_clock_edges():
     assert vco.count_cycles(clk, out).tolist() == [16, 16, 16]
     out = divided(clk, [17, 16], delay=0.0) + np.array([1e-12, -1e-12, 1e-12])
     assert vco.count_cycles(clk, out).tolist() == [17, 16]
+
+
+# steady frequency and slope spread
+
+def test_steady_frequency_known_answer():
+    rises = 3e-9 + 200e-12 * np.arange(12)
+    assert vco.steady_frequency(rises, 3.1e-9, cycles=4) == pytest.approx(5e9, rel=1e-9)
+
+
+def test_steady_frequency_rejects_a_ring_still_settling():
+    periods = 200e-12 * (1 + 0.002 * np.arange(10))
+    rises = np.concatenate([[0.0], np.cumsum(periods)])
+    with pytest.raises(vco.MeasureError):
+        vco.steady_frequency(rises, 0.0, cycles=8)
+
+
+def test_steady_frequency_rejects_short_or_odd_windows():
+    rises = 200e-12 * np.arange(6)
+    with pytest.raises(vco.MeasureError):
+        vco.steady_frequency(rises, 0.0, cycles=8)
+    with pytest.raises(vco.MeasureError):
+        vco.steady_frequency(rises, 0.0, cycles=3)
+    with pytest.raises(vco.MeasureError):
+        vco.steady_frequency([0.0, np.nan, 1e-10], 0.0, cycles=2)
+
+
+def test_slope_spread_of_a_line_is_zero():
+    assert vco.slope_spread(4.0, 4.25, 4.5) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, mid, high", [(4.0, 4.1, 4.4), (4.0, 4.3, 4.4)])
+def test_slope_spread_known_answer_either_curvature(low, mid, high):
+    # Half-window slopes 0.1 and 0.3 (either order) against a mean of 0.2: the ends
+    # of the parabola sit 100% off, twice the 50% of the half windows.
+    assert vco.slope_spread(low, mid, high) == pytest.approx(100.0)
+
+
+def test_slope_spread_rejects_falling_or_garbled_tuning():
+    with pytest.raises(vco.MeasureError):
+        vco.slope_spread(4.5, 4.25, 4.0)
+    with pytest.raises(vco.MeasureError):
+        vco.slope_spread(4.0, float("nan"), 4.5)
+    with pytest.raises(vco.MeasureError):
+        vco.slope_spread(0.0, 4.25, 4.5)
+
+
+# mismatch samples
+
+
+def table(low_end, high_end, pair_ranges, pair=3):
+    (a_low, a_high), (b_low, b_high) = pair_ranges
+    return {(15, 0.20): low_end, (0, 0.45): high_end, (pair, 0.20): a_low,
+            (pair, 0.45): a_high, (pair + 1, 0.20): b_low, (pair + 1, 0.45): b_high}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summarize_picks_each_worst_sample_in_either_order(order):
+    samples = {"a": table(3.4, 6.3, ((5.0, 5.6), (4.7, 5.3))),
+               "b": table(3.6, 6.1, ((5.0, 5.6), (4.5, 5.1)))}
+    samples = dict(list(samples.items())[::order])
+    (fmin, fmax, overlap), worst = vco_mismatch.summarize(samples, 3)
+    assert fmin == pytest.approx(3.6)
+    assert fmax == pytest.approx(6.1)
+    assert overlap == pytest.approx(100 * 0.1 / 0.6)
+    assert worst == ("b", "b", "b")
+
+
+def test_summarize_rejects_missing_or_garbled_samples():
+    good = table(3.4, 6.3, ((5.0, 5.6), (4.7, 5.3)))
+    with pytest.raises(vco.MeasureError):
+        vco_mismatch.summarize({}, 3)
+    broken = dict(good)
+    del broken[(4, 0.45)]
+    with pytest.raises(vco.MeasureError):
+        vco_mismatch.summarize({"a": broken}, 3)
+    broken = dict(good)
+    broken[(15, 0.20)] = float("nan")
+    with pytest.raises(vco.MeasureError):
+        vco_mismatch.summarize({"a": broken}, 3)
+
+
+def test_schedule_walks_the_pair_both_ways():
+    steps = vco_mismatch.schedule(3)
+    assert steps[0] == (15, 0.20) and steps[-1] == (0, 0.45)
+    assert set(steps[1:5]) == {(3, 0.20), (4, 0.20), (3, 0.45), (4, 0.45)}
+    assert len(vco_mismatch.schedule(0)) == 5
+    with pytest.raises(vco.MeasureError):
+        vco_mismatch.schedule(15)
+
+
+def test_segment_frequencies_known_answer():
+    times = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "tt")
+    first = 180e-12 * np.arange(1, int(times[0][2] / 180e-12))
+    second = times[1][0] + 250e-12 * np.arange(1, int((times[1][2] - times[1][0]) / 250e-12))
+    result = vco.segment_frequencies(np.concatenate([first, second]), times)
+    assert result == pytest.approx([1 / 180e-12, 4e9], rel=1e-9)
+
+
+def test_segment_frequencies_fail_on_a_dead_or_slow_segment():
+    times = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "tt")
+    first = 180e-12 * np.arange(1, int(times[0][2] / 180e-12))
+    with pytest.raises(vco.MeasureError):
+        vco.segment_frequencies(first, times)
+    slow = times[1][0] + 1e-9 * np.arange(1, 4)
+    with pytest.raises(vco.MeasureError):
+        vco.segment_frequencies(np.concatenate([first, slow]), times)
+
+
+def test_segments_are_longer_for_slower_bands_and_vctrl_steps():
+    times = vco.segment_times([(0, 0.2), (8, 0.2), (15, 0.2), (15, 0.45)], 1e-9, "ss")
+    lengths = [end - begin for begin, _, end in times]
+    waits = [measure - begin for begin, measure, _ in times]
+    assert times[0][0] == 1e-9
+    assert all(a[2] == b[0] for a, b in zip(times[:-1], times[1:]))
+    assert lengths[2] > lengths[1]
+    assert waits[0] == pytest.approx(vco.FIRST_SETTLE)
+    assert waits[3] == pytest.approx(vco.VCTRL_SETTLE) and waits[3] > waits[2]
+    with pytest.raises(vco.MeasureError):
+        vco.segment_times([], 0.0, "tt")
+
+
+def test_spread_known_answer_and_broken_input():
+    assert vco_mismatch.spread_pct([99.0, 101.0]) == pytest.approx(100 * math.sqrt(2) / 100)
+    assert vco_mismatch.spread_pct([1.0, 1.0, 1.0]) == 0.0
+    with pytest.raises(vco.MeasureError):
+        vco_mismatch.spread_pct([1.0])
+    with pytest.raises(vco.MeasureError):
+        vco_mismatch.spread_pct([1.0, float("nan")])
