@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+import waves
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import divider  # noqa: E402
@@ -17,16 +19,11 @@ STEP = 1e-12
 
 
 def square(t, rises, falls):
-    """Full-swing wave with linear ramps of RAMP centred on the given edge times."""
-    v = np.zeros_like(t)
-    for up, down in zip(rises, falls):
-        v += np.clip((t - up) / RAMP + 0.5, 0, 1) - np.clip((t - down) / RAMP + 0.5, 0, 1)
-    return VDD * v
+    return waves.square(t, rises, falls, RAMP, VDD)
 
 
 def clock(cycles, period=PERIOD, start=50e-12):
-    rises = start + period * np.arange(cycles)
-    return rises, rises + period / 2
+    return waves.clock(cycles, 0.5, period, start)
 
 
 def divided(clk_rises, ratios, delay, high_periods, period=PERIOD):

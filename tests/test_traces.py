@@ -6,6 +6,9 @@ import sys
 import numpy as np
 import pytest
 
+import waves
+from waves import irregular_times
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import traces  # noqa: E402
@@ -18,23 +21,11 @@ STEP = 1e-12
 
 
 def square(t, rises, falls):
-    """Full-swing wave with linear ramps of RAMP centred on the given edge times."""
-    v = np.zeros_like(t)
-    for up, down in zip(rises, falls):
-        v += np.clip((t - up) / RAMP + 0.5, 0, 1) - np.clip((t - down) / RAMP + 0.5, 0, 1)
-    return VDD * v
+    return waves.square(t, rises, falls, RAMP, VDD)
 
 
 def clock(cycles, duty, period=PERIOD):
-    rises = START + period * np.arange(cycles)
-    return rises, rises + duty * period
-
-
-def irregular_times(stop, seed=7):
-    # Steps of 0.2 to 1.9 ps, in no pattern, as a variable-step simulator gives.
-    steps = np.random.default_rng(seed).uniform(0.2e-12, 1.9e-12, int(stop / 0.2e-12))
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    return t[t <= stop]
+    return waves.clock(cycles, duty, period, START)
 
 
 def test_crossings_interpolate_between_samples():
