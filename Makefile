@@ -4,7 +4,7 @@ CXX ?= g++
 CORNER ?= tt
 KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
-LOOP_CHANNEL = n18_k125_m1000
+LOOP_CHANNEL = n18_k77_m1000
 
 .PHONY: all deps kit test loop vco buffer pfdcp plots clean
 

@@ -4,9 +4,10 @@ Design review
 The plan of the synthesizer was reviewed before any block was designed, by
 working concrete cases through it: headroom, range, stability and start-up at
 the worst corner, the logic's sequences, and the CPU time of the longest run.
-A second reading of the plan added cases 10 to 15. Each fault below held for
-the plan as it was written, and the plan was changed to remove it. No limit of
-the specification was eased.
+A second reading of the plan added cases a to f, and a review of the first
+loop added cases 10 to 21. Each fault below held for the plan as it was
+written, and the plan was changed to remove it. No limit of the specification
+was eased.
 
 The last column names the test or run that covers each fault. Where that test
 belongs to a part that is not built yet, it says so, and the part stands in
@@ -29,9 +30,9 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - serious
      - C1, C2 and C3 are banks under one 3-bit ``ctrim`` (x0.65 to x1.6),
        set by an RC calibration to within 7%.
-     - Rows ``bandwidth``, ``peaking`` and ``relock`` at ss and ff (model,
-       not built yet); a logic bench case at each end of the trim (not built
-       yet); the crossings with passives against transistors (not run yet).
+     - Rows ``bandwidth``, ``peaking`` and ``relock`` at ss and ff (model
+       bench, pending); logic bench cases at each end of the trim; the
+       crossings with passives against transistors (not run yet).
    * - 2
      - A binary band bank has its largest relative step at the top pair. With
        300 MHz of tuning a band over 3.4 to 6.5 GHz, the top pair overlaps
@@ -56,8 +57,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - serious
      - After the four steps, the unmeasured neighbour of the last pair is
        counted too, band 0 and band 15 included.
-     - Logic bench cases with the target only in band 0 and only in band 15
-       (logic bench not built yet).
+     - Logic bench cases ``band_0_only`` and ``band_15_only``, and the
+       planted fault ``fault_logic`` that drops the neighbour step.
    * - 5
      - A windowed lock detector misses small frequency errors. An oscillator
        10 MHz short reads 0 or 1 count in 256 cycles, so ``lock`` stays high
@@ -66,8 +67,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - A running count of divider minus reference edges, kept from loop
        closure and Gray-coded across the domains. Lock holds it within ±1
        for four windows, and ``lol`` rises when it moves by more than 2.
-     - Logic bench case with the oscillator pinned 10 MHz short (logic bench
-       not built yet).
+     - Logic bench cases with the oscillator pinned 10 MHz short, from cold
+       start and after lock.
    * - 6
      - A 300-cycle lock run on transistors fails its own row and budget. The
        modulator moves 32-cycle means by 3 to 7 ps rms against 2 ps, and 300
@@ -78,8 +79,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
        and ten transistor cycles with a 30 ps phase step.
      - Rows ``lock_typical``, ``lock``, ``lock_start``, ``cycle_count``,
        ``correction`` and ``power_analog`` of the ``loop`` bench;
-       ``model_agreement`` (model not built yet). The CPU time of each run is
-       in the datasheet.
+       ``model_agreement`` (all pending while the closed-loop bench is out
+       of the sign-off). The CPU time of each run is in the datasheet.
    * - 7
      - Equation 11 with an error power of 1/12 understates a single-bit
        stream, whose variance is p(1-p), 0.21 to 0.25. The modulator adds
@@ -90,8 +91,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
        tool takes the quantizer's effective gain and error power from the
        quantizer's own samples.
      - Rows ``jitter`` and ``modulator_spectrum``; the spectrum tool's tests
-       against a second-order spectrum and a spectrum scaled by two (model
-       and tool not built yet).
+       against a second-order spectrum and a spectrum scaled by two (noise
+       estimate and spectrum tool not built yet).
    * - 8
      - The gain calibration was too coarse: over 1024 cycles the count
        difference is 17 to 40, so the gain lands within ±5 to ±17% against a
@@ -99,8 +100,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - moderate
      - Counts over 4096 cycles and a 5-bit pump code of 2.5 uA steps, for a
        gain within ±10%.
-     - Row ``bandwidth`` at every corner; a logic bench case at Kvco -30% and
-       n = 20 (model and logic bench not built yet).
+     - Row ``bandwidth`` at every corner (model bench, pending); the logic
+       bench case at Kvco -30% and n = 20.
    * - 9
      - K and M were checked one write at a time. Going from M = 1000,
        K = 400 to M = 100, K = 38 either raises ``reg_error`` or detours the
@@ -108,8 +109,26 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - moderate
      - CHANNEL, FRACTION and MODULUS are shadowed, checked as a set and
        committed on ``start``.
-     - Logic bench cases writing K before M and M before K (not built yet).
-   * - 10
+     - Logic bench cases writing K before M and M before K, and the
+       register testbench.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan, before the first loop was built, found six more
+faults. They are lettered to keep them apart from the review of the first loop
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a
      - The ring can power up latched: stage outputs high/high, low/low,
        high/high, low/low reproduce themselves through the swapped pair, and
        only the weak cross-coupled latches oppose that state. No bench
@@ -122,7 +141,7 @@ belongs to a part that is not built yet, it says so, and the part stands in
        ring once from that state at every corner with the supply ramped, and
        a ring that fails to start counts as a divider error.
      - Row ``divider_count`` of the ``vco`` bench at every corner.
-   * - 11
+   * - b
      - The RC calibration cannot resolve R1·C1 by counting divider edges.
        Held inside the 0.25 V window, the step Icp·R1 adds less than
        0.25 V × 163 ns × 1.6 GHz/V / 18 = 3.6 edges to a count, so one edge
@@ -133,8 +152,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
        forced pump input, stop, and count the held ``vctrl`` over a long
        window. Icp·R1 is known from the bias, so the shift gives R1·C.
      - Logic bench cases at each end of the trim with the R and C spread of
-       ss and ff (logic and model not built yet).
-   * - 12
+       ss and ff.
+   * - c
      - A channel change that alters M leaves the accumulators holding values
        of the old modulus. From M = 1600 to M = 3 the first accumulator needs
        over 267 cycles to drain while the next sums about 100,000, far
@@ -144,8 +163,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - Clear every accumulator in the divider cycle that loads the new
        words.
      - Logic bench case changing M from 1600 to 3 inside one band and
-       checking the mean ratio (channel change not built yet).
-   * - 13
+       checking the mean ratio.
+   * - d
      - Relock was measured with a 50 MHz step, but a change inside one band
        can be 250 to 350 MHz. With the slow closed-loop pole near 124 ns, a
        250 MHz step needs about 980 ns at tt and more at the slow corner.
@@ -153,8 +172,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - Measure relock with the largest change that the logic makes without a
        band search, both ways, at every corner, and speed up the slow pole
        or preset ``vctrl`` from the calibration counts until it meets 1 us.
-     - Row ``relock`` (model not built yet).
-   * - 14
+     - Row ``relock`` (model bench, pending).
+   * - e
      - ``lock`` stays high while the loop moves to a new channel inside the
        same band, because no cycle slips and the running count moves by
        less than 2.
@@ -163,8 +182,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
        channel, and restart the four lock windows once the divider domain
        has taken the new words.
      - Logic bench case: a channel change inside one band must read
-       ``lock`` low until the new channel has settled (not built yet).
-   * - 15
+       ``lock`` low until the new channel has settled.
+   * - f
      - The model comparison divides by the largest simulated phase error,
        which includes the modulator's dither of up to about 110 ps. A
        transistor oscillator with half the modelled gain differs by 25% of a
@@ -174,4 +193,146 @@ belongs to a part that is not built yet, it says so, and the part stands in
        bits, in the simulator and the model. Compare the differences as a
        share of the applied step, and normalise the settling run by its
        150 ps step.
-     - Row ``model_agreement`` (model not built yet).
+     - Row ``model_agreement`` (pending, with the closed-loop bench).
+
+Review of the first loop
+------------------------
+
+After the first closed loop was built, its netlists, benches and sign-off
+figures were read again, together with the plan for the logic, the model and
+the verification, by working concrete cases by hand and with small loop
+models. The faults below held for the design or the plan as they were then,
+and both were changed to remove them. No limit of the specification was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At ff the ``loop`` bench's first deck stopped in its initial operating
+       point ("Transient op failed" in the bias core), so the closed loop and
+       the ``vco`` rows had no ff figure.
+     - serious
+     - Every deck powers up: the supplies ramp from 0 V with ``uic``, so the
+       bias start-up runs and no deck relies on a DC operating point.
+     - Every bench deck powers up from 0 V. The ``vco``, ``vco_mismatch`` and
+       ``pfdcp`` rows have ff figures. The ``loop`` rows have none yet,
+       because that bench is out of the sign-off (pending list).
+   * - 11
+     - The loop ran at a fixed pump code 16, while the built ring gives 2.4 to
+       3.2 GHz/V instead of 1.6 GHz/V. Its -3 dB bandwidth is then 10 to
+       18 MHz, over 12 MHz, so the transistor loop was not the loop the
+       product runs.
+     - serious
+     - The gain calibration aims at the measured gain, and the closed-loop
+       benches run at the codes that the calibration picks for their channel
+       and corner.
+     - Logic bench cold starts within 10% of the target gain on tt, ss-like
+       and ff-like parameters; row ``bandwidth`` of the model (pending). The
+       closed loop at the calibrated codes does not run yet (pending
+       ``lock``).
+   * - 12
+     - The lock drift was met only on K = 125, M = 1000, whose bits repeat
+       every 32 cycles. On K = 77 the same run read 3.1 ps against 2 ps,
+       because the loop's own response to the dither moves the window means.
+     - serious
+     - The loop runs on K = 77, and the loop's response to the known bits,
+       computed by the model from the same bits, is taken out of the drift.
+     - Rows ``lock`` and ``lock_typical`` on K = 77, and ``lock_channel`` in
+       the pending list (closed-loop bench out of the sign-off).
+   * - 13
+     - The ring's fixed current had about 12% mismatch sigma (bias 7.5%, the
+       4-fin ``nring`` diode against its 24-fin copy 9.7%). At tt band 0 at
+       0.45 V falls to 4.99 GHz at -3 sigma, and at ss bands 0 and 1 stop
+       overlapping at +3 sigma.
+     - serious
+     - Fixed-current sigma of 3% or less.
+     - Rows ``osc_low_mismatch``, ``osc_high_mismatch``,
+       ``band_overlap_mismatch`` and ``vco_mismatch_samples`` of the
+       ``vco_mismatch`` bench (20 seeds, every corner), with the
+       fixed-current sigma in its log.
+   * - 14
+     - The pump current had about 13% sigma, mostly from the 4-fin ``nbias``
+       diode. The RC calibration takes Icp·R1 as known, and at code 7 the
+       up/down mismatch gives about 28 ps of static phase error at 3 sigma.
+     - serious
+     - Pump current sigma of 2% or less at the burst code and at every code
+       the gain calibration can pick; ``pfdcp`` runs at the lowest and highest
+       calibrated code with the real bias block.
+     - Rows ``static_phase`` and ``static_phase_samples`` of the ``pfdcp``
+       bench (20 dies with the real bias block, codes 7 and 17), with the
+       Icp sigma at each code in its log.
+   * - 15
+     - The tuning slope changed fivefold across the window (0.73 to
+       3.81 GHz/V in band 5 at tt). At ss, n = 18, K = -160, M = 1000 the loop
+       locks at 0.243 V with 0.60 of the target gain and 1.76 dB of peaking,
+       because the calibration measured the mean slope over 0.27 to 0.37 V.
+     - serious
+     - A more linear ``vctrl`` share (slope within ±25% of its mean), eight
+       ``vpre`` levels, and a gain calibration on the two levels that
+       straddle the predicted lock voltage.
+     - The slope spread of every band in the ``vco`` log; logic bench cases
+       with the lock voltage near each end of the window; ``bandwidth`` and
+       ``peaking`` for each channel of the model's set (pending).
+   * - 16
+     - The RC calibration failed at ss on a nominal die: the burst moved
+       ``vctrl`` over a span whose slope differs 7 to 10% from the one
+       measured, R1·C read 1.55 to 1.59 against a trim that reached 1.54, and
+       ``cal_fail`` rose. Counting 5 µs gave ±4 to 5% a count, and the 3-bit
+       trim's 14.8% step rounded to ±7.4% on its own.
+     - serious
+     - A 4-bit trim in equal steps from x0.6 to x1.7, the slope taken over
+       the burst's own span, about 50 µs of counting, and the end code used
+       past either end.
+     - Logic bench cases with the trim at each end and with ss-like and
+       ff-like parameters; rows ``peaking`` and ``relock`` at ss and ff
+       (pending).
+   * - 17
+     - A whole-band change (645 MHz at tt, band 5) took 1.03 µs up and
+       1.13 µs down to relock and drove the pump output to 0.50 and 0.16 V,
+       outside its window. A pre-steer burst leaves the window at once.
+     - serious
+     - No pre-steer. The row covers every change inside the band in use, up
+       to a whole band, and the loop's calibration targets were chosen with
+       the model.
+     - Row ``relock`` with the largest change inside one band, both ways, at
+       every corner (model bench, pending).
+   * - 18
+     - When the reference stops, ``dn`` stays on and the oscillator runs
+       away, but lock and loss of lock are clocked by the reference, so
+       ``lock`` stays high.
+     - serious
+     - A watchdog in the divider domain clears ``lock`` and raises ``lol``
+       after 8 divider edges with no reference edge.
+     - Logic bench case ``reference_stopped``.
+   * - 19
+     - The bench budgets added up to 228 to 252 minutes of CPU, more than a
+       2-core CI machine can run in 120 minutes, and a clean-clone CI run
+       already failed on a slower 8-core machine when the tt settling run
+       passed the bench's 3600 s time-out.
+     - serious
+     - A budget for each bench, mismatch samples sharing one deck, and a
+       settling run whose time step grows between detector edges.
+     - CPU of every bench in its log and in the datasheet, budgets missed in
+       the pending list (``bench_cpu``), and the CI wall time in the CI log.
+   * - 20
+     - A model compared "from the same state" ramps apart on a 0.03% error in
+       the oscillator table: 7 ps over the ten cycles, a quarter of the 30 ps
+       step.
+     - moderate
+     - The model starts from the transistor run's own frequency before the
+       step.
+     - Row ``model_agreement`` (pending, with the closed-loop bench), and the
+       tests of the bench's comparison code.
+   * - 21
+     - The dummy-node buffer sourced at most about 40 µA at tt (33.6 µA at
+       ss) with ``out`` above 0.35 V, about the pump current at code 16.
+     - moderate
+     - Margin at code 31 at every corner.
+     - The ``pfdcp`` log with up and down held on at code 31.

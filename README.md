@@ -21,33 +21,32 @@ robin-frac is a fractional-N clock synthesizer for the general clock generator o
 
 ## Results
 
-All figures come from the schematic (transistors with their wire loads, no layout). The figures are from the sign-off run of CI (`signoff run signoff/fracn.toml`, benches `vco`, `loop` and `buffer`); the `loop` bench's log names the run behind each figure. The figures at every corner are in the sign-off's `spec/values.csv` of each CI run.
+All figures come from the schematic (transistors with their wire loads, no layout) or, where marked, from the C++ loop model. They are from development runs of each bench at one corner (`python3 benches/NAME.py --corner C`); the sign-off runs the same benches at tt, ss and ff, and the figures of each CI run are in its `spec/values.csv`. The [datasheet](doc/datasheet.md) gives every row at the three corners with its run and CPU.
 
-| Row | Figure at tt | Limit | Run |
-|---|---|---|---|
-| `osc_low` | 3.03 GHz | at most 4.0 GHz | `vco` bench, band 15 at 0.20 V |
-| `osc_high` | 6.29 GHz | at least 5.0 GHz | `vco` bench, band 0 at 0.45 V |
-| `band_overlap` | 64.5% | at least 20% | `vco` bench, smallest overlap of neighbours |
-| `divider_count` | 0 | 0 | `vco` bench, loaded divider at every point and a start from the latched state |
-| `lock_typical` | 0.006 ps drift | at most 2 ps | `loop` bench, settling run (behavioural oscillator and divider, transistor detector, pump, filter and bias, modulator by `d_cosim`) |
-| `lock_start` | 150 ps | at least 100 ps | `loop` bench, settling run |
-| `cycle_count` | 0 | 0 | `loop` bench, ten cycles with every analog block on transistors |
-| `correction` | 1.00 | 1 | `loop` bench, ten transistor cycles |
-| `power_analog` | 1.03 mW | at most 12 mW | `loop` bench, ten transistor cycles |
-| `duty` (ss with mismatch) | 1.34% from 50% at ss, 20 seeds | at most 5% | `buffer` bench at ss |
+| Row | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| `osc_low` | 3.015 GHz | 2.930 GHz | 3.218 GHz | at most 4.0 GHz | `vco` bench, band 15 at 0.20 V |
+| `osc_high` | 6.376 GHz | 6.398 GHz | 6.446 GHz | at least 5.0 GHz | `vco` bench, band 0 at 0.45 V |
+| `band_overlap` | 68.9% | 38.4% | 83.2% | at least 20% | `vco` bench |
+| `divider_count` | 0 | 0 | 0 | 0 | `vco` bench |
+| `osc_low_mismatch` | 3.205 GHz | 3.050 GHz | 3.510 GHz | at most 4.0 GHz | `vco_mismatch` bench, 20 seeds |
+| `osc_high_mismatch` | 5.929 GHz | 6.129 GHz | 5.801 GHz | at least 5.0 GHz | `vco_mismatch` bench, 20 seeds |
+| `band_overlap_mismatch` | 68.3% | 37.8% | 82.4% | at least 20% | `vco_mismatch` bench, 20 seeds |
+| `static_phase` | 11.3 ps | 15.0 ps | 9.9 ps | at most 25 ps | `pfdcp` bench, 20 dies, codes 7 and 17 |
+| `duty` | | 1.56% | | at most 5% | `buffer` bench at ss, 20 seeds |
+| `logic_bench` | 0 of 30 cases failed | | | 0 | `logic` bench (model with the Verilated logic) |
+| `logic_reset` | 0 unknown outputs | | | 0 | `logic` bench (Icarus reset test) |
 
-The loop runs on n = 18, K = 125, M = 1000. Its bit stream repeats every 32 cycles, which the drift measure needs for now (see the datasheet and `lock_channel` in the pending list). The settling run took 1582 s of CPU at tt on an idle machine (1653 s in CI), and the ten transistor cycles 400 s (496 s in CI), that is 32 to 42 s of CPU per reference cycle of the whole transistor loop, so 300 cycles would take about 2.7 hours, far over the 30 minutes that would let the whole loop replace the settling run).
-
-The full table of rows, corners and margins is in the [datasheet](doc/datasheet.md). What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
+The closed loop on transistors has no figure at present: the bias block was enlarged to meet its mismatch budget, and the closed-loop decks no longer start with it (see the datasheet). Its rows, the model's rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine (they install the Python packages that the benches import and build the kit cells and the modulator):
+`make all` builds everything from source (kit cells, device tables, the modulator, the logic, the loop model and the logic bench), and two more commands run the main jobs:
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the closed loop at the typical corner (block fits, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png` |
-| `make test` | The tests: the modulator testbench and its co-simulation check, and the unit tests of every measurement script |
+| `make loop` | The closed loop at the typical corner (block fits, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; not in the sign-off at present |
+| `make test` | The tests: the modulator and logic testbenches, the loop model's unit tests, the logic bench's own tests, the co-simulation check, and the unit tests of every measurement script |
 
 `make vco CORNER=ss` runs one bench at one corner, and `make plots` remakes the committed plots.
 
@@ -57,8 +56,9 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 |---|---|
 | ngspice 45 with OSDI and XSPICE (`d_cosim`) | every analog bench and the closed loop |
 | ASAP7 PDK (`$PDK_ROOT/asap7`) | BSIM-CMG models and the kit's standard cells |
-| Icarus Verilog 13 | the modulator's testbench and its co-simulation in ngspice |
-| Verilator and Yosys | lint of the logic |
+| Icarus Verilog 13 | the logic's testbenches, its reset test and the modulator's co-simulation in ngspice |
+| Verilator and Yosys | lint of the logic; Verilator also builds the logic into the C++ loop model |
+| g++ (C++17) with Eigen 3 (Debian's `libeigen3-dev`, installed by `.ci/run`) | the loop model and the logic bench |
 | Python 3.11 with NumPy, pytest and Matplotlib | bench scripts, tests and plots |
 | `signoff` | the project's sign-off command |
 
@@ -69,11 +69,13 @@ The project is signed off by `signoff run signoff/fracn.toml`, which runs every 
 | Folder | Contents |
 |---|---|
 | `analog/` | One SPICE subcircuit a block, with the reason for each size beside the device |
-| `rtl/` | SystemVerilog logic (the modulator so far) |
-| `benches/` | The sign-off benches and their measurement code |
-| `tests/` | Tests of the logic and of the measurement code |
+| `rtl/` | SystemVerilog logic: registers, sequencer and calibrations, lock detector, divider domain and modulator |
+| `model/` | The C++ event-driven loop model around the Verilated logic, and its unit tests |
+| `benches/` | The sign-off benches and their measurement code; `benches/logic/` holds the self-checking logic bench |
+| `tests/` | Tests of the logic and of the measurement code, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `tools/` | Table sweeps, kit-cell extraction, the Kmax search and plot scripts |
-| `doc/` | Datasheet, design review, modulator notes and design failures |
+| `mk/` | Make rules of the logic, the model and the logic bench, included by the Makefile |
+| `doc/` | Datasheet, design review, logic, model and modulator notes, and design failures |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 
 ## Plots
@@ -82,4 +84,4 @@ The project is signed off by `signoff run signoff/fracn.toml`, which runs every 
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-`plots/tuning_tt.png` comes from the `vco` bench's point table through `tools/plot_tuning.py`, and `plots/lock_tt.png` from the settling run of `benches/loop.py --plot`. Both are generated files; `make plots` makes them again.
+`plots/tuning_tt.png` comes from the `vco` bench's point table through `tools/plot_tuning.py`, and `plots/lock_tt.png` from the powered-up settling run of `benches/loop.py` at tt (schematic, n = 18, K = 77, M = 1000, 183 cycles, the loop's response to the dither not yet taken out). Both are generated files; `make plots` makes them again.

@@ -6,55 +6,69 @@ This is a pre-layout design on predictive models. Every figure below names the r
 
 ## Results
 
-Every figure comes from the schematic: transistors with their wire loads, no layout. The sign-off rows are from the runs named in the README; the block figures below are from each block's own bench (`benches/NAME.py --corner C`), run once per corner while designing. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistors with their wire loads, no layout) unless it says it comes from the model. The figures were made by development runs of each bench at one corner (`python3 benches/NAME.py --corner C`, the nets of commit e9e54f5) and name their run. The sign-off (`signoff run signoff/fracn.toml`) runs the same benches at every corner, and its `spec/values.csv` holds the figures of each CI run. What is not met or not built yet stands in `signoff/pending` with its reason.
 
-### Sign-off rows at the typical corner
+### Oscillator
+
+| Row | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| `osc_low` (GHz) | 3.015 | 2.930 | 3.218 | at most 4.0 | `vco` |
+| `osc_high` (GHz) | 6.376 | 6.398 | 6.446 | at least 5.0 | `vco` |
+| `band_overlap` (%) | 68.9 | 38.4 | 83.2 | at least 20 | `vco` |
+| `divider_count` | 0 | 0 | 0 | 0 | `vco` |
+| `osc_low_mismatch` (GHz, highest of 20 seeds) | 3.205 | 3.050 | 3.510 | at most 4.0 | `vco_mismatch` |
+| `osc_high_mismatch` (GHz, lowest of 20 seeds) | 5.929 | 6.129 | 5.801 | at least 5.0 | `vco_mismatch` |
+| `band_overlap_mismatch` (%, smallest of 20 seeds) | 68.27 | 37.84 | 82.43 | at least 20 | `vco_mismatch` |
+| `vco_mismatch_samples` | 20 | 20 | 20 | at least 20 | `vco_mismatch` |
+
+The `vctrl` share of the ring is a source-degenerated device (6.6 kΩ), so the tuning slope of every band stays within 1.2% of its mean over 0.20 to 0.45 V at tt, 19.0% at ss and 6.0% at ff (limit ±25%). Kvco in the bands in use (3 to 5) is 2.97 to 3.21 GHz/V at tt, 1.74 to 1.99 at ss and 4.09 to 4.50 at ff, because the degeneration resistor follows the resistor spread. Every band tunes at least 15.3% of its frequency at tt (9.25% at ss), and the largest code step is 5.16% at tt. The ring's fixed current has a mismatch sigma of 2.64% at tt, 2.03% at ss and 3.31% at ff over seeds 1 to 20 (budget 3%, so ff misses by 0.31 points). The `vco` runs at tt and ss were made with a 0.3 ns settling time after each band change, and the `vco_mismatch` runs at tt and ss with a 0.3% settling limit, before the benches moved to 0.5 ns and 0.5%. Neither run was repeated with the final settings.
+
+### Detector and pump
+
+| Row | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| `static_phase` (ps, worst of 20 dies and codes 7 and 17) | 11.29 | 15.03 | 9.93 | at most 25 | `pfdcp` |
+| `static_phase_samples` | 20 | 20 | 20 | at least 20 | `pfdcp` |
+| Icp sigma, up/down at code 7 (%) | 1.40 / 1.43 | 1.57 / 1.53 | 1.55 / 1.77 | 2 (budget) | `pfdcp` |
+| Icp sigma, up/down at code 17 (%) | 1.59 / 1.40 | 1.62 / 1.49 | 1.65 / 1.56 | 2 (budget) | `pfdcp` |
+| Burst current sigma at code 4 (%) | 1.57 | 1.48 | 1.71 | 2 (budget) | `pfdcp` |
+
+Each die of the `pfdcp` bench has its own bias block, detector, pump, filter and kit inverters, and the bench runs the codes 7 and 17 (the range the gain calibration is expected to pick; the model does not yet hand the bench its own picks). Up and down currents agree within 0.57% at tt and 4.1% at ss over 0.20 to 0.45 V. With up held on at code 31, the dummy node follows `out` within 42 mV at tt, 58 mV at ss and 37 mV at ff, and the error grows in proportion to the current, so the buffer does not saturate. The bias block starts from zero in 0.82 µs at tt, 0.88 µs at ss and 0.74 µs at ff (`bias` bench), and its eight `vpre` levels run from 0.210 to 0.450 V at tt in steps of 34.3 mV.
+
+### Output buffer
+
+| Row | ss | Limit | Run |
+|---|---|---|---|
+| `duty` (%, largest distance from 50% over 20 seeds) | 1.556 | at most 5 | `buffer` at ss |
+
+### Logic
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| `osc_low` | 3.03 GHz | at most 4.0 GHz | `vco` bench |
-| `osc_high` | 6.29 GHz | at least 5.0 GHz | `vco` bench |
-| `band_overlap` | 64.5% | at least 20% | `vco` bench |
-| `divider_count` | 0 | 0 | `vco` bench |
-| `lock_typical` | 0.006 ps | at most 2 ps | `loop` bench, settling run |
-| `lock_start` | 150 ps | at least 100 ps | `loop` bench, settling run |
-| `cycle_count` | 0 | 0 | `loop` bench, ten transistor cycles |
-| `correction` | 1.00 | 1 | `loop` bench, ten transistor cycles |
-| `power_analog` | 1.03 mW | at most 12 mW | `loop` bench, ten transistor cycles |
-| `duty` at ss | 1.34% from 50%, 20 seeds | at most 5% | `buffer` bench |
+| `logic_bench` | 0 failures of 30 cases | 0 | `logic` bench, model with the Verilated logic, 31 s of CPU |
+| `logic_reset` | 0 unknown outputs | 0 | `logic` bench, Icarus reset test |
 
-The closed loop runs on the fractional channel n = 18, K = 125, M = 1000 (ratio 18.5625, 4.640625 GHz). At tt the loop bench picked band 5 with a lock `vctrl` of 0.356 V, 97 mV inside the window, and a divider delay of 136 ps. The settling run took 1582 s of CPU and the ten transistor cycles 400 s, which is 32 s of CPU a reference cycle for the whole transistor loop.
+The logic bench runs the Verilated `pll_logic` inside the loop model and checks each case against an answer worked out from the parameter tables alone (`benches/logic/README.md` lists the cases). A cold start on tt parameters locks 160 µs after the channel load, at pump code 11 or 12, within 3.6% of the target gain.
 
-The channel was chosen with the drift measure in mind, and this is a limitation. With K = 125 the modulator's bit stream repeats every 32 cycles, so each 32-cycle window holds whole periods of the dither that the loop tracks, and that part cancels in the drift. On K = 77, M = 1000 the same settling run at tt read 3.1 ps, over the 2 ps limit, because adding back the quantization phase removes the divider's dither but not the loop's response to it. The measure still needs that response removed (from the known bits and the fitted loop) before the lock row can be held on any channel. It stays on the pending list as `lock_channel`.
+### Loop, from the model
 
-### Closed loop at the slow corner
+MODEL_FIGURES
 
-The same CI run gave, at ss: drift 0.081 ps, start error 150 ps, no count error, correction 1.00 and 0.91 mW (band 4, lock `vctrl` 0.276 V, divider delay 186 ps), and the `vco` bench 2.89 to 6.24 GHz with 28.2% smallest overlap. At ff the `vco` and `loop` benches find no operating point for their first deck, so no ff figure exists yet (on the pending list).
+### Closed loop on transistors
 
-### Block figures
+The closed-loop bench (`benches/loop.py`) is out of the sign-off for now, so `lock`, `lock_typical`, `lock_start`, `cycle_count`, `correction`, `power_analog` and `model_agreement` have no figure in CI and stand in the pending list. The bias block was made larger to meet its mismatch budgets, and with it the settling deck's operating point fails at tt, while a power-up from 0 V needs about 0.8 µs of bias start-up before the loop can run. The powered-up settling run works at tt: on n = 18, K = 77, M = 1000 (band 5, pump code 10 and trim 5 from the bench's own rule, lock `vctrl` 0.338 V) it started 148 ps late and read 2.13 ps of drift over the last two 32-cycle windows, with the loop's response to the dither not yet taken out (3439 s of CPU with its oscillator decks). The ten transistor cycles do not run yet, because the whole transistor top cannot afford the bias start-up at a 1 ps step. The last landed design met these rows at tt and ss on K = 125 with pump code 16 (0.006 ps drift, 150 ps start, no count error, correction 1.00 and 1.03 mW at tt).
 
-| Block | Figure | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Oscillator | lowest band at 0.20 V (GHz) | 3.03 | 2.95 | 3.48 | `vco` |
-| Oscillator | highest band at 0.45 V (GHz) | 6.29 | 6.39 | 6.85 | `vco` |
-| Oscillator | smallest band overlap (%) | 64.5 | 33.0 | 82.5 | `vco` |
-| Oscillator | start from the latched state (ns) | 0.23 | 0.35 | 0.16 | `vco` |
-| Oscillator | power, oscillator and buffers (mW) | 0.85 | | | `vco` |
-| Charge pump | current at code 16 (µA) | 38.8 | 32.2 | 48.5 | `pfdcp` |
-| Charge pump | up/down mismatch over 0.20 to 0.45 V (%) | 0.15 | 0.49 | 0.08 | `pfdcp` |
-| Detector | reset pulse (ps) | 40.0 | 55.5 | 29.7 | `pfdcp` |
-| Detector and pump | static phase error, nominal (ps) | 0.48 | 1.09 | −0.42 | `pfdcp` |
-| Detector and pump | power (µW) | 106 | 85 | 140 | `pfdcp` |
-| Divider | input to output delay (ps) | 134 | 184 | 102 | `divider` |
-| Divider | highest input frequency counted right (GHz) | 14.3 | 10.3 | 15.6 | `divider` |
-| Divider | power at 5 GHz (µW) | 9.2 | 8.0 | 11.1 | `divider` |
-| Bias | pump reference current (µA) | 10.0 | 8.4 | 12.3 | `bias` |
-| Bias | ring reference current (µA) | 20.0 | 21.5 | 20.4 | `bias` |
-| Bias | power (µW) | 70 | 60 | 86 | `bias` |
+### CPU of the benches
 
-The oscillator figures at ss and ff in this table came from the `vco` bench with a diode and a bench current in place of the bias block (`--bench-diode`). The sign-off runs the bench with the bias block at every corner. The detector and pump figures use a stand-in for the bias block as well, which is why the `pfdcp` bench is not yet part of the sign-off. In development, seeds 1 to 20 at ss gave a worst static phase error of 12.8 ps (limit 25 ps).
+| Bench | tt | ss | ff | Budget a corner |
+|---|---|---|---|---|
+| `vco` | 343 s | 323 s | 411 s | 240 s |
+| `vco_mismatch` | 451 s | 524 s | 575 s | 300 s |
+| `pfdcp` | 970 s | 960 s | 2395 s | 240 s |
+| `buffer` | | 491 s | | 120 s, once |
+| `logic` | 31 s, once | | | 180 s, once |
 
-Random jitter and phase noise are not estimated yet: ngspice has no periodic noise analysis, and the estimate from impulse sensitivity and `.noise` belongs to the loop model, which is not built yet.
+Every die of the mismatch benches carries its own bias block, which needs about 0.8 µs to start from 0 V, and at ff the pump decks need gear with 1 ns steps. These budgets are missed and listed in the pending list.
 
 ## Channels
 

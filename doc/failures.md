@@ -109,3 +109,59 @@ The ring was still settling by 0.1% at 2 ns, so short and long runs disagreed an
 ## Start error counted one inverter twice
 
 The reference ended 170 ps late instead of 150 ps, because a 20 ps kit-inverter delay was counted on one path only. The delay is now counted on both paths.
+
+## Logic ports named after keywords
+
+The ports `ref` and `force` are keywords in SystemVerilog, so the first top did not parse. The top declares them as escaped identifiers, and the signal inside is `pump_force`. A Verilog netlist of the logic will show `\force`.
+
+## Reference watchdog tripped in lock
+
+The divider-domain watchdog first watched a toggle that flipped on every reference edge. In lock the divider samples that toggle right at its own edges, and the dithered phase error hid every other flip, so `lock` kept dropping on fractional channels. The toggle now flips on every second reference edge, which the divider always sees.
+
+## Lost register write after reset
+
+In the model the MODULUS write right after reset was lost, because `pll_logic` synchronizes its reset, and fractional channels raised `reg_error`. The model now waits four reference cycles after reset.
+
+## RC calibration with the detector running
+
+The model's first RC calibration picked trim code 0, because detector `dn` pulses during the forced burst took half of its charge away. `force` now turns on the up current alone and holds `dn` off, in the pump and in the model.
+
+## In-band changes sent back to the band search
+
+A change to the top of the window in band 8 (0.444 V) was predicted at 0.47 V by a straight line through the two calibrated levels, so the logic ran the whole sequence again. The gain calibration now also counts the lowest and highest `vpre` levels, and a change keeps its band when its target lies between those counts. After such a change the pump code uses the chord slope towards the target, because the far-end slope gave 12.5 MHz of bandwidth.
+
+## Relock compared on shifted bits
+
+On a scaled ss set the model read 5000 ns of relock, because the run with the change and the run on the new channel all along restarted their modulators one divider cycle apart. The model now lines up the divide ratios of the two runs before it compares their phase.
+
+## Slow relock with the planned zero
+
+With R1·C1 at 160 ns a whole-band change in band 8 relocked in 1060 ns, and raising the pump current alone made it worse (1152 ns at code 14). The last picoseconds decay with the filter zero, so the RC calibration now aims at 120 ns and the gain calibration at a 7.0 MHz crossover, which keeps the damping.
+
+## Rings on one shared bias
+
+Twenty rings on one bias block were still 2.5% off in period after 4 ns, because `nring` recovers from the rings' start-up kick much more slowly with twenty loads. Each oscillator in the mismatch bench now has its own bias block.
+
+## Time step collapse at ff
+
+Decks that ramped every supply at once stopped with "timestep too small" at `xbias.pcore_a_1` at ff. The oscillator decks now ramp the bias supply first and the rings and divider 4 ns later, the divider deck keeps 2 ps steps, and the pump decks use gear with 1 ns steps below 0 °C and a pilot source that holds 2 ps steps within 120 ps of every clock edge and code change.
+
+## Too little tuning at ss
+
+With 8 kΩ of degeneration under the `vctrl` device, band tuning at ss was 7.9% against 9%, because the device runs out of drain voltage at 0.45 V. 6.6 kΩ gives at least 9.25% at ss, at the cost of 3.21 GHz/V in band 3 at tt.
+
+## Detector powered up with up asserted
+
+After power-up the detector holds `up`, so releasing the preset pushed charge into the filter. The pump bench sends one warm-up edge pair while the preset still holds `out`.
+
+## Repeated time points
+
+ngspice writes breakpoint times twice, which broke the charge integration of the pump bench. Repeated rows are dropped, keeping the later one.
+
+## Closed loop after the bias redesign
+
+The larger, better matched bias block broke the closed-loop bench. The settling deck's operating point fails at tt, and a power-up from 0 V needs about 0.8 µs of bias start-up, which the whole transistor top cannot afford at a 1 ps step (about 10.7 s of CPU a nanosecond). The powered-up settling run works at tt (3439 s of CPU with its oscillator decks), but the ten transistor cycles do not run yet. The fix still to make is to hold the ring and divider supplies off while the bias starts, and to speed up the bias start-up itself. Until then the bench is out of the sign-off.
+
+## Pump table of the block characterisation
+
+Sweeping `out` up and back down over 150 ns with 62 pumps on one bias block gave no valid pump table: the replica loop lags the ramp by about 20 µA and the sweep moves `nbias` by 25 mV. Stepped levels with settling time and fewer pumps per bias block are the fix.

@@ -131,22 +131,11 @@ It then runs a 100-cycle trajectory with a step and checks that the file has a r
 
 ## Figures on the example parameters
 
-`pllmodel figures tests/cases/model/example_tt.txt` with the Verilated `pll_logic` takes 20 s of CPU. These are figures of the test input, not of any corner.
-
-| Channel | Band | icp | ctrim | Lock vctrl | Bandwidth | Peaking |
-|---|---|---|---|---|---|---|
-| integer 16, 4.0 GHz | 11 | 8 | 8 | 0.336 V | 7.89 MHz | 1.13 dB |
-| n 17, K 142, 4.393 GHz | 9 | 9 | 8 | 0.338 V | 8.13 MHz | 1.11 dB |
-| n 19, K 113, 4.889 GHz | 6 | 10 | 8 | 0.281 V | 7.61 MHz | 1.15 dB |
-| integer 20, 5.0 GHz | 6 | 10 | 8 | 0.324 V | 7.79 MHz | 1.14 dB |
-| n 19, K 346, 4.918 GHz, after a change | 8 | 9 | 8 | 0.444 V | 7.94 MHz | 1.12 dB |
-| integer 17, 4.25 GHz, after a change | 8 | 8 | 8 | 0.207 V | 6.33 MHz | 1.31 dB |
-
-The 668 MHz change down the window of band 8 relocks in 1060 ns, over the specification's 1 µs. The same change up is not kept inside the band. The logic predicts the new lock voltage beyond its window and runs the calibration again, so the loop has not relocked at the end of the 5 µs record (`relock_ns = 5000`).
+`pllmodel figures tests/cases/model/example_tt.txt` with the Verilated `pll_logic` takes about 20 s of CPU. These are figures of the test input, not of any corner. With the calibration targets of the logic (a 120 ns zero and a 7.0 MHz crossover) the channels of the set give 8.77 to 10.65 MHz of bandwidth and at most 1.28 dB of peaking, and the whole-band change in band 8 relocks in 852 ns up and 796 ns down. Before those targets (160 ns and 5.3 MHz) the same file gave 6.33 to 8.13 MHz, and the change down took 1060 ns while the change up was sent back to the band search.
 
 ## What sets the relock time
 
-The last picoseconds of a relock settle with the time constant of the filter zero, R1·C1 (160 ns at the nominal trim). Getting from nanoseconds of phase error to 1 ps takes about seven of them, whatever the pump current. `pllmodel relock` on the example parameters (band 8, stand-in) shows this:
+The last picoseconds of a relock settle with the time constant of the filter zero, R1·C1 (160 ns at the nominal filter, 120 ns at the calibration's target). Getting from nanoseconds of phase error to 1 ps takes about seven of them, whatever the pump current. `pllmodel relock` on the example parameters (band 8, stand-in) shows this:
 
 | icp | ctrim | R1·C1 | Relock up | Relock down | Bandwidth after the change | Peaking after the change |
 |---|---|---|---|---|---|---|
@@ -155,7 +144,7 @@ The last picoseconds of a relock settle with the time constant of the filter zer
 | 11 | 4 | 120 ns | 808 ns | 764 ns | 9.7 and 8.8 MHz | 1.19 and 1.28 dB |
 | 12 | 2 | 101 ns | 648 ns | 604 ns | 10.6 and 9.6 MHz | 1.28 and 1.37 dB |
 
-So a higher pump current alone does not help. The lever is to move the zero up with the crossover, which keeps the damping, as the architecture's 10 MHz option and fast-lock gear both do.
+So a higher pump current alone does not help. The lever is to move the zero up with the crossover, which keeps the damping, and the logic's calibration targets do that.
 
 ## What the model does not do
 
