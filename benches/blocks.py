@@ -34,13 +34,15 @@ FILTER_BIAS_VOLTS = 0.325
 FILTER_FIT_LIMIT = 0.08
 
 BANDS = range(16)
-VCTRL_LEVELS = (0.10, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.60)
+# The curve bends most near the window ends, where the loop's gain after an in-band
+# change is set, and is nearly straight between 0.25 and 0.40 V.
+VCTRL_LEVELS = (0.10, 0.20, 0.225, 0.25, 0.40, 0.425, 0.45, 0.60)
 VCTRL_ORDER = tuple(sorted(VCTRL_LEVELS, reverse=True))
 LEVEL_STEP = 0.05
 RING_RAMP = 100e-12
-RING_FIRST_SETTLE = 4.0e-9
+RING_FIRST_SETTLE = 2.0e-9
 LEVEL_SETTLE = 0.3e-9
-LEVEL_MEASURE = 0.9e-9
+LEVEL_MEASURE = 0.7e-9
 LEVEL_SLEW = 20e-12
 RING_MAX_STEP = 2e-12
 RING_SETTLE_LIMIT = 1e-3
@@ -51,22 +53,38 @@ TWIN = "twin8"
 TWIN_LIMIT = 5e-4
 WORKERS = 2
 
-PUMP_CODES = range(1, 32)
-PUMP_STEPS = 14
-PUMP_HOLD = BIAS_SETTLED
-PUMP_RAMP = 150e-9
-PUMP_TOP = 20e-9
+PUMP_CODES = (1, 8, 31)
+PUMP_CODES_PER_DECK = 3
+PUMP_STEP_AMPS = 2.5e-6
+# Out holds inside the window while everything powers up, and that first level is not
+# measured, because the up current only starts 500 ns after the supply ramp. Out then
+# steps outward. The up side's loop rails at both ends and takes 200 to 300 ns to come
+# back, so the levels after a rail get longer holds. Out moves between levels in 30 ns
+# ramps, because a 1 ns step of 0.45 V stops the run with a timestep too small in the
+# bias core (xbias.pcore_a_1).
+PUMP_SEQUENCE = ((0.30, 700e-9), (0.35, 100e-9), (0.40, 100e-9), (0.45, 100e-9),
+                 (0.50, 150e-9), (0.60, 300e-9), (None, 150e-9), (0.30, 350e-9),
+                 (0.25, 100e-9), (0.20, 100e-9), (0.15, 300e-9), (0.10, 200e-9),
+                 (0.0, 450e-9))
+PUMP_LEVEL_EDGE = 30e-9
 PUMP_MAX_STEP = BIAS_STEP
-PUMP_SETTLE_CHECK = 50e-9
+PUMP_SAMPLE_BEFORE = 1e-9
+PUMP_SETTLE_CHECK = 30e-9
 PUMP_SETTLE_LIMIT = 2e-3
-PUMP_RAMP_LIMIT = 0.02
+PUMP_WINDOW = (0.20, 0.45)
+# Below the window the up current creeps for microseconds once its loop has railed (at
+# 0 V still 1.2% in 30 ns after 450 ns), so there a level counts as settled at 2%.
+PUMP_EDGE_SETTLE_LIMIT = 2e-2
+PUMP_BIAS_HOLD = 2e-3
 PRESET_PROBE = 1e-6
 PUMP_HOLD_VOLTS = 0.35
 
 PFD_PERIOD = 1e-9
 PFD_LEAD = 150e-12
 PFD_BIAS_HOLD = 10e-3
-PFD_MAX_STEP = 5e-12
+# At ff the bias core stops with a timestep too small at the first clock edge unless
+# the steps are held to 1 ps.
+PFD_MAX_STEP = 1e-12
 
 
 class MeasureError(ValueError):
@@ -518,27 +536,42 @@ def divider_delay(times, waves, band, vdd):
 
 # charge pump and preset switch
 
-def pump_schedule(vdd):
-    """Times of the out ramp: held at 0 V, up to the supply, held, and back down."""
-    rise = PUMP_HOLD
-    top = rise + PUMP_RAMP
-    fall = top + PUMP_TOP
-    return rise, top, fall, fall + PUMP_RAMP
+def pump_levels(vdd):
+    """(out, end of the level) in the order they are run, the power-up hold first; None in
+    PUMP_SEQUENCE is vdd."""
+    levels, end = [], 0.0
+    for volts, hold in PUMP_SEQUENCE:
+        end += hold
+        levels.append((vdd if volts is None else volts, end))
+    return levels
 
 
-def pump_deck(preamble, state, vdd):
-    """Every code with up alone and dn alone while out ramps from 0 V to the supply and back."""
-    rise, top, fall, stop = pump_schedule(vdd)
-    ramp = _pwl([(0, 0), (rise, 0), (top, "{vdd}"), (fall, "{vdd}"), (stop, 0)])
+def pump_groups():
+    """Codes of each pump deck; every deck has its own bias block."""
+    codes = list(PUMP_CODES)
+    return [codes[start:start + PUMP_CODES_PER_DECK]
+            for start in range(0, len(codes), PUMP_CODES_PER_DECK)]
+
+
+def pump_deck(preamble, codes, vdd, probes=False):
+    """Each code with up alone and dn alone while out steps through PUMP_SEQUENCE."""
+    levels = pump_levels(vdd)
+    points = [(0.0, 0.0), (BIAS_RAMP, levels[0][0])]
+    for (before, when), (volts, _) in zip(levels, levels[1:]):
+        points += [(when, before), (when + PUMP_LEVEL_EDGE, volts)]
+    stop = levels[-1][1]
+    points.append((stop, levels[-1][0]))
     # The pumps power up with their own bias block here: an operating point with the
     # pumps in it does not converge, and uic can't carry the bias over from its own run.
-    lines = ["* blocks pump currents", preamble, f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
+    lines = [f"* blocks pump currents, codes {', '.join(str(code) for code in codes)}",
+             preamble, f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
              f"Vdd_pump vdd_pump 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
-             f"Vout out 0 {ramp}", "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
+             f"Vout out 0 {_pwl([(time, f'{volts:.6f}') for time, volts in points])}",
+             "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
     saves = ["v(out)"]
     for held in ("up", "dn"):
         up, dn = (1, 0) if held == "up" else (0, 1)
-        for code in PUMP_CODES:
+        for code in codes:
             name = f"{held}{code}"
             icp = " ".join("vdd_pump" if bit else "0" for bit in _bits(code, 5))
             lines += [f"Vsense_{name} out out_{name} 0",
@@ -546,59 +579,72 @@ def pump_deck(preamble, state, vdd):
                       f"{_level(dn, 'vdd_pump')} {_level(1 - dn, 'vdd_pump')} 0 0 {icp} "
                       f"nbias pbias vpre out_{name} vdd_pump 0 chargepump"]
             saves.append(f"i(vsense_{name})")
-    # two preset probes with opposite currents, so vpre carries none
-    for sign, label in ((1, "plus"), (-1, "minus")):
-        lines += [f"Iprobe_{label} 0 preset_{label} PWL(0 0 1n {sign * PRESET_PROBE:.3e})",
-                  f"Xpreset_{label} 0 vdd_pump 0 vdd_pump vdd_pump 0 0 0 0 0 0 nbias pbias vpre "
-                  f"preset_{label} vdd_pump 0 chargepump"]
-    saves += ["v(preset_plus)", "v(preset_minus)"]
+    if probes:
+        # two preset probes with opposite currents, so vpre carries none
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            lines += [f"Iprobe_{label} 0 preset_{label} PWL(0 0 1n {sign * PRESET_PROBE:.3e})",
+                      f"Xpreset_{label} 0 vdd_pump 0 vdd_pump vdd_pump 0 0 0 0 0 0 nbias pbias "
+                      f"vpre preset_{label} vdd_pump 0 chargepump"]
+        saves += ["v(preset_plus)", "v(preset_minus)"]
     lines.append(".option method=trap")
     saves += [f"v({port})" for port in BIAS_PORTS]
     lines.append(_control(f"tran 10p {stop:.6e} 0 {PUMP_MAX_STEP:.3e} uic\n"
-                          f"wrdata pump.txt {' '.join(saves)}", " ".join(saves)))
-    return "\n".join(lines), saves, stop
+                          f"wrdata pump_{codes[0]}.txt {' '.join(saves)}", " ".join(saves)))
+    return "\n".join(lines), f"pump_{codes[0]}", saves, stop
 
 
-def pump_table(times, waves, vdd):
-    """{code: [(vout, up amps, down amps)]}, the preset resistance, and the worst mismatch
-    between the rising and the falling ramp.
+def pump_table(times, waves, codes, vdd):
+    """{code: [(vout, up amps, down amps)]} from the end of every out level, sorted by out.
 
-    i(Vsense) is the current from the ramp into the pump's out. Each point averages the
-    two ramps, which cancels the charging of out and the lag of the pump's loops."""
-    rise, top, fall, stop = pump_schedule(vdd)
-    if times[-1] < stop * 0.999:
+    i(Vsense) is the current from the out source into the pump's out. A level whose
+    current still moves over its last PUMP_SETTLE_CHECK fails the table."""
+    levels = pump_levels(vdd)
+    if times[-1] < levels[-1][1] * 0.999:
         raise MeasureError(f"pump run ended at {times[-1]:.4e} s")
-    volts = numpy.linspace(0, vdd, PUMP_STEPS + 1)
-    going = rise + volts / vdd * PUMP_RAMP
-    coming = stop - volts / vdd * PUMP_RAMP
-    settled = rise - PUMP_SETTLE_CHECK
-    table, worst = {}, 0.0
-    for code in PUMP_CODES:
+    volts = numpy.array([level for level, _ in levels[1:]])
+    samples = numpy.array([end for _, end in levels[1:]]) - PUMP_SAMPLE_BEFORE
+    order = numpy.argsort(volts)
+    inside = (volts >= PUMP_WINDOW[0] - 1e-9) & (volts <= PUMP_WINDOW[1] + 1e-9)
+    limits = numpy.where(inside, PUMP_SETTLE_LIMIT, PUMP_EDGE_SETTLE_LIMIT)
+    table = {}
+    for code in codes:
+        floor = code * PUMP_STEP_AMPS
         rows = []
         for held, sign in (("up", -1), ("dn", 1)):
-            current = sign * waves[f"i(vsense_{held}{code})"]
-            early, late = numpy.interp([settled, rise - 1e-9], times, current)
-            if abs(late - early) > PUMP_SETTLE_LIMIT * max(abs(late), 1e-7):
-                raise MeasureError(f"pump {held} code {code} still settling before the ramp")
-            first = numpy.interp(going, times, current)
-            second = numpy.interp(coming, times, current)
-            scale = numpy.max(numpy.abs(first))
-            if not scale > 0:
-                raise MeasureError(f"pump {held} code {code} carries no current")
-            worst = max(worst, float(numpy.max(numpy.abs(first - second)) / scale))
-            rows.append((first + second) / 2)
-        table[code] = [(float(v), float(a), float(b)) for v, a, b in zip(volts, *rows)]
-    plus, minus = (numpy.interp(rise, times, waves[f"v(preset_{label})"])
+            current = sign * numpy.asarray(waves[f"i(vsense_{held}{code})"])
+            late = numpy.interp(samples, times, current)
+            early = numpy.interp(samples - PUMP_SETTLE_CHECK, times, current)
+            moving = numpy.abs(late - early) / numpy.maximum(numpy.abs(late), floor)
+            moving = moving / limits
+            if numpy.max(moving) > 1:
+                where = int(numpy.argmax(moving))
+                raise MeasureError(f"pump {held} code {code} still settling at "
+                                   f"{volts[where]:.3f} V: "
+                                   f"{moving[where] * limits[where] * 100:.3f}% in "
+                                   f"{PUMP_SETTLE_CHECK * 1e9:.0f} ns")
+            rows.append(late[order])
+        table[code] = [(float(v), float(a), float(b)) for v, a, b in zip(volts[order], *rows)]
+    return table
+
+
+def preset_ohms(times, waves, vdd):
+    """Resistance of the preset gate from the two probes at the end of the first measured
+    level."""
+    sample = pump_levels(vdd)[1][1] - PUMP_SAMPLE_BEFORE
+    plus, minus = (float(numpy.interp(sample, times, waves[f"v(preset_{label})"]))
                    for label in ("plus", "minus"))
-    ohms = float((plus - minus) / (2 * PRESET_PROBE))
-    return table, ohms, worst
+    ohms = (plus - minus) / (2 * PRESET_PROBE)
+    if not ohms > 0:
+        raise MeasureError(f"preset probes give {ohms:.4g} Ohm")
+    return ohms
 
 
 def check_pump(table, vdd):
     """The pump must source with up and sink with dn inside the window, rising with the code."""
     middle = []
     for code, rows in sorted(table.items()):
-        inside = [(up, down) for volts, up, down in rows if 0.2 <= volts <= 0.45]
+        inside = [(up, down) for volts, up, down in rows
+                  if PUMP_WINDOW[0] <= volts <= PUMP_WINDOW[1]]
         if not inside or min(min(pair) for pair in inside) <= 0:
             raise MeasureError(f"pump code {code} does not source and sink inside the window")
         middle.append(numpy.mean([pair[0] for pair in inside]))
@@ -630,7 +676,10 @@ def pfd_deck(preamble, state):
     ref, div, starts = pfd_schedule()
     # the kit pair delays both clocks alike; edges are read at the detector pins
     stop = starts[-1] + PFD_PERIOD * 0.75
-    lines = ["* blocks detector delays and reset", preamble,
+    # With the pump in it, the operating point from the bias nodeset fails at ff unless
+    # every node has 1 GOhm to ground, which takes under 1 nA. A power-up start instead
+    # stops with a timestep too small in the bias core at the first clock edge.
+    lines = ["* blocks detector delays and reset", preamble, ".option rshunt=1e9",
              "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}",
              "Vdd_core vdd_core 0 PWL(0 0 100p {vdd})",
              "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias",
@@ -882,19 +931,29 @@ def characterise(folder, corner_name=None, log=print):
         log(f"# filter fit error at most {worst * 100:.3f}%")
         record["filter"] = fitted
 
-    def pump_task():
-        deck, saves, stop = pump_deck(preamble, state, vdd)
-        run("pump", deck)
-        wave = loopmeasure.read_table(os.path.join(folder, "pump.txt"), ["time"] + saves)
-        shift = float(numpy.interp(PUMP_HOLD, wave["time"], wave["v(nbias)"]) - state["nbias"])
-        log(f"# nbias with the pumps on it {shift * 1e3:+.2f} mV from the bias alone")
-        table, ohms, ramps = pump_table(wave["time"], wave, vdd)
-        log(f"# pump currents on the rising and falling ramps differ by {ramps * 100:.3f}% "
-            "at most")
-        if ramps > PUMP_RAMP_LIMIT:
-            raise MeasureError(f"pump ramps differ by {ramps * 100:.2f}%: ramp too fast")
-        check_pump(table, vdd)
-        record["pump"], record["preset_ohms"] = table, ohms
+    pump_rows = {}
+
+    def pump_task(index, codes):
+        def task():
+            subfolder = os.path.join(folder, f"pump{index}")
+            deck, name, saves, stop = pump_deck(preamble, codes, vdd, probes=index == 0)
+            run(name, deck, subfolder)
+            wave = loopmeasure.read_table(os.path.join(subfolder, f"{name}.txt"),
+                                          ["time"] + saves)
+            if wave["time"][-1] < stop * 0.999:
+                raise spice.SimulationError(f"{name} ended at {wave['time'][-1]:.4e} s")
+            # Several pumps on one bias block pull nbias by a few mV while their loops
+            # recover from a rail, so the bias is checked where the currents are sampled.
+            samples = [end - PUMP_SAMPLE_BEFORE for _, end in pump_levels(vdd)[1:]]
+            sampled = {f"v({port})": numpy.interp(samples, wave["time"], wave[f"v({port})"])
+                       for port in ("nbias", "pbias")}
+            check_bias(samples, sampled, state, name, samples[0], PUMP_BIAS_HOLD,
+                       ("nbias", "pbias"))
+            pump_rows.update(pump_table(wave["time"], wave, codes, vdd))
+            if index == 0:
+                record["preset_ohms"] = preset_ohms(wave["time"], wave, vdd)
+                log(f"# preset gate {record['preset_ohms']:.1f} Ohm")
+        return task
 
     def pfd_task():
         deck, saves, stop = pfd_deck(preamble, state)
@@ -902,17 +961,23 @@ def characterise(folder, corner_name=None, log=print):
         wave = loopmeasure.read_table(os.path.join(folder, "pfd.txt"), ["time"] + saves)
         if wave["time"][-1] < stop * 0.999:
             raise spice.SimulationError(f"pfd ended at {wave['time'][-1]:.4e} s")
-        # The pump here is only the detector's load. Its power-up lifts nbias a little, and
-        # its preset gate is open until its supply is up, which pulls vpre for 100 ns.
         check_bias(wave["time"], wave, state, "pfd deck", PFD_PERIOD / 2, PFD_BIAS_HOLD,
                    ("nbias", "pbias", "nring"))
         record.update(pfd_figures(wave["time"], wave, vdd))
 
-    # the pump deck is the longest, so it starts first
+    # the pump decks are the longest, so they start first
     groups = ring_groups()
     rings = [ring_task(index, group) for index, group in enumerate(groups)]
+    pumps = [pump_task(index, codes) for index, codes in enumerate(pump_groups())]
     stage(f"pump, filter, detector and {len(groups)} ring decks",
-          [pump_task, filter_task, pfd_task] + rings)
+          pumps + [filter_task, pfd_task] + rings)
+    if len(pump_rows) == len(PUMP_CODES):
+        try:
+            check_pump(pump_rows, vdd)
+            record["pump"] = dict(sorted(pump_rows.items()))
+        except MeasureError as problem:
+            failures.append(problem)
+            log(f"# failed: {problem}")
     if len(waves) == len(groups):
         try:
             record.update(oscillator_record(waves, vdd, log))

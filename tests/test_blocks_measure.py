@@ -146,58 +146,105 @@ def test_divider_delay_follows_the_ripple(stage_delays):
 
 # pump
 
-def pump_waves(vdd, lag=0.0):
-    """Ramp run of a pump whose up current is 1.1 times its down current, 2.5 uA a code.
+def pump_waves(vdd, settle=10e-9):
+    """Stepped run of a pump whose up current is 1.1 times its down current, 2.5 uA a code.
 
-    lag adds a current that follows the slope of the ramp, as the charging of out would."""
-    rise, top, fall, stop = blocks.pump_schedule(vdd)
-    times = numpy.linspace(0, stop, 20001)
-    out = numpy.interp(times, [0, rise, top, fall, stop], [0, 0, vdd, vdd, 0])
-    slope = numpy.gradient(out, times)
+    Each current reaches the value of its level with a time constant of settle."""
+    levels = blocks.pump_levels(vdd)
+    times = numpy.linspace(0, levels[-1][1], 40001)
+    out = numpy.zeros_like(times)
+    lag = numpy.zeros_like(times)
+    start = 0.0
+    for volts, end in levels:
+        inside = (times >= start) & (times <= end)
+        out[inside] = volts
+        lag[inside] = numpy.exp(-(times[inside] - start) / settle)
+        start = end
     waves = {"v(out)": out}
     for code in blocks.PUMP_CODES:
-        # the ramp takes current out of the pump's out when up sources it
-        shape = 1 - (out / vdd) ** 4
-        waves[f"i(vsense_up{code})"] = -1.1 * 2.5e-6 * code * shape + lag * slope
-        waves[f"i(vsense_dn{code})"] = 2.5e-6 * code * (0.5 + out / vdd) + lag * slope
+        # up sources into out, so the current into the pump from the out source is negative
+        waves[f"i(vsense_up{code})"] = -1.1 * 2.5e-6 * code * (1 - (out / vdd) ** 4) * (1 - lag)
+        waves[f"i(vsense_dn{code})"] = 2.5e-6 * code * (0.5 + out / vdd) * (1 - lag)
     waves["v(preset_plus)"] = times * 0 + 0.3 + 3000 * blocks.PRESET_PROBE
     waves["v(preset_minus)"] = times * 0 + 0.3 - 3000 * blocks.PRESET_PROBE
     return times, waves
 
 
+def test_pump_levels_span_the_supply():
+    for vdd in (0.665, 0.7, 0.735):
+        volts = sorted(level for level, _ in blocks.pump_levels(vdd)[1:])
+        assert volts[0] == 0 and volts[-1] == vdd
+        assert len(set(volts)) == len(volts)
+        assert {0.2, 0.25, 0.3, 0.35, 0.4, 0.45} <= set(volts)
+
+
 def test_pump_table_signs_and_points():
     times, waves = pump_waves(0.7)
-    table, ohms, ramps = blocks.pump_table(times, waves, 0.7)
-    vout, up, down = table[9][3]
-    assert vout == pytest.approx(0.15)
-    assert up == pytest.approx(1.1 * 22.5e-6 * (1 - (0.15 / 0.7) ** 4), rel=1e-3)
-    assert down == pytest.approx(22.5e-6 * (0.5 + 0.15 / 0.7), rel=1e-3)
+    table = blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+    rows = table[8]
+    assert [row[0] for row in rows] == sorted(row[0] for row in rows)
+    vout, up, down = next(row for row in rows if row[0] == 0.15)
+    assert up == pytest.approx(1.1 * 20e-6 * (1 - (0.15 / 0.7) ** 4), rel=1e-3)
+    assert down == pytest.approx(20e-6 * (0.5 + 0.15 / 0.7), rel=1e-3)
     assert table[31][0][0] == 0 and table[31][-1][0] == pytest.approx(0.7)
-    assert ohms == pytest.approx(3000)
-    assert ramps < 1e-3
+    assert blocks.preset_ohms(times, waves, 0.7) == pytest.approx(3000)
     blocks.check_pump(table, 0.7)
-
-
-def test_pump_table_cancels_the_ramp_current():
-    times, waves = pump_waves(0.7, lag=2e-15 * 1e3)
-    table, _, ramps = blocks.pump_table(times, waves, 0.7)
-    assert ramps > 1e-3
-    assert table[1][7][2] == pytest.approx(2.5e-6, rel=1e-3)
 
 
 def test_pump_table_needs_the_whole_run():
     times, waves = pump_waves(0.7)
     keep = times < times[-1] * 0.9
     with pytest.raises(blocks.MeasureError):
-        blocks.pump_table(times[keep], {key: value[keep] for key, value in waves.items()}, 0.7)
+        blocks.pump_table(times[keep], {key: value[keep] for key, value in waves.items()},
+                          blocks.PUMP_CODES, 0.7)
 
 
 def test_pump_table_refuses_a_pump_still_settling():
+    times, waves = pump_waves(0.7, settle=60e-9)
+    with pytest.raises(blocks.MeasureError, match="still settling"):
+        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+
+
+@pytest.mark.parametrize("volts, passes", [(0.10, True), (0.30, False)])
+def test_pump_settling_is_looser_below_the_window(volts, passes):
     times, waves = pump_waves(0.7)
-    rise = blocks.pump_schedule(0.7)[0]
-    waves["i(vsense_dn5)"] = waves["i(vsense_dn5)"] + 1e-6 * (times > rise - 20e-9)
+    start, end = next((previous[1], level[1]) for previous, level in
+                      zip(blocks.pump_levels(0.7), blocks.pump_levels(0.7)[1:])
+                      if level[0] == volts)
+    inside = (times >= start) & (times <= end)
+    # a creep of 1% of the code's current in 30 ns
+    creep = 0.01 / 30e-9 * 20e-6 * (times - start)
+    waves["i(vsense_dn8)"] = waves["i(vsense_dn8)"] + numpy.where(inside, creep, 0)
+    if passes:
+        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+    else:
+        with pytest.raises(blocks.MeasureError, match="0.300 V"):
+            blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+
+
+def test_pump_table_refuses_a_missing_code():
+    times, waves = pump_waves(0.7)
+    del waves["i(vsense_dn8)"]
+    with pytest.raises(KeyError):
+        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+
+
+def test_preset_probes_must_give_a_resistance():
+    times, waves = pump_waves(0.7)
+    waves["v(preset_plus)"], waves["v(preset_minus)"] = (waves["v(preset_minus)"],
+                                                         waves["v(preset_plus)"])
     with pytest.raises(blocks.MeasureError):
-        blocks.pump_table(times, waves, 0.7)
+        blocks.preset_ohms(times, waves, 0.7)
+
+
+def test_pump_deck_steps_out_through_every_level():
+    deck, name, saves, stop = blocks.pump_deck("* preamble", [1, 8], 0.7, probes=True)
+    assert name == "pump_1" and stop == pytest.approx(blocks.pump_levels(0.7)[-1][1])
+    assert "i(vsense_up8)" in saves and "i(vsense_dn1)" in saves
+    assert "v(preset_plus)" in saves and " uic" in deck
+    assert deck.count("chargepump") == 6
+    assert sorted(blocks.pump_groups()[0] + sum(blocks.pump_groups()[1:], [])) == \
+        sorted(blocks.PUMP_CODES)
 
 
 @pytest.mark.parametrize("swap", [False, True])

@@ -52,7 +52,7 @@ int main(int argc, char** argv) {
     }
     const BenchInputs inputs = read_inputs(argv[1]);
     const std::string scratch = argv[2];
-    const Parameters& tt = inputs.set("tt").params;
+    const Parameters& tt = inputs.set("example").params;
     const Oscillator plain(tt, OscillatorOverride{});
 
     // Example table: 10 kOhm with 16.0 pF at code 8, and the passives x1.2 of ss_like
