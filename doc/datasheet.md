@@ -52,7 +52,23 @@ The logic bench runs the Verilated `pll_logic` inside the loop model and checks 
 
 ### Loop, from the model
 
-MODEL_FIGURES
+The `model` bench measures the blocks at its corner (filter per trim code, every band's frequency against `vctrl` from 0.10 to 0.60 V, pump currents against the output voltage at codes 1, 8 and 31, `vpre` levels, preset switch, detector and divider delays) and runs the C++ loop model with the Verilated logic on them, cold start and calibration included. The figures below are from `python3 benches/model.py --corner C` (model on schematic block measurements). At ff the bench gives no figure yet, because its pump deck stops in the bias block (pending list).
+
+| Channel | tt bandwidth | tt peaking | ss bandwidth | ss peaking |
+|---|---|---|---|---|
+| 4.0 GHz | 10.30 MHz | 1.16 dB | 10.41 MHz | 1.03 dB |
+| 4.75 GHz at tt, 4.25 GHz at ss | 10.02 MHz | 1.18 dB | 10.10 MHz | 1.05 dB |
+| 5.0 GHz | 10.16 MHz | 1.17 dB | 9.95 MHz | 1.07 dB |
+| Top of the window after a change inside the band (0.449 V at tt, 0.448 V at ss) | 7.42 MHz | 1.37 dB | 5.38 MHz | 1.71 dB |
+| Bottom of the window after a change inside the band (0.201 V at tt, 0.205 V at ss) | 8.53 MHz | 1.33 dB | 8.80 MHz | 1.13 dB |
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `bandwidth` | 7.42 to 10.30 MHz | 5.38 to 10.41 MHz | no figure | 4 to 12 MHz |
+| `peaking` | 1.37 dB | 1.71 dB | no figure | under 1.5 dB |
+| `relock`, up and down | 712 and 768 ns | 956 and 952 ns | no figure | 1000 ns |
+
+The relock row takes the largest change inside one band, from one end of the window to the other and back (a whole band, about 650 MHz). The last picoseconds of a relock decay with the filter zero R1·C1, so the RC calibration aims at 120 ns, not at the 160 ns of the nominal filter, and the gain calibration aims at a 7.0 MHz crossover, which keeps the damping and puts the bandwidth near 10 MHz. With the zero at 160 ns a whole-band change took 1060 ns. At ss the trim cannot reach 120 ns (its smallest step gives 0.6 × 1.44 of the nominal, 138 ns), so the calibration takes the end code and sets `trim_at_end`, and relock is set by 138 ns there. The relock time against the size of the change has not been tabulated yet, since the model's relock command measures the whole-band change only. Jitter and spurs have no figure, because the model carries no noise sources yet.
 
 ### Closed loop on transistors
 
