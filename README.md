@@ -34,10 +34,13 @@ All figures come from the schematic (transistors with their wire loads, no layou
 | `band_overlap_mismatch` | 68.3% | 37.8% | 82.4% | at least 20% | `vco_mismatch` bench, 20 seeds |
 | `static_phase` | 11.3 ps | 15.0 ps | 9.9 ps | at most 25 ps | `pfdcp` bench, 20 dies, codes 7 and 17 |
 | `duty` | | 1.56% | | at most 5% | `buffer` bench at ss, 20 seeds |
+| `bandwidth` | 7.42 to 10.30 MHz | 5.38 to 10.41 MHz | no figure | 4 to 12 MHz | `model` bench (model on block measurements) |
+| `peaking` | 1.37 dB | 1.71 dB | no figure | under 1.5 dB | `model` bench |
+| `relock` | 712 / 768 ns | 956 / 952 ns | no figure | 1000 ns | `model` bench, whole-band change up and down |
 | `logic_bench` | 0 of 30 cases failed | | | 0 | `logic` bench (model with the Verilated logic) |
 | `logic_reset` | 0 unknown outputs | | | 0 | `logic` bench (Icarus reset test) |
 
-The closed loop on transistors has no figure at present: the bias block was enlarged to meet its mismatch budget, and the closed-loop decks no longer start with it (see the datasheet). Its rows, the model's rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
+The `model` bench gives no ff figure yet, and peaking misses at ss after a change to the top of the window. The closed loop on transistors has no figure at present: the bias block was enlarged to meet its mismatch budget, and the closed-loop decks no longer start with it (see the datasheet). Its rows, the model's rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
 
 ## Getting started
 
