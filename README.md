@@ -21,17 +21,17 @@ robin-frac is a fractional-N clock synthesizer for the general clock generator o
 
 ## Results
 
-All figures come from the schematic (transistors with their wire loads, no layout) or, where marked, from the C++ loop model. They are from development runs of each bench at one corner (`python3 benches/NAME.py --corner C`); the sign-off runs the same benches at tt, ss and ff, and the figures of each CI run are in its `spec/values.csv`. The [datasheet](doc/datasheet.md) gives every row at the three corners with its run and CPU.
+All figures come from the schematic (transistors with their wire loads, no layout) or, where marked, from the C++ loop model. The block and logic figures are from the sign-off run of CI (`signoff run signoff/fracn.toml`) and the model figures from development runs of the `model` bench; every CI run leaves its figures in `spec/values.csv`. The [datasheet](doc/datasheet.md) gives every row at the three corners with its run and CPU.
 
 | Row | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | `osc_low` | 3.015 GHz | 2.930 GHz | 3.218 GHz | at most 4.0 GHz | `vco` bench, band 15 at 0.20 V |
 | `osc_high` | 6.376 GHz | 6.398 GHz | 6.446 GHz | at least 5.0 GHz | `vco` bench, band 0 at 0.45 V |
-| `band_overlap` | 68.9% | 38.4% | 83.2% | at least 20% | `vco` bench |
+| `band_overlap` | 69.0% | 38.4% | 83.2% | at least 20% | `vco` bench |
 | `divider_count` | 0 | 0 | 0 | 0 | `vco` bench |
 | `osc_low_mismatch` | 3.205 GHz | 3.050 GHz | 3.510 GHz | at most 4.0 GHz | `vco_mismatch` bench, 20 seeds |
 | `osc_high_mismatch` | 5.929 GHz | 6.129 GHz | 5.801 GHz | at least 5.0 GHz | `vco_mismatch` bench, 20 seeds |
-| `band_overlap_mismatch` | 68.3% | 37.8% | 82.4% | at least 20% | `vco_mismatch` bench, 20 seeds |
+| `band_overlap_mismatch` | 68.1% | 37.4% | 82.4% | at least 20% | `vco_mismatch` bench, 20 seeds |
 | `static_phase` | 11.3 ps | 15.0 ps | 9.9 ps | at most 25 ps | `pfdcp` bench, 20 dies, codes 7 and 17 |
 | `duty` | | 1.56% | | at most 5% | `buffer` bench at ss, 20 seeds |
 | `bandwidth` | 7.42 to 10.30 MHz | 5.38 to 10.41 MHz | no figure | 4 to 12 MHz | `model` bench (model on block measurements) |

@@ -6,7 +6,7 @@ This is a pre-layout design on predictive models. Every figure below names the r
 
 ## Results
 
-Every figure below comes from the schematic (transistors with their wire loads, no layout) unless it says it comes from the model. The figures were made by development runs of each bench at one corner (`python3 benches/NAME.py --corner C`, the nets of commit e9e54f5) and name their run. The sign-off (`signoff run signoff/fracn.toml`) runs the same benches at every corner, and its `spec/values.csv` holds the figures of each CI run. What is not met or not built yet stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic (transistors with their wire loads, no layout) unless it says it comes from the model. The oscillator, detector and pump, buffer and logic figures come from the sign-off run of CI (`signoff run signoff/fracn.toml` in a clean clone of commit 3f385b7, 8 cores), and the model figures from development runs of the `model` bench (`python3 benches/model.py --corner C`); each table names its bench. Every later CI run leaves its figures in `spec/values.csv`. What is not met or not built yet stands in `signoff/pending` with its reason.
 
 ### Oscillator
 
@@ -14,14 +14,14 @@ Every figure below comes from the schematic (transistors with their wire loads, 
 |---|---|---|---|---|---|
 | `osc_low` (GHz) | 3.015 | 2.930 | 3.218 | at most 4.0 | `vco` |
 | `osc_high` (GHz) | 6.376 | 6.398 | 6.446 | at least 5.0 | `vco` |
-| `band_overlap` (%) | 68.9 | 38.4 | 83.2 | at least 20 | `vco` |
+| `band_overlap` (%) | 69.0 | 38.4 | 83.2 | at least 20 | `vco` |
 | `divider_count` | 0 | 0 | 0 | 0 | `vco` |
 | `osc_low_mismatch` (GHz, highest of 20 seeds) | 3.205 | 3.050 | 3.510 | at most 4.0 | `vco_mismatch` |
 | `osc_high_mismatch` (GHz, lowest of 20 seeds) | 5.929 | 6.129 | 5.801 | at least 5.0 | `vco_mismatch` |
-| `band_overlap_mismatch` (%, smallest of 20 seeds) | 68.27 | 37.84 | 82.43 | at least 20 | `vco_mismatch` |
+| `band_overlap_mismatch` (%, smallest of 20 seeds) | 68.09 | 37.43 | 82.43 | at least 20 | `vco_mismatch` |
 | `vco_mismatch_samples` | 20 | 20 | 20 | at least 20 | `vco_mismatch` |
 
-The `vctrl` share of the ring is a source-degenerated device (6.6 kΩ), so the tuning slope of every band stays within 1.2% of its mean over 0.20 to 0.45 V at tt, 19.0% at ss and 6.0% at ff (limit ±25%). Kvco in the bands in use (3 to 5) is 2.97 to 3.21 GHz/V at tt, 1.74 to 1.99 at ss and 4.09 to 4.50 at ff, because the degeneration resistor follows the resistor spread. Every band tunes at least 15.3% of its frequency at tt (9.25% at ss), and the largest code step is 5.16% at tt. The ring's fixed current has a mismatch sigma of 2.64% at tt, 2.03% at ss and 3.31% at ff over seeds 1 to 20 (budget 3%, so ff misses by 0.31 points). The `vco` runs at tt and ss were made with a 0.3 ns settling time after each band change, and the `vco_mismatch` runs at tt and ss with a 0.3% settling limit, before the benches moved to 0.5 ns and 0.5%. Neither run was repeated with the final settings.
+The `vctrl` share of the ring is a source-degenerated device (6.6 kΩ), so the tuning slope of every band stays within 1.2% of its mean over 0.20 to 0.45 V at tt, 19.0% at ss and 6.0% at ff (limit ±25%). Kvco in the bands in use (3 to 5) is 2.97 to 3.21 GHz/V at tt, 1.74 to 1.99 at ss and 4.09 to 4.50 at ff, because the degeneration resistor follows the resistor spread. Every band tunes at least 15.3% of its frequency at tt (9.25% at ss), and the largest code step is 5.16% at tt. The ring's fixed current has a mismatch sigma of 2.64% at tt, 2.03% at ss and 3.31% at ff over seeds 1 to 20 (budget 3%, so ff misses by 0.31 points). The fixed-current sigma comes from development runs of the `vco_mismatch` bench (tt and ss with a 0.3% settling limit, ff with the final 0.5%).
 
 ### Detector and pump
 
@@ -78,13 +78,14 @@ The closed-loop bench (`benches/loop.py`) is out of the sign-off for now, so `lo
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| `vco` | 343 s | 323 s | 411 s | 240 s |
-| `vco_mismatch` | 451 s | 524 s | 575 s | 300 s |
-| `pfdcp` | 970 s | 960 s | 2395 s | 240 s |
-| `buffer` | | 491 s | | 120 s, once |
-| `logic` | 31 s, once | | | 180 s, once |
+| `vco` | 413 s | 407 s | 432 s | 240 s |
+| `vco_mismatch` | 650 s | 648 s | 681 s | 300 s |
+| `pfdcp` | 954 s | 969 s | 2275 s | 240 s |
+| `buffer` | | 432 s | | 120 s, once |
+| `logic` | 29 s, once | | | 180 s, once |
+| `model` | 846 s | 820 s | no figure | 300 s |
 
-Every die of the mismatch benches carries its own bias block, which needs about 0.8 µs to start from 0 V, and at ff the pump decks need gear with 1 ns steps. These budgets are missed and listed in the pending list.
+The figures are CPU seconds printed by each bench in the CI run named above (the `model` bench in development runs). That run shared the machine with development runs, up to a load of 15 on 8 cores, which raised CPU time by up to about 20% against an idle machine (the `vco` bench took 343 s at tt idle against 413 s here). Every die of the mismatch benches carries its own bias block, which needs about 0.8 µs to start from 0 V, and at ff the pump decks need gear with 1 ns steps. These budgets are missed and listed in the pending list.
 
 ## Channels
 
