@@ -6,7 +6,7 @@ KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
 LOOP_CHANNEL = n18_k77_m1000
 
-.PHONY: all deps kit test loop vco buffer pfdcp plots clean
+.PHONY: all deps kit test loop vco vco_mismatch buffer pfdcp model-bench logic-bench plots clean
 
 all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp model logicbench
 
@@ -30,8 +30,17 @@ vco: deps kit
 buffer: deps kit
 	$(PYTHON) benches/buffer.py --corner $(CORNER) --seeds 1-20
 
+vco_mismatch: deps kit
+	$(PYTHON) benches/vco_mismatch.py --corner $(CORNER)
+
 pfdcp: deps kit
-	$(PYTHON) benches/pfdcp.py --corner $(CORNER) --seeds 1-20
+	$(PYTHON) benches/pfdcp.py --corner $(CORNER) --seeds 1-20 --codes 7,17
+
+model-bench: deps kit model
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+logic-bench: logicbench
+	$(PYTHON) benches/logic/run.py
 
 plots: deps kit
 	$(PYTHON) benches/vco.py --corner tt

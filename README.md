@@ -51,7 +51,7 @@ The `model` bench gives no ff figure yet, and peaking misses at ss after a chang
 | `make loop` | The closed loop at the typical corner (block fits, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; not in the sign-off at present |
 | `make test` | The tests: the modulator and logic testbenches, the loop model's unit tests, the logic bench's own tests, the co-simulation check, and the unit tests of every measurement script |
 
-`make vco CORNER=ss` runs one bench at one corner, and `make plots` remakes the committed plots.
+`make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots.
 
 ## Tools
 
