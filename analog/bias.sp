@@ -59,11 +59,11 @@ Cvref vref vss {1p*cap_scale}
 
 * Resistor loop amplifier
 * Forces vref across Rref, so the pump current scales as 1/res_scale
-NNota_tail ota_tail ncore vss vss nmos_slvt nfin=16 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(16),1)} $ 1.5 uA, half of NNcore_a
+NNota_tail ota_tail ncore vss vss nmos_slvt nfin=64 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(64),1)} $ 6 uA: preg slews 0.43 V in about 70 ns on Ccomp, crossover near 40 MHz, under the vres pole near 160 MHz
 NNota_a ota_load vres ota_tail vss nmos_rvt nfin=128 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(128),1)} $ weak inversion, fins for offset
 NNota_b preg vref ota_tail vss nmos_rvt nfin=128 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(128),1)} $ matches NNota_a
-Rota_a vdd ota_src_a {100k*res_scale}
-Rota_b vdd ota_src_b {100k*res_scale}
+Rota_a vdd ota_src_a {25k*res_scale} $ 75 mV at 3 uA, leaves the load 0.2 V of headroom
+Rota_b vdd ota_src_b {25k*res_scale}
 NPota_a ota_load ota_load ota_src_a vdd pmos_rvt nfin=16 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(16),1)} $ 75 mV of degeneration
 NPota_b preg ota_load ota_src_b vdd pmos_rvt nfin=16 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(16),1)} $ matches NPota_a
 Ccomp preg vdd {1p*cap_scale}

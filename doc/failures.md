@@ -165,3 +165,7 @@ The larger, better matched bias block broke the closed-loop bench. The settling 
 ## Pump table of the block characterisation
 
 Sweeping `out` up and back down over 150 ns with 62 pumps on one bias block gave no valid pump table: the replica loop lags the ramp by about 20 µA and the sweep moves `nbias` by 25 mV. Stepped levels with settling time and fewer pumps per bias block are the fix.
+
+## Bias start-up limited by the resistor loop's slew
+
+The pump side of the bias block took 0.4 to 0.6 µs to settle from a 30 ns supply ramp. Cause: the resistor loop amplifier ran on a 1.5 µA tail into the 1 pF compensation capacitor, so `preg` slewed at about 1.5 V/µs over its 0.43 V swing. Fix: the tail is four times larger (64 fins, 6 µA) and the load degeneration a quarter (25 kΩ, 75 mV as before), so `preg` slews four times faster while the loop's crossover (near 40 MHz) stays under the pole at `vres`. From a 30 ns ramp the pump side now settles within 150 ns at tt and ff and 200 ns at ss, and the currents moved by under 0.7% (bias bench, schematic, development runs). A supply ramp of 20 ns or less still stops the transient with "timestep too small" in the core's PMOS stack with trapezoidal integration.
