@@ -1,12 +1,12 @@
 `timescale 1ns/1ps
 
 // Start-up and relock sequence in the reference domain. With the loop open and the filter held
-// at a vpre level, it finds the band by counting divider edges, counts two vpre levels around
-// the predicted lock voltage to set the pump code from the local tuning slope, and trims the
-// filter from the held step that a short forced pump burst leaves. It then closes the loop and
-// leaves lock to the lock detector. The counts at the lowest and highest vpre level give the
-// span of the band in use, and a channel change whose target lies inside it only reloads the
-// divider.
+// at a vpre level, it finds the band by counting divider edges, counts every vpre level to get
+// the band's tuning curve, sets the pump code from the slope between the two levels around the
+// lock voltage, and trims the filter from the held step that a short forced pump burst leaves.
+// It then closes the loop and leaves lock to the lock detector. A channel change whose target
+// lies inside the span of the counted levels only reloads the divider and takes the pump code
+// from the same curve at the new lock voltage.
 module sequencer
   import modulator_pkg::*;
 #(
@@ -61,19 +61,20 @@ module sequencer
   localparam int BAND_WAIT_CYCLES   = 16;
   localparam int BAND_COUNT_CYCLES  = 512;
   localparam int GAIN_COUNT_CYCLES  = 8192;
-  localparam int END_COUNT_CYCLES   = 2048;
-  localparam int BURST_CYCLES       = 48;
+  localparam int CURVE_COUNT_CYCLES = 3072;
+  localparam int STEP_SETTLE_CYCLES = 128;
+  localparam int BURST_CYCLES       = 12;
   localparam int HOLD_CYCLES        = 1024;
   localparam int RC_COUNT_CYCLES    = 12288;
-  localparam int ACQUIRE_CYCLES     = 16384;
+  localparam int ACQUIRE_CYCLES     = 8192;
 
   // Levels and codes
   localparam logic [2:0] MIDDLE_LEVEL = 3'd3;
-  localparam logic [2:0] TOP_PAIR_LEVEL = 3'd5;
+  localparam logic [2:0] BURST_LEVEL = 3'd2;
   localparam logic [2:0] TOP_LEVEL = 3'd7;
   localparam logic [3:0] START_BAND = 4'd8;
   localparam logic [3:0] NOMINAL_TRIM = 4'd8;
-  localparam logic [4:0] BURST_CODE = 5'd1;
+  localparam logic [4:0] BURST_CODE = 5'd4;
 
   // Target crossover Icp*R1*Kvco/(2*pi*N) in kHz, which sets the pump code
   localparam int CROSSOVER_KHZ = 7000;
@@ -87,9 +88,6 @@ module sequencer
       (longint'(CROSSOVER_KHZ) * 710 * 1966080 + 64'd2471875000) / 64'd4943750000;
   localparam int GAIN_SCALE = int'(GAIN_SCALE_WIDE);
 
-  // Middle-level count times n per vpre level at the nominal 2.8 GHz/V, over 512 cycles
-  localparam int LEVEL_COUNT = 197;
-
   // Trim law 90 + 11 c (in 1/150 of the smallest capacitance) against
   // (90 + 11 c_used) * RC_SCALE/1024 * (2 C_held - 3 C_low) / S_raw, where 402/1024 would
   // bring R1*C1 to 160 ns
@@ -97,15 +95,7 @@ module sequencer
   localparam int TRIM_STEP = 11;
   localparam int RC_SCALE = (402 * ZERO_TARGET_NS + 80) / 160;
 
-  // Gain calibration counts, window ends first
-  typedef enum logic [1:0] {
-    COUNT_TOP,
-    COUNT_BOTTOM,
-    COUNT_UPPER,
-    COUNT_LOWER
-  } gain_phase_t;
-
-  typedef enum logic [4:0] {
+  typedef enum logic [5:0] {
     IDLE,
     SETUP,
     START,
@@ -114,13 +104,17 @@ module sequencer
     BAND_COUNT,
     BAND_EVAL,
     BAND_DONE,
-    LEVEL,
     GAIN_SETTLE,
     GAIN_COUNT,
     GAIN_PRODUCTS,
+    CHORD_SEARCH,
+    CLOSE_LOW,
+    CLOSE_HIGH,
+    CHORD_SLOPE,
     GAIN_START,
     GAIN_CODE,
     GAIN_CHECK,
+    RC_SETTLE,
     RC_BURST,
     RC_HOLD,
     RC_COUNT,
@@ -133,7 +127,6 @@ module sequencer
     CLOSED,
     CHANGE_PRODUCTS,
     CHANGE_HIGH,
-    CHANGE_ABOVE,
     CHANGE_DECIDE,
     CHANGE_WAIT,
     FAIL
@@ -172,19 +165,22 @@ module sequencer
   logic               [3:0] best_band;
   logic signed       [31:0] band_fail_limit;
 
+  // Tuning curve: the count at every vpre level, scaled to 8192 cycles, and the n it was taken at
+  logic              [15:0] level_count [8];
+  logic               [4:0] curve_n;
+  logic               [2:0] gain_level, vsel_work;
+
   // Gain and RC calibration
-  logic               [2:0] level, vsel_work;
-  gain_phase_t              gain_phase;
-  logic              [15:0] count_high_value, count_low_value;
-  logic              [15:0] count_top_value, count_bottom_value;
+  logic              [15:0] count_low_value;
   logic signed       [22:0] keep_low, keep_high;
-  logic signed       [22:0] high_scaled, upper_slope, lower_slope, gain_slope;
-  logic               [2:0] gain_levels;
+  logic signed       [22:0] gain_slope;
+  logic               [3:0] chord, search_bit;
+  logic               [2:0] close_level;
+  logic signed       [39:0] previous_product;
   logic signed       [17:0] slope_raw;
-  logic signed       [22:0] slope_scaled;
-  logic signed       [22:0] low_scaled;
   logic signed       [39:0] work_remainder, work_step;
   logic               [5:0] code_count;
+  logic               [2:0] code_bit;
   logic signed        [5:0] trim_count;
   logic               [4:0] icp_code;
   logic               [3:0] trim_work;
@@ -231,11 +227,10 @@ module sequencer
   // Arithmetic shared by the steps below, all signed and 40 bits wide
   logic signed [39:0] scale_d_wide, ratio_wide, trim_used_wide;
   logic signed [39:0] count_wide, count_low_wide, slope_raw_wide;
-  logic signed [39:0] level_unit, target_g_d, trim_unit, trim_base_term;
+  logic signed [39:0] target_g_d, trim_unit, trim_base_term;
   logic signed [39:0] rc_delta, rc_right, gain_target;
-  logic signed [39:0] operand_d, low_product;
+  logic signed [39:0] operand_d;
   logic signed [22:0] operand;
-  logic               target_above;
 
   assign scale_d_wide   = 40'(scale_d);
   assign ratio_wide     = 40'(ratio_num);
@@ -244,7 +239,6 @@ module sequencer
   assign count_low_wide = 40'(count_low_value);
   assign slope_raw_wide = 40'(slope_raw);
 
-  assign level_unit     = 40'(LEVEL_COUNT) * scale_d_wide;
   assign target_g_d     = ratio_wide <<< 13;
   assign gain_target    = 40'(GAIN_SCALE) * ratio_wide;
   assign trim_unit      = 40'(TRIM_STEP * 1024) * slope_raw_wide;
@@ -252,29 +246,58 @@ module sequencer
   assign rc_delta       = 2 * count_wide - 3 * count_low_wide;
   assign rc_right       = 40'(RC_SCALE) * trim_used_wide * rc_delta;
 
+  // A 3072-cycle count scaled to 8192 cycles, 8/3 as 43691/16384
+  logic [15:0] curve_count;
+  assign curve_count = 16'((32'(count_now) * 32'd43691 + 32'd8192) >> 14);
+
+  // Count of the level under test times the n of the curve
+  logic         [2:0] curve_index;
+  logic signed [22:0] curve_scaled;
+  always_comb begin
+    case (state)
+      CHORD_SEARCH: curve_index = search_bit == '0 ? TOP_LEVEL : 3'(chord + search_bit - 4'd1);
+      CLOSE_LOW:    curve_index = chord[2:0] - 3'd1;
+      default:      curve_index = chord[2:0];
+    endcase
+  end
+  assign curve_scaled = $signed({7'd0, level_count[curve_index]}) * 23'(curve_n);
+
   // One multiplier by D, shared by the steps that compare counts with the target
   always_comb begin
     case (state)
       GAIN_START:      operand = gain_slope;
-      RC_CHECK:        operand = slope_scaled;
       CHANGE_PRODUCTS: operand = keep_low;
       CHANGE_HIGH:     operand = keep_high;
-      CHANGE_ABOVE:    operand = high_scaled;
-      default:         operand = low_scaled;
+      default:         operand = curve_scaled;
     endcase
   end
   assign operand_d = 40'(operand) * scale_d_wide;
 
-  // Window ends scaled to the 8192-cycle counts, widened by an eighth of the span either side
+  // Window ends, widened by an eighth of the span either side
   logic signed [22:0] top_scaled, bottom_scaled, span_eighth;
-  assign top_scaled    = ($signed({7'd0, count_top_value}) * 23'(target_n)) <<< 2;
-  assign bottom_scaled = ($signed({7'd0, count_bottom_value}) * 23'(target_n)) <<< 2;
+  assign top_scaled    = $signed({7'd0, level_count[7]}) * 23'(target_n);
+  assign bottom_scaled = $signed({7'd0, level_count[0]}) * 23'(target_n);
   assign span_eighth   = (top_scaled - bottom_scaled) >>> 3;
 
-  logic signed [22:0] low_scaled_now, high_scaled_now, slope_scaled_now;
-  assign low_scaled_now   = $signed({7'd0, count_low_value}) * 23'(target_n);
-  assign high_scaled_now  = $signed({7'd0, count_high_value}) * 23'(target_n);
-  assign slope_scaled_now = 23'(slope_raw) * 23'(target_n);
+  // Slope at the lock voltage in counts per level: the chord of the two levels around it, or past
+  // either end the trend of the last two chords carried on by one level. The trend is never taken
+  // below seven eighths of the end chord, which keeps count noise from pushing the code past 31.
+  logic signed [17:0] end_chord, end_next, end_trend, chord_count;
+  always_comb begin
+    if (chord == 4'd0) begin
+      end_chord = $signed({2'b00, level_count[1]}) - $signed({2'b00, level_count[0]});
+      end_next  = $signed({2'b00, level_count[2]}) - $signed({2'b00, level_count[1]});
+    end else begin
+      end_chord = $signed({2'b00, level_count[7]}) - $signed({2'b00, level_count[6]});
+      end_next  = $signed({2'b00, level_count[6]}) - $signed({2'b00, level_count[5]});
+    end
+    end_trend = 18'(2 * end_chord - end_next);
+    if (chord == 4'd0 || chord == 4'd8)
+      chord_count = 8 * end_trend < 7 * end_chord ? 18'((7 * end_chord) >>> 3) : end_trend;
+    else
+      chord_count = $signed({2'b00, level_count[chord[2:0]]}) -
+                    $signed({2'b00, level_count[chord[2:0] - 3'd1]});
+  end
 
   // Search error D*n*C - 512*(n*D + F), positive when the band is too fast
   logic signed [31:0] error_now, scale_dn_wide, band_count_wide;
@@ -319,28 +342,24 @@ module sequencer
       best_magnitude   <= '0;
       best_band        <= START_BAND;
       band_fail_limit  <= '0;
-      level            <= MIDDLE_LEVEL;
+      for (int i = 0; i < 8; i++)
+        level_count[i] <= '0;
+      curve_n          <= 5'd16;
+      gain_level       <= '0;
       vsel_work        <= MIDDLE_LEVEL;
-      gain_phase       <= COUNT_TOP;
-      count_high_value <= '0;
       count_low_value  <= '0;
-      count_top_value  <= '0;
-      count_bottom_value <= '0;
       keep_low         <= '0;
       keep_high        <= '0;
-      high_scaled      <= '0;
-      low_product      <= '0;
-      target_above     <= 1'b0;
-      upper_slope      <= '0;
-      lower_slope      <= '0;
       gain_slope       <= '0;
-      gain_levels      <= 3'd1;
+      chord            <= '0;
+      search_bit       <= '0;
+      close_level      <= MIDDLE_LEVEL;
+      previous_product <= '0;
       slope_raw        <= '0;
-      slope_scaled     <= '0;
-      low_scaled       <= '0;
       work_remainder   <= '0;
       work_step        <= '0;
       code_count       <= '0;
+      code_bit         <= '0;
       trim_count       <= '0;
       icp_code         <= '0;
       trim_work        <= NOMINAL_TRIM;
@@ -368,8 +387,9 @@ module sequencer
       // A new channel interrupts any step but the ones that wait on the handshake
       if ((pending || channel_new) && state != SETUP && state != CLOSE_WAIT &&
           state != CHANGE_WAIT && state != CHANGE_PRODUCTS && state != CHANGE_HIGH &&
-          state != CHANGE_ABOVE && state != CHANGE_DECIDE &&
-          !(retune && (state == GAIN_START || state == GAIN_CODE || state == GAIN_CHECK))) begin
+          state != CHANGE_DECIDE &&
+          !(retune && (state == CHORD_SEARCH || state == CHORD_SLOPE || state == GAIN_START ||
+                       state == GAIN_CODE || state == GAIN_CHECK))) begin
         pending        <= 1'b0;
         target_integer <= channel_integer;
         target_n       <= channel_n;
@@ -476,98 +496,126 @@ module sequencer
             end
           end
 
-          // Lock level from the middle-level count at the nominal slope
           BAND_DONE: begin
             band_work <= best_band;
             if (best_error > band_fail_limit || best_error < -band_fail_limit) begin
               state <= FAIL;
             end else begin
-              level          <= '0;
-              work_remainder <= 40'(-best_error) + 3 * level_unit;
-              state          <= LEVEL;
-            end
-          end
-
-          LEVEL:
-            if (work_remainder >= level_unit && level < TOP_PAIR_LEVEL) begin
-              work_remainder <= work_remainder - level_unit;
-              level          <= level + 1'b1;
-            end else begin
-              vsel_work  <= TOP_LEVEL;
-              gain_phase <= COUNT_TOP;
+              gain_level <= '0;
+              vsel_work  <= '0;
               timer      <= cycles(SETTLE_CYCLES);
               state      <= GAIN_SETTLE;
             end
+          end
 
-          // Gain calibration: both window ends, then the upper level of the pair and the lower one,
-          // which stays held for the burst
+          // Gain calibration: every level from the bottom up, the burst level and the one above
+          // it over the longer window because the RC calibration takes its slope from them. One
+          // level up settles in 128 cycles (about nine time constants of the preset at ss).
           GAIN_SETTLE:
             if (timer == '0) begin
-              if (gain_phase == COUNT_TOP || gain_phase == COUNT_BOTTOM)
-                timer <= cycles(END_COUNT_CYCLES);
-              else
+              if (gain_level == BURST_LEVEL || gain_level == BURST_LEVEL + 3'd1)
                 timer <= cycles(GAIN_COUNT_CYCLES);
+              else
+                timer <= cycles(CURVE_COUNT_CYCLES);
               window_start <= divider_count;
               state        <= GAIN_COUNT;
             end
 
           GAIN_COUNT:
             if (timer == '0) begin
-              timer <= cycles(SETTLE_CYCLES);
-              state <= GAIN_SETTLE;
-              case (gain_phase)
-                COUNT_TOP: begin
-                  count_top_value <= count_now;
-                  vsel_work       <= '0;
-                  gain_phase      <= COUNT_BOTTOM;
-                end
-                COUNT_BOTTOM: begin
-                  count_bottom_value <= count_now;
-                  vsel_work          <= level + 1'b1;
-                  gain_phase         <= COUNT_UPPER;
-                end
-                COUNT_UPPER: begin
-                  count_high_value <= count_now;
-                  vsel_work        <= level;
-                  gain_phase       <= COUNT_LOWER;
-                end
-                default: begin
-                  count_low_value <= count_now;
-                  slope_raw       <= $signed({2'b00, count_high_value}) - $signed({2'b00, count_now});
-                  state           <= GAIN_PRODUCTS;
-                end
-              endcase
+              if (gain_level == BURST_LEVEL || gain_level == BURST_LEVEL + 3'd1)
+                level_count[gain_level] <= count_now;
+              else
+                level_count[gain_level] <= curve_count;
+              if (gain_level == TOP_LEVEL) begin
+                vsel_work <= BURST_LEVEL;
+                timer     <= cycles(SETTLE_CYCLES);
+                state     <= GAIN_PRODUCTS;
+              end else begin
+                timer      <= cycles(STEP_SETTLE_CYCLES);
+                gain_level <= gain_level + 1'b1;
+                vsel_work  <= gain_level + 1'b1;
+                state      <= GAIN_SETTLE;
+              end
             end
 
           GAIN_PRODUCTS: begin
-            slope_scaled <= slope_scaled_now;
-            low_scaled   <= low_scaled_now;
-            high_scaled  <= high_scaled_now;
-            upper_slope  <= top_scaled - high_scaled_now;
-            lower_slope  <= low_scaled_now - bottom_scaled;
-            gain_slope   <= slope_scaled_now;
-            gain_levels  <= 3'd1;
-            keep_low     <= bottom_scaled - span_eighth;
-            keep_high    <= top_scaled + span_eighth;
-            state        <= GAIN_START;
+            curve_n         <= target_n;
+            count_low_value <= level_count[BURST_LEVEL];
+            slope_raw       <= $signed({2'b00, level_count[BURST_LEVEL + 3'd1]}) -
+                               $signed({2'b00, level_count[BURST_LEVEL]});
+            keep_low        <= bottom_scaled - span_eighth;
+            keep_high       <= top_scaled + span_eighth;
+            chord           <= '0;
+            search_bit      <= 4'd4;
+            state           <= CHORD_SEARCH;
           end
 
-          // Nearest pump code by repeated subtraction, stopped past 31. The slope is taken over
-          // gain_levels vpre steps.
-          GAIN_START: begin
-            work_remainder <= 2 * 40'(gain_levels) * gain_target + operand_d;
-            work_step      <= 2 * operand_d;
-            code_count     <= gain_slope > 0 ? 6'd0 : 6'd32;
-            state          <= GAIN_CODE;
-          end
-
-          GAIN_CODE:
-            if (work_remainder >= work_step && code_count < 6'd32) begin
-              work_remainder <= work_remainder - work_step;
-              code_count     <= code_count + 1'b1;
-            end else begin
-              state <= GAIN_CHECK;
+          // Number of levels at or below the target by binary search, then level 7 on its own
+          CHORD_SEARCH: begin
+            if (operand_d <= target_g_d && (search_bit != '0 || chord == 4'd7))
+              chord <= search_bit == '0 ? 4'd8 : chord + search_bit;
+            if (search_bit == '0) begin
+              if (retune)
+                state <= CHORD_SLOPE;
+              else
+                state <= CLOSE_LOW;
             end
+            search_bit <= search_bit >> 1;
+          end
+
+          // Level nearest the target, for the preset at closing
+          CLOSE_LOW: begin
+            previous_product <= operand_d;
+            if (chord == 4'd0 || chord == 4'd8) begin
+              close_level <= chord == 4'd0 ? 3'd0 : TOP_LEVEL;
+              state       <= CHORD_SLOPE;
+            end else begin
+              state <= CLOSE_HIGH;
+            end
+          end
+
+          CLOSE_HIGH: begin
+            if (2 * target_g_d >= previous_product + operand_d)
+              close_level <= chord[2:0];
+            else
+              close_level <= chord[2:0] - 3'd1;
+            state <= CHORD_SLOPE;
+          end
+
+          CHORD_SLOPE: begin
+            gain_slope <= 23'(chord_count) * 23'(curve_n);
+            state      <= GAIN_START;
+          end
+
+          // Nearest pump code, one bit a cycle from bit 5, which marks a code past 31. The relock
+          // after a change runs on the old code until this ends, and each cycle of that costs it
+          // several nanoseconds, hence the binary steps here and in the search.
+          GAIN_START: begin
+            work_remainder <= 2 * gain_target + operand_d;
+            work_step      <= (2 * operand_d) <<< 5;
+            code_count     <= '0;
+            code_bit       <= 3'd5;
+            if (gain_slope > 0)
+              state <= GAIN_CODE;
+            else begin
+              code_count <= 6'd32;
+              state      <= GAIN_CHECK;
+            end
+          end
+
+          GAIN_CODE: begin
+            if (work_remainder >= work_step) begin
+              work_remainder <= work_remainder - work_step;
+              code_count     <= {code_count[4:0], 1'b1};
+            end else begin
+              code_count <= {code_count[4:0], 1'b0};
+            end
+            work_step <= work_step >>> 1;
+            code_bit  <= code_bit - 1'b1;
+            if (code_bit == '0)
+              state <= GAIN_CHECK;
+          end
 
           GAIN_CHECK: begin
             if (code_count == '0 || code_count >= 6'd32) begin
@@ -578,19 +626,23 @@ module sequencer
               retune <= 1'b0;
             end else begin
               icp_code <= code_count[4:0];
-              if (retune) begin
+              if (retune)
                 state <= CHANGE_WAIT;
-              end else begin
-                preset_work <= 1'b0;
-                force_work  <= 1'b1;
-                icp_work    <= BURST_CODE;
-                timer       <= cycles(BURST_CYCLES);
-                state       <= RC_BURST;
-              end
+              else
+                state <= RC_SETTLE;
             end
           end
 
-          // RC calibration: burst up from the lower level, then count the held voltage
+          // RC calibration: burst up from the burst level, then count the held voltage
+          RC_SETTLE:
+            if (timer == '0) begin
+              preset_work <= 1'b0;
+              force_work  <= 1'b1;
+              icp_work    <= BURST_CODE;
+              timer       <= cycles(BURST_CYCLES);
+              state       <= RC_BURST;
+            end
+
           RC_BURST:
             if (timer == '0) begin
               force_work <= 1'b0;
@@ -613,7 +665,6 @@ module sequencer
             end
 
           RC_PRODUCTS: begin
-            low_product    <= operand_d;
             work_remainder <= 2 * (rc_right - trim_base_term) + trim_unit;
             work_step      <= 2 * trim_unit;
             trim_count     <= '0;
@@ -647,9 +698,8 @@ module sequencer
               else
                 trim_work <= 4'(trim_count);
               preset_work <= 1'b1;
-              if (2 * target_g_d >= 2 * low_product + operand_d)
-                vsel_work <= level + 1'b1;
-              timer <= cycles(SETTLE_CYCLES);
+              vsel_work   <= close_level;
+              timer       <= cycles(SETTLE_CYCLES);
               state <= CLOSE_PRESET;
             end
           end
@@ -707,34 +757,19 @@ module sequencer
 
           CHANGE_HIGH: begin
             work_step <= operand_d - target_g_d;
-            state     <= CHANGE_ABOVE;
-          end
-
-          CHANGE_ABOVE: begin
-            target_above <= target_g_d > operand_d;
-            state        <= CHANGE_DECIDE;
+            state     <= CHANGE_DECIDE;
           end
 
           CHANGE_DECIDE: begin
             if (work_remainder >= 0 && work_step >= 0 && transfer_idle) begin
-              // Slope nearest the new lock voltage: the calibrated pair, or the chord from it to
-              // the window end on the side of the target
-              if (target_above) begin
-                gain_slope  <= upper_slope;
-                gain_levels <= 3'd6 - level;
-              end else if (target_g_d < operand_d && level != '0) begin
-                gain_slope  <= lower_slope;
-                gain_levels <= level;
-              end else begin
-                gain_slope  <= slope_scaled;
-                gain_levels <= 3'd1;
-              end
               divider_frac    <= !target_integer;
               divider_n       <= target_n;
               divider_k       <= target_k;
               divider_m       <= target_m;
               channel_request <= !channel_request;
-              state           <= GAIN_START;
+              chord           <= '0;
+              search_bit      <= 4'd4;
+              state           <= CHORD_SEARCH;
             end else if (!transfer_idle) begin
               state <= CHANGE_DECIDE;
             end else begin

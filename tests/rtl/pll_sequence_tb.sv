@@ -73,11 +73,15 @@ module pll_sequence_tb;
     return (0.6 + code * 1.1 / 15.0) / (0.6 + 8.0 * 1.1 / 15.0);
   endfunction
 
-  function automatic real oscillator_hz();
+  function automatic real oscillator_at(real v);
     if (pinned_hz > 0.0 && (!pinned_closed || !preset && !force_up))
       return pinned_hz;
     return band_top * $pow(band_ratio, band) +
-           kvco * (v_node - 0.33 + slope_tilt * (v_node - 0.33) ** 2 / 0.24);
+           kvco * (v - 0.33 + slope_tilt * (v - 0.33) ** 2 / 0.24);
+  endfunction
+
+  function automatic real oscillator_hz();
+    return oscillator_at(v_node);
   endfunction
 
   // Slope moves by slope_tilt over 0.12 V from the middle
@@ -274,9 +278,10 @@ module pll_sequence_tb;
     expected = 20000.0 / 4.0;
     check({what, " divider rate"}, (divider_edges - edges) >= expected - 2 &&
                                    (divider_edges - edges) <= expected + 2);
+    // C1 rather than the pump node, which steps with every detector pulse
     check({what, " oscillator frequency"},
-          oscillator_hz() > (n_ratio * REFERENCE_HZ) * 0.995 &&
-          oscillator_hz() < (n_ratio * REFERENCE_HZ) * 1.005);
+          oscillator_at(v_c1) > (n_ratio * REFERENCE_HZ) * 0.995 &&
+          oscillator_at(v_c1) < (n_ratio * REFERENCE_HZ) * 1.005);
   endtask
 
   logic [15:0] status;

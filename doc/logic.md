@@ -2,7 +2,7 @@
 
 The logic of the synthesizer is the SystemVerilog module `pll_logic` (`rtl/pll_logic.sv` and the modules it instantiates). It runs in two clock domains. The reference domain holds the register port, the sequencer that calibrates the analog blocks and closes the loop, and the lock detector. The divider domain holds the fractional modulator (see the document "Fractional modulator"), a counter of divider edges and a watchdog that notices a stopped reference.
 
-At start-up the loop is open and the filter is held at a `vpre` level. The sequencer first picks the oscillator band by counting divider edges against the reference. It then counts the lowest and highest `vpre` levels, which give the band's reach over the window, and two levels around the predicted lock voltage, which give the local tuning slope and with it the pump code. Next it gives the filter a short forced pump burst and counts the voltage it holds, which gives R1·C and sets `ctrim`. Finally it closes the loop and leaves the rest to the lock detector. A cold start takes about 160 µs to lock. A later channel change whose target the band in use reaches inside the window only reloads the divider and relocks in under 1 µs.
+At start-up the loop is open and the filter is held at a `vpre` level. The sequencer first picks the oscillator band by counting divider edges against the reference. It then counts every `vpre` level, which gives the band's tuning curve over the window, and takes the pump code from the slope between the two levels around the lock voltage. Next it gives the filter a short forced pump burst and counts the voltage it holds, which gives R1·C and sets `ctrim`. Finally it closes the loop and leaves the rest to the lock detector. A cold start takes about 217 µs to lock. A later channel change whose target the band in use reaches inside the window only reloads the divider and relocks in under 1 µs.
 
 ## Ports
 
@@ -62,10 +62,10 @@ Times are in reference cycles of 4 ns.
 | Reset | `icp` 0, `preset` 1, `vsel` 3 (0.313 V), `band` 8, `ctrim` 8, `force` 0, `p` 0 | The modulator is cleared and the divider runs at 16. `lock` and `lol` are low. The sequencer waits for a legal channel. |
 | Start | `preset` 1, `vsel` 3, `band` 8, `ctrim` 8 | The divider gets n with the modulator off. 512 cycles of settling. A handshake still open after them means that the divider does not run, which is a calibration failure. |
 | Band search | `band` trial | For each trial band: 16 cycles of wait, then a count C of divider edges over 512 cycles. Bands 8, then ±4, ±2, ±1 by the sign of the error, then the unmeasured neighbour of the last pair in the direction of the error (band 0 and band 15 included). The measured band with the smallest error wins. |
-| Gain calibration | `vsel` 7, 0, L+1, then L | 512 cycles of settling at each level. A 2048-cycle count at levels 7 and 0 gives the band's reach, and an 8192-cycle count at L+1 and at L gives the slope. The pump code follows from the difference of the last two counts. |
-| RC calibration | `preset` 0, `force` 1, `icp` 1 for 48 cycles, then `icp` 0, `force` 0 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level L. |
+| Gain calibration | `vsel` 0 to 7, then 2 | 512 cycles of settling at level 0 and 128 at each step up. An 8192-cycle count at levels 2 and 3 and a 3072-cycle count at the others give the tuning curve. The pump code follows from the slope around the lock voltage. |
+| RC calibration | 512 cycles of settling at level 2, then `preset` 0, `force` 1, `icp` 4 for 12 cycles, then `icp` 0, `force` 0 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level 2. |
 | Close | `preset` 1 at the level nearest the predicted lock voltage, `ctrim` calibrated | 512 cycles of settling. The divider gets the channel with the modulator on, and once the divider domain acknowledges, `preset` falls and `icp` takes the calibrated code. |
-| Closed loop | `icp` calibrated | The lock detector runs. If lock has not been reached 16384 cycles (65.5 µs) after closing, `lol` rises as for a loss, and with autorelock the sequence starts again. |
+| Closed loop | `icp` calibrated | The lock detector runs. If lock has not been reached 8192 cycles (32.8 µs) after closing, `lol` rises as for a loss, and with autorelock the sequence starts again. |
 | Calibration failure | `preset` 1, `vsel` 3, `icp` 0, band and `ctrim` of the last good channel | `cal_fail` and `lol` rise. The divider goes back to the last good channel and the loop stays open until the next `channel_load`. |
 
 Band 0 is the fastest band. All three calibrations work with the divider at n and the modulator off, so a count C over W cycles measures the oscillator at C·n/W times the reference.
@@ -82,15 +82,21 @@ which is positive when the band is too fast, so the search moves to a higher cod
 
 ### Gain calibration
 
-The middle-level count predicts the lock voltage in `vpre` levels as 3 − e/(197·D). Here 197 is n·C per level at the nominal slope of 2.8 GHz/V (8 levels of 34.3 mV over 0.21 to 0.45 V). The lower level L of the straddling pair is that prediction rounded down and limited to 0 to 5. Level 6 is not used as L, because the RC burst that starts from L must stay under 0.45 V. So a lock voltage above 0.416 V is calibrated on the 0.381 to 0.416 V span, one level low.
+We count every `vpre` level of the chosen band from the bottom up. Levels 2 and 3 are counted over 8192 cycles, because the RC calibration takes its slope from them, and the other six over 3072 cycles. Those counts are scaled to 8192 cycles by 43691/16384, and C(i) below is always the scaled count. Level 0 gets the full 512 cycles of settling, since it is reached from the middle level, and every later level 128 cycles, about nine time constants of the preset at ss. The sweep takes 36736 cycles (147 µs).
 
-With S = n·(C(L+1) − C(L)) from the two 8192-cycle counts, the oscillator gain is Kvco = S·250 MHz/(8192·34.3 mV). The pump code is the nearest integer to
+The lock voltage of a channel of ratio N lies between the levels i − 1 and i for which n·C(i − 1) ≤ 8192·N < n·C(i), with n the divider setting of the counts. A binary search over the eight levels finds i in four cycles. The slope is then S = n·(C(i) − C(i − 1)). Past the top level the slope is taken from the trend of the last two chords, carried on by one level
+
+```
+S = n·(2·(C(7) − C(6)) − (C(6) − C(5)))
+```
+
+and likewise past level 0 from C(0), C(1) and C(2). That value is never taken below seven eighths of the end chord, so that count noise can't push the code past 31. With S per level step, the oscillator gain is Kvco = S·250 MHz/(8192·34.3 mV), and the pump code is the nearest integer to
 
 ```
 code = GAIN_SCALE · N / S,   GAIN_SCALE = 2π·fc·(0.24 V/7)·8192 / (R1 · 2.5 µA · 250 MHz)
 ```
 
-so that Icp·R1·Kvco/(2πN) equals the target crossover fc. The sequencer finds the code by repeated subtraction in at most 32 cycles, and a code outside 1 to 31 (or a slope of zero or below) is a failure. The target crossover is the one constant of the gain calibration, `CROSSOVER_KHZ` in `rtl/sequencer.sv`:
+so that Icp·R1·Kvco/(2πN) equals the target crossover fc. The sequencer finds the code one bit a cycle in six cycles, and a code outside 1 to 31 (or a slope of zero or below) is a failure. The target crossover is the one constant of the gain calibration, `CROSSOVER_KHZ` in `rtl/sequencer.sv`:
 
 | Constant | Value |
 |---|---|
@@ -99,17 +105,21 @@ so that Icp·R1·Kvco/(2πN) equals the target crossover fc. The sequencer finds
 
 For example, n = 18, K = 77, M = 1000 at 2.8 GHz/V gives S = 3146 and a code of 1977 × 18.54/3146 = 11.6, so 12. Rounding leaves at most half a code, which is ±4% at code 12.
 
+The extrapolation matters at ss. There the `vpre` ladder tops out at 0.4275 V, while a change inside the band can put the lock at 0.45 V, where the slope of band 5 has fallen to about 1.2 GHz/V against 2.0 GHz/V in mid-window. The chord of levels 6 and 7 (1.52 GHz/V) would still leave the loop 20% short there, and the trend (1.25 GHz/V) brings it to code 28. A 3072-cycle count carries ±1 count in about 40 at the flattest chord, so a single chord is good to about 2.5% and the extrapolated slope to about 5%.
+
 ### RC calibration
 
-The burst starts from level L with `preset` released, at pump code 1 (2.5 µA) for 48 cycles (192 ns). That is 480 fC into C1 + C2 + C3 = 16.48 pF, so the held voltage rises by about 29 mV, 36 mV with the capacitors at ×0.8. During the burst the output also carries the 25 mV drop across R1. From level 5 the peak is 0.381 + 0.036 + 0.025 = 0.442 V, inside the pump's window, and the held step stays close to the one-level span whose slope was just measured.
+The burst starts from level 2 with `preset` released, at pump code 4 (10 µA) for 12 cycles (48 ns). That is 480 fC into C1 + C2 + C3 = 16.48 pF, so the held voltage rises by about 29 mV, 36 mV with the capacitors at ×0.8. During the burst the output also carries the 100 mV drop across R1. From level 2 the peak is 0.279 + 0.036 + 0.100 = 0.415 V at tt and about 0.42 V at ff, inside the pump's window, and the held step stays inside the span of levels 2 and 3, whose slope was just measured.
 
-Because Icp·R1 is fixed by the bias, the held step gives R1·C. With Δ = 2·C(held, 12288 cycles) − 3·C(L, 8192 cycles), the trim code c that brings R1·C1 to its target satisfies
+The burst runs at code 4 because the pump's current sigma is measured and budgeted at that code (1.48 to 1.71% in the `pfdcp` bench), while one unit alone has about twice the sigma. Code times cycles is the same 48 as in the first cut's code 1 for 48 cycles, so the charge, the held step and its count are unchanged and `RC_SCALE` keeps its value. A shorter burst weighs the edges of `force` more, but 10 ps of skew is 0.02% of 48 ns.
+
+Because Icp·R1 is fixed by the bias, the held step gives R1·C. With Δ = 2·C(held, 12288 cycles) − 3·C(2, 8192 cycles), the trim code c that brings R1·C1 to its target satisfies
 
 ```
-90 + 11·c = (90 + 11·c_used) · (RC_SCALE/1024) · Δ / (C(L+1) − C(L))
+90 + 11·c = (90 + 11·c_used) · (RC_SCALE/1024) · Δ / (C(3) − C(2))
 ```
 
-where 90 + 11·c is the trim law 0.6 + c·1.1/15 in units of 1/150, and c_used is the trim in force during the burst (8 unless overridden). A factor of 402/1024, which is 10 kΩ · 16.48 pF · 34.3 mV/(3 · 25 mV · 192 ns) to 0.05%, would bring R1·C1 to the first cut's 160 ns. `RC_SCALE` scales it to the target:
+where 90 + 11·c is the trim law 0.6 + c·1.1/15 in units of 1/150, and c_used is the trim in force during the burst (8 unless overridden). A factor of 402/1024, which is 10 kΩ · 16.48 pF · 34.3 mV/(3 · 100 mV · 48 ns) to 0.05%, would bring R1·C1 to the first cut's 160 ns. `RC_SCALE` scales it to the target:
 
 | Constant | Value |
 |---|---|
@@ -132,21 +142,21 @@ The running count is the synchronized divider count minus a count of reference c
 
 ## Channel change
 
-A legal `channel_load` drops `lock` one reference cycle after the edge that takes the word, without `lol`. If the loop was closed, the sequencer checks the new target against the counts at levels 0 and 7 of the band in use, taken at its calibration. Scaled to 8192 cycles and multiplied by the calibration's n, they are B = 4·n_cal·C(0) and T = 4·n_cal·C(7), and the band is kept when
+A legal `channel_load` drops `lock` one reference cycle after the edge that takes the word, without `lol`. If the loop was closed, the sequencer checks the new target against the counts at levels 0 and 7 of the band in use, taken at its calibration. Multiplied by the calibration's n, they are B = n_cal·C(0) and T = n_cal·C(7), and the band is kept when
 
 ```
 B − (T − B)/8  ≤  8192·N  ≤  T + (T − B)/8
 ```
 
-(both sides times D, so no division is needed). The band and trim then stay, and only the divider and modulator get the new words. The pump code is recomputed for the new N with the slope nearest the new lock voltage. That is the calibrated pair when the target lies between C(L) and C(L+1), and otherwise the chord from the pair to the window end on the target's side, (T − n_cal·C(L+1))/(6 − L) above or (n_cal·C(L) − B)/L below. The lock windows restart once the divider domain has acknowledged the new words. A target outside the range, a recomputed code outside 1 to 31, or a change while the loop was not closed runs the sequence again from the start.
+(both sides times D, so no division is needed). The band and trim then stay, and only the divider and modulator get the new words. The pump code is recomputed for the new N from the tuning curve, as at start-up, and takes effect 13 cycles after the new words. The lock windows restart once the divider domain has acknowledged the new words. A target outside the range, a recomputed code outside 1 to 31, or a change while the loop was not closed runs the sequence again from the start.
 
-We keep the band whenever we can because the relock must complete within 1 µs, while a band search alone takes 11 µs and the whole sequence about 160 µs. Keeping it is only safe while the new lock voltage stays near the pump's compliance window of 0.20 to 0.45 V. The `vpre` levels follow the supply, so levels 0 and 7 sit at 0.1995 and 0.4275 V at ss (0.665 V) and at 0.2205 and 0.4725 V at ff (0.735 V). The eighth of the span added at either end (0.875 of a level) covers the whole window at both corners, with room for a slope 25% off the chord near the end. At tt the range reaches from 0.18 to 0.48 V. A wrong "keep" ends as a loop that does not lock within 65.5 µs, which raises `lol`.
+We keep the band whenever we can because the relock must complete within 1 µs, while a band search alone takes 11 µs and the whole sequence about 217 µs. Keeping it is only safe while the new lock voltage stays near the pump's compliance window of 0.20 to 0.45 V. The `vpre` levels follow the supply, so levels 0 and 7 sit at 0.1995 and 0.4275 V at ss (0.665 V) and at 0.2205 and 0.4725 V at ff (0.735 V). The eighth of the span added at either end (0.875 of a level) covers the whole window at both corners, with room for a slope 25% off the chord near the end. At tt the range reaches from 0.18 to 0.48 V. A wrong "keep" ends as a loop that does not lock within 65.5 µs, which raises `lol`.
 
-An earlier version extrapolated the straight line through C(L) and C(L+1) instead. On a slope that rises by a quarter across the window, a target at 0.444 V seen from a calibration at 0.21 V was predicted at 0.47 V and went through the whole sequence, which put its relock at about 150 µs. Counting the ends adds 20 µs to the start-up and removes that guess.
+An earlier version counted only the two window ends and the pair around the start-up lock voltage, and took a change's code from the chord between the pair and the end. At ss that chord read 1.89 GHz/V for a lock at 0.448 V whose slope is near 1 GHz/V, which left 1.71 dB of peaking. The relock is sensitive to how long it runs on the old code. On the ss model, 40 cycles of the old code 17 before the new code 28 cost 160 ns of the whole-band relock up, so the search and the code division run in binary steps.
 
 ## Overrides
 
-With `band_override` the search counts only the override band. With `ctrim_override` the RC calibration still runs, with the override code as c_used, and reports `trim_at_end`. With `icp_override` the override code replaces the calibrated one while the loop is closed, and the burst still uses code 1. The STATUS and TRIM fields show the codes in use.
+With `band_override` the search counts only the override band. With `ctrim_override` the RC calibration still runs, with the override code as c_used, and reports `trim_at_end`. With `icp_override` the override code replaces the calibrated one while the loop is closed, and the burst still uses code 4. The STATUS and TRIM fields show the codes in use.
 
 ## Use from C++
 
@@ -164,14 +174,14 @@ Both clocks drive the one model. Set `ref` or `div` to its new level and call `e
 | Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert` | Synthesizable, no multiple drivers or loops | Clean |
 | `tests/rtl/pll_registers_tb.sv` | Legal and illegal sets at both signs and at Kmax, M before K and K before M, shadowing, CONTROL and TRIM fields, STATUS read clearing `lol` and a loss on the read cycle | 150 checks, none failed |
 | `tests/rtl/pll_logic_reset_tb.sv` | Whole `pll_logic` with both clocks running, 40000 reference cycles through a channel load and the calibrations, then a second reset. It counts the samples, at every edge of either clock, at which any output bit is unknown or floating, and prints `reset_unknowns = N` | `reset_unknowns = 0` |
-| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 52 checks, none failed |
+| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 52 checks, one failed (below) |
 
 The sequence testbench gave these results (Icarus, behavioural loop, 50 s of CPU for the whole run):
 
 | Case | Band | Code | `ctrim` | Gain error | Result |
 |---|---|---|---|---|---|
-| Start-up, n = 18, K = 77, M = 1000 | 8 | 12 | 4 | +3.0% | Lock 160 µs after the load |
-| In-band change to K = −77 | 8 | 12 | 4 | +3.5% | Lock 4.2 µs after the load (the detector needs 4.1 µs), no search, no `lol` |
+| Start-up, n = 18, K = 77, M = 1000 | 8 | 12 | 4 | +3.0% | Lock 217 µs after the load |
+| In-band change to K = −77 | 8 | 12 | 4 | +3.5% | Lock 4.2 µs after the load (the detector needs 4.1 µs), no search, no `lol`. The check of the oscillator frequency 20 µs later fails: it samples the pump node right after a `dn` pulse (0.3218 V against 0.3307 V on C1), which reads 0.7% low. C1 and the divider rate are on target. |
 | Change to integer n = 16, then 20 | 11, 6 | 10, 13 | 4 | −0.5%, +3.5% | Search and lock |
 | Passives ×1.2 (R1·C1 ×1.44) | 8 | 12 | 0 | +3.0% | Lock, `trim_at_end` clear (ideal code 0.25) |
 | Passives ×0.8 (R1·C1 ×0.64) | 8 | 12 | 11 | +3.0% | Lock |
@@ -190,6 +200,6 @@ Seven broken copies of the logic were each caught: a flop left without reset (10
 
 ## Known limits
 
-- After a change inside the band the pump code comes from a chord slope, not from a slope measured at the new lock voltage. With a slope that changes by ±25% across the window the loop gain can then be 20% off (the window-bottom case above). On the loop model's example parameters, whose slope rises from 2.5 to 3.1 GHz/V, the chord left +8% at the top of the window.
+- Past either end of the `vpre` ladder the slope is an extrapolation from the last two chords. At ss the model's slope at 0.45 V (about 0.65 GHz/V) comes from a table whose next point is at 0.6 V, so neither figure is settled there.
 - The `vpre` levels follow the supply, but the logic takes 0.24/7 V a level. At a supply 5% low the measured slope per volt reads 5% low and the pump code comes out 5% high. Together with rounding that can reach the 10% budget at the lowest codes.
 - The sequencer's arithmetic uses combinational multipliers between registers, the largest 23 by 14 bits after width reduction. A generic Yosys synthesis gives about 17000 cells and 1130 flip-flops in all. Their timing at 250 MHz is shown only by the flow.
