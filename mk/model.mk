@@ -47,3 +47,13 @@ model-test: build/model/model_tests build/model/pllmodel
 	timeout 60 build/model/pllmodel trajectory tests/cases/model/example_tt.txt --channel 18:77 \
 	  --cycles 100 --step 30e-12 --step-cycle 2 --out build/model/trajectory_check.txt
 	test "$$(grep -vc '^#' build/model/trajectory_check.txt)" -eq 100
+
+# Relock against the size of the change, on the committed parameter files of each corner
+RELOCK_PARAMS = $(wildcard tests/cases/model/params_*.txt)
+
+.PHONY: relock-table
+relock-table: build/model/pllmodel
+	@mkdir -p build/model/relock
+	set -e; for params in $(RELOCK_PARAMS); do \
+	  build/model/pllmodel relock-sizes $$params | tee build/model/relock/$$(basename $$params .txt).log; \
+	done

@@ -432,11 +432,45 @@ int relock(const std::string& path, const Options& options) {
     return 0;
 }
 
+// Relock against the size of the change: from the bottom of the window up by a share of its
+// span and back, with the logic's own calibration as in the figures run
+int relock_sizes(const std::string& path, const Options& options) {
+    const Parameters params = read_parameters(path);
+    const double start = cpu_seconds();
+    const int band = static_cast<int>(options.number("band", nearest_band(params, 4.5e9)));
+    if (band < 0 || band >= Parameters::kBands) throw UsageError("--band takes 0 to 15");
+    const double low = Loop::kWindowLow + kRelockMargin, high = Loop::kWindowHigh - kRelockMargin;
+    const Channel bottom = channel_in_window(params, band, low, kModulus);
+    std::printf("# model run: pllmodel relock-sizes, corner %s, parameters %s, logic: %s, band %d\n",
+                params.corner.c_str(), path.c_str(), make_logic()->name().c_str(), band);
+    std::printf("# share of the window, change in MHz, relock up and down in ns (1 ps tolerance, "
+                "%.1f us run)\n", kRelockRunCycles / params.ref_hz * 1e6);
+
+    bool complete = true;
+    for (double share : {0.125, 0.25, 0.5, 0.75, 1.0}) {
+        const Channel top = channel_in_window(params, band, low + share * (high - low), kModulus);
+        const double up = relock_run(params, bottom, top, band);
+        const double down = relock_run(params, top, bottom, band);
+        complete &= up >= 0 && down >= 0;
+        std::printf("relock_size share %.3f change_mhz %.1f up_ns %.1f down_ns %.1f\n", share,
+                    (top.ratio() - bottom.ratio()) * params.ref_hz * 1e-6, up < 0 ? NAN : up * 1e9,
+                    down < 0 ? NAN : down * 1e9);
+        std::fflush(stdout);
+    }
+    std::printf("# cpu %.1f s\n", cpu_seconds() - start);
+    if (!complete) {
+        std::fprintf(stderr, "pllmodel: a change did not relock within the run\n");
+        return 1;
+    }
+    return 0;
+}
+
 void usage() {
     std::fprintf(stderr,
                  "usage: pllmodel figures PARAMS\n"
                  "       pllmodel trajectory PARAMS --channel N:K|N --out FILE [options]\n"
-                 "       pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T]\n");
+                 "       pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T]\n"
+                 "       pllmodel relock-sizes PARAMS [--band B]\n");
 }
 
 }  // namespace
@@ -451,6 +485,7 @@ int main(int argc, char** argv) {
         if (command == "figures" && argc == 3) return figures(argv[2]);
         if (command == "trajectory") return trajectory(argv[2], parse_options(argc, argv, 3));
         if (command == "relock") return relock(argv[2], parse_options(argc, argv, 3));
+        if (command == "relock-sizes") return relock_sizes(argv[2], parse_options(argc, argv, 3));
         usage();
         return 2;
     } catch (const ParameterError& e) {
