@@ -72,6 +72,10 @@ The set contains 4.0 GHz and 5.0 GHz, and the two channels that lock lowest and 
 
 This command repeats the relock measurement with the stand-in at fixed codes (by default the table codes of the old channel), and prints `relock_up_ns`, `relock_down_ns` and the bandwidth and peaking after each change. We use it to try the loop's levers on a corner's parameters. It takes under 2 s of CPU.
 
+### `pllmodel relock-sizes PARAMS [--band B]`
+
+This command gives the relock time against the size of the change. It starts at the bottom of the window (0.205 V) of the band nearest 4.5 GHz and changes up by 1/8, 1/4, 1/2, 3/4 and the whole of the window, then back down by the same step, each time with the Verilated logic and the measurement of `relock_ns`. It prints one `relock_size` line for each size and exits with an error if a change does not relock within the run. `make relock-table` runs it on every committed parameter file and keeps the logs in `build/model/relock/`.
+
 ### `pllmodel trajectory PARAMS --channel N:K|N --out FILE [options]`
 
 This command runs the closed loop from a given state for the closed-loop bench. It uses the stand-in controller at fixed codes (below), with the loop closed from the first cycle, and writes one row per reference cycle: the cycle, the reference edge time in seconds, the phase error (divider edge minus the nearest reference edge) in ps, and `vctrl` at the reference edge.
@@ -131,7 +135,7 @@ It then runs a 100-cycle trajectory with a step and checks that the file has a r
 
 ## Figures on the example parameters
 
-`pllmodel figures tests/cases/model/example_tt.txt` with the Verilated `pll_logic` takes about 20 s of CPU. These are figures of the test input, not of any corner. With the calibration targets of the logic (a 120 ns zero and a 7.0 MHz crossover) the channels of the set give 8.77 to 10.65 MHz of bandwidth and at most 1.28 dB of peaking, and the whole-band change in band 8 relocks in 852 ns up and 796 ns down. Before those targets (160 ns and 5.3 MHz) the same file gave 6.33 to 8.13 MHz, and the change down took 1060 ns while the change up was sent back to the band search.
+`pllmodel figures tests/cases/model/example_tt.txt` with the Verilated `pll_logic` takes about 27 s of CPU. These are figures of the test input, not of any corner. With the calibration of the logic (a 120 ns zero, a 7.0 MHz crossover and the slope between the two counted `vpre` levels around each channel's lock voltage) the channels of the set give 9.50 to 10.21 MHz of bandwidth and at most 1.21 dB of peaking, and the whole-band change in band 8 relocks in 836 ns up and 812 ns down. With the earlier targets (160 ns and 5.3 MHz) the same file gave 6.33 to 8.13 MHz, and the change down took 1060 ns while the change up was sent back to the band search.
 
 ## What sets the relock time
 
