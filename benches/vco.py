@@ -28,8 +28,14 @@ SUPPLY_RAMP = 100e-12
 # takes cheap steps through the bias start. Ramping every supply at once also
 # stopped the divider deck at ff with "timestep too small" in the bias core.
 RING_DELAY = 4e-9
+# The divider deck counts edges and times the start, neither of which the last
+# few mV of nring move, so its ring starts earlier.
+DIVIDER_RING_DELAY = 1.5e-9
 FIRST_SETTLE = 2.5e-9
 SEGMENT_SETTLE = 0.5e-9
+# A move of one or two codes settles within 0.03% after 0.3 ns (bands 0 to 14
+# at tt).
+BAND_SETTLE = 0.3e-9
 VCTRL_SETTLE = 0.6e-9
 EDGE = 20e-12
 CYCLES = 4
@@ -243,6 +249,8 @@ def _has_divider():
 
 
 def _ramp(delay=0.0, level="{vdd}"):
+    if delay <= 0:
+        return f"pwl(0 0 {SUPPLY_RAMP:.4e} {level})"
     return f"pwl(0 0 {delay:.4e} 0 {delay + SUPPLY_RAMP:.4e} {level})"
 
 
@@ -329,7 +337,8 @@ def estimate_ghz(band, corner_name):
 def segment_times(steps, start, corner_name):
     """Start, first measured instant and end of each segment of a walk through
     (band, vctrl) settings. The first segment also covers the ring's own start,
-    and a segment that moves vctrl waits for the drive to settle."""
+    a segment that moves vctrl waits for the drive to settle, and one that moves
+    the band by one or two codes waits less than a longer move."""
     if not steps:
         raise MeasureError("a walk needs at least one setting")
     times, begin = [], start
@@ -338,6 +347,8 @@ def segment_times(steps, start, corner_name):
             settle = FIRST_SETTLE
         elif vctrl != steps[k - 1][1]:
             settle = VCTRL_SETTLE
+        elif abs(band - steps[k - 1][0]) <= 2:
+            settle = BAND_SETTLE
         else:
             settle = SEGMENT_SETTLE
         end = begin + settle + (CYCLES + 1.2) / (estimate_ghz(band, corner_name) * 1e9)
@@ -450,11 +461,11 @@ def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
     vdd = spice.corner(corner_name)["vdd"]
     tag = _tag(0, VCTRL[-1])
     lines = (_reference(tag, bench_diode)
-             + _oscillator(tag, 0, VCTRL[-1], RING_DELAY, TOP_RATIO))
+             + _oscillator(tag, 0, VCTRL[-1], DIVIDER_RING_DELAY, TOP_RATIO))
     initial = f".ic v(vctrl_{tag})={VCTRL[-1]}\n"
     vectors = [f"v(clk_out_{tag})", f"v(outp_{tag})", f"v(outn_{tag})", f"v(clk_{tag})",
                f"v(divided_{tag})"]
-    ring_on = RING_DELAY + SUPPLY_RAMP
+    ring_on = DIVIDER_RING_DELAY + SUPPLY_RAMP
     tstop = ring_on + STARTUP_LIMIT + (DIVIDER_CYCLES + 1.3) * TOP_RATIO / (guess_ghz * 1e9)
     t, wave = _simulate(folder, corner_name, "divider", lines, vectors, tstop, initial,
                         max_step=DIVIDER_MAX_STEP)
@@ -475,10 +486,35 @@ def _cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def _run_parallel(jobs):
-    """Run the tuning decks two at a time, one ngspice each."""
+def run_tuning(folder, corner_name, bench_diode=False):
+    """{(band, vctrl): GHz}, supply powers and the divider's counts and start-up
+    time (None without the divider cells).
+
+    Six walks of eight bands, even and odd codes apart, each on its own die in its
+    own deck, two decks at a time. The divider deck follows once the top of the
+    window has given band 0's frequency."""
+    power_step = (POWER_BAND, VCTRL[1])
+    walks = [[(band, vctrl) for band in BANDS if band % 2 == parity]
+             for vctrl in reversed(VCTRL) for parity in (0, 1)]
+
+    def tuning(index):
+        results, power = run_walks(folder, corner_name, [walks[index]], f"tuning{index}",
+                                   bench_diode=bench_diode, power_step=power_step)
+        return dict(zip(walks[index], results[0])), power
+
+    frequencies, powers, divider = {}, None, None
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        return [future.result() for future in [pool.submit(*job) for job in jobs]]
+        futures = [pool.submit(tuning, index) for index in range(len(walks))]
+        for future in futures:
+            table, power = future.result()
+            frequencies.update(table)
+            powers = power or powers
+            if divider is None and (0, VCTRL[-1]) in table and _has_divider():
+                divider = pool.submit(run_divider, folder, corner_name,
+                                      table[(0, VCTRL[-1])], bench_diode)
+        if divider is not None:
+            divider = divider.result()
+    return frequencies, powers, divider
 
 
 def main():
@@ -490,24 +526,12 @@ def main():
     try:
         corner_name = spice.corner(args.corner)["name"]
         folder = _folder(args.corner)
-        # Six walks of eight bands, even and odd codes apart, so the walks take about
-        # equally long; a deck holds three, and the two decks run side by side.
-        walks = [[(band, vctrl) for band in BANDS if band % 2 == parity]
-                 for vctrl in VCTRL for parity in (0, 1)]
-        decks = [walks[0::2], walks[1::2]]
-        power_step = (POWER_BAND, VCTRL[1])
-        jobs = [(run_walks, folder, args.corner, deck, f"tuning{k}", None, FILTER_OHMS,
-                 args.bench_diode, power_step) for k, deck in enumerate(decks)]
-        frequencies, powers = {}, None
-        for deck, (results, power) in zip(decks, _run_parallel(jobs)):
-            for steps, ghz in zip(deck, results):
-                frequencies.update(zip(steps, ghz))
-            powers = power or powers
+        frequencies, powers, divider = run_tuning(folder, args.corner, args.bench_diode)
         table = {band: [frequencies[(band, vctrl)] for vctrl in VCTRL] for band in BANDS}
 
         errors = 0
-        if _has_divider():
-            counts, start = run_divider(folder, args.corner, table[0][-1], args.bench_diode)
+        if divider is not None:
+            counts, start = divider
             if len(counts) < DIVIDER_CYCLES:
                 errors += DIVIDER_CYCLES
             errors += int(np.sum(counts != TOP_RATIO))

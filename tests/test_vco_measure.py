@@ -355,6 +355,28 @@ def test_segments_are_longer_for_slower_bands_and_vctrl_steps():
         vco.segment_times([], 0.0, "tt")
 
 
+def test_short_band_moves_wait_less_than_longer_moves():
+    steps = [(0, 0.2), (1, 0.2), (3, 0.2), (6, 0.2), (4, 0.2), (4, 0.45)]
+    waits = [measure - begin for begin, measure, _ in vco.segment_times(steps, 0.0, "tt")]
+    assert vco.BAND_SETTLE < vco.SEGMENT_SETTLE
+    assert waits[1] == pytest.approx(vco.BAND_SETTLE)
+    assert waits[2] == pytest.approx(vco.BAND_SETTLE)
+    assert waits[3] == pytest.approx(vco.SEGMENT_SETTLE)
+    assert waits[4] == pytest.approx(vco.BAND_SETTLE)
+    assert waits[5] == pytest.approx(vco.VCTRL_SETTLE)
+
+
+@pytest.mark.parametrize("delay", [0.0, 1.5e-9, 4e-9])
+def test_supplies_ramp_up_from_zero(delay):
+    points = vco._ramp(delay)[len("pwl("):-1].split()
+    times = [float(x) for x in points[0::2]]
+    levels = points[1::2]
+    assert times[0] == 0.0 and levels[0] == "0"
+    assert all(b > a for a, b in zip(times[:-1], times[1:]))
+    assert levels[-1] == "{vdd}"
+    assert times[-1] == pytest.approx(delay + vco.SUPPLY_RAMP)
+
+
 def test_spread_known_answer_and_broken_input():
     assert vco_mismatch.spread_pct([99.0, 101.0]) == pytest.approx(100 * math.sqrt(2) / 100)
     assert vco_mismatch.spread_pct([1.0, 1.0, 1.0]) == 0.0
@@ -362,3 +384,43 @@ def test_spread_known_answer_and_broken_input():
         vco_mismatch.spread_pct([1.0])
     with pytest.raises(vco.MeasureError):
         vco_mismatch.spread_pct([1.0, float("nan")])
+
+
+def test_walk_waits_by_the_size_of_each_move():
+    steps = [(15, 0.20), (1, 0.20), (2, 0.20), (2, 0.45), (1, 0.45), (0, 0.45)]
+    times = vco_mismatch.walk_times(steps, 4.1e-9, "tt")
+    waits = [measure - begin for begin, measure, _ in times]
+    assert times[0][0] == 4.1e-9
+    assert all(a[2] == b[0] for a, b in zip(times[:-1], times[1:]))
+    assert waits == pytest.approx([vco.FIRST_SETTLE, vco_mismatch.FAR_SETTLE,
+                                   vco_mismatch.NEAR_SETTLE, vco_mismatch.VCTRL_SETTLE,
+                                   vco_mismatch.NEAR_SETTLE, vco_mismatch.NEAR_SETTLE])
+    assert vco_mismatch.NEAR_SETTLE < vco_mismatch.FAR_SETTLE
+    with pytest.raises(vco.MeasureError):
+        vco_mismatch.walk_times([], 0.0, "tt")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_walk_windows_hold_two_cycles_of_a_slow_die(corner):
+    steps = vco_mismatch.schedule(1)
+    times = vco_mismatch.walk_times(steps, 0.0, corner)
+    for (band, _), (_, measure, end) in zip(steps, times):
+        period = 1 / (vco.estimate_ghz(band, corner) * 1e9)
+        # First edge up to one period late, then two whole periods.
+        assert end - measure >= (vco_mismatch.CYCLES + 1) * period
+        assert end - measure < (vco.CYCLES + 1) * period
+
+
+def test_walk_windows_read_a_known_ring_and_reject_a_slow_one():
+    steps = vco_mismatch.schedule(1)
+    times = vco_mismatch.walk_times(steps, 0.0, "tt")
+    periods = [1 / (1.1 * vco.estimate_ghz(band, "tt") * 1e9) for band, _ in steps]
+    rises = np.concatenate([begin + period * np.arange(1, int((end - begin) / period) + 1)
+                            for (begin, _, end), period in zip(times, periods)])
+    result = vco.segment_frequencies(rises, times, vco_mismatch.CYCLES)
+    assert result == pytest.approx([1 / p for p in periods], rel=1e-9)
+    slow = [2 * p for p in periods]
+    rises = np.concatenate([begin + period * np.arange(1, int((end - begin) / period) + 1)
+                            for (begin, _, end), period in zip(times, slow)])
+    with pytest.raises(vco.MeasureError):
+        vco.segment_frequencies(rises, times, vco_mismatch.CYCLES)
