@@ -1,6 +1,8 @@
 """Block measurements at one corner for the loop model, and its parameter file."""
 
+import argparse
 import concurrent.futures
+import datetime
 import math
 import os
 import re
@@ -16,8 +18,10 @@ EDGE = 20e-12
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 KIT_DRIVER = "INVx2_ASAP7_75t_R"
 
-BIAS_RAMP = 100e-9
-BIAS_SETTLED = 700e-9
+# The pump decks' bias stops at ff with a timestep too small in its core (xbias.pcore_a_1)
+# some 60 ns after a 30 ns ramp, and starts from 50 ns.
+BIAS_RAMP = 50e-9
+BIAS_SETTLED = 400e-9
 BIAS_LEVEL_TIME = 150e-9
 BIAS_STEP = 1e-9
 BIAS_TOLERANCE = 1e-4
@@ -40,8 +44,8 @@ VCTRL_LEVELS = (0.10, 0.20, 0.225, 0.25, 0.40, 0.425, 0.45, 0.60)
 VCTRL_ORDER = tuple(sorted(VCTRL_LEVELS, reverse=True))
 LEVEL_STEP = 0.05
 RING_RAMP = 100e-12
-RING_FIRST_SETTLE = 2.0e-9
-LEVEL_SETTLE = 0.3e-9
+RING_FIRST_SETTLE = 1.2e-9
+LEVEL_SETTLE = 0.2e-9
 LEVEL_MEASURE = 0.7e-9
 LEVEL_SLEW = 20e-12
 RING_MAX_STEP = 2e-12
@@ -50,28 +54,38 @@ CLOCK_LOAD = "20f"
 DIVIDER_P = 2
 DELAY_BAND = 8
 TWIN = "twin8"
+RING_TIMING = (VCTRL_ORDER, RING_FIRST_SETTLE, LEVEL_SETTLE)
+TWIN_TIMING = ((0.60, 0.45, 0.25, 0.10), RING_FIRST_SETTLE, LEVEL_SETTLE)
 TWIN_LIMIT = 5e-4
 WORKERS = 2
 
 PUMP_CODES = (1, 8, 31)
 PUMP_CODES_PER_DECK = 3
 PUMP_STEP_AMPS = 2.5e-6
-# Out holds inside the window while everything powers up, and that first level is not
-# measured, because the up current only starts 500 ns after the supply ramp. Out then
-# steps outward. The up side's loop rails at both ends and takes 200 to 300 ns to come
-# back, so the levels after a rail get longer holds. Out moves between levels in 30 ns
-# ramps, because a 1 ns step of 0.45 V stops the run with a timestep too small in the
-# bias core (xbias.pcore_a_1).
-PUMP_SEQUENCE = ((0.30, 700e-9), (0.35, 100e-9), (0.40, 100e-9), (0.45, 100e-9),
-                 (0.50, 150e-9), (0.60, 300e-9), (None, 150e-9), (0.30, 350e-9),
-                 (0.25, 100e-9), (0.20, 100e-9), (0.15, 300e-9), (0.10, 200e-9),
-                 (0.0, 450e-9))
+# The pumps' supply ramps once the bias has settled, and the preset probes start after
+# that. Ramped together with the bias, the pumps stop the run at ff with a timestep too
+# small in the bias core (xbias.pcore_a_1).
+PUMP_SUPPLY_START = 250e-9
+PUMP_PROBE_START = PUMP_SUPPLY_START + 60e-9
+# Out holds at 0.30 V while the pumps power up. Their up loops start some 100 ns after their
+# supply and pull nbias up by about 2.5 mV, and with eight pumps on the bias block nbias is
+# back only some 350 ns after the supply ramp. Out then steps outward, to 0 V in one deck
+# and to the supply in the other. Each deck ends at its rail, because at ff a run stops
+# with a timestep too small in the bias core when the up side's loop comes back from the
+# supply rail (its current overshoots to about twice its value). The levels next to
+# a rail get longer holds. Out moves between levels in 30 ns ramps, because a 1 ns step
+# of 0.45 V also stops the run in the bias core.
+PUMP_PASSES = (("down", ((0.30, 700e-9), (0.25, 100e-9), (0.20, 100e-9), (0.15, 300e-9),
+                         (0.10, 200e-9), (0.0, 450e-9))),
+               ("up", ((0.30, 700e-9), (0.35, 100e-9), (0.40, 100e-9), (0.45, 100e-9),
+                       (0.50, 150e-9), (0.60, 300e-9), (None, 150e-9))))
 PUMP_LEVEL_EDGE = 30e-9
 PUMP_MAX_STEP = BIAS_STEP
 PUMP_SAMPLE_BEFORE = 1e-9
 PUMP_SETTLE_CHECK = 30e-9
 PUMP_SETTLE_LIMIT = 2e-3
 PUMP_WINDOW = (0.20, 0.45)
+PUMP_TWIN_LIMIT = 2e-3
 # Below the window the up current creeps for microseconds once its loop has railed (at
 # 0 V still 1.2% in 30 ns after 450 ns), so there a level counts as settled at 2%.
 PUMP_EDGE_SETTLE_LIMIT = 2e-2
@@ -385,19 +399,21 @@ def fit_filter(hertz, impedance, transfer):
 
 # oscillator and divider
 
-def ring_schedule():
-    """(start of measurement, end) of each vctrl level in VCTRL_ORDER, and the PWL of vctrl.
+def ring_schedule(timing=RING_TIMING):
+    """(start of measurement, end) of each vctrl level, and the PWL of vctrl, for a timing
+    of (levels in their order, first settling time, settling time a LEVEL_STEP).
 
     The ring powers up at the top level, where its bias leg carries the most current
     and settles fastest, and larger steps get a longer settling time."""
+    order, first, settle = timing
     windows = []
-    points = [(0.0, VCTRL_ORDER[0])]
-    start = RING_FIRST_SETTLE
-    for index, volts in enumerate(VCTRL_ORDER):
+    points = [(0.0, order[0])]
+    start = first
+    for index, volts in enumerate(order):
         if index:
-            previous = VCTRL_ORDER[index - 1]
+            previous = order[index - 1]
             points += [(start, previous), (start + LEVEL_SLEW, volts)]
-            begin = start + LEVEL_SETTLE * max(1.0, abs(volts - previous) / LEVEL_STEP)
+            begin = start + settle * max(1.0, abs(volts - previous) / LEVEL_STEP)
         else:
             begin = start
         windows.append((begin, begin + LEVEL_MEASURE))
@@ -405,17 +421,23 @@ def ring_schedule():
     return windows, points, start
 
 
-def oscillator_deck(preamble, state, rings):
-    """Rings on one bias block, each with both buffers, listed as (name, band, whole divider).
+def oscillator_deck(preamble, state, rings, bias=False, timing=RING_TIMING):
+    """Rings listed as (name, band, whole divider), on nring held at the bias state, or on
+    a bias block of their own.
 
     A ring without the whole divider drives the divider's first cell alone, which is all
     that its buffer sees; the later cells cost twice the ring and load only that cell."""
-    windows, points, stop = ring_schedule()
+    windows, points, stop = ring_schedule(timing)
     ramp = f"PWL(0 0 {RING_RAMP:.3e} {{vdd}})"
     lines = [f"* blocks oscillator, rings {', '.join(name for name, _, _ in rings)}", preamble,
              "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}", f"Vdd_ring vdd_ring 0 {ramp}",
-             f"Vvctrl vctrl 0 {_pwl([(t, f'{v:.4f}') for t, v in points])}",
-             "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
+             f"Vvctrl vctrl 0 {_pwl([(t, f'{v:.4f}') for t, v in points])}"]
+    if bias:
+        lines.append("Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias")
+    else:
+        # nring only drives gates, and inside the measurement windows the bias block's
+        # own output stays within a few uV of its state (band 8 runs on both to show it)
+        lines.append(f"Vnring nring 0 {state['nring']:.9f}")
     lines += [f"Vp{bit} p{bit} 0 {ramp if bit_on else 0}"
               for bit, bit_on in enumerate(_bits(DIVIDER_P, 4))]
     saves = []
@@ -437,10 +459,11 @@ Cdiv_load{name} div_load{name} 0 1f""")
         else:
             lines.append(f"""Xfirst{name} divclk{name} 0 0 first_mod{name} first_out{name} vdd_ring 0 div23_tspc
 Cfirst{name} first_out{name} 0 1f""")
-    lines.append(bias_nodeset(state))
+    if bias:
+        lines.append(bias_nodeset(state))
     lines.append(".option method=trap")
     deck_name = f"ring_{rings[0][0]}"
-    saves += [f"v({port})" for port in BIAS_PORTS]
+    saves += [f"v({port})" for port in BIAS_PORTS] if bias else ["v(nring)"]
     lines.append(_control(f"tran 0.5p {stop:.6e} 0 {RING_MAX_STEP:.3e}\n"
                           f"wrdata {deck_name}.txt {' '.join(saves)}", " ".join(saves)))
     return "\n".join(lines), deck_name, saves, stop
@@ -449,9 +472,10 @@ Cfirst{name} first_out{name} 0 1f""")
 def ring_groups():
     """One ring a deck, because rings side by side force every deck onto the edges of all.
 
-    Band 8 runs twice, once on the whole divider and once on its first cell like the rest."""
-    groups = [[(str(band), band, band == DELAY_BAND)] for band in BANDS]
-    return groups + [[(TWIN, DELAY_BAND, False)]]
+    Every band runs on the divider's first cell with nring held at the bias state. The
+    twin of band 8 runs on the whole divider and its own bias block, at TWIN_TIMING."""
+    groups = [[(str(band), band, False)] for band in BANDS]
+    return groups + [[(TWIN, DELAY_BAND, True)]]
 
 
 def level_frequency(rising, falling, begin, end):
@@ -487,9 +511,10 @@ def level_frequency(rising, falling, begin, end):
     return 1 / period, drift
 
 
-def oscillator_table(times, waves, names, vdd):
+def oscillator_table(times, waves, names, vdd, timing=RING_TIMING):
     """{name: [(vctrl, hertz)]} and the largest period change within a level."""
-    windows, _, _ = ring_schedule()
+    windows, _, _ = ring_schedule(timing)
+    order = timing[0]
     table = {}
     worst = 0.0
     for name in names:
@@ -497,7 +522,7 @@ def oscillator_table(times, waves, names, vdd):
         rising = _crossings(times, wave, vdd / 2, True)
         falling = _crossings(times, wave, vdd / 2, False)
         rows = []
-        for volts, (begin, end) in zip(VCTRL_ORDER, windows):
+        for volts, (begin, end) in zip(order, windows):
             hertz, drift = level_frequency(rising, falling, begin, end)
             rows.append((volts, hertz))
             worst = max(worst, abs(drift))
@@ -505,7 +530,7 @@ def oscillator_table(times, waves, names, vdd):
     return table, worst
 
 
-def divider_delay(times, waves, band, vdd):
+def divider_delay(times, waves, band, vdd, settled=TWIN_TIMING[1]):
     """Delay from the ring edge that completes a count to div rising, both buffers' worth included.
 
     The ring edge is the rising crossing of outp and outn before the divider clock edge
@@ -515,7 +540,7 @@ def divider_delay(times, waves, band, vdd):
                                         vdd / 2, vdd / 4)
 
     out = edges(f"v(div{band})")
-    out = out[out > RING_FIRST_SETTLE]
+    out = out[out > settled]
     if len(out) == 0:
         raise MeasureError(f"no divider edge after the ring of band {band} settled")
     stages = []
@@ -536,11 +561,10 @@ def divider_delay(times, waves, band, vdd):
 
 # charge pump and preset switch
 
-def pump_levels(vdd):
-    """(out, end of the level) in the order they are run, the power-up hold first; None in
-    PUMP_SEQUENCE is vdd."""
+def pump_levels(vdd, sequence):
+    """(out, end of the level) in the order they are run; None in a sequence is vdd."""
     levels, end = [], 0.0
-    for volts, hold in PUMP_SEQUENCE:
+    for volts, hold in sequence:
         end += hold
         levels.append((vdd if volts is None else volts, end))
     return levels
@@ -553,56 +577,62 @@ def pump_groups():
             for start in range(0, len(codes), PUMP_CODES_PER_DECK)]
 
 
-def pump_deck(preamble, codes, vdd, probes=False):
-    """Each code with up alone and dn alone while out steps through PUMP_SEQUENCE."""
-    levels = pump_levels(vdd)
-    points = [(0.0, 0.0), (BIAS_RAMP, levels[0][0])]
+def pump_deck(preamble, codes, vdd, sequence, name, probes=False):
+    """Each code with up alone and dn alone while out steps through the sequence."""
+    levels = pump_levels(vdd, sequence)
+    supply_up = PUMP_SUPPLY_START + BIAS_RAMP
+    points = [(0.0, 0.0), (PUMP_SUPPLY_START, 0.0), (supply_up, levels[0][0])]
     for (before, when), (volts, _) in zip(levels, levels[1:]):
         points += [(when, before), (when + PUMP_LEVEL_EDGE, volts)]
     stop = levels[-1][1]
     points.append((stop, levels[-1][0]))
     # The pumps power up with their own bias block here: an operating point with the
     # pumps in it does not converge, and uic can't carry the bias over from its own run.
-    lines = [f"* blocks pump currents, codes {', '.join(str(code) for code in codes)}",
-             preamble, f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
-             f"Vdd_pump vdd_pump 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
+    # The 10 GOhm shunt keeps the run going at ff while the pumps' supply ramps.
+    lines = [f"* blocks pump currents, codes {', '.join(str(code) for code in codes)}, "
+             f"out {name}", preamble, ".option rshunt=1e10",
+             f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
+             f"Vdd_pump vdd_pump 0 PWL(0 0 {PUMP_SUPPLY_START:.3e} 0 {supply_up:.3e} {{vdd}})",
              f"Vout out 0 {_pwl([(time, f'{volts:.6f}') for time, volts in points])}",
              "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
     saves = ["v(out)"]
     for held in ("up", "dn"):
         up, dn = (1, 0) if held == "up" else (0, 1)
         for code in codes:
-            name = f"{held}{code}"
+            label = f"{held}{code}"
             icp = " ".join("vdd_pump" if bit else "0" for bit in _bits(code, 5))
-            lines += [f"Vsense_{name} out out_{name} 0",
-                      f"Xpump_{name} {_level(up, 'vdd_pump')} {_level(1 - up, 'vdd_pump')} "
+            lines += [f"Vsense_{label} out out_{label} 0",
+                      f"Xpump_{label} {_level(up, 'vdd_pump')} {_level(1 - up, 'vdd_pump')} "
                       f"{_level(dn, 'vdd_pump')} {_level(1 - dn, 'vdd_pump')} 0 0 {icp} "
-                      f"nbias pbias vpre out_{name} vdd_pump 0 chargepump"]
-            saves.append(f"i(vsense_{name})")
+                      f"nbias pbias vpre out_{label} vdd_pump 0 chargepump"]
+            saves.append(f"i(vsense_{label})")
     if probes:
         # two preset probes with opposite currents, so vpre carries none
         for sign, label in ((1, "plus"), (-1, "minus")):
-            lines += [f"Iprobe_{label} 0 preset_{label} PWL(0 0 1n {sign * PRESET_PROBE:.3e})",
+            probe = _pwl([(0.0, 0), (PUMP_PROBE_START, 0),
+                          (PUMP_PROBE_START + 10e-9, f"{sign * PRESET_PROBE:.3e}")])
+            lines += [f"Iprobe_{label} 0 preset_{label} {probe}",
                       f"Xpreset_{label} 0 vdd_pump 0 vdd_pump vdd_pump 0 0 0 0 0 0 nbias pbias "
                       f"vpre preset_{label} vdd_pump 0 chargepump"]
         saves += ["v(preset_plus)", "v(preset_minus)"]
     lines.append(".option method=trap")
     saves += [f"v({port})" for port in BIAS_PORTS]
+    deck_name = f"pump_{name}"
     lines.append(_control(f"tran 10p {stop:.6e} 0 {PUMP_MAX_STEP:.3e} uic\n"
-                          f"wrdata pump_{codes[0]}.txt {' '.join(saves)}", " ".join(saves)))
-    return "\n".join(lines), f"pump_{codes[0]}", saves, stop
+                          f"wrdata {deck_name}.txt {' '.join(saves)}", " ".join(saves)))
+    return "\n".join(lines), deck_name, saves, stop
 
 
-def pump_table(times, waves, codes, vdd):
+def pump_table(times, waves, codes, vdd, sequence):
     """{code: [(vout, up amps, down amps)]} from the end of every out level, sorted by out.
 
     i(Vsense) is the current from the out source into the pump's out. A level whose
     current still moves over its last PUMP_SETTLE_CHECK fails the table."""
-    levels = pump_levels(vdd)
+    levels = pump_levels(vdd, sequence)
     if times[-1] < levels[-1][1] * 0.999:
         raise MeasureError(f"pump run ended at {times[-1]:.4e} s")
-    volts = numpy.array([level for level, _ in levels[1:]])
-    samples = numpy.array([end for _, end in levels[1:]]) - PUMP_SAMPLE_BEFORE
+    volts = numpy.array([level for level, _ in levels])
+    samples = numpy.array([end for _, end in levels]) - PUMP_SAMPLE_BEFORE
     order = numpy.argsort(volts)
     inside = (volts >= PUMP_WINDOW[0] - 1e-9) & (volts <= PUMP_WINDOW[1] + 1e-9)
     limits = numpy.where(inside, PUMP_SETTLE_LIMIT, PUMP_EDGE_SETTLE_LIMIT)
@@ -627,10 +657,30 @@ def pump_table(times, waves, codes, vdd):
     return table
 
 
-def preset_ohms(times, waves, vdd):
-    """Resistance of the preset gate from the two probes at the end of the first measured
-    level."""
-    sample = pump_levels(vdd)[1][1] - PUMP_SAMPLE_BEFORE
+def merge_pump_tables(tables):
+    """One table from the pump decks; a level that two decks measure must agree, and the
+    first deck's value is kept."""
+    merged = {}
+    for table in tables:
+        for code, rows in table.items():
+            known = {row[0]: row for row in merged.get(code, [])}
+            for row in rows:
+                if row[0] in known:
+                    floor = code * PUMP_STEP_AMPS
+                    for first, second in zip(known[row[0]][1:], row[1:]):
+                        if abs(first - second) > PUMP_TWIN_LIMIT * max(abs(first), floor):
+                            raise MeasureError(f"pump code {code} at {row[0]:.3f} V: "
+                                               f"{first:.4e} A in one deck, {second:.4e} A "
+                                               "in another")
+                else:
+                    known[row[0]] = row
+            merged[code] = sorted(known.values())
+    return merged
+
+
+def preset_ohms(times, waves, vdd, sequence):
+    """Resistance of the preset gate from the two probes at the end of the first level."""
+    sample = pump_levels(vdd, sequence)[0][1] - PUMP_SAMPLE_BEFORE
     plus, minus = (float(numpy.interp(sample, times, waves[f"v(preset_{label})"]))
                    for label in ("plus", "minus"))
     ohms = (plus - minus) / (2 * PRESET_PROBE)
@@ -907,14 +957,17 @@ def characterise(folder, corner_name=None, log=print):
     def ring_task(index, rings):
         def task():
             subfolder = os.path.join(folder, f"ring{index}")
-            deck, name, saves, stop = oscillator_deck(preamble, state, rings)
+            whole = any(whole for _, _, whole in rings)
+            timing = TWIN_TIMING if whole else RING_TIMING
+            deck, name, saves, stop = oscillator_deck(preamble, state, rings, whole, timing)
             run(name, deck, subfolder)
             wave = loopmeasure.read_table(os.path.join(subfolder, f"{name}.txt"),
                                           ["time"] + saves)
             if wave["time"][-1] < stop * 0.999:
                 raise spice.SimulationError(f"{name} ended at {wave['time'][-1]:.4e} s")
-            check_bias(wave["time"], wave, state, name, RING_FIRST_SETTLE)
-            waves[index] = (wave, rings)
+            if whole:
+                check_bias(wave["time"], wave, state, name, timing[1])
+            waves[index] = (wave, rings, timing)
         return task
 
     # filter, pump and detector
@@ -931,27 +984,28 @@ def characterise(folder, corner_name=None, log=print):
         log(f"# filter fit error at most {worst * 100:.3f}%")
         record["filter"] = fitted
 
-    pump_rows = {}
+    pump_tables = {}
 
-    def pump_task(index, codes):
+    def pump_task(index, codes, name, sequence):
         def task():
             subfolder = os.path.join(folder, f"pump{index}")
-            deck, name, saves, stop = pump_deck(preamble, codes, vdd, probes=index == 0)
-            run(name, deck, subfolder)
-            wave = loopmeasure.read_table(os.path.join(subfolder, f"{name}.txt"),
+            deck, deck_name, saves, stop = pump_deck(preamble, codes, vdd, sequence, name,
+                                                     probes=index == 0)
+            run(deck_name, deck, subfolder)
+            wave = loopmeasure.read_table(os.path.join(subfolder, f"{deck_name}.txt"),
                                           ["time"] + saves)
             if wave["time"][-1] < stop * 0.999:
-                raise spice.SimulationError(f"{name} ended at {wave['time'][-1]:.4e} s")
+                raise spice.SimulationError(f"{deck_name} ended at {wave['time'][-1]:.4e} s")
             # Several pumps on one bias block pull nbias by a few mV while their loops
             # recover from a rail, so the bias is checked where the currents are sampled.
-            samples = [end - PUMP_SAMPLE_BEFORE for _, end in pump_levels(vdd)[1:]]
+            samples = [end - PUMP_SAMPLE_BEFORE for _, end in pump_levels(vdd, sequence)]
             sampled = {f"v({port})": numpy.interp(samples, wave["time"], wave[f"v({port})"])
                        for port in ("nbias", "pbias")}
-            check_bias(samples, sampled, state, name, samples[0], PUMP_BIAS_HOLD,
+            check_bias(samples, sampled, state, deck_name, samples[0], PUMP_BIAS_HOLD,
                        ("nbias", "pbias"))
-            pump_rows.update(pump_table(wave["time"], wave, codes, vdd))
+            pump_tables[index] = pump_table(wave["time"], wave, codes, vdd, sequence)
             if index == 0:
-                record["preset_ohms"] = preset_ohms(wave["time"], wave, vdd)
+                record["preset_ohms"] = preset_ohms(wave["time"], wave, vdd, sequence)
                 log(f"# preset gate {record['preset_ohms']:.1f} Ohm")
         return task
 
@@ -968,11 +1022,14 @@ def characterise(folder, corner_name=None, log=print):
     # the pump decks are the longest, so they start first
     groups = ring_groups()
     rings = [ring_task(index, group) for index, group in enumerate(groups)]
-    pumps = [pump_task(index, codes) for index, codes in enumerate(pump_groups())]
+    pump_runs = [(codes, name, sequence) for codes in pump_groups()
+                 for name, sequence in PUMP_PASSES]
+    pumps = [pump_task(index, *settings) for index, settings in enumerate(pump_runs)]
     stage(f"pump, filter, detector and {len(groups)} ring decks",
           pumps + [filter_task, pfd_task] + rings)
-    if len(pump_rows) == len(PUMP_CODES):
+    if len(pump_tables) == len(pump_runs):
         try:
+            pump_rows = merge_pump_tables(pump_tables[index] for index in sorted(pump_tables))
             check_pump(pump_rows, vdd)
             record["pump"] = dict(sorted(pump_rows.items()))
         except MeasureError as problem:
@@ -995,20 +1052,57 @@ def oscillator_record(waves, vdd, log):
     """The vco table and divider delay from the ring runs, with their settling checks."""
     table, result = {}, {}
     worst = 0.0
-    for _, (wave, rings) in sorted(waves.items()):
-        found, drift = oscillator_table(wave["time"], wave, [name for name, _, _ in rings], vdd)
+    for _, (wave, rings, timing) in sorted(waves.items()):
+        found, drift = oscillator_table(wave["time"], wave, [name for name, _, _ in rings], vdd,
+                                        timing)
         table.update(found)
         worst = max(worst, drift)
         for name, _, whole in rings:
             if whole:
-                result["divider_delay_s"] = divider_delay(wave["time"], wave, name, vdd)
+                result["divider_delay_s"] = divider_delay(wave["time"], wave, name, vdd,
+                                                          timing[1])
     log(f"# largest period change within a vctrl level {worst * 100:.3f}%")
     if worst > RING_SETTLE_LIMIT:
         raise MeasureError(f"oscillator still settling: {worst * 100:.3f}% within a level")
-    twin = max(abs(a[1] / b[1] - 1) for a, b in zip(table[TWIN], table[str(DELAY_BAND)]))
-    log(f"# band {DELAY_BAND} on the divider's first cell against the whole divider: "
+    single = dict(table[str(DELAY_BAND)])
+    missing = [volts for volts, _ in table[TWIN] if volts not in single]
+    if missing:
+        raise MeasureError(f"band {DELAY_BAND} has no level at {missing[0]:.3f} V for its twin")
+    twin = max(abs(hertz / single[volts] - 1) for volts, hertz in table[TWIN])
+    log(f"# band {DELAY_BAND} on the divider's first cell and held nring against the whole "
+        "divider and its own bias: "
         f"{twin * 100:.4f}% at most")
     if twin > TWIN_LIMIT:
-        raise MeasureError(f"the first cell alone moves band {DELAY_BAND} by {twin * 100:.3f}%")
+        raise MeasureError(f"band {DELAY_BAND} differs by {twin * 100:.3f}% from its twin")
     result["vco"] = {band: table[str(band)] for band in BANDS}
     return result
+
+
+def write_case(path, record):
+    """A parameter file for the model's test cases, with a first line that names its origin."""
+    text = format_parameters(record)
+    day = datetime.date.today().isoformat()
+    with open(path, "w") as out:
+        out.write(f"# Generated by benches/blocks.py at {record['corner']} (schematic) from the "
+                  f"analog netlists of {day}.\n" + text)
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Copy the model bench's parameter file of a corner into the test cases.")
+    parser.add_argument("corner")
+    parser.add_argument("--source", help="parameter file (default: the model bench's own)")
+    parser.add_argument("--output", help="case file (default: tests/cases/model/params_CORNER.txt)")
+    args = parser.parse_args()
+    source = args.source or os.path.join(spice.ROOT, "build/bench/model", args.corner, "params.txt")
+    output = args.output or os.path.join(spice.ROOT, "tests/cases/model",
+                                         f"params_{args.corner}.txt")
+    record = read_parameters(source)
+    if record["corner"] != args.corner:
+        raise MeasureError(f"{source} holds corner {record['corner']}, not {args.corner}")
+    write_case(output, record)
+    print(f"{output} written from {source}")
+
+
+if __name__ == "__main__":
+    main()

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -12,6 +13,8 @@ import spice  # noqa: E402
 
 MODEL = os.path.join(spice.ROOT, "build/model/pllmodel")
 MODEL_TIMEOUT = 600
+PICK = re.compile(r"^# ((?:integer )?n \d+(?: K -?\d+ M \d+)?) \(([0-9.]+) GHz\): band (\d+), "
+                  r"icp (\d+), ctrim (\d+), vctrl ([-0-9.]+) V, lock ([01])")
 
 
 def check_model(model=MODEL):
@@ -31,6 +34,34 @@ def run_model(params, model=MODEL):
     if not any(spice.FIGURE.match(line) for line in lines):
         raise spice.SimulationError("pllmodel printed no figures")
     return [line for line in lines if spice.FIGURE.match(line) or line.startswith("#")]
+
+
+def calibration_picks(lines):
+    """(channel, GHz, band, pump code, ctrim) of every locked run the model reports, in order.
+
+    A channel that the model calibrates twice (a cold start and a change inside the band)
+    is listed each time it picks other codes."""
+    picks = []
+    for line in lines:
+        match = PICK.match(line)
+        if match and match.group(7) == "1":
+            pick = (match.group(1), float(match.group(2)), *(int(match.group(index))
+                                                            for index in (3, 4, 5)))
+            if pick not in picks:
+                picks.append(pick)
+    if not picks:
+        raise spice.SimulationError("pllmodel reported no calibrated channel")
+    return picks
+
+
+def pick_summary(picks):
+    """Comment lines with the calibration's picks and the lowest and highest of each code."""
+    lines = [f"# calibration pick: {channel} ({ghz:.4f} GHz) band {band}, pump code {icp}, "
+             f"ctrim {ctrim}" for channel, ghz, band, icp, ctrim in picks]
+    for index, what in ((2, "bands"), (3, "pump codes"), (4, "ctrim codes")):
+        values = [pick[index] for pick in picks]
+        lines.append(f"# calibration picks {what} {min(values)} to {max(values)}")
+    return lines
 
 
 def main():
@@ -63,9 +94,12 @@ def main():
         return
 
     before = blocks.children_cpu()
-    for line in run_model(params):
+    lines = run_model(params)
+    for line in lines:
         log(line)
     model_seconds = blocks.children_cpu() - before
+    for line in pick_summary(calibration_picks(lines)):
+        log(line)
     log(f"# model run (pllmodel figures, {spec['name']}): {model_seconds:.1f} s of CPU")
     log(f"cpu_blocks_s = {measured:.1f}")
     log(f"cpu_model_s = {model_seconds:.1f}")

@@ -116,6 +116,61 @@ def test_oscillator_table_reads_each_level_in_order():
     assert drift < 1e-4
 
 
+def test_ring_decks_hold_nring_and_the_twin_has_its_own_bias():
+    state = {"nring": 0.345678912, "nbias": 0.37, "pbias": 0.29, "vpre": 0.21, "vdd": 0.7}
+    groups = blocks.ring_groups()
+    assert [rings[0][1] for rings in groups[:-1]] == list(blocks.BANDS)
+    assert not any(whole for rings in groups[:-1] for _, _, whole in rings)
+    assert groups[-1] == [(blocks.TWIN, blocks.DELAY_BAND, True)]
+    held, _, saves, stop = blocks.oscillator_deck("* preamble", state, groups[3])
+    assert "Vnring nring 0 0.345678912" in held
+    assert "Xbias" not in held and ".nodeset" not in held and saves[-1] == "v(nring)"
+    assert stop == pytest.approx(blocks.ring_schedule()[2])
+    own, _, saves, stop = blocks.oscillator_deck("* preamble", state, groups[-1], True,
+                                                 blocks.TWIN_TIMING)
+    assert "Xbias" in own and ".nodeset" in own and "Vnring" not in own
+    assert "v(nbias)" in saves and "v(xdivider" + blocks.TWIN + ".clk4)" in saves
+    assert stop == pytest.approx(blocks.ring_schedule(blocks.TWIN_TIMING)[2])
+
+
+def ring_record(twin_scale=1.0, twin_levels=blocks.TWIN_TIMING[0]):
+    """Ring runs whose band frequencies are made up; the twin runs at twin_scale."""
+    waves = {}
+    for index, rings in enumerate(blocks.ring_groups()):
+        name, band, whole = rings[0]
+        timing = (twin_levels, *blocks.TWIN_TIMING[1:]) if whole else blocks.RING_TIMING
+        order = timing[0]
+        windows, _, stop = blocks.ring_schedule(timing)
+        times = numpy.arange(0, stop, 0.5e-12)
+        scale = twin_scale if whole else 1.0
+        hertz = numpy.full_like(times, scale * (5e9 - 0.15e9 * band + 2e9 * order[0]))
+        for (begin, _), volts in zip(windows[1:], order[1:]):
+            hertz[times >= begin - blocks.LEVEL_SETTLE] = scale * (5e9 - 0.15e9 * band
+                                                                   + 2e9 * volts)
+        phase = numpy.concatenate(([0], numpy.cumsum(hertz[1:] * numpy.diff(times))))
+        wave = {"time": times, f"v(clk_out{name})": 0.35 + 0.35 * numpy.sin(2 * numpy.pi * phase)}
+        waves[index] = (wave, [(name, band, False)], timing)
+    return waves
+
+
+def test_oscillator_record_checks_the_twin_at_its_own_levels():
+    result = blocks.oscillator_record(ring_record(), 0.7, lambda line: None)
+    assert sorted(result["vco"]) == list(blocks.BANDS)
+    assert [volts for volts, _ in result["vco"][8]] == sorted(blocks.VCTRL_LEVELS)
+    assert result["vco"][8][0][1] == pytest.approx(4.0e9, rel=2e-4)
+
+
+@pytest.mark.parametrize("scale", [1.002, 0.998])
+def test_oscillator_record_refuses_a_twin_that_differs(scale):
+    with pytest.raises(blocks.MeasureError, match="twin"):
+        blocks.oscillator_record(ring_record(scale), 0.7, lambda line: None)
+
+
+def test_oscillator_record_refuses_a_twin_level_the_band_lacks():
+    with pytest.raises(blocks.MeasureError, match="twin"):
+        blocks.oscillator_record(ring_record(twin_levels=(0.6, 0.3)), 0.7, lambda line: None)
+
+
 def toggles(times, transitions, vdd):
     """A wave that starts low and changes level at each transition."""
     return square(times, transitions[0::2], transitions[1::2], vdd)
@@ -124,8 +179,8 @@ def toggles(times, transitions, vdd):
 @pytest.mark.parametrize("stage_delays", [(20e-12, 30e-12, 35e-12, 40e-12, 25e-12),
                                           (45e-12, 15e-12, 20e-12, 10e-12, 60e-12)])
 def test_divider_delay_follows_the_ripple(stage_delays):
-    _, _, stop = blocks.ring_schedule()
-    begin = blocks.RING_FIRST_SETTLE
+    _, _, stop = blocks.ring_schedule(blocks.TWIN_TIMING)
+    begin = blocks.TWIN_TIMING[1]
     times = numpy.arange(0, stop, 0.5e-12)
     clock = list(numpy.arange(0.1e-9, stop - 0.3e-9, 200e-12))
     waves = {"v(divclk8)": square(times, clock, [edge + 100e-12 for edge in clock], 0.7)}
@@ -146,11 +201,14 @@ def test_divider_delay_follows_the_ripple(stage_delays):
 
 # pump
 
-def pump_waves(vdd, settle=10e-9):
+DOWN, UP = (sequence for _, sequence in blocks.PUMP_PASSES)
+
+
+def pump_waves(vdd, sequence=DOWN, settle=10e-9):
     """Stepped run of a pump whose up current is 1.1 times its down current, 2.5 uA a code.
 
     Each current reaches the value of its level with a time constant of settle."""
-    levels = blocks.pump_levels(vdd)
+    levels = blocks.pump_levels(vdd, sequence)
     times = numpy.linspace(0, levels[-1][1], 40001)
     out = numpy.zeros_like(times)
     lag = numpy.zeros_like(times)
@@ -172,23 +230,52 @@ def pump_waves(vdd, settle=10e-9):
 
 def test_pump_levels_span_the_supply():
     for vdd in (0.665, 0.7, 0.735):
-        volts = sorted(level for level, _ in blocks.pump_levels(vdd)[1:])
+        volts = sorted(level for _, sequence in blocks.PUMP_PASSES
+                       for level, _ in blocks.pump_levels(vdd, sequence))
         assert volts[0] == 0 and volts[-1] == vdd
-        assert len(set(volts)) == len(volts)
+        assert volts.count(0.3) == len(blocks.PUMP_PASSES)
+        assert len(set(volts)) == len(volts) - len(blocks.PUMP_PASSES) + 1
         assert {0.2, 0.25, 0.3, 0.35, 0.4, 0.45} <= set(volts)
+
+
+def test_pump_passes_end_at_a_rail_and_never_come_back():
+    for _, sequence in blocks.PUMP_PASSES:
+        volts = [level for level, _ in blocks.pump_levels(0.7, sequence)]
+        steps = numpy.diff(volts)
+        assert numpy.all(steps > 0) or numpy.all(steps < 0)
+        assert volts[-1] in (0.0, 0.7)
 
 
 def test_pump_table_signs_and_points():
     times, waves = pump_waves(0.7)
-    table = blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+    down = blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
+    times_up, waves_up = pump_waves(0.7, UP)
+    up = blocks.pump_table(times_up, waves_up, blocks.PUMP_CODES, 0.7, UP)
+    table = blocks.merge_pump_tables([down, up])
     rows = table[8]
     assert [row[0] for row in rows] == sorted(row[0] for row in rows)
-    vout, up, down = next(row for row in rows if row[0] == 0.15)
-    assert up == pytest.approx(1.1 * 20e-6 * (1 - (0.15 / 0.7) ** 4), rel=1e-3)
-    assert down == pytest.approx(20e-6 * (0.5 + 0.15 / 0.7), rel=1e-3)
+    assert len(rows) == len(set(row[0] for row in rows))
+    vout, up_amps, down_amps = next(row for row in rows if row[0] == 0.15)
+    assert up_amps == pytest.approx(1.1 * 20e-6 * (1 - (0.15 / 0.7) ** 4), rel=1e-3)
+    assert down_amps == pytest.approx(20e-6 * (0.5 + 0.15 / 0.7), rel=1e-3)
+    vout, up_amps, down_amps = next(row for row in rows if row[0] == 0.6)
+    assert up_amps == pytest.approx(1.1 * 20e-6 * (1 - (0.6 / 0.7) ** 4), rel=1e-3)
     assert table[31][0][0] == 0 and table[31][-1][0] == pytest.approx(0.7)
-    assert blocks.preset_ohms(times, waves, 0.7) == pytest.approx(3000)
+    assert blocks.preset_ohms(times, waves, 0.7, DOWN) == pytest.approx(3000)
     blocks.check_pump(table, 0.7)
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_pump_decks_must_agree_where_they_overlap(first):
+    tables = []
+    for sequence in (DOWN, UP):
+        times, waves = pump_waves(0.7, sequence)
+        tables.append(blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, sequence))
+    vout, up_amps, down_amps = tables[first][8][0 if first == 1 else -1]
+    assert vout == 0.3
+    tables[first][8][0 if first == 1 else -1] = (vout, up_amps * 1.01, down_amps)
+    with pytest.raises(blocks.MeasureError, match="0.300 V"):
+        blocks.merge_pump_tables(tables)
 
 
 def test_pump_table_needs_the_whole_run():
@@ -196,37 +283,37 @@ def test_pump_table_needs_the_whole_run():
     keep = times < times[-1] * 0.9
     with pytest.raises(blocks.MeasureError):
         blocks.pump_table(times[keep], {key: value[keep] for key, value in waves.items()},
-                          blocks.PUMP_CODES, 0.7)
+                          blocks.PUMP_CODES, 0.7, DOWN)
 
 
 def test_pump_table_refuses_a_pump_still_settling():
     times, waves = pump_waves(0.7, settle=60e-9)
     with pytest.raises(blocks.MeasureError, match="still settling"):
-        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
 
 
-@pytest.mark.parametrize("volts, passes", [(0.10, True), (0.30, False)])
+@pytest.mark.parametrize("volts, passes", [(0.10, True), (0.25, False)])
 def test_pump_settling_is_looser_below_the_window(volts, passes):
     times, waves = pump_waves(0.7)
-    start, end = next((previous[1], level[1]) for previous, level in
-                      zip(blocks.pump_levels(0.7), blocks.pump_levels(0.7)[1:])
+    levels = blocks.pump_levels(0.7, DOWN)
+    start, end = next((previous[1], level[1]) for previous, level in zip(levels, levels[1:])
                       if level[0] == volts)
     inside = (times >= start) & (times <= end)
     # a creep of 1% of the code's current in 30 ns
     creep = 0.01 / 30e-9 * 20e-6 * (times - start)
     waves["i(vsense_dn8)"] = waves["i(vsense_dn8)"] + numpy.where(inside, creep, 0)
     if passes:
-        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
     else:
-        with pytest.raises(blocks.MeasureError, match="0.300 V"):
-            blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+        with pytest.raises(blocks.MeasureError, match="0.250 V"):
+            blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
 
 
 def test_pump_table_refuses_a_missing_code():
     times, waves = pump_waves(0.7)
     del waves["i(vsense_dn8)"]
     with pytest.raises(KeyError):
-        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7)
+        blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
 
 
 def test_preset_probes_must_give_a_resistance():
@@ -234,17 +321,27 @@ def test_preset_probes_must_give_a_resistance():
     waves["v(preset_plus)"], waves["v(preset_minus)"] = (waves["v(preset_minus)"],
                                                          waves["v(preset_plus)"])
     with pytest.raises(blocks.MeasureError):
-        blocks.preset_ohms(times, waves, 0.7)
+        blocks.preset_ohms(times, waves, 0.7, DOWN)
 
 
 def test_pump_deck_steps_out_through_every_level():
-    deck, name, saves, stop = blocks.pump_deck("* preamble", [1, 8], 0.7, probes=True)
-    assert name == "pump_1" and stop == pytest.approx(blocks.pump_levels(0.7)[-1][1])
+    deck, name, saves, stop = blocks.pump_deck("* preamble", [1, 8], 0.7, UP, "up", probes=True)
+    assert name == "pump_up" and stop == pytest.approx(blocks.pump_levels(0.7, UP)[-1][1])
     assert "i(vsense_up8)" in saves and "i(vsense_dn1)" in saves
     assert "v(preset_plus)" in saves and " uic" in deck
     assert deck.count("chargepump") == 6
     assert sorted(blocks.pump_groups()[0] + sum(blocks.pump_groups()[1:], [])) == \
         sorted(blocks.PUMP_CODES)
+
+
+def test_pump_supply_and_probes_start_after_the_bias():
+    deck, _, _, _ = blocks.pump_deck("* preamble", [1], 0.7, DOWN, "down", probes=True)
+    supply = next(line for line in deck.splitlines() if line.startswith("Vdd_pump"))
+    assert f"{blocks.PUMP_SUPPLY_START:.3e} 0 " in supply
+    assert blocks.PUMP_SUPPLY_START >= 200e-9 and blocks.BIAS_RAMP >= 30e-9
+    probe = next(line for line in deck.splitlines() if line.startswith("Iprobe_plus"))
+    assert f"{blocks.PUMP_PROBE_START:.6e} 0 " in probe
+    assert blocks.PUMP_PROBE_START > blocks.PUMP_SUPPLY_START + blocks.BIAS_RAMP
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -364,6 +461,16 @@ def test_parameter_reader_refuses_garbled_files(tmp_path, change):
         blocks.read_parameters(str(path))
 
 
+def test_case_file_names_its_generator_and_reads_back(tmp_path):
+    case, plain = tmp_path / "params_case.txt", tmp_path / "params.txt"
+    blocks.write_case(str(case), record())
+    blocks.write_parameters(str(plain), record())
+    lines = case.read_text().splitlines()
+    assert lines[0].startswith("# Generated by benches/blocks.py at ")
+    assert lines[1:] == plain.read_text().splitlines()
+    assert blocks.read_parameters(str(case)) == blocks.read_parameters(str(plain))
+
+
 def test_parameter_reader_refuses_missing_and_truncated_files(tmp_path):
     with pytest.raises(blocks.MeasureError):
         blocks.read_parameters(str(tmp_path / "absent.txt"))
@@ -445,3 +552,33 @@ def test_model_failures_fail(tmp_path, body):
 def test_missing_model_fails(tmp_path):
     with pytest.raises(model.spice.SimulationError):
         model.run_model("params.txt", str(tmp_path / "absent"))
+
+
+MODEL_LOG = """# cold start on integer n 17 locks at 0.298 V in band 7
+# integer n 16 (4.0000 GHz): band 9, icp 11, ctrim 2, vctrl 0.326 V, lock 1 after 160.4 us
+bandwidth_mhz = 10.304
+# n 19 K -247 M 1000 (4.8441 GHz): band 6, icp 12, ctrim 3, vctrl 0.449 V, lock 1 after 158.3 us
+# n 16 K 215 M 1000 (4.1519 GHz): band 6, icp 10, ctrim 2, vctrl 0.201 V, lock 1 after 158.3 us
+# n 16 K 215 M 1000 (4.1519 GHz): band 6, icp 11, ctrim 2, vctrl 0.205 V, lock 1 after 154.0 us
+# n 19 K -247 M 1000 (4.8441 GHz): band 6, icp 12, ctrim 3, vctrl 0.442 V, lock 1 after 173.3 us
+# integer n 20 (5.0000 GHz): band 3, icp 17, ctrim 9, vctrl 0.3 V, lock 0 after 800.0 us
+""".splitlines()
+
+
+def test_calibration_picks_from_the_model_log():
+    picks = model.calibration_picks(MODEL_LOG)
+    assert picks == [("integer n 16", 4.0, 9, 11, 2), ("n 19 K -247 M 1000", 4.8441, 6, 12, 3),
+                     ("n 16 K 215 M 1000", 4.1519, 6, 10, 2),
+                     ("n 16 K 215 M 1000", 4.1519, 6, 11, 2)]
+    summary = model.pick_summary(picks)
+    assert "# calibration picks pump codes 10 to 12" in summary
+    assert "# calibration picks bands 6 to 9" in summary
+    assert "# calibration picks ctrim codes 2 to 3" in summary
+
+
+@pytest.mark.parametrize("lines", [[], ["# integer n 16 (4.0000 GHz): band 9, icp 11, ctrim 2, "
+                                        "vctrl 0.326 V, lock 0 after 800.0 us"],
+                                   ["# integer n 16: band 9, icp 11"]])
+def test_calibration_picks_need_a_locked_channel(lines):
+    with pytest.raises(model.spice.SimulationError):
+        model.calibration_picks(lines)
