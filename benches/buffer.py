@@ -22,17 +22,21 @@ VCTRL_MIDDLE = 0.325
 KVCO_GHZ_PER_V = 2.5
 BAND_STEP = 1.05
 SEARCH_RUNS = 6
-START_POINT = {"tt": (5, 0.29), "ss": (4, 0.26), "ff": (6, 0.30)}
+START_POINT = {"tt": (5, 0.29), "ss": (4, 0.33), "ff": (6, 0.30)}
 
 SUPPLY_RAMP = 100e-12
 # The bias supply ramps first and the ring's and the buffers' once the bias has
 # settled, as in the oscillator bench.
 RING_DELAY = 4e-9
 SETTLE = RING_DELAY + SUPPLY_RAMP + 1.5e-9
-TSTOP = SETTLE + 1.4e-9
-# 2 ps keeps the duty within 0.05% of a 1 ps run on 15 ps edges.
-MAX_STEP = 2e-12
-MIN_CYCLES = 5
+# Two whole cycles fit down to 4.3 GHz; the seeds run at 4.75 to 5.15 GHz at ss.
+TSTOP = SETTLE + 0.7e-9
+# The search may start well off 5 GHz, so its runs go on for longer.
+SEARCH_TSTOP = SETTLE + 1.2e-9
+# 3 ps reads the duty of seed 4 at ss 0.006% below a 2 ps run, 4 ps 0.02% below,
+# on 15 ps edges.
+MAX_STEP = 3e-12
+MIN_CYCLES = 2
 FILTER_OHMS = 6e3
 FILTER_FARADS = 0.16e-12
 CLOCK_LOAD = 20e-15
@@ -178,8 +182,9 @@ def _circuit(band, vctrl):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, corner_name, band, vctrl, seed=None):
-    """One transient; returns the clk_out duty in %, its frequency in GHz and nring."""
+def simulate(folder, corner_name, band, vctrl, seed=None, tstop=TSTOP):
+    """One transient from a power-up; returns the clk_out duty in %, its frequency in
+    GHz and nring."""
     vdd = spice.corner(corner_name)["vdd"]
     if seed is None:
         name = f"nominal_b{band}_{vctrl:.4f}".replace(".", "p")
@@ -192,7 +197,7 @@ def simulate(folder, corner_name, band, vctrl, seed=None):
     deck = (f"* buffer {name}\n" + spice.preamble(folder, corner_name, seed=seed) + mismatch
             + _circuit(band, vctrl) + initial + SHUNT
             + "\n.options method=trap\n.control\n"
-            + f"tran 0.5p {TSTOP:g} 0 {MAX_STEP:g} uic\n"
+            + f"tran 0.5p {tstop:g} 0 {MAX_STEP:g} uic\n"
             + "set wr_singlescale\n"
             + f"wrdata {name}.txt v(clk_out) v(nring)\n"
             + "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
@@ -200,7 +205,7 @@ def simulate(folder, corner_name, band, vctrl, seed=None):
     if os.path.exists(path):
         os.remove(path)
     figures, _ = spice.run(folder, name, deck, expect=["tend"])
-    if figures["tend"] < TSTOP * (1 - 1e-5):
+    if figures["tend"] < tstop * (1 - 1e-5):
         raise spice.SimulationError(f"{name}: stopped at {figures['tend']:.4e} s")
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 3:
@@ -218,7 +223,7 @@ def find_point(folder, corner_name, start):
     band, vctrl = start
     previous = None
     for _ in range(SEARCH_RUNS):
-        duty, ghz, nring = simulate(folder, corner_name, band, vctrl)
+        duty, ghz, nring = simulate(folder, corner_name, band, vctrl, tstop=SEARCH_TSTOP)
         print(f"# nominal band {band} vctrl {vctrl:.4f}: {ghz:.4f} GHz, duty {duty:.3f} %, "
               f"nring {nring:.4f} V")
         step = next_point(band, vctrl, ghz, previous)
@@ -255,15 +260,15 @@ def main():
         print(f"# buffer bench failed: {problem}", file=sys.stderr)
         sys.exit(1)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# corner {corner_name}, band {band}, vctrl {vctrl:.4f} V, worst seed {worst}, "
-          f"ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
+    print(f"# corner {corner_name}, band {band}, vctrl {vctrl:.4f} V, worst seed {worst}")
     print(f"freq_ghz = {ghz:.4f}")
     print(f"duty_nominal_pct = {nominal:.3f}")
     for seed, duty in duties.items():
         print(f"duty_seed{seed}_pct = {duty:.3f}")
     print(f"duty_error_pct = {error:.3f}")
     print(f"samples = {len(duties)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

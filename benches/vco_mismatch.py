@@ -8,10 +8,12 @@ import os
 import resource
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 import vco  # noqa: E402
-from traces import MeasureError  # noqa: E402
+from traces import MeasureError, crossings  # noqa: E402
 
 SEEDS = range(1, 21)
 WORKERS = 2
@@ -22,6 +24,24 @@ CLOSEST_PAIR = {"tt": 1, "ss": 1, "ff": 1}
 # last capacitor and a lower resistance than the filter's, which settles the step
 # to 0.1 mV inside the wait.
 DRIVE_OHMS = 300
+
+# Two cycles read within 0.02% of four once the ring has settled (4 ps steps, tt),
+# and the window leaves 1.2 cycles of the low guess for the first edge and a
+# slow die. Counting from either edge direction saves half a cycle but mixes
+# the two directions' step-grid errors and doubled the spread.
+CYCLES = 2
+MARGIN_CYCLES = 1.2
+# After a jump of many codes nring and the leg mirror take about 0.4 ns to
+# recover, and band 1 still reads 0.16% low 0.5 ns after band 15. The longer
+# wait puts the middle of the two-cycle window where the four-cycle one had it.
+FAR_SETTLE = 0.7e-9
+NEAR_SETTLE = vco.BAND_SETTLE
+# Two cycles centred 0.6 ns after the vctrl step still read 0.06% low, and
+# 0.01% at 0.8 ns, so the step keeps the vco bench's full wait.
+VCTRL_SETTLE = vco.VCTRL_SETTLE
+# At the top of the window every band runs at least 1.2 times its low guess at
+# every corner, with mismatch.
+TOP_SPEEDUP = 1.15
 
 
 def schedule(pair):
@@ -58,11 +78,79 @@ def summarize(samples, pair):
     return (low_ends[low], high_ends[high], overlaps[narrow]), (low, high, narrow)
 
 
+def walk_times(steps, start, corner_name):
+    """Start, first measured instant and end of each setting of the walk."""
+    if not steps:
+        raise MeasureError("a walk needs at least one setting")
+    times, begin = [], start
+    for k, (band, vctrl) in enumerate(steps):
+        if k == 0:
+            settle = vco.FIRST_SETTLE
+        elif vctrl != steps[k - 1][1]:
+            settle = VCTRL_SETTLE
+        elif abs(band - steps[k - 1][0]) <= 2:
+            settle = NEAR_SETTLE
+        else:
+            settle = FAR_SETTLE
+        guess = vco.estimate_ghz(band, corner_name) * (TOP_SPEEDUP if vctrl == HIGH else 1)
+        end = begin + settle + (CYCLES + MARGIN_CYCLES) / (guess * 1e9)
+        times.append((begin, begin + settle, end))
+        begin = end
+    return times
+
+
+def simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed):
+    """One transient from a power-up, in its own folder; returns time and
+    {vector: trace}."""
+    folder = os.path.join(folder, name)
+    os.makedirs(folder, exist_ok=True)
+    tstop = math.ceil(tstop / 10e-12) * 10e-12
+    probes = [vector for vector in vectors if vector.startswith("@")]
+    deck = (f"* {name}\n" + spice.preamble(folder, corner_name, seed=seed) + "Vss vss 0 0\n"
+            + "\n".join(lines) + "\n" + initial
+            + ".options method=trap\n.control\n"
+            + (f"save all {' '.join(probes)}\n" if probes else "")
+            + f"tran 0.5p {tstop:.6e} 0 {vco.MAX_STEP:g} uic\n"
+            + "set wr_singlescale\n"
+            + f"wrdata {name}.txt {' '.join(vectors)}\n"
+            + "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
+    path = os.path.join(folder, name + ".txt")
+    if os.path.exists(path):
+        os.remove(path)
+    figures, _ = spice.run(folder, name, deck, expect=["tend"])
+    if figures["tend"] < tstop * (1 - 1e-5):
+        raise spice.SimulationError(f"{name}: stopped at {figures['tend']:.4e} s")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 1 + len(vectors):
+        raise MeasureError(f"{name}: {data.shape[1]} columns for {len(vectors)} vectors")
+    return data[:, 0], {vector: data[:, n + 1] for n, vector in enumerate(vectors)}
+
+
+def die(corner_name, steps):
+    """Deck lines of one die taken through the steps, its .ic line and its times."""
+    vdd = spice.corner(corner_name)["vdd"]
+    times = walk_times(steps, vco.RING_DELAY + vco.SUPPLY_RAMP, corner_name)
+    lines, preset = vco._walker("w0", steps, times, vdd, DRIVE_OHMS)
+    return lines, f".ic {preset}\n", times
+
+
 def run_seed(folder, corner_name, seed, steps):
-    """One die: the frequency of each setting and the ring's fixed current."""
-    results, currents = vco.run_walks(folder, corner_name, [steps], f"seed{seed:02d}",
-                                      seed=seed, drive_ohms=DRIVE_OHMS, fixed_current=True)
-    return dict(zip(steps, results[0])), currents[0]
+    """One die: the frequency of each setting and the ring's fixed current, the
+    mean over the first window."""
+    vdd = spice.corner(corner_name)["vdd"]
+    name = f"seed{seed:02d}"
+    lines, initial, times = die(corner_name, steps)
+    current = "@n.xvco_w0.nfixed[ids]"
+    t, wave = simulate(folder, corner_name, name, lines, ["v(clk_out_w0)", current],
+                       times[-1][2], initial, seed)
+    rises = crossings(t, wave["v(clk_out_w0)"], vdd / 2)
+    try:
+        ghz = [f / 1e9 for f in vco.segment_frequencies(rises, times, CYCLES)]
+    except MeasureError as problem:
+        raise MeasureError(f"{name}: {problem}") from problem
+    _, measure, end = times[0]
+    inside = (t >= measure) & (t <= end)
+    return dict(zip(steps, ghz)), float(np.mean(wave[current][inside]))
 
 
 def spread_pct(values):

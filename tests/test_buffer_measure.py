@@ -201,3 +201,33 @@ def test_next_point_fails_beyond_the_last_band():
         buffer.next_point(15, 0.20, 6.0)
     with pytest.raises(buffer.MeasureError):
         buffer.next_point(5, 0.30, math.nan)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 0.7, 0.99])
+def test_seed_window_reads_a_slow_clock_and_rejects_a_slower_one(phase):
+    # Edges up to the end of the run, with the first one anywhere in a period
+    # after the window opens.
+    for ghz, fits in [(4.35, True), (2.8, False)]:
+        period = 1 / (ghz * 1e9)
+        rises = buffer.SETTLE + phase * period + period * np.arange(-3, 8)
+        rises = rises[rises <= buffer.TSTOP]
+        falls = rises[:-1] + 0.45 * period
+        if fits:
+            assert buffer.duty_from_edges(rises, falls, buffer.SETTLE) == pytest.approx(45)
+            assert buffer.frequency_from_edges(rises, falls, buffer.SETTLE) \
+                == pytest.approx(ghz * 1e9)
+        else:
+            with pytest.raises(buffer.MeasureError):
+                buffer.duty_from_edges(rises, falls, buffer.SETTLE)
+    assert buffer.SEARCH_TSTOP > buffer.TSTOP > buffer.SETTLE > buffer.SUPPLY_RAMP
+
+
+@pytest.mark.parametrize("band", [0, 5, 15])
+def test_bias_powers_up_first_and_the_ring_after_it(band):
+    sources = {line.split()[0]: line.split(None, 3)[3]
+               for line in buffer._circuit(band, 0.33).splitlines() if line.startswith("V")}
+    assert sources["Vbias"] == f"pwl(0 0 {buffer.SUPPLY_RAMP:g} {{vdd}})"
+    late = f"pwl(0 0 {buffer.RING_DELAY:g} 0 {buffer.RING_DELAY + buffer.SUPPLY_RAMP:g} {{vdd}})"
+    assert sources["Vdd"] == late
+    for bit in range(4):
+        assert sources[f"Vband{bit}"] == (late if (band >> bit) & 1 else "0")

@@ -404,23 +404,55 @@ def test_walk_waits_by_the_size_of_each_move():
 def test_walk_windows_hold_two_cycles_of_a_slow_die(corner):
     steps = vco_mismatch.schedule(1)
     times = vco_mismatch.walk_times(steps, 0.0, corner)
-    for (band, _), (_, measure, end) in zip(steps, times):
+    for (band, vctrl), (_, measure, end) in zip(steps, times):
         period = 1 / (vco.estimate_ghz(band, corner) * 1e9)
+        if vctrl == vco_mismatch.HIGH:
+            period /= 1.2
         # First edge up to one period late, then two whole periods.
         assert end - measure >= (vco_mismatch.CYCLES + 1) * period
         assert end - measure < (vco.CYCLES + 1) * period
 
 
-def test_walk_windows_read_a_known_ring_and_reject_a_slow_one():
+def walk_rises(times, periods, phase=0.3):
+    rises = []
+    for (begin, _, end), period in zip(times, periods):
+        ticks = begin + period * (phase + np.arange(int((end - begin) / period) + 1))
+        rises.append(ticks[ticks < end])
+    return np.concatenate(rises)
+
+
+@pytest.mark.parametrize("phase", [0.05, 0.5, 0.99])
+def test_walk_windows_read_a_known_ring(phase):
     steps = vco_mismatch.schedule(1)
     times = vco_mismatch.walk_times(steps, 0.0, "tt")
-    periods = [1 / (1.1 * vco.estimate_ghz(band, "tt") * 1e9) for band, _ in steps]
-    rises = np.concatenate([begin + period * np.arange(1, int((end - begin) / period) + 1)
-                            for (begin, _, end), period in zip(times, periods)])
-    result = vco.segment_frequencies(rises, times, vco_mismatch.CYCLES)
+    periods = [1 / (1.02 * vco.estimate_ghz(band, "tt") * 1e9) * (0.85 if v == 0.45 else 1)
+               for band, v in steps]
+    result = vco.segment_frequencies(walk_rises(times, periods, phase), times,
+                                     vco_mismatch.CYCLES)
     assert result == pytest.approx([1 / p for p in periods], rel=1e-9)
-    slow = [2 * p for p in periods]
-    rises = np.concatenate([begin + period * np.arange(1, int((end - begin) / period) + 1)
-                            for (begin, _, end), period in zip(times, slow)])
+
+
+def test_walk_windows_reject_a_slow_or_dead_segment():
+    steps = vco_mismatch.schedule(1)
+    times = vco_mismatch.walk_times(steps, 0.0, "tt")
+    periods = [1 / (vco.estimate_ghz(band, "tt") * 1e9) / (vco_mismatch.TOP_SPEEDUP if v == 0.45
+                                                         else 1) for band, v in steps]
+    rises = walk_rises(times, periods, 0.99)
+    assert len(vco.segment_frequencies(rises, times, vco_mismatch.CYCLES)) == len(steps)
     with pytest.raises(vco.MeasureError):
-        vco.segment_frequencies(rises, times, vco_mismatch.CYCLES)
+        vco.segment_frequencies(walk_rises(times, [2 * p for p in periods]), times,
+                                vco_mismatch.CYCLES)
+    with pytest.raises(vco.MeasureError):
+        vco.segment_frequencies(rises[rises < times[-1][0]], times, vco_mismatch.CYCLES)
+
+
+def test_die_powers_up_with_the_ring_after_the_bias():
+    steps = vco_mismatch.schedule(1)
+    lines, initial, times = vco_mismatch.die("tt", steps)
+    sources = {line.split()[0]: line.split(None, 3)[3] for line in lines if line.startswith("V")}
+    assert sources["Vbias_w0"].startswith("pwl(0 0 ")
+    for name in ("Vdd_w0", "Vbuffer_w0"):
+        points = sources[name][len("pwl("):-1].split()
+        assert points[:4] == ["0", "0", f"{vco.RING_DELAY:.4e}", "0"]
+    assert times[0][0] == pytest.approx(vco.RING_DELAY + vco.SUPPLY_RAMP)
+    assert initial.startswith(".ic ")
