@@ -21,7 +21,7 @@ build/deps.stamp: requirements.txt
 test: deps kit rtl-test rtl-cosim-check logic-test model-test logicbench-test
 	$(PYTHON) -m pytest -q tests
 
-loop: deps kit build/rtl/modulator_$(LOOP_CHANNEL).vvp
+loop: deps kit model build/rtl/modulator_$(LOOP_CHANNEL).vvp
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot plots/lock_$(CORNER).png
 
 vco: deps kit

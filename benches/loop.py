@@ -6,34 +6,39 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
 import loopmeasure  # noqa: E402
 import spice  # noqa: E402
 from behavioural import modulator  # noqa: E402
 
-# The channel is n = 18, K = 77, M = 1000 (ratio 18.5385). Its bit stream does not
-# repeat within the run, so the drift windows hold no whole period of the dither.
+# The default channel is n = 18, K = 77, M = 1000 (ratio 18.5385). Its bit stream
+# does not repeat within the run, so the drift windows hold no whole period of the
+# dither.
 N = 18
 K = 77
 M = 1000
 REF_PERIOD = 4e-9
 EDGE = 20e-12
+
+# Settling run sources
+# Both pulses are short, so their falling edges fall in the fine-step window of
+# the rising ones. The divider's two oscillator cycles leave time for a new p.
+SOURCE_EDGE = 60e-12
+REF_HIGH = 250e-12
+DIVIDER_HIGH = 2
 VSEL_CODE = 1
 WINDOW = (0.20, 0.45)
 
-# Loop targets of the gain and RC calibrations
-CROSSOVER = 5.3e6
-PUMP_STEP_VOLTS = 2.5e-6 * 10e3
-TRIM_LOW = 0.6
-TRIM_STEP = 1.1 / 15
 TRIM_RESET = 8
 
-START_LATE = 150e-12
+START_LATE = 120e-12
 DRIFT_WINDOW = 32
 DRIFT_MARGIN = 0.25
 SETTLING_MIN_CYCLES = 3 * DRIFT_WINDOW
@@ -45,34 +50,38 @@ STEP_AFTER = 2
 PHASE_STEP = 30e-12
 ERROR_THRESHOLD = 5e-12
 
-# Power-up. The bias block fails to start from a 10 ns supply ramp at ff. From a
-# 30 ns ramp its pump side is within 0.1% by about 300 ns at ff, 380 ns at tt
-# and 440 ns at ss, and nring by about 90 ns.
+# Power-up. From a 30 ns ramp the bias block's pump side settles within 150 to
+# 200 ns at every corner; a ramp of 20 ns or less stops the bias core with
+# "timestep too small". The rings and the divider stay at 0 V until the bias has
+# settled, so the start-up runs at coarse steps only.
 SUPPLY_RAMP = 30e-9
-BIAS_SETTLED = 500e-9
-RING_START = 150e-9
+BIAS_SETTLED = 250e-9
+RING_START = BIAS_SETTLED
 RING_RAMP = 1e-9
+RING_RECOVERY = 4e-9
 DIVIDER_RAMP = 50e-12
 
 # Step control
 # ngspice takes one maximum step for the whole run, so each deck carries a pilot
 # node, a sine whose period shrinks near the detector and divider edges. Its
 # truncation error holds the step near 0.14 of the period inside those windows
-# and lets it grow to MAX_STEP between them.
-DETECTOR_STEP = 2e-12
+# and lets it grow to MAX_STEP between them. ngspice cuts trtol to 1 in a deck
+# with XSPICE devices (the modulator), so in the settling run the steps come out
+# near 0.4 of these values, about 1.2 ps at the detector. Finer pilots only cost
+# time, and coarser ones stop the run with "timestep too small" at the detector
+# edges or the kit inverters' inputs.
+DETECTOR_STEP = 3e-12
 TRANSISTOR_STEP = 1e-12
 PILOT_STEP_RATIO = 0.136
-PILOT_SLOPE = 0.5
+PILOT_SLOPE = 1.0
 MAX_STEP = 200e-12
+RAMP_STEP = 20e-12
 
 PUMP_ENABLE = 0.5e-9
 KIT_PAIR_DELAY = 20e-12
 SEEN_LATENCY = 2e-12
 
-COARSE_BANDS = (3, 8, 13)
 FIT_OFFSETS = (-0.04, 0.0, 0.04)
-OSCILLATOR_RUN = 4.0e-9
-OSCILLATOR_SETTLE = 1.5e-9
 FIT_RUN = 4.5e-9
 FIT_SETTLE = 1.5e-9
 CYCLE_SETTLED = 1e-9
@@ -84,6 +93,18 @@ STANDINS = os.path.join(spice.ROOT, "benches/behavioural/standins.sp")
 OSCILLATOR_DIVIDER = os.path.join(spice.ROOT, "benches/behavioural/oscillator_divider.sp")
 KIT_INVERTER = "INVx1_ASAP7_75t_R"
 KIT_DRIVER = "INVx2_ASAP7_75t_R"
+
+
+def set_channel(text):
+    """Take another legal fractional channel, N:K:M, for the closed-loop runs."""
+    global N, K, M
+    try:
+        n, k, m = (int(word) for word in text.split(":"))
+    except ValueError as problem:
+        raise SystemExit(f"loop: channel {text!r} is not N:K:M") from problem
+    if not (16 <= n <= 19 and m >= 3 and k != 0 and 5 * abs(k) <= 2 * m):
+        raise SystemExit(f"loop: {text} is not a legal fractional channel")
+    N, K, M = n, k, m
 
 
 def mean_ratio():
@@ -131,16 +152,21 @@ def _buffered(name, source, node, driver=KIT_DRIVER):
 
 
 def _modulator(clock, vvp, release):
-    """Modulator by d_cosim, clocked by the divider output, p through kit inverters."""
+    """Modulator by d_cosim, clocked by the divider output, p through kit inverters.
+
+    release is a time, or a source line that drives the node release."""
     if not os.path.exists(vvp):
         raise spice.SimulationError(f"{vvp} is missing: build the modulator first")
-    lines = [f"Vrelease release 0 PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})",
+    if not isinstance(release, str):
+        release = f"Vrelease release 0 PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})"
+    lines = [release,
              f"Amodulator_in [{clock} release] [modulator_clock modulator_reset_n] logic_in",
              "Amodulator [modulator_clock modulator_reset_n] [b_d p3_d p2_d p1_d p0_d] modulator",
              "Ap_out [p3_d p2_d p1_d p0_d] [p3_source p2_source p1_source p0_source] logic_out",
              f".model modulator d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=100p",
              ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-             ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"]
+             f".model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise={SOURCE_EDGE:.3e} "
+             f"t_fall={SOURCE_EDGE:.3e}"]
     text = "\n".join(lines) + "\n"
     for bit in range(4):
         text += _buffered(f"p{bit}", f"p{bit}_source", f"p{bit}", KIT_INVERTER)
@@ -150,9 +176,9 @@ def _modulator(clock, vvp, release):
 def _reference_pulse(first_edge):
     """Reference source whose buffered rising edges start at first_edge."""
     # the kit pair keeps the sense, so the source rises with the reference
-    start = first_edge - EDGE / 2
-    return (f"Vref_source ref_source 0 PULSE(0 {{vdd}} {start:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})\n")
+    start = first_edge - SOURCE_EDGE / 2
+    return (f"Vref_source ref_source 0 PULSE(0 {{vdd}} {start:.6e} {SOURCE_EDGE:.3e} "
+            f"{SOURCE_EDGE:.3e} {REF_HIGH - SOURCE_EDGE:.6e} {REF_PERIOD:.6e})\n")
 
 
 def _periodic_distance(centre, half_width):
@@ -172,11 +198,17 @@ def _pilot(distance, step):
             "Cstep_pilot step_pilot 0 1p\n")
 
 
-def _ramp_distance(step):
-    """Pilot distance that holds the step near step through the supply ramp."""
+def _step_distance(step, base):
+    """Pilot distance at which a pilot whose finest step is base takes step."""
+    return (step - base) / (PILOT_STEP_RATIO * PILOT_SLOPE)
+
+
+def _ramp_distance(step, base=DETECTOR_STEP):
+    """Pilot distance that holds the step near step through the supply ramp, for a
+    pilot whose finest step is base."""
     # With large steps the kit models lose convergence while the supply is
     # still rising ("timestep too small").
-    offset = 2 * (step - DETECTOR_STEP) / PILOT_STEP_RATIO
+    offset = _step_distance(step, base)
     return f"({offset:.4e} + 1000*max(time - {SUPPLY_RAMP + 2e-9:.6e}, 0))"
 
 
@@ -194,6 +226,13 @@ def fit_polynomial(volts, hertz, around):
     degree = min(3, len(volts) - 1)
     coefficients = numpy.polyfit(volts - around, hertz, degree)[::-1]
     return list(coefficients) + [0.0] * (4 - len(coefficients))
+
+
+def fitted_hertz(table, volts):
+    """Frequency of the fitted oscillator of the settling run at vctrl volts."""
+    coefficients = fit_polynomial(table["volts"], table["hertz"], table["lock_volts"])
+    offset = volts - table["lock_volts"]
+    return float(sum(value * offset ** power for power, value in enumerate(coefficients)))
 
 
 def settling_deck(folder, corner_name, table, codes, cycles, standins=()):
@@ -229,17 +268,18 @@ Xpump up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre cpout
 Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 0 {cells['loopfilter']}{trim}
 Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 {cells['bias']}
 Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
-+ f0={f0:.9e} v0={lock_volts:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e} lead={lead:.6f} start={start:.6e}
++ f0={f0:.9e} v0={lock_volts:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e} lead={lead:.6f}
++ high={DIVIDER_HIGH} start={start:.6e}
 """)
     deck.append("".join(f"Cp{bit}_load p{bit} 0 1f\n" for bit in range(4)))
     deck.append(_buffered("div", "div_source", "div"))
     deck.append(_modulator("div", modulator_build(), release))
 
-    # Fine steps around the rising reference edges and the divider's own edges.
-    # The falling reference edges come with the source's breakpoints.
-    rising = _periodic_distance(first_ref + 75e-12, 125e-12)
+    # Fine steps around the reference pulses and the divider's own edges. Both
+    # pulses are short, so each cycle needs one fine-step window rather than two.
+    rising = _periodic_distance(first_ref + 150e-12, 250e-12)
     distance = (f"min(min({rising} + max({first_ref - 200e-12:.6e} - time, 0), "
-                f"v(xoscillator.distance) + max({start:.6e} - time, 0)), {_ramp_distance(10e-12)})")
+                f"v(xoscillator.distance) + max({start:.6e} - time, 0)), {_ramp_distance(RAMP_STEP)})")
     deck.append(_pilot(distance, DETECTOR_STEP))
 
     deck.append(f""".ic v(vctrl)={lock_volts:.6f} v(cpout)={lock_volts:.6f} v(xfilter.c1top)={lock_volts:.6f}
@@ -250,9 +290,9 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(ref) v(div) v(vctrl) v(xoscillator.phase) v(nbias)
+save v(ref) v(div) v(vctrl) v(cpout) v(xfilter.c1top) v(xoscillator.phase) v(nbias)
 tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
-wrdata settling.txt v(ref) v(div) v(vctrl) v(xoscillator.phase) v(nbias)
+wrdata settling.txt v(ref) v(div) v(vctrl) v(cpout) v(xfilter.c1top) v(xoscillator.phase) v(nbias)
 eprvcd b_d modulator_clock > settling.vcd
 rusage all
 echo settling_done = 1
@@ -265,7 +305,8 @@ echo settling_done = 1
 
 def settling_figures(folder, plan, vdd):
     wave = loopmeasure.read_table(os.path.join(folder, "settling.txt"),
-                                  ["time", "v(ref)", "v(div)", "v(vctrl)", "v(xoscillator.phase)"])
+                                  ["time", "v(ref)", "v(div)", "v(vctrl)", "v(cpout)",
+                                   "v(xfilter.c1top)", "v(xoscillator.phase)"])
     times = wave["time"]
     if times[-1] < plan["stop"] * 0.999:
         raise spice.SimulationError(f"{folder}: settling run ended at {times[-1]}")
@@ -292,9 +333,16 @@ def settling_figures(folder, plan, vdd):
 
     quantization = loopmeasure.quantization_phase(counts, mean_ratio(), REF_PERIOD / mean_ratio())
     corrected = errors - quantization
+    state = filter_state(times, wave, ref_edges[:len(errors)] - MODEL_LEAD, "")
     return {"errors": errors, "corrected": corrected, "counts": counts, "bits": bits,
-            "ref_edges": ref_edges,
+            "ref_edges": ref_edges, "state": state,
             "vctrl_start": float(numpy.interp(plan["first_ref"], times, wave["v(vctrl)"]))}
+
+
+def filter_state(times, wave, edges, prefix):
+    """vctrl, the pump node and the top of C1 at each of the times edges, as the model takes them."""
+    return {option: numpy.interp(edges, times, wave[f"v({prefix}{node})"])
+            for option, node in (("vctrl", "vctrl"), ("vin", "cpout"), ("vc1", "xfilter.c1top"))}
 
 
 def _is_run_of(bits, expected):
@@ -306,8 +354,9 @@ def _is_run_of(bits, expected):
 
 # oscillator characterisation
 
-def oscillator_deck(folder, corner_name, points, stop, name, divider=True):
-    """Oscillator, both buffers and the divider (ratio n) for each (band, vctrl) point."""
+def oscillator_deck(folder, corner_name, points, stop, name):
+    """Oscillator and both buffers for each (band, vctrl, divider) point, with the
+    divider (ratio n) where asked."""
     # The rings, buffers and dividers get their own supply, which ramps once the
     # bias block has settled. The table is then taken at the settled nring, and the
     # bias block's start costs little because no ring runs during it.
@@ -315,17 +364,17 @@ def oscillator_deck(folder, corner_name, points, stop, name, divider=True):
             _supplies() + f"Vdd_ring vdd_ring 0 {_ramp(RING_START, RING_RAMP)}\n"
             + _controls({"icp": 0, "ctrim": TRIM_RESET, "vsel": VSEL_CODE})]
     divider_on = RING_START + RING_RAMP
-    if divider:
+    if any(divider for _, _, divider in points):
         deck.append(f"Vdd_div vdd_div 0 {_ramp(divider_on, DIVIDER_RAMP)}\n")
         deck.append("".join(f"Vp{bit} p{bit} 0 "
                             f"{_ramp(divider_on, DIVIDER_RAMP) if ((N - 16) >> bit) & 1 else 0}\n"
                             for bit in range(4)))
     deck.append("Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 bias\n")
-    for band in sorted({band for band, _ in points}):
+    for band in sorted({band for band, _, _ in points}):
         deck.append("".join(f"Vband{band}_{bit} band{band}_{bit} 0 "
                             f"{_ramp() if (band >> bit) & 1 else 0}\n" for bit in range(4)))
     saves = []
-    for index, (band, volts) in enumerate(points):
+    for index, (band, volts, divider) in enumerate(points):
         bits = " ".join(f"band{band}_{bit}" for bit in range(4))
         deck.append(f"""Vvctrl{index} vctrl{index} 0 {_ramp(level=f"{volts:.6f}")}
 Xvco{index} vctrl{index} {bits} nring outp{index} outn{index} vdd_ring 0 vco
@@ -345,7 +394,8 @@ Cdiv_load{index} div_load{index} 0 1f
             # the divider sits behind its own buffer, so a kit inverter stands for its input
             deck.append(f"Xdivider_input{index} 0 vdd_ring divclk{index} divclk_b{index} {KIT_INVERTER}\n")
     # The rings' start pulls on the bias block, which then fails to converge at a
-    # 2 ps step, so the fine step holds from the ring supply ramp to the end.
+    # 2 ps step (at ff still 4 ns after the ramp), so the fine step holds from the
+    # ring supply ramp to the end.
     deck.append(_pilot(f"max({RING_START - 200e-12:.6e} - time, 0)", TRANSISTOR_STEP))
     deck.append(f""".option method=trap noinit norefvalue rshunt=1e10
 .control
@@ -363,12 +413,12 @@ echo {name}_done = 1
     return "\n".join(deck), ["time"] + saves
 
 
-def measure_points(folder, corner_name, points, name, run, settle, cpu, fit=False):
-    """Frequency after settle and divider delay of each (band, vctrl) point."""
+def measure_points(folder, corner_name, points, name, run, settle, cpu):
+    """Frequency after settle of each point, and the divider delay where it has one."""
     vdd = spice.corner(corner_name)["vdd"]
     powered = RING_START + RING_RAMP
     stop = _stop_time(powered + run)
-    deck, columns = oscillator_deck(folder, corner_name, points, stop, name, fit)
+    deck, columns = oscillator_deck(folder, corner_name, points, stop, name)
     cpu.run(folder, name, deck, [f"{name}_done"])
     wave = loopmeasure.read_table(os.path.join(folder, f"{name}.txt"), columns)
     times = wave["time"]
@@ -380,16 +430,15 @@ def measure_points(folder, corner_name, points, name, run, settle, cpu, fit=Fals
         return loopmeasure.rising_edges(times, values, vdd / 2, vdd / 4)
 
     results = []
-    for index in range(len(points)):
+    for index, (_, _, divider) in enumerate(points):
         result = {"hertz": loopmeasure.settled_frequency(edges(f"v(clk_out{index})"),
                                                           powered + settle)}
-        if not fit:
-            results.append(result)
-            continue
-        out = edges(f"v(div{index})")
-        # the divider gives one edge in about 4 ns, so any edge after its start will do
-        out = out[out >= powered + 0.5e-9]
-        if len(out):
+        if divider:
+            out = edges(f"v(div{index})")
+            # the divider gives one edge in about 4 ns, so any edge after its start will do
+            out = out[out >= powered + 0.5e-9]
+            if not len(out):
+                raise loopmeasure.MeasureError(f"no divider edge at point {index} of {name}")
             stages = []
             for cell in range(1, 5):
                 column = f"v(xdivider{index}.clk{cell})"
@@ -400,87 +449,113 @@ def measure_points(folder, corner_name, points, name, run, settle, cpu, fit=Fals
     return results
 
 
-def characterise(folder, corner_name, log, cpu):
-    """Pick the band for the channel and fit the oscillator about its lock point."""
+def characterise(folder, corner_name, band, predicted, log, cpu):
+    """Fit the oscillator of the model's band about the lock point that the model predicts."""
     target = mean_ratio() / REF_PERIOD
 
-    coarse = measure_points(folder, corner_name,
-                            [(band, sum(WINDOW) / 2) for band in COARSE_BANDS], "coarse",
-                            OSCILLATOR_RUN, OSCILLATOR_SETTLE, cpu)
-    middle = numpy.array([result["hertz"] for result in coarse])
-    if not numpy.all(numpy.diff(middle) < 0):
-        raise loopmeasure.MeasureError("band frequencies do not fall with the band code")
-    guess = numpy.interp(-numpy.log(target), -numpy.log(middle), COARSE_BANDS)
-    candidates = sorted({min(15, max(0, int(numpy.floor(guess)) + step)) for step in (0, 1)})
-
-    window_volts = (WINDOW[0], sum(WINDOW) / 2, WINDOW[1])
-    points = [(band, volts) for band in candidates for volts in window_volts]
-    window = measure_points(folder, corner_name, points, "window", OSCILLATOR_RUN,
-                            OSCILLATOR_SETTLE, cpu)
-    measured = {band: (list(window_volts),
-                       [window[candidates.index(band) * 3 + k]["hertz"] for k in range(3)])
-                for band in candidates}
-    band, lock_volts, margin = loopmeasure.choose_band(measured, target, WINDOW)
-    for candidate in candidates:
-        low, _, high = measured[candidate][1]
-        log(f"# band {candidate}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the window")
-    log(f"# band {band} chosen, lock vctrl {lock_volts:.4f} V, margin {margin * 1e3:.0f} mV")
-
     # After its supply ramp the ring recovers over several ns with nring, so every
-    # frequency is the settled value of an exponential fit to its periods.
-    fit_volts = [lock_volts + offset for offset in FIT_OFFSETS]
-    fit = measure_points(folder, corner_name, [(band, volts) for volts in fit_volts], "fit",
-                         FIT_RUN, FIT_SETTLE, cpu, fit=True)
+    # frequency is the settled value of an exponential fit to its periods. One
+    # divider, on the middle point, gives the delay.
+    fit_volts = [predicted + offset for offset in FIT_OFFSETS]
+    points = [(band, volts, offset == 0) for volts, offset in zip(fit_volts, FIT_OFFSETS)]
+    fit = measure_points(folder, corner_name, points, "fit", FIT_RUN, FIT_SETTLE, cpu)
     table = {"band": band, "volts": fit_volts, "hertz": [result["hertz"] for result in fit]}
     table["lock_volts"] = loopmeasure.fitted_lock(table["volts"], table["hertz"], target)
     table["kvco"] = loopmeasure.local_slope(table["volts"], table["hertz"], table["lock_volts"])
-    if any("delay" not in result for result in fit):
-        raise loopmeasure.MeasureError("a fitted point gave no divider edge")
-    table["delay"] = float(numpy.median([result["delay"] for result in fit]))
+    table["delay"] = float(numpy.median([result["delay"] for result in fit if "delay" in result]))
     log("# fitted oscillator: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz"
                                             for v, f in zip(table["volts"], table["hertz"])))
-    log(f"# divider delay {table['delay'] * 1e12:.1f} ps, lock vctrl {table['lock_volts']:.4f} V, "
-        f"Kvco {table['kvco'] / 1e9:.3f} GHz/V at lock")
+    log(f"# divider delay {table['delay'] * 1e12:.1f} ps, lock vctrl {table['lock_volts']:.4f} V "
+        f"(model {predicted:.4f} V), Kvco {table['kvco'] / 1e9:.3f} GHz/V at lock")
+    if not WINDOW[0] <= table["lock_volts"] <= WINDOW[1]:
+        raise loopmeasure.MeasureError(f"lock vctrl {table['lock_volts']:.4f} V lies outside "
+                                       f"the window {WINDOW[0]} to {WINDOW[1]} V in band {band}")
     return table
 
 
 # codes of the closed-loop runs
 
-def loop_codes(spec, table, log):
-    """Band, pump code, filter trim and preset level that the closed-loop runs use.
+CODES_LINE = re.compile(r"band (\d+), icp (\d+), ctrim (\d+)\s*$")
 
-    The model's calibration is not wired in yet, so the codes follow the
-    architecture's rules from this bench's own measurements: the band found
-    above, the pump code that puts Icp*R1*Kvco/(2 pi N) at CROSSOVER, and the
-    trim that brings R1*C1 back to nominal for the corner's passives."""
-    ratio = mean_ratio()
-    icp = pump_code(table["kvco"], ratio)
-    ctrim = trim_code(spec["params"]["res_scale"], spec["params"]["cap_scale"])
-    codes = {"band": table["band"], "icp": icp, "ctrim": ctrim, "vsel": VSEL_CODE,
-             "source": "the bench's own rule (measured Kvco and the corner's passives), "
-                       "not the model's calibration"}
-    log(f"# codes band {codes['band']}, icp {icp}, ctrim {ctrim}, vsel {VSEL_CODE} "
-        f"from {codes['source']}")
+
+def parse_model_codes(stdout, rows):
+    """Band, pump code and trim from the run line of `pllmodel trajectory`, and the
+    lock vctrl that the model predicts from its first row."""
+    found = [CODES_LINE.search(line) for line in stdout.splitlines()
+             if line.startswith("# model run: pllmodel trajectory")]
+    if len(found) != 1 or found[0] is None:
+        raise loopmeasure.MeasureError("pllmodel trajectory printed no codes")
+    band, icp, ctrim = (int(value) for value in found[0].groups())
+    first = [line.split() for line in rows.splitlines() if line.strip() and not line.startswith("#")]
+    if not first or len(first[0]) != 4:
+        raise loopmeasure.MeasureError("pllmodel trajectory wrote no first row")
+    try:
+        volts = float(first[0][3])
+    except ValueError as problem:
+        raise loopmeasure.MeasureError(f"unreadable model row {first[0]}") from problem
+    if not (0 <= band <= 15 and 1 <= icp <= 31 and 0 <= ctrim <= 15 and math.isfinite(volts)):
+        raise loopmeasure.MeasureError(f"model codes band {band}, icp {icp}, ctrim {ctrim}, "
+                                       f"vctrl {volts}")
+    return {"band": band, "icp": icp, "ctrim": ctrim, "vsel": VSEL_CODE, "predicted": volts}
+
+
+def model_codes(folder, parameters, log):
+    """The codes that the model's calibration picks for the channel at this corner."""
+    _check_model(parameters)
+    output = os.path.join(folder, "codes_model.txt")
+    result = subprocess.run([MODEL, "trajectory", parameters, "--channel", f"{N}:{K}",
+                             "--modulus", str(M), "--cycles", "2", "--out", output],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise loopmeasure.MeasureError(f"pllmodel trajectory failed: {result.stderr.strip()}")
+    with open(output) as rows:
+        codes = parse_model_codes(result.stdout, rows.read())
+    log(f"# codes band {codes['band']}, icp {codes['icp']}, ctrim {codes['ctrim']}, "
+        f"vsel {codes['vsel']} from the model's calibration on the parameter tables "
+        f"({parameters}), lock vctrl {codes['predicted']:.4f} V in the model")
     return codes
 
 
-def pump_code(kvco, ratio):
-    """Pump code whose Icp*R1*Kvco/(2 pi N) is nearest CROSSOVER, within 1 to 31."""
-    if not (kvco > 0 and ratio > 0 and math.isfinite(kvco)):
-        raise loopmeasure.MeasureError(f"no pump code for Kvco {kvco} and ratio {ratio}")
-    code = round(2 * math.pi * CROSSOVER * ratio / (PUMP_STEP_VOLTS * kvco))
-    return min(31, max(1, code))
-
-
-def trim_code(res_scale, cap_scale):
-    """Trim code that brings R1*C1 nearest its nominal value, within 0 to 15."""
-    if not (res_scale > 0 and cap_scale > 0):
-        raise loopmeasure.MeasureError(f"no trim for res_scale {res_scale}, cap_scale {cap_scale}")
-    code = round((1 / (res_scale * cap_scale) - TRIM_LOW) / TRIM_STEP)
-    return min(15, max(0, code))
-
-
 # ten cycles on transistors
+
+RING_CELLS = ("vco", "outbuf")
+
+
+def loop_top(path=os.path.join(spice.ROOT, "analog/pll_core.sp")):
+    """The analog top as drawn, with the ring and its buffers on a supply pin of their own.
+
+    They stay off while the bias block starts, so the start runs at coarse steps."""
+    try:
+        with open(path) as netlist:
+            text = netlist.read()
+    except OSError as problem:
+        raise loopmeasure.MeasureError(f"{path}: {problem}") from problem
+    found = re.search(r"^\.subckt\s+pll_core\b.*?^\.ends", text, re.I | re.M | re.S)
+    if not found:
+        raise loopmeasure.MeasureError(f"{path}: no pll_core subcircuit")
+    lines = []
+    for line in found.group(0).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    header = lines[0].split()
+    if header[-3:] != ["vdd", "vdd_div", "vss"]:
+        raise loopmeasure.MeasureError(f"{path}: pll_core ends in {header[-3:]}")
+    body = [" ".join(header[:2]).replace("pll_core", "loop_top") + " "
+            + " ".join(header[2:-3] + ["vdd", "vdd_ring", "vdd_div", "vss"])]
+    moved = 0
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0][0].lower() == "x" and words[-1].lower() in RING_CELLS:
+            if words[-3] != "vdd":
+                raise loopmeasure.MeasureError(f"{path}: {words[0]} has no vdd pin before vss")
+            words[-3] = "vdd_ring"
+            moved += 1
+        body.append(" ".join(words))
+    if moved != 3:
+        raise loopmeasure.MeasureError(f"{path}: {moved} ring cells instead of the ring and two buffers")
+    return "\n".join(body + [".ends loop_top"]) + "\n"
 
 def filter_capacitors(folder, corner_name):
     """Capacitors of the loop filter as (node, node, farads), nodes as seen from the top."""
@@ -516,8 +591,10 @@ def transistor_deck(folder, corner_name, table, codes, capacitors, release, stop
     lock_volts = table["lock_volts"]
     deck = [f"* loop transistor cycles, {corner_name}", spice.preamble(folder, corner_name)]
     deck.append(_supplies() + _controls(codes, pump=False))
-    # the divider's dynamic and bistable nodes are brought up after the bias block
-    deck.append(f"Vdd_div vdd_div 0 {_ramp(release - 2e-9, DIVIDER_RAMP)}\n")
+    # the ring, its buffers and the divider are brought up after the bias block
+    deck.append(f"Vdd_ring vdd_ring 0 {_ramp(RING_START, RING_RAMP)}\n"
+                f"Vdd_div vdd_div 0 {_ramp(release - 2e-9, DIVIDER_RAMP)}\n")
+    deck.append(loop_top())
 
     # Reference started from the first divider edge after the release
     # The run must start in lock, and the first divider edge after power-up can't
@@ -547,18 +624,22 @@ Bref_source ref_source 0 V={{vdd*0.5*(1 + tanh(sin({2 * math.pi / REF_PERIOD:.6e
                         else f"Vicp{bit} icp{bit} 0 0\n" for bit in range(5)))
     deck.append(_buffered("ref", "ref_source", "ref"))
     deck.append("""Xpll ref p0 p1 p2 p3 band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
-+ ctrim0 ctrim1 ctrim2 ctrim3 vsel0 vsel1 vsel2 preset force div clk_out vdd vdd_div 0 pll_core
++ ctrim0 ctrim1 ctrim2 ctrim3 vsel0 vsel1 vsel2 preset force div clk_out vdd vdd_ring vdd_div 0 loop_top
 Cclk_out clk_out 0 20f
 """)
     # the logic takes the divider output through a kit inverter of its own
     deck.append(f"Xlogic_clock 0 vdd_bench div div_logic {KIT_INVERTER}\n"
                 "Clogic_clock div_logic 0 1f\n")
     deck.append(_modulator("div", modulator_build(), release))
-    # the whole top needs the fine step through the supply ramp as well
-    deck.append(_pilot(f"min(max({release - 3e-9:.6e} - time, 0), "
-                       f"1000*max(time - {SUPPLY_RAMP + 10e-9:.6e}, 0))", TRANSISTOR_STEP))
+    # RAMP_STEP through the supply ramp, then 1 ps from the ring's start to the end,
+    # which the bias block needs once the ring runs. trtol is held at 7 (ngspice
+    # cuts it to 1 for XSPICE decks unless xtrtol is set), so the steps are those
+    # of the oscillator decks.
+    deck.append(_pilot(f"min(max({RING_START - 200e-12:.6e} - time, 0), "
+                       f"{_ramp_distance(RAMP_STEP, TRANSISTOR_STEP)})", TRANSISTOR_STEP))
     nodes = sorted({node for a, b, _ in capacitors for node in (a, b) if node != "0"})
-    saves = ["v(ref)", "v(div)", "v(xpll.divclk)", "v(xpll.vctrl)", "i(vdd)", "i(vdd_div)"]
+    saves = ["v(ref)", "v(div)", "v(xpll.divclk)", "v(xpll.vctrl)", "i(vdd)", "i(vdd_ring)",
+             "i(vdd_div)"]
     saves += [f"v({node})" for node in nodes if f"v({node})" not in saves]
     deck.append(f""".ic v(xpll.vctrl)={lock_volts:.6f} v(xpll.cpout)={lock_volts:.6f}
 + v(xpll.xfilter.c1top)={lock_volts:.6f}
@@ -567,6 +648,7 @@ Cclk_out clk_out 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+set xtrtol=7
 save {' '.join(saves)}
 tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e} uic
 wrdata transistor.txt {' '.join(saves)}
@@ -584,7 +666,7 @@ def transistor_run(folder, corner_name, table, codes, cpu):
     vdd = spice.corner(corner_name)["vdd"]
     spice.preamble(folder, corner_name)
     capacitors = filter_capacitors(folder, corner_name)
-    release = BIAS_SETTLED
+    release = RING_START + RING_RAMP + RING_RECOVERY
     # the first divider edge comes within one cycle of the release
     stop = _stop_time(release + (TRANSISTOR_CYCLES + 2.6) * REF_PERIOD + PHASE_STEP)
     deck, columns = transistor_deck(folder, corner_name, table, codes, capacitors, release, stop)
@@ -628,13 +710,14 @@ def transistor_figures(folder, columns, capacitors, delay, release, stop, vdd):
     charges = numpy.diff(numpy.interp(bounds, times, stored))
     share = loopmeasure.correction_share(errors, charges, ERROR_THRESHOLD)
 
-    power = (loopmeasure.average_power(times, wave["i(vdd)"], vdd, ref[0], ref[-1])
-             + loopmeasure.average_power(times, wave["i(vdd_div)"], vdd, ref[0], ref[-1]))
+    power = sum(loopmeasure.average_power(times, wave[f"i({source})"], vdd, ref[0], ref[-1])
+                for source in ("vdd", "vdd_ring", "vdd_div"))
     # oscillator frequency over the cycles before the step
     frequency = sum(counts[:STEP_AFTER + 1]) / (paired[STEP_AFTER + 1] - paired[0])
     return {"errors": errors, "counts": counts, "commanded": commanded, "charges": charges,
             "count_errors": count_errors, "correction_sign": share, "power": power,
             "first": ref[0], "bits": bits, "frequency": frequency,
+            "state": filter_state(times, wave, ref - MODEL_LEAD, "xpll."),
             "vctrl": float(numpy.interp(ref[0], times, wave["v(xpll.vctrl)"]))}
 
 
@@ -669,21 +752,24 @@ class CpuLedger:
         return sum(self.seconds.values())
 
 
-def settling_cycles(table, codes, spec):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def settling_cycles(table, codes, record):
     """Reference cycles that the settling run needs from its start error.
 
-    A linear model of the loop, from the measured Kvco and the codes in use, gives
-    the phase-error response to the START_LATE step. The run lasts until the change
-    between two successive DRIFT_WINDOW means has fallen below DRIFT_MARGIN of the
-    drift limit for good, plus those two windows."""
-    params = spec["params"]
-    scale = TRIM_LOW + TRIM_STEP * codes["ctrim"]
+    A linear model of the loop, from the fitted Kvco, the pump code and the filter
+    of the parameter file at the trim in use, gives the phase-error response to the
+    START_LATE step. The run lasts until the change between two successive
+    DRIFT_WINDOW means has fallen below DRIFT_MARGIN of the drift limit for good,
+    plus those two windows."""
+    r1, c1, c2, r3, c3 = record["filter"][codes["ctrim"]]
     response = loopmeasure.step_response(
-        kvco=table["kvco"], current=2.5e-6 * codes["icp"] / params["res_scale"],
-        ratio=mean_ratio(), r1=10e3 * params["res_scale"],
-        c1=16e-12 * params["cap_scale"] * scale, c2=0.32e-12 * params["cap_scale"] * scale,
-        r3=6e3 * params["res_scale"], c3=0.16e-12 * params["cap_scale"] * scale,
-        step=START_LATE, period=REF_PERIOD, cycles=SETTLING_MAX_CYCLES)
+        kvco=table["kvco"], current=2.5e-6 * codes["icp"] * 10e3 / r1, ratio=mean_ratio(),
+        r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, step=START_LATE, period=REF_PERIOD,
+        cycles=SETTLING_MAX_CYCLES)
     needed = loopmeasure.settled_length(response, DRIFT_WINDOW, DRIFT_MARGIN * 2e-12)
     return max(SETTLING_MIN_CYCLES, min(SETTLING_MAX_CYCLES, needed))
 
@@ -727,25 +813,63 @@ def plot_lock(folder, path, corner_name):
     pyplot.close(figure)
 
 
+
 # model
 
 MODEL = os.path.join(spice.ROOT, "build/model/pllmodel")
 
+# pllmodel trajectory sets its filter state half a period before its first
+# reference edge, so the simulated state is taken at that time too.
+MODEL_LEAD = REF_PERIOD / 2
 
-class ModelUnavailable(RuntimeError):
-    pass
+
+def _check_model(parameters):
+    if not os.access(MODEL, os.X_OK):
+        raise spice.SimulationError(f"{MODEL} is missing: build the model first")
+    if not parameters or not os.path.exists(parameters):
+        raise loopmeasure.MeasureError(f"no model parameter file for this corner ({parameters})")
+
+
+def model_parameters(folder, corner_name, given, log):
+    """The corner's parameter file: given, or from the block decks run here."""
+    if given:
+        _check_model(given)
+        log(f"# model parameters from {given}, made before this run (development only)")
+        return given
+    before = children_cpu()
+    record, seconds = blocks.characterise(os.path.join(folder, "blocks"), corner_name, log)
+    path = os.path.join(folder, "params.txt")
+    blocks.write_parameters(path, record)
+    blocks.read_parameters(path)
+    log(f"# model parameters from the block decks of this run: {children_cpu() - before:.1f} s "
+        "of CPU, " + ", ".join(f"{name} {value:.1f}" for name, value in seconds.items()))
+    _check_model(path)
+    return path
+
+
+def comparison_start(bits, last):
+    """First cycle, at most last, from which the model can follow the simulated bits.
+
+    The model's first divider cycle always runs at n, and each later cycle takes
+    the next bit of its file, so the comparison starts at a cycle with b = 0."""
+    for cycle, bit in enumerate(bits[:last + 1]):
+        if bit == 0:
+            return cycle
+    raise loopmeasure.MeasureError(f"no cycle with b = 0 among the first {last + 1}")
 
 
 def model_trajectory(folder, parameters, name, codes, cycles, bits, options):
-    """Phase error in seconds at each reference edge from `pllmodel trajectory`."""
-    if not os.path.exists(MODEL):
-        raise ModelUnavailable(f"{MODEL} is not built")
-    if not parameters or not os.path.exists(parameters):
-        raise ModelUnavailable(f"no model parameter file for this corner ({parameters})")
+    """Phase error in seconds at each reference edge from `pllmodel trajectory`.
+
+    bits are those of the model's cycles 1 onwards; the last compared edge needs
+    those up to cycle cycles - 2."""
+    _check_model(parameters)
+    if len(bits) < cycles - 2 or not len(bits):
+        raise loopmeasure.MeasureError(f"{len(bits)} bits for {cycles} model cycles")
     bit_file = os.path.join(folder, f"{name}_bits.txt")
     with open(bit_file, "w") as out:
         # the model's divider runs one cycle past the last compared edge
-        out.write("\n".join(str(bit) for bit in list(bits) + [bits[-1]] * 2) + "\n")
+        out.write("\n".join(str(bit) for bit in list(bits) + [bits[-1]] * 3) + "\n")
     output = os.path.join(folder, f"{name}_model.txt")
     command = [MODEL, "trajectory", parameters, "--channel", f"{N}:{K}", "--modulus", str(M),
                "--band", str(codes["band"]), "--icp", str(codes["icp"]),
@@ -764,11 +888,54 @@ def model_trajectory(folder, parameters, name, codes, cycles, bits, options):
             words = line.split()
             if len(words) != 4:
                 raise loopmeasure.MeasureError(f"{output}: unreadable row {line.strip()}")
+            if not rows and abs(float(words[1]) - MODEL_LEAD) > 1e-15:
+                raise loopmeasure.MeasureError(f"{output}: first reference edge at {words[1]} s, "
+                                               f"not {MODEL_LEAD} s after the state")
             rows.append(float(words[2]) * 1e-12)
     # the last reference edge of a model run has no divider edge after it
     if len(rows) < cycles + 1 or not numpy.all(numpy.isfinite(rows[:cycles])):
         raise loopmeasure.MeasureError(f"{output}: {len(rows)} rows for {cycles} cycles")
     return numpy.array(rows[:cycles])
+
+
+def model_from(folder, parameters, name, codes, result, start, extra):
+    """The model's trajectory from the simulated state at reference edge start."""
+    errors = result["errors"][start:]
+    options = {key: float(values[start]) for key, values in result["state"].items()}
+    options["phase-error"] = float(errors[0])
+    options.update(extra)
+    return model_trajectory(folder, parameters, name, codes, len(errors), result["bits"][start + 1:],
+                            options), errors
+
+
+def settling_report(folder, parameters, codes, table, result, run, log):
+    """lock_drift_ps, start_error_ps and model_error_pct of a settling run."""
+    log(f"# vctrl {result['vctrl_start']:.4f} V at the first reference edge, "
+        f"{table['lock_volts']:.4f} V at lock")
+
+    # the model follows the simulated bits from the first cycle with b = 0
+    start = comparison_start(result["bits"], 4)
+    quantization = loopmeasure.quantization_phase(result["counts"][start:], mean_ratio(),
+                                                  REF_PERIOD / mean_ratio())
+    lock = table["lock_volts"]
+    dither, _ = model_from(folder, parameters, "settling_dither", codes, result, start,
+                           {"vctrl": lock, "vin": lock, "vc1": lock, "phase-error": 0.0,
+                            "frequency": fitted_hertz(table, lock)})
+    residual = loopmeasure.lock_residual(result["corrected"][start:], dither - quantization)
+    drift = abs(loopmeasure.window_drift(residual, DRIFT_WINDOW))
+    log(f"# lock_drift_ps from the {run}: quantization phase added back, and the model's "
+        f"response to the same bits from lock taken out, cycles {start} to {len(residual) + start - 1}")
+    log(f"lock_drift_ps = {drift * 1e12:.3f}")
+    log(f"# start_error_ps from the {run}")
+    log(f"start_error_ps = {abs(result['errors'][0]) * 1e12:.2f}")
+    # the model's oscillator is matched to the fitted one where the comparison starts
+    hertz = fitted_hertz(table, result["state"]["vctrl"][start])
+    model, simulated = model_from(folder, parameters, "settling_step", codes, result, start,
+                                  {"frequency": hertz})
+    agreement = loopmeasure.model_error_pct(model, simulated, START_LATE, MODEL_AVERAGE)
+    log(f"# model_error_pct from the {run} against pllmodel trajectory from the state at "
+        f"cycle {start}, in 4-cycle means, as a share of the {START_LATE * 1e12:.0f} ps start step")
+    log(f"model_error_pct = {agreement:.2f}")
 
 
 def main():
@@ -780,11 +947,15 @@ def main():
                         help="run one of the two closed-loop runs")
     parser.add_argument("--folder", help="run folder (default: the bench folder of the corner)")
     parser.add_argument("--model-parameters", metavar="FILE",
-                        help="the corner's model parameter file (default: FOLDER/params.txt)")
+                        help="a parameter file of this corner made earlier, for development; "
+                             "by default the block decks run here")
+    parser.add_argument("--channel", metavar="N:K:M", default=f"{N}:{K}:{M}",
+                        help="fractional channel of the closed-loop runs")
     parser.add_argument("--standins", default="",
                         help="blocks of the settling run to replace by behavioural stand-ins, "
                              "from pfd, chargepump, loopfilter and bias")
     args = parser.parse_args()
+    set_channel(args.channel)
     standins = tuple(block for block in args.standins.split(",") if block)
     if not set(standins) <= set(STANDIN_NAMES.values()):
         parser.error(f"unknown stand-in among {args.standins}")
@@ -794,62 +965,39 @@ def main():
     name = spec["name"]
     folder = os.path.abspath(args.folder or spice.workdir("loop", args.corner))
     os.makedirs(folder, exist_ok=True)
-    parameters = args.model_parameters or os.path.join(folder, "params.txt")
 
     def log(line):
         print(line, flush=True)
 
+    # model parameters, codes and the oscillator fit
     cpu = CpuLedger(log)
-    table = characterise(folder, args.corner, log, cpu)
-    with open(os.path.join(folder, "oscillator.json"), "w") as record:
-        json.dump(table, record, indent=1)
-    log(f"# oscillator and divider measured on transistors in "
-        f"{sum(cpu.seconds.values()):.0f} s of CPU, {name}")
-    codes = loop_codes(spec, table, log)
+    parameters = model_parameters(folder, args.corner, args.model_parameters, log)
+    record = blocks.read_parameters(parameters)
+    codes = model_codes(folder, parameters, log)
+    table = characterise(folder, args.corner, codes["band"], codes["predicted"], log, cpu)
+    with open(os.path.join(folder, "oscillator.json"), "w") as out:
+        json.dump(table, out, indent=1)
 
     if args.only != "transistor":
-        cycles = settling_cycles(table, codes, spec)
+        cycles = settling_cycles(table, codes, record)
         log(f"# settling run of {cycles} reference cycles, from a linear model of the loop "
             f"at the codes in use")
         result = settling(folder, args.corner, table, codes, cycles, standins, cpu)
-        blocks = "/".join(block for block in ("pfd", "pump", "filter", "bias")
-                          if STANDIN_NAMES[block] not in standins)
-        run = f"settling run (behavioural oscillator and divider, transistor {blocks}), {name}"
+        transistor = "/".join(block for block in ("pfd", "pump", "filter", "bias")
+                              if STANDIN_NAMES[block] not in standins)
+        run = f"settling run (behavioural oscillator and divider, transistor {transistor}), {name}"
         if standins:
             run += ", behavioural " + "/".join(standins)
-        log(f"# vctrl {result['vctrl_start']:.4f} V at the first reference edge, "
-            f"{table['lock_volts']:.4f} V at lock")
-        residual = result["corrected"]
-        try:
-            dither = model_trajectory(folder, parameters, "settling_dither", codes, len(residual),
-                                      result["bits"], {"vctrl": table["lock_volts"]})
-            residual = loopmeasure.lock_residual(result["corrected"], dither)
-            log("# lock_drift_ps with the model's response to the same bits taken out")
-        except ModelUnavailable as problem:
-            log(f"# lock_drift_ps without the model's response to the dither taken out: {problem}")
-        drift = abs(loopmeasure.window_drift(residual, DRIFT_WINDOW))
-        log(f"# lock_drift_ps from {run}")
-        log(f"lock_drift_ps = {drift * 1e12:.3f}")
-        log(f"# start_error_ps from {run}")
-        log(f"start_error_ps = {abs(result['errors'][0]) * 1e12:.2f}")
-        try:
-            model = model_trajectory(folder, parameters, "settling_step", codes, len(residual),
-                                     result["bits"], {"vctrl": result["vctrl_start"],
-                                                      "phase-error": result["errors"][0]})
-            agreement = loopmeasure.model_error_pct(model, result["errors"], START_LATE,
-                                                    MODEL_AVERAGE)
-            log(f"# model_error_pct from the {run} against pllmodel trajectory")
-            log(f"model_error_pct = {agreement:.2f}")
-        except ModelUnavailable as problem:
-            log(f"# model_error_pct of the settling run not measured: {problem}")
-        log(f"# cpu_settling_s from {run}")
+        settling_report(folder, parameters, codes, table, result, run, log)
+        log(f"# cpu_settling_s from the {run}")
         log(f"cpu_settling_s = {cpu.seconds['settling']:.1f}")
         if args.plot:
             plot_lock(folder, args.plot, name)
 
     if args.only != "settling":
         result = transistor_run(folder, args.corner, table, codes, cpu)
-        run = f"transistor run (every analog block on transistors, modulator by d_cosim), {name}"
+        run = (f"transistor run (every analog block on transistors, modulator by d_cosim, "
+               f"started in lock), {name}")
         log(f"# first reference edge at {result['first'] * 1e9:.3f} ns; phase errors "
             + " ".join(f"{error * 1e12:.1f}" for error in result["errors"]) + " ps")
         log("# counts " + " ".join(str(count) for count in result["counts"])
@@ -857,32 +1005,32 @@ def main():
         log(f"# oscillator {result['frequency'] / 1e9:.5f} GHz before the step, "
             f"vctrl {result['vctrl']:.4f} V")
         for figure in ("count_errors", "correction_sign", "power_mw"):
-            log(f"# {figure} from {run}")
+            log(f"# {figure} from the {run}")
         log(f"count_errors = {result['count_errors']}")
         log(f"correction_sign = {result['correction_sign']:.3f}")
         log(f"power_mw = {result['power'] * 1e3:.3f}")
-        try:
-            model = model_trajectory(folder, parameters, "transistor_step", codes,
-                                     len(result["errors"]), result["bits"],
-                                     {"frequency": result["frequency"], "vctrl": result["vctrl"],
-                                      "phase-error": result["errors"][0], "step": PHASE_STEP,
-                                      "step-cycle": STEP_AFTER + 1})
-            agreement = loopmeasure.model_error_pct(model, result["errors"], PHASE_STEP)
-            log(f"# model_error_pct from the {run} against pllmodel trajectory")
-            log(f"model_error_pct = {agreement:.2f}")
-        except ModelUnavailable as problem:
-            log(f"# model_error_pct of the transistor run not measured: {problem}")
-        log(f"# cpu_transistor_s and cpu_ms_per_ref_cycle from {run}")
+        start = comparison_start(result["bits"], STEP_AFTER)
+        model, simulated = model_from(folder, parameters, "transistor_step", codes, result, start,
+                                      {"frequency": result["frequency"], "step": PHASE_STEP,
+                                       "step-cycle": STEP_AFTER + 1 - start})
+        agreement = loopmeasure.model_error_pct(model, simulated, PHASE_STEP)
+        log(f"# model_error_pct from the {run} against pllmodel trajectory from the state at "
+            f"cycle {start}, at the oscillator frequency before the step, as a share of the "
+            f"{PHASE_STEP * 1e12:.0f} ps step")
+        log(f"model_error_pct = {agreement:.2f}")
+        log(f"# cpu_transistor_s and cpu_ms_per_ref_cycle from the {run}")
         log(f"cpu_transistor_s = {cpu.seconds['transistor']:.1f}")
         log(f"cpu_ms_per_ref_cycle = {result['per_cycle'] * 1e3:.0f}")
 
-    log(f"# cpu_total_s over every ngspice run of the bench, {name}")
-    log(f"cpu_total_s = {cpu.total():.1f}")
+    log(f"# cpu_s over every child process of the bench (block decks, model and the "
+        f"closed-loop runs), {name}")
+    log(f"cpu_s = {children_cpu():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, loopmeasure.MeasureError, OSError) as problem:
+    except (spice.SimulationError, loopmeasure.MeasureError, blocks.MeasureError,
+            OSError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
         sys.exit(1)

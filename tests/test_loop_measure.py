@@ -409,26 +409,68 @@ def test_lock_residual_takes_out_the_dither_response():
 import loop  # noqa: E402
 
 
-@pytest.mark.parametrize("kvco, code", [(2.8e9, 9), (1.4e9, 18), (5.6e9, 4), (0.2e9, 31)])
-def test_pump_code_follows_the_gain(kvco, code):
-    assert loop.pump_code(kvco, 18.5385) == code
+RUN_LINE = ("# model run: pllmodel trajectory, corner tt, parameters p.txt, n 18 K 77 M 1000, "
+            "band 5, icp 11, ctrim 2\ncycles = 2\n")
+ROWS = "# cycle reference_edge_s phase_error_ps vctrl_v\n0 2.0e-09 -0.0000 0.306935\n1 6.0e-09 -116.0 0.3064\n"
 
 
-@pytest.mark.parametrize("kvco, ratio", [(0.0, 18.5), (float("nan"), 18.5), (2.8e9, -1)])
-def test_pump_code_rejects(kvco, ratio):
+def test_model_codes_from_the_run_line():
+    codes = loop.parse_model_codes(RUN_LINE, ROWS)
+    assert (codes["band"], codes["icp"], codes["ctrim"]) == (5, 11, 2)
+    assert codes["predicted"] == pytest.approx(0.306935)
+
+
+@pytest.mark.parametrize("stdout, rows", [
+    ("cycles = 2\n", ROWS),
+    (RUN_LINE.replace("icp 11", "icp 0"), ROWS),
+    (RUN_LINE.replace("band 5", "band 16"), ROWS),
+    (RUN_LINE, "# cycle reference_edge_s phase_error_ps vctrl_v\n"),
+    (RUN_LINE, "0 2.0e-09 -0.0000\n"),
+    (RUN_LINE, "0 2.0e-09 -0.0000 nan\n"),
+    (RUN_LINE + RUN_LINE, ROWS)], ids=["no line", "icp 0", "band 16", "no row", "short row",
+                                       "nan", "two lines"])
+def test_model_codes_reject(stdout, rows):
     with pytest.raises(MeasureError):
-        loop.pump_code(kvco, ratio)
+        loop.parse_model_codes(stdout, rows)
 
 
-@pytest.mark.parametrize("res_scale, cap_scale, code", [
-    (1.0, 1.0, 5), (0.8, 0.8, 13), (1.2, 1.2, 1), (1.25, 0.8, 5), (0.4, 0.4, 15), (2.0, 2.0, 0)])
-def test_trim_code_brings_r1_c1_to_nominal(res_scale, cap_scale, code):
-    assert loop.trim_code(res_scale, cap_scale) == code
+@pytest.mark.parametrize("bits, start", [([0, 1, 1], 0), ([1, 1, 0, 1], 2), ([1, 0, 0], 1)])
+def test_comparison_starts_at_the_first_cycle_at_n(bits, start):
+    assert loop.comparison_start(bits, 2) == start
 
 
-def test_trim_code_rejects_a_missing_scale():
+def test_comparison_start_fails_without_a_cycle_at_n():
     with pytest.raises(MeasureError):
-        loop.trim_code(0.0, 1.0)
+        loop.comparison_start([1, 1, 1, 0], 2)
+
+
+def test_loop_top_moves_only_the_ring_supply(tmp_path):
+    top = loop.loop_top()
+    lines = top.splitlines()
+    assert lines[0].split()[-4:] == ["vdd", "vdd_ring", "vdd_div", "vss"]
+    ring = [line for line in lines if "vdd_ring" in line.split()[1:-1] and line[0] == "X"]
+    assert sorted(line.split()[-1] for line in ring) == ["outbuf", "outbuf", "vco"]
+    assert "vdd vss bias" in top and "vdd vss chargepump" in top and "vdd_div vss divider" in top
+
+    # a top whose ring sits on another pin, or a top without the ring, must fail
+    text = open(os.path.join(ROOT, "analog/pll_core.sp")).read()
+    for broken in (text.replace("outn vdd vss vco", "outn vdd_div vss vco"),
+                   text.replace("Xvco", "* Xvco")):
+        path = tmp_path / "pll_core.sp"
+        path.write_text(broken)
+        with pytest.raises(MeasureError):
+            loop.loop_top(str(path))
+
+
+def test_filter_state_at_the_edges():
+    times = numpy.array([0.0, 1.0, 2.0])
+    wave = {"v(xpll.vctrl)": numpy.array([0.3, 0.4, 0.5]),
+            "v(xpll.cpout)": numpy.array([0.1, 0.1, 0.3]),
+            "v(xpll.xfilter.c1top)": numpy.array([0.2, 0.2, 0.2])}
+    state = loop.filter_state(times, wave, [0.5, 1.5], "xpll.")
+    assert list(state["vctrl"]) == pytest.approx([0.35, 0.45])
+    assert list(state["vin"]) == pytest.approx([0.1, 0.2])
+    assert list(state["vc1"]) == pytest.approx([0.2, 0.2])
 
 
 # settled frequency
@@ -457,3 +499,28 @@ def test_settled_frequency_starts_at_start():
 def test_settled_frequency_rejects(edges):
     with pytest.raises(MeasureError):
         loopmeasure.settled_frequency(edges, 0.0)
+
+
+def test_fitted_hertz_follows_the_deck_polynomial():
+    volts = [0.26, 0.30, 0.34]
+    hertz = [4.5e9 + 2.6e9 * (v - 0.30) + 4e9 * (v - 0.30) ** 2 for v in volts]
+    table = {"volts": volts, "hertz": hertz, "lock_volts": 0.31}
+    assert loop.fitted_hertz(table, 0.31) == pytest.approx(4.5e9 + 2.6e7 + 4e5, rel=1e-9)
+    assert loop.fitted_hertz(table, 0.26) == pytest.approx(hertz[0], rel=1e-9)
+    assert loop.fitted_hertz(table, 0.32) > loop.fitted_hertz(table, 0.30)
+
+
+@pytest.mark.parametrize("text", ["18:641:1600", "20:1:1000", "18:77", "18:0:1000", "18:x:1000"])
+def test_set_channel_rejects_an_illegal_set(text):
+    with pytest.raises(SystemExit):
+        loop.set_channel(text)
+    assert (loop.N, loop.K, loop.M) == (18, 77, 1000)
+
+
+def test_set_channel_takes_another_fraction():
+    try:
+        loop.set_channel("18:311:1597")
+        assert loop.mean_ratio() == modulator.mean_ratio(18, 311, 1597)
+        assert loop.modulator_build().endswith("modulator_n18_k311_m1597.vvp")
+    finally:
+        loop.set_channel("18:77:1000")

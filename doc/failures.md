@@ -169,3 +169,27 @@ Sweeping `out` up and back down over 150 ns with 62 pumps on one bias block gave
 ## Bias start-up limited by the resistor loop's slew
 
 The pump side of the bias block took 0.4 to 0.6 µs to settle from a 30 ns supply ramp. Cause: the resistor loop amplifier ran on a 1.5 µA tail into the 1 pF compensation capacitor, so `preg` slewed at about 1.5 V/µs over its 0.43 V swing. Fix: the tail is four times larger (64 fins, 6 µA) and the load degeneration a quarter (25 kΩ, 75 mV as before), so `preg` slews four times faster while the loop's crossover (near 40 MHz) stays under the pole at `vres`. From a 30 ns ramp the pump side now settles within 150 ns at tt and ff and 200 ns at ss, and the currents moved by under 0.7% (bias bench, schematic, development runs). A supply ramp of 20 ns or less still stops the transient with "timestep too small" in the core's PMOS stack with trapezoidal integration.
+
+## Peaking at the top of the window at ss
+
+After a change inside band 5 to the top of the window (lock at 0.448 V), the model gave 1.71 dB of peaking and 5.38 MHz of bandwidth at ss. The pump was not the cause, since its up and down currents stay flat to 0.5 V at ss. The trim was not either: it sits at code 0 (R1·C1 of 141 ns against the 120 ns target), and a longer zero adds damping. The cause was the loop gain. The tuning slope of band 5 at ss falls from 2.0 GHz/V in mid-window to about 1.2 GHz/V at 0.44 V and lower still at 0.45 V, above the top `vpre` level (0.4275 V, because the ladder follows the supply). The change took its code from the chord between the calibrated pair and level 7 (1.89 GHz/V), so the loop ran at about half its target gain (code 19). The gain calibration now counts every `vpre` level, takes the slope between the two levels around the lock voltage of each channel, and past either end carries the trend of the last two chords on by one level. That gives code 28 and 1.29 dB at the top of band 5. Both searches now run in binary steps, because the relock ran on the old code until the new one was found, and every cycle of that added several nanoseconds.
+
+## Model compared on shifted bits in the closed loop
+
+The loop bench handed the model the simulated bits from the first compared cycle, but `pllmodel trajectory` always runs its first divider cycle at n and gives bit i of its file to cycle i + 1. K = 77 starts with b = 1, so the model ran one oscillator period behind the schematic from the first cycle, and the whole trajectory was off by a phase step of about 216 ps. The comparison now starts at the first simulated cycle with b = 0, from the simulated filter state at that reference edge (`vctrl`, the pump node and the top of C1), and the model's oscillator is matched to the fitted one there.
+
+## Dither response taken out with its quantization phase
+
+`lock_drift_ps` took the model's raw phase error, which still holds the quantization phase of the bits, away from the simulated error with the quantization phase already added back, so the dither went back in instead of out. The quantization phase of the same counts is now added back on the model's side as well, and only the loop's response to it is taken out.
+
+## Pump table of the model bench at ff
+
+The pump deck of the block characterisation stopped at ff with "timestep too small" in the bias core (`xbias.pcore_a_1`, once `xbias.vref` or `xbias.startup`) about 26 ns after `out` came back from the supply to 0.30 V. At that point the up side's loop leaves its rail and its current overshoots to about twice its value. Gear and a 10 GΩ shunt only moved the node named in the message. The start-up is marginal too: with the bias supply ramped over 30 ns, a deck with six pumps on the bias block stopped 62 ns after the ramp whatever the method or shunt, while the same deck with two more pumps ran, and 4 ns steps stopped every deck during the ramp. The pump table now comes from two decks that start at 0.30 V and step outward, one to 0 V and one to the supply, so no deck comes back from a rail. The bias supply ramps over 50 ns, the pumps' supply ramps at 250 ns once the bias has settled, and the preset probes start after that. Both decks run at tt, ss and ff, and their shared 0.30 V level agrees within 0.004% at tt, 0.10% at ss and 0.002% at ff (model bench, schematic, development runs).
+
+## Closed-loop steps set by the XSPICE trtol
+
+After the bias fix the settling run still cost about 15 s of CPU a reference cycle. Inside the edge windows the steps were 0.8 ps rather than the pilot's 2 ps, because ngspice cuts trtol to 1 in any deck with XSPICE devices (the modulator), and the pilot had been sized at trtol 7. Setting `trtol`, `itl4`, `abstol` or `vntol` in `.option` changed nothing. In the settling run the pilot now aims at 3 ps (about 1.2 ps once cut) and grows twice as fast between windows, the reference pulse and the modulator's bridge have 60 ps edges, and the falling edges of both pulses lie inside the fine window of the rising ones. That gives about 650 time points a cycle against 960, and 1208 s of CPU for 151 cycles at tt. Coarser pilots stopped within 100 cycles with "timestep too small" at the detector edges or at the input of a kit inverter. In the transistor run `set xtrtol=7` gives back the trtol of the oscillator decks, so its 1 ps pilot really gives 1 ps, but the ten cycles still take about 1740 s of CPU at tt and ss.
+
+## Mismatch and buffer benches read the bias start-up
+
+Both benches power the bias block up from 0 V in every die and start measuring while it is still settling. In the vco_mismatch bench band 15 is read 2.5 ns after the ring starts, when it still runs 0.02% (tt) to 0.07% (ff) fast: the same die held in band 15 settles to 3.5071 GHz at ff (seed 19), while the bench reads 3.5097 GHz. In the buffer bench the duty of every seed is read 0.02 to 0.04 percentage points away from its settled value, because nring still creeps 1.6 ns after the ring starts. A start from the bias block's operating point removed both errors and a fifth of the CPU in development runs, but every deck must power up from 0 V so that the start-up is exercised, so the benches keep the power-up and carry these errors, which are about 1% of the margins of their rows or less.
