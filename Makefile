@@ -34,7 +34,7 @@ vco_mismatch: deps kit
 	$(PYTHON) benches/vco_mismatch.py --corner $(CORNER)
 
 pfdcp: deps kit
-	$(PYTHON) benches/pfdcp.py --corner $(CORNER) --seeds 1-20 --codes 7,17
+	$(PYTHON) benches/pfdcp.py --corner $(CORNER) --seeds 1-20
 
 model-bench: deps kit model
 	$(PYTHON) benches/model.py --corner $(CORNER)

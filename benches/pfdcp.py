@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import statistics
 import sys
@@ -13,24 +14,55 @@ import spice  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 20e-12
-LOW_CODE = 7
-HIGH_CODE = 17
-BURST_CODE = 4
 TOP_CODE = 31
 COMPLIANCE = (0.2, 0.45)
 IV_STEP = 0.05
 OFFSETS_PS = [-100, 0, 100]
 VSEL_CODE = 3
 CTRIM_CODE = 8
+SEQUENCER = os.path.join(spice.ROOT, "rtl/sequencer.sv")
+
+# Lowest and highest pump code of the gain calibration, by corner
+# These are the picks that the model bench prints over its channel set (its
+# "calibration pick" lines), from development runs of that bench on the gain
+# calibration over the whole tuning curve. They must follow the logic.
+CODES = {"tt": (11, 13), "ss": (17, 27), "ff": (7, 8)}
 
 # Times in the runs
-RAMP = 1e-6
-SETTLE = 2.2e-6
+# The bias block's supply ramps alone over 30 ns (20 ns or less stops trap with
+# "timestep too small" in its core), and the steps stay near 1.3 ns until 300 ns.
+# Every other supply comes up in 100 ps at 250 ns, once the bias has started:
+# detectors, pumps and kit inverters ramping at a low supply stopped 20-sample
+# decks with "timestep too small" at every step size we tried. The pump's pctl
+# then slews for up to 550 ns (sample 15 at ss) and creeps by under 0.3 mV after
+# 1.2 us, where the first clock edge comes. The sweep of the pump currents starts
+# at 2.2 us because the up current below 0.2 V recovers slowly from 0 V.
+RAMP = 30e-9
+LOAD_START = 250e-9
+LOAD_RAMP = 100e-12
+SETTLE = 1.2e-6
+SWEEP_START = 2.2e-6
+START_PERIOD = 10e-9
+START_END = 300e-9
 SWEEP = 3e-6
 CODE_SETTLE_CYCLES = 2
-FORCE_TIME = 6e-9
-FORCE_WINDOW = (3e-9, 5e-9)
+FORCE_TIME = 5e-9
+FORCE_WINDOW = (2.5e-9, 4.5e-9)
 
+# Solver
+# Plain trap (xmu 0.5) stops the bias start-up of a few mismatch samples with
+# "timestep too small"; a little backward Euler damps the ringing behind it.
+INTEGRATION = "method=trap xmu=0.45"
+MAX_STEP = "5n"
+
+# Step pilot
+PILOT_BEFORE = 120e-12
+PILOT_AFTER = 120e-12
+PILOT_PERIOD = 15e-12
+PILOT_TAPER = 2
+
+# Charge counter
+COUNTER_FARADS = 1e-12
 
 # measurement
 
@@ -82,15 +114,13 @@ def _value_at(times, values, when):
     raise ValueError(f"{when} lies outside the samples")
 
 
-def integrate(times, values, start, stop):
-    """Trapezoid integral of values over [start, stop], interpolating at both ends."""
-    _check_samples(times, values)
+def counted_charge(times, volts, start, stop):
+    """Charge into a counter capacitor of COUNTER_FARADS between start and stop,
+    from its voltage; the counter node is positive for charge into the filter."""
+    _check_samples(times, volts)
     if not times[0] <= start < stop <= times[-1]:
         raise ValueError(f"window {start}..{stop} not inside {times[0]}..{times[-1]}")
-    points = [(start, _value_at(times, values, start))]
-    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
-    points.append((stop, _value_at(times, values, stop)))
-    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return COUNTER_FARADS * (_value_at(times, volts, stop) - _value_at(times, volts, start))
 
 
 def crossing(times, values, level, rising, start, stop):
@@ -220,47 +250,88 @@ def iv_levels(vdd):
     return [round(index * IV_STEP, 4) for index in range(count + 1)] + [round(vdd - 0.001, 4)]
 
 
+def read_burst_code(path):
+    """The RC calibration's burst code, from the BURST_CODE parameter of the sequencer."""
+    if not os.path.exists(path):
+        raise ValueError(f"{path}: missing")
+    with open(path) as source:
+        found = re.findall(r"\bBURST_CODE\s*=\s*(?:\d*'([bdh]))?([0-9a-f_]+)\s*;",
+                           source.read(), re.I)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} BURST_CODE parameters, expected one")
+    base, digits = found[0]
+    code = int(digits.replace("_", ""), {"b": 2, "h": 16}.get(base.lower(), 10))
+    if not 1 <= code <= TOP_CODE:
+        raise ValueError(f"{path}: burst code {code} outside 1..{TOP_CODE}")
+    return code
+
+
+def pick_codes(corner_name, text=None):
+    """Lowest and highest pump code: from 'LOW,HIGH' when given, else the corner's table row."""
+    if text is None:
+        if corner_name not in CODES:
+            raise ValueError(f"no pump codes for corner {corner_name}")
+        low, high = CODES[corner_name]
+    else:
+        parts = text.split(",")
+        if len(parts) != 2:
+            raise ValueError(f"bad codes {text}")
+        low, high = (int(part) for part in parts)
+    if not 1 <= low <= high <= TOP_CODE:
+        raise ValueError(f"bad codes {low} and {high}")
+    return low, high
+
+
 # decks
 
 def _bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def _ramp():
-    return f"pwl(0 0 {RAMP:.6e} {{vdd}})"
+def _powered(level="{vdd}", bias=False):
+    """PWL points that bring a supply or a control level up from 0 V: over RAMP from
+    t = 0 for the bias block, over LOAD_RAMP from LOAD_START for everything else."""
+    if bias:
+        return ["0 0", f"{RAMP:.6e} {level}"]
+    return ["0 0", f"{LOAD_START:.6e} 0", f"{LOAD_START + LOAD_RAMP:.6e} {level}"]
 
 
-def _level(high):
-    return _ramp() if high else "0"
+def _ramp(bias=False):
+    return f"pwl({' '.join(_powered(bias=bias))})"
+
+
+def _level(high, bias=False):
+    return _ramp(bias) if high else "0"
 
 
 def _code_steps(bit, phases):
     """PWL for one code bit over (start time, code) phases, supply-following."""
-    points = ["0 0", f"{RAMP:.6e} {{{(phases[0][1] >> bit & 1)}*vdd}}"]
+    points = _powered(f"{{{(phases[0][1] >> bit & 1)}*vdd}}")
     for (start, code), (_, before) in zip(phases[1:], phases):
         points.append(f"{start:.6e} {{{(before >> bit & 1)}*vdd}}")
         points.append(f"{start + EDGE:.6e} {{{(code >> bit & 1)}*vdd}}")
     return "pwl(" + " ".join(points) + ")"
 
 
-def iv_cases(low, high):
+def iv_cases(low, high, burst):
     cases = []
-    for code in sorted({BURST_CODE, low, high, TOP_CODE}):
+    for code in sorted({burst, low, high, TOP_CODE}):
         cases += [("up", code), ("dn", code)]
-    cases.append(("force", BURST_CODE))
+    cases.append(("force", burst))
     return cases
 
 
 def iv_deck(folder, spec, cases):
     """One bias block and a pump for each case, out swept from 0 V to the supply."""
     vdd = spec["vdd"]
-    sweep_start = SETTLE
     lines = [f"* pfdcp pump currents against out, {spec['name']}",
              spice.preamble(folder, spec["name"]),
-             f"Vdd vdd 0 {_ramp()}", f"Vhigh high 0 {_ramp()}",
-             "Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 bias"]
-    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}" for bit in range(3)]
-    lines.append(f"Vout out 0 pwl(0 0 {sweep_start:.6e} 0 {sweep_start + SWEEP:.6e} {vdd})")
+             f"Vdd_bias vdd_bias 0 {_ramp(bias=True)}", f"Vdd vdd 0 {_ramp()}",
+             f"Vhigh high 0 {_ramp()}", _pilot([LOAD_START, LOAD_START + LOAD_RAMP]),
+             "Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd_bias 0 bias"]
+    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1, bias=True)}"
+              for bit in range(3)]
+    lines.append(f"Vout out 0 pwl(0 0 {SWEEP_START:.6e} 0 {SWEEP_START + SWEEP:.6e} {vdd})")
     for index, (held, code) in enumerate(cases):
         up, dn, force = held == "up", held == "dn", held == "force"
         pins = ["high" if up else "0", "0" if up else "high",
@@ -268,16 +339,17 @@ def iv_deck(folder, spec, cases):
         pins += ["high" if bit else "0" for bit in _bits(code)]
         lines.append(f"Vsense{index} out out{index} 0")
         lines.append(f"Xpump{index} {' '.join(pins)} nbias pbias vpre out{index} vdd 0 chargepump")
-    method, step, _ = solver(spec)
-    lines += [f".option method={method} klu", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=7",
-              f"tran 1n {sweep_start + SWEEP:.6e} 0 {step} uic",
-              f"meas tran quiescent_a find i(Vdd) at={sweep_start - 10e-9:.6e}",
-              "let quiescent_ua = -quiescent_a * 1e6", "print quiescent_ua"]
     vectors = ["v(out)"] + [f"i(Vsense{index})" for index in range(len(cases))]
     vectors += [f"v(xpump{index}.dummy)" for index in range(len(cases))]
-    lines.append("wrdata iv.txt " + " ".join(vectors))
-    lines += ["echo pfdcp_iv_done = 1", ".endc", ".end"]
+    lines += [f".option {INTEGRATION} klu", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(vectors) + " vdd#branch vdd_bias#branch",
+              f"tran 1n {SWEEP_START + SWEEP:.6e} 0 {MAX_STEP} uic",
+              "let supply_a = i(Vdd) + i(Vdd_bias)",
+              f"meas tran quiescent_a find supply_a at={SWEEP_START - 10e-9:.6e}",
+              "let quiescent_ua = -quiescent_a * 1e6", "print quiescent_ua",
+              "wrdata iv.txt " + " ".join(vectors),
+              "echo pfdcp_iv_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -289,9 +361,9 @@ def pump_currents(folder, spec, cases):
         + [f"v(xpump{index}.dummy)" for index in range(len(cases))]
     wave = drop_repeats(read_table(os.path.join(folder, "iv.txt"), columns))
     times = wave["time"]
-    if times[-1] < (SETTLE + SWEEP) * 0.999:
+    if times[-1] < (SWEEP_START + SWEEP) * 0.999:
         raise spice.SimulationError(f"{folder}: sweep ended at {times[-1]}")
-    start = next(index for index, t in enumerate(times) if t >= SETTLE)
+    start = next(index for index, t in enumerate(times) if t >= SWEEP_START)
     times, volts = times[start:], wave["v(out)"][start:]
     levels = iv_levels(spec["vdd"])
     currents, errors = {}, {}
@@ -305,151 +377,153 @@ def pump_currents(folder, spec, cases):
     return levels, currents, errors, figures["quiescent_ua"]
 
 
-def solver(spec):
-    """Integration method, largest step and whether falling clock edges get small
-    steps too, for a deck at this corner.
+def die_schedule(low, high, burst):
+    """Clock edges, code phases and force window of the die deck.
 
-    Below 0 C (ff, -40 C) trap ends in "timestep too small" at the bias start-up and
-    at the clock edges, with 5 ns and with 1 ns steps. Gear with 1 ns steps gets
-    through once the falling edges are guarded as well, at about twice the CPU."""
-    return ("gear", "1n", True) if spec["temp"] < 0 else ("trap", "5n", False)
-
-
-def die_deck(folder, spec, samples, seed, low, high):
-    """Detector, pump, bias and filter for each sample, at the low code, the high code,
-    then the burst code with force."""
-    vdd = spec["vdd"]
-    first = SETTLE
-    plan_low = [0.0] + OFFSETS_PS
-    plan_high = OFFSETS_PS
-    ref_edges, div_edges = [], []
-    edge = first
+    A warm-up pair of edges comes while preset still holds out, then one cycle
+    for each offset at the low code, the same at the high code after the code has
+    settled, and last the up current forced at the burst code."""
+    ref_edges, div_edges, measured = [SETTLE], [SETTLE], {"low": [], "high": []}
     phases = [(0.0, low)]
-    for offset in plan_low:
-        ref_edges.append(edge)
-        div_edges.append(edge + offset * 1e-12)
-        edge += PERIOD
-    phases.append((edge - PERIOD / 4, high))
-    edge += CODE_SETTLE_CYCLES * PERIOD
-    for offset in plan_high:
-        ref_edges.append(edge)
-        div_edges.append(edge + offset * 1e-12)
-        edge += PERIOD
-    burst_start = edge - PERIOD / 4
-    phases.append((burst_start, BURST_CODE))
-    force_on = burst_start + PERIOD / 2
-    stop = force_on + FORCE_TIME
-    # The detector powers up in any state, so the first pair of edges comes while
-    # preset still holds out, and preset lets go a quarter period later.
-    release = first + PERIOD / 4
-    method, step, guard_falling = solver(spec)
-    guarded = ref_edges + div_edges + [start for start, _ in phases[1:]] + [force_on]
-    if guard_falling:
-        guarded += [edge + PERIOD / 2 for edge in ref_edges + div_edges]
+    edge = SETTLE + PERIOD
+    for name in ("low", "high"):
+        if name == "high":
+            phases.append((edge - PERIOD / 4, high))
+            edge += CODE_SETTLE_CYCLES * PERIOD
+        for offset in OFFSETS_PS:
+            ref_edges.append(edge)
+            div_edges.append(edge + offset * 1e-12)
+            measured[name].append(edge)
+            edge += PERIOD
+    force_on = edge - PERIOD / 4
+    if burst != high:
+        phases.append((force_on, burst))
+    return {"ref": ref_edges, "div": div_edges, "phases": phases, "measured": measured,
+            "release": SETTLE + PERIOD / 4, "force_on": force_on,
+            "burst_window": (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1]),
+            "stop": force_on + FORCE_TIME}
+
+
+def die_deck(folder, spec, samples, seed, plan):
+    """Detector, pump, bias and filter for each sample, run through the plan of die_schedule."""
+    release, force_on = plan["release"], plan["force_on"]
+    # Every clock edge and the jump of the supplies need the pilot's small steps to
+    # get through. The code changes and force come well before anything is read,
+    # so they go without.
+    guarded = plan["ref"] + plan["div"] + [LOAD_START, LOAD_START + LOAD_RAMP]
     lines = [f"* pfdcp detector and pump with mismatch, {spec['name']}",
              spice.preamble(folder, spec["name"], seed=seed),
-             f"Vdd vdd 0 {_ramp()}", f"Vdd_kit vdd_kit 0 {_ramp()}", f"Vhigh high 0 {_ramp()}",
-             _clock_source("ref_source", ref_edges), _clock_source("div_source", div_edges),
+             f"Vdd_bias vdd_bias 0 {_ramp(bias=True)}", f"Vdd vdd 0 {_ramp()}",
+             f"Vdd_kit vdd_kit 0 {_ramp()}", f"Vhigh high 0 {_ramp()}",
+             _clock_source("ref_source", plan["ref"]), _clock_source("div_source", plan["div"]),
              _pilot(guarded),
-             f"Vpreset preset 0 pwl(0 0 {RAMP:.6e} {{vdd}} {release:.6e} {{vdd}} "
+             f"Vpreset preset 0 pwl({' '.join(_powered())} {release:.6e} {{vdd}} "
              f"{release + EDGE:.6e} 0)",
              f"Vforce force 0 pwl(0 0 {force_on:.6e} 0 {force_on + EDGE:.6e} {{vdd}})"]
-    lines += [f"Vicp{bit} icp{bit} 0 {_code_steps(bit, phases)}" for bit in range(5)]
-    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}" for bit in range(3)]
+    lines += [f"Vicp{bit} icp{bit} 0 {_code_steps(bit, plan['phases'])}" for bit in range(5)]
+    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1, bias=True)}"
+              for bit in range(3)]
     lines += [f"Vctrim{bit} ctrim{bit} 0 {_level(CTRIM_CODE >> bit & 1)}" for bit in range(4)]
+    # Each pump's charge is counted on an ideal capacitor in the deck. Summing
+    # i(Vsense) afterwards missed the forced charge by up to 7%, because trap
+    # leaves that current flipping sign from step to step.
     hold = 0.3 + VSEL_CODE * 0.049
     ics = []
     for k in range(samples):
         lines += [
             f"Xref_inverter{k} 0 vdd_kit ref_source ref{k} INVx1_ASAP7_75t_R",
             f"Xdiv_inverter{k} 0 vdd_kit div_source div{k} INVx1_ASAP7_75t_R",
-            f"Xbias{k} vsel0 vsel1 vsel2 nbias{k} pbias{k} nring{k} vpre{k} vdd 0 bias",
+            f"Xbias{k} vsel0 vsel1 vsel2 nbias{k} pbias{k} nring{k} vpre{k} vdd_bias 0 bias",
             f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
             f"Xpump{k} up{k} upb{k} dn{k} dnb{k} preset force icp0 icp1 icp2 icp3 icp4 "
             f"nbias{k} pbias{k} vpre{k} out{k} vdd 0 chargepump",
             f"Vsense{k} out{k} in{k} 0",
+            f"Fcount{k} 0 count{k} Vsense{k} 1",
+            f"Ccount{k} count{k} 0 {COUNTER_FARADS:.4g}",
             f"Xfilter{k} in{k} vctrl{k} ctrim0 ctrim1 ctrim2 ctrim3 0 loopfilter"]
         ics.append(f"v(xfilter{k}.c1top)={{{hold:.4f}*vdd}}")
     # C1 (16 pF) would take microseconds to follow vpre through the preset gate,
     # so it starts at the preset level and the ramp only trims it.
     lines.append(".ic " + " ".join(ics))
-    lines += [f".option method={method} klu", ".control", "set wr_singlescale",
+    vectors = [f"v(count{k})" for k in range(samples)]
+    lines += [f".option {INTEGRATION} klu", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7",
-              f"tran 1n {stop:.6e} 0 {step} uic",
-              "wrdata die.txt " + " ".join(f"i(Vsense{k})" for k in range(samples))
-              + " " + " ".join(f"v(out{k})" for k in range(samples)),
+              "save " + " ".join(vectors),
+              f"tran 1n {plan['stop']:.6e} 0 {MAX_STEP} uic",
+              "wrdata die.txt " + " ".join(vectors),
               "echo pfdcp_die_done = 1", ".endc", ".end"]
-    return "\n".join(lines) + "\n", ref_edges, (force_on, stop)
+    return "\n".join(lines) + "\n"
 
 
 def _clock_source(name, edges):
-    """A PWL source with 20 ps ramps, low at every clock edge (the kit inverter after
-    it turns that into the rising edge), behind 1 kOhm and 5 fF."""
-    points = ["0 {vdd}"]
+    """A PWL source that follows the supply ramp, then has 20 ps ramps, low at every
+    clock edge (the kit inverter after it turns that into the rising edge)."""
+    # An RC of 5 ps behind the source made trap ring at its node and stop at an
+    # edge now and then with "timestep too small".
+    points = _powered()
     for edge in edges:
         for when, level in ((edge - EDGE / 2, "{vdd}"), (edge + EDGE / 2, "0"),
-                            (edge + PERIOD / 2 - EDGE / 2, "0"), (edge + PERIOD / 2 + EDGE / 2, "{vdd}")):
+                            (edge + PERIOD / 2 - EDGE / 2, "0"),
+                            (edge + PERIOD / 2 + EDGE / 2, "{vdd}")):
             points.append(f"{when:.6e} {level}")
-    return (f"V{name}_pwl {name}_pwl 0 pwl({' '.join(points)})\n"
-            f"R{name} {name}_pwl {name} 1k\nC{name} {name} 0 5f")
+    return f"V{name} {name} 0 pwl({' '.join(points)})"
 
 
-def _nearest(edges):
-    terms = [f"abs(time-{edge:.6e})" for edge in sorted(edges)]
+def _outside(edges):
+    """Expression for how far time lies outside the nearest guard window (0 inside),
+    the windows running from PILOT_BEFORE ahead of each edge to PILOT_AFTER after it."""
+    terms = [f"max({edge - PILOT_BEFORE:.6e}-time,time-{edge + PILOT_AFTER:.6e})"
+             for edge in sorted(edges)]
     while len(terms) > 1:
         terms = [f"min({a},{b})" if b else a
                  for a, b in zip(terms[::2], terms[1::2] + [None] * (len(terms) % 2))]
-    return terms[0]
+    return f"max({terms[0]},0)"
 
 
 def _pilot(edges):
     # ngspice takes one maximum step for the whole run. The pilot is a sine whose
-    # period shrinks to 15 ps within 120 ps of a rising clock edge or a code change,
-    # so its truncation error keeps the step near 2 ps there and lets it grow to the
-    # deck's largest step through the power-up. Steps of 4 ps, or a 60 ps window,
-    # end in "timestep too small" at the first edge or at the detector's reset.
-    return (f"Bpilot_distance pilot_distance 0 V={{max({_nearest(edges)} - 120p, 0)}}\n"
-            "Bpilot_phase 0 pilot_phase I={1p/(15p + 0.5*v(pilot_distance))}\n"
+    # period is 15 ps within 120 ps of a guarded edge and grows by 2 ps for every
+    # ps outside, so its truncation error holds the step near 2 ps there. A 30 ps
+    # period ends in "timestep too small" at an edge, and a 20 ps period or an
+    # 80 ps window moves the down current by up to 1%. Until START_END the period
+    # stays under START_PERIOD for the bias start-up.
+    distance = _outside(edges) if edges else "1"
+    ceiling = f"{START_PERIOD / PILOT_TAPER:.4g} + 1e3*max(time - {START_END:.6e}, 0)"
+    return (f"Bpilot_distance pilot_distance 0 V={{min({distance}, {ceiling})}}\n"
+            f"Bpilot_phase 0 pilot_phase "
+            f"I={{1p/({PILOT_PERIOD:.4g} + {PILOT_TAPER:.4g}*v(pilot_distance))}}\n"
             "Cpilot_phase pilot_phase 0 1p\n"
             "Bpilot pilot 0 V={sin(6.2831853*v(pilot_phase))}\n"
             "Cpilot pilot 0 1p")
 
 
-def schedule(offsets_ps):
-    """Reference edges and the matching divider edges: one warm-up cycle, then one per offset."""
-    plan = [0.0] + [offset * 1e-12 for offset in offsets_ps]
-    ref_edges = [PERIOD / 2 + index * PERIOD for index in range(len(plan))]
-    div_edges = [edge + offset for edge, offset in zip(ref_edges, plan)]
-    return ref_edges, div_edges
-
-
 # runs
 
-def die_run(folder, spec, samples, seed, low, high):
-    deck, ref_edges, (force_on, stop) = die_deck(folder, spec, samples, seed, low, high)
-    spice.run(folder, "die", deck, expect=["pfdcp_die_done"])
-    columns = ["time"] + [f"i(vsense{k})" for k in range(samples)]
-    wave = drop_repeats(read_table(os.path.join(folder, "die.txt"), columns))
+def die_run(folder, spec, samples, seed, plan):
+    spice.run(folder, "die", die_deck(folder, spec, samples, seed, plan),
+              expect=["pfdcp_die_done"])
+    return die_measure(os.path.join(folder, "die.txt"), samples, plan)
+
+
+def die_measure(path, samples, plan):
+    """Static offset, up and down current per sample and code, and the current forced
+    at the burst code."""
+    columns = ["time"] + [f"v(count{k})" for k in range(samples)]
+    wave = drop_repeats(read_table(path, columns))
     times = wave["time"]
-    if times[-1] < stop * 0.999:
-        raise spice.SimulationError(f"{folder}: transient ended at {times[-1]}")
-    cycles = len(OFFSETS_PS) + 1
+    if times[-1] < plan["stop"] * 0.999:
+        raise ValueError(f"{path}: transient ended at {times[-1]}")
     results = {"low": [], "high": [], "burst": []}
     for k in range(samples):
-        # i(Vsense) is positive when the pump pushes charge into the filter.
-        current = wave[f"i(vsense{k})"]
-        for name, first in (("low", 1), ("high", cycles)):
-            charges = []
-            for index in range(len(OFFSETS_PS)):
-                edge = ref_edges[first + index]
-                charges.append(integrate(times, current, edge - PERIOD / 4,
-                                         edge + 3 * PERIOD / 4) * 1e15)
+        count = wave[f"v(count{k})"]
+        for name in ("low", "high"):
+            charges = [counted_charge(times, count, edge - PERIOD / 4, edge + 3 * PERIOD / 4) * 1e15
+                       for edge in plan["measured"][name]]
             static = zero_crossing(OFFSETS_PS, charges)
             up, down = slope_currents(OFFSETS_PS, charges)
             results[name].append((static, up, down))
-        window = (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1])
-        burst = integrate(times, current, *window) / (window[1] - window[0]) * 1e6
-        results["burst"].append(burst)
+        start, stop = plan["burst_window"]
+        results["burst"].append(counted_charge(times, count, start, stop) / (stop - start) * 1e6)
     return results
 
 
@@ -463,8 +537,8 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--seeds", default="1-20",
                         help="mismatch samples, one per seed, all in one deck seeded by the first")
-    parser.add_argument("--codes", default=f"{LOW_CODE},{HIGH_CODE}",
-                        help="lowest and highest pump code that the calibration picks")
+    parser.add_argument("--codes", default=None,
+                        help="LOW,HIGH pump codes in place of the corner's row of CODES")
     parser.add_argument("--dir", help="run folder (default: the bench folder of spice.py)")
     args = parser.parse_args()
 
@@ -472,12 +546,13 @@ def main():
     folder = os.path.abspath(args.dir or spice.workdir("pfdcp", args.corner))
     os.makedirs(folder, exist_ok=True)
     seeds = parse_seeds(args.seeds)
-    low, high = (int(code) for code in args.codes.split(","))
-    if not 1 <= low <= high <= TOP_CODE:
-        raise ValueError(f"bad codes {args.codes}")
-    print(f"# pfdcp at {spec['name']}, schematic, codes {low} and {high}, burst code {BURST_CODE}")
+    low, high = pick_codes(spec["name"], args.codes)
+    burst = read_burst_code(SEQUENCER)
+    source = "command line" if args.codes else "bench table"
+    print(f"# pfdcp at {spec['name']}, schematic, codes {low} and {high} ({source}), "
+          f"burst code {burst} (sequencer)")
 
-    cases = iv_cases(low, high)
+    cases = iv_cases(low, high, burst)
     levels, currents, errors, quiescent = pump_currents(folder, spec, cases)
     print("# pump currents in uA against out, no mismatch (iv deck)")
     print("# out_v " + " ".join(f"{held}{code}" for held, code in cases))
@@ -485,7 +560,8 @@ def main():
         print(f"# {volts:.3f} " + " ".join(f"{currents[case][index]:.3f}" for case in cases))
     inside = [index for index, volts in enumerate(levels)
               if COMPLIANCE[0] - 1e-9 <= volts <= COMPLIANCE[1] + 1e-9]
-    for code in sorted({BURST_CODE, low, high, TOP_CODE}):
+    codes = sorted({burst, low, high, TOP_CODE})
+    for code in codes:
         up = [currents["up", code][index] for index in inside]
         down = [currents["dn", code][index] for index in inside]
         print(f"updn_mismatch_pct_code{code} = {mismatch_pct(up, down):.4g}")
@@ -493,16 +569,17 @@ def main():
         print(f"icp_ua_code{code} = {currents['up', code][middle]:.4g}")
     # The buffer's error grows in proportion to the current it carries while it has
     # margin, and faster once a pair runs out of tail current.
-    for code in sorted({BURST_CODE, low, high, TOP_CODE}):
+    for code in codes:
         for held in ("up", "dn"):
             worst = max(errors[held, code][index] for index in inside)
             print(f"buffer_error_mv_{held}_code{code} = {worst:.4g}")
-    force = [currents["force", BURST_CODE][index] for index in inside]
-    burst = [currents["up", BURST_CODE][index] for index in inside]
-    print(f"force_vs_up_pct = {mismatch_pct(force, burst):.4g}")
+    force = [currents["force", burst][index] for index in inside]
+    pushed = [currents["up", burst][index] for index in inside]
+    print(f"force_vs_up_pct = {mismatch_pct(force, pushed):.4g}")
     print(f"quiescent_uw = {quiescent * spec['vdd']:.4g}")
 
-    results = die_run(folder, spec, len(seeds), seeds[0], low, high)
+    plan = die_schedule(low, high, burst)
+    results = die_run(folder, spec, len(seeds), seeds[0], plan)
     statics = []
     for name, code in (("low", low), ("high", high)):
         rows = results[name]
@@ -513,8 +590,10 @@ def main():
         print(f"icp_up_sigma_pct_code{code} = {sigma_pct([row[1] for row in rows]):.4g}")
         print(f"icp_dn_sigma_pct_code{code} = {sigma_pct([row[2] for row in rows]):.4g}")
         print(f"phase_error_ps_code{code} = {worst_abs([row[0] for row in rows]):.4g}")
-    print(f"icp_burst_ua_code{BURST_CODE} = {statistics.mean(results['burst']):.4g}")
-    print(f"icp_burst_sigma_pct_code{BURST_CODE} = {sigma_pct(results['burst']):.4g}")
+    print(f"# forced up current at burst code {burst}: "
+          + " ".join(f"{value:.3f}" for value in results["burst"]))
+    print(f"icp_burst_ua = {statistics.mean(results['burst']):.4g}")
+    print(f"icp_sigma_burst_pct = {sigma_pct(results['burst']):.4g}")
     print(f"phase_error_ps = {worst_abs(statics):.6g}")
     print(f"samples = {len(seeds)}")
     print(f"cpu_s = {cpu_seconds():.1f}")

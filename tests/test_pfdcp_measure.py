@@ -28,37 +28,38 @@ def pulse(height, start, width, rise=10 * PS, step=1 * PS, stop=1000 * PS):
     return times, values
 
 
-# charge integral
+# charge counter
 
-def test_charge_of_a_current_pulse():
-    times, current = pulse(40e-6, 100 * PS, 50 * PS)
-    charge = pfdcp.integrate(times, current, 0, 1000 * PS)
-    assert charge == pytest.approx(40e-6 * 60 * PS, rel=1e-6)
-
-
-def test_charge_sign_follows_the_current():
-    times, current = pulse(-40e-6, 100 * PS, 50 * PS)
-    assert pfdcp.integrate(times, current, 0, 1000 * PS) == pytest.approx(-2.4e-15, rel=1e-6)
+def ramp_counter(slope, stop=1000 * PS, step=1 * PS):
+    times = [index * step for index in range(int(round(stop / step)) + 1)]
+    return times, [slope * t for t in times]
 
 
-def test_up_and_down_pulses_cancel_to_the_difference():
-    times, up = pulse(40e-6, 100 * PS, 70 * PS)
-    _, down = pulse(-40e-6, 100 * PS, 50 * PS)
-    net = [a + b for a, b in zip(up, down)]
-    assert pfdcp.integrate(times, net, 0, 1000 * PS) == pytest.approx(40e-6 * 20 * PS, rel=1e-6)
+def test_counted_charge_known_answer():
+    # 40 uA into 1 pF rises 40 V/us; 50 ps of it is 2 fC
+    times, volts = ramp_counter(40e-6 / pfdcp.COUNTER_FARADS)
+    charge = pfdcp.counted_charge(times, volts, 100 * PS, 150 * PS)
+    assert charge == pytest.approx(2e-15, rel=1e-9)
 
 
-def test_window_ends_between_samples():
+def test_counted_charge_sign_follows_the_counter():
+    times, volts = ramp_counter(-40e-6 / pfdcp.COUNTER_FARADS)
+    assert pfdcp.counted_charge(times, volts, 100 * PS, 150 * PS) == pytest.approx(-2e-15, rel=1e-9)
+
+
+def test_counted_charge_between_samples():
     times = [0.0, 1.0, 2.0, 3.0]
-    values = [1.0, 1.0, 3.0, 3.0]
-    # 0.5..2.5: 0.5 at 1, then 1..2 rising 1 to 3 (area 2), then 0.5 at 3
-    assert pfdcp.integrate(times, values, 0.5, 2.5) == pytest.approx(0.5 + 2 + 1.5)
+    volts = [0.0, 0.0, 2.0, 2.0]
+    # 1.0 at 1.5, 2.0 at 2.5
+    assert pfdcp.counted_charge(times, volts, 1.5, 2.5) == pytest.approx(pfdcp.COUNTER_FARADS)
 
 
 def test_window_outside_the_samples_fails():
-    times, current = pulse(40e-6, 100 * PS, 50 * PS)
+    times, volts = ramp_counter(1.0)
     with pytest.raises(ValueError):
-        pfdcp.integrate(times, current, 0, 2000 * PS)
+        pfdcp.counted_charge(times, volts, 0, 2000 * PS)
+    with pytest.raises(ValueError):
+        pfdcp.counted_charge(times, volts, 500 * PS, 400 * PS)
 
 
 @pytest.mark.parametrize("times, values", [
@@ -69,7 +70,7 @@ def test_window_outside_the_samples_fails():
 ])
 def test_broken_samples_fail(times, values):
     with pytest.raises(ValueError):
-        pfdcp.integrate(times, values, 0.0, 0.5)
+        pfdcp.counted_charge(times, values, 0.0, 0.5)
 
 
 # crossings
@@ -131,13 +132,6 @@ def test_no_sign_change_fails(charges):
 def test_broken_sweep_fails(offsets, charges):
     with pytest.raises(ValueError):
         pfdcp.zero_crossing(offsets, charges)
-
-
-def test_schedule_puts_div_late_for_positive_offset():
-    ref_edges, div_edges = pfdcp.schedule([5, -20])
-    assert div_edges[-2] - ref_edges[-2] == pytest.approx(5e-12)
-    assert div_edges[-1] - ref_edges[-1] == pytest.approx(-20e-12)
-    assert ref_edges[-1] - ref_edges[-2] == pytest.approx(pfdcp.PERIOD)
 
 
 # worst values
@@ -296,8 +290,11 @@ def test_iv_levels_reach_the_supply():
 def test_code_steps_follow_the_phases():
     text = pfdcp._code_steps(0, [(0.0, 7), (1.5e-6, 16), (2e-6, 5)])
     points = text[len("pwl("):-1].split()
-    levels = points[1::2]
-    assert levels == ["0", "{1*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}"]
+    times, levels = [float(t) for t in points[::2]], points[1::2]
+    assert levels == ["0", "0", "{1*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}"]
+    assert times == sorted(times)
+    assert times[1] == pytest.approx(pfdcp.LOAD_START)
+    assert times[3] == pytest.approx(1.5e-6)
 
 
 def test_drop_repeats_keeps_the_later_row():
@@ -311,9 +308,170 @@ def test_drop_repeats_leaves_a_clean_table():
 
 
 @pytest.mark.parametrize("count", [1, 2, 5, 12])
-def test_pilot_distance_is_the_nearest_edge(count):
+def test_pilot_distance_from_the_nearest_window(count, monkeypatch):
+    # unequal windows before and after an edge catch a swap of the two
+    monkeypatch.setattr(pfdcp, "PILOT_BEFORE", 30e-12)
+    monkeypatch.setattr(pfdcp, "PILOT_AFTER", 200e-12)
     edges = [index * 1.3e-9 for index in range(count)]
-    expression = pfdcp._nearest(edges)
-    for when in (0.0, 0.6e-9, 7.2e-9, 20e-9):
-        distance = eval(expression, {"abs": abs, "min": min, "time": when})
-        assert distance == pytest.approx(min(abs(when - edge) for edge in edges))
+    expression = pfdcp._outside(edges)
+
+    def expected(when):
+        return max(min(max(edge - 30e-12 - when, when - edge - 200e-12) for edge in edges), 0)
+
+    for when in (0.0, 150e-12, 0.6e-9, 1.27e-9, 1.45e-9, 7.2e-9, 20e-9):
+        distance = eval(expression, {"abs": abs, "min": min, "max": max, "time": when})
+        assert distance == pytest.approx(expected(when), abs=1e-18)
+    assert eval(expression, {"min": min, "max": max, "time": 150e-12}) == 0
+    assert eval(expression, {"min": min, "max": max, "time": -100e-12}) == pytest.approx(70e-12)
+
+
+# die schedule
+
+def test_schedule_offsets_and_codes():
+    plan = pfdcp.die_schedule(7, 17, 4)
+    for name in ("low", "high"):
+        measured = plan["measured"][name]
+        assert len(measured) == len(pfdcp.OFFSETS_PS)
+        for edge, offset in zip(measured, pfdcp.OFFSETS_PS):
+            index = plan["ref"].index(edge)
+            # a positive offset puts the divider edge late
+            assert plan["div"][index] - edge == pytest.approx(offset * 1e-12)
+    assert [code for _, code in plan["phases"]] == [7, 17, 4]
+
+
+def test_schedule_windows_hold_no_code_change():
+    plan = pfdcp.die_schedule(7, 17, 4)
+    changes = [start for start, _ in plan["phases"][1:]]
+    code_at = dict(plan["phases"])
+    for name, code in (("low", 7), ("high", 17)):
+        for edge in plan["measured"][name]:
+            start, stop = edge - pfdcp.PERIOD / 4, edge + 3 * pfdcp.PERIOD / 4
+            assert not any(start < change < stop for change in changes)
+            assert max(when for when in code_at if when <= start) in \
+                [when for when, held in code_at.items() if held == code]
+    first = min(plan["measured"]["low"])
+    assert plan["ref"][0] < plan["release"] < first - pfdcp.PERIOD / 4
+
+
+def test_schedule_force_window_after_the_burst_code():
+    plan = pfdcp.die_schedule(7, 17, 4)
+    start, stop = plan["burst_window"]
+    last_change = plan["phases"][-1][0]
+    assert plan["force_on"] <= last_change < start < stop <= plan["stop"]
+    assert start - last_change >= 2e-9
+    assert max(plan["measured"]["high"]) + 3 * pfdcp.PERIOD / 4 <= plan["force_on"] + 1e-15
+
+
+def test_schedule_burst_code_equal_to_a_measured_code():
+    plan = pfdcp.die_schedule(7, 17, 17)
+    assert [code for _, code in plan["phases"]] == [7, 17]
+
+
+# die measurement
+
+def die_table(tmp_path, plan, dies, stop=None):
+    """A counter table for dies of (offset 0 charge, up, down, forced) in fC and uA
+    at both codes, each charge landing 50 ps after its cycle's ref edge."""
+    events = []
+    for name in ("low", "high"):
+        for edge, offset in zip(plan["measured"][name], pfdcp.OFFSETS_PS):
+            events.append((edge + 50e-12, name, offset))
+    start, end = plan["burst_window"]
+    stop = stop or plan["stop"]
+    times = sorted({index * 10e-12 for index in range(int(stop / 10e-12) + 1)}
+                   | {when for when, _, _ in events} | {start, end})
+    lines = [" time " + " ".join(f"v(count{k})" for k in range(len(dies)))]
+    for t in times:
+        row = [f"{t:.12e}"]
+        for die in dies:
+            charge = 0.0
+            for when, name, offset in events:
+                if t >= when:
+                    balance, up, down, _ = die[name]
+                    charge += (balance + up * max(offset, 0) * 1e-3
+                               - down * max(-offset, 0) * 1e-3) * 1e-15
+            forced = die["burst"] * 1e-6 * min(max(t - plan["force_on"], 0), stop)
+            row.append(f"{(charge + forced) / pfdcp.COUNTER_FARADS:.12e}")
+        lines.append(" ".join(row))
+    path = tmp_path / "die.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_die_measure_known_answers(tmp_path):
+    plan = pfdcp.die_schedule(7, 17, 4)
+    dies = [{"low": (-0.17, 17.0, 16.5, None), "high": (0.21, 42.0, 41.0, None), "burst": 10.0},
+            {"low": (0.34, 16.0, 17.0, None), "high": (-0.4, 40.0, 42.0, None), "burst": 9.5}]
+    results = pfdcp.die_measure(die_table(tmp_path, plan, dies), 2, plan)
+    # a negative balance lies on the late side, so its offset is set by the up current
+    assert results["low"][0] == pytest.approx((10.0, 17.0, 16.5), rel=1e-6)
+    assert results["low"][1] == pytest.approx((-20.0, 16.0, 17.0), rel=1e-6)
+    assert results["high"][0] == pytest.approx((-0.21 / 41.0 * 1e3, 42.0, 41.0), rel=1e-6)
+    assert results["high"][1] == pytest.approx((0.4 / 40.0 * 1e3, 40.0, 42.0), rel=1e-6)
+    assert results["burst"] == pytest.approx([10.0, 9.5], rel=1e-6)
+
+
+def test_die_measure_short_run_fails(tmp_path):
+    plan = pfdcp.die_schedule(7, 17, 4)
+    die = {"low": (0.1, 17.0, 17.0, None), "high": (0.1, 42.0, 42.0, None), "burst": 10.0}
+    path = die_table(tmp_path, plan, [die], stop=plan["stop"] * 0.9)
+    with pytest.raises(ValueError):
+        pfdcp.die_measure(path, 1, plan)
+
+
+def test_die_measure_missing_sample_fails(tmp_path):
+    plan = pfdcp.die_schedule(7, 17, 4)
+    die = {"low": (0.1, 17.0, 17.0, None), "high": (0.1, 42.0, 42.0, None), "burst": 10.0}
+    with pytest.raises(ValueError):
+        pfdcp.die_measure(die_table(tmp_path, plan, [die]), 2, plan)
+
+
+# codes
+
+@pytest.mark.parametrize("text, code", [
+    ("  localparam logic [4:0] BURST_CODE = 5'd4;\n", 4),
+    ("localparam logic [4:0] BURST_CODE = 5'h1F;\n", 31),
+    ("localparam logic [4:0] BURST_CODE = 5'b00011;\n", 3),
+    ("localparam int BURST_CODE = 12;\n", 12),
+])
+def test_burst_code_from_the_sequencer(tmp_path, text, code):
+    path = tmp_path / "sequencer.sv"
+    path.write_text("module sequencer;\n  localparam int BURST_CYCLES = 48;\n"
+                    + text + "endmodule\n")
+    assert pfdcp.read_burst_code(str(path)) == code
+
+
+@pytest.mark.parametrize("text", [
+    "localparam int BURST_CYCLES = 48;\n",
+    "localparam logic [4:0] BURST_CODE = 5'd0;\n",
+    "localparam logic [4:0] BURST_CODE = 5'd40;\n",
+    "localparam logic [4:0] BURST_CODE = 5'd4;\nlocalparam logic [4:0] BURST_CODE = 5'd1;\n",
+    "localparam logic [4:0] BURST_CODE = 5'dX;\n",
+])
+def test_bad_burst_code_fails(tmp_path, text):
+    path = tmp_path / "sequencer.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        pfdcp.read_burst_code(str(path))
+
+
+def test_missing_sequencer_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pfdcp.read_burst_code(str(tmp_path / "absent.sv"))
+
+
+def test_codes_from_the_table_and_the_command_line(monkeypatch):
+    monkeypatch.setattr(pfdcp, "CODES", {"tt": (7, 17), "ss": (5, 19)})
+    assert pfdcp.pick_codes("ss") == (5, 19)
+    assert pfdcp.pick_codes("tt") == (7, 17)
+    assert pfdcp.pick_codes("ss", "9,12") == (9, 12)
+
+
+@pytest.mark.parametrize("corner, text", [
+    ("ff", None), ("tt", "17,7"), ("tt", "0,7"), ("tt", "7,32"), ("tt", "7"), ("tt", "7,17,20"),
+    ("tt", "seven,17"),
+])
+def test_bad_codes_fail(corner, text, monkeypatch):
+    monkeypatch.setattr(pfdcp, "CODES", {"tt": (7, 17)})
+    with pytest.raises(ValueError):
+        pfdcp.pick_codes(corner, text)
