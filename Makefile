@@ -6,7 +6,7 @@ KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
 LOOP_CHANNEL = n18_k77_m1000
 
-.PHONY: all deps kit test loop vco vco_mismatch buffer pfdcp model-bench logic-bench plots clean
+.PHONY: all deps kit test loop lock-channel vco vco_mismatch buffer pfdcp model-bench logic-bench plots clean
 
 all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp model logicbench
 
@@ -23,6 +23,10 @@ test: deps kit rtl-test rtl-cosim-check logic-test model-test logicbench-test
 
 loop: deps kit model build/rtl/modulator_$(LOOP_CHANNEL).vvp
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot plots/lock_$(CORNER).png
+
+# A second fraction with another modulus, settling run only
+lock-channel: deps kit model build/rtl/modulator_n18_k311_m1597.vvp
+	$(PYTHON) benches/loop.py --corner tt --channel 18:311:1597 --only settling --folder build/bench/loop/tt_k311
 
 vco: deps kit
 	$(PYTHON) benches/vco.py --corner $(CORNER)

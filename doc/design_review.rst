@@ -30,9 +30,11 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - serious
      - C1, C2 and C3 are banks under one 3-bit ``ctrim`` (x0.65 to x1.6),
        set by an RC calibration to within 7%.
-     - Rows ``bandwidth``, ``peaking`` and ``relock`` at ss and ff (model
-       bench, pending); logic bench cases at each end of the trim; the
-       crossings with passives against transistors (not run yet).
+     - Rows ``bandwidth``, ``peaking`` and ``relock`` at tt, ss and ff
+       (model bench, met in the CI run); logic bench cases at each end of
+       the trim; the planted fault ``fault_circuit_model`` (a C2 bank value
+       one digit off), which the ``peaking`` row catches; the crossings with
+       passives against transistors (not run yet).
    * - 2
      - A binary band bank has its largest relative step at the top pair. With
        300 MHz of tuning a band over 3.4 to 6.5 GHz, the top pair overlaps
@@ -100,8 +102,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - moderate
      - Counts over 4096 cycles and a 5-bit pump code of 2.5 uA steps, for a
        gain within ±10%.
-     - Row ``bandwidth`` at every corner (model bench, pending); the logic
-       bench case at Kvco -30% and n = 20.
+     - Row ``bandwidth`` at every corner (model bench, met in the CI run);
+       the logic bench case at Kvco -30% and n = 20.
    * - 9
      - K and M were checked one write at a time. Going from M = 1000,
        K = 400 to M = 100, K = 38 either raises ``reg_error`` or detours the
@@ -172,7 +174,9 @@ below.
      - Measure relock with the largest change that the logic makes without a
        band search, both ways, at every corner, and speed up the slow pole
        or preset ``vctrl`` from the calibration counts until it meets 1 us.
-     - Row ``relock`` (model bench, pending).
+     - Row ``relock`` (model bench, met at every corner in the CI run), and
+       relock against the size of the change in the datasheet
+       (``make relock-table``).
    * - e
      - ``lock`` stays high while the loop moves to a new channel inside the
        same band, because no cycle slips and the running count moves by
@@ -221,9 +225,11 @@ eased.
      - serious
      - Every deck powers up: the supplies ramp from 0 V with ``uic``, so the
        bias start-up runs and no deck relies on a DC operating point.
-     - Every bench deck powers up from 0 V. The ``vco``, ``vco_mismatch`` and
-       ``pfdcp`` rows have ff figures. The ``loop`` rows have none yet,
-       because that bench is out of the sign-off (pending list).
+     - Every bench deck powers up from 0 V. The ``vco``, ``vco_mismatch``
+       and ``model`` rows have ff figures. The ``pfdcp`` deck of 20 dies
+       stops in its power-up at ff, and the ``loop`` bench stops at ff and
+       is out of the sign-off, so their rows have no ff figure (pending
+       list).
    * - 11
      - The loop ran at a fixed pump code 16, while the built ring gives 2.4 to
        3.2 GHz/V instead of 1.6 GHz/V. Its -3 dB bandwidth is then 10 to
@@ -233,10 +239,10 @@ eased.
      - The gain calibration aims at the measured gain, and the closed-loop
        benches run at the codes that the calibration picks for their channel
        and corner.
-     - Logic bench cold starts within 10% of the target gain on tt, ss-like
-       and ff-like parameters; row ``bandwidth`` of the model (pending). The
-       closed loop at the calibrated codes does not run yet (pending
-       ``lock``).
+     - Logic bench cold starts within 10% of the target gain on tt, ss, ff
+       and ff-like parameters; row ``bandwidth`` of the model at every corner.
+       The closed-loop bench runs at the model's codes in development runs,
+       but it is out of the sign-off (pending ``lock``).
    * - 12
      - The lock drift was met only on K = 125, M = 1000, whose bits repeat
        every 32 cycles. On K = 77 the same run read 3.1 ps against 2 ps,
@@ -244,8 +250,10 @@ eased.
      - serious
      - The loop runs on K = 77, and the loop's response to the known bits,
        computed by the model from the same bits, is taken out of the drift.
-     - Rows ``lock`` and ``lock_typical`` on K = 77, and ``lock_channel`` in
-       the pending list (closed-loop bench out of the sign-off).
+     - Rows ``lock`` and ``lock_typical`` on K = 77, with the response to
+       the bits taken out by the model (closed-loop bench out of the
+       sign-off, pending); a second fraction, K = 311 and M = 1597, held
+       0.185 ps at tt in a development run (``make lock-channel``).
    * - 13
      - The ring's fixed current had about 12% mismatch sigma (bias 7.5%, the
        4-fin ``nring`` diode against its 24-fin copy 9.7%). At tt band 0 at
@@ -266,8 +274,10 @@ eased.
        the gain calibration can pick; ``pfdcp`` runs at the lowest and highest
        calibrated code with the real bias block.
      - Rows ``static_phase`` and ``static_phase_samples`` of the ``pfdcp``
-       bench (20 dies with the real bias block, codes 7 and 17), with the
-       Icp sigma at each code in its log.
+       bench (20 dies with the real bias block, at the lowest and highest
+       code that the calibration picks at each corner), with the Icp sigma
+       at each code and at the burst code 4 in its log. No ff figure
+       (pending list).
    * - 15
      - The tuning slope changed fivefold across the window (0.73 to
        3.81 GHz/V in band 5 at tt). At ss, n = 18, K = -160, M = 1000 the loop
@@ -279,7 +289,10 @@ eased.
        straddle the predicted lock voltage.
      - The slope spread of every band in the ``vco`` log; logic bench cases
        with the lock voltage near each end of the window; ``bandwidth`` and
-       ``peaking`` for each channel of the model's set (pending).
+       ``peaking`` for each channel of the model's set at every corner. The
+       gain calibration now counts every ``vpre`` level and takes the slope
+       around each channel's own lock voltage, since a fixed pair left
+       1.71 dB of peaking at the top of the window at ss.
    * - 16
      - The RC calibration failed at ss on a nominal die: the burst moved
        ``vctrl`` over a span whose slope differs 7 to 10% from the one
@@ -290,9 +303,9 @@ eased.
      - A 4-bit trim in equal steps from x0.6 to x1.7, the slope taken over
        the burst's own span, about 50 µs of counting, and the end code used
        past either end.
-     - Logic bench cases with the trim at each end and with ss-like and
-       ff-like parameters; rows ``peaking`` and ``relock`` at ss and ff
-       (pending).
+     - Logic bench cases with the trim at each end and with ss, ff and
+       ff-like parameters; rows ``peaking`` and ``relock`` at ss and ff (model
+       bench, met in the CI run).
    * - 17
      - A whole-band change (645 MHz at tt, band 5) took 1.03 µs up and
        1.13 µs down to relock and drove the pump output to 0.50 and 0.16 V,
@@ -302,7 +315,7 @@ eased.
        to a whole band, and the loop's calibration targets were chosen with
        the model.
      - Row ``relock`` with the largest change inside one band, both ways, at
-       every corner (model bench, pending).
+       every corner (model bench, met in the CI run).
    * - 18
      - When the reference stops, ``dn`` stays on and the oscillator runs
        away, but lock and loss of lock are clocked by the reference, so

@@ -6,13 +6,13 @@ robin-frac is a fractional-N clock synthesizer for the general clock generator o
           +-----+ up,dn +------------+     +------------+ vctrl +--------------+ outp,outn
  ref ---->| pfd |------>| chargepump |---->| loopfilter |------>| vco          |---+--------+
      +--->+-----+       +------------+     +------------+       | band[3:0]    |   |        |
-     |                  preset,icp[4:0] ^   ctrim[2:0] ^         +--------------+ +-v------+ +-v------+
+     |                  preset,icp[4:0] ^   ctrim[3:0] ^         +--------------+ +-v------+ +-v------+
      |                    ^ vpre,nbias,pbias           |                ^ nring   | outbuf | | outbuf |
      | div   +---------+  |  +------+------------------+----------------+         +---+----+ +---+----+
      +-------| divider |<-+--| bias |                  |                         clk_out        |
      |       | 4 div23 |<-+--+------+------------------+------------------------------------------+
      |       +---------+  |                            |
-     |          ^ p[3:0]  |   ^ vsel[1:0]              |
+     |          ^ p[3:0]  |   ^ vsel[2:0]              |
      |       +--+---------+---+------------------------+----------+
      +------>| logic: modulator (divider clock); sequencer, band   |<-- ref, reset, register port
              | search, RC and gain calibration, lock, registers    |--> lock, lol
@@ -21,26 +21,26 @@ robin-frac is a fractional-N clock synthesizer for the general clock generator o
 
 ## Results
 
-All figures come from the schematic (transistors with their wire loads, no layout) or, where marked, from the C++ loop model. The block and logic figures are from the sign-off run of CI (`signoff run signoff/fracn.toml`) and the model figures from development runs of the `model` bench; every CI run leaves its figures in `spec/values.csv`. The [datasheet](doc/datasheet.md) gives every row at the three corners with its run and CPU.
+All figures come from the schematic (transistors with their wire loads, no layout) or, where marked, from the C++ loop model on the schematic block measurements of the same bench. They are from the sign-off run of CI (`signoff run signoff/fracn.toml` in a clean clone); every CI run leaves its figures in `spec/values.csv`. The [datasheet](doc/datasheet.md) gives every row at the three corners with its run and CPU.
 
 | Row | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| `osc_low` | 3.015 GHz | 2.930 GHz | 3.218 GHz | at most 4.0 GHz | `vco` bench, band 15 at 0.20 V |
-| `osc_high` | 6.376 GHz | 6.398 GHz | 6.446 GHz | at least 5.0 GHz | `vco` bench, band 0 at 0.45 V |
-| `band_overlap` | 69.0% | 38.4% | 83.2% | at least 20% | `vco` bench |
+| `osc_low` | 3.015 GHz | 2.930 GHz | 3.219 GHz | at most 4.0 GHz | `vco` bench, band 15 at 0.20 V |
+| `osc_high` | 6.375 GHz | 6.398 GHz | 6.447 GHz | at least 5.0 GHz | `vco` bench, band 0 at 0.45 V |
+| `band_overlap` | 69.0% | 38.3% | 83.2% | at least 20% | `vco` bench |
 | `divider_count` | 0 | 0 | 0 | 0 | `vco` bench |
 | `osc_low_mismatch` | 3.205 GHz | 3.050 GHz | 3.510 GHz | at most 4.0 GHz | `vco_mismatch` bench, 20 seeds |
-| `osc_high_mismatch` | 5.929 GHz | 6.129 GHz | 5.801 GHz | at least 5.0 GHz | `vco_mismatch` bench, 20 seeds |
-| `band_overlap_mismatch` | 68.1% | 37.4% | 82.4% | at least 20% | `vco_mismatch` bench, 20 seeds |
-| `static_phase` | 11.3 ps | 15.0 ps | 9.9 ps | at most 25 ps | `pfdcp` bench, 20 dies, codes 7 and 17 |
+| `osc_high_mismatch` | 5.926 GHz | 6.126 GHz | 5.799 GHz | at least 5.0 GHz | `vco_mismatch` bench, 20 seeds |
+| `band_overlap_mismatch` | 68.1% | 36.9% | 82.5% | at least 20% | `vco_mismatch` bench, 20 seeds |
+| `static_phase` | 6.9 ps | 6.8 ps | no figure | at most 25 ps | `pfdcp` bench, 20 dies, the calibration's lowest and highest pump code |
 | `duty` | | 1.56% | | at most 5% | `buffer` bench at ss, 20 seeds |
-| `bandwidth` | 7.42 to 10.30 MHz | 5.38 to 10.41 MHz | no figure | 4 to 12 MHz | `model` bench (model on block measurements) |
-| `peaking` | 1.37 dB | 1.71 dB | no figure | under 1.5 dB | `model` bench |
-| `relock` | 712 / 768 ns | 956 / 952 ns | no figure | 1000 ns | `model` bench, whole-band change up and down |
-| `logic_bench` | 0 of 30 cases failed | | | 0 | `logic` bench (model with the Verilated logic) |
+| `bandwidth` | 8.17 to 10.36 MHz | 6.97 to 10.75 MHz | 8.62 to 10.03 MHz | 4 to 12 MHz | `model` bench (model) |
+| `peaking` | 1.38 dB | 1.34 dB | 1.35 dB | at most 1.5 dB | `model` bench (model) |
+| `relock` | 576 / 800 ns | 944 / 956 ns | 780 / 748 ns | 1000 ns | `model` bench (model), whole-window change up and down |
+| `logic_bench` | 0 of 32 cases failed | | | 0 | `logic` bench (model with the Verilated logic) |
 | `logic_reset` | 0 unknown outputs | | | 0 | `logic` bench (Icarus reset test) |
 
-The `model` bench gives no ff figure yet, and peaking misses at ss after a change to the top of the window. The closed loop on transistors has no figure at present: the bias block was enlarged to meet its mismatch budget, and the closed-loop decks no longer start with it (see the datasheet). Its rows, the model's rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
+The pump bench has no ff figure, because its 20-die deck stops in its power-up at ff. The closed loop on transistors is out of the sign-off: it stops at ff and costs about 50 minutes of CPU a corner, and its correction and model agreement miss in development runs at tt and ss (see the datasheet). Those rows, the noise rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
 
 ## Getting started
 
@@ -48,7 +48,7 @@ The `model` bench gives no ff figure yet, and peaking misses at ss after a chang
 
 | Command | What it does |
 |---|---|
-| `make loop` | The closed loop at the typical corner (block fits, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; not in the sign-off at present |
+| `make loop` | The closed loop at the typical corner (block decks, oscillator fit, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; not in the sign-off at present |
 | `make test` | The tests: the modulator and logic testbenches, the loop model's unit tests, the logic bench's own tests, the co-simulation check, and the unit tests of every measurement script |
 
 `make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots.
@@ -87,4 +87,4 @@ The project is signed off by `signoff run signoff/fracn.toml`, which runs every 
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-`plots/tuning_tt.png` comes from the `vco` bench's point table through `tools/plot_tuning.py`, and `plots/lock_tt.png` from the powered-up settling run of `benches/loop.py` at tt (schematic, n = 18, K = 77, M = 1000, 183 cycles, the loop's response to the dither not yet taken out). Both are generated files; `make plots` makes them again.
+`plots/tuning_tt.png` comes from the `vco` bench's point table through `tools/plot_tuning.py`, and `plots/lock_tt.png` from the settling run of `benches/loop.py` at tt (development run, schematic, n = 18, K = 77, M = 1000 at band 5, pump code 11 and trim 2 from the model's calibration, 151 cycles). Both are generated files; `make plots` makes them again.

@@ -6,34 +6,35 @@ This is a pre-layout design on predictive models. Every figure below names the r
 
 ## Results
 
-Every figure below comes from the schematic (transistors with their wire loads, no layout) unless it says it comes from the model. The oscillator, detector and pump, buffer and logic figures come from the sign-off run of CI (`signoff run signoff/fracn.toml` in a clean clone of commit 3f385b7, 8 cores), and the model figures from development runs of the `model` bench (`python3 benches/model.py --corner C`); each table names its bench. Every later CI run leaves its figures in `spec/values.csv`. What is not met or not built yet stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic (transistors with their wire loads, no layout) unless it says it comes from the model. The oscillator, detector and pump, buffer, logic and model figures come from the sign-off run of CI (`signoff run signoff/fracn.toml` in a clean clone of commit 3949201 with an empty HOME, 8 cores), and each table names its bench. The closed-loop figures come from development runs of `benches/loop.py`, because that bench is out of the sign-off. Every later CI run leaves its figures in `spec/values.csv`. What is not met or not built yet stands in `signoff/pending` with its reason.
 
 ### Oscillator
 
 | Row | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| `osc_low` (GHz) | 3.015 | 2.930 | 3.218 | at most 4.0 | `vco` |
-| `osc_high` (GHz) | 6.376 | 6.398 | 6.446 | at least 5.0 | `vco` |
-| `band_overlap` (%) | 69.0 | 38.4 | 83.2 | at least 20 | `vco` |
+| `osc_low` (GHz) | 3.015 | 2.930 | 3.219 | at most 4.0 | `vco` |
+| `osc_high` (GHz) | 6.375 | 6.398 | 6.447 | at least 5.0 | `vco` |
+| `band_overlap` (%) | 68.98 | 38.30 | 83.17 | at least 20 | `vco` |
 | `divider_count` | 0 | 0 | 0 | 0 | `vco` |
 | `osc_low_mismatch` (GHz, highest of 20 seeds) | 3.205 | 3.050 | 3.510 | at most 4.0 | `vco_mismatch` |
-| `osc_high_mismatch` (GHz, lowest of 20 seeds) | 5.929 | 6.129 | 5.801 | at least 5.0 | `vco_mismatch` |
-| `band_overlap_mismatch` (%, smallest of 20 seeds) | 68.09 | 37.43 | 82.43 | at least 20 | `vco_mismatch` |
+| `osc_high_mismatch` (GHz, lowest of 20 seeds) | 5.926 | 6.126 | 5.799 | at least 5.0 | `vco_mismatch` |
+| `band_overlap_mismatch` (%, smallest of 20 seeds) | 68.06 | 36.85 | 82.47 | at least 20 | `vco_mismatch` |
 | `vco_mismatch_samples` | 20 | 20 | 20 | at least 20 | `vco_mismatch` |
 
-The `vctrl` share of the ring is a source-degenerated device (6.6 kΩ), so the tuning slope of every band stays within 1.2% of its mean over 0.20 to 0.45 V at tt, 19.0% at ss and 6.0% at ff (limit ±25%). Kvco in the bands in use (3 to 5) is 2.97 to 3.21 GHz/V at tt, 1.74 to 1.99 at ss and 4.09 to 4.50 at ff, because the degeneration resistor follows the resistor spread. Every band tunes at least 15.3% of its frequency at tt (9.25% at ss), and the largest code step is 5.16% at tt. The ring's fixed current has a mismatch sigma of 2.64% at tt, 2.03% at ss and 3.31% at ff over seeds 1 to 20 (budget 3%, so ff misses by 0.31 points). The fixed-current sigma comes from development runs of the `vco_mismatch` bench (tt and ss with a 0.3% settling limit, ff with the final 0.5%).
+The `vctrl` share of the ring is a source-degenerated device (6.6 kΩ), so the tuning slope of every band stays within 1.2% of its mean over 0.20 to 0.45 V at tt, 19.0% at ss and 6.0% at ff (limit ±25%). Kvco in bands 3 to 5 is 2.97 to 3.21 GHz/V at tt, 1.74 to 1.99 at ss and 4.09 to 4.50 at ff, because the degeneration resistor follows the resistor spread. The largest code step is 5.17% at tt, 6.13% at ss and 3.97% at ff. The ring's fixed current has a mismatch sigma of 2.64% at tt, 2.03% at ss and 3.31% at ff over seeds 1 to 20 (budget 3%, so ff misses by 0.31 points, pending list). Every die powers up from 0 V and is read 2.5 ns after its ring starts, when band 15 still runs up to 0.07% fast at ff (see the design failures).
 
 ### Detector and pump
 
 | Row | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| `static_phase` (ps, worst of 20 dies and codes 7 and 17) | 11.29 | 15.03 | 9.93 | at most 25 | `pfdcp` |
-| `static_phase_samples` | 20 | 20 | 20 | at least 20 | `pfdcp` |
-| Icp sigma, up/down at code 7 (%) | 1.40 / 1.43 | 1.57 / 1.53 | 1.55 / 1.77 | 2 (budget) | `pfdcp` |
-| Icp sigma, up/down at code 17 (%) | 1.59 / 1.40 | 1.62 / 1.49 | 1.65 / 1.56 | 2 (budget) | `pfdcp` |
-| Burst current sigma at code 4 (%) | 1.57 | 1.48 | 1.71 | 2 (budget) | `pfdcp` |
+| `static_phase` (ps, worst of 20 dies at both codes) | 6.91 | 6.76 | no figure | at most 25 | `pfdcp` |
+| `static_phase_samples` | 20 | 20 | no figure | at least 20 | `pfdcp` |
+| Codes run (lowest and highest that the calibration picks) | 11 and 13 | 17 and 27 | 7 and 8 | | `pfdcp` |
+| Icp sigma, up/down at the lower code (%) | 1.60 / 1.71 | 1.63 / 1.40 | | 2 (budget) | `pfdcp` |
+| Icp sigma, up/down at the higher code (%) | 1.47 / 1.58 | 1.63 / 1.37 | | 2 (budget) | `pfdcp` |
+| Burst current sigma at code 4, the sequencer's burst code (%) | 1.58 | 1.48 | | 2 (budget) | `pfdcp` |
 
-Each die of the `pfdcp` bench has its own bias block, detector, pump, filter and kit inverters, and the bench runs the codes 7 and 17 (the range the gain calibration is expected to pick; the model does not yet hand the bench its own picks). Up and down currents agree within 0.57% at tt and 4.1% at ss over 0.20 to 0.45 V. With up held on at code 31, the dummy node follows `out` within 42 mV at tt, 58 mV at ss and 37 mV at ff, and the error grows in proportion to the current, so the buffer does not saturate. The bias block starts from zero in 0.82 µs at tt, 0.88 µs at ss and 0.74 µs at ff (`bias` bench), and its eight `vpre` levels run from 0.210 to 0.450 V at tt in steps of 34.3 mV.
+Each die of the `pfdcp` bench has its own bias block, detector, pump, filter and kit inverters, and the bench runs the lowest and highest pump code that the model's calibration picks over its channel set at that corner (a table in the bench, from the model bench's "calibration pick" lines). Up and down currents agree within 0.58% at tt and 3.8% at ss over 0.20 to 0.45 V. With up held on at code 31, the dummy node follows `out` within 42 mV at tt and 59 mV at ss. At ff the 20-die deck stops with "timestep too small" in its power-up (in the bias core or when the detector and pump supplies come up), so `static_phase` has no ff figure; the attempts are listed in the pending list, and the last CI run before the bias change read 9.93 ps at ff. The bias block's pump side settles within 150 ns of a 30 ns supply ramp at tt and ff and 200 ns at ss (development runs), and its eight `vpre` levels run from 0.210 to 0.450 V at tt in steps of 34.3 mV.
 
 ### Output buffer
 
@@ -45,47 +46,83 @@ Each die of the `pfdcp` bench has its own bias block, detector, pump, filter and
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| `logic_bench` | 0 failures of 30 cases | 0 | `logic` bench, model with the Verilated logic, 31 s of CPU |
+| `logic_bench` | 0 failures of 32 cases | 0 | `logic` bench, model with the Verilated logic |
 | `logic_reset` | 0 unknown outputs | 0 | `logic` bench, Icarus reset test |
 
-The logic bench runs the Verilated `pll_logic` inside the loop model and checks each case against an answer worked out from the parameter tables alone (`benches/logic/README.md` lists the cases). A cold start on tt parameters locks 160 µs after the channel load, at pump code 11 or 12, within 3.6% of the target gain.
+The logic bench runs the Verilated `pll_logic` inside the loop model and checks each case against an answer worked out from the parameter tables alone (`benches/logic/README.md` lists the cases). The gain calibration counts every `vpre` level of the chosen band and takes the pump code from the slope between the two levels around each channel's lock voltage, so a cold start now locks 217 µs after the channel load (band search 11 µs, tuning curve 147 µs, RC calibration 55 µs, lock), within 5.3% of the target crossover on the tt and ss parameter files and 10.0% under it on the ff file, where the calibration picks pump codes 7 and 8 and one code is about 14% of the current.
 
 ### Loop, from the model
 
-The `model` bench measures the blocks at its corner (filter per trim code, every band's frequency against `vctrl` from 0.10 to 0.60 V, pump currents against the output voltage at codes 1, 8 and 31, `vpre` levels, preset switch, detector and divider delays) and runs the C++ loop model with the Verilated logic on them, cold start and calibration included. The figures below are from `python3 benches/model.py --corner C` (model on schematic block measurements). At ff the bench gives no figure yet, because its pump deck stops in the bias block (pending list).
+The `model` bench measures the blocks at its corner (filter per trim code, every band's frequency against `vctrl` from 0.10 to 0.60 V, pump currents against the output voltage at codes 1, 8 and 31, `vpre` levels, preset switch, detector and divider delays) and runs the C++ loop model with the Verilated logic on them, cold start and calibration included. The figures are the model's on the schematic block measurements of the CI run.
 
-| Channel | tt bandwidth | tt peaking | ss bandwidth | ss peaking |
+| Corner | Channel | Band, lock `vctrl` | Bandwidth | Peaking |
 |---|---|---|---|---|
-| 4.0 GHz | 10.30 MHz | 1.16 dB | 10.41 MHz | 1.03 dB |
-| 4.75 GHz at tt, 4.25 GHz at ss | 10.02 MHz | 1.18 dB | 10.10 MHz | 1.05 dB |
-| 5.0 GHz | 10.16 MHz | 1.17 dB | 9.95 MHz | 1.07 dB |
-| Top of the window after a change inside the band (0.449 V at tt, 0.448 V at ss) | 7.42 MHz | 1.37 dB | 5.38 MHz | 1.71 dB |
-| Bottom of the window after a change inside the band (0.201 V at tt, 0.205 V at ss) | 8.53 MHz | 1.33 dB | 8.80 MHz | 1.13 dB |
+| tt | integer n = 16 (4.0 GHz) | 9, 0.326 V | 10.36 MHz | 1.16 dB |
+| tt | integer n = 19 (4.75 GHz) | 5, 0.344 V | 10.08 MHz | 1.18 dB |
+| tt | integer n = 20 (5.0 GHz) | 3, 0.285 V | 10.24 MHz | 1.16 dB |
+| tt | n = 19, K = −247 (4.844 GHz), window top after a change | 6, 0.444 V | 8.17 MHz | 1.38 dB |
+| tt | n = 16, K = 213 (4.152 GHz), window bottom after a change | 6, 0.206 V | 9.36 MHz | 1.23 dB |
+| ss | integer n = 16 (4.0 GHz) | 8, 0.303 V | 10.75 MHz | 1.01 dB |
+| ss | integer n = 17 (4.25 GHz) | 7, 0.327 V | 10.42 MHz | 1.03 dB |
+| ss | integer n = 20 (5.0 GHz) | 3, 0.242 V | 10.28 MHz | 1.04 dB |
+| ss | n = 19, K = −64 (4.867 GHz), window top after a change | 5, 0.445 V | 6.97 MHz | 1.34 dB |
+| ss | n = 17, K = 387 (4.423 GHz), window bottom after a change | 5, 0.207 V | 9.90 MHz | 1.07 dB |
+| ff | integer n = 16 (4.0 GHz) | 11, 0.319 V | 8.95 MHz | 1.32 dB |
+| ff | integer n = 18 (4.5 GHz) | 7, 0.314 V | 8.88 MHz | 1.32 dB |
+| ff | n = 18, K = −116 (4.611 GHz) | 7, 0.342 V | 10.02 MHz | 1.22 dB |
+| ff | integer n = 20 (5.0 GHz) | 4, 0.323 V | 10.03 MHz | 1.22 dB |
+| ff | integer n = 20 (5.0 GHz), window top after a change | 7, 0.435 V | 9.69 MHz | 1.25 dB |
+| ff | n = 16, K = −399 (4.075 GHz), window bottom after a change | 7, 0.203 V | 8.62 MHz | 1.35 dB |
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `bandwidth` | 7.42 to 10.30 MHz | 5.38 to 10.41 MHz | no figure | 4 to 12 MHz |
-| `peaking` | 1.37 dB | 1.71 dB | no figure | under 1.5 dB |
-| `relock`, up and down | 712 and 768 ns | 956 and 952 ns | no figure | 1000 ns |
+| `bandwidth` | 8.17 to 10.36 MHz | 6.97 to 10.75 MHz | 8.62 to 10.03 MHz | 4 to 12 MHz |
+| `peaking` | 1.38 dB | 1.34 dB | 1.35 dB | at most 1.5 dB |
+| `relock`, up and down | 576 and 800 ns | 944 and 956 ns | 780 and 748 ns | 1000 ns |
 
-The relock row takes the largest change inside one band, from one end of the window to the other and back (a whole band, about 650 MHz). The last picoseconds of a relock decay with the filter zero R1·C1, so the RC calibration aims at 120 ns, not at the 160 ns of the nominal filter, and the gain calibration aims at a 7.0 MHz crossover, which keeps the damping and puts the bandwidth near 10 MHz. With the zero at 160 ns a whole-band change took 1060 ns. At ss the trim cannot reach 120 ns (its smallest step gives 0.6 × 1.44 of the nominal, 138 ns), so the calibration takes the end code and sets `trim_at_end`, and relock is set by 138 ns there. The relock time against the size of the change has not been tabulated yet, since the model's relock command measures the whole-band change only. Jitter and spurs have no figure, because the model carries no noise sources yet.
+The relock row takes the largest change inside one band, from one end of the window to the other and back (band 6 at tt, 692 MHz; band 5 at ss, 444 MHz; band 7 at ff, 925 MHz). The last picoseconds of a relock decay with the filter zero R1·C1, so the RC calibration aims at 120 ns, and the gain calibration aims at a 7.0 MHz crossover. At ss the trim cannot reach 120 ns (its end code gives 141 ns), so the calibration takes the end code and sets `trim_at_end`, and relock is slowest there. Peaking is highest at the top of the window, where the tuning slope falls; it was 1.71 dB at ss when the calibration took its slope from a fixed pair of levels (design failures). Window-end figures and relock move with oscillator table changes of a few parts in 100,000, because the window-end channels and the 1 ps crossing move with the table (pending list, `model_noise`). Jitter and spurs have no figure, because the model carries no noise sources yet.
+
+Relock against the size of the change comes from `make relock-table` (`pllmodel relock-sizes` on the committed parameter files of each corner, which the model bench's block decks wrote in development runs identical to the CI run's). Each change starts at the bottom of the window of the band nearest 4.5 GHz and goes up by a share of the window, then back down.
+
+| Share of the window | tt change, up / down | ss change, up / down | ff change, up / down |
+|---|---|---|---|
+| 1/8 | 98 MHz, 660 / 644 ns | 77 MHz, 760 / 764 ns | 100 MHz, 616 / 588 ns |
+| 1/4 | 173 MHz, 712 / 688 ns | 152 MHz, 836 / 824 ns | 250 MHz, 692 / 588 ns |
+| 1/2 | 348 MHz, 776 / 740 ns | 240 MHz, 888 / 880 ns | 500 MHz, 736 / 684 ns |
+| 3/4 | 521 MHz, 796 / 772 ns | 327 MHz, 908 / 916 ns | 750 MHz, 780 / 544 ns |
+| Whole window | 693 MHz, 576 / 800 ns | 444 MHz, 944 / 956 ns | 925 MHz, 780 / 748 ns |
+
+Small changes take almost as long as large ones, because a relock to within 1 ps ends on the decay of the filter zero, which does not depend on the size of the change. The whole-window change up at tt is faster than the smaller ones because its channel calibrates to a higher pump code (13 against 11).
 
 ### Closed loop on transistors
 
-The closed-loop bench (`benches/loop.py`) is out of the sign-off for now, so `lock`, `lock_typical`, `lock_start`, `cycle_count`, `correction`, `power_analog` and `model_agreement` have no figure in CI and stand in the pending list. The bias block was made larger to meet its mismatch budgets, and with it the settling deck's operating point fails at tt, while a power-up from 0 V needs about 0.8 µs of bias start-up before the loop can run. The powered-up settling run works at tt: on n = 18, K = 77, M = 1000 (band 5, pump code 10 and trim 5 from the bench's own rule, lock `vctrl` 0.338 V) it started 148 ps late and read 2.13 ps of drift over the last two 32-cycle windows, with the loop's response to the dither not yet taken out (3439 s of CPU with its oscillator decks). The ten transistor cycles do not run yet, because the whole transistor top cannot afford the bias start-up at a 1 ps step. The last landed design met these rows at tt and ss on K = 125 with pump code 16 (0.006 ps drift, 150 ps start, no count error, correction 1.00 and 1.03 mW at tt).
+The closed-loop bench (`benches/loop.py`) is out of the sign-off, so `lock`, `lock_typical`, `lock_start`, `cycle_count`, `correction`, `power_analog` and `model_agreement` have no CI figure and stand in the pending list. The bench now takes its band, trim and pump code from the model's calibration (band 5, pump code 11, trim 2 at tt; band 5, code 16, trim 0 at ss), fits the behavioural oscillator from one deck of three points, holds the ring and divider supplies at 0 V while the bias starts, and takes the loop's response to the dither out of the drift with the model. Development runs with parameter files from the model bench gave:
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| `lock_drift_ps` | 0.011 | 0.196 | stopped | at most 2 | settling run, n = 18, K = 77, M = 1000, 151 and 163 cycles |
+| `start_error_ps` | 125.7 | 124.4 | stopped | at least 100 | settling run |
+| `count_errors` | 0 | 0 | stopped | 0 | ten transistor cycles |
+| `correction_sign` | 0.909 | 0.300 | stopped | at least 1 | ten transistor cycles |
+| `model_error_pct`, settling / ten cycles | 22.5 / 196 | 127 / 414 | stopped | at most 20 | both runs against `pllmodel trajectory` |
+| `power_mw` | 1.302 | 1.199 | | at most 12 (tt) | ten transistor cycles |
+| CPU (s): fit, settling, ten cycles | 122, 1208, 1742 | 174, 1386, 1726 | | 1800 in all | |
+
+At ff both runs stop with "timestep too small" at whole-picosecond times, which points at the `d_cosim` handshake with Icarus. The ten transistor cycles start about 100 ps off lock instead of within 1 ps, and after the pump code is applied the transistor pump corrects weakly for several cycles while the model corrects at once, which is where `correction_sign` and `model_error_pct` miss. `plots/lock_tt.png` is the tt settling run. The drift holds on a second fraction with another modulus as well: n = 18, K = 311, M = 1597 (`make lock-channel`, a development run at tt on the tt parameter file) read 0.185 ps of drift from a 125.6 ps start, with the model within 18.0% of the step over that settling run (1371 s of CPU).
 
 ### CPU of the benches
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| `vco` | 413 s | 407 s | 432 s | 240 s |
-| `vco_mismatch` | 650 s | 648 s | 681 s | 300 s |
-| `pfdcp` | 954 s | 969 s | 2275 s | 240 s |
-| `buffer` | | 432 s | | 120 s, once |
-| `logic` | 29 s, once | | | 180 s, once |
-| `model` | 846 s | 820 s | no figure | 300 s |
+| `vco` | 342 s | 329 s | 354 s | 240 s |
+| `vco_mismatch` | 489 s | 491 s | 516 s | 300 s |
+| `pfdcp` | 582 s | 569 s | stops in its power-up | 240 s |
+| `buffer` | | 252 s | | 120 s, once |
+| `model` | 517 s | 489 s | 522 s | 300 s |
+| `logic` | 37 s, once | | | 180 s, once |
+| `loop` (development, without its block decks) | 3072 s | 3286 s | stops | 1800 s |
 
-The figures are CPU seconds printed by each bench in the CI run named above (the `model` bench in development runs). That run shared the machine with development runs, up to a load of 15 on 8 cores, which raised CPU time by up to about 20% against an idle machine (the `vco` bench took 343 s at tt idle against 413 s here). Every die of the mismatch benches carries its own bias block, which needs about 0.8 µs to start from 0 V, and at ff the pump decks need gear with 1 ns steps. These budgets are missed and listed in the pending list.
+The figures are CPU seconds printed by each bench in the CI run named above (the `loop` bench in development runs). That run shared the 8 cores with up to five development runs, which raises CPU time against an idle machine. The fault `fault_circuit_model` runs the `model` bench again at every corner, and `fault_logic` the `logic` bench once. With about 5 minutes of build and tests, the whole sign-off took about 120 minutes of CPU and 26 minutes of wall time on 8 cores, so a 2-core machine needs at least an hour. Every bench but `logic` is over its budget (pending list, `bench_cpu`): most of the time goes into the rings' 2 to 4 ps steps and into bias start-ups at steps small enough for the kit's models, which have no voltage limiting.
 
 ## Channels
 

@@ -15,7 +15,7 @@ python3 benches/logic/run.py
 
 ## Inputs
 
-`tests/cases/logic/bench.txt` names the parameter sets and the two design targets that the checks use: the crossover Icp·R1·Kvco/(2πN) that the gain calibration aims at, and the nominal R1·C1. Both must follow `CROSSOVER_KHZ` and `ZERO_TARGET_NS` of the sequencer. A set is a parameter file of the model with scalings on top. Until block benches give the corners, `ss_like` and `ff_like` are the example tables with scaled frequencies, passives and supply, and the case names say so. When measured files arrive, the `set` and `corners` lines are all that change. The sets for the end bands and the trim ends are derived from `tt` by the bench itself, so they follow new tables.
+`tests/cases/logic/bench.txt` names the parameter sets and the two design targets that the checks use: the crossover Icp·R1·Kvco/(2πN) that the gain calibration aims at, and the nominal R1·C1. Both must follow `CROSSOVER_KHZ` and `ZERO_TARGET_NS` of the sequencer. A set is a parameter file of the model with scalings on top. The `tt`, `ss` and `ff` sets are the files that the model bench's block decks write at each corner. `ss_like` and `ff_like` are tables with scaled frequencies, passives and supply, kept from before the measured files existed, and the case names say so. The sets for the end bands and the trim ends are derived from `tt` by the bench itself, so they follow new tables.
 
 ## Cases
 
