@@ -99,33 +99,6 @@ def walk_times(steps, start, corner_name):
     return times
 
 
-def simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed):
-    """One transient from a power-up, in its own folder; returns time and
-    {vector: trace}."""
-    folder = os.path.join(folder, name)
-    os.makedirs(folder, exist_ok=True)
-    tstop = math.ceil(tstop / 10e-12) * 10e-12
-    probes = [vector for vector in vectors if vector.startswith("@")]
-    deck = (f"* {name}\n" + spice.preamble(folder, corner_name, seed=seed) + "Vss vss 0 0\n"
-            + "\n".join(lines) + "\n" + initial
-            + ".options method=trap\n.control\n"
-            + (f"save all {' '.join(probes)}\n" if probes else "")
-            + f"tran 0.5p {tstop:.6e} 0 {vco.MAX_STEP:g} uic\n"
-            + "set wr_singlescale\n"
-            + f"wrdata {name}.txt {' '.join(vectors)}\n"
-            + "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
-    path = os.path.join(folder, name + ".txt")
-    if os.path.exists(path):
-        os.remove(path)
-    figures, _ = spice.run(folder, name, deck, expect=["tend"])
-    if figures["tend"] < tstop * (1 - 1e-5):
-        raise spice.SimulationError(f"{name}: stopped at {figures['tend']:.4e} s")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 1 + len(vectors):
-        raise MeasureError(f"{name}: {data.shape[1]} columns for {len(vectors)} vectors")
-    return data[:, 0], {vector: data[:, n + 1] for n, vector in enumerate(vectors)}
-
-
 def die(corner_name, steps):
     """Deck lines of one die taken through the steps, its .ic line and its times."""
     vdd = spice.corner(corner_name)["vdd"]
@@ -141,8 +114,8 @@ def run_seed(folder, corner_name, seed, steps):
     name = f"seed{seed:02d}"
     lines, initial, times = die(corner_name, steps)
     current = "@n.xvco_w0.nfixed[ids]"
-    t, wave = simulate(folder, corner_name, name, lines, ["v(clk_out_w0)", current],
-                       times[-1][2], initial, seed)
+    t, wave = vco._simulate(folder, corner_name, name, lines, ["v(clk_out_w0)", current],
+                            times[-1][2], initial, seed)
     rises = crossings(t, wave["v(clk_out_w0)"], vdd / 2)
     try:
         ghz = [f / 1e9 for f in vco.segment_frequencies(rises, times, CYCLES)]
