@@ -193,3 +193,7 @@ After the bias fix the settling run still cost about 15 s of CPU a reference cyc
 ## Mismatch and buffer benches read the bias start-up
 
 Both benches power the bias block up from 0 V in every die and start measuring while it is still settling. In the vco_mismatch bench band 15 is read 2.5 ns after the ring starts, when it still runs 0.02% (tt) to 0.07% (ff) fast: the same die held in band 15 settles to 3.5071 GHz at ff (seed 19), while the bench reads 3.5097 GHz. In the buffer bench the duty of every seed is read 0.02 to 0.04 percentage points away from its settled value, because nring still creeps 1.6 ns after the ring starts. A start from the bias block's operating point removed both errors and a fifth of the CPU in development runs, but every deck must power up from 0 V so that the start-up is exercised, so the benches keep the power-up and carry these errors, which are about 1% of the margins of their rows or less.
+
+## Loss of lock too late after the longer calibration
+
+Counting every `vpre` level made the calibration 57 µs longer, and a loop that closes on a pinned oscillator then raised `lol` only 65.5 µs after closing, at 278 µs from the channel load, past the 250 µs in which the logic bench's case with the oscillator 10 MHz short expects it. The acquire time-out is now 8192 cycles (32.8 µs), still four times the lock detector's own 8 µs, so `lol` rises at 246 µs in that case, and no case's limit moved.
