@@ -51,7 +51,7 @@ The pump bench has no ff figure, because its 20-die deck stops in its power-up a
 | `make loop` | The closed loop at the typical corner (block decks, oscillator fit, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; not in the sign-off at present |
 | `make test` | The tests: the modulator and logic testbenches, the loop model's unit tests, the logic bench's own tests, the co-simulation check, and the unit tests of every measurement script |
 
-`make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots.
+`make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots. `make relock-table` gives the model's relock time against the size of the change at every corner, and `make lock-channel` runs the settling run on a second fraction (n = 18, K = 311, M = 1597) at tt.
 
 ## Tools
 
