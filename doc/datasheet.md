@@ -6,7 +6,7 @@ This is a pre-layout design on predictive models. Every figure below names the r
 
 ## Results
 
-Every figure below comes from the schematic (transistors with their wire loads, no layout) unless it says it comes from the model. The oscillator, detector and pump, buffer, logic and model figures come from the sign-off run of CI (`signoff run signoff/fracn.toml` in a clean clone of commit b331ad3 with an empty HOME, 8 cores), and each table names its bench. The closed-loop figures come from development runs of `benches/loop.py`, because that bench is out of the sign-off. Every later CI run leaves its figures in `spec/values.csv`. What is not met or not built yet stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic (transistors with their wire loads, no layout) unless it says it comes from the model. The oscillator, detector and pump, buffer, logic and model figures come from the sign-off run of CI (`signoff run signoff/fracn.toml` in a clean clone of commit aaa42d0 with an empty HOME, 8 cores; an earlier run of b331ad3 gave the same figures), and each table names its bench. The closed-loop figures come from development runs of `benches/loop.py`, because that bench is out of the sign-off. Every later CI run leaves its figures in `spec/values.csv`. What is not met or not built yet stands in `signoff/pending` with its reason.
 
 ### Oscillator
 
@@ -114,15 +114,15 @@ At ff both runs stop with "timestep too small" at whole-picosecond times, which 
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| `vco` | 358 s | 347 s | 370 s | 240 s |
-| `vco_mismatch` | 505 s | 503 s | 515 s | 300 s |
-| `pfdcp` | 480 s | 472 s | stops in its power-up | 240 s |
-| `buffer` | | 224 s | | 120 s, once |
-| `model` | 513 s | 507 s | 461 s | 300 s |
-| `logic` | 38 s, once | | | 180 s, once |
+| `vco` | 230 s | 229 s | 242 s | 240 s |
+| `vco_mismatch` | 330 s | 327 s | 339 s | 300 s |
+| `pfdcp` | 405 s | 397 s | stops in its power-up | 240 s |
+| `buffer` | | 168 s | | 120 s, once |
+| `model` | 344 s | 338 s | 347 s | 300 s |
+| `logic` | 25 s, once | | | 180 s, once |
 | `loop` (development, without its block decks) | 3072 s | 3286 s | stops | 1800 s |
 
-The figures are CPU seconds printed by each bench in the CI run named above (the `loop` bench in development runs). The sign-off runs its benches side by side on the 8 cores, which raises each bench's CPU time against the same bench run alone (the `vco` bench took 225 s at ff in a development run against 370 s here). The fault `fault_circuit_model` runs the `model` bench again at every corner (399, 391 and 425 s) and `fault_logic` the `logic` bench once. The benches and faults took about 109 minutes of CPU, and with 5 to 8 minutes of build and tests the whole CI run is about 115 minutes of CPU. It took 1487 s (25 minutes) of wall time on 8 cores, so a 2-core machine needs about an hour. Every bench but `logic` is over its budget (pending list, `bench_cpu`): most of the time goes into the rings' 2 to 4 ps steps and into bias start-ups at steps small enough for the kit's models, which have no voltage limiting.
+The figures are CPU seconds printed by each bench in the CI run named above (the `loop` bench in development runs). The sign-off runs its benches side by side on the 8 cores, and the same benches took 18 to 56% more CPU in the run of b331ad3, which shared the machine with development runs. The fault `fault_circuit_model` runs the `model` bench again at every corner (387, 384 and 413 s) and `fault_logic` the `logic` bench once. The benches and faults took about 82 minutes of CPU, and with 5 to 8 minutes of build and tests the whole CI run is about 90 minutes of CPU. It took 1123 s (19 minutes) of wall time on 8 cores, so a 2-core machine needs about 45 minutes. Every bench but `logic` is over its budget at some corner (pending list, `bench_cpu`): most of the time goes into the rings' 2 to 4 ps steps and into bias start-ups at steps small enough for the kit's models, which have no voltage limiting.
 
 ## Channels
 
