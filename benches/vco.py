@@ -334,11 +334,13 @@ def estimate_ghz(band, corner_name):
     return BAND0_GHZ.get(corner_name, min(BAND0_GHZ.values())) / (1 + BAND_STEP * band)
 
 
-def segment_times(steps, start, corner_name):
+def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=CYCLES,
+                  top_speedup=1.0):
     """Start, first measured instant and end of each segment of a walk through
     (band, vctrl) settings. The first segment also covers the ring's own start,
     a segment that moves vctrl waits for the drive to settle, and one that moves
-    the band by one or two codes waits less than a longer move."""
+    the band by one or two codes waits less than a longer move. A segment at the
+    top of the window is sized from its low guess times top_speedup."""
     if not steps:
         raise MeasureError("a walk needs at least one setting")
     times, begin = [], start
@@ -350,8 +352,9 @@ def segment_times(steps, start, corner_name):
         elif abs(band - steps[k - 1][0]) <= 2:
             settle = BAND_SETTLE
         else:
-            settle = SEGMENT_SETTLE
-        end = begin + settle + (CYCLES + 1.2) / (estimate_ghz(band, corner_name) * 1e9)
+            settle = far_settle
+        guess = estimate_ghz(band, corner_name) * (top_speedup if vctrl == VCTRL[-1] else 1)
+        end = begin + settle + (cycles + 1.2) / (guess * 1e9)
         times.append((begin, begin + settle, end))
         begin = end
     return times
@@ -408,18 +411,21 @@ def segment_frequencies(rises, times, cycles=CYCLES):
 
 
 def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHMS,
-              bench_diode=False, power_step=None, fixed_current=False):
+              bench_diode=False, power_step=None, fixed_current=False, timing=None):
     """Walks of (band, vctrl) settings in one deck, one die each; returns the GHz of
     every setting of every walk, and the supply powers at power_step if it is given.
 
     With fixed_current, the powers are replaced by the mean Nfixed current of each
-    walk over its first measuring window."""
+    walk over its first measuring window. timing holds keyword arguments of
+    segment_times, whose cycles the frequencies are then read over."""
+    timing = timing or {}
+    cycles = timing.get("cycles", CYCLES)
     vdd = spice.corner(corner_name)["vdd"]
     start = RING_DELAY + SUPPLY_RAMP
     lines, initial, vectors, plans = [], [], [], []
     for index, steps in enumerate(walks):
         tag = f"w{index}"
-        times = segment_times(steps, start, corner_name)
+        times = segment_times(steps, start, corner_name, **timing)
         walk_lines, preset = _walker(tag, steps, times, vdd, drive_ohms, bench_diode)
         lines += walk_lines
         initial.append(preset)
@@ -436,7 +442,7 @@ def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHM
     for tag, steps, times in plans:
         rises = crossings(t, wave[f"v(clk_out_{tag})"], vdd / 2)
         try:
-            ghz = [f / 1e9 for f in segment_frequencies(rises, times)]
+            ghz = [f / 1e9 for f in segment_frequencies(rises, times, cycles)]
         except MeasureError as problem:
             raise MeasureError(f"{name} walk {tag}: {problem}") from problem
         results.append(ghz)

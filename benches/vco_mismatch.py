@@ -8,12 +8,10 @@ import os
 import resource
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 import vco  # noqa: E402
-from traces import MeasureError, crossings  # noqa: E402
+from traces import MeasureError  # noqa: E402
 
 SEEDS = range(1, 21)
 WORKERS = 2
@@ -30,7 +28,6 @@ DRIVE_OHMS = 300
 # slow die. Counting from either edge direction saves half a cycle but mixes
 # the two directions' step-grid errors and doubled the spread.
 CYCLES = 2
-MARGIN_CYCLES = 1.2
 # After a jump of many codes nring and the leg mirror take about 0.4 ns to
 # recover, and band 1 still reads 0.16% low 0.5 ns after band 15. The longer
 # wait puts the middle of the two-cycle window where the four-cycle one had it.
@@ -42,7 +39,7 @@ VCTRL_SETTLE = vco.VCTRL_SETTLE
 # At the top of the window every band runs at least 1.2 times its low guess at
 # every corner, with mismatch.
 TOP_SPEEDUP = 1.15
-
+TIMING = {"far_settle": FAR_SETTLE, "cycles": CYCLES, "top_speedup": TOP_SPEEDUP}
 
 def schedule(pair):
     """Band 15 low, the pair low and high, band 0 high, in an order with one vctrl step."""
@@ -80,50 +77,16 @@ def summarize(samples, pair):
 
 def walk_times(steps, start, corner_name):
     """Start, first measured instant and end of each setting of the walk."""
-    if not steps:
-        raise MeasureError("a walk needs at least one setting")
-    times, begin = [], start
-    for k, (band, vctrl) in enumerate(steps):
-        if k == 0:
-            settle = vco.FIRST_SETTLE
-        elif vctrl != steps[k - 1][1]:
-            settle = VCTRL_SETTLE
-        elif abs(band - steps[k - 1][0]) <= 2:
-            settle = NEAR_SETTLE
-        else:
-            settle = FAR_SETTLE
-        guess = vco.estimate_ghz(band, corner_name) * (TOP_SPEEDUP if vctrl == HIGH else 1)
-        end = begin + settle + (CYCLES + MARGIN_CYCLES) / (guess * 1e9)
-        times.append((begin, begin + settle, end))
-        begin = end
-    return times
-
-
-def die(corner_name, steps):
-    """Deck lines of one die taken through the steps, its .ic line and its times."""
-    vdd = spice.corner(corner_name)["vdd"]
-    times = walk_times(steps, vco.RING_DELAY + vco.SUPPLY_RAMP, corner_name)
-    lines, preset = vco._walker("w0", steps, times, vdd, DRIVE_OHMS)
-    return lines, f".ic {preset}\n", times
+    return vco.segment_times(steps, start, corner_name, **TIMING)
 
 
 def run_seed(folder, corner_name, seed, steps):
     """One die: the frequency of each setting and the ring's fixed current, the
     mean over the first window."""
-    vdd = spice.corner(corner_name)["vdd"]
-    name = f"seed{seed:02d}"
-    lines, initial, times = die(corner_name, steps)
-    current = "@n.xvco_w0.nfixed[ids]"
-    t, wave = vco._simulate(folder, corner_name, name, lines, ["v(clk_out_w0)", current],
-                            times[-1][2], initial, seed)
-    rises = crossings(t, wave["v(clk_out_w0)"], vdd / 2)
-    try:
-        ghz = [f / 1e9 for f in vco.segment_frequencies(rises, times, CYCLES)]
-    except MeasureError as problem:
-        raise MeasureError(f"{name}: {problem}") from problem
-    _, measure, end = times[0]
-    inside = (t >= measure) & (t <= end)
-    return dict(zip(steps, ghz)), float(np.mean(wave[current][inside]))
+    results, currents = vco.run_walks(folder, corner_name, [steps], f"seed{seed:02d}",
+                                      seed=seed, drive_ohms=DRIVE_OHMS, fixed_current=True,
+                                      timing=TIMING)
+    return dict(zip(steps, results[0])), currents[0]
 
 
 def spread_pct(values):

@@ -448,11 +448,20 @@ def test_walk_windows_reject_a_slow_or_dead_segment():
 
 def test_die_powers_up_with_the_ring_after_the_bias():
     steps = vco_mismatch.schedule(1)
-    lines, initial, times = vco_mismatch.die("tt", steps)
+    times = vco_mismatch.walk_times(steps, vco.RING_DELAY + vco.SUPPLY_RAMP, "tt")
+    lines, preset = vco._walker("w0", steps, times, VDD, vco_mismatch.DRIVE_OHMS)
     sources = {line.split()[0]: line.split(None, 3)[3] for line in lines if line.startswith("V")}
     assert sources["Vbias_w0"].startswith("pwl(0 0 ")
     for name in ("Vdd_w0", "Vbuffer_w0"):
         points = sources[name][len("pwl("):-1].split()
         assert points[:4] == ["0", "0", f"{vco.RING_DELAY:.4e}", "0"]
     assert times[0][0] == pytest.approx(vco.RING_DELAY + vco.SUPPLY_RAMP)
-    assert initial.startswith(".ic ")
+    assert preset == f"v(vctrl_w0)={steps[0][1]}"
+
+
+def test_mismatch_timing_is_the_vco_timing_with_its_own_knobs():
+    steps = vco_mismatch.schedule(1)
+    assert vco_mismatch.walk_times(steps, 0.0, "ss") == vco.segment_times(
+        steps, 0.0, "ss", far_settle=vco_mismatch.FAR_SETTLE, cycles=vco_mismatch.CYCLES,
+        top_speedup=vco_mismatch.TOP_SPEEDUP)
+    assert vco.segment_times(steps, 0.0, "ss") != vco_mismatch.walk_times(steps, 0.0, "ss")
