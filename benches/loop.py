@@ -36,8 +36,6 @@ DIVIDER_HIGH = 2
 VSEL_CODE = 1
 WINDOW = (0.20, 0.45)
 
-TRIM_RESET = 8
-
 START_LATE = 120e-12
 DRIFT_WINDOW = 32
 DRIFT_MARGIN = 0.25
@@ -49,16 +47,21 @@ TRANSISTOR_CYCLES = 10
 STEP_AFTER = 2
 PHASE_STEP = 30e-12
 ERROR_THRESHOLD = 5e-12
+OFFSET_WINDOW = 1e-9
 
 # Power-up. From a 30 ns ramp the bias block's pump side settles within 150 to
-# 200 ns at every corner; a ramp of 20 ns or less stops the bias core with
-# "timestep too small". The rings and the divider stay at 0 V until the bias has
-# settled, so the start-up runs at coarse steps only.
+# 200 ns at every corner, and the pump's up side within 550 ns more, so the loop
+# starts at 1.2 us, where the pfdcp bench's first edge comes. A loop started at
+# 250 ns ran on an up current that rose from 6 to 23 uA over ten cycles. Bench
+# sources hold the filter at the lock voltage until then. The rings and the
+# divider stay at 0 V too, so the start-up runs at coarse steps only.
 SUPPLY_RAMP = 30e-9
-BIAS_SETTLED = 250e-9
-RING_START = BIAS_SETTLED
+LOOP_START = 1.2e-6
+RING_START = LOOP_START
 RING_RAMP = 1e-9
 RING_RECOVERY = 4e-9
+HOLD_SIEMENS = 1e-3
+HOLD_RELEASE = 50e-12
 DIVIDER_RAMP = 50e-12
 
 # Step control
@@ -77,13 +80,11 @@ PILOT_SLOPE = 1.0
 MAX_STEP = 200e-12
 RAMP_STEP = 20e-12
 
-PUMP_ENABLE = 0.5e-9
 KIT_PAIR_DELAY = 20e-12
+PRIMING_LAG = 100e-12
 SEEN_LATENCY = 2e-12
 
-FIT_OFFSETS = (-0.04, 0.0, 0.04)
-FIT_RUN = 4.5e-9
-FIT_SETTLE = 1.5e-9
+TABLE_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)
 CYCLE_SETTLED = 1e-9
 
 FILTER_PORTS = ["in", "out", "ctrim0", "ctrim1", "ctrim2", "ctrim3", "vss"]
@@ -137,6 +138,14 @@ def _controls(codes, pump=True):
     if codes.get("band") is not None:
         lines += _code_sources("band", codes["band"], 4)
     return lines
+
+
+def _filter_hold(prefix, volts, until):
+    """Sources that hold the filter's nodes at volts until the loop starts."""
+    release = f"0.5*(1 - tanh((time - {until:.6e})/{HOLD_RELEASE:.1e}))"
+    return "".join(f"Bhold_{node.replace('.', '_')} {prefix}{node} 0 "
+                   f"I={{{HOLD_SIEMENS:.1e}*(v({prefix}{node}) - {volts:.6f})*{release}}}\n"
+                   for node in ("vctrl", "cpout", "xfilter.c1top"))
 
 
 def _supplies():
@@ -242,13 +251,12 @@ def settling_deck(folder, corner_name, table, codes, cycles, standins=()):
     lead = table["delay"] * f0
     first_threshold = 4.5
 
-    # The oscillator is held until the bias block has settled. Both sources go
+    # The oscillator is held until the pump has settled. Both sources go
     # through the same kit pair, so their delays cancel.
-    start = BIAS_SETTLED
+    start = LOOP_START
     first_div = start + (first_threshold + lead) / f0
     release = start + (first_div - start) / 2
     first_ref = first_div + START_LATE
-    enable = first_ref + PUMP_ENABLE
     stop = _stop_time(first_ref + (cycles + 0.5) * REF_PERIOD)
 
     cells = {name: (f"{name}_standin" if name in standins else name)
@@ -257,10 +265,10 @@ def settling_deck(folder, corner_name, table, codes, cycles, standins=()):
             f".include {OSCILLATOR_DIVIDER}"]
     if standins:
         deck.append(f".include {STANDINS}")
-    deck.append(_supplies() + _controls(codes, pump=False))
-    # the logic closes the loop by applying the pump code after the first reference edge
-    deck.append("".join(f"Vicp{bit} icp{bit} 0 {_ramp(enable, EDGE) if (codes['icp'] >> bit) & 1 else 0}\n"
-                        for bit in range(5)))
+    # The pump code is on from the supply ramp, as the logic holds it once its
+    # calibration has ended. Applied at the first reference edge instead, it
+    # turned the slices on over about ten cycles (1.5 to 23 uA a cycle at tt).
+    deck.append(_supplies() + _controls(codes))
     deck.append(_reference_pulse(first_ref) + _buffered("ref", "ref_source", "ref"))
     trim = f" trim={codes['ctrim']}" if "loopfilter" in standins else ""
     deck.append(f"""Xpfd ref div up upb dn dnb vdd 0 {cells['pfd']}
@@ -281,6 +289,7 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
     distance = (f"min(min({rising} + max({first_ref - 200e-12:.6e} - time, 0), "
                 f"v(xoscillator.distance) + max({start:.6e} - time, 0)), {_ramp_distance(RAMP_STEP)})")
     deck.append(_pilot(distance, DETECTOR_STEP))
+    deck.append(_filter_hold("", lock_volts, start))
 
     deck.append(f""".ic v(vctrl)={lock_volts:.6f} v(cpout)={lock_volts:.6f} v(xfilter.c1top)={lock_volts:.6f}
 + v(xoscillator.phase)=0 v(xoscillator.sigma)={first_threshold} v(xoscillator.mu)={first_threshold}
@@ -352,121 +361,26 @@ def _is_run_of(bits, expected):
                for start in range(len(expected) - size + 1))
 
 
-# oscillator characterisation
+# oscillator of the closed-loop runs
 
-def oscillator_deck(folder, corner_name, points, stop, name):
-    """Oscillator and both buffers for each (band, vctrl, divider) point, with the
-    divider (ratio n) where asked."""
-    # The rings, buffers and dividers get their own supply, which ramps once the
-    # bias block has settled. The table is then taken at the settled nring, and the
-    # bias block's start costs little because no ring runs during it.
-    deck = [f"* loop oscillator points, {corner_name}", spice.preamble(folder, corner_name),
-            _supplies() + f"Vdd_ring vdd_ring 0 {_ramp(RING_START, RING_RAMP)}\n"
-            + _controls({"icp": 0, "ctrim": TRIM_RESET, "vsel": VSEL_CODE})]
-    divider_on = RING_START + RING_RAMP
-    if any(divider for _, _, divider in points):
-        deck.append(f"Vdd_div vdd_div 0 {_ramp(divider_on, DIVIDER_RAMP)}\n")
-        deck.append("".join(f"Vp{bit} p{bit} 0 "
-                            f"{_ramp(divider_on, DIVIDER_RAMP) if ((N - 16) >> bit) & 1 else 0}\n"
-                            for bit in range(4)))
-    deck.append("Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 bias\n")
-    for band in sorted({band for band, _, _ in points}):
-        deck.append("".join(f"Vband{band}_{bit} band{band}_{bit} 0 "
-                            f"{_ramp() if (band >> bit) & 1 else 0}\n" for bit in range(4)))
-    saves = []
-    for index, (band, volts, divider) in enumerate(points):
-        bits = " ".join(f"band{band}_{bit}" for bit in range(4))
-        deck.append(f"""Vvctrl{index} vctrl{index} 0 {_ramp(level=f"{volts:.6f}")}
-Xvco{index} vctrl{index} {bits} nring outp{index} outn{index} vdd_ring 0 vco
-Xbuffer_out{index} outp{index} outn{index} clk_out{index} vdd_ring 0 outbuf
-Cclk_out{index} clk_out{index} 0 20f
-Xbuffer_div{index} outp{index} outn{index} divclk{index} vdd_ring 0 outbuf
-""")
-        saves.append(f"v(clk_out{index})")
-        if divider:
-            deck.append(f"""Xdivider{index} divclk{index} p0 p1 p2 p3 div{index} vdd_div 0 divider
-Xdiv_load{index} 0 vdd_div div{index} div_load{index} {KIT_INVERTER}
-Cdiv_load{index} div_load{index} 0 1f
-""")
-            saves += [f"v(divclk{index})", f"v(div{index})"]
-            saves += [f"v(xdivider{index}.clk{cell})" for cell in range(1, 5)]
-        else:
-            # the divider sits behind its own buffer, so a kit inverter stands for its input
-            deck.append(f"Xdivider_input{index} 0 vdd_ring divclk{index} divclk_b{index} {KIT_INVERTER}\n")
-    # The rings' start pulls on the bias block, which then fails to converge at a
-    # 2 ps step (at ff still 4 ns after the ramp), so the fine step holds from the
-    # ring supply ramp to the end.
-    deck.append(_pilot(f"max({RING_START - 200e-12:.6e} - time, 0)", TRANSISTOR_STEP))
-    deck.append(f""".option method=trap noinit norefvalue rshunt=1e10
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save {' '.join(saves)}
-tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e} uic
-wrdata {name}.txt {' '.join(saves)}
-rusage all
-echo {name}_done = 1
-.endc
-.end
-""")
-    return "\n".join(deck), ["time"] + saves
+def oscillator_table(record, band, predicted, log):
+    """The model's oscillator about the lock point that the model predicts.
 
-
-def measure_points(folder, corner_name, points, name, run, settle, cpu):
-    """Frequency after settle of each point, and the divider delay where it has one."""
-    vdd = spice.corner(corner_name)["vdd"]
-    powered = RING_START + RING_RAMP
-    stop = _stop_time(powered + run)
-    deck, columns = oscillator_deck(folder, corner_name, points, stop, name)
-    cpu.run(folder, name, deck, [f"{name}_done"])
-    wave = loopmeasure.read_table(os.path.join(folder, f"{name}.txt"), columns)
-    times = wave["time"]
-    if times[-1] < stop * 0.999:
-        raise spice.SimulationError(f"{folder}: {name} ended at {times[-1]}")
-
-    def edges(column, rising=True):
-        values = wave[column] if rising else vdd - wave[column]
-        return loopmeasure.rising_edges(times, values, vdd / 2, vdd / 4)
-
-    results = []
-    for index, (_, _, divider) in enumerate(points):
-        result = {"hertz": loopmeasure.settled_frequency(edges(f"v(clk_out{index})"),
-                                                          powered + settle)}
-        if divider:
-            out = edges(f"v(div{index})")
-            # the divider gives one edge in about 4 ns, so any edge after its start will do
-            out = out[out >= powered + 0.5e-9]
-            if not len(out):
-                raise loopmeasure.MeasureError(f"no divider edge at point {index} of {name}")
-            stages = []
-            for cell in range(1, 5):
-                column = f"v(xdivider{index}.clk{cell})"
-                stages.append(numpy.sort(numpy.concatenate((edges(column), edges(column, False)))))
-            result["delay"] = loopmeasure.ripple_delay(out[-1], stages,
-                                                       edges(f"v(divclk{index})"))
-        results.append(result)
-    return results
-
-
-def characterise(folder, corner_name, band, predicted, log, cpu):
-    """Fit the oscillator of the model's band about the lock point that the model predicts."""
-    target = mean_ratio() / REF_PERIOD
-
-    # After its supply ramp the ring recovers over several ns with nring, so every
-    # frequency is the settled value of an exponential fit to its periods. One
-    # divider, on the middle point, gives the delay.
-    fit_volts = [predicted + offset for offset in FIT_OFFSETS]
-    points = [(band, volts, offset == 0) for volts, offset in zip(fit_volts, FIT_OFFSETS)]
-    fit = measure_points(folder, corner_name, points, "fit", FIT_RUN, FIT_SETTLE, cpu)
-    table = {"band": band, "volts": fit_volts, "hertz": [result["hertz"] for result in fit]}
-    table["lock_volts"] = loopmeasure.fitted_lock(table["volts"], table["hertz"], target)
+    Points of the model's own curve (the ring decks of this corner, held nring)
+    near the lock give the settling run's behavioural oscillator, so both sides
+    of the model comparison run one oscillator, and the divider delay is the
+    block decks' too."""
+    rows = sorted(record["vco"][band])
+    curve = loopmeasure.monotone_curve([v for v, _ in rows], [f for _, f in rows])
+    volts = [predicted + offset for offset in TABLE_OFFSETS]
+    table = {"band": band, "volts": volts, "hertz": [curve(v) for v in volts],
+             "delay": record["divider_delay_s"]}
+    table["lock_volts"] = loopmeasure.fitted_lock(table["volts"], table["hertz"],
+                                                  mean_ratio() / REF_PERIOD)
     table["kvco"] = loopmeasure.local_slope(table["volts"], table["hertz"], table["lock_volts"])
-    table["delay"] = float(numpy.median([result["delay"] for result in fit if "delay" in result]))
-    log("# fitted oscillator: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz"
-                                            for v, f in zip(table["volts"], table["hertz"])))
-    log(f"# divider delay {table['delay'] * 1e12:.1f} ps, lock vctrl {table['lock_volts']:.4f} V "
-        f"(model {predicted:.4f} V), Kvco {table['kvco'] / 1e9:.3f} GHz/V at lock")
+    log(f"# oscillator from the model's band {band} table: lock vctrl {table['lock_volts']:.4f} V "
+        f"(model {predicted:.4f} V), Kvco {table['kvco'] / 1e9:.3f} GHz/V, divider delay "
+        f"{table['delay'] * 1e12:.1f} ps")
     if not WINDOW[0] <= table["lock_volts"] <= WINDOW[1]:
         raise loopmeasure.MeasureError(f"lock vctrl {table['lock_volts']:.4f} V lies outside "
                                        f"the window {WINDOW[0]} to {WINDOW[1]} V in band {band}")
@@ -586,11 +500,28 @@ def filter_capacitors(folder, corner_name):
     return capacitors
 
 
-def transistor_deck(folder, corner_name, table, codes, capacitors, release, stop):
+def reference_centre(cycles=TRANSISTOR_CYCLES):
+    """Offset of the reference from the divider edge that starts the run, in seconds.
+
+    Divider edge j after that edge lies q_j oscillator periods from the mean rate,
+    q_j the running sum of n + b - ratio over the cycles before it, with b the
+    modulator's bits from its release. Placing the reference on the mean of q over
+    the compared edges starts the run with its phase error centred on the dither,
+    as a loop long in lock holds it."""
+    stream = modulator.bits(K, M, cycles + 2)
+    quantization = loopmeasure.quantization_phase([N + bit for bit in stream[:cycles + 1]],
+                                                  mean_ratio(), REF_PERIOD / mean_ratio())
+    return float(numpy.mean(quantization[1:cycles + 1])), stream
+
+
+def transistor_deck(folder, corner_name, table, codes, capacitors, release, stop, centre=0.0):
     """The whole analog top on transistors from a supply ramp, modulator by d_cosim."""
     lock_volts = table["lock_volts"]
     deck = [f"* loop transistor cycles, {corner_name}", spice.preamble(folder, corner_name)]
-    deck.append(_supplies() + _controls(codes, pump=False))
+    # The pump code is on from the supply ramp, as the logic holds it once its
+    # calibration has ended; applied at the first reference edge, it turned the
+    # slices on over about ten cycles.
+    deck.append(_supplies() + _controls(codes))
     # the ring, its buffers and the divider are brought up after the bias block
     deck.append(f"Vdd_ring vdd_ring 0 {_ramp(RING_START, RING_RAMP)}\n"
                 f"Vdd_div vdd_div 0 {_ramp(release - 2e-9, DIVIDER_RAMP)}\n")
@@ -599,17 +530,19 @@ def transistor_deck(folder, corner_name, table, codes, capacitors, release, stop
     # Reference started from the first divider edge after the release
     # The run must start in lock, and the first divider edge after power-up can't
     # be known ahead, so bench nodes latch the time of the first rising edge after
-    # the release (armed on div low, then seen, stamp in ns), and the reference
-    # source, a smooth square wave through the kit pair, starts one period later.
-    # The pump code is applied PUMP_ENABLE after the first reference edge, as the
-    # logic does when it closes the loop.
+    # the release (armed on div low, then seen, stamp in ns). Until three quarters
+    # of a period after that edge the reference source follows the divider output,
+    # so every divider edge, the first ones after the divider's power-up too, is
+    # answered by a reference edge one kit pair later and the detector stays reset
+    # with the pump on. Then a smooth square wave takes over, whose edges fall one
+    # period after the latched edge and its successors, moved by the centre of the
+    # dither's phase.
     since = f"(time - {release:.6e} - v(stamp)*1e-9)"
-    lead = REF_PERIOD - KIT_PAIR_DELAY - SEEN_LATENCY
+    lead = REF_PERIOD - KIT_PAIR_DELAY - SEEN_LATENCY + centre
     shift = (f"{PHASE_STEP:.3e}*0.5*(1 + tanh(({since} - {lead + (STEP_AFTER + 0.5) * REF_PERIOD:.6e})"
              f"/20p))")
     sharpness = 2 * math.pi * EDGE / (2.2 * REF_PERIOD)
     gate = f"0.5*(1 + tanh(({since} - {0.75 * REF_PERIOD:.6e})/10p))"
-    enable = f"0.5*(1 + tanh(({since} - {lead + PUMP_ENABLE:.6e})/10p))"
     deck.append(f"""Barmed 0 armed I={{1p/2p*(1 - v(armed))*0.5*(1 + tanh(({{vdd/4}} - v(div))/0.01))
 + *0.5*(1 + tanh((time - {release:.6e})/5p))}}
 Carmed armed 0 1p
@@ -617,11 +550,9 @@ Bseen 0 seen I={{1p/2p*(1 - v(seen))*v(armed)*0.5*(1 + tanh((v(div) - {{vdd/2}})
 Cseen seen 0 1p
 Bstamp 0 stamp I={{1p*1e9*(1 - v(seen))*0.5*(1 + tanh((time - {release:.6e})/5p))}}
 Cstamp stamp 0 1p
-Bref_source ref_source 0 V={{vdd*0.5*(1 + tanh(sin({2 * math.pi / REF_PERIOD:.6e}*({since} - {lead:.6e}
+Bref_source ref_source 0 V={{(1 - {gate})*v(div) + vdd*0.5*(1 + tanh(sin({2 * math.pi / REF_PERIOD:.6e}*({since} - {lead:.6e}
 + - {shift}))/{sharpness:.4f}))*{gate}}}
 """)
-    deck.append("".join(f"Bicp{bit} icp{bit} 0 V={{vdd*{enable}}}\n" if (codes["icp"] >> bit) & 1
-                        else f"Vicp{bit} icp{bit} 0 0\n" for bit in range(5)))
     deck.append(_buffered("ref", "ref_source", "ref"))
     deck.append("""Xpll ref p0 p1 p2 p3 band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
 + ctrim0 ctrim1 ctrim2 ctrim3 vsel0 vsel1 vsel2 preset force div clk_out vdd vdd_ring vdd_div 0 loop_top
@@ -637,6 +568,7 @@ Cclk_out clk_out 0 20f
     # of the oscillator decks.
     deck.append(_pilot(f"min(max({RING_START - 200e-12:.6e} - time, 0), "
                        f"{_ramp_distance(RAMP_STEP, TRANSISTOR_STEP)})", TRANSISTOR_STEP))
+    deck.append(_filter_hold("xpll.", lock_volts, release))
     nodes = sorted({node for a, b, _ in capacitors for node in (a, b) if node != "0"})
     saves = ["v(ref)", "v(div)", "v(xpll.divclk)", "v(xpll.vctrl)", "i(vdd)", "i(vdd_ring)",
              "i(vdd_div)"]
@@ -669,27 +601,42 @@ def transistor_run(folder, corner_name, table, codes, cpu):
     release = RING_START + RING_RAMP + RING_RECOVERY
     # the first divider edge comes within one cycle of the release
     stop = _stop_time(release + (TRANSISTOR_CYCLES + 2.6) * REF_PERIOD + PHASE_STEP)
-    deck, columns = transistor_deck(folder, corner_name, table, codes, capacitors, release, stop)
+    centre, stream = reference_centre()
+    if abs(centre) > 0.2 * REF_PERIOD:
+        raise loopmeasure.MeasureError(f"dither centre {centre * 1e12:.1f} ps is too far from the edge")
+    deck, columns = transistor_deck(folder, corner_name, table, codes, capacitors, release, stop,
+                                    centre)
     cpu.run(folder, "transistor", deck, ["transistor_done"])
-    result = transistor_figures(folder, columns, capacitors, table["delay"], release, stop, vdd)
+    result = transistor_figures(folder, columns, capacitors, table, release, stop, vdd)
+    # The centre assumes that the cycle after the latched edge runs on the
+    # modulator's second bit; other bits would leave the run off its centre.
+    if list(result["bits"]) != list(stream[1:1 + len(result["bits"])]):
+        raise loopmeasure.MeasureError("the transistor run's bits are not the modulator's from its "
+                                       "second clock, so the reference was centred on other bits")
+    result["centre"] = centre
     result["per_cycle"] = cpu.seconds["transistor"] / (TRANSISTOR_CYCLES + 2.6)
     return result
 
 
-def transistor_figures(folder, columns, capacitors, delay, release, stop, vdd):
+def transistor_figures(folder, columns, capacitors, table, release, stop, vdd):
     wave = loopmeasure.read_table(os.path.join(folder, "transistor.txt"), columns)
     times = wave["time"]
     if times[-1] < stop * 0.999:
         raise spice.SimulationError(f"{folder}: transistor run ended at {times[-1]}")
     events = loopmeasure.read_vcd(os.path.join(folder, "transistor.vcd"), ["b_d"])
 
-    # edges before the first reference edge are left out
+    # The first reference edge after the release answers the latched divider
+    # edge, so the run starts at the one after it.
     ref = loopmeasure.rising_edges(times, wave["v(ref)"], vdd / 2, vdd / 4)
     ref = ref[ref > release]
+    div = loopmeasure.rising_edges(times, wave["v(div)"], vdd / 2, vdd / 4)
+    if not len(ref) or not numpy.any(numpy.abs(div - ref[0] + PRIMING_LAG / 2) < PRIMING_LAG / 2):
+        raise loopmeasure.MeasureError("no reference edge answers the first divider edge "
+                                       "after the release")
+    ref = ref[1:]
     if len(ref) < TRANSISTOR_CYCLES + 1:
         raise loopmeasure.MeasureError(f"{len(ref)} reference edges in the transistor run")
     ref = ref[:TRANSISTOR_CYCLES + 1]
-    div = loopmeasure.rising_edges(times, wave["v(div)"], vdd / 2, vdd / 4)
     div = div[div > ref[0] - REF_PERIOD / 2]
     errors, partners = loopmeasure.phase_errors(ref, div, REF_PERIOD)
     paired = div[partners]
@@ -697,7 +644,7 @@ def transistor_figures(folder, columns, capacitors, delay, release, stop, vdd):
     # oscillator edges counted on the buffered clock, one interval for each cycle
     clock = loopmeasure.rising_edges(times, wave["v(xpll.divclk)"], vdd / 2, vdd / 4)
     period = REF_PERIOD / mean_ratio()
-    counts = loopmeasure.edge_counts(clock, paired - delay + period / 2)
+    counts = loopmeasure.edge_counts(clock, paired - table["delay"] + period / 2)
     bits = [loopmeasure.level_at(*events["b_d"], edge + CYCLE_SETTLED) for edge in paired[:-1]]
     commanded = [N + bit for bit in bits]
     count_errors = loopmeasure.count_errors(counts, commanded)
@@ -712,11 +659,15 @@ def transistor_figures(folder, columns, capacitors, delay, release, stop, vdd):
 
     power = sum(loopmeasure.average_power(times, wave[f"i({source})"], vdd, ref[0], ref[-1])
                 for source in ("vdd", "vdd_ring", "vdd_div"))
-    # oscillator frequency over the cycles before the step
-    frequency = sum(counts[:STEP_AFTER + 1]) / (paired[STEP_AFTER + 1] - paired[0])
+    # The ring against the model's curve before the step. The loop swings vctrl
+    # by millivolts within a cycle, so the offset is taken at vctrl in short
+    # windows; a count over whole cycles read 0.1% high at tt.
+    offset = loopmeasure.oscillator_offset(clock, times, wave["v(xpll.vctrl)"],
+                                           lambda volts: fitted_hertz(table, volts),
+                                           ref[0], paired[STEP_AFTER + 1], OFFSET_WINDOW)
     return {"errors": errors, "counts": counts, "commanded": commanded, "charges": charges,
             "count_errors": count_errors, "correction_sign": share, "power": power,
-            "first": ref[0], "bits": bits, "frequency": frequency,
+            "first": ref[0], "bits": bits, "offset": offset,
             "state": filter_state(times, wave, ref - MODEL_LEAD, "xpll."),
             "vctrl": float(numpy.interp(ref[0], times, wave["v(xpll.vctrl)"]))}
 
@@ -954,6 +905,9 @@ def main():
     parser.add_argument("--standins", default="",
                         help="blocks of the settling run to replace by behavioural stand-ins, "
                              "from pfd, chargepump, loopfilter and bias")
+    parser.add_argument("--corners", metavar="LIST",
+                        help="corners, comma-separated, at which the closed-loop runs are made; "
+                             "at any other the bench stops with an error and no figure")
     args = parser.parse_args()
     set_channel(args.channel)
     standins = tuple(block for block in args.standins.split(",") if block)
@@ -963,6 +917,10 @@ def main():
         parser.error("--plot needs the settling run")
     spec = spice.corner(args.corner)
     name = spec["name"]
+    if args.corners and name not in args.corners.split(","):
+        raise SystemExit(f"loop: no closed-loop run at {name} in this sign-off; the runs take about "
+                         "an hour of CPU a corner, so only the corners "
+                         f"{args.corners} are run (signoff/pending lists the rest)")
     folder = os.path.abspath(args.folder or spice.workdir("loop", args.corner))
     os.makedirs(folder, exist_ok=True)
 
@@ -974,7 +932,7 @@ def main():
     parameters = model_parameters(folder, args.corner, args.model_parameters, log)
     record = blocks.read_parameters(parameters)
     codes = model_codes(folder, parameters, log)
-    table = characterise(folder, args.corner, codes["band"], codes["predicted"], log, cpu)
+    table = oscillator_table(record, codes["band"], codes["predicted"], log)
     with open(os.path.join(folder, "oscillator.json"), "w") as out:
         json.dump(table, out, indent=1)
 
@@ -998,11 +956,13 @@ def main():
         result = transistor_run(folder, args.corner, table, codes, cpu)
         run = (f"transistor run (every analog block on transistors, modulator by d_cosim, "
                f"started in lock), {name}")
+        log(f"# reference centred {result['centre'] * 1e12:.1f} ps after the dither-free edge "
+            "(mean quantization phase of the compared edges)")
         log(f"# first reference edge at {result['first'] * 1e9:.3f} ns; phase errors "
             + " ".join(f"{error * 1e12:.1f}" for error in result["errors"]) + " ps")
         log("# counts " + " ".join(str(count) for count in result["counts"])
             + ", commanded " + " ".join(str(count) for count in result["commanded"]))
-        log(f"# oscillator {result['frequency'] / 1e9:.5f} GHz before the step, "
+        log(f"# oscillator {result['offset'] / 1e6:+.3f} MHz from the model's curve before the step, "
             f"vctrl {result['vctrl']:.4f} V")
         for figure in ("count_errors", "correction_sign", "power_mw"):
             log(f"# {figure} from the {run}")
@@ -1010,8 +970,9 @@ def main():
         log(f"correction_sign = {result['correction_sign']:.3f}")
         log(f"power_mw = {result['power'] * 1e3:.3f}")
         start = comparison_start(result["bits"], STEP_AFTER)
+        hertz = fitted_hertz(table, result["state"]["vctrl"][start]) + result["offset"]
         model, simulated = model_from(folder, parameters, "transistor_step", codes, result, start,
-                                      {"frequency": result["frequency"], "step": PHASE_STEP,
+                                      {"frequency": hertz, "step": PHASE_STEP,
                                        "step-cycle": STEP_AFTER + 1 - start})
         agreement = loopmeasure.model_error_pct(model, simulated, PHASE_STEP)
         log(f"# model_error_pct from the {run} against pllmodel trajectory from the state at "

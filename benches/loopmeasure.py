@@ -333,6 +333,70 @@ def choose_band(measured, target, window):
     return best
 
 
+def oscillator_offset(edges, times, vctrl, curve, begin, end, window):
+    """Frequency of a running oscillator less the curve's at its own vctrl.
+
+    The clock edges between begin and end are taken in windows of about window
+    seconds; each gives its mean frequency less curve(mean vctrl over its edges),
+    and the median of those is the offset. A loop moves vctrl by millivolts within
+    a cycle, so a frequency averaged over cycles alone would carry that swing."""
+    edges = numpy.asarray(edges, dtype=float)
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if not window > 0 or len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} clock edges between {begin} and {end}")
+    offsets = []
+    first = 0
+    while first < len(edges) - 2:
+        last = int(numpy.searchsorted(edges, edges[first] + window, side="right")) - 1
+        if last - first < 2:
+            break
+        inside = edges[first:last + 1]
+        hertz = (len(inside) - 1) / (inside[-1] - inside[0])
+        volts = float(numpy.mean(numpy.interp(inside, times, vctrl)))
+        offsets.append(hertz - curve(volts))
+        first = last
+    if not offsets or not numpy.all(numpy.isfinite(offsets)):
+        raise MeasureError("no window of clock edges for the oscillator offset")
+    return float(numpy.median(offsets))
+
+
+def monotone_curve(volts, hertz):
+    """Frequency against vctrl as the loop model interpolates its table.
+
+    A monotone cubic (Fritsch-Carlson) through the points, straight past both
+    ends, with the same end slopes and weights as the model's, so a behavioural
+    oscillator built from it runs at the model's frequency."""
+    x = numpy.asarray(volts, dtype=float)
+    y = numpy.asarray(hertz, dtype=float)
+    if len(x) < 2 or len(y) != len(x) or not numpy.all(numpy.isfinite(x + y)):
+        raise MeasureError("the curve needs two or more finite points")
+    if not numpy.all(numpy.diff(x) > 0):
+        raise MeasureError("curve voltages must increase")
+    secant = numpy.diff(y) / numpy.diff(x)
+    slopes = numpy.zeros(len(x))
+    slopes[0], slopes[-1] = secant[0], secant[-1]
+    for i in range(1, len(x) - 1):
+        a, b = secant[i - 1], secant[i]
+        if a * b <= 0:
+            continue
+        h0, h1 = x[i] - x[i - 1], x[i + 1] - x[i]
+        w0, w1 = 2 * h1 + h0, h1 + 2 * h0
+        slopes[i] = (w0 + w1) / (w0 / a + w1 / b)
+
+    def value(v):
+        if v <= x[0]:
+            return float(y[0] + (v - x[0]) * slopes[0])
+        if v >= x[-1]:
+            return float(y[-1] + (v - x[-1]) * slopes[-1])
+        i = min(int(numpy.searchsorted(x, v, side="right")) - 1, len(x) - 2)
+        h = x[i + 1] - x[i]
+        s = (v - x[i]) / h
+        return float((2 * s**3 - 3 * s**2 + 1) * y[i] + (s**3 - 2 * s**2 + s) * h * slopes[i]
+                     + (-2 * s**3 + 3 * s**2) * y[i + 1] + (s**3 - s**2) * h * slopes[i + 1])
+
+    return value
+
+
 def fitted_lock(volts, hertz, target):
     """Control voltage where a least-squares cubic through the points meets target."""
     start = lock_point(volts, hertz, target)
@@ -460,29 +524,3 @@ def lock_residual(corrected, model_dither):
         raise MeasureError(f"{len(corrected)} simulated and {len(model_dither)} model cycles")
     return corrected - model_dither
 
-
-def settled_frequency(edges, start):
-    """Final frequency of edges whose period settles exponentially after start.
-
-    The periods p_k after start are fitted to p + a*r**k over a grid of r, so a
-    ring that is still recovering from its power-up is read at its settled rate."""
-    edges = numpy.asarray(edges, dtype=float)
-    if not numpy.all(numpy.isfinite(edges)):
-        raise MeasureError("non-finite edge time")
-    edges = edges[edges >= start]
-    if len(edges) < 6:
-        raise MeasureError(f"only {len(edges)} edges after {start}")
-    periods = numpy.diff(edges)
-    if not numpy.all(periods > 0):
-        raise MeasureError("edges do not advance")
-    index = numpy.arange(len(periods))
-    best = None
-    for ratio in numpy.linspace(0.30, 0.97, 135):
-        matrix = numpy.column_stack((numpy.ones(len(periods)), ratio ** index))
-        solution, *_ = numpy.linalg.lstsq(matrix, periods, rcond=None)
-        residual = float(numpy.sum((matrix @ solution - periods) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, solution[0])
-    if not best[1] > 0:
-        raise MeasureError("the fitted settled period is not positive")
-    return 1 / best[1]

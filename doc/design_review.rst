@@ -80,9 +80,10 @@ belongs to a part that is not built yet, it says so, and the part stands in
        divider, whose drift is taken with the quantization phase added back,
        and ten transistor cycles with a 30 ps phase step.
      - Rows ``lock_typical``, ``lock``, ``lock_start``, ``cycle_count``,
-       ``correction`` and ``power_analog`` of the ``loop`` bench;
-       ``model_agreement`` (all pending while the closed-loop bench is out
-       of the sign-off). The CPU time of each run is in the datasheet.
+       ``correction`` and ``power_analog`` of the ``loop`` bench, and
+       ``model_agreement``. The bench runs in the sign-off at tt only, so
+       the ss and ff figures are pending. The CPU time of each run is in
+       the datasheet.
    * - 7
      - Equation 11 with an error power of 1/12 understates a single-bit
        stream, whose variance is p(1-p), 0.21 to 0.25. The modulator adds
@@ -227,9 +228,9 @@ eased.
        bias start-up runs and no deck relies on a DC operating point.
      - Every bench deck powers up from 0 V. The ``vco``, ``vco_mismatch``
        and ``model`` rows have ff figures. The ``pfdcp`` deck of 20 dies
-       stops in its power-up at ff, and the ``loop`` bench stops at ff and
-       is out of the sign-off, so their rows have no ff figure (pending
-       list).
+       stops in its power-up at ff, and both closed-loop runs stop at ff,
+       where one Newton attempt ends in NaN under the kit's transistor
+       cards, so their rows have no ff figure (pending list).
    * - 11
      - The loop ran at a fixed pump code 16, while the built ring gives 2.4 to
        3.2 GHz/V instead of 1.6 GHz/V. Its -3 dB bandwidth is then 10 to
@@ -241,8 +242,8 @@ eased.
        and corner.
      - Logic bench cold starts within 10% of the target gain on tt, ss, ff
        and ff-like parameters; row ``bandwidth`` of the model at every corner.
-       The closed-loop bench runs at the model's codes in development runs,
-       but it is out of the sign-off (pending ``lock``).
+       The closed-loop bench runs at the model's codes (in the sign-off at
+       tt, pending ``lock`` at ss and ff).
    * - 12
      - The lock drift was met only on K = 125, M = 1000, whose bits repeat
        every 32 cycles. On K = 77 the same run read 3.1 ps against 2 ps,
@@ -251,9 +252,10 @@ eased.
      - The loop runs on K = 77, and the loop's response to the known bits,
        computed by the model from the same bits, is taken out of the drift.
      - Rows ``lock`` and ``lock_typical`` on K = 77, with the response to
-       the bits taken out by the model (closed-loop bench out of the
-       sign-off, pending); a second fraction, K = 311 and M = 1597, held
-       0.185 ps at tt in a development run (``make lock-channel``).
+       the bits taken out by the model (``lock_typical`` in the sign-off,
+       ``lock`` at ss and ff pending); a second fraction, K = 311 and
+       M = 1597, held 0.185 ps at tt in a development run
+       (``make lock-channel``).
    * - 13
      - The ring's fixed current had about 12% mismatch sigma (bias 7.5%, the
        4-fin ``nring`` diode against its 24-fin copy 9.7%). At tt band 0 at
@@ -340,9 +342,10 @@ eased.
        step.
      - moderate
      - The model starts from the transistor run's own frequency before the
-       step.
-     - Row ``model_agreement`` (pending, with the closed-loop bench), and the
-       tests of the bench's comparison code.
+       step, taken against the model's curve at ``vctrl`` in 1 ns windows,
+       because the loop swings ``vctrl`` by millivolts within a cycle.
+     - Row ``model_agreement`` (pending: 21.3% at tt in development), and
+       the tests of the bench's comparison and offset code.
    * - 21
      - The dummy-node buffer sourced at most about 40 µA at tt (33.6 µA at
        ss) with ``out`` above 0.35 V, about the pump current at code 16.

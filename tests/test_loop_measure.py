@@ -298,6 +298,53 @@ def test_fitted_lock_on_a_curve():
 
 # local slope
 
+def test_monotone_curve_is_exact_on_a_line_and_at_its_points():
+    curve = loopmeasure.monotone_curve([0.1, 0.2, 0.4], [4e9, 4.3e9, 4.9e9])
+    assert curve(0.3) == pytest.approx(4.6e9, rel=1e-12)
+    assert curve(0.0) == pytest.approx(3.7e9, rel=1e-12)
+    assert curve(0.5) == pytest.approx(5.2e9, rel=1e-12)
+    bent = loopmeasure.monotone_curve([0.1, 0.25, 0.4, 0.6], [4e9, 4.6e9, 5.0e9, 5.1e9])
+    assert [bent(v) for v in (0.1, 0.25, 0.4, 0.6)] == pytest.approx([4e9, 4.6e9, 5.0e9, 5.1e9])
+
+
+def test_monotone_curve_matches_the_model_slopes():
+    # Interior slope (w0 + w1)/(w0/a + w1/b) at 0.25 V with secants 4 and 8/3 GHz/V
+    # and weights 0.45 and 0.45 is 3.2 GHz/V, so the segment midpoint is known.
+    bent = loopmeasure.monotone_curve([0.1, 0.25, 0.4], [4e9, 4.6e9, 5.0e9])
+    h, y0, y1, d0, d1 = 0.15, 4.6e9, 5.0e9, 3.2e9, 8e9 / 3
+    middle = 0.5 * y0 + 0.125 * h * d0 + 0.5 * y1 - 0.125 * h * d1
+    assert bent(0.325) == pytest.approx(middle, rel=1e-12)
+    assert bent(0.325) != pytest.approx(0.5 * (y0 + y1), rel=1e-6)
+
+
+@pytest.mark.parametrize("volts, hertz", [([0.1], [4e9]), ([0.2, 0.1], [4e9, 5e9]),
+                                          ([0.1, 0.2], [4e9, float("nan")])])
+def test_monotone_curve_rejects(volts, hertz):
+    with pytest.raises(MeasureError):
+        loopmeasure.monotone_curve(volts, hertz)
+
+
+@pytest.mark.parametrize("offset, swing, ramp", [(2e6, 0.004, 0.0), (-5e6, 0.004, 0.0),
+                                                  (3e6, 0.0, 0.01)])
+def test_oscillator_offset_of_a_moving_vctrl(offset, swing, ramp):
+    def curve(volts):
+        return 4.6e9 + 3e9 * (volts - 0.3)
+
+    times = numpy.linspace(0, 40e-9, 40001)
+    vctrl = 0.3 + swing * numpy.sin(2 * numpy.pi * times / 4e-9) + ramp * times / 40e-9
+    hertz = numpy.array([curve(v) for v in vctrl]) + offset
+    phase = numpy.concatenate(([0.0], numpy.cumsum(hertz[1:] * numpy.diff(times))))
+    edges = numpy.interp(numpy.arange(1, int(phase[-1])), phase, times)
+    found = loopmeasure.oscillator_offset(edges, times, vctrl, curve, 2e-9, 38e-9, 1e-9)
+    assert found == pytest.approx(offset, abs=0.1 * abs(offset))
+
+
+def test_oscillator_offset_needs_edges():
+    with pytest.raises(MeasureError):
+        loopmeasure.oscillator_offset([1e-9, 2e-9], [0, 1], [0.3, 0.3], lambda v: 4e9,
+                                      0, 3e-9, 1e-9)
+
+
 def test_local_slope_of_a_quadratic():
     volts = [0.26, 0.30, 0.34]
     hertz = [4e9 + 3e9 * (v - 0.3) + 5e9 * (v - 0.3) ** 2 for v in volts]
@@ -471,34 +518,6 @@ def test_filter_state_at_the_edges():
     assert list(state["vctrl"]) == pytest.approx([0.35, 0.45])
     assert list(state["vin"]) == pytest.approx([0.1, 0.2])
     assert list(state["vc1"]) == pytest.approx([0.2, 0.2])
-
-
-# settled frequency
-
-def edges_of(periods, start=1e-9):
-    return start + numpy.concatenate(([0.0], numpy.cumsum(periods)))
-
-
-@pytest.mark.parametrize("ratio, amount", [(0.66, -30e-12), (0.8, 20e-12), (0.5, 0.0)])
-def test_settled_frequency_of_a_settling_ring(ratio, amount):
-    periods = 240e-12 + amount * ratio ** numpy.arange(14)
-    assert loopmeasure.settled_frequency(edges_of(periods), 0.0) == pytest.approx(
-        1 / 240e-12, rel=1e-6)
-
-
-def test_settled_frequency_starts_at_start():
-    periods = numpy.concatenate((numpy.full(5, 100e-12), numpy.full(10, 200e-12)))
-    edges = edges_of(periods)
-    assert loopmeasure.settled_frequency(edges, edges[5]) == pytest.approx(5e9, rel=1e-9)
-
-
-@pytest.mark.parametrize("edges", [edges_of(numpy.full(3, 2e-10)),
-                                   edges_of(numpy.array([2e-10] * 6 + [-1e-10, 2e-10])),
-                                   edges_of(numpy.array([2e-10] * 6 + [float("nan")]))],
-                         ids=["few", "backwards", "nan"])
-def test_settled_frequency_rejects(edges):
-    with pytest.raises(MeasureError):
-        loopmeasure.settled_frequency(edges, 0.0)
 
 
 def test_fitted_hertz_follows_the_deck_polynomial():

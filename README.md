@@ -37,10 +37,16 @@ All figures come from the schematic (transistors with their wire loads, no layou
 | `bandwidth` | 8.17 to 10.36 MHz | 6.97 to 10.75 MHz | 8.62 to 10.03 MHz | 4 to 12 MHz | `model` bench (model) |
 | `peaking` | 1.38 dB | 1.34 dB | 1.35 dB | at most 1.5 dB | `model` bench (model) |
 | `relock` | 576 / 800 ns | 944 / 956 ns | 780 / 748 ns | 1000 ns | `model` bench (model), whole-window change up and down |
+| `lock_typical`, `lock` | 0.39 ps | 0.22 ps (development) | no figure | at most 2 ps | `loop` bench, settling run, development runs |
+| `lock_start` | 128 ps | 128 ps (development) | no figure | at least 100 ps | `loop` bench, settling run, development runs |
+| `cycle_count` | 0 | 0 (development) | no figure | 0 | `loop` bench, ten transistor cycles, development runs |
+| `correction` | 1.000 | 1.000 (development) | no figure | at least 1 | `loop` bench, ten transistor cycles, development runs |
+| `model_agreement` | 4.5% / 21.3% | 5.7% / 30.7% (development) | no figure | at most 20% | `loop` bench, settling run / ten cycles against the model, development runs |
+| `power_analog` | 1.31 mW | | | at most 12 mW | `loop` bench, ten transistor cycles, development run |
 | `logic_bench` | 0 of 32 cases failed | | | 0 | `logic` bench (model with the Verilated logic) |
 | `logic_reset` | 0 unknown outputs | | | 0 | `logic` bench (Icarus reset test) |
 
-The pump bench has no ff figure, because its 20-die deck stops in its power-up at ff. The closed loop on transistors is out of the sign-off: it stops at ff and costs about 50 minutes of CPU a corner, and its correction and model agreement miss in development runs at tt and ss (see the datasheet). Those rows, the noise rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
+The pump bench has no ff figure, because its 20-die deck stops in its power-up at ff. The closed loop on transistors runs in the sign-off at tt only: its runs take about 54 minutes of CPU a corner, and three corners would take the sign-off past 200 minutes. Its ss figures above come from development runs, and at ff both of its runs stop, where one Newton attempt ends in NaN under the kit's transistor cards. The ten transistor cycles miss the model agreement at tt and ss (see the datasheet). Those rows, the noise rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
 
 ## Getting started
 
@@ -48,7 +54,7 @@ The pump bench has no ff figure, because its 20-die deck stops in its power-up a
 
 | Command | What it does |
 |---|---|
-| `make loop` | The closed loop at the typical corner (block decks, oscillator fit, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; not in the sign-off at present |
+| `make loop` | The closed loop at the typical corner (block decks, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; `make loop CORNER=ss` runs it at ss |
 | `make test` | The tests: the modulator and logic testbenches, the loop model's unit tests, the logic bench's own tests, the co-simulation check, and the unit tests of every measurement script |
 
 `make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots. `make relock-table` gives the model's relock time against the size of the change at every corner, and `make lock-channel` runs the settling run on a second fraction (n = 18, K = 311, M = 1597) at tt.
@@ -87,4 +93,4 @@ The project is signed off by `signoff run signoff/fracn.toml`, which runs every 
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-`plots/tuning_tt.png` comes from the `vco` bench's point table through `tools/plot_tuning.py`, and `plots/lock_tt.png` from the settling run of `benches/loop.py` at tt (development run, schematic, n = 18, K = 77, M = 1000 at band 5, pump code 11 and trim 2 from the model's calibration, 151 cycles). Both are generated files; `make plots` makes them again.
+`plots/tuning_tt.png` comes from the `vco` bench's point table through `tools/plot_tuning.py`, and `plots/lock_tt.png` from the settling run of `benches/loop.py` at tt (development run, schematic, n = 18, K = 77, M = 1000 at band 5, pump code 11 and trim 2 from the model's calibration, 151 cycles, the loop started at 1.2 µs with the pump code on from power-up). Both are generated files; `make plots` makes them again.

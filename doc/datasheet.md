@@ -96,19 +96,19 @@ Small changes take almost as long as large ones, because a relock to within 1 ps
 
 ### Closed loop on transistors
 
-The closed-loop bench (`benches/loop.py`) is out of the sign-off, so `lock`, `lock_typical`, `lock_start`, `cycle_count`, `correction`, `power_analog` and `model_agreement` have no CI figure and stand in the pending list. The bench now takes its band, trim and pump code from the model's calibration (band 5, pump code 11, trim 2 at tt; band 5, code 16, trim 0 at ss), fits the behavioural oscillator from one deck of three points, holds the ring and divider supplies at 0 V while the bias starts, and takes the loop's response to the dither out of the drift with the model. Development runs with parameter files from the model bench gave:
+The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt only, because its runs take about 54 minutes of CPU a corner. It takes its band, trim and pump code from the model's calibration (band 5, pump code 11, trim 2 at tt; band 5, code 16, trim 0 at ss), and its behavioural oscillator and divider delay from the model's own tables, so both sides of the settling run's comparison run one oscillator. Both runs hold the pump code from power-up and start the loop at 1.2 µs, once the pump's up side has settled, with the filter held at the lock voltage until then. The ten transistor cycles start on the mean quantization phase of their bits. The loop's response to the dither is taken out of the drift with the model. Development runs with parameter files from the model bench gave:
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| `lock_drift_ps` | 0.011 | 0.196 | stopped | at most 2 | settling run, n = 18, K = 77, M = 1000, 151 and 163 cycles |
-| `start_error_ps` | 125.7 | 124.4 | stopped | at least 100 | settling run |
+| `lock_drift_ps` | 0.388 | 0.223 | stopped | at most 2 | settling run, n = 18, K = 77, M = 1000, 151 and 162 cycles |
+| `start_error_ps` | 128.1 | 128.1 | stopped | at least 100 | settling run |
 | `count_errors` | 0 | 0 | stopped | 0 | ten transistor cycles |
-| `correction_sign` | 0.909 | 0.300 | stopped | at least 1 | ten transistor cycles |
-| `model_error_pct`, settling / ten cycles | 22.5 / 196 | 127 / 414 | stopped | at most 20 | both runs against `pllmodel trajectory` |
-| `power_mw` | 1.302 | 1.199 | | at most 12 (tt) | ten transistor cycles |
-| CPU (s): fit, settling, ten cycles | 122, 1208, 1742 | 174, 1386, 1726 | | 1800 in all | |
+| `correction_sign` | 1.000 | 1.000 | stopped | at least 1 | ten transistor cycles |
+| `model_error_pct`, settling / ten cycles | 4.53 / 21.3 | 5.67 / 30.7 | stopped | at most 20 | both runs against `pllmodel trajectory` |
+| `power_mw` | 1.314 | 1.228 | | at most 12 (tt) | ten transistor cycles |
+| CPU (s): settling, ten cycles | 1267, 1552 | 1122, 1503 | | 1800 in all | |
 
-At ff both runs stop with "timestep too small" at whole-picosecond times, which points at the `d_cosim` handshake with Icarus. The ten transistor cycles start about 100 ps off lock instead of within 1 ps, and after the pump code is applied the transistor pump corrects weakly for several cycles while the model corrects at once, which is where `correction_sign` and `model_error_pct` miss. `plots/lock_tt.png` is the tt settling run. The drift holds on a second fraction with another modulus as well: n = 18, K = 311, M = 1597 (`make lock-channel`, a development run at tt on the tt parameter file) read 0.185 ps of drift from a 125.6 ps start, with the model within 18.0% of the step over that settling run (1371 s of CPU).
+The ten cycles miss the model agreement because the schematic's `vctrl` climbs 0.3 mV (tt) to 0.9 mV (ss) above the model's over the cycles. Fitted against the phase error, the pump charge of each cycle has an offset of 0.11 fC at tt and 0.14 fC at ss (about 4 ps of phase), which the model's pump table does not hold. The pump table itself is not the cause: code 11 at tt and code 16 at ss, measured on their own, agree with the model's scaled tables within 0.01% and 0.3% near the lock voltage. At ff both runs stop with "timestep too small", on a detector or buffer edge of the settling run and 10 ns after the ring starts in the ten cycles (see the failure notes). `plots/lock_tt.png` is the tt settling run. The drift holds on a second fraction with another modulus as well: n = 18, K = 311, M = 1597 (`make lock-channel`, a development run at tt on the tt parameter file before the start at 1.2 µs) read 0.185 ps of drift from a 125.6 ps start, with the model within 18.0% of the step over that settling run (1371 s of CPU).
 
 ### CPU of the benches
 
@@ -120,7 +120,7 @@ At ff both runs stop with "timestep too small" at whole-picosecond times, which 
 | `buffer` | | 168 s | | 120 s, once |
 | `model` | 344 s | 338 s | 347 s | 300 s |
 | `logic` | 25 s, once | | | 180 s, once |
-| `loop` (development, without its block decks) | 3072 s | 3286 s | stops | 1800 s |
+| `loop` (development, without its block decks of about 400 s) | 2819 s | 2625 s | stops | 1800 s |
 
 The figures are CPU seconds printed by each bench in the CI run named above (the `loop` bench in development runs). The sign-off runs its benches side by side on the 8 cores, and the same benches took 18 to 56% more CPU in the run of b331ad3, which shared the machine with development runs. The fault `fault_circuit_model` runs the `model` bench again at every corner (387, 384 and 413 s) and `fault_logic` the `logic` bench once. The benches and faults took about 82 minutes of CPU, and with 5 to 8 minutes of build and tests the whole CI run is about 90 minutes of CPU. It took 1123 s (19 minutes) of wall time on 8 cores, so a 2-core machine needs about 45 minutes. Every bench but `logic` is over its budget at some corner (pending list, `bench_cpu`): most of the time goes into the rings' 2 to 4 ps steps and into bias start-ups at steps small enough for the kit's models, which have no voltage limiting.
 

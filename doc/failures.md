@@ -197,3 +197,19 @@ Both benches power the bias block up from 0 V in every die and start measuring w
 ## Loss of lock too late after the longer calibration
 
 Counting every `vpre` level made the calibration 57 µs longer, and a loop that closes on a pinned oscillator then raised `lol` only 65.5 µs after closing, at 278 µs from the channel load, past the 250 µs in which the logic bench's case with the oscillator 10 MHz short expects it. The acquire time-out is now 8192 cycles (32.8 µs), still four times the lock detector's own 8 µs, so `lol` rises at 246 µs in that case, and no case's limit moved.
+
+## Closed loop started on a pump that was still turning on
+
+The ten transistor cycles corrected weakly, and at ss the net charge of 7 of 10 cycles ran the wrong way. The charge of each cycle against its phase error showed why: at tt the pump gave 1.5 µA in the first cycle and 23 µA in the tenth against 27.5 µA at code 11, and at ss never more than 9 µA against 40 µA. Two causes added up. The bench applied the pump code only after the first reference edge, and the slices then took about ten cycles to turn on. With the code on from power-up, the up current still rose from 6 to 23 µA over the cycles, because the loop started 5 ns after the ring, 257 ns after power-up, while the pump's up side settles up to 550 ns after its supply (the pfdcp bench's own figure). Both closed-loop runs now hold the pump code from power-up and start the loop at 1.2 µs, where the pfdcp bench's first edge comes, and bench sources hold the filter at the lock voltage until then, so the pump's start-up transient cannot move it. The start-up costs only coarse steps, because the rings and the divider are off.
+
+## Ten transistor cycles started one dither phase off lock
+
+The ten cycles started with the reference one period after the first divider edge, which puts the first error at the quantization phase of that edge's cycle (about 100 ps at K = 77) and not at the mean that a loop long in lock holds, so the cycles showed a 100 ps error that the loop was still correcting. The bench now centres the reference on the mean quantization phase of the compared edges, from the modulator's bit-exact stream from its release, and fails if the run's bits are not that stream. Until three quarters of a period after the first divider edge the reference follows the divider output through the kit pair, so every early divider edge, those of the divider's own power-up too, is answered within about 20 ps and the detector stays reset with the pump on.
+
+## Transient stops at ff under the kit's transistor models
+
+Decks at ff stop with "timestep too small" and a step of 2.5e-22 s, in the bias core during power-up, in the detector or at a kit inverter input at a reference edge, and in the settling run with "cause unrecorded". With `set ngdebug` ngspice reports a NaN node before the stop (for example the input of the reference buffer). One Newton attempt at a steep point ends in NaN, because the kit's OSDI transistor cards have no voltage limiting, and every smaller retry starts from that iterate, so the step falls to its minimum. The same deck without any XSPICE device stops the same way, so the modulator's co-simulation is not the cause. `itl4` up to 100, `xmu` 0.45, gear, a shunt capacitance on every node, other bridge delays and a breakpoint-free reference source only move the stop, and gear or `reltol=1e-4` move the tt static phase of the pfdcp bench by 1.2 and 0.11 ps. Finer steps before each edge help, at a cost: the settling run lasted 112 cycles at ff with them, against 150 needed. No fix is in the benches yet.
+
+## Closed loop over its CPU budget
+
+The closed-loop bench took about 50 minutes of CPU a corner against 30. The ten transistor cycles alone took about 1550 s at tt: the rings run at 1 ps steps for about 55 ns, at 28 to 37 s of CPU a nanosecond, and a third of the points are rejected by the truncation error. Steps of 2 or 3 ps after the ring's start, or no pilot at all, stopped the run within 8 ns with "timestep too small", and `reltol=2e-3` stopped it at the ring's start. `itl4=20` and `xmu=0.45` gave the same iterations, so the rejections come from the truncation error and not from Newton. `set xtrtol=7` with a 2 ps pilot in the settling run stopped it after 6 cycles. The oscillator fit deck (about 180 s, and once stopped at ff) is gone: the settling run's behavioural oscillator now comes from the model's own table of the corner near the predicted lock voltage, and the divider delay from the block decks. At tt the two agreed within 0.4 mV of lock voltage and 0.5% of slope. The bench now runs in the sign-off at tt only, at about 54 minutes of CPU.
