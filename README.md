@@ -37,16 +37,16 @@ All figures come from the schematic (transistors with their wire loads, no layou
 | `bandwidth` | 8.17 to 10.36 MHz | 6.97 to 10.75 MHz | 8.62 to 10.03 MHz | 4 to 12 MHz | `model` bench (model) |
 | `peaking` | 1.38 dB | 1.34 dB | 1.35 dB | at most 1.5 dB | `model` bench (model) |
 | `relock` | 576 / 800 ns | 944 / 956 ns | 780 / 748 ns | 1000 ns | `model` bench (model), whole-window change up and down |
-| `lock_typical`, `lock` | 0.39 ps | 0.22 ps (development) | no figure | at most 2 ps | `loop` bench, settling run, development runs |
-| `lock_start` | 128 ps | 128 ps (development) | no figure | at least 100 ps | `loop` bench, settling run, development runs |
-| `cycle_count` | 0 | 0 (development) | no figure | 0 | `loop` bench, ten transistor cycles, development runs |
-| `correction` | 1.000 | 1.000 (development) | no figure | at least 1 | `loop` bench, ten transistor cycles, development runs |
-| `model_agreement` | 4.5% / 21.3% | 5.7% / 30.7% (development) | no figure | at most 20% | `loop` bench, settling run / ten cycles against the model, development runs |
-| `power_analog` | 1.31 mW | | | at most 12 mW | `loop` bench, ten transistor cycles, development run |
+| `lock_typical`, `lock` | 0.388 ps | 0.223 ps (development) | no figure | at most 2 ps | `loop` bench, settling run (tt in CI, ss in development) |
+| `lock_start` | 128.1 ps | 128.1 ps (development) | no figure | at least 100 ps | `loop` bench, settling run (tt in CI, ss in development) |
+| `cycle_count` | 0 | 0 (development) | no figure | 0 | `loop` bench, ten transistor cycles (tt in CI, ss in development) |
+| `correction` | 1.000 | 1.000 (development) | no figure | at least 1 | `loop` bench, ten transistor cycles (tt in CI, ss in development) |
+| `model_agreement` | 4.53% / 21.34% | 5.67% / 30.7% (development) | no figure | at most 20% | `loop` bench, settling run / ten cycles against the model (tt in CI, ss in development) |
+| `power_analog` | 1.314 mW | | | at most 12 mW | `loop` bench, ten transistor cycles (CI) |
 | `logic_bench` | 0 of 32 cases failed | | | 0 | `logic` bench (model with the Verilated logic) |
 | `logic_reset` | 0 unknown outputs | | | 0 | `logic` bench (Icarus reset test) |
 
-The pump bench has no ff figure, because its 20-die deck stops in its power-up at ff. The closed loop on transistors runs in the sign-off at tt only: its runs take about 54 minutes of CPU a corner, and three corners would take the sign-off past 200 minutes. Its ss figures above come from development runs, and at ff both of its runs stop, where one Newton attempt ends in NaN under the kit's transistor cards. The ten transistor cycles miss the model agreement at tt and ss (see the datasheet). Those rows, the noise rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
+The pump bench has no ff figure, because its 20-die deck stops in its power-up at ff. The closed loop on transistors runs in the sign-off at tt only: its runs take about 49 minutes of CPU a corner, and three corners would take the sign-off past 200 minutes. Its ss figures above come from development runs, and at ff both of its runs stop, where one Newton attempt ends in NaN under the kit's transistor cards. The ten transistor cycles miss the model agreement at tt and ss (see the datasheet). Those rows, the noise rows and the logic flow's rows are in [signoff/pending](signoff/pending) with their reasons.
 
 ## Getting started
 

@@ -96,7 +96,7 @@ Small changes take almost as long as large ones, because a relock to within 1 ps
 
 ### Closed loop on transistors
 
-The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt only, because its runs take about 54 minutes of CPU a corner. It takes its band, trim and pump code from the model's calibration (band 5, pump code 11, trim 2 at tt; band 5, code 16, trim 0 at ss), and its behavioural oscillator and divider delay from the model's own tables, so both sides of the settling run's comparison run one oscillator. Both runs hold the pump code from power-up and start the loop at 1.2 µs, once the pump's up side has settled, with the filter held at the lock voltage until then. The ten transistor cycles start on the mean quantization phase of their bits. The loop's response to the dither is taken out of the drift with the model. Development runs with parameter files from the model bench gave:
+The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt only, because its runs take about 49 minutes of CPU a corner. It takes its band, trim and pump code from the model's calibration (band 5, pump code 11, trim 2 at tt; band 5, code 16, trim 0 at ss), and its behavioural oscillator and divider delay from the model's own tables, so both sides of the settling run's comparison run one oscillator. Both runs hold the pump code from power-up and start the loop at 1.2 µs, once the pump's up side has settled, with the filter held at the lock voltage until then. The ten transistor cycles start on the mean quantization phase of their bits. The loop's response to the dither is taken out of the drift with the model. The tt column is the CI run of commit a9254b2 (which printed the same figures as the development run); the ss column comes from development runs with the model bench's parameter file:
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -104,9 +104,9 @@ The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt only, becau
 | `start_error_ps` | 128.1 | 128.1 | stopped | at least 100 | settling run |
 | `count_errors` | 0 | 0 | stopped | 0 | ten transistor cycles |
 | `correction_sign` | 1.000 | 1.000 | stopped | at least 1 | ten transistor cycles |
-| `model_error_pct`, settling / ten cycles | 4.53 / 21.3 | 5.67 / 30.7 | stopped | at most 20 | both runs against `pllmodel trajectory` |
+| `model_error_pct`, settling / ten cycles | 4.53 / 21.34 | 5.67 / 30.7 | stopped | at most 20 | both runs against `pllmodel trajectory` |
 | `power_mw` | 1.314 | 1.228 | | at most 12 (tt) | ten transistor cycles |
-| CPU (s): settling, ten cycles | 1267, 1552 | 1122, 1503 | | 1800 in all | |
+| CPU (s): block decks, settling, ten cycles | 345, 1191, 1410 | about 400, 1122, 1503 | | 1800 in all | |
 
 The ten cycles miss the model agreement because the schematic's `vctrl` climbs 0.3 mV (tt) to 0.9 mV (ss) above the model's over the cycles. Fitted against the phase error, the pump charge of each cycle has an offset of 0.11 fC at tt and 0.14 fC at ss (about 4 ps of phase), which the model's pump table does not hold. The pump table itself is not the cause: code 11 at tt and code 16 at ss, measured on their own, agree with the model's scaled tables within 0.01% and 0.3% near the lock voltage. At ff both runs stop with "timestep too small", on a detector or buffer edge of the settling run and 10 ns after the ring starts in the ten cycles (see the failure notes). `plots/lock_tt.png` is the tt settling run. The drift holds on a second fraction with another modulus as well: n = 18, K = 311, M = 1597 (`make lock-channel`, a development run at tt on the tt parameter file before the start at 1.2 µs) read 0.185 ps of drift from a 125.6 ps start, with the model within 18.0% of the step over that settling run (1371 s of CPU).
 
@@ -114,15 +114,15 @@ The ten cycles miss the model agreement because the schematic's `vctrl` climbs 0
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| `vco` | 230 s | 229 s | 242 s | 240 s |
-| `vco_mismatch` | 330 s | 327 s | 339 s | 300 s |
-| `pfdcp` | 405 s | 397 s | stops in its power-up | 240 s |
-| `buffer` | | 168 s | | 120 s, once |
-| `model` | 344 s | 338 s | 347 s | 300 s |
-| `logic` | 25 s, once | | | 180 s, once |
-| `loop` (development, without its block decks of about 400 s) | 2819 s | 2625 s | stops | 1800 s |
+| `vco` | 373 s | 367 s | 395 s | 240 s |
+| `vco_mismatch` | 523 s | 528 s | 550 s | 300 s |
+| `pfdcp` | 436 s | 445 s | stops in its power-up | 240 s |
+| `buffer` | | 182 s | | 120 s, once |
+| `model` | 541 s | 525 s | 403 s | 300 s |
+| `logic` | 30 s, once | | | 180 s, once |
+| `loop` | 2946 s (block decks 345, settling run 1191, ten cycles 1410) | not run | not run | 1800 s |
 
-The figures are CPU seconds printed by each bench in the CI run named above (the `loop` bench in development runs). The sign-off runs its benches side by side on the 8 cores, and the same benches took 18 to 56% more CPU in the run of b331ad3, which shared the machine with development runs. The fault `fault_circuit_model` runs the `model` bench again at every corner (387, 384 and 413 s) and `fault_logic` the `logic` bench once. The benches and faults took about 82 minutes of CPU, and with 5 to 8 minutes of build and tests the whole CI run is about 90 minutes of CPU. It took 1123 s (19 minutes) of wall time on 8 cores, so a 2-core machine needs about 45 minutes. Every bench but `logic` is over its budget at some corner (pending list, `bench_cpu`): most of the time goes into the rings' 2 to 4 ps steps and into bias start-ups at steps small enough for the kit's models, which have no voltage limiting.
+The figures are CPU seconds printed by each bench in the CI run of commit a9254b2 (a clean clone with an empty HOME, nproc = 8). The sign-off runs its benches side by side on the 8 cores, and the same benches took 36 to 62% more CPU there than in the run of aaa42d0 (vco 230 s at tt, vco_mismatch 330 s, model 344 s), which did not run the closed loop. The fault `fault_circuit_model` runs the `model` bench again at every corner (388, 378 and 425 s) and `fault_logic` the `logic` bench once (28 s). The benches and faults took about 158 minutes of CPU, and with about 7 minutes of build and tests the whole CI run is about 165 minutes of CPU, under the 200 but over the 120 aimed at. It took 3815 s (64 minutes) of wall time on 8 cores, most of it the `loop` bench at tt, which runs alone after the others, so a 2-core machine needs about 85 minutes. Every bench but `logic` is over its budget at some corner (pending list, `bench_cpu`): most of the time goes into the rings' 1 to 4 ps steps and into bias start-ups at steps small enough for the kit's models, which have no voltage limiting.
 
 ## Channels
 

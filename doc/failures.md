@@ -212,4 +212,4 @@ Decks at ff stop with "timestep too small" and a step of 2.5e-22 s, in the bias 
 
 ## Closed loop over its CPU budget
 
-The closed-loop bench took about 50 minutes of CPU a corner against 30. The ten transistor cycles alone took about 1550 s at tt: the rings run at 1 ps steps for about 55 ns, at 28 to 37 s of CPU a nanosecond, and a third of the points are rejected by the truncation error. Steps of 2 or 3 ps after the ring's start, or no pilot at all, stopped the run within 8 ns with "timestep too small", and `reltol=2e-3` stopped it at the ring's start. `itl4=20` and `xmu=0.45` gave the same iterations, so the rejections come from the truncation error and not from Newton. `set xtrtol=7` with a 2 ps pilot in the settling run stopped it after 6 cycles. The oscillator fit deck (about 180 s, and once stopped at ff) is gone: the settling run's behavioural oscillator now comes from the model's own table of the corner near the predicted lock voltage, and the divider delay from the block decks. At tt the two agreed within 0.4 mV of lock voltage and 0.5% of slope. The bench now runs in the sign-off at tt only, at about 54 minutes of CPU.
+The closed-loop bench took about 50 minutes of CPU a corner against 30. The ten transistor cycles alone took about 1550 s at tt: the rings run at 1 ps steps for about 55 ns, at 28 to 37 s of CPU a nanosecond, and a third of the points are rejected by the truncation error. Steps of 2 or 3 ps after the ring's start, or no pilot at all, stopped the run within 8 ns with "timestep too small", and `reltol=2e-3` stopped it at the ring's start. `itl4=20` and `xmu=0.45` gave the same iterations, so the rejections come from the truncation error and not from Newton. `set xtrtol=7` with a 2 ps pilot in the settling run stopped it after 6 cycles. The oscillator fit deck (about 180 s, and once stopped at ff) is gone: the settling run's behavioural oscillator now comes from the model's own table of the corner near the predicted lock voltage, and the divider delay from the block decks. At tt the two agreed within 0.4 mV of lock voltage and 0.5% of slope. The bench now runs in the sign-off at tt only, at 49 minutes of CPU in the CI run of a9254b2.
