@@ -413,20 +413,39 @@ def parse_model_codes(stdout, rows):
     return {"band": band, "icp": icp, "ctrim": ctrim, "vsel": VSEL_CODE, "predicted": volts}
 
 
+def cold_start_codes(stdout):
+    """Band, pump code and trim that `pllmodel codes` prints after its cold start."""
+    figures = {}
+    for line in stdout.splitlines():
+        match = spice.FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    try:
+        return {name: int(figures[name]) for name in ("band", "icp", "ctrim")}
+    except (KeyError, ValueError) as problem:
+        raise loopmeasure.MeasureError(f"pllmodel codes printed no {problem}") from problem
+
+
 def model_codes(folder, parameters, log):
-    """The codes that the model's calibration picks for the channel at this corner."""
+    """The codes that the Verilated logic picks in the model on a cold start at this corner."""
     _check_model(parameters)
+    channel = ["--channel", f"{N}:{K}", "--modulus", str(M)]
+    result = subprocess.run([MODEL, "codes", parameters, *channel], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise loopmeasure.MeasureError(f"pllmodel codes failed: {result.stderr.strip()}")
+    picked = cold_start_codes(result.stdout)
     output = os.path.join(folder, "codes_model.txt")
-    result = subprocess.run([MODEL, "trajectory", parameters, "--channel", f"{N}:{K}",
-                             "--modulus", str(M), "--cycles", "2", "--out", output],
+    result = subprocess.run([MODEL, "trajectory", parameters, *channel, "--cycles", "2",
+                             "--band", str(picked["band"]), "--icp", str(picked["icp"]),
+                             "--ctrim", str(picked["ctrim"]), "--out", output],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise loopmeasure.MeasureError(f"pllmodel trajectory failed: {result.stderr.strip()}")
     with open(output) as rows:
         codes = parse_model_codes(result.stdout, rows.read())
     log(f"# codes band {codes['band']}, icp {codes['icp']}, ctrim {codes['ctrim']}, "
-        f"vsel {codes['vsel']} from the model's calibration on the parameter tables "
-        f"({parameters}), lock vctrl {codes['predicted']:.4f} V in the model")
+        f"vsel {codes['vsel']} from a cold start of the Verilated logic in the model on the "
+        f"parameter tables ({parameters}), lock vctrl {codes['predicted']:.4f} V in the model")
     return codes
 
 

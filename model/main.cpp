@@ -465,9 +465,31 @@ int relock_sizes(const std::string& path, const Options& options) {
     return 0;
 }
 
+// Codes for the closed-loop bench: a cold start of the Verilated logic on the channel
+int codes(const std::string& path, const Options& options) {
+    const Parameters params = read_parameters(path);
+    if (!options.has("channel")) throw UsageError("--channel is required");
+    if (logic_is_standin()) throw UsageError("codes needs the Verilated logic; this build has the stand-in");
+    const int modulus = static_cast<int>(options.number("modulus", kModulus));
+    const Channel channel = parse_channel(options.values.at("channel"), modulus);
+    const auto loop = cold_start(params, channel, table_codes(params, channel.ratio()));
+    std::printf("# model run: pllmodel codes, corner %s, parameters %s, cold start of the Verilated logic\n",
+                params.corner.c_str(), path.c_str());
+    print_codes(*loop, channel);
+    if (!loop->lock()) {
+        std::fprintf(stderr, "pllmodel: %s did not lock after its cold start\n", describe(channel).c_str());
+        return 1;
+    }
+    const auto& out = loop->outputs();
+    std::printf("band = %u\nicp = %u\nctrim = %u\nvctrl_v = %.6f\n", out.band, out.icp, out.ctrim,
+                loop->filter_state().vctrl);
+    return 0;
+}
+
 void usage() {
     std::fprintf(stderr,
                  "usage: pllmodel figures PARAMS\n"
+                 "       pllmodel codes PARAMS --channel N:K|N [--modulus M]\n"
                  "       pllmodel trajectory PARAMS --channel N:K|N --out FILE [options]\n"
                  "       pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T]\n"
                  "       pllmodel relock-sizes PARAMS [--band B]\n");
@@ -483,6 +505,7 @@ int main(int argc, char** argv) {
     const std::string command = argv[1];
     try {
         if (command == "figures" && argc == 3) return figures(argv[2]);
+        if (command == "codes") return codes(argv[2], parse_options(argc, argv, 3));
         if (command == "trajectory") return trajectory(argv[2], parse_options(argc, argv, 3));
         if (command == "relock") return relock(argv[2], parse_options(argc, argv, 3));
         if (command == "relock-sizes") return relock_sizes(argv[2], parse_options(argc, argv, 3));

@@ -481,6 +481,23 @@ def test_model_codes_reject(stdout, rows):
         loop.parse_model_codes(stdout, rows)
 
 
+COLD_START = ("# model run: pllmodel codes, corner tt, parameters p.txt, cold start of the Verilated logic\n"
+              "# n 18 K 77 M 1000 (4.6346 GHz): band 5, icp 11, ctrim 6, vctrl 0.305 V, lock 1 after 217.0 us\n"
+              "band = 5\nicp = 11\nctrim = 6\nvctrl_v = 0.305344\n")
+
+
+def test_cold_start_codes():
+    assert loop.cold_start_codes(COLD_START) == {"band": 5, "icp": 11, "ctrim": 6}
+
+
+@pytest.mark.parametrize("stdout", [
+    "", COLD_START.replace("icp = 11\n", ""), COLD_START.replace("ctrim = 6", "ctrim = 6.5")],
+    ids=["empty", "no icp", "not a whole code"])
+def test_cold_start_codes_reject(stdout):
+    with pytest.raises(MeasureError):
+        loop.cold_start_codes(stdout)
+
+
 @pytest.mark.parametrize("bits, start", [([0, 1, 1], 0), ([1, 1, 0, 1], 2), ([1, 0, 0], 1)])
 def test_comparison_starts_at_the_first_cycle_at_n(bits, start):
     assert loop.comparison_start(bits, 2) == start
