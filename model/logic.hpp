@@ -8,6 +8,9 @@
 
 namespace pllmodel {
 
+// ctrim at reset, the nominal filter (NOMINAL_TRIM of the sequencer)
+constexpr unsigned kNominalTrim = 6;
+
 struct LogicInputs {
     bool ref = false;
     bool div = false;
@@ -24,7 +27,7 @@ struct LogicOutputs {
     unsigned p = 0;
     unsigned band = 8;
     unsigned icp = 0;
-    unsigned ctrim = 8;
+    unsigned ctrim = kNominalTrim;
     unsigned vsel = 3;
     bool preset = true;
     bool force = false;
@@ -112,7 +115,7 @@ private:
 
     // Sequencer
     unsigned control_ = Control().word();
-    unsigned trim_ = 8;
+    unsigned trim_ = kNominalTrim;
     bool loaded_ = false;
     bool closed_ = false;
     int preset_count_ = 0;

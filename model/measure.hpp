@@ -55,7 +55,7 @@ Channel channel_in_window(const Parameters& params, int band, double volts, int 
 struct Codes {
     int band = 8;
     int icp = 0;
-    int ctrim = 8;
+    int ctrim = kNominalTrim;
     int vsel = 3;
     double vlock = 0;
 };

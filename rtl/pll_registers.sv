@@ -66,7 +66,7 @@ module pll_registers
       band_override  <= 1'b0;
       band_value     <= 4'd8;
       ctrim_override <= 1'b0;
-      ctrim_value    <= 4'd8;
+      ctrim_value    <= 4'd6;
     end else if (reg_write) begin
       case (reg_addr)
         ADDR_MODULUS: modulus_shadow <= reg_wdata[M_WIDTH-1:0];

@@ -63,7 +63,7 @@ module sequencer
   localparam int GAIN_COUNT_CYCLES  = 8192;
   localparam int CURVE_COUNT_CYCLES = 3072;
   localparam int STEP_SETTLE_CYCLES = 128;
-  localparam int BURST_CYCLES       = 12;
+  localparam int BURST_CYCLES       = 6;
   localparam int HOLD_CYCLES        = 1024;
   localparam int RC_COUNT_CYCLES    = 12288;
   localparam int ACQUIRE_CYCLES     = 8192;
@@ -73,7 +73,7 @@ module sequencer
   localparam logic [2:0] BURST_LEVEL = 3'd2;
   localparam logic [2:0] TOP_LEVEL = 3'd7;
   localparam logic [3:0] START_BAND = 4'd8;
-  localparam logic [3:0] NOMINAL_TRIM = 4'd8;
+  localparam logic [3:0] NOMINAL_TRIM = 4'd6;
   localparam logic [4:0] BURST_CODE = 5'd4;
 
   // Target crossover Icp*R1*Kvco/(2*pi*N) in kHz, which sets the pump code
@@ -88,12 +88,12 @@ module sequencer
       (longint'(CROSSOVER_KHZ) * 710 * 1966080 + 64'd2471875000) / 64'd4943750000;
   localparam int GAIN_SCALE = int'(GAIN_SCALE_WIDE);
 
-  // Trim law 90 + 11 c (in 1/150 of the smallest capacitance) against
-  // (90 + 11 c_used) * RC_SCALE/1024 * (2 C_held - 3 C_low) / S_raw, where 402/1024 would
-  // bring R1*C1 to 160 ns
-  localparam int TRIM_BASE = 90;
-  localparam int TRIM_STEP = 11;
-  localparam int RC_SCALE = (402 * ZERO_TARGET_NS + 80) / 160;
+  // Trim law 57 + 9 c (in 1/150 of the nominal capacitance) against
+  // (57 + 9 c_used) * RC_SCALE/1024 * (2 C_held - 3 C_low) / S_raw, where 804/1024 would
+  // bring R1*C1 to 160 ns after a 24 ns burst at 10 uA
+  localparam int TRIM_BASE = 57;
+  localparam int TRIM_STEP = 9;
+  localparam int RC_SCALE = (804 * ZERO_TARGET_NS + 80) / 160;
 
   typedef enum logic [5:0] {
     IDLE,

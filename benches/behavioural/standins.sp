@@ -27,8 +27,8 @@ Spreset out vpre preset vss preset_switch
 .ends chargepump_standin
 
 * Nominal filter with the trim taken as a parameter; the ctrim ports are not read.
-.subckt loopfilter_standin in out ctrim0 ctrim1 ctrim2 ctrim3 vss trim=8
-.param scale={0.6 + 1.1*trim/15}
+.subckt loopfilter_standin in out ctrim0 ctrim1 ctrim2 ctrim3 vss trim=6
+.param scale={0.38 + 0.06*trim}
 R1 in c1_top {10k*res_scale}
 C1 c1_top vss {16p*scale*cap_scale}
 C2 in vss {0.32p*scale*cap_scale}

@@ -70,7 +70,7 @@ module pll_sequence_tb;
   endfunction
 
   function automatic real trim_factor(int code);
-    return (0.6 + code * 1.1 / 15.0) / (0.6 + 8.0 * 1.1 / 15.0);
+    return 0.38 + 0.06 * code;
   endfunction
 
   function automatic real oscillator_at(real v);
@@ -176,6 +176,14 @@ module pll_sequence_tb;
       #((t_next - $realtime) / 2.0);
       div_clock = 1'b0;
     end
+  end
+
+  // Held step of the last RC burst, which the slope of levels 2 and 3 must cover
+  real burst_step = 0.0;
+  always @(negedge force_up) begin
+    #200;
+    advance($realtime);
+    burst_step = v_node - vpre(2);
   end
 
   // Trace every microsecond with +trace
@@ -301,7 +309,9 @@ module pll_sequence_tb;
     check("start-up locks", locked);
     check("start-up gain within 10%", gain_error(ratio(0, 18, 77)) < 0.1 &&
                                       gain_error(ratio(0, 18, 77)) > -0.1);
-    check("start-up trim nominal", ctrim >= 3 && ctrim <= 5);
+    check("start-up trim nominal", ctrim >= 5 && ctrim <= 7);
+    $display("start-up: burst step %0.1f mV against %0.1f mV a level", burst_step * 1e3, (vpre(3) - vpre(2)) * 1e3);
+    check("start-up burst inside levels 2 and 3", burst_step > 0.0 && burst_step < vpre(3) - vpre(2));
     check("start-up no lol", !lol);
     read_status(status);
     check("start-up status", status[4:0] == 5'b00001 && status[8:5] == band &&
@@ -398,7 +408,9 @@ module pll_sequence_tb;
     report("passives x1.2", ratio(0, 18, 77));
     read_status(status);
     check("slow passives lock", locked);
-    check("slow passives trim", ctrim <= 1 && !status[4]);
+    check("slow passives trim", ctrim >= 1 && ctrim <= 3 && !status[4]);
+    $display("slow passives: burst step %0.1f mV against %0.1f mV a level", burst_step * 1e3, (vpre(3) - vpre(2)) * 1e3);
+    check("slow passives burst inside levels 2 and 3", burst_step > 0.0 && burst_step < vpre(3) - vpre(2));
 
     res_scale = 0.8;
     cap_scale = 0.8;
@@ -408,7 +420,9 @@ module pll_sequence_tb;
     report("passives x0.8", ratio(0, 18, 77));
     read_status(status);
     check("fast passives lock", locked);
-    check("fast passives trim", ctrim >= 10 && ctrim <= 12 && !status[4]);
+    check("fast passives trim", ctrim >= 12 && ctrim <= 14 && !status[4]);
+    $display("fast passives: burst step %0.1f mV against %0.1f mV a level", burst_step * 1e3, (vpre(3) - vpre(2)) * 1e3);
+    check("fast passives burst inside levels 2 and 3", burst_step > 0.0 && burst_step < vpre(3) - vpre(2));
     res_scale = 1.0;
     cap_scale = 1.0;
 
