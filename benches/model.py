@@ -13,6 +13,9 @@ import spice  # noqa: E402
 
 MODEL = os.path.join(spice.ROOT, "build/model/pllmodel")
 MODEL_TIMEOUT = 600
+RELOCK_TARGETS_GHZ = (4.0, 4.5, 5.0)
+RELOCK_NAME = re.compile(r"^# relock band (\d+) \(picked for ([0-9.]+) GHz\), (up|down), (.+) to (.+), "
+                         r"(-?[0-9.]+) MHz$")
 PICK = re.compile(r"^# ((?:integer )?n \d+(?: K -?\d+ M \d+)?) \(([0-9.]+) GHz\): band (\d+), "
                   r"icp (\d+), ctrim (\d+), vctrl ([-0-9.]+) V, lock ([01])")
 
@@ -64,6 +67,37 @@ def pick_summary(picks):
     return lines
 
 
+def relock_figures(lines):
+    """(band, GHz, direction, ns) of every relock_ns line, each named by the comment just above it.
+
+    Every band picked for 4.0, 4.5 and 5.0 GHz must give one value up and one down, and an up
+    change must raise the frequency."""
+    figures = []
+    for index, line in enumerate(lines):
+        match = spice.FIGURE.match(line)
+        if not match or match.group(1) != "relock_ns":
+            continue
+        name = RELOCK_NAME.match(lines[index - 1]) if index > 0 else None
+        if not name:
+            raise spice.SimulationError(f"relock_ns = {match.group(2)} has no line naming its band and "
+                                        "direction above it")
+        band, ghz, direction, mhz = int(name.group(1)), float(name.group(2)), name.group(3), float(name.group(6))
+        if (mhz > 0) != (direction == "up"):
+            raise spice.SimulationError(f"relock {direction} in band {band} changes by {mhz} MHz")
+        figures.append((band, ghz, direction, float(match.group(2))))
+    expected = sorted((ghz, direction) for ghz in RELOCK_TARGETS_GHZ for direction in ("down", "up"))
+    found = sorted((ghz, direction) for _, ghz, direction, _ in figures)
+    if found != expected:
+        raise spice.SimulationError(f"relock figures for {found}, expected {expected}")
+    return figures
+
+
+def relock_summary(figures):
+    """Comment line with the slowest relock and where it was measured."""
+    band, ghz, direction, ns = max(figures, key=lambda figure: figure[3])
+    return f"# slowest relock: {ns:.1f} ns, {direction} in band {band} (picked for {ghz:.1f} GHz)"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff outside signoff")
@@ -100,6 +134,7 @@ def main():
     model_seconds = blocks.children_cpu() - before
     for line in pick_summary(calibration_picks(lines)):
         log(line)
+    log(relock_summary(relock_figures(lines)))
     log(f"# model run (pllmodel figures, {spec['name']}): {model_seconds:.1f} s of CPU")
     log(f"cpu_blocks_s = {measured:.1f}")
     log(f"cpu_model_s = {model_seconds:.1f}")

@@ -11,6 +11,8 @@
 #include <sstream>
 #include <string>
 #include <tuple>
+#include <utility>
+#include <vector>
 
 #include "loop.hpp"
 #include "measure.hpp"
@@ -29,6 +31,7 @@ constexpr long kSteadyRunCycles = 2500;
 constexpr double kRelockTolerance = 1e-12;
 constexpr std::size_t kRelockHold = 50;
 constexpr double kRelockMargin = 0.005;
+constexpr double kRelockTargetsHz[] = {4.0e9, 4.5e9, 5.0e9};
 
 double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
 
@@ -187,6 +190,18 @@ double relock_run(const Parameters& params, const Channel& from, const Channel& 
     return relock_time(*changed, *steady);
 }
 
+// Band that a cold start on the channel nearest each frequency settles in, -1 where it does not lock
+std::vector<std::pair<double, int>> relock_bands(const Parameters& params) {
+    std::vector<std::pair<double, int>> bands;
+    for (const double hz : kRelockTargetsHz) {
+        const Channel channel = channel_near(hz / params.ref_hz, kModulus);
+        auto loop = cold_start(params, channel, table_codes(params, channel.ratio()));
+        print_codes(*loop, channel);
+        bands.emplace_back(hz, loop->lock() ? static_cast<int>(loop->outputs().band) : -1);
+    }
+    return bands;
+}
+
 int figures(const std::string& path) {
     const Parameters params = read_parameters(path);
     const double start = cpu_seconds();
@@ -247,21 +262,34 @@ int figures(const std::string& path) {
     complete &= print_response(top, bandwidth_run(params, top, table_codes(params, bottom.ratio(), band), &bottom));
     complete &= print_response(bottom, bandwidth_run(params, bottom, table_codes(params, top.ratio(), band), &top));
 
-    // Relock across the same window, both ways
-    std::printf("# relock: band %d, %.1f MHz change, tolerance 1 ps against a run on the new channel all "
+    // Relock across the whole window of the bands that the calibration picks for 4.0, 4.5 and 5.0 GHz,
+    // both ways
+    std::printf("# relock: whole window of each band, tolerance 1 ps against a run on the new channel all "
                 "along, %ld cycles after the load\n",
-                band, (top.ratio() - bottom.ratio()) * params.ref_hz * 1e-6, kRelockRunCycles);
-    for (const auto& [from, to, name] : {std::tuple{bottom, top, "up"}, std::tuple{top, bottom, "down"}}) {
-        const double seconds = relock_run(params, from, to, band);
-        if (seconds < 0) {
-            std::printf("# relock %s not reached within the %.1f us run\n", name,
-                        kRelockRunCycles / params.ref_hz * 1e6);
-            std::printf("relock_ns = %.1f\n", kRelockRunCycles / params.ref_hz * 1e9);
-        } else {
-            std::printf("# relock %s\n", name);
-            std::printf("relock_ns = %.1f\n", seconds * 1e9);
+                kRelockRunCycles);
+    for (const auto& [hz, picked] : relock_bands(params)) {
+        if (picked < 0) {
+            std::printf("# relock: cold start on %.1f GHz does not lock, so its band has no relock figure\n",
+                        hz * 1e-9);
+            complete = false;
+            continue;
         }
-        std::fflush(stdout);
+        const Channel low_end = channel_in_window(params, picked, Loop::kWindowLow + kRelockMargin, kModulus);
+        const Channel high_end = channel_in_window(params, picked, Loop::kWindowHigh - kRelockMargin, kModulus);
+        for (const auto& [from, to, name] :
+             {std::tuple{low_end, high_end, "up"}, std::tuple{high_end, low_end, "down"}}) {
+            const double seconds = relock_run(params, from, to, picked);
+            std::printf("# relock band %d (picked for %.1f GHz), %s, %s to %s, %.1f MHz\n", picked, hz * 1e-9,
+                        name, describe(from).c_str(), describe(to).c_str(),
+                        (to.ratio() - from.ratio()) * params.ref_hz * 1e-6);
+            if (seconds < 0) {
+                std::printf("# not relocked within the %.1f us run\n", kRelockRunCycles / params.ref_hz * 1e6);
+                std::printf("relock_ns = %.1f\n", kRelockRunCycles / params.ref_hz * 1e9);
+            } else {
+                std::printf("relock_ns = %.1f\n", seconds * 1e9);
+            }
+            std::fflush(stdout);
+        }
     }
     std::printf("# cpu %.1f s\n", cpu_seconds() - start);
     if (!complete) {

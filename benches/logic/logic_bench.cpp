@@ -23,6 +23,7 @@ constexpr long kStartLimitCycles = 62500;  // 250 us
 constexpr std::size_t kSteadyCycles = 2048;
 constexpr double kGainTolerance = 0.10;
 constexpr double kSteadyFrequencyTolerance = 2e-5;
+constexpr int kTrimMargin = 2;  // codes kept free at either end of the trim on the measured corners
 
 double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
 
@@ -346,6 +347,22 @@ void window_end(Check& check, const BenchInputs& inputs, const ParameterSet& set
                  format("vctrl %.3f V, expected %.3f V", run.loop().filter_state().vctrl, expected_v));
     expect_gain(check, inputs, run, c);
     expect_locked_on(check, run, c, "after lock");
+}
+
+// Cold start on a measured corner, whose nominal die must leave the trim two codes from either end
+void trim_margin(Check& check, const BenchInputs& inputs, const ParameterSet& set, const Channel& c) {
+    Run run(set);
+    const double ideal = trim_code_for(set.params, inputs.nominal_r1c1_s);
+    const bool locked = run.start(c);
+    const Status status = run.status();
+    const int code = static_cast<int>(run.out().ctrim);
+    check.note(format("%s, %s: lock %d, ctrim %d, %.2f from the tables, trim_at_end %d", set.name.c_str(),
+                      describe(c).c_str(), locked ? 1 : 0, code, ideal, status.trim_at_end ? 1 : 0));
+    check.expect(locked, "no lock");
+    check.expect(!status.cal_fail, "cal_fail set");
+    check.expect(!status.trim_at_end, "trim_at_end set");
+    check.expect(code >= kTrimMargin && code <= 15 - kTrimMargin,
+                 format("ctrim %d outside %d to %d", code, kTrimMargin, 15 - kTrimMargin));
 }
 
 void trim_end(Check& check, const BenchInputs& inputs, const ParameterSet& set, const Channel& c, int end) {
@@ -748,6 +765,11 @@ int main(int argc, char** argv) {
     cases.push_back({"calibration_fails", [&](Check& c) {
                          calibration_fails(c, tt, fractional_channel(16, 77, 1000), integer_channel(20));
                      }});
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        const ParameterSet& set = inputs.set(corner);
+        cases.push_back({std::string("trim_margin_") + corner,
+                         [&, &set = set](Check& c) { trim_margin(c, inputs, set, loop_channel); }});
+    }
     cases.push_back({"trim_low_end", [&](Check& c) { trim_end(c, inputs, inputs.set("rc_large"), loop_channel, 0); }});
     cases.push_back(
         {"trim_high_end", [&](Check& c) { trim_end(c, inputs, inputs.set("rc_small"), loop_channel, 15); }});

@@ -495,6 +495,19 @@ void window_channels() {
     check(v >= 0.43 && v <= 0.45, "window top locks within 20 mV of it");
 }
 
+// Window ends of bands that reach past 4.0 and 5.0 GHz, which the relock figure takes as its changes
+void range_end_channels() {
+    Parameters params = read_parameters(example());
+    params.vco[12] = MonotoneTable({0.1, 0.45}, {3.80e9, 4.40e9});
+    params.vco[3] = MonotoneTable({0.1, 0.45}, {4.70e9, 5.30e9});
+    const Channel lowest = channel_in_window(params, 12, 0.205, 1000);
+    check(lowest.integer && lowest.n == 16, "window bottom below 4.0 GHz takes integer n 16");
+    const Channel highest = channel_in_window(params, 3, 0.445, 1000);
+    check(highest.integer && highest.n == 20, "window top above 5.0 GHz takes integer n 20");
+    const Channel below_top = channel_in_window(params, 12, 0.445, 1000);
+    check_near(below_top.ratio() * params.ref_hz, 4.3914e9, 2e6, "window top below 5.0 GHz stays on its own channel");
+}
+
 // Modulator bits of two runs that restart one divider cycle apart
 void modulator_alignment() {
     std::vector<int> a, b;
@@ -540,6 +553,7 @@ int main(int argc, char** argv) {
         settling_figure();
         modulator_alignment();
         window_channels();
+        range_end_channels();
     } catch (const std::exception& e) {
         std::printf("FAIL unexpected exception: %s\n", e.what());
         failures++;

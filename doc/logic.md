@@ -29,7 +29,7 @@ At start-up the loop is open and the filter is held at a `vpre` level. The seque
 |---|---|---|---|
 | 0 | MODULUS | [11:0] M, read and write. The value is a shadow that the next `channel_load` checks and takes. | 0 |
 | 1 | CONTROL | [0] autorelock, [1] icp_override, [2] band_override, [3] ctrim_override, [7:4] band, [12:8] icp, read and write | band 8, the rest 0 |
-| 2 | TRIM | [3:0] ctrim override value, read and write. [11:8] ctrim in use, read only. | 8 |
+| 2 | TRIM | [3:0] ctrim override value, read and write. [11:8] ctrim in use, read only. | 6 |
 | 3 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] reg_error, [4] trim_at_end, [8:5] band in use, [13:9] icp in use, read only | 0 |
 
 CONTROL has 17 bits of fields, one more than a register holds, so the override value of `ctrim` lives in TRIM. STATUS likewise has 18 bits, so the `ctrim` in use is read from TRIM. Unused bits read as zero.
@@ -59,8 +59,8 @@ Times are in reference cycles of 4 ns.
 
 | Step | Outputs | What happens |
 |---|---|---|
-| Reset | `icp` 0, `preset` 1, `vsel` 3 (0.313 V), `band` 8, `ctrim` 8, `force` 0, `p` 0 | The modulator is cleared and the divider runs at 16. `lock` and `lol` are low. The sequencer waits for a legal channel. |
-| Start | `preset` 1, `vsel` 3, `band` 8, `ctrim` 8 | The divider gets n with the modulator off. 512 cycles of settling. A handshake still open after them means that the divider does not run, which is a calibration failure. |
+| Reset | `icp` 0, `preset` 1, `vsel` 3 (0.313 V), `band` 8, `ctrim` 6, `force` 0, `p` 0 | The modulator is cleared and the divider runs at 16. `lock` and `lol` are low. The sequencer waits for a legal channel. |
+| Start | `preset` 1, `vsel` 3, `band` 8, `ctrim` 6 | The divider gets n with the modulator off. 512 cycles of settling. A handshake still open after them means that the divider does not run, which is a calibration failure. |
 | Band search | `band` trial | For each trial band: 16 cycles of wait, then a count C of divider edges over 512 cycles. Bands 8, then ±4, ±2, ±1 by the sign of the error, then the unmeasured neighbour of the last pair in the direction of the error (band 0 and band 15 included). The measured band with the smallest error wins. |
 | Gain calibration | `vsel` 0 to 7, then 2 | 512 cycles of settling at level 0 and 128 at each step up. An 8192-cycle count at levels 2 and 3 and a 3072-cycle count at the others give the tuning curve. The pump code follows from the slope around the lock voltage. |
 | RC calibration | 512 cycles of settling at level 2, then `preset` 0, `force` 1, `icp` 4 for 12 cycles, then `icp` 0, `force` 0 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level 2. |
@@ -109,30 +109,34 @@ The extrapolation matters at ss. There the `vpre` ladder tops out at 0.4275 V, w
 
 ### RC calibration
 
-The burst starts from level 2 with `preset` released, at pump code 4 (10 µA) for 12 cycles (48 ns). That is 480 fC into C1 + C2 + C3 = 16.48 pF, so the held voltage rises by about 29 mV, 36 mV with the capacitors at ×0.8. During the burst the output also carries the 100 mV drop across R1. From level 2 the peak is 0.279 + 0.036 + 0.100 = 0.415 V at tt and about 0.42 V at ff, inside the pump's window, and the held step stays inside the span of levels 2 and 3, whose slope was just measured.
+The burst starts from level 2 with `preset` released, at pump code 4 (10 µA) for 6 cycles (24 ns). That is 240 fC into C1 + C2 + C3, which is 12.2 pF at the reset trim 6 (0.74 of the nominal 16.48 pF), so the held voltage rises by about 20 mV at tt. The pump current follows 1/R and the capacitors follow the spread, so the step is about 14 mV at ss and 31 mV at ff, against a level span of 32.6 and 36.0 mV there. During the burst the output also carries the 100 mV drop across R1. From level 2 the peak is 0.279 + 0.020 + 0.100 = 0.40 V at tt and about 0.42 V at ff, inside the pump's window, and the held step stays inside the span of levels 2 and 3, whose slope was just measured.
 
-The burst runs at code 4 because the pump's current sigma is measured and budgeted at that code (1.48 to 1.71% in the `pfdcp` bench), while one unit alone has about twice the sigma. Code times cycles is the same 48 as in the first cut's code 1 for 48 cycles, so the charge, the held step and its count are unchanged and `RC_SCALE` keeps its value. A shorter burst weighs the edges of `force` more, but 10 ps of skew is 0.02% of 48 ns.
+The burst was 12 cycles long while the reset trim was 8. At trim 6 the capacitors are 38% smaller, and 12 cycles would leave 39 mV at tt and 62 mV at ff, past level 3 and with a peak of 0.45 V at ff, so we halved it. The burst runs at code 4 because the pump's current sigma is measured and budgeted at that code (1.48 to 1.71% in the `pfdcp` bench), while one unit alone has about twice the sigma. A shorter burst weighs the edges of `force` more, but 10 ps of skew is 0.04% of 24 ns.
 
 Because Icp·R1 is fixed by the bias, the held step gives R1·C. With Δ = 2·C(held, 12288 cycles) − 3·C(2, 8192 cycles), the trim code c that brings R1·C1 to its target satisfies
 
 ```
-90 + 11·c = (90 + 11·c_used) · (RC_SCALE/1024) · Δ / (C(3) − C(2))
+57 + 9·c = (57 + 9·c_used) · (RC_SCALE/1024) · Δ / (C(3) − C(2))
 ```
 
-where 90 + 11·c is the trim law 0.6 + c·1.1/15 in units of 1/150, and c_used is the trim in force during the burst (8 unless overridden). A factor of 402/1024, which is 10 kΩ · 16.48 pF · 34.3 mV/(3 · 100 mV · 48 ns) to 0.05%, would bring R1·C1 to the first cut's 160 ns. `RC_SCALE` scales it to the target:
+where 57 + 9·c is the trim law 0.38 + 0.06·c in units of 1/150 of the nominal capacitance, and c_used is the trim in force during the burst (6 unless overridden). Only the ratio of the law at two codes enters, so the unit does not matter. A factor of 804/1024, which is 10 kΩ · 16.48 pF · 34.3 mV/(3 · 100 mV · 24 ns) to 0.05%, would bring R1·C1 to the nominal 160 ns. `RC_SCALE` scales it to the target:
 
 | Constant | Value |
 |---|---|
 | `ZERO_TARGET_NS` | 120, the target R1·C1 (zero at 1.33 MHz) |
-| `RC_SCALE` | 302, that is 402 × 120/160 |
+| `RC_SCALE` | 603, that is 804 × 120/160 |
+| `TRIM_BASE`, `TRIM_STEP` | 57 and 9, the trim law in units of 1/150 |
+| `NOMINAL_TRIM` | 6, the code at reset and during the burst |
 
-C1 is 9.6 pF plus 1.173 pF a code, so at tt R1·C1 is 96 + 11.7·c ns and the target takes code 2 (119.5 ns). At ff (×0.64) it takes code 8 (121.5 ns). The sequencer rounds c by repeated subtraction. A code from −2 to −1 or from 16 to 17 takes the end code (0 or 15) and sets `trim_at_end`. A code below −2 or above 17 is a failure.
+C1 is 6.08 pF plus 0.96 pF a code, so at tt R1·C1 is 60.8 + 9.6·c ns and the target takes code 6 (118.4 ns). At ss (×1.44) it takes code 2 (ideal 2.4) and at ff (×0.64) code 13 (ideal 13.2), so a nominal die keeps two codes at either end. The sequencer rounds c by repeated subtraction. A code from −2 to −1 or from 16 to 17 takes the end code (0 or 15) and sets `trim_at_end`. A code below −2 or above 17 is a failure, which takes R1·C1 above ×3.3 or below ×0.52 of the nominal 160 ns.
+
+The widest product is `RC_SCALE` times the trim law times Δ, at most 603 · 192 · 131070, which is under 2^34 and fits the 40-bit signed arithmetic with room to spare. The count of the trim runs from −3 to 18 in a 6-bit signed register.
 
 ### Loop targets
 
 The two calibrations aim at a crossover Icp·R1·Kvco/(2πN) of 7.0 MHz and a filter zero R1·C1 of 120 ns. The relock after a change across a whole band must come within 1 ps of the steady phase in 1 µs, and those last picoseconds decay with the time constant of the zero, about seven of them from a nanosecond of error, whatever the pump current. At the first cut's 160 ns the whole-band relock took 1.06 µs. So we moved the zero to 120 ns and raised the crossover from 5.7 to 7.0 MHz along with it. That keeps 2π·fc·R1·C1, which sets the damping, near its old value (5.3 against 5.7), and puts the −3 dB bandwidth near 10 MHz. The distance to the 4 and 12 MHz limits is the margin for the spread that the calibration leaves: code rounding (±4% at code 12), `vpre` levels that follow the supply (±5%) and the slope after a change inside the band (see Channel change). On the example parameters of the loop model, a crossover of 7.3 MHz with a zero of 110 ns already gave 11.6 MHz at the top of a band's window after a change, and a zero of 101 ns at 9.6 MHz gave 1.37 dB of peaking at the bottom. At ff a zero of 115 ns still left 1.44 dB after a change to the bottom of the window, and 120 ns brought that to 1.37 dB.
 
-R1·C1 can't be trimmed below 0.6 of the nominal 16 pF (code 0), so at ss, where the passives put R1·C1 at ×1.44, the smallest value is 0.864 × 160 = 138 ns. The target lies below that floor. A nominal ss die reads about −1.1, so it takes code 0 and raises `trim_at_end`, and its relock is set by 138 ns rather than by the target. On the tt block measurements of the oscillator and filter, scaled to ss, the whole-band relock took 0.94 µs, against 0.79 µs at tt. Raising the target to 138 ns would clear the flag but slow tt and ff to the same figure. A die fails the calibration only below code −2, at about ×1.8 of the nominal R1·C1.
+The trim used to run from ×0.6 to ×1.7 of the nominal capacitors. Its smallest value left R1·C1 at 138 ns on a nominal ss die, so every ss die took code 0 with `trim_at_end` and relocked on 138 ns rather than on the target. The trim now runs from ×0.38 to ×1.28 and is centred on the target.
 
 ## Lock detection
 
@@ -174,29 +178,29 @@ Both clocks drive the one model. Set `ref` or `div` to its new level and call `e
 | Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert` | Synthesizable, no multiple drivers or loops | Clean |
 | `tests/rtl/pll_registers_tb.sv` | Legal and illegal sets at both signs and at Kmax, M before K and K before M, shadowing, CONTROL and TRIM fields, STATUS read clearing `lol` and a loss on the read cycle | 150 checks, none failed |
 | `tests/rtl/pll_logic_reset_tb.sv` | Whole `pll_logic` with both clocks running, 40000 reference cycles through a channel load and the calibrations, then a second reset. It counts the samples, at every edge of either clock, at which any output bit is unknown or floating, and prints `reset_unknowns = N` | `reset_unknowns = 0` |
-| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 52 checks, one failed (below) |
+| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 55 checks, none failed |
 
-The sequence testbench gave these results (Icarus, behavioural loop, 50 s of CPU for the whole run):
+The sequence testbench gave these results (Icarus, behavioural loop, 68 s of CPU for the whole run):
 
 | Case | Band | Code | `ctrim` | Gain error | Result |
 |---|---|---|---|---|---|
-| Start-up, n = 18, K = 77, M = 1000 | 8 | 12 | 4 | +3.0% | Lock 217 µs after the load |
-| In-band change to K = −77 | 8 | 12 | 4 | +3.5% | Lock 4.2 µs after the load (the detector needs 4.1 µs), no search, no `lol`. The check of the oscillator frequency 20 µs later fails: it samples the pump node right after a `dn` pulse (0.3218 V against 0.3307 V on C1), which reads 0.7% low. C1 and the divider rate are on target. |
-| Change to integer n = 16, then 20 | 11, 6 | 10, 13 | 4 | −0.5%, +3.5% | Search and lock |
-| Passives ×1.2 (R1·C1 ×1.44) | 8 | 12 | 0 | +3.0% | Lock, `trim_at_end` clear (ideal code 0.25) |
-| Passives ×0.8 (R1·C1 ×0.64) | 8 | 12 | 11 | +3.0% | Lock |
-| Target only in band 0, only in band 15 | 0, 15 | 13, 10 | 4 | +3.5%, −0.5% | Lock |
-| Kvco −30% at n = 20 | 6 | 18 | 4 | +0.3% | Lock |
-| Slope ±25% over the window, band forced to 7 and to 9 (lock at 0.27 and 0.40 V) | 7, 9 | 13, 10 | 4 | −2.8%, −2.3% | Lock |
-| Slope falling by 25% across the window, band 9 forced, change from 0.39 V to n = 16, K = −300 at 0.22 V | 9 | 10 | 4 | +20% | Band kept, lock 4.2 µs after the load. A straight line through the calibrated pair would have put the target at 0.18 V |
-| Reference stopped for 500 ns, autorelock | 8 | 12 | 4 | | `lock` low and `lol` high within 100 ns, search and lock after, `lol` held until read |
+| Start-up, n = 18, K = 77, M = 1000 | 8 | 12 | 6 | +3.0% | Lock 217 µs after the load, RC burst step 19.9 mV of a 34.3 mV level |
+| In-band change to K = −77 | 8 | 12 | 6 | +3.5% | Lock 4.2 µs after the load (the detector needs 4.1 µs), no search, no `lol` |
+| Change to integer n = 16, then 20 | 11, 6 | 10, 13 | 6 | −0.5%, +3.5% | Search and lock |
+| Passives ×1.2 (R1·C1 ×1.44) | 8 | 12 | 2 | +3.0% | Lock, `trim_at_end` clear, burst step 13.8 mV |
+| Passives ×0.8 (R1·C1 ×0.64) | 8 | 12 | 13 | +3.0% | Lock, `trim_at_end` clear, burst step 31.1 mV |
+| Target only in band 0, only in band 15 | 0, 15 | 12, 10 | 6 | −4.5%, −0.5% | Lock |
+| Kvco −30% at n = 20 | 6 | 18 | 6 | +0.3% | Lock |
+| Slope ±25% over the window, band forced to 7 and to 9 (lock at 0.27 and 0.40 V) | 7, 9 | 13, 10 | 6 | −2.8%, −2.3% | Lock |
+| Slope falling by 25% across the window, band 9 forced, change from 0.39 V to n = 16, K = −300 at 0.22 V | 9 | 8 | 6 | −4.0% | Band kept, lock 4.2 µs after the load. A straight line through the calibrated pair would have put the target at 0.18 V |
+| Reference stopped for 500 ns, autorelock | 8 | 12 | 6 | | `lock` low and `lol` high within 100 ns, search and lock after, `lol` held until read |
 | Oscillator pinned 10 MHz short after lock, and from closure | | | | | `lock` never rises again, `lol` rises |
 | No band near the target | | 0 | | | `cal_fail`, `lol`, `preset` high |
 | Oscillator not running | | 0 | | | `cal_fail`, `lol`, `preset` high |
 | Illegal set while locked | | | | | `reg_error`, lock kept |
 | Overrides band 6, icp 12, ctrim 5 | 6 | 12 | 5 | | Codes applied |
 
-Seven broken copies of the logic were each caught: a flop left without reset (101 unknown samples), `<` in place of `<=` in the Kmax test (35 failed register checks), M taken without its shadow (8), the search without its neighbour step (band 0 not found), a loss-of-lock range of 100 (the pinned oscillator never raised `lol`), the start step without its handshake time-out (the stopped oscillator never failed), and the channel change ruled by the straight line through the calibrated pair in place of the end counts (the window-bottom change went through the whole sequence, three failed checks). The behavioural filter has 16 pF of C1 at code 8, as the loop model's example parameters do, while the filter bank reaches 16 pF near code 5.5, so the testbench's trim codes sit two to three codes above the chip's. The behavioural loop has no R3, C3, pump mismatch or detector delay. It checks the sequence and the arithmetic, while the loop's figures come from the model.
+Seven broken copies of the logic were each caught: a flop left without reset (101 unknown samples), `<` in place of `<=` in the Kmax test (35 failed register checks), M taken without its shadow (8), the search without its neighbour step (band 0 not found), a loss-of-lock range of 100 (the pinned oscillator never raised `lol`), the start step without its handshake time-out (the stopped oscillator never failed), and the channel change ruled by the straight line through the calibrated pair in place of the end counts (the window-bottom change went through the whole sequence, three failed checks). The behavioural filter follows the chip's trim law around 16 pF of nominal C1, so its trim codes are the chip's. The behavioural loop has no R3, C3, pump mismatch or detector delay. It checks the sequence and the arithmetic, while the loop's figures come from the model.
 
 ## Known limits
 

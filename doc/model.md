@@ -64,9 +64,9 @@ Every run starts from reset: MODULUS written, the channel loaded, and the logic 
 | Figure | Run |
 |---|---|
 | `bandwidth_mhz`, `peaking_db` | One pair for each channel of the set. The run is made twice on the same modulator bits, with and without a 5 ps reference step 256 cycles after lock, and the difference of the divider edge times over 600 cycles, divided by the step, is the phase step response s(k). The transfer H(f) = Σ (s(k) − s(k−1))·exp(−j2πfkT) gives the peak and the first −3 dB point, both relative to the settled value. |
-| `relock_ns` | Up and down across the window of the band nearest 4.5 GHz, from 0.205 V to 0.445 V and back, with that band forced. The reference run sits on the new channel for 10 µs and then loads it again in the same cycle in which the changed run loads it, so both modulators restart together. Relock is the time from the load to the divider edge after which the two phase errors, matched by divider cycle, stay within 1 ps to the end of the 5 µs record. A run that never settles prints the record length and says so. |
+| `relock_ns` | Six values: up and down across the whole window (0.205 V to 0.445 V and back) of each band that a cold start picks for 4.0, 4.5 and 5.0 GHz, with that band forced, so every change inside a band is covered at the low end, middle and top of the range. A channel outside 4.0 to 5.0 GHz cannot be loaded, so at the ends of the range the change stops at the nearest channel that can. A comment line before each value names the band, the frequency it was picked for, the direction and both channels. The reference run sits on the new channel for 10 µs and then loads it again in the same cycle in which the changed run loads it, so both modulators restart together. Relock is the time from the load to the divider edge after which the two phase errors, matched by divider cycle, stay within 1 ps to the end of the 5 µs record. A run that never settles prints the record length and says so. |
 
-The set contains 4.0 GHz and 5.0 GHz, and the two channels that lock lowest and highest in the window after a cold start. Those lie where the band search moves from one band to the next, so the command first cold-starts a channel either side of the point halfway between the middle frequencies of each pair of neighbouring bands and prints where each locks. A cold start never locks near the window ends, because neighbouring bands overlap by far more than a band step. The ends are reached only by a change inside a band, so we also measure both ends of the relock band, each after a change from the other end once the loop has locked again. A channel that does not lock gets no figures, and the command then exits with an error.
+The set contains 4.0 GHz and 5.0 GHz, and the two channels that lock lowest and highest in the window after a cold start. Those lie where the band search moves from one band to the next, so the command first cold-starts a channel either side of the point halfway between the middle frequencies of each pair of neighbouring bands and prints where each locks. A cold start never locks near the window ends, because neighbouring bands overlap by far more than a band step. The ends are reached only by a change inside a band, so we also measure both ends of the band nearest 4.5 GHz, each after a change from the other end once the loop has locked again. A channel that does not lock gets no figures, and the command then exits with an error.
 
 ### `pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T]`
 

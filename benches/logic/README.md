@@ -25,6 +25,7 @@ python3 benches/logic/run.py
 | `band_0_only`, `band_15_only` | 5.0 and 4.0 GHz on tables scaled so that one end band alone reaches them | That band, lock inside the window |
 | `lock_near_window_low`, `_high` | Band forced, channel whose lock falls at 0.215 and 0.435 V | `vctrl` within 10 mV of the table, crossover within 10% |
 | `calibration_fails` | Locked, oscillator pinned at 3.2 GHz, then a channel outside the band | `cal_fail`, `lol`, `preset` high, `icp` 0, band and `ctrim` of the last channel, whose mean ratio stays |
+| `trim_margin_tt`, `_ss`, `_ff` | Reset and load n = 18, K = 77, M = 1000 on the measured corner | Lock, no `cal_fail`, no `trim_at_end`, and `ctrim` from 2 to 13, so the nominal die keeps two codes at either end of the trim |
 | `trim_low_end`, `trim_high_end` | R1·C1 spread 1.5 codes past either end | End code, `trim_at_end`, lock |
 | `kvco_minus_30_n20` | Kvco ×0.7 about the window middle, integer n = 20 | Crossover within 10% with the reduced slope |
 | `oscillator_10mhz_short` | Oscillator pinned 10 MHz short when the loop closes | `lock` never rises, `lol` rises |
