@@ -128,7 +128,7 @@ where 57 + 9·c is the trim law 0.38 + 0.06·c in units of 1/150 of the nominal 
 | `TRIM_BASE`, `TRIM_STEP` | 57 and 9, the trim law in units of 1/150 |
 | `NOMINAL_TRIM` | 6, the code at reset and during the burst |
 
-C1 is 6.08 pF plus 0.96 pF a code, so at tt R1·C1 is 60.8 + 9.6·c ns and the target takes code 6 (118.4 ns). At ss (×1.44) it takes code 2 (ideal 2.4) and at ff (×0.64) code 13 (ideal 13.2), so a nominal die keeps two codes at either end. The sequencer rounds c by repeated subtraction. A code from −2 to −1 or from 16 to 17 takes the end code (0 or 15) and sets `trim_at_end`. A code below −2 or above 17 is a failure, which takes R1·C1 above ×3.3 or below ×0.52 of the nominal 160 ns.
+C1 is 6.08 pF plus 0.96 pF a code, so at tt R1·C1 is 60.8 + 9.6·c ns and the target takes code 6 (118.4 ns). The filter rows that the model bench measures put the ideal code at 6.1 at tt, 2.2 at ss (×1.44) and 13.1 at ff (×0.64), so a nominal die keeps two codes at either end. The logic picks 6, 3 and 12 on them (model bench), which leaves R1·C1 at 119, 132 and 113 ns. The ss and ff codes are one off because the level span follows the supply (see Known limits). The sequencer rounds c by repeated subtraction. A code from −2 to −1 or from 16 to 17 takes the end code (0 or 15) and sets `trim_at_end`. A code below −2 or above 17 is a failure, which takes R1·C1 above ×3.3 or below ×0.52 of the nominal 160 ns.
 
 The widest product is `RC_SCALE` times the trim law times Δ, at most 603 · 192 · 131070, which is under 2^34 and fits the 40-bit signed arithmetic with room to spare. The count of the trim runs from −3 to 18 in a 6-bit signed register.
 
@@ -206,4 +206,5 @@ Seven broken copies of the logic were each caught: a flop left without reset (10
 
 - Past either end of the `vpre` ladder the slope is an extrapolation from the last two chords. At ss the model's slope at 0.45 V (about 0.65 GHz/V) comes from a table whose next point is at 0.6 V, so neither figure is settled there.
 - The `vpre` levels follow the supply, but the logic takes 0.24/7 V a level. At a supply 5% low the measured slope per volt reads 5% low and the pump code comes out 5% high. Together with rounding that can reach the 10% budget at the lowest codes.
+- The same 0.24/7 V a level turns the RC burst's held step into volts. At ss the span is 5% smaller, so the step reads 5% large, C reads 5% small and the trim comes out high. On the ss model this took code 3 where the filter table gives 2.2, and R1·C1 ended 10% above its target (132 ns). At ff the error is the other way, code 12 for 13.1 and 113 ns. The relock still met 1 µs at both corners (model bench).
 - The sequencer's arithmetic uses combinational multipliers between registers, the largest 23 by 14 bits after width reduction. A generic Yosys synthesis gives about 17000 cells and 1130 flip-flops in all. Their timing at 250 MHz is shown only by the flow.

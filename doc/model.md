@@ -130,6 +130,7 @@ The register map follows `pll_logic` (MODULUS 0, CONTROL 1, TRIM 2, STATUS 3), a
 - The event loop's bandwidth and peaking against the continuous linear loop with the same filter, pump current and tuning slope (within 5% and 0.15 dB).
 - `lol` with the oscillator pinned 10 MHz short, STATUS showing it and clearing it, and the watchdog when the reference stops.
 - Bandwidth and peaking of a known second-order response (ζ = 0.5, 1.249 dB, 1.272·fn) and of a first-order one, and the relock measurement with the two runs in both orders.
+- The channels at the ends of a band's window, including a band whose window reaches below 4.0 GHz or above 5.0 GHz, where the end channel is integer n = 16 or n = 20.
 
 It then runs a 100-cycle trajectory with a step and checks that the file has a row for every cycle.
 
