@@ -136,7 +136,7 @@ It then runs a 100-cycle trajectory with a step and checks that the file has a r
 
 ## Figures on the example parameters
 
-`pllmodel figures tests/cases/model/example_tt.txt` with the Verilated `pll_logic` takes about 27 s of CPU. These are figures of the test input, not of any corner. With the calibration of the logic (a 120 ns zero, a 7.0 MHz crossover and the slope between the two counted `vpre` levels around each channel's lock voltage) the channels of the set give 9.50 to 10.21 MHz of bandwidth and at most 1.21 dB of peaking, and the whole-band change in band 8 relocks in 836 ns up and 812 ns down. With the earlier targets (160 ns and 5.3 MHz) the same file gave 6.33 to 8.13 MHz, and the change down took 1060 ns while the change up was sent back to the band search.
+`pllmodel figures tests/cases/model/example_tt.txt` with the Verilated `pll_logic` takes about 38 s of CPU. These are figures of the test input, not of any corner. Its filter rows keep the first cut's trim law (16 pF at code 8), which the logic does not assume, but the calibration still lands on code 4 (120.4 ns). With the calibration of the logic (a 120 ns zero, a 7.0 MHz crossover and the slope between the two counted `vpre` levels around each channel's lock voltage) the channels of the set give 9.59 to 10.21 MHz of bandwidth and at most 1.20 dB of peaking. The bands picked for 4.0, 4.5 and 5.0 GHz are 11, 8 and 6, and their largest changes relock in 780 and 772 ns, 836 and 812 ns, and 748 and 728 ns (up and down). With the earlier targets (160 ns and 5.3 MHz) the same file gave 6.33 to 8.13 MHz, and the change down took 1060 ns while the change up was sent back to the band search.
 
 ## What sets the relock time
 
