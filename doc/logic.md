@@ -200,7 +200,7 @@ The sequence testbench gave these results (Icarus, behavioural loop, 68 s of CPU
 | Illegal set while locked | | | | | `reg_error`, lock kept |
 | Overrides band 6, icp 12, ctrim 5 | 6 | 12 | 5 | | Codes applied |
 
-Seven broken copies of the logic were each caught: a flop left without reset (101 unknown samples), `<` in place of `<=` in the Kmax test (35 failed register checks), M taken without its shadow (8), the search without its neighbour step (band 0 not found), a loss-of-lock range of 100 (the pinned oscillator never raised `lol`), the start step without its handshake time-out (the stopped oscillator never failed), and the channel change ruled by the straight line through the calibrated pair in place of the end counts (the window-bottom change went through the whole sequence, three failed checks). The behavioural filter follows the chip's trim law around 16 pF of nominal C1, so its trim codes are the chip's. The behavioural loop has no R3, C3, pump mismatch or detector delay. It checks the sequence and the arithmetic, while the loop's figures come from the model.
+Seven broken copies of the logic were each caught: a flop left without reset (101 unknown samples), `<` in place of `<=` in the Kmax test (35 failed register checks), M taken without its shadow (8), the search without its neighbour step (band 0 not found), a loss-of-lock range of 100 (the pinned oscillator never raised `lol`), the start step without its handshake time-out (the stopped oscillator never failed), and the channel change ruled by the straight line through the calibrated pair in place of the end counts (the window-bottom change went through the whole sequence, three failed checks). A copy with the earlier 12-cycle burst at the reset trim 6 fails the burst checks at tt (39.7 mV) and with the passives at ×0.8 (62.1 mV). The behavioural filter follows the chip's trim law around 16 pF of nominal C1, so its trim codes are the chip's. The behavioural loop has no R3, C3, pump mismatch or detector delay. It checks the sequence and the arithmetic, while the loop's figures come from the model.
 
 ## Known limits
 

@@ -39,6 +39,8 @@ python3 benches/logic/run.py
 | `loss_of_lock_without_autorelock` | Oscillator moved 1.5 GHz while locked | `lock` falls, `lol` rises and holds until STATUS is read, no search |
 | `loss_of_lock_with_autorelock` | The same with `autorelock` | New search, lock in the band that the tables give for the moved oscillator, `lol` held |
 
+The `trim_margin` cases cover the trim law's centring. On the filter and logic from before the re-centring (trim ×0.6 to ×1.7), `trim_margin_ss` misses with `ctrim` 0 and `trim_at_end`, where the measured table puts the ideal code at −1.2.
+
 A fractional window of W divider cycles is held to 3/W. The first accumulator over 2M is the running sum of b minus the fraction, and its span stayed under 1.8 on every channel here.
 
 A probe sits between the model and the logic. It presents a channel word without a load, which the model's port has no call for, and it watches `lock` and `lol` at every evaluation, so a glitch between two reference cycles is seen too.
