@@ -6,9 +6,9 @@ import concurrent.futures
 import csv
 import math
 import os
+import re
 import resource
 import sys
-import time
 
 import numpy as np
 
@@ -24,31 +24,31 @@ CLOCK_LOAD = 20e-15
 STAND_IN_LOAD = 2e-15
 NRING_AMPS = 108e-6
 SUPPLY_RAMP = 100e-12
-# The rings and the divider ramp up once the bias has settled, so the solver
-# takes cheap steps through the bias start. Ramping every supply at once also
-# stopped the divider deck at ff with "timestep too small" in the bias core.
-RING_DELAY = 4e-9
-# The divider deck counts edges and times the start, neither of which the last
-# few mV of nring move, so its ring starts earlier.
-DIVIDER_RING_DELAY = 1.5e-9
-FIRST_SETTLE = 2.5e-9
+# Every supply of a die ramps at t = 0, so the ring's first wait also covers the
+# bias start. nring comes down from about 25 mV high with a time constant of
+# about 1 ns, and band 0 reads 0.07% slow 6.5 ns after the ramp at tt.
+FIRST_SETTLE = 6.5e-9
 SEGMENT_SETTLE = 0.5e-9
 # A move of one or two codes settles within 0.03% after 0.3 ns (bands 0 to 14
 # at tt).
 BAND_SETTLE = 0.3e-9
 VCTRL_SETTLE = 0.6e-9
 EDGE = 20e-12
-CYCLES = 4
+# Two cycles read within 0.02% of four once the ring has settled (4 ps steps,
+# tt), and each window leaves 1.2 cycles of the low guess for the first edge.
+CYCLES = 2
 FIRST_CYCLE = 5
 LAST_CYCLE = 15
+# At the top of the window every band runs at least 1.2 times its low guess at
+# every corner, with mismatch.
+TOP_SPEEDUP = 1.15
 # Band 0 at ff with 4 ps steps shows 0.3% between two-cycle halves that does not
 # settle out, so the limit sits just above it.
 DRIFT = 0.005
 # A 3.5 ps step read band 0 0.14% low against 2 ps at tt; 4 ps saves another
 # eighth of the run for a little more.
 MAX_STEP = 4e-12
-# At ff the divider deck stopped with "timestep too small" a few hundred ps after
-# the ring started into the divider whenever the step was allowed past 3.5 ps.
+# The TSPC cell stops the run with "timestep too small" above 2 ps.
 DIVIDER_MAX_STEP = 2e-12
 # Band 0 at 0.20 V lies above these at each corner, with room for mismatch, and
 # each code slows the ring by about BAND_STEP of band 0's speed; segments are
@@ -60,6 +60,10 @@ TOP_RATIO = 20
 DIVIDER_CYCLES = 2
 POWER_BAND = 8
 STARTUP_LIMIT = 2e-9
+# The divider counts once band 0 runs within about 1% of its top frequency (3.5 ns
+# after the ramp at tt), and a later start of the ring leaves fewer whole cycles,
+# which count as divider errors.
+DIVIDER_SETTLE = 3.5e-9
 
 
 # Measurement
@@ -230,6 +234,31 @@ def slope_spread(low, mid, high):
     return 100 * abs(second - first) / (first + second) * 2
 
 
+def deck_usage(log):
+    """Analysis seconds and accepted and rejected time points from an ngspice
+    log that ends with `rusage all`."""
+    labels = {"seconds": "Total analysis time (seconds)", "accepted": "Accepted timepoints",
+              "rejected": "Rejected timepoints"}
+    usage = {}
+    for key, label in labels.items():
+        found = re.findall(rf"^\s*{re.escape(label)}\s*=\s*(\S+)\s*$", log, re.M)
+        if not found:
+            raise MeasureError(f"ngspice log has no '{label}'")
+        try:
+            usage[key] = float(found[-1])
+        except ValueError as problem:
+            raise MeasureError(f"ngspice log gives '{label}' as {found[-1]}") from problem
+    if not (math.isfinite(usage["seconds"]) and usage["seconds"] >= 0
+            and usage["accepted"] >= 1 and usage["rejected"] >= 0):
+        raise MeasureError(f"ngspice usage {usage} is not possible")
+    return usage
+
+
+def describe_usage(usage):
+    return (f"{usage['seconds']:.1f} s of analysis, {usage['accepted']:.0f} steps accepted, "
+            f"{usage['rejected']:.0f} rejected")
+
+
 # Decks
 
 def _folder(corner_name):
@@ -248,10 +277,8 @@ def _has_divider():
     return all(_has_cell(cell) for cell in ("div23_tspc", "div23", "divider"))
 
 
-def _ramp(delay=0.0, level="{vdd}"):
-    if delay <= 0:
-        return f"pwl(0 0 {SUPPLY_RAMP:.4e} {level})"
-    return f"pwl(0 0 {delay:.4e} 0 {delay + SUPPLY_RAMP:.4e} {level})"
+def _ramp(level="{vdd}"):
+    return f"pwl(0 0 {SUPPLY_RAMP:.4e} {level})"
 
 
 def _reference(tag, bench_diode=False):
@@ -266,15 +293,15 @@ def _reference(tag, bench_diode=False):
     return lines
 
 
-def _oscillator(tag, band, vctrl, delay, divider_ratio=None):
+def _oscillator(tag, band, vctrl, divider_ratio=None):
     """One oscillator with both buffers, its own supplies and its own vctrl source."""
-    lines = [f"Vdd_{tag} vdd_{tag} 0 {_ramp(delay)}",
-             f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp(delay)}",
+    lines = [f"Vdd_{tag} vdd_{tag} 0 {_ramp()}",
+             f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp()}",
              f"Vset_{tag} vset_{tag} 0 {vctrl}",
              f"Rfilter_{tag} vset_{tag} vctrl_{tag} {{{FILTER_OHMS:g}*res_scale}}",
              f"Cfilter_{tag} vctrl_{tag} vss {{{FILTER_FARADS:g}*cap_scale}}"]
     pins = [f"band_{tag}" if (band >> bit) & 1 else "vss" for bit in range(4)]
-    lines.append(f"Vband_{tag} band_{tag} 0 {_ramp(delay)}")
+    lines.append(f"Vband_{tag} band_{tag} 0 {_ramp()}")
     lines += [f"Xvco_{tag} vctrl_{tag} {' '.join(pins)} nring_{tag} outp_{tag} outn_{tag} "
               f"vdd_{tag} vss vco",
               f"Xclock_{tag} outp_{tag} outn_{tag} clk_out_{tag} vbuf_{tag} vss outbuf",
@@ -285,9 +312,9 @@ def _oscillator(tag, band, vctrl, delay, divider_ratio=None):
     else:
         p = divider_ratio - RATIO
         for bit in range(4):
-            level = _ramp(delay) if (p >> bit) & 1 else "0"
+            level = _ramp() if (p >> bit) & 1 else "0"
             lines.append(f"Vp{bit}_{tag} p{bit}_{tag} 0 {level}")
-        lines += [f"Vdivider_{tag} vdiv_{tag} 0 {_ramp(delay)}",
+        lines += [f"Vdivider_{tag} vdiv_{tag} 0 {_ramp()}",
                   f"Xdivider_{tag} clk_{tag} p0_{tag} p1_{tag} p2_{tag} p3_{tag} divided_{tag} "
                   f"vdiv_{tag} vss divider",
                   f"Xdetector_load_{tag} vss vdiv_{tag} divided_{tag} divided_b_{tag} "
@@ -310,15 +337,14 @@ def _simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed=No
             + f"tran 0.5p {tstop:.6e} 0 {max_step:g} uic\n"
             + "set wr_singlescale\n"
             + f"wrdata {name}.txt {' '.join(vectors)}\n"
-            + "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
+            + "let tend = time[length(time)-1]\nprint tend\nrusage all\n.endc\n.end\n")
     path = os.path.join(folder, name + ".txt")
     if os.path.exists(path):
         os.remove(path)
-    begun = time.monotonic()
-    figures, _ = spice.run(folder, name, deck, expect=["tend"])
+    figures, text = spice.run(folder, name, deck, expect=["tend"])
     if figures["tend"] < tstop * (1 - 1e-5):
         raise spice.SimulationError(f"{name}: stopped at {figures['tend']:.4e} s")
-    print(f"# deck {name}: {tstop * 1e9:.1f} ns in {time.monotonic() - begun:.0f} s")
+    print(f"# deck {name}: {tstop * 1e9:.1f} ns, " + describe_usage(deck_usage(text)), flush=True)
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 1 + len(vectors):
         raise MeasureError(f"{name}: {data.shape[1]} columns for {len(vectors)} vectors")
@@ -335,7 +361,7 @@ def estimate_ghz(band, corner_name):
 
 
 def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=CYCLES,
-                  top_speedup=1.0):
+                  top_speedup=TOP_SPEEDUP):
     """Start, first measured instant and end of each segment of a walk through
     (band, vctrl) settings. The first segment also covers the ring's own start,
     a segment that moves vctrl waits for the drive to settle, and one that moves
@@ -375,8 +401,8 @@ def _pwl(levels, times, first_level=None):
 def _walker(tag, steps, times, vdd, drive_ohms, bench_diode=False):
     """One die (bias, oscillator, both buffers) taken through the settings in turn."""
     lines = _reference(tag, bench_diode)
-    lines += [f"Vdd_{tag} vdd_{tag} 0 {_ramp(RING_DELAY)}",
-              f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp(RING_DELAY)}",
+    lines += [f"Vdd_{tag} vdd_{tag} 0 {_ramp()}",
+              f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp()}",
               f"Vset_{tag} vset_{tag} 0 {_pwl([vctrl for _, vctrl in steps], times)}",
               f"Rfilter_{tag} vset_{tag} vctrl_{tag} {{{drive_ohms:g}*res_scale}}",
               f"Cfilter_{tag} vctrl_{tag} vss {{{FILTER_FARADS:g}*cap_scale}}"]
@@ -421,7 +447,7 @@ def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHM
     timing = timing or {}
     cycles = timing.get("cycles", CYCLES)
     vdd = spice.corner(corner_name)["vdd"]
-    start = RING_DELAY + SUPPLY_RAMP
+    start = SUPPLY_RAMP
     lines, initial, vectors, plans = [], [], [], []
     for index, steps in enumerate(walks):
         tag = f"w{index}"
@@ -466,23 +492,23 @@ def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
     divider's cycle counts and the ring's start-up time from its supply ramp."""
     vdd = spice.corner(corner_name)["vdd"]
     tag = _tag(0, VCTRL[-1])
-    lines = (_reference(tag, bench_diode)
-             + _oscillator(tag, 0, VCTRL[-1], DIVIDER_RING_DELAY, TOP_RATIO))
+    lines = _reference(tag, bench_diode) + _oscillator(tag, 0, VCTRL[-1], TOP_RATIO)
     initial = f".ic v(vctrl_{tag})={VCTRL[-1]}\n"
     vectors = [f"v(clk_out_{tag})", f"v(outp_{tag})", f"v(outn_{tag})", f"v(clk_{tag})",
                f"v(divided_{tag})"]
-    ring_on = DIVIDER_RING_DELAY + SUPPLY_RAMP
-    tstop = ring_on + STARTUP_LIMIT + (DIVIDER_CYCLES + 1.3) * TOP_RATIO / (guess_ghz * 1e9)
+    ring_on = SUPPLY_RAMP
+    tstop = ring_on + DIVIDER_SETTLE + (DIVIDER_CYCLES + 1.3) * TOP_RATIO / (guess_ghz * 1e9)
     t, wave = _simulate(folder, corner_name, "divider", lines, vectors, tstop, initial,
                         max_step=DIVIDER_MAX_STEP)
     ring = wave[f"v(outp_{tag})"] - wave[f"v(outn_{tag})"]
     start = startup_time(t, wave[f"v(clk_out_{tag})"], ring, vdd) - ring_on
     clk = crossings(t, wave[f"v(clk_{tag})"], vdd / 2)
     out = crossings(t, wave[f"v(divided_{tag})"], vdd / 2)
-    out = out[out > ring_on + min(start, STARTUP_LIMIT)]
+    begin = ring_on + DIVIDER_SETTLE
+    out = out[out > begin]
     counts = []
     if len(out) >= 2:
-        counts = count_cycles(clk[clk > ring_on + min(start, STARTUP_LIMIT)], out)
+        counts = count_cycles(clk[clk > begin], out)
     print(f"# band 0 vctrl {VCTRL[-1]:.3f} ratio {TOP_RATIO}: counts {list(counts)}")
     return np.asarray(counts, dtype=int), start
 
@@ -492,16 +518,20 @@ def _cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def tuning_walks():
+    """Every band in code order, one walk for each vctrl, the top of the window first."""
+    return [[(band, vctrl) for band in BANDS] for vctrl in reversed(VCTRL)]
+
+
 def run_tuning(folder, corner_name, bench_diode=False):
     """{(band, vctrl): GHz}, supply powers and the divider's counts and start-up
     time (None without the divider cells).
 
-    Six walks of eight bands, even and odd codes apart, each on its own die in its
-    own deck, two decks at a time. The divider deck follows once the top of the
+    One walk through every band for each vctrl, each on its own die in its own
+    deck, two decks at a time. The divider deck follows once the top of the
     window has given band 0's frequency."""
     power_step = (POWER_BAND, VCTRL[1])
-    walks = [[(band, vctrl) for band in BANDS if band % 2 == parity]
-             for vctrl in reversed(VCTRL) for parity in (0, 1)]
+    walks = tuning_walks()
 
     def tuning(index):
         results, power = run_walks(folder, corner_name, [walks[index]], f"tuning{index}",

@@ -23,11 +23,7 @@ CLOSEST_PAIR = {"tt": 1, "ss": 1, "ff": 1}
 # to 0.1 mV inside the wait.
 DRIVE_OHMS = 300
 
-# Two cycles read within 0.02% of four once the ring has settled (4 ps steps, tt),
-# and the window leaves 1.2 cycles of the low guess for the first edge and a
-# slow die. Counting from either edge direction saves half a cycle but mixes
-# the two directions' step-grid errors and doubled the spread.
-CYCLES = 2
+CYCLES = vco.CYCLES
 # After a jump of many codes nring and the leg mirror take about 0.4 ns to
 # recover, and band 1 still reads 0.16% low 0.5 ns after band 15. The longer
 # wait puts the middle of the two-cycle window where the four-cycle one had it.
@@ -36,10 +32,9 @@ NEAR_SETTLE = vco.BAND_SETTLE
 # Two cycles centred 0.6 ns after the vctrl step still read 0.06% low, and
 # 0.01% at 0.8 ns, so the step keeps the vco bench's full wait.
 VCTRL_SETTLE = vco.VCTRL_SETTLE
-# At the top of the window every band runs at least 1.2 times its low guess at
-# every corner, with mismatch.
-TOP_SPEEDUP = 1.15
-TIMING = {"far_settle": FAR_SETTLE, "cycles": CYCLES, "top_speedup": TOP_SPEEDUP}
+TOP_SPEEDUP = vco.TOP_SPEEDUP
+TIMING = {"far_settle": FAR_SETTLE}
+
 
 def schedule(pair):
     """Band 15 low, the pair low and high, band 0 high, in an order with one vctrl step."""

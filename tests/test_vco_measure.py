@@ -326,8 +326,8 @@ def test_schedule_walks_the_pair_both_ways():
 
 def test_segment_frequencies_known_answer():
     times = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "tt")
-    first = 180e-12 * np.arange(1, int(times[0][2] / 180e-12))
-    second = times[1][0] + 250e-12 * np.arange(1, int((times[1][2] - times[1][0]) / 250e-12))
+    first = 180e-12 * np.arange(1, 1 + int(times[0][2] / 180e-12))
+    second = times[1][0] + 250e-12 * np.arange(1, 1 + int((times[1][2] - times[1][0]) / 250e-12))
     result = vco.segment_frequencies(np.concatenate([first, second]), times)
     assert result == pytest.approx([1 / 180e-12, 4e9], rel=1e-9)
 
@@ -366,15 +366,10 @@ def test_short_band_moves_wait_less_than_longer_moves():
     assert waits[5] == pytest.approx(vco.VCTRL_SETTLE)
 
 
-@pytest.mark.parametrize("delay", [0.0, 1.5e-9, 4e-9])
-def test_supplies_ramp_up_from_zero(delay):
-    points = vco._ramp(delay)[len("pwl("):-1].split()
-    times = [float(x) for x in points[0::2]]
-    levels = points[1::2]
-    assert times[0] == 0.0 and levels[0] == "0"
-    assert all(b > a for a, b in zip(times[:-1], times[1:]))
-    assert levels[-1] == "{vdd}"
-    assert times[-1] == pytest.approx(delay + vco.SUPPLY_RAMP)
+def test_supplies_ramp_up_from_zero():
+    points = vco._ramp()[len("pwl("):-1].split()
+    assert points == ["0", "0", f"{vco.SUPPLY_RAMP:.4e}", "{vdd}"]
+    assert vco._ramp("0.3").endswith(" 0.3)")
 
 
 def test_spread_known_answer_and_broken_input():
@@ -410,7 +405,7 @@ def test_walk_windows_hold_two_cycles_of_a_slow_die(corner):
             period /= 1.2
         # First edge up to one period late, then two whole periods.
         assert end - measure >= (vco_mismatch.CYCLES + 1) * period
-        assert end - measure < (vco.CYCLES + 1) * period
+        assert end - measure < (vco_mismatch.CYCLES + 1.5) * period
 
 
 def walk_rises(times, periods, phase=0.3):
@@ -446,22 +441,67 @@ def test_walk_windows_reject_a_slow_or_dead_segment():
         vco.segment_frequencies(rises[rises < times[-1][0]], times, vco_mismatch.CYCLES)
 
 
-def test_die_powers_up_with_the_ring_after_the_bias():
+def supplies(lines):
+    return {line.split()[0]: line.split(None, 3)[3] for line in lines
+            if line.startswith("V") and "{vdd}" in line}
+
+
+def test_die_powers_up_with_every_supply_at_once():
     steps = vco_mismatch.schedule(1)
-    times = vco_mismatch.walk_times(steps, vco.RING_DELAY + vco.SUPPLY_RAMP, "tt")
+    times = vco_mismatch.walk_times(steps, vco.SUPPLY_RAMP, "tt")
     lines, preset = vco._walker("w0", steps, times, VDD, vco_mismatch.DRIVE_OHMS)
-    sources = {line.split()[0]: line.split(None, 3)[3] for line in lines if line.startswith("V")}
-    assert sources["Vbias_w0"].startswith("pwl(0 0 ")
-    for name in ("Vdd_w0", "Vbuffer_w0"):
-        points = sources[name][len("pwl("):-1].split()
-        assert points[:4] == ["0", "0", f"{vco.RING_DELAY:.4e}", "0"]
-    assert times[0][0] == pytest.approx(vco.RING_DELAY + vco.SUPPLY_RAMP)
+    ramps = supplies(lines)
+    assert {"Vbias_w0", "Vdd_w0", "Vbuffer_w0"} <= set(ramps)
+    assert set(ramps.values()) == {vco._ramp()}
+    assert times[0][0] == pytest.approx(vco.SUPPLY_RAMP)
     assert preset == f"v(vctrl_w0)={steps[0][1]}"
+
+
+def test_divider_die_powers_up_with_every_supply_at_once():
+    lines = vco._reference("d") + vco._oscillator("d", 0, 0.45, vco.TOP_RATIO)
+    ramps = supplies(lines)
+    assert {"Vbias_d", "Vdd_d", "Vbuffer_d", "Vdivider_d", "Vband_d", "Vp2_d"} <= set(ramps)
+    assert set(ramps.values()) == {vco._ramp()}
+
+
+def test_tuning_walks_cover_every_band_at_each_vctrl():
+    walks = vco.tuning_walks()
+    assert len(walks) == len(vco.VCTRL)
+    for walk in walks:
+        assert [band for band, _ in walk] == list(vco.BANDS)
+        assert len({vctrl for _, vctrl in walk}) == 1
+    assert sorted(walk[0][1] for walk in walks) == sorted(vco.VCTRL)
+
+
+USAGE = """Total iterations = 4251
+Transient timepoints = 2125
+Accepted timepoints = 2125
+Rejected timepoints = 31
+Total analysis time (seconds) = 12.5
+Transient analysis time = 12.4
+"""
+
+
+def test_deck_usage_known_answer():
+    usage = vco.deck_usage("Note: no compatibility mode selected\n" + USAGE)
+    assert usage == {"seconds": 12.5, "accepted": 2125, "rejected": 31}
+    assert "2125 steps accepted, 31 rejected" in vco.describe_usage(usage)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda text: text.replace("Accepted timepoints = 2125\n", ""),
+    lambda text: text.replace("Rejected timepoints = 31", "Rejected timepoints = many"),
+    lambda text: text.replace("= 12.5", "= nan"),
+    lambda text: text.replace("= 2125\nRejected", "= 0\nRejected"),
+    lambda text: "",
+])
+def test_deck_usage_refuses_missing_or_garbled_logs(spoil):
+    with pytest.raises(vco.MeasureError):
+        vco.deck_usage(spoil(USAGE))
 
 
 def test_mismatch_timing_is_the_vco_timing_with_its_own_knobs():
     steps = vco_mismatch.schedule(1)
     assert vco_mismatch.walk_times(steps, 0.0, "ss") == vco.segment_times(
-        steps, 0.0, "ss", far_settle=vco_mismatch.FAR_SETTLE, cycles=vco_mismatch.CYCLES,
-        top_speedup=vco_mismatch.TOP_SPEEDUP)
+        steps, 0.0, "ss", far_settle=vco_mismatch.FAR_SETTLE)
     assert vco.segment_times(steps, 0.0, "ss") != vco_mismatch.walk_times(steps, 0.0, "ss")
