@@ -44,13 +44,19 @@ VCTRL_LEVELS = (0.10, 0.20, 0.225, 0.25, 0.40, 0.425, 0.45, 0.60)
 VCTRL_ORDER = tuple(sorted(VCTRL_LEVELS, reverse=True))
 LEVEL_STEP = 0.05
 RING_RAMP = 100e-12
-RING_FIRST_SETTLE = 1.2e-9
+# The ring runs within 0.1% of its own frequency about 0.7 ns after its supply ramp
+# (band 15 at tt), and one period after a vctrl step, whatever its size (0.02% at
+# most in the first whole period at tt).
+RING_FIRST_SETTLE = 1.0e-9
 LEVEL_SETTLE = 0.2e-9
+LONG_SETTLE = 0.3e-9
 LEVEL_MEASURE = 0.7e-9
 LEVEL_SLEW = 20e-12
 RING_MAX_STEP = 2e-12
 RING_SETTLE_LIMIT = 1e-3
 CLOCK_LOAD = "20f"
+# Input load of the divider's first cell, for the rings without the whole divider
+FIRST_CELL_LOAD = "2f"
 DIVIDER_P = 2
 DELAY_BAND = 8
 TWIN = "twin8"
@@ -401,10 +407,11 @@ def fit_filter(hertz, impedance, transfer):
 
 def ring_schedule(timing=RING_TIMING):
     """(start of measurement, end) of each vctrl level, and the PWL of vctrl, for a timing
-    of (levels in their order, first settling time, settling time a LEVEL_STEP).
+    of (levels in their order, first settling time, settling time after a step of up
+    to LEVEL_STEP).
 
     The ring powers up at the top level, where its bias leg carries the most current
-    and settles fastest, and larger steps get a longer settling time."""
+    and settles fastest, and larger steps wait LONG_SETTLE."""
     order, first, settle = timing
     windows = []
     points = [(0.0, order[0])]
@@ -413,7 +420,8 @@ def ring_schedule(timing=RING_TIMING):
         if index:
             previous = order[index - 1]
             points += [(start, previous), (start + LEVEL_SLEW, volts)]
-            begin = start + settle * max(1.0, abs(volts - previous) / LEVEL_STEP)
+            large = abs(volts - previous) > LEVEL_STEP * (1 + 1e-9)
+            begin = start + (max(settle, LONG_SETTLE) if large else settle)
         else:
             begin = start
         windows.append((begin, begin + LEVEL_MEASURE))
@@ -425,8 +433,9 @@ def oscillator_deck(preamble, state, rings, bias=False, timing=RING_TIMING):
     """Rings listed as (name, band, whole divider), on nring held at the bias state, or on
     a bias block of their own.
 
-    A ring without the whole divider drives the divider's first cell alone, which is all
-    that its buffer sees; the later cells cost twice the ring and load only that cell."""
+    A ring without the whole divider drives the input load of the divider's first cell.
+    The cells cost more than the ring and sit behind a buffer, and the twin of band 8
+    shows what they move."""
     windows, points, stop = ring_schedule(timing)
     ramp = f"PWL(0 0 {RING_RAMP:.3e} {{vdd}})"
     lines = [f"* blocks oscillator, rings {', '.join(name for name, _, _ in rings)}", preamble,
@@ -457,8 +466,7 @@ Cdiv_load{name} div_load{name} 0 1f""")
             saves += [f"v(divclk{name})", f"v(div{name})", f"v(outp{name})", f"v(outn{name})"]
             saves += [f"v(xdivider{name}.clk{cell})" for cell in range(1, 5)]
         else:
-            lines.append(f"""Xfirst{name} divclk{name} 0 0 first_mod{name} first_out{name} vdd_ring 0 div23_tspc
-Cfirst{name} first_out{name} 0 1f""")
+            lines.append(f"Cfirst{name} divclk{name} 0 {FIRST_CELL_LOAD}")
     if bias:
         lines.append(bias_nodeset(state))
     lines.append(".option method=trap")
@@ -472,7 +480,7 @@ Cfirst{name} first_out{name} 0 1f""")
 def ring_groups():
     """One ring a deck, because rings side by side force every deck onto the edges of all.
 
-    Every band runs on the divider's first cell with nring held at the bias state. The
+    Every band runs on the first cell's load with nring held at the bias state. The
     twin of band 8 runs on the whole divider and its own bias block, at TWIN_TIMING."""
     groups = [[(str(band), band, False)] for band in BANDS]
     return groups + [[(TWIN, DELAY_BAND, True)]]
@@ -1069,7 +1077,7 @@ def oscillator_record(waves, vdd, log):
     if missing:
         raise MeasureError(f"band {DELAY_BAND} has no level at {missing[0]:.3f} V for its twin")
     twin = max(abs(hertz / single[volts] - 1) for volts, hertz in table[TWIN])
-    log(f"# band {DELAY_BAND} on the divider's first cell and held nring against the whole "
+    log(f"# band {DELAY_BAND} on the first cell's load and held nring against the whole "
         "divider and its own bias: "
         f"{twin * 100:.4f}% at most")
     if twin > TWIN_LIMIT:

@@ -116,6 +116,19 @@ def test_oscillator_table_reads_each_level_in_order():
     assert drift < 1e-4
 
 
+def test_ring_schedule_waits_by_the_size_of_each_step():
+    order = (0.60, 0.45, 0.425, 0.40, 0.30, 0.10)
+    windows, points, stop = blocks.ring_schedule((order, 1e-9, 0.2e-9))
+    steps = [start for start, _ in points[1::2]]
+    waits = [begin - start for (begin, _), start in zip(windows[1:], steps)]
+    assert windows[0][0] == pytest.approx(1e-9)
+    assert waits == pytest.approx([blocks.LONG_SETTLE, 0.2e-9, 0.2e-9, 0.3e-9, 0.3e-9])
+    assert blocks.LONG_SETTLE > blocks.LEVEL_SETTLE
+    assert all(end - begin == pytest.approx(blocks.LEVEL_MEASURE) for begin, end in windows)
+    assert [volts for _, volts in points[2::2]] == list(order[1:])
+    assert stop == pytest.approx(windows[-1][1])
+
+
 def test_ring_decks_hold_nring_and_the_twin_has_its_own_bias():
     state = {"nring": 0.345678912, "nbias": 0.37, "pbias": 0.29, "vpre": 0.21, "vdd": 0.7}
     groups = blocks.ring_groups()
@@ -125,6 +138,7 @@ def test_ring_decks_hold_nring_and_the_twin_has_its_own_bias():
     held, _, saves, stop = blocks.oscillator_deck("* preamble", state, groups[3])
     assert "Vnring nring 0 0.345678912" in held
     assert "Xbias" not in held and ".nodeset" not in held and saves[-1] == "v(nring)"
+    assert f"Cfirst3 divclk3 0 {blocks.FIRST_CELL_LOAD}" in held and "div23_tspc" not in held
     assert stop == pytest.approx(blocks.ring_schedule()[2])
     own, _, saves, stop = blocks.oscillator_deck("* preamble", state, groups[-1], True,
                                                  blocks.TWIN_TIMING)
