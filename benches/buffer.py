@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+import vco  # noqa: E402
 from traces import MeasureError, crossings  # noqa: E402
 
 TARGET_GHZ = 5.0
@@ -24,18 +25,20 @@ BAND_STEP = 1.05
 SEARCH_RUNS = 6
 START_POINT = {"tt": (5, 0.29), "ss": (4, 0.33), "ff": (6, 0.30)}
 
+# Each die's bias powers up in a deck of its own, as in the oscillator bench, and
+# its ring deck holds nring at the settled level, ramped with the supplies. Read
+# 2.2 ns after a common power-up at ss, nring was still 5.6 mV high and every
+# seed's duty 0.3 points low.
 SUPPLY_RAMP = 100e-12
-# The bias supply ramps first and the ring's and the buffers' once the bias has
-# settled, as in the oscillator bench.
-RING_DELAY = 4e-9
-SETTLE = RING_DELAY + SUPPLY_RAMP + 1.5e-9
+SETTLE = SUPPLY_RAMP + 1.2e-9
+VSEL = ("vdd_bias_b", "vss", "vss")
 # Two whole cycles fit down to 4.3 GHz; the seeds run at 4.75 to 5.15 GHz at ss.
 TSTOP = SETTLE + 0.7e-9
 # The search may start well off 5 GHz, so its runs go on for longer.
 SEARCH_TSTOP = SETTLE + 1.2e-9
 # 3 ps reads the duty of seed 4 at ss 0.006% below a 2 ps run, 4 ps 0.02% below,
 # on 15 ps edges.
-MAX_STEP = 3e-12
+MAX_STEP = 4e-12
 MIN_CYCLES = 2
 FILTER_OHMS = 6e3
 FILTER_FARADS = 0.16e-12
@@ -160,19 +163,17 @@ def _folder(corner_name):
     return path
 
 
-def _circuit(band, vctrl):
-    """Oscillator at one band and vctrl with both buffers and their loads."""
-    late = f"pwl(0 0 {RING_DELAY:g} 0 {RING_DELAY + SUPPLY_RAMP:g} {{vdd}})"
-    lines = ["Vss vss 0 0", f"Vbias vdd_bias 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
-             f"Vdd vdd 0 {late}",
+def _circuit(band, vctrl, nring):
+    """Oscillator at one band and vctrl with both buffers and their loads, on a held nring."""
+    ramp = f"pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})"
+    lines = ["Vss vss 0 0", f"Vnring nring 0 pwl(0 0 {SUPPLY_RAMP:g} {nring:.9f})",
+             f"Vdd vdd 0 {ramp}",
              f"Vset vset 0 {vctrl}",
              f"Rfilter vset vctrl {{{FILTER_OHMS:g}*res_scale}}",
              f"Cfilter vctrl vss {{{FILTER_FARADS:g}*cap_scale}}"]
     for bit in range(4):
-        lines.append(f"Vband{bit} band{bit} 0 {late if (band >> bit) & 1 else 0}")
-    lines += ["Vsel1 vsel1 0 0",
-              "Xbias vdd_bias vsel1 vss nbias pbias nring vpre vdd_bias vss bias",
-              "Xvco vctrl band0 band1 band2 band3 nring outp outn vdd vss vco",
+        lines.append(f"Vband{bit} band{bit} 0 {ramp if (band >> bit) & 1 else 0}")
+    lines += ["Xvco vctrl band0 band1 band2 band3 nring outp outn vdd vss vco",
               "Xclock outp outn clk_out vdd vss outbuf",
               f"Cclock clk_out vss {CLOCK_LOAD:g}",
               "Xdivclock outp outn clk vdd vss outbuf",
@@ -182,31 +183,37 @@ def _circuit(band, vctrl):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, corner_name, band, vctrl, seed=None, tstop=TSTOP):
-    """One transient from a power-up; returns the clk_out duty in %, its frequency in
-    GHz and nring."""
+def bias_level(folder, corner_name, seed=None):
+    """Settled nring of the nominal die or of one seed's die."""
+    name = "bias_nominal" if seed is None else f"bias{seed:02d}"
+    return vco.settled_nring(folder, corner_name, name, seed, VSEL)
+
+
+def simulate(folder, corner_name, band, vctrl, nring, seed=None, tstop=TSTOP):
+    """One transient from a power-up on a held nring; returns the clk_out duty in %,
+    its frequency in GHz and nring."""
     vdd = spice.corner(corner_name)["vdd"]
     if seed is None:
         name = f"nominal_b{band}_{vctrl:.4f}".replace(".", "p")
-        mismatch = ""
     else:
         name = f"seed{seed:02d}"
-        mismatch = ""
     # The filter capacitor starts charged, as the preset leaves it in the loop.
     initial = f".ic v(vctrl)={vctrl}\n"
-    deck = (f"* buffer {name}\n" + spice.preamble(folder, corner_name, seed=seed) + mismatch
-            + _circuit(band, vctrl) + initial + SHUNT
+    deck = (f"* buffer {name}\n" + spice.preamble(folder, corner_name, seed=vco.ring_seed(seed))
+            + _circuit(band, vctrl, nring) + initial + SHUNT
             + "\n.options method=trap\n.control\n"
             + f"tran 0.5p {tstop:g} 0 {MAX_STEP:g} uic\n"
             + "set wr_singlescale\n"
             + f"wrdata {name}.txt v(clk_out) v(nring)\n"
-            + "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
+            + "let tend = time[length(time)-1]\nprint tend\nrusage all\n.endc\n.end\n")
     path = os.path.join(folder, name + ".txt")
     if os.path.exists(path):
         os.remove(path)
-    figures, _ = spice.run(folder, name, deck, expect=["tend"])
+    figures, log = spice.run(folder, name, deck, expect=["tend"])
     if figures["tend"] < tstop * (1 - 1e-5):
         raise spice.SimulationError(f"{name}: stopped at {figures['tend']:.4e} s")
+    print(f"# deck {name}: {tstop * 1e9:.2f} ns, " + vco.describe_usage(vco.deck_usage(log)),
+          flush=True)
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 3:
         raise MeasureError(f"{name}: {data.shape[1]} columns for 2 vectors")
@@ -222,8 +229,9 @@ def find_point(folder, corner_name, start):
     """Band and vctrl near TARGET_GHZ, with the nominal duty and frequency there."""
     band, vctrl = start
     previous = None
+    level = bias_level(folder, corner_name)
     for _ in range(SEARCH_RUNS):
-        duty, ghz, nring = simulate(folder, corner_name, band, vctrl, tstop=SEARCH_TSTOP)
+        duty, ghz, nring = simulate(folder, corner_name, band, vctrl, level, tstop=SEARCH_TSTOP)
         print(f"# nominal band {band} vctrl {vctrl:.4f}: {ghz:.4f} GHz, duty {duty:.3f} %, "
               f"nring {nring:.4f} V")
         step = next_point(band, vctrl, ghz, previous)
@@ -252,7 +260,9 @@ def main():
         # 0.02 % over 4.6 to 5.2 GHz, and retuning would triple the run time.
         duties = {}
         for seed in seeds:
-            duties[seed], seed_ghz, nring = simulate(folder, args.corner, band, vctrl, seed)
+            level = bias_level(folder, args.corner, seed)
+            duties[seed], seed_ghz, nring = simulate(folder, args.corner, band, vctrl, level,
+                                                     seed)
             print(f"# seed {seed}: {seed_ghz:.4f} GHz, duty {duties[seed]:.3f} %, "
                   f"nring {nring:.4f} V")
         error, worst = worst_error(duties)

@@ -24,10 +24,23 @@ CLOCK_LOAD = 20e-15
 STAND_IN_LOAD = 2e-15
 NRING_AMPS = 108e-6
 SUPPLY_RAMP = 100e-12
-# Every supply of a die ramps at t = 0, so the ring's first wait also covers the
-# bias start. nring comes down from about 25 mV high with a time constant of
-# about 1 ns, and band 0 reads 0.07% slow 6.5 ns after the ramp at tt.
-FIRST_SETTLE = 6.5e-9
+# The bias block settles for hundreds of ns after its power-up (nring comes down
+# from 25 mV high with a time constant of about 1 ns, then creeps), which a ring
+# at 4 ps a step can't afford. So each die's bias powers up in a deck of its own
+# at 1 ns steps, as in the block measurements, and its ring decks hold nring at
+# the level that it settles to, ramped with the other supplies.
+BIAS_RAMP = 50e-9
+BIAS_STEP = 1e-9
+BIAS_STOP = 400e-9
+BIAS_CHECK = 150e-9
+BIAS_TOLERANCE = 1e-4
+# A die's ring deck draws its offsets with a seed of its own. With the seed of its
+# bias deck, each ring device would repeat the offset of the bias device at the
+# same place in the netlist.
+RING_SEED_OFFSET = 1000
+# On a held nring the ring runs within 0.1% of its own frequency 0.7 ns after the
+# ramp (band 15 at tt).
+FIRST_SETTLE = 1.2e-9
 SEGMENT_SETTLE = 0.5e-9
 # A move of one or two codes settles within 0.03% after 0.3 ns (bands 0 to 14
 # at tt).
@@ -281,6 +294,44 @@ def _ramp(level="{vdd}"):
     return f"pwl(0 0 {SUPPLY_RAMP:.4e} {level})"
 
 
+def settled_level(times, values, stop, check=BIAS_CHECK, tolerance=BIAS_TOLERANCE):
+    """Value of a trace at stop, which must lie within tolerance (relative) of its
+    value a check time earlier."""
+    times, values = check_trace(times, values)
+    if not times[0] <= stop - check < stop <= times[-1] * (1 + 1e-9):
+        raise MeasureError(f"trace of {times[0]:.3e} to {times[-1]:.3e} s does not hold "
+                           f"{stop - check:.3e} to {stop:.3e} s")
+    now, before = np.interp([stop, stop - check], times, values)
+    if abs(now - before) > tolerance * max(abs(now), 0.1):
+        raise MeasureError(f"still moves {1e3 * (now - before):+.3f} mV in the "
+                           f"{check * 1e9:.0f} ns before {stop * 1e9:.0f} ns")
+    return float(now)
+
+
+def settled_nring(folder, corner_name, name, seed=None, select=("vss", "vss", "vss")):
+    """nring of one die's bias block after its own power-up, with vsel tied as given."""
+    lines = [f"Vbias_b vdd_bias_b 0 pwl(0 0 {BIAS_RAMP:.4e} {{vdd}})",
+             f"Xbias_b {' '.join(select)} nbias_b pbias_b nring_b vpre_b vdd_bias_b vss bias"]
+    t, wave = _simulate(folder, corner_name, name, lines, ["v(nring_b)"], BIAS_STOP, "", seed,
+                        max_step=BIAS_STEP)
+    try:
+        return settled_level(t, wave["v(nring_b)"], BIAS_STOP)
+    except MeasureError as problem:
+        raise MeasureError(f"{name}: nring {problem}") from problem
+
+
+def ring_seed(seed):
+    """Mismatch seed of the ring deck of the die whose bias deck has seed."""
+    return None if seed is None else int(seed) + RING_SEED_OFFSET
+
+
+def _held_bias(tag, nring):
+    """nring held at its settled level, or a bench diode when there is no level."""
+    if nring is None:
+        return _reference(tag, bench_diode=True)
+    return [f"Vnring_{tag} nring_{tag} 0 {_ramp(f'{nring:.9f}')}"]
+
+
 def _reference(tag, bench_diode=False):
     """The oscillator's own bias block on a supply that ramps from t = 0."""
     lines = [f"Vbias_{tag} vdd_bias_{tag} 0 {_ramp()}"]
@@ -398,9 +449,9 @@ def _pwl(levels, times, first_level=None):
     return "pwl(" + " ".join(points) + ")"
 
 
-def _walker(tag, steps, times, vdd, drive_ohms, bench_diode=False):
-    """One die (bias, oscillator, both buffers) taken through the settings in turn."""
-    lines = _reference(tag, bench_diode)
+def _walker(tag, steps, times, vdd, drive_ohms, nring=None):
+    """One oscillator with both buffers on a held nring, taken through the settings in turn."""
+    lines = _held_bias(tag, nring)
     lines += [f"Vdd_{tag} vdd_{tag} 0 {_ramp()}",
               f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp()}",
               f"Vset_{tag} vset_{tag} 0 {_pwl([vctrl for _, vctrl in steps], times)}",
@@ -437,13 +488,18 @@ def segment_frequencies(rises, times, cycles=CYCLES):
 
 
 def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHMS,
-              bench_diode=False, power_step=None, fixed_current=False, timing=None):
+              bench_diode=False, power_step=None, fixed_current=False, timing=None,
+              nring=None):
     """Walks of (band, vctrl) settings in one deck, one die each; returns the GHz of
     every setting of every walk, and the supply powers at power_step if it is given.
 
-    With fixed_current, the powers are replaced by the mean Nfixed current of each
+    nring is the die's settled bias level; without it the die's bias is powered up
+    first (seed included), or a bench diode stands in with bench_diode. With
+    fixed_current, the powers are replaced by the mean Nfixed current of each
     walk over its first measuring window. timing holds keyword arguments of
     segment_times, whose cycles the frequencies are then read over."""
+    if nring is None and not bench_diode:
+        nring = settled_nring(folder, corner_name, f"{name}_bias", seed)
     timing = timing or {}
     cycles = timing.get("cycles", CYCLES)
     vdd = spice.corner(corner_name)["vdd"]
@@ -452,7 +508,7 @@ def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHM
     for index, steps in enumerate(walks):
         tag = f"w{index}"
         times = segment_times(steps, start, corner_name, **timing)
-        walk_lines, preset = _walker(tag, steps, times, vdd, drive_ohms, bench_diode)
+        walk_lines, preset = _walker(tag, steps, times, vdd, drive_ohms, nring)
         lines += walk_lines
         initial.append(preset)
         vectors.append(f"v(clk_out_{tag})")
@@ -463,7 +519,7 @@ def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHM
             vectors.append(f"@n.xvco_{tag}.nfixed[ids]")
     tstop = max(times[-1][2] for _, _, times in plans)
     t, wave = _simulate(folder, corner_name, name, lines, vectors, tstop,
-                        ".ic " + " ".join(initial) + "\n", seed)
+                        ".ic " + " ".join(initial) + "\n", ring_seed(seed))
     results, powers = [], None
     for tag, steps, times in plans:
         rises = crossings(t, wave[f"v(clk_out_{tag})"], vdd / 2)
@@ -527,15 +583,20 @@ def run_tuning(folder, corner_name, bench_diode=False):
     """{(band, vctrl): GHz}, supply powers and the divider's counts and start-up
     time (None without the divider cells).
 
-    One walk through every band for each vctrl, each on its own die in its own
-    deck, two decks at a time. The divider deck follows once the top of the
-    window has given band 0's frequency."""
+    One walk through every band for each vctrl, each in its own deck on the held
+    nring of one bias power-up, two decks at a time. The divider deck, with its own
+    bias from power-up, follows once the top of the window has given band 0's
+    frequency."""
     power_step = (POWER_BAND, VCTRL[1])
     walks = tuning_walks()
+    nring = None if bench_diode else settled_nring(folder, corner_name, "bias")
+    if nring is not None:
+        print(f"# nring {nring:.5f} V after the bias power-up")
 
     def tuning(index):
         results, power = run_walks(folder, corner_name, [walks[index]], f"tuning{index}",
-                                   bench_diode=bench_diode, power_step=power_step)
+                                   bench_diode=bench_diode, power_step=power_step,
+                                   nring=nring)
         return dict(zip(walks[index], results[0])), power
 
     frequencies, powers, divider = {}, None, None

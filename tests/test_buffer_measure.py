@@ -223,11 +223,13 @@ def test_seed_window_reads_a_slow_clock_and_rejects_a_slower_one(phase):
 
 
 @pytest.mark.parametrize("band", [0, 5, 15])
-def test_bias_powers_up_first_and_the_ring_after_it(band):
+def test_every_supply_ramps_at_once_with_nring_held(band):
     sources = {line.split()[0]: line.split(None, 3)[3]
-               for line in buffer._circuit(band, 0.33).splitlines() if line.startswith("V")}
-    assert sources["Vbias"] == f"pwl(0 0 {buffer.SUPPLY_RAMP:g} {{vdd}})"
-    late = f"pwl(0 0 {buffer.RING_DELAY:g} 0 {buffer.RING_DELAY + buffer.SUPPLY_RAMP:g} {{vdd}})"
-    assert sources["Vdd"] == late
+               for line in buffer._circuit(band, 0.33, 0.3371234).splitlines()
+               if line.startswith("V")}
+    ramp = f"pwl(0 0 {buffer.SUPPLY_RAMP:g} {{vdd}})"
+    assert sources["Vdd"] == ramp
+    assert sources["Vnring"] == f"pwl(0 0 {buffer.SUPPLY_RAMP:g} 0.337123400)"
+    assert "Xbias" not in buffer._circuit(band, 0.33, 0.3371234)
     for bit in range(4):
-        assert sources[f"Vband{bit}"] == (late if (band >> bit) & 1 else "0")
+        assert sources[f"Vband{bit}"] == (ramp if (band >> bit) & 1 else "0")

@@ -449,12 +449,47 @@ def supplies(lines):
 def test_die_powers_up_with_every_supply_at_once():
     steps = vco_mismatch.schedule(1)
     times = vco_mismatch.walk_times(steps, vco.SUPPLY_RAMP, "tt")
-    lines, preset = vco._walker("w0", steps, times, VDD, vco_mismatch.DRIVE_OHMS)
+    lines, preset = vco._walker("w0", steps, times, VDD, vco_mismatch.DRIVE_OHMS, 0.345678912)
     ramps = supplies(lines)
-    assert {"Vbias_w0", "Vdd_w0", "Vbuffer_w0"} <= set(ramps)
+    assert {"Vdd_w0", "Vbuffer_w0"} <= set(ramps)
     assert set(ramps.values()) == {vco._ramp()}
+    held = [line for line in lines if line.startswith("Vnring_w0 ")]
+    assert held == [f"Vnring_w0 nring_w0 0 {vco._ramp('0.345678912')}"]
+    assert not any(line.startswith("Xbias") for line in lines)
     assert times[0][0] == pytest.approx(vco.SUPPLY_RAMP)
     assert preset == f"v(vctrl_w0)={steps[0][1]}"
+
+
+def test_ring_deck_draws_apart_from_its_bias_deck():
+    seeds = [vco.ring_seed(seed) for seed in range(1, 21)]
+    assert vco.ring_seed(None) is None
+    assert len(set(seeds)) == 20 and not set(seeds) & set(range(1, 21))
+
+
+def test_settled_level_known_answer():
+    times = np.linspace(0, 400e-9, 401)
+    values = 0.346 + 0.025 * np.exp(-times / 20e-9)
+    assert vco.settled_level(times, values, 400e-9) == pytest.approx(0.346, abs=1e-9)
+
+
+@pytest.mark.parametrize("rate", [1e3, -1e3])
+def test_settled_level_refuses_a_level_still_moving_either_way(rate):
+    times = np.linspace(0, 400e-9, 401)
+    values = 0.346 + rate * times
+    with pytest.raises(vco.MeasureError, match="still moves"):
+        vco.settled_level(times, values, 400e-9)
+
+
+def test_settled_level_refuses_short_or_garbled_traces():
+    times = np.linspace(0, 300e-9, 301)
+    with pytest.raises(vco.MeasureError):
+        vco.settled_level(times, np.full_like(times, 0.3), 400e-9)
+    with pytest.raises(vco.MeasureError):
+        vco.settled_level(times, np.full_like(times, 0.3), 100e-9)
+    values = np.full_like(times, 0.3)
+    values[5] = np.nan
+    with pytest.raises(vco.MeasureError):
+        vco.settled_level(times, values, 300e-9)
 
 
 def test_divider_die_powers_up_with_every_supply_at_once():
