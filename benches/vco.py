@@ -77,6 +77,7 @@ STARTUP_LIMIT = 2e-9
 # after the ramp at tt), and a later start of the ring leaves fewer whole cycles,
 # which count as divider errors.
 DIVIDER_SETTLE = 3.5e-9
+TWIN_CYCLES = 20
 
 
 # Measurement
@@ -566,6 +567,13 @@ def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
     if len(out) >= 2:
         counts = count_cycles(clk[clk > begin], out)
     print(f"# band 0 vctrl {VCTRL[-1]:.3f} ratio {TOP_RATIO}: counts {list(counts)}")
+    try:
+        ghz = steady_frequency(crossings(t, wave[f"v(clk_out_{tag})"], vdd / 2), begin,
+                               TWIN_CYCLES) / 1e9
+        print(f"# band 0 vctrl {VCTRL[-1]:.3f} on its own bias and the whole divider at "
+              f"{DIVIDER_MAX_STEP * 1e12:.0f} ps steps: {ghz:.4f} GHz")
+    except MeasureError as problem:
+        print(f"# band 0 vctrl {VCTRL[-1]:.3f} on its own bias: no frequency ({problem})")
     return np.asarray(counts, dtype=int), start
 
 
