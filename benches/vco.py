@@ -48,14 +48,15 @@ BAND_SETTLE = 0.3e-9
 VCTRL_SETTLE = 0.6e-9
 EDGE = 20e-12
 # Two cycles read within 0.02% of four once the ring has settled (4 ps steps,
-# tt), and each window leaves 1.2 cycles of the low guess for the first edge.
+# tt), and each window leaves 1.2 cycles of the low guess for the first edge and
+# one more for the settling check.
 CYCLES = 2
 FIRST_CYCLE = 5
 LAST_CYCLE = 15
 # At the top of the window every band runs at least 1.2 times its low guess at
 # every corner, with mismatch.
 TOP_SPEEDUP = 1.15
-# Band 0 at ff with 4 ps steps shows 0.3% between two-cycle halves that does not
+# Band 0 at ff with 4 ps steps shows 0.3% between two-cycle windows that does not
 # settle out, so the limit sits just above it.
 DRIFT = 0.005
 # A 3.5 ps step read band 0 0.14% low against 2 ps at tt; 4 ps saves another
@@ -213,22 +214,31 @@ def startup_time(t, clock, ring, vdd, share=0.8):
     return since if since < start else math.inf
 
 
+def window_periods(cycles=CYCLES):
+    """Periods that steady_frequency reads: the window and its shifted copy."""
+    return cycles + cycles // 2
+
+
 def steady_frequency(rises, start, cycles=CYCLES, drift=DRIFT):
     """Mean frequency over `cycles` periods from the first rising edge after start.
 
-    The two halves of the window must agree within `drift`, so a ring that is
-    still settling fails instead of giving a figure."""
+    The same window moved on by half its length must agree within `drift`, so a
+    ring that is still settling fails instead of giving a figure. Both windows
+    hold an even number of periods, because at 4 ps steps a fast ring's period
+    alternates from one cycle to the next with the step grid (by 0.7% in band 1
+    at ff)."""
     rises = np.asarray(rises, dtype=float)
     if rises.ndim != 1 or not np.all(np.isfinite(rises)):
         raise MeasureError("edge times must be a 1-D list of numbers")
     if cycles < 2 or cycles % 2:
         raise MeasureError("the window needs an even number of cycles")
     rises = rises[rises >= start]
-    whole = frequency(rises, 0, cycles)
     half = cycles // 2
-    early, late = frequency(rises, 0, half), frequency(rises, half, cycles)
-    if abs(late / early - 1) > drift:
-        raise MeasureError(f"frequency moves by {100 * (late / early - 1):.2f}% inside the window")
+    whole = frequency(rises, 0, cycles)
+    later = frequency(rises, half, half + cycles)
+    if abs(later / whole - 1) > drift:
+        raise MeasureError(f"frequency moves by {100 * (later / whole - 1):.2f}% "
+                           f"over {half} cycles")
     return whole
 
 
@@ -432,7 +442,7 @@ def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=C
         else:
             settle = far_settle
         guess = estimate_ghz(band, corner_name) * (top_speedup if vctrl == VCTRL[-1] else 1)
-        end = begin + settle + (cycles + 1.2) / (guess * 1e9)
+        end = begin + settle + (window_periods(cycles) + 1.2) / (guess * 1e9)
         times.append((begin, begin + settle, end))
         begin = end
     return times

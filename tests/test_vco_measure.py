@@ -243,11 +243,19 @@ def test_steady_frequency_known_answer():
     assert vco.steady_frequency(rises, 3.1e-9, cycles=4) == pytest.approx(5e9, rel=1e-9)
 
 
-def test_steady_frequency_rejects_a_ring_still_settling():
-    periods = 200e-12 * (1 + 0.002 * np.arange(10))
+@pytest.mark.parametrize("cycles, growth", [(8, 0.002), (8, -0.002), (2, 0.007), (2, -0.007)])
+def test_steady_frequency_rejects_a_ring_still_settling(cycles, growth):
+    periods = 200e-12 * (1 + growth * np.arange(16))
     rises = np.concatenate([[0.0], np.cumsum(periods)])
-    with pytest.raises(vco.MeasureError):
-        vco.steady_frequency(rises, 0.0, cycles=8)
+    with pytest.raises(vco.MeasureError, match="moves"):
+        vco.steady_frequency(rises, 0.0, cycles=cycles)
+
+
+def test_steady_frequency_passes_a_period_alternating_with_the_step_grid():
+    periods = 158e-12 * (1 + 0.0035 * (-1.0) ** np.arange(8))
+    rises = np.concatenate([[0.0], np.cumsum(periods)])
+    assert vco.steady_frequency(rises, 0.0, cycles=2) == pytest.approx(1 / 158e-12, rel=1e-9)
+    assert vco.window_periods(2) == 3 and vco.window_periods(4) == 6
 
 
 def test_steady_frequency_rejects_short_or_odd_windows():
@@ -404,8 +412,8 @@ def test_walk_windows_hold_two_cycles_of_a_slow_die(corner):
         if vctrl == vco_mismatch.HIGH:
             period /= 1.2
         # First edge up to one period late, then two whole periods.
-        assert end - measure >= (vco_mismatch.CYCLES + 1) * period
-        assert end - measure < (vco_mismatch.CYCLES + 1.5) * period
+        assert end - measure >= (vco.window_periods(vco_mismatch.CYCLES) + 1) * period
+        assert end - measure < (vco.window_periods(vco_mismatch.CYCLES) + 1.5) * period
 
 
 def walk_rises(times, periods, phase=0.3):
