@@ -34,6 +34,10 @@ BIAS_STEP = 1e-9
 BIAS_STOP = 400e-9
 BIAS_CHECK = 150e-9
 BIAS_TOLERANCE = 1e-4
+# Under trap, seed 8's bias stopped at ff with "timestep too small" in its core
+# 28 ns into the ramp. Gear carries it through and settles to the same nring
+# (0.345888 V both ways at tt).
+BIAS_METHOD = "gear maxord=2"
 # A die's ring deck draws its offsets with a seed of its own. With the seed of its
 # bias deck, each ring device would repeat the offset of the bias device at the
 # same place in the netlist.
@@ -324,7 +328,7 @@ def settled_nring(folder, corner_name, name, seed=None, select=("vss", "vss", "v
     lines = [f"Vbias_b vdd_bias_b 0 pwl(0 0 {BIAS_RAMP:.4e} {{vdd}})",
              f"Xbias_b {' '.join(select)} nbias_b pbias_b nring_b vpre_b vdd_bias_b vss bias"]
     t, wave = _simulate(folder, corner_name, name, lines, ["v(nring_b)"], BIAS_STOP, "", seed,
-                        max_step=BIAS_STEP)
+                        max_step=BIAS_STEP, method=BIAS_METHOD)
     try:
         return settled_level(t, wave["v(nring_b)"], BIAS_STOP)
     except MeasureError as problem:
@@ -385,7 +389,7 @@ def _oscillator(tag, band, vctrl, divider_ratio=None):
 
 
 def _simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
-              max_step=MAX_STEP):
+              max_step=MAX_STEP, method="trap"):
     # Decks run side by side, so each gets its own folder for the header and
     # cell files that the preamble rewrites.
     folder = os.path.join(folder, name)
@@ -394,7 +398,7 @@ def _simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed=No
     probes = [vector for vector in vectors if vector.startswith("@")]
     deck = (f"* {name}\n" + spice.preamble(folder, corner_name, seed=seed) + "Vss vss 0 0\n"
             + "\n".join(lines) + "\n" + initial
-            + ".options method=trap\n.control\n"
+            + f".options method={method}\n.control\n"
             + (f"save all {' '.join(probes)}\n" if probes else "")
             + f"tran 0.5p {tstop:.6e} 0 {max_step:g} uic\n"
             + "set wr_singlescale\n"

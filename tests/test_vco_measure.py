@@ -548,3 +548,31 @@ def test_mismatch_timing_is_the_vco_timing_with_its_own_knobs():
     assert vco_mismatch.walk_times(steps, 0.0, "ss") == vco.segment_times(
         steps, 0.0, "ss", far_settle=vco_mismatch.FAR_SETTLE)
     assert vco.segment_times(steps, 0.0, "ss") != vco_mismatch.walk_times(steps, 0.0, "ss")
+
+
+def test_bias_power_up_runs_under_gear_and_reads_the_settled_nring(monkeypatch):
+    calls = []
+
+    def fake(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
+             max_step=None, method=None):
+        calls.append((name, lines, tstop, seed, max_step, method))
+        times = np.linspace(0, tstop, 401)
+        return times, {vectors[0]: 0.35 + 0.02 * np.exp(-times / 10e-9)}
+
+    monkeypatch.setattr(vco, "_simulate", fake)
+    assert vco.settled_nring("folder", "ff", "seed08_bias", 8) == pytest.approx(0.35, abs=1e-9)
+    name, lines, tstop, seed, max_step, method = calls[0]
+    assert (name, tstop, seed, max_step) == ("seed08_bias", vco.BIAS_STOP, 8, vco.BIAS_STEP)
+    assert method.startswith("gear")
+    assert lines[0].startswith("Vbias_b vdd_bias_b 0 pwl(0 0 ")
+
+
+def test_bias_power_up_refuses_a_bias_still_moving(monkeypatch):
+    def fake(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
+             max_step=None, method=None):
+        times = np.linspace(0, tstop, 401)
+        return times, {vectors[0]: 0.35 + 1e4 * times}
+
+    monkeypatch.setattr(vco, "_simulate", fake)
+    with pytest.raises(vco.MeasureError, match="seed03_bias: nring still moves"):
+        vco.settled_nring("folder", "tt", "seed03_bias", 3)
