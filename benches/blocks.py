@@ -61,7 +61,10 @@ DIVIDER_P = 2
 DELAY_BAND = 8
 TWIN = "twin8"
 RING_TIMING = (VCTRL_ORDER, RING_FIRST_SETTLE, LEVEL_SETTLE)
-TWIN_TIMING = ((0.60, 0.45, 0.25, 0.10), RING_FIRST_SETTLE, LEVEL_SETTLE)
+# The twin waits longer at each level, so that its divider (ratio 18) gives edges
+# after the first settling time at every corner; at ff the first edge came after
+# 4.7 ns.
+TWIN_TIMING = ((0.60, 0.45, 0.25, 0.10), 1.2e-9, 0.65e-9)
 TWIN_LIMIT = 5e-4
 WORKERS = 2
 
@@ -445,8 +448,9 @@ def oscillator_deck(preamble, state, rings, bias=False, timing=RING_TIMING):
         lines.append("Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias")
     else:
         # nring only drives gates, and inside the measurement windows the bias block's
-        # own output stays within a few uV of its state (band 8 runs on both to show it)
-        lines.append(f"Vnring nring 0 {state['nring']:.9f}")
+        # own output stays within a few uV of its state (band 8 runs on both to show
+        # it). It ramps with the ring's supply.
+        lines.append(f"Vnring nring 0 PWL(0 0 {RING_RAMP:.3e} {state['nring']:.9f})")
     lines += [f"Vp{bit} p{bit} 0 {ramp if bit_on else 0}"
               for bit, bit_on in enumerate(_bits(DIVIDER_P, 4))]
     saves = []

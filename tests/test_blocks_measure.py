@@ -129,6 +129,14 @@ def test_ring_schedule_waits_by_the_size_of_each_step():
     assert stop == pytest.approx(windows[-1][1])
 
 
+def test_twin_runs_as_long_as_its_divider_needs():
+    _, _, stop = blocks.ring_schedule(blocks.TWIN_TIMING)
+    _, _, band_stop = blocks.ring_schedule()
+    # a whole divider period of band 8 at 3.8 GHz after the first settling time
+    assert stop - blocks.TWIN_TIMING[1] >= (16 + blocks.DIVIDER_P) / 3.8e9
+    assert blocks.TWIN_TIMING[2] > blocks.LEVEL_SETTLE and stop < band_stop
+
+
 def test_ring_decks_hold_nring_and_the_twin_has_its_own_bias():
     state = {"nring": 0.345678912, "nbias": 0.37, "pbias": 0.29, "vpre": 0.21, "vdd": 0.7}
     groups = blocks.ring_groups()
@@ -136,7 +144,8 @@ def test_ring_decks_hold_nring_and_the_twin_has_its_own_bias():
     assert not any(whole for rings in groups[:-1] for _, _, whole in rings)
     assert groups[-1] == [(blocks.TWIN, blocks.DELAY_BAND, True)]
     held, _, saves, stop = blocks.oscillator_deck("* preamble", state, groups[3])
-    assert "Vnring nring 0 0.345678912" in held
+    assert f"Vnring nring 0 PWL(0 0 {blocks.RING_RAMP:.3e} 0.345678912)" in held
+    assert f"Vdd_ring vdd_ring 0 PWL(0 0 {blocks.RING_RAMP:.3e} {{vdd}})" in held
     assert "Xbias" not in held and ".nodeset" not in held and saves[-1] == "v(nring)"
     assert f"Cfirst3 divclk3 0 {blocks.FIRST_CELL_LOAD}" in held and "div23_tspc" not in held
     assert stop == pytest.approx(blocks.ring_schedule()[2])
