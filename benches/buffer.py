@@ -27,8 +27,8 @@ START_POINT = {"tt": (5, 0.29), "ss": (4, 0.33), "ff": (6, 0.30)}
 
 # Each die's bias powers up in a deck of its own, as in the oscillator bench, and
 # its ring deck holds nring at the settled level, ramped with the supplies. Read
-# 2.2 ns after a common power-up at ss, nring was still 5.6 mV high and every
-# seed's duty 0.3 points low.
+# 2.2 ns after a common power-up at ss, nring was still 5.6 mV high, the search
+# ended on another vctrl and every seed read 0.3 points lower.
 SUPPLY_RAMP = 100e-12
 SETTLE = SUPPLY_RAMP + 1.2e-9
 VSEL = ("vdd_bias_b", "vss", "vss")
@@ -44,10 +44,6 @@ FILTER_OHMS = 6e3
 FILTER_FARADS = 0.16e-12
 CLOCK_LOAD = 20e-15
 DIVIDER_LOAD = 2e-15
-# The operating point of the bias generator goes to NaN at ff with several seeds
-# (ASAP7 under OSDI has no voltage limiting). A 10 GOhm shunt on every node keeps
-# it solvable and moves every current by 70 pA at most.
-SHUNT = ".option rshunt=1e10"
 DEFAULT_SEEDS = "1-20"
 
 
@@ -200,8 +196,8 @@ def simulate(folder, corner_name, band, vctrl, nring, seed=None, tstop=TSTOP):
     # The filter capacitor starts charged, as the preset leaves it in the loop.
     initial = f".ic v(vctrl)={vctrl}\n"
     deck = (f"* buffer {name}\n" + spice.preamble(folder, corner_name, seed=vco.ring_seed(seed))
-            + _circuit(band, vctrl, nring) + initial + SHUNT
-            + "\n.options method=trap\n.control\n"
+            + _circuit(band, vctrl, nring) + initial
+            + ".options method=trap\n.control\n"
             + f"tran 0.5p {tstop:g} 0 {MAX_STEP:g} uic\n"
             + "set wr_singlescale\n"
             + f"wrdata {name}.txt v(clk_out) v(nring)\n"
