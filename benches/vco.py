@@ -6,9 +6,9 @@ import concurrent.futures
 import csv
 import math
 import os
+import re
 import resource
 import sys
-import time
 
 import numpy as np
 
@@ -24,31 +24,49 @@ CLOCK_LOAD = 20e-15
 STAND_IN_LOAD = 2e-15
 NRING_AMPS = 108e-6
 SUPPLY_RAMP = 100e-12
-# The rings and the divider ramp up once the bias has settled, so the solver
-# takes cheap steps through the bias start. Ramping every supply at once also
-# stopped the divider deck at ff with "timestep too small" in the bias core.
-RING_DELAY = 4e-9
-# The divider deck counts edges and times the start, neither of which the last
-# few mV of nring move, so its ring starts earlier.
-DIVIDER_RING_DELAY = 1.5e-9
-FIRST_SETTLE = 2.5e-9
+# The bias block settles for hundreds of ns after its power-up (nring comes down
+# from 25 mV high with a time constant of about 1 ns, then creeps), which a ring
+# at 4 ps a step can't afford. So each die's bias powers up in a deck of its own
+# at 1 ns steps, as in the block measurements, and its ring decks hold nring at
+# the level that it settles to, ramped with the other supplies.
+BIAS_RAMP = 50e-9
+BIAS_STEP = 1e-9
+BIAS_STOP = 400e-9
+BIAS_CHECK = 150e-9
+BIAS_TOLERANCE = 1e-4
+# Under trap, seed 8's bias stopped at ff with "timestep too small" in its core
+# 28 ns into the ramp. Gear carries it through and settles to the same nring
+# (0.345888 V both ways at tt).
+BIAS_METHOD = "gear maxord=2"
+# A die's ring deck draws its offsets with a seed of its own. With the seed of its
+# bias deck, each ring device would repeat the offset of the bias device at the
+# same place in the netlist.
+RING_SEED_OFFSET = 1000
+# On a held nring the ring runs within 0.1% of its own frequency 0.7 ns after the
+# ramp (band 15 at tt).
+FIRST_SETTLE = 1.2e-9
 SEGMENT_SETTLE = 0.5e-9
 # A move of one or two codes settles within 0.03% after 0.3 ns (bands 0 to 14
 # at tt).
 BAND_SETTLE = 0.3e-9
 VCTRL_SETTLE = 0.6e-9
 EDGE = 20e-12
-CYCLES = 4
+# Two cycles read within 0.02% of four once the ring has settled (4 ps steps,
+# tt), and each window leaves 1.2 cycles of the low guess for the first edge and
+# one more for the settling check.
+CYCLES = 2
 FIRST_CYCLE = 5
 LAST_CYCLE = 15
-# Band 0 at ff with 4 ps steps shows 0.3% between two-cycle halves that does not
+# At the top of the window every band runs at least 1.2 times its low guess at
+# every corner, with mismatch.
+TOP_SPEEDUP = 1.15
+# Band 0 at ff with 4 ps steps shows 0.3% between two-cycle windows that does not
 # settle out, so the limit sits just above it.
 DRIFT = 0.005
 # A 3.5 ps step read band 0 0.14% low against 2 ps at tt; 4 ps saves another
 # eighth of the run for a little more.
 MAX_STEP = 4e-12
-# At ff the divider deck stopped with "timestep too small" a few hundred ps after
-# the ring started into the divider whenever the step was allowed past 3.5 ps.
+# The TSPC cell stops the run with "timestep too small" above 2 ps.
 DIVIDER_MAX_STEP = 2e-12
 # Band 0 at 0.20 V lies above these at each corner, with room for mismatch, and
 # each code slows the ring by about BAND_STEP of band 0's speed; segments are
@@ -60,6 +78,11 @@ TOP_RATIO = 20
 DIVIDER_CYCLES = 2
 POWER_BAND = 8
 STARTUP_LIMIT = 2e-9
+# The divider counts once band 0 runs within about 1% of its top frequency (3.5 ns
+# after the ramp at tt), and a later start of the ring leaves fewer whole cycles,
+# which count as divider errors.
+DIVIDER_SETTLE = 3.5e-9
+TWIN_CYCLES = 20
 
 
 # Measurement
@@ -195,22 +218,31 @@ def startup_time(t, clock, ring, vdd, share=0.8):
     return since if since < start else math.inf
 
 
+def window_periods(cycles=CYCLES):
+    """Periods that steady_frequency reads: the window and its shifted copy."""
+    return cycles + cycles // 2
+
+
 def steady_frequency(rises, start, cycles=CYCLES, drift=DRIFT):
     """Mean frequency over `cycles` periods from the first rising edge after start.
 
-    The two halves of the window must agree within `drift`, so a ring that is
-    still settling fails instead of giving a figure."""
+    The same window moved on by half its length must agree within `drift`, so a
+    ring that is still settling fails instead of giving a figure. Both windows
+    hold an even number of periods, because at 4 ps steps a fast ring's period
+    alternates from one cycle to the next with the step grid (by 0.7% in band 1
+    at ff)."""
     rises = np.asarray(rises, dtype=float)
     if rises.ndim != 1 or not np.all(np.isfinite(rises)):
         raise MeasureError("edge times must be a 1-D list of numbers")
     if cycles < 2 or cycles % 2:
         raise MeasureError("the window needs an even number of cycles")
     rises = rises[rises >= start]
-    whole = frequency(rises, 0, cycles)
     half = cycles // 2
-    early, late = frequency(rises, 0, half), frequency(rises, half, cycles)
-    if abs(late / early - 1) > drift:
-        raise MeasureError(f"frequency moves by {100 * (late / early - 1):.2f}% inside the window")
+    whole = frequency(rises, 0, cycles)
+    later = frequency(rises, half, half + cycles)
+    if abs(later / whole - 1) > drift:
+        raise MeasureError(f"frequency moves by {100 * (later / whole - 1):.2f}% "
+                           f"over {half} cycles")
     return whole
 
 
@@ -228,6 +260,31 @@ def slope_spread(low, mid, high):
         raise MeasureError("frequency does not rise over the window")
     first, second = mid - low, high - mid
     return 100 * abs(second - first) / (first + second) * 2
+
+
+def deck_usage(log):
+    """Analysis seconds and accepted and rejected time points from an ngspice
+    log that ends with `rusage all`."""
+    labels = {"seconds": "Total analysis time (seconds)", "accepted": "Accepted timepoints",
+              "rejected": "Rejected timepoints"}
+    usage = {}
+    for key, label in labels.items():
+        found = re.findall(rf"^\s*{re.escape(label)}\s*=\s*(\S+)\s*$", log, re.M)
+        if not found:
+            raise MeasureError(f"ngspice log has no '{label}'")
+        try:
+            usage[key] = float(found[-1])
+        except ValueError as problem:
+            raise MeasureError(f"ngspice log gives '{label}' as {found[-1]}") from problem
+    if not (math.isfinite(usage["seconds"]) and usage["seconds"] >= 0
+            and usage["accepted"] >= 1 and usage["rejected"] >= 0):
+        raise MeasureError(f"ngspice usage {usage} is not possible")
+    return usage
+
+
+def describe_usage(usage):
+    return (f"{usage['seconds']:.1f} s of analysis, {usage['accepted']:.0f} steps accepted, "
+            f"{usage['rejected']:.0f} rejected")
 
 
 # Decks
@@ -248,10 +305,46 @@ def _has_divider():
     return all(_has_cell(cell) for cell in ("div23_tspc", "div23", "divider"))
 
 
-def _ramp(delay=0.0, level="{vdd}"):
-    if delay <= 0:
-        return f"pwl(0 0 {SUPPLY_RAMP:.4e} {level})"
-    return f"pwl(0 0 {delay:.4e} 0 {delay + SUPPLY_RAMP:.4e} {level})"
+def _ramp(level="{vdd}"):
+    return f"pwl(0 0 {SUPPLY_RAMP:.4e} {level})"
+
+
+def settled_level(times, values, stop, check=BIAS_CHECK, tolerance=BIAS_TOLERANCE):
+    """Value of a trace at stop, which must lie within tolerance (relative) of its
+    value a check time earlier."""
+    times, values = check_trace(times, values)
+    if not times[0] <= stop - check < stop <= times[-1] * (1 + 1e-9):
+        raise MeasureError(f"trace of {times[0]:.3e} to {times[-1]:.3e} s does not hold "
+                           f"{stop - check:.3e} to {stop:.3e} s")
+    now, before = np.interp([stop, stop - check], times, values)
+    if abs(now - before) > tolerance * max(abs(now), 0.1):
+        raise MeasureError(f"still moves {1e3 * (now - before):+.3f} mV in the "
+                           f"{check * 1e9:.0f} ns before {stop * 1e9:.0f} ns")
+    return float(now)
+
+
+def settled_nring(folder, corner_name, name, seed=None, select=("vss", "vss", "vss")):
+    """nring of one die's bias block after its own power-up, with vsel tied as given."""
+    lines = [f"Vbias_b vdd_bias_b 0 pwl(0 0 {BIAS_RAMP:.4e} {{vdd}})",
+             f"Xbias_b {' '.join(select)} nbias_b pbias_b nring_b vpre_b vdd_bias_b vss bias"]
+    t, wave = _simulate(folder, corner_name, name, lines, ["v(nring_b)"], BIAS_STOP, "", seed,
+                        max_step=BIAS_STEP, method=BIAS_METHOD)
+    try:
+        return settled_level(t, wave["v(nring_b)"], BIAS_STOP)
+    except MeasureError as problem:
+        raise MeasureError(f"{name}: nring {problem}") from problem
+
+
+def ring_seed(seed):
+    """Mismatch seed of the ring deck of the die whose bias deck has seed."""
+    return None if seed is None else int(seed) + RING_SEED_OFFSET
+
+
+def _held_bias(tag, nring):
+    """nring held at its settled level, or a bench diode when there is no level."""
+    if nring is None:
+        return _reference(tag, bench_diode=True)
+    return [f"Vnring_{tag} nring_{tag} 0 {_ramp(f'{nring:.9f}')}"]
 
 
 def _reference(tag, bench_diode=False):
@@ -266,15 +359,15 @@ def _reference(tag, bench_diode=False):
     return lines
 
 
-def _oscillator(tag, band, vctrl, delay, divider_ratio=None):
+def _oscillator(tag, band, vctrl, divider_ratio=None):
     """One oscillator with both buffers, its own supplies and its own vctrl source."""
-    lines = [f"Vdd_{tag} vdd_{tag} 0 {_ramp(delay)}",
-             f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp(delay)}",
+    lines = [f"Vdd_{tag} vdd_{tag} 0 {_ramp()}",
+             f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp()}",
              f"Vset_{tag} vset_{tag} 0 {vctrl}",
              f"Rfilter_{tag} vset_{tag} vctrl_{tag} {{{FILTER_OHMS:g}*res_scale}}",
              f"Cfilter_{tag} vctrl_{tag} vss {{{FILTER_FARADS:g}*cap_scale}}"]
     pins = [f"band_{tag}" if (band >> bit) & 1 else "vss" for bit in range(4)]
-    lines.append(f"Vband_{tag} band_{tag} 0 {_ramp(delay)}")
+    lines.append(f"Vband_{tag} band_{tag} 0 {_ramp()}")
     lines += [f"Xvco_{tag} vctrl_{tag} {' '.join(pins)} nring_{tag} outp_{tag} outn_{tag} "
               f"vdd_{tag} vss vco",
               f"Xclock_{tag} outp_{tag} outn_{tag} clk_out_{tag} vbuf_{tag} vss outbuf",
@@ -285,9 +378,9 @@ def _oscillator(tag, band, vctrl, delay, divider_ratio=None):
     else:
         p = divider_ratio - RATIO
         for bit in range(4):
-            level = _ramp(delay) if (p >> bit) & 1 else "0"
+            level = _ramp() if (p >> bit) & 1 else "0"
             lines.append(f"Vp{bit}_{tag} p{bit}_{tag} 0 {level}")
-        lines += [f"Vdivider_{tag} vdiv_{tag} 0 {_ramp(delay)}",
+        lines += [f"Vdivider_{tag} vdiv_{tag} 0 {_ramp()}",
                   f"Xdivider_{tag} clk_{tag} p0_{tag} p1_{tag} p2_{tag} p3_{tag} divided_{tag} "
                   f"vdiv_{tag} vss divider",
                   f"Xdetector_load_{tag} vss vdiv_{tag} divided_{tag} divided_b_{tag} "
@@ -296,7 +389,7 @@ def _oscillator(tag, band, vctrl, delay, divider_ratio=None):
 
 
 def _simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
-              max_step=MAX_STEP):
+              max_step=MAX_STEP, method="trap"):
     # Decks run side by side, so each gets its own folder for the header and
     # cell files that the preamble rewrites.
     folder = os.path.join(folder, name)
@@ -305,20 +398,19 @@ def _simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed=No
     probes = [vector for vector in vectors if vector.startswith("@")]
     deck = (f"* {name}\n" + spice.preamble(folder, corner_name, seed=seed) + "Vss vss 0 0\n"
             + "\n".join(lines) + "\n" + initial
-            + ".options method=trap\n.control\n"
+            + f".options method={method}\n.control\n"
             + (f"save all {' '.join(probes)}\n" if probes else "")
             + f"tran 0.5p {tstop:.6e} 0 {max_step:g} uic\n"
             + "set wr_singlescale\n"
             + f"wrdata {name}.txt {' '.join(vectors)}\n"
-            + "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
+            + "let tend = time[length(time)-1]\nprint tend\nrusage all\n.endc\n.end\n")
     path = os.path.join(folder, name + ".txt")
     if os.path.exists(path):
         os.remove(path)
-    begun = time.monotonic()
-    figures, _ = spice.run(folder, name, deck, expect=["tend"])
+    figures, text = spice.run(folder, name, deck, expect=["tend"])
     if figures["tend"] < tstop * (1 - 1e-5):
         raise spice.SimulationError(f"{name}: stopped at {figures['tend']:.4e} s")
-    print(f"# deck {name}: {tstop * 1e9:.1f} ns in {time.monotonic() - begun:.0f} s")
+    print(f"# deck {name}: {tstop * 1e9:.1f} ns, " + describe_usage(deck_usage(text)), flush=True)
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 1 + len(vectors):
         raise MeasureError(f"{name}: {data.shape[1]} columns for {len(vectors)} vectors")
@@ -335,7 +427,7 @@ def estimate_ghz(band, corner_name):
 
 
 def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=CYCLES,
-                  top_speedup=1.0):
+                  top_speedup=TOP_SPEEDUP):
     """Start, first measured instant and end of each segment of a walk through
     (band, vctrl) settings. The first segment also covers the ring's own start,
     a segment that moves vctrl waits for the drive to settle, and one that moves
@@ -354,7 +446,7 @@ def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=C
         else:
             settle = far_settle
         guess = estimate_ghz(band, corner_name) * (top_speedup if vctrl == VCTRL[-1] else 1)
-        end = begin + settle + (cycles + 1.2) / (guess * 1e9)
+        end = begin + settle + (window_periods(cycles) + 1.2) / (guess * 1e9)
         times.append((begin, begin + settle, end))
         begin = end
     return times
@@ -372,11 +464,11 @@ def _pwl(levels, times, first_level=None):
     return "pwl(" + " ".join(points) + ")"
 
 
-def _walker(tag, steps, times, vdd, drive_ohms, bench_diode=False):
-    """One die (bias, oscillator, both buffers) taken through the settings in turn."""
-    lines = _reference(tag, bench_diode)
-    lines += [f"Vdd_{tag} vdd_{tag} 0 {_ramp(RING_DELAY)}",
-              f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp(RING_DELAY)}",
+def _walker(tag, steps, times, vdd, drive_ohms, nring=None):
+    """One oscillator with both buffers on a held nring, taken through the settings in turn."""
+    lines = _held_bias(tag, nring)
+    lines += [f"Vdd_{tag} vdd_{tag} 0 {_ramp()}",
+              f"Vbuffer_{tag} vbuf_{tag} 0 {_ramp()}",
               f"Vset_{tag} vset_{tag} 0 {_pwl([vctrl for _, vctrl in steps], times)}",
               f"Rfilter_{tag} vset_{tag} vctrl_{tag} {{{drive_ohms:g}*res_scale}}",
               f"Cfilter_{tag} vctrl_{tag} vss {{{FILTER_FARADS:g}*cap_scale}}"]
@@ -411,22 +503,27 @@ def segment_frequencies(rises, times, cycles=CYCLES):
 
 
 def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHMS,
-              bench_diode=False, power_step=None, fixed_current=False, timing=None):
+              bench_diode=False, power_step=None, fixed_current=False, timing=None,
+              nring=None):
     """Walks of (band, vctrl) settings in one deck, one die each; returns the GHz of
     every setting of every walk, and the supply powers at power_step if it is given.
 
-    With fixed_current, the powers are replaced by the mean Nfixed current of each
+    nring is the die's settled bias level; without it the die's bias is powered up
+    first (seed included), or a bench diode stands in with bench_diode. With
+    fixed_current, the powers are replaced by the mean Nfixed current of each
     walk over its first measuring window. timing holds keyword arguments of
     segment_times, whose cycles the frequencies are then read over."""
+    if nring is None and not bench_diode:
+        nring = settled_nring(folder, corner_name, f"{name}_bias", seed)
     timing = timing or {}
     cycles = timing.get("cycles", CYCLES)
     vdd = spice.corner(corner_name)["vdd"]
-    start = RING_DELAY + SUPPLY_RAMP
+    start = SUPPLY_RAMP
     lines, initial, vectors, plans = [], [], [], []
     for index, steps in enumerate(walks):
         tag = f"w{index}"
         times = segment_times(steps, start, corner_name, **timing)
-        walk_lines, preset = _walker(tag, steps, times, vdd, drive_ohms, bench_diode)
+        walk_lines, preset = _walker(tag, steps, times, vdd, drive_ohms, nring)
         lines += walk_lines
         initial.append(preset)
         vectors.append(f"v(clk_out_{tag})")
@@ -437,7 +534,7 @@ def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHM
             vectors.append(f"@n.xvco_{tag}.nfixed[ids]")
     tstop = max(times[-1][2] for _, _, times in plans)
     t, wave = _simulate(folder, corner_name, name, lines, vectors, tstop,
-                        ".ic " + " ".join(initial) + "\n", seed)
+                        ".ic " + " ".join(initial) + "\n", ring_seed(seed))
     results, powers = [], None
     for tag, steps, times in plans:
         rises = crossings(t, wave[f"v(clk_out_{tag})"], vdd / 2)
@@ -466,24 +563,31 @@ def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
     divider's cycle counts and the ring's start-up time from its supply ramp."""
     vdd = spice.corner(corner_name)["vdd"]
     tag = _tag(0, VCTRL[-1])
-    lines = (_reference(tag, bench_diode)
-             + _oscillator(tag, 0, VCTRL[-1], DIVIDER_RING_DELAY, TOP_RATIO))
+    lines = _reference(tag, bench_diode) + _oscillator(tag, 0, VCTRL[-1], TOP_RATIO)
     initial = f".ic v(vctrl_{tag})={VCTRL[-1]}\n"
     vectors = [f"v(clk_out_{tag})", f"v(outp_{tag})", f"v(outn_{tag})", f"v(clk_{tag})",
                f"v(divided_{tag})"]
-    ring_on = DIVIDER_RING_DELAY + SUPPLY_RAMP
-    tstop = ring_on + STARTUP_LIMIT + (DIVIDER_CYCLES + 1.3) * TOP_RATIO / (guess_ghz * 1e9)
+    ring_on = SUPPLY_RAMP
+    tstop = ring_on + DIVIDER_SETTLE + (DIVIDER_CYCLES + 1.3) * TOP_RATIO / (guess_ghz * 1e9)
     t, wave = _simulate(folder, corner_name, "divider", lines, vectors, tstop, initial,
                         max_step=DIVIDER_MAX_STEP)
     ring = wave[f"v(outp_{tag})"] - wave[f"v(outn_{tag})"]
     start = startup_time(t, wave[f"v(clk_out_{tag})"], ring, vdd) - ring_on
     clk = crossings(t, wave[f"v(clk_{tag})"], vdd / 2)
     out = crossings(t, wave[f"v(divided_{tag})"], vdd / 2)
-    out = out[out > ring_on + min(start, STARTUP_LIMIT)]
+    begin = ring_on + DIVIDER_SETTLE
+    out = out[out > begin]
     counts = []
     if len(out) >= 2:
-        counts = count_cycles(clk[clk > ring_on + min(start, STARTUP_LIMIT)], out)
+        counts = count_cycles(clk[clk > begin], out)
     print(f"# band 0 vctrl {VCTRL[-1]:.3f} ratio {TOP_RATIO}: counts {list(counts)}")
+    try:
+        ghz = steady_frequency(crossings(t, wave[f"v(clk_out_{tag})"], vdd / 2), begin,
+                               TWIN_CYCLES) / 1e9
+        print(f"# band 0 vctrl {VCTRL[-1]:.3f} on its own bias and the whole divider at "
+              f"{DIVIDER_MAX_STEP * 1e12:.0f} ps steps: {ghz:.4f} GHz")
+    except MeasureError as problem:
+        print(f"# band 0 vctrl {VCTRL[-1]:.3f} on its own bias: no frequency ({problem})")
     return np.asarray(counts, dtype=int), start
 
 
@@ -492,20 +596,29 @@ def _cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def tuning_walks():
+    """Every band in code order, one walk for each vctrl, the top of the window first."""
+    return [[(band, vctrl) for band in BANDS] for vctrl in reversed(VCTRL)]
+
+
 def run_tuning(folder, corner_name, bench_diode=False):
     """{(band, vctrl): GHz}, supply powers and the divider's counts and start-up
     time (None without the divider cells).
 
-    Six walks of eight bands, even and odd codes apart, each on its own die in its
-    own deck, two decks at a time. The divider deck follows once the top of the
-    window has given band 0's frequency."""
+    One walk through every band for each vctrl, each in its own deck on the held
+    nring of one bias power-up, two decks at a time. The divider deck, with its own
+    bias from power-up, follows once the top of the window has given band 0's
+    frequency."""
     power_step = (POWER_BAND, VCTRL[1])
-    walks = [[(band, vctrl) for band in BANDS if band % 2 == parity]
-             for vctrl in reversed(VCTRL) for parity in (0, 1)]
+    walks = tuning_walks()
+    nring = None if bench_diode else settled_nring(folder, corner_name, "bias")
+    if nring is not None:
+        print(f"# nring {nring:.5f} V after the bias power-up")
 
     def tuning(index):
         results, power = run_walks(folder, corner_name, [walks[index]], f"tuning{index}",
-                                   bench_diode=bench_diode, power_step=power_step)
+                                   bench_diode=bench_diode, power_step=power_step,
+                                   nring=nring)
         return dict(zip(walks[index], results[0])), power
 
     frequencies, powers, divider = {}, None, None

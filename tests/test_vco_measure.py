@@ -243,11 +243,19 @@ def test_steady_frequency_known_answer():
     assert vco.steady_frequency(rises, 3.1e-9, cycles=4) == pytest.approx(5e9, rel=1e-9)
 
 
-def test_steady_frequency_rejects_a_ring_still_settling():
-    periods = 200e-12 * (1 + 0.002 * np.arange(10))
+@pytest.mark.parametrize("cycles, growth", [(8, 0.002), (8, -0.002), (2, 0.007), (2, -0.007)])
+def test_steady_frequency_rejects_a_ring_still_settling(cycles, growth):
+    periods = 200e-12 * (1 + growth * np.arange(16))
     rises = np.concatenate([[0.0], np.cumsum(periods)])
-    with pytest.raises(vco.MeasureError):
-        vco.steady_frequency(rises, 0.0, cycles=8)
+    with pytest.raises(vco.MeasureError, match="moves"):
+        vco.steady_frequency(rises, 0.0, cycles=cycles)
+
+
+def test_steady_frequency_passes_a_period_alternating_with_the_step_grid():
+    periods = 158e-12 * (1 + 0.0035 * (-1.0) ** np.arange(8))
+    rises = np.concatenate([[0.0], np.cumsum(periods)])
+    assert vco.steady_frequency(rises, 0.0, cycles=2) == pytest.approx(1 / 158e-12, rel=1e-9)
+    assert vco.window_periods(2) == 3 and vco.window_periods(4) == 6
 
 
 def test_steady_frequency_rejects_short_or_odd_windows():
@@ -326,8 +334,8 @@ def test_schedule_walks_the_pair_both_ways():
 
 def test_segment_frequencies_known_answer():
     times = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "tt")
-    first = 180e-12 * np.arange(1, int(times[0][2] / 180e-12))
-    second = times[1][0] + 250e-12 * np.arange(1, int((times[1][2] - times[1][0]) / 250e-12))
+    first = 180e-12 * np.arange(1, 1 + int(times[0][2] / 180e-12))
+    second = times[1][0] + 250e-12 * np.arange(1, 1 + int((times[1][2] - times[1][0]) / 250e-12))
     result = vco.segment_frequencies(np.concatenate([first, second]), times)
     assert result == pytest.approx([1 / 180e-12, 4e9], rel=1e-9)
 
@@ -366,15 +374,10 @@ def test_short_band_moves_wait_less_than_longer_moves():
     assert waits[5] == pytest.approx(vco.VCTRL_SETTLE)
 
 
-@pytest.mark.parametrize("delay", [0.0, 1.5e-9, 4e-9])
-def test_supplies_ramp_up_from_zero(delay):
-    points = vco._ramp(delay)[len("pwl("):-1].split()
-    times = [float(x) for x in points[0::2]]
-    levels = points[1::2]
-    assert times[0] == 0.0 and levels[0] == "0"
-    assert all(b > a for a, b in zip(times[:-1], times[1:]))
-    assert levels[-1] == "{vdd}"
-    assert times[-1] == pytest.approx(delay + vco.SUPPLY_RAMP)
+def test_supplies_ramp_up_from_zero():
+    points = vco._ramp()[len("pwl("):-1].split()
+    assert points == ["0", "0", f"{vco.SUPPLY_RAMP:.4e}", "{vdd}"]
+    assert vco._ramp("0.3").endswith(" 0.3)")
 
 
 def test_spread_known_answer_and_broken_input():
@@ -409,8 +412,8 @@ def test_walk_windows_hold_two_cycles_of_a_slow_die(corner):
         if vctrl == vco_mismatch.HIGH:
             period /= 1.2
         # First edge up to one period late, then two whole periods.
-        assert end - measure >= (vco_mismatch.CYCLES + 1) * period
-        assert end - measure < (vco.CYCLES + 1) * period
+        assert end - measure >= (vco.window_periods(vco_mismatch.CYCLES) + 1) * period
+        assert end - measure < (vco.window_periods(vco_mismatch.CYCLES) + 1.5) * period
 
 
 def walk_rises(times, periods, phase=0.3):
@@ -446,22 +449,130 @@ def test_walk_windows_reject_a_slow_or_dead_segment():
         vco.segment_frequencies(rises[rises < times[-1][0]], times, vco_mismatch.CYCLES)
 
 
-def test_die_powers_up_with_the_ring_after_the_bias():
+def supplies(lines):
+    return {line.split()[0]: line.split(None, 3)[3] for line in lines
+            if line.startswith("V") and "{vdd}" in line}
+
+
+def test_die_powers_up_with_every_supply_at_once():
     steps = vco_mismatch.schedule(1)
-    times = vco_mismatch.walk_times(steps, vco.RING_DELAY + vco.SUPPLY_RAMP, "tt")
-    lines, preset = vco._walker("w0", steps, times, VDD, vco_mismatch.DRIVE_OHMS)
-    sources = {line.split()[0]: line.split(None, 3)[3] for line in lines if line.startswith("V")}
-    assert sources["Vbias_w0"].startswith("pwl(0 0 ")
-    for name in ("Vdd_w0", "Vbuffer_w0"):
-        points = sources[name][len("pwl("):-1].split()
-        assert points[:4] == ["0", "0", f"{vco.RING_DELAY:.4e}", "0"]
-    assert times[0][0] == pytest.approx(vco.RING_DELAY + vco.SUPPLY_RAMP)
+    times = vco_mismatch.walk_times(steps, vco.SUPPLY_RAMP, "tt")
+    lines, preset = vco._walker("w0", steps, times, VDD, vco_mismatch.DRIVE_OHMS, 0.345678912)
+    ramps = supplies(lines)
+    assert {"Vdd_w0", "Vbuffer_w0"} <= set(ramps)
+    assert set(ramps.values()) == {vco._ramp()}
+    held = [line for line in lines if line.startswith("Vnring_w0 ")]
+    assert held == [f"Vnring_w0 nring_w0 0 {vco._ramp('0.345678912')}"]
+    assert not any(line.startswith("Xbias") for line in lines)
+    assert times[0][0] == pytest.approx(vco.SUPPLY_RAMP)
     assert preset == f"v(vctrl_w0)={steps[0][1]}"
+
+
+def test_ring_deck_draws_apart_from_its_bias_deck():
+    seeds = [vco.ring_seed(seed) for seed in range(1, 21)]
+    assert vco.ring_seed(None) is None
+    assert len(set(seeds)) == 20 and not set(seeds) & set(range(1, 21))
+
+
+def test_settled_level_known_answer():
+    times = np.linspace(0, 400e-9, 401)
+    values = 0.346 + 0.025 * np.exp(-times / 20e-9)
+    assert vco.settled_level(times, values, 400e-9) == pytest.approx(0.346, abs=1e-9)
+
+
+@pytest.mark.parametrize("rate", [1e3, -1e3])
+def test_settled_level_refuses_a_level_still_moving_either_way(rate):
+    times = np.linspace(0, 400e-9, 401)
+    values = 0.346 + rate * times
+    with pytest.raises(vco.MeasureError, match="still moves"):
+        vco.settled_level(times, values, 400e-9)
+
+
+def test_settled_level_refuses_short_or_garbled_traces():
+    times = np.linspace(0, 300e-9, 301)
+    with pytest.raises(vco.MeasureError):
+        vco.settled_level(times, np.full_like(times, 0.3), 400e-9)
+    with pytest.raises(vco.MeasureError):
+        vco.settled_level(times, np.full_like(times, 0.3), 100e-9)
+    values = np.full_like(times, 0.3)
+    values[5] = np.nan
+    with pytest.raises(vco.MeasureError):
+        vco.settled_level(times, values, 300e-9)
+
+
+def test_divider_die_powers_up_with_every_supply_at_once():
+    lines = vco._reference("d") + vco._oscillator("d", 0, 0.45, vco.TOP_RATIO)
+    ramps = supplies(lines)
+    assert {"Vbias_d", "Vdd_d", "Vbuffer_d", "Vdivider_d", "Vband_d", "Vp2_d"} <= set(ramps)
+    assert set(ramps.values()) == {vco._ramp()}
+
+
+def test_tuning_walks_cover_every_band_at_each_vctrl():
+    walks = vco.tuning_walks()
+    assert len(walks) == len(vco.VCTRL)
+    for walk in walks:
+        assert [band for band, _ in walk] == list(vco.BANDS)
+        assert len({vctrl for _, vctrl in walk}) == 1
+    assert sorted(walk[0][1] for walk in walks) == sorted(vco.VCTRL)
+
+
+USAGE = """Total iterations = 4251
+Transient timepoints = 2125
+Accepted timepoints = 2125
+Rejected timepoints = 31
+Total analysis time (seconds) = 12.5
+Transient analysis time = 12.4
+"""
+
+
+def test_deck_usage_known_answer():
+    usage = vco.deck_usage("Note: no compatibility mode selected\n" + USAGE)
+    assert usage == {"seconds": 12.5, "accepted": 2125, "rejected": 31}
+    assert "2125 steps accepted, 31 rejected" in vco.describe_usage(usage)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda text: text.replace("Accepted timepoints = 2125\n", ""),
+    lambda text: text.replace("Rejected timepoints = 31", "Rejected timepoints = many"),
+    lambda text: text.replace("= 12.5", "= nan"),
+    lambda text: text.replace("= 2125\nRejected", "= 0\nRejected"),
+    lambda text: "",
+])
+def test_deck_usage_refuses_missing_or_garbled_logs(spoil):
+    with pytest.raises(vco.MeasureError):
+        vco.deck_usage(spoil(USAGE))
 
 
 def test_mismatch_timing_is_the_vco_timing_with_its_own_knobs():
     steps = vco_mismatch.schedule(1)
     assert vco_mismatch.walk_times(steps, 0.0, "ss") == vco.segment_times(
-        steps, 0.0, "ss", far_settle=vco_mismatch.FAR_SETTLE, cycles=vco_mismatch.CYCLES,
-        top_speedup=vco_mismatch.TOP_SPEEDUP)
+        steps, 0.0, "ss", far_settle=vco_mismatch.FAR_SETTLE)
     assert vco.segment_times(steps, 0.0, "ss") != vco_mismatch.walk_times(steps, 0.0, "ss")
+
+
+def test_bias_power_up_runs_under_gear_and_reads_the_settled_nring(monkeypatch):
+    calls = []
+
+    def fake(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
+             max_step=None, method=None):
+        calls.append((name, lines, tstop, seed, max_step, method))
+        times = np.linspace(0, tstop, 401)
+        return times, {vectors[0]: 0.35 + 0.02 * np.exp(-times / 10e-9)}
+
+    monkeypatch.setattr(vco, "_simulate", fake)
+    assert vco.settled_nring("folder", "ff", "seed08_bias", 8) == pytest.approx(0.35, abs=1e-9)
+    name, lines, tstop, seed, max_step, method = calls[0]
+    assert (name, tstop, seed, max_step) == ("seed08_bias", vco.BIAS_STOP, 8, vco.BIAS_STEP)
+    assert method.startswith("gear")
+    assert lines[0].startswith("Vbias_b vdd_bias_b 0 pwl(0 0 ")
+
+
+def test_bias_power_up_refuses_a_bias_still_moving(monkeypatch):
+    def fake(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
+             max_step=None, method=None):
+        times = np.linspace(0, tstop, 401)
+        return times, {vectors[0]: 0.35 + 1e4 * times}
+
+    monkeypatch.setattr(vco, "_simulate", fake)
+    with pytest.raises(vco.MeasureError, match="seed03_bias: nring still moves"):
+        vco.settled_nring("folder", "tt", "seed03_bias", 3)
