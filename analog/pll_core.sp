@@ -5,7 +5,7 @@
 
 Xpfd ref div up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre cpout vdd vss chargepump
-Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 vss loopfilter
+Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 vdd vss loopfilter
 Xvco vctrl band0 band1 band2 band3 nring outp outn vdd vss vco
 
 * two equal buffers on the ring, one for clk_out (20 fF outside) and one for the divider

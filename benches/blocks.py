@@ -267,7 +267,7 @@ def filter_deck(preamble, folder):
         select = " ".join("high" if bit else "0" for bit in _bits(code, 4))
         lines += [f"Iin{code} 0 in{code} dc 0 ac 1",
                   f"Rfeed{code} in{code} filter_bias 1g",
-                  f"Xfilter{code} in{code} out{code} {select} 0 loopfilter"]
+                  f"Xfilter{code} in{code} out{code} {select} high 0 loopfilter"]
         vectors += [f"v(in{code})", f"v(out{code})"]
     low, high = FILTER_BAND
     lines.append(_control(f"ac dec 20 {low:g} {high:g}\n"

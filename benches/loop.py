@@ -87,7 +87,7 @@ SEEN_LATENCY = 2e-12
 TABLE_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)
 CYCLE_SETTLED = 1e-9
 
-FILTER_PORTS = ["in", "out", "ctrim0", "ctrim1", "ctrim2", "ctrim3", "vss"]
+FILTER_PORTS = ["in", "out", "ctrim0", "ctrim1", "ctrim2", "ctrim3", "vdd", "vss"]
 STANDIN_NAMES = {"pfd": "pfd", "pump": "chargepump", "filter": "loopfilter", "bias": "bias"}
 
 STANDINS = os.path.join(spice.ROOT, "benches/behavioural/standins.sp")
@@ -273,7 +273,7 @@ def settling_deck(folder, corner_name, table, codes, cycles, standins=()):
     trim = f" trim={codes['ctrim']}" if "loopfilter" in standins else ""
     deck.append(f"""Xpfd ref div up upb dn dnb vdd 0 {cells['pfd']}
 Xpump up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre cpout vdd 0 {cells['chargepump']}
-Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 0 {cells['loopfilter']}{trim}
+Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 vdd 0 {cells['loopfilter']}{trim}
 Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 {cells['bias']}
 Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
 + f0={f0:.9e} v0={lock_volts:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e} lead={lead:.6f}
@@ -474,7 +474,7 @@ def loop_top(path=os.path.join(spice.ROOT, "analog/pll_core.sp")):
 def filter_capacitors(folder, corner_name):
     """Capacitors of the loop filter as (node, node, farads), nodes as seen from the top."""
     params = dict(spice.corner(corner_name)["params"])
-    ports = {"in": "xpll.cpout", "out": "xpll.vctrl", "vss": "0",
+    ports = {"in": "xpll.cpout", "out": "xpll.vctrl", "vdd": "vdd", "vss": "0",
              "ctrim0": "ctrim0", "ctrim1": "ctrim1", "ctrim2": "ctrim2", "ctrim3": "ctrim3"}
     path = os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.local.spice")
     with open(path) as netlist:

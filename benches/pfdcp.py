@@ -440,7 +440,7 @@ def die_deck(folder, spec, samples, seed, plan):
             f"Vsense{k} out{k} in{k} 0",
             f"Fcount{k} 0 count{k} Vsense{k} 1",
             f"Ccount{k} count{k} 0 {COUNTER_FARADS:.4g}",
-            f"Xfilter{k} in{k} vctrl{k} ctrim0 ctrim1 ctrim2 ctrim3 0 loopfilter"]
+            f"Xfilter{k} in{k} vctrl{k} ctrim0 ctrim1 ctrim2 ctrim3 vdd 0 loopfilter"]
         ics.append(f"v(xfilter{k}.c1top)={{{hold:.4f}*vdd}}")
     # C1 (16 pF) would take microseconds to follow vpre through the preset gate,
     # so it starts at the preset level and the ramp only trims it.

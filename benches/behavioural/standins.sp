@@ -26,8 +26,8 @@ Spreset out vpre preset vss preset_switch
 .model preset_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12
 .ends chargepump_standin
 
-* Nominal filter with the trim taken as a parameter; the ctrim ports are not read.
-.subckt loopfilter_standin in out ctrim0 ctrim1 ctrim2 ctrim3 vss trim=8
+* Nominal filter with the trim taken as a parameter; the ctrim and vdd ports are not read.
+.subckt loopfilter_standin in out ctrim0 ctrim1 ctrim2 ctrim3 vdd vss trim=8
 .param scale={0.6 + 1.1*trim/15}
 R1 in c1_top {10k*res_scale}
 C1 c1_top vss {16p*scale*cap_scale}
