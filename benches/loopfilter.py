@@ -19,10 +19,6 @@ LOAD = "1f"
 FIT_BAND = (3e5, 1e9)
 FIT_LIMIT_PCT = 1.0
 
-# ASAP7 under OSDI: a 10 GOhm shunt keeps the operating point of the floating
-# bottom plates solvable. The DC feed of the filter nodes is 1 GOhm, which
-# moves the response by less than 0.01% in the fit band (from 300 kHz).
-SHUNT = ".option rshunt=1e10"
 
 
 class FitError(RuntimeError):
@@ -35,12 +31,13 @@ def select(code):
 
 def response_deck(header, spec, folder):
     """Pump current into in, oscillator input at out."""
-    lines = [f"* loop filter response at {spec['name']}", header, SHUNT,
+    lines = [f"* loop filter response at {spec['name']}", header,
              "vhigh high 0 {vdd}", f"vctrl bias 0 {VCTRL}"]
     for code in CODES:
         lines += [f"ipump{code} 0 in{code} dc 0 ac 1",
-                  f"rfeed{code} in{code} bias 1g",
-                  f"xfilter{code} in{code} out{code} {select(code)} 0 loopfilter",
+                  # 100 MOhm moves the response by about 0.1% at 300 kHz
+                  f"rfeed{code} in{code} bias 100meg",
+                  f"xfilter{code} in{code} out{code} {select(code)} high 0 loopfilter",
                   f"cload{code} out{code} 0 {LOAD}"]
     vectors = " ".join(f"v(out{code})" for code in CODES)
     lines += [".control", "ac dec 40 10k 3g",
@@ -52,14 +49,14 @@ def response_deck(header, spec, folder):
 def element_deck(header, spec):
     """in and out driven together, so R3 carries nothing and each bank is seen alone.
 
-    C1 and R1 are read at 1 MHz, where the off banks (whose switches leak below
-    a few kHz) no longer count. C3 is read at 100 MHz and C2 at 300 MHz,
+    C1 and R1 are read at 1 MHz, where the filter's own leak no longer counts.
+    C3 is read at 100 MHz and C2 at 300 MHz,
     where R1 has cut C1 off and the switch resistance is still negligible."""
-    lines = [f"* loop filter elements at {spec['name']}", header, SHUNT,
+    lines = [f"* loop filter elements at {spec['name']}", header,
              "vhigh high 0 {vdd}", f"vdrive drive 0 dc {VCTRL} ac 1"]
     for code in CODES:
         lines += [f"vin{code} drive in{code} 0", f"vout{code} drive out{code} 0",
-                  f"xfilter{code} in{code} out{code} {select(code)} 0 loopfilter"]
+                  f"xfilter{code} in{code} out{code} {select(code)} high 0 loopfilter"]
     lines += [".control"]
     for hertz, reads in ((1e6, ("in",)), (1e8, ("out",)), (3e8, ("in",))):
         lines.append(f"ac lin 1 {hertz:g} {hertz:g}")
@@ -116,9 +113,11 @@ def fit(hertz, response):
     """Zero, the two filter poles and the fit error of the measured response.
 
     The model has two zeros over four poles: the filter's zero and two poles,
-    a pole in the Hz range from the slow leak through the off switches, and a
-    zero and pole above 4 GHz from the switch on-resistance. Pairs closer
-    than 2% cancel and are dropped before the filter's own are picked."""
+    a pole in the Hz range from the leak of the off switches and the DC feed, and a
+    zero and pole above 3 GHz from the switch on-resistance. Pairs closer
+    than 2% cancel and are dropped before the filter's own are picked, and roots
+    more than ten times past the fit band, where the fit places its spare pole
+    at either sign, are left out."""
     keep = (hertz >= FIT_BAND[0]) & (hertz <= FIT_BAND[1])
     if keep.sum() < 20:
         raise FitError("too few points in the fit band")
@@ -154,8 +153,9 @@ def fit(hertz, response):
             poles.remove(twins[0])
     if any(abs(value.imag) > 1e-6 * abs(value.real) for value in zeros + poles):
         raise FitError(f"complex roots: zeros {zeros}, poles {poles}")
-    zeros = sorted(value.real for value in zeros if value.real > 0.1 * FIT_BAND[0])
-    poles = sorted(value.real for value in poles if abs(value.real) > 0.1 * FIT_BAND[0])
+    low, high = 0.1 * FIT_BAND[0], 10 * FIT_BAND[1]
+    zeros = sorted(value.real for value in zeros if low < value.real < high)
+    poles = sorted(value.real for value in poles if low < abs(value.real) < high)
     if not zeros or len(poles) < 2 or min(poles) < 0:
         raise FitError(f"no filter zero and poles in {zeros}, {poles}")
     return zeros[0], poles[0], poles[1], error

@@ -49,6 +49,14 @@ def test_fit_finds_zero_and_poles(values):
     assert fitted[3] < 0.01
 
 
+@pytest.mark.parametrize("spare", [-290e9, 290e9], ids=["negative", "positive"])
+def test_fit_leaves_out_a_spare_pole_far_past_the_band(spare):
+    response, zero, poles = transimpedance(**TRIMMED)
+    s = 2j * np.pi * HERTZ
+    response = response * (1 + s / (2 * np.pi * 3.1e9)) / (1 + s / (2 * np.pi * spare))
+    assert loopfilter.fit(HERTZ, response)[:3] == pytest.approx([zero] + poles, rel=1e-4)
+
+
 def test_fit_rejects_swapped_sign():
     response, _, _ = transimpedance(**TRIMMED)
     with pytest.raises(loopfilter.FitError):
