@@ -101,6 +101,7 @@ Nfoot3_3 foot3_3 ctrim3 vss vss nmos_rvt nfin=104 l=20n delvtrand={mismatch*agau
 Nlift3_3 foot3_3 ctrim3 vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ static, minimum size
 Ntie_low3_3 b3_3 foot3_3 out vss nmos_sram nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ minimum size
 Ntie_high3_3 b3_3 ctrim3 out vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ minimum size
+
 * Wire loads
 Cw_c1top c1top vss {cwire}
 Cw_out out vss {cwire}
