@@ -26,8 +26,8 @@ Spreset out vpre preset vss preset_switch
 .model preset_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12
 .ends chargepump_standin
 
-* Nominal filter with the trim taken as a parameter; the ctrim ports are not read.
-.subckt loopfilter_standin in out ctrim0 ctrim1 ctrim2 ctrim3 vss trim=6
+* Nominal filter with the trim taken as a parameter; the ctrim and vdd ports are not read.
+.subckt loopfilter_standin in out ctrim0 ctrim1 ctrim2 ctrim3 vdd vss trim=6
 .param scale={0.38 + 0.06*trim}
 R1 in c1_top {10k*res_scale}
 C1 c1_top vss {16p*scale*cap_scale}
