@@ -30,6 +30,17 @@ TEST_CURRENT = 1e-6
 # solvable and moves no current by more than 70 pA.
 SHUNT = ".option rshunt=1e10"
 
+# Mismatch deck
+# Twenty blocks on one 100 ns ramp stopped at 147 ns at tt with "timestep too
+# small" at 5 ns steps, and one block alone stops at 31.9 ns at ff; 1 ns steps
+# carry both.
+SAMPLES = 20
+MISMATCH_RAMP = 100e-9
+MISMATCH_MAX_STEP = "1n"
+MISMATCH_EARLIER = 1.5e-6
+MISMATCH_STOP = 2e-6
+LOAD_VOLTS = 0.35
+
 
 def step_spread_mv(levels):
     """Smallest and largest step between successive preset levels, in mV.
@@ -41,6 +52,50 @@ def step_spread_mv(levels):
     if min(steps) <= 0:
         raise ValueError("preset levels do not rise with the code")
     return min(steps), max(steps)
+
+
+def sigma_pct(values):
+    """Sample standard deviation over the mean, in %, of two or more positive values."""
+    values = [float(value) for value in values]
+    if len(values) < 2 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError("need two or more finite positive values")
+    mean = sum(values) / len(values)
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return 100 * math.sqrt(variance) / mean
+
+
+def mismatch_deck(header, spec, samples):
+    """Bias blocks with mismatch on one supply ramp, each nring loaded by a copy of
+    the ring's fixed-current source with its own offset."""
+    lines = [f"* bias generator with mismatch at {spec['name']}", header, SHUNT,
+             f"vsupply vdd_bias 0 pwl(0 0 {MISMATCH_RAMP} {{vdd}})",
+             f"vdrain drain 0 {LOAD_VOLTS}"]
+    for k in range(samples):
+        lines += [f"xbias{k} 0 0 0 nbias{k} pbias{k} nring{k} vpre{k} vdd_bias 0 bias",
+                  f"vsense{k} drain drain{k} 0",
+                  f"Nfixed{k} drain{k} nring{k} 0 0 nmos_rvt nfin=768 l=320n "
+                  "delvtrand={mismatch*agauss(0,sigma_vt/sqrt(768),1)}"]
+    lines += [".option method=trap", ".control",
+              "save " + " ".join(f"i(vsense{k})" for k in range(samples))
+              + " " + " ".join(f"@n.xbias{k}.nnnbias_1[ids]" for k in range(samples)),
+              f"tran 2n {MISMATCH_STOP} 0 {MISMATCH_MAX_STEP} uic"]
+    for k in range(samples):
+        lines += [f"meas tran ring{k}_a find i(vsense{k}) at={MISMATCH_STOP}",
+                  f"meas tran ring_early{k}_a find i(vsense{k}) at={MISMATCH_EARLIER}",
+                  f"meas tran pump{k}_a find @n.xbias{k}.nnnbias_1[ids] at={MISMATCH_STOP}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_run(folder, spec, samples):
+    """Fixed ring current and pump reference current of each sample, in uA."""
+    header = spice.preamble(folder, spec["name"], seed=1)
+    names = [f"{kind}{k}_a" for k in range(samples) for kind in ("ring", "ring_early", "pump")]
+    figures, _ = spice.run(folder, "mismatch", mismatch_deck(header, spec, samples), expect=names)
+    ring = [figures[f"ring{k}_a"] * 1e6 for k in range(samples)]
+    early = [figures[f"ring_early{k}_a"] * 1e6 for k in range(samples)]
+    pump = [figures[f"pump{k}_a"] * 1e6 for k in range(samples)]
+    return ring, early, pump
 
 
 def loads(code):
@@ -102,10 +157,18 @@ def deck(header, spec):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--only", choices=["mismatch"], default=None)
     args = parser.parse_args(argv)
 
     spec = spice.corner(args.corner)
     folder = spice.workdir("bias", args.corner)
+    if args.only == "mismatch":
+        ring, _, pump = mismatch_run(folder, spec, SAMPLES)
+        print(f"ring_ua = {sum(ring) / len(ring):.4g}")
+        print(f"ring_sigma_pct = {sigma_pct(ring):.3g}")
+        print(f"pump_sigma_pct = {sigma_pct(pump):.3g}")
+        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+        return 0
     header = spice.preamble(folder, args.corner)
     figures, _ = spice.run(folder, "bias", deck(header, spec), expect=FIGURES + EXTRA)
 
@@ -114,11 +177,20 @@ def main(argv=None):
     smallest, largest = step_spread_mv([figures[f"vpre{code}_v"] for code in CODES])
     print(f"vpre_step_min_mv = {smallest:.4g}")
     print(f"vpre_step_max_mv = {largest:.4g}")
+
+    ring, early, pump = mismatch_run(folder, spec, SAMPLES)
+    print("# fixed ring current in uA, each die: " + " ".join(f"{value:.2f}" for value in ring))
+    print("# pump reference in uA, each die: " + " ".join(f"{value:.3f}" for value in pump))
+    print(f"ring_ua = {sum(ring) / len(ring):.4g}")
+    print(f"ring_sigma_pct = {sigma_pct(ring):.3g}")
+    print(f"pump_sigma_pct = {sigma_pct(pump):.3g}")
+    drift = max(abs(a - b) / a * 1e6 for a, b in zip(ring, early))
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
-    # Values still moving 1 us before the sample mean the run has not settled
-    if figures["settle_ppm"] > 1000:
-        print(f"bias: nring still moving ({figures['settle_ppm']:.0f} ppm)", file=sys.stderr)
+    # Values still moving before the sample mean the run has not settled
+    if figures["settle_ppm"] > 1000 or drift > 1000:
+        print(f"bias: nring still moving ({max(figures['settle_ppm'], drift):.0f} ppm)",
+              file=sys.stderr)
         return 1
     return 0
 

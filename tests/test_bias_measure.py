@@ -37,3 +37,21 @@ def test_one_short_step_is_found_anywhere(where):
 def test_levels_that_do_not_rise_fail(levels):
     with pytest.raises(ValueError):
         bias.step_spread_mv(levels)
+
+
+def test_sigma_known_answer():
+    # standard deviation 14.142 over a mean of 100
+    assert bias.sigma_pct([90.0, 110.0]) == pytest.approx(14.1421, rel=1e-4)
+
+
+def test_sigma_follows_the_spread_not_the_scale():
+    wide = bias.sigma_pct([98.0, 100.0, 102.0])
+    assert bias.sigma_pct([99.0, 100.0, 101.0]) == pytest.approx(wide / 2)
+    assert bias.sigma_pct([196.0, 200.0, 204.0]) == pytest.approx(wide)
+
+
+@pytest.mark.parametrize("values", [[], [100.0], [100.0, float("nan")], [100.0, -100.0],
+                                    [100.0, float("inf")], [0.0, 0.0]])
+def test_sigma_of_bad_samples_fails(values):
+    with pytest.raises(ValueError):
+        bias.sigma_pct(values)
