@@ -2,6 +2,7 @@
 """Detector and pump bench: pump currents against out, dummy buffer, force, static phase with mismatch."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -29,31 +30,36 @@ SEQUENCER = os.path.join(spice.ROOT, "rtl/sequencer.sv")
 CODES = {"tt": (11, 13), "ss": (17, 27), "ff": (7, 8)}
 
 # Times in the runs
-# The bias block's supply ramps alone over 30 ns (20 ns or less stops trap with
-# "timestep too small" in its core), and the steps stay near 1.3 ns until 300 ns.
-# Every other supply comes up in 100 ps at 250 ns, once the bias has started:
-# detectors, pumps and kit inverters ramping at a low supply stopped 20-sample
-# decks with "timestep too small" at every step size we tried. The pump's pctl
-# then slews for up to 550 ns (sample 15 at ss) and creeps by under 0.3 mV after
-# 1.2 us, where the first clock edge comes. The sweep of the pump currents starts
-# at 2.2 us because the up current below 0.2 V recovers slowly from 0 V.
+# Every supply, the bias block's included, ramps from 0 V over RAMP, as on the
+# chip. The pump's pctl then slews for up to 550 ns (sample 15 at ss) and creeps
+# by under 0.3 mV after 1.2 us, where the first clock edge comes. The sweep of
+# the pump currents starts at 2.2 us because the up current below 0.2 V recovers
+# slowly from 0 V.
 RAMP = 30e-9
-LOAD_START = 250e-9
-LOAD_RAMP = 100e-12
 SETTLE = 1.2e-6
 SWEEP_START = 2.2e-6
-START_PERIOD = 10e-9
-START_END = 300e-9
 SWEEP = 3e-6
 CODE_SETTLE_CYCLES = 2
 FORCE_TIME = 5e-9
 FORCE_WINDOW = (2.5e-9, 4.5e-9)
 
-# Solver
-# Plain trap (xmu 0.5) stops the bias start-up of a few mismatch samples with
-# "timestep too small"; a little backward Euler damps the ringing behind it.
-INTEGRATION = "method=trap xmu=0.45"
+# Solver attempts
+# Each deck runs under the first attempt that does not stop with "timestep too
+# small": integration, the step pilot's period through the power-up, the time at
+# which it starts to widen, and the widest period before the first clock edge.
+# Plain trap (xmu 0.5) stops the bias start-up of a few mismatch samples, and a
+# little backward Euler damps the ringing behind it. With every supply on one
+# ramp, trap at 10 ns stopped every die at tt in the ramp, and trap at 1.5 ns
+# stopped 4 of 20 there (12.9 to 14.3 ns). At ff only gear at 0.3 ns carries a die
+# through the ramp. Gear stopped 60 to 80 ns after the step grew to 5 ns, and
+# with the step held near 1.3 ns it still stopped 2 of 13 dies 75 to 80 ns after
+# the fine steps ended.
+TRAP = "method=trap xmu=0.45"
+GEAR = "method=gear maxord=2"
+ATTEMPTS = [(TRAP, 1.5e-9, 150e-9, None), (GEAR, 0.3e-9, 150e-9, 10e-9),
+            (GEAR, 0.3e-9, 400e-9, 10e-9)]
 MAX_STEP = "5n"
+WORKERS = 2
 
 # Step pilot
 PILOT_BEFORE = 120e-12
@@ -288,20 +294,17 @@ def _bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def _powered(level="{vdd}", bias=False):
-    """PWL points that bring a supply or a control level up from 0 V: over RAMP from
-    t = 0 for the bias block, over LOAD_RAMP from LOAD_START for everything else."""
-    if bias:
-        return ["0 0", f"{RAMP:.6e} {level}"]
-    return ["0 0", f"{LOAD_START:.6e} 0", f"{LOAD_START + LOAD_RAMP:.6e} {level}"]
+def _powered(level="{vdd}"):
+    """PWL points that bring a supply or a control level up from 0 V over RAMP."""
+    return ["0 0", f"{RAMP:.6e} {level}"]
 
 
-def _ramp(bias=False):
-    return f"pwl({' '.join(_powered(bias=bias))})"
+def _ramp():
+    return f"pwl({' '.join(_powered())})"
 
 
-def _level(high, bias=False):
-    return _ramp(bias) if high else "0"
+def _level(high):
+    return _ramp() if high else "0"
 
 
 def _code_steps(bit, phases):
@@ -321,15 +324,15 @@ def iv_cases(low, high, burst):
     return cases
 
 
-def iv_deck(folder, spec, cases):
+def iv_deck(folder, spec, cases, attempt=ATTEMPTS[0]):
     """One bias block and a pump for each case, out swept from 0 V to the supply."""
     vdd = spec["vdd"]
     lines = [f"* pfdcp pump currents against out, {spec['name']}",
              spice.preamble(folder, spec["name"]),
-             f"Vdd_bias vdd_bias 0 {_ramp(bias=True)}", f"Vdd vdd 0 {_ramp()}",
-             f"Vhigh high 0 {_ramp()}", _pilot([LOAD_START, LOAD_START + LOAD_RAMP]),
+             f"Vdd_bias vdd_bias 0 {_ramp()}", f"Vdd vdd 0 {_ramp()}",
+             f"Vhigh high 0 {_ramp()}", _pilot([], attempt[:3]),
              "Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd_bias 0 bias"]
-    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1, bias=True)}"
+    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}"
               for bit in range(3)]
     lines.append(f"Vout out 0 pwl(0 0 {SWEEP_START:.6e} 0 {SWEEP_START + SWEEP:.6e} {vdd})")
     for index, (held, code) in enumerate(cases):
@@ -341,7 +344,7 @@ def iv_deck(folder, spec, cases):
         lines.append(f"Xpump{index} {' '.join(pins)} nbias pbias vpre out{index} vdd 0 chargepump")
     vectors = ["v(out)"] + [f"i(Vsense{index})" for index in range(len(cases))]
     vectors += [f"v(xpump{index}.dummy)" for index in range(len(cases))]
-    lines += [f".option {INTEGRATION} klu", ".control", "set wr_singlescale",
+    lines += [f".option {attempt[0]} klu", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(vectors) + " vdd#branch vdd_bias#branch",
               f"tran 1n {SWEEP_START + SWEEP:.6e} 0 {MAX_STEP} uic",
@@ -355,8 +358,10 @@ def iv_deck(folder, spec, cases):
 
 def pump_currents(folder, spec, cases):
     """Currents into out (uA, down as positive sink) and |dummy - out| (mV) per case."""
-    figures, _ = spice.run(folder, "iv", iv_deck(folder, spec, cases),
-                           expect=["quiescent_ua", "pfdcp_iv_done"])
+    figures, index, stops = run_either(
+        folder, "iv", lambda attempt: iv_deck(folder, spec, cases, attempt),
+        ["quiescent_ua", "pfdcp_iv_done"])
+    print(f"# iv deck: {attempt_text(index, stops)}")
     columns = ["time", "v(out)"] + [f"i(vsense{index})" for index in range(len(cases))] \
         + [f"v(xpump{index}.dummy)" for index in range(len(cases))]
     wave = drop_repeats(read_table(os.path.join(folder, "iv.txt"), columns))
@@ -404,24 +409,23 @@ def die_schedule(low, high, burst):
             "stop": force_on + FORCE_TIME}
 
 
-def die_deck(folder, spec, samples, seed, plan):
+def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
     """Detector, pump, bias and filter for each sample, run through the plan of die_schedule."""
     release, force_on = plan["release"], plan["force_on"]
-    # Every clock edge and the jump of the supplies need the pilot's small steps to
-    # get through. The code changes and force come well before anything is read,
-    # so they go without.
-    guarded = plan["ref"] + plan["div"] + [LOAD_START, LOAD_START + LOAD_RAMP]
+    # Every clock edge needs the pilot's small steps to get through. The code
+    # changes and force come well before anything is read, so they go without.
+    guarded = plan["ref"] + plan["div"]
     lines = [f"* pfdcp detector and pump with mismatch, {spec['name']}",
              spice.preamble(folder, spec["name"], seed=seed),
-             f"Vdd_bias vdd_bias 0 {_ramp(bias=True)}", f"Vdd vdd 0 {_ramp()}",
+             f"Vdd_bias vdd_bias 0 {_ramp()}", f"Vdd vdd 0 {_ramp()}",
              f"Vdd_kit vdd_kit 0 {_ramp()}", f"Vhigh high 0 {_ramp()}",
              _clock_source("ref_source", plan["ref"]), _clock_source("div_source", plan["div"]),
-             _pilot(guarded),
+             _pilot(guarded, attempt[:3], attempt[3]),
              f"Vpreset preset 0 pwl({' '.join(_powered())} {release:.6e} {{vdd}} "
              f"{release + EDGE:.6e} 0)",
              f"Vforce force 0 pwl(0 0 {force_on:.6e} 0 {force_on + EDGE:.6e} {{vdd}})"]
     lines += [f"Vicp{bit} icp{bit} 0 {_code_steps(bit, plan['phases'])}" for bit in range(5)]
-    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1, bias=True)}"
+    lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}"
               for bit in range(3)]
     lines += [f"Vctrim{bit} ctrim{bit} 0 {_level(CTRIM_CODE >> bit & 1)}" for bit in range(4)]
     # Each pump's charge is counted on an ideal capacitor in the deck. Summing
@@ -446,7 +450,7 @@ def die_deck(folder, spec, samples, seed, plan):
     # so it starts at the preset level and the ramp only trims it.
     lines.append(".ic " + " ".join(ics))
     vectors = [f"v(count{k})" for k in range(samples)]
-    lines += [f".option {INTEGRATION} klu", ".control", "set wr_singlescale",
+    lines += [f".option {attempt[0]} klu", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(vectors),
               f"tran 1n {plan['stop']:.6e} 0 {MAX_STEP} uic",
@@ -480,15 +484,19 @@ def _outside(edges):
     return f"max({terms[0]},0)"
 
 
-def _pilot(edges):
+def _pilot(edges, attempt, settle_period=None):
     # ngspice takes one maximum step for the whole run. The pilot is a sine whose
     # period is 15 ps within 120 ps of a guarded edge and grows by 2 ps for every
     # ps outside, so its truncation error holds the step near 2 ps there. A 30 ps
     # period ends in "timestep too small" at an edge, and a 20 ps period or an
-    # 80 ps window moves the down current by up to 1%. Until START_END the period
-    # stays under START_PERIOD for the bias start-up.
+    # 80 ps window moves the down current by up to 1%. Through the power-up the
+    # period stays under the attempt's start period, and after its end it widens,
+    # to settle_period at most where one is given.
     distance = _outside(edges) if edges else "1"
-    ceiling = f"{START_PERIOD / PILOT_TAPER:.4g} + 1e3*max(time - {START_END:.6e}, 0)"
+    _, start_period, start_end = attempt
+    ceiling = f"{start_period / PILOT_TAPER:.4g} + 1e3*max(time - {start_end:.6e}, 0)"
+    if settle_period:
+        ceiling = f"min({ceiling}, {settle_period / PILOT_TAPER:.4g})"
     return (f"Bpilot_distance pilot_distance 0 V={{min({distance}, {ceiling})}}\n"
             f"Bpilot_phase 0 pilot_phase "
             f"I={{1p/({PILOT_PERIOD:.4g} + {PILOT_TAPER:.4g}*v(pilot_distance))}}\n"
@@ -499,10 +507,61 @@ def _pilot(edges):
 
 # runs
 
-def die_run(folder, spec, samples, seed, plan):
-    spice.run(folder, "die", die_deck(folder, spec, samples, seed, plan),
-              expect=["pfdcp_die_done"])
-    return die_measure(os.path.join(folder, "die.txt"), samples, plan)
+def run_either(folder, name, make_deck, expect):
+    """Run a deck under each attempt in turn until one does not stop with
+    "timestep too small". Returns the figures, that attempt's index and the
+    times at which the earlier attempts stopped."""
+    stops = []
+    for index, attempt in enumerate(ATTEMPTS):
+        try:
+            figures, _ = spice.run(folder, name, make_deck(attempt), expect=expect)
+        except spice.SimulationError as problem:
+            if "timestep too small" not in str(problem).lower():
+                raise
+            stops.append(stop_time(str(problem)))
+            continue
+        return figures, index, stops
+    raise spice.SimulationError(f"{folder}: {name} stopped under every attempt, at "
+                                + ", ".join(f"{time:.4g} s" for time in stops))
+
+
+def attempt_text(index, stops):
+    """How a deck ran, for the log: its attempt and where the others stopped."""
+    method, start_period, start_end, _ = ATTEMPTS[index]
+    text = f"{method.split()[0].split('=')[1]}, {start_period * 1e9:g} ns start period to {start_end * 1e9:g} ns"
+    if stops:
+        text += " (stopped at " + ", ".join(f"{time * 1e9:.1f} ns" for time in stops) + " before)"
+    return text
+
+
+def die_run(folder, spec, seed, plan):
+    """One die in its own folder. Returns the die's measurements, the attempt that
+    carried it and the earlier stops."""
+    folder = os.path.join(folder, f"die{seed:02d}")
+    os.makedirs(folder, exist_ok=True)
+    _, index, stops = run_either(
+        folder, "die", lambda attempt: die_deck(folder, spec, 1, seed, plan, attempt),
+        ["pfdcp_die_done"])
+    return die_measure(os.path.join(folder, "die.txt"), 1, plan), index, stops
+
+
+def dies_run(folder, spec, seeds, plan):
+    """Every die, WORKERS at a time. Returns the measurements of the dies that ran,
+    in the order of the seeds, how each ran, and the dies that stopped under every
+    attempt."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {seed: pool.submit(die_run, folder, spec, seed, plan) for seed in seeds}
+        runs, stopped = {}, {}
+        for seed, future in futures.items():
+            try:
+                runs[seed] = future.result()
+            except spice.SimulationError as problem:
+                stopped[seed] = str(problem)
+    results = {"low": [], "high": [], "burst": []}
+    for seed in runs:
+        for name in results:
+            results[name] += runs[seed][0][name]
+    return results, {seed: run[1:] for seed, run in runs.items()}, stopped
 
 
 def die_measure(path, samples, plan):
@@ -527,6 +586,14 @@ def die_measure(path, samples, plan):
     return results
 
 
+def stop_time(message):
+    """The simulated time at which ngspice reported "timestep too small"."""
+    found = re.search(r"timestep too small; time = ([-+0-9.eE]+)", message, re.I)
+    if not found:
+        raise ValueError("no stop time in the message")
+    return float(found.group(1))
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -536,7 +603,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--seeds", default="1-20",
-                        help="mismatch samples, one per seed, all in one deck seeded by the first")
+                        help="mismatch samples, one deck a seed")
     parser.add_argument("--codes", default=None,
                         help="LOW,HIGH pump codes in place of the corner's row of CODES")
     parser.add_argument("--dir", help="run folder (default: the bench folder of spice.py)")
@@ -579,19 +646,33 @@ def main():
     print(f"quiescent_uw = {quiescent * spec['vdd']:.4g}")
 
     plan = die_schedule(low, high, burst)
-    results = die_run(folder, spec, len(seeds), seeds[0], plan)
+    results, methods, stopped = dies_run(folder, spec, seeds, plan)
+    for seed, (index, stops) in methods.items():
+        print(f"# die {seed}: {attempt_text(index, stops)}")
+    ran = list(methods)
     statics = []
     for name, code in (("low", low), ("high", high)):
         rows = results[name]
-        for k, (static, up, down) in enumerate(rows):
-            print(f"# sample {k + 1} code {code}: static {static:.3f} ps, up {up:.3f} uA, "
+        for seed, (static, up, down) in zip(ran, rows):
+            print(f"# die {seed} code {code}: static {static:.3f} ps, up {up:.3f} uA, "
                   f"dn {down:.3f} uA")
         statics += [row[0] for row in rows]
+        if stopped:
+            continue
         print(f"icp_up_sigma_pct_code{code} = {sigma_pct([row[1] for row in rows]):.4g}")
         print(f"icp_dn_sigma_pct_code{code} = {sigma_pct([row[2] for row in rows]):.4g}")
         print(f"phase_error_ps_code{code} = {worst_abs([row[0] for row in rows]):.4g}")
     print(f"# forced up current at burst code {burst}: "
           + " ".join(f"{value:.3f}" for value in results["burst"]))
+    # A die that no attempt carries leaves the worst case unknown, so no figure is
+    # printed for the rows and the bench fails.
+    if stopped:
+        for seed, problem in stopped.items():
+            print(f"# die {seed} stopped: {problem}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"pfdcp: {len(stopped)} of {len(seeds)} dies stopped under every attempt",
+              file=sys.stderr)
+        sys.exit(1)
     print(f"icp_burst_ua = {statistics.mean(results['burst']):.4g}")
     print(f"icp_sigma_burst_pct = {sigma_pct(results['burst']):.4g}")
     print(f"phase_error_ps = {worst_abs(statics):.6g}")

@@ -291,10 +291,10 @@ def test_code_steps_follow_the_phases():
     text = pfdcp._code_steps(0, [(0.0, 7), (1.5e-6, 16), (2e-6, 5)])
     points = text[len("pwl("):-1].split()
     times, levels = [float(t) for t in points[::2]], points[1::2]
-    assert levels == ["0", "0", "{1*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}"]
+    assert levels == ["0", "{1*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}"]
     assert times == sorted(times)
-    assert times[1] == pytest.approx(pfdcp.LOAD_START)
-    assert times[3] == pytest.approx(1.5e-6)
+    assert times[1] == pytest.approx(pfdcp.RAMP)
+    assert times[2] == pytest.approx(1.5e-6)
 
 
 def test_drop_repeats_keeps_the_later_row():
@@ -475,3 +475,69 @@ def test_bad_codes_fail(corner, text, monkeypatch):
     monkeypatch.setattr(pfdcp, "CODES", {"tt": (7, 17)})
     with pytest.raises(ValueError):
         pfdcp.pick_codes(corner, text)
+
+
+# solver attempts
+
+STOPPED = ("die.log: exit 1; doAnalyses: TRAN:  Timestep too small; time = {:.6g}, "
+           "timestep = 6.25e-21: trouble with node \"xbias.pcore_a_1\"")
+
+
+def test_stop_time_known_answer():
+    assert pfdcp.stop_time(STOPPED.format(9.40691e-08)) == pytest.approx(9.40691e-08)
+
+
+@pytest.mark.parametrize("message", ["die.log: exit 1; Error: no such vector",
+                                     "Timestep too small; time = soon", ""])
+def test_stop_time_without_a_time_fails(message):
+    with pytest.raises(ValueError):
+        pfdcp.stop_time(message)
+
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run that raises or returns by turn; records the decks it was given."""
+    decks = []
+
+    def run(folder, name, deck, expect=()):
+        decks.append(deck)
+        outcome = outcomes[len(decks) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome, ""
+
+    monkeypatch.setattr(pfdcp.spice, "run", run)
+    return decks
+
+
+def test_later_attempt_runs_after_a_stop(monkeypatch):
+    decks = fake_runs(monkeypatch, [pfdcp.spice.SimulationError(STOPPED.format(1.2e-8)),
+                                    {"done": 1}])
+    figures, index, stops = pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"])
+    assert (figures, index) == ({"done": 1}, 1)
+    assert stops == [pytest.approx(1.2e-8)]
+    assert decks == pfdcp.ATTEMPTS[:2]
+
+
+def test_first_attempt_that_runs_is_kept(monkeypatch):
+    decks = fake_runs(monkeypatch, [{"done": 1}, pfdcp.spice.SimulationError(STOPPED.format(1e-8))])
+    _, index, stops = pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"])
+    assert (index, stops, len(decks)) == (0, [], 1)
+
+
+def test_other_failures_are_not_retried(monkeypatch):
+    fake_runs(monkeypatch, [pfdcp.spice.SimulationError("die.log: no value for done"), {"done": 1}])
+    with pytest.raises(pfdcp.spice.SimulationError):
+        pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"])
+
+
+def test_stopping_under_every_attempt_fails(monkeypatch):
+    fake_runs(monkeypatch, [pfdcp.spice.SimulationError(STOPPED.format(1e-8 * (k + 1)))
+                            for k in range(len(pfdcp.ATTEMPTS))])
+    with pytest.raises(pfdcp.spice.SimulationError, match="every attempt"):
+        pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"])
+
+
+def test_attempt_text_names_the_method_and_the_stops():
+    assert pfdcp.attempt_text(0, []).startswith("trap, 1.5 ns")
+    text = pfdcp.attempt_text(len(pfdcp.ATTEMPTS) - 1, [1.2e-8, 2.95e-7])
+    assert text.startswith("gear") and "12.0 ns, 295.0 ns" in text
