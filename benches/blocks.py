@@ -100,6 +100,30 @@ PFD_BIAS_HOLD = 10e-3
 # the steps are held to 1 ps.
 PFD_MAX_STEP = 1e-12
 
+# Detector and pump law
+# The codes bracket the gain calibration's picks at every corner (7 to 27), and the
+# offsets cover the modulator's phase swing on a fractional channel (about 450 ps).
+LAW_CODES = (7, 13, 27)
+LAW_FINE_PS = (2, 5, 10, 20)
+LAW_COARSE_PS = (40, 100, 220, 450)
+LAW_PERIOD = 1 / REF_HZ
+LAW_VSEL = 3
+LAW_CTRIM = 8
+LAW_FIRST_EDGE = 1.2e-6
+LAW_WARMUP = 2
+LAW_GUARD = (5e-12, 120e-12)
+LAW_CORE_RAMP = 100e-12
+LAW_FALL_GUARD = (10e-12, 30e-12)
+LAW_PILOT_PERIOD = 12e-12
+LAW_PILOT_GROWTH = 2
+LAW_MAX_STEP = 1e-9
+LAW_COUNTER = 1e-12
+LAW_SPAN = 400e-12
+# The model's law has no memory of the cycle before, and 2 ps is a third of the
+# ten-cycle agreement's 6 ps.
+LAW_MEMORY_LIMIT = 2e-12
+LAW_VOUT_SPREAD = 30e-3
+
 
 class MeasureError(ValueError):
     pass
@@ -778,6 +802,229 @@ def pfd_figures(times, waves, vdd):
     return {"pfd_reset_s": reset, "pfd_up_delay_s": up_delay, "pfd_dn_delay_s": dn_delay}
 
 
+# detector and pump law
+
+def law_offsets():
+    """Divider-minus-reference offsets of the measured cycles, in the order they run.
+
+    Signs alternate so that the filter stays near its preset level. Offset 0 comes
+    first and again after each of the two largest offsets, which shows any memory of
+    the pump from one cycle to the next."""
+    offsets = [0]
+    for picoseconds in LAW_FINE_PS + LAW_COARSE_PS[:-1]:
+        offsets += [picoseconds, -picoseconds]
+    largest = LAW_COARSE_PS[-1]
+    offsets += [largest, 0, -largest, 0]
+    return [picoseconds * 1e-12 for picoseconds in offsets]
+
+
+def law_schedule():
+    """Reference source edges of the warm-up and measured cycles, the preset release
+    and the stop time."""
+    offsets = law_offsets()
+    edges = [LAW_FIRST_EDGE + cycle * LAW_PERIOD for cycle in range(LAW_WARMUP + len(offsets))]
+    return {"ref": edges, "div": edges[:LAW_WARMUP] + [edge + offset for edge, offset in
+                                                       zip(edges[LAW_WARMUP:], offsets)],
+            "measured": edges[LAW_WARMUP:], "offsets": offsets,
+            "release": edges[LAW_WARMUP - 1] + LAW_PERIOD / 4,
+            "stop": edges[-1] + 3 * LAW_PERIOD / 4}
+
+
+def _driven(node, source):
+    """Two kit inverters from a bench source to a detector input."""
+    return (f"X{node}_inverter 0 vdd {source} {node}_b {KIT_INVERTER}\n"
+            f"X{node}_driver 0 vdd {node}_b {node} {KIT_DRIVER}")
+
+
+def _law_clock(edges):
+    points = [(0.0, 0)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, 0), (edge + EDGE / 2, "{vdd}"),
+                   (edge + LAW_PERIOD / 2 - EDGE / 2, "{vdd}"),
+                   (edge + LAW_PERIOD / 2 + EDGE / 2, 0)]
+    return _pwl(points)
+
+
+def step_windows(windows):
+    """The (start, stop) windows merged where they overlap, in time order."""
+    merged = []
+    for start, stop in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    return [tuple(window) for window in merged]
+
+
+def law_guards(plan):
+    """(start, stop) around every source edge: from just before a rising edge to the end
+    of the pump's switching, and across a falling edge, where the kit inverters stop the
+    run with a timestep too small after a long step."""
+    rising = plan["ref"] + plan["div"]
+    return ([(edge - LAW_GUARD[0], edge + LAW_GUARD[1]) for edge in rising]
+            + [(edge + LAW_PERIOD / 2 - LAW_FALL_GUARD[0], edge + LAW_PERIOD / 2 + LAW_FALL_GUARD[1])
+               for edge in rising])
+
+
+def _pilot(windows):
+    # ngspice takes one maximum step for the whole run, and the detector and pump
+    # need steps near 1.6 ps at their edges, so a pilot sine sets the step. Its
+    # period is 12 ps inside a window and grows by 2 ps for every ps outside, and
+    # its truncation error holds the step near 0.14 of the period. A 16 ps period
+    # stopped the run at a detector edge with a timestep too small.
+    terms = [f"max({start:.6e}-time,time-{stop:.6e})" for start, stop in windows]
+    while len(terms) > 1:
+        terms = [f"min({a},{b})" if b else a
+                 for a, b in zip(terms[::2], terms[1::2] + [None] * (len(terms) % 2))]
+    return (f"Bpilot_distance pilot_distance 0 V={{max({terms[0]},0)}}\n"
+            f"Bpilot_phase 0 pilot_phase I={{1p/({LAW_PILOT_PERIOD:.4g} + "
+            f"{LAW_PILOT_GROWTH}*v(pilot_distance))}}\n"
+            "Cpilot_phase pilot_phase 0 1p\n"
+            "Bpilot pilot 0 V={sin(6.2831853*v(pilot_phase))}\n"
+            "Cpilot pilot 0 1p")
+
+
+def law_deck(preamble, vpre, codes=LAW_CODES):
+    """Detector, pump and filter at each code, each with its own bias block and kit
+    drivers, through the offsets of law_schedule; a counter per pump integrates its
+    current into the filter."""
+    plan = law_schedule()
+    supply_up = PUMP_SUPPLY_START + LAW_CORE_RAMP
+    late = f"PWL(0 0 {PUMP_SUPPLY_START:.3e} 0 {supply_up:.3e} {{vdd}})"
+    preset = _pwl([(0.0, 0), (PUMP_SUPPLY_START, 0), (supply_up, "{vdd}"),
+                   (plan["release"], "{vdd}"), (plan["release"] + EDGE, 0)])
+    # Detector and pump come up after the bias, as in the pump decks, and preset
+    # holds out at vpre until the warm-up edges have reset the detectors. The kit
+    # drivers ramp with the bias, because at ff a run stops in them when they ramp
+    # with the detector.
+    lines = [f"* blocks detector and pump law, codes {', '.join(str(code) for code in codes)}",
+             preamble, ".option rshunt=1e10",
+             f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
+             f"Vdd_core vdd_core 0 {late}",
+             f"Vpreset preset 0 {preset}",
+             f"Vref_source ref_source 0 {_law_clock(plan['ref'])}",
+             f"Vdiv_source div_source 0 {_law_clock(plan['div'])}",
+             _pilot(step_windows(law_guards(plan)
+                                 + [(PUMP_SUPPLY_START - LAW_GUARD[0], supply_up + LAW_GUARD[1])]))]
+    vsel = " ".join(_level(bit, "vdd") for bit in _bits(LAW_VSEL, 3))
+    trim = " ".join(_level(bit, "vdd_core") for bit in _bits(LAW_CTRIM, 4))
+    saves, ics = [], []
+    for code in codes:
+        icp = " ".join(_level(bit, "vdd_core") for bit in _bits(code, 5))
+        label = f"c{code}"
+        lines += [_driven(f"ref_{label}", "ref_source"), _driven(f"div_{label}", "div_source"),
+                  f"Xbias_{label} {vsel} nbias_{label} pbias_{label} nring_{label} vpre_{label} "
+                  "vdd 0 bias",
+                  f"Xpfd_{label} ref_{label} div_{label} up_{label} upb_{label} dn_{label} "
+                  f"dnb_{label} vdd_core 0 pfd",
+                  f"Xpump_{label} up_{label} upb_{label} dn_{label} dnb_{label} preset 0 {icp} "
+                  f"nbias_{label} pbias_{label} vpre_{label} out_{label} vdd_core 0 chargepump",
+                  f"Vsense_{label} out_{label} in_{label} 0",
+                  f"Fcount_{label} 0 count_{label} Vsense_{label} 1",
+                  f"Ccount_{label} count_{label} 0 {LAW_COUNTER:.4g}",
+                  f"Xfilter_{label} in_{label} vctrl_{label} {trim} 0 loopfilter"]
+        saves += [f"v(ref_{label})", f"v(div_{label})", f"v(count_{label})", f"v(in_{label})",
+                  f"v(nbias_{label})", f"v(pbias_{label})"]
+        ics += [f"v({node})={vpre:.6f}" for node in
+                (f"out_{label}", f"in_{label}", f"vctrl_{label}", f"xfilter_{label}.c1top")]
+    # C1 would take microseconds to reach vpre through the preset gate, so the
+    # filter starts there.
+    lines.append(".ic " + " ".join(ics))
+    # Trap stops at ff on the first measured edge, where gear runs through.
+    lines.append(".option method=gear maxord=2")
+    lines.append(_control(f"tran 1p {plan['stop']:.6e} 0 {LAW_MAX_STEP:.3e} uic\n"
+                          f"wrdata law.txt {' '.join(saves)}", " ".join(saves)))
+    return "\n".join(lines), saves, plan
+
+
+def law_table(times, waves, codes, plan, vdd, log=print):
+    """{code: [(offset, charge)]} sorted by offset, and the mean out voltage.
+
+    The offset is the divider edge minus the reference edge at the detector pins, and
+    the charge is what the counter took in from a quarter period before the reference
+    source edge to three quarters after. Offset 0 is run three times; the first is kept
+    and the others must agree with it."""
+    times = numpy.asarray(times, dtype=float)
+    if times[-1] < plan["stop"] * 0.999:
+        raise MeasureError(f"law run ended at {times[-1]:.4e} s")
+    half = vdd / 2
+    period = LAW_PERIOD
+    table, volts = {}, []
+    for code in codes:
+        label = f"c{code}"
+        ref = _crossings(times, waves[f"v(ref_{label})"], half, True)
+        div = _crossings(times, waves[f"v(div_{label})"], half, True)
+        counter = numpy.asarray(waves[f"v(count_{label})"], dtype=float)
+        rows, zeros = [], []
+        for edge, offset in zip(plan["measured"], plan["offsets"]):
+            ref_pin = _first_in(ref, edge - period / 4, edge + period / 4, f"code {code} ref edge")
+            div_pin = _first_in(div, edge + offset - period / 4, edge + offset + period / 4,
+                                f"code {code} div edge")
+            begin, end = numpy.interp([edge - period / 4, edge + 3 * period / 4], times, counter)
+            charge = (end - begin) * LAW_COUNTER
+            volts.append(float(numpy.interp(edge - period / 4, times, waves[f"v(in_{label})"])))
+            if offset == 0:
+                zeros.append(charge)
+                if len(zeros) > 1:
+                    continue
+            rows.append((float(div_pin - ref_pin), float(charge)))
+        rows.sort()
+        check_law(code, rows)
+        slope = (rows[-1][1] - rows[0][1]) / (rows[-1][0] - rows[0][0])
+        memory = (max(zeros) - min(zeros)) / slope
+        log(f"# law code {code}: zero crossing {law_zero(rows) * 1e12:+.3f} ps, slope "
+            f"{slope * 1e6:.3f} uA, offset 0 after the largest offsets moves {memory * 1e12:.3f} ps")
+        if memory > LAW_MEMORY_LIMIT:
+            raise MeasureError(f"law code {code}: the charge at offset 0 moves by the charge of "
+                               f"{memory * 1e12:.2f} ps after a large offset")
+        table[code] = rows
+    spread = max(volts) - min(volts)
+    log(f"# law out {min(volts):.4f} to {max(volts):.4f} V at the cycle starts")
+    if spread > LAW_VOUT_SPREAD:
+        raise MeasureError(f"law out moves {spread * 1e3:.1f} mV over the cycles")
+    return table, float(numpy.mean(volts))
+
+
+def law_result(folder, saves, plan, state, vdd, log=print):
+    """The law and its out voltage from a finished law run, with its bias checked."""
+    wave = loopmeasure.read_table(os.path.join(folder, "law.txt"), ["time"] + saves)
+    samples = [edge - LAW_PERIOD / 4 for edge in plan["measured"]]
+    for code in LAW_CODES:
+        sampled = {f"v({port})": numpy.interp(samples, wave["time"], wave[f"v({port}_c{code})"])
+                   for port in ("nbias", "pbias")}
+        check_bias(samples, sampled, state, f"law deck code {code}", samples[0],
+                   PUMP_BIAS_HOLD, ("nbias", "pbias"))
+    return law_table(wave["time"], wave, LAW_CODES, plan, vdd, log)
+
+
+def check_law(code, rows):
+    """A law spans both ends of the modulator's swing, rises with the offset and crosses zero."""
+    if not (isinstance(code, int) and 1 <= code <= 31):
+        raise MeasureError(f"law code {code!r} outside 1 to 31")
+    if len(rows) < 3 or any(len(row) != 2 or not all(math.isfinite(value) for value in row)
+                            for row in rows):
+        raise MeasureError(f"law code {code}: rows {rows!r}")
+    offsets = [row[0] for row in rows]
+    charges = [row[1] for row in rows]
+    if any(later <= earlier for earlier, later in zip(offsets, offsets[1:])):
+        raise MeasureError(f"law code {code} rows are not sorted by offset")
+    if offsets[0] > -LAW_SPAN or offsets[-1] < LAW_SPAN:
+        raise MeasureError(f"law code {code} spans {offsets[0] * 1e12:.1f} to "
+                           f"{offsets[-1] * 1e12:.1f} ps, short of +-{LAW_SPAN * 1e12:.0f} ps")
+    if any(later <= earlier for earlier, later in zip(charges, charges[1:])):
+        raise MeasureError(f"law code {code}: charge does not rise with the offset")
+    if not charges[0] < 0 < charges[-1]:
+        raise MeasureError(f"law code {code}: charge does not change sign")
+
+
+def law_zero(rows):
+    """Offset at which a checked law's charge crosses zero, linear between rows."""
+    for (x0, q0), (x1, q1) in zip(rows, rows[1:]):
+        if q0 <= 0 < q1:
+            return x0 - q0 * (x1 - x0) / (q1 - q0)
+    raise MeasureError("law does not cross zero")
+
+
 # parameter file
 
 SCALARS = ("preset_ohms", "pfd_reset_s", "pfd_up_delay_s", "pfd_dn_delay_s", "divider_delay_s")
@@ -789,7 +1036,8 @@ def check_parameters(record):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise MeasureError(f"{what} is {value!r}, not a positive number")
 
-    for key in ("corner", "vdd", "ref_hz", "filter", "vco", "pump", "vpre") + SCALARS:
+    for key in ("corner", "vdd", "ref_hz", "filter", "vco", "pump", "law", "law_vout",
+                "vpre") + SCALARS:
         if key not in record:
             raise MeasureError(f"no {key} in the parameters")
     if not re.fullmatch(r"\w+", str(record["corner"])):
@@ -833,6 +1081,11 @@ def check_parameters(record):
         for row in rows:
             if len(row) != 3 or not all(math.isfinite(value) for value in row):
                 raise MeasureError(f"pump code {code}: row {row!r}")
+    if not record["law"]:
+        raise MeasureError("no law rows")
+    positive(record["law_vout"], "law_vout")
+    for code, rows in record["law"].items():
+        check_law(code, [tuple(row) for row in rows])
     if len(record["vpre"]) != VPRE_LEVELS:
         raise MeasureError(f"vpre needs {VPRE_LEVELS} levels")
     for level, volts in enumerate(record["vpre"]):
@@ -852,9 +1105,18 @@ def format_parameters(record):
     for code in sorted(record["pump"]):
         lines += [f"pump {code} {volts:.4f} {up:.6e} {down:.6e}"
                   for volts, up, down in record["pump"][code]]
+    lines += format_law(record["law"], record["law_vout"])
     lines += [f"vpre {level} {volts:.5f}" for level, volts in enumerate(record["vpre"])]
     lines += [f"{key} {record[key]:.6e}" for key in SCALARS]
     return "\n".join(lines) + "\n"
+
+
+def format_law(law, vout):
+    lines = [f"law_vout {vout:.5f}",
+             "# pump code, divider minus reference edge, net charge of the cycle"]
+    for code in sorted(law):
+        lines += [f"law {code} {offset:.6e} {charge:.6e}" for offset, charge in law[code]]
+    return lines
 
 
 def write_parameters(path, record):
@@ -865,7 +1127,7 @@ def write_parameters(path, record):
 
 def read_parameters(path):
     """The record of a parameter file; any unknown, short or garbled line fails."""
-    record = {"filter": {}, "vco": {}, "pump": {}, "vpre": {}}
+    record = {"filter": {}, "vco": {}, "pump": {}, "law": {}, "vpre": {}}
     try:
         with open(path) as text:
             lines = text.read().splitlines()
@@ -880,7 +1142,7 @@ def read_parameters(path):
         try:
             if key == "corner" and len(values) == 1:
                 record["corner"] = values[0]
-            elif key in ("vdd", "ref_hz") + SCALARS and len(values) == 1:
+            elif key in ("vdd", "ref_hz", "law_vout") + SCALARS and len(values) == 1:
                 record[key] = float(values[0])
             elif key == "filter" and len(values) == 6:
                 record["filter"][int(values[0])] = tuple(float(value) for value in values[1:])
@@ -890,6 +1152,9 @@ def read_parameters(path):
             elif key == "pump" and len(values) == 4:
                 record["pump"].setdefault(int(values[0]), []).append(
                     tuple(float(value) for value in values[1:]))
+            elif key == "law" and len(values) == 3:
+                record["law"].setdefault(int(values[0]), []).append(
+                    (float(values[1]), float(values[2])))
             elif key == "vpre" and len(values) == 2:
                 record["vpre"][int(values[0])] = float(values[1])
             else:
@@ -1009,6 +1274,14 @@ def characterise(folder, corner_name=None, log=print):
                 log(f"# preset gate {record['preset_ohms']:.1f} Ohm")
         return task
 
+    def law_task():
+        subfolder = os.path.join(folder, "law")
+        os.makedirs(subfolder, exist_ok=True)
+        deck, saves, plan = law_deck(spice.preamble(subfolder, corner_name),
+                                     record["vpre"][LAW_VSEL])
+        run("law", deck, subfolder)
+        record["law"], record["law_vout"] = law_result(subfolder, saves, plan, state, vdd, log)
+
     def pfd_task():
         deck, saves, stop = pfd_deck(preamble, state)
         run("pfd", deck)
@@ -1019,14 +1292,14 @@ def characterise(folder, corner_name=None, log=print):
                    ("nbias", "pbias", "nring"))
         record.update(pfd_figures(wave["time"], wave, vdd))
 
-    # the pump decks are the longest, so they start first
+    # the law and pump decks are the longest, so they start first
     groups = ring_groups()
     rings = [ring_task(index, group) for index, group in enumerate(groups)]
     pump_runs = [(codes, name, sequence) for codes in pump_groups()
                  for name, sequence in PUMP_PASSES]
     pumps = [pump_task(index, *settings) for index, settings in enumerate(pump_runs)]
-    stage(f"pump, filter, detector and {len(groups)} ring decks",
-          pumps + [filter_task, pfd_task] + rings)
+    stage(f"pump, law, filter, detector and {len(groups)} ring decks",
+          [law_task] + pumps + [filter_task, pfd_task] + rings)
     if len(pump_tables) == len(pump_runs):
         try:
             pump_rows = merge_pump_tables(pump_tables[index] for index in sorted(pump_tables))
@@ -1087,16 +1360,58 @@ def write_case(path, record):
                   f"analog netlists of {day}.\n" + text)
 
 
+def replace_law(path, law, vout, corner_name):
+    """Put new law rows into a parameter file in place of any it has, then read it back."""
+    try:
+        with open(path) as text:
+            lines = text.read().splitlines()
+    except OSError as problem:
+        raise MeasureError(f"{path}: {problem}") from problem
+    kept = [line for line in lines if not re.match(r"\s*(law|law_vout)\s", line)
+            and not line.startswith("# law rows ")
+            and not line.startswith("# pump code, divider minus reference")]
+    first = next((index for index, line in enumerate(kept) if line.startswith("vpre ")), None)
+    if first is None:
+        raise MeasureError(f"{path}: no vpre rows to put the law before")
+    day = datetime.date.today().isoformat()
+    block = [f"# law rows generated by benches/blocks.py --law at {corner_name} (schematic) from "
+             f"the analog netlists of {day}"] + format_law(law, vout)
+    with open(path, "w") as out:
+        out.write("\n".join(kept[:first] + block + kept[first:]) + "\n")
+    return read_parameters(path)
+
+
+def law_only(corner_name, output, log=print):
+    """Bias and law decks alone at a corner, their law put into a case file."""
+    spec = spice.corner(corner_name)
+    folder = spice.workdir("law", corner_name)
+    start = children_cpu()
+    deck, stop = bias_deck(spice.preamble(folder, corner_name))
+    spice.run(folder, "bias", deck, expect=["blocks_done"])
+    state, levels = bias_state(folder, stop)
+    deck, saves, plan = law_deck(spice.preamble(folder, corner_name), levels[LAW_VSEL])
+    spice.run(folder, "law", deck, expect=["blocks_done"])
+    law, vout = law_result(folder, saves, plan, state, spec["vdd"], log)
+    replace_law(output, law, vout, spec["name"])
+    log(f"# bias and law decks (schematic, {spec['name']}): {children_cpu() - start:.1f} s of CPU")
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Copy the model bench's parameter file of a corner into the test cases.")
     parser.add_argument("corner")
     parser.add_argument("--source", help="parameter file (default: the model bench's own)")
     parser.add_argument("--output", help="case file (default: tests/cases/model/params_CORNER.txt)")
+    parser.add_argument("--law", action="store_true",
+                        help="measure only the detector and pump law and put it into the case file")
     args = parser.parse_args()
     source = args.source or os.path.join(spice.ROOT, "build/bench/model", args.corner, "params.txt")
     output = args.output or os.path.join(spice.ROOT, "tests/cases/model",
                                          f"params_{args.corner}.txt")
+    if args.law:
+        law_only(args.corner, output)
+        print(f"{output}: law rows replaced")
+        return
     record = read_parameters(source)
     if record["corner"] != args.corner:
         raise MeasureError(f"{source} holds corner {record['corner']}, not {args.corner}")

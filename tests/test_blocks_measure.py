@@ -398,6 +398,93 @@ def test_detector_without_overlap_fails():
         blocks.pfd_figures(times, waves, 0.7)
 
 
+# detector and pump law
+
+def _law_waves(zero, amps=25e-6, code=11, kit=15e-12, memory=0.0):
+    """Pin edges a kit pair after the sources and a counter that takes amps * (offset -
+    zero) in each cycle, memory more at offset 0 after the first."""
+    plan = blocks.law_schedule()
+    period = blocks.LAW_PERIOD
+    times = numpy.arange(plan["measured"][0] - period, plan["stop"], 0.5e-12)
+    vdd = 0.7
+    ref = [edge + kit for edge in plan["ref"]]
+    div = [edge + kit for edge in plan["div"]]
+    counter = numpy.zeros_like(times)
+    seen_zero = False
+    for edge, offset in zip(plan["measured"], plan["offsets"]):
+        charge = amps * (offset - zero)
+        if offset == 0:
+            charge += memory if seen_zero else 0.0
+            seen_zero = True
+        counter += numpy.where(times > edge + period / 4, charge / blocks.LAW_COUNTER, 0.0)
+    label = f"c{code}"
+    waves = {f"v(ref_{label})": square(times, ref, [edge + period / 2 for edge in ref], vdd),
+             f"v(div_{label})": square(times, div, [edge + period / 2 for edge in div], vdd),
+             f"v(count_{label})": counter, f"v(in_{label})": numpy.full_like(times, 0.31)}
+    return times, waves, plan
+
+
+@pytest.mark.parametrize("zero", [3e-12, -3e-12])
+def test_law_table_reads_offsets_and_charges(zero):
+    times, waves, plan = _law_waves(zero)
+    table, vout = blocks.law_table(times, waves, [11], plan, 0.7, log=lambda line: None)
+    rows = table[11]
+    offsets = sorted(set(plan["offsets"]))
+    assert [row[0] for row in rows] == pytest.approx(offsets, abs=0.05e-12)
+    assert [row[1] for row in rows] == pytest.approx([25e-6 * (x - zero) for x in offsets], abs=1e-19)
+    assert blocks.law_zero(rows) == pytest.approx(zero, abs=0.01e-12)
+    assert vout == pytest.approx(0.31)
+
+
+def test_law_offsets_span_the_swing_and_return_to_zero():
+    offsets = blocks.law_offsets()
+    assert min(offsets) <= -blocks.LAW_SPAN and max(offsets) >= blocks.LAW_SPAN
+    assert offsets.count(0) == 3 and offsets[0] == 0 and offsets[-1] == 0
+    assert abs(sum(offsets)) < 1e-15
+
+
+def test_law_table_refuses_a_pump_with_memory():
+    times, waves, plan = _law_waves(0, memory=25e-6 * 3e-12)
+    with pytest.raises(blocks.MeasureError):
+        blocks.law_table(times, waves, [11], plan, 0.7, log=lambda line: None)
+
+
+def test_law_table_needs_every_edge_and_the_whole_run():
+    times, waves, plan = _law_waves(0)
+    with pytest.raises(blocks.MeasureError):
+        blocks.law_table(times[:len(times) // 2], {key: value[:len(times) // 2]
+                                                   for key, value in waves.items()},
+                         [11], plan, 0.7, log=lambda line: None)
+    waves["v(div_c11)"] = numpy.zeros_like(times)
+    with pytest.raises(blocks.MeasureError):
+        blocks.law_table(times, waves, [11], plan, 0.7, log=lambda line: None)
+
+
+@pytest.mark.parametrize("spoil", ["falling", "unsorted", "short", "one sign", "nan", "code"])
+def test_check_law_refuses_bad_rows(spoil):
+    rows = [(x * 1e-12, 20e-6 * x * 1e-12 + 1e-17) for x in (-450, -100, -5, 0, 5, 100, 450)]
+    code = 11
+    if spoil == "falling":
+        rows[2] = (rows[2][0], rows[1][1] - 1e-16)
+    elif spoil == "unsorted":
+        rows[2], rows[3] = rows[3], rows[2]
+    elif spoil == "short":
+        rows = rows[:-1]
+    elif spoil == "one sign":
+        rows = [(x, q + 1e-14) for x, q in rows]
+    elif spoil == "nan":
+        rows[3] = (rows[3][0], float("nan"))
+    elif spoil == "code":
+        code = 0
+    with pytest.raises(blocks.MeasureError):
+        blocks.check_law(code, rows)
+
+
+def test_law_zero_between_rows():
+    rows = [(-450e-12, -9e-15), (-2e-12, -0.02e-15), (2e-12, 0.06e-15), (450e-12, 9e-15)]
+    assert blocks.law_zero(rows) == pytest.approx(-1e-12, abs=1e-18)
+
+
 # parameter file
 
 def record():
@@ -408,6 +495,9 @@ def record():
     return {"corner": "tt", "vdd": 0.7, "ref_hz": 250e6,
             "filter": {code: NOMINAL for code in blocks.FILTER_CODES},
             "vco": vco, "pump": pump, "vpre": [0.21 + 0.034 * level for level in range(8)],
+            "law": {code: [(ps * 1e-12, 2.5e-6 * code * (ps - 2) * 1e-12)
+                           for ps in (-450, -100, -10, 0, 10, 100, 450)] for code in (7, 13)},
+            "law_vout": 0.31,
             "preset_ohms": 3000.0, "pfd_reset_s": 60e-12, "pfd_up_delay_s": 30e-12,
             "pfd_dn_delay_s": 32e-12, "divider_delay_s": 150e-12}
 
@@ -423,10 +513,12 @@ def test_parameter_file_round_trip(tmp_path):
     assert back["vco"][15][0][1] == pytest.approx(5e9 - 2.25e9 + 0.2e9)
     assert back["pump"][9][3][1] == pytest.approx(22.5e-6)
     assert back["pfd_dn_delay_s"] == pytest.approx(32e-12)
+    assert back["law"][13][4] == pytest.approx((10e-12, 2.6e-16))
+    assert back["law_vout"] == pytest.approx(0.31)
 
 
 @pytest.mark.parametrize("spoil", ["no filter code", "unsorted band", "falling band", "no scalar",
-                                   "nan",
+                                   "nan", "no law", "no law_vout", "law short",
                                    "pump short of vdd", "seven levels", "bad corner"])
 def test_parameter_writer_refuses_incomplete_records(tmp_path, spoil):
     bad = copy.deepcopy(record())
@@ -446,13 +538,20 @@ def test_parameter_writer_refuses_incomplete_records(tmp_path, spoil):
         bad["vpre"] = bad["vpre"][:7]
     elif spoil == "bad corner":
         bad["corner"] = "t t"
+    elif spoil == "no law":
+        bad["law"] = {}
+    elif spoil == "no law_vout":
+        del bad["law_vout"]
+    elif spoil == "law short":
+        bad["law"][7] = bad["law"][7][1:]
     with pytest.raises(blocks.MeasureError):
         blocks.write_parameters(str(tmp_path / "params.txt"), bad)
     assert not (tmp_path / "params.txt").exists()
 
 
 @pytest.mark.parametrize("change", [("vdd 0.7", "vdd 0.7x"), ("ref_hz", "ref_rate"),
-                                    ("vpre 3 ", "vpre 9 "), ("filter 4 ", "filter 4 1 ")])
+                                    ("vpre 3 ", "vpre 9 "), ("filter 4 ", "filter 4 1 "),
+                                    ("law 7 -4.5", "law 7 x4.5"), ("law 13 ", "law 13 1 ")])
 def test_parameter_reader_refuses_garbled_files(tmp_path, change):
     path = tmp_path / "params.txt"
     blocks.write_parameters(str(path), record())
@@ -582,3 +681,30 @@ def test_calibration_picks_from_the_model_log():
 def test_calibration_picks_need_a_locked_channel(lines):
     with pytest.raises(model.spice.SimulationError):
         model.calibration_picks(lines)
+
+
+def test_replace_law_puts_rows_in_once(tmp_path):
+    path = tmp_path / "params_tt.txt"
+    blocks.write_case(str(path), record())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith(("law", "# pump code, div")))
+                    + "\n")
+    with pytest.raises(blocks.MeasureError):
+        blocks.read_parameters(str(path))
+    law = {11: [(ps * 1e-12, 27e-6 * (ps + 2) * 1e-12) for ps in (-450, -10, 0, 10, 450)]}
+    for _ in range(2):
+        back = blocks.replace_law(str(path), law, 0.312, "tt")
+    assert list(back["law"]) == [11] and back["law_vout"] == pytest.approx(0.312)
+    for got, want in zip(back["law"][11], law[11]):
+        assert got == pytest.approx(want)
+    text = path.read_text()
+    assert text.count("law_vout") == 1 and text.count("# law rows generated by benches/blocks.py") == 1
+    assert text.splitlines()[0].startswith("# Generated by benches/blocks.py")
+
+
+def test_replace_law_needs_a_parameter_file(tmp_path):
+    with pytest.raises(blocks.MeasureError):
+        blocks.replace_law(str(tmp_path / "absent.txt"), {}, 0.3, "tt")
+    (tmp_path / "bare.txt").write_text("corner tt\n")
+    with pytest.raises(blocks.MeasureError):
+        blocks.replace_law(str(tmp_path / "bare.txt"), {}, 0.3, "tt")
