@@ -12,12 +12,20 @@ void Detector::reference_edge(double t) {
     if (up_set_ || reset_at_ != kNever) return;
     up_set_ = true;
     up_at_ = t + up_delay_;
+    reference_at_ = t;
 }
 
 void Detector::divider_edge(double t) {
     if (dn_set_ || reset_at_ != kNever) return;
     dn_set_ = true;
     dn_at_ = t + dn_delay_;
+    divider_at_ = t;
+}
+
+std::optional<double> Detector::take_finished_cycle() {
+    std::optional<double> offset;
+    std::swap(offset, finished_);
+    return offset;
 }
 
 double Detector::next_event() const { return std::min({up_at_, dn_at_, reset_at_}); }
@@ -29,6 +37,7 @@ void Detector::process(double t) {
         if (at == reset_at_) {
             up_ = dn_ = up_set_ = dn_set_ = false;
             reset_at_ = kNever;
+            finished_ = divider_at_ - reference_at_;
             continue;
         }
         if (at == up_at_) {
@@ -118,6 +127,13 @@ double Loop::pump_current(double vout) const {
     return amps;
 }
 
+// The law's excess over the zero-time pulses lands on C2 as the reset ends
+void Loop::add_law_excess(double offset) {
+    const int code = static_cast<int>(out_.icp & 0x1f);
+    if (code == 0 || out_.force) return;
+    x_.vin += params_.law_excess(code, offset) / params_.filter[out_.ctrim & 0xf].c2;
+}
+
 double Loop::phase_advance(const FilterNetwork& net, const FilterNetwork::Interval& interval,
                            double h) const {
     if (h <= 0) return 0;
@@ -176,6 +192,7 @@ void Loop::process_events() {
         const double at = next_event();
         if (detector_.next_event() == at) {
             detector_.process(at);
+            if (auto offset = detector_.take_finished_cycle()) add_law_excess(*offset);
         } else if (ref_rise_at_ == at) {
             ref_edges_.push_back(at);
             vctrl_at_ref_.push_back(x_.vctrl);

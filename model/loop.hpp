@@ -32,11 +32,16 @@ public:
     bool up() const { return up_; }
     bool dn() const { return dn_; }
 
+    // Divider edge minus reference edge of the cycle whose reset has just ended, once
+    std::optional<double> take_finished_cycle();
+
 private:
     double up_delay_, dn_delay_, reset_pulse_;
     bool up_set_ = false, dn_set_ = false;
     bool up_ = false, dn_ = false;
     double up_at_ = kNever, dn_at_ = kNever, reset_at_ = kNever;
+    double reference_at_ = kNever, divider_at_ = kNever;
+    std::optional<double> finished_;
 };
 
 // Oscillator overrides for the logic bench
@@ -105,6 +110,7 @@ public:
 private:
     const FilterNetwork& network();
     double pump_current(double vout) const;
+    void add_law_excess(double offset);
     bool pump_varies() const;
     double phase_advance(const FilterNetwork& net, const FilterNetwork::Interval& interval, double h) const;
     double crossing(const FilterNetwork& net, const FilterNetwork::Interval& interval, double h,

@@ -85,6 +85,9 @@ void print_codes(const Loop& loop, const Channel& channel) {
     std::printf("# %s (%.4f GHz): band %u, icp %u, ctrim %u, vctrl %.3f V, lock %d after %.1f us\n",
                 describe(channel).c_str(), channel.ratio() * loop.parameters().ref_hz * 1e-9, out.band,
                 out.icp, out.ctrim, loop.filter_state().vctrl, out.lock ? 1 : 0, loop.time() * 1e6);
+    if (out.icp != 0)
+        std::printf("# static phase %.3f ps at icp %u (zero of the detector and pump law)\n",
+                    loop.parameters().law_zero(static_cast<int>(out.icp)) * 1e12, out.icp);
 }
 
 // Two loops in the same state, one of them given a small reference step

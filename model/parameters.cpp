@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iterator>
 #include <set>
 #include <sstream>
 
@@ -111,6 +112,66 @@ double Parameters::pump_down(int code, double vout) const {
     return interpolate_pump(nearest->second, vout, false) * code / nearest->first;
 }
 
+// Detector and pump law
+
+double Parameters::pulse_charge(int code, double offset) const {
+    const double up_rise = pfd_up_delay_s;
+    const double dn_rise = offset + pfd_dn_delay_s;
+    const double fall = std::max(up_rise, dn_rise) + pfd_reset_s;
+    return pump_up(code, law_vout) * (fall - up_rise) - pump_down(code, law_vout) * (fall - dn_rise);
+}
+
+namespace {
+
+// Linear between the rows, held at both ends
+double interpolate_excess(const Parameters& params, int code, const std::vector<LawPoint>& rows,
+                          double offset) {
+    auto excess = [&](const LawPoint& p) { return p.charge - params.pulse_charge(code, p.offset); };
+    if (offset <= rows.front().offset) return excess(rows.front());
+    if (offset >= rows.back().offset) return excess(rows.back());
+    auto it = std::upper_bound(rows.begin(), rows.end(), offset,
+                               [](double x, const LawPoint& p) { return x < p.offset; });
+    const LawPoint& b = *it;
+    const LawPoint& a = *(it - 1);
+    const double t = (offset - a.offset) / (b.offset - a.offset);
+    return excess(a) + t * (excess(b) - excess(a));
+}
+
+}  // namespace
+
+// Between measured codes the excess is linear in the code; outside them the nearest
+// code's excess scales with the code, as the pump currents do.
+double Parameters::law_excess(int code, double offset) const {
+    if (code <= 0 || law.empty()) return 0.0;
+    auto above = law.lower_bound(code);
+    if (above != law.end() && above->first == code)
+        return interpolate_excess(*this, code, above->second, offset);
+    if (above == law.begin())
+        return interpolate_excess(*this, above->first, above->second, offset) * code / above->first;
+    auto below = std::prev(above);
+    if (above == law.end())
+        return interpolate_excess(*this, below->first, below->second, offset) * code / below->first;
+    const double low = interpolate_excess(*this, below->first, below->second, offset);
+    const double high = interpolate_excess(*this, above->first, above->second, offset);
+    const double t = static_cast<double>(code - below->first) / (above->first - below->first);
+    return low + t * (high - low);
+}
+
+// Bisection over the measured span, in which the law rises
+double Parameters::law_zero(int code) const {
+    if (code <= 0 || law.empty()) throw std::invalid_argument("no law at pump code " + std::to_string(code));
+    double lo = law.begin()->second.front().offset;
+    double hi = law.begin()->second.back().offset;
+    if (!(law_charge(code, lo) < 0 && law_charge(code, hi) > 0))
+        throw std::invalid_argument("the law at pump code " + std::to_string(code) + " does not cross zero");
+    for (int i = 0; i < 100; i++) {
+        const double mid = 0.5 * (lo + hi);
+        if (law_charge(code, mid) < 0) lo = mid;
+        else hi = mid;
+    }
+    return 0.5 * (lo + hi);
+}
+
 // Reader
 
 namespace {
@@ -154,7 +215,8 @@ const std::map<std::string, std::size_t>& fields_of_key() {
         {"corner", 1},         {"vdd", 1},          {"ref_hz", 1},
         {"filter", 6},         {"vco", 3},          {"pump", 4},
         {"vpre", 2},           {"preset_ohms", 1},  {"pfd_reset_s", 1},
-        {"pfd_up_delay_s", 1}, {"pfd_dn_delay_s", 1}, {"divider_delay_s", 1}};
+        {"pfd_up_delay_s", 1}, {"pfd_dn_delay_s", 1}, {"divider_delay_s", 1},
+        {"law", 3},            {"law_vout", 1}};
     return fields;
 }
 
@@ -173,6 +235,7 @@ Parameters read_parameters(const std::string& path) {
     std::array<std::vector<std::pair<double, double>>, Parameters::kBands> vco_rows;
     std::array<int, Parameters::kBands> vco_first_line{};
     std::map<int, int> pump_first_line;
+    std::map<int, int> law_first_line;
 
     std::string text;
     int line = 0;
@@ -191,7 +254,7 @@ Parameters read_parameters(const std::string& path) {
         if (tokens.size() != known->second + 1)
             reader.fail(line, "'" + key + "' takes " + std::to_string(known->second) +
                                   " values, found " + std::to_string(tokens.size() - 1));
-        const bool table = key == "filter" || key == "vco" || key == "pump" || key == "vpre";
+        const bool table = key == "filter" || key == "vco" || key == "pump" || key == "law" || key == "vpre";
         if (!table && !seen.insert(key).second) reader.fail(line, "'" + key + "' given twice");
         seen.insert(key);
 
@@ -211,6 +274,19 @@ Parameters read_parameters(const std::string& path) {
             params.pfd_dn_delay_s = reader.number(line, tokens[1]);
         } else if (key == "divider_delay_s") {
             params.divider_delay_s = reader.number(line, tokens[1]);
+        } else if (key == "law_vout") {
+            params.law_vout = reader.number(line, tokens[1]);
+        } else if (key == "law") {
+            const int code = reader.index(line, tokens[1], 32, "pump code");
+            if (code == 0) reader.fail(line, "pump code 0 carries no current and has no law");
+            LawPoint point{reader.number(line, tokens[2]), reader.number(line, tokens[3])};
+            auto& rows = params.law[code];
+            if (!rows.empty() && !(point.offset > rows.back().offset))
+                reader.fail(line, "law rows of code " + tokens[1] + " not sorted by offset");
+            if (!rows.empty() && !(point.charge > rows.back().charge))
+                reader.fail(line, "law of code " + tokens[1] + " does not rise with the offset");
+            if (rows.empty()) law_first_line[code] = line;
+            rows.push_back(point);
         } else if (key == "filter") {
             const int code = reader.index(line, tokens[1], Parameters::kTrimCodes, "trim code");
             if (filter_line[code]) reader.fail(line, "filter code " + tokens[1] + " given twice");
@@ -283,6 +359,16 @@ Parameters read_parameters(const std::string& path) {
             rows.back().vout < params.vdd - tolerance)
             reader.fail(pump_first_line[code], "pump rows of code " + std::to_string(code) +
                                                    " must run from 0 V to vdd");
+    }
+    if (!(params.law_vout > 0 && params.law_vout < params.vdd)) reader.fail(0, "law_vout must lie inside the supply");
+    for (const auto& [code, rows] : params.law) {
+        const std::string name = "law of code " + std::to_string(code);
+        const double span = Parameters::kLawSpan;
+        if (rows.size() < 3 || rows.front().offset > -span || rows.back().offset < span)
+            reader.fail(law_first_line[code], name + " must span " + std::to_string(std::lround(span * 1e12)) +
+                                                  " ps either side of zero");
+        if (!(rows.front().charge < 0 && rows.back().charge > 0))
+            reader.fail(law_first_line[code], name + " does not change sign");
     }
     return params;
 }

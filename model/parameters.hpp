@@ -37,10 +37,16 @@ struct PumpPoint {
     double vout, up, down;
 };
 
+struct LawPoint {
+    double offset, charge;
+};
+
 struct Parameters {
     static constexpr int kTrimCodes = 16;
     static constexpr int kBands = 16;
     static constexpr int kPresetLevels = 8;
+    // The law must cover the modulator's phase swing on a fractional channel
+    static constexpr double kLawSpan = 400e-12;
 
     std::string source;
     std::string corner;
@@ -49,6 +55,8 @@ struct Parameters {
     std::array<FilterValues, kTrimCodes> filter{};
     std::array<MonotoneTable, kBands> vco{};
     std::map<int, std::vector<PumpPoint>> pump;
+    std::map<int, std::vector<LawPoint>> law;
+    double law_vout = 0;
     std::array<double, kPresetLevels> vpre{};
     double preset_ohms = 0;
     double pfd_reset_s = 0;
@@ -62,6 +70,15 @@ struct Parameters {
     // Pump currents at any code 0 to 31; an unmeasured code scales the nearest measured one
     double pump_up(int code, double vout) const;
     double pump_down(int code, double vout) const;
+
+    // Detector and pump law: net charge of one reference cycle against the divider edge
+    // minus the reference edge. The pulses switch the table currents at law_vout in zero
+    // time, and the excess is the measured switching charge and offset that they lack.
+    double pulse_charge(int code, double offset) const;
+    double law_excess(int code, double offset) const;
+    double law_charge(int code, double offset) const { return pulse_charge(code, offset) + law_excess(code, offset); }
+    // Offset at which the law's charge crosses zero, the static phase error
+    double law_zero(int code) const;
 };
 
 Parameters read_parameters(const std::string& path);

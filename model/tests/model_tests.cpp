@@ -231,6 +231,62 @@ void monotone_table() {
     check_near(table.inverse(table.value(2.5)), 2.5, 1e-9, "inverse");
 }
 
+// Detector and pump law
+
+// The example's law at code 8 with every charge scaled and the zero moved by shift
+std::string shifted_law(double shift, double scale) {
+    const Parameters params = read_parameters(example());
+    std::istringstream lines(read_text(example()));
+    std::string out;
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("law  8 ", 0) == 0) {
+            const double offset = std::stod(line.substr(7, line.find(' ', 7) - 7));
+            std::ostringstream row;
+            row.precision(9);
+            row << "law  8 " << offset << " " << scale * params.pump_up(8, 0.35) * (offset - shift);
+            line = row.str();
+        }
+        out += line + "\n";
+    }
+    return out;
+}
+
+void law_reader_and_zero() {
+    const Parameters ideal = read_parameters(example());
+    check_near(ideal.law_zero(8), 0, 1e-15, "a law without switching charge crosses zero at 0");
+    check_near(ideal.law_excess(12, 100e-12), 0, 1e-20, "no excess between two codes without one");
+
+    for (double shift : {4e-12, -4e-12}) {
+        const Parameters params = read_parameters(scratch("law_shift.txt", shifted_law(shift, 1.0)));
+        check_near(params.law_zero(8), shift, 0.02e-12, "zero of a law moved by " + std::to_string(shift * 1e12) + " ps");
+        // Halfway to code 16, whose law has no excess, the excess halves
+        const double excess = -params.pump_up(8, 0.35) * shift / 2;
+        check_near(params.law_excess(12, 0), excess, 1e-3 * std::abs(excess), "excess at code 12 from codes 8 and 16");
+        check_near(params.law_zero(12), -excess / params.pump_up(12, 0.35), 0.02e-12, "zero at code 12");
+        check_near(params.law_excess(4, 0), 0.5 * params.law_excess(8, 0), 1e-22, "code 4 scales code 8's excess");
+        check_near(params.law_excess(8, 900e-12), params.law_excess(8, 450e-12), 1e-22, "excess held past the rows");
+    }
+    const Parameters doubled = read_parameters(scratch("law_double.txt", shifted_law(0, 2.0)));
+    check_near(doubled.law_charge(8, 100e-12), 2 * ideal.law_charge(8, 100e-12), 1e-3 * ideal.law_charge(8, 100e-12),
+               "a law of twice the slope");
+
+    const std::string text = read_text(example());
+    std::string lawless;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("law ", 0) != 0) lawless += line + "\n";
+    expect_failure("no_law.txt", lawless, "missing key 'law'");
+    expect_failure("no_law_vout.txt", replace_line(text, "law_vout", ""), "missing key 'law_vout'");
+    expect_failure("law_vout_outside.txt", replace_line(text, "law_vout", "law_vout 0.8"), "law_vout");
+    expect_failure("law_unsorted.txt", replace_line(text, "law  8 -1.000e-11", "law  8 -6.000e-11 -1.2e-15"),
+                   "not sorted by offset");
+    expect_failure("law_falling.txt", replace_line(text, "law  8 -1.000e-11", "law  8 -1.000e-11 -1.0e-14"),
+                   "does not rise");
+    expect_failure("law_short.txt", replace_line(text, "law  8 4.500e-10", ""), "must span 400 ps");
+    expect_failure("law_one_sign.txt", shifted_law(500e-12, 1.0), "does not change sign");
+    expect_failure("law_fields.txt", replace_line(text, "law  8 0.000e+00", "law  8 0.000e+00"), "takes 3 values");
+}
+
 // Detector
 
 struct Pulse {
@@ -279,8 +335,8 @@ void detector_pulse_widths() {
 
 // Closed loop with the stand-in
 
-Loop closed_loop(const Channel& channel, double phase_error) {
-    const Parameters params = read_parameters(example());
+Loop closed_loop(const Channel& channel, double phase_error, const std::string& file = example()) {
+    const Parameters params = read_parameters(file);
     const Codes codes = table_codes(params, channel.ratio());
     auto logic = std::make_unique<StandInLogic>();
     logic->start_closed(channel, static_cast<unsigned>(codes.band), static_cast<unsigned>(codes.icp),
@@ -308,6 +364,24 @@ void loop_corrects_phase() {
         check_near(errors.front(), start, 2e-12, "starting phase error as placed");
         check(std::abs(errors.back()) < 1e-12, "phase error settles, last " + std::to_string(errors.back() * 1e12) + " ps");
         check(loop.divider_ratios().back() == 18, "integer channel divides by n");
+    }
+}
+
+// The loop settles where the law's charge is zero, on either side of the reference
+void loop_settles_at_law_zero() {
+    Channel channel;
+    channel.integer = true;
+    channel.n = 18;
+    for (double shift : {4e-12, -4e-12}) {
+        const std::string file = scratch("law_loop.txt", shifted_law(shift, 1.0));
+        Loop loop = closed_loop(channel, 0, file);
+        loop.run_cycles(1500);
+        const int code = static_cast<int>(loop.outputs().icp);
+        const double zero = loop.parameters().law_zero(code);
+        check(std::abs(zero) > 1e-12 && (zero > 0) == (shift > 0), "law zero at the code in use has the shift's sign");
+        // the last reference edge has no divider edge after it yet
+        const auto errors = loop.phase_error_per_reference();
+        check_near(errors[errors.size() - 2], zero, 0.05e-12, "phase error settles at the law's zero");
     }
 }
 
@@ -531,6 +605,8 @@ int main(int argc, char** argv) {
         parameter_reader();
         monotone_table();
         detector_pulse_widths();
+        law_reader_and_zero();
+        loop_settles_at_law_zero();
         loop_corrects_phase();
         fractional_mean_ratio();
         loop_matches_linear_model();
