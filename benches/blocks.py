@@ -122,7 +122,6 @@ LAW_SPAN = 400e-12
 # The model's law has no memory of the cycle before, and 2 ps is a third of the
 # ten-cycle agreement's 6 ps.
 LAW_MEMORY_LIMIT = 2e-12
-LAW_VOUT_SPREAD = 30e-3
 
 
 class MeasureError(ValueError):
@@ -978,10 +977,12 @@ def law_table(times, waves, codes, plan, vdd, log=print):
             raise MeasureError(f"law code {code}: the charge at offset 0 moves by the charge of "
                                f"{memory * 1e12:.2f} ps after a large offset")
         table[code] = rows
-    spread = max(volts) - min(volts)
+    # The previous cycle's charge on C2 is still decaying at a cycle's start, so out
+    # differs from cycle to cycle by tens of mV, which the pump's tables carry.
     log(f"# law out {min(volts):.4f} to {max(volts):.4f} V at the cycle starts")
-    if spread > LAW_VOUT_SPREAD:
-        raise MeasureError(f"law out moves {spread * 1e3:.1f} mV over the cycles")
+    if min(volts) < PUMP_WINDOW[0] or max(volts) > PUMP_WINDOW[1]:
+        raise MeasureError(f"law out leaves the pump's window: {min(volts):.4f} to "
+                           f"{max(volts):.4f} V")
     return table, float(numpy.mean(volts))
 
 

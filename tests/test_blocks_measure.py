@@ -708,3 +708,10 @@ def test_replace_law_needs_a_parameter_file(tmp_path):
     (tmp_path / "bare.txt").write_text("corner tt\n")
     with pytest.raises(blocks.MeasureError):
         blocks.replace_law(str(tmp_path / "bare.txt"), {}, 0.3, "tt")
+
+
+def test_law_table_keeps_out_inside_the_pump_window():
+    times, waves, plan = _law_waves(0)
+    waves["v(in_c11)"] = numpy.full_like(times, 0.15)
+    with pytest.raises(blocks.MeasureError):
+        blocks.law_table(times, waves, [11], plan, 0.7, log=lambda line: None)
