@@ -123,18 +123,43 @@ double Parameters::pulse_charge(int code, double offset) const {
 
 namespace {
 
+// Excess of each row over the pulses. The rows near zero scatter by about 0.01 fC, the
+// simulator's step, which would otherwise set the loop's small-signal gain there, so
+// they take their least-squares line.
+std::vector<LawPoint> excess_rows(const Parameters& params, int code, const std::vector<LawPoint>& rows) {
+    std::vector<LawPoint> excess;
+    for (const LawPoint& row : rows) excess.push_back({row.offset, row.charge - params.pulse_charge(code, row.offset)});
+
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (const LawPoint& p : excess) {
+        if (std::abs(p.offset) > Parameters::kLawFine) continue;
+        n += 1;
+        sx += p.offset;
+        sy += p.charge;
+        sxx += p.offset * p.offset;
+        sxy += p.offset * p.charge;
+    }
+    const double spread = n * sxx - sx * sx;
+    if (n < 3 || spread <= 0) return excess;
+    const double slope = (n * sxy - sx * sy) / spread;
+    const double intercept = (sy - slope * sx) / n;
+    for (LawPoint& p : excess)
+        if (std::abs(p.offset) <= Parameters::kLawFine) p.charge = intercept + slope * p.offset;
+    return excess;
+}
+
 // Linear between the rows, held at both ends
 double interpolate_excess(const Parameters& params, int code, const std::vector<LawPoint>& rows,
                           double offset) {
-    auto excess = [&](const LawPoint& p) { return p.charge - params.pulse_charge(code, p.offset); };
-    if (offset <= rows.front().offset) return excess(rows.front());
-    if (offset >= rows.back().offset) return excess(rows.back());
-    auto it = std::upper_bound(rows.begin(), rows.end(), offset,
+    const std::vector<LawPoint> excess = excess_rows(params, code, rows);
+    if (offset <= excess.front().offset) return excess.front().charge;
+    if (offset >= excess.back().offset) return excess.back().charge;
+    auto it = std::upper_bound(excess.begin(), excess.end(), offset,
                                [](double x, const LawPoint& p) { return x < p.offset; });
     const LawPoint& b = *it;
     const LawPoint& a = *(it - 1);
     const double t = (offset - a.offset) / (b.offset - a.offset);
-    return excess(a) + t * (excess(b) - excess(a));
+    return a.charge + t * (b.charge - a.charge);
 }
 
 }  // namespace

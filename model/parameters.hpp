@@ -47,6 +47,8 @@ struct Parameters {
     static constexpr int kPresetLevels = 8;
     // The law must cover the modulator's phase swing on a fractional channel
     static constexpr double kLawSpan = 400e-12;
+    // Rows this close to zero are fitted by a line
+    static constexpr double kLawFine = 25e-12;
 
     std::string source;
     std::string corner;

@@ -266,6 +266,17 @@ void law_reader_and_zero() {
         check_near(params.law_excess(4, 0), 0.5 * params.law_excess(8, 0), 1e-22, "code 4 scales code 8's excess");
         check_near(params.law_excess(8, 900e-12), params.law_excess(8, 450e-12), 1e-22, "excess held past the rows");
     }
+    // Scatter of 0.01 fC on the rows near zero must not set the small-signal slope
+    std::string scattered = read_text(example());
+    scattered = replace_line(scattered, "law  8 -1.000e-11", "law  8 -1.000e-11 -1.899820e-16");
+    scattered = replace_line(scattered, "law  8 0.000e+00", "law  8 0.000e+00 -1.0e-17");
+    scattered = replace_line(scattered, "law  8 1.000e-11", "law  8 1.000e-11 2.099820e-16");
+    const Parameters noisy = read_parameters(scratch("law_scatter.txt", scattered));
+    const double amps = ideal.pump_up(8, 0.35);
+    check_near((noisy.law_charge(8, 3e-12) - noisy.law_charge(8, -3e-12)) / 6e-12, amps, 5e-3 * amps,
+               "slope near zero through scattered rows");
+    check_near(noisy.law_zero(8), -1e-17 / 3 / amps, 0.01e-12, "zero of the line through scattered rows");
+
     const Parameters doubled = read_parameters(scratch("law_double.txt", shifted_law(0, 2.0)));
     check_near(doubled.law_charge(8, 100e-12), 2 * ideal.law_charge(8, 100e-12), 1e-3 * ideal.law_charge(8, 100e-12),
                "a law of twice the slope");
