@@ -16,6 +16,18 @@ i = up·Iup(code, vin) − dn·Idn(code, vin)
 
 with Iup and Idn read from the pump tables by linear interpolation in `vin`, the pump output. A code without its own rows is scaled from the nearest measured code. `force` switches the up current on alone and keeps `dn` off. `preset` adds a conductance 1/`preset_ohms` from `vin` to the selected `vpre` level. Because the currents depend on `vin`, a pump pulse is cut into sub-steps of 25 ps, each taking the current at its own midpoint. That keeps a relock that drives `vin` outside the 0.20 to 0.45 V window right.
 
+**Detector and pump law.** Pulses that switch the table currents in zero time carry none of the transistor pump's switching charge, nor the small skew between its up and down paths, and these set the phase at which the loop settles (about 4 ps at tt). So the model also reads the law of the transistor detector and pump: the net charge Qlaw that they deliver into the filter in one reference cycle, against the offset t = t_div − t_ref of the divider edge from the reference edge at the detector pins, measured with the pump output near `law_vout`. For each measured code we take the excess of the law over the model's own pulses at that voltage,
+
+```
+ΔQ(code, t) = Qlaw(code, t) − [Iup(code, law_vout)·wup(t) − Idn(code, law_vout)·wdn(t)]
+```
+
+with wup and wdn the widths that the detector above gives for the offset t. ΔQ is linear between the rows and held beyond the first and last. Within 25 ps of zero the rows scatter by about 0.01 fC, which is the simulator's step and not the circuit, and a 2 ps slope through that scatter would move the loop's small-signal gain by 10%, so there ΔQ follows the least-squares line through those rows. Between measured codes it is linear in the code, and outside them the nearest code's excess is scaled with the code, as the pump currents are. When a reset ends, ΔQ of that cycle's offset is added to C2, a step of ΔQ/C2 in `vin`. A cycle at `law_vout` therefore delivers exactly the measured charge, zero crossing and slope included, while the pulses still take the table currents at the actual `vin` and the filter is still solved exactly. The law's zero crossing at the code in use is the model's static phase error.
+
+For example, at tt the law crosses zero with the divider 2.09 ps early at code 11, which lies between the measured codes 7 and 13. Pulses alone, with the measured detector delays, would cross at +1.87 ps, because `pfd_up_delay_s` is 1.87 ps longer than `pfd_dn_delay_s`. The difference is an excess of about 0.1 fC a cycle (0.08 fC at code 7, 0.11 fC at code 13), which the transistor loop settles against and the pulses alone lack.
+
+The `law` deck of the block benches runs the detector, pump and filter at codes 7, 13 and 27, each with its own bias block and kit drivers, through cycles at offsets of 0, ±2, ±5, ±10, ±20, ±40, ±100, ±220 and ±450 ps. A counter integrates each pump's current into its filter over every cycle. The modulator's running sum moves the phase by up to about ±450 ps on a fractional channel, so the rows must reach ±400 ps at least. Offset 0 is run again after +450 and −450 ps, and the three must agree within the charge of 2 ps, because the law has no memory of the cycle before.
+
 **Filter.** R1 in series with C1 and C2 across them form the pump node, and R3 leads to C3 at `vctrl`. With x = (vin, vc1, vctrl),
 
 ```
@@ -49,6 +61,8 @@ One record a line, fields separated by white space, SI units, `#` starts a comme
 | `vco` | BAND VCTRL HZ | two or more per band 0 to 15, rising in `vctrl` and frequency |
 | `pump` | CODE VOUT UP_AMPS DOWN_AMPS | for each measured code, `vout` rising from 0 V to `vdd` |
 | `vpre` | LEVEL VOLTS | 8, levels 0 to 7 |
+| `law` | CODE OFFSET COULOMBS | for each measured code, offset rising from −400 ps or less to +400 ps or more, charge rising through zero |
+| `law_vout` | volts | 1 |
 | `preset_ohms`, `pfd_reset_s`, `pfd_up_delay_s`, `pfd_dn_delay_s`, `divider_delay_s` | value | 1 each |
 
 An unknown key, a missing key or table row, a row with too few or too many fields, a value that is not a number, a duplicate and an unsorted table all stop the model with the file name and line. `tests/cases/model/example_tt.txt` is a test input on the values of the architecture's first cut, not a measurement.
@@ -59,7 +73,7 @@ Every command prints its figures as `name = value` lines, with comment lines tha
 
 ### `pllmodel figures PARAMS`
 
-Every run starts from reset: MODULUS written, the channel loaded, and the logic left to search the band and calibrate until `lock` rises. Its band, `icp`, `ctrim` and lock voltage are printed in a comment.
+Every run starts from reset: MODULUS written, the channel loaded, and the logic left to search the band and calibrate until `lock` rises. Its band, `icp`, `ctrim` and lock voltage are printed in a comment, followed by the static phase error, the law's zero crossing at that `icp`.
 
 | Figure | Run |
 |---|---|
@@ -126,6 +140,8 @@ The register map follows `pll_logic` (MODULUS 0, CONTROL 1, TRIM 2, STATUS 3), a
 - The preset settling every node at `vpre`.
 - The parameter reader on the example file, and its failures on a garbled number, a short row, an unknown key, a missing key, a missing trim row, an unsorted band, an empty file and a missing file, each naming the file and, where there is one, the line.
 - The detector with the reference leading by 150 ps (up 210 ps, dn 60 ps) and the divider leading by 70 ps (dn 130 ps, up 60 ps).
+- The law: a law without excess crosses zero at 0, a law moved by +4 ps and by −4 ps crosses there, the excess halves halfway to a code without one and scales below the lowest code, a law of twice the slope gives twice the charge, and a file without `law` rows or `law_vout`, with unsorted, falling, short, one-signed or short-rowed law rows, fails.
+- The closed loop with the law moved by +4 ps and by −4 ps settles within 0.05 ps of the law's zero at the code in use.
 - The closed loop started 100 ps early and late (right direction of the first correction, settling under 1 ps), the mean divide ratio of n = 18, K = 77, M = 1000, and the stand-in's first 40 bits against the RTL's Icarus trace.
 - The event loop's bandwidth and peaking against the continuous linear loop with the same filter, pump current and tuning slope (within 5% and 0.15 dB).
 - `lol` with the oscillator pinned 10 MHz short, STATUS showing it and clearing it, and the watchdog when the reference stops.
@@ -152,4 +168,4 @@ So a higher pump current alone does not help. The lever is to move the zero up w
 
 ## What the model does not do
 
-It has no noise, so it gives no jitter and no spurs yet. The pump switches in zero time, and the divider's output high time is a fixed 1 ns, which only the logic sees.
+It has no noise, so it gives no jitter and no spurs yet. The pump's pulses switch in zero time, and their switching charge enters only through the law, once a cycle at the end of the reset, with no memory of the cycle before. The divider's output high time is a fixed 1 ns, which only the logic sees.
