@@ -986,16 +986,24 @@ def law_table(times, waves, codes, plan, vdd, log=print):
     return table, float(numpy.mean(volts))
 
 
-def law_result(folder, saves, plan, state, vdd, log=print):
+def law_result(folder, saves, plan, state, vdd, codes, log=print):
     """The law and its out voltage from a finished law run, with its bias checked."""
     wave = loopmeasure.read_table(os.path.join(folder, "law.txt"), ["time"] + saves)
     samples = [edge - LAW_PERIOD / 4 for edge in plan["measured"]]
-    for code in LAW_CODES:
+    for code in codes:
         sampled = {f"v({port})": numpy.interp(samples, wave["time"], wave[f"v({port}_c{code})"])
                    for port in ("nbias", "pbias")}
         check_bias(samples, sampled, state, f"law deck code {code}", samples[0],
                    PUMP_BIAS_HOLD, ("nbias", "pbias"))
-    return law_table(wave["time"], wave, LAW_CODES, plan, vdd, log)
+    return law_table(wave["time"], wave, codes, plan, vdd, log)
+
+
+def merge_laws(parts):
+    """One law from the (law, out voltage) of each deck, out taken as their mean."""
+    law = {}
+    for part, _ in parts:
+        law.update(part)
+    return dict(sorted(law.items())), float(numpy.mean([volts for _, volts in parts]))
 
 
 def check_law(code, rows):
@@ -1275,13 +1283,19 @@ def characterise(folder, corner_name=None, log=print):
                 log(f"# preset gate {record['preset_ohms']:.1f} Ohm")
         return task
 
-    def law_task():
-        subfolder = os.path.join(folder, "law")
-        os.makedirs(subfolder, exist_ok=True)
-        deck, saves, plan = law_deck(spice.preamble(subfolder, corner_name),
-                                     record["vpre"][LAW_VSEL])
-        run("law", deck, subfolder)
-        record["law"], record["law_vout"] = law_result(subfolder, saves, plan, state, vdd, log)
+    # One deck a code: at ff a deck with three codes stopped at a detector edge with a
+    # timestep too small, where a code alone runs through.
+    law_parts = {}
+
+    def law_task(code):
+        def task():
+            subfolder = os.path.join(folder, f"law{code}")
+            os.makedirs(subfolder, exist_ok=True)
+            deck, saves, plan = law_deck(spice.preamble(subfolder, corner_name),
+                                         record["vpre"][LAW_VSEL], (code,))
+            run(f"law{code}", deck, subfolder)
+            law_parts[code] = law_result(subfolder, saves, plan, state, vdd, (code,), log)
+        return task
 
     def pfd_task():
         deck, saves, stop = pfd_deck(preamble, state)
@@ -1300,7 +1314,9 @@ def characterise(folder, corner_name=None, log=print):
                  for name, sequence in PUMP_PASSES]
     pumps = [pump_task(index, *settings) for index, settings in enumerate(pump_runs)]
     stage(f"pump, law, filter, detector and {len(groups)} ring decks",
-          [law_task] + pumps + [filter_task, pfd_task] + rings)
+          [law_task(code) for code in LAW_CODES] + pumps + [filter_task, pfd_task] + rings)
+    if len(law_parts) == len(LAW_CODES):
+        record["law"], record["law_vout"] = merge_laws(law_parts[code] for code in LAW_CODES)
     if len(pump_tables) == len(pump_runs):
         try:
             pump_rows = merge_pump_tables(pump_tables[index] for index in sorted(pump_tables))
@@ -1390,9 +1406,15 @@ def law_only(corner_name, output, log=print):
     deck, stop = bias_deck(spice.preamble(folder, corner_name))
     spice.run(folder, "bias", deck, expect=["blocks_done"])
     state, levels = bias_state(folder, stop)
-    deck, saves, plan = law_deck(spice.preamble(folder, corner_name), levels[LAW_VSEL])
-    spice.run(folder, "law", deck, expect=["blocks_done"])
-    law, vout = law_result(folder, saves, plan, state, spec["vdd"], log)
+    parts = []
+    for code in LAW_CODES:
+        subfolder = os.path.join(folder, f"law{code}")
+        os.makedirs(subfolder, exist_ok=True)
+        deck, saves, plan = law_deck(spice.preamble(subfolder, corner_name), levels[LAW_VSEL],
+                                     (code,))
+        spice.run(subfolder, f"law{code}", deck, expect=["blocks_done"])
+        parts.append(law_result(subfolder, saves, plan, state, spec["vdd"], (code,), log))
+    law, vout = merge_laws(parts)
     replace_law(output, law, vout, spec["name"])
     log(f"# bias and law decks (schematic, {spec['name']}): {children_cpu() - start:.1f} s of CPU")
 
