@@ -114,7 +114,8 @@ LAW_WARMUP = 2
 LAW_GUARD = (5e-12, 120e-12)
 LAW_CORE_RAMP = 100e-12
 LAW_FALL_GUARD = (10e-12, 30e-12)
-LAW_PILOT_PERIOD = 12e-12
+# The fast process switches faster and needs finer steps at its edges.
+LAW_PILOT_PERIODS = {"tt": 12e-12, "ss": 12e-12, "ff": 8e-12}
 LAW_PILOT_GROWTH = 2
 LAW_MAX_STEP = 1e-9
 LAW_COUNTER = 1e-12
@@ -865,25 +866,26 @@ def law_guards(plan):
                for edge in rising])
 
 
-def _pilot(windows):
+def _pilot(windows, period):
     # ngspice takes one maximum step for the whole run, and the detector and pump
-    # need steps near 1.6 ps at their edges, so a pilot sine sets the step. Its
-    # period is 12 ps inside a window and grows by 2 ps for every ps outside, and
-    # its truncation error holds the step near 0.14 of the period. A 16 ps period
-    # stopped the run at a detector edge with a timestep too small.
+    # need steps near 1.6 ps at their edges (1.1 ps at ff), so a pilot sine sets the
+    # step. Its period is 12 ps (8 ps) inside a window and grows by 2 ps for every ps
+    # outside, and its truncation error holds the step near 0.14 of the period. A
+    # 16 ps period stopped the run at a detector edge at tt with a timestep too
+    # small, and 12 ps did at ff.
     terms = [f"max({start:.6e}-time,time-{stop:.6e})" for start, stop in windows]
     while len(terms) > 1:
         terms = [f"min({a},{b})" if b else a
                  for a, b in zip(terms[::2], terms[1::2] + [None] * (len(terms) % 2))]
     return (f"Bpilot_distance pilot_distance 0 V={{max({terms[0]},0)}}\n"
-            f"Bpilot_phase 0 pilot_phase I={{1p/({LAW_PILOT_PERIOD:.4g} + "
+            f"Bpilot_phase 0 pilot_phase I={{1p/({period:.4g} + "
             f"{LAW_PILOT_GROWTH}*v(pilot_distance))}}\n"
             "Cpilot_phase pilot_phase 0 1p\n"
             "Bpilot pilot 0 V={sin(6.2831853*v(pilot_phase))}\n"
             "Cpilot pilot 0 1p")
 
 
-def law_deck(preamble, vpre, codes=LAW_CODES):
+def law_deck(preamble, vpre, process, codes=LAW_CODES):
     """Detector, pump and filter at each code, each with its own bias block and kit
     drivers, through the offsets of law_schedule; a counter per pump integrates its
     current into the filter."""
@@ -904,7 +906,8 @@ def law_deck(preamble, vpre, codes=LAW_CODES):
              f"Vref_source ref_source 0 {_law_clock(plan['ref'])}",
              f"Vdiv_source div_source 0 {_law_clock(plan['div'])}",
              _pilot(step_windows(law_guards(plan)
-                                 + [(PUMP_SUPPLY_START - LAW_GUARD[0], supply_up + LAW_GUARD[1])]))]
+                                 + [(PUMP_SUPPLY_START - LAW_GUARD[0], supply_up + LAW_GUARD[1])]),
+                    LAW_PILOT_PERIODS[process])]
     vsel = " ".join(_level(bit, "vdd") for bit in _bits(LAW_VSEL, 3))
     trim = " ".join(_level(bit, "vdd_core") for bit in _bits(LAW_CTRIM, 4))
     saves, ics = [], []
@@ -1292,7 +1295,7 @@ def characterise(folder, corner_name=None, log=print):
             subfolder = os.path.join(folder, f"law{code}")
             os.makedirs(subfolder, exist_ok=True)
             deck, saves, plan = law_deck(spice.preamble(subfolder, corner_name),
-                                         record["vpre"][LAW_VSEL], (code,))
+                                         record["vpre"][LAW_VSEL], spec["process"], (code,))
             run(f"law{code}", deck, subfolder)
             law_parts[code] = law_result(subfolder, saves, plan, state, vdd, (code,), log)
         return task
@@ -1411,7 +1414,7 @@ def law_only(corner_name, output, log=print):
         subfolder = os.path.join(folder, f"law{code}")
         os.makedirs(subfolder, exist_ok=True)
         deck, saves, plan = law_deck(spice.preamble(subfolder, corner_name), levels[LAW_VSEL],
-                                     (code,))
+                                     spec["process"], (code,))
         spice.run(subfolder, f"law{code}", deck, expect=["blocks_done"])
         parts.append(law_result(subfolder, saves, plan, state, spec["vdd"], (code,), log))
     law, vout = merge_laws(parts)
