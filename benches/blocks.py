@@ -1003,6 +1003,9 @@ def law_result(folder, saves, plan, state, vdd, codes, log=print):
 
 def merge_laws(parts):
     """One law from the (law, out voltage) of each deck, out taken as their mean."""
+    parts = list(parts)
+    if not parts:
+        raise MeasureError("no law decks")
     law = {}
     for part, _ in parts:
         law.update(part)

@@ -720,5 +720,7 @@ def test_law_table_keeps_out_inside_the_pump_window():
 def test_merge_laws_joins_codes_and_averages_out():
     first = ({13: [(0.0, 1e-17)]}, 0.30)
     second = ({7: [(0.0, 2e-17)]}, 0.32)
-    law, vout = blocks.merge_laws([first, second])
+    law, vout = blocks.merge_laws(part for part in (first, second))
     assert list(law) == [7, 13] and vout == pytest.approx(0.31)
+    with pytest.raises(blocks.MeasureError):
+        blocks.merge_laws([])
