@@ -213,3 +213,55 @@ Decks at ff stop with "timestep too small" and a step of 2.5e-22 s, in the bias 
 ## Closed loop over its CPU budget
 
 The closed-loop bench took about 50 minutes of CPU a corner against 30. The ten transistor cycles alone took about 1550 s at tt: the rings run at 1 ps steps for about 55 ns, at 28 to 37 s of CPU a nanosecond, and a third of the points are rejected by the truncation error. Steps of 2 or 3 ps after the ring's start, or no pilot at all, stopped the run within 8 ns with "timestep too small", and `reltol=2e-3` stopped it at the ring's start. `itl4=20` and `xmu=0.45` gave the same iterations, so the rejections come from the truncation error and not from Newton. `set xtrtol=7` with a 2 ps pilot in the settling run stopped it after 6 cycles. The oscillator fit deck (about 180 s, and once stopped at ff) is gone: the settling run's behavioural oscillator now comes from the model's own table of the corner near the predicted lock voltage, and the divider delay from the block decks. At tt the two agreed within 0.4 mV of lock voltage and 0.5% of slope. The bench now runs in the sign-off at tt only, at 49 minutes of CPU in the CI run of a9254b2.
+
+## Off trim capacitors floating below ground
+
+An off trim capacitor's bottom plate floated on its off switch. After a move down the window the plate followed `vctrl` below ground and the switch conducted backwards, so at ss and code 0 the filter sat 7.5 mV (move down) and 15.0 mV (move up) from the ideal filter in the `loopfilter` bench. Off plates are now tied to their top plate by a transmission gate, and each switch stands on a foot that a local inverter lifts to vdd when the bit is low. The worst departure is now 0.55 mV at ss (`loopfilter` bench, development run).
+
+## Tied plates put the off switches across vctrl
+
+Once the plate is tied, each off switch to ground sees `vctrl` across it, and the 232 switch fins would leak about 26 nA at ss and 125 °C (113 pA a fin at 0.45 V). With the foot lifted to vdd the off switch has its gate 0.2 to 0.45 V below its source, and what is left is gate tunnelling of at most 0.45 nA for the whole filter (code 0 at 0.445 V, ff), about 0.1 ps of static phase.
+
+## Filter characterisation on its node shunt
+
+The 10 GΩ node shunt of the characterisation deck pulled the ss operating point of the filter nodes to 0.06 to 0.15 V instead of 0.325 V. Without it, sixteen filters on a 1 GΩ feed failed their operating point at tt and ff. The feed is now 100 MΩ (about 0.1% at 300 kHz), and fitted roots more than ten times past the band are dropped (at ss, codes 14 and 15 showed a spare pole at −120 to −290 GHz).
+
+## RC burst past the measured span
+
+Moving the reset trim from code 8 to code 6 made the burst capacitance 38% smaller, so the 48 ns burst left a held step of 39.7 mV at tt and 62.1 mV with the passives at ×0.8, past the level span whose slope the gain calibration had measured, with a 0.45 V peak at ff. The burst is now 6 cycles (24 ns, `RC_SCALE` 603), and the sequence testbench checks the held step at tt and at both passive spreads.
+
+## Trim one code off at ss and ff
+
+The RC calibration converts the held step to volts with 0.24/7 V a level, but the `vpre` levels follow the supply (−5% at ss, +5% at ff) while Icp·R1 does not. The step therefore reads 5% large at ss and 5% small at ff, and the model with the Verilated logic picks code 3 where 2.2 is ideal at ss (R1·C1 132 ns, +10% of the 120 ns target) and 12 where 13.1 is ideal at ff (113 ns). The logic has no supply reference, so this stays. Relock and peaking still hold at both corners (model bench, development runs), and both corners keep two codes at each end.
+
+## Ring read while its bias still settled
+
+With every supply of a die ramped at once, band 0 at 0.20 V moved 0.56% across its window 2.5 ns after the ramp, because `nring` came down from 25 mV high with a time constant of about 1 ns and then crept. In the buffer bench `nring` was still 5.6 mV high 2.2 ns after a common power-up at ss, and every seed's duty read about 0.3 points low. Each die's bias now powers up in a deck of its own at 1 ns steps, and the same die's ring decks ramp `nring` to that settled level with their supplies.
+
+## Settling check tripped by the step grid
+
+At ff band 1 at 0.45 V runs about 39.5 steps of 4 ps a cycle, and its period alternates by 0.7% from cycle to cycle, so a settled ring failed the check that compares the two halves of its window (vco_mismatch seed 7). The check now compares the window with a copy shifted by one cycle, both of an even number of periods.
+
+## Bias power-up decks stopped at ff
+
+Seed 8's bias block alone (50 ns ramp, 1 ns steps, trap) stopped at 28 ns with "timestep too small" in `pcore_a_1`. Gear (maxord 2) carries it and settles to the same `nring` (0.345888 V both ways at tt), so the bias decks of the vco benches run under gear.
+
+## Twin deck too short for its divider
+
+Shortening the ring schedule cut the band 8 twin deck to 4.7 ns, and at ff its ratio-18 divider gave no edge after settling. The twin now waits 0.65 ns a level (5.95 ns in all).
+
+## pfdcp dies stopped with unpowered kit inverters
+
+The 20-die pfdcp deck stopped at tt at 16.4 ns in a reference inverter whose supply stayed at 0 V until 250 ns while the bias ramped. Every supply now shares one 30 ns ramp and each die runs in its own deck. On one ramp trap at 1.3 ns steps stopped every tt die at 9.5 ns, and 0.2 ns steps still stopped 4 of 20. At ff trap stopped every die. Each die now runs under the first of three attempts that carries it (trap with fine steps to 150 ns, gear with fine steps to 150 ns, gear with fine steps to 400 ns), and the log names the attempt. One ff die read −7.39 ps with gear's fine steps to 300 ns and −6.12 ps with them to 150 ns, so step history alone moves a die by up to 1.3 ps.
+
+## Reworked bias core stopped where the old one did
+
+A 2 × 24 µA core with 8-high PMOS stacks, no device over 2,048 fins and a current-limited feed came up gradually and read `nring` within 1.7% of the first cut, but one block still stopped at 152.5 ns at tt and at 10.7 and 31.9 ns at ff, the same instants as the first cut. Removing the `vpre` tree or changing the `nbias` branch moved or cured the stop, so it follows the solver's step history rather than one section of the block. One block runs through at 1 ns steps (`tests/cases/bias/ff_start_stop.sp` stops at 5 ns steps). The rework was not kept.
+
+## Detector and pump law decks
+
+The law deck's kit drivers behind a 1 kΩ / 5 fF source stopped at tt on an unguarded falling edge, so the deck drives the kit inverters straight from its source and gives every falling edge a short window of fine steps. With the detector, pump and drivers ramped over 50 ns at 250 ns, the ff run stopped in a kit inverter at 271 ns, so the detector and pump supply now ramps in 100 ps inside a fine-step window and the drivers sit on the bias supply. A 16 ps pilot period stopped tt at a detector edge and 12 ps stopped ff at code 13, and trap stopped ff at its first measured edge, so the deck runs under gear with 12 ps at tt and ss and 8 ps at ff. Three codes in one deck stopped at ff where one code alone ran, so the law runs one deck a code.
+
+## Simulator scatter set the model's loop gain
+
+Linear interpolation through the 0.01 fC scatter of the law's 2 ps rows raised the model's tt bandwidth by 5% and its peaking by 0.15 dB. Rows within 25 ps of zero now enter through their least-squares line. A 30 mV limit on the spread of `out` at the start of each law cycle failed at tt (53 mV at code 27), because each cycle's charge on C2 is still decaying at the next; the deck now checks that `out` stays inside 0.20 to 0.45 V.
