@@ -50,13 +50,16 @@ ERROR_THRESHOLD = 5e-12
 OFFSET_WINDOW = 1e-9
 
 # Power-up. From a 30 ns ramp the bias block's pump side settles within 150 to
-# 200 ns at every corner, and the pump's up side within 550 ns more, so the loop
-# starts at 1.2 us, where the pfdcp bench's first edge comes. A loop started at
-# 250 ns ran on an up current that rose from 6 to 23 uA over ten cycles. Bench
-# sources hold the filter at the lock voltage until then. The rings and the
-# divider stay at 0 V too, so the start-up runs at coarse steps only.
+# 200 ns at every corner, and the pump's up side within 550 ns more, so the
+# power-up deck runs to 1.2 us, where the pfdcp bench's first edge comes. A loop
+# started at 250 ns ran on an up current that rose from 6 to 23 uA over ten
+# cycles. Bench sources hold the filter at the lock voltage meanwhile. The rings
+# and the divider stay at 0 V too, so the start-up runs at coarse steps only.
+# Both closed-loop runs start from the node voltages at its end.
 SUPPLY_RAMP = 30e-9
-LOOP_START = 1.2e-6
+POWERUP_END = 1.2e-6
+POWERUP_TAIL = 1e-9
+LOOP_START = 0.5e-9
 RING_START = LOOP_START
 RING_RAMP = 1e-9
 RING_RECOVERY = 4e-9
@@ -124,19 +127,24 @@ def _ramp(start=0.0, ramp=SUPPLY_RAMP, level="{vdd}"):
     return f"PWL(0 0 {ramp:.6e} {level})"
 
 
-def _code_sources(prefix, code, width):
+def _supply(ramped):
+    return _ramp() if ramped else "{vdd}"
+
+
+def _code_sources(prefix, code, width, ramped=True):
     """Static code bits, which follow the supply as the logic's outputs do."""
-    return "".join(f"V{prefix}{bit} {prefix}{bit} 0 {_ramp() if (code >> bit) & 1 else 0}\n"
+    return "".join(f"V{prefix}{bit} {prefix}{bit} 0 {_supply(ramped) if (code >> bit) & 1 else 0}\n"
                    for bit in range(width))
 
 
-def _controls(codes, pump=True):
+def _controls(codes, pump=True, ramped=True):
     """Code inputs of the analog top; with pump False the caller drives icp."""
-    lines = _code_sources("icp", codes["icp"], 5) if pump else ""
-    lines += _code_sources("ctrim", codes["ctrim"], 4)
-    lines += _code_sources("vsel", codes["vsel"], 3) + "Vpreset preset 0 0\nVforce force 0 0\n"
+    lines = _code_sources("icp", codes["icp"], 5, ramped) if pump else ""
+    lines += _code_sources("ctrim", codes["ctrim"], 4, ramped)
+    lines += (_code_sources("vsel", codes["vsel"], 3, ramped)
+              + "Vpreset preset 0 0\nVforce force 0 0\n")
     if codes.get("band") is not None:
-        lines += _code_sources("band", codes["band"], 4)
+        lines += _code_sources("band", codes["band"], 4, ramped)
     return lines
 
 
@@ -148,8 +156,8 @@ def _filter_hold(prefix, volts, until):
                    for node in ("vctrl", "cpout", "xfilter.c1top"))
 
 
-def _supplies():
-    return f"Vdd vdd 0 {_ramp()}\nVdd_bench vdd_bench 0 {_ramp()}\n"
+def _supplies(ramped=True):
+    return f"Vdd vdd 0 {_supply(ramped)}\nVdd_bench vdd_bench 0 {_supply(ramped)}\n"
 
 
 def _buffered(name, source, node, driver=KIT_DRIVER):
@@ -244,8 +252,9 @@ def fitted_hertz(table, volts):
     return float(sum(value * offset ** power for power, value in enumerate(coefficients)))
 
 
-def settling_deck(folder, corner_name, table, codes, cycles, standins=()):
-    """Transistor detector, pump, filter and bias around the fitted oscillator and divider."""
+def settling_deck(folder, corner_name, table, codes, cycles, state, standins=()):
+    """Transistor detector, pump, filter and bias around the fitted oscillator and divider,
+    from the power-up state."""
     lock_volts = table["lock_volts"]
     f0, k1, k2, k3 = fit_polynomial(table["volts"], table["hertz"], lock_volts)
     lead = table["delay"] * f0
@@ -268,7 +277,7 @@ def settling_deck(folder, corner_name, table, codes, cycles, standins=()):
     # The pump code is on from the supply ramp, as the logic holds it once its
     # calibration has ended. Applied at the first reference edge instead, it
     # turned the slices on over about ten cycles (1.5 to 23 uA a cycle at tt).
-    deck.append(_supplies() + _controls(codes))
+    deck.append(_supplies(False) + _controls(codes, ramped=False))
     deck.append(_reference_pulse(first_ref) + _buffered("ref", "ref_source", "ref"))
     trim = f" trim={codes['ctrim']}" if "loopfilter" in standins else ""
     deck.append(f"""Xpfd ref div up upb dn dnb vdd 0 {cells['pfd']}
@@ -286,11 +295,13 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
     # Fine steps around the reference pulses and the divider's own edges. Both
     # pulses are short, so each cycle needs one fine-step window rather than two.
     rising = _periodic_distance(first_ref + 150e-12, 250e-12)
-    distance = (f"min(min({rising} + max({first_ref - 200e-12:.6e} - time, 0), "
-                f"v(xoscillator.distance) + max({start:.6e} - time, 0)), {_ramp_distance(RAMP_STEP)})")
+    distance = (f"min({rising} + max({first_ref - 200e-12:.6e} - time, 0), "
+                f"v(xoscillator.distance) + max({start:.6e} - time, 0))")
     deck.append(_pilot(distance, DETECTOR_STEP))
     deck.append(_filter_hold("", lock_volts, start))
 
+    if not standins:
+        deck.append(initial_conditions(settling_state(state), lock_volts, ""))
     deck.append(f""".ic v(vctrl)={lock_volts:.6f} v(cpout)={lock_volts:.6f} v(xfilter.c1top)={lock_volts:.6f}
 + v(xoscillator.phase)=0 v(xoscillator.sigma)={first_threshold} v(xoscillator.mu)={first_threshold}
 + v(xoscillator.out)=0
@@ -514,14 +525,102 @@ def reference_centre(cycles=TRANSISTOR_CYCLES):
     return float(numpy.mean(quantization[1:cycles + 1])), stream
 
 
-def transistor_deck(folder, corner_name, table, codes, capacitors, release, stop, centre=0.0):
-    """The whole analog top on transistors from a supply ramp, modulator by d_cosim."""
+TOP = """Xpll ref p0 p1 p2 p3 band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
++ ctrim0 ctrim1 ctrim2 ctrim3 vsel0 vsel1 vsel2 preset force div clk_out vdd vdd_ring vdd_div 0 loop_top
+Cclk_out clk_out 0 20f
+"""
+
+# nodes of the settling run that the power-up deck shares, named as in the top
+SHARED_BLOCKS = ("xpfd.", "xpump.", "xfilter.", "xbias.")
+SHARED_NETS = {"up", "upb", "dn", "dnb", "nbias", "pbias", "vpre", "cpout", "vctrl", "nring"}
+SHARED_BENCH = ("ref", "ref_a", "ref_b", "xref_inverter.", "xref_driver.", "vdd", "vdd_bench",
+                "icp", "ctrim", "vsel", "preset", "force")
+
+
+def powerup_deck(folder, corner_name, table, codes):
+    """The analog top from a supply ramp with the ring and divider unpowered.
+
+    The filter is held at the lock voltage throughout. The node voltages of the
+    last nanosecond go to a raw file for the closed-loop runs."""
     lock_volts = table["lock_volts"]
-    deck = [f"* loop transistor cycles, {corner_name}", spice.preamble(folder, corner_name)]
+    deck = [f"* loop power-up, {corner_name}", spice.preamble(folder, corner_name)]
     # The pump code is on from the supply ramp, as the logic holds it once its
     # calibration has ended; applied at the first reference edge, it turned the
     # slices on over about ten cycles.
     deck.append(_supplies() + _controls(codes))
+    deck.append("Vdd_ring vdd_ring 0 0\nVdd_div vdd_div 0 0\n")
+    deck.append(loop_top())
+    deck.append("Vref_source ref_source 0 0\n" + _buffered("ref", "ref_source", "ref"))
+    deck.append(TOP)
+    deck.append(f"Xlogic_clock 0 vdd_bench div div_logic {KIT_INVERTER}\n"
+                "Clogic_clock div_logic 0 1f\n")
+    deck.append("".join(f"Vp{bit}_source p{bit}_source 0 0\n"
+                        + _buffered(f"p{bit}", f"p{bit}_source", f"p{bit}", KIT_INVERTER)
+                        for bit in range(4)))
+    deck.append(_pilot(_ramp_distance(RAMP_STEP, TRANSISTOR_STEP), TRANSISTOR_STEP))
+    deck.append(_filter_hold("xpll.", lock_volts, 2 * POWERUP_END))
+    deck.append(f""".ic v(xpll.vctrl)={lock_volts:.6f} v(xpll.cpout)={lock_volts:.6f}
++ v(xpll.xfilter.c1top)={lock_volts:.6f}
+.option method=trap noinit norefvalue rshunt=1e10
+.control
+set filetype=ascii
+tran 0.5p {POWERUP_END:.6e} {POWERUP_END - POWERUP_TAIL:.6e} {MAX_STEP:.3e} uic
+write powerup.raw
+rusage all
+echo powerup_done = 1
+.endc
+.end
+""")
+    return "\n".join(deck)
+
+
+def powerup(folder, corner_name, table, codes, cpu):
+    """Node voltages of the analog top at the end of its power-up."""
+    cpu.run(folder, "powerup", powerup_deck(folder, corner_name, table, codes), ["powerup_done"])
+    end, state = loopmeasure.read_state(os.path.join(folder, "powerup.raw"))
+    if abs(end - POWERUP_END) > 1e-12:
+        raise spice.SimulationError(f"{folder}: power-up ended at {end} s")
+    return state
+
+
+def initial_conditions(state, lock_volts, prefix):
+    """.ic lines for a state, with the filter at the lock voltage.
+
+    ngspice takes no .ic on the internal nodes of the OSDI transistors (n.x1.n0#di),
+    so the states leave them out and the first step solves them."""
+    state = dict(state)
+    for node in ("vctrl", "cpout", "xfilter.c1top"):
+        state[prefix + node] = lock_volts
+    return "".join(f".ic v({node})={volts:.9g}\n" for node, volts in sorted(state.items()))
+
+
+def transistor_state(state):
+    """The power-up state without the step-control nodes, which each deck sets itself."""
+    return {node: volts for node, volts in state.items()
+            if not node.startswith("step_") and "#" not in node}
+
+
+def settling_state(state):
+    """The power-up state of the blocks that the settling run shares, renamed to its nodes."""
+    shared = {}
+    for node, volts in transistor_state(state).items():
+        if node.startswith("xpll."):
+            inner = node[len("xpll."):]
+            if inner.startswith(SHARED_BLOCKS) or inner in SHARED_NETS:
+                shared[inner] = volts
+        elif node.startswith(SHARED_BENCH):
+            shared[node] = volts
+    if not any(node.startswith("xbias.") for node in shared):
+        raise loopmeasure.MeasureError("the power-up state holds no node of the bias block")
+    return shared
+
+
+def transistor_deck(folder, corner_name, table, codes, capacitors, release, stop, state,
+                    centre=0.0):
+    """The whole analog top on transistors from its power-up state, modulator by d_cosim."""
+    lock_volts = table["lock_volts"]
+    deck = [f"* loop transistor cycles, {corner_name}", spice.preamble(folder, corner_name)]
+    deck.append(_supplies(False) + _controls(codes, ramped=False))
     # the ring, its buffers and the divider are brought up after the bias block
     deck.append(f"Vdd_ring vdd_ring 0 {_ramp(RING_START, RING_RAMP)}\n"
                 f"Vdd_div vdd_div 0 {_ramp(release - 2e-9, DIVIDER_RAMP)}\n")
@@ -554,28 +653,22 @@ Bref_source ref_source 0 V={{(1 - {gate})*v(div) + vdd*0.5*(1 + tanh(sin({2 * ma
 + - {shift}))/{sharpness:.4f}))*{gate}}}
 """)
     deck.append(_buffered("ref", "ref_source", "ref"))
-    deck.append("""Xpll ref p0 p1 p2 p3 band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
-+ ctrim0 ctrim1 ctrim2 ctrim3 vsel0 vsel1 vsel2 preset force div clk_out vdd vdd_ring vdd_div 0 loop_top
-Cclk_out clk_out 0 20f
-""")
+    deck.append(TOP)
     # the logic takes the divider output through a kit inverter of its own
     deck.append(f"Xlogic_clock 0 vdd_bench div div_logic {KIT_INVERTER}\n"
                 "Clogic_clock div_logic 0 1f\n")
     deck.append(_modulator("div", modulator_build(), release))
-    # RAMP_STEP through the supply ramp, then 1 ps from the ring's start to the end,
-    # which the bias block needs once the ring runs. trtol is held at 7 (ngspice
+    # TRANSISTOR_STEP from the ring's start to the end. trtol is held at 7 (ngspice
     # cuts it to 1 for XSPICE decks unless xtrtol is set), so the steps are those
     # of the oscillator decks.
-    deck.append(_pilot(f"min(max({RING_START - 200e-12:.6e} - time, 0), "
-                       f"{_ramp_distance(RAMP_STEP, TRANSISTOR_STEP)})", TRANSISTOR_STEP))
+    deck.append(_pilot(f"max({RING_START - 200e-12:.6e} - time, 0)", TRANSISTOR_STEP))
     deck.append(_filter_hold("xpll.", lock_volts, release))
+    deck.append(initial_conditions(transistor_state(state), lock_volts, "xpll."))
     nodes = sorted({node for a, b, _ in capacitors for node in (a, b) if node != "0"})
     saves = ["v(ref)", "v(div)", "v(xpll.divclk)", "v(xpll.vctrl)", "i(vdd)", "i(vdd_ring)",
              "i(vdd_div)"]
     saves += [f"v({node})" for node in nodes if f"v({node})" not in saves]
-    deck.append(f""".ic v(xpll.vctrl)={lock_volts:.6f} v(xpll.cpout)={lock_volts:.6f}
-+ v(xpll.xfilter.c1top)={lock_volts:.6f}
-.option method=trap noinit norefvalue rshunt=1e10
+    deck.append(f""".option method=trap noinit norefvalue rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
@@ -593,7 +686,7 @@ echo transistor_done = 1
     return "\n".join(deck), ["time"] + saves
 
 
-def transistor_run(folder, corner_name, table, codes, cpu):
+def transistor_run(folder, corner_name, table, codes, state, cpu):
     """Ten reference cycles on transistors, started in lock, with a phase step."""
     vdd = spice.corner(corner_name)["vdd"]
     spice.preamble(folder, corner_name)
@@ -605,7 +698,7 @@ def transistor_run(folder, corner_name, table, codes, cpu):
     if abs(centre) > 0.2 * REF_PERIOD:
         raise loopmeasure.MeasureError(f"dither centre {centre * 1e12:.1f} ps is too far from the edge")
     deck, columns = transistor_deck(folder, corner_name, table, codes, capacitors, release, stop,
-                                    centre)
+                                    state, centre)
     cpu.run(folder, "transistor", deck, ["transistor_done"])
     result = transistor_figures(folder, columns, capacitors, table, release, stop, vdd)
     # The centre assumes that the cycle after the latched edge runs on the
@@ -690,13 +783,17 @@ class CpuLedger:
     def run(self, folder, name, deck, expect):
         before = os.times()
         try:
-            _, text = spice.run(folder, name, deck, expect=expect)
+            # no wall-clock limit: each run is bounded by its stop time and step
+            _, text = spice.run(folder, name, deck, expect=expect, timeout=None)
         finally:
             after = os.times()
             used = (after.children_user - before.children_user
                     + after.children_system - before.children_system)
             self.seconds[name] = self.seconds.get(name, 0.0) + used
             self.log(f"# cpu_{name}_s = {used:.1f}")
+        counts = loopmeasure.run_counts(text)
+        self.log(f"# {name} run: {counts['points']} time points ({counts['rejected']} rejected), "
+                 f"{counts['iterations']} iterations")
         return text
 
     def total(self):
@@ -725,8 +822,8 @@ def settling_cycles(table, codes, record):
     return max(SETTLING_MIN_CYCLES, min(SETTLING_MAX_CYCLES, needed))
 
 
-def settling(folder, corner_name, table, codes, cycles, standins, cpu):
-    deck, plan = settling_deck(folder, corner_name, table, codes, cycles, standins)
+def settling(folder, corner_name, table, codes, cycles, state, standins, cpu):
+    deck, plan = settling_deck(folder, corner_name, table, codes, cycles, state, standins)
     cpu.run(folder, "settling", deck, ["settling_done"])
     result = settling_figures(folder, plan, spice.corner(corner_name)["vdd"])
     numpy.savetxt(os.path.join(folder, "settling_phase.csv"),
@@ -936,11 +1033,15 @@ def main():
     with open(os.path.join(folder, "oscillator.json"), "w") as out:
         json.dump(table, out, indent=1)
 
+    state = powerup(folder, args.corner, table, codes, cpu)
+    log(f"# power-up state of {len(state)} nodes at {POWERUP_END * 1e6:.1f} us, "
+        f"nbias {state['xpll.nbias']:.4f} V")
+
     if args.only != "transistor":
         cycles = settling_cycles(table, codes, record)
         log(f"# settling run of {cycles} reference cycles, from a linear model of the loop "
             f"at the codes in use")
-        result = settling(folder, args.corner, table, codes, cycles, standins, cpu)
+        result = settling(folder, args.corner, table, codes, cycles, state, standins, cpu)
         transistor = "/".join(block for block in ("pfd", "pump", "filter", "bias")
                               if STANDIN_NAMES[block] not in standins)
         run = f"settling run (behavioural oscillator and divider, transistor {transistor}), {name}"
@@ -953,7 +1054,7 @@ def main():
             plot_lock(folder, args.plot, name)
 
     if args.only != "settling":
-        result = transistor_run(folder, args.corner, table, codes, cpu)
+        result = transistor_run(folder, args.corner, table, codes, state, cpu)
         run = (f"transistor run (every analog block on transistors, modulator by d_cosim, "
                f"started in lock), {name}")
         log(f"# reference centred {result['centre'] * 1e12:.1f} ps after the dither-free edge "

@@ -39,6 +39,67 @@ def read_table(path, columns):
     return result
 
 
+def read_state(path):
+    """Node voltages at the last point of an ngspice ascii raw file, {node: volts}."""
+    try:
+        with open(path) as raw:
+            lines = raw.read().splitlines()
+    except OSError as problem:
+        raise MeasureError(f"{path}: {problem}") from problem
+    header = {}
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            first = index + 1
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no variable list")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError) as problem:
+        raise MeasureError(f"{path}: no variable or point count") from problem
+    if header.get("Flags") != "real" or count < 2 or points < 1:
+        raise MeasureError(f"{path}: not a real transient of {count} variables")
+    variables = [line.split() for line in lines[first:first + count]]
+    if (len(variables) != count or any(len(words) != 3 for words in variables)
+            or variables[0][1] != "time" or len(lines) <= first + count
+            or lines[first + count].strip() != "Values:"):
+        raise MeasureError(f"{path}: unreadable variable list")
+    numbers = " ".join(lines[first + count + 1:]).split()
+    if len(numbers) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(numbers)} numbers for {points} points")
+    try:
+        last = [float(word) for word in numbers[-count:]]
+    except ValueError as problem:
+        raise MeasureError(f"{path}: garbled number") from problem
+    if numbers[-count - 1] != str(points - 1) or not all(map(math.isfinite, last)):
+        raise MeasureError(f"{path}: broken last point")
+    state = {}
+    for (_, name, kind), value in zip(variables[1:], last[1:]):
+        if kind == "voltage":
+            if not (name.startswith("v(") and name.endswith(")")):
+                raise MeasureError(f"{path}: voltage {name} is not a node")
+            state[name[2:-1]] = value
+    return last[0], state
+
+
+RUN_COUNTS = {"iterations": "Transient iterations", "points": "Transient timepoints",
+              "accepted": "Accepted timepoints", "rejected": "Rejected timepoints"}
+
+
+def run_counts(text):
+    """Iterations and time points of a transient from ngspice's `rusage all` lines."""
+    counts = {}
+    for key, label in RUN_COUNTS.items():
+        found = re.findall(rf"^{label}\s*=\s*(\d+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} lines of {label!r} in the run log")
+        counts[key] = int(found[0])
+    return counts
+
+
 def read_vcd(path, signals):
     """Change times of single-bit signals in an ngspice eprvcd dump.
 

@@ -48,6 +48,40 @@ def test_table_broken(tmp_path):
         loopmeasure.read_table(str(nan), ["time"])
 
 
+def test_state_takes_the_last_point_and_only_nodes():
+    end, state = loopmeasure.read_state(os.path.join(CASES, "state.raw"))
+    assert end == pytest.approx(10e-9)
+    assert state == pytest.approx({"a": 0.7, "b": 0.1899098904092346, "x1.mid": 0.8100901095883356})
+
+
+def test_state_broken(tmp_path):
+    with pytest.raises(MeasureError):
+        loopmeasure.read_state(str(tmp_path / "missing.raw"))
+    text = open(os.path.join(CASES, "state.raw")).read()
+    for broken in (text.replace("No. Points: 2", "No. Points: 3"),
+                   text.replace("8.100901095883356e-01", "8.1009x"),
+                   text.replace("8.100901095883356e-01", "nan"),
+                   text.replace("Flags: real", "Flags: complex"),
+                   text.replace("\t4\tv(x1.mid)\tvoltage\n", ""),
+                   text[:text.rindex("8.100901095883356e-01")]):
+        path = tmp_path / "broken.raw"
+        path.write_text(broken)
+        with pytest.raises(MeasureError):
+            loopmeasure.read_state(str(path))
+
+
+def test_run_counts():
+    text = open(os.path.join(CASES, "rusage.txt")).read()
+    assert loopmeasure.run_counts(text) == {"iterations": 20122, "points": 10062,
+                                            "accepted": 9000, "rejected": 1062}
+    with pytest.raises(MeasureError):
+        loopmeasure.run_counts(text.replace("Rejected timepoints = 1062\n", ""))
+    with pytest.raises(MeasureError):
+        loopmeasure.run_counts(text.replace("= 9000", "= 9e3"))
+    with pytest.raises(MeasureError):
+        loopmeasure.run_counts(text + text)
+
+
 def test_vcd_levels():
     events = loopmeasure.read_vcd(os.path.join(CASES, "events.vcd"), ["b_d", "modulator_clock"])
     times, levels = events["b_d"]
@@ -543,3 +577,23 @@ def test_set_channel_takes_another_fraction():
         assert loop.modulator_build().endswith("modulator_n18_k311_m1597.vvp")
     finally:
         loop.set_channel("18:77:1000")
+
+
+def test_settling_state_keeps_the_shared_blocks_under_their_own_names():
+    state = {"xpll.xbias.ncore": 0.3, "xpll.nbias": 0.31, "xpll.xvco.n1": 0.0, "xpll.divclk": 0.0,
+             "ref_b": 0.0, "xref_driver.mid": 0.7, "p0": 0.0, "step_phase": 3.0, "icp1": 0.7,
+             "n.xpll.xpump.nup#di": 0.5, "n.xpll.xvco.n1#di": 0.0, "n.xref_inverter.n0#t": 0.01,
+             "n.xp0_driver.n0#di": 0.7}
+    assert loop.settling_state(state) == {"xbias.ncore": 0.3, "nbias": 0.31, "ref_b": 0.0,
+                                          "xref_driver.mid": 0.7, "icp1": 0.7}
+    with pytest.raises(MeasureError):
+        loop.settling_state({"xpll.nbias": 0.31})
+
+
+def test_initial_conditions_put_the_filter_at_lock():
+    lines = loop.initial_conditions({"xpll.vctrl": 0.1, "xpll.xbias.ncore": 0.3}, 0.32, "xpll.")
+    assert ".ic v(xpll.vctrl)=0.32\n" in lines
+    assert ".ic v(xpll.xfilter.c1top)=0.32\n" in lines
+    assert ".ic v(xpll.xbias.ncore)=0.3\n" in lines
+    assert loop.transistor_state({"step_phase": 1.0, "xpll.up": 0.0, "n.xpll.xpfd.n1#di": 0.7}) \
+        == {"xpll.up": 0.0}
