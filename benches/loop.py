@@ -29,10 +29,11 @@ EDGE = 20e-12
 
 # Settling run sources
 # Both pulses are short, so their falling edges fall in the fine-step window of
-# the rising ones. The divider's two oscillator cycles leave time for a new p.
+# the rising ones. The divider's 1.5 oscillator cycles high leave about 130 ps
+# for a new p after the modulator's 100 ps and the kit inverters.
 SOURCE_EDGE = 60e-12
-REF_HIGH = 250e-12
-DIVIDER_HIGH = 2
+REF_HIGH = 120e-12
+DIVIDER_HIGH = 1.5
 VSEL_CODE = 1
 WINDOW = (0.20, 0.45)
 
@@ -71,13 +72,15 @@ DIVIDER_RAMP = 50e-12
 # ngspice takes one maximum step for the whole run, so each deck carries a pilot
 # node, a sine whose period shrinks near the detector and divider edges. Its
 # truncation error holds the step near 0.14 of the period inside those windows
-# and lets it grow to MAX_STEP between them. ngspice cuts trtol to 1 in a deck
-# with XSPICE devices (the modulator), so in the settling run the steps come out
-# near 0.4 of these values, about 1.2 ps at the detector. Finer pilots only cost
-# time, and coarser ones stop the run with "timestep too small" at the detector
-# edges or the kit inverters' inputs.
+# and lets it grow to MAX_STEP between them. The closed-loop runs integrate with
+# gear and hold trtol at 7 (ngspice cuts it to 1 in a deck with XSPICE devices
+# unless xtrtol is set). Gear's larger error constant brings the steps to about
+# 0.7 of these values, 2 ps at the detector. Under trap, trtol 7 stopped the
+# settling run with "timestep too small" within 7 cycles, and trtol 1 took 1.7
+# times the time points. Pilots of 5 ps stop the settling run too.
 DETECTOR_STEP = 3e-12
-TRANSISTOR_STEP = 1e-12
+TRANSISTOR_STEP = 2e-12
+INTEGRATION = ".option method=gear maxord=2 noinit norefvalue rshunt=1e10"
 PILOT_STEP_RATIO = 0.136
 PILOT_SLOPE = 1.0
 MAX_STEP = 200e-12
@@ -294,7 +297,7 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
 
     # Fine steps around the reference pulses and the divider's own edges. Both
     # pulses are short, so each cycle needs one fine-step window rather than two.
-    rising = _periodic_distance(first_ref + 150e-12, 250e-12)
+    rising = _periodic_distance(first_ref + (REF_HIGH + 50e-12) / 2, (REF_HIGH + 250e-12) / 2)
     distance = (f"min({rising} + max({first_ref - 200e-12:.6e} - time, 0), "
                 f"v(xoscillator.distance) + max({start:.6e} - time, 0))")
     deck.append(_pilot(distance, DETECTOR_STEP))
@@ -305,8 +308,9 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
     deck.append(f""".ic v(vctrl)={lock_volts:.6f} v(cpout)={lock_volts:.6f} v(xfilter.c1top)={lock_volts:.6f}
 + v(xoscillator.phase)=0 v(xoscillator.sigma)={first_threshold} v(xoscillator.mu)={first_threshold}
 + v(xoscillator.out)=0
-.option method=trap noinit norefvalue rshunt=1e10
+{INTEGRATION}
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -561,7 +565,7 @@ def powerup_deck(folder, corner_name, table, codes):
     deck.append(_filter_hold("xpll.", lock_volts, 2 * POWERUP_END))
     deck.append(f""".ic v(xpll.vctrl)={lock_volts:.6f} v(xpll.cpout)={lock_volts:.6f}
 + v(xpll.xfilter.c1top)={lock_volts:.6f}
-.option method=trap noinit norefvalue rshunt=1e10
+{INTEGRATION}
 .control
 set filetype=ascii
 tran 0.5p {POWERUP_END:.6e} {POWERUP_END - POWERUP_TAIL:.6e} {MAX_STEP:.3e} uic
@@ -658,9 +662,7 @@ Bref_source ref_source 0 V={{(1 - {gate})*v(div) + vdd*0.5*(1 + tanh(sin({2 * ma
     deck.append(f"Xlogic_clock 0 vdd_bench div div_logic {KIT_INVERTER}\n"
                 "Clogic_clock div_logic 0 1f\n")
     deck.append(_modulator("div", modulator_build(), release))
-    # TRANSISTOR_STEP from the ring's start to the end. trtol is held at 7 (ngspice
-    # cuts it to 1 for XSPICE decks unless xtrtol is set), so the steps are those
-    # of the oscillator decks.
+    # TRANSISTOR_STEP from the ring's start to the end
     deck.append(_pilot(f"max({RING_START - 200e-12:.6e} - time, 0)", TRANSISTOR_STEP))
     deck.append(_filter_hold("xpll.", lock_volts, release))
     deck.append(initial_conditions(transistor_state(state), lock_volts, "xpll."))
@@ -668,7 +670,7 @@ Bref_source ref_source 0 V={{(1 - {gate})*v(div) + vdd*0.5*(1 + tanh(sin({2 * ma
     saves = ["v(ref)", "v(div)", "v(xpll.divclk)", "v(xpll.vctrl)", "i(vdd)", "i(vdd_ring)",
              "i(vdd_div)"]
     saves += [f"v({node})" for node in nodes if f"v({node})" not in saves]
-    deck.append(f""".option method=trap noinit norefvalue rshunt=1e10
+    deck.append(f"""{INTEGRATION}
 .control
 set wr_singlescale
 set wr_vecnames
