@@ -29,11 +29,10 @@ EDGE = 20e-12
 
 # Settling run sources
 # Both pulses are short, so their falling edges fall in the fine-step window of
-# the rising ones. The divider's 1.5 oscillator cycles high leave about 130 ps
-# for a new p after the modulator's 100 ps and the kit inverters.
+# the rising ones. The divider's two oscillator cycles leave time for a new p.
 SOURCE_EDGE = 60e-12
-REF_HIGH = 120e-12
-DIVIDER_HIGH = 1.5
+REF_HIGH = 250e-12
+DIVIDER_HIGH = 2
 VSEL_CODE = 1
 WINDOW = (0.20, 0.45)
 
@@ -72,15 +71,18 @@ DIVIDER_RAMP = 50e-12
 # ngspice takes one maximum step for the whole run, so each deck carries a pilot
 # node, a sine whose period shrinks near the detector and divider edges. Its
 # truncation error holds the step near 0.14 of the period inside those windows
-# and lets it grow to MAX_STEP between them. The closed-loop runs integrate with
-# gear and hold trtol at 7 (ngspice cuts it to 1 in a deck with XSPICE devices
-# unless xtrtol is set). Gear's larger error constant brings the steps to about
-# 0.7 of these values, 2 ps at the detector. Under trap, trtol 7 stopped the
-# settling run with "timestep too small" within 7 cycles, and trtol 1 took 1.7
-# times the time points. Pilots of 5 ps stop the settling run too.
+# and lets it grow to MAX_STEP between them. ngspice cuts trtol to 1 in a deck
+# with XSPICE devices (the modulator), so in the settling run the steps come out
+# near 0.4 of these values, about 1.2 ps at the detector. Coarser pilots stop the
+# run with "timestep too small" at the detector edges or the kit inverters'
+# inputs, and so did gear with trtol held at 7 (2 ps steps) after 16 cycles.
+# The power-up and the ten transistor cycles run under gear with trtol 7, where
+# the 2 ps pilot gives steps of about 1.4 ps. The same cycles stopped under
+# trap at 2 ps, and under gear with a 2.8 ps pilot.
 DETECTOR_STEP = 3e-12
 TRANSISTOR_STEP = 2e-12
 INTEGRATION = ".option method=gear maxord=2 noinit norefvalue rshunt=1e10"
+SETTLING_INTEGRATION = ".option method=trap noinit norefvalue rshunt=1e10"
 PILOT_STEP_RATIO = 0.136
 PILOT_SLOPE = 1.0
 MAX_STEP = 200e-12
@@ -308,9 +310,8 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
     deck.append(f""".ic v(vctrl)={lock_volts:.6f} v(cpout)={lock_volts:.6f} v(xfilter.c1top)={lock_volts:.6f}
 + v(xoscillator.phase)=0 v(xoscillator.sigma)={first_threshold} v(xoscillator.mu)={first_threshold}
 + v(xoscillator.out)=0
-{INTEGRATION}
+{SETTLING_INTEGRATION}
 .control
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -1017,8 +1018,8 @@ def main():
     spec = spice.corner(args.corner)
     name = spec["name"]
     if args.corners and name not in args.corners.split(","):
-        raise SystemExit(f"loop: no closed-loop run at {name} in this sign-off; the runs take about "
-                         "an hour of CPU a corner, so only the corners "
+        raise SystemExit(f"loop: no closed-loop run at {name} in this sign-off; the runs take over "
+                         "30 minutes of CPU a corner, so only the corners "
                          f"{args.corners} are run (signoff/pending lists the rest)")
     folder = os.path.abspath(args.folder or spice.workdir("loop", args.corner))
     os.makedirs(folder, exist_ok=True)
