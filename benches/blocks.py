@@ -936,7 +936,7 @@ def law_deck(preamble, vpre, process, codes=LAW_CODES):
                   f"Vsense_{label} out_{label} in_{label} 0",
                   f"Fcount_{label} 0 count_{label} Vsense_{label} 1",
                   f"Ccount_{label} count_{label} 0 {LAW_COUNTER:.4g}",
-                  f"Xfilter_{label} in_{label} vctrl_{label} {trim} 0 loopfilter"]
+                  f"Xfilter_{label} in_{label} vctrl_{label} {trim} vdd_core 0 loopfilter"]
         saves += [f"v(ref_{label})", f"v(div_{label})", f"v(count_{label})", f"v(in_{label})",
                   f"v(nbias_{label})", f"v(pbias_{label})"]
         ics += [f"v({node})={vpre:.6f}" for node in

@@ -44,7 +44,7 @@ Xref_driver 0 vdd_bench ref_b ref INVx2_ASAP7_75t_R
 
 Xpfd ref div up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre cpout vdd 0 chargepump
-Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 0 loopfilter
+Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 vdd 0 loopfilter
 Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 bias
 Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
 + f0=4.634625000e+09 v0=0.312456 k1=4.209667e+09 k2=8.891239e+08 k3=-7.071070e+09 lead=0.535210
