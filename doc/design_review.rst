@@ -5,7 +5,8 @@ The plan of the synthesizer was reviewed before any block was designed, by
 working concrete cases through it: headroom, range, stability and start-up at
 the worst corner, the logic's sequences, and the CPU time of the longest run.
 A second reading of the plan added cases a to f, and a review of the first
-loop added cases 10 to 21. Each fault below held for the plan as it was
+loop added cases 10 to 21, and a review of the logic, the model and the
+three-corner benches added cases 22 to 27. Each fault below held for the plan as it was
 written, and the plan was changed to remove it. No limit of the specification
 was eased.
 
@@ -352,3 +353,88 @@ eased.
      - moderate
      - Margin at code 31 at every corner.
      - The ``pfdcp`` log with up and down held on at code 31.
+   * - 22
+     - An off trim capacitor's bottom plate floated on its off switch. At ss
+       and code 0, 10 µA that moved ``vctrl`` across the window from 0.445 to
+       0.205 V left it 30 mV above the ideal filter, and it crept 82 mV more
+       within 1 µs, because the plate was driven below ground and its switch
+       conducted backwards.
+     - serious
+     - Each off capacitor is tied to its top plate by a transmission gate,
+       so it holds no charge of its own, and each switch stands on a foot
+       that a local inverter lifts to vdd when off, so no switch is driven
+       outside the rails.
+     - Row ``filter_droop`` of the ``loopfilter`` bench at every corner
+       (whole-window moves down and up at codes 0, 8 and 15, then 2 µs
+       idle); the planted fault ``fault_circuit_filter`` (the tie gates of
+       C1_3 swapped), which that row catches.
+   * - 23
+     - The trim could not reach the calibration's 120 ns zero at ss: x0.6 of
+       the 160 ns nominal at x1.44 gave 138 ns, so every ss cold start ended
+       at code 0 with ``trim_at_end``, and the ss relock had 4% margin on one
+       band.
+     - serious
+     - Trim law x0.38 to x1.28 of the nominal banks in steps of 0.06, reset
+       code 6, so the nominal die needs code 6, ss code 2 and ff code 13; the
+       RC burst shortened to 24 ns so its held step stays inside the
+       measured level span. The calibration still reads the step 5% off at
+       ss and ff, because the levels follow the supply (failure notes), and
+       picks codes 3 and 12.
+     - Logic bench cases ``trim_margin_tt``, ``trim_margin_ss`` and
+       ``trim_margin_ff`` (cold starts on the measured parameters that fail
+       on ``trim_at_end`` or a code outside 2 to 13); row ``relock`` as the
+       worst of the bands for 4.0, 4.5 and 5.0 GHz, up and down, at every
+       corner.
+   * - 24
+     - The model switched the pump's table currents in zero time, so it
+       carried none of the pump's switching charge or offset (0.11 to
+       0.14 fC a cycle, about 4 ps), and the ten transistor cycles missed
+       the model agreement at 21.3% (tt) and 30.7% (ss).
+     - serious
+     - The model's detector and pump law is the net charge per reference
+       cycle against the reference-to-divider offset, measured in the block
+       decks on the nominal die at codes 7, 13 and 27 over ±450 ps and in
+       2 ps steps near zero; the model adds its excess over the zero-time
+       pulses at each reset, and prints its static phase.
+     - Row ``model_agreement`` of the ``loop`` bench (tt in the sign-off;
+       ss in development, pending); the model's static phase in the
+       ``model`` bench log beside the ``pfdcp`` bench.
+   * - 25
+     - At ff every deck with the detector and pump stopped with "timestep
+       too small": one Newton attempt of the kit's OSDI cards ends in NaN
+       and ngspice retries from it. The bias start-up made such attempts
+       likely.
+     - serious
+     - Every supply of a deck ramps together; each ``pfdcp`` die runs in its
+       own deck under the first of trap and two gear attempts that carries
+       it. A reworked bias core (2 x 24 µA, no device over 2,048 fins,
+       current-limited start) stopped at the same instants and was not
+       kept. Minimal decks of what still stops are kept as test inputs.
+     - Rows ``static_phase`` and ``static_phase_samples`` at ff; rows
+       ``lock``, ``lock_start``, ``cycle_count``, ``correction`` and
+       ``model_agreement`` at ff (pending, with the minimal deck
+       ``tests/cases/loop/ff_timestep_stop.sp``); ``bias_start`` (pending,
+       ``tests/cases/bias/ff_start_stop.sp``).
+   * - 26
+     - The sign-off did not fit CI on a slower machine: 220 minutes of CPU
+       with the loop at tt alone, over 300 with the loop at three corners.
+     - serious
+     - Ring decks that hold each die's own settled ``nring``, one walk of
+       every band a ``vctrl`` level, the first divider cell stood in for by
+       its load in the block ring decks (checked by a twin deck), and both
+       closed-loop runs started from one power-up deck of the loop bench.
+     - CPU of every bench in its log and in the datasheet; ``bench_cpu`` in
+       the pending list while any bench is over its budget, and the loop at
+       ss and ff stays out of the sign-off until it fits.
+   * - 27
+     - The documents claimed more than the runs showed: block and model
+       figures from an earlier run than the committed benches, loop codes
+       from the stand-in's table, and "4.0 to 5.0 GHz" where only the integer
+       channels and the windows n + 0.3 to n + 0.7 are reachable.
+     - moderate
+     - Rows tables generated from one named sign-off run's
+       ``spec/values.csv``; the loop's codes from a cold start of the
+       Verilated logic (``pllmodel codes``); the reachable channel set on
+       the datasheet's first page.
+     - ``tools/row_tables.py`` and its tests; the loop bench log's codes
+       line.
