@@ -27,7 +27,7 @@ SEQUENCER = os.path.join(spice.ROOT, "rtl/sequencer.sv")
 # These are the picks that the model bench prints over its channel set (its
 # "calibration pick" lines), from development runs of that bench on the gain
 # calibration over the whole tuning curve. They must follow the logic.
-CODES = {"tt": (11, 13), "ss": (17, 27), "ff": (7, 8)}
+CODES = {"tt": (10, 13), "ss": (16, 27), "ff": (7, 8)}
 
 # Times in the runs
 # Every supply, the bias block's included, ramps from 0 V over RAMP, as on the

@@ -265,3 +265,15 @@ The law deck's kit drivers behind a 1 kΩ / 5 fF source stopped at tt on an ungu
 ## Simulator scatter set the model's loop gain
 
 Linear interpolation through the 0.01 fC scatter of the law's 2 ps rows raised the model's tt bandwidth by 5% and its peaking by 0.15 dB. Rows within 25 ps of zero now enter through their least-squares line. A 30 mV limit on the spread of `out` at the start of each law cycle failed at tt (53 mV at code 27), because each cycle's charge on C2 is still decaying at the next; the deck now checks that `out` stays inside 0.20 to 0.45 V.
+
+## Closed-loop runs from one power-up
+
+Both closed-loop runs powered the analog top up from 0 V on their own, 1.2 µs each at fine enough steps for the bias start-up. One power-up deck (ring and divider unpowered, filter held at the lock voltage, gear) now runs once, writes the node voltages of its last nanosecond, and both runs start from them with `uic` and `.ic`. ngspice takes no `.ic` on the internal nodes of the OSDI devices (it warns "IC on non-existent node" for nodes such as `#di`), so the saved state leaves them out and the first step solves them.
+
+## Gear with trtol 7 stopped the settling run
+
+Gear with trtol held at 7 gave 2 ps steps at the detector with about a third fewer time points, and ran 20 settling cycles cleanly at tt, but the 150-cycle run stopped at cycle 16 with "timestep too small", because one bad Newton attempt can come at any edge. The settling run stays under trap at trtol 1. Started from the power-up state, the ten transistor cycles stopped at 4.0 ns under trap at a 2 ps pilot, and run under gear at that pilot (48,100 points, about 1,010 s of CPU at tt and ss); a 2.8 ps pilot under gear stopped at 23 ns.
+
+## Every closed-loop run stops at ff
+
+At ff the settling run stops within 3 to 10 cycles under trap or gear, and the ten transistor cycles stop in their second cycle under gear at 2 ps. A deck with fixed divider bits in place of the modulator still stops at `ref_a`, at 5.4 ns under trap and 73.7 ns under gear (`tests/cases/loop/ff_timestep_stop.sp`), so the co-simulation is not the cause. The power-up deck itself runs at ff (115 s).
