@@ -6,7 +6,7 @@ KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
 LOOP_CHANNEL = n18_k77_m1000
 
-.PHONY: all deps kit test loop lock-channel vco vco_mismatch buffer pfdcp model-bench logic-bench plots clean
+.PHONY: all deps kit test loop lock-channel vco vco_mismatch buffer pfdcp loopfilter model-bench logic-bench plots clean
 
 all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp model logicbench
 
@@ -39,6 +39,9 @@ vco_mismatch: deps kit
 
 pfdcp: deps kit
 	$(PYTHON) benches/pfdcp.py --corner $(CORNER) --seeds 1-20
+
+loopfilter: deps kit
+	$(PYTHON) benches/filter_droop.py --corner $(CORNER)
 
 model-bench: deps kit model
 	$(PYTHON) benches/model.py --corner $(CORNER)

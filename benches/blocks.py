@@ -66,7 +66,10 @@ RING_TIMING = (VCTRL_ORDER, RING_FIRST_SETTLE, LEVEL_SETTLE)
 # 4.7 ns.
 TWIN_TIMING = ((0.60, 0.45, 0.25, 0.10), 1.2e-9, 0.65e-9)
 TWIN_LIMIT = 5e-4
-WORKERS = 2
+
+# Four decks at a time: the model and loop benches wait on these decks, and the
+# loop bench's block decks lie on the sign-off's longest path.
+WORKERS = 4
 
 PUMP_CODES = (1, 8, 31)
 PUMP_CODES_PER_DECK = 3
