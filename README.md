@@ -98,7 +98,7 @@ The project is signed off by `signoff run signoff/fracn.toml`, which runs every 
 | `model/` | The C++ event-driven loop model around the Verilated logic, and its unit tests |
 | `benches/` | The sign-off benches and their measurement code; `benches/logic/` holds the self-checking logic bench |
 | `tests/` | Tests of the logic and of the measurement code, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `tools/` | Table sweeps, kit-cell extraction, the Kmax search and plot scripts |
+| `tools/` | Table sweeps, kit-cell extraction, the Kmax search, plot scripts and the generator of the rows tables (`row_tables.py`) |
 | `mk/` | Make rules of the logic, the model and the logic bench, included by the Makefile |
 | `doc/` | Datasheet, design review, logic, model and modulator notes, and design failures |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
