@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+from traces import sigma_pct  # noqa: E402
 
 CODES = range(8)
 FIGURES = ["nbias_ua", "pbias_ua", "nring_ua", "power_uw"] + [f"vpre{code}_v" for code in CODES]
@@ -52,16 +53,6 @@ def step_spread_mv(levels):
     if min(steps) <= 0:
         raise ValueError("preset levels do not rise with the code")
     return min(steps), max(steps)
-
-
-def sigma_pct(values):
-    """Sample standard deviation over the mean, in %, of two or more positive values."""
-    values = [float(value) for value in values]
-    if len(values) < 2 or not all(math.isfinite(value) and value > 0 for value in values):
-        raise ValueError("need two or more finite positive values")
-    mean = sum(values) / len(values)
-    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
-    return 100 * math.sqrt(variance) / mean
 
 
 def mismatch_deck(header, spec, samples):

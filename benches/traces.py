@@ -1,10 +1,22 @@
 """Edge and trace measurements shared by the oscillator, buffer and divider benches."""
 
+import math
+
 import numpy as np
 
 
 class MeasureError(ValueError):
     pass
+
+
+def sigma_pct(values):
+    """Sample standard deviation over the mean, in %, of two or more positive values."""
+    values = [float(value) for value in values]
+    if len(values) < 2 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError("a spread needs two or more finite positive values")
+    mean = sum(values) / len(values)
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return 100 * math.sqrt(variance) / mean
 
 
 def check_trace(t, v):

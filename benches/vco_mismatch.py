@@ -11,7 +11,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 import vco  # noqa: E402
-from traces import MeasureError  # noqa: E402
+from traces import MeasureError, sigma_pct as spread_pct  # noqa: E402
 
 SEEDS = range(1, 21)
 WORKERS = 2
@@ -82,16 +82,6 @@ def run_seed(folder, corner_name, seed, steps):
                                       seed=seed, drive_ohms=DRIVE_OHMS, fixed_current=True,
                                       timing=TIMING)
     return dict(zip(steps, results[0])), currents[0]
-
-
-def spread_pct(values):
-    """Sample standard deviation over the mean, in %."""
-    values = [float(x) for x in values]
-    if len(values) < 2 or not all(math.isfinite(x) and x > 0 for x in values):
-        raise MeasureError("a spread needs two or more positive values")
-    mean = sum(values) / len(values)
-    variance = sum((x - mean) ** 2 for x in values) / (len(values) - 1)
-    return 100 * math.sqrt(variance) / mean
 
 
 def _folder(corner_name):
