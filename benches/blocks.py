@@ -68,8 +68,9 @@ TWIN_TIMING = ((0.60, 0.45, 0.25, 0.10), 1.2e-9, 0.65e-9)
 TWIN_LIMIT = 5e-4
 
 # Four decks at a time: the model and loop benches wait on these decks, and the
-# loop bench's block decks lie on the sign-off's longest path.
-WORKERS = 4
+# loop bench's block decks lie on the sign-off's longest path. BLOCKS_WORKERS sets
+# fewer on a machine with fewer cores.
+WORKERS = int(os.environ.get("BLOCKS_WORKERS", "4"))
 
 PUMP_CODES = (1, 8, 31)
 PUMP_CODES_PER_DECK = 3
@@ -115,6 +116,8 @@ PFD_MAX_STEP = 1e-12
 # Detector and pump law
 # The codes bracket the gain calibration's picks at every corner (7 to 27), and the
 # offsets cover the modulator's phase swing on a fractional channel (about 450 ps).
+# The model fits its line through the rows within 25 ps of zero, and the law bends
+# there: without the 10 ps rows the fit's slope fell by 0.7% at tt (code 13).
 LAW_CODES = (7, 13, 27)
 LAW_FINE_PS = (2, 5, 10, 20)
 LAW_COARSE_PS = (40, 100, 220, 450)
@@ -122,14 +125,21 @@ LAW_PERIOD = 1 / REF_HZ
 LAW_VSEL = 3
 LAW_CTRIM = 8
 LAW_FIRST_EDGE = 1.2e-6
-LAW_WARMUP = 2
+LAW_WARMUP = 1
 LAW_GUARD = (5e-12, 120e-12)
 LAW_CORE_RAMP = 100e-12
 LAW_FALL_GUARD = (10e-12, 30e-12)
+# Both sources fall together, so that a cycle has one falling edge to guard, and
+# the falling edges, which only re-arm the detector's flops, get steps twice as long.
+LAW_FALL_EXTRA = 2e-12
 # The fast process switches faster and needs finer steps at its edges.
 LAW_PILOT_PERIODS = {"tt": 12e-12, "ss": 12e-12, "ff": 8e-12}
-LAW_PILOT_GROWTH = 2
-LAW_MAX_STEP = 1e-9
+LAW_PILOT_GROWTH = 6
+# The bias and the pumps' up loops power up at steps under 1 ns, as in the bias deck, and
+# the filter's slow approach to vpre after that runs at whatever step it allows.
+LAW_START_PERIOD = 8e-9
+LAW_START_UNTIL = 400e-9
+LAW_MAX_STEP = 20e-9
 LAW_COUNTER = 1e-12
 LAW_SPAN = 400e-12
 # The model's law has no memory of the cycle before, and 2 ps is a third of the
@@ -834,12 +844,14 @@ def law_offsets():
 
 
 def law_schedule():
-    """Reference source edges of the warm-up and measured cycles, the preset release
-    and the stop time."""
+    """Source edges of the warm-up and measured cycles, the preset release and the stop
+    time. Both sources fall half a period after the reference edge."""
     offsets = law_offsets()
     edges = [LAW_FIRST_EDGE + cycle * LAW_PERIOD for cycle in range(LAW_WARMUP + len(offsets))]
-    return {"ref": edges, "div": edges[:LAW_WARMUP] + [edge + offset for edge, offset in
-                                                       zip(edges[LAW_WARMUP:], offsets)],
+    div = edges[:LAW_WARMUP] + [edge + offset for edge, offset in zip(edges[LAW_WARMUP:], offsets)]
+    falls = [edge + LAW_PERIOD / 2 for edge in edges]
+    return {"ref": edges, "div": div,
+            "falls": {"ref": falls, "div": falls},
             "measured": edges[LAW_WARMUP:], "offsets": offsets,
             "release": edges[LAW_WARMUP - 1] + LAW_PERIOD / 4,
             "stop": edges[-1] + 3 * LAW_PERIOD / 4}
@@ -851,12 +863,11 @@ def _driven(node, source):
             f"X{node}_driver 0 vdd {node}_b {node} {KIT_DRIVER}")
 
 
-def _law_clock(edges):
+def _law_clock(edges, falls):
     points = [(0.0, 0)]
-    for edge in edges:
+    for edge, fall in zip(edges, falls):
         points += [(edge - EDGE / 2, 0), (edge + EDGE / 2, "{vdd}"),
-                   (edge + LAW_PERIOD / 2 - EDGE / 2, "{vdd}"),
-                   (edge + LAW_PERIOD / 2 + EDGE / 2, 0)]
+                   (fall - EDGE / 2, "{vdd}"), (fall + EDGE / 2, 0)]
     return _pwl(points)
 
 
@@ -872,29 +883,38 @@ def step_windows(windows):
 
 
 def law_guards(plan):
-    """(start, stop) around every source edge: from just before a rising edge to the end
-    of the pump's switching, and across a falling edge, where the kit inverters stop the
+    """(start, stop) from just before every rising source edge to the end of the pump's
+    switching, and the same across every falling edge, where the kit inverters stop the
     run with a timestep too small after a long step."""
     rising = plan["ref"] + plan["div"]
-    return ([(edge - LAW_GUARD[0], edge + LAW_GUARD[1]) for edge in rising]
-            + [(edge + LAW_PERIOD / 2 - LAW_FALL_GUARD[0], edge + LAW_PERIOD / 2 + LAW_FALL_GUARD[1])
-               for edge in rising])
+    falling = plan["falls"]["ref"] + plan["falls"]["div"]
+    return ([(edge - LAW_GUARD[0], edge + LAW_GUARD[1]) for edge in rising],
+            [(edge - LAW_FALL_GUARD[0], edge + LAW_FALL_GUARD[1]) for edge in falling])
 
 
-def _pilot(windows, period):
+def _pilot(windows, period, start=None, coarse=(), extra=0.0):
     # ngspice takes one maximum step for the whole run, and the detector and pump
-    # need steps near 1.6 ps at their edges (1.1 ps at ff), so a pilot sine sets the
-    # step. Its period is 12 ps (8 ps) inside a window and grows by 2 ps for every ps
-    # outside, and its truncation error holds the step near 0.14 of the period. A
-    # 16 ps period stopped the run at a detector edge at tt with a timestep too
+    # need steps near 1.2 ps at their edges (0.8 ps at ff), so a pilot sine sets the
+    # step. Its period is 12 ps (8 ps) inside a window and grows by 6 ps for every ps
+    # outside, and its truncation error holds the step near a tenth of the period. A
+    # coarse window starts extra ps out, and start caps the period until a given time.
+    # A 16 ps period stopped the run at a detector edge at tt with a timestep too
     # small, and 12 ps did at ff.
-    terms = [f"max({start:.6e}-time,time-{stop:.6e})" for start, stop in windows]
+    terms = [f"max({begin:.6e}-time,time-{end:.6e})" for begin, end in windows]
+    terms += [f"(max(max({begin:.6e}-time,time-{end:.6e}),0)+{extra:.4g})"
+              for begin, end in coarse]
     while len(terms) > 1:
         terms = [f"min({a},{b})" if b else a
                  for a, b in zip(terms[::2], terms[1::2] + [None] * (len(terms) % 2))]
-    return (f"Bpilot_distance pilot_distance 0 V={{max({terms[0]},0)}}\n"
-            f"Bpilot_phase 0 pilot_phase I={{1p/({period:.4g} + "
-            f"{LAW_PILOT_GROWTH}*v(pilot_distance))}}\n"
+    grown = f"{period:.4g} + {LAW_PILOT_GROWTH}*v(pilot_distance)"
+    cap = ""
+    if start:
+        longest, until = start
+        grown = f"min({grown}, v(pilot_cap))"
+        cap = (f"Vpilot_cap pilot_cap 0 PWL(0 {longest:.4g} {until:.6e} {longest:.4g} "
+               f"{until + 1e-9:.6e} 1)\n")
+    return (f"Bpilot_distance pilot_distance 0 V={{max({terms[0]},0)}}\n" + cap +
+            f"Bpilot_phase 0 pilot_phase I={{1p/({grown})}}\n"
             "Cpilot_phase pilot_phase 0 1p\n"
             "Bpilot pilot 0 V={sin(6.2831853*v(pilot_phase))}\n"
             "Cpilot pilot 0 1p")
@@ -905,6 +925,7 @@ def law_deck(preamble, vpre, process, codes=LAW_CODES):
     drivers, through the offsets of law_schedule; a counter per pump integrates its
     current into the filter."""
     plan = law_schedule()
+    rising, falling = law_guards(plan)
     supply_up = PUMP_SUPPLY_START + LAW_CORE_RAMP
     late = f"PWL(0 0 {PUMP_SUPPLY_START:.3e} 0 {supply_up:.3e} {{vdd}})"
     preset = _pwl([(0.0, 0), (PUMP_SUPPLY_START, 0), (supply_up, "{vdd}"),
@@ -918,11 +939,12 @@ def law_deck(preamble, vpre, process, codes=LAW_CODES):
              f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
              f"Vdd_core vdd_core 0 {late}",
              f"Vpreset preset 0 {preset}",
-             f"Vref_source ref_source 0 {_law_clock(plan['ref'])}",
-             f"Vdiv_source div_source 0 {_law_clock(plan['div'])}",
-             _pilot(step_windows(law_guards(plan)
-                                 + [(PUMP_SUPPLY_START - LAW_GUARD[0], supply_up + LAW_GUARD[1])]),
-                    LAW_PILOT_PERIODS[process])]
+             f"Vref_source ref_source 0 {_law_clock(plan['ref'], plan['falls']['ref'])}",
+             f"Vdiv_source div_source 0 {_law_clock(plan['div'], plan['falls']['div'])}",
+             _pilot(step_windows(rising + [(PUMP_SUPPLY_START - LAW_GUARD[0],
+                                            supply_up + LAW_GUARD[1])]),
+                    LAW_PILOT_PERIODS[process], (LAW_START_PERIOD, LAW_START_UNTIL),
+                    coarse=step_windows(falling), extra=LAW_FALL_EXTRA)]
     vsel = " ".join(_level(bit, "vdd") for bit in _bits(LAW_VSEL, 3))
     trim = " ".join(_level(bit, "vdd_core") for bit in _bits(LAW_CTRIM, 4))
     saves, ics = [], []

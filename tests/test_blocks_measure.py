@@ -1,5 +1,6 @@
 import copy
 import os
+import subprocess
 import sys
 
 import numpy
@@ -441,8 +442,9 @@ def _law_waves(zero, amps=25e-6, code=11, kit=15e-12, memory=0.0):
             seen_zero = True
         counter += numpy.where(times > edge + period / 4, charge / blocks.LAW_COUNTER, 0.0)
     label = f"c{code}"
-    waves = {f"v(ref_{label})": square(times, ref, [edge + period / 2 for edge in ref], vdd),
-             f"v(div_{label})": square(times, div, [edge + period / 2 for edge in div], vdd),
+    falls = {name: [edge + kit for edge in plan["falls"][name]] for name in ("ref", "div")}
+    waves = {f"v(ref_{label})": square(times, ref, falls["ref"], vdd),
+             f"v(div_{label})": square(times, div, falls["div"], vdd),
              f"v(count_{label})": counter, f"v(in_{label})": numpy.full_like(times, 0.31)}
     return times, waves, plan
 
@@ -464,6 +466,45 @@ def test_law_offsets_span_the_swing_and_return_to_zero():
     assert min(offsets) <= -blocks.LAW_SPAN and max(offsets) >= blocks.LAW_SPAN
     assert offsets.count(0) == 3 and offsets[0] == 0 and offsets[-1] == 0
     assert abs(sum(offsets)) < 1e-15
+
+
+def _pilot_distance(deck):
+    """The pilot's distance to the nearest fine-step window, as a function of time."""
+    line = next(line for line in deck.splitlines() if line.startswith("Bpilot_distance"))
+    expression = line.split("V={", 1)[1].rstrip("}")
+    return lambda time: eval(expression.replace("time", repr(time)), {"max": max, "min": min})
+
+
+def _tran_max_step(deck):
+    return float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[4])
+
+
+def test_law_pilot_is_fine_at_every_edge_and_coarse_between():
+    deck, _, plan = blocks.law_deck("* preamble", 0.31, "tt", (13,))
+    distance = _pilot_distance(deck)
+    for edge in plan["ref"] + plan["div"]:
+        assert distance(edge) == 0 and distance(edge + 0.9 * blocks.LAW_GUARD[1]) == 0
+    for fall in plan["falls"]["ref"]:
+        assert distance(fall) == pytest.approx(blocks.LAW_FALL_EXTRA, abs=1e-18)
+        assert distance(fall - 100e-12) > 50e-12
+    for edge in plan["measured"]:
+        assert distance(edge + blocks.LAW_PERIOD / 4) > 100e-12
+    assert distance(blocks.PUMP_SUPPLY_START + blocks.LAW_CORE_RAMP / 2) == 0
+    assert distance(plan["ref"][0] - 100e-9) > 50e-9
+    cap = next(line for line in deck.splitlines() if line.startswith("Vpilot_cap"))
+    assert f"{blocks.LAW_START_UNTIL:.6e} {blocks.LAW_START_PERIOD:.4g}" in cap
+    assert blocks.LAW_START_UNTIL > blocks.PUMP_SUPPLY_START + blocks.BIAS_RAMP
+    assert "min(1.2e-11 + " in deck and "v(pilot_cap))" in deck
+    assert _tran_max_step(deck) == pytest.approx(blocks.LAW_MAX_STEP)
+
+
+def test_law_divider_falls_with_the_reference():
+    plan = blocks.law_schedule()
+    assert plan["falls"]["div"] == plan["falls"]["ref"]
+    assert plan["falls"]["ref"] == pytest.approx([edge + blocks.LAW_PERIOD / 2
+                                                  for edge in plan["ref"]])
+    assert len(plan["ref"]) == blocks.LAW_WARMUP + len(plan["offsets"])
+    assert plan["release"] < plan["measured"][0] - blocks.LAW_PERIOD / 4
 
 
 def test_law_table_refuses_a_pump_with_memory():
@@ -747,3 +788,15 @@ def test_merge_laws_joins_codes_and_averages_out():
     assert list(law) == [7, 13] and vout == pytest.approx(0.31)
     with pytest.raises(blocks.MeasureError):
         blocks.merge_laws([])
+
+
+@pytest.mark.parametrize("setting, workers", [(None, 4), ("3", 3)])
+def test_block_decks_run_as_many_at_once_as_set(setting, workers):
+    environment = {key: value for key, value in os.environ.items() if key != "BLOCKS_WORKERS"}
+    if setting:
+        environment["BLOCKS_WORKERS"] = setting
+    benches = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+    result = subprocess.run([sys.executable, "-c", "import blocks; print(blocks.WORKERS)"],
+                            cwd=benches, env=environment, capture_output=True, text=True,
+                            check=True)
+    assert int(result.stdout) == workers
