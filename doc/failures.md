@@ -279,3 +279,11 @@ Gear with trtol held at 7 gave 2 ps steps at the detector with about a third few
 At ff the settling run stops within 3 to 10 cycles under trap or gear, and the ten transistor cycles stop in their second cycle under gear at 2 ps. A deck with fixed divider bits in place of the modulator still stops at `ref_a`, at 5.4 ns under trap and 73.7 ns under gear (`tests/cases/loop/ff_timestep_stop.sp`), so the co-simulation is not the cause. The power-up deck itself runs at ff (115 s).
 
 The stop follows the detector. In the minimal deck at ff, with the bias, the pump or the filter replaced by its behavioural stand-in (`benches/behavioural/standins.sp`) trap still stopped, at 0.11, 1.78 and 1.73 ns, but with the detector replaced it ran all 200 ns (47,306 time points, 568 s of CPU). A smaller maximum step only moved the stop (5.78 ns at 20 and 50 ps), and so did a 100 MΩ shunt on every node (5.43 ns) and the kit inverters' schematic netlist in place of the extracted one (1.60 ns). In the same deck the detector's arm nodes `ua` and `da` reach 1.009 V against the 0.735 V supply and the reset NAND's stack node sits at −0.10 V, so the detector's dynamic nodes are the first place to look. The detector is unchanged for now.
+
+## Pump and detector decks on a pilot
+
+The pump decks run at 1 ns steps throughout. With steps near 1 ns only through the first 350 ns and each `out` ramp, and up to 10 ns in between, the down deck's bias never started at ff (`nbias` 188 mV from its power-up level), and a 6 ns pilot period stopped both pump decks at 26.6 ns with "timestep too small" in `xbias.pcore_a_1`. Fine steps only near the detector deck's edges stopped it at ff at 41 ps in the same node. Both decks keep their fixed steps.
+
+## Law rows near zero
+
+Dropping the 10 ps law rows lowered the least-squares slope that the model fits within 25 ps by 0.7% at tt (code 13) and the integer-channel bandwidth by 0.06 MHz, because the law bends there, so the rows stay. Changing only the law deck's power-up steps moved the tt zero crossing of code 7 by 0.11 ps, so step history alone sets a floor of about 0.1 to 0.25 ps on the law's zero.
