@@ -31,12 +31,16 @@ CODES = {"tt": (10, 13), "ss": (16, 27), "ff": (7, 8)}
 
 # Times in the runs
 # Every supply, the bias block's included, ramps from 0 V over RAMP, as on the
-# chip. The pump's pctl then slews for up to 550 ns (sample 15 at ss) and creeps
-# by under 0.3 mV after 1.2 us, where the first clock edge comes. The sweep of
-# the pump currents starts at 2.2 us because the up current below 0.2 V recovers
-# slowly from 0 V.
+# chip. The pump reference then starts between 70 and 150 ns, and the pump's pctl
+# slews until about 400 ns (sample 15 at ss, the slowest in development runs of
+# this bench) and moves by under 0.1 mV after 0.6 us. Each die deck checks that
+# pctl moved by under SETTLED_MV over the last SETTLED_SPAN before the first
+# clock edge. The sweep of the pump currents starts at 2.2 us because the up
+# current below 0.2 V recovers slowly from 0 V.
 RAMP = 30e-9
-SETTLE = 1.2e-6
+SETTLE = 0.7e-6
+SETTLED_SPAN = 100e-9
+SETTLED_MV = 0.3
 SWEEP_START = 2.2e-6
 SWEEP = 3e-6
 CODE_SETTLE_CYCLES = 2
@@ -45,19 +49,30 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 
 # Solver attempts
 # Each deck runs under the first attempt that does not stop with "timestep too
-# small": integration, the step pilot's period through the power-up, the time at
-# which it starts to widen, and the widest period before the first clock edge.
-# Plain trap (xmu 0.5) stops the bias start-up of a few mismatch samples, and a
-# little backward Euler damps the ringing behind it. With every supply on one
-# ramp, trap at 10 ns stopped every die at tt in the ramp, and trap at 1.5 ns
-# stopped 4 of 20 there (12.9 to 14.3 ns). At ff only gear at 0.3 ns carries a die
+# small": integration, the step pilot's stages through the power-up (a period
+# and the time at which it ends, after the last of which the period widens),
+# and the widest period before the first clock edge. Plain trap (xmu 0.5) stops
+# the bias start-up of a few mismatch samples, and a little backward Euler damps
+# the ringing behind it. With every supply on one ramp, trap at 10 ns stopped
+# every die at tt in the ramp, and trap at 1.5 ns stopped 4 of 20 there (12.9 to
+# 14.3 ns). Trap widened at 40 ns stopped at 105 ns, in the pump reference's
+# start, so 3 ns holds until 150 ns. At ff only gear at 0.3 ns carries a die
 # through the ramp. Gear stopped 60 to 80 ns after the step grew to 5 ns, and
 # with the step held near 1.3 ns it still stopped 2 of 13 dies 75 to 80 ns after
 # the fine steps ended.
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
-ATTEMPTS = [(TRAP, 1.5e-9, 150e-9, None), (GEAR, 0.3e-9, 150e-9, 10e-9),
-            (GEAR, 0.3e-9, 400e-9, 10e-9)]
+ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
+            (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 150e-9)), 10e-9),
+            (GEAR, ((0.3e-9, 150e-9),), 10e-9),
+            (GEAR, ((0.3e-9, 400e-9),), 10e-9)]
+# Trap stopped every die of the CI run of b1990af at ff in the ramp (13.5 to
+# 16.6 ns, and one at 192 ns), so the dies there start under gear.
+GEAR_FIRST = {"ff"}
+# The iv deck has no pump reference start of its own to wait for, and it keeps
+# the attempts under which its figures were taken.
+IV_ATTEMPTS = [(TRAP, ((1.5e-9, 150e-9),), None), (GEAR, ((0.3e-9, 150e-9),), 10e-9),
+               (GEAR, ((0.3e-9, 400e-9),), 10e-9)]
 MAX_STEP = "5n"
 WORKERS = 2
 
@@ -127,6 +142,16 @@ def counted_charge(times, volts, start, stop):
     if not times[0] <= start < stop <= times[-1]:
         raise ValueError(f"window {start}..{stop} not inside {times[0]}..{times[-1]}")
     return COUNTER_FARADS * (_value_at(times, volts, stop) - _value_at(times, volts, start))
+
+
+def swing(times, values, start, stop):
+    """Largest minus smallest value between start and stop, both ends interpolated."""
+    _check_samples(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError(f"window {start}..{stop} not inside {times[0]}..{times[-1]}")
+    inside = [_value_at(times, values, start), _value_at(times, values, stop)]
+    inside += [value for when, value in zip(times, values) if start < when < stop]
+    return max(inside) - min(inside)
 
 
 def crossing(times, values, level, rising, start, stop):
@@ -324,13 +349,13 @@ def iv_cases(low, high, burst):
     return cases
 
 
-def iv_deck(folder, spec, cases, attempt=ATTEMPTS[0]):
+def iv_deck(folder, spec, cases, attempt=IV_ATTEMPTS[0]):
     """One bias block and a pump for each case, out swept from 0 V to the supply."""
     vdd = spec["vdd"]
     lines = [f"* pfdcp pump currents against out, {spec['name']}",
              spice.preamble(folder, spec["name"]),
              f"Vdd_bias vdd_bias 0 {_ramp()}", f"Vdd vdd 0 {_ramp()}",
-             f"Vhigh high 0 {_ramp()}", _pilot([], attempt[:3]),
+             f"Vhigh high 0 {_ramp()}", _pilot([], attempt[1]),
              "Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd_bias 0 bias"]
     lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}"
               for bit in range(3)]
@@ -358,10 +383,10 @@ def iv_deck(folder, spec, cases, attempt=ATTEMPTS[0]):
 
 def pump_currents(folder, spec, cases):
     """Currents into out (uA, down as positive sink) and |dummy - out| (mV) per case."""
-    figures, index, stops = run_either(
+    figures, attempt, stops = run_either(
         folder, "iv", lambda attempt: iv_deck(folder, spec, cases, attempt),
-        ["quiescent_ua", "pfdcp_iv_done"])
-    print(f"# iv deck: {attempt_text(index, stops)}")
+        ["quiescent_ua", "pfdcp_iv_done"], IV_ATTEMPTS)
+    print(f"# iv deck: {attempt_text(attempt, stops)}")
     columns = ["time", "v(out)"] + [f"i(vsense{index})" for index in range(len(cases))] \
         + [f"v(xpump{index}.dummy)" for index in range(len(cases))]
     wave = drop_repeats(read_table(os.path.join(folder, "iv.txt"), columns))
@@ -405,6 +430,7 @@ def die_schedule(low, high, burst):
         phases.append((force_on, burst))
     return {"ref": ref_edges, "div": div_edges, "phases": phases, "measured": measured,
             "release": SETTLE + PERIOD / 4, "force_on": force_on,
+            "settled": (SETTLE - SETTLED_SPAN - EDGE, SETTLE - EDGE),
             "burst_window": (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1]),
             "stop": force_on + FORCE_TIME}
 
@@ -420,7 +446,7 @@ def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
              f"Vdd_bias vdd_bias 0 {_ramp()}", f"Vdd vdd 0 {_ramp()}",
              f"Vdd_kit vdd_kit 0 {_ramp()}", f"Vhigh high 0 {_ramp()}",
              _clock_source("ref_source", plan["ref"]), _clock_source("div_source", plan["div"]),
-             _pilot(guarded, attempt[:3], attempt[3]),
+             _pilot(guarded, attempt[1], attempt[2]),
              f"Vpreset preset 0 pwl({' '.join(_powered())} {release:.6e} {{vdd}} "
              f"{release + EDGE:.6e} 0)",
              f"Vforce force 0 pwl(0 0 {force_on:.6e} 0 {force_on + EDGE:.6e} {{vdd}})"]
@@ -449,7 +475,8 @@ def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
     # C1 (16 pF) would take microseconds to follow vpre through the preset gate,
     # so it starts at the preset level and the ramp only trims it.
     lines.append(".ic " + " ".join(ics))
-    vectors = [f"v(count{k})" for k in range(samples)]
+    vectors = [f"v(count{k})" for k in range(samples)] \
+        + [f"v(xpump{k}.pctl)" for k in range(samples)]
     lines += [f".option {attempt[0]} klu", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(vectors),
@@ -484,19 +511,22 @@ def _outside(edges):
     return f"max({terms[0]},0)"
 
 
-def _pilot(edges, attempt, settle_period=None):
+def _pilot(edges, stages, settle_period=None):
     # ngspice takes one maximum step for the whole run. The pilot is a sine whose
     # period is 15 ps within 120 ps of a guarded edge and grows by 2 ps for every
     # ps outside, so its truncation error holds the step near 2 ps there. A 30 ps
     # period ends in "timestep too small" at an edge, and a 20 ps period or an
     # 80 ps window moves the down current by up to 1%. Through the power-up the
-    # period stays under the attempt's start period, and after its end it widens,
-    # to settle_period at most where one is given.
+    # period stays under each stage's period until that stage ends, and after the
+    # last stage it widens, to settle_period at most where one is given.
     distance = _outside(edges) if edges else "1"
-    _, start_period, start_end = attempt
-    ceiling = f"{start_period / PILOT_TAPER:.4g} + 1e3*max(time - {start_end:.6e}, 0)"
+    ceilings = [f"{period / PILOT_TAPER:.4g} + 1e3*max(time - {end:.6e}, 0)"
+                for period, end in stages]
     if settle_period:
-        ceiling = f"min({ceiling}, {settle_period / PILOT_TAPER:.4g})"
+        ceilings.append(f"{settle_period / PILOT_TAPER:.4g}")
+    ceiling = ceilings[0]
+    for term in ceilings[1:]:
+        ceiling = f"min({ceiling}, {term})"
     return (f"Bpilot_distance pilot_distance 0 V={{min({distance}, {ceiling})}}\n"
             f"Bpilot_phase 0 pilot_phase "
             f"I={{1p/({PILOT_PERIOD:.4g} + {PILOT_TAPER:.4g}*v(pilot_distance))}}\n"
@@ -507,12 +537,17 @@ def _pilot(edges, attempt, settle_period=None):
 
 # runs
 
-def run_either(folder, name, make_deck, expect):
+def die_attempts(corner_name):
+    """The solver attempts of a die deck at a corner, in order."""
+    return ATTEMPTS[1:] if corner_name in GEAR_FIRST else ATTEMPTS
+
+
+def run_either(folder, name, make_deck, expect, attempts):
     """Run a deck under each attempt in turn until one does not stop with
-    "timestep too small". Returns the figures, that attempt's index and the
-    times at which the earlier attempts stopped."""
+    "timestep too small". Returns the figures, that attempt and the times at
+    which the earlier attempts stopped."""
     stops = []
-    for index, attempt in enumerate(ATTEMPTS):
+    for attempt in attempts:
         try:
             figures, _ = spice.run(folder, name, make_deck(attempt), expect=expect)
         except spice.SimulationError as problem:
@@ -520,15 +555,16 @@ def run_either(folder, name, make_deck, expect):
                 raise
             stops.append(stop_time(str(problem)))
             continue
-        return figures, index, stops
+        return figures, attempt, stops
     raise spice.SimulationError(f"{folder}: {name} stopped under every attempt, at "
                                 + ", ".join(f"{time:.4g} s" for time in stops))
 
 
-def attempt_text(index, stops):
+def attempt_text(attempt, stops):
     """How a deck ran, for the log: its attempt and where the others stopped."""
-    method, start_period, start_end, _ = ATTEMPTS[index]
-    text = f"{method.split()[0].split('=')[1]}, {start_period * 1e9:g} ns start period to {start_end * 1e9:g} ns"
+    method, stages, _ = attempt
+    text = method.split()[0].split("=")[1] + ", " + ", then ".join(
+        f"{period * 1e9:g} ns start period to {end * 1e9:g} ns" for period, end in stages)
     if stops:
         text += " (stopped at " + ", ".join(f"{time * 1e9:.1f} ns" for time in stops) + " before)"
     return text
@@ -539,10 +575,10 @@ def die_run(folder, spec, seed, plan):
     carried it and the earlier stops."""
     folder = os.path.join(folder, f"die{seed:02d}")
     os.makedirs(folder, exist_ok=True)
-    _, index, stops = run_either(
+    _, attempt, stops = run_either(
         folder, "die", lambda attempt: die_deck(folder, spec, 1, seed, plan, attempt),
-        ["pfdcp_die_done"])
-    return die_measure(os.path.join(folder, "die.txt"), 1, plan), index, stops
+        ["pfdcp_die_done"], die_attempts(spec["name"]))
+    return die_measure(os.path.join(folder, "die.txt"), 1, plan), attempt, stops
 
 
 def dies_run(folder, spec, seeds, plan):
@@ -557,7 +593,7 @@ def dies_run(folder, spec, seeds, plan):
                 runs[seed] = future.result()
             except spice.SimulationError as problem:
                 stopped[seed] = str(problem)
-    results = {"low": [], "high": [], "burst": []}
+    results = {"low": [], "high": [], "burst": [], "settle_mv": []}
     for seed in runs:
         for name in results:
             results[name] += runs[seed][0][name]
@@ -565,15 +601,18 @@ def dies_run(folder, spec, seeds, plan):
 
 
 def die_measure(path, samples, plan):
-    """Static offset, up and down current per sample and code, and the current forced
-    at the burst code."""
-    columns = ["time"] + [f"v(count{k})" for k in range(samples)]
+    """Static offset, up and down current per sample and code, the current forced
+    at the burst code, and how far pctl moved just before the first clock edge."""
+    columns = ["time"] + [f"v(count{k})" for k in range(samples)] \
+        + [f"v(xpump{k}.pctl)" for k in range(samples)]
     wave = drop_repeats(read_table(path, columns))
     times = wave["time"]
     if times[-1] < plan["stop"] * 0.999:
         raise ValueError(f"{path}: transient ended at {times[-1]}")
-    results = {"low": [], "high": [], "burst": []}
+    results = {"low": [], "high": [], "burst": [], "settle_mv": []}
     for k in range(samples):
+        start, stop = plan["settled"]
+        results["settle_mv"].append(swing(times, wave[f"v(xpump{k}.pctl)"], start, stop) * 1e3)
         count = wave[f"v(count{k})"]
         for name in ("low", "high"):
             charges = [counted_charge(times, count, edge - PERIOD / 4, edge + 3 * PERIOD / 4) * 1e15
@@ -647,9 +686,13 @@ def main():
 
     plan = die_schedule(low, high, burst)
     results, methods, stopped = dies_run(folder, spec, seeds, plan)
-    for seed, (index, stops) in methods.items():
-        print(f"# die {seed}: {attempt_text(index, stops)}")
+    for seed, (attempt, stops) in methods.items():
+        print(f"# die {seed}: {attempt_text(attempt, stops)}")
     ran = list(methods)
+    for seed, moved in zip(ran, results["settle_mv"]):
+        print(f"# die {seed}: pctl moved {moved:.4f} mV in the {SETTLED_SPAN * 1e9:g} ns "
+              f"before the first edge (settled under {SETTLED_MV:g} mV)")
+    unsettled = [seed for seed, moved in zip(ran, results["settle_mv"]) if moved >= SETTLED_MV]
     statics = []
     for name, code in (("low", low), ("high", high)):
         rows = results[name]
@@ -657,7 +700,7 @@ def main():
             print(f"# die {seed} code {code}: static {static:.3f} ps, up {up:.3f} uA, "
                   f"dn {down:.3f} uA")
         statics += [row[0] for row in rows]
-        if stopped:
+        if stopped or unsettled:
             continue
         print(f"icp_up_sigma_pct_code{code} = {sigma_pct([row[1] for row in rows]):.4g}")
         print(f"icp_dn_sigma_pct_code{code} = {sigma_pct([row[2] for row in rows]):.4g}")
@@ -672,6 +715,12 @@ def main():
         print(f"cpu_s = {cpu_seconds():.1f}")
         print(f"pfdcp: {len(stopped)} of {len(seeds)} dies stopped under every attempt",
               file=sys.stderr)
+        sys.exit(1)
+    # A die still settling at its first edge has no static offset to report.
+    if unsettled:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"pfdcp: dies {', '.join(str(seed) for seed in unsettled)} had not settled "
+              f"at the first edge", file=sys.stderr)
         sys.exit(1)
     print(f"icp_burst_ua = {statistics.mean(results['burst']):.4g}")
     print(f"icp_sigma_burst_pct = {sigma_pct(results['burst']):.4g}")

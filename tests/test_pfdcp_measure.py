@@ -1,5 +1,6 @@
 """Known answers and broken inputs for the measurements of benches/pfdcp.py."""
 
+import math
 import os
 import sys
 
@@ -52,6 +53,29 @@ def test_counted_charge_between_samples():
     volts = [0.0, 0.0, 2.0, 2.0]
     # 1.0 at 1.5, 2.0 at 2.5
     assert pfdcp.counted_charge(times, volts, 1.5, 2.5) == pytest.approx(pfdcp.COUNTER_FARADS)
+
+
+# settle check
+
+def test_swing_known_answer():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 5.0, -1.0, 2.0, 2.0]
+    # 2.5 at 0.5 and 0.5 at 2.5 end the window, 5 and -1 lie inside
+    assert pfdcp.swing(times, values, 0.5, 2.5) == pytest.approx(6.0)
+    assert pfdcp.swing(times, values, 3.0, 4.0) == 0
+    # a falling value moves as much as a rising one
+    assert pfdcp.swing(times, [-value for value in values], 0.5, 1.0) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 2.0), (1.0, 5.0), (2.0, 2.0)])
+def test_swing_outside_the_samples_fails(start, stop):
+    with pytest.raises(ValueError):
+        pfdcp.swing([0.0, 1.0, 4.0], [0.0, 1.0, 1.0], start, stop)
+
+
+def test_swing_of_garbled_samples_fails():
+    with pytest.raises(ValueError):
+        pfdcp.swing([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], 0.5, 1.5)
 
 
 def test_window_outside_the_samples_fails():
@@ -380,7 +404,8 @@ def die_table(tmp_path, plan, dies, stop=None):
     stop = stop or plan["stop"]
     times = sorted({index * 10e-12 for index in range(int(stop / 10e-12) + 1)}
                    | {when for when, _, _ in events} | {start, end})
-    lines = [" time " + " ".join(f"v(count{k})" for k in range(len(dies)))]
+    lines = [" time " + " ".join(f"v(count{k})" for k in range(len(dies)))
+             + " " + " ".join(f"v(xpump{k}.pctl)" for k in range(len(dies)))]
     for t in times:
         row = [f"{t:.12e}"]
         for die in dies:
@@ -392,6 +417,7 @@ def die_table(tmp_path, plan, dies, stop=None):
                                - down * max(-offset, 0) * 1e-3) * 1e-15
             forced = die["burst"] * 1e-6 * min(max(t - plan["force_on"], 0), stop)
             row.append(f"{(charge + forced) / pfdcp.COUNTER_FARADS:.12e}")
+        row += [f"{die.get('pctl', lambda when: 0.25)(t):.12e}" for die in dies]
         lines.append(" ".join(row))
     path = tmp_path / "die.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -400,9 +426,15 @@ def die_table(tmp_path, plan, dies, stop=None):
 
 def test_die_measure_known_answers(tmp_path):
     plan = pfdcp.die_schedule(7, 17, 4)
-    dies = [{"low": (-0.17, 17.0, 16.5, None), "high": (0.21, 42.0, 41.0, None), "burst": 10.0},
-            {"low": (0.34, 16.0, 17.0, None), "high": (-0.4, 40.0, 42.0, None), "burst": 9.5}]
+    dies = [{"low": (-0.17, 17.0, 16.5, None), "high": (0.21, 42.0, 41.0, None), "burst": 10.0,
+             "pctl": lambda when: 0.25 + 2e-3 * math.exp(-when / 100e-9)},
+            {"low": (0.34, 16.0, 17.0, None), "high": (-0.4, 40.0, 42.0, None), "burst": 9.5,
+             "pctl": lambda when: 0.3 - 1e-3 * when / 100e-9}]
     results = pfdcp.die_measure(die_table(tmp_path, plan, dies), 2, plan)
+    start, stop = plan["settled"]
+    # a decaying pctl moves by the difference of its tail, a creeping one by its slope
+    tail = 2 * (math.exp(-start / 100e-9) - math.exp(-stop / 100e-9))
+    assert results["settle_mv"] == pytest.approx([tail, 1.0], rel=1e-3)
     # a negative balance lies on the late side, so its offset is set by the up current
     assert results["low"][0] == pytest.approx((10.0, 17.0, 16.5), rel=1e-6)
     assert results["low"][1] == pytest.approx((-20.0, 16.0, 17.0), rel=1e-6)
@@ -512,32 +544,57 @@ def fake_runs(monkeypatch, outcomes):
 def test_later_attempt_runs_after_a_stop(monkeypatch):
     decks = fake_runs(monkeypatch, [pfdcp.spice.SimulationError(STOPPED.format(1.2e-8)),
                                     {"done": 1}])
-    figures, index, stops = pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"])
-    assert (figures, index) == ({"done": 1}, 1)
+    figures, attempt, stops = pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"],
+                                               pfdcp.ATTEMPTS)
+    assert (figures, attempt) == ({"done": 1}, pfdcp.ATTEMPTS[1])
     assert stops == [pytest.approx(1.2e-8)]
     assert decks == pfdcp.ATTEMPTS[:2]
 
 
 def test_first_attempt_that_runs_is_kept(monkeypatch):
     decks = fake_runs(monkeypatch, [{"done": 1}, pfdcp.spice.SimulationError(STOPPED.format(1e-8))])
-    _, index, stops = pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"])
-    assert (index, stops, len(decks)) == (0, [], 1)
+    _, attempt, stops = pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"],
+                                         pfdcp.ATTEMPTS)
+    assert (attempt, stops, len(decks)) == (pfdcp.ATTEMPTS[0], [], 1)
 
 
 def test_other_failures_are_not_retried(monkeypatch):
     fake_runs(monkeypatch, [pfdcp.spice.SimulationError("die.log: no value for done"), {"done": 1}])
     with pytest.raises(pfdcp.spice.SimulationError):
-        pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"])
+        pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"], pfdcp.ATTEMPTS)
 
 
 def test_stopping_under_every_attempt_fails(monkeypatch):
     fake_runs(monkeypatch, [pfdcp.spice.SimulationError(STOPPED.format(1e-8 * (k + 1)))
                             for k in range(len(pfdcp.ATTEMPTS))])
     with pytest.raises(pfdcp.spice.SimulationError, match="every attempt"):
-        pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"])
+        pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"], pfdcp.ATTEMPTS)
 
 
 def test_attempt_text_names_the_method_and_the_stops():
-    assert pfdcp.attempt_text(0, []).startswith("trap, 1.5 ns")
-    text = pfdcp.attempt_text(len(pfdcp.ATTEMPTS) - 1, [1.2e-8, 2.95e-7])
+    assert pfdcp.attempt_text(pfdcp.ATTEMPTS[0], []) == \
+        "trap, 1.5 ns start period to 40 ns, then 3 ns start period to 150 ns"
+    text = pfdcp.attempt_text(pfdcp.ATTEMPTS[-1], [1.2e-8, 2.95e-7])
     assert text.startswith("gear") and "12.0 ns, 295.0 ns" in text
+
+
+def test_ff_dies_start_under_gear_and_keep_the_fallbacks():
+    assert pfdcp.die_attempts("ff")[0][0] == pfdcp.GEAR
+    assert pfdcp.die_attempts("ff") == pfdcp.ATTEMPTS[1:]
+    for name in ("tt", "ss"):
+        assert pfdcp.die_attempts(name) == pfdcp.ATTEMPTS
+        assert pfdcp.die_attempts(name)[0][0] == pfdcp.TRAP
+
+
+def test_pilot_holds_each_stage_then_widens():
+    text = pfdcp._pilot([], ((0.3e-9, 40e-9), (1.5e-9, 150e-9)), 10e-9)
+    ceiling = text.split("V={", 1)[1].split("}\n", 1)[0]
+
+    def at(when):
+        return eval(ceiling, {"min": min, "max": max, "time": when})
+
+    # the pilot's distance sets a period of PILOT_PERIOD + PILOT_TAPER * distance
+    assert at(20e-9) == pytest.approx(0.15e-9)
+    assert at(100e-9) == pytest.approx(0.75e-9)
+    assert at(1e-6) == pytest.approx(5e-9)
+    assert at(40.0001e-9) == pytest.approx(0.25e-9)
