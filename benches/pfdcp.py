@@ -69,10 +69,6 @@ ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
 # Trap stopped every die of the CI run of b1990af at ff in the ramp (13.5 to
 # 16.6 ns, and one at 192 ns), so the dies there start under gear.
 GEAR_FIRST = {"ff"}
-# The iv deck has no pump reference start of its own to wait for, and it keeps
-# the attempts under which its figures were taken.
-IV_ATTEMPTS = [(TRAP, ((1.5e-9, 150e-9),), None), (GEAR, ((0.3e-9, 150e-9),), 10e-9),
-               (GEAR, ((0.3e-9, 400e-9),), 10e-9)]
 MAX_STEP = "5n"
 WORKERS = 2
 
@@ -349,7 +345,7 @@ def iv_cases(low, high, burst):
     return cases
 
 
-def iv_deck(folder, spec, cases, attempt=IV_ATTEMPTS[0]):
+def iv_deck(folder, spec, cases, attempt=ATTEMPTS[0]):
     """One bias block and a pump for each case, out swept from 0 V to the supply."""
     vdd = spec["vdd"]
     lines = [f"* pfdcp pump currents against out, {spec['name']}",
@@ -385,7 +381,7 @@ def pump_currents(folder, spec, cases):
     """Currents into out (uA, down as positive sink) and |dummy - out| (mV) per case."""
     figures, attempt, stops = run_either(
         folder, "iv", lambda attempt: iv_deck(folder, spec, cases, attempt),
-        ["quiescent_ua", "pfdcp_iv_done"], IV_ATTEMPTS)
+        ["quiescent_ua", "pfdcp_iv_done"], ATTEMPTS)
     print(f"# iv deck: {attempt_text(attempt, stops)}")
     columns = ["time", "v(out)"] + [f"i(vsense{index})" for index in range(len(cases))] \
         + [f"v(xpump{index}.dummy)" for index in range(len(cases))]
