@@ -31,11 +31,11 @@ CODES = {"tt": (10, 13), "ss": (16, 27), "ff": (7, 8)}
 
 # Times in the runs
 # Every supply, the bias block's included, ramps from 0 V over RAMP, as on the
-# chip. The pump reference then starts between 70 and 150 ns, and the pump's pctl
-# slews until about 400 ns (sample 15 at ss, the slowest in development runs of
-# this bench) and moves by under 0.1 mV after 0.6 us. Each die deck checks that
-# pctl moved by under SETTLED_MV over the last SETTLED_SPAN before the first
-# clock edge. The sweep of the pump currents starts at 2.2 us because the up
+# chip. The pump reference then starts between 70 and 150 ns (sample 1 at tt,
+# sample 15 at ss), and the pump's pctl slews for up to 550 ns (sample 15 at ss)
+# and moved by under 0.1 mV after 0.6 us in a development run of that sample.
+# Each die deck checks that pctl moved by under SETTLED_MV over the last
+# SETTLED_SPAN before the first clock edge. The sweep of the pump currents starts at 2.2 us because the up
 # current below 0.2 V recovers slowly from 0 V.
 RAMP = 30e-9
 SETTLE = 0.7e-6
@@ -55,8 +55,8 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 # the bias start-up of a few mismatch samples, and a little backward Euler damps
 # the ringing behind it. With every supply on one ramp, trap at 10 ns stopped
 # every die at tt in the ramp, and trap at 1.5 ns stopped 4 of 20 there (12.9 to
-# 14.3 ns). Trap widened at 40 ns stopped at 105 ns, in the pump reference's
-# start, so 3 ns holds until 150 ns. At ff only gear at 0.3 ns carries a die
+# 14.3 ns). Trap widened at 40 ns stopped sample 1 at tt at 105 ns, in the pump
+# reference's start, so 3 ns holds until 150 ns. At ff only gear at 0.3 ns carries a die
 # through the ramp. Gear stopped 60 to 80 ns after the step grew to 5 ns, and
 # with the step held near 1.3 ns it still stopped 2 of 13 dies 75 to 80 ns after
 # the fine steps ended.
