@@ -35,8 +35,8 @@ CODES = {"tt": (10, 13), "ss": (16, 27), "ff": (7, 8)}
 # sample 15 at ss), and the pump's pctl slews for up to 550 ns (sample 15 at ss)
 # and moved by under 0.1 mV after 0.6 us in a development run of that sample.
 # Each die deck checks that pctl moved by under SETTLED_MV over the last
-# SETTLED_SPAN before the first clock edge. The sweep of the pump currents starts at 2.2 us because the up
-# current below 0.2 V recovers slowly from 0 V.
+# SETTLED_SPAN before the first clock edge. The sweep of the pump currents
+# starts at 2.2 us because the up current below 0.2 V recovers slowly from 0 V.
 RAMP = 30e-9
 SETTLE = 0.7e-6
 SETTLED_SPAN = 100e-9
@@ -50,16 +50,18 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 # Solver attempts
 # Each deck runs under the first attempt that does not stop with "timestep too
 # small": integration, the step pilot's stages through the power-up (a period
-# and the time at which it ends, after the last of which the period widens),
-# and the widest period before the first clock edge. Plain trap (xmu 0.5) stops
-# the bias start-up of a few mismatch samples, and a little backward Euler damps
-# the ringing behind it. With every supply on one ramp, trap at 10 ns stopped
-# every die at tt in the ramp, and trap at 1.5 ns stopped 4 of 20 there (12.9 to
+# and the time at which it ends, after the last of which the period widens), and
+# the widest period before the first clock edge. Plain trap (xmu 0.5) stops the
+# bias start-up of a few mismatch samples, and a little backward Euler damps the
+# ringing behind it. With every supply on one ramp, trap at 10 ns stopped every
+# die at tt in the ramp, and trap at 1.5 ns stopped 4 of 20 there (12.9 to
 # 14.3 ns). Trap widened at 40 ns stopped sample 1 at tt at 105 ns, in the pump
-# reference's start, so 3 ns holds until 150 ns. At ff only gear at 0.3 ns carries a die
-# through the ramp. Gear stopped 60 to 80 ns after the step grew to 5 ns, and
-# with the step held near 1.3 ns it still stopped 2 of 13 dies 75 to 80 ns after
-# the fine steps ended.
+# reference's start, so 3 ns holds until 150 ns. At ff only gear at 0.3 ns
+# carries a die through the ramp. Gear stopped 60 to 80 ns after the step grew
+# to 5 ns, and with the step held near 1.3 ns it still stopped 2 of 13 dies 75
+# to 80 ns after the fine steps ended. Gear at 0.3 ns until 40 ns and then
+# 1.5 ns until 150 ns carried samples 1 to 3 at ff in development runs (sample 3
+# had needed the 400 ns attempt).
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
 ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
