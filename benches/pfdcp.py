@@ -60,8 +60,9 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 # carries a die through the ramp. Gear stopped 60 to 80 ns after the step grew
 # to 5 ns, and with the step held near 1.3 ns it still stopped 2 of 13 dies 75
 # to 80 ns after the fine steps ended. Gear at 0.3 ns until 40 ns and then
-# 1.5 ns until 150 ns carried samples 1 to 3 at ff in development runs (sample 3
-# had needed the 400 ns attempt).
+# 1.5 ns until 150 ns carried 17 of the 20 ff dies in a development run of this
+# bench. Dies 11, 13 and 15 stopped at 196 to 226 ns, after the step widened,
+# and ran under the later attempts.
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
 ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
