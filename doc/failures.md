@@ -287,3 +287,7 @@ The pump decks run at 1 ns steps throughout. With steps near 1 ns only through t
 ## Law rows near zero
 
 Dropping the 10 ps law rows lowered the least-squares slope that the model fits within 25 ps by 0.7% at tt (code 13) and the integer-channel bandwidth by 0.06 MHz, because the law bends there, so the rows stay. Changing only the law deck's power-up steps moved the tt zero crossing of code 7 by 0.11 ps, so step history alone sets a floor of about 0.1 to 0.25 ps on the law's zero.
+
+## Static offset at ff repeats to a few tenths of a picosecond
+
+Under gear at ff the static offset of one die moves by 0.2 to 0.4 ps with the settle length or the solver attempt alone (50 ns more settle moved die 2 by 0.20 and 0.36 ps), and 0.85 ps for die 15 at code 7 between gear attempts. So the pfdcp bench's edge steps, which hold 45 to 60% of its CPU, cannot widen: every wider step that was tried moved a static offset or a pump current by up to 1.3 ps or 1%. The bench now steps its power-up in stages, settles 0.7 µs with a check that the pump's control node has stopped moving, and starts under gear at ff.
