@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy
 
@@ -28,13 +29,16 @@ REF_PERIOD = 4e-9
 EDGE = 20e-12
 
 # Settling run sources
-# Both pulses are short, so their falling edges fall in the fine-step window of
-# the rising ones. The divider's two oscillator cycles leave time for a new p.
+# The divider's two oscillator cycles high leave time for a new p.
 SOURCE_EDGE = 60e-12
 REF_HIGH = 250e-12
 DIVIDER_HIGH = 2
 VSEL_CODE = 1
 WINDOW = (0.20, 0.45)
+
+# step windows about the reference source's edges
+# The rising one takes in the kit pair and the detector's reset.
+REF_WINDOWS = ((-50e-12, 130e-12), (REF_HIGH - 50e-12, REF_HIGH + 70e-12))
 
 START_LATE = 120e-12
 DRIFT_WINDOW = 32
@@ -62,29 +66,39 @@ POWERUP_TAIL = 1e-9
 LOOP_START = 0.5e-9
 RING_START = LOOP_START
 RING_RAMP = 1e-9
-RING_RECOVERY = 4e-9
+RING_RECOVERY = 2e-9
 HOLD_SIEMENS = 1e-3
 HOLD_RELEASE = 50e-12
 DIVIDER_RAMP = 50e-12
 
 # Step control
-# ngspice takes one maximum step for the whole run, so each deck carries a pilot
-# node, a sine whose period shrinks near the detector and divider edges. Its
-# truncation error holds the step near 0.14 of the period inside those windows
-# and lets it grow to MAX_STEP between them. ngspice cuts trtol to 1 in a deck
-# with XSPICE devices (the modulator), so in the settling run the steps come out
-# near 0.4 of these values, about 1.2 ps at the detector. Coarser pilots stop the
-# run with "timestep too small" at the detector edges or the kit inverters'
-# inputs, and so did gear with trtol held at 7 (2 ps steps) after 16 cycles.
-# The power-up and the ten transistor cycles run under gear with trtol 7, where
-# the 2 ps pilot gives steps of about 1.4 ps. The same cycles stopped under
-# trap at 2 ps, and under gear with a 2.8 ps pilot.
-DETECTOR_STEP = 3e-12
+# ngspice takes one maximum step for the whole run, so the power-up and
+# settling decks carry a pilot node, a sine whose period shrinks near the
+# detector and divider edges. Its truncation error holds the step near 0.14 of
+# the period inside those windows and lets it grow to MAX_STEP between them.
+# ngspice cuts trtol to 1 in a deck with XSPICE devices (the modulator), so in
+# the settling run the steps come out near 0.4 of these values. There the
+# detector's windows (each rising edge and the reset after it) take
+# DETECTOR_STEP, about 1.6 ps, and the windows of the falling edges and of
+# the new p at the divider's kit inverters take INPUT_STEP, about 3.7 ps. With
+# 2 ps steps in the detector's windows the run stopped after 8 cycles with
+# "timestep too small", and with trtol held at 7 at the first reference edges.
+# The pilot period grows three times faster than the distance, so the steps
+# coarsen within tens of picoseconds of each window.
+# The power-up runs under gear with trtol 7, where the 2 ps pilot gives steps
+# of about 1.4 ps. The ten transistor cycles run under gear with trtol 7 and a
+# maximum step of TRANSISTOR_MAX_STEP, 10% under the TSPC divider's 2 ps limit,
+# in place of a pilot. They stopped under trap at 2 ps, and under gear with a
+# 2.8 ps pilot.
+DETECTOR_STEP = 4e-12
+INPUT_STEP = 10e-12
 TRANSISTOR_STEP = 2e-12
+TRANSISTOR_MAX_STEP = 1.8e-12
 INTEGRATION = ".option method=gear maxord=2 noinit norefvalue rshunt=1e10"
 SETTLING_INTEGRATION = ".option method=trap noinit norefvalue rshunt=1e10"
 PILOT_STEP_RATIO = 0.136
 PILOT_SLOPE = 1.0
+SETTLING_SLOPE = 3.0
 MAX_STEP = 200e-12
 RAMP_STEP = 20e-12
 
@@ -210,22 +224,22 @@ def _periodic_distance(centre, half_width):
             f" - {half_width:.3e}, 0)")
 
 
-def _pilot(distance, step):
+def _pilot(distance, step, slope=PILOT_SLOPE):
     """Step-control pilot: steps near PILOT_STEP_RATIO of its period, which grows with distance."""
     period = step / PILOT_STEP_RATIO
     return (f"Bstep_distance step_distance 0 V={distance}\n"
-            f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {PILOT_SLOPE}*v(step_distance))}}\n"
+            f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {slope}*v(step_distance))}}\n"
             "Cstep_phase step_phase 0 1p\n"
             "Bstep_pilot step_pilot 0 V={sin(6.2831853*v(step_phase))}\n"
             "Cstep_pilot step_pilot 0 1p\n")
 
 
-def _step_distance(step, base):
+def _step_distance(step, base, slope=PILOT_SLOPE):
     """Pilot distance at which a pilot whose finest step is base takes step."""
-    return (step - base) / (PILOT_STEP_RATIO * PILOT_SLOPE)
+    return (step - base) / (PILOT_STEP_RATIO * slope)
 
 
-def _ramp_distance(step, base=DETECTOR_STEP):
+def _ramp_distance(step, base):
     """Pilot distance that holds the step near step through the supply ramp, for a
     pilot whose finest step is base."""
     # With large steps the kit models lose convergence while the supply is
@@ -297,12 +311,14 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
     deck.append(_buffered("div", "div_source", "div"))
     deck.append(_modulator("div", modulator_build(), release))
 
-    # Fine steps around the reference pulses and the divider's own edges. Both
-    # pulses are short, so each cycle needs one fine-step window rather than two.
-    rising = _periodic_distance(first_ref + (REF_HIGH + 50e-12) / 2, (REF_HIGH + 250e-12) / 2)
-    distance = (f"min({rising} + max({first_ref - 200e-12:.6e} - time, 0), "
-                f"v(xoscillator.distance) + max({start:.6e} - time, 0))")
-    deck.append(_pilot(distance, DETECTOR_STEP))
+    # detector steps at the rising edges, input steps at the falling ones and the new p
+    rising, falling = [_periodic_distance(first_ref + (early + late) / 2, (late - early) / 2)
+                       for early, late in REF_WINDOWS]
+    coarse = _step_distance(INPUT_STEP, DETECTOR_STEP, SETTLING_SLOPE)
+    distance = (f"min(min({rising}, {falling} + {coarse:.4e}) + max({first_ref - 200e-12:.6e} - time, 0), "
+                f"min(v(xoscillator.distance), v(xoscillator.late) + {coarse:.4e}) "
+                f"+ max({start:.6e} - time, 0))")
+    deck.append(_pilot(distance, DETECTOR_STEP, SETTLING_SLOPE))
     deck.append(_filter_hold("", lock_volts, start))
 
     if not standins:
@@ -682,8 +698,6 @@ Bref_source ref_source 0 V={{(1 - {gate})*v(div) + vdd*0.5*(1 + tanh(sin({2 * ma
     deck.append(f"Xlogic_clock 0 vdd_bench div div_logic {KIT_INVERTER}\n"
                 "Clogic_clock div_logic 0 1f\n")
     deck.append(_modulator("div", modulator_build(), release))
-    # TRANSISTOR_STEP from the ring's start to the end
-    deck.append(_pilot(f"max({RING_START - 200e-12:.6e} - time, 0)", TRANSISTOR_STEP))
     deck.append(_filter_hold("xpll.", lock_volts, release))
     deck.append(initial_conditions(transistor_state(state), lock_volts, "xpll."))
     nodes = sorted({node for a, b, _ in capacitors for node in (a, b) if node != "0"})
@@ -697,7 +711,7 @@ set wr_vecnames
 option numdgt=12
 set xtrtol=7
 save {' '.join(saves)}
-tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e} uic
+tran 0.5p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e} uic
 wrdata transistor.txt {' '.join(saves)}
 eprvcd b_d modulator_clock > transistor.vcd
 rusage all
@@ -708,9 +722,8 @@ echo transistor_done = 1
     return "\n".join(deck), ["time"] + saves
 
 
-def transistor_run(folder, corner_name, table, codes, state, cpu):
-    """Ten reference cycles on transistors, started in lock, with a phase step."""
-    vdd = spice.corner(corner_name)["vdd"]
+def transistor_setup(folder, corner_name, table, codes, state):
+    """Deck of the ten reference cycles on transistors, started in lock, with a phase step."""
     spice.preamble(folder, corner_name)
     capacitors = filter_capacitors(folder, corner_name)
     release = RING_START + RING_RAMP + RING_RECOVERY
@@ -721,15 +734,22 @@ def transistor_run(folder, corner_name, table, codes, state, cpu):
         raise loopmeasure.MeasureError(f"dither centre {centre * 1e12:.1f} ps is too far from the edge")
     deck, columns = transistor_deck(folder, corner_name, table, codes, capacitors, release, stop,
                                     state, centre)
-    cpu.run(folder, "transistor", deck, ["transistor_done"])
-    result = transistor_figures(folder, columns, capacitors, table, release, stop, vdd)
+    return deck, {"columns": columns, "capacitors": capacitors, "release": release, "stop": stop,
+                  "centre": centre, "stream": stream}
+
+
+def transistor_result(folder, corner_name, table, plan, seconds):
+    vdd = spice.corner(corner_name)["vdd"]
+    result = transistor_figures(folder, plan["columns"], plan["capacitors"], table,
+                                plan["release"], plan["stop"], vdd)
     # The centre assumes that the cycle after the latched edge runs on the
     # modulator's second bit; other bits would leave the run off its centre.
+    stream = plan["stream"]
     if list(result["bits"]) != list(stream[1:1 + len(result["bits"])]):
         raise loopmeasure.MeasureError("the transistor run's bits are not the modulator's from its "
                                        "second clock, so the reference was centred on other bits")
-    result["centre"] = centre
-    result["per_cycle"] = cpu.seconds["transistor"] / (TRANSISTOR_CYCLES + 2.6)
+    result["centre"] = plan["centre"]
+    result["per_cycle"] = seconds / (TRANSISTOR_CYCLES + 2.6)
     return result
 
 
@@ -796,27 +816,48 @@ def _node(wave, node):
 # figures
 
 class CpuLedger:
-    """CPU seconds of every ngspice run, taken from the children's rusage."""
+    """CPU seconds of every ngspice run, each from the rusage of its own process."""
 
     def __init__(self, log):
         self.log = log
         self.seconds = {}
 
     def run(self, folder, name, deck, expect):
-        before = os.times()
+        return self.side_by_side(folder, [(name, deck, expect)])[name]
+
+    def side_by_side(self, folder, runs):
+        """Run decks (name, deck, expected figures) at once, one process each.
+
+        The first run that fails ends the others, and the bench stops with its
+        error. Each run is bounded by its stop time and step, so no clock limit."""
+        launched = [spice.launch(folder, name, deck) for name, deck, _ in runs]
+        expects = {name: expect for name, _, expect in runs}
+        texts = {}
         try:
-            # no wall-clock limit: each run is bounded by its stop time and step
-            _, text = spice.run(folder, name, deck, expect=expect, timeout=None)
+            while len(texts) < len(launched):
+                waiting = [run for run in launched if run.name not in texts]
+                done = [run for run in waiting if spice.ended(run)]
+                if not done:
+                    time.sleep(1)
+                    continue
+                for run in done:
+                    self._book(run)
+                    _, texts[run.name] = spice.collect(run, expects[run.name])
         finally:
-            after = os.times()
-            used = (after.children_user - before.children_user
-                    + after.children_system - before.children_system)
-            self.seconds[name] = self.seconds.get(name, 0.0) + used
-            self.log(f"# cpu_{name}_s = {used:.1f}")
-        counts = loopmeasure.run_counts(text)
-        self.log(f"# {name} run: {counts['points']} time points ({counts['rejected']} rejected), "
-                 f"{counts['iterations']} iterations")
-        return text
+            for run in launched:
+                if run.name not in self.seconds:
+                    spice.cancel(run)
+                    self._book(run)
+                    self.log(f"# {run.name} run ended by the bench after another run failed")
+        for run in launched:
+            counts = loopmeasure.run_counts(texts[run.name])
+            self.log(f"# {run.name} run: {counts['points']} time points ({counts['rejected']} "
+                     f"rejected), {counts['iterations']} iterations")
+        return texts
+
+    def _book(self, run):
+        self.seconds[run.name] = run.seconds
+        self.log(f"# cpu_{run.name}_s = {run.seconds:.1f}")
 
     def total(self):
         return sum(self.seconds.values())
@@ -844,9 +885,7 @@ def settling_cycles(table, codes, record):
     return max(SETTLING_MIN_CYCLES, min(SETTLING_MAX_CYCLES, needed))
 
 
-def settling(folder, corner_name, table, codes, cycles, state, standins, cpu):
-    deck, plan = settling_deck(folder, corner_name, table, codes, cycles, state, standins)
-    cpu.run(folder, "settling", deck, ["settling_done"])
+def settling_result(folder, corner_name, plan):
     result = settling_figures(folder, plan, spice.corner(corner_name)["vdd"])
     numpy.savetxt(os.path.join(folder, "settling_phase.csv"),
                   numpy.column_stack((result["errors"], result["corrected"])) * 1e12,
@@ -1059,11 +1098,25 @@ def main():
     log(f"# power-up state of {len(state)} nodes at {POWERUP_END * 1e6:.1f} us, "
         f"nbias {state['xpll.nbias']:.4f} V")
 
+    # both closed-loop runs from the power-up state, side by side
+    runs = []
     if args.only != "transistor":
         cycles = settling_cycles(table, codes, record)
         log(f"# settling run of {cycles} reference cycles, from a linear model of the loop "
             f"at the codes in use")
-        result = settling(folder, args.corner, table, codes, cycles, state, standins, cpu)
+        deck, settling_plan = settling_deck(folder, args.corner, table, codes, cycles, state,
+                                            standins)
+        runs.append(("settling", deck, ["settling_done"]))
+    if args.only != "settling":
+        deck, transistor_plan = transistor_setup(folder, args.corner, table, codes, state)
+        runs.append(("transistor", deck, ["transistor_done"]))
+    began = time.monotonic()
+    cpu.side_by_side(folder, runs)
+    log(f"# closed-loop runs side by side ({', '.join(name for name, _, _ in runs)}): "
+        f"{time.monotonic() - began:.0f} s of wall time")
+
+    if args.only != "transistor":
+        result = settling_result(folder, args.corner, settling_plan)
         transistor = "/".join(block for block in ("pfd", "pump", "filter", "bias")
                               if STANDIN_NAMES[block] not in standins)
         run = f"settling run (behavioural oscillator and divider, transistor {transistor}), {name}"
@@ -1076,7 +1129,8 @@ def main():
             plot_lock(folder, args.plot, name)
 
     if args.only != "settling":
-        result = transistor_run(folder, args.corner, table, codes, state, cpu)
+        result = transistor_result(folder, args.corner, table, transistor_plan,
+                                   cpu.seconds["transistor"])
         run = (f"transistor run (every analog block on transistors, modulator by d_cosim, "
                f"started in lock), {name}")
         log(f"# reference centred {result['centre'] * 1e12:.1f} ps after the dither-free edge "

@@ -121,21 +121,17 @@ def preamble(folder, corner_name=None, overrides=None, parents=True, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, deck, expect=(), timeout=3600):
-    """Run one deck with ngspice in batch mode; return the printed figures.
-
-    A run fails when ngspice exits non-zero, reports an error, stops early,
-    or leaves out any figure named in `expect`."""
+def _write_run(folder, name, deck):
     folder = os.path.abspath(folder)
     with open(os.path.join(folder, ".spiceinit"), "w") as init:
         init.write(f"set num_threads=1\nosdi {OSDI}\n")
     deck_path = os.path.join(folder, name + ".sp")
     with open(deck_path, "w") as out:
         out.write(deck)
-    log_path = os.path.join(folder, name + ".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    return folder, deck_path, os.path.join(folder, name + ".log")
+
+
+def _checked(log_path, returncode, expect):
     with open(log_path) as log:
         text = log.read()
     # gmin and source stepping report their own failures before a fallback
@@ -144,8 +140,8 @@ def run(folder, name, deck, expect=(), timeout=3600):
                 if re.search(r"^\s*error|fatal|aborted|timestep too small"
                              r"|failed|no such vector|not found", line, re.I)
                 and not re.search(r"stepping failed", line, re.I)]
-    if result.returncode != 0 or problems:
-        raise SimulationError(f"{log_path}: exit {result.returncode}; "
+    if returncode != 0 or problems:
+        raise SimulationError(f"{log_path}: exit {returncode}; "
                               + "; ".join(problems[:5]))
     figures = {}
     for line in text.splitlines():
@@ -156,3 +152,65 @@ def run(folder, name, deck, expect=(), timeout=3600):
     if missing:
         raise SimulationError(f"{log_path}: no value for {', '.join(missing)}")
     return figures, text
+
+
+def run(folder, name, deck, expect=(), timeout=3600):
+    """Run one deck with ngspice in batch mode; return the printed figures.
+
+    A run fails when ngspice exits non-zero, reports an error, stops early,
+    or leaves out any figure named in `expect`."""
+    folder, deck_path, log_path = _write_run(folder, name, deck)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    return _checked(log_path, result.returncode, expect)
+
+
+class Launched:
+    """An ngspice run started by launch; returncode and seconds are set once it ends."""
+
+    def __init__(self, name, process, log_path):
+        self.name = name
+        self.process = process
+        self.log_path = log_path
+        self.seconds = None
+
+
+def launch(folder, name, deck):
+    """Start one deck with ngspice in batch mode and return without waiting."""
+    folder, deck_path, log_path = _write_run(folder, name, deck)
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+    return Launched(name, process, log_path)
+
+
+def _reap(launched, options):
+    pid, status, usage = os.wait4(launched.process.pid, options)
+    if pid == 0:
+        return False
+    launched.process.returncode = os.waitstatus_to_exitcode(status)
+    launched.seconds = usage.ru_utime + usage.ru_stime
+    return True
+
+
+def ended(launched):
+    """True once a launched run has ended; does not wait."""
+    return launched.seconds is not None or _reap(launched, os.WNOHANG)
+
+
+def collect(launched, expect=()):
+    """Wait for a launched run and return its figures and log, checked as in run.
+
+    launched.seconds then holds the CPU of that ngspice process alone (its own
+    rusage), so runs made side by side are counted apart."""
+    if launched.seconds is None:
+        _reap(launched, 0)
+    return _checked(launched.log_path, launched.process.returncode, expect)
+
+
+def cancel(launched):
+    """Stop a launched run whose result is no longer wanted."""
+    if launched.seconds is None:
+        launched.process.kill()
+        _reap(launched, 0)

@@ -39,3 +39,64 @@ def test_figure_lines():
     assert spice.FIGURE.match("  lock_drift_ps = -0.25").group(2) == "-0.25"
     assert spice.FIGURE.match("fmin_ghz = abc") is None
     assert spice.FIGURE.match("no figure here") is None
+
+
+# launched runs, with a stand-in ngspice on the PATH
+
+FAKE = """#!/usr/bin/env python3
+import sys, time
+deck = open(sys.argv[-1]).read()
+if "burn" in deck:
+    total = 0
+    for count in range(3_000_000):
+        total += count * count
+if "sleep" in deck:
+    time.sleep(30)
+if "stop" in deck:
+    print("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
+    sys.exit(1)
+print("run_done = 1")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    program = bin_folder / "ngspice"
+    program.write_text(FAKE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return str(folder)
+
+
+def test_collected_runs_count_their_own_cpu(fake_ngspice):
+    burner = spice.launch(fake_ngspice, "burner", "* burn\n")
+    idle = spice.launch(fake_ngspice, "idle", "* idle\n")
+    figures, text = spice.collect(burner, expect=["run_done"])
+    assert figures == {"run_done": 1.0} and "run_done" in text
+    spice.collect(idle, expect=["run_done"])
+    assert burner.seconds > 0.1
+    assert idle.seconds < 0.5 * burner.seconds
+
+
+def test_collected_run_that_stops_fails(fake_ngspice):
+    stopped = spice.launch(fake_ngspice, "stopped", "* stop\n")
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.collect(stopped, expect=["run_done"])
+    assert stopped.process.returncode == 1 and stopped.seconds is not None
+
+
+def test_collected_run_without_its_figure_fails(fake_ngspice):
+    launched = spice.launch(fake_ngspice, "quiet", "* quiet\n")
+    with pytest.raises(spice.SimulationError, match="no value for other_done"):
+        spice.collect(launched, expect=["other_done"])
+
+
+def test_cancelled_run_ends_at_once(fake_ngspice):
+    launched = spice.launch(fake_ngspice, "long", "* sleep\n")
+    assert not spice.ended(launched)
+    spice.cancel(launched)
+    assert spice.ended(launched) and launched.process.returncode != 0

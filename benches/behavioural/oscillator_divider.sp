@@ -31,17 +31,19 @@ Csigma sigma vss 1p
 
 Bdiv div vss V={v(vdd)*v(out)}
 
-* Time to the next output edge window, for the deck's step control
-* The windows run from 0.2 cycles before a rising edge to 1.5 after it, which
-* takes in the modulator's new p reaching the divider through its kit inverters,
-* and from 0.2 before a falling edge to 0.6 after it. sigma moves on within
-* picoseconds of the falling edge, so the time after it is counted by its own
-* node (since, in cycles, held near 10 while idle), which the high output holds
-* at zero.
+* Times to the next fine-step windows, for the deck's step control
+* distance covers each rising edge from 0.15 cycles before it to 0.55 after,
+* which takes in the detector's reset. late covers the falling edge from 0.15
+* cycles before it to 0.35 after, and the modulator's new p reaching the
+* divider through its kit inverters, 0.6 to 1.2 cycles after the rising edge.
+* sigma moves on within picoseconds of the falling edge, so the time after it
+* is counted by its own node (since, in cycles, held near 10 while idle),
+* which the high output holds at zero.
 Bedge edge vss V={v(phase) - v(sigma) - lead}
 Bsince vss since I={1p*(f0*(1 - v(out))*0.5*(1 + tanh(10 - v(since))) - v(out)*v(since)/5p)}
 Csince since vss 1p
-Bdistance distance vss V={min(max(max(-0.2 - v(edge), v(edge) - 1.5), 0),
-+ v(out)*max(max(high - 0.2 - v(edge), v(edge) - high - 0.6), 0)
-+ + (1 - v(out))*max(v(since) - 0.6, 0))/f0}
+Bdistance distance vss V={max(max(-0.15 - v(edge), v(edge) - 0.55), 0)/f0}
+Blate late vss V={min(max(max(0.6 - v(edge), v(edge) - 1.2), 0),
++ v(out)*max(max(high - 0.15 - v(edge), v(edge) - high - 0.35), 0)
++ + (1 - v(out))*max(v(since) - 0.35, 0))/f0}
 .ends oscillator_divider
