@@ -614,3 +614,70 @@ def test_initial_conditions_put_the_filter_at_lock():
     assert ".ic v(xpll.xbias.ncore)=0.3\n" in lines
     assert loop.transistor_state({"step_phase": 1.0, "xpll.up": 0.0, "n.xpll.xpfd.n1#di": 0.7}) \
         == {"xpll.up": 0.0}
+
+
+# closed-loop runs side by side, with a stand-in ngspice on the PATH
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys, time
+deck = open(sys.argv[-1]).read()
+if "burn" in deck:
+    total = 0
+    for count in range(3_000_000):
+        total += count * count
+if "sleep" in deck:
+    time.sleep(30)
+if "stop" in deck:
+    print("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
+    sys.exit(1)
+print(open(sys.argv[-1].replace(".sp", ".counts")).read() if "counts" in deck else "")
+print("run_done = 1")
+"""
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    program = bin_folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    counts = open(os.path.join(CASES, "rusage.txt")).read()
+    for name in ("settling", "transistor"):
+        (folder / f"{name}.counts").write_text(counts)
+    return str(folder)
+
+
+def test_side_by_side_books_each_run_its_own_cpu(run_folder):
+    lines = []
+    ledger = loop.CpuLedger(lines.append)
+    texts = ledger.side_by_side(run_folder, [("settling", "* burn counts\n", ["run_done"]),
+                                             ("transistor", "* counts\n", ["run_done"])])
+    assert set(texts) == {"settling", "transistor"}
+    assert ledger.seconds["settling"] > 0.1
+    assert ledger.seconds["transistor"] < 0.5 * ledger.seconds["settling"]
+    assert "# transistor run: 10062 time points (1062 rejected), 20122 iterations" in lines
+
+
+def test_side_by_side_ends_the_other_run_when_one_stops(run_folder):
+    lines = []
+    ledger = loop.CpuLedger(lines.append)
+    with pytest.raises(loop.spice.SimulationError, match="Timestep too small"):
+        ledger.side_by_side(run_folder, [("settling", "* sleep\n", ["run_done"]),
+                                         ("transistor", "* stop\n", ["run_done"])])
+    assert set(ledger.seconds) == {"settling", "transistor"}
+    assert "# settling run ended by the bench after another run failed" in lines
+
+
+def test_side_by_side_needs_the_run_counts(run_folder):
+    ledger = loop.CpuLedger(lambda line: None)
+    with pytest.raises(MeasureError):
+        ledger.side_by_side(run_folder, [("settling", "* quiet\n", ["run_done"])])
+
+
+def test_step_distance_scales_with_the_slope():
+    assert loop._step_distance(10e-12, 4e-12, 3.0) == pytest.approx(6e-12 / (0.136 * 3))
+    assert loop._step_distance(10e-12, 4e-12) == pytest.approx(3 * loop._step_distance(10e-12, 4e-12, 3.0))
