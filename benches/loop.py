@@ -79,26 +79,26 @@ DIVIDER_RAMP = 50e-12
 # ngspice cuts trtol to 1 in a deck with XSPICE devices (the modulator), so in
 # the settling run the steps come out near 0.4 of these values. There the
 # detector's windows (each rising edge and the reset after it) take
-# DETECTOR_STEP, about 1.6 ps, and the windows of the falling edges and of
-# the new p at the divider's kit inverters take INPUT_STEP, about 3.7 ps. With
-# 2 ps steps in the detector's windows the run stopped after 8 cycles with
-# "timestep too small", and with trtol held at 7 at the first reference edges.
-# The pilot period grows three times faster than the distance, so the steps
-# coarsen within tens of picoseconds of each window.
+# DETECTOR_STEP, about 1.2 ps, and the windows of the falling edges and of
+# the new p at the divider's kit inverters take INPUT_STEP, about 3 ps.
+# Coarser steps stopped the run with "timestep too small": 1.6 ps in the
+# detector's windows, with the pilot period growing three times faster than
+# the distance, after 48 cycles at ss (in the coarse steps before a reference
+# edge), 2 ps there after 91 cycles at tt, and trtol held at 7 at the first
+# reference edges.
 # The power-up runs under gear with trtol 7, where the 2 ps pilot gives steps
 # of about 1.4 ps. The ten transistor cycles run under gear with trtol 7 and a
 # maximum step of TRANSISTOR_MAX_STEP, 10% under the TSPC divider's 2 ps limit,
 # in place of a pilot. They stopped under trap at 2 ps, and under gear with a
 # 2.8 ps pilot.
-DETECTOR_STEP = 4e-12
-INPUT_STEP = 10e-12
+DETECTOR_STEP = 3e-12
+INPUT_STEP = 8e-12
 TRANSISTOR_STEP = 2e-12
 TRANSISTOR_MAX_STEP = 1.8e-12
 INTEGRATION = ".option method=gear maxord=2 noinit norefvalue rshunt=1e10"
 SETTLING_INTEGRATION = ".option method=trap noinit norefvalue rshunt=1e10"
 PILOT_STEP_RATIO = 0.136
 PILOT_SLOPE = 1.0
-SETTLING_SLOPE = 3.0
 MAX_STEP = 200e-12
 RAMP_STEP = 20e-12
 
@@ -224,19 +224,19 @@ def _periodic_distance(centre, half_width):
             f" - {half_width:.3e}, 0)")
 
 
-def _pilot(distance, step, slope=PILOT_SLOPE):
+def _pilot(distance, step):
     """Step-control pilot: steps near PILOT_STEP_RATIO of its period, which grows with distance."""
     period = step / PILOT_STEP_RATIO
     return (f"Bstep_distance step_distance 0 V={distance}\n"
-            f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {slope}*v(step_distance))}}\n"
+            f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {PILOT_SLOPE}*v(step_distance))}}\n"
             "Cstep_phase step_phase 0 1p\n"
             "Bstep_pilot step_pilot 0 V={sin(6.2831853*v(step_phase))}\n"
             "Cstep_pilot step_pilot 0 1p\n")
 
 
-def _step_distance(step, base, slope=PILOT_SLOPE):
+def _step_distance(step, base):
     """Pilot distance at which a pilot whose finest step is base takes step."""
-    return (step - base) / (PILOT_STEP_RATIO * slope)
+    return (step - base) / (PILOT_STEP_RATIO * PILOT_SLOPE)
 
 
 def _ramp_distance(step, base):
@@ -314,11 +314,11 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
     # detector steps at the rising edges, input steps at the falling ones and the new p
     rising, falling = [_periodic_distance(first_ref + (early + late) / 2, (late - early) / 2)
                        for early, late in REF_WINDOWS]
-    coarse = _step_distance(INPUT_STEP, DETECTOR_STEP, SETTLING_SLOPE)
+    coarse = _step_distance(INPUT_STEP, DETECTOR_STEP)
     distance = (f"min(min({rising}, {falling} + {coarse:.4e}) + max({first_ref - 200e-12:.6e} - time, 0), "
                 f"min(v(xoscillator.distance), v(xoscillator.late) + {coarse:.4e}) "
                 f"+ max({start:.6e} - time, 0))")
-    deck.append(_pilot(distance, DETECTOR_STEP, SETTLING_SLOPE))
+    deck.append(_pilot(distance, DETECTOR_STEP))
     deck.append(_filter_hold("", lock_volts, start))
 
     if not standins:

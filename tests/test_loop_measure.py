@@ -678,6 +678,6 @@ def test_side_by_side_needs_the_run_counts(run_folder):
         ledger.side_by_side(run_folder, [("settling", "* quiet\n", ["run_done"])])
 
 
-def test_step_distance_scales_with_the_slope():
-    assert loop._step_distance(10e-12, 4e-12, 3.0) == pytest.approx(6e-12 / (0.136 * 3))
-    assert loop._step_distance(10e-12, 4e-12) == pytest.approx(3 * loop._step_distance(10e-12, 4e-12, 3.0))
+def test_step_distance_of_the_input_windows():
+    assert loop._step_distance(8e-12, 3e-12) == pytest.approx(5e-12 / 0.136)
+    assert loop._step_distance(3e-12, 3e-12) == 0
