@@ -488,6 +488,7 @@ def test_lock_residual_takes_out_the_dither_response():
 # codes of the closed-loop runs
 
 import loop  # noqa: E402
+import fakespice  # noqa: E402
 
 
 RUN_LINE = ("# model run: pllmodel trajectory, corner tt, parameters p.txt, n 18 K 77 M 1000, "
@@ -618,33 +619,9 @@ def test_initial_conditions_put_the_filter_at_lock():
 
 # closed-loop runs side by side, with a stand-in ngspice on the PATH
 
-FAKE_NGSPICE = """#!/usr/bin/env python3
-import sys, time
-deck = open(sys.argv[-1]).read()
-if "burn" in deck:
-    total = 0
-    for count in range(3_000_000):
-        total += count * count
-if "sleep" in deck:
-    time.sleep(30)
-if "stop" in deck:
-    print("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
-    sys.exit(1)
-print(open(sys.argv[-1].replace(".sp", ".counts")).read() if "counts" in deck else "")
-print("run_done = 1")
-"""
-
-
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    program = bin_folder / "ngspice"
-    program.write_text(FAKE_NGSPICE)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
-    folder = tmp_path / "run"
-    folder.mkdir()
+    folder = fakespice.install(tmp_path, monkeypatch)
     counts = open(os.path.join(CASES, "rusage.txt")).read()
     for name in ("settling", "transistor"):
         (folder / f"{name}.counts").write_text(counts)

@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import spice  # noqa: E402
+import fakespice  # noqa: E402
 
 
 def write(path, text):
@@ -43,33 +44,9 @@ def test_figure_lines():
 
 # launched runs, with a stand-in ngspice on the PATH
 
-FAKE = """#!/usr/bin/env python3
-import sys, time
-deck = open(sys.argv[-1]).read()
-if "burn" in deck:
-    total = 0
-    for count in range(3_000_000):
-        total += count * count
-if "sleep" in deck:
-    time.sleep(30)
-if "stop" in deck:
-    print("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
-    sys.exit(1)
-print("run_done = 1")
-"""
-
-
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    program = bin_folder / "ngspice"
-    program.write_text(FAKE)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    return str(folder)
+    return str(fakespice.install(tmp_path, monkeypatch))
 
 
 def test_collected_runs_count_their_own_cpu(fake_ngspice):

@@ -1,0 +1,33 @@
+"""A stand-in ngspice for tests of the run launcher."""
+import os
+
+# The deck's comment words choose what it does: burn CPU, sleep, stop as ngspice
+# does on a timestep too small, or print the run counts kept beside the deck.
+SCRIPT = """#!/usr/bin/env python3
+import sys, time
+deck = open(sys.argv[-1]).read()
+if "burn" in deck:
+    total = 0
+    for count in range(3_000_000):
+        total += count * count
+if "sleep" in deck:
+    time.sleep(30)
+if "stop" in deck:
+    print("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
+    sys.exit(1)
+print(open(sys.argv[-1].replace(".sp", ".counts")).read() if "counts" in deck else "")
+print("run_done = 1")
+"""
+
+
+def install(tmp_path, monkeypatch):
+    """Puts the stand-in first on the PATH and returns an empty run folder."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    program = bin_folder / "ngspice"
+    program.write_text(SCRIPT)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
