@@ -410,6 +410,10 @@ eased.
        it. A reworked bias core (2 x 24 µA, no device over 2,048 fins,
        current-limited start) stopped at the same instants and was not
        kept. Minimal decks of what still stops are kept as test inputs.
+       With the detector on its behavioural stand-in the closed-loop
+       minimal deck runs through 200 ns at ff, so the detector's dynamic
+       nodes (``ua`` and ``da`` reach 1.009 V on the 0.735 V supply) come
+       next.
      - Rows ``static_phase`` and ``static_phase_samples`` at ff; rows
        ``lock``, ``lock_start``, ``cycle_count``, ``correction`` and
        ``model_agreement`` at ff (pending, with the minimal deck
@@ -422,10 +426,15 @@ eased.
      - Ring decks that hold each die's own settled ``nring``, one walk of
        every band a ``vctrl`` level, the first divider cell stood in for by
        its load in the block ring decks (checked by a twin deck), and both
-       closed-loop runs started from one power-up deck of the loop bench.
-     - CPU of every bench in its log and in the datasheet; ``bench_cpu`` in
-       the pending list while any bench is over its budget, and the loop at
-       ss and ff stays out of the sign-off until it fits.
+       closed-loop runs started from one power-up deck of the loop bench
+       and run side by side. Law decks with one warm-up cycle and longer
+       steps away from the edges, pfdcp dies with staged power-up steps and
+       gear first at ff, settling-run steps fine only at the detector's
+       edges, and the ten transistor cycles at a 1.8 ps maximum step.
+     - CPU of every bench and of each closed-loop run in its log and in the
+       datasheet; the ``loop`` bench at tt, ss and ff in the sign-off;
+       ``bench_cpu`` in the pending list while any bench is over its
+       budget.
    * - 27
      - The documents claimed more than the runs showed: block and model
        figures from an earlier run than the committed benches, loop codes
