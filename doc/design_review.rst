@@ -82,9 +82,9 @@ belongs to a part that is not built yet, it says so, and the part stands in
        and ten transistor cycles with a 30 ps phase step.
      - Rows ``lock_typical``, ``lock``, ``lock_start``, ``cycle_count``,
        ``correction`` and ``power_analog`` of the ``loop`` bench, and
-       ``model_agreement``. The bench runs in the sign-off at tt only, so
-       the ss and ff figures are pending. The CPU time of each run is in
-       the datasheet.
+       ``model_agreement``, at tt, ss and ff (the ff figures are pending,
+       because the runs stop there). The CPU time of each run is in the
+       datasheet.
    * - 7
      - Equation 11 with an error power of 1/12 understates a single-bit
        stream, whose variance is p(1-p), 0.21 to 0.25. The modulator adds
