@@ -411,8 +411,7 @@ eased.
        current-limited start) stopped at the same instants and was not
        kept. Minimal decks of what still stops are kept as test inputs.
        With the detector on its behavioural stand-in the closed-loop
-       minimal deck runs through 200 ns at ff, so the detector's dynamic
-       nodes (``ua`` and ``da`` reach 1.009 V on the 0.735 V supply) come
+       minimal deck runs through 200 ns at ff, so the detector comes
        next.
      - Rows ``static_phase`` and ``static_phase_samples`` at ff; rows
        ``lock``, ``lock_start``, ``cycle_count``, ``correction`` and
