@@ -132,7 +132,7 @@ The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt, ss and ff.
 | `power_mw` | 1.315 | 1.231 | | at most 12 (tt) | ten transistor cycles |
 | CPU (s): block decks, power-up, settling, ten cycles | 509, 150, 1147, 828 | 479, 161, 1183, 804 | 619, 145, 74, 74 | 1800 in all | |
 
-At ff the settling run stopped with "timestep too small" at 37.7 ns, in its ninth cycle, and the bench then ended the ten cycles and exited with the stop in its log. A deck with fixed divider bits in place of the modulator stops the same way (`tests/cases/loop/ff_timestep_stop.sp`, 5.4 ns under trap, 33.7 ns under gear with maxord 2), so the co-simulation is not the cause. With the detector replaced by its behavioural stand-in that deck runs all 200 ns under trap, so the detector is the next place to work, although none of its nodes leaves the rails by more than the usual coupling (−0.10 to +0.77 V). `plots/lock_tt.png` is the settling run at tt of the sign-off run.
+At ff the settling run stopped with "timestep too small" at 37.7 ns, in its ninth cycle, and the bench then ended the ten cycles and exited with the stop in its log. A deck with fixed divider bits in place of the modulator stops the same way (`tests/cases/loop/ff_timestep_stop.sp`, 5.4 ns under trap, 33.7 ns under gear with maxord 2), so the co-simulation is not the cause. With the detector replaced by its behavioural stand-in that deck runs all 200 ns under trap, so the detector is the next place to work, although none of its nodes leaves the rails by more than the usual coupling (−0.10 to +0.77 V). Under backward Euler (gear with `maxord=1`) that deck runs through on the transistor detector. In a development run of the bench at ff with every deck under backward Euler, on the committed ff parameter file, the ten transistor cycles ran through with no count error, a correction share of 1.000, 4.78% model agreement and 1.535 mW (923 s of CPU, and 561 s for the power-up). `plots/lock_tt.png` is the settling run at tt of the sign-off run.
 
 ### CPU of the benches
 
