@@ -3,6 +3,7 @@
 
 #include <cstdint>
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -36,12 +37,20 @@ struct LogicOutputs {
     unsigned reg_rdata = 0;
 };
 
+// Modulator quantizer: its input (the last accumulator) and its output bit
+struct ModulatorSample {
+    int32_t a3 = 0;
+    bool b = false;
+};
+
 class Logic {
 public:
     virtual ~Logic() = default;
     // Settles the logic after any input change, like a Verilated eval()
     virtual void eval(const LogicInputs& in, LogicOutputs& out) = 0;
     virtual std::string name() const = 0;
+    // The modulator's quantizer as it stands, where the logic lets it be read
+    virtual std::optional<ModulatorSample> modulator() const { return std::nullopt; }
 };
 
 // Channel word fields

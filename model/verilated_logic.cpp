@@ -3,6 +3,7 @@
 #ifdef PLLMODEL_VERILATED
 
 #include "Vpll_logic.h"
+#include "Vpll_logic___024root.h"
 #include "verilated.h"
 
 namespace pllmodel {
@@ -41,6 +42,14 @@ public:
     }
 
     std::string name() const override { return "pll_logic, Verilated"; }
+
+    // a3 and b are public_flat_rd in rtl/modulator.sv. a3 is 19 bits wide and sign-extended here.
+    std::optional<ModulatorSample> modulator() const override {
+        const auto* root = top_->rootp;
+        const uint32_t a3 = root->pll_logic__DOT__divider_logic__DOT__core__DOT__a3;
+        return ModulatorSample{static_cast<int32_t>(a3 << 13) >> 13,
+                               root->pll_logic__DOT__divider_logic__DOT__core__DOT__b != 0};
+    }
 
 private:
     std::unique_ptr<VerilatedContext> context_;

@@ -21,13 +21,16 @@ module modulator
   input  logic signed [M13_WIDTH-1:0] plus_13m,
   input  logic signed [M13_WIDTH-1:0] minus_13m,
   output logic                  [3:0] p,
-  output logic                        b
+  output logic                        b /* verilator public_flat_rd */
 );
 
   logic signed [A1_WIDTH-1:0] a1, a1_next;
   logic signed [A2_WIDTH-1:0] a2, a2_next;
-  logic signed [A3_WIDTH-1:0] a3, a3_next;
+  logic signed [A3_WIDTH-1:0] a3_next;
   logic                       b_next;
+
+  // Quantizer input, kept readable in the Verilated model (as is b) for the spectrum tool
+  logic signed [A3_WIDTH-1:0] a3 /* verilator public_flat_rd */;
 
   // Chain, fed back from the last output
   always_comb begin
