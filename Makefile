@@ -18,7 +18,7 @@ build/deps.stamp: requirements.txt
 	touch $@
 
 # tests and benches
-test: deps kit rtl-test rtl-cosim-check logic-test model-test logicbench-test
+test: deps kit rtl-test rtl-cosim-check logic-test model-test logicbench-test spectrum-test
 	$(PYTHON) -m pytest -q tests
 
 loop: deps kit model build/rtl/modulator_$(LOOP_CHANNEL).vvp
