@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the self-checking loop bench and the Icarus reset test, both built by make."""
+"""Logic bench: the self-checking loop bench, the Icarus reset test and the modulator spectrum, all built by make."""
 
 import resource
 import subprocess
@@ -10,6 +10,14 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "build/logicbench/logic_bench"
 INPUTS = ROOT / "tests/cases/logic/bench.txt"
 RESET_TEST = ROOT / "build/logic/pll_logic_reset_tb.vvp"
+STREAM = ROOT / "build/logicbench/modulator_stream"
+SPECTRUM = ROOT / "build/logicbench/spectrum"
+FOLDER = ROOT / "build/bench/logic"
+
+# The loop's channel, which repeats every 4000 divider cycles, longer than the tool's segment
+SPECTRUM_SET = "tt"
+SPECTRUM_CHANNEL = "18:77:1000"
+SPECTRUM_SAMPLES = 1 << 17
 
 
 class BenchError(Exception):
@@ -33,14 +41,14 @@ def run(command):
     return done.stdout
 
 
-# Exactly one "name = integer" line
-def figure(text, name, source):
+# Exactly one "name = value" line
+def figure(text, name, source, kind=int):
     values = []
     for line in text.splitlines():
         key, sep, value = line.partition("=")
         if sep and key.strip() == name:
             try:
-                values.append(int(value.strip()))
+                values.append(kind(value.strip()))
             except ValueError:
                 raise BenchError(f"{source}: unreadable line '{line}'") from None
     if len(values) != 1:
@@ -49,7 +57,7 @@ def figure(text, name, source):
 
 
 def main():
-    for path in (BENCH, INPUTS, RESET_TEST):
+    for path in (BENCH, INPUTS, RESET_TEST, STREAM, SPECTRUM):
         if not path.is_file():
             raise BenchError(f"{path.relative_to(ROOT)} is missing (make logicbench builds it)")
 
@@ -77,8 +85,25 @@ def main():
     print(f"# reset test: pll_logic_reset_tb in Icarus, {RESET_TEST.relative_to(ROOT)}")
     print(f"reset_unknowns = {unknowns}")
 
+    reset_cpu = children_cpu() - start - bench_cpu
+
+    # Modulator spectrum on the Verilated logic's own quantizer samples
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    stream = FOLDER / f"stream_{SPECTRUM_CHANNEL.replace(':', '_')}.txt"
+    stream.unlink(missing_ok=True)
+    before = children_cpu()
+    run([STREAM, INPUTS.relative_to(ROOT), SPECTRUM_SET, SPECTRUM_CHANNEL, str(SPECTRUM_SAMPLES),
+         stream.relative_to(ROOT)])
+    stream_cpu = children_cpu() - before
+    spectrum_log = run([SPECTRUM, stream.relative_to(ROOT)])
+    spectrum_cpu = children_cpu() - before - stream_cpu
+    ntf_error = figure(spectrum_log, "ntf_error_db", "spectrum", float)
+    if not ntf_error >= 0:
+        raise BenchError(f"spectrum: ntf_error_db = {ntf_error}")
+
     total = children_cpu() - start
-    print(f"# cpu {total:.1f} s (loop bench {bench_cpu:.1f} s, reset test {total - bench_cpu:.1f} s)")
+    print(f"# cpu {total:.1f} s (loop bench {bench_cpu:.1f} s, reset test {reset_cpu:.1f} s, "
+          f"modulator stream {stream_cpu:.1f} s, spectrum tool {spectrum_cpu:.1f} s)")
 
 
 if __name__ == "__main__":
