@@ -5,11 +5,11 @@ The logic bench runs the Verilated `pll_logic` inside the event-driven loop mode
 The sign-off runs it as the command bench `logic`:
 
 ```
-make logicbench            # the bench and the reset testbench
+make logicbench            # the bench, the reset testbench and the spectrum tool
 python3 benches/logic/run.py
 ```
 
-`run.py` builds nothing. It runs `build/logicbench/logic_bench tests/cases/logic/bench.txt` and the Icarus reset test `build/logic/pll_logic_reset_tb.vvp`, and prints `cases`, `failures` and `reset_unknowns` with its CPU time. It exits non-zero when either program cannot run or prints garbled figures. A failed case is printed as `# case NAME: MISS what was seen` and counted in `failures`, and the lines above it give the codes and figures of the run.
+`run.py` builds nothing. It runs `build/logicbench/logic_bench tests/cases/logic/bench.txt`, the Icarus reset test `build/logic/pll_logic_reset_tb.vvp` and the modulator spectrum (see below), and prints `cases`, `failures`, `reset_unknowns` and `ntf_error_db` with the CPU time of each part. It exits non-zero when any program cannot run, refuses its input or prints garbled figures. A failed case is printed as `# case NAME: MISS what was seen` and counted in `failures`, and the lines above it give the codes and figures of the run.
 
 `make logicbench-test` runs the tests of the known answers (trim code, searched band, lone-band sets, crossover and garbled inputs).
 
@@ -44,6 +44,45 @@ The `trim_margin` cases cover the trim law's centring. On the filter and logic f
 A fractional window of W divider cycles is held to 3/W. The first accumulator over 2M is the running sum of b minus the fraction, and its span stayed under 1.8 on every channel here.
 
 A probe sits between the model and the logic. It presents a channel word without a load, which the model's port has no call for, and it watches `lock` and `lol` at every evaluation, so a glitch between two reference cycles is seen too.
+
+## Modulator spectrum
+
+The spectrum check compares the modulator's output spectrum with the noise transfer function of its own loop. `modulator_stream` makes a cold start of the Verilated logic in the loop model on the `tt` set at n = 18, K = 77, M = 1000, and from lock on it takes the last accumulator `a3` (the quantizer input v) and the bit `b` (the output y = ±M) at 2^17 divider edges. Both signals carry `public_flat_rd` in `rtl/modulator.sv`, so they are read from the Verilated model as they are, and each sample is checked against `p`. The stream is written to `build/bench/logic/stream_18_77_1000.txt`:
+
+```
+# comment lines
+samples 131072
+v y
+14252 1000
+...
+```
+
+`spectrum` fits the quantizer gain k as the least-squares slope of y on v (about their means), forms e = y − k·v and predicts the spectrum of y as |NTF_k|² times the measured spectrum of e. With D = 1 − z⁻¹, the chain of `rtl/modulator.sv` gives D³V = K − z⁻¹(1 + 5D + 13D²)Y, so
+
+```
+NTF_k = D^3 / (D^3 + k z^-1 (1 + 5 D + 13 D^2))
+```
+
+At k = 1/17 this has the poles and zeros of equation 11 of Riley, Copeland and Kwasniewski ("Delta-Sigma Modulation in Fractional-N Frequency Synthesis", Section IV-B). Because e is taken from the same samples, Y = NTF_k·E holds exactly for any k apart from the DC term, so what is left over comes from the averaging. Both spectra are Welch averages with a periodic Hann window and 2048-sample segments overlapping by half (127 segments). `ntf_error_db` is the rms of 10 log10(measured/predicted) over bins 16 to 1024, that is from 1/128 to 1/2 of the divider rate (about 2 to 125 MHz). We start at bin 16 because the window's main lobe averages |NTF|², which rises by 60 dB a decade, and that alone biases a white error by 1.2 dB at bin 4, 0.33 dB at bin 8 and 0.08 dB at bin 16.
+
+A stream that repeats within one segment is refused, since its lines fall between the bins. K = ±400 at M = 1000 repeats every 20 cycles. Note that K = 77 is periodic as well: within eight steps of reset it enters a cycle of 4000 divider cycles. We therefore keep the segment at 2048, which places about two lines in every bin. The tool also refuses a stream shorter than 2^16 samples, a count that disagrees with the header, a garbled line and a y with more than two levels.
+
+`make spectrum-test` runs `build/logicbench/spectrum_tests`, whose streams come from a copy of the chain with 64-bit accumulators and any feedback multiples, and then the tool itself on a Verilated stream at K = 400 and on a missing file. The figures below are from that run and, for the first row, from `run.py`.
+
+| Stream | `ntf_error_db` | Expected |
+|---|---|---|
+| Verilated logic, K = 77, M = 1000 (the bench) | 0.038 dB | met (row: at most 2 dB) |
+| Chain copy, K = 77, M = 1000 and K = −311, M = 1597 | 0.038 and 0.029 dB | under 0.1 dB |
+| K = 77 with its measured spectrum doubled | 3.01 dB | 3.0 dB, rejected |
+| Second-order chain (multiples 1 and 2) offered as third order | 18.1 dB | about 18 dB, rejected |
+| The same against its own loop | 0.029 dB | under 0.1 dB |
+| 19M in place of 13M | 2.63 dB | rejected |
+| 4M in place of 5M | 0.65 dB | rejected (listed miss) |
+| 12M in place of 13M | 0.63 dB | rejected (listed miss) |
+| v and y exchanged | 50.5 dB | rejected (the file is refused before that) |
+| K = 400 at M = 1000, chain copy and Verilated logic, and K = 125 at M = 1000, chain copy | refused | periods of 20 and 32 cycles |
+
+A change of one multiple by a single step moves the spectrum by only 0.63 to 0.65 dB rms, under the 2 dB row, so those two cases print `listed miss:` and do not fail the test. The stream with 4M reads 0.033 dB against its own loop, so the tool resolves the change, but the row does not. The tool takes 0.2 s of CPU and the stream 5 to 7 s.
 
 ## Planted fault
 
