@@ -31,7 +31,8 @@ STACK_NODE = re.compile(r"xpump_o(?:n|ff)\.(?:sink|source)(\d)_\d")
 
 # Checks of the run
 DOUBLING_TOLERANCE = 0.10
-FILTER_TOLERANCE = 0.10
+FILTER_TOLERANCE = 0.05
+FILTER_VECTORS = ("onoise_spectrum", "onoise_r.xfilter.r1", "onoise_r.xfilter.r3")
 
 # Ideal filter of the trim law in analog/loopfilter.sp
 R1_OHMS = 10e3
@@ -45,28 +46,36 @@ TRIM_STEP = 0.06
 
 # reading ngspice output
 
-def read_spectrum(path):
-    """Frequencies and one-sided PSD (the square of onoise_spectrum) of a wrdata file."""
+def read_spectra(path, names=("onoise_spectrum",)):
+    """Frequencies and one-sided PSDs (the squares of the named noise vectors) of a
+    wrdata file, whose columns must be frequency and the names in that order."""
     if not os.path.exists(path):
         raise spice.SimulationError(f"{path}: missing")
     with open(path) as table:
         rows = [line.split() for line in table if line.strip()]
-    if not rows or [word.lower() for word in rows[0]] != ["frequency", "onoise_spectrum"]:
-        raise spice.SimulationError(f"{path}: not a frequency, onoise_spectrum table")
-    hertz, psd = [], []
+    if not rows or [word.lower() for word in rows[0]] != ["frequency", *names]:
+        raise spice.SimulationError(f"{path}: columns are not frequency, {', '.join(names)}")
+    hertz, densities = [], {name: [] for name in names}
     for number, row in enumerate(rows[1:], start=2):
         try:
-            if len(row) != 2:
+            if len(row) != len(names) + 1:
                 raise ValueError(f"{len(row)} columns")
-            frequency, density = float(row[0]), float(row[1])
+            values = [float(word) for word in row]
         except ValueError as problem:
             raise spice.SimulationError(f"{path}:{number}: {problem}") from problem
-        if not (math.isfinite(frequency) and math.isfinite(density)) or density < 0:
+        if not all(math.isfinite(value) for value in values) or min(values[1:]) < 0:
             raise spice.SimulationError(f"{path}:{number}: bad value {row}")
-        hertz.append(frequency)
-        psd.append(density * density)
+        hertz.append(values[0])
+        for name, value in zip(names, values[1:]):
+            densities[name].append(value * value)
     check_band(hertz, path)
-    return hertz, psd
+    return hertz, densities
+
+
+def read_spectrum(path):
+    """Frequencies and one-sided PSD (the square of onoise_spectrum) of a wrdata file."""
+    hertz, densities = read_spectra(path)
+    return hertz, densities["onoise_spectrum"]
 
 
 def check_band(hertz, what):
@@ -308,21 +317,29 @@ def filter_noise(folder, spec, ctrim, vctrl, log=print):
     _preamble(folder, spec)
     _settings(folder, "filter_settings.spice", {"ctrim": ctrim, "vctrl": vctrl}, "ctrim")
     _, cpu = _run(folder, "filter", ["filter_noise_done"], log)
-    hertz, psd = read_spectrum(os.path.join(folder, "filter_noise.txt"))
+    hertz, densities = read_spectra(os.path.join(folder, "filter_noise.txt"), FILTER_VECTORS)
+    psd = densities["onoise_spectrum"]
+    resistors = [one + three for one, three in zip(densities["onoise_r.xfilter.r1"],
+                                                  densities["onoise_r.xfilter.r3"])]
 
-    # against the resistors of the ideal network, at both ends of the band
-    analytic = network_noise([hertz[0], hertz[-1]], *network, spec["temp"] + 273.15)
-    ratios = [psd[0] / analytic[0], psd[-1] / analytic[1]]
+    # R1 and R3 against the ideal network, at both ends of the band
+    ends = [0, len(hertz) - 1]
+    analytic = network_noise([hertz[end] for end in ends], *network, spec["temp"] + 273.15)
+    ratios = [resistors[end] / ideal for end, ideal in zip(ends, analytic)]
     passed = all(abs(ratio - 1) <= FILTER_TOLERANCE for ratio in ratios)
-    log(f"# check: filter noise {ratios[0]:.4f} times the ideal network's 4kTR at "
+    log(f"# check: R1 and R3 give {ratios[0]:.4f} times the ideal network's 4kTR noise at "
         f"{hertz[0]:.3g} Hz and {ratios[1]:.4f} times at {hertz[-1]:.3g} Hz "
         f"(1 within {FILTER_TOLERANCE:.0%}): {'pass' if passed else 'FAIL'}")
     if not passed:
-        raise spice.SimulationError(f"filter noise is {ratios[0]:.3f} and {ratios[1]:.3f} "
+        raise spice.SimulationError(f"R1 and R3 noise is {ratios[0]:.3f} and {ratios[1]:.3f} "
                                     "times the ideal network's")
+    shares = [1 - resistors[end] / psd[end] for end in ends]
+    log(f"# trim switches add {shares[0]:.1%} of the filter noise at {hertz[0]:.3g} Hz "
+        f"and {shares[1]:.1%} at {hertz[-1]:.3g} Hz")
 
     csv = write_csv(os.path.join(folder, "filter_noise.csv"), "v2_per_hz", hertz, psd)
-    return {"offset_hz": hertz, "v2_per_hz": psd, "analytic_ratio": tuple(ratios),
+    return {"offset_hz": hertz, "v2_per_hz": psd, "resistors_v2_per_hz": resistors,
+            "analytic_ratio": tuple(ratios),
             "cpu_s": cpu, "csv": csv}
 
 

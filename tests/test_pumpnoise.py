@@ -140,6 +140,17 @@ def test_broken_spectrum_fails(tmp_path, rows, header):
         pumpnoise.read_spectrum(spectrum_file(tmp_path, rows, header))
 
 
+def test_named_columns_are_read_in_order(tmp_path):
+    rows = [f"{row} 2e-12 3e-12" for row in band()]
+    hertz, densities = pumpnoise.read_spectra(spectrum_file(tmp_path, rows, "frequency a b c"),
+                                              ("a", "b", "c"))
+    assert len(hertz) == 81
+    assert densities["a"][0] == pytest.approx(1e-24)
+    assert densities["c"][-1] == pytest.approx(9e-24)
+    with pytest.raises(spice.SimulationError):
+        pumpnoise.read_spectra(spectrum_file(tmp_path, rows, "frequency a c b"), ("a", "b", "c"))
+
+
 def test_missing_spectrum_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         pumpnoise.read_spectrum(str(tmp_path / "absent.txt"))
@@ -148,7 +159,7 @@ def test_missing_spectrum_fails(tmp_path):
 def test_deck_bands_match_the_reading():
     for name in ("pump", "filter"):
         with open(os.path.join(pumpnoise.DECKS, name + ".sp")) as deck:
-            sweeps = re.findall(r"^noise .* dec (\d+) (\S+) (\S+)$", deck.read(), re.M)
+            sweeps = re.findall(r"^noise .* dec (\d+) (\S+) (\S+)", deck.read(), re.M)
         assert sweeps and all(sweep == ("20", "10k", "100meg") for sweep in sweeps)
 
 
@@ -241,8 +252,7 @@ elif name == "pump":
         open(os.path.join(folder, "pump_off_noise.txt"), "w").write("\\n".join(quiet) + "\\n")
     print("pump_noise_done = 1")
 elif name == "filter":
-    shutil.copy(os.path.join(cases, "resistor_voltage.txt"),
-                os.path.join(folder, "filter_noise.txt"))
+    shutil.copy(os.environ["NOISE_FILTER_TABLE"], os.path.join(folder, "filter_noise.txt"))
     print("filter_noise_done = 1")
 """
 
@@ -283,8 +293,42 @@ def test_broken_pump_run_fails(stand_in, monkeypatch, mode):
         pumpnoise.pump_noise(stand_in, spice.corner("tt"), 10, 0.3, 40e-12, log=lambda _: None)
 
 
-def test_filter_run_against_a_network_fails_when_far_off(stand_in):
-    # a bare 10 kOhm read as the filter is far from the network of code 8
+def filter_table(tmp_path, resistor_scale, devices=0.1):
+    """A filter table whose R1 holds resistor_scale times the ideal network's noise of
+    code 8 at tt, R3 none, and whose total adds devices times that."""
+    hertz = [float(row.split()[0]) for row in band()]
+    network = pumpnoise.ideal_network(spice.corner("tt"), 8)
+    ideal = pumpnoise.network_noise(hertz, *network, KELVIN)
+    rows = [f"{frequency:.12e} {math.sqrt(value * resistor_scale * (1 + devices)):.12e} "
+            f"{math.sqrt(value * resistor_scale):.12e} 0"
+            for frequency, value in zip(hertz, ideal)]
+    return spectrum_file(tmp_path, rows, " ".join(("frequency",) + pumpnoise.FILTER_VECTORS),
+                         "filter_table.txt")
+
+
+def test_filter_run_keeps_the_total(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setenv("NOISE_FILTER_TABLE", filter_table(tmp_path, 1.0))
+    lines = []
+    result = pumpnoise.filter_noise(stand_in, spice.corner("tt"), 8, 0.3, log=lines.append)
+    hertz = result["offset_hz"]
+    ideal = pumpnoise.network_noise(hertz, *pumpnoise.ideal_network(spice.corner("tt"), 8), KELVIN)
+    for density, expected in zip(result["v2_per_hz"], ideal):
+        assert density == pytest.approx(1.1 * expected, rel=1e-6)
+    assert result["analytic_ratio"] == (pytest.approx(1, rel=1e-6), pytest.approx(1, rel=1e-6))
+    assert any("9.1%" in line for line in lines)
+    with open(result["csv"]) as table:
+        assert table.readline().strip() == "offset_hz,v2_per_hz"
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0, 1.06])
+def test_filter_run_far_from_the_network_fails(stand_in, tmp_path, monkeypatch, scale):
+    monkeypatch.setenv("NOISE_FILTER_TABLE", filter_table(tmp_path, scale))
+    with pytest.raises(spice.SimulationError):
+        pumpnoise.filter_noise(stand_in, spice.corner("tt"), 8, 0.3, log=lambda _: None)
+
+
+def test_filter_run_with_the_pump_table_fails(stand_in, monkeypatch):
+    monkeypatch.setenv("NOISE_FILTER_TABLE", os.path.join(CASES, "resistor_voltage.txt"))
     with pytest.raises(spice.SimulationError):
         pumpnoise.filter_noise(stand_in, spice.corner("tt"), 8, 0.3, log=lambda _: None)
 

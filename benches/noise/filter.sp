@@ -22,9 +22,11 @@ Llevel level in 1meg
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-noise v(vctrl) Vlevel dec 20 10k 100meg
+* The summary count of 1 keeps each device's spectrum, so the two resistors'
+* share can be read apart from the switches'.
+noise v(vctrl) Vlevel dec 20 10k 100meg 1
 setplot noise1
-wrdata filter_noise.txt onoise_spectrum
+wrdata filter_noise.txt onoise_spectrum onoise_r.xfilter.r1 onoise_r.xfilter.r3
 rusage all
 echo filter_noise_done = 1
 .endc
