@@ -21,9 +21,12 @@ TRIM_CODES = 16
 BOLTZMANN = 1.380649e-23
 
 # Power-up and operating point
+# The noise deck's 1 GOhm shunts move the bias block's resistor string by up to
+# 0.2 mV (ss) and nbias by 0.04 mV from the power-up state, which a wrong state
+# (a bias at zero current, a railed pump loop) would miss by hundreds of mV.
 SETTLED_V = 1e-5
-OP_TOLERANCE_V = 1e-4
-HELD_NODES = {"time", "vdd", "high", "icp0", "icp1", "icp2", "icp3", "icp4", "out_on", "out_off"}
+OP_TOLERANCE_V = 1e-3
+HELD_NODES = {"time", "vdd", "vdd_bias", "high", "icp0", "icp1", "icp2", "icp3", "icp4", "out_on", "out_off"}
 # The stack nodes of a disabled slice float between off devices and were still
 # charging through leakage at the end of the power-up (by up to 0.3 V at tt,
 # code 10), so the operating point is compared on every other node.
