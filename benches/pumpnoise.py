@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Pump and loop filter noise from .noise: average pump current noise at lock, filter noise at vctrl."""
+"""Pump and loop filter noise from .noise: pump current noise at lock, filter noise at vctrl."""
 
 import argparse
+import functools
 import math
 import os
 import re
@@ -22,14 +23,15 @@ BOLTZMANN = 1.380649e-23
 
 # Power-up and operating point
 # The noise deck's 1 GOhm shunts move the bias block's resistor string by up to
-# 0.2 mV (ss) and nbias by 0.04 mV from the power-up state, which a wrong state
-# (a bias at zero current, a railed pump loop) would miss by hundreds of mV.
+# 0.2 mV (ss) and nbias by 0.04 mV (tt) from the power-up state, which a wrong
+# state (a bias at zero current, a railed pump loop) would miss by hundreds of mV.
 SETTLED_V = 1e-5
 OP_TOLERANCE_V = 1e-3
-HELD_NODES = {"time", "vdd", "vdd_bias", "high", "icp0", "icp1", "icp2", "icp3", "icp4", "out_on", "out_off"}
-# The stack nodes of a disabled slice float between off devices and were still
-# charging through leakage at the end of the power-up (by up to 0.3 V at tt,
-# code 10), so the operating point is compared on every other node.
+HELD_NODES = {"time", "vdd", "vdd_bias", "high", "icp0", "icp1", "icp2", "icp3", "icp4",
+              "out_on", "out_off"}
+# The stack nodes of a disabled slice float between off devices and are still
+# charging through leakage at the end of the power-up (0.7 V from their DC
+# values at ff, code 7), so the operating point is compared on every other node.
 STACK_NODE = re.compile(r"xpump_o(?:n|ff)\.(?:sink|source)(\d)_\d")
 
 # Checks of the run
@@ -86,7 +88,8 @@ def check_band(hertz, what):
     if len(hertz) < 2 or any(later <= earlier for earlier, later in zip(hertz, hertz[1:])):
         raise spice.SimulationError(f"{what}: frequencies must rise over two or more points")
     low, high = BAND
-    if not (math.isclose(hertz[0], low, rel_tol=1e-6) and math.isclose(hertz[-1], high, rel_tol=1e-6)):
+    ends = (hertz[0], low), (hertz[-1], high)
+    if not all(math.isclose(found, wanted, rel_tol=1e-6) for found, wanted in ends):
         raise spice.SimulationError(f"{what}: spans {hertz[0]:.4g} to {hertz[-1]:.4g} Hz, "
                                     f"not {low:g} to {high:g}")
     decades = math.log10(high / low)
@@ -178,7 +181,8 @@ def average_noise(on_psd, off_psd, on_time_s, ref_hz=REF_HZ):
 
 
 def doubling_ratio(on_psd, off_psd, on_time_s):
-    """Smallest and largest ratio of the average noise at twice the on-time to that at the on-time."""
+    """Smallest and largest ratio over frequency of the average noise at twice the
+    on-time to that at the on-time."""
     single = average_noise(on_psd, off_psd, on_time_s)
     double = average_noise(on_psd, off_psd, 2 * on_time_s)
     ratios = [two / one for one, two in zip(single, double) if one > 0]
@@ -256,6 +260,21 @@ def _preamble(folder, spec):
         out.write(spice.preamble(folder, spec["name"], parents=False))
 
 
+def _failing_as_simulation(function):
+    """Any failure of a run reaches the caller as spice.SimulationError."""
+    @functools.wraps(function)
+    def run(*args, **keywords):
+        try:
+            return function(*args, **keywords)
+        except spice.SimulationError:
+            raise
+        except (OSError, ValueError, KeyError, ArithmeticError,
+                numpy.linalg.LinAlgError) as problem:
+            raise spice.SimulationError(f"{function.__name__}: {problem}") from problem
+    return run
+
+
+@_failing_as_simulation
 def pump_noise(folder, spec, code, vctrl, on_time_s, log=print):
     """Average output current noise of the pump at lock, A^2/Hz over BAND, one-sided.
 
@@ -310,6 +329,7 @@ def pump_noise(folder, spec, code, vctrl, on_time_s, log=print):
             "cpu_s": powerup_cpu + noise_cpu, "csv": csv}
 
 
+@_failing_as_simulation
 def filter_noise(folder, spec, ctrim, vctrl, log=print):
     """Noise voltage of the loop filter at vctrl with in open, V^2/Hz over BAND."""
     network = ideal_network(spec, ctrim)
@@ -337,7 +357,7 @@ def filter_noise(folder, spec, ctrim, vctrl, log=print):
         raise spice.SimulationError(f"R1 and R3 noise is {ratios[0]:.3f} and {ratios[1]:.3f} "
                                     "times the ideal network's")
     shares = [1 - resistors[end] / psd[end] for end in ends]
-    log(f"# trim switches add {shares[0]:.1%} of the filter noise at {hertz[0]:.3g} Hz "
+    log(f"# the trim devices add {shares[0]:.1%} of the filter noise at {hertz[0]:.3g} Hz "
         f"and {shares[1]:.1%} at {hertz[-1]:.3g} Hz")
 
     csv = write_csv(os.path.join(folder, "filter_noise.csv"), "v2_per_hz", hertz, psd)

@@ -337,3 +337,9 @@ def test_filter_run_with_the_pump_table_fails(stand_in, monkeypatch):
 def test_pump_settings_outside_range_fail(stand_in, code, vctrl):
     with pytest.raises(spice.SimulationError):
         pumpnoise.pump_noise(stand_in, spice.corner("tt"), code, vctrl, 40e-12, log=lambda _: None)
+
+
+def test_missing_deck_fails_as_a_simulation(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setattr(pumpnoise, "DECKS", str(tmp_path / "no_decks"))
+    with pytest.raises(spice.SimulationError):
+        pumpnoise.pump_noise(stand_in, spice.corner("tt"), 10, 0.3, 40e-12, log=lambda _: None)

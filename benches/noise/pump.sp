@@ -30,8 +30,8 @@ Hsense_off sense_off 0 Vhold_off 1
 
 * Operating point
 * Newton from the power-up state converges once every node has 1 GOhm to
-* ground, which adds no noise and under 1 nA. With the kit's 1 TOhm it did not
-* converge at tt, where gmin stepping then failed after some 10 s, and at ff
+* ground, which adds no noise and under 1 nA. With the preamble's 1 TOhm it did
+* not converge at tt, where gmin stepping then failed after some 10 s, and at ff
 * source stepping failed too. Gmin stepping is left out for that reason. The
 * operating point is checked against the power-up state.
 .include pump_nodeset.spice
