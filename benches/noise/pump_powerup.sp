@@ -6,7 +6,8 @@
 * The bias block powers up first and the pump's supply, code and out follow
 * once the bias has settled, as in the pump decks of blocks.py. With every
 * supply on one ramp the run stopped at ff with a timestep too small in the bias
-* core (xbias_on.pcore_a_1) at 105 ns under trap and at 28 ns under gear.
+* core (xbias_on.pcore_a_1) at 105 ns under trap and at 28 ns under gear, both
+* at 1 ns steps.
 .param ramp=50n pump_start=250n stop=1u span=100n
 .param pump_up={pump_start + ramp}
 .csparam stop={stop}
