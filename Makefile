@@ -6,7 +6,7 @@ KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
 LOOP_CHANNEL = n18_k77_m1000
 
-.PHONY: all deps kit test loop lock-channel vco vco_mismatch buffer pfdcp loopfilter model-bench logic-bench plots clean
+.PHONY: all deps kit test loop lock-channel vco vco_mismatch buffer pfdcp loopfilter model-bench logic-bench phase-noise plots clean
 
 all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp model logicbench
 
@@ -45,6 +45,10 @@ loopfilter: deps kit
 
 model-bench: deps kit model
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# Oscillator phase noise at the band and lock vctrl that the model's cold start picks for n = 18
+phase-noise: deps kit model
+	$(PYTHON) benches/oscnoise.py --corner $(CORNER)
 
 logic-bench: logicbench
 	$(PYTHON) benches/logic/run.py
