@@ -60,6 +60,7 @@ KICK_LEAD_CYCLES = 3
 PROPORTION_LIMIT = 0.05
 DC_AGREEMENT = 0.20
 HARMONICS = 9
+DISTINCT_PHASE = 0.05
 
 # Frozen decks
 PHASES = 16
@@ -256,9 +257,13 @@ def fourier_fit(phases, values, harmonics=HARMONICS):
         raise MeasureError("phases and values must be 1-D and of one length")
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
         raise MeasureError("phases and values must be finite")
-    harmonics = min(harmonics, (len(values) - 1) // 2)
+    # pairs at one target phase count once
+    ordered = np.sort(phases % (2 * math.pi))
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + 2 * math.pi]]))
+    distinct = max(int(np.count_nonzero(gaps > DISTINCT_PHASE)), 1)
+    harmonics = min(harmonics, (distinct - 1) // 2)
     if harmonics < 1:
-        raise MeasureError("a Fourier fit needs three or more points")
+        raise MeasureError("a Fourier fit needs three or more distinct phases")
     matrix = fourier_basis(phases, harmonics)
     coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
     return coefficients
@@ -747,12 +752,15 @@ def isf_summary(kicked, q_max):
     the two kick sizes."""
     fits = {}
     for node, data in kicked.items():
-        big = data["share"] == KICK_SHARES[0]
-        small = ~big
+        big = np.isclose(data["share"], KICK_SHARES[0])
+        small = np.isclose(data["share"], KICK_SHARES[1])
         coefficients = fourier_fit(data["phase"], data["sensitivity"])
         # each small pair has a large pair at the same target phase just before it
         large_at = np.nonzero(big)[0]
-        partner = [large_at[large_at < k][-1] for k in np.nonzero(small)[0]]
+        partner = [large_at[large_at < k][-1] for k in np.nonzero(small)[0]
+                   if np.any(large_at < k)]
+        if len(partner) != np.count_nonzero(small) or not np.any(small):
+            raise MeasureError(f"{node}: every small pair needs a large pair before it")
         ratio = proportion(data["sensitivity"][small], data["sensitivity"][partner])
         dc, rms = dc_and_rms(coefficients * q_max)
         fits[node] = {"coefficients": coefficients, "ratio": ratio, "dc": dc, "rms": rms}
