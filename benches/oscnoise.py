@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+import traces  # noqa: E402
 import vco  # noqa: E402
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "noise")
@@ -53,11 +54,14 @@ KICK_PHASES = {"ring2p": 20, "top": 8, "bottom": 8}
 SMALL_EVERY = {"ring2p": 4, "top": 2, "bottom": 2}
 KICK_WIDTH = 4e-12
 KICK_STEP = 1e-12
-KICK_SPACING = {"ring2p": 5, "top": 5, "bottom": 5}
-KICK_SETTLE_CYCLES = 2.0
+KICK_SPACING = {"ring2p": 6, "top": 6, "bottom": 6}
+KICK_SETTLE_CYCLES = 3.0
 SETTLE_CHECK_CYCLES = 1.5
 KICK_LEAD_CYCLES = 3
+KICK_GUARD = KICK_WIDTH / 2 + MAX_STEP
 PROPORTION_LIMIT = 0.05
+# Charge into the header's rail speeds the ring up, and charge into the footer's slows it.
+RAIL_SIGNS = {"top": 1, "bottom": -1}
 DC_AGREEMENT = 0.20
 HARMONICS = 9
 DISTINCT_PHASE = 0.05
@@ -108,6 +112,8 @@ def open_cell(lines):
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
+        if words[0].startswith("+"):
+            raise MeasureError("vco has a continued line, which this reader does not join")
         name = words[0].lower()
         kind = name[0]
         if kind == "n":
@@ -145,9 +151,9 @@ def differential_crossings(t, waves, pairs=STAGE_PAIRS):
     a list of arrays, rising then falling for each pair in turn."""
     sets = []
     for plus, minus in pairs:
-        t_checked, difference = vco.check_trace(t, np.asarray(waves[plus]) - np.asarray(waves[minus]))
+        times, difference = traces.check_trace(t, np.asarray(waves[plus]) - np.asarray(waves[minus]))
         for rising in (True, False):
-            sets.append(vco.crossings(t_checked, difference, 0.0, rising))
+            sets.append(traces.crossings(times, difference, 0.0, rising))
     return sets
 
 
@@ -177,7 +183,8 @@ def steady_period(sets, start, stop):
 def phase_steps(sets, kick_times, start, stop, period, settle_cycles=KICK_SETTLE_CYCLES):
     """Time shift of the ring at each kick, its phase, and the fit's worst residual.
 
-    Every crossing in [start, stop] outside the settling span after a kick enters one
+    Every crossing in [start, stop] outside the settling span after a kick, and not
+    so close before one that the kick or the time step that holds it reaches it, enters one
     least-squares line per crossing set with a common period, a slow drift and one
     step at each kick. A positive step is a later ring. The phase of a kick is taken
     from the reference pair's rising crossings just before it, in radians."""
@@ -200,6 +207,8 @@ def phase_steps(sets, kick_times, start, stop, period, settle_cycles=KICK_SETTLE
         for count, edge in enumerate(edges):
             before = kick_times[kick_times <= edge]
             if len(before) and edge - before[-1] < span:
+                continue
+            if np.any((kick_times > edge) & (kick_times - edge < KICK_GUARD)):
                 continue
             row = np.zeros(unknowns)
             row[kind] = 1
@@ -624,7 +633,7 @@ def unkicked_ring(folder, setup, band, vctrl, nring, vdd, guess_period):
     delays = {}
     for node in RING_NODES:
         values = waves[node][whole]
-        rises = vco.crossings(t[whole], values, 0.5 * (np.max(values) + np.min(values)))
+        rises = traces.crossings(t[whole], values, 0.5 * (np.max(values) + np.min(values)))
         if len(rises) == 0:
             raise MeasureError(f"{node} does not rise in the reference cycles")
         delays[node] = 2 * math.pi * (((rises[0] - origin) / period) % 1.0)
@@ -878,7 +887,7 @@ def oscillator_noise(folder, spec, band, vctrl):
     start = _own_cpu() + _children_cpu()
     try:
         return _oscillator_noise(folder, spec, int(band), float(vctrl), start)
-    except (vco.MeasureError, ValueError, OSError) as problem:
+    except (traces.MeasureError, ValueError, OSError) as problem:
         raise MeasureError(f"oscillator noise: {problem}") from problem
 
 
@@ -914,6 +923,9 @@ def _oscillator_noise(folder, spec, band, vctrl, start):
         amps = INJECTION_AMPS[node]
         injected = injection_sensitivity(injected_hertz[(node, True)],
                                          injected_hertz[(node, False)], amps)
+        if node in RAIL_SIGNS and injected * RAIL_SIGNS[node] <= 0:
+            raise MeasureError(f"current into {node} moves the ring the wrong way: an injection "
+                               "or kick source is reversed")
         difference = check_agreement(float(fit["coefficients"][0]), injected)
         print(f"# {node}: DC term {fit['dc']:+.4f} from kicks, {injected * q_max:+.4f} from "
               f"{amps * 1e6:g} uA injected ({100 * difference:+.1f}%)")
@@ -981,6 +993,8 @@ def main():
         band, vctrl = args.band, args.vctrl
         if band is None or vctrl is None:
             band, vctrl = lock_point(spec["name"])
+            print(f"# band {band}, vctrl {vctrl:.6f} V: lock of n = 18 after the model's cold "
+                  f"start on tests/cases/model/params_{spec['name']}.txt")
         folder = args.folder or os.path.join(spice.ROOT, "build/bench/oscnoise", spec["name"])
         result = oscillator_noise(folder, spec, band, vctrl)
     except spice.SimulationError as problem:

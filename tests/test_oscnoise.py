@@ -90,7 +90,7 @@ def measure(kicks, isf=None, lc=False, labels=None):
 
 def test_lc_tank_isf_is_cosine_from_the_rising_crossing():
     coefficients, phases, samples, ratio = measure(plan(), lc=True)
-    assert np.allclose(samples, np.cos(phases), atol=0.02)
+    assert np.allclose(samples, np.cos(phases), atol=0.005)
     dc, rms = oscnoise.dc_and_rms(coefficients)
     assert abs(dc) < 0.005
     assert rms == pytest.approx(1 / math.sqrt(2), rel=0.01)
