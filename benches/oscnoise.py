@@ -11,6 +11,7 @@ import re
 import string
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -852,6 +853,16 @@ def combine(spectra, noisy, fits, delays, phases):
     return np.array(thermal), np.array(flicker), names
 
 
+def describe_shares(names, values, weights, coherent=False, count=5):
+    """The largest sources' shares of a phase-noise part, as text."""
+    if coherent:
+        power = (values @ weights) ** 2
+    else:
+        power = values @ weights
+    order = np.argsort(-power)[:count]
+    return ", ".join(f"{names[d]} {100 * power[d] / np.sum(power):.1f}%" for d in order)
+
+
 def write_curve(path, offsets, dbc):
     with open(path, "w", newline="") as out:
         writer = csv.writer(out)
@@ -870,39 +881,32 @@ def write_isf(path, fits, q_max, points=64):
             writer.writerow([f"{phase:.5f}"] + [f"{column[k]:.5f}" for column in columns])
 
 
-def _own_cpu():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
-
-def _children_cpu():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def oscillator_noise(folder, spec, band, vctrl):
     """Phase noise of the ring at one band and vctrl, at the corner of spec."""
-    start = _own_cpu() + _children_cpu()
     try:
-        return _oscillator_noise(folder, spec, int(band), float(vctrl), start)
+        return _oscillator_noise(folder, spec, int(band), float(vctrl))
     except (traces.MeasureError, ValueError, OSError) as problem:
         raise MeasureError(f"oscillator noise: {problem}") from problem
 
 
-def _oscillator_noise(folder, spec, band, vctrl, start):
+def _oscillator_noise(folder, spec, band, vctrl):
+    # CPU is counted deck by deck and for this thread alone, so that a bench running
+    # other work beside this one is not charged to it.
+    start = time.thread_time()
     corner_name = spec["name"]
-    folder = os.path.abspath(folder)
+    # The decks get a folder of their own, so that the header and cell files that
+    # the preamble writes never replace those of a bench that calls this one.
+    run_folder = os.path.abspath(folder)
+    folder = os.path.join(run_folder, "oscnoise")
     os.makedirs(folder, exist_ok=True)
     setup = read_cell(folder, corner_name)
     _, devices, _ = setup
     noisy = {name: device for name, device in devices.items() if device[0] in "nr"}
 
-    before = _children_cpu()
     nring = vco.settled_nring(folder, corner_name, "bias")
-    bias_cpu = _children_cpu() - before
-    print(f"# deck bias: {bias_cpu:.2f} s of CPU, nring {nring:.6f} V")
+    with open(os.path.join(folder, "bias", "bias.log")) as log:
+        bias_cpu = vco.deck_usage(log.read())["seconds"]
+    print(f"# bias: nring {nring:.6f} V after its power-up")
     guess = 1 / (vco.estimate_ghz(band, corner_name) * 1e9)
     ring = unkicked_ring(folder, setup, band, vctrl, nring, spec["vdd"], guess)
     spectra, farads, frozen_cpu = frozen_noise(folder, setup, band, ring, noisy)
@@ -938,21 +942,19 @@ def _oscillator_noise(folder, spec, band, vctrl, start):
     at = int(np.argmin(np.abs(OFFSETS - FOM_OFFSET)))
     f0 = 1 / ring["period"]
     fom = figure_of_merit(float(dbc[at]), FOM_OFFSET, f0, ring["watts"])
-    share = np.einsum("k,dkf->d", weights, thermal[:, :, at:at + 1] ** 2)
-    leaders = [names[d] for d in np.argsort(-share)[:4]]
-    slow_share = np.einsum("k,dkf->df", weights, flicker[:, :, at:at + 1])[:, 0] ** 2
-    slow_leaders = [names[d] for d in np.argsort(-slow_share)[:4]]
-    print(f"# largest thermal terms at 1 MHz: {', '.join(leaders)}; flicker: "
-          f"{', '.join(slow_leaders)}")
+    print(f"# thermal part at 1 MHz: {describe_shares(names, thermal[:, :, at] ** 2, weights)}")
+    print(f"# flicker part at 1 MHz: {describe_shares(names, flicker[:, :, at], weights, True)}")
 
-    path = os.path.join(folder, "osc_noise.csv")
+    path = os.path.join(run_folder, "osc_noise.csv")
     write_curve(path, OFFSETS, dbc)
-    write_isf(os.path.join(folder, "isf.csv"), fits, q_max)
-    cpu = _own_cpu() + _children_cpu() - start
+    write_isf(os.path.join(run_folder, "isf.csv"), fits, q_max)
+    python_cpu = time.thread_time() - start
+    cpu = bias_cpu + ring["cpu"] + frozen_cpu + kick_cpu + python_cpu
     print(f"# oscillator noise at {corner_name}, band {band}, vctrl {vctrl:.4f} V: "
           f"{f0 / 1e9:.4f} GHz, {ring['watts'] * 1e3:.4f} mW, L(1 MHz) {dbc[at]:.2f} dBc/Hz, "
           f"1/f3 corner {corner / 1e3:.1f} kHz, FoM {fom:.2f} dB; CPU {cpu:.1f} s (bias "
-          f"{bias_cpu:.1f}, ring {ring['cpu']:.1f}, frozen {frozen_cpu:.1f}, kicks {kick_cpu:.1f})")
+          f"{bias_cpu:.1f}, ring {ring['cpu']:.1f}, frozen {frozen_cpu:.1f}, kicks {kick_cpu:.1f}, "
+          f"Python {python_cpu:.1f})")
     return {"offset_hz": [float(x) for x in OFFSETS], "dbc_per_hz": [float(x) for x in dbc],
             "corner_hz": corner, "fom_db": fom, "f0_hz": f0, "power_w": ring["watts"],
             "cpu_s": cpu, "csv": path}
