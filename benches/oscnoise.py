@@ -71,6 +71,7 @@ DISTINCT_PHASE = 0.05
 PHASES = 16
 CURRENT_LIMIT = 0.01
 MIRROR_HENRIES = 1e3
+NOISE_OUTPUTS = ("ring", "top", "bottom", "both")
 NOISE_SWEEP = "dec 10 1e4 1e8"
 CAPACITANCE_HZ = 1e9
 
@@ -184,10 +185,10 @@ def steady_period(sets, start, stop):
 def phase_steps(sets, kick_times, start, stop, period, settle_cycles=KICK_SETTLE_CYCLES):
     """Time shift of the ring at each kick, its phase, and the fit's worst residual.
 
-    Every crossing in [start, stop] outside the settling span after a kick, and not
-    so close before one that the kick or the time step that holds it reaches it, enters one
-    least-squares line per crossing set with a common period, a slow drift and one
-    step at each kick. A positive step is a later ring. The phase of a kick is taken
+    Every crossing in [start, stop] enters one least-squares line per crossing set,
+    with a common period, a slow drift and one step at each kick, unless it lies in
+    the settling span after a kick or so close before one that the kick, or the
+    time step that holds it, reaches it. A positive step is a later ring. The phase of a kick is taken
     from the reference pair's rising crossings just before it, in radians."""
     kick_times = np.asarray(kick_times, dtype=float)
     if kick_times.ndim != 1 or len(kick_times) == 0 or np.any(np.diff(kick_times) <= 0):
@@ -535,9 +536,6 @@ def frozen_deck(preamble, inner, band, vdd, state, time, phase, noisy):
         analyses="\n".join(analyses), capacitance_source=f"vhold_{KICKED[0]}",
         capacitance_hz=f"{CAPACITANCE_HZ:g}")
     return deck, vectors
-
-
-NOISE_OUTPUTS = ("ring", "top", "bottom", "both")
 
 
 # Runs
