@@ -955,7 +955,8 @@ def _oscillator_noise(folder, spec, band, vctrl):
           f"Python {python_cpu:.1f})")
     return {"offset_hz": [float(x) for x in OFFSETS], "dbc_per_hz": [float(x) for x in dbc],
             "corner_hz": corner, "fom_db": fom, "f0_hz": f0, "power_w": ring["watts"],
-            "cpu_s": cpu, "csv": path}
+            "cpu_s": cpu, "csv": path,
+            "isf": {node: {"dc": fit["dc"], "rms": fit["rms"]} for node, fit in fits.items()}}
 
 
 # Standalone

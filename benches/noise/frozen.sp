@@ -20,8 +20,14 @@ Xvco vctrl ${band_pins} nring outp outn vdd vss ${inner_nodes} vco_open
 
 * Noise current into the held nodes, 1 V per A
 ${senses}
+
+* .noise needs an input source, and this one drives nothing
 Vinput input 0 0 ac 1
 Rinput input 0 1
+
+* KLU gives wrong .noise results, so the sparse solver is set even where a
+* header asks for KLU.
+.options sparse
 
 .control
 set wr_singlescale
