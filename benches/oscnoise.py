@@ -123,7 +123,8 @@ def open_cell(lines):
         elif kind in "rc":
             nodes = words[1:3]
         else:
-            raise MeasureError(f"vco line '{line.strip()}' is not a transistor, resistor or capacitor")
+            raise MeasureError(f"vco line '{line.strip()}' is not a transistor, resistor "
+                               "or capacitor")
         nodes = tuple(node.lower() for node in nodes)
         devices[name] = (kind, nodes)
         inner += [node for node in nodes if node not in ports and node not in inner]
@@ -153,7 +154,8 @@ def differential_crossings(t, waves, pairs=STAGE_PAIRS):
     a list of arrays, rising then falling for each pair in turn."""
     sets = []
     for plus, minus in pairs:
-        times, difference = traces.check_trace(t, np.asarray(waves[plus]) - np.asarray(waves[minus]))
+        difference = np.asarray(waves[plus]) - np.asarray(waves[minus])
+        times, difference = traces.check_trace(t, difference)
         for rising in (True, False):
             sets.append(traces.crossings(times, difference, 0.0, rising))
     return sets
@@ -188,8 +190,9 @@ def phase_steps(sets, kick_times, start, stop, period, settle_cycles=KICK_SETTLE
     Every crossing in [start, stop] enters one least-squares line per crossing set,
     with a common period, a slow drift and one step at each kick, unless it lies in
     the settling span after a kick or so close before one that the kick, or the
-    time step that holds it, reaches it. A positive step is a later ring. The phase of a kick is taken
-    from the reference pair's rising crossings just before it, in radians."""
+    time step that holds it, reaches it. A positive step is a later ring. The phase
+    of a kick is taken from the reference pair's rising crossings just before it,
+    in radians."""
     kick_times = np.asarray(kick_times, dtype=float)
     if kick_times.ndim != 1 or len(kick_times) == 0 or np.any(np.diff(kick_times) <= 0):
         raise MeasureError("kick times must be increasing")
@@ -397,7 +400,7 @@ def _template(name):
 
 
 def _pwl(points, per_line=4):
-    words = [f"{time:.10e} {value:.6e}" for time, value in points]
+    words = [f"{when:.10e} {value:.6e}" for when, value in points]
     lines = [" ".join(words[k:k + per_line]) for k in range(0, len(words), per_line)]
     return "pwl(" + "\n+ ".join(lines) + ")"
 
@@ -502,7 +505,7 @@ def largest_step(t, windows):
     return worst
 
 
-def frozen_deck(preamble, inner, band, vdd, state, time, phase, noisy):
+def frozen_deck(preamble, inner, band, vdd, state, when, phase, noisy):
     """One deck for the ring held at a transient state; returns it and the output names."""
     held = [node for node in RING_NODES + tuple(inner) if node not in MIRROR_NODES]
     held = list(dict.fromkeys(held))
@@ -529,7 +532,7 @@ def frozen_deck(preamble, inner, band, vdd, state, time, phase, noisy):
                      f"wrdata frozen_{output}.txt {' '.join(vectors)}"]
     currents = [f"@n.xvco.{name}[ids]" for name, (kind, _) in noisy.items() if kind == "n"]
     deck = _template("frozen.sp").substitute(
-        time=f"{time:.6e}", phase=f"{phase / (2 * math.pi):.4f}", preamble=preamble.rstrip(),
+        time=f"{when:.6e}", phase=f"{phase / (2 * math.pi):.4f}", preamble=preamble.rstrip(),
         vdd_volts=f"{vdd:.6f}", nring=f"{state['nring']:.9f}", vctrl=f"{state['vctrl']:.9f}",
         holds="\n".join(holds), mirror_holds="\n".join(mirror), band_pins=_band_pins(band),
         inner_nodes=" ".join(inner), senses="\n".join(senses), currents=" ".join(currents),
@@ -628,7 +631,8 @@ def unkicked_ring(folder, setup, band, vctrl, nring, vdd, guess_period):
     cycle = (t >= first) & (t <= first + period)
     swing = float(np.max(waves[KICKED[0]][cycle]) - np.min(waves[KICKED[0]][cycle]))
     whole = (t >= first) & (t <= first + 2 * period)
-    watts = -vdd * float(np.trapezoid(table["i(vdd)"][whole], t[whole]) / (t[whole][-1] - t[whole][0]))
+    span = t[whole][-1] - t[whole][0]
+    watts = -vdd * float(np.trapezoid(table["i(vdd)"][whole], t[whole])) / span
     delays = {}
     for node in RING_NODES:
         values = waves[node][whole]
@@ -647,11 +651,11 @@ def frozen_noise(folder, setup, band, ring, noisy):
     the node capacitance of the kicked stage output, and the CPU."""
     preamble, devices, inner = setup
     results, farads, cpu, worst = [], [], 0.0, 0.0
-    for index, (time, phase, state, currents) in enumerate(ring["frozen"]):
+    for index, (when, phase, state, currents) in enumerate(ring["frozen"]):
         name = f"frozen{index:02d}"
         sub = os.path.join(folder, name)
         os.makedirs(sub, exist_ok=True)
-        deck, vectors = frozen_deck(preamble, inner, band, ring["vdd"], state, time, phase, noisy)
+        deck, vectors = frozen_deck(preamble, inner, band, ring["vdd"], state, when, phase, noisy)
         figures, text, seconds = run_deck(sub, name, deck, ["node_farads"])
         cpu += seconds
         worst = max(worst, check_currents(parse_currents(text), currents, name))
@@ -829,7 +833,9 @@ def mirror_correlation(spectra, noisy):
         if device_role(kind, nodes)[0] != "mirror":
             continue
         top, bottom, both = (spectra[output][device][0] for output in ("top", "bottom", "both"))
-        if np.min(top) <= 0 or np.min(bottom) <= 0 or np.max(np.minimum(top, bottom)) < 1e-3 * np.max(both + top):
+        if np.min(top) <= 0 or np.min(bottom) <= 0:
+            continue
+        if np.max(np.minimum(top, bottom)) < 1e-3 * np.max(both + top):
             continue
         smallest = min(smallest, float(np.min(np.abs(0.5 * (both - top - bottom)
                                                      / np.sqrt(top * bottom)))))

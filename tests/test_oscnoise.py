@@ -106,19 +106,23 @@ def test_isf_with_a_dc_term():
                        atol=0.01)
 
 
-def test_kick_phase_shift_known_answer():
-    kicks = [("ring2p", 4.25 * PERIOD, 1, 0.05 * Q_MAX), ("ring2p", 9.25 * PERIOD, -1, 0.05 * Q_MAX)]
+def test_kick_phase_and_shift_known_answer():
+    # kicks a quarter cycle after the rising crossing, where cos x is 0, move nothing
+    kicks = [("ring2p", 4.25 * PERIOD, 1, 0.05 * Q_MAX),
+             ("ring2p", 9.25 * PERIOD, -1, 0.05 * Q_MAX)]
     t, waves = ideal_run(kicks, math.cos)
     sets = oscnoise.differential_crossings(t, waves)
     steps, phases, _, _ = oscnoise.phase_steps(sets, [k[1] for k in kicks], 0.1e-9, t[-1], PERIOD)
-    # a quarter cycle after the rising crossing cos x is 0; move to x = 0.25 rad
     assert phases == pytest.approx([0.5 * math.pi, 0.5 * math.pi], abs=1e-3)
+    assert np.abs(steps) == pytest.approx([0, 0], abs=1e-16)
+
+    # at x = 0.1 rad a 5% kick advances the ring by 0.05 cos(0.1) rad
     kicks = [("ring2p", (4 + 0.1 / (2 * math.pi)) * PERIOD, 1, 0.05 * Q_MAX)]
     t, waves = ideal_run(kicks, math.cos)
     sets = oscnoise.differential_crossings(t, waves)
     steps, phases, _, _ = oscnoise.phase_steps(sets, [kicks[0][1]], 0.1e-9, t[-1], PERIOD)
-    advance = 0.05 * math.cos(0.1)
-    assert steps[0] == pytest.approx(-advance / OMEGA, rel=0.01)
+    assert phases[0] == pytest.approx(0.1, abs=1e-3)
+    assert steps[0] == pytest.approx(-0.05 * math.cos(0.1) / OMEGA, rel=0.01)
 
 
 def test_swapped_kick_sign_is_caught():
@@ -226,11 +230,13 @@ def test_kick_sources_carry_the_charge_with_one_ps_corners():
              ("bottom", 4e-9, -1, 1e-15)]
     lines = oscnoise.kick_sources(kicks)
     text = [line for line in lines if line.startswith("Ikick_ring2p vss ring2p")][0]
-    numbers = [float(word) for word in text.split("pwl(")[1].replace("\n+", " ").replace(")", " ").split()]
+    words = text.split("pwl(")[1].replace("\n+", " ").replace(")", " ").split()
+    numbers = [float(word) for word in words]
     times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
     assert np.all(np.diff(times) > 0)
     assert np.trapezoid(values[times < 2e-9], times[times < 2e-9]) == pytest.approx(1e-15, rel=1e-6)
-    assert np.trapezoid(values[times > 2e-9], times[times > 2e-9]) == pytest.approx(-2e-15, rel=1e-6)
+    later = times > 2e-9
+    assert np.trapezoid(values[later], times[later]) == pytest.approx(-2e-15, rel=1e-6)
     for first, last in ((0, 2e-9), (2e-9, 5e-9)):
         inside = (times > first) & (times < last)
         busy = np.nonzero(inside & (values != 0))[0]
@@ -254,7 +260,8 @@ def test_white_noise_through_the_rms_and_flicker_through_the_dc_term():
     sensitivity = (0.3 + np.cos(phases)) / Q_MAX
     white_amps = 1e-11 * np.ones((16, 3))
     thermal = (sensitivity[:, None] * white_amps)[None]
-    dbc, white, slow = oscnoise.phase_noise(offsets, weights, thermal, np.zeros_like(thermal) + 1e-30)
+    quiet = np.zeros_like(thermal) + 1e-30
+    dbc, white, slow = oscnoise.phase_noise(offsets, weights, thermal, quiet)
     expected = (0.09 + 0.5) / Q_MAX ** 2 * 1e-22 / (2 * (2 * math.pi * offsets) ** 2)
     assert white == pytest.approx(expected, rel=1e-6)
     flicker_amps = np.sqrt(1e-16 / offsets)[None, :] * np.ones((16, 1))
