@@ -295,3 +295,15 @@ Under gear at ff the static offset of one die moves by 0.2 to 0.4 ps with the se
 ## Coarser steps in the settling run
 
 The settling run's steps are now fine only where they must be: about 1.2 ps at each rising edge and the detector's reset after it, and about 3 ps where the reference falls, the new divider ratio reaches the kit inverters and the divider output falls. That gives 66% of the time points at tt. Steps of 1.6 ps in the detector windows with a pilot that grows three times faster stopped the run at ss after 48 cycles, 2 ps stopped it at tt after 91 cycles, and trtol held at 7 stopped it at the first divider edge, because the regenerative latch of the behavioural divider fails Newton first. In each case ngspice reported "timestep too small". The ten transistor cycles run under a hard 1.8 ps maximum step after a 2 ns ring recovery (66% of their CPU at tt). Their model agreement moved from 4.09% to 5.04%, with the oscillator's offset from the model's curve 1.8 MHz larger. Neither the step nor the shorter recovery has been ruled out as the cause.
+
+## Pump noise deck at ff
+
+The pump's `.noise` deck first powered the bias and the pump on one ramp, as every other deck does. At ff that power-up stopped at 105 ns under trap and at 28 ns under gear (1 ns steps), in the bias core. The deck now powers the bias 250 ns before the pump, as the pump decks of the model bench do, and runs under trap at every corner. The noise analysis then found no operating point at ff by gmin or source stepping. With 1 GΩ noiseless shunts (`rshunt`) Newton converges directly at tt and ff, and the tt spectrum moved by 0.06%, so the deck keeps the shunts and checks its operating point against the power-up within 1 mV.
+
+## ISF kicks on their breakpoints
+
+The first kick deck wrote the kicks' PWL times with 7 digits, so ngspice missed the kicks' corners by a few femtoseconds and took a 1.27 ps step across one kick. The deck's own check of the step stopped the run. The times are now written with 11 digits.
+
+## ISF DC term of the stage output at ff
+
+At ff (band 7, `vctrl` 0.314 V) the oscillator noise target stops at its check of the stage output's ISF DC term. The 50 kicks give −0.0070 against −0.0002 from DC injection, and injection gives the same term from 5 to 40 µA. The term is under 2% of the ISF's rms of 0.398, and the kicks resolve it only to about ±0.003 (48 phases gave −0.0036), so a 20% match can't be reached there. The check is kept as it is, and the rails' terms agree within 8%.
