@@ -12,6 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+import vco  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -83,6 +84,26 @@ PILOT_TAPER = 2
 
 # Charge counter
 COUNTER_FARADS = 1e-12
+
+# Reference spur
+# Right after preset releases, the low code runs two blocks of cycles with the
+# divider edge LOCK_OFFSETS_PS from the reference, one on either side of every
+# die's static offset, and the vctrl ripple at lock is interpolated between them
+# to zero net charge a cycle. Each block is read over its last LOCK_MEASURED
+# cycles, by which time the filter's slow pole has decayed for LOCK_SETTLE.
+LOCK_OFFSETS_PS = (-15, 15)
+LOCK_SETTLE = 3
+LOCK_MEASURED = 2
+REFERENCE_HZ = 1 / PERIOD
+
+# Lock point of the ring deck, by corner
+# The integer channel n = 16 with its band and lock vctrl, from the same model
+# bench picks as CODES: its calibration pick is the lowest code of the corner
+# (code 10 in one of the tt picks), so the ripple at that code and the ring's
+# gain at that band and vctrl belong to one channel.
+LOCK_POINTS = {"tt": (16, 9, 0.326), "ss": (16, 8, 0.303), "ff": (16, 11, 0.319)}
+KVCO_SPAN = 0.025
+KVCO_CYCLES = 4
 
 # measurement
 
@@ -213,6 +234,82 @@ def worst_abs(values):
     if not values or any(math.isnan(value) for value in values):
         raise ValueError("need finite values")
     return max(abs(value) for value in values)
+
+
+def fourier_component(times, values, start, stop, frequency):
+    """Complex amplitude at frequency of a piecewise-linear trace over [start, stop].
+
+    The window must hold a whole number of periods. The straight line through the
+    trace's values at the two ends is taken out first, so a steady ramp adds
+    nothing while a periodic trace is left as it is. A sine of amplitude A reads
+    A in magnitude."""
+    _check_samples(times, values)
+    if not (frequency > 0 and stop > start):
+        raise ValueError("need a positive frequency and a window")
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise ValueError(f"window of {periods:.6g} periods, not a whole number")
+    if not times[0] <= start or not stop <= times[-1]:
+        raise ValueError(f"window {start}..{stop} not inside {times[0]}..{times[-1]}")
+    inside = [(t, v) for t, v in zip(times, values) if start < t < stop]
+    if len(inside) < 8 * round(periods):
+        raise ValueError(f"{len(inside)} samples in {round(periods)} periods, too few")
+    first, last = _value_at(times, values, start), _value_at(times, values, stop)
+    points = [(start, first)] + inside + [(stop, last)]
+    slope = (last - first) / (stop - start)
+    omega = 2 * math.pi * frequency
+    total = 0j
+    # Each linear piece a + b*t is integrated against exp(-j*omega*t) exactly.
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        v0 -= first + slope * (t0 - start)
+        v1 -= first + slope * (t1 - start)
+        b = (v1 - v0) / (t1 - t0)
+        e0, e1 = complex(math.cos(omega * t0), -math.sin(omega * t0)), \
+            complex(math.cos(omega * t1), -math.sin(omega * t1))
+        jw = 1j * omega
+        total += (v1 * e1 - v0 * e0) / -jw - b * (e1 - e0) / (jw * jw)
+    return 2 * total / (stop - start)
+
+
+def ripple_at_lock(blocks):
+    """vctrl ripple at lock from (net charge a cycle, complex amplitude) of two
+    blocks, linear in the charge to where it is zero. The blocks must lie on
+    either side of lock."""
+    if len(blocks) != 2:
+        raise ValueError("need two blocks")
+    (charge_a, ripple_a), (charge_b, ripple_b) = blocks
+    if any(math.isnan(abs(value)) for value in (charge_a, charge_b, ripple_a, ripple_b)):
+        raise ValueError("non-finite block")
+    if not charge_a * charge_b < 0:
+        raise ValueError(f"net charges {charge_a:.4g} and {charge_b:.4g} do not straddle lock")
+    share = -charge_a / (charge_b - charge_a)
+    return ripple_a + share * (ripple_b - ripple_a)
+
+
+def spur_dbc(kvco_hz_per_v, ripple_v, reference_hz=REFERENCE_HZ):
+    """Sideband of a sine ripple on vctrl as narrowband FM: 20 log10(beta / 2)."""
+    if not (kvco_hz_per_v > 0 and ripple_v > 0 and reference_hz > 0):
+        raise ValueError("gain, ripple and reference must be positive")
+    beta = kvco_hz_per_v * ripple_v / reference_hz
+    if beta > 0.2:
+        raise ValueError(f"modulation index {beta:.3g} is not narrowband")
+    return 20 * math.log10(beta / 2)
+
+
+def local_gain(levels, frequencies):
+    """Oscillator gain in Hz/V at the middle of three equally spaced vctrl levels,
+    from the two outer points."""
+    if len(levels) != 3 or len(frequencies) != 3:
+        raise ValueError("need three levels with a frequency each")
+    if any(not math.isfinite(f) or f <= 0 for f in frequencies):
+        raise ValueError("frequencies must be positive numbers")
+    low, middle, high = levels
+    if not low < middle < high or abs((high - middle) - (middle - low)) > 1e-9:
+        raise ValueError("levels must rise in equal steps")
+    gain = (frequencies[2] - frequencies[0]) / (high - low)
+    if gain <= 0:
+        raise ValueError("frequency does not rise with vctrl")
+    return gain
 
 
 def parse_seeds(text):
@@ -411,10 +508,19 @@ def die_schedule(low, high, burst):
 
     A warm-up pair of edges comes while preset still holds out, then one cycle
     for each offset at the low code, the same at the high code after the code has
-    settled, and last the up current forced at the burst code."""
+    settled, and last the up current forced at the burst code. The blocks of
+    cycles for the ripple at lock come first, right after preset releases, where
+    the filter starts from rest."""
     ref_edges, div_edges, measured = [SETTLE], [SETTLE], {"low": [], "high": []}
     phases = [(0.0, low)]
     edge = SETTLE + PERIOD
+    lock = []
+    for offset in LOCK_OFFSETS_PS:
+        for cycle in range(LOCK_SETTLE + LOCK_MEASURED):
+            ref_edges.append(edge)
+            div_edges.append(edge + offset * 1e-12)
+            edge += PERIOD
+        lock.append((edge - (LOCK_MEASURED + 0.5) * PERIOD, edge - PERIOD / 2))
     for name in ("low", "high"):
         if name == "high":
             phases.append((edge - PERIOD / 4, high))
@@ -428,6 +534,7 @@ def die_schedule(low, high, burst):
     if burst != high:
         phases.append((force_on, burst))
     return {"ref": ref_edges, "div": div_edges, "phases": phases, "measured": measured,
+            "lock": lock,
             "release": SETTLE + PERIOD / 4, "force_on": force_on,
             "settled": (SETTLE - SETTLED_SPAN - EDGE, SETTLE - EDGE),
             "burst_window": (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1]),
@@ -475,13 +582,14 @@ def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
     # so it starts at the preset level and the ramp only trims it.
     lines.append(".ic " + " ".join(ics))
     vectors = [f"v(count{k})" for k in range(samples)] \
-        + [f"v(xpump{k}.pctl)" for k in range(samples)]
+        + [f"v(xpump{k}.pctl)" for k in range(samples)] \
+        + [f"v(vctrl{k})" for k in range(samples)]
     lines += [f".option {attempt[0]} klu", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(vectors),
               f"tran 1n {plan['stop']:.6e} 0 {MAX_STEP} uic",
               "wrdata die.txt " + " ".join(vectors),
-              "echo pfdcp_die_done = 1", ".endc", ".end"]
+              "echo pfdcp_die_done = 1", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -543,29 +651,35 @@ def die_attempts(corner_name):
 
 def run_either(folder, name, make_deck, expect, attempts):
     """Run a deck under each attempt in turn until one does not stop with
-    "timestep too small". Returns the figures, that attempt and the times at
-    which the earlier attempts stopped."""
+    "timestep too small". Returns the figures, that attempt and, for every
+    attempt made, the time at which it stopped (None for the last) and its CPU."""
     stops = []
     for attempt in attempts:
+        launched = spice.launch(folder, name, make_deck(attempt))
         try:
-            figures, _ = spice.run(folder, name, make_deck(attempt), expect=expect)
+            figures, _ = spice.collect(launched, expect=expect)
         except spice.SimulationError as problem:
             if "timestep too small" not in str(problem).lower():
                 raise
-            stops.append(stop_time(str(problem)))
+            stops.append((stop_time(str(problem)), launched.seconds))
             continue
-        return figures, attempt, stops
+        return figures, attempt, stops + [(None, launched.seconds)]
     raise spice.SimulationError(f"{folder}: {name} stopped under every attempt, at "
-                                + ", ".join(f"{time:.4g} s" for time in stops))
+                                + ", ".join(f"{time:.4g} s" for time, _ in stops))
 
 
 def attempt_text(attempt, stops):
-    """How a deck ran, for the log: its attempt and where the others stopped."""
+    """How a deck ran, for the log: its attempt, where the others stopped and the
+    CPU of all of them."""
     method, stages, _ = attempt
     text = method.split()[0].split("=")[1] + ", " + ", then ".join(
         f"{period * 1e9:g} ns start period to {end * 1e9:g} ns" for period, end in stages)
-    if stops:
-        text += " (stopped at " + ", ".join(f"{time * 1e9:.1f} ns" for time in stops) + " before)"
+    stopped = [time for time, _ in stops if time is not None]
+    if stopped:
+        text += " (stopped at " + ", ".join(f"{time * 1e9:.1f} ns" for time in stopped) + " before)"
+    text += f", {sum(seconds for _, seconds in stops):.1f} s of CPU"
+    if stopped:
+        text += " (" + " + ".join(f"{seconds:.1f}" for _, seconds in stops) + ")"
     return text
 
 
@@ -592,7 +706,7 @@ def dies_run(folder, spec, seeds, plan):
                 runs[seed] = future.result()
             except spice.SimulationError as problem:
                 stopped[seed] = str(problem)
-    results = {"low": [], "high": [], "burst": [], "settle_mv": []}
+    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": []}
     for seed in runs:
         for name in results:
             results[name] += runs[seed][0][name]
@@ -603,12 +717,13 @@ def die_measure(path, samples, plan):
     """Static offset, up and down current per sample and code, the current forced
     at the burst code, and how far pctl moved just before the first clock edge."""
     columns = ["time"] + [f"v(count{k})" for k in range(samples)] \
-        + [f"v(xpump{k}.pctl)" for k in range(samples)]
+        + [f"v(xpump{k}.pctl)" for k in range(samples)] \
+        + [f"v(vctrl{k})" for k in range(samples)]
     wave = drop_repeats(read_table(path, columns))
     times = wave["time"]
     if times[-1] < plan["stop"] * 0.999:
         raise ValueError(f"{path}: transient ended at {times[-1]}")
-    results = {"low": [], "high": [], "burst": [], "settle_mv": []}
+    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": []}
     for k in range(samples):
         start, stop = plan["settled"]
         results["settle_mv"].append(swing(times, wave[f"v(xpump{k}.pctl)"], start, stop) * 1e3)
@@ -621,7 +736,35 @@ def die_measure(path, samples, plan):
             results[name].append((static, up, down))
         start, stop = plan["burst_window"]
         results["burst"].append(counted_charge(times, count, start, stop) / (stop - start) * 1e6)
+        results["lock"].append(lock_blocks(times, count, wave[f"v(vctrl{k})"], plan["lock"]))
     return results
+
+
+def lock_blocks(times, count, vctrl, windows):
+    """Net charge a cycle, vctrl's complex amplitude at the reference and the change
+    of that amplitude between the last two cycles, for each block of lock cycles."""
+    blocks = []
+    for start, stop in windows:
+        cycles = round((stop - start) / PERIOD)
+        charge = counted_charge(times, count, start, stop) / cycles
+        ripple = fourier_component(times, vctrl, start, stop, REFERENCE_HZ)
+        last = [fourier_component(times, vctrl, stop - (index + 1) * PERIOD,
+                                  stop - index * PERIOD, REFERENCE_HZ) for index in (0, 1)]
+        blocks.append((charge, ripple, abs(last[0] - last[1])))
+    return blocks
+
+
+def ring_gain(folder, corner_name, band, level):
+    """Kvco in Hz/V of the nominal ring in band at vctrl level, from a ring deck at
+    three levels KVCO_SPAN apart, and the CPU of its decks."""
+    levels = [level - KVCO_SPAN, level, level + KVCO_SPAN]
+    before = cpu_seconds()
+    ghz, _ = vco.run_walks(folder, corner_name, [[(band, volts)] for volts in levels], "ring",
+                           timing={"cycles": KVCO_CYCLES})
+    frequencies = [row[0] * 1e9 for row in ghz]
+    print("# ring deck: " + ", ".join(f"{volts:.3f} V {f / 1e9:.5f} GHz"
+                                      for volts, f in zip(levels, frequencies)))
+    return local_gain(levels, frequencies), cpu_seconds() - before
 
 
 def stop_time(message):
@@ -725,6 +868,23 @@ def main():
     print(f"icp_sigma_burst_pct = {sigma_pct(results['burst']):.4g}")
     print(f"phase_error_ps = {worst_abs(statics):.6g}")
     print(f"samples = {len(seeds)}")
+
+    ripples = {}
+    for seed, blocks in zip(ran, results["lock"]):
+        ripples[seed] = abs(ripple_at_lock([block[:2] for block in blocks]))
+        print(f"# die {seed} code {low} at lock: ripple {ripples[seed] * 1e6:.3f} uV; "
+              + "; ".join(f"offset {offset} ps: {charge * 1e15:+.4f} fC a cycle, "
+                          f"{abs(ripple) * 1e6:.3f} uV, last two cycles {change * 1e6:.3f} uV apart"
+                          for offset, (charge, ripple, change) in zip(LOCK_OFFSETS_PS, blocks)))
+    worst = max(ripples, key=ripples.get)
+    channel, band, level = LOCK_POINTS[spec["name"]]
+    gain, ring_cpu = ring_gain(folder, spec["name"], band, level)
+    print(f"# ring deck: integer n {channel} band {band} at {level:.3f} V, "
+          f"Kvco {gain / 1e9:.4f} GHz/V, {ring_cpu:.1f} s of CPU")
+    print(f"# worst ripple at lock: die {worst} at code {low}, {ripples[worst] * 1e6:.3f} uV")
+    print(f"ripple_uv = {ripples[worst] * 1e6:.4g}")
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")
+    print(f"ref_spur_dbc = {spur_dbc(gain, ripples[worst]):.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -405,7 +405,8 @@ def die_table(tmp_path, plan, dies, stop=None):
     times = sorted({index * 10e-12 for index in range(int(stop / 10e-12) + 1)}
                    | {when for when, _, _ in events} | {start, end})
     lines = [" time " + " ".join(f"v(count{k})" for k in range(len(dies)))
-             + " " + " ".join(f"v(xpump{k}.pctl)" for k in range(len(dies)))]
+             + " " + " ".join(f"v(xpump{k}.pctl)" for k in range(len(dies)))
+             + " " + " ".join(f"v(vctrl{k})" for k in range(len(dies)))]
     for t in times:
         row = [f"{t:.12e}"]
         for die in dies:
@@ -418,6 +419,7 @@ def die_table(tmp_path, plan, dies, stop=None):
             forced = die["burst"] * 1e-6 * min(max(t - plan["force_on"], 0), stop)
             row.append(f"{(charge + forced) / pfdcp.COUNTER_FARADS:.12e}")
         row += [f"{die.get('pctl', lambda when: 0.25)(t):.12e}" for die in dies]
+        row += [f"{die.get('vctrl', lambda when: 0.3)(t):.12e}" for die in dies]
         lines.append(" ".join(row))
     path = tmp_path / "die.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -527,17 +529,26 @@ def test_stop_time_without_a_time_fails(message):
 
 
 def fake_runs(monkeypatch, outcomes):
-    """spice.run that raises or returns by turn; records the decks it was given."""
+    """spice.launch and collect that raise or return by turn, 2 s of CPU a run;
+    records the decks they were given."""
     decks = []
 
-    def run(folder, name, deck, expect=()):
+    class Launched:
+        seconds = None
+
+    def launch(folder, name, deck):
         decks.append(deck)
+        return Launched()
+
+    def collect(launched, expect=()):
+        launched.seconds = 2.0
         outcome = outcomes[len(decks) - 1]
         if isinstance(outcome, Exception):
             raise outcome
         return outcome, ""
 
-    monkeypatch.setattr(pfdcp.spice, "run", run)
+    monkeypatch.setattr(pfdcp.spice, "launch", launch)
+    monkeypatch.setattr(pfdcp.spice, "collect", collect)
     return decks
 
 
@@ -547,7 +558,7 @@ def test_later_attempt_runs_after_a_stop(monkeypatch):
     figures, attempt, stops = pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"],
                                                pfdcp.ATTEMPTS)
     assert (figures, attempt) == ({"done": 1}, pfdcp.ATTEMPTS[1])
-    assert stops == [pytest.approx(1.2e-8)]
+    assert stops == [(pytest.approx(1.2e-8), 2.0), (None, 2.0)]
     assert decks == pfdcp.ATTEMPTS[:2]
 
 
@@ -555,7 +566,7 @@ def test_first_attempt_that_runs_is_kept(monkeypatch):
     decks = fake_runs(monkeypatch, [{"done": 1}, pfdcp.spice.SimulationError(STOPPED.format(1e-8))])
     _, attempt, stops = pfdcp.run_either("here", "die", lambda attempt: attempt, ["done"],
                                          pfdcp.ATTEMPTS)
-    assert (attempt, stops, len(decks)) == (pfdcp.ATTEMPTS[0], [], 1)
+    assert (attempt, stops, len(decks)) == (pfdcp.ATTEMPTS[0], [(None, 2.0)], 1)
 
 
 def test_other_failures_are_not_retried(monkeypatch):
@@ -572,10 +583,11 @@ def test_stopping_under_every_attempt_fails(monkeypatch):
 
 
 def test_attempt_text_names_the_method_and_the_stops():
-    assert pfdcp.attempt_text(pfdcp.ATTEMPTS[0], []) == \
-        "trap, 1.5 ns start period to 40 ns, then 3 ns start period to 150 ns"
-    text = pfdcp.attempt_text(pfdcp.ATTEMPTS[-1], [1.2e-8, 2.95e-7])
+    assert pfdcp.attempt_text(pfdcp.ATTEMPTS[0], [(None, 31.25)]) == \
+        "trap, 1.5 ns start period to 40 ns, then 3 ns start period to 150 ns, 31.2 s of CPU"
+    text = pfdcp.attempt_text(pfdcp.ATTEMPTS[-1], [(1.2e-8, 3.0), (2.95e-7, 20.0), (None, 50.0)])
     assert text.startswith("gear") and "12.0 ns, 295.0 ns" in text
+    assert text.endswith("73.0 s of CPU (3.0 + 20.0 + 50.0)")
 
 
 def test_ff_dies_start_under_gear_and_keep_the_fallbacks():
@@ -598,3 +610,159 @@ def test_pilot_holds_each_stage_then_widens():
     assert at(100e-9) == pytest.approx(0.75e-9)
     assert at(1e-6) == pytest.approx(5e-9)
     assert at(40.0001e-9) == pytest.approx(0.25e-9)
+
+
+# reference spur
+
+REFERENCE = 250e6
+
+
+def ripple_trace(amplitude, phase=0.4, harmonics=(0.5, 0.3), ramp=2e3, periods=4, points=60,
+                 seed=3):
+    """vctrl of 0.3 V with a sine at the reference, two harmonics (as shares of the
+    fundamental), a steady ramp, sampled at uneven steps."""
+    import random
+    generator = random.Random(seed)
+    span = periods / REFERENCE
+    times = sorted({0.0, span} | {generator.uniform(0, span) for _ in range(points * periods)})
+    values = []
+    for t in times:
+        angle = 2 * math.pi * REFERENCE * t
+        value = 0.3 + ramp * t + amplitude * math.sin(angle + phase)
+        value += sum(share * amplitude * math.cos((order + 2) * angle)
+                     for order, share in enumerate(harmonics))
+        values.append(value)
+    return times, values
+
+
+def test_fourier_amplitude_of_a_sine_with_harmonics():
+    times, values = ripple_trace(1e-3)
+    component = pfdcp.fourier_component(times, values, 0.5 / REFERENCE, 3.5 / REFERENCE, REFERENCE)
+    assert abs(component) == pytest.approx(1e-3, rel=0.01)
+    # sin(x + 0.4) is cos(x + 0.4 - pi/2)
+    assert math.atan2(component.imag, component.real) == pytest.approx(0.4 - math.pi / 2, abs=0.02)
+
+
+def test_fourier_doubled_sine_reads_twice():
+    one = pfdcp.fourier_component(*ripple_trace(1e-3), 0, 4 / REFERENCE, REFERENCE)
+    two = pfdcp.fourier_component(*ripple_trace(2e-3), 0, 4 / REFERENCE, REFERENCE)
+    assert abs(two) / abs(one) == pytest.approx(2, rel=0.01)
+
+
+def test_fourier_ignores_a_ramp_and_a_harmonic():
+    times, values = ripple_trace(0.0, harmonics=(), ramp=5e4)
+    assert abs(pfdcp.fourier_component(times, values, 0, 3 / REFERENCE, REFERENCE)) < 1e-9
+    times = [index * 1e-11 for index in range(401)]
+    values = [1e-3 * math.sin(4 * math.pi * REFERENCE * t) for t in times]
+    assert abs(pfdcp.fourier_component(times, values, 0, times[-1], REFERENCE)) < 1e-6
+
+
+@pytest.mark.parametrize("start, stop", [(0, 2.5 / REFERENCE), (0, 5 / REFERENCE),
+                                         (-1e-9, 3 / REFERENCE)])
+def test_fourier_window_must_be_whole_periods_inside_the_trace(start, stop):
+    times, values = ripple_trace(1e-3)
+    with pytest.raises(ValueError):
+        pfdcp.fourier_component(times, values, start, stop, REFERENCE)
+
+
+def test_fourier_too_short_or_garbled_trace_fails():
+    with pytest.raises(ValueError):
+        pfdcp.fourier_component([0.0, 4e-9], [0.3, 0.3], 0, 4e-9, REFERENCE)
+    with pytest.raises(ValueError):
+        pfdcp.fourier_component([], [], 0, 4e-9, REFERENCE)
+    times, values = ripple_trace(1e-3)
+    values[10] = float("nan")
+    with pytest.raises(ValueError):
+        pfdcp.fourier_component(times, values, 0, 4 / REFERENCE, REFERENCE)
+
+
+def test_spur_of_a_known_ripple_reads_back():
+    # beta / 2 = 10^(-30/20) with Kvco 3 GHz/V at 250 MHz is a 5.27 mV ripple
+    kvco = 3e9
+    amplitude = 2 * 10 ** (-30 / 20) * REFERENCE / kvco
+    times, values = ripple_trace(amplitude)
+    ripple = abs(pfdcp.fourier_component(times, values, 0, 4 / REFERENCE, REFERENCE))
+    assert pfdcp.spur_dbc(kvco, ripple) == pytest.approx(-30, abs=0.5)
+    doubled = abs(pfdcp.fourier_component(*ripple_trace(2 * amplitude), 0, 4 / REFERENCE,
+                                          REFERENCE))
+    assert pfdcp.spur_dbc(kvco, doubled) == pytest.approx(-30 + 6.02, abs=0.5)
+    assert pfdcp.spur_dbc(2 * kvco, ripple) == pytest.approx(-30 + 6.02, abs=0.5)
+
+
+@pytest.mark.parametrize("kvco, ripple", [(0, 1e-3), (3e9, 0), (-3e9, 1e-3), (3e9, float("nan")),
+                                          (3e9, 0.1)])
+def test_spur_refuses_bad_or_wide_modulation(kvco, ripple):
+    with pytest.raises(ValueError):
+        pfdcp.spur_dbc(kvco, ripple)
+
+
+def test_ripple_at_lock_between_two_blocks():
+    # amplitude linear in the net charge, lock where the charge is zero
+    def block(charge):
+        return charge, complex(2e-6, 1e-6) + charge * complex(1e11, -3e11)
+
+    lock = pfdcp.ripple_at_lock([block(-0.4e-15), block(0.6e-15)])
+    assert lock.real == pytest.approx(2e-6, rel=1e-9)
+    assert lock.imag == pytest.approx(1e-6, rel=1e-9)
+    assert pfdcp.ripple_at_lock([block(0.6e-15), block(-0.4e-15)]) == pytest.approx(lock)
+
+
+@pytest.mark.parametrize("blocks", [
+    [(0.2e-15, 1e-6), (0.6e-15, 2e-6)],
+    [(-0.2e-15, 1e-6)],
+    [(-0.2e-15, 1e-6), (float("nan"), 2e-6)],
+])
+def test_ripple_at_lock_needs_two_blocks_either_side(blocks):
+    with pytest.raises(ValueError):
+        pfdcp.ripple_at_lock(blocks)
+
+
+def test_local_gain_from_the_outer_levels():
+    assert pfdcp.local_gain([0.3, 0.325, 0.35], [4.0e9, 4.07e9, 4.15e9]) == pytest.approx(3.0e9)
+
+
+@pytest.mark.parametrize("levels, frequencies", [
+    ([0.3, 0.325], [4.0e9, 4.07e9]),
+    ([0.3, 0.32, 0.35], [4.0e9, 4.07e9, 4.15e9]),
+    ([0.35, 0.325, 0.3], [4.0e9, 4.07e9, 4.15e9]),
+    ([0.3, 0.325, 0.35], [4.15e9, 4.07e9, 4.0e9]),
+    ([0.3, 0.325, 0.35], [4.0e9, float("nan"), 4.15e9]),
+])
+def test_local_gain_refuses_bad_points(levels, frequencies):
+    with pytest.raises(ValueError):
+        pfdcp.local_gain(levels, frequencies)
+
+
+def test_schedule_lock_blocks_come_before_the_measured_cycles():
+    plan = pfdcp.die_schedule(7, 17, 4)
+    assert len(plan["lock"]) == len(pfdcp.LOCK_OFFSETS_PS)
+    first = min(plan["measured"]["low"])
+    for (start, stop), offset in zip(plan["lock"], pfdcp.LOCK_OFFSETS_PS):
+        assert plan["release"] < start < stop < first
+        assert (stop - start) / pfdcp.PERIOD == pytest.approx(pfdcp.LOCK_MEASURED)
+        edges = [edge for edge in plan["ref"] if start < edge < stop]
+        assert len(edges) == pfdcp.LOCK_MEASURED
+        for edge in edges:
+            assert plan["div"][plan["ref"].index(edge)] - edge == pytest.approx(offset * 1e-12)
+        # each block settles for LOCK_SETTLE cycles at its own offset first
+        settling = [edge for edge in plan["ref"] if stop - (pfdcp.LOCK_SETTLE + pfdcp.LOCK_MEASURED)
+                    * pfdcp.PERIOD < edge < start]
+        assert len(settling) == pfdcp.LOCK_SETTLE
+
+
+def test_die_measure_reads_the_lock_blocks(tmp_path):
+    plan = pfdcp.die_schedule(7, 17, 4)
+    (start_a, stop_a), (start_b, stop_b) = plan["lock"]
+
+    def vctrl(when):
+        size = 40e-6 if when < (stop_a + start_b) / 2 else 90e-6
+        return 0.3 + size * math.cos(2 * math.pi * REFERENCE * when)
+
+    die = {"low": (0.1, 17.0, 17.0, None), "high": (0.1, 42.0, 42.0, None), "burst": 10.0,
+           "vctrl": vctrl}
+    results = pfdcp.die_measure(die_table(tmp_path, plan, [die]), 1, plan)
+    (charge_a, ripple_a, change_a), (charge_b, ripple_b, change_b) = results["lock"][0]
+    assert (charge_a, charge_b) == (pytest.approx(0, abs=1e-21), pytest.approx(0, abs=1e-21))
+    assert abs(ripple_a) == pytest.approx(40e-6, rel=0.01)
+    assert abs(ripple_b) == pytest.approx(90e-6, rel=0.01)
+    assert change_a < 1e-7 and change_b < 1e-7
