@@ -86,14 +86,23 @@ PILOT_TAPER = 2
 COUNTER_FARADS = 1e-12
 
 # Reference spur
-# Right after preset releases, the low code runs two blocks of cycles with the
-# divider edge LOCK_OFFSETS_PS from the reference, one on either side of every
-# die's static offset, and the vctrl ripple at lock is interpolated between them
-# to zero net charge a cycle. Each block is read over its last LOCK_MEASURED
-# cycles, by which time the filter's slow pole has decayed for LOCK_SETTLE.
+# After the forced burst the low code runs two blocks of cycles with the divider
+# edge LOCK_OFFSETS_PS from the reference, one on either side of every die's
+# static offset, and the vctrl ripple at lock is interpolated between them to
+# zero net charge a cycle. Each block is read over its last LOCK_MEASURED cycles,
+# after LOCK_SETTLE cycles. In development runs of die 1 the ripple read from
+# the first, second and third cycle of each block was 4.7, 3.5 and 4.3 uV at
+# tt and 13.3, 2.8 and 4.4 uV at ff, so one cycle settles it to about 1 uV,
+# a few dB at a level near -90 dBc. A lock cycle costs as much as a measured one
+# (about 2.5 s at tt and 5 s at ff).
+# The blocks come last because cycles put in before the measured ones moved the
+# ff static offsets by up to 0.6 ps and the currents by up to 1.6% through the
+# step history alone. LOCK_IDLE lets the burst's 0.1 V on the pump output decay
+# to microvolts (about 12 time constants of R1 with C2 and C3 at ss) first.
 LOCK_OFFSETS_PS = (-15, 15)
-LOCK_SETTLE = 3
-LOCK_MEASURED = 2
+LOCK_SETTLE = 1
+LOCK_MEASURED = 1
+LOCK_IDLE = 100e-9
 REFERENCE_HZ = 1 / PERIOD
 
 # Lock point of the ring deck, by corner
@@ -508,19 +517,11 @@ def die_schedule(low, high, burst):
 
     A warm-up pair of edges comes while preset still holds out, then one cycle
     for each offset at the low code, the same at the high code after the code has
-    settled, and last the up current forced at the burst code. The blocks of
-    cycles for the ripple at lock come first, right after preset releases, where
-    the filter starts from rest."""
+    settled, then the up current forced at the burst code, and last, back at the
+    low code, the blocks of cycles for the ripple at lock."""
     ref_edges, div_edges, measured = [SETTLE], [SETTLE], {"low": [], "high": []}
     phases = [(0.0, low)]
     edge = SETTLE + PERIOD
-    lock = []
-    for offset in LOCK_OFFSETS_PS:
-        for cycle in range(LOCK_SETTLE + LOCK_MEASURED):
-            ref_edges.append(edge)
-            div_edges.append(edge + offset * 1e-12)
-            edge += PERIOD
-        lock.append((edge - (LOCK_MEASURED + 0.5) * PERIOD, edge - PERIOD / 2))
     for name in ("low", "high"):
         if name == "high":
             phases.append((edge - PERIOD / 4, high))
@@ -533,17 +534,29 @@ def die_schedule(low, high, burst):
     force_on = edge - PERIOD / 4
     if burst != high:
         phases.append((force_on, burst))
+
+    force_off = force_on + FORCE_TIME
+    if burst != low:
+        phases.append((force_off, low))
+    edge = force_off + LOCK_IDLE + PERIOD / 4
+    lock = []
+    for offset in LOCK_OFFSETS_PS:
+        for _ in range(LOCK_SETTLE + LOCK_MEASURED):
+            ref_edges.append(edge)
+            div_edges.append(edge + offset * 1e-12)
+            edge += PERIOD
+        lock.append((edge - (LOCK_MEASURED + 0.5) * PERIOD, edge - PERIOD / 2))
     return {"ref": ref_edges, "div": div_edges, "phases": phases, "measured": measured,
             "lock": lock,
-            "release": SETTLE + PERIOD / 4, "force_on": force_on,
+            "release": SETTLE + PERIOD / 4, "force_on": force_on, "force_off": force_off,
             "settled": (SETTLE - SETTLED_SPAN - EDGE, SETTLE - EDGE),
             "burst_window": (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1]),
-            "stop": force_on + FORCE_TIME}
+            "stop": edge - PERIOD / 4}
 
 
 def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
     """Detector, pump, bias and filter for each sample, run through the plan of die_schedule."""
-    release, force_on = plan["release"], plan["force_on"]
+    release, force_on, force_off = plan["release"], plan["force_on"], plan["force_off"]
     # Every clock edge needs the pilot's small steps to get through. The code
     # changes and force come well before anything is read, so they go without.
     guarded = plan["ref"] + plan["div"]
@@ -555,7 +568,8 @@ def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
              _pilot(guarded, attempt[1], attempt[2]),
              f"Vpreset preset 0 pwl({' '.join(_powered())} {release:.6e} {{vdd}} "
              f"{release + EDGE:.6e} 0)",
-             f"Vforce force 0 pwl(0 0 {force_on:.6e} 0 {force_on + EDGE:.6e} {{vdd}})"]
+             f"Vforce force 0 pwl(0 0 {force_on:.6e} 0 {force_on + EDGE:.6e} {{vdd}} "
+             f"{force_off:.6e} {{vdd}} {force_off + EDGE:.6e} 0)"]
     lines += [f"Vicp{bit} icp{bit} 0 {_code_steps(bit, plan['phases'])}" for bit in range(5)]
     lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}"
               for bit in range(3)]
@@ -741,17 +755,16 @@ def die_measure(path, samples, plan):
 
 
 def lock_blocks(times, count, vctrl, windows):
-    """Net charge a cycle, vctrl's complex amplitude at the reference and the change
-    of that amplitude between the last two cycles, for each block of lock cycles."""
-    blocks = []
+    """Net charge a cycle and vctrl's complex amplitude at the reference for each
+    block of lock cycles, over its measured window and over the cycle before it."""
+    measured, earlier = [], []
     for start, stop in windows:
         cycles = round((stop - start) / PERIOD)
-        charge = counted_charge(times, count, start, stop) / cycles
-        ripple = fourier_component(times, vctrl, start, stop, REFERENCE_HZ)
-        last = [fourier_component(times, vctrl, stop - (index + 1) * PERIOD,
-                                  stop - index * PERIOD, REFERENCE_HZ) for index in (0, 1)]
-        blocks.append((charge, ripple, abs(last[0] - last[1])))
-    return blocks
+        measured.append((counted_charge(times, count, start, stop) / cycles,
+                         fourier_component(times, vctrl, start, stop, REFERENCE_HZ)))
+        earlier.append((counted_charge(times, count, start - PERIOD, start),
+                        fourier_component(times, vctrl, start - PERIOD, start, REFERENCE_HZ)))
+    return measured, earlier
 
 
 def ring_gain(folder, corner_name, band, level):
@@ -870,12 +883,13 @@ def main():
     print(f"samples = {len(seeds)}")
 
     ripples = {}
-    for seed, blocks in zip(ran, results["lock"]):
-        ripples[seed] = abs(ripple_at_lock([block[:2] for block in blocks]))
-        print(f"# die {seed} code {low} at lock: ripple {ripples[seed] * 1e6:.3f} uV; "
-              + "; ".join(f"offset {offset} ps: {charge * 1e15:+.4f} fC a cycle, "
-                          f"{abs(ripple) * 1e6:.3f} uV, last two cycles {change * 1e6:.3f} uV apart"
-                          for offset, (charge, ripple, change) in zip(LOCK_OFFSETS_PS, blocks)))
+    for seed, (measured, earlier) in zip(ran, results["lock"]):
+        ripples[seed] = abs(ripple_at_lock(measured))
+        print(f"# die {seed} code {low} at lock: ripple {ripples[seed] * 1e6:.3f} uV "
+              f"({abs(ripple_at_lock(earlier)) * 1e6:.3f} uV a cycle earlier); "
+              + ", ".join(f"{charge * 1e15:+.4f} fC a cycle and {abs(ripple) * 1e6:.3f} uV "
+                          f"at {offset} ps"
+                          for offset, (charge, ripple) in zip(LOCK_OFFSETS_PS, measured)))
     worst = max(ripples, key=ripples.get)
     channel, band, level = LOCK_POINTS[spec["name"]]
     gain, ring_cpu = ring_gain(folder, spec["name"], band, level)

@@ -360,7 +360,7 @@ def test_schedule_offsets_and_codes():
             index = plan["ref"].index(edge)
             # a positive offset puts the divider edge late
             assert plan["div"][index] - edge == pytest.approx(offset * 1e-12)
-    assert [code for _, code in plan["phases"]] == [7, 17, 4]
+    assert [code for _, code in plan["phases"]] == [7, 17, 4, 7]
 
 
 def test_schedule_windows_hold_no_code_change():
@@ -380,15 +380,18 @@ def test_schedule_windows_hold_no_code_change():
 def test_schedule_force_window_after_the_burst_code():
     plan = pfdcp.die_schedule(7, 17, 4)
     start, stop = plan["burst_window"]
-    last_change = plan["phases"][-1][0]
-    assert plan["force_on"] <= last_change < start < stop <= plan["stop"]
+    last_change = plan["phases"][-2][0]
+    assert plan["force_on"] <= last_change < start < stop <= plan["force_off"]
     assert start - last_change >= 2e-9
+    assert plan["phases"][-1] == (plan["force_off"], 7)
     assert max(plan["measured"]["high"]) + 3 * pfdcp.PERIOD / 4 <= plan["force_on"] + 1e-15
 
 
 def test_schedule_burst_code_equal_to_a_measured_code():
     plan = pfdcp.die_schedule(7, 17, 17)
-    assert [code for _, code in plan["phases"]] == [7, 17]
+    assert [code for _, code in plan["phases"]] == [7, 17, 7]
+    plan = pfdcp.die_schedule(7, 17, 7)
+    assert [code for _, code in plan["phases"]] == [7, 17, 7]
 
 
 # die measurement
@@ -416,7 +419,8 @@ def die_table(tmp_path, plan, dies, stop=None):
                     balance, up, down, _ = die[name]
                     charge += (balance + up * max(offset, 0) * 1e-3
                                - down * max(-offset, 0) * 1e-3) * 1e-15
-            forced = die["burst"] * 1e-6 * min(max(t - plan["force_on"], 0), stop)
+            forced = die["burst"] * 1e-6 * min(max(t - plan["force_on"], 0),
+                                               plan["force_off"] - plan["force_on"])
             row.append(f"{(charge + forced) / pfdcp.COUNTER_FARADS:.12e}")
         row += [f"{die.get('pctl', lambda when: 0.25)(t):.12e}" for die in dies]
         row += [f"{die.get('vctrl', lambda when: 0.3)(t):.12e}" for die in dies]
@@ -733,12 +737,13 @@ def test_local_gain_refuses_bad_points(levels, frequencies):
         pfdcp.local_gain(levels, frequencies)
 
 
-def test_schedule_lock_blocks_come_before_the_measured_cycles():
+def test_schedule_lock_blocks_come_last_at_the_low_code():
     plan = pfdcp.die_schedule(7, 17, 4)
     assert len(plan["lock"]) == len(pfdcp.LOCK_OFFSETS_PS)
-    first = min(plan["measured"]["low"])
+    back = plan["force_off"] + pfdcp.LOCK_IDLE
+    assert plan["phases"][-1] == (plan["force_off"], 7)
     for (start, stop), offset in zip(plan["lock"], pfdcp.LOCK_OFFSETS_PS):
-        assert plan["release"] < start < stop < first
+        assert back < start < stop < plan["stop"]
         assert (stop - start) / pfdcp.PERIOD == pytest.approx(pfdcp.LOCK_MEASURED)
         edges = [edge for edge in plan["ref"] if start < edge < stop]
         assert len(edges) == pfdcp.LOCK_MEASURED
@@ -754,15 +759,17 @@ def test_die_measure_reads_the_lock_blocks(tmp_path):
     plan = pfdcp.die_schedule(7, 17, 4)
     (start_a, stop_a), (start_b, stop_b) = plan["lock"]
 
+    # the size changes at the end of the first block's window, where the sine is zero
     def vctrl(when):
-        size = 40e-6 if when < (stop_a + start_b) / 2 else 90e-6
-        return 0.3 + size * math.cos(2 * math.pi * REFERENCE * when)
+        size = 40e-6 if when < stop_a else 90e-6
+        return 0.3 + size * math.sin(2 * math.pi * REFERENCE * (when - stop_a))
 
     die = {"low": (0.1, 17.0, 17.0, None), "high": (0.1, 42.0, 42.0, None), "burst": 10.0,
            "vctrl": vctrl}
     results = pfdcp.die_measure(die_table(tmp_path, plan, [die]), 1, plan)
-    (charge_a, ripple_a, change_a), (charge_b, ripple_b, change_b) = results["lock"][0]
-    assert (charge_a, charge_b) == (pytest.approx(0, abs=1e-21), pytest.approx(0, abs=1e-21))
-    assert abs(ripple_a) == pytest.approx(40e-6, rel=0.01)
-    assert abs(ripple_b) == pytest.approx(90e-6, rel=0.01)
-    assert change_a < 1e-7 and change_b < 1e-7
+    measured, earlier = results["lock"][0]
+    for blocks in (measured, earlier):
+        (charge_a, ripple_a), (charge_b, ripple_b) = blocks
+        assert (charge_a, charge_b) == (pytest.approx(0, abs=1e-21), pytest.approx(0, abs=1e-21))
+        assert abs(ripple_a) == pytest.approx(40e-6, rel=0.01)
+        assert abs(ripple_b) == pytest.approx(90e-6, rel=0.01)
