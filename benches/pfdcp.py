@@ -62,12 +62,16 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 # to 5 ns, and with the step held near 1.3 ns it still stopped 2 of 13 dies 75
 # to 80 ns after the fine steps ended. Gear at 0.3 ns until 40 ns and then
 # 1.5 ns until 150 ns carried 17 of the 20 ff dies in a development run of this
-# bench. Dies 11, 13 and 15 stopped at 196 to 226 ns, after the step widened,
-# and ran under the later attempts.
+# bench. Dies 11, 13 and 15 stopped at 196 to 226 ns, after the step widened.
+# The 1.5 ns period held to 400 ns carried all three (128 to 131 s of CPU each
+# in a development run), where fine steps to 150 or 400 ns had cost two stops
+# and up to 210 s, so it is tried next. Attempts after the first move a die's
+# static offset by up to 0.9 ps and its currents by up to 1.7% at ff.
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
 ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
             (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 150e-9)), 10e-9),
+            (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 400e-9)), 10e-9),
             (GEAR, ((0.3e-9, 150e-9),), 10e-9),
             (GEAR, ((0.3e-9, 400e-9),), 10e-9)]
 # Trap stopped every die of the CI run of b1990af at ff in the ramp (13.5 to
