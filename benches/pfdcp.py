@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Detector and pump bench: pump currents against out, dummy buffer, force, static phase with mismatch."""
+"""Detector and pump bench: pump currents, force, static phase and reference spur with mismatch."""
 
 import argparse
 import concurrent.futures
@@ -65,8 +65,8 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 # bench. Dies 11, 13 and 15 stopped at 196 to 226 ns, after the step widened.
 # The 1.5 ns period held to 400 ns carried all three (128 to 131 s of CPU each
 # in a development run), where fine steps to 150 or 400 ns had cost two stops
-# and up to 210 s, so it is tried next. Attempts after the first move a die's
-# static offset by up to 0.9 ps and its currents by up to 1.7% at ff.
+# and up to 210 s, so it is tried next. Die 15 read 0.9 ps and 1.7% apart
+# under the two, so at ff the attempt that carries a die moves it by that much.
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
 ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
@@ -607,7 +607,7 @@ def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
               "save " + " ".join(vectors),
               f"tran 1n {plan['stop']:.6e} 0 {MAX_STEP} uic",
               "wrdata die.txt " + " ".join(vectors),
-              "echo pfdcp_die_done = 1", "rusage all", ".endc", ".end"]
+              "echo pfdcp_die_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -896,7 +896,13 @@ def main():
                           for offset, (charge, ripple) in zip(LOCK_OFFSETS_PS, measured)))
     worst = max(ripples, key=ripples.get)
     channel, band, level = LOCK_POINTS[spec["name"]]
-    gain, ring_cpu = ring_gain(folder, spec["name"], band, level)
+    # The ring deck needs the vco and outbuf cells in the bench's netlist.
+    try:
+        gain, ring_cpu = ring_gain(folder, spec["name"], band, level)
+    except (spice.SimulationError, vco.MeasureError, ValueError) as problem:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"pfdcp: no oscillator gain for the reference spur: {problem}", file=sys.stderr)
+        sys.exit(1)
     print(f"# ring deck: integer n {channel} band {band} at {level:.3f} V, "
           f"Kvco {gain / 1e9:.4f} GHz/V, {ring_cpu:.1f} s of CPU")
     print(f"# worst ripple at lock: die {worst} at code {low}, {ripples[worst] * 1e6:.3f} uV")
