@@ -67,9 +67,14 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 # in a development run), where fine steps to 150 or 400 ns had cost two stops
 # and up to 210 s, so it is tried next. Die 15 read 0.9 ps and 1.7% apart
 # under the two, so at ff the attempt that carries a die moves it by that much.
+# At tt dies 12 and 19 stop under trap in the ramp (14.3 and 12.9 ns). Trap at
+# 0.3 ns through the ramp carried both for 54 and 47 s of CPU, against 104 and
+# 91 s under gear, and it keeps them on the method of the other dies: under gear
+# they read 1.0 to 1.2 ps and up to 2.8% away from it.
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
 ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
+            (TRAP, ((0.3e-9, 40e-9), (3e-9, 150e-9)), None),
             (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 150e-9)), 10e-9),
             (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 400e-9)), 10e-9),
             (GEAR, ((0.3e-9, 150e-9),), 10e-9),
@@ -664,7 +669,9 @@ def _pilot(edges, stages, settle_period=None):
 
 def die_attempts(corner_name):
     """The solver attempts of a die deck at a corner, in order."""
-    return ATTEMPTS[1:] if corner_name in GEAR_FIRST else ATTEMPTS
+    if corner_name in GEAR_FIRST:
+        return [attempt for attempt in ATTEMPTS if attempt[0] != TRAP]
+    return ATTEMPTS
 
 
 def run_either(folder, name, make_deck, expect, attempts):

@@ -596,7 +596,8 @@ def test_attempt_text_names_the_method_and_the_stops():
 
 def test_ff_dies_start_under_gear_and_keep_the_fallbacks():
     assert pfdcp.die_attempts("ff")[0][0] == pfdcp.GEAR
-    assert pfdcp.die_attempts("ff") == pfdcp.ATTEMPTS[1:]
+    assert pfdcp.die_attempts("ff") == [attempt for attempt in pfdcp.ATTEMPTS
+                                        if attempt[0] == pfdcp.GEAR]
     for name in ("tt", "ss"):
         assert pfdcp.die_attempts(name) == pfdcp.ATTEMPTS
         assert pfdcp.die_attempts(name)[0][0] == pfdcp.TRAP
