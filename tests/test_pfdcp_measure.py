@@ -774,3 +774,24 @@ def test_die_measure_reads_the_lock_blocks(tmp_path):
         assert (charge_a, charge_b) == (pytest.approx(0, abs=1e-21), pytest.approx(0, abs=1e-21))
         assert abs(ripple_a) == pytest.approx(40e-6, rel=0.01)
         assert abs(ripple_b) == pytest.approx(90e-6, rel=0.01)
+
+
+def test_ring_gain_walks_three_levels_around_the_lock_point(monkeypatch):
+    walked = []
+
+    def run_walks(folder, corner_name, walks, name, timing=None):
+        walked.extend(walks)
+        return [[4.0 + 3.0 * (steps[0][1] - 0.326)] for steps in walks], None
+
+    monkeypatch.setattr(pfdcp.vco, "run_walks", run_walks)
+    gain, _ = pfdcp.ring_gain("here", "tt", 9, 0.326)
+    assert gain == pytest.approx(3.0e9)
+    assert [steps[0] for steps in walked] == [(9, pytest.approx(0.301)), (9, 0.326),
+                                              (9, pytest.approx(0.351))]
+
+
+def test_ring_gain_fails_on_a_flat_ring(monkeypatch):
+    monkeypatch.setattr(pfdcp.vco, "run_walks",
+                        lambda *args, **kwargs: ([[4.0], [4.0], [4.0]], None))
+    with pytest.raises(ValueError):
+        pfdcp.ring_gain("here", "tt", 9, 0.326)
