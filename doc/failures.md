@@ -307,3 +307,15 @@ The first kick deck wrote the kicks' PWL times with 7 digits, so ngspice missed 
 ## ISF DC term of the stage output at ff
 
 At ff (band 7, `vctrl` 0.314 V) the oscillator noise target stops at its check of the stage output's ISF DC term. The 50 kicks give −0.0070 against −0.0002 from DC injection, and injection gives the same term from 5 to 40 µA. The term is under 2% of the ISF's rms of 0.398, and the kicks resolve it only to about ±0.003 (48 phases gave −0.0036), so a 20% match can't be reached there. The check is kept as it is, and the rails' terms agree within 8%.
+
+## Reference spur cycles come last
+
+Two blocks of lock cycles placed right after the preset released moved the ff static offsets by up to 0.6 ps and the pump currents by up to 1.6%, through the step history alone. The blocks now follow the forced burst and 100 ns of idle, and every figure measured before them is unchanged.
+
+## Gear against trap on one die
+
+At tt dies 12 and 19 stop under trap in the power-up ramp. Under gear they read 1.0 to 1.2 ps and up to 2.8% away from a trap run with 0.3 ns steps through the ramp (die 12 at code 13: −1.588 against −2.696 ps), so the integration method alone moves a die by about 1 ps, and the ff figures, all under gear, carry a bias of that size. Those dies now retry under trap at the finer ramp steps first, at about half the CPU.
+
+## ff dies that stop after the step widens
+
+At ff dies 11, 13 and 15 stop at 196 to 226 ns, when the pilot widens at 150 ns. Holding the 1.5 ns pilot to 400 ns carries all three in 104 to 113 s, where fine-step retries had taken one or two more stops and up to 210 s. Die 15 then reads 0.55 and 0.9 ps and up to 1.7% away from its earlier run.
