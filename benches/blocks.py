@@ -42,14 +42,14 @@ BANDS = range(16)
 # change is set, and is nearly straight between 0.25 and 0.40 V.
 VCTRL_LEVELS = (0.10, 0.20, 0.225, 0.25, 0.40, 0.425, 0.45, 0.60)
 VCTRL_ORDER = tuple(sorted(VCTRL_LEVELS, reverse=True))
-LEVEL_STEP = 0.05
 RING_RAMP = 100e-12
-# The ring runs within 0.1% of its own frequency about 0.7 ns after its supply ramp
-# (band 15 at tt), and one period after a vctrl step, whatever its size (0.02% at
-# most in the first whole period at tt).
-RING_FIRST_SETTLE = 1.0e-9
+# The ring's periods are within 0.01% of their settled value 0.65 ns after its supply
+# ramp, and within 0.02% in the first whole period after a vctrl step of any size (bands
+# 0 and 15, model bench at tt). Measured from 0.7 ns, and 0.2 ns after every step, rather
+# than from 1.0 ns and 0.3 ns after the larger steps, no table point moved by more than
+# 0.01% (model bench at tt, ss and ff, development runs).
+RING_FIRST_SETTLE = 0.7e-9
 LEVEL_SETTLE = 0.2e-9
-LONG_SETTLE = 0.3e-9
 LEVEL_MEASURE = 0.7e-9
 LEVEL_SLEW = 20e-12
 RING_MAX_STEP = 2e-12
@@ -87,11 +87,14 @@ PUMP_PROBE_START = PUMP_SUPPLY_START + 60e-9
 # with a timestep too small in the bias core when the up side's loop comes back from the
 # supply rail (its current overshoots to about twice its value). The levels next to
 # a rail get longer holds. Out moves between levels in 30 ns ramps, because a 1 ns step
-# of 0.45 V also stops the run in the bias core.
-PUMP_PASSES = (("down", ((0.30, 700e-9), (0.25, 100e-9), (0.20, 100e-9), (0.15, 300e-9),
-                         (0.10, 200e-9), (0.0, 450e-9))),
-               ("up", ((0.30, 700e-9), (0.35, 100e-9), (0.40, 100e-9), (0.45, 100e-9),
-                       (0.50, 150e-9), (0.60, 300e-9), (None, 150e-9))))
+# of 0.45 V also stops the run in the bias core. Inside the window the currents lie
+# within 0.5% of a line, so each pass goes from 0.30 V straight to the window's end:
+# without the 0.25, 0.35 and 0.40 V levels the model's figures moved by 0.1% at most
+# (model bench at tt, development run).
+PUMP_PASSES = (("down", ((0.30, 700e-9), (0.20, 100e-9), (0.15, 300e-9), (0.10, 200e-9),
+                         (0.0, 450e-9))),
+               ("up", ((0.30, 700e-9), (0.45, 100e-9), (0.50, 150e-9), (0.60, 300e-9),
+                       (None, 150e-9))))
 PUMP_LEVEL_EDGE = 30e-9
 PUMP_MAX_STEP = BIAS_STEP
 PUMP_SAMPLE_BEFORE = 1e-9
@@ -106,7 +109,7 @@ PUMP_BIAS_HOLD = 2e-3
 PRESET_PROBE = 1e-6
 PUMP_HOLD_VOLTS = 0.35
 
-PFD_PERIOD = 1e-9
+PFD_PERIOD = 0.6e-9
 PFD_LEAD = 150e-12
 PFD_BIAS_HOLD = 10e-3
 # At ff the bias core stops with a timestep too small at the first clock edge unless
@@ -117,10 +120,13 @@ PFD_MAX_STEP = 1e-12
 # The codes bracket the gain calibration's picks at every corner (7 to 27), and the
 # offsets cover the modulator's phase swing on a fractional channel (about 450 ps).
 # The model fits its line through the rows within 25 ps of zero, and the law bends
-# there: without the 10 ps rows the fit's slope fell by 0.7% at tt (code 13).
+# there: without the 10 ps rows the fit's slope fell by 0.7% at tt (code 13). From 40 to
+# 450 ps the charge lies within 0.8% of a line (code 13 at tt), so nothing is run in
+# between: without the 100 and 220 ps rows the model's bandwidth moved by 0.5% at most
+# (model bench at tt, development run).
 LAW_CODES = (7, 13, 27)
 LAW_FINE_PS = (2, 5, 10, 20)
-LAW_COARSE_PS = (40, 100, 220, 450)
+LAW_COARSE_PS = (40, 450)
 LAW_PERIOD = 1 / REF_HZ
 LAW_VSEL = 3
 LAW_CTRIM = 8
@@ -155,6 +161,15 @@ def children_cpu():
     """CPU seconds of every child process waited for so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def cpu_by_kind(seconds):
+    """CPU seconds of the decks summed by kind, the deck name without its code or band."""
+    kinds = {}
+    for name, cpu in seconds.items():
+        kind = re.sub(r"(_\w+|\d+)$", "", name)
+        kinds[kind] = kinds.get(kind, 0.0) + cpu
+    return kinds
 
 
 def _bits(code, width):
@@ -447,21 +462,18 @@ def fit_filter(hertz, impedance, transfer):
 
 def ring_schedule(timing=RING_TIMING):
     """(start of measurement, end) of each vctrl level, and the PWL of vctrl, for a timing
-    of (levels in their order, first settling time, settling time after a step of up
-    to LEVEL_STEP).
+    of (levels in their order, first settling time, settling time after each step).
 
     The ring powers up at the top level, where its bias leg carries the most current
-    and settles fastest, and larger steps wait LONG_SETTLE."""
+    and settles fastest."""
     order, first, settle = timing
     windows = []
     points = [(0.0, order[0])]
     start = first
     for index, volts in enumerate(order):
         if index:
-            previous = order[index - 1]
-            points += [(start, previous), (start + LEVEL_SLEW, volts)]
-            large = abs(volts - previous) > LEVEL_STEP * (1 + 1e-9)
-            begin = start + (max(settle, LONG_SETTLE) if large else settle)
+            points += [(start, order[index - 1]), (start + LEVEL_SLEW, volts)]
+            begin = start + settle
         else:
             begin = start
         windows.append((begin, begin + LEVEL_MEASURE))
@@ -1232,15 +1244,21 @@ def characterise(folder, corner_name=None, log=print):
     vdd = spec["vdd"]
     preamble = spice.preamble(folder, corner_name)
     seconds = {}
+    deck_seconds = {}
     failures = []
     record = {"corner": spec["name"], "vdd": vdd, "ref_hz": REF_HZ}
 
     def run(name, deck, subfolder=folder):
         os.makedirs(subfolder, exist_ok=True)
-        _, text = spice.run(subfolder, name, deck, expect=["blocks_done"])
+        launched = spice.launch(subfolder, name, deck)
+        try:
+            _, text = spice.collect(launched, expect=["blocks_done"])
+        finally:
+            spice.cancel(launched)
         analysis = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-        log(f"# deck {name}: {float(analysis[-1]) if analysis else float('nan'):.1f} s "
-            "of ngspice analysis")
+        log(f"# deck {name}: {launched.seconds:.1f} s of CPU, "
+            f"{float(analysis[-1]) if analysis else float('nan'):.1f} s of ngspice analysis")
+        deck_seconds[name] = launched.seconds
         return text
 
     def stage(name, tasks):
@@ -1374,6 +1392,9 @@ def characterise(folder, corner_name=None, log=print):
         except MeasureError as problem:
             failures.append(problem)
             log(f"# failed: {problem}")
+
+    log("# deck CPU by kind: " + ", ".join(f"{kind} {cpu:.1f} s"
+                                           for kind, cpu in cpu_by_kind(deck_seconds).items()))
 
     if failures:
         raise MeasureError(f"{len(failures)} measurement(s) failed, first: {failures[0]}")

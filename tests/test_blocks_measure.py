@@ -117,14 +117,13 @@ def test_oscillator_table_reads_each_level_in_order():
     assert drift < 1e-4
 
 
-def test_ring_schedule_waits_by_the_size_of_each_step():
+def test_ring_schedule_waits_after_each_step():
     order = (0.60, 0.45, 0.425, 0.40, 0.30, 0.10)
-    windows, points, stop = blocks.ring_schedule((order, 1e-9, 0.2e-9))
+    windows, points, stop = blocks.ring_schedule((order, 1e-9, 0.25e-9))
     steps = [start for start, _ in points[1::2]]
     waits = [begin - start for (begin, _), start in zip(windows[1:], steps)]
     assert windows[0][0] == pytest.approx(1e-9)
-    assert waits == pytest.approx([blocks.LONG_SETTLE, 0.2e-9, 0.2e-9, 0.3e-9, 0.3e-9])
-    assert blocks.LONG_SETTLE > blocks.LEVEL_SETTLE
+    assert waits == pytest.approx([0.25e-9] * 5)
     assert all(end - begin == pytest.approx(blocks.LEVEL_MEASURE) for begin, end in windows)
     assert [volts for _, volts in points[2::2]] == list(order[1:])
     assert stop == pytest.approx(windows[-1][1])
@@ -259,7 +258,7 @@ def test_pump_levels_span_the_supply():
         assert volts[0] == 0 and volts[-1] == vdd
         assert volts.count(0.3) == len(blocks.PUMP_PASSES)
         assert len(set(volts)) == len(volts) - len(blocks.PUMP_PASSES) + 1
-        assert {0.2, 0.25, 0.3, 0.35, 0.4, 0.45} <= set(volts)
+        assert {*blocks.PUMP_WINDOW, 0.3} <= set(volts)
 
 
 def test_pump_passes_end_at_a_rail_and_never_come_back():
@@ -316,7 +315,7 @@ def test_pump_table_refuses_a_pump_still_settling():
         blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
 
 
-@pytest.mark.parametrize("volts, passes", [(0.10, True), (0.25, False)])
+@pytest.mark.parametrize("volts, passes", [(0.10, True), (0.20, False)])
 def test_pump_settling_is_looser_below_the_window(volts, passes):
     times, waves = pump_waves(0.7)
     levels = blocks.pump_levels(0.7, DOWN)
@@ -329,7 +328,7 @@ def test_pump_settling_is_looser_below_the_window(volts, passes):
     if passes:
         blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
     else:
-        with pytest.raises(blocks.MeasureError, match="0.250 V"):
+        with pytest.raises(blocks.MeasureError, match="0.200 V"):
             blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
 
 
@@ -800,3 +799,10 @@ def test_block_decks_run_as_many_at_once_as_set(setting, workers):
                             cwd=benches, env=environment, capture_output=True, text=True,
                             check=True)
     assert int(result.stdout) == workers
+
+
+def test_deck_cpu_adds_up_by_kind():
+    seconds = {"bias": 4.0, "law7": 80.0, "law13": 90.0, "pump_down": 60.0, "pump_up": 40.0,
+               "ring_0": 12.0, "ring_15": 11.0, "ring_twin8": 41.0, "pfd": 24.0}
+    assert blocks.cpu_by_kind(seconds) == pytest.approx(
+        {"bias": 4.0, "law": 170.0, "pump": 100.0, "ring": 64.0, "pfd": 24.0})
