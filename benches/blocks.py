@@ -42,14 +42,14 @@ BANDS = range(16)
 # change is set, and is nearly straight between 0.25 and 0.40 V.
 VCTRL_LEVELS = (0.10, 0.20, 0.225, 0.25, 0.40, 0.425, 0.45, 0.60)
 VCTRL_ORDER = tuple(sorted(VCTRL_LEVELS, reverse=True))
+LEVEL_STEP = 0.05
 RING_RAMP = 100e-12
-# The ring's periods are within 0.01% of their settled value 0.65 ns after its supply
-# ramp, and within 0.02% in the first whole period after a vctrl step of any size (bands
-# 0 and 15, model bench at tt). Measured from 0.7 ns, and 0.2 ns after every step, rather
-# than from 1.0 ns and 0.3 ns after the larger steps, no table point moved by more than
-# 0.01% (model bench at tt, ss and ff, development runs).
-RING_FIRST_SETTLE = 0.7e-9
+# The ring runs within 0.1% of its own frequency about 0.7 ns after its supply ramp
+# (band 15 at tt), and one period after a vctrl step, whatever its size (0.02% at
+# most in the first whole period at tt).
+RING_FIRST_SETTLE = 1.0e-9
 LEVEL_SETTLE = 0.2e-9
+LONG_SETTLE = 0.3e-9
 LEVEL_MEASURE = 0.7e-9
 LEVEL_SLEW = 20e-12
 RING_MAX_STEP = 2e-12
@@ -87,10 +87,11 @@ PUMP_PROBE_START = PUMP_SUPPLY_START + 60e-9
 # with a timestep too small in the bias core when the up side's loop comes back from the
 # supply rail (its current overshoots to about twice its value). The levels next to
 # a rail get longer holds. Out moves between levels in 30 ns ramps, because a 1 ns step
-# of 0.45 V also stops the run in the bias core. Inside the window the currents lie
-# within 0.5% of a line, so each pass goes from 0.30 V straight to the window's end:
-# without the 0.25, 0.35 and 0.40 V levels the model's figures moved by 0.1% at most
-# (model bench at tt, development run).
+# of 0.45 V also stops the run in the bias core. Inside the window a line through the
+# levels at 0.20, 0.30 and 0.45 V comes within 1.2% of the currents at 0.25, 0.35 and
+# 0.40 V (ss), so each pass goes from 0.30 V straight to the window's end. Without those
+# three levels the model's bandwidth moved by 0.6% at most (model bench at tt and ss,
+# development runs).
 PUMP_PASSES = (("down", ((0.30, 700e-9), (0.20, 100e-9), (0.15, 300e-9), (0.10, 200e-9),
                          (0.0, 450e-9))),
                ("up", ((0.30, 700e-9), (0.45, 100e-9), (0.50, 150e-9), (0.60, 300e-9),
@@ -121,9 +122,9 @@ PFD_MAX_STEP = 1e-12
 # offsets cover the modulator's phase swing on a fractional channel (about 450 ps).
 # The model fits its line through the rows within 25 ps of zero, and the law bends
 # there: without the 10 ps rows the fit's slope fell by 0.7% at tt (code 13). From 40 to
-# 450 ps the charge lies within 0.8% of a line (code 13 at tt), so nothing is run in
-# between: without the 100 and 220 ps rows the model's bandwidth moved by 0.5% at most
-# (model bench at tt, development run).
+# 450 ps the charge lies within 1.1% of a line (every code at tt, ss and ff), so nothing
+# is run in between. Without the 100 and 220 ps rows the model's bandwidth moved by 0.6%
+# at most (model bench at tt and ss, development runs).
 LAW_CODES = (7, 13, 27)
 LAW_FINE_PS = (2, 5, 10, 20)
 LAW_COARSE_PS = (40, 450)
@@ -462,18 +463,21 @@ def fit_filter(hertz, impedance, transfer):
 
 def ring_schedule(timing=RING_TIMING):
     """(start of measurement, end) of each vctrl level, and the PWL of vctrl, for a timing
-    of (levels in their order, first settling time, settling time after each step).
+    of (levels in their order, first settling time, settling time after a step of up
+    to LEVEL_STEP).
 
     The ring powers up at the top level, where its bias leg carries the most current
-    and settles fastest."""
+    and settles fastest, and larger steps wait LONG_SETTLE."""
     order, first, settle = timing
     windows = []
     points = [(0.0, order[0])]
     start = first
     for index, volts in enumerate(order):
         if index:
-            points += [(start, order[index - 1]), (start + LEVEL_SLEW, volts)]
-            begin = start + settle
+            previous = order[index - 1]
+            points += [(start, previous), (start + LEVEL_SLEW, volts)]
+            large = abs(volts - previous) > LEVEL_STEP * (1 + 1e-9)
+            begin = start + (max(settle, LONG_SETTLE) if large else settle)
         else:
             begin = start
         windows.append((begin, begin + LEVEL_MEASURE))

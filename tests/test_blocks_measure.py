@@ -117,13 +117,14 @@ def test_oscillator_table_reads_each_level_in_order():
     assert drift < 1e-4
 
 
-def test_ring_schedule_waits_after_each_step():
+def test_ring_schedule_waits_by_the_size_of_each_step():
     order = (0.60, 0.45, 0.425, 0.40, 0.30, 0.10)
-    windows, points, stop = blocks.ring_schedule((order, 1e-9, 0.25e-9))
+    windows, points, stop = blocks.ring_schedule((order, 1e-9, 0.2e-9))
     steps = [start for start, _ in points[1::2]]
     waits = [begin - start for (begin, _), start in zip(windows[1:], steps)]
     assert windows[0][0] == pytest.approx(1e-9)
-    assert waits == pytest.approx([0.25e-9] * 5)
+    assert waits == pytest.approx([blocks.LONG_SETTLE, 0.2e-9, 0.2e-9, 0.3e-9, 0.3e-9])
+    assert blocks.LONG_SETTLE > blocks.LEVEL_SETTLE
     assert all(end - begin == pytest.approx(blocks.LEVEL_MEASURE) for begin, end in windows)
     assert [volts for _, volts in points[2::2]] == list(order[1:])
     assert stop == pytest.approx(windows[-1][1])
