@@ -259,7 +259,7 @@ def test_pump_levels_span_the_supply():
         assert volts[0] == 0 and volts[-1] == vdd
         assert volts.count(0.3) == len(blocks.PUMP_PASSES)
         assert len(set(volts)) == len(volts) - len(blocks.PUMP_PASSES) + 1
-        assert {0.2, 0.25, 0.3, 0.35, 0.4, 0.45} <= set(volts)
+        assert {*blocks.PUMP_WINDOW, 0.3} <= set(volts)
 
 
 def test_pump_passes_end_at_a_rail_and_never_come_back():
@@ -316,7 +316,7 @@ def test_pump_table_refuses_a_pump_still_settling():
         blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
 
 
-@pytest.mark.parametrize("volts, passes", [(0.10, True), (0.25, False)])
+@pytest.mark.parametrize("volts, passes", [(0.10, True), (0.20, False)])
 def test_pump_settling_is_looser_below_the_window(volts, passes):
     times, waves = pump_waves(0.7)
     levels = blocks.pump_levels(0.7, DOWN)
@@ -329,7 +329,7 @@ def test_pump_settling_is_looser_below_the_window(volts, passes):
     if passes:
         blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
     else:
-        with pytest.raises(blocks.MeasureError, match="0.250 V"):
+        with pytest.raises(blocks.MeasureError, match="0.200 V"):
             blocks.pump_table(times, waves, blocks.PUMP_CODES, 0.7, DOWN)
 
 
@@ -800,3 +800,10 @@ def test_block_decks_run_as_many_at_once_as_set(setting, workers):
                             cwd=benches, env=environment, capture_output=True, text=True,
                             check=True)
     assert int(result.stdout) == workers
+
+
+def test_deck_cpu_adds_up_by_kind():
+    seconds = {"bias": 4.0, "law7": 80.0, "law13": 90.0, "pump_down": 60.0, "pump_up": 40.0,
+               "ring_0": 12.0, "ring_15": 11.0, "ring_twin8": 41.0, "pfd": 24.0}
+    assert blocks.cpu_by_kind(seconds) == pytest.approx(
+        {"bias": 4.0, "law": 170.0, "pump": 100.0, "ring": 64.0, "pfd": 24.0})
