@@ -319,3 +319,7 @@ At tt dies 12 and 19 stop under trap in the power-up ramp. Under gear they read 
 ## ff dies that stop after the step widens
 
 At ff dies 11, 13 and 15 stop at 196 to 226 ns, when the pilot widens at 150 ns. Holding the 1.5 ns pilot to 400 ns carries all three in 104 to 113 s, where fine-step retries had taken one or two more stops and up to 210 s. Die 15 then reads 0.55 and 0.9 ps and up to 1.7% away from its earlier run.
+
+## Block decks of the model bench
+
+The model bench's block decks took 647 s of CPU at tt, 688 s at ss and 855 s at ff in development runs on a loaded 8-core host. The law decks now run without the 100 and 220 ps rows, the pump passes step from 0.30 V straight to 0.20 and 0.45 V, and the detector deck runs at a 0.6 ns period. Run side by side with the old decks on one worker each, they took 590 against 682 s at tt, 494 against 587 s at ss and 655 against 725 s at ff. The bandwidth moved by 0.59% at most, peaking by 0.006 dB and relock by 0.58%, and the law's zero crossings did not move. The ring decks are unchanged. At a 3 ps step their tables moved by up to 0.12% (band 0, tt). Read from 0.7 ns after power-up and 0.2 ns after every step, bands 14 and 15 moved by 0.018% at ss and the calibration picked pump code 16 instead of 17 for n = 17 (bandwidth −6%), and at tt a 0.008% change moved the window-bottom bandwidth by 3.7%. Dropping `vctrl` levels moved the figures by 11 to 36%, dropping the 40 ps law rows moved the bandwidth by 1.2%, and dropping the 0.15 and 0.50 V pump levels moved relock by 8.7%. Pump decks at a 2 ns step stopped at ff at 105 ns in the bias core.

@@ -26,7 +26,7 @@ with wup and wdn the widths that the detector above gives for the offset t. ΔQ 
 
 For example, at tt the law crosses zero with the divider 2.09 ps early at code 11, which lies between the measured codes 7 and 13. Pulses alone, with the measured detector delays, would cross at +1.87 ps, because `pfd_up_delay_s` is 1.87 ps longer than `pfd_dn_delay_s`. The difference is an excess of about 0.1 fC a cycle (0.08 fC at code 7, 0.11 fC at code 13), which the transistor loop settles against and the pulses alone lack.
 
-The law decks of the block benches run the detector, pump and filter at codes 7, 13 and 27, one deck a code with its own bias block and kit drivers, through cycles at offsets of 0, ±2, ±5, ±10, ±20, ±40, ±100, ±220 and ±450 ps. A counter integrates each pump's current into its filter over every cycle. The modulator's running sum moves the phase by up to about ±450 ps on a fractional channel, so the rows must reach ±400 ps at least. Offset 0 is run again after +450 and −450 ps, and the three must agree within the charge of 2 ps, because the law has no memory of the cycle before.
+The law decks of the block benches run the detector, pump and filter at codes 7, 13 and 27, one deck a code with its own bias block and kit drivers, through cycles at offsets of 0, ±2, ±5, ±10, ±20, ±40 and ±450 ps. A counter integrates each pump's current into its filter over every cycle. The modulator's running sum moves the phase by up to about ±450 ps on a fractional channel, so the rows must reach ±400 ps at least. Offset 0 is run again after +450 and −450 ps, and the three must agree within the charge of 2 ps, because the law has no memory of the cycle before.
 
 **Filter.** R1 in series with C1 and C2 across them form the pump node, and R3 leads to C3 at `vctrl`. With x = (vin, vc1, vctrl),
 
