@@ -1,6 +1,7 @@
 # Loop model, its unit tests and the library that the logic bench links
 MODEL_CXXFLAGS = -O2 -std=c++17 -Wall -Wextra -I/usr/include/eigen3 -Imodel
-MODEL_SOURCES = model/parameters.cpp model/network.cpp model/standin.cpp model/loop.cpp model/measure.cpp
+MODEL_SOURCES = model/parameters.cpp model/network.cpp model/standin.cpp model/loop.cpp model/measure.cpp \
+  model/noise.cpp
 MODEL_HEADERS = $(wildcard model/*.hpp)
 MODEL_OBJECTS = $(MODEL_SOURCES:model/%.cpp=build/model/%.o)
 

@@ -93,11 +93,19 @@ public:
     // Start closed at the given codes, as if the loop had locked before
     void start_closed(const Channel& channel, unsigned band, unsigned icp, unsigned ctrim);
 
+    // Dither of the modulator's input, which pll_logic does not have: each divider cycle the first
+    // accumulator also takes r(k) - r(k-1), with r the low `bits` bits of a fixed-seed LFSR. The
+    // sum of the dither is r(k) itself, so the mean ratio stays exact. The LFSR restarts with
+    // the modulator on every new channel.
+    static constexpr uint32_t kDitherSeed = 0x2b3c5du;
+    void set_dither(int bits);
+
 private:
     void reset();
     void reference_edge(const LogicInputs& in);
     void divider_edge();
     void update_outputs(LogicOutputs& out) const;
+    int64_t next_dither();
 
     LogicInputs last_{};
 
@@ -112,6 +120,9 @@ private:
     std::vector<int> bits_;
     bool use_bits_ = false;
     std::size_t bit_index_ = 0;
+    int dither_bits_ = 0;
+    uint32_t lfsr_ = kDitherSeed;
+    int64_t dither_last_ = 0;
 
     // Sequencer
     unsigned control_ = Control().word();

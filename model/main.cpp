@@ -16,6 +16,7 @@
 
 #include "loop.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 
 using namespace pllmodel;
 
@@ -322,7 +323,8 @@ struct Options {
 Options parse_options(int argc, char** argv, int first) {
     static const std::set<std::string> known{"cycles", "vctrl", "vin", "vc1", "frequency", "phase-error",
                                              "band", "icp", "ctrim", "channel", "modulus", "step",
-                                             "step-cycle", "bits", "out"};
+                                             "step-cycle", "bits", "out", "oscillator", "pump", "resistors",
+                                             "reference-dbc", "dither", "c3-scale", "logic"};
     Options options;
     for (int i = first; i < argc; i++) {
         std::string key = argv[i];
@@ -418,8 +420,10 @@ int trajectory(const std::string& path, const Options& options) {
 }
 
 // Relock across a band's window at fixed codes, with the stand-in, for trying the loop's levers
-std::unique_ptr<Loop> closed_at(const Parameters& params, const Channel& channel, const Codes& codes) {
+std::unique_ptr<Loop> closed_at(const Parameters& params, const Channel& channel, const Codes& codes,
+                                int dither_bits = 0) {
     auto logic = std::make_unique<StandInLogic>();
+    logic->set_dither(dither_bits);
     logic->start_closed(channel, static_cast<unsigned>(codes.band), static_cast<unsigned>(codes.icp),
                         static_cast<unsigned>(codes.ctrim));
     auto loop = std::make_unique<Loop>(params, std::move(logic));
@@ -430,22 +434,45 @@ std::unique_ptr<Loop> closed_at(const Parameters& params, const Channel& channel
     return loop;
 }
 
+// Third pole lever: C3 of every trim code scaled
+void scale_third_pole(Parameters& params, const Options& options) {
+    const double scale = options.number("c3-scale", 1.0);
+    if (!(scale > 0)) throw UsageError("--c3-scale must be positive");
+    for (FilterValues& values : params.filter) values.c3 *= scale;
+}
+
+int dither_option(const Options& options) {
+    const double bits = options.number("dither", 0);
+    if (bits != std::floor(bits) || bits < 0 || bits > 8) throw UsageError("--dither takes 0 to 8 bits");
+    return static_cast<int>(bits);
+}
+
+std::string lever_text(const Options& options) {
+    std::ostringstream text;
+    if (options.has("c3-scale")) text << ", C3 x" << options.number("c3-scale", 1.0);
+    if (dither_option(options) > 0)
+        text << ", " << dither_option(options) << "-bit LFSR dither on the stand-in modulator's input";
+    return text.str();
+}
+
 int relock(const std::string& path, const Options& options) {
-    const Parameters params = read_parameters(path);
+    Parameters params = read_parameters(path);
+    scale_third_pole(params, options);
+    const int dither = dither_option(options);
     const double start = cpu_seconds();
     const int band = static_cast<int>(options.number("band", nearest_band(params, 4.5e9)));
     if (band < 0 || band >= Parameters::kBands) throw UsageError("--band takes 0 to 15");
     const Channel bottom = channel_in_window(params, band, Loop::kWindowLow + kRelockMargin, kModulus);
     const Channel top = channel_in_window(params, band, Loop::kWindowHigh - kRelockMargin, kModulus);
-    std::printf("# model run: pllmodel relock, corner %s, parameters %s, stand-in at fixed codes, band %d\n",
-                params.corner.c_str(), path.c_str(), band);
+    std::printf("# model run: pllmodel relock, corner %s, parameters %s, stand-in at fixed codes, band %d%s\n",
+                params.corner.c_str(), path.c_str(), band, lever_text(options).c_str());
 
     for (const auto& [from, to, name] : {std::tuple{bottom, top, "up"}, std::tuple{top, bottom, "down"}}) {
         Codes codes = table_codes(params, from.ratio(), band);
         codes.icp = static_cast<int>(options.number("icp", codes.icp));
         codes.ctrim = static_cast<int>(options.number("ctrim", codes.ctrim));
-        auto changed = closed_at(params, from, codes);
-        auto steady = closed_at(params, to, codes);
+        auto changed = closed_at(params, from, codes, dither);
+        auto steady = closed_at(params, to, codes, dither);
         for (Loop* loop : {changed.get(), steady.get()}) {
             loop->load_channel(to);
             loop->run_cycles(kRelockRunCycles);
@@ -455,7 +482,8 @@ int relock(const std::string& path, const Options& options) {
                     codes.ctrim, seconds < 0 ? ", not relocked within the run" : "");
         std::printf("relock_%s_ns = %.1f\n", name, (seconds < 0 ? kRelockRunCycles / params.ref_hz : seconds) * 1e9);
 
-        const Response r = step_response(*closed_at(params, to, codes), *closed_at(params, to, codes));
+        const Response r =
+            step_response(*closed_at(params, to, codes, dither), *closed_at(params, to, codes, dither));
         std::printf("# %s after the change\n", describe(to).c_str());
         std::printf("bandwidth_mhz = %.3f\npeaking_db = %.3f\n", r.bandwidth_hz * 1e-6, r.peaking_db);
     }
@@ -517,12 +545,242 @@ int codes(const std::string& path, const Options& options) {
     return 0;
 }
 
+// Phase noise
+
+constexpr long kNoiseSettleCycles = 2500;
+constexpr std::size_t kNoiseSegment = 25000;
+constexpr std::size_t kNoiseSegments = 7;
+constexpr double kJitterLowHz = 10e3;
+constexpr double kJitterHighHz = 100e6;
+constexpr double kReferenceDbc = -150;
+constexpr std::size_t kLinesShown = 12;
+// The crossing's tolerance of 1e-10 cycles leaves peaks near -190 dBc in a noiseless run, so a
+// line must also reach this level
+constexpr double kLineLowestDbc = -160;
+
+struct Source {
+    const char* name;
+    const char* option;
+    const char* column;
+    std::vector<double> density;  // output phase, rad^2/Hz, on the spectrum's bins
+};
+
+double jitter_ps(double power, double hz) { return std::sqrt(std::max(power, 0.0)) / (2 * M_PI * hz) * 1e12; }
+
+double dbc_per_hz(double density) { return density > 0 ? 10 * std::log10(density / 2) : -INFINITY; }
+
+struct Split {
+    double floor = 0, lines = 0;
+    std::vector<Line> found;
+};
+
+// Power of a density from low to high, the lines whole and apart from the floor under them
+Split split_power(const Spectrum& spectrum, const std::vector<double>& density, double low, double high) {
+    Spectrum copy = spectrum;
+    copy.density = density;
+    const LineSearch search = find_lines(copy, low, high);
+    Split split;
+    split.floor = integrate(copy, search.floor, low, high);
+    for (const Line& line : search.lines) {
+        if (line.hz < low || line.hz > high) continue;
+        if (line_dbc(line.power) < kLineLowestDbc) {
+            split.floor += line.power;
+            continue;
+        }
+        split.lines += line.power;
+        split.found.push_back(line);
+    }
+    return split;
+}
+
+int noise(const std::string& path, const Options& options) {
+    Parameters params = read_parameters(path);
+    scale_third_pole(params, options);
+    const double start = cpu_seconds();
+    if (!options.has("channel")) throw UsageError("--channel is required");
+    if (logic_is_standin()) throw UsageError("noise needs the Verilated logic; this build has the stand-in");
+    const int modulus = static_cast<int>(options.number("modulus", kModulus));
+    const Channel channel = parse_channel(options.values.at("channel"), modulus);
+    const int dither = dither_option(options);
+
+    std::vector<Source> sources{{"oscillator", "oscillator", "dbc_per_hz", {}},
+                                {"pump", "pump", "a2_per_hz", {}},
+                                {"resistors", "resistors", "v2_per_hz", {}}};
+    int given = 0;
+    for (const Source& source : sources) given += options.has(source.option) ? 1 : 0;
+    if (given != 0 && given != 3) throw UsageError("--oscillator, --pump and --resistors go together");
+    const bool with_sources = given == 3;
+    std::vector<SourceTable> tables;
+    if (with_sources)
+        for (const Source& source : sources)
+            tables.push_back(read_source_table(options.values.at(source.option), source.column, kJitterLowHz,
+                                               kJitterHighHz));
+
+    // Codes from the logic's own cold start
+    auto cold = cold_start(params, channel, table_codes(params, channel.ratio()));
+    if (!cold->lock()) {
+        std::fprintf(stderr, "pllmodel: %s did not lock after its cold start\n", describe(channel).c_str());
+        return 1;
+    }
+    Codes codes;
+    codes.band = static_cast<int>(cold->outputs().band);
+    codes.icp = static_cast<int>(cold->outputs().icp);
+    codes.ctrim = static_cast<int>(cold->outputs().ctrim);
+    const double cold_vctrl = cold->filter_state().vctrl;
+    const bool standin = options.has("icp") || options.has("ctrim") || options.has("c3-scale") || dither > 0 ||
+                         (options.has("logic") && options.values.at("logic") == "standin");
+    if (options.has("logic") && options.values.at("logic") != "standin" && options.values.at("logic") != "verilated")
+        throw UsageError("--logic takes verilated or standin");
+    codes.icp = static_cast<int>(options.number("icp", codes.icp));
+    codes.ctrim = static_cast<int>(options.number("ctrim", codes.ctrim));
+    if (codes.icp < 1 || codes.icp > 31 || codes.ctrim < 0 || codes.ctrim >= Parameters::kTrimCodes)
+        throw UsageError("--icp takes 1 to 31 and --ctrim 0 to 15");
+
+    std::printf("# model run: pllmodel noise, corner %s, parameters %s, %s (%.4f GHz)\n", params.corner.c_str(),
+                path.c_str(), describe(channel).c_str(), channel.ratio() * params.ref_hz * 1e-9);
+    print_codes(*cold, channel);
+
+    // The locked run, on the logic after its cold start or on the stand-in at the codes
+    std::unique_ptr<Loop> owned;
+    Loop* loop = nullptr;
+    if (standin) {
+        owned = closed_at(params, channel, codes, dither);
+        loop = owned.get();
+        std::printf("# stand-in logic at fixed codes band %d, icp %d, ctrim %d%s, started at the lock voltage\n",
+                    codes.band, codes.icp, codes.ctrim, lever_text(options).c_str());
+    } else {
+        loop = cold.get();
+        std::printf("# Verilated logic, run on after its own cold start\n");
+    }
+    loop->run_cycles(kNoiseSettleCycles);
+    const std::size_t first = loop->divider_edges().size();
+    const std::size_t samples = kNoiseSegment / 2 * (kNoiseSegments + 1);
+    while (loop->divider_edges().size() < first + samples + 1) loop->run_cycles(static_cast<long>(samples / 4));
+    if (!standin && !loop->lock()) {
+        std::fprintf(stderr, "pllmodel: %s lost lock during the noise record\n", describe(channel).c_str());
+        return 1;
+    }
+    const double vlock = loop->filter_state().vctrl;
+    const double carrier = channel.ratio() * params.ref_hz;
+    std::vector<double> phase = output_phase(loop->divider_edges(), loop->divider_ratios(), carrier, first);
+    phase.resize(samples);
+    const Spectrum spectrum = welch(phase, params.ref_hz, kNoiseSegment);
+    std::printf("# record: %zu divider edges (%.0f us) from %ld reference cycles after lock, the oscillator's phase "
+                "at each edge; Welch with Hann segments of %zu edges (%.1f kHz bins), overlapped by half, %d "
+                "segments\n",
+                samples, samples / params.ref_hz * 1e6, kNoiseSettleCycles, kNoiseSegment,
+                spectrum.resolution * 1e-3, spectrum.segments);
+
+    const LinearLoop linear = linear_loop(params, codes.band, codes.icp, codes.ctrim, vlock, channel.ratio());
+    std::printf("# linear loop at the lock point: Icp %.2f uA (slope of the detector and pump law at its zero), "
+                "Kvco %.3f GHz/V at %.4f V in band %d, N %.4f, ctrim %d, C3 %.4g F: bandwidth %.3f MHz, "
+                "peaking %.3f dB\n",
+                linear.icp * 1e6, linear.kvco_hz * 1e-9, vlock, codes.band, linear.ratio, codes.ctrim,
+                linear.filter.c3, linear.bandwidth_hz() * 1e-6, linear.peaking_db());
+
+    std::printf("band = %d\nicp = %d\nctrim = %d\nvctrl_v = %.6f\n", codes.band, codes.icp, codes.ctrim, vlock);
+    if (!standin && std::abs(vlock - cold_vctrl) > 5e-3)
+        std::printf("# vctrl moved %.1f mV since lock\n", (vlock - cold_vctrl) * 1e3);
+
+    // Quantization, exact bits, from the noiseless run
+    const double nyquist = 0.5 * params.ref_hz;
+    const double spur_high = nyquist - 4 * spectrum.resolution;
+    const Split quantization = split_power(spectrum, spectrum.density, kJitterLowHz, kJitterHighHz);
+    const Split spurs = split_power(spectrum, spectrum.density, kJitterLowHz, spur_high);
+    std::printf("# quantization of the modulator, from the noiseless model with the exact bits, %.0f kHz to %.0f "
+                "MHz, lines whole\n",
+                kJitterLowHz * 1e-3, kJitterHighHz * 1e-6);
+    std::printf("quantization_jitter_ps = %.4f\n", jitter_ps(quantization.floor + quantization.lines, carrier));
+    std::printf("quantization_periodic_ps = %.4f\n", jitter_ps(quantization.lines, carrier));
+
+    std::vector<Line> lines = spurs.found;
+    std::sort(lines.begin(), lines.end(), [](const Line& a, const Line& b) { return a.power > b.power; });
+    std::printf("# lines of the noiseless run, %.0f kHz to %.2f MHz, more than %.0f dB over the local floor and "
+                "above %.0f dBc: %zu\n",
+                kJitterLowHz * 1e-3, spur_high * 1e-6, kLineThresholdDb, kLineLowestDbc, lines.size());
+    for (std::size_t i = 0; i < std::min(lines.size(), kLinesShown); i++)
+        std::printf("# line %.4f MHz %.2f dBc\n", lines[i].hz * 1e-6, line_dbc(lines[i].power));
+    if (lines.empty()) {
+        std::printf("# no line, so no spur figure\n");
+    } else {
+        std::printf("spur_dbc = %.2f\nspur_mhz = %.4f\n", line_dbc(lines.front().power), lines.front().hz * 1e-6);
+    }
+
+    // Random sources through their transfers, and the total
+    std::vector<double> reference(spectrum.density.size(), 0.0), total = spectrum.density;
+    if (with_sources) {
+        const double reference_density = 2 * std::pow(10.0, kReferenceDbc / 10);
+        for (std::size_t k = 1; k < spectrum.density.size(); k++) {
+            const double hz = spectrum.hz(k);
+            reference[k] = linear.reference_gain(hz) * reference_density;
+            total[k] += reference[k];
+        }
+        for (std::size_t i = 0; i < sources.size(); i++) {
+            Source& source = sources[i];
+            source.density.assign(spectrum.density.size(), 0.0);
+            for (std::size_t k = 1; k < spectrum.density.size(); k++) {
+                const double hz = spectrum.hz(k);
+                const double gain = i == 0 ? linear.oscillator_gain(hz) : i == 1 ? linear.pump_gain(hz)
+                                                                                  : linear.resistor_gain(hz);
+                source.density[k] = gain * tables[i].at(hz);
+                total[k] += source.density[k];
+            }
+        }
+        std::printf("# random jitter is an estimate from simulated sensitivities and device noise: oscillator %s, "
+                    "pump %s, resistors %s, reference a clean source at %.0f dBc/Hz\n",
+                    tables[0].path.c_str(), tables[1].path.c_str(), tables[2].path.c_str(), kReferenceDbc);
+        for (const Source& source : sources)
+            std::printf("%s_jitter_ps = %.4f\n", source.name,
+                        jitter_ps(integrate(spectrum, source.density, kJitterLowHz, kJitterHighHz), carrier));
+        std::printf("reference_jitter_ps = %.4f\n",
+                    jitter_ps(integrate(spectrum, reference, kJitterLowHz, kJitterHighHz), carrier));
+        const Split whole = split_power(spectrum, total, kJitterLowHz, kJitterHighHz);
+        std::printf("# whole output spectrum, %.0f kHz to %.0f MHz, lines included: an estimate with the random "
+                    "sources above and the exact bits\n",
+                    kJitterLowHz * 1e-3, kJitterHighHz * 1e-6);
+        std::printf("jitter_ps = %.4f\n", jitter_ps(whole.floor + whole.lines, carrier));
+        std::printf("periodic_jitter_ps = %.4f\n", jitter_ps(whole.lines, carrier));
+        std::printf("# the rest of the spectrum, random sources and the quantization floor (estimate)\n");
+        std::printf("floor_jitter_ps = %.4f\n", jitter_ps(whole.floor, carrier));
+    } else {
+        std::printf("# no random sources given, so no jitter estimate: the quantization alone is not random "
+                    "jitter\n");
+    }
+
+    // Output phase noise by source, L(f) in dBc/Hz on the bins
+    if (options.has("out")) {
+        std::ofstream out(options.values.at("out"));
+        if (!out) throw UsageError(options.values.at("out") + ": cannot write");
+        out << (with_sources ? "offset_hz,oscillator,pump,resistors,reference,modulator,total\n"
+                             : "offset_hz,modulator\n");
+        char row[256];
+        for (std::size_t k = 1; k < spectrum.density.size(); k++) {
+            const double hz = spectrum.hz(k);
+            if (hz < kJitterLowHz * (1 - 1e-9) || hz > kJitterHighHz * (1 + 1e-9)) continue;
+            if (with_sources)
+                std::snprintf(row, sizeof row, "%.0f,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f\n", hz,
+                              dbc_per_hz(sources[0].density[k]), dbc_per_hz(sources[1].density[k]),
+                              dbc_per_hz(sources[2].density[k]), dbc_per_hz(reference[k]),
+                              dbc_per_hz(spectrum.density[k]), dbc_per_hz(total[k]));
+            else
+                std::snprintf(row, sizeof row, "%.0f,%.3f\n", hz, dbc_per_hz(spectrum.density[k]));
+            out << row;
+        }
+        if (!out) throw UsageError(options.values.at("out") + ": write failed");
+    }
+    std::printf("# cpu %.2f s\n", cpu_seconds() - start);
+    return 0;
+}
+
 void usage() {
     std::fprintf(stderr,
                  "usage: pllmodel figures PARAMS\n"
                  "       pllmodel codes PARAMS --channel N:K|N [--modulus M]\n"
                  "       pllmodel trajectory PARAMS --channel N:K|N --out FILE [options]\n"
-                 "       pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T]\n"
+                 "       pllmodel noise PARAMS --channel N:K|N [--modulus M] [--oscillator CSV --pump CSV "
+                 "--resistors CSV] [--out CSV] [--icp C] [--ctrim T] [--c3-scale X] [--dither BITS] "
+                 "[--logic verilated|standin]\n"
+                 "       pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T] [--c3-scale X] [--dither BITS]\n"
                  "       pllmodel relock-sizes PARAMS [--band B]\n");
 }
 
@@ -538,6 +796,7 @@ int main(int argc, char** argv) {
         if (command == "figures" && argc == 3) return figures(argv[2]);
         if (command == "codes") return codes(argv[2], parse_options(argc, argv, 3));
         if (command == "trajectory") return trajectory(argv[2], parse_options(argc, argv, 3));
+        if (command == "noise") return noise(argv[2], parse_options(argc, argv, 3));
         if (command == "relock") return relock(argv[2], parse_options(argc, argv, 3));
         if (command == "relock-sizes") return relock_sizes(argv[2], parse_options(argc, argv, 3));
         usage();

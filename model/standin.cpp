@@ -1,4 +1,5 @@
 #include <cstdlib>
+#include <stdexcept>
 
 #include "logic.hpp"
 
@@ -50,9 +51,26 @@ constexpr int kWatchdogEdges = 8;
 void StandInLogic::reset() {
     const std::vector<int> bits = std::move(bits_);
     const bool use_bits = use_bits_;
+    const int dither_bits = dither_bits_;
     *this = StandInLogic();
     bits_ = bits;
     use_bits_ = use_bits;
+    dither_bits_ = dither_bits;
+}
+
+void StandInLogic::set_dither(int bits) {
+    if (bits < 0 || bits > 8) throw std::invalid_argument("dither takes 0 to 8 bits");
+    dither_bits_ = bits;
+}
+
+// Fibonacci LFSR of x^23 + x^18 + 1, maximal length
+int64_t StandInLogic::next_dither() {
+    const uint32_t feedback = ((lfsr_ >> 22) ^ (lfsr_ >> 17)) & 1u;
+    lfsr_ = ((lfsr_ << 1) | feedback) & 0x7fffffu;
+    const int64_t r = static_cast<int64_t>(lfsr_ & ((1u << dither_bits_) - 1));
+    const int64_t d = r - dither_last_;
+    dither_last_ = r;
+    return d;
 }
 
 void StandInLogic::start_closed(const Channel& channel, unsigned band, unsigned icp, unsigned ctrim) {
@@ -140,6 +158,8 @@ void StandInLogic::divider_edge() {
         pending_words_ = false;
         a1_ = a2_ = a3_ = 0;
         b_ = false;
+        lfsr_ = kDitherSeed;
+        dither_last_ = 0;
     }
     const int64_t k = channel_.k, m = channel_.m;
     if (channel_.integer) {
@@ -148,7 +168,7 @@ void StandInLogic::divider_edge() {
         b_ = bit_index_ < bits_.size() && bits_[bit_index_] != 0;
         bit_index_++;
     } else {
-        a1_ += b_ ? k - m : k + m;
+        a1_ += (b_ ? k - m : k + m) + (dither_bits_ > 0 ? next_dither() : 0);
         a2_ += a1_ + (b_ ? -5 * m : 5 * m);
         a3_ += a2_ + (b_ ? -13 * m : 13 * m);
         b_ = a3_ >= 0;
