@@ -665,6 +665,10 @@ int noise(const std::string& path, const Options& options) {
     std::vector<double> phase = output_phase(loop->divider_edges(), loop->divider_ratios(), carrier, first);
     phase.resize(samples);
     const Spectrum spectrum = welch(phase, params.ref_hz, kNoiseSegment);
+    const auto offsets_all = divider_phase_errors(loop->reference_edges(), loop->divider_edges());
+    const std::vector<double> offsets(offsets_all.begin() + static_cast<long>(first),
+                                      offsets_all.begin() + static_cast<long>(first + samples));
+    const double on_share = pump_on_share(params, offsets);
     std::printf("# record: %zu divider edges (%.0f us) from %ld reference cycles after lock, the oscillator's phase "
                 "at each edge; Welch with Hann segments of %zu edges (%.1f kHz bins), overlapped by half, %d "
                 "segments\n",
@@ -720,8 +724,9 @@ int noise(const std::string& path, const Options& options) {
             source.density.assign(spectrum.density.size(), 0.0);
             for (std::size_t k = 1; k < spectrum.density.size(); k++) {
                 const double hz = spectrum.hz(k);
-                const double gain = i == 0 ? linear.oscillator_gain(hz) : i == 1 ? linear.pump_gain(hz)
-                                                                                  : linear.resistor_gain(hz);
+                const double gain = i == 0 ? linear.oscillator_gain(hz)
+                                  : i == 1 ? linear.pump_gain(hz) * on_share
+                                           : linear.resistor_gain(hz);
                 source.density[k] = gain * tables[i].at(hz);
                 total[k] += source.density[k];
             }
@@ -729,6 +734,9 @@ int noise(const std::string& path, const Options& options) {
         std::printf("# random jitter is an estimate from simulated sensitivities and device noise: oscillator %s, "
                     "pump %s, resistors %s, reference a clean source at %.0f dBc/Hz\n",
                     tables[0].path.c_str(), tables[1].path.c_str(), tables[2].path.c_str(), kReferenceDbc);
+        std::printf("# pump: its density with both switches on, times the mean share of the period that each "
+                    "source conducts in this record, %.5f (%.1f ps)\n",
+                    on_share, on_share / params.ref_hz * 1e12);
         for (const Source& source : sources)
             std::printf("%s_jitter_ps = %.4f\n", source.name,
                         jitter_ps(integrate(spectrum, source.density, kJitterLowHz, kJitterHighHz), carrier));

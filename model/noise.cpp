@@ -24,7 +24,7 @@ std::complex<double> LinearLoop::impedance(double hz) const {
 
 std::complex<double> LinearLoop::open(double hz) const {
     const std::complex<double> s(0, 2 * M_PI * hz);
-    return icp * kvco_hz * impedance(hz) * std::exp(-0.5 * period * s) / (ratio * s);
+    return icp * kvco_hz * impedance(hz) / (ratio * s);
 }
 
 std::complex<double> LinearLoop::closed(double hz) const {
@@ -73,9 +73,19 @@ LinearLoop linear_loop(const Parameters& params, int band, int icp, int ctrim, d
     loop.icp = 0.5 * (params.pump_up(icp, vlock) + params.pump_down(icp, vlock)) + excess_slope;
     loop.kvco_hz = params.vco_slope(band, vlock);
     loop.ratio = ratio;
-    loop.period = 1.0 / params.ref_hz;
     loop.filter = params.filter.at(static_cast<std::size_t>(ctrim));
     return loop;
+}
+
+double pump_on_share(const Parameters& params, const std::vector<double>& offsets) {
+    if (offsets.empty()) throw std::invalid_argument("pump_on_share: no cycles");
+    double sum = 0;
+    for (double offset : offsets) {
+        const double up_rise = params.pfd_up_delay_s, dn_rise = offset + params.pfd_dn_delay_s;
+        const double fall = std::max(up_rise, dn_rise) + params.pfd_reset_s;
+        sum += 0.5 * ((fall - up_rise) + (fall - dn_rise));
+    }
+    return sum / static_cast<double>(offsets.size()) * params.ref_hz;
 }
 
 // Spectra
@@ -135,14 +145,15 @@ LineSearch find_lines(const Spectrum& spectrum, double low_hz, double high_hz, d
     const std::size_t first = bin_at_or_above(spectrum, low_hz), last = bin_at_or_below(spectrum, high_hz);
     const std::size_t top = d.size() - 1;
 
-    // Local floor: the median of the bins around each bin, DC left out
+    // Local floor: the median of the bins around each bin. The window stays centred near DC and the
+    // top, since a one-sided window on a sloping density would read a line where there is none.
     std::vector<double> median(d.size(), 0.0);
     std::vector<double> around;
     const std::size_t from = first > kMainLobe + 1 ? first - kMainLobe : 1;
     const std::size_t to = std::min(top, last + kMainLobe);
     for (std::size_t k = from; k <= to; k++) {
-        const std::size_t a = k > kMedianReach ? k - kMedianReach : 1;
-        const std::size_t b = std::min(top, k + kMedianReach);
+        const std::size_t reach = std::min({kMedianReach, k - 1, top - k});
+        const std::size_t a = k - reach, b = k + reach;
         around.assign(d.begin() + static_cast<long>(a), d.begin() + static_cast<long>(b) + 1);
         auto middle = around.begin() + static_cast<long>(around.size() / 2);
         std::nth_element(around.begin(), middle, around.end());

@@ -9,13 +9,13 @@
 
 namespace pllmodel {
 
-// Linear loop at one lock point. The detector acts once a reference period, and a delay of half
-// a period stands for that in the open-loop gain.
+// Continuous-time linear loop at one lock point. It has no half-period delay for the detector,
+// because the pump delivers its charge as a short pulse at the edge rather than holding it: the
+// event loop's step response agrees with it within 2% of bandwidth, and is 10% under it with the delay.
 struct LinearLoop {
     double icp = 0;      // detector and pump gain, amps per 2 pi of reference phase
     double kvco_hz = 0;  // oscillator slope at the lock voltage, Hz/V
     double ratio = 0;    // mean divide ratio N
-    double period = 0;   // reference period
     FilterValues filter;
 
     std::complex<double> impedance(double hz) const;  // pump current to vctrl
@@ -35,6 +35,10 @@ struct LinearLoop {
 // The loop's small-signal gains at its codes and lock voltage. Icp is the slope of the model's own
 // detector and pump law at its zero, with the pump currents taken at the lock voltage.
 LinearLoop linear_loop(const Parameters& params, int band, int icp, int ctrim, double vlock, double ratio);
+
+// Mean share of the reference period for which each pump source conducts, from the divider edge
+// minus the reference edge of each cycle: each source is on from its own rise to the end of the reset
+double pump_on_share(const Parameters& params, const std::vector<double>& offsets);
 
 // One-sided density on bins k * resolution, k = 0 up to half the sample rate
 struct Spectrum {

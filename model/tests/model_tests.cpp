@@ -10,6 +10,8 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <random>
+#include <algorithm>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -18,6 +20,7 @@
 #include "loop.hpp"
 #include "measure.hpp"
 #include "network.hpp"
+#include "noise.hpp"
 #include "parameters.hpp"
 
 using namespace pllmodel;
@@ -615,6 +618,237 @@ void modulator_alignment() {
     check(!modulator_shift(a, 0, other, 0, 32, 4), "bits that never line up give no shift");
 }
 
+
+// Noise measurement
+
+constexpr double kRate = 250e6;
+constexpr std::size_t kSegment = 25000;
+
+std::vector<double> white(double sigma, std::size_t count, unsigned seed) {
+    std::mt19937 generator(seed);
+    std::normal_distribution<double> normal(0.0, sigma);
+    std::vector<double> x(count);
+    for (double& value : x) value = normal(generator);
+    return x;
+}
+
+void add_line(std::vector<double>& x, double peak, double hz) {
+    for (std::size_t i = 0; i < x.size(); i++) x[i] += peak * std::sin(2 * M_PI * hz * static_cast<double>(i) / kRate + 0.3);
+}
+
+void white_noise_integrates() {
+    const double sigma = 1e-3;
+    const auto x = white(sigma, 100000, 7);
+    const Spectrum s = welch(x, kRate, kSegment);
+    check(s.segments == 7, "seven half-overlapped segments in 100000 samples");
+    check_near(s.resolution, 10e3, 1e-6, "bin spacing");
+    // A white sequence puts sigma^2 evenly over 0 to half the rate
+    const double expected = sigma * sigma * (100e6 - 10e3) / (0.5 * kRate);
+    const double rms = std::sqrt(integrate(s, s.density, 10e3, 100e6));
+    check_near(rms, std::sqrt(expected), 0.02 * std::sqrt(expected), "white phase noise integrates to its rms");
+    const double doubled = std::sqrt(integrate(s, s.density, 10e3, 100e6) * 4);
+    check(std::abs(doubled - std::sqrt(expected)) > 0.5 * std::sqrt(expected), "twice the amplitude is told apart");
+    const LineSearch search = find_lines(s, 10e3, 120e6);
+    check(search.lines.empty(), "white noise has no line, found " + std::to_string(search.lines.size()));
+}
+
+void line_integrates() {
+    for (double hz : {12.5e6, 12.3456e6, 77.77e6}) {
+        const double peak = 0.02;
+        auto x = white(1e-5, 100000, 11);
+        add_line(x, peak, hz);
+        const Spectrum s = welch(x, kRate, kSegment);
+        const LineSearch search = find_lines(s, 10e3, 120e6);
+        check(search.lines.size() == 1, "one line at " + std::to_string(hz) + " Hz, found " +
+                                            std::to_string(search.lines.size()));
+        if (search.lines.empty()) continue;
+        const Line& line = search.lines.front();
+        check_near(line.hz, hz, 1e3, "line frequency");
+        check_near(std::sqrt(line.power), peak / M_SQRT2, 0.01 * peak / M_SQRT2, "line integrates to its rms");
+        const double whole = integrate(s, s.density, 10e3, 100e6);
+        check_near(std::sqrt(whole), peak / M_SQRT2, 0.02 * peak / M_SQRT2, "spectrum with a line integrates to its rms");
+        const double floor = integrate(s, search.floor, 10e3, 100e6);
+        check(floor < 1e-3 * line.power, "the floor keeps none of the line");
+    }
+}
+
+// A phase line of peak p has sidebands of (p/2)^2 each
+void spur_reads_back() {
+    const double peak = 2 * std::pow(10.0, -30.0 / 20);
+    for (double hz : {3.125e6, 31.25e6, 45.678e6}) {
+        auto x = white(1e-6, 100000, 5);
+        add_line(x, peak, hz);
+        Spectrum s = welch(x, kRate, kSegment);
+        LineSearch search = find_lines(s, 10e3, 120e6);
+        check(search.lines.size() == 1, "one spur line");
+        if (search.lines.empty()) continue;
+        const double dbc = line_dbc(search.lines.front().power);
+        check_near(dbc, -30, 0.5, "a -30 dBc line reads back");
+
+        auto y = white(1e-6, 100000, 5);
+        add_line(y, 2 * peak, hz);
+        s = welch(y, kRate, kSegment);
+        search = find_lines(s, 10e3, 120e6);
+        const double doubled = search.lines.empty() ? 0 : line_dbc(search.lines.front().power);
+        check_near(doubled, -30 + 20 * std::log10(2.0), 0.5, "twice the peak reads 6 dB up");
+        check(std::abs(doubled - -30) > 5, "twice the peak is told apart");
+    }
+    check_near(line_dbc(2e-3), -30, 1e-9, "line_dbc of 1e-3 rad^2 a sideband");
+}
+
+void two_lines_in_both_orders() {
+    for (bool larger_first : {true, false}) {
+        auto x = white(1e-6, 100000, 3);
+        add_line(x, larger_first ? 0.02 : 0.01, 10e6);
+        add_line(x, larger_first ? 0.01 : 0.02, 30e6);
+        const Spectrum s = welch(x, kRate, kSegment);
+        const LineSearch search = find_lines(s, 10e3, 120e6);
+        check(search.lines.size() == 2, "two lines");
+        if (search.lines.size() != 2) continue;
+        const Line& big = search.lines[0].power > search.lines[1].power ? search.lines[0] : search.lines[1];
+        check_near(big.hz, larger_first ? 10e6 : 30e6, 1e3, "the larger line is where it was put");
+    }
+}
+
+LinearLoop example_linear_loop() {
+    const Parameters params = read_parameters(example());
+    const Codes codes = table_codes(params, 18.0);
+    return linear_loop(params, codes.band, codes.icp, codes.ctrim, codes.vlock, 18.0);
+}
+
+void transfers_at_the_ends() {
+    const LinearLoop loop = example_linear_loop();
+    const double n = loop.ratio;
+    check(loop.icp > 0 && loop.kvco_hz > 0, "linear loop gains are positive");
+    check_near(loop.oscillator_gain(100e6), 1.0, 0.1, "oscillator noise passes at 100 MHz");
+    check_near(loop.oscillator_gain(1e9), 1.0, 0.01, "oscillator noise passes far outside the loop");
+    check(loop.oscillator_gain(10e3) < 1e-4, "oscillator noise is suppressed inside the loop");
+    check_near(loop.reference_gain(10e3), n * n, 0.01 * n * n, "reference noise times N^2 inside the loop");
+    check(loop.reference_gain(100e6) < 0.01 * n * n, "reference noise is filtered far outside the loop");
+    const double pump = std::pow(2 * M_PI * n / loop.icp, 2);
+    check_near(loop.pump_gain(10e3), pump, 0.01 * pump, "pump noise as (2 pi N / Icp)^2 inside the loop");
+    const double resistor = std::pow(loop.kvco_hz / 1e9, 2);
+    check_near(loop.resistor_gain(1e9), resistor, 0.01 * resistor, "resistor noise as (Kvco / f)^2 outside");
+    check(loop.resistor_gain(10e3) < loop.resistor_gain(loop.bandwidth_hz()), "resistor noise is suppressed inside");
+    // The oscillator and reference paths add to one at every offset: H + (1 - H) = 1
+    for (double hz : {1e5, 5e6, 2e7}) {
+        const std::complex<double> h = loop.closed(hz);
+        check_near(std::abs(h + 1.0 / (1.0 + loop.open(hz))), 1.0, 1e-12, "H and 1 - H add to one");
+    }
+}
+
+// The linear loop's H against the event loop's step response on the same channel and codes
+void linear_loop_matches_event_loop() {
+    const Parameters params = read_parameters(example());
+    Channel channel;
+    channel.integer = true;
+    channel.n = 18;
+    const Codes codes = table_codes(params, channel.ratio());
+    const double step = 5e-12;
+    const long step_cycle = 20;
+    Loop still = closed_loop(channel, 0);
+    Loop stepped = closed_loop(channel, 0);
+    stepped.step_reference(step, step_cycle);
+    still.run_cycles(700);
+    stepped.run_cycles(700);
+    std::vector<double> response;
+    const auto& a = stepped.divider_edges();
+    const auto& b = still.divider_edges();
+    const double from = still.reference_edge_time(step_cycle) - 0.5 * still.reference_period();
+    for (std::size_t j = 0; j < std::min(a.size(), b.size()); j++)
+        if (b[j] >= from) response.push_back((a[j] - b[j]) / step);
+    const Response event = phase_step_response(response, still.reference_period());
+    const LinearLoop loop = linear_loop(params, codes.band, codes.icp, codes.ctrim, codes.vlock, channel.ratio());
+    std::printf("event loop %.2f MHz %.2f dB, noise transfer %.2f MHz %.2f dB\n", event.bandwidth_hz * 1e-6,
+                event.peaking_db, loop.bandwidth_hz() * 1e-6, loop.peaking_db());
+    check_near(loop.bandwidth_hz(), event.bandwidth_hz, 0.05 * event.bandwidth_hz, "noise transfer bandwidth");
+    check_near(loop.peaking_db(), event.peaking_db, 0.2, "noise transfer peaking");
+}
+
+void source_tables() {
+    const std::string good = scratch("good.csv", "# comment\noffset_hz,a2_per_hz\n1e4,4e-24\n1e6,1e-24\n1e8,1e-24\n");
+    const SourceTable table = read_source_table(good, "a2_per_hz", 10e3, 100e6);
+    check_near(table.at(1e5), 2e-24, 1e-30, "log-log interpolation halfway");
+    const std::string dbc = scratch("dbc.csv", "offset_hz,dbc_per_hz\n1e4,-100\n1e8,-140\n");
+    check_near(read_source_table(dbc, "dbc_per_hz", 10e3, 100e6).at(1e4), 2e-10, 1e-16,
+               "L(f) becomes the one-sided phase density, twice 10^(L/10)");
+    const auto refused = [](const std::string& name, const std::string& text, const std::string& needle) {
+        const std::string path = scratch(name, text);
+        try {
+            read_source_table(path, "a2_per_hz", 10e3, 100e6);
+            check(false, name + " was accepted");
+        } catch (const ParameterError& e) {
+            const std::string message = e.what();
+            check(message.find(path) != std::string::npos && message.find(needle) != std::string::npos,
+                  name + " refused with '" + message + "'");
+        }
+    };
+    refused("header.csv", "offset_hz,v2_per_hz\n1e4,1\n1e8,1\n", "header");
+    refused("garbled.csv", "offset_hz,a2_per_hz\n1e4,1e-24\n1e6,one\n1e8,1e-24\n", "not a number");
+    refused("short.csv", "offset_hz,a2_per_hz\n1e4,1e-24\n1e7,1e-24\n", "span");
+    refused("fields.csv", "offset_hz,a2_per_hz\n1e4,1e-24,3\n1e8,1e-24\n", "two fields");
+    refused("order.csv", "offset_hz,a2_per_hz\n1e4,1e-24\n1e4,1e-24\n1e8,1e-24\n", "rise");
+    refused("negative.csv", "offset_hz,a2_per_hz\n1e4,-1e-24\n1e8,1e-24\n", "positive");
+    refused("empty.csv", "", "header");
+    refused("missing.csv", "", "");
+    std::filesystem::remove(scratch("missing2.csv", ""));
+    try {
+        read_source_table(scratch("gone.csv", "") + ".absent", "a2_per_hz", 10e3, 100e6);
+        check(false, "a missing source table was accepted");
+    } catch (const ParameterError& e) {
+        check(std::string(e.what()).find("cannot open") != std::string::npos, "a missing source table is named");
+    }
+}
+
+// Edges of an oscillator at 4.5 GHz whose phase carries a known sine, divided by 18
+void output_phase_of_edges() {
+    const double hz = 4.5e9, peak = 0.05, fm = 5e6;
+    std::vector<double> edges;
+    std::vector<int> ratios;
+    for (int j = 0; j < 2000; j++) {
+        const double t0 = j * 18 / hz;
+        double t = t0;
+        for (int i = 0; i < 4; i++) t = t0 - peak * std::sin(2 * M_PI * fm * t) / (2 * M_PI * hz);
+        edges.push_back(t);
+        ratios.push_back(18);
+    }
+    const auto phase = output_phase(edges, ratios, hz, 10);
+    const auto [low, high] = std::minmax_element(phase.begin(), phase.end());
+    check_near(0.5 * (*high - *low), peak, 0.01 * peak, "output phase swings with the oscillator's own phase");
+    check(phase.front() == 0, "output phase starts at zero");
+}
+
+void pump_on_share_known() {
+    Parameters params = read_parameters(example());
+    params.pfd_up_delay_s = params.pfd_dn_delay_s = 20e-12;
+    params.pfd_reset_s = 50e-12;
+    check_near(pump_on_share(params, {0.0, 0.0}), 50e-12 * params.ref_hz, 1e-12, "both sources on for the reset");
+    // 100 ps either way: one source on for 150 ps, the other for 50 ps
+    check_near(pump_on_share(params, {100e-12, -100e-12}), 100e-12 * params.ref_hz, 1e-12,
+               "each source on for its own pulse");
+}
+
+void dither_keeps_the_mean() {
+    Channel channel;
+    channel.n = 18;
+    channel.k = 400;
+    channel.m = 1000;
+    for (int bits : {0, 2}) {
+        Loop loop = closed_loop(channel, 0);
+        dynamic_cast<StandInLogic&>(loop.logic()).set_dither(bits);
+        loop.run_cycles(4200);
+        const auto& ratios = loop.divider_ratios();
+        long sum = 0, changes = 0;
+        for (std::size_t i = 200; i < 4200; i++) {
+            sum += ratios[i];
+            changes += ratios[i] != ratios[i - 20];
+        }
+        check(std::abs(static_cast<double>(sum) / 4000 - channel.ratio()) < 2e-3,
+              "mean ratio with " + std::to_string(bits) + " dither bits");
+        check(bits == 0 ? changes == 0 : changes > 100,
+              bits == 0 ? "K 400 repeats every 20 cycles without dither" : "dither breaks the 20-cycle period");
+    }
+}
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -641,6 +875,16 @@ int main(int argc, char** argv) {
         modulator_alignment();
         window_channels();
         range_end_channels();
+        white_noise_integrates();
+        line_integrates();
+        spur_reads_back();
+        two_lines_in_both_orders();
+        transfers_at_the_ends();
+        linear_loop_matches_event_loop();
+        source_tables();
+        output_phase_of_edges();
+        pump_on_share_known();
+        dither_keeps_the_mean();
     } catch (const std::exception& e) {
         std::printf("FAIL unexpected exception: %s\n", e.what());
         failures++;
