@@ -683,6 +683,9 @@ int noise(const std::string& path, const Options& options) {
                 linear.filter.c3, linear.bandwidth_hz() * 1e-6, linear.peaking_db());
 
     std::printf("band = %d\nicp = %d\nctrim = %d\nvctrl_v = %.6f\n", codes.band, codes.icp, codes.ctrim, vlock);
+    std::printf("# pump on-time: the mean time that each pump source conducts in a reference cycle of the record, "
+                "from its own rise to the end of the reset\n");
+    std::printf("pump_on_time_ps = %.3f\n", on_share / params.ref_hz * 1e12);
     if (!standin && std::abs(vlock - cold_vctrl) > 5e-3)
         std::printf("# vctrl moved %.1f mV since lock\n", (vlock - cold_vctrl) * 1e3);
 
@@ -724,19 +727,15 @@ int noise(const std::string& path, const Options& options) {
             source.density.assign(spectrum.density.size(), 0.0);
             for (std::size_t k = 1; k < spectrum.density.size(); k++) {
                 const double hz = spectrum.hz(k);
-                const double gain = i == 0 ? linear.oscillator_gain(hz)
-                                  : i == 1 ? linear.pump_gain(hz) * on_share
-                                           : linear.resistor_gain(hz);
+                const double gain = i == 0 ? linear.oscillator_gain(hz) : i == 1 ? linear.pump_gain(hz)
+                                                                                  : linear.resistor_gain(hz);
                 source.density[k] = gain * tables[i].at(hz);
                 total[k] += source.density[k];
             }
         }
         std::printf("# random jitter is an estimate from simulated sensitivities and device noise: oscillator %s, "
-                    "pump %s, resistors %s, reference a clean source at %.0f dBc/Hz\n",
+                    "pump %s (averaged over its on-time), resistors %s, reference a clean source at %.0f dBc/Hz\n",
                     tables[0].path.c_str(), tables[1].path.c_str(), tables[2].path.c_str(), kReferenceDbc);
-        std::printf("# pump: its density with both switches on, times the mean share of the period that each "
-                    "source conducts in this record, %.5f (%.1f ps)\n",
-                    on_share, on_share / params.ref_hz * 1e12);
         for (const Source& source : sources)
             std::printf("%s_jitter_ps = %.4f\n", source.name,
                         jitter_ps(integrate(spectrum, source.density, kJitterLowHz, kJitterHighHz), carrier));

@@ -1,0 +1,16 @@
+# Noise bench, the long fraction sweep and the phase noise plot
+NOISE_FOLDER = build/bench/noise/tt
+
+.PHONY: noise-bench frac-spur-sweep noise-plot noise-levers
+
+noise-bench: deps kit model
+	$(PYTHON) benches/noise.py --corner tt
+
+frac-spur-sweep: model
+	@mkdir -p $(NOISE_FOLDER)
+	$(PYTHON) benches/noise.py --corner tt --spur-sweep $(NOISE_FOLDER)/frac_spur_sweep.txt \
+	  --folder $(NOISE_FOLDER) | tee $(NOISE_FOLDER)/frac_spur_sweep.log
+
+noise-plot: $(NOISE_FOLDER)/phase_noise.csv
+	$(PYTHON) tools/plot_phase_noise.py $< plots/phase_noise_tt.png \
+	  --title "Output phase noise by source, K = 400 or -400 (the worse), M = 1000, tt (noise bench)"
