@@ -208,6 +208,7 @@ def main():
     params = os.path.abspath(args.params)
     if not os.path.isfile(params):
         raise spice.SimulationError(f"{params} is missing")
+    tables = source_tables(os.path.abspath(args.tables)) if args.tables else None
     folder = os.path.abspath(args.folder or spice.workdir("noise", args.corner))
     os.makedirs(folder, exist_ok=True)
     start = cpu_seconds()
@@ -244,8 +245,7 @@ def main():
         log_run(quiet[k])
 
     # Noise of the blocks at those points
-    if args.tables:
-        tables = source_tables(os.path.abspath(args.tables))
+    if tables:
         log(f"# source tables from {args.tables} in place of the decks: a development run, so these figures "
             "are not estimates of this design")
         sources = {k: tables for k in quiet}
