@@ -193,6 +193,61 @@ def sweep_table(path, params, ks, log):
     return worst, rows
 
 
+LEVERS = (
+    ("calibrated codes", ()),
+    ("dither 2 bits", ("--dither", "2")),
+    ("dither 4 bits", ("--dither", "4")),
+    ("dither 6 bits", ("--dither", "6")),
+    ("dither 8 bits", ("--dither", "8")),
+    ("C3 x2", ("--c3-scale", "2")),
+    ("C3 x3", ("--c3-scale", "3")),
+    ("dither 8 bits, C3 x2", ("--dither", "8", "--c3-scale", "2")),
+    ("dither 8 bits, C3 x3", ("--dither", "8", "--c3-scale", "3")),
+    ("icp 8, ctrim 11", ("--icp", "8", "--ctrim", "11")),
+    ("icp 6, ctrim 15", ("--icp", "6", "--ctrim", "15")),
+    ("icp 8, ctrim 11, dither 8 bits, C3 x3", ("--icp", "8", "--ctrim", "11", "--dither", "8", "--c3-scale", "3")),
+)
+
+
+def relock_figures(params, extra):
+    """Relock up and down and the worse peaking after the change, from `pllmodel relock` at the same levers."""
+    lever_options = [option for option in extra if option != "--logic" and option != "standin"]
+    result = subprocess.run([MODEL, "relock", params, *lever_options], capture_output=True, text=True,
+                            timeout=MODEL_TIMEOUT)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"pllmodel relock exit {result.returncode}: " + result.stderr.strip()[-500:])
+    values = {}
+    for line in result.stdout.splitlines():
+        match = spice.FIGURE.match(line)
+        if match:
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    require(values, ("relock_up_ns", "relock_down_ns", "peaking_db"), "pllmodel relock")
+    return values["relock_up_ns"][0], values["relock_down_ns"][0], max(values["peaking_db"])
+
+
+def lever_table(path, params, tables, log):
+    """Each lever of the stand-in over the short sweep: worst line, jitter on K = +-400 and relock."""
+    rows = ["# lever | worst line dBc (K, MHz) | jitter K=400, K=-400 ps | quantization K=400, K=-400 ps | "
+            "relock up, down ns | peaking dB"]
+    for name, options in LEVERS:
+        extra = ("--logic", "standin", *options)
+        try:
+            runs = [run_model(params, k, tables if k in JITTER_KS else None, extra=extra) for k in SHORT_SWEEP]
+            dbc, mhz, k = worst_spur(runs)
+            jitter = {run["k"]: run["figures"] for run in runs if run["k"] in JITTER_KS}
+            up, down, peaking = relock_figures(params, extra)
+        except (spice.SimulationError, subprocess.TimeoutExpired) as problem:
+            rows.append(f"{name} | failed: {str(problem).splitlines()[0][:200]}")
+            log(rows[-1])
+            continue
+        rows.append(f"{name} | {dbc:.2f} (K = {k}, {mhz:.3f} MHz) | {jitter[400]['jitter_ps']:.3f}, "
+                    f"{jitter[-400]['jitter_ps']:.3f} | {jitter[400]['quantization_jitter_ps']:.3f}, "
+                    f"{jitter[-400]['quantization_jitter_ps']:.3f} | {up:.1f}, {down:.1f} | {peaking:.3f}")
+        log(rows[-1])
+    with open(path, "w") as out:
+        out.write("\n".join(rows) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt outside signoff")
@@ -200,6 +255,7 @@ def main():
     parser.add_argument("--params", default=PARAMS, help="model parameter file")
     parser.add_argument("--tables", help="folder of source tables in place of the decks, for development only")
     parser.add_argument("--spur-sweep", metavar="TABLE", help="only the full fraction sweep, into TABLE")
+    parser.add_argument("--levers", metavar="TABLE", help="only the levers on the stand-in, into TABLE (needs --tables)")
     args = parser.parse_args()
     spec = spice.corner(args.corner)
     if spec["name"] != CORNER:
@@ -235,6 +291,16 @@ def main():
         if worst is None:
             raise spice.SimulationError("no line in any run of the fraction sweep")
         log(f"# worst line {worst[0]:.2f} dBc at {worst[1]:.4f} MHz on K = {worst[2]}; table in {args.spur_sweep}")
+        log(f"cpu_s = {cpu_seconds() - start:.1f}")
+        return
+
+    if args.levers:
+        if not tables:
+            raise spice.SimulationError("--levers takes its source tables from --tables")
+        log(f"# levers on the stand-in logic at the calibrated codes, each over K = {', '.join(map(str, SHORT_SWEEP))}, "
+            f"jitter with the tables of {args.tables} (not rescaled for a new pump code), relock with "
+            "`pllmodel relock` at the same levers in the band nearest 4.5 GHz")
+        lever_table(os.path.abspath(args.levers), params, tables, log)
         log(f"cpu_s = {cpu_seconds() - start:.1f}")
         return
 

@@ -14,3 +14,10 @@ frac-spur-sweep: model
 noise-plot: $(NOISE_FOLDER)/phase_noise.csv
 	$(PYTHON) tools/plot_phase_noise.py $< plots/phase_noise_tt.png \
 	  --title "Output phase noise by source, K = 400 or -400 (the worse), M = 1000, tt (noise bench)"
+
+# Levers on the stand-in; NOISE_TABLES is a folder with osc_noise.csv, pump_noise.csv and filter_noise.csv
+NOISE_TABLES ?= tests/cases/noise
+noise-levers: model
+	@mkdir -p $(NOISE_FOLDER)
+	$(PYTHON) benches/noise.py --corner tt --levers $(NOISE_FOLDER)/levers.txt --tables $(NOISE_TABLES) \
+	  --folder $(NOISE_FOLDER) | tee $(NOISE_FOLDER)/levers.log
