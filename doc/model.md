@@ -82,9 +82,13 @@ Every run starts from reset: MODULUS written, the channel loaded, and the logic 
 
 The set contains 4.0 GHz and 5.0 GHz, and the two channels that lock lowest and highest in the window after a cold start. Those lie where the band search moves from one band to the next, so the command first cold-starts a channel either side of the point halfway between the middle frequencies of each pair of neighbouring bands and prints where each locks. A cold start never locks near the window ends, because neighbouring bands overlap by far more than a band step. The ends are reached only by a change inside a band, so we also measure both ends of the band nearest 4.5 GHz, each after a change from the other end once the loop has locked again. A channel that does not lock gets no figures, and the command then exits with an error.
 
-### `pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T]`
+### `pllmodel relock PARAMS [--band B] [--icp C] [--ctrim T] [--c3-scale S] [--dither BITS]`
 
-This command repeats the relock measurement with the stand-in at fixed codes (by default the table codes of the old channel), and prints `relock_up_ns`, `relock_down_ns` and the bandwidth and peaking after each change. We use it to try the loop's levers on a corner's parameters. It takes under 2 s of CPU.
+This command repeats the relock measurement with the stand-in at fixed codes (by default the table codes of the old channel), and prints `relock_up_ns`, `relock_down_ns` and the bandwidth and peaking after each change. We use it to try the loop's levers on a corner's parameters: `--c3-scale` scales the third pole's capacitor, and `--dither` adds a fixed-seed LFSR dither to that many least significant bits of the stand-in modulator's input. It takes under 2 s of CPU.
+
+### `pllmodel noise PARAMS --channel N:K`
+
+This command cold-starts the channel with the Verilated logic, records the noiseless output phase over 100,000 divider edges after lock, and adds the oscillator, pump and resistor noise tables of the noise decks and a −150 dBc/Hz reference through the linear loop at the lock point. It prints the jitter from 10 kHz to 100 MHz by source, its periodic part and the lines. The `noise` bench runs it, and `benches/noise.md` describes the measurement.
 
 ### `pllmodel relock-sizes PARAMS [--band B]`
 
@@ -169,4 +173,4 @@ So a higher pump current alone does not help. The lever is to move the zero up w
 
 ## What the model does not do
 
-It has no noise, so it gives no jitter and no spurs yet. The pump's pulses switch in zero time, and their switching charge enters only through the law, once a cycle at the end of the reset, with no memory of the cycle before. The divider's output high time is a fixed 1 ns, which only the logic sees.
+It has no device noise of its own. `pllmodel noise` measures the quantization on a noiseless locked run and adds the oscillator, pump and resistor noise of the noise decks through the linear loop at the lock point. The pump's pulses switch in zero time, and their switching charge enters only through the law, once a cycle at the end of the reset, with no memory of the cycle before. The divider's output high time is a fixed 1 ns, which only the logic sees.
