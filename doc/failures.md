@@ -323,3 +323,7 @@ At ff dies 11, 13 and 15 stop at 196 to 226 ns, when the pilot widens at 150 ns.
 ## Block decks of the model bench
 
 The model bench's block decks took 647 s of CPU at tt, 688 s at ss and 855 s at ff in development runs on a loaded 8-core host. The law decks now run without the 100 and 220 ps rows, the pump passes step from 0.30 V straight to 0.20 and 0.45 V, and the detector deck runs at a 0.6 ns period. Run side by side with the old decks on one worker each, they took 590 against 682 s at tt, 494 against 587 s at ss and 655 against 725 s at ff. The bandwidth moved by 0.59% at most, peaking by 0.006 dB and relock by 0.58%, and the law's zero crossings did not move. The ring decks are unchanged. At a 3 ps step their tables moved by up to 0.12% (band 0, tt). Read from 0.7 ns after power-up and 0.2 ns after every step, bands 14 and 15 moved by 0.018% at ss and the calibration picked pump code 16 instead of 17 for n = 17 (bandwidth −6%), and at tt a 0.008% change moved the window-bottom bandwidth by 3.7%. Dropping `vctrl` levels moved the figures by 11 to 36%, dropping the 40 ps law rows moved the bandwidth by 1.2%, and dropping the 0.15 and 0.50 V pump levels moved relock by 8.7%. Pump decks at a 2 ns step stopped at ff at 105 ns in the bias core.
+
+## Fractional spurs of a single-bit modulator
+
+The worst fractional spur is −12.78 dBc, at 31.25 MHz on K = 0, where the single-bit modulator falls into a cycle of 8 reference cycles; K = ±400 repeats every 20 cycles and reads −14.7 dBc (noise bench, development run of c5ba594 on dev3/loopnoise). The first lines of these short cycles lie near the loop's 10 MHz bandwidth, which passes them almost whole. The levers were tried in the model only: a fixed-seed LFSR dither of the modulator input's 2 to 8 least significant bits, C3 ×1.5 to ×3, and the pump code with its trim. Dither breaks the short cycles but leaves a tone near the fraction's own frequency or near 25 MHz (−27.8 dBc at 8 bits), and C3 ×2 alone gives −14.4 dBc. The best setting that keeps peaking under 1.5 dB and relock under 1 µs is 8 bits of dither with C3 ×2, at −30.5 dBc. Pump code 8 with trim 11, 8 bits of dither and C3 ×3 reach −37.1 dBc, but relock takes 1184 ns and peaking is 1.65 dB. The −45 dBc stretch row stays unmet, and none of the levers is built.
