@@ -6,7 +6,8 @@ working concrete cases through it: headroom, range, stability and start-up at
 the worst corner, the logic's sequences, and the CPU time of the longest run.
 A second reading of the plan added cases a to f, and a review of the first
 loop added cases 10 to 21, and a review of the logic, the model and the
-three-corner benches added cases 22 to 27. Each fault below held for the plan as it was
+three-corner benches added cases 22 to 27, and a review of the plan for noise,
+spurs and the flow added cases 28 to 32. Each fault below held for the plan as it was
 written, and the plan was changed to remove it. No limit of the specification
 was eased.
 
@@ -448,3 +449,99 @@ eased.
        the datasheet's first page.
      - ``tools/row_tables.py`` and its tests; the loop bench log's codes
        line.
+
+
+The plan for noise, spurs and the flow
+--------------------------------------
+
+Before the noise work, the plan for it was read against the landed design,
+with the modulator's recurrence, a linear loop model and a one-device
+``.noise`` deck. The faults below held for that plan and were removed from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The jitter row's channel is a limit cycle. K = ±400 at M = 1000 is an
+       input of exactly 2/5 whose bit stream repeats every 20 cycles, so its
+       12 ps of quantization error is a comb of lines at multiples of
+       12.5 MHz, not noise, and the −45 dBc fractional spur is about 30 dB
+       out of reach. The recurrence of the project's own modulator shows
+       that every channel is periodic in the end: K = 77, 397 and 399 repeat
+       every 4,000 cycles and K = 1 every 8,000, K = 0 every 8.
+     - serious
+     - Jitter integrates the whole output phase spectrum from 10 kHz to
+       100 MHz, lines included, and names its periodic part. The model
+       runs the Verilated logic bit for bit; the oscillator, pump and
+       resistor noise come from the noise decks and the reference is a
+       −150 dBc/Hz floor. Fractional spurs come from the same exact bit
+       stream over a short stated sweep (K = 0, ±1, ±199, ±200, ±201, ±399,
+       ±400), and the levers (an LFSR dither of the input's least
+       significant bits, a larger C3, the pump code and trim) were tried in
+       the model. The law reaches ±450 ps.
+     - Rows ``jitter`` and ``jitter_integer`` (stretch) of the ``noise``
+       bench at tt; ``frac_spur`` (stretch, printed unmet with the lever
+       study in the pending list, ``frac_spur_stretch``); the model test
+       that reads a −30 dBc line back within 0.5 dB and tells twice its
+       amplitude apart; ``make frac-spur-sweep`` and ``make noise-levers``.
+   * - 29
+     - A 2 dB spectrum row against σe²·\|NTF\|² of a white error can
+       neither pass nor reject: the single-bit stream sits 0.9 to 1.9 dB
+       under it on average and 2.7 to 4.2 dB rms off.
+     - serious
+     - The spectrum tool fits the quantizer's gain k from its own input and
+       output and predicts \|NTF_k\|² times the measured spectrum of
+       e = y − k·v. A stream that repeats within one averaging segment is
+       refused.
+     - Row ``modulator_spectrum`` (``logic`` bench, n = 18, K = 77,
+       M = 1000); ``make spectrum-test``: a spectrum scaled by two
+       (3.0 dB), a second-order stream offered as third order (18 dB) and
+       13M changed to 19M are rejected, swapped and broken inputs fail, and
+       K = 400 is refused. A one-step change of one multiple (0.63 to
+       0.65 dB) is not rejected and stays as a listed miss
+       (``spectrum_one_step``).
+   * - 30
+     - ``.noise`` needs an operating point, and a running ring's DC solution
+       is its metastable point; the pump conducts for only 40 to 80 ps of
+       every 4 ns, so with both switches on it reads 17 to 20 dB high.
+     - serious
+     - Frozen decks of the ring at 16 phases of its own transient, every
+       node held at its transient value, give each device's thermal and
+       flicker terms. The pump's noise is taken with both switches on and
+       scaled by the on-time that the model reports at lock.
+     - The ``noise`` bench's logged checks: frozen-deck device currents
+       within 1% of the transient, and pump noise that doubles when the
+       on-time doubles; ``tests/test_pumpnoise.py`` and
+       ``tests/test_oscnoise.py``.
+   * - 31
+     - The ISF kicks had no size or step count, so a kick's own breakpoints
+       could move the phase as much as the kick, and the DC term that sets
+       flicker up-conversion was lost.
+     - serious
+     - Kicks in + and − pairs at 3 and 5% of q_max, 4 ps wide with 1 ps
+       steps across them, 6 cycles apart, and a DC-injection run for the DC
+       term.
+     - The ``noise`` bench's logged checks at tt: the two kick sizes
+       proportional within 5%, the DC term from kicks and injection within
+       20%, no step over 1 ps across a kick; the ISF arithmetic on an ideal
+       LC tank (cos x within 1%) in ``tests/test_oscnoise.py``. At ff the
+       DC-term check is not met (``oscnoise_ff``).
+   * - 32
+     - The sign-off's CPU: the loop at three corners, the flow, and noise
+       inside the ``model`` bench rerun at three corners by the model fault
+       would bring it near 320 minutes on the slower machine.
+     - serious
+     - The noise rows come from a ``noise`` bench of their own at tt, and
+       phase noise at ss and ff and the long spur sweep are make targets.
+       The C2 digit fault (``fault_circuit``) is aimed at the ``loopfilter``
+       bench, which catches it in seconds. Every bench and fault has a
+       budget line in the datasheet.
+     - CPU of every bench in its log and in the datasheet's budget table;
+       ``bench_cpu`` in the pending list while the whole run is over
+       200 minutes.
