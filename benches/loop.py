@@ -99,12 +99,16 @@ INTEGRATION = ".option method=gear maxord=2 noinit norefvalue rshunt=1e10"
 SETTLING_INTEGRATION = ".option method=trap noinit norefvalue rshunt=1e10"
 PILOT_STEP_RATIO = 0.136
 PILOT_SLOPE = 1.0
+PAIR_SCALE = 0.71
+PAIR_OFFSET = 10
 MAX_STEP = 200e-12
 RAMP_STEP = 20e-12
 
 KIT_PAIR_DELAY = 20e-12
 PRIMING_LAG = 100e-12
 SEEN_LATENCY = 2e-12
+
+FINISH_MARGIN = 200e-12
 
 TABLE_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)
 CYCLE_SETTLED = 1e-9
@@ -234,6 +238,24 @@ def _pilot(distance, step):
             "Cstep_pilot step_pilot 0 1p\n")
 
 
+def settling_pilot(distance, step):
+    """Pilot pair for the settling run: the same peak step as _pilot, held nearly flat."""
+    # A lone sine limits the step only near its zero crossings, so the step swings
+    # between about 0.07 and 0.12 of its period and the truncation test rejects
+    # 29% of the points. A sine and a cosine on a large offset hold the step
+    # within 8% of 0.16 of the period, with 20% rejected, so the period is
+    # scaled to keep the largest step where it was.
+    period = PAIR_SCALE * step / PILOT_STEP_RATIO
+    return (f"Bstep_distance step_distance 0 V={distance}\n"
+            f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {PAIR_SCALE * PILOT_SLOPE}"
+            "*v(step_distance))}\n"
+            "Cstep_phase step_phase 0 1p\n"
+            f"Bstep_sine step_sine 0 V={{{PAIR_OFFSET} + sin(6.2831853*v(step_phase))}}\n"
+            "Cstep_sine step_sine 0 1p\n"
+            f"Bstep_cosine step_cosine 0 V={{{PAIR_OFFSET} + cos(6.2831853*v(step_phase))}}\n"
+            "Cstep_cosine step_cosine 0 1p\n")
+
+
 def _step_distance(step, base):
     """Pilot distance at which a pilot whose finest step is base takes step."""
     return (step - base) / (PILOT_STEP_RATIO * PILOT_SLOPE)
@@ -318,7 +340,7 @@ Xoscillator vctrl p0 p1 p2 p3 div_source vdd 0 oscillator_divider
     distance = (f"min(min({rising}, {falling} + {coarse:.4e}) + max({first_ref - 200e-12:.6e} - time, 0), "
                 f"min(v(xoscillator.distance), v(xoscillator.late) + {coarse:.4e}) "
                 f"+ max({start:.6e} - time, 0))")
-    deck.append(_pilot(distance, DETECTOR_STEP))
+    deck.append(settling_pilot(distance, DETECTOR_STEP))
     deck.append(_filter_hold("", lock_volts, start))
 
     if not standins:
@@ -655,6 +677,18 @@ def settling_state(state):
     return shared
 
 
+def reference_lead(centre):
+    """First compared reference edge of the ten cycles, as a time after the latched divider edge."""
+    return REF_PERIOD - KIT_PAIR_DELAY - SEEN_LATENCY + centre
+
+
+def finish_after(centre):
+    """End of the ten cycles after the latched divider edge: half a period past the last
+    compared reference edge, which comes PHASE_STEP late."""
+    return (reference_lead(centre) + (TRANSISTOR_CYCLES + 0.5) * REF_PERIOD + PHASE_STEP
+            + FINISH_MARGIN)
+
+
 def transistor_deck(folder, corner_name, table, codes, capacitors, release, stop, state,
                     centre=0.0):
     """The whole analog top on transistors from its power-up state, modulator by d_cosim."""
@@ -677,7 +711,7 @@ def transistor_deck(folder, corner_name, table, codes, capacitors, release, stop
     # period after the latched edge and its successors, moved by the centre of the
     # dither's phase.
     since = f"(time - {release:.6e} - v(stamp)*1e-9)"
-    lead = REF_PERIOD - KIT_PAIR_DELAY - SEEN_LATENCY + centre
+    lead = reference_lead(centre)
     shift = (f"{PHASE_STEP:.3e}*0.5*(1 + tanh(({since} - {lead + (STEP_AFTER + 0.5) * REF_PERIOD:.6e})"
              f"/20p))")
     sharpness = 2 * math.pi * EDGE / (2.2 * REF_PERIOD)
@@ -692,6 +726,10 @@ Cstamp stamp 0 1p
 Bref_source ref_source 0 V={{(1 - {gate})*v(div) + vdd*0.5*(1 + tanh(sin({2 * math.pi / REF_PERIOD:.6e}*({since} - {lead:.6e}
 + - {shift}))/{sharpness:.4f}))*{gate}}}
 """)
+
+    # The run ends once the last compared reference edge and the half period
+    # after it are in, which the latched edge fixes; the stop time only bounds it.
+    deck.append(f"Bfinished finished 0 V={{{since} > {finish_after(centre):.6e} ? 1 : 0}}\n")
     deck.append(_buffered("ref", "ref_source", "ref"))
     deck.append(TOP)
     # the logic takes the divider output through a kit inverter of its own
@@ -711,6 +749,7 @@ set wr_vecnames
 option numdgt=12
 set xtrtol=7
 save {' '.join(saves)}
+stop when v(finished) > 0.5
 tran 0.5p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e} uic
 wrdata transistor.txt {' '.join(saves)}
 eprvcd b_d modulator_clock > transistor.vcd
@@ -741,7 +780,7 @@ def transistor_setup(folder, corner_name, table, codes, state):
 def transistor_result(folder, corner_name, table, plan, seconds):
     vdd = spice.corner(corner_name)["vdd"]
     result = transistor_figures(folder, plan["columns"], plan["capacitors"], table,
-                                plan["release"], plan["stop"], vdd)
+                                plan["release"], vdd)
     # The centre assumes that the cycle after the latched edge runs on the
     # modulator's second bit; other bits would leave the run off its centre.
     stream = plan["stream"]
@@ -749,15 +788,13 @@ def transistor_result(folder, corner_name, table, plan, seconds):
         raise loopmeasure.MeasureError("the transistor run's bits are not the modulator's from its "
                                        "second clock, so the reference was centred on other bits")
     result["centre"] = plan["centre"]
-    result["per_cycle"] = seconds / (TRANSISTOR_CYCLES + 2.6)
+    result["per_cycle"] = seconds / ((result["end"] - plan["release"]) / REF_PERIOD)
     return result
 
 
-def transistor_figures(folder, columns, capacitors, table, release, stop, vdd):
+def transistor_figures(folder, columns, capacitors, table, release, vdd):
     wave = loopmeasure.read_table(os.path.join(folder, "transistor.txt"), columns)
     times = wave["time"]
-    if times[-1] < stop * 0.999:
-        raise spice.SimulationError(f"{folder}: transistor run ended at {times[-1]}")
     events = loopmeasure.read_vcd(os.path.join(folder, "transistor.vcd"), ["b_d"])
 
     # The first reference edge after the release answers the latched divider
@@ -789,6 +826,9 @@ def transistor_figures(folder, columns, capacitors, table, release, stop, vdd):
     for first_node, second_node, farads in capacitors:
         stored += farads * (_node(wave, first_node) - _node(wave, second_node))
     bounds = [edge - REF_PERIOD / 2 for edge in ref] + [ref[-1] + REF_PERIOD / 2]
+    if times[-1] < bounds[-1]:
+        raise spice.SimulationError(f"{folder}: transistor run ended at {times[-1]}, before "
+                                    f"{bounds[-1]}")
     charges = numpy.diff(numpy.interp(bounds, times, stored))
     share = loopmeasure.correction_share(errors, charges, ERROR_THRESHOLD)
 
@@ -802,7 +842,7 @@ def transistor_figures(folder, columns, capacitors, table, release, stop, vdd):
                                            ref[0], paired[STEP_AFTER + 1], OFFSET_WINDOW)
     return {"errors": errors, "counts": counts, "commanded": commanded, "charges": charges,
             "count_errors": count_errors, "correction_sign": share, "power": power,
-            "first": ref[0], "bits": bits, "offset": offset,
+            "first": ref[0], "bits": bits, "offset": offset, "end": times[-1],
             "state": filter_state(times, wave, ref - MODEL_LEAD, "xpll."),
             "vctrl": float(numpy.interp(ref[0], times, wave["v(xpll.vctrl)"]))}
 

@@ -658,3 +658,18 @@ def test_side_by_side_needs_the_run_counts(run_folder):
 def test_step_distance_of_the_input_windows():
     assert loop._step_distance(8e-12, 3e-12) == pytest.approx(5e-12 / 0.136)
     assert loop._step_distance(3e-12, 3e-12) == 0
+
+
+def test_settling_pilot_keeps_the_peak_step():
+    text = loop.settling_pilot("0", 3e-12)
+    assert "Bstep_sine" in text and "Bstep_cosine" in text and "Bstep_pilot" not in text
+    period = float(text.split("I={1p/(")[1].split(" ")[0])
+    assert period == pytest.approx(0.71 * 3e-12 / 0.136, rel=1e-3)
+    assert loop._pilot("0", 3e-12).count("I={1p/(2.2059e-11 ") == 1
+
+
+def test_ten_cycles_end_after_the_last_charge_bound():
+    centre = 95e-12
+    last = loop.reference_lead(centre) + 10 * PERIOD + 30e-12
+    assert loop.reference_lead(centre) == pytest.approx(PERIOD - 22e-12 + centre)
+    assert last + PERIOD / 2 < loop.finish_after(centre) < last + PERIOD / 2 + 0.1 * PERIOD
