@@ -99,8 +99,8 @@ INTEGRATION = ".option method=gear maxord=2 noinit norefvalue rshunt=1e10"
 SETTLING_INTEGRATION = ".option method=trap noinit norefvalue rshunt=1e10"
 PILOT_STEP_RATIO = 0.136
 PILOT_SLOPE = 1.0
-PAIR_SCALE = 0.71
-PAIR_OFFSET = 10
+PILOT_SCALE = 0.71
+PILOT_OFFSET = 10
 MAX_STEP = 200e-12
 RAMP_STEP = 20e-12
 
@@ -239,21 +239,22 @@ def _pilot(distance, step):
 
 
 def settling_pilot(distance, step):
-    """Pilot pair for the settling run: the same peak step as _pilot, held nearly flat."""
+    """Pilot for the settling run: the same largest step as _pilot, held nearly flat."""
     # A lone sine limits the step only near its zero crossings, so the step swings
     # between about 0.07 and 0.12 of its period and the truncation test rejects
-    # 29% of the points. A sine and a cosine on a large offset hold the step
-    # within 8% of 0.16 of the period, with 20% rejected, so the period is
-    # scaled to keep the largest step where it was.
-    period = PAIR_SCALE * step / PILOT_STEP_RATIO
-    return (f"Bstep_distance step_distance 0 V={distance}\n"
-            f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {PAIR_SCALE * PILOT_SLOPE}"
-            "*v(step_distance))}\n"
-            "Cstep_phase step_phase 0 1p\n"
-            f"Bstep_sine step_sine 0 V={{{PAIR_OFFSET} + sin(6.2831853*v(step_phase))}}\n"
-            "Cstep_sine step_sine 0 1p\n"
-            f"Bstep_cosine step_cosine 0 V={{{PAIR_OFFSET} + cos(6.2831853*v(step_phase))}}\n"
-            "Cstep_cosine step_cosine 0 1p\n")
+    # 26 to 29% of the points. Three sines 60 degrees apart on a large offset
+    # hold it within 7% of 0.16 of the period with no rejection while the period
+    # is steady, so the period is scaled to keep the largest step where it was.
+    period = PILOT_SCALE * step / PILOT_STEP_RATIO
+    lines = [f"Bstep_distance step_distance 0 V={distance}",
+             f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {PILOT_SCALE * PILOT_SLOPE}"
+             "*v(step_distance))}",
+             "Cstep_phase step_phase 0 1p"]
+    for phase in range(3):
+        lines += [f"Bstep_pilot{phase} step_pilot{phase} 0 "
+                  f"V={{{PILOT_OFFSET} + sin(6.2831853*(v(step_phase) + {phase}/6))}}",
+                  f"Cstep_pilot{phase} step_pilot{phase} 0 1p"]
+    return "\n".join(lines) + "\n"
 
 
 def _step_distance(step, base):

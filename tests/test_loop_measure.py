@@ -660,9 +660,10 @@ def test_step_distance_of_the_input_windows():
     assert loop._step_distance(3e-12, 3e-12) == 0
 
 
-def test_settling_pilot_keeps_the_peak_step():
+def test_settling_pilot_keeps_the_largest_step():
     text = loop.settling_pilot("0", 3e-12)
-    assert "Bstep_sine" in text and "Bstep_cosine" in text and "Bstep_pilot" not in text
+    assert [f"Cstep_pilot{phase}" in text for phase in range(4)] == [True, True, True, False]
+    assert "+ 2/6))" in text
     period = float(text.split("I={1p/(")[1].split(" ")[0])
     assert period == pytest.approx(0.71 * 3e-12 / 0.136, rel=1e-3)
     assert loop._pilot("0", 3e-12).count("I={1p/(2.2059e-11 ") == 1
