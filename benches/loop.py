@@ -749,7 +749,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 set xtrtol=7
-save {' '.join(saves)}
+save {' '.join(saves)} v(finished)
 stop when v(finished) > 0.5
 tran 0.5p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e} uic
 wrdata transistor.txt {' '.join(saves)}
