@@ -73,19 +73,21 @@ DIVIDER_RAMP = 50e-12
 
 # Step control
 # ngspice takes one maximum step for the whole run, so the power-up and
-# settling decks carry a pilot node, a sine whose period shrinks near the
-# detector and divider edges. Its truncation error holds the step near 0.14 of
-# the period inside those windows and lets it grow to MAX_STEP between them.
-# ngspice cuts trtol to 1 in a deck with XSPICE devices (the modulator), so in
-# the settling run the steps come out near 0.4 of these values. There the
-# detector's windows (each rising edge and the reset after it) take
-# DETECTOR_STEP, about 1.2 ps, and the windows of the falling edges and of
-# the new p at the divider's kit inverters take INPUT_STEP, about 3 ps.
-# Coarser steps stopped the run with "timestep too small": 1.6 ps in the
-# detector's windows, with the pilot period growing three times faster than
-# the distance, after 48 cycles at ss (in the coarse steps before a reference
-# edge), 2 ps there after 91 cycles at tt, and trtol held at 7 at the first
-# reference edges.
+# settling decks carry a pilot, sines whose period shrinks near the detector
+# and divider edges. Their truncation error sets the step inside those windows
+# and lets it grow to MAX_STEP between them. The power-up pilot is one sine,
+# which at trtol 7 gives steps near 0.14 of its period. ngspice cuts trtol to 1
+# in a deck with XSPICE devices (the modulator), where one sine swings the step
+# between 0.07 and 0.12 of its period. The settling run's pilot holds it flat
+# at the same largest step: 2.2 to 2.5 ps in the detector's windows (each
+# rising edge and the reset after it, DETECTOR_STEP) in the development run at
+# tt, and near 7 ps in the windows of the falling edges and of the new p at
+# the divider's kit inverters (INPUT_STEP).
+# Coarser steps stopped the run with "timestep too small". With one sine,
+# 1.6 ps in the detector's windows, with the pilot period growing three
+# times faster than the distance, stopped it after 48 cycles at ss (in the
+# coarse steps before a reference edge), 2 ps there after 91 cycles at tt,
+# and trtol held at 7 at the first reference edges.
 # The power-up runs under gear with trtol 7, where the 2 ps pilot gives steps
 # of about 1.4 ps. The ten transistor cycles run under gear with trtol 7 and a
 # maximum step of TRANSISTOR_MAX_STEP, 10% under the TSPC divider's 2 ps limit,
@@ -240,11 +242,12 @@ def _pilot(distance, step):
 
 def settling_pilot(distance, step):
     """Pilot for the settling run: the same largest step as _pilot, held nearly flat."""
-    # A lone sine limits the step only near its zero crossings, so the step swings
-    # between about 0.07 and 0.12 of its period and the truncation test rejects
-    # 26 to 29% of the points. Three sines 60 degrees apart on a large offset
-    # hold it within 7% of 0.16 of the period with no rejection while the period
-    # is steady, so the period is scaled to keep the largest step where it was.
+    # In a deck of the pilot alone at trtol 1, a lone sine swings the step
+    # between about 0.07 and 0.12 of its period, and the truncation test
+    # rejects 26 to 29% of the points. Three sines 60 degrees apart on a large
+    # offset hold it within 8% of 0.15 of the period with no rejection while
+    # the period is steady. The period is scaled to keep the largest step where
+    # it was.
     period = PILOT_SCALE * step / PILOT_STEP_RATIO
     lines = [f"Bstep_distance step_distance 0 V={distance}",
              f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {PILOT_SCALE * PILOT_SLOPE}"
