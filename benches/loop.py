@@ -81,7 +81,7 @@ DIVIDER_RAMP = 50e-12
 # between 0.07 and 0.12 of its period. The settling run's pilot holds it flat
 # at the same largest step: 2.2 to 2.5 ps in the detector's windows (each
 # rising edge and the reset after it, DETECTOR_STEP) in the development run at
-# tt, and near 7 ps in the windows of the falling edges and of the new p at
+# tt, and 6 to 7 ps in the windows of the falling edges and of the new p at
 # the divider's kit inverters (INPUT_STEP).
 # Coarser steps stopped the run with "timestep too small". With one sine,
 # 1.6 ps in the detector's windows, with the pilot period growing three
