@@ -731,8 +731,8 @@ Bref_source ref_source 0 V={{(1 - {gate})*v(div) + vdd*0.5*(1 + tanh(sin({2 * ma
 + - {shift}))/{sharpness:.4f}))*{gate}}}
 """)
 
-    # The run ends once the last compared reference edge and the half period
-    # after it are in, which the latched edge fixes; the stop time only bounds it.
+    # The run ends half a period after the last compared reference edge, whose
+    # time follows from the latched edge, so the stop time is only a bound.
     deck.append(f"Bfinished finished 0 V={{{since} > {finish_after(centre):.6e} ? 1 : 0}}\n")
     deck.append(_buffered("ref", "ref_source", "ref"))
     deck.append(TOP)
