@@ -327,3 +327,9 @@ The model bench's block decks took 647 s of CPU at tt, 688 s at ss and 855 s at 
 ## Fractional spurs of a single-bit modulator
 
 The worst fractional spur is −12.78 dBc, at 31.25 MHz on K = 0, where the single-bit modulator falls into a cycle of 8 reference cycles; K = ±400 repeats every 20 cycles and reads −14.7 dBc (noise bench, development run of c5ba594 on dev3/loopnoise). The first lines of these short cycles lie near the loop's 10 MHz bandwidth, which passes them almost whole. The levers were tried in the model only: a fixed-seed LFSR dither of the modulator input's 2 to 8 least significant bits, C3 ×1.5 to ×3, and the pump code with its trim. Dither breaks the short cycles but leaves a tone near the fraction's own frequency or near 25 MHz (−27.8 dBc at 8 bits), and C3 ×2 alone gives −14.4 dBc. The best setting that keeps peaking under 1.5 dB and relock under 1 µs is 8 bits of dither with C3 ×2, at −30.5 dBc. Pump code 8 with trim 11, 8 bits of dither and C3 ×3 reach −37.1 dBc, but relock takes 1184 ns and peaking is 1.65 dB. The −45 dBc stretch row stays unmet, and none of the levers is built.
+
+## Settling pilot
+
+The settling run's pilot was one sine, whose truncation error limits the step only near its zero crossings. At trtol 1, which ngspice imposes in a deck with XSPICE devices, the step swung between about 0.07 and 0.12 of the pilot's period, and the truncation test rejected a quarter of the points (21,196 of 83,986 at tt in the CI run of a4c48c3). The pilot is now three sines 60° apart on a 10 V offset, with its period scaled by 0.71 so that the largest step stays where it was: 2.2 to 2.5 ps in the detector's windows and 6 to 7 ps in the input windows. In a deck of the pilot alone no step is rejected while the period is steady. The remaining rejections (9,533 of 51,675 at tt) come where the period shrinks ahead of a window and at the detector's and divider's edges, where Newton fails about as often as before. Run side by side on one host, the old and new settling runs at tt took 1057.5 and 590.7 s of CPU. Two sines in quadrature still rejected 20% of the points, and KLU or a faster-growing pilot period away from the windows gave no measurable gain.
+
+The ten transistor cycles now end half a period after the last compared reference edge (ngspice `stop when` on a bench node timed from the latched divider edge), which saves about 4% of their points. A 1.9 ps maximum step cut 5% more, but it moved the oscillator 0.46 MHz from the model's curve and the model agreement from 5.26 to 2.95% at tt, so the ten cycles keep 1.8 ps, and the step is one cause of the ten cycles' model agreement.
