@@ -294,7 +294,7 @@ Under gear at ff the static offset of one die moves by 0.2 to 0.4 ps with the se
 
 ## Coarser steps in the settling run
 
-The settling run's steps are now fine only where they must be: about 1.2 ps at each rising edge and the detector's reset after it, and about 3 ps where the reference falls, the new divider ratio reaches the kit inverters and the divider output falls. That gives 66% of the time points at tt. Steps of 1.6 ps in the detector windows with a pilot that grows three times faster stopped the run at ss after 48 cycles, 2 ps stopped it at tt after 91 cycles, and trtol held at 7 stopped it at the first divider edge, because the regenerative latch of the behavioural divider fails Newton first. In each case ngspice reported "timestep too small". The ten transistor cycles run under a hard 1.8 ps maximum step after a 2 ns ring recovery (66% of their CPU at tt). Their model agreement moved from 4.09% to 5.04%, with the oscillator's offset from the model's curve 1.8 MHz larger. Neither the step nor the shorter recovery has been ruled out as the cause.
+The settling run's steps are now fine only where they must be: about 1.2 ps at each rising edge and the detector's reset after it, and about 3 ps where the reference falls, the new divider ratio reaches the kit inverters and the divider output falls. That gives 66% of the time points at tt. Steps of 1.6 ps in the detector windows with a pilot that grows three times faster stopped the run at ss after 48 cycles, 2 ps stopped it at tt after 91 cycles, and trtol held at 7 stopped it at the first divider edge, because the regenerative latch of the behavioural divider fails Newton first. In each case ngspice reported "timestep too small". The ten transistor cycles run under a hard 1.8 ps maximum step after a 2 ns ring recovery (66% of their CPU at tt). Their model agreement moved from 4.09% to 5.04%, with the oscillator's offset from the model's curve 1.8 MHz larger. A later run at a 1.9 ps step moved it again (see the settling pilot below), so the step is one cause.
 
 ## Pump noise deck at ff
 
