@@ -151,10 +151,17 @@ def stop_reason(path):
     return shorten(said[-1]) if said else None
 
 
-def shorten(text, length=240):
+def shorten(text, length=130):
+    """Paths cut to their file names, and whole clauses up to about length characters."""
     text = re.sub(r"(?<![\w.])/(?:[\w.+-]+/)+", "", text)
     text = re.sub(r"\s+", " ", text).strip()
-    return text if len(text) <= length else text[:length - 3].rstrip() + "..."
+    clauses = text.split("; ")
+    kept = clauses[0][:length]
+    for clause in clauses[1:]:
+        if len(kept) + 2 + len(clause) > length:
+            return kept + " ..."
+        kept += "; " + clause
+    return kept
 
 
 class Baseline:
@@ -332,8 +339,8 @@ def limit_text(row):
     return f"at least {row['min']:g}{unit}"
 
 
-def cell(text):
-    return text.replace("|", "\\|")
+def table_line(*cells):
+    return "| " + " | ".join(text.replace("|", "\\|") for text in cells) + " |"
 
 
 def row_lines(row, benches, baseline, runs, load, pending, partial):
@@ -341,12 +348,15 @@ def row_lines(row, benches, baseline, runs, load, pending, partial):
     unit = f" {row['unit']}" if row.get("unit") else ""
     label = f"`{name}`" + (" (stretch)" if row.get("stretch") else "")
     if bench not in benches:
-        return [f"| {label} | | {limit_text(row)} | no figure | no `{bench}` bench yet | | |"]
+        return [table_line(label, "", limit_text(row), "no figure", f"no `{bench}` bench yet", "", "")]
     if benches[bench].get("no_corners"):
         figures = [value for corner in row["corners"] for value in (baseline.figures.get((name, corner)) or [])]
-        before = number(worst(row, figures)) + unit if figures else "not run"
-        return [f"| {label} | none | {limit_text(row)} | {before} | no wire load in this bench "
-                f"(`{bench}` has no corner) | | |"]
+        if figures:
+            before = number(worst(row, figures)) + unit
+        else:
+            before = "no figure (pending)" if name in pending else "no figure"
+        return [table_line(label, "none", limit_text(row), before,
+                           f"no wire load in this bench (`{bench}` has no corner)", "", "")]
     figures, stops = baseline.corner_figures(row)
     corners, picked = row_corners(row, figures, stops)
     lines = []
@@ -377,7 +387,7 @@ def row_lines(row, benches, baseline, runs, load, pending, partial):
             after = f"fails at 0.3 fF: {found}"
         else:
             after = found
-        lines.append(f"| {label} | {where} | {limit_text(row)} | {cell(before)} | {cell(after)} | {change} | {share} |")
+        lines.append(table_line(label, where, limit_text(row), before, after, change, share))
     return lines
 
 
@@ -386,12 +396,12 @@ def runs_table(runs, done):
     for bench, corner in done:
         folder = run_folder(runs, bench, corner)
         if not os.path.exists(folder + ".exit"):
-            lines.append(f"| `{bench}` | {corner} | not run | |")
+            lines.append(table_line(f"`{bench}`", corner, "not run", ""))
             continue
         with open(folder + ".exit") as text:
             code = text.read().strip()
         seconds = cpu_seconds(runs, bench, corner)
-        lines.append(f"| `{bench}` | {corner} | exit {code} | {'' if seconds is None else f'{seconds:.0f}'} |")
+        lines.append(table_line(f"`{bench}`", corner, f"exit {code}", "" if seconds is None else f"{seconds:.0f}"))
     return lines
 
 
