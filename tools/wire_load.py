@@ -151,7 +151,7 @@ def stop_reason(path):
     return shorten(said[-1]) if said else None
 
 
-def shorten(text, length=130):
+def shorten(text, length=160):
     """Paths cut to their file names, and whole clauses up to about length characters."""
     text = re.sub(r"(?<![\w.])/(?:[\w.+-]+/)+", "", text)
     text = re.sub(r"\s+", " ", text).strip()
@@ -220,7 +220,9 @@ def run_folder(runs, bench, corner):
 
 
 def doubled_result(runs, load, row, corner, pending, partial=False):
-    """('values', [..]), ('fails', reason), ('no figure', reason) or ('not run', reason)."""
+    """('values', [..]), ('fails', reason), ('no figure', reason) or ('not run', reason).
+
+    A bench that stops may have printed some figures first, and the reason quotes them."""
     bench = bench_of(row)
     folder = run_folder(runs, bench, corner)
     exit_path, log_path = folder + ".exit", folder + ".log"
@@ -255,6 +257,10 @@ def doubled_result(runs, load, row, corner, pending, partial=False):
     if "exited with" in said and os.path.exists(command_log):
         reason = stop_reason(command_log)
         if reason:
+            printed = log_figures(command_log).get(quantity_of(row))
+            if printed:
+                unit = f" {row['unit']}" if row.get("unit") else ""
+                reason += f" (printed {number(worst(row, printed))}{unit} before it stopped)"
             return "fails", reason
     return "fails", shorten(said.split("; see ")[0])
 
@@ -322,7 +328,7 @@ def baseline_runs(benches, rows):
 # Table
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.5g}"
 
 
 def signed(value):
