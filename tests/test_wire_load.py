@@ -212,3 +212,13 @@ def test_logic_rows_are_listed_without_a_run(tmp_path):
     baseline = wire_load.Baseline([baseline_file(tmp_path, BASE)], ROWS)
     line, = wire_load.row_lines(FAILURES, BENCHES, baseline, str(tmp_path / "doubled"), LOAD, set(), False)
     assert "no wire load in this bench" in line and "| 0 |" in line
+
+
+def test_cpu_of_a_run_from_its_bench_log(tmp_path):
+    runs = str(tmp_path / "doubled")
+    doubled_run(runs, "model", "tt", [("bandwidth", 10.0)], command_log="cpu_blocks_s = 647.6\ncpu_total_s = 691.6\n")
+    doubled_run(runs, "vco", "tt", [], command_log="# cpu_s = 169.2\n")
+    doubled_run(runs, "loop", "tt", [], command_log="# cpu_settling_s = 1181.8\nloop: no edges to pair\n")
+    assert wire_load.cpu_seconds(runs, "model", "tt") == pytest.approx(691.6)
+    assert wire_load.cpu_seconds(runs, "vco", "tt") == pytest.approx(169.2)
+    assert wire_load.cpu_seconds(runs, "loop", "tt") is None
