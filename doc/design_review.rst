@@ -34,11 +34,9 @@ belongs to a part that is not built yet, it says so, and the part stands in
        set by an RC calibration to within 7%.
      - Rows ``bandwidth``, ``peaking`` and ``relock`` at tt, ss and ff
        (model bench, met in the CI run); logic bench cases at each end of
-       the trim; the planted fault ``fault_circuit`` (a C2 bank value one
-       digit off), which the ``filter_droop`` row catches in the sign-off
-       and which raised the ``peaking`` row to 2.85 dB at ss when the fault
-       was still aimed at the model bench (fault run of a4c48c3); the
-       crossings with passives against transistors (not run yet).
+       the trim; the planted fault ``fault_circuit_model`` (a C2 bank value
+       one digit off), which the ``peaking`` row catches; the crossings with
+       passives against transistors (not run yet).
    * - 2
      - A binary band bank has its largest relative step at the top pair. With
        300 MHz of tuning a band over 3.4 to 6.5 GHz, the top pair overlaps
