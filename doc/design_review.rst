@@ -537,9 +537,12 @@ with the modulator's recurrence, a linear loop model and a one-device
      - serious
      - The noise rows come from a ``noise`` bench of their own at tt, and
        phase noise at ss and ff and the long spur sweep are make targets.
-       The C2 digit fault (``fault_circuit``) is aimed at the ``loopfilter``
-       bench, which catches it in seconds. Every bench and fault has a
-       budget line in the datasheet.
+       The second circuit fault (``fault_circuit_filter``) is aimed at the
+       ``loopfilter`` bench, while the C2 digit fault stays on a row of the
+       model (``peaking``), as the specification asks of one circuit fault,
+       although the ``loopfilter`` bench would catch it in seconds (35.85 mV
+       at tt in a development run). Every bench and fault has a budget line
+       in the datasheet.
      - CPU of every bench in its log and in the datasheet's budget table;
        ``bench_cpu`` in the pending list while the whole run is over
        200 minutes.
