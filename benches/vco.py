@@ -74,7 +74,9 @@ DIVIDER_MAX_STEP = 2e-12
 BAND0_GHZ = {"tt": 4.9, "ss": 5.0, "ff": 4.6}
 BAND_STEP = 0.054
 RATIO = 16
-TOP_RATIO = 20
+# 19 (p = 0011) makes the first two cells swallow at band 0's top speed, where 20
+# left the first cell idle
+TOP_RATIO = 19
 DIVIDER_CYCLES = 2
 POWER_BAND = 8
 STARTUP_LIMIT = 2e-9
@@ -559,7 +561,7 @@ def run_walks(folder, corner_name, walks, name, seed=None, drive_ohms=FILTER_OHM
 
 
 def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
-    """Band 0 at the top of the window into the divider at ratio 20; returns the
+    """Band 0 at the top of the window into the divider at TOP_RATIO; returns the
     divider's cycle counts and the ring's start-up time from its supply ramp."""
     vdd = spice.corner(corner_name)["vdd"]
     tag = _tag(0, VCTRL[-1])

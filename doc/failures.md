@@ -333,3 +333,7 @@ The worst fractional spur is −12.78 dBc, at 31.25 MHz on K = 0, where the sing
 The settling run's pilot was one sine, whose truncation error limits the step only near its zero crossings. At trtol 1, which ngspice imposes in a deck with XSPICE devices, the step swung between about 0.07 and 0.12 of the pilot's period, and the truncation test rejected a quarter of the points (21,196 of 83,986 at tt in the CI run of a4c48c3). The pilot is now three sines 60° apart on a 10 V offset, with its period scaled by 0.71 so that the largest step stays where it was: 2.2 to 2.5 ps in the detector's windows and 6 to 7 ps in the input windows. In a deck of the pilot alone no step is rejected while the period is steady. The remaining rejections (9,533 of 51,675 at tt) come where the period shrinks ahead of a window and at the detector's and divider's edges, where Newton fails about as often as before. Run side by side on one host, the old and new settling runs at tt took 1057.5 and 590.7 s of CPU. Two sines in quadrature still rejected 20% of the points, and KLU or a faster-growing pilot period away from the windows gave no measurable gain.
 
 The ten transistor cycles now end half a period after the last compared reference edge (ngspice `stop when` on a bench node timed from the latched divider edge), which saves about 4% of their points. A 1.9 ps maximum step cut 5% more, but it moved the oscillator 0.46 MHz from the model's curve and the model agreement from 5.26 to 2.95% at tt, so the ten cycles keep 1.8 ps, and the step is one cause of the ten cycles' model agreement.
+
+## First divider cell at doubled wire load
+
+With every wire load at 0.3 fF the loop bench's ten transistor cycles at tt lose the divider at its first swallow after the release (5.53 ns): at each falling clock edge the TSPC cell's `swallowb` drops only to 0.32 V (0.37 V at 0.15 fF) and floats through the low phase, `clkoutb` sags to 0.54 to 0.58 V, `pre_y` evaluates only to 0.17 V at 6.03 ns, and the cell's clock never rises again, so the pump drives `vctrl` to 0.6 V. The `vco` bench could not see this, because its divider check ran at ratio 20, where the first cell never swallows. It now runs at ratio 19, so the first two cells swallow at band 0's top speed, and it counts 19 at ff in a development run at 0.15 fF. A weak latch on `swallowb` (a one-fin inverter and a one-fin 80 nm feedback pair) carried the ten cycles through at 0.3 fF (no count error, correction 1.000, 1.331 mW) and left the 0.15 fF divider edges unchanged at tt, but at ff it made the first cell miss its swallow at band 0's top speed (counts of 18 for 19), so it was not kept and the doubled wire load stays unmet for the closed loop.
