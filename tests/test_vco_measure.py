@@ -503,7 +503,7 @@ def test_settled_level_refuses_short_or_garbled_traces():
 def test_divider_die_powers_up_with_every_supply_at_once():
     lines = vco._reference("d") + vco._oscillator("d", 0, 0.45, vco.TOP_RATIO)
     ramps = supplies(lines)
-    assert {"Vbias_d", "Vdd_d", "Vbuffer_d", "Vdivider_d", "Vband_d", "Vp2_d"} <= set(ramps)
+    assert {"Vbias_d", "Vdd_d", "Vbuffer_d", "Vdivider_d", "Vband_d", "Vp0_d", "Vp1_d"} <= set(ramps)
     assert set(ramps.values()) == {vco._ramp()}
 
 
