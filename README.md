@@ -73,7 +73,7 @@ The rows judged on the `loop` bench at every corner carry no value in that file,
 | `make loop` | The closed loop at the typical corner (block decks, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; `make loop CORNER=ss` runs it at ss |
 | `make test` | The tests: the modulator and logic testbenches, the loop model's unit tests, the logic bench's own tests, the co-simulation check, and the unit tests of every measurement script |
 
-`make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `loopfilter`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots. `make relock-table` gives the model's relock time against the size of the change at every corner, and `make lock-channel` runs the settling run on a second fraction (n = 18, K = 311, M = 1597) at tt.
+`make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `loopfilter`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots. `make relock-table` gives the model's relock time against the size of the change at every corner, and `make lock-channel` runs the settling run on a second fraction (n = 18, K = 311, M = 1597) at tt. `make noise-bench` runs the `noise` bench at tt, `make phase-noise CORNER=ss` the oscillator's phase noise alone at another corner, `make frac-spur-sweep` the model's fractional spurs over the whole sweep of fractions and `make noise-levers` the spur levers (dither, third pole, bandwidth) against relock and jitter. `make wire-load` reruns every bench with the wire loads doubled and writes `doc/wire_load.md`.
 
 ## Tools
 
@@ -83,7 +83,7 @@ The rows judged on the `loop` bench at every corner carry no value in that file,
 | ASAP7 PDK (`$PDK_ROOT/asap7`) | BSIM-CMG models and the kit's standard cells |
 | Icarus Verilog 13 | the logic's testbenches, its reset test and the modulator's co-simulation in ngspice |
 | Verilator and Yosys | lint of the logic; Verilator also builds the logic into the C++ loop model |
-| g++ (C++17) with Eigen 3 (Debian's `libeigen3-dev`, installed by `.ci/run`) | the loop model and the logic bench |
+| g++ (C++17) with Eigen 3 and FFTW 3 (Debian's `libeigen3-dev` and `libfftw3-dev`, installed by `.ci/run`) | the loop model, the logic bench and the modulator's spectrum tool |
 | Python 3.11 with NumPy, pytest and Matplotlib | bench scripts, tests and plots |
 | `signoff` | the project's sign-off command |
 
@@ -98,7 +98,7 @@ The project is signed off by `signoff run signoff/fracn.toml`, which runs every 
 | `model/` | The C++ event-driven loop model around the Verilated logic, and its unit tests |
 | `benches/` | The sign-off benches and their measurement code; `benches/logic/` holds the self-checking logic bench |
 | `tests/` | Tests of the logic and of the measurement code, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `tools/` | Table sweeps, kit-cell extraction, the Kmax search, plot scripts and the generator of the rows tables (`row_tables.py`) |
+| `tools/` | Table sweeps, kit-cell extraction, the Kmax search, plot scripts and the generators of the rows tables (`row_tables.py`) and the doubled wire load table (`wire_load.py`) |
 | `mk/` | Make rules of the logic, the model and the logic bench, included by the Makefile |
 | `doc/` | Datasheet, design review, logic, model and modulator notes, and design failures |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
