@@ -9,9 +9,11 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from row_tables import pending_rows  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "signoff/fracn.toml")
-PENDING = os.path.join(ROOT, "signoff/pending")
 CORNERS = ("tt", "ss", "ff")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 CPU = re.compile(r"^#?\s*cpu_(?:total_)?s\s*=\s*([0-9.]+)\s*$", re.M)
@@ -44,16 +46,6 @@ def read_config(path=CONFIG):
         if "min" not in row and "max" not in row:
             raise WireLoadError(f"row {row['name']} has no limit")
     return benches, rows
-
-
-def pending_rows(path=PENDING):
-    rows = set()
-    with open(path) as text:
-        for line in text:
-            match = re.match(r"^fracn:spec:(\S+)\s", line)
-            if match:
-                rows.add(match.group(1))
-    return rows
 
 
 def bench_of(row):

@@ -414,16 +414,10 @@ void fractional_mean_ratio() {
     check_near(hz, channel.ratio() * 250e6, 2e-3 * hz, "locked oscillator frequency");
 }
 
-// The event loop against the continuous linear loop with the same filter, gain and pump current
-void loop_matches_linear_model() {
-    const Parameters params = read_parameters(example());
-    Channel channel;
-    channel.integer = true;
-    channel.n = 18;
-    const Codes codes = table_codes(params, channel.ratio());
+// Phase step response of the event loop to a 5 ps reference step
+Response event_step_response(const Channel& channel) {
     const double step = 5e-12;
     const long step_cycle = 20;
-
     Loop still = closed_loop(channel, 0);
     Loop stepped = closed_loop(channel, 0);
     stepped.step_reference(step, step_cycle);
@@ -435,7 +429,17 @@ void loop_matches_linear_model() {
     const double from = still.reference_edge_time(step_cycle) - 0.5 * still.reference_period();
     for (std::size_t j = 0; j < std::min(a.size(), b.size()); j++)
         if (b[j] >= from) response.push_back((a[j] - b[j]) / step);
-    const Response event = phase_step_response(response, still.reference_period());
+    return phase_step_response(response, still.reference_period());
+}
+
+// The event loop against the continuous linear loop with the same filter, gain and pump current
+void loop_matches_linear_model() {
+    const Parameters params = read_parameters(example());
+    Channel channel;
+    channel.integer = true;
+    channel.n = 18;
+    const Codes codes = table_codes(params, channel.ratio());
+    const Response event = event_step_response(channel);
 
     const FilterValues& f = params.filter[codes.ctrim];
     const double amps = params.pump_up(codes.icp, codes.vlock);
@@ -744,20 +748,7 @@ void linear_loop_matches_event_loop() {
     channel.integer = true;
     channel.n = 18;
     const Codes codes = table_codes(params, channel.ratio());
-    const double step = 5e-12;
-    const long step_cycle = 20;
-    Loop still = closed_loop(channel, 0);
-    Loop stepped = closed_loop(channel, 0);
-    stepped.step_reference(step, step_cycle);
-    still.run_cycles(700);
-    stepped.run_cycles(700);
-    std::vector<double> response;
-    const auto& a = stepped.divider_edges();
-    const auto& b = still.divider_edges();
-    const double from = still.reference_edge_time(step_cycle) - 0.5 * still.reference_period();
-    for (std::size_t j = 0; j < std::min(a.size(), b.size()); j++)
-        if (b[j] >= from) response.push_back((a[j] - b[j]) / step);
-    const Response event = phase_step_response(response, still.reference_period());
+    const Response event = event_step_response(channel);
     const LinearLoop loop = linear_loop(params, codes.band, codes.icp, codes.ctrim, codes.vlock, channel.ratio());
     std::printf("event loop %.2f MHz %.2f dB, noise transfer %.2f MHz %.2f dB\n", event.bandwidth_hz * 1e-6,
                 event.peaking_db, loop.bandwidth_hz() * 1e-6, loop.peaking_db());
