@@ -43,12 +43,14 @@ public:
 
     std::string name() const override { return "pll_logic, Verilated"; }
 
-    // a3 and b are public_flat_rd in rtl/modulator.sv. a3 is 19 bits wide and sign-extended here.
+    // a3 and b are read from the model's state, since public signals made the model's destructor
+    // deadlock in Verilator 5.046. a3 is 19 bits wide and sign-extended here, and b is the modulator's
+    // output as divider_domain connects it.
     std::optional<ModulatorSample> modulator() const override {
         const auto* root = top_->rootp;
         const uint32_t a3 = root->pll_logic__DOT__divider_logic__DOT__core__DOT__a3;
         return ModulatorSample{static_cast<int32_t>(a3 << 13) >> 13,
-                               root->pll_logic__DOT__divider_logic__DOT__core__DOT__b != 0};
+                               root->pll_logic__DOT__divider_logic__DOT__b != 0};
     }
 
 private:

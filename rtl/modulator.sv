@@ -21,7 +21,7 @@ module modulator
   input  logic signed [M13_WIDTH-1:0] plus_13m,
   input  logic signed [M13_WIDTH-1:0] minus_13m,
   output logic                  [3:0] p,
-  output logic                        b /* verilator public_flat_rd */
+  output logic                        b
 );
 
   logic signed [A1_WIDTH-1:0] a1, a1_next;
@@ -29,8 +29,8 @@ module modulator
   logic signed [A3_WIDTH-1:0] a3_next;
   logic                       b_next;
 
-  // Quantizer input, kept readable in the Verilated model (as is b) for the spectrum tool
-  logic signed [A3_WIDTH-1:0] a3 /* verilator public_flat_rd */;
+  // Quantizer input, read from the Verilated model's state by the spectrum tool
+  logic signed [A3_WIDTH-1:0] a3;
 
   // Chain, fed back from the last output
   always_comb begin
