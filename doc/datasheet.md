@@ -106,15 +106,15 @@ The `model` bench measures the blocks at its corner (filter per trim code, every
 
 The change in the bands for 4.0 and 5.0 GHz stops at the integer channel n = 16 or n = 20, so it is smaller than a whole window. Peaking is highest at the top of the window, where the tuning slope falls. Window-end figures and relock move with oscillator table changes of a few parts in 100,000, because the window-end channels and the 1 ps crossing move with the table (pending list, `model_noise`).
 
-Relock against the size of the change comes from `make relock-table` (`pllmodel relock-sizes` on the committed parameter files of each corner, written by the model bench's block decks in development runs of the committed netlists). Each change starts at the bottom of the window of the band nearest 4.5 GHz and goes up by a share of the window, then back down.
+Relock against the size of the change comes from `make relock-table` (`pllmodel relock-sizes` on the committed parameter files of each corner, written by the model bench's block decks in development runs of the committed netlists and benches at 4fd701d). Each change starts at the bottom of the window of the band nearest 4.5 GHz and goes up by a share of the window, then back down.
 
 | Share of the window | tt change, up / down | ss change, up / down | ff change, up / down |
 |---|---|---|---|
-| 1/8 | 98 MHz, 668 / 644 ns | 77 MHz, 696 / 692 ns | 100 MHz, 596 / 580 ns |
-| 1/4 | 173 MHz, 716 / 684 ns | 152 MHz, 768 / 748 ns | 250 MHz, 672 / 552 ns |
-| 1/2 | 348 MHz, 772 / 736 ns | 241 MHz, 812 / 796 ns | 500 MHz, 716 / 528 ns |
-| 3/4 | 521 MHz, 792 / 764 ns | 327 MHz, 828 / 828 ns | 750 MHz, 764 / 488 ns |
-| Whole window | 692 MHz, 596 / 784 ns | 444 MHz, 892 / 864 ns | 925 MHz, 760 / 728 ns |
+| 1/8 | 98 MHz, 668 / 648 ns | 77 MHz, 692 / 692 ns | 100 MHz, 596 / 580 ns |
+| 1/4 | 173 MHz, 716 / 684 ns | 152 MHz, 764 / 748 ns | 250 MHz, 672 / 552 ns |
+| 1/2 | 348 MHz, 772 / 736 ns | 241 MHz, 808 / 796 ns | 500 MHz, 720 / 528 ns |
+| 3/4 | 521 MHz, 792 / 764 ns | 327 MHz, 824 / 828 ns | 750 MHz, 764 / 488 ns |
+| Whole window | 692 MHz, 596 / 784 ns | 444 MHz, 892 / 864 ns | 925 MHz, 760 / 732 ns |
 
 Small changes take almost as long as large ones, because a relock to within 1 ps ends on the decay of the filter zero, which does not depend on the size of the change. The whole-window change up at tt is faster than the smaller ones because its channel calibrates to a higher pump code (13 against 11).
 

@@ -337,3 +337,7 @@ The ten transistor cycles now end half a period after the last compared referenc
 ## First divider cell at doubled wire load
 
 With every wire load at 0.3 fF the loop bench's ten transistor cycles at tt lose the divider at its first swallow after the release (5.53 ns): at each falling clock edge the TSPC cell's `swallowb` drops only to 0.32 V (0.37 V at 0.15 fF) and floats through the low phase, `clkoutb` sags to 0.54 to 0.58 V, `pre_y` evaluates only to 0.17 V at 6.03 ns, and the cell's clock never rises again, so the pump drives `vctrl` to 0.6 V. The `vco` bench could not see this, because its divider check ran at ratio 20, where the first cell never swallows. It now runs at ratio 19, so the first two cells swallow at band 0's top speed, and it counts 19 at ff in a development run at 0.15 fF. A weak latch on `swallowb` (a one-fin inverter and a one-fin 80 nm feedback pair) carried the ten cycles through at 0.3 fF (no count error, correction 1.000, 1.331 mW) and left the 0.15 fF divider edges unchanged at tt, but at ff it made the first cell miss its swallow at band 0's top speed (counts of 18 for 19), so it was not kept and the doubled wire load stays unmet for the closed loop.
+
+## Public signals and the Verilated model's destructor
+
+To let the spectrum tool read the modulator's quantizer input and bit, `a3` and `b` were first marked `public_flat_rd` in the RTL. With Verilator 5.046 every `pllmodel` run that destroyed a Verilated model then hung: the model's destructor waited on its context's name mutex in `VerilatedContextImp::scopeErase`, with no CPU used (`pllmodel figures` in a sign-off run and `pllmodel relock-sizes` at ff, found with gdb). The spectrum tool now reads both from the model's own state (`rootp`), with no public signal, and the logic bench still reads 0.038 dB.
