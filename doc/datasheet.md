@@ -94,6 +94,8 @@ The `buffer` bench reads the duty cycle of the output buffer at 5 GHz at ss over
 
 The logic bench runs the Verilated `pll_logic` inside the loop model and checks each of its 35 cases against an answer worked out from the parameter tables alone (`benches/logic/README.md` lists the cases). Three cases cold-start on the measured tt, ss and ff parameter files and fail on `trim_at_end` or on a trim code outside 2 to 13: the calibration picks codes 6, 3 and 12, where the tables give 6.12, 2.20 and 13.12. The step is read about 5% off at ss and ff because the `vpre` levels follow the supply while Icp·R1 does not (`trim_supply` in the pending list).
 
+The same bench records the Verilated modulator's quantizer input v and bit y over 2^17 divider cycles after lock on n = 18, K = 77, M = 1000 and compares the spectrum of y with \|NTF_k\|² times the measured spectrum of e = y − k·v, where k (0.0806) is fitted from v and y and NTF_k is the noise transfer function of equation 11's loop with that gain. The rms difference from 1/128 to 1/2 of the divider rate is `ntf_error_db` = 0.038 dB in the sign-off run (row `modulator_spectrum`, at most 2 dB). The tool rejects a spectrum scaled by two (3.0 dB), a second-order stream offered as third order (18 dB) and a stream with 19M in place of 13M (2.6 dB), and refuses a stream that repeats within one 2048-sample segment (K = 400). A one-step change of one multiple (4M for 5M, 12M for 13M) reads 0.63 to 0.65 dB and is not rejected (`spectrum_one_step`). K = 77 itself repeats every 4,000 divider cycles.
+
 ### Loop, from the model
 
 The `model` bench measures the blocks at its corner (filter per trim code, every band's frequency against `vctrl` from 0.10 to 0.60 V, pump currents against the output voltage at codes 1, 8 and 31, the detector and pump law, `vpre` levels, preset switch, detector and divider delays) and runs the C++ loop model with the Verilated logic on them, cold start and calibration included. Bandwidth and peaking are printed for a set of channels that spans 4.0 to 5.0 GHz and puts the lock voltage near both ends of the window. Relock is the largest channel change inside the band that the calibration picks for 4.0, 4.5 and 5.0 GHz, up and down, to within 1 ps of a run that was on the new channel all along. In the sign-off run:
@@ -117,6 +119,35 @@ Relock against the size of the change comes from `make relock-table` (`pllmodel 
 | Whole window | 692 MHz, 596 / 784 ns | 444 MHz, 892 / 864 ns | 925 MHz, 760 / 732 ns |
 
 Small changes take almost as long as large ones, because a relock to within 1 ps ends on the decay of the filter zero, which does not depend on the size of the change. The whole-window change up at tt is faster than the smaller ones because its channel calibrates to a higher pump code (13 against 11).
+
+### Noise and spurs, from the model and the noise decks
+
+The `noise` bench (`benches/noise.py`, described in `benches/noise.md`) estimates the output jitter at tt. ngspice has no periodic noise analysis, so the random part is an estimate from simulated sensitivities and device noise. The oscillator's phase noise comes from the impulse sensitivity of its ring nodes (charge kicks of 3 and 5% of q_max in one transient, 1 ps steps across each kick, and a DC-injection run for the DC term) and from each device's thermal and flicker noise in 16 frozen `.noise` decks of the same ring transient. The pump's noise is its `.noise` with both switches on, averaged over the time each source conducts at lock, which the model reports, and the resistors' noise is the filter's `.noise` at `vctrl`. The reference is a clean source with a floor of −150 dBc/Hz. The modulator is not estimated: the loop model runs the Verilated logic bit for bit without noise, and its output phase over 100,000 divider edges is measured, lines included. Each source reaches the output through the linear loop at the channel's lock point, and the jitter is integrated from 10 kHz to 100 MHz over the whole spectrum. The model's parameters are the committed tt file that the model bench's block decks make (`tests/cases/model/params_tt.txt`), and every deck runs on the schematic at tt in the same bench.
+
+| Channel | Jitter | Periodic part | Modulator | Oscillator | Pump | Resistors | Reference |
+|---|---|---|---|---|---|---|---|
+| n = 18, K = +400, M = 1000 (4.675 GHz) | 11.98 | 11.42 | 11.43 | 3.48 | 0.36 | 0.82 | 0.11 |
+| n = 18, K = −400, M = 1000 (4.575 GHz) | **12.36** | 11.80 | 11.81 | 3.55 | 0.37 | 0.82 | 0.11 |
+| n = 18, integer (4.5 GHz) | **3.60** | 0 | 0 | 3.49 | 0.28 | 0.82 | 0.11 |
+
+All figures are ps rms, estimates, from RUN. The rows `jitter` (the worse of K = ±400, at most 25 ps) and `jitter_integer` (stretch, at most 5 ps) are met. On K = ±400 the modulator's bit stream repeats every 20 reference cycles, so 11.4 to 11.8 ps of the jitter is a comb of lines at multiples of 12.5 MHz and not noise. The oscillator contributes about 3.5 ps against a budget of 1.5 ps (`osc_jitter_budget` in the pending list): at 1 MHz the ring reads −76.8 dBc/Hz in band 5 and −77.1 dBc/Hz in band 6 (4.62 and 4.50 GHz, 0.68 and 0.70 mW, figure of merit −151.8 dB, 1/f³ corner 65 and 69 kHz). Its thermal noise comes mostly from the bias leg and mirrors that feed the ring (the fixed-current device 33%, the PMOS diode 29%) and its flicker noise from the PMOS diode (55%), through the 1:6 mirror into the rails. At ss `make phase-noise CORNER=ss` gives −77.51 dBc/Hz at 1 MHz, a 81 kHz corner and −152.4 dB (band 5, 0.244 V, development run), and at ff the target stops at its check of the stage output's ISF DC term, which is under 2% of the ISF's rms there (`oscnoise_ff`).
+
+![Phase noise by source at tt](../plots/phase_noise_tt.png)
+
+`plots/phase_noise_tt.png` is the phase noise by source on n = 18, K = −400, from the same run (`tools/plot_phase_noise.py`).
+
+The worst fractional spur over the bench's short sweep (K = 0, ±1, ±199, ±200, ±201, ±399 and ±400 at M = 1000) is −12.72 dBc, at 31.25 MHz on K = 0, whose bit stream repeats every 8 cycles, and K = ±400 gives −14.6 dBc at 12.5 MHz. The stretch row `frac_spur` (at most −45 dBc) is printed unmet. `make frac-spur-sweep` ran 41 fractions in development (model only, 269 s of CPU): every fraction has a line, the worst is K = 0 and the rest lie between −14.63 dBc (K = −400) and −33.76 dBc (K = ±1). Quantization jitter ranges from 8.16 ps (K = 250) to 12.97 ps (K = −125) over that sweep, so K = ±125 is worse than the row's K = ±400. The levers were tried in the model only (`make noise-levers`, development run):
+
+| Lever | Worst line | Jitter, K = +400 / −400 | Relock up / down | Peaking |
+|---|---|---|---|---|
+| none | −12.78 dBc | 11.90 / 12.29 ps | 664 / 796 ns | 1.42 dB |
+| LFSR dither of 2, 4, 6, 8 input bits | −21.6, −22.6, −27.4, −27.8 dBc | 12.84 / 13.10 ps (8 bits) | unchanged | 1.37 to 1.46 dB |
+| C3 ×2, ×3 | −14.40, −14.47 dBc | | | 1.50, 1.60 dB |
+| 8 bits of dither, C3 ×2 | −30.52 dBc | | | 1.45 dB |
+| pump code 8, trim 11 | −17.2 dBc | 8.77 / 9.05 ps | 1036 / 1144 ns | |
+| pump code 8, trim 11, 8 bits, C3 ×3 | −37.13 dBc | | 1040 / 1184 ns | 1.65 dB |
+
+No lever reaches −45 dBc within the relock and peaking rows, and none is built. The reference spur is the `pfdcp` bench's (see Detector and pump).
 
 ### Closed loop on transistors
 
