@@ -13,7 +13,7 @@ frac-spur-sweep: model
 
 noise-plot: $(NOISE_FOLDER)/phase_noise.csv
 	$(PYTHON) tools/plot_phase_noise.py $< plots/phase_noise_tt.png \
-	  --title "Output phase noise by source, K = 400 or -400 (the worse), M = 1000, tt (noise bench)"
+	  --title "Phase noise by source, n 18, the worse of K = +-400, tt (noise bench, estimate)"
 
 # Levers on the stand-in; NOISE_TABLES is a folder with osc_noise.csv, pump_noise.csv and filter_noise.csv
 NOISE_TABLES ?= tests/cases/noise
