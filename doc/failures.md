@@ -278,7 +278,7 @@ Gear with trtol held at 7 gave 2 ps steps at the detector with about a third few
 
 At ff the settling run stops within 3 to 10 cycles under trap or gear, and the ten transistor cycles stop in their second cycle under gear at 2 ps. A deck with fixed divider bits in place of the modulator still stops at `ref_a`, at 5.4 ns under trap and 73.7 ns under gear (`tests/cases/loop/ff_timestep_stop.sp`), so the co-simulation is not the cause. The power-up deck itself runs at ff (115 s).
 
-The stop follows the detector. In the minimal deck at ff, with the bias, the pump or the filter replaced by its behavioural stand-in (`benches/behavioural/standins.sp`) trap still stopped, at 0.11, 1.78 and 1.73 ns, but with the detector replaced it ran all 200 ns (47,306 time points, 568 s of CPU). A smaller maximum step only moved the stop (5.78 ns at 20 and 50 ps), and so did a 100 MΩ shunt on every node (5.43 ns) and the kit inverters' schematic netlist in place of the extracted one (1.60 ns). So did `gmin` at 1e-9 (1.61 ns), `itl4` at 200 (1.61 ns) and `abstol` at 1e-9 with `chgtol` at 1e-16 (5.43 ns), while `reltol` at 1e-4 carried the deck to 53.7 ns. Under backward Euler (gear with `maxord=1`) the same deck ran all 200 ns on the transistor detector, at 90,652 accepted time points and 2,027 s of CPU, about 3.6 times the CPU of the trap run with the stand-in detector. The loop bench itself, run at ff in development with every deck under backward Euler on the committed ff parameter file, took 561 s for its power-up (145 s under gear in the sign-off), and its ten transistor cycles ran through in 923 s with no count error, a correction share of 1.000, 4.78% model agreement and 1.535 mW. Its settling run under backward Euler was still running after 73 minutes of CPU, against 19 minutes under trap at tt, and was stopped by hand, so its result is unknown. In the same deck the detector's nodes stay between −0.10 and +0.77 V after the first 0.2 ns (the reset NAND's stack node is the low one), so no node leaves the rails by more than the usual coupling. The 1.0 V on the arm nodes at the very start is the deck's `uic` start, not the detector's operation. The detector is unchanged for now, and its stop at ff is still to be found.
+The stop follows the detector. In the minimal deck at ff, with the bias, the pump or the filter replaced by its behavioural stand-in (`benches/behavioural/standins.sp`) trap still stopped, at 0.11, 1.78 and 1.73 ns, but with the detector replaced it ran all 200 ns (47,306 time points, 568 s of CPU). A smaller maximum step only moved the stop (5.78 ns at 20 and 50 ps), and so did a 100 MΩ shunt on every node (5.43 ns) and the kit inverters' schematic netlist in place of the extracted one (1.60 ns). So did `gmin` at 1e-9 (1.61 ns), `itl4` at 200 (1.61 ns) and `abstol` at 1e-9 with `chgtol` at 1e-16 (5.43 ns), while `reltol` at 1e-4 carried the deck to 53.7 ns. Under backward Euler (gear with `maxord=1`) the same deck ran all 200 ns on the transistor detector, at 90,652 accepted time points and 2,027 s of CPU, about 3.6 times the CPU of the trap run with the stand-in detector. The loop bench itself, run at ff in development with every deck under backward Euler on the committed ff parameter file, took 561 s for its power-up (145 s under gear in the sign-off), and its ten transistor cycles ran through in 923 s with no count error, a correction share of 1.000, 4.78% model agreement and 1.535 mW. Its settling run under backward Euler was still running after 73 minutes of CPU, against 19 minutes under trap at tt, and was stopped before its end, so its result is unknown. In the same deck the detector's nodes stay between −0.10 and +0.77 V after the first 0.2 ns (the reset NAND's stack node is the low one), so no node leaves the rails by more than the usual coupling. The 1.0 V on the arm nodes at the very start is the deck's `uic` start, not the detector's operation. The detector is unchanged for now, and its stop at ff is still to be found.
 
 ## Pump and detector decks on a pilot
 
