@@ -230,14 +230,23 @@ def _periodic_distance(centre, half_width):
             f" - {half_width:.3e}, 0)")
 
 
-def _pilot(distance, step):
-    """Step-control pilot: steps near PILOT_STEP_RATIO of its period, which grows with distance."""
-    period = step / PILOT_STEP_RATIO
-    return (f"Bstep_distance step_distance 0 V={distance}\n"
-            f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {PILOT_SLOPE}*v(step_distance))}}\n"
-            "Cstep_phase step_phase 0 1p\n"
-            "Bstep_pilot step_pilot 0 V={sin(6.2831853*v(step_phase))}\n"
-            "Cstep_pilot step_pilot 0 1p\n")
+def _pilot(distance, step, sines=1, scale=1.0, offset=0):
+    """Step-control pilot: sines whose period grows with distance. One sine steps
+    near PILOT_STEP_RATIO of its period at trtol 7; several, spread over a sixth of
+    a turn each on an offset, hold the step flat at trtol 1, and scale sets their
+    period so that the largest step stays at step."""
+    period = scale * step / PILOT_STEP_RATIO
+    lines = [f"Bstep_distance step_distance 0 V={distance}",
+             f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {scale * PILOT_SLOPE}*v(step_distance))}}",
+             "Cstep_phase step_phase 0 1p"]
+    if sines == 1:
+        lines += ["Bstep_pilot step_pilot 0 V={sin(6.2831853*v(step_phase))}", "Cstep_pilot step_pilot 0 1p"]
+    else:
+        for phase in range(sines):
+            lines += [f"Bstep_pilot{phase} step_pilot{phase} 0 "
+                      f"V={{{offset} + sin(6.2831853*(v(step_phase) + {phase}/6))}}",
+                      f"Cstep_pilot{phase} step_pilot{phase} 0 1p"]
+    return "\n".join(lines) + "\n"
 
 
 def settling_pilot(distance, step):
@@ -246,18 +255,8 @@ def settling_pilot(distance, step):
     # between about 0.07 and 0.12 of its period, and the truncation test
     # rejects 26 to 29% of the points. Three sines 60 degrees apart on a large
     # offset hold it within 8% of 0.15 of the period with no rejection while
-    # the period is steady. The period is scaled to keep the largest step where
-    # it was.
-    period = PILOT_SCALE * step / PILOT_STEP_RATIO
-    lines = [f"Bstep_distance step_distance 0 V={distance}",
-             f"Bstep_phase 0 step_phase I={{1p/({period:.4e} + {PILOT_SCALE * PILOT_SLOPE}"
-             "*v(step_distance))}",
-             "Cstep_phase step_phase 0 1p"]
-    for phase in range(3):
-        lines += [f"Bstep_pilot{phase} step_pilot{phase} 0 "
-                  f"V={{{PILOT_OFFSET} + sin(6.2831853*(v(step_phase) + {phase}/6))}}",
-                  f"Cstep_pilot{phase} step_pilot{phase} 0 1p"]
-    return "\n".join(lines) + "\n"
+    # the period is steady.
+    return _pilot(distance, step, sines=3, scale=PILOT_SCALE, offset=PILOT_OFFSET)
 
 
 def _step_distance(step, base):
