@@ -559,15 +559,12 @@ constexpr std::size_t kLinesShown = 12;
 constexpr double kLineLowestDbc = -160;
 
 struct Source {
-    const char* name;
-    const char* option;
+    const char* name;  // also its option
     const char* column;
     std::vector<double> density;  // output phase, rad^2/Hz, on the spectrum's bins
 };
 
 double jitter_ps(double power, double hz) { return std::sqrt(std::max(power, 0.0)) / (2 * M_PI * hz) * 1e12; }
-
-double dbc_per_hz(double density) { return density > 0 ? 10 * std::log10(density / 2) : -INFINITY; }
 
 struct Split {
     double floor = 0, lines = 0;
@@ -603,17 +600,17 @@ int noise(const std::string& path, const Options& options) {
     const Channel channel = parse_channel(options.values.at("channel"), modulus);
     const int dither = dither_option(options);
 
-    std::vector<Source> sources{{"oscillator", "oscillator", "dbc_per_hz", {}},
-                                {"pump", "pump", "a2_per_hz", {}},
-                                {"resistors", "resistors", "v2_per_hz", {}}};
+    std::vector<Source> sources{{"oscillator", "dbc_per_hz", {}},
+                                {"pump", "a2_per_hz", {}},
+                                {"resistors", "v2_per_hz", {}}};
     int given = 0;
-    for (const Source& source : sources) given += options.has(source.option) ? 1 : 0;
+    for (const Source& source : sources) given += options.has(source.name) ? 1 : 0;
     if (given != 0 && given != 3) throw UsageError("--oscillator, --pump and --resistors go together");
     const bool with_sources = given == 3;
     std::vector<SourceTable> tables;
     if (with_sources)
         for (const Source& source : sources)
-            tables.push_back(read_source_table(options.values.at(source.option), source.column, kJitterLowHz,
+            tables.push_back(read_source_table(options.values.at(source.name), source.column, kJitterLowHz,
                                                kJitterHighHz));
 
     // Codes from the logic's own cold start
@@ -716,7 +713,7 @@ int noise(const std::string& path, const Options& options) {
     // Random sources through their transfers, and the total
     std::vector<double> reference(spectrum.density.size(), 0.0), total = spectrum.density;
     if (with_sources) {
-        const double reference_density = 2 * std::pow(10.0, kReferenceDbc / 10);
+        const double reference_density = phase_density(kReferenceDbc);
         for (std::size_t k = 1; k < spectrum.density.size(); k++) {
             const double hz = spectrum.hz(k);
             reference[k] = linear.reference_gain(hz) * reference_density;

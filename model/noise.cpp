@@ -207,6 +207,10 @@ double integrate(const Spectrum& spectrum, const std::vector<double>& density, d
 
 double line_dbc(double power) { return 10 * std::log10(power / 2); }
 
+double phase_density(double dbc_per_hz) { return 2 * std::pow(10.0, dbc_per_hz / 10); }
+
+double dbc_per_hz(double density) { return density > 0 ? 10 * std::log10(density / 2) : -INFINITY; }
+
 // Source tables
 
 double SourceTable::at(double f) const {
@@ -257,8 +261,7 @@ SourceTable read_source_table(const std::string& path, const std::string& column
         if (!table.hz.empty() && !(fields[0] > table.hz.back())) fail(line, "offsets must rise");
         if (!decibels && !(fields[1] > 0)) fail(line, "density must be positive");
         table.hz.push_back(fields[0]);
-        // L(f) in dBc/Hz is half the one-sided phase density
-        table.value.push_back(decibels ? 2 * std::pow(10.0, fields[1] / 10) : fields[1]);
+        table.value.push_back(decibels ? phase_density(fields[1]) : fields[1]);
     }
     if (!header) fail(line, "no header line");
     if (table.hz.size() < 2) fail(line, "fewer than two rows");

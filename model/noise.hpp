@@ -74,6 +74,10 @@ double integrate(const Spectrum& spectrum, const std::vector<double>& density, d
 // Sideband of a phase line with mean square power rad^2, in dBc: 20 log10(peak / 2)
 double line_dbc(double power);
 
+// L(f) in dBc/Hz is half the one-sided phase density in rad^2/Hz
+double phase_density(double dbc_per_hz);
+double dbc_per_hz(double density);
+
 // Source table, offset_hz then one value column, interpolated log-log. It must cover low_hz to
 // high_hz, and '#' lines are comments.
 struct SourceTable {
