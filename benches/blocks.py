@@ -1254,15 +1254,10 @@ def characterise(folder, corner_name=None, log=print):
 
     def run(name, deck, subfolder=folder):
         os.makedirs(subfolder, exist_ok=True)
-        launched = spice.launch(subfolder, name, deck)
-        try:
-            _, text = spice.collect(launched, expect=["blocks_done"])
-        finally:
-            spice.cancel(launched)
+        _, text, deck_seconds[name] = spice.run_counted(subfolder, name, deck, expect=["blocks_done"])
         analysis = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-        log(f"# deck {name}: {launched.seconds:.1f} s of CPU, "
+        log(f"# deck {name}: {deck_seconds[name]:.1f} s of CPU, "
             f"{float(analysis[-1]) if analysis else float('nan'):.1f} s of ngspice analysis")
-        deck_seconds[name] = launched.seconds
         return text
 
     def stage(name, tasks):

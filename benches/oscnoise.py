@@ -545,10 +545,9 @@ def frozen_deck(preamble, inner, band, vdd, state, when, phase, noisy):
 
 def run_deck(folder, name, deck, expect=()):
     """Run one deck; its figures, log text and CPU seconds."""
-    launched = spice.launch(folder, name, deck)
-    figures, text = spice.collect(launched, expect)
-    print(f"# deck {name}: {launched.seconds:.2f} s of CPU", flush=True)
-    return figures, text, launched.seconds
+    figures, text, seconds = spice.run_counted(folder, name, deck, expect)
+    print(f"# deck {name}: {seconds:.2f} s of CPU", flush=True)
+    return figures, text, seconds
 
 
 def read_table(path, names, scale_rows=None):

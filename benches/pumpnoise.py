@@ -249,10 +249,9 @@ def _deck(name):
 
 def _run(folder, name, expect, log):
     """Run one deck of benches/noise in folder; returns its figures and CPU seconds."""
-    launched = spice.launch(folder, name, _deck(name))
-    figures, _ = spice.collect(launched, expect)
-    log(f"# {name} deck: {launched.seconds:.1f} s of CPU")
-    return figures, launched.seconds
+    figures, _, seconds = spice.run_counted(folder, name, _deck(name), expect)
+    log(f"# {name} deck: {seconds:.1f} s of CPU")
+    return figures, seconds
 
 
 def _preamble(folder, spec):

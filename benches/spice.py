@@ -214,3 +214,14 @@ def cancel(launched):
     if launched.seconds is None:
         launched.process.kill()
         _reap(launched, 0)
+
+
+def run_counted(folder, name, deck, expect=()):
+    """Run one deck and wait for it, checked as in run; its figures, log text and
+    the CPU seconds of that ngspice process alone."""
+    launched = launch(folder, name, deck)
+    try:
+        figures, text = collect(launched, expect)
+    finally:
+        cancel(launched)
+    return figures, text, launched.seconds

@@ -72,6 +72,16 @@ def test_collected_run_without_its_figure_fails(fake_ngspice):
         spice.collect(launched, expect=["other_done"])
 
 
+def test_counted_run_gives_its_figures_and_cpu(fake_ngspice):
+    figures, text, seconds = spice.run_counted(fake_ngspice, "burner", "* burn\n", expect=["run_done"])
+    assert figures == {"run_done": 1.0} and "run_done" in text and seconds > 0.1
+
+
+def test_counted_run_that_stops_fails(fake_ngspice):
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run_counted(fake_ngspice, "stopped", "* stop\n", expect=["run_done"])
+
+
 def test_cancelled_run_ends_at_once(fake_ngspice):
     launched = spice.launch(fake_ngspice, "long", "* sleep\n")
     assert not spice.ended(launched)
