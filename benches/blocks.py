@@ -10,6 +10,7 @@ import resource
 
 import numpy
 
+import deckcache
 import loopmeasure
 import spice
 
@@ -1254,10 +1255,15 @@ def characterise(folder, corner_name=None, log=print):
 
     def run(name, deck, subfolder=folder):
         os.makedirs(subfolder, exist_ok=True)
-        _, text, deck_seconds[name] = spice.run_counted(subfolder, name, deck, expect=["blocks_done"])
+        _, text, deck_seconds[name], key = deckcache.run(subfolder, name, deck, ["blocks_done"],
+                                                         (folder,))
         analysis = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-        log(f"# deck {name}: {deck_seconds[name]:.1f} s of CPU, "
-            f"{float(analysis[-1]) if analysis else float('nan'):.1f} s of ngspice analysis")
+        took = f"{float(analysis[-1]) if analysis else float('nan'):.1f} s of ngspice analysis"
+        if deck_seconds[name]:
+            log(f"# deck {name}: {deck_seconds[name]:.1f} s of CPU, {took}")
+        else:
+            log(f"# deck {name}: kept result of the same deck on the same cells, run earlier in "
+                f"this build ({took} there, key {key[:12]})")
         return text
 
     def stage(name, tasks):
@@ -1315,7 +1321,7 @@ def characterise(folder, corner_name=None, log=print):
             values, error = fit_filter(hertz[band], impedances[code][band], transfers[code][band])
             fitted[code] = values
             worst = max(worst, error)
-        log(f"# filter fit error at most {worst * 100:.3f}%")
+        log(f"# largest filter fit deviation {worst * 100:.3f}%")
         record["filter"] = fitted
 
     pump_tables = {}

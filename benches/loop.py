@@ -866,37 +866,47 @@ class CpuLedger:
         self.seconds = {}
 
     def run(self, folder, name, deck, expect):
-        return self.side_by_side(folder, [(name, deck, expect)])[name]
+        texts, failures = self.side_by_side(folder, [(name, deck, expect)])
+        if failures:
+            raise failures[name]
+        return texts[name]
 
     def side_by_side(self, folder, runs):
         """Run decks (name, deck, expected figures) at once, one process each.
 
-        The first run that fails ends the others, and the bench stops with its
-        error. Each run is bounded by its stop time and step, so no clock limit."""
+        Every run goes to its end, so a run that fails leaves the others their
+        figures; returns the logs of those that ran through and the errors of
+        the others. Each run is bounded by its stop time and step, so no clock limit."""
         launched = [spice.launch(folder, name, deck) for name, deck, _ in runs]
         expects = {name: expect for name, _, expect in runs}
-        texts = {}
+        texts, failures = {}, {}
         try:
-            while len(texts) < len(launched):
-                waiting = [run for run in launched if run.name not in texts]
+            while len(texts) + len(failures) < len(launched):
+                waiting = [run for run in launched
+                           if run.name not in texts and run.name not in failures]
                 done = [run for run in waiting if spice.ended(run)]
                 if not done:
                     time.sleep(1)
                     continue
                 for run in done:
                     self._book(run)
-                    _, texts[run.name] = spice.collect(run, expects[run.name])
+                    try:
+                        _, texts[run.name] = spice.collect(run, expects[run.name])
+                    except spice.SimulationError as problem:
+                        failures[run.name] = problem
+                        self.log(f"# {run.name} run failed: {problem}")
         finally:
             for run in launched:
                 if run.name not in self.seconds:
                     spice.cancel(run)
                     self._book(run)
-                    self.log(f"# {run.name} run ended by the bench after another run failed")
+                    self.log(f"# {run.name} run ended by the bench before its end")
         for run in launched:
-            counts = loopmeasure.run_counts(texts[run.name])
-            self.log(f"# {run.name} run: {counts['points']} time points ({counts['rejected']} "
-                     f"rejected), {counts['iterations']} iterations")
-        return texts
+            if run.name in texts:
+                counts = loopmeasure.run_counts(texts[run.name])
+                self.log(f"# {run.name} run: {counts['points']} time points "
+                         f"({counts['rejected']} rejected), {counts['iterations']} iterations")
+        return texts, failures
 
     def _book(self, run):
         self.seconds[run.name] = run.seconds
@@ -1154,11 +1164,22 @@ def main():
         deck, transistor_plan = transistor_setup(folder, args.corner, table, codes, state)
         runs.append(("transistor", deck, ["transistor_done"]))
     began = time.monotonic()
-    cpu.side_by_side(folder, runs)
+    _, failures = cpu.side_by_side(folder, runs)
     log(f"# closed-loop runs side by side ({', '.join(name for name, _, _ in runs)}): "
         f"{time.monotonic() - began:.0f} s of wall time")
 
-    if args.only != "transistor":
+    # A run that failed once is run again, the same deck, once: a run killed from
+    # outside then still gives its figures, and a numerical stop repeats exactly.
+    again = [run for run in runs if run[0] in failures]
+    if again:
+        log("# run again once, the same decks: " + ", ".join(name for name, _, _ in again))
+        first = dict(cpu.seconds)
+        _, failures = cpu.side_by_side(folder, again)
+        for name, _, _ in again:
+            cpu.seconds[name] += first[name]
+    problems = list(failures.values())
+
+    if args.only != "transistor" and "settling" not in failures:
         result = settling_result(folder, args.corner, settling_plan)
         transistor = "/".join(block for block in ("pfd", "pump", "filter", "bias")
                               if STANDIN_NAMES[block] not in standins)
@@ -1171,7 +1192,7 @@ def main():
         if args.plot:
             plot_lock(folder, args.plot, name)
 
-    if args.only != "settling":
+    if args.only != "settling" and "transistor" not in failures:
         result = transistor_result(folder, args.corner, table, transistor_plan,
                                    cpu.seconds["transistor"])
         run = (f"transistor run (every analog block on transistors, modulator by d_cosim, "
@@ -1206,6 +1227,8 @@ def main():
     log(f"# cpu_s over every child process of the bench (block decks, model and the "
         f"closed-loop runs), {name}")
     log(f"cpu_s = {children_cpu():.1f}")
+    if problems:
+        raise problems[0]
 
 
 if __name__ == "__main__":

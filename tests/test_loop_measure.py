@@ -631,22 +631,29 @@ def run_folder(tmp_path, monkeypatch):
 def test_side_by_side_books_each_run_its_own_cpu(run_folder):
     lines = []
     ledger = loop.CpuLedger(lines.append)
-    texts = ledger.side_by_side(run_folder, [("settling", "* burn counts\n", ["run_done"]),
-                                             ("transistor", "* counts\n", ["run_done"])])
-    assert set(texts) == {"settling", "transistor"}
+    texts, failures = ledger.side_by_side(run_folder,
+                                          [("settling", "* burn counts\n", ["run_done"]),
+                                           ("transistor", "* counts\n", ["run_done"])])
+    assert set(texts) == {"settling", "transistor"} and not failures
     assert ledger.seconds["settling"] > 0.1
     assert ledger.seconds["transistor"] < 0.5 * ledger.seconds["settling"]
     assert "# transistor run: 10062 time points (1062 rejected), 20122 iterations" in lines
 
 
-def test_side_by_side_ends_the_other_run_when_one_stops(run_folder):
+def test_side_by_side_lets_the_other_run_end_when_one_stops(run_folder):
     lines = []
     ledger = loop.CpuLedger(lines.append)
-    with pytest.raises(loop.spice.SimulationError, match="Timestep too small"):
-        ledger.side_by_side(run_folder, [("settling", "* sleep\n", ["run_done"]),
-                                         ("transistor", "* stop\n", ["run_done"])])
+    texts, failures = ledger.side_by_side(run_folder,
+                                          [("settling", "* burn counts\n", ["run_done"]),
+                                           ("transistor", "* stop\n", ["run_done"])])
+    assert set(texts) == {"settling"} and set(failures) == {"transistor"}
+    assert "Timestep too small" in str(failures["transistor"])
     assert set(ledger.seconds) == {"settling", "transistor"}
-    assert "# settling run ended by the bench after another run failed" in lines
+    assert ledger.seconds["settling"] > 0.1
+    assert any(line.startswith("# transistor run failed:") for line in lines)
+    assert "# settling run: 10062 time points (1062 rejected), 20122 iterations" in lines
+    with pytest.raises(loop.spice.SimulationError, match="Timestep too small"):
+        ledger.run(run_folder, "transistor", "* stop\n", ["run_done"])
 
 
 def test_side_by_side_needs_the_run_counts(run_folder):

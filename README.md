@@ -103,6 +103,8 @@ The project is signed off by `signoff run signoff/fracn.toml`, which runs every 
 | `doc/` | Datasheet, design review, logic, model and modulator notes, and design failures |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 
+The block decks that the `model` and `loop` benches share (bias, filter, detector, pump, detector and pump law, and ring decks) keep their results in `build/deckcache/`, keyed by the deck's lines, the corner, the subcircuits it instantiates and the ngspice and OSDI builds. A bench that meets a kept key copies the tables back instead of simulating, so the two benches of one corner run each deck once, and the model fault reruns only the decks that instantiate its patched filter. `make clean` empties it.
+
 ## Plots
 
 ![Tuning curves at tt](plots/tuning_tt.png)
