@@ -341,3 +341,7 @@ With every wire load at 0.3 fF the loop bench's ten transistor cycles at tt lose
 ## Public signals and the Verilated model's destructor
 
 To let the spectrum tool read the modulator's quantizer input and bit, `a3` and `b` were first marked `public_flat_rd` in the RTL. With Verilator 5.046 every `pllmodel` run that destroyed a Verilated model then hung: the model's destructor waited on its context's name mutex in `VerilatedContextImp::scopeErase`, with no CPU used (`pllmodel figures` in a sign-off run and `pllmodel relock-sizes` at ff, found with gdb). The spectrum tool now reads both from the model's own state (`rootp`), with no public signal, and the logic bench still reads 0.038 dB.
+
+## A loop run that failed on another machine
+
+The CI run of 903c441 on the machine that submitted it ended SIGNOFF FAIL: the `loop` bench exited with 1 at tt, so `lock_typical` and `power_analog` had no value. The same commit ran through on a clean clone here (drift 0.420 ps), and again with the same figures in a second run, and a run with libm's AVX2 and FMA paths turned off (`GLIBC_TUNABLES`) also ran through with figures within 0.01 ps and 0.02%. The cause is not known. The sign-off quoted the first log line with "error" in it, which was the block decks' `filter fit error` line, and the log itself was not printed. That line now reads `largest filter fit deviation`, and CI prints the last three lines of every bench log that the sign-off names after a failure. The settling run and the ten transistor cycles now each run to their end when the other fails, so one stop no longer takes the other's figures, and a run that fails is run again once with the same deck, which helps against a run killed from outside and costs one more run when the stop is numerical.
