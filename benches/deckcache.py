@@ -78,28 +78,32 @@ def split_cells(lines):
     return top, cells
 
 
-def _read(path, seen):
-    """Top-level lines and cells of a file with its includes, depth first."""
+def _expand(top, cells, base, seen):
+    """Top-level lines with every include put in place; cells gains the included ones."""
+    lines = []
+    for line in top:
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        target = match.group(1)
+        if not os.path.isabs(target):
+            target = os.path.join(base, target)
+        lines += _read(target, cells, seen)
+    return lines
+
+
+def _read(path, cells, seen):
+    """Top-level lines of a file with its includes, depth first."""
     path = os.path.abspath(path)
     if path in seen:
         raise CacheError(f"{path} includes itself")
     if not os.path.exists(path):
         raise CacheError(f"{path} is missing")
     with open(path, errors="replace") as text:
-        top, cells = split_cells(logical_lines(text.read()))
-    lines = []
-    for line in top:
-        match = INCLUDE.match(line)
-        if match:
-            target = match.group(1)
-            if not os.path.isabs(target):
-                target = os.path.join(os.path.dirname(path), target)
-            more, more_cells = _read(target, seen | {path})
-            lines += more
-            cells.update(more_cells)
-        else:
-            lines.append(line)
-    return lines, cells
+        top, own = split_cells(logical_lines(text.read()))
+    cells.update(own)
+    return _expand(top, cells, os.path.dirname(path), seen | {path})
 
 
 def reached(top, cells):
@@ -125,20 +129,8 @@ def _tools():
 
 def deck_key(deck, folder, folders=(), tools=None):
     """Content key of a deck run in folder; folders are more run paths to take out."""
-    deck_path = os.path.join(folder, "key.sp")
     top, cells = split_cells(logical_lines(deck))
-    lines = []
-    for line in top:
-        match = INCLUDE.match(line)
-        if match:
-            target = match.group(1)
-            if not os.path.isabs(target):
-                target = os.path.join(folder, target)
-            more, more_cells = _read(target, {deck_path})
-            lines += more
-            cells.update(more_cells)
-        else:
-            lines.append(line)
+    lines = _expand(top, cells, folder, frozenset())
     for path in sorted({os.path.abspath(p) for p in (folder, *folders)}, key=len, reverse=True):
         lines = [line.replace(path, "<run>") for line in lines]
     digest = hashlib.sha256()

@@ -432,9 +432,14 @@ eased.
        gear first at ff, settling-run steps fine only at the detector's
        edges, and the ten transistor cycles at a 1.8 ps maximum step.
      - CPU of every bench and of each closed-loop run in its log and in the
-       datasheet; the ``loop`` bench at tt, ss and ff in the sign-off;
-       ``bench_cpu`` in the pending list while any bench is over its
-       budget.
+       datasheet; the ``loop`` bench at tt and ss in the sign-off (at ff
+       every closed-loop run stops, see ``lock`` in the pending list);
+       block decks kept by content in ``build/deckcache``, so the ``model``
+       and ``loop`` benches run them once a corner and the model fault
+       reruns only the decks that hold its patched filter
+       (``tests/test_deckcache.py``); the whole run's CPU printed by
+       ``.ci/run``; ``bench_cpu`` in the pending list while any bench is
+       over its budget.
    * - 27
      - The documents claimed more than the runs showed: block and model
        figures from an earlier run than the committed benches, loop codes

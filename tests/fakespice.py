@@ -20,12 +20,12 @@ print("run_done = 1")
 """
 
 
-def install(tmp_path, monkeypatch):
-    """Puts the stand-in first on the PATH and returns an empty run folder."""
+def install(tmp_path, monkeypatch, script=SCRIPT):
+    """Puts the stand-in (or another script) first on the PATH and returns an empty run folder."""
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
     program = bin_folder / "ngspice"
-    program.write_text(SCRIPT)
+    program.write_text(script)
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
     folder = tmp_path / "run"

@@ -6,6 +6,9 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import deckcache  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(__file__))
+import fakespice  # noqa: E402
+
 CELLS = """* cells
 .param wire=1f
 .subckt inner a b
@@ -84,12 +87,7 @@ def test_key_rejects_broken_netlists(tmp_path):
 
 
 def test_run_keeps_results_and_never_failures(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    program = bin_folder / "ngspice"
-    program.write_text(FAKE)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    fakespice.install(tmp_path, monkeypatch, FAKE)
     monkeypatch.setattr(deckcache, "ROOT", str(tmp_path / "cache"))
     monkeypatch.setattr(deckcache, "_tools", lambda: "t")
     cells = make_cells(tmp_path)

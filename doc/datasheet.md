@@ -154,7 +154,7 @@ No lever reaches −45 dBc within the relock and peaking rows, and none is built
 
 ### Closed loop on transistors
 
-The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt, ss and ff. It takes its band, trim and pump code from a cold start of the Verilated logic in the model (`pllmodel codes`), and its behavioural oscillator and divider delay from the model's own tables of the corner, so both sides of the settling run's comparison run one oscillator. One power-up deck (every analog block on transistors, ring and divider unpowered, filter held at the lock voltage, gear) runs to 1.2 µs, and both closed-loop runs start from its end state, side by side. The settling run's step follows a flat pilot of three sines, which holds it at 2.2 to 2.5 ps at each rising edge and the detector's reset after it and at 6 to 7 ps where the inputs change. The ten transistor cycles run under gear at a 1.8 ps maximum step, start on the mean quantization phase of their bits and end half a period after the last compared reference edge. The loop's response to the dither is taken out of the drift with the model, which carries the detector and pump law. All figures are from the sign-off run of b9bf7df:
+The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt and ss. At ff every closed-loop run stops (below), so the sign-off makes none there and the bench exits at ff saying so (`--corners tt,ss`). It takes its band, trim and pump code from a cold start of the Verilated logic in the model (`pllmodel codes`), and its behavioural oscillator and divider delay from the model's own tables of the corner, so both sides of the settling run's comparison run one oscillator. One power-up deck (every analog block on transistors, ring and divider unpowered, filter held at the lock voltage, gear) runs to 1.2 µs, and both closed-loop runs start from its end state, side by side. Each runs to its end when the other fails, and a run that fails is run again once with the same deck. The settling run's step follows a flat pilot of three sines, which holds it at 2.2 to 2.5 ps at each rising edge and the detector's reset after it and at 6 to 7 ps where the inputs change. The ten transistor cycles run under gear at a 1.8 ps maximum step, start on the mean quantization phase of their bits and end half a period after the last compared reference edge. The loop's response to the dither is taken out of the drift with the model, which carries the detector and pump law. All figures are from the sign-off run of b9bf7df:
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -166,7 +166,7 @@ The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt, ss and ff.
 | `power_mw` | 1.315 | 1.231 | | at most 12 (tt) | ten transistor cycles |
 | CPU (s): block decks, power-up, settling, ten cycles | 643, 168, 701, 786 | 636, 166, 737, 741 | 714, 168, 618, 622 | 1800 in all | |
 
-At ff the settling run stopped with "timestep too small" at 538.3 ns, in its 135th cycle of 149, and the bench then ended the ten cycles and exited with the stop in its log. With the settling run's earlier single-sine pilot it had stopped at 37.7 ns, in its ninth cycle (sign-off run of a4c48c3). A deck with fixed divider bits in place of the modulator stops the same way (`tests/cases/loop/ff_timestep_stop.sp`, 5.4 ns under trap, 33.7 ns under gear with maxord 2), so the co-simulation is not the cause. With the detector replaced by its behavioural stand-in that deck runs all 200 ns under trap, so the detector is the next place to work, although none of its nodes leaves the rails by more than the usual coupling (−0.10 to +0.77 V). Under backward Euler (gear with `maxord=1`) that deck runs through on the transistor detector. In a development run of the bench at ff with every deck under backward Euler, on the committed ff parameter file, the ten transistor cycles ran through with no count error, a correction share of 1.000, 4.78% model agreement and 1.535 mW (923 s of CPU, and 561 s for the power-up). `plots/lock_tt.png` is the settling run at tt of the sign-off run of a4c48c3, with the single-sine pilot.
+At ff the settling run stopped with "timestep too small" at 538.3 ns, in its 135th cycle of 149, and the bench then ended the ten cycles and exited with the stop in its log. With the settling run's earlier single-sine pilot it had stopped at 37.7 ns, in its ninth cycle (sign-off run of a4c48c3). A deck with fixed divider bits in place of the modulator stops the same way (`tests/cases/loop/ff_timestep_stop.sp`, 5.4 ns under trap and 33.7 ns under gear with maxord 2 when it was made, 1.61 ns under trap on the netlists of 903c441), so the co-simulation is not the cause. With the detector replaced by its behavioural stand-in that deck runs all 200 ns under trap, so the detector is the next place to work, although none of its nodes leaves the rails by more than the usual coupling (−0.10 to +0.77 V). Under backward Euler (gear with `maxord=1`) that deck runs through on the transistor detector. In a development run of the bench at ff with every deck under backward Euler, on the committed ff parameter file, the ten transistor cycles ran through with no count error, a correction share of 1.000, 4.78% model agreement and 1.535 mW (923 s of CPU, and 561 s for the power-up). `plots/lock_tt.png` is the settling run at tt of the sign-off run of a4c48c3, with the single-sine pilot.
 
 ### Doubled wire load
 
