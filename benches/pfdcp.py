@@ -42,6 +42,9 @@ RAMP = 30e-9
 SETTLE = 0.7e-6
 SETTLED_SPAN = 100e-9
 SETTLED_MV = 0.3
+STARTED = 150e-9
+SPAN_NAMES = (f"to {STARTED * 1e9:g} ns", "to the first edge", "in the measured cycles",
+              "in the force and idle", "in the lock blocks")
 SWEEP_START = 2.2e-6
 SWEEP = 3e-6
 CODE_SETTLE_CYCLES = 2
@@ -83,6 +86,11 @@ ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
 # 16.6 ns, and one at 192 ns), so the dies there start under gear.
 GEAR_FIRST = {"ff"}
 MAX_STEP = "5n"
+# The iv deck holds out and then sweeps it at 0.25 V/us, so its step is set by
+# the power-up and this ceiling alone. At 20 ns the tt and ff figures of the
+# development runs iv1 and iv2 read within 0.002 points of mismatch, 0.01 mV of
+# buffer error and no change of current of those at 5 ns, for half the CPU.
+IV_MAX_STEP = "20n"
 WORKERS = 2
 
 # Step pilot
@@ -226,6 +234,24 @@ def zero_crossing(offsets, charges):
         if q0 < 0 < q1 or q1 == 0:
             return x0 + (0 - q0) / (q1 - q0) * (x1 - x0)
     raise ValueError("charge does not change sign over the offsets")
+
+
+def points_by_span(times, bounds):
+    """Time points in each span between successive bounds, a point on a bound
+    going to the span after it and the last bound closing the last span."""
+    if len(bounds) < 2 or not is_monotonic(bounds):
+        raise ValueError("bounds must be two or more rising times")
+    if not times or times[0] < bounds[0] or times[0] >= bounds[1] \
+            or times[-1] < bounds[-1] * 0.999:
+        raise ValueError("points do not cover the spans")
+    counts = [0] * (len(bounds) - 1)
+    for when in times:
+        for index in range(len(counts)):
+            if bounds[index] <= when < bounds[index + 1] or \
+                    (index == len(counts) - 1 and when >= bounds[-1]):
+                counts[index] += 1
+                break
+    return counts
 
 
 def is_monotonic(values):
@@ -486,7 +512,7 @@ def iv_deck(folder, spec, cases, attempt=ATTEMPTS[0]):
     lines += [f".option {attempt[0]} klu", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(vectors) + " vdd#branch vdd_bias#branch",
-              f"tran 1n {SWEEP_START + SWEEP:.6e} 0 {MAX_STEP} uic",
+              f"tran 1n {SWEEP_START + SWEEP:.6e} 0 {IV_MAX_STEP} uic",
               "let supply_a = i(Vdd) + i(Vdd_bias)",
               f"meas tran quiescent_a find supply_a at={SWEEP_START - 10e-9:.6e}",
               "let quiescent_ua = -quiescent_a * 1e6", "print quiescent_ua",
@@ -560,6 +586,8 @@ def die_schedule(low, high, burst):
             "release": SETTLE + PERIOD / 4, "force_on": force_on, "force_off": force_off,
             "settled": (SETTLE - SETTLED_SPAN - EDGE, SETTLE - EDGE),
             "burst_window": (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1]),
+            "spans": (0.0, STARTED, SETTLE - PILOT_BEFORE, force_on, force_off + LOCK_IDLE,
+                      edge - PERIOD / 4),
             "stop": edge - PERIOD / 4}
 
 
@@ -731,7 +759,7 @@ def dies_run(folder, spec, seeds, plan):
                 runs[seed] = future.result()
             except spice.SimulationError as problem:
                 stopped[seed] = str(problem)
-    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": []}
+    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": [], "points": []}
     for seed in runs:
         for name in results:
             results[name] += runs[seed][0][name]
@@ -748,7 +776,8 @@ def die_measure(path, samples, plan):
     times = wave["time"]
     if times[-1] < plan["stop"] * 0.999:
         raise ValueError(f"{path}: transient ended at {times[-1]}")
-    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": []}
+    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": [],
+               "points": [points_by_span(times, plan["spans"])]}
     for k in range(samples):
         start, stop = plan["settled"]
         results["settle_mv"].append(swing(times, wave[f"v(xpump{k}.pctl)"], start, stop) * 1e3)
@@ -855,6 +884,9 @@ def main():
     for seed, (attempt, stops) in methods.items():
         print(f"# die {seed}: {attempt_text(attempt, stops)}")
     ran = list(methods)
+    for seed, counts in zip(ran, results["points"]):
+        print(f"# die {seed}: time points " + ", ".join(
+            f"{count} {name}" for count, name in zip(counts, SPAN_NAMES)))
     for seed, moved in zip(ran, results["settle_mv"]):
         print(f"# die {seed}: pctl moved {moved:.4f} mV in the {SETTLED_SPAN * 1e9:g} ns "
               f"before the first edge (settled under {SETTLED_MV:g} mV)")

@@ -349,6 +349,43 @@ def test_pilot_distance_from_the_nearest_window(count, monkeypatch):
     assert eval(expression, {"min": min, "max": max, "time": -100e-12}) == pytest.approx(70e-12)
 
 
+# time points
+
+def test_points_by_span_known_answer():
+    times = [0.0, 1.0, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0]
+    assert pfdcp.points_by_span(times, (0.0, 2.0, 5.0, 6.0)) == [2, 4, 2]
+
+
+def test_points_by_span_counts_every_point_once():
+    times = [index * 1e-9 for index in range(101)]
+    counts = pfdcp.points_by_span(times, (0.0, 10e-9, 75e-9, 100e-9))
+    assert counts == [10, 65, 26]
+    assert sum(counts) == len(times)
+
+
+@pytest.mark.parametrize("bounds", [(0.0,), (0.0, 3.0, 2.0, 6.0), (0.0, 6.0, 6.0)])
+def test_points_by_span_bad_bounds_fail(bounds):
+    with pytest.raises(ValueError):
+        pfdcp.points_by_span([0.0, 1.0, 2.0, 6.0], bounds)
+
+
+@pytest.mark.parametrize("times", [[], [0.0, 1.0, 2.0], [3.0, 4.0, 6.0]])
+def test_points_by_span_short_run_fails(times):
+    with pytest.raises(ValueError):
+        pfdcp.points_by_span(times, (0.0, 2.0, 6.0))
+
+
+def test_schedule_spans_cover_the_run():
+    plan = pfdcp.die_schedule(7, 17, 4)
+    spans = plan["spans"]
+    assert pfdcp.is_monotonic(list(spans))
+    assert len(spans) == len(pfdcp.SPAN_NAMES) + 1
+    assert spans[-1] == plan["stop"]
+    assert spans[2] < plan["ref"][0] < spans[3]
+    assert spans[2] < plan["force_on"] == spans[3] < plan["force_off"] < spans[4]
+    assert spans[4] < min(start for start, _ in plan["lock"])
+
+
 # die schedule
 
 def test_schedule_offsets_and_codes():
@@ -447,6 +484,10 @@ def test_die_measure_known_answers(tmp_path):
     assert results["high"][0] == pytest.approx((-0.21 / 41.0 * 1e3, 42.0, 41.0), rel=1e-6)
     assert results["high"][1] == pytest.approx((0.4 / 40.0 * 1e3, 40.0, 42.0), rel=1e-6)
     assert results["burst"] == pytest.approx([10.0, 9.5], rel=1e-6)
+    # one count of time points a deck, every row in one span
+    assert len(results["points"]) == 1
+    table = pfdcp.drop_repeats(pfdcp.read_table(os.path.join(tmp_path, "die.txt"), ["time"]))
+    assert sum(results["points"][0]) == len(table["time"])
 
 
 def test_die_measure_short_run_fails(tmp_path):
@@ -592,6 +633,13 @@ def test_attempt_text_names_the_method_and_the_stops():
     text = pfdcp.attempt_text(pfdcp.ATTEMPTS[-1], [(1.2e-8, 3.0), (2.95e-7, 20.0), (None, 50.0)])
     assert text.startswith("gear") and "12.0 ns, 295.0 ns" in text
     assert text.endswith("73.0 s of CPU (3.0 + 20.0 + 50.0)")
+
+
+def test_iv_deck_steps_under_its_own_ceiling(monkeypatch):
+    monkeypatch.setattr(pfdcp.spice, "preamble", lambda folder, name: "* models\n")
+    deck = pfdcp.iv_deck("here", {"name": "tt", "vdd": 0.7}, [("up", 4), ("dn", 4)])
+    runs = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert runs == [f"tran 1n {pfdcp.SWEEP_START + pfdcp.SWEEP:.6e} 0 20n uic"]
 
 
 def test_ff_dies_start_under_gear_and_keep_the_fallbacks():
