@@ -53,34 +53,42 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 
 # Solver attempts
 # Each deck runs under the first attempt that does not stop with "timestep too
-# small": integration, the step pilot's stages through the power-up (a period
-# and the time at which it ends, after the last of which the period widens), and
-# the widest period before the first clock edge. Plain trap (xmu 0.5) stops the
-# bias start-up of a few mismatch samples, and a little backward Euler damps the
-# ringing behind it. With every supply on one ramp, trap at 10 ns stopped every
-# die at tt in the ramp, and trap at 1.5 ns stopped 4 of 20 there (12.9 to
-# 14.3 ns). Trap widened at 40 ns stopped sample 1 at tt at 105 ns, in the pump
-# reference's start, so 3 ns holds until 150 ns. At ff only gear at 0.3 ns
-# carries a die through the ramp. Gear stopped 60 to 80 ns after the step grew
-# to 5 ns, and with the step held near 1.3 ns it still stopped 2 of 13 dies 75
-# to 80 ns after the fine steps ended. Gear at 0.3 ns until 40 ns and then
-# 1.5 ns until 150 ns carried 17 of the 20 ff dies in a development run of this
-# bench. Dies 11, 13 and 15 stopped at 196 to 226 ns, after the step widened.
-# The 1.5 ns period held to 400 ns carried all three (128 to 131 s of CPU each
-# in a development run), where fine steps to 150 or 400 ns had cost two stops
-# and up to 210 s, so it is tried next. Die 15 read 0.9 ps and 1.7% apart
-# under the two, so at ff the attempt that carries a die moves it by that much.
-# At tt dies 12 and 19 stop under trap in the ramp (14.3 and 12.9 ns). Trap at
-# 0.3 ns through the ramp carried both for 54 and 47 s of CPU, against 104 and
-# 91 s under gear, and it keeps them on the method of the other dies: under gear
-# they read 1.0 to 1.2 ps and up to 2.8% away from it.
+# small": integration, the step pilot's stages through the power-up, and the
+# widest period before the first clock edge. A stage is a period and the time at
+# which it ends, or a period with the window in which it holds. After the last
+# stage the period widens. Plain trap (xmu 0.5) stops the bias start-up of a few
+# mismatch samples, and a little backward Euler damps the ringing behind it.
+# With every supply on one ramp, trap at 10 ns stopped every die at tt in the
+# ramp, and trap at 1.5 ns stops dies 12 and 19 there (14.3 and 12.9 ns), which
+# 0.3 ns carries. Under gear they read 1.0 to 1.2 ps and up to 2.8% away, so they
+# stay on trap. Trap widened at 40 ns stopped sample 1 at tt at 105 ns, in the
+# pump reference's start. From 40 to 150 ns a 12 ns period stopped 15 of the 20
+# tt dies, and 6 ns carried every tt and ss die to 250 ns with a third fewer
+# points than 3 ns (development runs t1, t3 and s1).
+# At ff only gear carries a die through the ramp, and it needs a 0.3 ns period
+# from 10 to 25 ns: at 1.5 ns throughout it stopped 9 of 18 dies at 14.1 to
+# 16.6 ns. Gear stopped 60 to 80 ns after the step grew to 5 ns, and a 3 ns period
+# from 25 to 150 ns stopped 3 of 20 dies at 93 to 96 ns, so 1.5 ns holds until
+# 150 ns. A few dies then stop at 195 to 226 ns, after the step widened, at a
+# node of the idle ref inverter or at the pilot (die 15 in development run r3,
+# dies 11, 13 and 15 under the earlier 0.3 ns ramp), and holding 1.5 ns to 400 ns
+# carries them. The windowed ramp took a third fewer points to 450 ns than 0.3 ns
+# to 40 ns.
+# The figures of a die move with anything that changes the steps before its
+# first edge, by up to 0.8 ps and 1.4% at ff (die 15) and 0.6 ps and 1.2% at tt
+# (die 7), though every node there agrees within 22 uV. The pilot's phase at the
+# edges, integrated through the power-up, differs by a cycle or more, and a phase
+# restarted 100 ns before the first edge still left die 7 0.4 ps apart.
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
-ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
+RAMP_WINDOW = (10e-9, 25e-9)
+ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (6e-9, 150e-9)), None),
+            (TRAP, ((0.3e-9, 40e-9), (6e-9, 150e-9)), None),
+            (TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
             (TRAP, ((0.3e-9, 40e-9), (3e-9, 150e-9)), None),
-            (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 150e-9)), 10e-9),
+            (GEAR, ((1.5e-9, 150e-9), (0.3e-9, *RAMP_WINDOW)), 10e-9),
+            (GEAR, ((1.5e-9, 400e-9), (0.3e-9, *RAMP_WINDOW)), 10e-9),
             (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 400e-9)), 10e-9),
-            (GEAR, ((0.3e-9, 150e-9),), 10e-9),
             (GEAR, ((0.3e-9, 400e-9),), 10e-9)]
 # Trap stopped every die of the CI run of b1990af at ff in the ramp (13.5 to
 # 16.6 ns, and one at 192 ns), so the dies there start under gear.
@@ -675,11 +683,17 @@ def _pilot(edges, stages, settle_period=None):
     # ps outside, so its truncation error holds the step near 2 ps there. A 30 ps
     # period ends in "timestep too small" at an edge, and a 20 ps period or an
     # 80 ps window moves the down current by up to 1%. Through the power-up the
-    # period stays under each stage's period until that stage ends, and after the
-    # last stage it widens, to settle_period at most where one is given.
+    # period stays under each stage's period until that stage ends (a windowed
+    # stage holds only inside its window), and after the last stage it widens, to
+    # settle_period at most where one is given.
     distance = _outside(edges) if edges else "1"
-    ceilings = [f"{period / PILOT_TAPER:.4g} + 1e3*max(time - {end:.6e}, 0)"
-                for period, end in stages]
+    ceilings = []
+    for stage in stages:
+        period, end = stage[0], stage[-1]
+        ceiling = f"{period / PILOT_TAPER:.4g} + 1e3*max(time - {end:.6e}, 0)"
+        if len(stage) == 3:
+            ceiling += f" + 1e3*max({stage[1]:.6e} - time, 0)"
+        ceilings.append(ceiling)
     if settle_period:
         ceilings.append(f"{settle_period / PILOT_TAPER:.4g}")
     ceiling = ceilings[0]
@@ -725,8 +739,14 @@ def attempt_text(attempt, stops):
     """How a deck ran, for the log: its attempt, where the others stopped and the
     CPU of all of them."""
     method, stages, _ = attempt
-    text = method.split()[0].split("=")[1] + ", " + ", then ".join(
-        f"{period * 1e9:g} ns start period to {end * 1e9:g} ns" for period, end in stages)
+    parts = []
+    for stage in stages:
+        if len(stage) == 3:
+            parts.append(f"{stage[0] * 1e9:g} ns period from {stage[1] * 1e9:g} "
+                         f"to {stage[2] * 1e9:g} ns")
+        else:
+            parts.append(f"{stage[0] * 1e9:g} ns start period to {stage[1] * 1e9:g} ns")
+    text = method.split()[0].split("=")[1] + ", " + ", then ".join(parts)
     stopped = [time for time, _ in stops if time is not None]
     if stopped:
         text += " (stopped at " + ", ".join(f"{time * 1e9:.1f} ns" for time in stopped) + " before)"

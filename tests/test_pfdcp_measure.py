@@ -349,6 +349,21 @@ def test_pilot_distance_from_the_nearest_window(count, monkeypatch):
     assert eval(expression, {"min": min, "max": max, "time": -100e-12}) == pytest.approx(70e-12)
 
 
+def test_pilot_window_stage_holds_only_inside_its_window():
+    text = pfdcp._pilot([], ((1.5e-9, 150e-9), (0.3e-9, 10e-9, 25e-9)), 10e-9)
+    ceiling = text.split("V={", 1)[1].split("}\n", 1)[0]
+
+    def at(when):
+        return eval(ceiling, {"min": min, "max": max, "time": when})
+
+    # a windowed stage sets the period only between its start and its end
+    assert at(5e-9) == pytest.approx(0.75e-9)
+    assert at(12e-9) == pytest.approx(0.15e-9)
+    assert at(24.9e-9) == pytest.approx(0.15e-9)
+    assert at(60e-9) == pytest.approx(0.75e-9)
+    assert at(400e-9) == pytest.approx(5e-9)
+
+
 # time points
 
 def test_points_by_span_known_answer():
@@ -629,10 +644,16 @@ def test_stopping_under_every_attempt_fails(monkeypatch):
 
 def test_attempt_text_names_the_method_and_the_stops():
     assert pfdcp.attempt_text(pfdcp.ATTEMPTS[0], [(None, 31.25)]) == \
-        "trap, 1.5 ns start period to 40 ns, then 3 ns start period to 150 ns, 31.2 s of CPU"
+        "trap, 1.5 ns start period to 40 ns, then 6 ns start period to 150 ns, 31.2 s of CPU"
     text = pfdcp.attempt_text(pfdcp.ATTEMPTS[-1], [(1.2e-8, 3.0), (2.95e-7, 20.0), (None, 50.0)])
     assert text.startswith("gear") and "12.0 ns, 295.0 ns" in text
     assert text.endswith("73.0 s of CPU (3.0 + 20.0 + 50.0)")
+
+
+def test_attempt_text_names_a_windowed_stage():
+    attempt = (pfdcp.GEAR, ((1.5e-9, 150e-9), (0.3e-9, 10e-9, 25e-9)), 10e-9)
+    assert pfdcp.attempt_text(attempt, [(None, 12.0)]) == \
+        "gear, 1.5 ns start period to 150 ns, then 0.3 ns period from 10 to 25 ns, 12.0 s of CPU"
 
 
 def test_iv_deck_steps_under_its_own_ceiling(monkeypatch):
