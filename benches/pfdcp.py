@@ -95,10 +95,10 @@ ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (6e-9, 150e-9)), None),
 GEAR_FIRST = {"ff"}
 MAX_STEP = "5n"
 # The iv deck holds out and then sweeps it at 0.25 V/us, so its step is set by
-# the power-up and this ceiling alone. At 20 ns the tt and ff figures of the
-# development runs iv1 and iv2 read within 0.002 points of mismatch, 0.01 mV of
-# buffer error and no change of current of those at 5 ns, for half the CPU.
-IV_MAX_STEP = "20n"
+# the power-up and this ceiling alone. The up current at ss still recovers at
+# 0.2 V, and the mismatch there read 0.08 points high at 20 ns and 0.02 at 10 ns
+# against 5 ns (development runs iv3 and iv5). The tt and ff figures did not move.
+IV_MAX_STEP = "10n"
 WORKERS = 2
 
 # Step pilot
@@ -507,7 +507,12 @@ def iv_deck(folder, spec, cases, attempt=ATTEMPTS[0]):
              "Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd_bias 0 bias"]
     lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}"
               for bit in range(3)]
-    lines.append(f"Vout out 0 pwl(0 0 {SWEEP_START:.6e} 0 {SWEEP_START + SWEEP:.6e} {vdd})")
+    # A corner at every level of the table puts a time point on it, so the 20 ns
+    # steps read the knee near 0.2 V without interpolating across it.
+    corners = " ".join(f"{SWEEP_START + level / vdd * SWEEP:.6e} {level:.4f}"
+                       for level in iv_levels(vdd)[1:])
+    lines.append(f"Vout out 0 pwl(0 0 {SWEEP_START:.6e} 0 {corners} "
+                 f"{SWEEP_START + SWEEP:.6e} {vdd})")
     for index, (held, code) in enumerate(cases):
         up, dn, force = held == "up", held == "dn", held == "force"
         pins = ["high" if up else "0", "0" if up else "high",

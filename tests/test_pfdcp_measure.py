@@ -660,7 +660,15 @@ def test_iv_deck_steps_under_its_own_ceiling(monkeypatch):
     monkeypatch.setattr(pfdcp.spice, "preamble", lambda folder, name: "* models\n")
     deck = pfdcp.iv_deck("here", {"name": "tt", "vdd": 0.7}, [("up", 4), ("dn", 4)])
     runs = [line for line in deck.splitlines() if line.startswith("tran ")]
-    assert runs == [f"tran 1n {pfdcp.SWEEP_START + pfdcp.SWEEP:.6e} 0 20n uic"]
+    assert runs == [f"tran 1n {pfdcp.SWEEP_START + pfdcp.SWEEP:.6e} 0 10n uic"]
+    # a corner on every level of the table, on the line from 0 V to the supply
+    source = next(line for line in deck.splitlines() if line.startswith("Vout "))
+    points = source[source.index("pwl(") + 4:-1].split()
+    times, levels = [float(t) for t in points[::2]], [float(v) for v in points[1::2]]
+    assert levels[2:-1] == pytest.approx(pfdcp.iv_levels(0.7)[1:])
+    assert pfdcp.is_monotonic(times)
+    for when, level in zip(times[1:], levels[1:]):
+        assert level == pytest.approx((when - pfdcp.SWEEP_START) / pfdcp.SWEEP * 0.7, abs=1e-4)
 
 
 def test_ff_dies_start_under_gear_and_keep_the_fallbacks():
