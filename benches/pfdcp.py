@@ -42,14 +42,16 @@ RAMP = 30e-9
 SETTLE = 0.7e-6
 SETTLED_SPAN = 100e-9
 SETTLED_MV = 0.3
-STARTED = 150e-9
-SPAN_NAMES = (f"to {STARTED * 1e9:g} ns", "to the first edge", "in the measured cycles",
-              "in the force and idle", "in the lock blocks")
 SWEEP_START = 2.2e-6
 SWEEP = 3e-6
 CODE_SETTLE_CYCLES = 2
 FORCE_TIME = 5e-9
 FORCE_WINDOW = (2.5e-9, 4.5e-9)
+
+# Spans of a die's time points in the log
+STARTED = 150e-9
+SPAN_NAMES = (f"to {STARTED * 1e9:g} ns", "to the first edge", "in the measured cycles",
+              "in the force and idle", "in the lock blocks")
 
 # Solver attempts
 # Each deck runs under the first attempt that does not stop with "timestep too
@@ -75,10 +77,12 @@ FORCE_WINDOW = (2.5e-9, 4.5e-9)
 # carries them. The windowed ramp took a third fewer points to 450 ns than 0.3 ns
 # to 40 ns.
 # The figures of a die move with anything that changes the steps before its
-# first edge, by up to 0.8 ps and 1.4% at ff (die 15) and 0.6 ps and 1.2% at tt
-# (die 7), though every node there agrees within 22 uV. The pilot's phase at the
-# edges, integrated through the power-up, differs by a cycle or more, and a phase
-# restarted 100 ns before the first edge still left die 7 0.4 ps apart.
+# first edge, by up to 1.6 ps and 2.7% at ff and 0.6 ps and 1.3% at tt, though
+# every node there agrees within 22 uV (die 7 at tt). The pilot's phase at the
+# edges, integrated through the power-up, differs by a cycle or more between
+# attempts, and an eighth of a cycle added to it alone moved die 7 by 0.86 ps and
+# 1.3%. A phase restarted 100 ns before the first edge still left die 7 0.4 ps
+# apart under two attempts.
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
 RAMP_WINDOW = (10e-9, 25e-9)
