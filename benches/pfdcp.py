@@ -48,41 +48,61 @@ CODE_SETTLE_CYCLES = 2
 FORCE_TIME = 5e-9
 FORCE_WINDOW = (2.5e-9, 4.5e-9)
 
+# Spans of a die's time points in the log
+STARTED = 150e-9
+SPAN_NAMES = (f"to {STARTED * 1e9:g} ns", "to the first edge", "in the measured cycles",
+              "in the force and idle", "in the lock blocks")
+
 # Solver attempts
 # Each deck runs under the first attempt that does not stop with "timestep too
-# small": integration, the step pilot's stages through the power-up (a period
-# and the time at which it ends, after the last of which the period widens), and
-# the widest period before the first clock edge. Plain trap (xmu 0.5) stops the
-# bias start-up of a few mismatch samples, and a little backward Euler damps the
-# ringing behind it. With every supply on one ramp, trap at 10 ns stopped every
-# die at tt in the ramp, and trap at 1.5 ns stopped 4 of 20 there (12.9 to
-# 14.3 ns). Trap widened at 40 ns stopped sample 1 at tt at 105 ns, in the pump
-# reference's start, so 3 ns holds until 150 ns. At ff only gear at 0.3 ns
-# carries a die through the ramp. Gear stopped 60 to 80 ns after the step grew
-# to 5 ns, and with the step held near 1.3 ns it still stopped 2 of 13 dies 75
-# to 80 ns after the fine steps ended. Gear at 0.3 ns until 40 ns and then
-# 1.5 ns until 150 ns carried 17 of the 20 ff dies in a development run of this
-# bench. Dies 11, 13 and 15 stopped at 196 to 226 ns, after the step widened.
-# The 1.5 ns period held to 400 ns carried all three (128 to 131 s of CPU each
-# in a development run), where fine steps to 150 or 400 ns had cost two stops
-# and up to 210 s, so it is tried next. Die 15 read 0.9 ps and 1.7% apart
-# under the two, so at ff the attempt that carries a die moves it by that much.
-# At tt dies 12 and 19 stop under trap in the ramp (14.3 and 12.9 ns). Trap at
-# 0.3 ns through the ramp carried both for 54 and 47 s of CPU, against 104 and
-# 91 s under gear, and it keeps them on the method of the other dies: under gear
-# they read 1.0 to 1.2 ps and up to 2.8% away from it.
+# small": integration, the step pilot's stages through the power-up, and the
+# widest period before the first clock edge. A stage is a period and the time at
+# which it ends, or a period with the window in which it holds. After the last
+# stage the period widens. Plain trap (xmu 0.5) stops the bias start-up of a few
+# mismatch samples, and a little backward Euler damps the ringing behind it.
+# With every supply on one ramp, trap at 10 ns stopped every die at tt in the
+# ramp, and trap at 1.5 ns stops dies 12 and 19 there (14.3 and 12.9 ns), which
+# 0.3 ns carries. Under gear they read 1.0 to 1.2 ps and up to 2.8% away, so they
+# stay on trap. Trap widened at 40 ns stopped sample 1 at tt at 105 ns, in the
+# pump reference's start. From 40 to 150 ns a 12 ns period stopped 15 of the 20
+# tt dies, and 6 ns carried every tt and ss die to 250 ns with a third fewer
+# points than 3 ns (development runs t1, t3 and s1).
+# At ff only gear carries a die through the ramp, and it needs a 0.3 ns period
+# from 10 to 25 ns: at 1.5 ns throughout it stopped 9 of 18 dies at 14.1 to
+# 16.6 ns. Gear stopped 60 to 80 ns after the step grew to 5 ns, and a 3 ns period
+# from 25 to 150 ns stopped 3 of 20 dies at 93 to 96 ns, so 1.5 ns holds until
+# 150 ns. A few dies then stop at 195 to 226 ns, after the step widened, at a
+# node of the idle ref inverter or at the pilot (die 15 in development run r3,
+# dies 11, 13 and 15 under the earlier 0.3 ns ramp), and holding 1.5 ns to 400 ns
+# carries them. The windowed ramp took a third fewer points to 450 ns than 0.3 ns
+# to 40 ns.
+# The figures of a die move with anything that changes the steps before its
+# first edge, by up to 1.6 ps and 2.7% at ff and 0.6 ps and 1.3% at tt, though
+# every node there agrees within 22 uV (die 7 at tt). The pilot's phase at the
+# edges, integrated through the power-up, differs by a cycle or more between
+# attempts, and an eighth of a cycle added to it alone moved die 7 by 0.86 ps and
+# 1.3%. A phase restarted 100 ns before the first edge still left die 7 0.4 ps
+# apart under two attempts.
 TRAP = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
-ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
+RAMP_WINDOW = (10e-9, 25e-9)
+ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (6e-9, 150e-9)), None),
+            (TRAP, ((0.3e-9, 40e-9), (6e-9, 150e-9)), None),
+            (TRAP, ((1.5e-9, 40e-9), (3e-9, 150e-9)), None),
             (TRAP, ((0.3e-9, 40e-9), (3e-9, 150e-9)), None),
-            (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 150e-9)), 10e-9),
+            (GEAR, ((1.5e-9, 150e-9), (0.3e-9, *RAMP_WINDOW)), 10e-9),
+            (GEAR, ((1.5e-9, 400e-9), (0.3e-9, *RAMP_WINDOW)), 10e-9),
             (GEAR, ((0.3e-9, 40e-9), (1.5e-9, 400e-9)), 10e-9),
-            (GEAR, ((0.3e-9, 150e-9),), 10e-9),
             (GEAR, ((0.3e-9, 400e-9),), 10e-9)]
 # Trap stopped every die of the CI run of b1990af at ff in the ramp (13.5 to
 # 16.6 ns, and one at 192 ns), so the dies there start under gear.
 GEAR_FIRST = {"ff"}
 MAX_STEP = "5n"
+# The iv deck holds out and then sweeps it at 0.25 V/us, so its step is set by
+# the power-up and this ceiling alone. The up current at ss still recovers at
+# 0.2 V, and the mismatch there read 0.08 points high at 20 ns and 0.02 at 10 ns
+# against 5 ns (development runs iv3 and iv5). The tt and ff figures did not move.
+IV_MAX_STEP = "10n"
 WORKERS = 2
 
 # Step pilot
@@ -226,6 +246,24 @@ def zero_crossing(offsets, charges):
         if q0 < 0 < q1 or q1 == 0:
             return x0 + (0 - q0) / (q1 - q0) * (x1 - x0)
     raise ValueError("charge does not change sign over the offsets")
+
+
+def points_by_span(times, bounds):
+    """Time points in each span between successive bounds, a point on a bound
+    going to the span after it and the last bound closing the last span."""
+    if len(bounds) < 2 or not is_monotonic(bounds):
+        raise ValueError("bounds must be two or more rising times")
+    if not times or times[0] < bounds[0] or times[0] >= bounds[1] \
+            or times[-1] < bounds[-1] * 0.999:
+        raise ValueError("points do not cover the spans")
+    counts = [0] * (len(bounds) - 1)
+    for when in times:
+        for index in range(len(counts)):
+            if bounds[index] <= when < bounds[index + 1] or \
+                    (index == len(counts) - 1 and when >= bounds[-1]):
+                counts[index] += 1
+                break
+    return counts
 
 
 def is_monotonic(values):
@@ -473,7 +511,12 @@ def iv_deck(folder, spec, cases, attempt=ATTEMPTS[0]):
              "Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd_bias 0 bias"]
     lines += [f"Vvsel{bit} vsel{bit} 0 {_level(VSEL_CODE >> bit & 1)}"
               for bit in range(3)]
-    lines.append(f"Vout out 0 pwl(0 0 {SWEEP_START:.6e} 0 {SWEEP_START + SWEEP:.6e} {vdd})")
+    # A corner at every level of the table puts a time point on it, so the 20 ns
+    # steps read the knee near 0.2 V without interpolating across it.
+    corners = " ".join(f"{SWEEP_START + level / vdd * SWEEP:.6e} {level:.4f}"
+                       for level in iv_levels(vdd)[1:])
+    lines.append(f"Vout out 0 pwl(0 0 {SWEEP_START:.6e} 0 {corners} "
+                 f"{SWEEP_START + SWEEP:.6e} {vdd})")
     for index, (held, code) in enumerate(cases):
         up, dn, force = held == "up", held == "dn", held == "force"
         pins = ["high" if up else "0", "0" if up else "high",
@@ -486,7 +529,7 @@ def iv_deck(folder, spec, cases, attempt=ATTEMPTS[0]):
     lines += [f".option {attempt[0]} klu", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(vectors) + " vdd#branch vdd_bias#branch",
-              f"tran 1n {SWEEP_START + SWEEP:.6e} 0 {MAX_STEP} uic",
+              f"tran 1n {SWEEP_START + SWEEP:.6e} 0 {IV_MAX_STEP} uic",
               "let supply_a = i(Vdd) + i(Vdd_bias)",
               f"meas tran quiescent_a find supply_a at={SWEEP_START - 10e-9:.6e}",
               "let quiescent_ua = -quiescent_a * 1e6", "print quiescent_ua",
@@ -560,6 +603,8 @@ def die_schedule(low, high, burst):
             "release": SETTLE + PERIOD / 4, "force_on": force_on, "force_off": force_off,
             "settled": (SETTLE - SETTLED_SPAN - EDGE, SETTLE - EDGE),
             "burst_window": (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1]),
+            "spans": (0.0, STARTED, SETTLE - PILOT_BEFORE, force_on, force_off + LOCK_IDLE,
+                      edge - PERIOD / 4),
             "stop": edge - PERIOD / 4}
 
 
@@ -647,11 +692,17 @@ def _pilot(edges, stages, settle_period=None):
     # ps outside, so its truncation error holds the step near 2 ps there. A 30 ps
     # period ends in "timestep too small" at an edge, and a 20 ps period or an
     # 80 ps window moves the down current by up to 1%. Through the power-up the
-    # period stays under each stage's period until that stage ends, and after the
-    # last stage it widens, to settle_period at most where one is given.
+    # period stays under each stage's period until that stage ends (a windowed
+    # stage holds only inside its window), and after the last stage it widens, to
+    # settle_period at most where one is given.
     distance = _outside(edges) if edges else "1"
-    ceilings = [f"{period / PILOT_TAPER:.4g} + 1e3*max(time - {end:.6e}, 0)"
-                for period, end in stages]
+    ceilings = []
+    for stage in stages:
+        period, end = stage[0], stage[-1]
+        ceiling = f"{period / PILOT_TAPER:.4g} + 1e3*max(time - {end:.6e}, 0)"
+        if len(stage) == 3:
+            ceiling += f" + 1e3*max({stage[1]:.6e} - time, 0)"
+        ceilings.append(ceiling)
     if settle_period:
         ceilings.append(f"{settle_period / PILOT_TAPER:.4g}")
     ceiling = ceilings[0]
@@ -697,8 +748,14 @@ def attempt_text(attempt, stops):
     """How a deck ran, for the log: its attempt, where the others stopped and the
     CPU of all of them."""
     method, stages, _ = attempt
-    text = method.split()[0].split("=")[1] + ", " + ", then ".join(
-        f"{period * 1e9:g} ns start period to {end * 1e9:g} ns" for period, end in stages)
+    parts = []
+    for stage in stages:
+        if len(stage) == 3:
+            parts.append(f"{stage[0] * 1e9:g} ns period from {stage[1] * 1e9:g} "
+                         f"to {stage[2] * 1e9:g} ns")
+        else:
+            parts.append(f"{stage[0] * 1e9:g} ns start period to {stage[1] * 1e9:g} ns")
+    text = method.split()[0].split("=")[1] + ", " + ", then ".join(parts)
     stopped = [time for time, _ in stops if time is not None]
     if stopped:
         text += " (stopped at " + ", ".join(f"{time * 1e9:.1f} ns" for time in stopped) + " before)"
@@ -731,7 +788,7 @@ def dies_run(folder, spec, seeds, plan):
                 runs[seed] = future.result()
             except spice.SimulationError as problem:
                 stopped[seed] = str(problem)
-    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": []}
+    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": [], "points": []}
     for seed in runs:
         for name in results:
             results[name] += runs[seed][0][name]
@@ -748,7 +805,8 @@ def die_measure(path, samples, plan):
     times = wave["time"]
     if times[-1] < plan["stop"] * 0.999:
         raise ValueError(f"{path}: transient ended at {times[-1]}")
-    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": []}
+    results = {"low": [], "high": [], "burst": [], "settle_mv": [], "lock": [],
+               "points": [points_by_span(times, plan["spans"])]}
     for k in range(samples):
         start, stop = plan["settled"]
         results["settle_mv"].append(swing(times, wave[f"v(xpump{k}.pctl)"], start, stop) * 1e3)
@@ -855,6 +913,9 @@ def main():
     for seed, (attempt, stops) in methods.items():
         print(f"# die {seed}: {attempt_text(attempt, stops)}")
     ran = list(methods)
+    for seed, counts in zip(ran, results["points"]):
+        print(f"# die {seed}: time points " + ", ".join(
+            f"{count} {name}" for count, name in zip(counts, SPAN_NAMES)))
     for seed, moved in zip(ran, results["settle_mv"]):
         print(f"# die {seed}: pctl moved {moved:.4f} mV in the {SETTLED_SPAN * 1e9:g} ns "
               f"before the first edge (settled under {SETTLED_MV:g} mV)")

@@ -349,6 +349,58 @@ def test_pilot_distance_from_the_nearest_window(count, monkeypatch):
     assert eval(expression, {"min": min, "max": max, "time": -100e-12}) == pytest.approx(70e-12)
 
 
+def test_pilot_window_stage_holds_only_inside_its_window():
+    text = pfdcp._pilot([], ((1.5e-9, 150e-9), (0.3e-9, 10e-9, 25e-9)), 10e-9)
+    ceiling = text.split("V={", 1)[1].split("}\n", 1)[0]
+
+    def at(when):
+        return eval(ceiling, {"min": min, "max": max, "time": when})
+
+    # a windowed stage sets the period only between its start and its end
+    assert at(5e-9) == pytest.approx(0.75e-9)
+    assert at(12e-9) == pytest.approx(0.15e-9)
+    assert at(24.9e-9) == pytest.approx(0.15e-9)
+    assert at(60e-9) == pytest.approx(0.75e-9)
+    assert at(400e-9) == pytest.approx(5e-9)
+
+
+# time points
+
+def test_points_by_span_known_answer():
+    times = [0.0, 1.0, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0]
+    assert pfdcp.points_by_span(times, (0.0, 2.0, 5.0, 6.0)) == [2, 4, 2]
+
+
+def test_points_by_span_counts_every_point_once():
+    times = [index * 1e-9 for index in range(101)]
+    counts = pfdcp.points_by_span(times, (0.0, 10e-9, 75e-9, 100e-9))
+    assert counts == [10, 65, 26]
+    assert sum(counts) == len(times)
+
+
+@pytest.mark.parametrize("bounds", [(0.0,), (0.0, 3.0, 2.0, 6.0), (0.0, 6.0, 6.0)])
+def test_points_by_span_bad_bounds_fail(bounds):
+    with pytest.raises(ValueError):
+        pfdcp.points_by_span([0.0, 1.0, 2.0, 6.0], bounds)
+
+
+@pytest.mark.parametrize("times", [[], [0.0, 1.0, 2.0], [3.0, 4.0, 6.0]])
+def test_points_by_span_short_run_fails(times):
+    with pytest.raises(ValueError):
+        pfdcp.points_by_span(times, (0.0, 2.0, 6.0))
+
+
+def test_schedule_spans_cover_the_run():
+    plan = pfdcp.die_schedule(7, 17, 4)
+    spans = plan["spans"]
+    assert pfdcp.is_monotonic(list(spans))
+    assert len(spans) == len(pfdcp.SPAN_NAMES) + 1
+    assert spans[-1] == plan["stop"]
+    assert spans[2] < plan["ref"][0] < spans[3]
+    assert spans[2] < plan["force_on"] == spans[3] < plan["force_off"] < spans[4]
+    assert spans[4] < min(start for start, _ in plan["lock"])
+
+
 # die schedule
 
 def test_schedule_offsets_and_codes():
@@ -447,6 +499,10 @@ def test_die_measure_known_answers(tmp_path):
     assert results["high"][0] == pytest.approx((-0.21 / 41.0 * 1e3, 42.0, 41.0), rel=1e-6)
     assert results["high"][1] == pytest.approx((0.4 / 40.0 * 1e3, 40.0, 42.0), rel=1e-6)
     assert results["burst"] == pytest.approx([10.0, 9.5], rel=1e-6)
+    # one count of time points a deck, every row in one span
+    assert len(results["points"]) == 1
+    table = pfdcp.drop_repeats(pfdcp.read_table(os.path.join(tmp_path, "die.txt"), ["time"]))
+    assert sum(results["points"][0]) == len(table["time"])
 
 
 def test_die_measure_short_run_fails(tmp_path):
@@ -588,10 +644,31 @@ def test_stopping_under_every_attempt_fails(monkeypatch):
 
 def test_attempt_text_names_the_method_and_the_stops():
     assert pfdcp.attempt_text(pfdcp.ATTEMPTS[0], [(None, 31.25)]) == \
-        "trap, 1.5 ns start period to 40 ns, then 3 ns start period to 150 ns, 31.2 s of CPU"
+        "trap, 1.5 ns start period to 40 ns, then 6 ns start period to 150 ns, 31.2 s of CPU"
     text = pfdcp.attempt_text(pfdcp.ATTEMPTS[-1], [(1.2e-8, 3.0), (2.95e-7, 20.0), (None, 50.0)])
     assert text.startswith("gear") and "12.0 ns, 295.0 ns" in text
     assert text.endswith("73.0 s of CPU (3.0 + 20.0 + 50.0)")
+
+
+def test_attempt_text_names_a_windowed_stage():
+    attempt = (pfdcp.GEAR, ((1.5e-9, 150e-9), (0.3e-9, 10e-9, 25e-9)), 10e-9)
+    assert pfdcp.attempt_text(attempt, [(None, 12.0)]) == \
+        "gear, 1.5 ns start period to 150 ns, then 0.3 ns period from 10 to 25 ns, 12.0 s of CPU"
+
+
+def test_iv_deck_steps_under_its_own_ceiling(monkeypatch):
+    monkeypatch.setattr(pfdcp.spice, "preamble", lambda folder, name: "* models\n")
+    deck = pfdcp.iv_deck("here", {"name": "tt", "vdd": 0.7}, [("up", 4), ("dn", 4)])
+    runs = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert runs == [f"tran 1n {pfdcp.SWEEP_START + pfdcp.SWEEP:.6e} 0 10n uic"]
+    # a corner on every level of the table, on the line from 0 V to the supply
+    source = next(line for line in deck.splitlines() if line.startswith("Vout "))
+    points = source[source.index("pwl(") + 4:-1].split()
+    times, levels = [float(t) for t in points[::2]], [float(v) for v in points[1::2]]
+    assert levels[2:-1] == pytest.approx(pfdcp.iv_levels(0.7)[1:])
+    assert pfdcp.is_monotonic(times)
+    for when, level in zip(times[1:], levels[1:]):
+        assert level == pytest.approx((when - pfdcp.SWEEP_START) / pfdcp.SWEEP * 0.7, abs=1e-4)
 
 
 def test_ff_dies_start_under_gear_and_keep_the_fallbacks():
