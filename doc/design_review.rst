@@ -245,7 +245,7 @@ eased.
      - Logic bench cold starts within 10% of the target gain on tt, ss, ff
        and ff-like parameters; row ``bandwidth`` of the model at every corner.
        The closed-loop bench runs at the model's codes (in the sign-off at
-       tt, pending ``lock`` at ss and ff).
+       tt and ss, pending ``lock`` at ff).
    * - 12
      - The lock drift was met only on K = 125, M = 1000, whose bits repeat
        every 32 cycles. On K = 77 the same run read 3.1 ps against 2 ps,
@@ -397,8 +397,8 @@ eased.
        decks on the nominal die at codes 7, 13 and 27 over ±450 ps and in
        2 ps steps near zero; the model adds its excess over the zero-time
        pulses at each reset, and prints its static phase.
-     - Row ``model_agreement`` of the ``loop`` bench (tt in the sign-off;
-       ss in development, pending); the model's static phase in the
+     - Row ``model_agreement`` of the ``loop`` bench (tt and ss in the
+       sign-off, pending at ff); the model's static phase in the
        ``model`` bench log beside the ``pfdcp`` bench.
    * - 25
      - At ff every deck with the detector and pump stopped with "timestep

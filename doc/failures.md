@@ -345,3 +345,7 @@ To let the spectrum tool read the modulator's quantizer input and bit, `a3` and 
 ## A loop run that failed on another machine
 
 The CI run of 903c441 on the machine that submitted it ended SIGNOFF FAIL: the `loop` bench exited with 1 at tt, so `lock_typical` and `power_analog` had no value. The same commit ran through on a clean clone here (drift 0.420 ps), and again with the same figures in a second run, and a run with libm's AVX2 and FMA paths turned off (`GLIBC_TUNABLES`) also ran through with figures within 0.01 ps and 0.02%. The cause is not known. The sign-off quoted the first log line with "error" in it, which was the block decks' `filter fit error` line, and the log itself was not printed. That line now reads `largest filter fit deviation`, and CI prints the last three lines of every bench log that the sign-off names after a failure. The settling run and the ten transistor cycles now each run to their end when the other fails, so one stop no longer takes the other's figures, and a run that fails is run again once with the same deck, which helps against a run killed from outside and costs one more run when the stop is numerical.
+
+## Static offsets that follow the pilot's phase
+
+The `pfdcp` bench's static offsets and pump currents move with anything that changes the time steps before a die's first clock edge. Shorter power-up stages (trap at 6 ns from 40 to 150 ns, and under gear a 0.3 ns period only from 10 to 25 ns) moved dies by up to 1.6 ps and 2.7% at ff and by 0.6 ps and 1.3% at tt, although every node of tt die 7 agreed within 22 µV at its first edge. The step pilot's phase at the edges, integrated through the power-up, differed by about 18 cycles between the two (66.97 against 49.34), and an eighth of a cycle added to that phase alone moved die 7 by 0.86 ps and 1.3%. So the die figures carry a numerical uncertainty of that size, which the earlier runs carried too; at ff it moved the lower code's offsets by +0.6 ps on average. The rows keep their margins (static phase 6 to 7 ps against 25 ps, reference spur −88 to −91 dBc against −32 dBc). A pilot whose small steps are tied to each clock edge would remove the dependence (`pfdcp_numerics` in the pending list).
