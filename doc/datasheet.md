@@ -49,7 +49,7 @@ The table gives every row of the specification at the three corners. It is gener
 | `power_logic` (pending) | no figure |  |  | at most 12 mW | `flow` |
 <!-- end of generated rows -->
 
-The rows that the sign-off judges on the `loop` bench at every corner (`lock`, `lock_start`, `cycle_count`, `correction` and `model_agreement`) carry no value in that file, because the bench gave none at ff. At tt and ss the same run met every one of them (drift 0.420 and 0.361 ps, start error 126.89 and 127.44 ps, no count error, a correction share of 1.000, and a model agreement of 0.60 and 1.21% in the settling run and 5.48 and 6.73% in the ten transistor cycles), which the closed-loop section gives.
+The rows that the sign-off judges on the `loop` bench at every corner (`lock`, `lock_start`, `cycle_count`, `correction` and `model_agreement`) carry no value in that file, because the sign-off makes no closed-loop run at ff, where every such run stops. At tt and ss the same run met every one of them (drift 0.420 and 0.361 ps, start error 126.89 and 127.44 ps, no count error, a correction share of 1.000, and a model agreement of 0.60 and 1.21% in the settling run and 5.48 and 6.73% in the ten transistor cycles), which the closed-loop section gives.
 
 ### Oscillator
 
