@@ -349,12 +349,15 @@ def test_pilot_distance_from_the_nearest_window(count, monkeypatch):
     assert eval(expression, {"min": min, "max": max, "time": -100e-12}) == pytest.approx(70e-12)
 
 
-def test_pilot_window_stage_holds_only_inside_its_window():
-    text = pfdcp._pilot([], ((1.5e-9, 150e-9), (0.3e-9, 10e-9, 25e-9)), 10e-9)
+def pilot_ceiling(stages, widest):
+    """The pilot's step ceiling as a function of time."""
+    text = pfdcp._pilot([], stages, widest)
     ceiling = text.split("V={", 1)[1].split("}\n", 1)[0]
+    return lambda when: eval(ceiling, {"min": min, "max": max, "time": when})
 
-    def at(when):
-        return eval(ceiling, {"min": min, "max": max, "time": when})
+
+def test_pilot_window_stage_holds_only_inside_its_window():
+    at = pilot_ceiling(((1.5e-9, 150e-9), (0.3e-9, 10e-9, 25e-9)), 10e-9)
 
     # a windowed stage sets the period only between its start and its end
     assert at(5e-9) == pytest.approx(0.75e-9)
@@ -681,11 +684,7 @@ def test_ff_dies_start_under_gear_and_keep_the_fallbacks():
 
 
 def test_pilot_holds_each_stage_then_widens():
-    text = pfdcp._pilot([], ((0.3e-9, 40e-9), (1.5e-9, 150e-9)), 10e-9)
-    ceiling = text.split("V={", 1)[1].split("}\n", 1)[0]
-
-    def at(when):
-        return eval(ceiling, {"min": min, "max": max, "time": when})
+    at = pilot_ceiling(((0.3e-9, 40e-9), (1.5e-9, 150e-9)), 10e-9)
 
     # the pilot's distance sets a period of PILOT_PERIOD + PILOT_TAPER * distance
     assert at(20e-9) == pytest.approx(0.15e-9)
