@@ -864,6 +864,7 @@ class CpuLedger:
     def __init__(self, log):
         self.log = log
         self.seconds = {}
+        self.returncodes = {}
 
     def run(self, folder, name, deck, expect):
         texts, failures = self.side_by_side(folder, [(name, deck, expect)])
@@ -908,8 +909,26 @@ class CpuLedger:
                          f"({counts['rejected']} rejected), {counts['iterations']} iterations")
         return texts, failures
 
+    def again_if_killed(self, folder, runs, failures):
+        """Run once more, the same decks, the failed runs that a signal ended, and
+        return the failures left. A numerical stop repeats exactly, so it is not rerun."""
+        again = [run for run in runs if run[0] in failures and self.returncodes[run[0]] < 0]
+        if not again:
+            return failures
+        self.log("# run again once, the same decks, after a signal ended them: "
+                 + ", ".join(name for name, _, _ in again))
+        first = dict(self.seconds)
+        _, repeated = self.side_by_side(folder, again)
+        for name, _, _ in again:
+            self.seconds[name] += first[name]
+        left = {name: problem for name, problem in failures.items()
+                if name not in {run[0] for run in again}}
+        left.update(repeated)
+        return left
+
     def _book(self, run):
         self.seconds[run.name] = run.seconds
+        self.returncodes[run.name] = run.process.returncode
         self.log(f"# cpu_{run.name}_s = {run.seconds:.1f}")
 
     def total(self):
@@ -1168,15 +1187,7 @@ def main():
     log(f"# closed-loop runs side by side ({', '.join(name for name, _, _ in runs)}): "
         f"{time.monotonic() - began:.0f} s of wall time")
 
-    # A run that failed once is run again, the same deck, once: a run killed from
-    # outside then still gives its figures, and a numerical stop repeats exactly.
-    again = [run for run in runs if run[0] in failures]
-    if again:
-        log("# run again once, the same decks: " + ", ".join(name for name, _, _ in again))
-        first = dict(cpu.seconds)
-        _, failures = cpu.side_by_side(folder, again)
-        for name, _, _ in again:
-            cpu.seconds[name] += first[name]
+    failures = cpu.again_if_killed(folder, runs, failures)
     problems = list(failures.values())
 
     if args.only != "transistor" and "settling" not in failures:

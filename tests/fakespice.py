@@ -2,10 +2,14 @@
 import os
 
 # The deck's comment words choose what it does: burn CPU, sleep, stop as ngspice
-# does on a timestep too small, or print the run counts kept beside the deck.
+# does on a timestep too small, end on a signal the first time, or print the run counts kept
+# beside the deck.
 SCRIPT = """#!/usr/bin/env python3
-import sys, time
+import os, signal, sys, time
 deck = open(sys.argv[-1]).read()
+if "killed" in deck and not os.path.exists(sys.argv[-1] + ".killed"):
+    open(sys.argv[-1] + ".killed", "w").close()
+    os.kill(os.getpid(), signal.SIGKILL)
 if "burn" in deck:
     total = 0
     for count in range(3_000_000):

@@ -656,6 +656,23 @@ def test_side_by_side_lets_the_other_run_end_when_one_stops(run_folder):
         ledger.run(run_folder, "transistor", "* stop\n", ["run_done"])
 
 
+def test_only_a_run_that_a_signal_ended_runs_again(run_folder):
+    lines = []
+    ledger = loop.CpuLedger(lines.append)
+    runs = [("settling", "* killed counts\n", ["run_done"]),
+            ("transistor", "* stop\n", ["run_done"])]
+    texts, failures = ledger.side_by_side(run_folder, runs)
+    assert not texts and set(failures) == {"settling", "transistor"}
+    assert ledger.returncodes["settling"] < 0 < ledger.returncodes["transistor"]
+
+    left = ledger.again_if_killed(run_folder, runs, failures)
+    assert set(left) == {"transistor"}
+    assert "Timestep too small" in str(left["transistor"])
+    assert any(line.startswith("# run again once") and "settling" in line
+               and "transistor" not in line for line in lines)
+    assert ledger.returncodes["settling"] == 0
+
+
 def test_side_by_side_needs_the_run_counts(run_folder):
     ledger = loop.CpuLedger(lambda line: None)
     with pytest.raises(MeasureError):

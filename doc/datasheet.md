@@ -154,7 +154,7 @@ No lever reaches −45 dBc within the relock and peaking rows, and none is built
 
 ### Closed loop on transistors
 
-The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt and ss. At ff every closed-loop run stops (below), so the sign-off makes none there and the bench exits at ff saying so (`--corners tt,ss`). It takes its band, trim and pump code from a cold start of the Verilated logic in the model (`pllmodel codes`), and its behavioural oscillator and divider delay from the model's own tables of the corner, so both sides of the settling run's comparison run one oscillator. One power-up deck (every analog block on transistors, ring and divider unpowered, filter held at the lock voltage, gear) runs to 1.2 µs, and both closed-loop runs start from its end state, side by side. Each runs to its end when the other fails, and a run that fails is run again once with the same deck. The settling run's step follows a flat pilot of three sines, which holds it at 2.2 to 2.5 ps at each rising edge and the detector's reset after it and at 6 to 7 ps where the inputs change. The ten transistor cycles run under gear at a 1.8 ps maximum step, start on the mean quantization phase of their bits and end half a period after the last compared reference edge. The loop's response to the dither is taken out of the drift with the model, which carries the detector and pump law. All figures are from the sign-off run of b9bf7df, and the CI run of c246833 gave every one of them again:
+The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt and ss. At ff every closed-loop run stops (below), so the sign-off makes none there and the bench exits at ff saying so (`--corners tt,ss`). It takes its band, trim and pump code from a cold start of the Verilated logic in the model (`pllmodel codes`), and its behavioural oscillator and divider delay from the model's own tables of the corner, so both sides of the settling run's comparison run one oscillator. One power-up deck (every analog block on transistors, ring and divider unpowered, filter held at the lock voltage, gear) runs to 1.2 µs, and both closed-loop runs start from its end state, side by side. Each runs to its end when the other fails, and a run that a signal ended is run again once with the same deck. The settling run's step follows a flat pilot of three sines, which holds it at 2.2 to 2.5 ps at each rising edge and the detector's reset after it and at 6 to 7 ps where the inputs change. The ten transistor cycles run under gear at a 1.8 ps maximum step, start on the mean quantization phase of their bits and end half a period after the last compared reference edge. The loop's response to the dither is taken out of the drift with the model, which carries the detector and pump law. All figures are from the sign-off run of b9bf7df, and the CI run of c246833 gave every one of them again:
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|

@@ -344,7 +344,7 @@ To let the spectrum tool read the modulator's quantizer input and bit, `a3` and 
 
 ## A loop run that failed on another machine
 
-The CI run of 903c441 on the machine that submitted it ended SIGNOFF FAIL: the `loop` bench exited with 1 at tt, so `lock_typical` and `power_analog` had no value. The same commit ran through on a clean clone here (drift 0.420 ps), and again with the same figures in a second run, and a run with libm's AVX2 and FMA paths turned off (`GLIBC_TUNABLES`) also ran through with figures within 0.01 ps and 0.02%. The cause is not known. The sign-off quoted the first log line with "error" in it, which was the block decks' `filter fit error` line, and the log itself was not printed. That line now reads `largest filter fit deviation`, and CI prints the last three lines of every bench log that the sign-off names after a failure. The settling run and the ten transistor cycles now each run to their end when the other fails, so one stop no longer takes the other's figures, and a run that fails is run again once with the same deck, which helps against a run killed from outside and costs one more run when the stop is numerical.
+The CI run of 903c441 on the machine that submitted it ended SIGNOFF FAIL: the `loop` bench exited with 1 at tt, so `lock_typical` and `power_analog` had no value. The same commit ran through on a clean clone here (drift 0.420 ps), and again with the same figures in a second run, and a run with libm's AVX2 and FMA paths turned off (`GLIBC_TUNABLES`) also ran through with figures within 0.01 ps and 0.02%. The cause is not known. The sign-off quoted the first log line with "error" in it, which was the block decks' `filter fit error` line, and the log itself was not printed. That line now reads `largest filter fit deviation`, and CI prints the last three lines of every bench log that the sign-off names after a failure. The settling run and the ten transistor cycles now each run to their end when the other fails, so one stop no longer takes the other's figures, and a run that a signal ended (an exit code below zero, as from the kernel's out-of-memory killer) is run again once with the same deck. A numerical stop repeats exactly on the same host, so it is not run again.
 
 ## Static offsets that follow the pilot's phase
 
