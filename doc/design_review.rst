@@ -245,7 +245,7 @@ eased.
      - Logic bench cold starts within 10% of the target gain on tt, ss, ff
        and ff-like parameters; row ``bandwidth`` of the model at every corner.
        The closed-loop bench runs at the model's codes (in the sign-off at
-       tt and ss, pending ``lock`` at ff).
+       tt, ss and ff, pending ``lock`` at ff).
    * - 12
      - The lock drift was met only on K = 125, M = 1000, whose bits repeat
        every 32 cycles. On K = 77 the same run read 3.1 ps against 2 ps,
@@ -397,8 +397,8 @@ eased.
        decks on the nominal die at codes 7, 13 and 27 over ±450 ps and in
        2 ps steps near zero; the model adds its excess over the zero-time
        pulses at each reset, and prints its static phase.
-     - Row ``model_agreement`` of the ``loop`` bench (tt and ss in the
-       sign-off, pending at ff); the model's static phase in the
+     - Row ``model_agreement`` of the ``loop`` bench (met at tt and ss in
+       the sign-off, pending at ff); the model's static phase in the
        ``model`` bench log beside the ``pfdcp`` bench.
    * - 25
      - At ff every deck with the detector and pump stopped with "timestep
@@ -432,8 +432,7 @@ eased.
        gear first at ff, settling-run steps fine only at the detector's
        edges, and the ten transistor cycles at a 1.8 ps maximum step.
      - CPU of every bench and of each closed-loop run in its log and in the
-       datasheet; the ``loop`` bench at tt and ss in the sign-off (at ff
-       every closed-loop run stops, see ``lock`` in the pending list);
+       datasheet; the ``loop`` bench at tt, ss and ff in the sign-off;
        block decks kept by content in ``build/deckcache``, so the ``model``
        and ``loop`` benches run them once a corner and the model fault
        reruns only the decks that hold its patched filter

@@ -49,7 +49,7 @@ The table gives every row of the specification at the three corners. It is gener
 | `power_logic` (pending) | no figure |  |  | at most 12 mW | `flow` |
 <!-- end of generated rows -->
 
-The rows that the sign-off judges on the `loop` bench at every corner (`lock`, `lock_start`, `cycle_count`, `correction` and `model_agreement`) carry no value in that file, because the sign-off makes no closed-loop run at ff, where every such run stops. At tt and ss the same run met every one of them (drift 0.420 and 0.361 ps, start error 126.89 and 127.44 ps, no count error, a correction share of 1.000, and a model agreement of 0.60 and 1.21% in the settling run and 5.48 and 6.73% in the ten transistor cycles), which the closed-loop section gives.
+The rows that the sign-off judges on the `loop` bench at every corner (`lock`, `lock_start`, `cycle_count`, `correction` and `model_agreement`) carry no value in that file, because the bench gives none at ff, where its settling run stops. At tt and ss the same run met every one of them (drift 0.420 and 0.361 ps, start error 126.89 and 127.44 ps, no count error, a correction share of 1.000, and a model agreement of 0.60 and 1.21% in the settling run and 5.48 and 6.73% in the ten transistor cycles), which the closed-loop section gives.
 
 ### Oscillator
 
@@ -154,7 +154,7 @@ No lever reaches −45 dBc within the relock and peaking rows, and none is built
 
 ### Closed loop on transistors
 
-The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt and ss. At ff every closed-loop run stops (below), so the sign-off makes none there and the bench exits at ff saying so (`--corners tt,ss`). It takes its band, trim and pump code from a cold start of the Verilated logic in the model (`pllmodel codes`), and its behavioural oscillator and divider delay from the model's own tables of the corner, so both sides of the settling run's comparison run one oscillator. One power-up deck (every analog block on transistors, ring and divider unpowered, filter held at the lock voltage, gear) runs to 1.2 µs, and both closed-loop runs start from its end state, side by side. Each runs to its end when the other fails, and a run that a signal ended is run again once with the same deck. The settling run's step follows a flat pilot of three sines, which holds it at 2.2 to 2.5 ps at each rising edge and the detector's reset after it and at 6 to 7 ps where the inputs change. The ten transistor cycles run under gear at a 1.8 ps maximum step, start on the mean quantization phase of their bits and end half a period after the last compared reference edge. The loop's response to the dither is taken out of the drift with the model, which carries the detector and pump law. All figures are from the sign-off run of b9bf7df, and the CI run of c246833 gave every one of them again:
+The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt, ss and ff. It takes its band, trim and pump code from a cold start of the Verilated logic in the model (`pllmodel codes`), and its behavioural oscillator and divider delay from the model's own tables of the corner, so both sides of the settling run's comparison run one oscillator. One power-up deck (every analog block on transistors, ring and divider unpowered, filter held at the lock voltage, gear) runs to 1.2 µs, and both closed-loop runs start from its end state, side by side. Each runs to its end when the other fails, and a run that a signal ended is run again once with the same deck. The settling run's step follows a flat pilot of three sines, which holds it at 2.2 to 2.5 ps at each rising edge and the detector's reset after it and at 6 to 7 ps where the inputs change. The ten transistor cycles run under gear at a 1.8 ps maximum step, start on the mean quantization phase of their bits and end half a period after the last compared reference edge. The loop's response to the dither is taken out of the drift with the model, which carries the detector and pump law. All figures are from the sign-off run of b9bf7df, and the CI run of c246833 gave every one of them again:
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
