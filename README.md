@@ -62,7 +62,7 @@ Every row of the specification at the three corners, from the sign-off run of CI
 | `power_logic` (pending) | no figure |  |  | at most 12 mW | `flow` |
 <!-- end of generated rows -->
 
-The rows judged on the `loop` bench at every corner carry no value in that file, because the bench gives none at ff, where its settling run stops with "timestep too small" (see the datasheet). At tt and ss the runs printed a drift of 0.420 and 0.361 ps from starts of 126.89 and 127.44 ps, no count error, a correction share of 1.000, and a model agreement of 0.60 and 1.21% (settling run) and 5.48 and 6.73% (ten transistor cycles), all inside their limits. The whole run took 174 minutes of CPU, build and tests included, as `.ci/run` prints it. The logic flow's rows are not built yet.
+The rows judged on the `loop` bench at every corner carry no value in that file, because the bench gives none at ff, where its settling run stops with "timestep too small" (see the datasheet). At tt and ss the runs printed a drift of 0.420 and 0.361 ps from starts of 126.89 and 127.44 ps, no count error, a correction share of 1.000, and a model agreement of 0.60 and 1.21% (settling run) and 5.48 and 6.73% (ten transistor cycles), all inside their limits. At ff the ten transistor cycles run through (no count error, 1.000, 2.13%), but the bench exits with the settling run's stop, so the sign-off takes no ff figure from it. The whole run took 175 minutes of CPU in the CI run of 2589a84, build and tests included, as `.ci/run` prints it. The logic flow's rows are not built yet.
 
 ## Getting started
 

@@ -154,19 +154,19 @@ No lever reaches −45 dBc within the relock and peaking rows, and none is built
 
 ### Closed loop on transistors
 
-The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt, ss and ff. It takes its band, trim and pump code from a cold start of the Verilated logic in the model (`pllmodel codes`), and its behavioural oscillator and divider delay from the model's own tables of the corner, so both sides of the settling run's comparison run one oscillator. One power-up deck (every analog block on transistors, ring and divider unpowered, filter held at the lock voltage, gear) runs to 1.2 µs, and both closed-loop runs start from its end state, side by side. Each runs to its end when the other fails, and a run that a signal ended is run again once with the same deck. The settling run's step follows a flat pilot of three sines, which holds it at 2.2 to 2.5 ps at each rising edge and the detector's reset after it and at 6 to 7 ps where the inputs change. The ten transistor cycles run under gear at a 1.8 ps maximum step, start on the mean quantization phase of their bits and end half a period after the last compared reference edge. The loop's response to the dither is taken out of the drift with the model, which carries the detector and pump law. All figures are from the sign-off run of b9bf7df, and the CI run of c246833 gave every one of them again:
+The closed-loop bench (`benches/loop.py`) runs in the sign-off at tt, ss and ff. It takes its band, trim and pump code from a cold start of the Verilated logic in the model (`pllmodel codes`), and its behavioural oscillator and divider delay from the model's own tables of the corner, so both sides of the settling run's comparison run one oscillator. One power-up deck (every analog block on transistors, ring and divider unpowered, filter held at the lock voltage, gear) runs to 1.2 µs, and both closed-loop runs start from its end state, side by side. Each runs to its end when the other fails, and a run that a signal ended is run again once with the same deck. The settling run's step follows a flat pilot of three sines, which holds it at 2.2 to 2.5 ps at each rising edge and the detector's reset after it and at 6 to 7 ps where the inputs change. The ten transistor cycles run under gear at a 1.8 ps maximum step, start on the mean quantization phase of their bits and end half a period after the last compared reference edge. The loop's response to the dither is taken out of the drift with the model, which carries the detector and pump law. All figures are from the sign-off run of b9bf7df, and the CI run of 2589a84 gave every one of them again, with the ff column of the ten cycles from that run's log:
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| `lock_drift_ps` | 0.420 | 0.361 | not run | at most 2 | settling run, n = 18, K = 77, M = 1000, 150 cycles (155 at ss) |
-| `start_error_ps` | 126.89 | 127.44 | not run | at least 100 | settling run |
-| `count_errors` | 0 | 0 | not run | 0 | ten transistor cycles |
-| `correction_sign` | 1.000 | 1.000 | not run | at least 1 | ten transistor cycles |
-| `model_error_pct`, settling / ten cycles | 0.60 / 5.48 | 1.21 / 6.73 | not run | at most 20 | both runs against `pllmodel trajectory` |
-| `power_mw` | 1.315 | 1.231 | | at most 12 (tt) | ten transistor cycles |
-| CPU (s): block decks, power-up, settling, ten cycles | 0 (kept from the `model` bench), 162, 654, 665 | 0, 170, 672, 661 | not run | 1800 in all | CI run of c246833 |
+| `lock_drift_ps` | 0.420 | 0.361 | stops | at most 2 | settling run, n = 18, K = 77, M = 1000, 150 cycles (155 at ss) |
+| `start_error_ps` | 126.89 | 127.44 | stops | at least 100 | settling run |
+| `count_errors` | 0 | 0 | 0, not taken | 0 | ten transistor cycles |
+| `correction_sign` | 1.000 | 1.000 | 1.000, not taken | at least 1 | ten transistor cycles |
+| `model_error_pct`, settling / ten cycles | 0.60 / 5.48 | 1.21 / 6.73 | stops / 2.13, not taken | at most 20 | both runs against `pllmodel trajectory` |
+| `power_mw` | 1.315 | 1.231 | 1.535, not taken | at most 12 (tt) | ten transistor cycles |
+| CPU (s): block decks, power-up, settling, ten cycles | 0 (kept from the `model` bench), 129, 601, 629 | 0, 124, 632, 598 | 0, 125, 544 to its stop, 651 | 1800 in all | CI run of 2589a84 |
 
-In the sign-off run of b9bf7df, the last that ran the loop at ff, the settling run stopped there with "timestep too small" at 538.3 ns, in its 135th cycle of 149, and the bench then ended the ten cycles and exited with the stop in its log, after about 2132 s of CPU. With the settling run's earlier single-sine pilot it had stopped at 37.7 ns, in its ninth cycle (sign-off run of a4c48c3). A deck with fixed divider bits in place of the modulator stops the same way (`tests/cases/loop/ff_timestep_stop.sp`, 5.4 ns under trap and 33.7 ns under gear with maxord 2 when it was made, 1.61 ns under trap on the netlists of 903c441), so the co-simulation is not the cause. With the detector replaced by its behavioural stand-in that deck runs all 200 ns under trap, so the detector is the next place to work, although none of its nodes leaves the rails by more than the usual coupling (−0.10 to +0.77 V). Under backward Euler (gear with `maxord=1`) that deck runs through on the transistor detector. In a development run of the bench at ff with every deck under backward Euler, on the committed ff parameter file, the ten transistor cycles ran through with no count error, a correction share of 1.000, 4.78% model agreement and 1.535 mW (923 s of CPU, and 561 s for the power-up). `plots/lock_tt.png` is the settling run at tt of the sign-off run of a4c48c3, with the single-sine pilot.
+At ff the settling run stops with "timestep too small" at 538.3 ns, in its 135th cycle of 149 (sign-off runs of b9bf7df and 2589a84). The ten transistor cycles now run on when it stops, and in the CI run of 2589a84 they ran through at ff under gear with no count error, a correction share of 1.000, 2.13% model agreement and 1.535 mW. The bench still exits with the settling run's stop, as a bench must when a simulation fails, so the sign-off takes none of its ff figures. With the settling run's earlier single-sine pilot it had stopped at 37.7 ns, in its ninth cycle (sign-off run of a4c48c3). A deck with fixed divider bits in place of the modulator stops the same way (`tests/cases/loop/ff_timestep_stop.sp`, 5.4 ns under trap and 33.7 ns under gear with maxord 2 when it was made, 1.61 ns under trap on the netlists of 903c441), so the co-simulation is not the cause. With the detector replaced by its behavioural stand-in that deck runs all 200 ns under trap, so the detector is the next place to work, although none of its nodes leaves the rails by more than the usual coupling (−0.10 to +0.77 V). Under backward Euler (gear with `maxord=1`) that deck runs through on the transistor detector. In a development run of the bench at ff with every deck under backward Euler, on the committed ff parameter file, the ten transistor cycles ran through with no count error, a correction share of 1.000, 4.78% model agreement and 1.535 mW (923 s of CPU, and 561 s for the power-up). `plots/lock_tt.png` is the settling run at tt of the sign-off run of a4c48c3, with the single-sine pilot.
 
 ### Doubled wire load
 
@@ -176,27 +176,27 @@ Every oscillator, filter, detector and buffer row holds at 0.3 fF. The ring's to
 
 ### CPU of the benches
 
-CPU seconds printed by each bench in the CI run of c246833 (a clean clone with an empty HOME, nproc = 8, the benches side by side on the 8 cores). The budget is the plan's, a corner, on the slower of the machines it was set on.
+CPU seconds printed by each bench in the CI run of 2589a84 (a clean clone with an empty HOME, nproc = 8, the benches side by side on the 8 cores). The budget is the plan's, a corner, on the slower of the machines it was set on.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| `vco` | 143 s | 142 s | 153 s | 240 s |
-| `vco_mismatch` | 172 s | 171 s | 181 s | 300 s |
-| `pfdcp` | 776 s | 726 s | 1544 s | 240 s |
-| `loopfilter` | 4 s | 4 s | 4 s | 60 s |
-| `buffer` | | 52 s | | 120 s, once |
-| `model` | 526 s | 514 s | 646 s | 300 s |
-| `noise` | 524 s, once | | | 600 s, once |
-| `logic` | 45 s, once | | | 180 s, once |
-| `loop` | 1481 s | 1504 s | not run | 1800 s |
+| `vco` | 122 s | 119 s | 128 s | 240 s |
+| `vco_mismatch` | 144 s | 143 s | 156 s | 300 s |
+| `pfdcp` | 655 s | 620 s | 1394 s | 240 s |
+| `loopfilter` | 3 s | 3 s | 3 s | 60 s |
+| `buffer` | | 56 s | | 120 s, once |
+| `model` | 459 s | 448 s | 546 s | 300 s |
+| `noise` | 456 s, once | | | 600 s, once |
+| `logic` | 44 s, once | | | 180 s, once |
+| `loop` | 1361 s | 1355 s | 1358 s | 1800 s |
 
 | Fault | Bench it reruns | CPU | Budget |
 |---|---|---|---|
-| `fault_circuit_model` | `model` at tt, ss and ff | 236, 230 and 287 s | 900 s |
-| `fault_circuit_filter` | `loopfilter` at tt, ss and ff | 5, 5 and 6 s | 180 s |
-| `fault_logic` | `logic` once | 42 s | 180 s |
+| `fault_circuit_model` | `model` at tt, ss and ff | 171, 177 and 188 s | 900 s |
+| `fault_circuit_filter` | `loopfilter` at tt, ss and ff | 4, 5 and 4 s | 180 s |
+| `fault_logic` | `logic` once | 35 s | 180 s |
 
-`.ci/run` prints the CPU of the whole run from the shell's own count of its finished children: 174 minutes, of which 4 for the build and tests and 170 for the sign-off, in 1805 s (30 minutes) of wall time. The block decks keep their results by content (`build/deckcache`, see the README), so the `model` bench runs them once a corner and the `loop` bench takes them from it, and the model fault reruns only the filter and law decks, which hold its patched filter. The `loop` bench runs at tt and ss only, which saves about 35 minutes of CPU that the ff runs spent before their stop. The `pfdcp` bench's shorter power-up stages saved about 15% of its CPU. Against the run of b9bf7df (about 278 minutes) the unchanged `vco` and `vco_mismatch` benches took 0.86 times their CPU there, so this run's host was less loaded, and the runs compare only through such ratios. The `pfdcp` and `model` benches stay over their budgets (`bench_cpu` in the pending list). A 2-core machine would need about 90 minutes.
+`.ci/run` prints the CPU of the whole run from the shell's own count of its finished children: 175 minutes, of which 4 for the build and tests and 170 for the sign-off, in 1765 s (29 minutes) of wall time. The block decks keep their results by content (`build/deckcache`, see the README), so the `model` bench runs them once a corner and the `loop` bench takes them from it, and the model fault reruns only the filter and law decks, which hold its patched filter. The `pfdcp` bench's shorter power-up stages saved about 15% of its CPU. The same benches without the ff loop took 174 and 157 minutes in the CI runs of c246833 and 0f4ac87, and the unchanged `vco` bench took 143 s at tt in the first and 122 s here, so runs on this host spread by about 15% with its load. Against the run of b9bf7df (about 278 minutes) most of the saving is the shared block decks. The `pfdcp` and `model` benches stay over their budgets (`bench_cpu` in the pending list). A 2-core machine would need about 90 minutes.
 
 ## Channels
 
