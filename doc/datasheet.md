@@ -1,6 +1,6 @@
 # robin-frac datasheet
 
-robin-frac is a fractional-N clock synthesizer for the general clock generator of a system on chip. It multiplies a 250 MHz reference to 4.0 to 5.0 GHz on ASAP7 FinFETs at 0.7 V ±5%, from −40 to 125 °C. A third-order single-bit delta-sigma modulator dithers a 2/3-cell divider between n and n + 1, a charge pump and a passive third-order filter steer a four-stage ring oscillator, and a 4-bit band bank gives the range.
+robin-frac is a fractional-N clock synthesizer for the general clock generator of a system on chip. It multiplies a 250 MHz reference to 4.0 to 5.0 GHz on ASAP7 FinFETs at 0.7 V ±5%, from −40 to 125 °C. The oscillator's range fails at two crossings of these ranges: at fast transistors and 125 °C band 15 does not come down to 4.0 GHz, and at slow transistors, −40 °C and 0.665 V band 0 does not reach 5.0 GHz (`crossings` in the pending list). A third-order single-bit delta-sigma modulator dithers a 2/3-cell divider between n and n + 1, a charge pump and a passive third-order filter steer a four-stage ring oscillator, and a 4-bit band bank gives the range.
 
 The synthesizer reaches the five integer channels n = 16 to 20 (4.00, 4.25, 4.50, 4.75 and 5.00 GHz) and, for n = 16 to 19, the fractional windows n + 0.3 to n + 0.7 times 250 MHz (4.075 to 4.175, 4.325 to 4.425, 4.575 to 4.675 and 4.825 to 4.925 GHz), because the register block accepts |K| ≤ floor(2M/5) and the mean ratio is n + 1/2 + K/(2M). That is about 40% of 4.0 to 5.0 GHz. A frequency between a window and its integer channel (for example 4.2 GHz) is not reachable, because the divider dithers only between n and n + 1 and the register block holds the fraction inside the modulator's stable input range with margin (see Channels).
 
