@@ -34,6 +34,26 @@ def test_table_of_known_values(tmp_path):
     assert lines[4] == "| `lock` (pending) | 0.388 | no figure | no figure | at most 2 ps | `loop` |"
 
 
+def test_rows_at_crossings_name_their_conditions(tmp_path):
+    limits = LIMITS + [{"name": "osc_low_hot", "figure": "vco.fmin_ghz", "max": 4, "unit": "GHz",
+                        "corners": ["ff"], "at": {"temp": [125], "vdd": [0.665, 0.735]}}]
+    text = VALUES + ("osc_low_hot,ff temp=125.0 vdd=0.735,3.81,GHz,schematic\n"
+                     "osc_low_hot,ff temp=125.0 vdd=0.665,3.62,GHz,schematic\n")
+    lines = row_tables.table(row_tables.read_values(write(tmp_path, text)), limits, set()).splitlines()
+    assert lines[5] == ("| `osc_low_hot` |  |  | 3.62 at 125 °C, 0.665 V, 3.81 at 125 °C, 0.735 V "
+                        "| at most 4 GHz | `vco` |")
+    garbled = text.replace("vdd=0.665", "vdd=low")
+    with pytest.raises(TableError):
+        row_tables.table(row_tables.read_values(write(tmp_path, garbled, "g.csv")), limits, set())
+
+
+def test_project_rows_follow_the_specification(tmp_path):
+    limits = write(tmp_path, '[[spec]]\nname = "a"\nfigure = "x.a"\nmax = 1\n', "limits.toml")
+    project = write(tmp_path, 'include = "x"\n[[spec]]\nname = "b"\nfigure = "x.b"\nmax = 1\n',
+                    "project.toml")
+    assert [row["name"] for row in row_tables.read_limits(limits, project)] == ["a", "b"]
+
+
 def test_range_does_not_depend_on_order(tmp_path):
     swapped = VALUES.replace("bandwidth,tt,10.36", "bandwidth,tt,TMP").replace(
         "bandwidth,tt,8.17", "bandwidth,tt,10.36").replace("bandwidth,tt,TMP", "bandwidth,tt,8.17")

@@ -39,9 +39,27 @@ def read_values(path):
     return values
 
 
-def read_limits(path=os.path.join(ROOT, "signoff/fracn.limits.toml")):
-    with open(path, "rb") as text:
-        return [spec for spec in tomllib.load(text)["spec"]]
+def read_limits(path=os.path.join(ROOT, "signoff/fracn.limits.toml"),
+                project=os.path.join(ROOT, "signoff/fracn.toml")):
+    """The specification's rows, then the rows that the project's configuration adds."""
+    rows = []
+    for name in (path, project):
+        with open(name, "rb") as text:
+            rows += tomllib.load(text).get("spec", [])
+    return rows
+
+
+def condition_text(condition):
+    """'temp=125.0 vdd=0.665' as '125 °C, 0.665 V'."""
+    units = {"temp": " °C", "vdd": " V"}
+    words = []
+    for setting in condition.split():
+        key, _, value = setting.partition("=")
+        try:
+            words.append(f"{float(value):g}{units[key]}")
+        except (KeyError, ValueError) as problem:
+            raise TableError(f"condition {condition!r} is not read") from problem
+    return ", ".join(words)
 
 
 def pending_rows(path=os.path.join(ROOT, "signoff/pending")):
@@ -79,10 +97,18 @@ def table(values, limits, pending):
         for corner in CORNERS:
             if corner not in corners:
                 cells.append("")
-            elif corner in values.get(name, {}):
-                cells.append(figure_text(values[name][corner]))
             else:
-                cells.append("no figure")
+                found = {where.partition(" ")[2]: numbers
+                         for where, numbers in values.get(name, {}).items()
+                         if where.partition(" ")[0] == corner}
+                if not found:
+                    cells.append("no figure")
+                elif list(found) == [""]:
+                    cells.append(figure_text(found[""]))
+                else:
+                    cells.append(", ".join(f"{figure_text(found[condition])} at "
+                                           f"{condition_text(condition)}"
+                                           for condition in sorted(found)))
         note = " (pending)" if name in pending else ""
         if spec.get("stretch"):
             note += " (stretch)"
