@@ -6,7 +6,7 @@ KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
 LOOP_CHANNEL = n18_k77_m1000
 
-.PHONY: all deps kit test loop lock-channel vco vco_mismatch buffer pfdcp loopfilter model-bench logic-bench phase-noise plots clean
+.PHONY: all deps kit test loop lock-channel vco vco_mismatch buffer pfdcp loopfilter burst model-bench logic-bench phase-noise plots clean
 
 all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp model logicbench
 
@@ -42,6 +42,9 @@ pfdcp: deps kit
 
 loopfilter: deps kit
 	$(PYTHON) benches/filter_droop.py --corner $(CORNER)
+
+burst: deps kit
+	$(PYTHON) benches/burst.py --corner $(CORNER)
 
 model-bench: deps kit model
 	$(PYTHON) benches/model.py --corner $(CORNER)
