@@ -65,3 +65,21 @@ def test_block_is_replaced_and_named(tmp_path):
     assert "| old |" not in text and "| new |" in text
     assert "spec/values.csv of the CI run of abc" in text
     assert text.startswith("intro\n") and text.endswith(f"{row_tables.END}\nafter\n")
+
+
+def test_rows_of_the_limits_and_of_the_configuration(tmp_path):
+    limits = write(tmp_path, '[[spec]]\nname = "bandwidth"\nfigure = "model.bandwidth_mhz"\nmin = 4\n',
+                   "limits.toml")
+    config = write(tmp_path, f'include = "{limits}"\n\n[[spec]]\nname = "burst_charge"\n'
+                   'figure = "burst.step_error_pct"\nmin = -1\nmax = 1\n', "config.toml")
+    assert [row["name"] for row in row_tables.read_limits(config)] == ["bandwidth", "burst_charge"]
+
+
+def test_configuration_without_rows_fails(tmp_path):
+    with pytest.raises(TableError):
+        row_tables.read_limits(write(tmp_path, 'name = "empty"\n', "config.toml"))
+
+
+def test_project_rows_are_read():
+    names = [row["name"] for row in row_tables.read_limits()]
+    assert "static_phase" in names and "burst_charge" in names

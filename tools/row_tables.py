@@ -39,9 +39,19 @@ def read_values(path):
     return values
 
 
-def read_limits(path=os.path.join(ROOT, "signoff/fracn.limits.toml")):
+def read_limits(path=os.path.join(ROOT, "signoff/fracn.toml")):
+    """Rows of the configuration: those of its included limits, then its own."""
     with open(path, "rb") as text:
-        return [spec for spec in tomllib.load(text)["spec"]]
+        config = tomllib.load(text)
+    includes = config.get("include", [])
+    rows = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        with open(os.path.join(ROOT, include), "rb") as text:
+            rows += tomllib.load(text).get("spec", [])
+    rows += config.get("spec", [])
+    if not rows:
+        raise TableError(f"{path}: no rows")
+    return rows
 
 
 def pending_rows(path=os.path.join(ROOT, "signoff/pending")):
