@@ -36,8 +36,13 @@ Vicp2 icp2 0 PWL(0 0 {burst_start} 0 {burst_start + edge} {vdd} {burst_end} {vdd
 * three quarters of a period and div for one quarter, so every falling edge
 * meets a rising one and the guards below serve two instants a period. The
 * detector acts on rising edges alone.
+* div ahead stops one edge before ref, so both detectors hold up through the
+* hold, as they do when the ring runs slow of the reference. With up held, the
+* leakage of the disabled source slices (about 20 nA at ss) reaches the filter,
+* and with up held in one copy only the two read 3.3% apart at ss from that
+* leakage alone (development run).
 Vref_clock ref_source vdd PULSE(0 {-vdd} {first_edge - edge/2} {edge} {edge} {period - lead - edge} {period} {cycles})
-Vahead_clock ahead_source vdd PULSE(0 {-vdd} {first_edge - lead - edge/2} {edge} {edge} {lead - edge} {period} {cycles})
+Vahead_clock ahead_source vdd PULSE(0 {-vdd} {first_edge - lead - edge/2} {edge} {edge} {lead - edge} {period} {cycles - 1})
 
 * Step guards
 * The kit's cards have no voltage limiting, and one Newton step that overshoots
