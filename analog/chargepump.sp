@@ -14,15 +14,15 @@ Nicpb4_up icpb4 icp4 vdd vdd pmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,
 Nicpb4_down icpb4 icp4 vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ static, minimum size
 
 * slice gates, sink side
-Ngn0_pass gn0 icp0 nbias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
+Ngn0_pass gn0 icp0 sink_bias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
 Ngn0_off gn0 icpb0 vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ holds a disabled slice off
-Ngn1_pass gn1 icp1 nbias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
+Ngn1_pass gn1 icp1 sink_bias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
 Ngn1_off gn1 icpb1 vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ holds a disabled slice off
-Ngn2_pass gn2 icp2 nbias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
+Ngn2_pass gn2 icp2 sink_bias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
 Ngn2_off gn2 icpb2 vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ holds a disabled slice off
-Ngn3_pass gn3 icp3 nbias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
+Ngn3_pass gn3 icp3 sink_bias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
 Ngn3_off gn3 icpb3 vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ holds a disabled slice off
-Ngn4_pass gn4 icp4 nbias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
+Ngn4_pass gn4 icp4 sink_bias vss nmos_lvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ passes nbias, no DC current
 Ngn4_off gn4 icpb4 vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ holds a disabled slice off
 
 * slice gates, source side
@@ -102,7 +102,8 @@ Nsteer_upb dummy up xp_dummy vdd pmos_slvt nfin=24 l=20n delvtrand={mismatch*aga
 
 * forced up current
 * force closes a second out switch and opens the dummy path, so the whole source
-* current reaches out whatever up does.
+* current reaches out whatever up does. The sink slices are held off under force
+* (sink slice bias, below).
 Nforceb_up forceb force vdd vdd pmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ static, minimum size
 Nforceb_down forceb force vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ static, minimum size
 Nforce_on out forceb xp vdd pmos_slvt nfin=24 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} $ in parallel with steer_up
@@ -176,12 +177,21 @@ Npresetb_down presetb preset vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*a
 Npreset_n out preset vpre vss nmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} $ 2 to 5 kOhm with the p device, small beside R1
 Npreset_p out presetb vpre vdd pmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} $ rvt 2x Lmin for low off leakage
 
+* sink slice bias, cut under force
+* The sink switch follows dn even while force holds the up current on out, so
+* under force the sink slice gates get 0 V instead of nbias and a dn pulse only
+* joins out to an idle xn. Neither device carries DC current. They come after
+* every other device so that the mismatch draws above keep their order.
+Nsink_bias_pass sink_bias forceb nbias vss nmos_lvt nfin=16 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(16),1)} $ 16 fins, so the slice gates settle after a code change as fast as on nbias itself
+Nsink_bias_off sink_bias force vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ holds the slice gates at 0 V under force
+
 * wire loads
 Cw_icpb0 icpb0 vss {cwire}
 Cw_icpb1 icpb1 vss {cwire}
 Cw_icpb2 icpb2 vss {cwire}
 Cw_icpb3 icpb3 vss {cwire}
 Cw_icpb4 icpb4 vss {cwire}
+Cw_sink_bias sink_bias vss {cwire}
 Cw_gn0 gn0 vss {cwire}
 Cw_gn1 gn1 vss {cwire}
 Cw_gn2 gn2 vss {cwire}
