@@ -85,3 +85,9 @@ def test_block_is_replaced_and_named(tmp_path):
     assert "| old |" not in text and "| new |" in text
     assert "spec/values.csv of the CI run of abc" in text
     assert text.startswith("intro\n") and text.endswith(f"{row_tables.END}\nafter\n")
+
+
+def test_project_rows_are_read():
+    names = [row["name"] for row in row_tables.read_limits()]
+    assert "static_phase" in names and "burst_charge" in names
+    assert names.index("static_phase") < names.index("burst_charge")
