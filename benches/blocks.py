@@ -110,6 +110,18 @@ PUMP_EDGE_SETTLE_LIMIT = 2e-2
 PUMP_BIAS_HOLD = 2e-3
 PRESET_PROBE = 1e-6
 PUMP_HOLD_VOLTS = 0.35
+PUMP_TOP_CODE = 31
+SEQUENCER = os.path.join(spice.ROOT, "rtl/sequencer.sv")
+# The RC calibration forces the up current at the burst code with the detector still
+# running, so a deck of its own measures the current into out with force high, once
+# with dn low and once with dn high. The burst stays inside the window.
+FORCE_SEQUENCE = ((0.30, 700e-9), (0.20, 100e-9), (0.45, 200e-9))
+# With two pumps on its bias block the force deck stopped at ff under trap with a
+# timestep too small in the bias core at 104.5 ns. Gear runs it, and its currents agree
+# within 1e-7 with a trap run at 0.5 ns steps.
+FORCE_METHOD = "gear maxord=2"
+# Pins up, dn and force of each held case
+PUMP_HELD = {"up": (1, 0, 0), "dn": (0, 1, 0), "force": (0, 0, 1), "force_dn": (0, 1, 1)}
 
 PFD_PERIOD = 0.6e-9
 PFD_LEAD = 150e-12
@@ -643,8 +655,10 @@ def pump_groups():
             for start in range(0, len(codes), PUMP_CODES_PER_DECK)]
 
 
-def pump_deck(preamble, codes, vdd, sequence, name, probes=False):
-    """Each code with up alone and dn alone while out steps through the sequence."""
+def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "dn"),
+              method="trap"):
+    """Each code with each held case (up alone and dn alone unless told) while out steps
+    through the sequence."""
     levels = pump_levels(vdd, sequence)
     supply_up = PUMP_SUPPLY_START + BIAS_RAMP
     points = [(0.0, 0.0), (PUMP_SUPPLY_START, 0.0), (supply_up, levels[0][0])]
@@ -662,14 +676,15 @@ def pump_deck(preamble, codes, vdd, sequence, name, probes=False):
              f"Vout out 0 {_pwl([(time, f'{volts:.6f}') for time, volts in points])}",
              "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
     saves = ["v(out)"]
-    for held in ("up", "dn"):
-        up, dn = (1, 0) if held == "up" else (0, 1)
+    for held in helds:
+        up, dn, force = PUMP_HELD[held]
         for code in codes:
             label = f"{held}{code}"
             icp = " ".join("vdd_pump" if bit else "0" for bit in _bits(code, 5))
             lines += [f"Vsense_{label} out out_{label} 0",
                       f"Xpump_{label} {_level(up, 'vdd_pump')} {_level(1 - up, 'vdd_pump')} "
-                      f"{_level(dn, 'vdd_pump')} {_level(1 - dn, 'vdd_pump')} 0 0 {icp} "
+                      f"{_level(dn, 'vdd_pump')} {_level(1 - dn, 'vdd_pump')} 0 "
+                      f"{_level(force, 'vdd_pump')} {icp} "
                       f"nbias pbias vpre out_{label} vdd_pump 0 chargepump"]
             saves.append(f"i(vsense_{label})")
     if probes:
@@ -681,7 +696,7 @@ def pump_deck(preamble, codes, vdd, sequence, name, probes=False):
                       f"Xpreset_{label} 0 vdd_pump 0 vdd_pump vdd_pump 0 0 0 0 0 0 nbias pbias "
                       f"vpre preset_{label} vdd_pump 0 chargepump"]
         saves += ["v(preset_plus)", "v(preset_minus)"]
-    lines.append(".option method=trap")
+    lines.append(f".option method={method}")
     saves += [f"v({port})" for port in BIAS_PORTS]
     deck_name = f"pump_{name}"
     lines.append(_control(f"tran 10p {stop:.6e} 0 {PUMP_MAX_STEP:.3e} uic\n"
@@ -689,11 +704,12 @@ def pump_deck(preamble, codes, vdd, sequence, name, probes=False):
     return "\n".join(lines), deck_name, saves, stop
 
 
-def pump_table(times, waves, codes, vdd, sequence):
-    """{code: [(vout, up amps, down amps)]} from the end of every out level, sorted by out.
+def held_table(times, waves, codes, vdd, sequence, helds):
+    """{code: [(vout, amps of each held case)]} from the end of every out level, sorted by out.
 
-    i(Vsense) is the current from the out source into the pump's out. A level whose
-    current still moves over its last PUMP_SETTLE_CHECK fails the table."""
+    i(Vsense) is the current from the out source into the pump's out, and each held case
+    comes with the sign that makes its own current positive. A level whose current still
+    moves over its last PUMP_SETTLE_CHECK fails the table."""
     levels = pump_levels(vdd, sequence)
     if times[-1] < levels[-1][1] * 0.999:
         raise MeasureError(f"pump run ended at {times[-1]:.4e} s")
@@ -706,7 +722,7 @@ def pump_table(times, waves, codes, vdd, sequence):
     for code in codes:
         floor = code * PUMP_STEP_AMPS
         rows = []
-        for held, sign in (("up", -1), ("dn", 1)):
+        for held, sign in helds:
             current = sign * numpy.asarray(waves[f"i(vsense_{held}{code})"])
             late = numpy.interp(samples, times, current)
             early = numpy.interp(samples - PUMP_SETTLE_CHECK, times, current)
@@ -719,8 +735,44 @@ def pump_table(times, waves, codes, vdd, sequence):
                                    f"{moving[where] * limits[where] * 100:.3f}% in "
                                    f"{PUMP_SETTLE_CHECK * 1e9:.0f} ns")
             rows.append(late[order])
-        table[code] = [(float(v), float(a), float(b)) for v, a, b in zip(volts[order], *rows)]
+        table[code] = [tuple(float(value) for value in row) for row in zip(volts[order], *rows)]
     return table
+
+
+def pump_table(times, waves, codes, vdd, sequence):
+    """{code: [(vout, up amps, down amps)]}."""
+    return held_table(times, waves, codes, vdd, sequence, (("up", -1), ("dn", 1)))
+
+
+def force_table(times, waves, code, vdd, sequence=FORCE_SEQUENCE):
+    """{code: [(vout, amps with dn low, amps with dn high)]}, both sourced into out.
+
+    Force must source inside the window with dn low; with dn high the current may fall
+    (the sink taking its share) but not turn to sinking more than the pump sources."""
+    table = held_table(times, waves, (code,), vdd, sequence, (("force", -1), ("force_dn", -1)))
+    for volts, amps, amps_dn in table[code]:
+        if not amps > 0:
+            raise MeasureError(f"force at code {code} does not source at {volts:.3f} V")
+        if amps_dn < -amps:
+            raise MeasureError(f"force with dn high at code {code} sinks {-amps_dn:.3e} A at "
+                               f"{volts:.3f} V")
+    return table
+
+
+def read_burst_code(path=SEQUENCER):
+    """The RC calibration's burst code, from the BURST_CODE parameter of the sequencer."""
+    if not os.path.exists(path):
+        raise ValueError(f"{path}: missing")
+    with open(path) as source:
+        found = re.findall(r"\bBURST_CODE\s*=\s*(?:\d*'([bdh]))?([0-9a-f_]+)\s*;",
+                           source.read(), re.I)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} BURST_CODE parameters, expected one")
+    base, digits = found[0]
+    code = int(digits.replace("_", ""), {"b": 2, "h": 16}.get(base.lower(), 10))
+    if not 1 <= code <= PUMP_TOP_CODE:
+        raise ValueError(f"{path}: burst code {code} outside 1..{PUMP_TOP_CODE}")
+    return code
 
 
 def merge_pump_tables(tables):
@@ -1105,7 +1157,7 @@ def check_parameters(record):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise MeasureError(f"{what} is {value!r}, not a positive number")
 
-    for key in ("corner", "vdd", "ref_hz", "filter", "vco", "pump", "law", "law_vout",
+    for key in ("corner", "vdd", "ref_hz", "filter", "vco", "pump", "force", "law", "law_vout",
                 "vpre") + SCALARS:
         if key not in record:
             raise MeasureError(f"no {key} in the parameters")
@@ -1150,6 +1202,17 @@ def check_parameters(record):
         for row in rows:
             if len(row) != 3 or not all(math.isfinite(value) for value in row):
                 raise MeasureError(f"pump code {code}: row {row!r}")
+    if not record["force"]:
+        raise MeasureError("no force rows")
+    for code, rows in record["force"].items():
+        if not (isinstance(code, int) and 1 <= code <= PUMP_TOP_CODE):
+            raise MeasureError(f"force code {code!r} outside 1 to {PUMP_TOP_CODE}")
+        volts = [row[0] for row in rows]
+        if len(rows) < 2 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+            raise MeasureError(f"force code {code} rows are not sorted by vout")
+        for row in rows:
+            if len(row) != 3 or not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"force code {code}: row {row!r}")
     if not record["law"]:
         raise MeasureError("no law rows")
     positive(record["law_vout"], "law_vout")
@@ -1174,6 +1237,10 @@ def format_parameters(record):
     for code in sorted(record["pump"]):
         lines += [f"pump {code} {volts:.4f} {up:.6e} {down:.6e}"
                   for volts, up, down in record["pump"][code]]
+    lines.append("# pump code, out, current with force high and dn low, the same with dn high")
+    for code in sorted(record["force"]):
+        lines += [f"force {code} {volts:.4f} {amps:.6e} {amps_dn:.6e}"
+                  for volts, amps, amps_dn in record["force"][code]]
     lines += format_law(record["law"], record["law_vout"])
     lines += [f"vpre {level} {volts:.5f}" for level, volts in enumerate(record["vpre"])]
     lines += [f"{key} {record[key]:.6e}" for key in SCALARS]
@@ -1196,7 +1263,7 @@ def write_parameters(path, record):
 
 def read_parameters(path):
     """The record of a parameter file; any unknown, short or garbled line fails."""
-    record = {"filter": {}, "vco": {}, "pump": {}, "law": {}, "vpre": {}}
+    record = {"filter": {}, "vco": {}, "pump": {}, "force": {}, "law": {}, "vpre": {}}
     try:
         with open(path) as text:
             lines = text.read().splitlines()
@@ -1220,6 +1287,9 @@ def read_parameters(path):
                     (float(values[1]), float(values[2])))
             elif key == "pump" and len(values) == 4:
                 record["pump"].setdefault(int(values[0]), []).append(
+                    tuple(float(value) for value in values[1:]))
+            elif key == "force" and len(values) == 4:
+                record["force"].setdefault(int(values[0]), []).append(
                     tuple(float(value) for value in values[1:]))
             elif key == "law" and len(values) == 3:
                 record["law"].setdefault(int(values[0]), []).append(
@@ -1326,28 +1396,42 @@ def characterise(folder, corner_name=None, log=print):
 
     pump_tables = {}
 
+    def pump_run(subfolder, codes, name, sequence, probes=False, helds=("up", "dn"),
+                 method="trap"):
+        deck, deck_name, saves, stop = pump_deck(preamble, codes, vdd, sequence, name, probes,
+                                                 helds, method)
+        run(deck_name, deck, subfolder)
+        wave = loopmeasure.read_table(os.path.join(subfolder, f"{deck_name}.txt"),
+                                      ["time"] + saves)
+        if wave["time"][-1] < stop * 0.999:
+            raise spice.SimulationError(f"{deck_name} ended at {wave['time'][-1]:.4e} s")
+        # Several pumps on one bias block pull nbias by a few mV while their loops
+        # recover from a rail, so the bias is checked where the currents are sampled.
+        samples = [end - PUMP_SAMPLE_BEFORE for _, end in pump_levels(vdd, sequence)]
+        sampled = {f"v({port})": numpy.interp(samples, wave["time"], wave[f"v({port})"])
+                   for port in ("nbias", "pbias")}
+        check_bias(samples, sampled, state, deck_name, samples[0], PUMP_BIAS_HOLD,
+                   ("nbias", "pbias"))
+        return wave
+
     def pump_task(index, codes, name, sequence):
         def task():
-            subfolder = os.path.join(folder, f"pump{index}")
-            deck, deck_name, saves, stop = pump_deck(preamble, codes, vdd, sequence, name,
-                                                     probes=index == 0)
-            run(deck_name, deck, subfolder)
-            wave = loopmeasure.read_table(os.path.join(subfolder, f"{deck_name}.txt"),
-                                          ["time"] + saves)
-            if wave["time"][-1] < stop * 0.999:
-                raise spice.SimulationError(f"{deck_name} ended at {wave['time'][-1]:.4e} s")
-            # Several pumps on one bias block pull nbias by a few mV while their loops
-            # recover from a rail, so the bias is checked where the currents are sampled.
-            samples = [end - PUMP_SAMPLE_BEFORE for _, end in pump_levels(vdd, sequence)]
-            sampled = {f"v({port})": numpy.interp(samples, wave["time"], wave[f"v({port})"])
-                       for port in ("nbias", "pbias")}
-            check_bias(samples, sampled, state, deck_name, samples[0], PUMP_BIAS_HOLD,
-                       ("nbias", "pbias"))
+            wave = pump_run(os.path.join(folder, f"pump{index}"), codes, name, sequence,
+                            probes=index == 0)
             pump_tables[index] = pump_table(wave["time"], wave, codes, vdd, sequence)
             if index == 0:
                 record["preset_ohms"] = preset_ohms(wave["time"], wave, vdd, sequence)
                 log(f"# preset gate {record['preset_ohms']:.1f} Ohm")
         return task
+
+    def force_task():
+        code = read_burst_code()
+        wave = pump_run(os.path.join(folder, "force"), [code], "force", FORCE_SEQUENCE,
+                        helds=("force", "force_dn"), method=FORCE_METHOD)
+        record["force"] = force_table(wave["time"], wave, code, vdd)
+        log(f"# forced current at code {code}: " + ", ".join(
+            f"{volts:.2f} V {amps * 1e6:.3f} uA, with dn high {amps_dn * 1e6:.3f} uA"
+            for volts, amps, amps_dn in record["force"][code]))
 
     # One deck a code: at ff a deck with three codes stopped at a detector edge with a
     # timestep too small, where a code alone runs through.
@@ -1379,8 +1463,8 @@ def characterise(folder, corner_name=None, log=print):
     pump_runs = [(codes, name, sequence) for codes in pump_groups()
                  for name, sequence in PUMP_PASSES]
     pumps = [pump_task(index, *settings) for index, settings in enumerate(pump_runs)]
-    stage(f"pump, law, filter, detector and {len(groups)} ring decks",
-          [law_task(code) for code in LAW_CODES] + pumps + [filter_task, pfd_task] + rings)
+    stage(f"pump, force, law, filter, detector and {len(groups)} ring decks",
+          [law_task(code) for code in LAW_CODES] + pumps + [force_task, filter_task, pfd_task] + rings)
     if len(law_parts) == len(LAW_CODES):
         record["law"], record["law_vout"] = merge_laws(law_parts[code] for code in LAW_CODES)
     if len(pump_tables) == len(pump_runs):

@@ -11,6 +11,7 @@ import statistics
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -431,22 +432,6 @@ def iv_levels(vdd):
     """Output voltages of the sweep table: every 50 mV from 0 V, then 1 mV below the supply."""
     count = int(math.ceil((vdd - 0.001) / IV_STEP)) - 1
     return [round(index * IV_STEP, 4) for index in range(count + 1)] + [round(vdd - 0.001, 4)]
-
-
-def read_burst_code(path):
-    """The RC calibration's burst code, from the BURST_CODE parameter of the sequencer."""
-    if not os.path.exists(path):
-        raise ValueError(f"{path}: missing")
-    with open(path) as source:
-        found = re.findall(r"\bBURST_CODE\s*=\s*(?:\d*'([bdh]))?([0-9a-f_]+)\s*;",
-                           source.read(), re.I)
-    if len(found) != 1:
-        raise ValueError(f"{path}: {len(found)} BURST_CODE parameters, expected one")
-    base, digits = found[0]
-    code = int(digits.replace("_", ""), {"b": 2, "h": 16}.get(base.lower(), 10))
-    if not 1 <= code <= TOP_CODE:
-        raise ValueError(f"{path}: burst code {code} outside 1..{TOP_CODE}")
-    return code
 
 
 def pick_codes(corner_name, text=None):
@@ -877,7 +862,7 @@ def main():
     os.makedirs(folder, exist_ok=True)
     seeds = parse_seeds(args.seeds)
     low, high = pick_codes(spec["name"], args.codes)
-    burst = read_burst_code(SEQUENCER)
+    burst = blocks.read_burst_code(SEQUENCER)
     source = "command line" if args.codes else "bench table"
     print(f"# pfdcp at {spec['name']}, schematic, codes {low} and {high} ({source}), "
           f"burst code {burst} (sequencer)")

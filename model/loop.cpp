@@ -113,12 +113,12 @@ bool Loop::pump_varies() const {
     return out_.icp != 0 && (detector_.up() || detector_.dn() || out_.force);
 }
 
-// Force holds the up current on alone, whatever the detector does
+// Under force the pump bench's forced currents hold, with dn low or high as the detector has it
 double Loop::pump_current(double vout) const {
     const int code = static_cast<int>(out_.icp & 0x1f);
     double amps = 0;
     if (out_.force) {
-        amps = params_.pump_up(code, vout);
+        amps = params_.pump_forced(code, vout, detector_.dn());
     } else {
         if (detector_.up()) amps += params_.pump_up(code, vout);
         if (detector_.dn()) amps -= params_.pump_down(code, vout);

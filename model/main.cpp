@@ -206,6 +206,40 @@ std::vector<std::pair<double, int>> relock_bands(const Parameters& params) {
     return bands;
 }
 
+// Cold starts from reset on every fractional n with fractions across the accepted range, and on
+// every integer channel. Each channel that ends without lock counts once.
+constexpr int kColdStartFractions[] = {-400, -300, -200, -100, 0, 77, 100, 200, 300, 400};
+
+int cold_start_failures(const Parameters& params) {
+    std::vector<Channel> channels;
+    for (int n = 16; n <= 19; n++)
+        for (const int k : kColdStartFractions) {
+            Channel channel;
+            channel.n = n;
+            channel.k = k;
+            channel.m = kModulus;
+            channels.push_back(channel);
+        }
+    for (int n = 16; n <= 20; n++) {
+        Channel channel;
+        channel.integer = true;
+        channel.n = n;
+        channels.push_back(channel);
+    }
+
+    int failures = 0;
+    for (const Channel& channel : channels) {
+        auto loop = cold_start(params, channel, table_codes(params, channel.ratio()));
+        const Status status(loop->status());
+        const auto& out = loop->outputs();
+        std::printf("# cold start on %s: band %u, icp %u, ctrim %u, lock %d, cal_fail %d, trim_at_end %d\n",
+                    describe(channel).c_str(), out.band, out.icp, out.ctrim, loop->lock() ? 1 : 0,
+                    status.cal_fail ? 1 : 0, status.trim_at_end ? 1 : 0);
+        if (!loop->lock()) failures++;
+    }
+    return failures;
+}
+
 int figures(const std::string& path) {
     const Parameters params = read_parameters(path);
     const double start = cpu_seconds();
@@ -295,6 +329,9 @@ int figures(const std::string& path) {
             std::fflush(stdout);
         }
     }
+    std::printf("# cold starts: %zu fractional channels (n 16 to 19, M %d) and 5 integer channels\n",
+                std::size(kColdStartFractions) * 4, kModulus);
+    std::printf("cold_start_failures = %d\n", cold_start_failures(params));
     std::printf("# cpu %.1f s\n", cpu_seconds() - start);
     if (!complete) {
         std::fprintf(stderr, "pllmodel: a channel did not lock, so its figures are missing\n");

@@ -78,19 +78,30 @@ double MonotoneTable::inverse(double y) const {
 
 namespace {
 
-double interpolate_pump(const std::vector<PumpPoint>& rows, double v, bool up) {
-    auto field = [up](const PumpPoint& p) { return up ? p.up : p.down; };
+// Straight lines between rows sorted by vout, held past both ends
+template <typename Row, typename Field>
+double interpolate_rows(const std::vector<Row>& rows, double v, Field field) {
     if (v <= rows.front().vout) return field(rows.front());
     if (v >= rows.back().vout) return field(rows.back());
-    auto it = std::upper_bound(rows.begin(), rows.end(), v,
-                               [](double x, const PumpPoint& p) { return x < p.vout; });
-    const PumpPoint& b = *it;
-    const PumpPoint& a = *(it - 1);
+    auto it = std::upper_bound(rows.begin(), rows.end(), v, [](double x, const Row& p) { return x < p.vout; });
+    const Row& b = *it;
+    const Row& a = *(it - 1);
     const double t = (v - a.vout) / (b.vout - a.vout);
     return field(a) + t * (field(b) - field(a));
 }
 
+double interpolate_pump(const std::vector<PumpPoint>& rows, double v, bool up) {
+    return interpolate_rows(rows, v, [up](const PumpPoint& p) { return up ? p.up : p.down; });
+}
+
 }  // namespace
+
+double Parameters::pump_forced(int code, double vout, bool dn) const {
+    auto rows = force.find(code);
+    if (rows == force.end())
+        throw std::invalid_argument("no forced current measured at pump code " + std::to_string(code));
+    return interpolate_rows(rows->second, vout, [dn](const ForcePoint& p) { return dn ? p.amps_dn : p.amps; });
+}
 
 double Parameters::pump_up(int code, double vout) const {
     if (code <= 0) return 0.0;
@@ -241,7 +252,7 @@ const std::map<std::string, std::size_t>& fields_of_key() {
         {"filter", 6},         {"vco", 3},          {"pump", 4},
         {"vpre", 2},           {"preset_ohms", 1},  {"pfd_reset_s", 1},
         {"pfd_up_delay_s", 1}, {"pfd_dn_delay_s", 1}, {"divider_delay_s", 1},
-        {"law", 3},            {"law_vout", 1}};
+        {"law", 3},            {"law_vout", 1},     {"force", 4}};
     return fields;
 }
 
@@ -260,6 +271,7 @@ Parameters read_parameters(const std::string& path) {
     std::array<std::vector<std::pair<double, double>>, Parameters::kBands> vco_rows;
     std::array<int, Parameters::kBands> vco_first_line{};
     std::map<int, int> pump_first_line;
+    std::map<int, int> force_first_line;
     std::map<int, int> law_first_line;
 
     std::string text;
@@ -279,7 +291,8 @@ Parameters read_parameters(const std::string& path) {
         if (tokens.size() != known->second + 1)
             reader.fail(line, "'" + key + "' takes " + std::to_string(known->second) +
                                   " values, found " + std::to_string(tokens.size() - 1));
-        const bool table = key == "filter" || key == "vco" || key == "pump" || key == "law" || key == "vpre";
+        const bool table =
+            key == "filter" || key == "vco" || key == "pump" || key == "force" || key == "law" || key == "vpre";
         if (!table && !seen.insert(key).second) reader.fail(line, "'" + key + "' given twice");
         seen.insert(key);
 
@@ -344,6 +357,16 @@ Parameters read_parameters(const std::string& path) {
                 reader.fail(line, "pump rows of code " + tokens[1] + " not sorted by vout");
             if (rows.empty()) pump_first_line[code] = line;
             rows.push_back(point);
+        } else if (key == "force") {
+            const int code = reader.index(line, tokens[1], 32, "pump code");
+            if (code == 0) reader.fail(line, "pump code 0 carries no current and takes no rows");
+            ForcePoint point{reader.number(line, tokens[2]), reader.number(line, tokens[3]),
+                             reader.number(line, tokens[4])};
+            auto& rows = params.force[code];
+            if (!rows.empty() && !(point.vout > rows.back().vout))
+                reader.fail(line, "force rows of code " + tokens[1] + " not sorted by vout");
+            if (rows.empty()) force_first_line[code] = line;
+            rows.push_back(point);
         } else if (key == "vpre") {
             const int level = reader.index(line, tokens[1], Parameters::kPresetLevels, "vpre level");
             if (vpre_line[level]) reader.fail(line, "vpre level " + tokens[1] + " given twice");
@@ -385,6 +408,9 @@ Parameters read_parameters(const std::string& path) {
             reader.fail(pump_first_line[code], "pump rows of code " + std::to_string(code) +
                                                    " must run from 0 V to vdd");
     }
+    for (const auto& [code, rows] : params.force)
+        if (rows.size() < 2)
+            reader.fail(force_first_line[code], "force rows of code " + std::to_string(code) + " need two or more levels");
     if (!(params.law_vout > 0 && params.law_vout < params.vdd)) reader.fail(0, "law_vout must lie inside the supply");
     for (const auto& [code, rows] : params.law) {
         const std::string name = "law of code " + std::to_string(code);

@@ -37,6 +37,10 @@ struct PumpPoint {
     double vout, up, down;
 };
 
+struct ForcePoint {
+    double vout, amps, amps_dn;
+};
+
 struct LawPoint {
     double offset, charge;
 };
@@ -57,6 +61,7 @@ struct Parameters {
     std::array<FilterValues, kTrimCodes> filter{};
     std::array<MonotoneTable, kBands> vco{};
     std::map<int, std::vector<PumpPoint>> pump;
+    std::map<int, std::vector<ForcePoint>> force;
     std::map<int, std::vector<LawPoint>> law;
     double law_vout = 0;
     std::array<double, kPresetLevels> vpre{};
@@ -72,6 +77,10 @@ struct Parameters {
     // Pump currents at any code 0 to 31; an unmeasured code scales the nearest measured one
     double pump_up(int code, double vout) const;
     double pump_down(int code, double vout) const;
+
+    // Current into out while force is high, with dn low or high, at a code the pump bench forced.
+    // The logic forces one code alone, so no other code is scaled from it.
+    double pump_forced(int code, double vout, bool dn) const;
 
     // Detector and pump law: net charge of one reference cycle against the divider edge
     // minus the reference edge. The pulses switch the table currents at law_vout in zero

@@ -368,6 +368,71 @@ def test_pump_supply_and_probes_start_after_the_bias():
     assert blocks.PUMP_PROBE_START > blocks.PUMP_SUPPLY_START + blocks.BIAS_RAMP
 
 
+def force_waves(vdd, dn_share, settle=10e-9):
+    """Forced run at code 4: 10 uA sourced, and with dn high that less dn_share of a 9.5 uA sink."""
+    levels = blocks.pump_levels(vdd, blocks.FORCE_SEQUENCE)
+    times = numpy.linspace(0, levels[-1][1], 20001)
+    lag = numpy.zeros_like(times)
+    start = 0.0
+    for _, end in levels:
+        inside = (times >= start) & (times <= end)
+        lag[inside] = numpy.exp(-(times[inside] - start) / settle)
+        start = end
+    source = 10e-6 * (1 - lag)
+    return times, {"i(vsense_force4)": -source,
+                   "i(vsense_force_dn4)": -(source - dn_share * 9.5e-6 * (1 - lag))}
+
+
+@pytest.mark.parametrize("dn_share", [0.0, 1.0])
+def test_force_table_keeps_the_sink_share_with_dn_high(dn_share):
+    times, waves = force_waves(0.7, dn_share)
+    table = blocks.force_table(times, waves, 4, 0.7)
+    assert sorted(table) == [4]
+    assert [row[0] for row in table[4]] == [0.2, 0.3, 0.45]
+    for _, amps, amps_dn in table[4]:
+        assert amps == pytest.approx(10e-6, rel=1e-3)
+        assert amps_dn == pytest.approx(10e-6 - dn_share * 9.5e-6, rel=1e-3, abs=1e-9)
+
+
+def test_force_table_refuses_a_pump_that_sinks_under_force():
+    times, waves = force_waves(0.7, 0.0)
+    waves["i(vsense_force4)"] = -waves["i(vsense_force4)"]
+    with pytest.raises(blocks.MeasureError, match="does not source"):
+        blocks.force_table(times, waves, 4, 0.7)
+    times, waves = force_waves(0.7, 0.0)
+    waves["i(vsense_force_dn4)"] = 3 * waves["i(vsense_force4)"] * -1
+    with pytest.raises(blocks.MeasureError, match="sinks"):
+        blocks.force_table(times, waves, 4, 0.7)
+
+
+def test_force_table_refuses_a_short_or_unsettled_run():
+    times, waves = force_waves(0.7, 0.0, settle=60e-9)
+    with pytest.raises(blocks.MeasureError, match="still settling"):
+        blocks.force_table(times, waves, 4, 0.7)
+    times, waves = force_waves(0.7, 0.0)
+    keep = times < times[-1] * 0.9
+    with pytest.raises(blocks.MeasureError, match="ended"):
+        blocks.force_table(times[keep], {key: value[keep] for key, value in waves.items()}, 4, 0.7)
+    del waves["i(vsense_force_dn4)"]
+    with pytest.raises(KeyError):
+        blocks.force_table(times, waves, 4, 0.7)
+
+
+def test_force_deck_holds_force_with_dn_low_and_high():
+    deck, name, saves, _ = blocks.pump_deck("* preamble", [4], 0.7, blocks.FORCE_SEQUENCE, "force",
+                                            helds=("force", "force_dn"))
+    assert name == "pump_force" and saves[1:3] == ["i(vsense_force4)", "i(vsense_force_dn4)"]
+    pumps = {line.split()[0]: line.split()[1:7] for line in deck.splitlines()
+             if line.startswith("Xpump_")}
+    # up, upb, dn, dnb, preset, force
+    assert pumps["Xpump_force4"] == ["0", "vdd_pump", "0", "vdd_pump", "0", "vdd_pump"]
+    assert pumps["Xpump_force_dn4"] == ["0", "vdd_pump", "vdd_pump", "0", "0", "vdd_pump"]
+    assert ".option method=trap" in deck
+    gear, _, _, _ = blocks.pump_deck("* preamble", [4], 0.7, blocks.FORCE_SEQUENCE, "force",
+                                     helds=("force",), method=blocks.FORCE_METHOD)
+    assert f".option method={blocks.FORCE_METHOD}" in gear and "method=trap" not in gear
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_check_pump_wants_rising_codes(swap):
     rows = lambda amps: [(0.3, amps, amps), (0.4, amps, amps)]  # noqa: E731
@@ -559,6 +624,7 @@ def record():
     return {"corner": "tt", "vdd": 0.7, "ref_hz": 250e6,
             "filter": {code: NOMINAL for code in blocks.FILTER_CODES},
             "vco": vco, "pump": pump, "vpre": [0.21 + 0.034 * level for level in range(8)],
+            "force": {4: [(0.2, 10.1e-6, 10.0e-6), (0.3, 10.2e-6, 10.1e-6), (0.45, 10.3e-6, 10.2e-6)]},
             "law": {code: [(ps * 1e-12, 2.5e-6 * code * (ps - 2) * 1e-12)
                            for ps in (-450, -100, -10, 0, 10, 100, 450)] for code in (7, 13)},
             "law_vout": 0.31,
@@ -579,11 +645,13 @@ def test_parameter_file_round_trip(tmp_path):
     assert back["pfd_dn_delay_s"] == pytest.approx(32e-12)
     assert back["law"][13][4] == pytest.approx((10e-12, 2.6e-16))
     assert back["law_vout"] == pytest.approx(0.31)
+    assert back["force"][4][1] == pytest.approx((0.3, 10.2e-6, 10.1e-6))
 
 
 @pytest.mark.parametrize("spoil", ["no filter code", "unsorted band", "falling band", "no scalar",
                                    "nan", "no law", "no law_vout", "law short",
-                                   "pump short of vdd", "seven levels", "bad corner"])
+                                   "pump short of vdd", "seven levels", "bad corner", "no force",
+                                   "force one level", "force unsorted"])
 def test_parameter_writer_refuses_incomplete_records(tmp_path, spoil):
     bad = copy.deepcopy(record())
     if spoil == "no filter code":
@@ -608,6 +676,12 @@ def test_parameter_writer_refuses_incomplete_records(tmp_path, spoil):
         del bad["law_vout"]
     elif spoil == "law short":
         bad["law"][7] = bad["law"][7][1:]
+    elif spoil == "no force":
+        bad["force"] = {}
+    elif spoil == "force one level":
+        bad["force"][4] = bad["force"][4][:1]
+    elif spoil == "force unsorted":
+        bad["force"][4] = bad["force"][4][::-1]
     with pytest.raises(blocks.MeasureError):
         blocks.write_parameters(str(tmp_path / "params.txt"), bad)
     assert not (tmp_path / "params.txt").exists()
@@ -807,3 +881,37 @@ def test_deck_cpu_adds_up_by_kind():
                "ring_0": 12.0, "ring_15": 11.0, "ring_twin8": 41.0, "pfd": 24.0}
     assert blocks.cpu_by_kind(seconds) == pytest.approx(
         {"bias": 4.0, "law": 170.0, "pump": 100.0, "ring": 64.0, "pfd": 24.0})
+
+
+# burst code
+
+@pytest.mark.parametrize("text, code", [
+    ("  localparam logic [4:0] BURST_CODE = 5'd4;\n", 4),
+    ("localparam logic [4:0] BURST_CODE = 5'h1F;\n", 31),
+    ("localparam logic [4:0] BURST_CODE = 5'b00011;\n", 3),
+    ("localparam int BURST_CODE = 12;\n", 12),
+])
+def test_burst_code_from_the_sequencer(tmp_path, text, code):
+    path = tmp_path / "sequencer.sv"
+    path.write_text("module sequencer;\n  localparam int BURST_CYCLES = 48;\n"
+                    + text + "endmodule\n")
+    assert blocks.read_burst_code(str(path)) == code
+
+
+@pytest.mark.parametrize("text", [
+    "localparam int BURST_CYCLES = 48;\n",
+    "localparam logic [4:0] BURST_CODE = 5'd0;\n",
+    "localparam logic [4:0] BURST_CODE = 5'd40;\n",
+    "localparam logic [4:0] BURST_CODE = 5'd4;\nlocalparam logic [4:0] BURST_CODE = 5'd1;\n",
+    "localparam logic [4:0] BURST_CODE = 5'dX;\n",
+])
+def test_bad_burst_code_fails(tmp_path, text):
+    path = tmp_path / "sequencer.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        blocks.read_burst_code(str(path))
+
+
+def test_missing_sequencer_fails(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.read_burst_code(str(tmp_path / "absent.sv"))

@@ -525,38 +525,6 @@ def test_die_measure_missing_sample_fails(tmp_path):
 
 # codes
 
-@pytest.mark.parametrize("text, code", [
-    ("  localparam logic [4:0] BURST_CODE = 5'd4;\n", 4),
-    ("localparam logic [4:0] BURST_CODE = 5'h1F;\n", 31),
-    ("localparam logic [4:0] BURST_CODE = 5'b00011;\n", 3),
-    ("localparam int BURST_CODE = 12;\n", 12),
-])
-def test_burst_code_from_the_sequencer(tmp_path, text, code):
-    path = tmp_path / "sequencer.sv"
-    path.write_text("module sequencer;\n  localparam int BURST_CYCLES = 48;\n"
-                    + text + "endmodule\n")
-    assert pfdcp.read_burst_code(str(path)) == code
-
-
-@pytest.mark.parametrize("text", [
-    "localparam int BURST_CYCLES = 48;\n",
-    "localparam logic [4:0] BURST_CODE = 5'd0;\n",
-    "localparam logic [4:0] BURST_CODE = 5'd40;\n",
-    "localparam logic [4:0] BURST_CODE = 5'd4;\nlocalparam logic [4:0] BURST_CODE = 5'd1;\n",
-    "localparam logic [4:0] BURST_CODE = 5'dX;\n",
-])
-def test_bad_burst_code_fails(tmp_path, text):
-    path = tmp_path / "sequencer.sv"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        pfdcp.read_burst_code(str(path))
-
-
-def test_missing_sequencer_fails(tmp_path):
-    with pytest.raises(ValueError):
-        pfdcp.read_burst_code(str(tmp_path / "absent.sv"))
-
-
 def test_codes_from_the_table_and_the_command_line(monkeypatch):
     monkeypatch.setattr(pfdcp, "CODES", {"tt": (7, 17), "ss": (5, 19)})
     assert pfdcp.pick_codes("ss") == (5, 19)

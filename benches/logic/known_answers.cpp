@@ -74,6 +74,11 @@ void scale_passives(Parameters& p, double factor) {
             row.up /= factor;
             row.down /= factor;
         }
+    for (auto& [code, rows] : p.force)
+        for (auto& row : rows) {
+            row.amps /= factor;
+            row.amps_dn /= factor;
+        }
 }
 
 // vpre is a ladder on the supply, and the pump rows span 0 V to the supply
@@ -82,6 +87,9 @@ void scale_supply(Parameters& p, double factor) {
     for (double& v : p.vpre)
         v *= factor;
     for (auto& [code, rows] : p.pump)
+        for (auto& row : rows)
+            row.vout *= factor;
+    for (auto& [code, rows] : p.force)
         for (auto& row : rows)
             row.vout *= factor;
 }

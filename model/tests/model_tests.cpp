@@ -201,6 +201,15 @@ void parameter_reader() {
     check(params.pump_up(9, 0.69) < 0.2 * params.pump_up(9, 0.3), "up current falls near the supply");
     check(params.pump_down(9, 0.01) < 0.2 * params.pump_down(9, 0.3), "down current falls near ground");
     check(params.vco_hz(0, 0.325) > params.vco_hz(15, 0.325), "band 0 is the fastest");
+    check_near(params.pump_forced(4, 0.25, false), 10e-6, 1e-9, "forced current at the burst code");
+    check_near(params.pump_forced(4, 0.375, true), 0.5 * (10e-6 + 9.9842e-6), 1e-11,
+               "forced current with dn high, between rows");
+    check_near(params.pump_forced(4, 0.60, false), 9.9842e-6, 1e-12, "forced current held past the last row");
+    try {
+        params.pump_forced(5, 0.3, false);
+        check(false, "a forced current at an unforced code was given");
+    } catch (const std::invalid_argument&) {
+    }
 
     const std::string text = read_text(example());
     const int garbled_line = line_of(text, "pfd_reset_s");
@@ -213,6 +222,15 @@ void parameter_reader() {
     expect_failure("missing_trim.txt", replace_line(text, "filter 15", ""), "trim code 15");
     expect_failure("unsorted_vco.txt", replace_line(text, "vco  4 0.15", "vco  4 0.95 5e9"), "not sorted");
     expect_failure("empty.txt", "", "missing key");
+    expect_failure("no_force.txt", replace_line(replace_line(replace_line(text, "force 4 0.20", ""), "force 4 0.30", ""),
+                                                "force 4 0.45", ""),
+                   "missing key 'force'");
+    expect_failure("unsorted_force.txt", replace_line(text, "force 4 0.45", "force 4 0.10 1e-5 1e-5"),
+                   "force rows of code 4 not sorted");
+    const Parameters sinking = read_parameters(scratch(
+        "force_sinking.txt", replace_line(text, "force 4 0.30", "force 4 0.30 1.00000e-05 0.00000e+00")));
+    check_near(sinking.pump_forced(4, 0.30, true), 0.0, 1e-12, "the sink's share with dn high is read as given");
+    check_near(sinking.pump_forced(4, 0.30, false), 10e-6, 1e-12, "dn low keeps the forced current");
     try {
         read_parameters(cases_dir + "/nofile.txt");
         check(false, "a missing file was accepted");

@@ -101,7 +101,7 @@ The same bench records the Verilated modulator's quantizer input v and bit y ove
 
 ### Loop, from the model
 
-The `model` bench measures the blocks at its corner (filter per trim code, every band's frequency against `vctrl` from 0.10 to 0.60 V, pump currents against the output voltage at codes 1, 8 and 31, the detector and pump law, `vpre` levels, preset switch, detector and divider delays) and runs the C++ loop model with the Verilated logic on them, cold start and calibration included. Bandwidth and peaking are printed for a set of channels that spans 4.0 to 5.0 GHz and puts the lock voltage near both ends of the window. Relock is the largest channel change inside the band that the calibration picks for 4.0, 4.5 and 5.0 GHz, up and down, to within 1 ps of a run that was on the new channel all along. In the sign-off run:
+The `model` bench measures the blocks at its corner (filter per trim code, every band's frequency against `vctrl` from 0.10 to 0.60 V, pump currents against the output voltage at codes 1, 8 and 31, the current forced at the burst code with `dn` low and high, the detector and pump law, `vpre` levels, preset switch, detector and divider delays) and runs the C++ loop model with the Verilated logic on them, cold start and calibration included. Bandwidth and peaking are printed for a set of channels that spans 4.0 to 5.0 GHz and puts the lock voltage near both ends of the window. Relock is the largest channel change inside the band that the calibration picks for 4.0, 4.5 and 5.0 GHz, up and down, to within 1 ps of a run that was on the new channel all along. In the sign-off run:
 
 | Corner | Band for 4.0 GHz, up / down | Band for 4.5 GHz, up / down | Band for 5.0 GHz, up / down |
 |---|---|---|---|

@@ -124,7 +124,7 @@ In the model the MODULUS write right after reset was lost, because `pll_logic` s
 
 ## RC calibration with the detector running
 
-The model's first RC calibration picked trim code 0, because detector `dn` pulses during the forced burst took half of its charge away. `force` now turns on the up current alone and holds the sink current off, in the model and in the pump.
+The model's first RC calibration picked trim code 0, because detector `dn` pulses during the forced burst took half of its charge away. The model then took `force` as the up current alone, whatever the detector did, while the pump as drawn still sank current on every `dn` pulse, so no model run saw the loss. The model now takes the current under `force` from a block deck at the burst code, once with `dn` low and once with `dn` high. On the pump before the change below that deck read under 0.06 µA with `dn` high against 9.8 to 10.1 µA with it low at tt, and the model bench's cold starts then failed on 16 of 45 channels at tt with 2.22 dB of peaking (development run on the block decks of tt).
 
 In the pump, `force` at first only closed a second up switch, while the sink switch still followed `dn`. With the divider edge 1 ns ahead of the reference the held step came out 26.0 to 26.5% short at the three corners, the share of the burst in which `dn` was high (`burst` bench, schematic, signoff sim before the change). Under `force` the sink slice gates now take 0 V instead of `nbias`, so a `dn` pulse only joins `out` to an idle node, and the same runs after the change read −0.49% at tt, −0.78% at ss and −0.34% at ff. Most of what is left comes from the end of the burst. The slice's current dies away into `out` when `up` is high at that instant and into the dummy node when it is low, which moved the step by 0.6% at ss in a development run with the divider edge on the reference edge and 1 ns behind it.
 

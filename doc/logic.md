@@ -63,7 +63,7 @@ Times are in reference cycles of 4 ns.
 | Start | `preset` 1, `vsel` 3, `band` 8, `ctrim` 6 | The divider gets n with the modulator off. 512 cycles of settling. A handshake still open after them means that the divider does not run, which is a calibration failure. |
 | Band search | `band` trial | For each trial band: 16 cycles of wait, then a count C of divider edges over 512 cycles. Bands 8, then ±4, ±2, ±1 by the sign of the error, then the unmeasured neighbour of the last pair in the direction of the error (band 0 and band 15 included). The measured band with the smallest error wins. |
 | Gain calibration | `vsel` 0 to 7, then 2 | 512 cycles of settling at level 0 and 128 at each step up. An 8192-cycle count at levels 2 and 3 and a 3072-cycle count at the others give the tuning curve. The pump code follows from the slope around the lock voltage. |
-| RC calibration | 512 cycles of settling at level 2, then `preset` 0, `force` 1, `icp` 4 for 12 cycles, then `icp` 0, `force` 0 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level 2. |
+| RC calibration | 512 cycles of settling at level 2, then `preset` 0, `force` 1, `icp` 4 for 6 cycles, then `icp` 0, `force` 0 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level 2. |
 | Close | `preset` 1 at the level nearest the predicted lock voltage, `ctrim` calibrated | 512 cycles of settling. The divider gets the channel with the modulator on, and once the divider domain acknowledges, `preset` falls and `icp` takes the calibrated code. |
 | Closed loop | `icp` calibrated | The lock detector runs. If lock has not been reached 8192 cycles (32.8 µs) after closing, `lol` rises as for a loss, and with autorelock the sequence starts again. |
 | Calibration failure | `preset` 1, `vsel` 3, `icp` 0, band and `ctrim` of the last good channel | `cal_fail` and `lol` rise. The divider goes back to the last good channel and the loop stays open until the next `channel_load`. |
@@ -110,6 +110,8 @@ The extrapolation matters at ss. There the `vpre` ladder tops out at 0.4275 V, w
 ### RC calibration
 
 The burst starts from level 2 with `preset` released, at pump code 4 (10 µA) for 6 cycles (24 ns). That is 240 fC into C1 + C2 + C3, which is 12.2 pF at the reset trim 6 (0.74 of the nominal 16.48 pF), so the held voltage rises by about 20 mV at tt. The pump current follows 1/R and the capacitors follow the spread, so the step is about 14 mV at ss and 31 mV at ff, against a level span of 32.6 and 36.0 mV there. During the burst the output also carries the 100 mV drop across R1. From level 2 the peak is 0.279 + 0.020 + 0.100 = 0.40 V at tt and about 0.42 V at ff, inside the pump's window, and the held step stays inside the span of levels 2 and 3, whose slope was just measured.
+
+The detector keeps running through the burst, because the divider runs on and its phase against the reference is not controlled while the loop is open. The pump turns its sink slices off while `force` is high, so a `dn` pulse only connects `out` to an idle node and the held step does not depend on the divider's phase (row `burst_charge` of the `burst` bench).
 
 The burst was 12 cycles long while the reset trim was 8. At trim 6 the capacitors are 38% smaller, and 12 cycles would leave 39 mV at tt and 62 mV at ff, past level 3 and with a peak of 0.45 V at ff, so we halved it. The burst runs at code 4 because the pump's current sigma is measured and budgeted at that code (1.48 to 1.71% in the `pfdcp` bench), while one unit alone has about twice the sigma. A shorter burst weighs the edges of `force` more, but 10 ps of skew is 0.04% of 24 ns.
 

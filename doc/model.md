@@ -14,7 +14,7 @@ The loop model is an event-driven simulator of the synthesizer's loop, written i
 i = up·Iup(code, vin) − dn·Idn(code, vin)
 ```
 
-with Iup and Idn read from the pump tables by linear interpolation in `vin`, the pump output. A code without its own rows is scaled from the nearest measured code. `force` switches the up current on alone and keeps `dn` off. `preset` adds a conductance 1/`preset_ohms` from `vin` to the selected `vpre` level. Because the currents depend on `vin`, a pump pulse is cut into sub-steps of 25 ps, each taking the current at its own midpoint. That keeps a relock that drives `vin` outside the 0.20 to 0.45 V window right.
+with Iup and Idn read from the pump tables by linear interpolation in `vin`, the pump output. A code without its own rows is scaled from the nearest measured code. While `force` is high the current comes from the `force` table instead, the current that the block decks measure into `out` at the burst code with `force` high, once with `dn` low and once with `dn` high, so a detector that runs during the RC calibration's burst acts in the model as it does in the pump. A forced code without its own rows stops the model. `preset` adds a conductance 1/`preset_ohms` from `vin` to the selected `vpre` level. Because the currents depend on `vin`, a pump pulse is cut into sub-steps of 25 ps, each taking the current at its own midpoint. That keeps a relock that drives `vin` outside the 0.20 to 0.45 V window right.
 
 **Detector and pump law.** Pulses that switch the table currents in zero time carry none of the transistor pump's switching charge, nor the small skew between its up and down paths, and these set the phase at which the loop settles (about 4 ps at tt). So the model also reads the law of the transistor detector and pump: the net charge Qlaw that they deliver into the filter in one reference cycle, against the offset t = t_div − t_ref of the divider edge from the reference edge at the detector pins, measured with the pump output near `law_vout`. For each measured code we take the excess of the law over the model's own pulses at that voltage,
 
@@ -60,6 +60,7 @@ One record a line, fields separated by white space, SI units, `#` starts a comme
 | `filter` | CODE R1 C1 C2 R3 C3 | 16, `ctrim` 0 to 15 |
 | `vco` | BAND VCTRL HZ | two or more per band 0 to 15, rising in `vctrl` and frequency |
 | `pump` | CODE VOUT UP_AMPS DOWN_AMPS | for each measured code, `vout` rising from 0 V to `vdd` |
+| `force` | CODE VOUT AMPS AMPS_WITH_DN | the burst code, `vout` rising, two or more levels |
 | `vpre` | LEVEL VOLTS | 8, levels 0 to 7 |
 | `law` | CODE OFFSET COULOMBS | for each measured code, offset rising from −400 ps or less to +400 ps or more, charge rising through zero |
 | `law_vout` | volts | 1 |
@@ -78,6 +79,7 @@ Every run starts from reset: MODULUS written, the channel loaded, and the logic 
 | Figure | Run |
 |---|---|
 | `bandwidth_mhz`, `peaking_db` | One pair for each channel of the set. The run is made twice on the same modulator bits, with and without a 5 ps reference step 256 cycles after lock, and the difference of the divider edge times over 600 cycles, divided by the step, is the phase step response s(k). The transfer H(f) = Σ (s(k) − s(k−1))·exp(−j2πfkT) gives the peak and the first −3 dB point, both relative to the settled value. |
+| `cold_start_failures` | The channels that end without `lock` after a cold start, over n = 16 to 19 with K = −400 to 400 in steps of 100 and K = 77 (M = 1000), and the integer channels n = 16 to 20. A comment line gives each channel's band, `icp`, `ctrim`, `lock`, `cal_fail` and `trim_at_end`. |
 | `relock_ns` | Six values: up and down across the whole window (0.205 V to 0.445 V and back) of each band that a cold start picks for 4.0, 4.5 and 5.0 GHz, with that band forced, so every change inside a band is covered at the low end, middle and top of the range. A channel outside 4.0 to 5.0 GHz cannot be loaded, so at the ends of the range the change stops at the nearest channel that can. A comment line before each value names the band, the frequency it was picked for, the direction and both channels. The reference run sits on the new channel for 10 µs and then loads it again in the same cycle in which the changed run loads it, so both modulators restart together. Relock is the time from the load to the divider edge after which the two phase errors, matched by divider cycle, stay within 1 ps to the end of the 5 µs record. A run that never settles prints the record length and says so. |
 
 The set contains 4.0 GHz and 5.0 GHz, and the two channels that lock lowest and highest in the window after a cold start. Those lie where the band search moves from one band to the next, so the command first cold-starts a channel either side of the point halfway between the middle frequencies of each pair of neighbouring bands and prints where each locks. A cold start never locks near the window ends, because neighbouring bands overlap by far more than a band step. The ends are reached only by a change inside a band, so we also measure both ends of the band nearest 4.5 GHz, each after a change from the other end once the loop has locked again. A channel that does not lock gets no figures, and the command then exits with an error.
