@@ -8,7 +8,8 @@ A second reading of the plan added cases a to f, and a review of the first
 loop added cases 10 to 21, and a review of the logic, the model and the
 three-corner benches added cases 22 to 27, and a review of the plan for noise,
 spurs and the flow added cases 28 to 32. Each fault below held for the plan as it was
-written, and the plan was changed to remove it. No limit of the specification
+written, and the plan was changed to remove it. Case 33 was found on the built
+design and is kept here in the same form. No limit of the specification
 was eased.
 
 The last column names the test or run that covers each fault. Where that test
@@ -550,3 +551,9 @@ with the modulator's recurrence, a linear loop model and a one-device
      - CPU of every bench in its log and in the datasheet's budget table;
        ``bench_cpu`` in the pending list while the whole run is over
        200 minutes.
+   * - 33
+     - ``force`` left the sink switch on ``dn``, so a divider leading during
+       the RC burst cut the held step by 26% and cold starts failed.
+     - serious
+     - ``force`` turns the sink slices off.
+     - Rows ``burst_charge`` and ``cold_start``.

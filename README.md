@@ -73,7 +73,7 @@ The rows judged on the `loop` bench at every corner carry no value in that file,
 | `make loop` | The closed loop at the typical corner (block decks, settling run and ten transistor cycles), with its lock plot in `plots/lock_tt.png`; `make loop CORNER=ss` runs it at ss |
 | `make test` | The tests: the modulator and logic testbenches, the loop model's unit tests, the logic bench's own tests, the co-simulation check, and the unit tests of every measurement script |
 
-`make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `loopfilter`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots. `make relock-table` gives the model's relock time against the size of the change at every corner, and `make lock-channel` runs the settling run on a second fraction (n = 18, K = 311, M = 1597) at tt. `make noise-bench` runs the `noise` bench at tt, `make phase-noise CORNER=ss` the oscillator's phase noise alone at another corner, `make frac-spur-sweep` the model's fractional spurs over the whole sweep of fractions and `make noise-levers` the spur levers (dither, third pole, bandwidth) against relock and jitter. `make wire-load` reruns every bench with the wire loads doubled and writes `doc/wire_load.md`.
+`make vco CORNER=ss` runs one bench at one corner (likewise `vco_mismatch`, `pfdcp`, `buffer`, `loopfilter`, `burst`, `model-bench` and `logic-bench`), and `make plots` remakes the committed plots. `make relock-table` gives the model's relock time against the size of the change at every corner, and `make lock-channel` runs the settling run on a second fraction (n = 18, K = 311, M = 1597) at tt. `make noise-bench` runs the `noise` bench at tt, `make phase-noise CORNER=ss` the oscillator's phase noise alone at another corner, `make frac-spur-sweep` the model's fractional spurs over the whole sweep of fractions and `make noise-levers` the spur levers (dither, third pole, bandwidth) against relock and jitter. `make wire-load` reruns every bench with the wire loads doubled and writes `doc/wire_load.md`.
 
 ## Tools
 

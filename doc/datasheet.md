@@ -89,6 +89,16 @@ The reference spur comes from the same dies. Each die deck ends with two short b
 
 The detector and pump law that the model uses comes from the model bench's law decks: the net charge per reference cycle against the reference-to-divider offset on the nominal die, at codes 7, 13 and 27, over ±450 ps and in 2 ps steps near zero. Its zero crossing is the static phase of the nominal die. In the sign-off run it crossed at −2.99, −1.66 and −1.13 ps at tt, −3.76, −2.12 and −1.55 ps at ss and −2.28, −1.47 and −0.79 ps at ff (codes 7, 13 and 27), and the model, between codes, gives −2.04 ps at the tt code 11. Zero-time pulses alone would cross at about +1.9 ps at tt, so the switching charge moves the lock point by about 4 ps.
 
+The RC calibration's burst (pump code 4 forced for 24 ns, see the logic notes) runs with the detector still running, because the divider runs on while the loop is open. While `force` is high the pump turns its sink slices off, so a `dn` pulse only joins `out` to an idle node. The `burst` bench (`benches/burst.sp`) runs two copies of bias, detector, pump and filter through the burst from the preset level 2 at trim 6, one with the divider held low and one with the divider edge 1 ns ahead of every reference edge, and compares the held steps. The model bench measures the same forced current with `dn` low and high, and the model uses it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Held step, divider held low (mV) | 19.610 | 13.814 | 30.392 |
+| Held step, divider 1 ns ahead (mV) | 19.514 | 13.707 | 30.287 |
+| Difference, `burst_charge` row (%) | −0.49 | −0.78 | −0.34 |
+
+These come from `signoff sim` runs of the bench on the schematic (not yet the CI run). Most of what is left comes from the end of the burst, where the slice's current dies away into `out` when `up` is high at that instant and into the dummy node when it is low.
+
 ### Output buffer
 
 The `buffer` bench reads the duty cycle of the output buffer at 5 GHz at ss over 20 seeds, each on the settled `nring` of its own bias deck. The nominal die runs at 49.67% in band 4 at 0.33 V, and the worst seed is 1.64 points from 50% (row `duty`).
