@@ -6,7 +6,7 @@ KIT_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R
 
 LOOP_CHANNEL = n18_k77_m1000
 
-.PHONY: all deps kit test loop lock-channel vco vco_mismatch buffer pfdcp loopfilter model-bench logic-bench phase-noise plots clean
+.PHONY: all deps kit test loop lock-channel vco vco_mismatch crossings-vco buffer pfdcp loopfilter model-bench logic-bench phase-noise plots clean
 
 all: deps kit tables build/rtl/modulator_$(LOOP_CHANNEL).vvp model logicbench
 
@@ -30,6 +30,17 @@ lock-channel: deps kit model build/rtl/modulator_n18_k311_m1597.vvp
 
 vco: deps kit
 	$(PYTHON) benches/vco.py --corner $(CORNER)
+
+# The oscillator rows at the crossings, fast and hot at both supplies and slow and
+# cold; every point runs, and a missed row fails the target at the end
+CROSSINGS_VCO = ff:125:0.735 ff:125:0.665 ss:-40:0.665
+
+crossings-vco: deps kit
+	@status=0; for point in $(CROSSINGS_VCO); do \
+	  corner=$${point%%:*}; rest=$${point#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
+	  signoff sim signoff/fracn.toml vco --corner $$corner --at temp=$$temp --at vdd=$$vdd \
+	    --out build/signoff/crossings/$${corner}_$${temp}_$${vdd} || status=1; \
+	done; exit $$status
 
 buffer: deps kit
 	$(PYTHON) benches/buffer.py --corner $(CORNER) --seeds 1-20

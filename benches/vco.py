@@ -73,6 +73,13 @@ DIVIDER_MAX_STEP = 2e-12
 # sized from them. A segment that gets too few edges fails the bench.
 BAND0_GHZ = {"tt": 4.9, "ss": 5.0, "ff": 4.6}
 BAND_STEP = 0.054
+# This bench sizes its segments from a pilot deck instead, because a corner's
+# name does not hold its temperature or supply: band 0 at 0.20 V ran at 3.77 GHz
+# at ss and -40 C, under the 5.0 GHz guess for ss. The pilot reads band 0 and
+# band 15 at the bottom of the window on segments sized for PILOT_GHZ, and the
+# walks take its figures PILOT_MARGIN low.
+PILOT_GHZ = 1.0
+PILOT_MARGIN = 1.15
 RATIO = 16
 # 19 (p = 0011) makes the first two cells swallow at band 0's top speed, where 20
 # left the first cell idle
@@ -390,13 +397,24 @@ def _oscillator(tag, band, vctrl, divider_ratio=None):
     return lines
 
 
+def end_time(tstop, max_step):
+    """A stop time at or after tstop, half a step off the max-step grid.
+
+    A ring that runs at the max step lands on that grid one rounding error short
+    of a stop time on it, and ngspice then fails on a last step of 5e-24 s
+    (timestep too small at the stop time, tuning1 at ss and -40 C)."""
+    if not (math.isfinite(tstop) and tstop > 0 and math.isfinite(max_step) and max_step > 0):
+        raise MeasureError(f"stop time {tstop} or step {max_step} is not positive")
+    return (math.ceil(tstop / max_step) + 0.5) * max_step
+
+
 def _simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
               max_step=MAX_STEP, method="trap"):
     # Decks run side by side, so each gets its own folder for the header and
     # cell files that the preamble rewrites.
     folder = os.path.join(folder, name)
     os.makedirs(folder, exist_ok=True)
-    tstop = math.ceil(tstop / 10e-12) * 10e-12
+    tstop = end_time(tstop, max_step)
     probes = [vector for vector in vectors if vector.startswith("@")]
     deck = (f"* {name}\n" + spice.preamble(folder, corner_name, seed=seed) + "Vss vss 0 0\n"
             + "\n".join(lines) + "\n" + initial
@@ -423,13 +441,33 @@ def _tag(band, vctrl):
     return f"b{band}v{round(vctrl * 1000)}"
 
 
-def estimate_ghz(band, corner_name):
-    """A low guess of the frequency of a band at 0.20 V, which sizes its segment."""
+def pilot_guess(band0_ghz, band15_ghz, margin=PILOT_MARGIN):
+    """Band 0's low guess and the slowing of each code, from band 0 and band 15
+    at the bottom of the window. Each code adds the same capacitance, so a band
+    runs at band 0's speed over 1 + step * band."""
+    values = [band0_ghz, band15_ghz, margin]
+    if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+               and x > 0 for x in values):
+        raise MeasureError(f"pilot figures {values} must be positive numbers")
+    if band15_ghz >= band0_ghz:
+        raise MeasureError(f"band 15 ({band15_ghz:.4f} GHz) is not slower than band 0 "
+                           f"({band0_ghz:.4f} GHz)")
+    if margin < 1:
+        raise MeasureError(f"a margin of {margin} would make the guess high")
+    return band0_ghz / margin, (band0_ghz / band15_ghz - 1) / (BANDS[-1] - BANDS[0])
+
+
+def estimate_ghz(band, corner_name, pilot=None):
+    """A low guess of the frequency of a band at 0.20 V, which sizes its segment:
+    from the pilot's (band 0 GHz, step) when it is given, else from the table."""
+    if pilot is not None:
+        band0_ghz, step = pilot
+        return band0_ghz / (1 + step * band)
     return BAND0_GHZ.get(corner_name, min(BAND0_GHZ.values())) / (1 + BAND_STEP * band)
 
 
 def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=CYCLES,
-                  top_speedup=TOP_SPEEDUP):
+                  top_speedup=TOP_SPEEDUP, pilot=None):
     """Start, first measured instant and end of each segment of a walk through
     (band, vctrl) settings. The first segment also covers the ring's own start,
     a segment that moves vctrl waits for the drive to settle, and one that moves
@@ -447,7 +485,8 @@ def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=C
             settle = BAND_SETTLE
         else:
             settle = far_settle
-        guess = estimate_ghz(band, corner_name) * (top_speedup if vctrl == VCTRL[-1] else 1)
+        guess = estimate_ghz(band, corner_name, pilot) * (top_speedup if vctrl == VCTRL[-1]
+                                                          else 1)
         end = begin + settle + (window_periods(cycles) + 1.2) / (guess * 1e9)
         times.append((begin, begin + settle, end))
         begin = end
@@ -603,24 +642,38 @@ def tuning_walks():
     return [[(band, vctrl) for band in BANDS] for vctrl in reversed(VCTRL)]
 
 
+def run_pilot(folder, corner_name, nring, bench_diode=False):
+    """The pilot guess (band 0 GHz, step) from band 0 and band 15 at the bottom of
+    the window on the held nring."""
+    steps = [(0, VCTRL[0]), (BANDS[-1], VCTRL[0])]
+    results, _ = run_walks(folder, corner_name, [steps], "pilot", bench_diode=bench_diode,
+                           nring=nring, timing={"pilot": (PILOT_GHZ, 0.0)})
+    band0_ghz, band15_ghz = results[0]
+    pilot = pilot_guess(band0_ghz, band15_ghz)
+    print(f"# pilot at {VCTRL[0]:.2f} V: band 0 {band0_ghz:.4f} GHz, band 15 "
+          f"{band15_ghz:.4f} GHz; segments sized for band 0 at {pilot[0]:.4f} GHz")
+    return pilot
+
+
 def run_tuning(folder, corner_name, bench_diode=False):
     """{(band, vctrl): GHz}, supply powers and the divider's counts and start-up
     time (None without the divider cells).
 
     One walk through every band for each vctrl, each in its own deck on the held
-    nring of one bias power-up, two decks at a time. The divider deck, with its own
-    bias from power-up, follows once the top of the window has given band 0's
-    frequency."""
+    nring of one bias power-up, two decks at a time, with segments sized by the
+    pilot. The divider deck, with its own bias from power-up, follows once the top
+    of the window has given band 0's frequency."""
     power_step = (POWER_BAND, VCTRL[1])
     walks = tuning_walks()
     nring = None if bench_diode else settled_nring(folder, corner_name, "bias")
     if nring is not None:
         print(f"# nring {nring:.5f} V after the bias power-up")
+    timing = {"pilot": run_pilot(folder, corner_name, nring, bench_diode)}
 
     def tuning(index):
         results, power = run_walks(folder, corner_name, [walks[index]], f"tuning{index}",
                                    bench_diode=bench_diode, power_step=power_step,
-                                   nring=nring)
+                                   timing=timing, nring=nring)
         return dict(zip(walks[index], results[0])), power
 
     frequencies, powers, divider = {}, None, None

@@ -576,3 +576,46 @@ def test_bias_power_up_refuses_a_bias_still_moving(monkeypatch):
     monkeypatch.setattr(vco, "_simulate", fake)
     with pytest.raises(vco.MeasureError, match="seed03_bias: nring still moves"):
         vco.settled_nring("folder", "tt", "seed03_bias", 3)
+
+
+def test_pilot_guess_known_answer():
+    band0, step = vco.pilot_guess(6.0, 3.0, margin=1.2)
+    assert band0 == pytest.approx(5.0)
+    assert step == pytest.approx(1 / 15)
+    assert vco.estimate_ghz(15, "tt", (band0, step)) == pytest.approx(2.5)
+    assert vco.estimate_ghz(0, "tt", (band0, step)) == pytest.approx(5.0)
+
+
+def test_pilot_guess_sizes_segments_for_a_slow_cold_die():
+    # ss at -40 C: band 0 at 3.77 GHz lies under the 5.0 GHz of the table.
+    pilot = vco.pilot_guess(3.77, 1.79)
+    times = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "ss", pilot=pilot)
+    periods = [1 / 3.77e9, 1 / 1.79e9]
+    rises = walk_rises(times, periods, 0.99)
+    assert vco.segment_frequencies(rises, times) == pytest.approx([3.77e9, 1.79e9], rel=1e-9)
+    short = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "ss")
+    with pytest.raises(vco.MeasureError):
+        vco.segment_frequencies(walk_rises(short, periods, 0.99), short)
+
+
+@pytest.mark.parametrize("band0, band15, margin", [
+    (3.0, 6.0, 1.15), (5.0, 5.0, 1.15), (float("nan"), 3.0, 1.15), (5.0, -1.0, 1.15),
+    (5.0, 3.0, 0.9), (True, 3.0, 1.15), ("5", 3.0, 1.15)])
+def test_pilot_guess_refuses_swapped_or_garbled_figures(band0, band15, margin):
+    with pytest.raises(vco.MeasureError):
+        vco.pilot_guess(band0, band15, margin)
+
+
+@pytest.mark.parametrize("tstop, step", [(37.66e-9, 4e-12), (37.67e-9, 4e-12), (400e-9, 1e-9),
+                                         (13.4e-9, 2e-12)])
+def test_end_time_lies_half_a_step_off_the_grid(tstop, step):
+    end = vco.end_time(tstop, step)
+    assert tstop <= end < tstop + 1.5 * step
+    assert (end / step) % 1 == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("tstop, step", [(0.0, 4e-12), (-1e-9, 4e-12), (1e-9, 0.0),
+                                         (float("nan"), 4e-12), (1e-9, float("inf"))])
+def test_end_time_refuses_broken_times(tstop, step):
+    with pytest.raises(vco.MeasureError):
+        vco.end_time(tstop, step)
