@@ -16,33 +16,46 @@ NNdeg_1 ndeg vdd ndeg_1 vss nmos_slvt nfin=24 l=40n delvtrand={mismatch*agauss(0
 NNdeg_2 ndeg_1 vdd ndeg_2 vss nmos_slvt nfin=24 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} $ triode
 NNdeg_3 ndeg_2 vdd vss vss nmos_slvt nfin=24 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} $ triode
 
-* Hot-corner share
-* An rvt device on the slvt gate line sits 130 mV further into weak inversion,
-* so its current rises steeply with temperature. It adds 8% to nring at tt,
-* 22% at ss (hot) and 2% at ff (cold), which cancels the core's own drift.
-NNwarm pwarm ncore vss vss nmos_rvt nfin=11160 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(11160),1)} $ 0.75 nA/fin at tt, gm/ID 39
-NPwarm_1 pwarm_1 pwarm vdd vdd pmos_rvt nfin=176 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(176),1)} $ weak inversion diode, as large as the output so that pwarm settles in ns
-NPwarm_2 pwarm_2 pwarm pwarm_1 vdd pmos_rvt nfin=176 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(176),1)} $ stacked with NPwarm_1
-NPwarm_3 pwarm_3 pwarm pwarm_2 vdd pmos_rvt nfin=176 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(176),1)} $ stacked with NPwarm_1
-NPwarm_4 pwarm pwarm pwarm_3 vdd pmos_rvt nfin=176 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(176),1)} $ stacked with NPwarm_1
-NPwarm_out_1 pwarm_out_1 pwarm vdd vdd pmos_rvt nfin=176 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(176),1)} $ x1, 8 uA at tt, 26 uA at ss
-NPwarm_out_2 pwarm_out_2 pwarm pwarm_out_1 vdd pmos_rvt nfin=176 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(176),1)} $ stacked with NPwarm_out_1
-NPwarm_out_3 pwarm_out_3 pwarm pwarm_out_2 vdd pmos_rvt nfin=176 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(176),1)} $ stacked with NPwarm_out_1
-NPwarm_out_4 nring pwarm pwarm_out_3 vdd pmos_rvt nfin=176 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(176),1)} $ stacked with NPwarm_out_1
-
 * Ring output
-NPring_1 pring_1 pcore vdd vdd pmos_rvt nfin=267 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(267),1)} $ about the core branch, 100 uA
-NPring_2 pring_2 pcore pring_1 vdd pmos_rvt nfin=267 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(267),1)} $ stacked with NPring_1
-NPring_3 pring_3 pcore pring_2 vdd pmos_rvt nfin=267 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(267),1)} $ stacked with NPring_1
-NPring_4 nring pcore pring_3 vdd pmos_rvt nfin=267 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(267),1)} $ stacked with NPring_1
+* nring carries the core's mirror less two sinks. The core's current rises with
+* temperature and is half as large again on a fast die, while a ring held at
+* one current speeds up when hot, fast or at a high supply. The sinks take
+* current away where the ring needs less, so nring falls from 90 uA at ss and
+* -40 C to 75 uA at ss and 125 C, and stays under 101 uA at ff and 125 C.
+NPring_1 pring_1 pcore vdd vdd pmos_rvt nfin=435 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(435),1)} $ 1.7x the core branch, 161 uA at tt before the sinks
+NPring_2 pring_2 pcore pring_1 vdd pmos_rvt nfin=435 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(435),1)} $ stacked with NPring_1
+NPring_3 pring_3 pcore pring_2 vdd pmos_rvt nfin=435 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(435),1)} $ stacked with NPring_1
+NPring_4 nring pcore pring_3 vdd pmos_rvt nfin=435 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(435),1)} $ stacked with NPring_1
 NNring nring nring vss vss nmos_rvt nfin=768 l=320n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(768),1)} $ interface diode, same size and length as Nfixed in the ring
 Cring nring vss {0.2p*cap_scale} $ small, so nring settles fast after the ring's start-up kick
 
+* Hot sink
+* An rvt device on the slvt gate line sits deep in weak inversion, so its
+* current rises steeply with temperature: 3 uA at ss and -40 C, 18 uA at tt and
+* 91 uA at ff and 125 C. Its drain sits under a cascode. With the 11400 fins
+* straight on nring, a bias deck of 20 dies stopped at ff during start-up, and
+* with their drain on the supply it ran.
+NNhot_casc nring vref nhot vss nmos_slvt nfin=128 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(128),1)} $ holds nhot near 0.25 V; off until vref is up
+NNhot nhot ncore vss vss nmos_rvt nfin=11400 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(11400),1)} $ 1.6 nA/fin at tt, gm/ID 38; 20 nm carries 2.4x the current a fin of 40 nm
+
+* Supply sink
+* A long sram-flavour device gated by the supply, whose threshold is the
+* highest in the kit, so its current grows fastest with the supply and on a
+* fast die: 20 uA at ss and -40 C, 31 uA at tt, 58 uA at ff and -40 C, and
+* +36% from 0.665 to 0.735 V at ff and 125 C. nring then falls a little with
+* the supply, as the ring at one current speeds up with it.
+NNsupply nring vdd vss vss nmos_sram nfin=23 l=1000n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(23),1)} $ long, so gm/ID 5.6 keeps its mismatch near 0.5% of nring at tt
+
 * Start-up
-NPstart_1 startup nring start_1 vdd pmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ weak pull-up, off once nring is up
-NPstart_2 start_1 nring vdd vdd pmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ stacked for a low trip point
+* Cstart couples the startup node to the supply, so the kick begins with the
+* supply ramp and its release takes a few ns that a 1 ns step can follow. With
+* the node switching freely, 2 to 10 of 100 power-ups at -40 C stopped with
+* timestep too small at 1 ns steps (gear), and none of 160 with Cstart.
+NPstart_1 startup nring start_1 vdd pmos_rvt nfin=1 l=160n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ weak pull-up, off once nring is up; long, so it stays off at ff and 125 C with nring at 0.29 V
+NPstart_2 start_1 nring vdd vdd pmos_rvt nfin=1 l=160n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ stacked for a low trip point
 NNstart_sense startup nring vss vss nmos_rvt nfin=2 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} $ holds startup near 0 V in operation
 NNstart pcore startup vss vss nmos_rvt nfin=8 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} $ pulls pcore low from zero current
+Cstart startup vdd {10f*cap_scale}
 
 * Reference voltage
 * A four-high rvt diode at the density of one device at 3 uA/fin gives 0.40 V
@@ -166,17 +179,11 @@ Cw_ncore ncore vss {cwire}
 Cw_ndeg ndeg vss {cwire}
 Cw_ndeg_1 ndeg_1 vss {cwire}
 Cw_ndeg_2 ndeg_2 vss {cwire}
-Cw_pwarm_1 pwarm_1 vss {cwire}
-Cw_pwarm_2 pwarm_2 vss {cwire}
-Cw_pwarm_3 pwarm_3 vss {cwire}
-Cw_pwarm_out_1 pwarm_out_1 vss {cwire}
-Cw_pwarm_out_2 pwarm_out_2 vss {cwire}
-Cw_pwarm_out_3 pwarm_out_3 vss {cwire}
-Cw_pwarm pwarm vss {cwire}
 Cw_pring_1 pring_1 vss {cwire}
 Cw_pring_2 pring_2 vss {cwire}
 Cw_pring_3 pring_3 vss {cwire}
 Cw_nring nring vss {cwire}
+Cw_nhot nhot vss {cwire}
 Cw_startup startup vss {cwire}
 Cw_start_1 start_1 vss {cwire}
 Cw_pvref_1 pvref_1 vss {cwire}

@@ -2,7 +2,7 @@
 .subckt vco vctrl band0 band1 band2 band3 nring outp outn vdd vss
 
 * Bias leg, fixed share plus vctrl share
-Nfixed pmirror nring vss vss nmos_rvt nfin=768 l=320n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(768),1)} $ copy of the nring diode, 1:1, 108 uA at tt
+Nfixed pmirror nring vss vss nmos_rvt nfin=768 l=320n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(768),1)} $ copy of the nring diode, 1:1, 112 uA at tt
 
 * Source degeneration keeps the vctrl share linear. Its slvt device stays
 * near weak inversion even at 0.45 V, so 1/gm stays well under Rdegen.

@@ -22,6 +22,11 @@ EARLIER = 5.9e-6
 STEP = 7e-6
 STOP = 8.9e-6
 TEST_CURRENT = 1e-6
+# The start-up releases within a few ns. Single blocks on ramps of 0.8 to 1.3 us
+# stopped with "timestep too small" during start-up in 1 and 2 of 60 power-ups
+# (the first cut and the block with the hot and supply sinks) at 5 ns steps
+# under trap, and in none of 60 at 1 ns.
+MAX_STEP = "1n"
 
 # ASAP7 under OSDI has no voltage limiting, and the first Newton steps of an
 # operating point can go singular or NaN (more often at -40 C and with
@@ -115,7 +120,7 @@ def deck(header, spec):
               ".option method=trap",
               ".control",
               "save all @n.xbias0.nnnbias_1[ids] @n.xbias0.nppbias[ids] @n.xbias0.nnring[ids]",
-              f"tran 2n {STOP} 0 5n uic",
+              f"tran 2n {STOP} 0 {MAX_STEP} uic",
               "let nbias_i = @n.xbias0.nnnbias_1[ids]",
               "let pbias_i = -@n.xbias0.nppbias[ids]",
               "let nring_i = @n.xbias0.nnring[ids]",

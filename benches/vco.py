@@ -22,7 +22,7 @@ FILTER_OHMS = 6e3
 FILTER_FARADS = 0.16e-12
 CLOCK_LOAD = 20e-15
 STAND_IN_LOAD = 2e-15
-NRING_AMPS = 108e-6
+NRING_AMPS = 112e-6
 SUPPLY_RAMP = 100e-12
 # The bias block settles for hundreds of ns after its power-up (nring comes down
 # from 25 mV high with a time constant of about 1 ns, then creeps), which a ring
@@ -68,16 +68,17 @@ DRIFT = 0.005
 MAX_STEP = 4e-12
 # The TSPC cell stops the run with "timestep too small" above 2 ps.
 DIVIDER_MAX_STEP = 2e-12
-# Band 0 at 0.20 V lies above these at each corner, with room for mismatch, and
-# each code slows the ring by about BAND_STEP of band 0's speed; segments are
-# sized from them. A segment that gets too few edges fails the bench.
-BAND0_GHZ = {"tt": 4.9, "ss": 5.0, "ff": 4.6}
+# Each band at 0.20 V lies above BAND0_GHZ / (1 + BAND_STEP * band) at each
+# corner, with room for mismatch (band 15 at ss runs at 2.29 GHz against 2.04),
+# and segments are sized from them. A segment that gets too few edges fails the
+# bench.
+BAND0_GHZ = {"tt": 4.9, "ss": 3.7, "ff": 4.6}
 BAND_STEP = 0.054
 # This bench sizes its segments from a pilot deck instead, because a corner's
-# name does not hold its temperature or supply: band 0 at 0.20 V ran at 3.77 GHz
-# at ss and -40 C, under the 5.0 GHz guess for ss. The pilot reads band 0 and
-# band 15 at the bottom of the window on segments sized for PILOT_GHZ, and the
-# walks take its figures PILOT_MARGIN low.
+# name does not hold its temperature or supply: at ss and -40 C band 0 ran at
+# 3.77 GHz at 0.20 V, under the 5.0 GHz that ss then had in the table. The pilot
+# reads band 0 and band 15 at the bottom of the window on segments sized for
+# PILOT_GHZ, and the walks take its figures PILOT_MARGIN low.
 PILOT_GHZ = 1.0
 PILOT_MARGIN = 1.15
 RATIO = 16
@@ -182,6 +183,22 @@ def count_cycles(clk_rises, out_rises):
     if not counts:
         raise MeasureError("clock edges do not cover a whole divider cycle")
     return np.array(counts)
+
+
+def divider_edges(clk_rises, out_rises, begin):
+    """Divider output edges after begin, and the clock edges from the last one
+    before begin on, so that an output edge just after begin still has the clock
+    edge before it that count_cycles needs."""
+    clk_rises = np.asarray(clk_rises, dtype=float)
+    out_rises = np.asarray(out_rises, dtype=float)
+    if clk_rises.ndim != 1 or out_rises.ndim != 1:
+        raise MeasureError("edge times must be 1-D lists")
+    if not (np.all(np.isfinite(clk_rises)) and np.all(np.isfinite(out_rises))):
+        raise MeasureError("edge times hold NaN or inf")
+    before = np.searchsorted(clk_rises, begin, side="right") - 1
+    if before < 0:
+        raise MeasureError(f"the clock has no edge before {begin * 1e9:.3f} ns")
+    return clk_rises[before:], out_rises[out_rises > begin]
 
 
 def startup_time(t, clock, ring, vdd, share=0.8):
@@ -617,10 +634,10 @@ def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
     clk = crossings(t, wave[f"v(clk_{tag})"], vdd / 2)
     out = crossings(t, wave[f"v(divided_{tag})"], vdd / 2)
     begin = ring_on + DIVIDER_SETTLE
-    out = out[out > begin]
+    clk, out = divider_edges(clk, out, begin)
     counts = []
     if len(out) >= 2:
-        counts = count_cycles(clk[clk > begin], out)
+        counts = count_cycles(clk, out)
     print(f"# band 0 vctrl {VCTRL[-1]:.3f} ratio {TOP_RATIO}: counts {list(counts)}")
     try:
         ghz = steady_frequency(crossings(t, wave[f"v(clk_out_{tag})"], vdd / 2), begin,

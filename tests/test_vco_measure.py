@@ -587,13 +587,15 @@ def test_pilot_guess_known_answer():
 
 
 def test_pilot_guess_sizes_segments_for_a_slow_cold_die():
-    # ss at -40 C: band 0 at 3.77 GHz lies under the 5.0 GHz of the table.
+    # ss at -40 C on the first cut of the bias: band 0 at 3.77 GHz, band 15 at 1.79.
     pilot = vco.pilot_guess(3.77, 1.79)
     times = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "ss", pilot=pilot)
     periods = [1 / 3.77e9, 1 / 1.79e9]
     rises = walk_rises(times, periods, 0.99)
     assert vco.segment_frequencies(rises, times) == pytest.approx([3.77e9, 1.79e9], rel=1e-9)
-    short = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "ss")
+    # Segments sized for a die twice as fast get too few edges.
+    short = vco.segment_times([(0, 0.2), (15, 0.2)], 0.0, "ss",
+                              pilot=vco.pilot_guess(2 * 3.77, 2 * 1.79))
     with pytest.raises(vco.MeasureError):
         vco.segment_frequencies(walk_rises(short, periods, 0.99), short)
 
@@ -619,3 +621,23 @@ def test_end_time_lies_half_a_step_off_the_grid(tstop, step):
 def test_end_time_refuses_broken_times(tstop, step):
     with pytest.raises(vco.MeasureError):
         vco.end_time(tstop, step)
+
+
+def test_divider_edges_keep_the_clock_edge_before_the_window():
+    clk = 0.25e-9 * np.arange(80)
+    out = np.array([3.62e-9, 8.37e-9, 13.12e-9])
+    edges, outs = vco.divider_edges(clk, out, 3.6e-9)
+    assert edges[0] == pytest.approx(3.5e-9) and edges[1] == pytest.approx(3.75e-9)
+    assert list(outs) == list(out)
+    assert list(vco.count_cycles(edges, outs)) == [19, 19]
+    _, later = vco.divider_edges(clk, out, 5e-9)
+    assert list(later) == list(out[1:])
+
+
+def test_divider_edges_refuse_a_clock_that_starts_late_or_garbled_edges():
+    with pytest.raises(vco.MeasureError):
+        vco.divider_edges(4e-9 + 0.25e-9 * np.arange(10), [5e-9], 3.6e-9)
+    with pytest.raises(vco.MeasureError):
+        vco.divider_edges([0.0, float("nan")], [1e-9], 0.5e-9)
+    with pytest.raises(vco.MeasureError):
+        vco.divider_edges([[0.0, 1e-9]], [1e-9], 0.5e-9)

@@ -349,3 +349,7 @@ The CI run of 903c441 on the machine that submitted it ended SIGNOFF FAIL: the `
 ## Static offsets that follow the pilot's phase
 
 The `pfdcp` bench's static offsets and pump currents move with anything that changes the time steps before a die's first clock edge. Shorter power-up stages (trap at 6 ns from 40 to 150 ns, and under gear a 0.3 ns period only from 10 to 25 ns) moved dies by up to 1.6 ps and 2.7% at ff and by 0.6 ps and 1.3% at tt, although every node of tt die 7 agreed within 22 µV at its first edge. The step pilot's phase at the edges, integrated through the power-up, differed by about 18 cycles between the two (66.97 against 49.34), and an eighth of a cycle added to that phase alone moved die 7 by 0.86 ps and 1.3%. So the die figures carry a numerical uncertainty of that size, which the earlier runs carried too; at ff it moved the lower code's offsets by +0.6 ps on average. The rows keep their margins (static phase 6 to 7 ps against 25 ps, reference spur −88 to −91 dBc against −32 dBc). A pilot whose small steps are tied to each clock edge would remove the dependence (`pfdcp_numerics` in the pending list).
+
+## Oscillator range at the crossings
+
+The ring reference was sized on the three sign-off corners, which pair slow with hot and fast with cold, and its hot-corner share added current that rose steeply with temperature to a core that already rises with it. At fast transistors and 125 °C the block gave 186 µA against 107 µA at tt, so band 15 ran at 5.42 GHz at the bottom of the window (0.735 V, limit 4.0), while at slow transistors and −40 °C it gave 71 µA and band 0 reached only 4.6689 GHz (signoff sim of the `vco` bench on the circuits of fed95d8, schematic). The hot share now takes current away from `nring` under a cascode, a long sram-flavour device gated by the supply takes more at high supply and on fast dies, and the core's mirror grew to 1.7 times the core, so `nring` runs from 75 µA (ss, 125 °C) to 120 µA (ff, −40 °C, 0.665 V) and gives 112 µA at tt (bias block alone, development runs). On the repaired circuits the same bench gives fmin 3.8415 and 3.7619 GHz at ff and 125 °C (0.735 and 0.665 V), fmax 5.2436 GHz at ss and −40 °C and fmax 5.3879 GHz at ss (signoff sim, schematic). A plain subtraction of the hot share left no margin between ss at 125 °C (fmax) and ff at 125 °C and 0.735 V (fmin), because every transistor current here runs about 1.5 times higher on a fast die. The supply sink separates the two, as the ring at one current also runs faster at the higher supply.
