@@ -22,7 +22,7 @@ FILTER_OHMS = 6e3
 FILTER_FARADS = 0.16e-12
 CLOCK_LOAD = 20e-15
 STAND_IN_LOAD = 2e-15
-NRING_AMPS = 108e-6
+NRING_AMPS = 112e-6
 SUPPLY_RAMP = 100e-12
 # The bias block settles for hundreds of ns after its power-up (nring comes down
 # from 25 mV high with a time constant of about 1 ns, then creeps), which a ring
@@ -68,11 +68,19 @@ DRIFT = 0.005
 MAX_STEP = 4e-12
 # The TSPC cell stops the run with "timestep too small" above 2 ps.
 DIVIDER_MAX_STEP = 2e-12
-# Band 0 at 0.20 V lies above these at each corner, with room for mismatch, and
-# each code slows the ring by about BAND_STEP of band 0's speed; segments are
-# sized from them. A segment that gets too few edges fails the bench.
-BAND0_GHZ = {"tt": 4.9, "ss": 5.0, "ff": 4.6}
+# Each band at 0.20 V lies above BAND0_GHZ / (1 + BAND_STEP * band) at each
+# corner, with room for mismatch (band 15 at ss runs at 2.29 GHz against 2.04),
+# and segments are sized from them. A segment that gets too few edges fails the
+# bench.
+BAND0_GHZ = {"tt": 4.9, "ss": 3.7, "ff": 4.6}
 BAND_STEP = 0.054
+# This bench sizes its segments from a pilot deck instead, because a corner's
+# name does not hold its temperature or supply: at ss and -40 C band 0 ran at
+# 3.77 GHz at 0.20 V, under the 5.0 GHz that ss then had in the table. The pilot
+# reads band 0 and band 15 at the bottom of the window on segments sized for
+# PILOT_GHZ, and the walks take its figures PILOT_MARGIN low.
+PILOT_GHZ = 1.0
+PILOT_MARGIN = 1.15
 RATIO = 16
 # 19 (p = 0011) makes the first two cells swallow at band 0's top speed, where 20
 # left the first cell idle
@@ -175,6 +183,22 @@ def count_cycles(clk_rises, out_rises):
     if not counts:
         raise MeasureError("clock edges do not cover a whole divider cycle")
     return np.array(counts)
+
+
+def divider_edges(clk_rises, out_rises, begin):
+    """Divider output edges after begin, and the clock edges from the last one
+    before begin on, so that an output edge just after begin still has the clock
+    edge before it that count_cycles needs."""
+    clk_rises = np.asarray(clk_rises, dtype=float)
+    out_rises = np.asarray(out_rises, dtype=float)
+    if clk_rises.ndim != 1 or out_rises.ndim != 1:
+        raise MeasureError("edge times must be 1-D lists")
+    if not (np.all(np.isfinite(clk_rises)) and np.all(np.isfinite(out_rises))):
+        raise MeasureError("edge times hold NaN or inf")
+    before = np.searchsorted(clk_rises, begin, side="right") - 1
+    if before < 0:
+        raise MeasureError(f"the clock has no edge before {begin * 1e9:.3f} ns")
+    return clk_rises[before:], out_rises[out_rises > begin]
 
 
 def startup_time(t, clock, ring, vdd, share=0.8):
@@ -390,13 +414,24 @@ def _oscillator(tag, band, vctrl, divider_ratio=None):
     return lines
 
 
+def end_time(tstop, max_step):
+    """A stop time at or after tstop, half a step off the max-step grid.
+
+    A ring that runs at the max step lands on that grid one rounding error short
+    of a stop time on it, and ngspice then fails on a last step of 5e-24 s
+    (timestep too small at the stop time, tuning1 at ss and -40 C)."""
+    if not (math.isfinite(tstop) and tstop > 0 and math.isfinite(max_step) and max_step > 0):
+        raise MeasureError(f"stop time {tstop} or step {max_step} is not positive")
+    return (math.ceil(tstop / max_step) + 0.5) * max_step
+
+
 def _simulate(folder, corner_name, name, lines, vectors, tstop, initial, seed=None,
               max_step=MAX_STEP, method="trap"):
     # Decks run side by side, so each gets its own folder for the header and
     # cell files that the preamble rewrites.
     folder = os.path.join(folder, name)
     os.makedirs(folder, exist_ok=True)
-    tstop = math.ceil(tstop / 10e-12) * 10e-12
+    tstop = end_time(tstop, max_step)
     probes = [vector for vector in vectors if vector.startswith("@")]
     deck = (f"* {name}\n" + spice.preamble(folder, corner_name, seed=seed) + "Vss vss 0 0\n"
             + "\n".join(lines) + "\n" + initial
@@ -423,13 +458,33 @@ def _tag(band, vctrl):
     return f"b{band}v{round(vctrl * 1000)}"
 
 
-def estimate_ghz(band, corner_name):
-    """A low guess of the frequency of a band at 0.20 V, which sizes its segment."""
+def pilot_guess(band0_ghz, band15_ghz, margin=PILOT_MARGIN):
+    """Band 0's low guess and the slowing of each code, from band 0 and band 15
+    at the bottom of the window. Each code adds the same capacitance, so a band
+    runs at band 0's speed over 1 + step * band."""
+    values = [band0_ghz, band15_ghz, margin]
+    if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+               and x > 0 for x in values):
+        raise MeasureError(f"pilot figures {values} must be positive numbers")
+    if band15_ghz >= band0_ghz:
+        raise MeasureError(f"band 15 ({band15_ghz:.4f} GHz) is not slower than band 0 "
+                           f"({band0_ghz:.4f} GHz)")
+    if margin < 1:
+        raise MeasureError(f"a margin of {margin} would make the guess high")
+    return band0_ghz / margin, (band0_ghz / band15_ghz - 1) / (BANDS[-1] - BANDS[0])
+
+
+def estimate_ghz(band, corner_name, pilot=None):
+    """A low guess of the frequency of a band at 0.20 V, which sizes its segment:
+    from the pilot's (band 0 GHz, step) when it is given, else from the table."""
+    if pilot is not None:
+        band0_ghz, step = pilot
+        return band0_ghz / (1 + step * band)
     return BAND0_GHZ.get(corner_name, min(BAND0_GHZ.values())) / (1 + BAND_STEP * band)
 
 
 def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=CYCLES,
-                  top_speedup=TOP_SPEEDUP):
+                  top_speedup=TOP_SPEEDUP, pilot=None):
     """Start, first measured instant and end of each segment of a walk through
     (band, vctrl) settings. The first segment also covers the ring's own start,
     a segment that moves vctrl waits for the drive to settle, and one that moves
@@ -447,7 +502,8 @@ def segment_times(steps, start, corner_name, far_settle=SEGMENT_SETTLE, cycles=C
             settle = BAND_SETTLE
         else:
             settle = far_settle
-        guess = estimate_ghz(band, corner_name) * (top_speedup if vctrl == VCTRL[-1] else 1)
+        guess = estimate_ghz(band, corner_name, pilot) * (top_speedup if vctrl == VCTRL[-1]
+                                                          else 1)
         end = begin + settle + (window_periods(cycles) + 1.2) / (guess * 1e9)
         times.append((begin, begin + settle, end))
         begin = end
@@ -578,10 +634,10 @@ def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
     clk = crossings(t, wave[f"v(clk_{tag})"], vdd / 2)
     out = crossings(t, wave[f"v(divided_{tag})"], vdd / 2)
     begin = ring_on + DIVIDER_SETTLE
-    out = out[out > begin]
+    clk, out = divider_edges(clk, out, begin)
     counts = []
     if len(out) >= 2:
-        counts = count_cycles(clk[clk > begin], out)
+        counts = count_cycles(clk, out)
     print(f"# band 0 vctrl {VCTRL[-1]:.3f} ratio {TOP_RATIO}: counts {list(counts)}")
     try:
         ghz = steady_frequency(crossings(t, wave[f"v(clk_out_{tag})"], vdd / 2), begin,
@@ -603,24 +659,38 @@ def tuning_walks():
     return [[(band, vctrl) for band in BANDS] for vctrl in reversed(VCTRL)]
 
 
+def run_pilot(folder, corner_name, nring, bench_diode=False):
+    """The pilot guess (band 0 GHz, step) from band 0 and band 15 at the bottom of
+    the window on the held nring."""
+    steps = [(0, VCTRL[0]), (BANDS[-1], VCTRL[0])]
+    results, _ = run_walks(folder, corner_name, [steps], "pilot", bench_diode=bench_diode,
+                           nring=nring, timing={"pilot": (PILOT_GHZ, 0.0)})
+    band0_ghz, band15_ghz = results[0]
+    pilot = pilot_guess(band0_ghz, band15_ghz)
+    print(f"# pilot at {VCTRL[0]:.2f} V: band 0 {band0_ghz:.4f} GHz, band 15 "
+          f"{band15_ghz:.4f} GHz; segments sized for band 0 at {pilot[0]:.4f} GHz")
+    return pilot
+
+
 def run_tuning(folder, corner_name, bench_diode=False):
     """{(band, vctrl): GHz}, supply powers and the divider's counts and start-up
     time (None without the divider cells).
 
     One walk through every band for each vctrl, each in its own deck on the held
-    nring of one bias power-up, two decks at a time. The divider deck, with its own
-    bias from power-up, follows once the top of the window has given band 0's
-    frequency."""
+    nring of one bias power-up, two decks at a time, with segments sized by the
+    pilot. The divider deck, with its own bias from power-up, follows once the top
+    of the window has given band 0's frequency."""
     power_step = (POWER_BAND, VCTRL[1])
     walks = tuning_walks()
     nring = None if bench_diode else settled_nring(folder, corner_name, "bias")
     if nring is not None:
         print(f"# nring {nring:.5f} V after the bias power-up")
+    timing = {"pilot": run_pilot(folder, corner_name, nring, bench_diode)}
 
     def tuning(index):
         results, power = run_walks(folder, corner_name, [walks[index]], f"tuning{index}",
                                    bench_diode=bench_diode, power_step=power_step,
-                                   nring=nring)
+                                   timing=timing, nring=nring)
         return dict(zip(walks[index], results[0])), power
 
     frequencies, powers, divider = {}, None, None
