@@ -40,8 +40,11 @@ FILTER_FIT_LIMIT = 0.08
 
 BANDS = range(16)
 # The curve bends most near the window ends, where the loop's gain after an in-band
-# change is set, and is nearly straight between 0.25 and 0.40 V.
-VCTRL_LEVELS = (0.10, 0.20, 0.225, 0.25, 0.40, 0.425, 0.45, 0.60)
+# change is set, and is nearly straight between 0.25 and 0.40 V. Above the window the
+# ring's slope falls to about a third by 0.60 V, and with no level between 0.45 and
+# 0.60 V the model's monotone cubic bulged to 2.92 GHz/V at 0.435 V in band 6 at tt,
+# over both neighbouring chords (2.79 and 2.62), so 0.475 V holds the knee.
+VCTRL_LEVELS = (0.10, 0.20, 0.225, 0.25, 0.40, 0.425, 0.45, 0.475, 0.60)
 VCTRL_ORDER = tuple(sorted(VCTRL_LEVELS, reverse=True))
 LEVEL_STEP = 0.05
 RING_RAMP = 100e-12
@@ -51,7 +54,9 @@ RING_RAMP = 100e-12
 RING_FIRST_SETTLE = 1.0e-9
 LEVEL_SETTLE = 0.2e-9
 LONG_SETTLE = 0.3e-9
-LEVEL_MEASURE = 0.7e-9
+# Each level is read over two cycles of each sense, so the window must hold two periods
+# of the slowest ring wherever its edges fall: band 15 runs at 2.18 GHz at 0.10 V at ss.
+LEVEL_MEASURE = 1.1e-9
 LEVEL_SLEW = 20e-12
 RING_MAX_STEP = 2e-12
 RING_SETTLE_LIMIT = 1e-3
@@ -64,8 +69,8 @@ TWIN = "twin8"
 RING_TIMING = (VCTRL_ORDER, RING_FIRST_SETTLE, LEVEL_SETTLE)
 # The twin waits longer at each level, so that its divider (ratio 18) gives edges
 # after the first settling time at every corner; at ff the first edge came after
-# 4.7 ns.
-TWIN_TIMING = ((0.60, 0.45, 0.25, 0.10), 1.2e-9, 0.65e-9)
+# 4.7 ns. At ss its ring still drifted 0.115% across the first level after 1.2 ns.
+TWIN_TIMING = ((0.60, 0.45, 0.25, 0.10), 1.6e-9, 0.65e-9)
 TWIN_LIMIT = 5e-4
 
 # Four decks at a time: the model and loop benches wait on these decks, and the
@@ -98,6 +103,13 @@ PUMP_PASSES = (("down", ((0.30, 700e-9), (0.20, 100e-9), (0.15, 300e-9), (0.10, 
                ("up", ((0.30, 700e-9), (0.45, 100e-9), (0.50, 150e-9), (0.60, 300e-9),
                        (None, 150e-9))))
 PUMP_LEVEL_EDGE = 30e-9
+# At ff the bias block's start-up and the rise of the pump reference stopped the pump,
+# force and law decks with a timestep too small (the law decks at 26.9 ns, the pump
+# decks near 105 ns) once the ring reference took its hot and supply sinks, at 1 ns
+# steps under trap and gear alike. A source that only places a corner every 1 ns from
+# 10 to 170 ns keeps the steps short there, because ngspice steps a tenth of the gap
+# after each corner; the decks then run at ff under either method.
+STARTUP_GUARD = "Vstartup_guard startup_guard 0 PULSE(0 1 10n 1n 1n 1n 4n 40)"
 PUMP_MAX_STEP = BIAS_STEP
 PUMP_SAMPLE_BEFORE = 1e-9
 PUMP_SETTLE_CHECK = 30e-9
@@ -116,10 +128,6 @@ SEQUENCER = os.path.join(spice.ROOT, "rtl/sequencer.sv")
 # running, so a deck of its own measures the current into out with force high, once
 # with dn low and once with dn high. The burst stays inside the window.
 FORCE_SEQUENCE = ((0.30, 700e-9), (0.20, 100e-9), (0.45, 200e-9))
-# With two pumps on its bias block the force deck stopped at ff under trap with a
-# timestep too small in the bias core at 104.5 ns. Gear runs it, and its currents agree
-# within 1e-7 with a trap run at 0.5 ns steps.
-FORCE_METHOD = "gear maxord=2"
 # Pins up, dn and force of each held case
 PUMP_HELD = {"up": (1, 0, 0), "dn": (0, 1, 0), "force": (0, 0, 1), "force_dn": (0, 1, 1)}
 
@@ -655,8 +663,7 @@ def pump_groups():
             for start in range(0, len(codes), PUMP_CODES_PER_DECK)]
 
 
-def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "dn"),
-              method="trap"):
+def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "dn")):
     """Each code with each held case (up alone and dn alone unless told) while out steps
     through the sequence."""
     levels = pump_levels(vdd, sequence)
@@ -671,7 +678,7 @@ def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "
     # The 10 GOhm shunt keeps the run going at ff while the pumps' supply ramps.
     lines = [f"* blocks pump currents, codes {', '.join(str(code) for code in codes)}, "
              f"out {name}", preamble, ".option rshunt=1e10",
-             f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
+             f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})", STARTUP_GUARD,
              f"Vdd_pump vdd_pump 0 PWL(0 0 {PUMP_SUPPLY_START:.3e} 0 {supply_up:.3e} {{vdd}})",
              f"Vout out 0 {_pwl([(time, f'{volts:.6f}') for time, volts in points])}",
              "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
@@ -696,7 +703,7 @@ def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "
                       f"Xpreset_{label} 0 vdd_pump 0 vdd_pump vdd_pump 0 0 0 0 0 0 nbias pbias "
                       f"vpre preset_{label} vdd_pump 0 chargepump"]
         saves += ["v(preset_plus)", "v(preset_minus)"]
-    lines.append(f".option method={method}")
+    lines.append(".option method=trap")
     saves += [f"v({port})" for port in BIAS_PORTS]
     deck_name = f"pump_{name}"
     lines.append(_control(f"tran 10p {stop:.6e} 0 {PUMP_MAX_STEP:.3e} uic\n"
@@ -1005,7 +1012,7 @@ def law_deck(preamble, vpre, process, codes=LAW_CODES):
     # with the detector.
     lines = [f"* blocks detector and pump law, codes {', '.join(str(code) for code in codes)}",
              preamble, ".option rshunt=1e10",
-             f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})",
+             f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})", STARTUP_GUARD,
              f"Vdd_core vdd_core 0 {late}",
              f"Vpreset preset 0 {preset}",
              f"Vref_source ref_source 0 {_law_clock(plan['ref'], plan['falls']['ref'])}",
@@ -1396,10 +1403,9 @@ def characterise(folder, corner_name=None, log=print):
 
     pump_tables = {}
 
-    def pump_run(subfolder, codes, name, sequence, probes=False, helds=("up", "dn"),
-                 method="trap"):
+    def pump_run(subfolder, codes, name, sequence, probes=False, helds=("up", "dn")):
         deck, deck_name, saves, stop = pump_deck(preamble, codes, vdd, sequence, name, probes,
-                                                 helds, method)
+                                                 helds)
         run(deck_name, deck, subfolder)
         wave = loopmeasure.read_table(os.path.join(subfolder, f"{deck_name}.txt"),
                                       ["time"] + saves)
@@ -1427,7 +1433,7 @@ def characterise(folder, corner_name=None, log=print):
     def force_task():
         code = read_burst_code()
         wave = pump_run(os.path.join(folder, "force"), [code], "force", FORCE_SEQUENCE,
-                        helds=("force", "force_dn"), method=FORCE_METHOD)
+                        helds=("force", "force_dn"))
         record["force"] = force_table(wave["time"], wave, code, vdd)
         log(f"# forced current at code {code}: " + ", ".join(
             f"{volts:.2f} V {amps * 1e6:.3f} uA, with dn high {amps_dn * 1e6:.3f} uA"

@@ -29,7 +29,7 @@ SEQUENCER = os.path.join(spice.ROOT, "rtl/sequencer.sv")
 # These are the picks that the model bench prints over its channel set (its
 # "calibration pick" lines), from development runs of that bench on the gain
 # calibration over the whole tuning curve. They must follow the logic.
-CODES = {"tt": (10, 13), "ss": (16, 27), "ff": (7, 8)}
+CODES = {"tt": (11, 13), "ss": (11, 16), "ff": (8, 9)}
 
 # Times in the runs
 # Every supply, the bias block's included, ramps from 0 V over RAMP, as on the
@@ -138,9 +138,9 @@ REFERENCE_HZ = 1 / PERIOD
 # Lock point of the ring deck, by corner
 # The integer channel n = 16 with its band and lock vctrl, from the same model
 # bench picks as CODES: its calibration pick is the lowest code of the corner
-# (code 10 in one of the tt picks), so the ripple at that code and the ring's
+# (code 11 at tt, 11 at ss after an in-band change and 8 at ff), so the ripple at that code and the ring's
 # gain at that band and vctrl belong to one channel.
-LOCK_POINTS = {"tt": (16, 9, 0.326), "ss": (16, 8, 0.303), "ff": (16, 11, 0.319)}
+LOCK_POINTS = {"tt": (16, 9, 0.288), "ss": (16, 4, 0.335), "ff": (16, 12, 0.343)}
 KVCO_SPAN = 0.025
 KVCO_CYCLES = 4
 

@@ -427,10 +427,7 @@ def test_force_deck_holds_force_with_dn_low_and_high():
     # up, upb, dn, dnb, preset, force
     assert pumps["Xpump_force4"] == ["0", "vdd_pump", "0", "vdd_pump", "0", "vdd_pump"]
     assert pumps["Xpump_force_dn4"] == ["0", "vdd_pump", "vdd_pump", "0", "0", "vdd_pump"]
-    assert ".option method=trap" in deck
-    gear, _, _, _ = blocks.pump_deck("* preamble", [4], 0.7, blocks.FORCE_SEQUENCE, "force",
-                                     helds=("force",), method=blocks.FORCE_METHOD)
-    assert f".option method={blocks.FORCE_METHOD}" in gear and "method=trap" not in gear
+    assert blocks.STARTUP_GUARD in deck.splitlines()
 
 
 @pytest.mark.parametrize("swap", [False, True])

@@ -1,4 +1,4 @@
-* At ff (-40 C, 0.735 V) the settling run's detector, pump, filter and bias, started from the loop bench's power-up state on an integer channel, stop with "timestep too small" under trap (at 5.4 ns when this deck was made, at 1.61 ns on the netlists of 903c441; run from this folder after make kit)
+* At ff (-40 C, 0.735 V) the settling run's detector, pump, filter and bias, started from the loop bench's power-up state on an integer channel, stop with "timestep too small" under trap (at 5.4 ns when this deck was made, at 1.61 ns on the netlists of 903c441, at 5.47 ns once the ring reference took its hot and supply sinks, where ngspice ignores the .ic lines of the removed xbias.pwarm nodes and starts the new ones from 0 V; run from this folder after make kit)
 .include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
 .temp -40
 .param vdd=0.735

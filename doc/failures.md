@@ -355,3 +355,11 @@ The `pfdcp` bench's static offsets and pump currents move with anything that cha
 ## Oscillator range at the crossings
 
 The ring reference was sized on the three sign-off corners, which pair slow with hot and fast with cold, and its hot-corner share added current that rose steeply with temperature to a core that already rises with it. At fast transistors and 125 °C the block gave 186 µA against 107 µA at tt, so band 15 ran at 5.42 GHz at the bottom of the window (0.735 V, limit 4.0), while at slow transistors and −40 °C it gave 71 µA and band 0 reached only 4.6689 GHz (signoff sim of the `vco` bench on the circuits of fed95d8, schematic). The hot share now takes current away from `nring` under a cascode, a long sram-flavour device gated by the supply takes more at high supply and on fast dies, and the core's mirror grew to 1.7 times the core, so `nring` runs from 75 µA (ss, 125 °C) to 120 µA (ff, −40 °C, 0.665 V) and gives 112 µA at tt (bias block alone, development runs). On the repaired circuits the same bench gives fmin 3.8415 and 3.7619 GHz at ff and 125 °C (0.735 and 0.665 V), fmax 5.2436 GHz at ss and −40 °C and fmax 5.3879 GHz at ss (signoff sim, schematic). A plain subtraction of the hot share left no margin between ss at 125 °C (fmax) and ff at 125 °C and 0.735 V (fmin), because every transistor current here runs about 1.5 times higher on a fast die. The supply sink separates the two, as the ring at one current also runs faster at the higher supply.
+
+## Block decks after the ring reference's sinks
+
+With the hot and supply sinks in the bias block the model bench failed at two corners. At ff the three law decks stopped with a timestep too small at 26.9 ns, in the supply ramp, and the pump and force decks near 105 ns, while the pump reference rose, under trap and gear alike (development runs). A source that only places a corner every 1 ns from 10 to 170 ns now keeps the steps of those decks short through the start-up, and they run under either method. At ss band 15 runs at 2.18 GHz at 0.10 V, so the 0.7 ns window of a ring deck level sometimes held one rising edge, and the twin ring still drifted 0.115% across its first level. The level window is now 1.1 ns and the twin waits 1.6 ns before it.
+
+## Tuning table bulge at the top of the window
+
+After the ring change the logic bench's `lock_near_window_high` case read its crossover 10.7% high (band 6 at 0.430 V, tt, limit 10%). The model's monotone cubic had no point between 0.45 and 0.60 V, where the ring's slope falls to a third, and it bulged to 2.92 GHz/V at 0.435 V against chords of 2.79 and 2.62 GHz/V on either side. The ring decks now also read 0.475 V, the bulge is gone (2.67 GHz/V at 0.435 V), and the case reads +1.3%. The case had passed at +8.1% on the earlier table for the same reason.
