@@ -6,7 +6,6 @@ import datetime
 import math
 import os
 import re
-import resource
 
 import numpy
 
@@ -178,11 +177,6 @@ LAW_MEMORY_LIMIT = 2e-12
 class MeasureError(ValueError):
     pass
 
-
-def children_cpu():
-    """CPU seconds of every child process waited for so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def cpu_by_kind(seconds):
@@ -1353,10 +1347,10 @@ def characterise(folder, corner_name=None, log=print):
                 failures.append(problem)
                 log(f"# failed: {problem}")
 
-        before = children_cpu()
+        before = spice.children_cpu()
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             list(pool.map(guarded, tasks))
-        seconds[name] = children_cpu() - before
+        seconds[name] = spice.children_cpu() - before
         log(f"# {name}: {seconds[name]:.1f} s of CPU")
 
     # bias power-up and preset levels
@@ -1561,7 +1555,7 @@ def law_only(corner_name, output, log=print):
     """Bias and law decks alone at a corner, their law put into a case file."""
     spec = spice.corner(corner_name)
     folder = spice.workdir("law", corner_name)
-    start = children_cpu()
+    start = spice.children_cpu()
     deck, stop = bias_deck(spice.preamble(folder, corner_name))
     spice.run(folder, "bias", deck, expect=["blocks_done"])
     state, levels = bias_state(folder, stop)
@@ -1575,7 +1569,7 @@ def law_only(corner_name, output, log=print):
         parts.append(law_result(subfolder, saves, plan, state, spec["vdd"], (code,), log))
     law, vout = merge_laws(parts)
     replace_law(output, law, vout, spec["name"])
-    log(f"# bias and law decks (schematic, {spec['name']}): {children_cpu() - start:.1f} s of CPU")
+    log(f"# bias and law decks (schematic, {spec['name']}): {spice.children_cpu() - start:.1f} s of CPU")
 
 
 def main():

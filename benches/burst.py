@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -110,8 +109,7 @@ def main(argv=None):
     print(f"step_low_mv = {values['step_low_mv']:.5g}")
     print(f"step_ahead_mv = {values['step_ahead_mv']:.5g}")
     print(f"step_error_pct = {step_error_pct(values['step_low_mv'], values['step_ahead_mv']):.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
     return 0
 
 

@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -95,8 +94,7 @@ def main(argv=None):
         print(f"# code {code}: {down:.4f} mV after the move down, {up:.4f} mV after the move up "
               f"(schematic, {spec['name']})")
     print(f"droop_mv = {worst(droops):.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
     return 0
 
 

@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -935,10 +934,6 @@ class CpuLedger:
         return sum(self.seconds.values())
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def settling_cycles(table, codes, record):
     """Reference cycles that the settling run needs from its start error.
@@ -1017,12 +1012,12 @@ def model_parameters(folder, corner_name, given, log):
         _check_model(given)
         log(f"# model parameters from {given}, made before this run (development only)")
         return given
-    before = children_cpu()
+    before = spice.children_cpu()
     record, seconds = blocks.characterise(os.path.join(folder, "blocks"), corner_name, log)
     path = os.path.join(folder, "params.txt")
     blocks.write_parameters(path, record)
     blocks.read_parameters(path)
-    log(f"# model parameters from the block decks of this run: {children_cpu() - before:.1f} s "
+    log(f"# model parameters from the block decks of this run: {spice.children_cpu() - before:.1f} s "
         "of CPU, " + ", ".join(f"{name} {value:.1f}" for name, value in seconds.items()))
     _check_model(path)
     return path
@@ -1237,7 +1232,7 @@ def main():
 
     log(f"# cpu_s over every child process of the bench (block decks, model and the "
         f"closed-loop runs), {name}")
-    log(f"cpu_s = {children_cpu():.1f}")
+    log(f"cpu_s = {spice.children_cpu():.1f}")
     if problems:
         raise problems[0]
 

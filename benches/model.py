@@ -114,12 +114,12 @@ def main():
     def log(line):
         print(line, flush=True)
 
-    start = blocks.children_cpu()
+    start = spice.children_cpu()
     record, seconds = blocks.characterise(folder, args.corner, log)
     params = os.path.join(folder, "params.txt")
     blocks.write_parameters(params, record)
     blocks.read_parameters(params)
-    measured = blocks.children_cpu() - start
+    measured = spice.children_cpu() - start
     log(f"# parameters of {spec['name']} written to {params}")
     log(f"# block decks (schematic, {spec['name']}): {measured:.1f} s of CPU, "
         + ", ".join(f"{name} {value:.1f}" for name, value in seconds.items()))
@@ -127,11 +127,11 @@ def main():
         log(f"cpu_blocks_s = {measured:.1f}")
         return
 
-    before = blocks.children_cpu()
+    before = spice.children_cpu()
     lines = run_model(params)
     for line in lines:
         log(line)
-    model_seconds = blocks.children_cpu() - before
+    model_seconds = spice.children_cpu() - before
     for line in pick_summary(calibration_picks(lines)):
         log(line)
     log(relock_summary(relock_figures(lines)))

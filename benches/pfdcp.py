@@ -6,7 +6,6 @@ import concurrent.futures
 import math
 import os
 import re
-import resource
 import statistics
 import sys
 
@@ -825,13 +824,13 @@ def ring_gain(folder, corner_name, band, level):
     """Kvco in Hz/V of the nominal ring in band at vctrl level, from a ring deck at
     three levels KVCO_SPAN apart, and the CPU of its decks."""
     levels = [level - KVCO_SPAN, level, level + KVCO_SPAN]
-    before = cpu_seconds()
+    before = spice.children_cpu()
     ghz, _ = vco.run_walks(folder, corner_name, [[(band, volts)] for volts in levels], "ring",
                            timing={"cycles": KVCO_CYCLES})
     frequencies = [row[0] * 1e9 for row in ghz]
     print("# ring deck: " + ", ".join(f"{volts:.3f} V {f / 1e9:.5f} GHz"
                                       for volts, f in zip(levels, frequencies)))
-    return local_gain(levels, frequencies), cpu_seconds() - before
+    return local_gain(levels, frequencies), spice.children_cpu() - before
 
 
 def stop_time(message):
@@ -841,10 +840,6 @@ def stop_time(message):
         raise ValueError("no stop time in the message")
     return float(found.group(1))
 
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -924,13 +919,13 @@ def main():
     if stopped:
         for seed, problem in stopped.items():
             print(f"# die {seed} stopped: {problem}")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {spice.children_cpu():.1f}")
         print(f"pfdcp: {len(stopped)} of {len(seeds)} dies stopped under every attempt",
               file=sys.stderr)
         sys.exit(1)
     # A die still settling at its first edge has no static offset to report.
     if unsettled:
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {spice.children_cpu():.1f}")
         print(f"pfdcp: dies {', '.join(str(seed) for seed in unsettled)} had not settled "
               f"at the first edge", file=sys.stderr)
         sys.exit(1)
@@ -953,7 +948,7 @@ def main():
     try:
         gain, ring_cpu = ring_gain(folder, spec["name"], band, level)
     except (spice.SimulationError, vco.MeasureError, ValueError) as problem:
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {spice.children_cpu():.1f}")
         print(f"pfdcp: no oscillator gain for the reference spur: {problem}", file=sys.stderr)
         sys.exit(1)
     print(f"# ring deck: integer n {channel} band {band} at {level:.3f} V, "
@@ -962,7 +957,7 @@ def main():
     print(f"ripple_uv = {ripples[worst] * 1e6:.4g}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4g}")
     print(f"ref_spur_dbc = {spur_dbc(gain, ripples[worst]):.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 
@@ -20,6 +21,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\b")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def children_cpu():
+    """CPU seconds of every child process waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def _config():

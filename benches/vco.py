@@ -7,7 +7,6 @@ import csv
 import math
 import os
 import re
-import resource
 import sys
 
 import numpy as np
@@ -149,6 +148,17 @@ def tuning_span(table):
     return min(values), max(values)
 
 
+def _edge_lists(clk_rises, out_rises):
+    """Both edge lists as 1-D arrays of finite times."""
+    clk_rises = np.asarray(clk_rises, dtype=float)
+    out_rises = np.asarray(out_rises, dtype=float)
+    if clk_rises.ndim != 1 or out_rises.ndim != 1:
+        raise MeasureError("edge times must be 1-D lists")
+    if not (np.all(np.isfinite(clk_rises)) and np.all(np.isfinite(out_rises))):
+        raise MeasureError("edge times hold NaN or inf")
+    return clk_rises, out_rises
+
+
 def count_cycles(clk_rises, out_rises):
     """Clock rising edges in each divider cycle, one count for each pair of output edges.
 
@@ -156,12 +166,7 @@ def count_cycles(clk_rises, out_rises):
     whole clock period, and a plain count over (out[k], out[k+1]] then flips by one.
     Each cycle is therefore shifted as a whole so that it starts in the middle of the
     clock gap that holds out[k]."""
-    clk_rises = np.asarray(clk_rises, dtype=float)
-    out_rises = np.asarray(out_rises, dtype=float)
-    if clk_rises.ndim != 1 or out_rises.ndim != 1:
-        raise MeasureError("edge times must be 1-D lists")
-    if not (np.all(np.isfinite(clk_rises)) and np.all(np.isfinite(out_rises))):
-        raise MeasureError("edge times hold NaN or inf")
+    clk_rises, out_rises = _edge_lists(clk_rises, out_rises)
     if len(clk_rises) < 3:
         raise MeasureError("clock has fewer than three rising edges")
     if len(out_rises) < 2:
@@ -189,12 +194,7 @@ def divider_edges(clk_rises, out_rises, begin):
     """Divider output edges after begin, and the clock edges from the last one
     before begin on, so that an output edge just after begin still has the clock
     edge before it that count_cycles needs."""
-    clk_rises = np.asarray(clk_rises, dtype=float)
-    out_rises = np.asarray(out_rises, dtype=float)
-    if clk_rises.ndim != 1 or out_rises.ndim != 1:
-        raise MeasureError("edge times must be 1-D lists")
-    if not (np.all(np.isfinite(clk_rises)) and np.all(np.isfinite(out_rises))):
-        raise MeasureError("edge times hold NaN or inf")
+    clk_rises, out_rises = _edge_lists(clk_rises, out_rises)
     before = np.searchsorted(clk_rises, begin, side="right") - 1
     if before < 0:
         raise MeasureError(f"the clock has no edge before {begin * 1e9:.3f} ns")
@@ -649,10 +649,6 @@ def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
     return np.asarray(counts, dtype=int), start
 
 
-def _cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def tuning_walks():
     """Every band in code order, one walk for each vctrl, the top of the window first."""
@@ -769,7 +765,7 @@ def main():
     if powers:
         print(f"vco_power_mw = {powers[0]:.4f}")
         print(f"buffer_power_mw = {powers[1]:.4f}")
-    print(f"# cpu_s = {_cpu_seconds():.1f}")
+    print(f"# cpu_s = {spice.children_cpu():.1f}")
 
 
 if __name__ == "__main__":
