@@ -33,13 +33,14 @@ CODES = {"tt": (11, 13), "ss": (11, 16), "ff": (8, 9)}
 # Times in the runs
 # Every supply, the bias block's included, ramps from 0 V over RAMP, as on the
 # chip. The pump reference then starts between 70 and 150 ns (sample 1 at tt,
-# sample 15 at ss), and the pump's pctl slews for up to 550 ns (sample 15 at ss)
-# and moved by under 0.1 mV after 0.6 us in a development run of that sample.
+# sample 15 at ss), and the pump's pctl slews from near the supply at about
+# 1.3 V/us, for up to 470 ns after the reference is up (sample 4 at ss, which
+# settled at 620 ns).
 # Each die deck checks that pctl moved by under SETTLED_MV over the last
 # SETTLED_SPAN before the first clock edge. The sweep of the pump currents
 # starts at 2.2 us because the up current below 0.2 V recovers slowly from 0 V.
 RAMP = 30e-9
-SETTLE = 0.7e-6
+SETTLE = 0.9e-6
 SETTLED_SPAN = 100e-9
 SETTLED_MV = 0.3
 SWEEP_START = 2.2e-6
