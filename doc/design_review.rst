@@ -8,8 +8,8 @@ A second reading of the plan added cases a to f, and a review of the first
 loop added cases 10 to 21, and a review of the logic, the model and the
 three-corner benches added cases 22 to 27, and a review of the plan for noise,
 spurs and the flow added cases 28 to 32. Each fault below held for the plan as it was
-written, and the plan was changed to remove it. Case 33 was found on the built
-design and is kept here in the same form. No limit of the specification
+written, and the plan was changed to remove it. Cases 33 and 34 were found on the
+built design and are kept here in the same form. No limit of the specification
 was eased.
 
 The last column names the test or run that covers each fault. Where that test
@@ -557,3 +557,9 @@ with the modulator's recurrence, a linear loop model and a one-device
      - serious
      - ``force`` turns the sink slices off.
      - Rows ``burst_charge`` and ``cold_start``.
+   * - 34
+     - A hot share sized on corners pairing slow with hot ran band 15 at
+       5.42 GHz at ff and 125 °C.
+     - serious
+     - ``nring`` subtracts a hot and a supply sink.
+     - The eight crossing rows.
