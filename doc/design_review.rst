@@ -45,8 +45,8 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - serious
      - Every band tunes at least 9% of its frequency and no code step exceeds
        6% at tt, so 20% holds with the bank 20% high.
-     - Row ``band_overlap`` of the ``vco`` bench at every corner; the
-       crossings (not run yet).
+     - Row ``band_overlap`` of the ``vco`` bench at every corner, and
+       ``band_overlap_hot`` and ``band_overlap_cold`` at the crossings.
    * - 3
      - The ring current came from a resistor reference, so at ff (resistors
        x0.8) the lowest band sits at 4.66 GHz and 4.0 GHz is out of reach.
@@ -54,7 +54,7 @@ belongs to a part that is not built yet, it says so, and the part stands in
      - ``nring`` comes from a reference with no resistor, and the bank spans
        about 3.3 to 6.6 GHz at tt.
      - Rows ``osc_low`` and ``osc_high`` of the ``vco`` bench at every
-       corner; the crossings (not run yet).
+       corner, and ``osc_low_hot`` to ``osc_high_cold`` at the crossings.
    * - 4
      - The band search never measures band 0: four binary steps from band 8
        visit 8, 4, 2 and 1, so a target that only band 0 reaches (5.0 GHz at

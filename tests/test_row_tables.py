@@ -40,7 +40,7 @@ def test_rows_at_crossings_name_their_conditions(tmp_path):
     text = VALUES + ("osc_low_hot,ff temp=125.0 vdd=0.735,3.81,GHz,schematic\n"
                      "osc_low_hot,ff temp=125.0 vdd=0.665,3.62,GHz,schematic\n")
     lines = row_tables.table(row_tables.read_values(write(tmp_path, text)), limits, set()).splitlines()
-    assert lines[5] == ("| `osc_low_hot` |  |  | 3.62 at 125 °C, 0.665 V, 3.81 at 125 °C, 0.735 V "
+    assert lines[5] == ("| `osc_low_hot` |  |  | 3.62 at 125 °C, 0.665 V; 3.81 at 125 °C, 0.735 V "
                         "| at most 4 GHz | `vco` |")
     garbled = text.replace("vdd=0.665", "vdd=low")
     with pytest.raises(TableError):

@@ -106,7 +106,7 @@ def table(values, limits, pending):
                 elif list(found) == [""]:
                     cells.append(figure_text(found[""]))
                 else:
-                    cells.append(", ".join(f"{figure_text(found[condition])} at "
+                    cells.append("; ".join(f"{figure_text(found[condition])} at "
                                            f"{condition_text(condition)}"
                                            for condition in sorted(found)))
         note = " (pending)" if name in pending else ""
