@@ -178,7 +178,6 @@ class MeasureError(ValueError):
     pass
 
 
-
 def cpu_by_kind(seconds):
     """CPU seconds of the decks summed by kind, the deck name without its code or band."""
     kinds = {}
@@ -1190,30 +1189,21 @@ def check_parameters(record):
         hertz = [row[1] for row in rows]
         if any(later <= earlier for earlier, later in zip(hertz, hertz[1:])):
             raise MeasureError(f"band {band} frequency does not rise with vctrl")
-    if not record["pump"]:
-        raise MeasureError("no pump rows")
-    for code, rows in record["pump"].items():
-        if not (isinstance(code, int) and 1 <= code <= 31):
-            raise MeasureError(f"pump code {code!r} outside 1 to 31")
-        volts = [row[0] for row in rows]
-        if len(rows) < 2 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
-            raise MeasureError(f"pump code {code} rows are not sorted by vout")
-        if volts[0] > 1e-9 or volts[-1] < record["vdd"] - 1e-6:
-            raise MeasureError(f"pump code {code} does not span 0 V to vdd")
-        for row in rows:
-            if len(row) != 3 or not all(math.isfinite(value) for value in row):
-                raise MeasureError(f"pump code {code}: row {row!r}")
-    if not record["force"]:
-        raise MeasureError("no force rows")
-    for code, rows in record["force"].items():
-        if not (isinstance(code, int) and 1 <= code <= PUMP_TOP_CODE):
-            raise MeasureError(f"force code {code!r} outside 1 to {PUMP_TOP_CODE}")
-        volts = [row[0] for row in rows]
-        if len(rows) < 2 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
-            raise MeasureError(f"force code {code} rows are not sorted by vout")
-        for row in rows:
-            if len(row) != 3 or not all(math.isfinite(value) for value in row):
-                raise MeasureError(f"force code {code}: row {row!r}")
+    for kind in ("pump", "force"):
+        if not record[kind]:
+            raise MeasureError(f"no {kind} rows")
+        for code, rows in record[kind].items():
+            if not (isinstance(code, int) and 1 <= code <= PUMP_TOP_CODE):
+                raise MeasureError(f"{kind} code {code!r} outside 1 to {PUMP_TOP_CODE}")
+            volts = [row[0] for row in rows]
+            if len(rows) < 2 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+                raise MeasureError(f"{kind} code {code} rows are not sorted by vout")
+            # The pump table must reach both rails, because a relock drives out there
+            if kind == "pump" and (volts[0] > 1e-9 or volts[-1] < record["vdd"] - 1e-6):
+                raise MeasureError(f"pump code {code} does not span 0 V to vdd")
+            for row in rows:
+                if len(row) != 3 or not all(math.isfinite(value) for value in row):
+                    raise MeasureError(f"{kind} code {code}: row {row!r}")
     if not record["law"]:
         raise MeasureError("no law rows")
     positive(record["law_vout"], "law_vout")
@@ -1286,11 +1276,8 @@ def read_parameters(path):
             elif key == "vco" and len(values) == 3:
                 record["vco"].setdefault(int(values[0]), []).append(
                     (float(values[1]), float(values[2])))
-            elif key == "pump" and len(values) == 4:
-                record["pump"].setdefault(int(values[0]), []).append(
-                    tuple(float(value) for value in values[1:]))
-            elif key == "force" and len(values) == 4:
-                record["force"].setdefault(int(values[0]), []).append(
+            elif key in ("pump", "force") and len(values) == 4:
+                record[key].setdefault(int(values[0]), []).append(
                     tuple(float(value) for value in values[1:]))
             elif key == "law" and len(values) == 3:
                 record["law"].setdefault(int(values[0]), []).append(

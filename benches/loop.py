@@ -934,7 +934,6 @@ class CpuLedger:
         return sum(self.seconds.values())
 
 
-
 def settling_cycles(table, codes, record):
     """Reference cycles that the settling run needs from its start error.
 
@@ -987,7 +986,6 @@ def plot_lock(folder, path, corner_name):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
-
 
 
 # model

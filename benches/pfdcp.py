@@ -138,8 +138,8 @@ REFERENCE_HZ = 1 / PERIOD
 # Lock point of the ring deck, by corner
 # The integer channel n = 16 with its band and lock vctrl, from the same model
 # bench picks as CODES: its calibration pick is the lowest code of the corner
-# (code 11 at tt, 11 at ss after an in-band change and 8 at ff), so the ripple at that code and the ring's
-# gain at that band and vctrl belong to one channel.
+# (code 11 at tt, 11 at ss after an in-band change and 8 at ff), so the ripple
+# at that code and the ring's gain at that band and vctrl belong to one channel.
 LOCK_POINTS = {"tt": (16, 9, 0.288), "ss": (16, 4, 0.335), "ff": (16, 12, 0.343)}
 KVCO_SPAN = 0.025
 KVCO_CYCLES = 4
@@ -840,7 +840,6 @@ def stop_time(message):
     if not found:
         raise ValueError("no stop time in the message")
     return float(found.group(1))
-
 
 
 def main():

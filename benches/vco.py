@@ -649,7 +649,6 @@ def run_divider(folder, corner_name, guess_ghz, bench_diode=False):
     return np.asarray(counts, dtype=int), start
 
 
-
 def tuning_walks():
     """Every band in code order, one walk for each vctrl, the top of the window first."""
     return [[(band, vctrl) for band in BANDS] for vctrl in reversed(VCTRL)]
