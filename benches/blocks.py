@@ -759,17 +759,24 @@ def force_table(times, waves, code, vdd, sequence=FORCE_SEQUENCE):
     return table
 
 
+def sequencer_parameter(text, name):
+    """The integer value of one localparam of the sequencer's source, in any base."""
+    found = re.findall(rf"\b{name}\s*=\s*(?:\d*'([bdh]))?([0-9a-fA-F_]+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} definitions of {name} in the sequencer, expected one")
+    base, digits = found[0]
+    return int(digits.replace("_", ""), {"b": 2, "h": 16}.get(base, 10))
+
+
 def read_burst_code(path=SEQUENCER):
     """The RC calibration's burst code, from the BURST_CODE parameter of the sequencer."""
     if not os.path.exists(path):
         raise ValueError(f"{path}: missing")
     with open(path) as source:
-        found = re.findall(r"\bBURST_CODE\s*=\s*(?:\d*'([bdh]))?([0-9a-f_]+)\s*;",
-                           source.read(), re.I)
-    if len(found) != 1:
-        raise ValueError(f"{path}: {len(found)} BURST_CODE parameters, expected one")
-    base, digits = found[0]
-    code = int(digits.replace("_", ""), {"b": 2, "h": 16}.get(base.lower(), 10))
+        try:
+            code = sequencer_parameter(source.read(), "BURST_CODE")
+        except ValueError as problem:
+            raise ValueError(f"{path}: {problem}") from problem
     if not 1 <= code <= PUMP_TOP_CODE:
         raise ValueError(f"{path}: burst code {code} outside 1..{PUMP_TOP_CODE}")
     return code

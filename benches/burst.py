@@ -8,6 +8,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
 import spice  # noqa: E402
 
 DECK = os.path.join(spice.ROOT, "benches/burst.sp")
@@ -34,17 +35,10 @@ class MeasureError(RuntimeError):
 
 def sequencer_settings(text):
     """BURST_CODE, BURST_CYCLES, BURST_LEVEL and NOMINAL_TRIM from the sequencer's source."""
-    found = {}
-    for name in SETTINGS:
-        values = re.findall(rf"\b{name}\s*=\s*(?:\d*'([bdh]))?([0-9a-fA-F_]+)\s*;", text)
-        if len(values) != 1:
-            raise MeasureError(f"{len(values)} definitions of {name} in the sequencer, expected one")
-        base, digits = values[0]
-        try:
-            found[name] = int(digits.replace("_", ""), {"b": 2, "h": 16}.get(base.lower(), 10))
-        except ValueError as problem:
-            raise MeasureError(f"{name}: {problem}") from problem
-    return found
+    try:
+        return {name: blocks.sequencer_parameter(text, name) for name in SETTINGS}
+    except ValueError as problem:
+        raise MeasureError(str(problem)) from problem
 
 
 def read_result(text):
