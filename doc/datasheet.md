@@ -140,6 +140,8 @@ The `model` bench measures the blocks at its corner (filter per trim code, every
 | ss | band 4, 250 MHz: 776 / 844 ns | band 2, 637 MHz: 812 / 908 ns | band 0, 339 MHz: 844 / 828 ns |
 | ff | band 12, 364 MHz: 696 / 724 ns | band 8, 897 MHz: 784 / 768 ns | band 4, 425 MHz: 724 / 712 ns |
 
+The model carries no pump current at code 0. At ss the pump's leakage during the RC calibration's hold makes the calibration fail, so the `cold_start` and relock figures at ss do not hold on the chip (`rc_hold_leakage` in the pending list).
+
 The change in the bands for 4.0 and 5.0 GHz stops at the integer channel n = 16 or n = 20, so it is smaller than a whole window. Peaking is highest at the top of the window, where the tuning slope falls. Window-end figures and relock move with oscillator table changes of a few parts in 100,000, because the window-end channels and the 1 ps crossing move with the table (pending list, `model_noise`).
 
 Relock against the size of the change comes from `make relock-table` (`pllmodel relock-sizes` on the committed parameter files of each corner, written by the model bench's block decks in development runs of the netlists and benches of 51898af, which the CI run of bb2fb0e repeats). Each change starts at the bottom of the window of the band nearest 4.5 GHz and goes up by a share of the window, then back down.
