@@ -26,6 +26,7 @@ module pll_logic
   output logic  [2:0] vsel,
   output logic        preset,
   output logic        \force ,
+  output logic        pfd_hold,
   output logic        lock,
   output logic        lol
 );
@@ -164,6 +165,7 @@ module pll_logic
     .vsel(vsel),
     .preset(preset),
     .pump_force(\force ),
+    .detector_hold(pfd_hold),
     .cal_fail(cal_fail),
     .trim_at_end(trim_at_end),
     .lol_event(lol_event)

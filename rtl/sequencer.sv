@@ -3,10 +3,11 @@
 // Start-up and relock sequence in the reference domain. With the loop open and the filter held
 // at a vpre level, it finds the band by counting divider edges, counts every vpre level to get
 // the band's tuning curve, sets the pump code from the slope between the two levels around the
-// lock voltage, and trims the filter from the held step that a short forced pump burst leaves.
-// It then closes the loop and leaves lock to the lock detector. A channel change whose target
-// lies inside the span of the counted levels only reloads the divider and takes the pump code
-// from the same curve at the new lock voltage.
+// lock voltage, and trims the filter from the held step that a short forced pump burst leaves,
+// with the detector held idle while that step is counted. It then closes the loop and leaves
+// lock to the lock detector. A channel change whose target lies inside the span of the counted
+// levels only reloads the divider and takes the pump code from the same curve at the new lock
+// voltage.
 module sequencer
   import modulator_pkg::*;
 #(
@@ -51,6 +52,7 @@ module sequencer
   output logic                [2:0] vsel,
   output logic                      preset,
   output logic                      pump_force,
+  output logic                      detector_hold,
   output logic                      cal_fail,
   output logic                      trim_at_end,
   output logic                      lol_event
@@ -185,7 +187,7 @@ module sequencer
   logic               [4:0] icp_code;
   logic               [3:0] trim_work;
   logic               [4:0] icp_work;
-  logic                     preset_work, force_work;
+  logic                     preset_work, force_work, hold_work;
   logic                     closed_loop;
 
   // Outputs with the CONTROL overrides
@@ -195,6 +197,7 @@ module sequencer
   assign vsel  = vsel_work;
   assign preset = preset_work;
   assign pump_force = force_work;
+  assign detector_hold = hold_work;
 
   assign lock_enable = state == CLOSED && !pending && !channel_new && !reference_stopped;
 
@@ -366,6 +369,7 @@ module sequencer
       icp_work         <= '0;
       preset_work      <= 1'b1;
       force_work       <= 1'b0;
+      hold_work        <= 1'b0;
       closed_loop      <= 1'b0;
       cal_fail         <= 1'b0;
       trim_at_end      <= 1'b0;
@@ -396,6 +400,7 @@ module sequencer
         target_k       <= channel_k;
         target_m       <= channel_m;
         retune         <= state == CLOSED;
+        hold_work      <= 1'b0;
         state          <= SETUP;
       end else begin
         case (state)
@@ -424,6 +429,7 @@ module sequencer
             closed_loop <= 1'b0;
             preset_work <= 1'b1;
             force_work  <= 1'b0;
+            hold_work   <= 1'b0;
             icp_work    <= '0;
             vsel_work   <= MIDDLE_LEVEL;
             band_work   <= START_BAND;
@@ -633,7 +639,9 @@ module sequencer
             end
           end
 
-          // RC calibration: burst up from the burst level, then count the held voltage
+          // RC calibration: burst up from the burst level, then count the held voltage. The
+          // detector is held from the end of the burst to the end of the count, because each of
+          // its pulses joins the pump output to leaking nodes and moves the held voltage.
           RC_SETTLE:
             if (timer == '0) begin
               preset_work <= 1'b0;
@@ -646,6 +654,7 @@ module sequencer
           RC_BURST:
             if (timer == '0) begin
               force_work <= 1'b0;
+              hold_work  <= 1'b1;
               icp_work   <= '0;
               timer      <= cycles(HOLD_CYCLES);
               state      <= RC_HOLD;
@@ -661,6 +670,7 @@ module sequencer
           RC_COUNT:
             if (timer == '0) begin
               window_count <= count_now;
+              hold_work    <= 1'b0;
               state        <= RC_PRODUCTS;
             end
 
@@ -799,6 +809,7 @@ module sequencer
             closed_loop <= 1'b0;
             preset_work <= 1'b1;
             force_work  <= 1'b0;
+            hold_work   <= 1'b0;
             icp_work    <= '0;
             vsel_work   <= MIDDLE_LEVEL;
             band_work   <= good_band;

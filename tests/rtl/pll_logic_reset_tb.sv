@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// Reset test of pll_logic: no output may be unknown or floating once reset has been asserted
+// Reset test of pll_logic: no output may be unknown or floating once reset has been asserted,
+// and pfd_hold must be low in reset and after it
 module pll_logic_reset_tb;
 
   localparam int REFERENCE_CYCLES = 40000;
@@ -18,7 +19,7 @@ module pll_logic_reset_tb;
   logic  [3:0] p, band, ctrim;
   logic  [4:0] icp;
   logic  [2:0] vsel;
-  logic        preset, force_up, lock, lol;
+  logic        preset, force_up, pfd_hold, lock, lol;
 
   pll_logic dut (
     .\ref (ref_clock),
@@ -38,6 +39,7 @@ module pll_logic_reset_tb;
     .vsel(vsel),
     .preset(preset),
     .\force (force_up),
+    .pfd_hold(pfd_hold),
     .lock(lock),
     .lol(lol)
   );
@@ -46,16 +48,18 @@ module pll_logic_reset_tb;
   always #2.0 ref_clock = !ref_clock;
   always #2.13 div_clock = !div_clock;
 
-  logic [47:0] outputs;
-  assign outputs = {reg_rdata, p, band, icp, ctrim, vsel, preset, force_up, lock, lol};
+  logic [48:0] outputs;
+  assign outputs = {reg_rdata, p, band, icp, ctrim, vsel, preset, force_up, pfd_hold, lock, lol};
 
-  int  unknowns = 0;
-  bit  checking = 1'b0;
+  int  unknowns = 0, holds = 0;
+  bit  checking = 1'b0, idle = 1'b0;
 
   always @(ref_clock or div_clock) begin
     #0.5;
     if (checking && $isunknown(outputs))
       unknowns++;
+    if (checking && (idle || !rst_n) && pfd_hold !== 1'b0)
+      holds++;
   end
 
   // Reset, then a fractional channel and a few register accesses
@@ -64,7 +68,9 @@ module pll_logic_reset_tb;
     #0.2 checking = 1'b1;
     #40 rst_n = 1'b1;
 
+    idle = 1'b1;
     repeat (20) @(posedge ref_clock);
+    idle = 1'b0;
     reg_addr  <= 2'd0;
     reg_wdata <= 16'd1000;
     reg_write <= 1'b1;
@@ -88,10 +94,15 @@ module pll_logic_reset_tb;
     rst_n = 1'b0;
     repeat (10) @(posedge ref_clock);
     rst_n = 1'b1;
+    idle = 1'b1;
     repeat (100) @(posedge ref_clock);
 
+    // make logic-test takes the line below as the whole output, so the hold check prints
+    // only when it fails
     $display("reset_unknowns = %0d", unknowns);
-    $finish_and_return(unknowns == 0 ? 0 : 1);
+    if (holds != 0)
+      $display("FAIL pfd_hold high in or after reset at %0d samples", holds);
+    $finish_and_return(unknowns == 0 && holds == 0 ? 0 : 1);
   end
 
 endmodule

@@ -36,7 +36,7 @@ module pll_sequence_tb;
   logic  [3:0] p, band, ctrim;
   logic  [4:0] icp;
   logic  [2:0] vsel;
-  logic        preset, force_up, lock, lol;
+  logic        preset, force_up, pfd_hold, lock, lol;
 
   pll_logic dut (
     .\ref (ref_clock),
@@ -56,6 +56,7 @@ module pll_sequence_tb;
     .vsel(vsel),
     .preset(preset),
     .\force (force_up),
+    .pfd_hold(pfd_hold),
     .lock(lock),
     .lol(lol)
   );
@@ -261,6 +262,88 @@ module pll_sequence_tb;
     rst_n = 1'b1;
     repeat (4) @(posedge ref_clock);
     write(2'd0, 16'd1000);
+  endtask
+
+  // Detector hold, sampled between reference edges. A pulse that a load or a reset cuts short
+  // is not held to the full length.
+  localparam int HOLD_COUNT_CYCLES = 1024 + 12288;
+  localparam real LOAD_MARGIN_NS = 40.0;
+
+  int  hold_cycles = 0, hold_pulses = 0;
+  real hold_start = 0.0;
+  bit  hold_last = 1'b0, force_last = 1'b0, closed_last = 1'b0;
+  bit  hold_rise_ok = 1'b0, hold_clear = 1'b1;
+
+  function automatic bit loaded_since(real t_ns);
+    return load_time > 0.0 && load_time >= t_ns - LOAD_MARGIN_NS;
+  endfunction
+
+  task automatic end_hold(bit cut);
+    hold_pulses++;
+    check("pfd_hold rises as force falls", hold_rise_ok);
+    check("pfd_hold low with preset, force or the loop closed", hold_clear);
+    if (!cut)
+      check($sformatf("pfd_hold over the hold and count (%0d cycles)", hold_cycles),
+            hold_cycles == HOLD_COUNT_CYCLES);
+  endtask
+
+  always @(negedge ref_clock) begin
+    bit closed;
+    closed = !preset && !force_up && icp != 0;
+    if (!rst_n) begin
+      if (hold_last)
+        end_hold(1'b1);
+      hold_last = 1'b0;
+      force_last = 1'b0;
+      closed_last = 1'b0;
+    end else begin
+      if (pfd_hold && !hold_last) begin
+        hold_cycles = 0;
+        hold_start = $realtime;
+        hold_rise_ok = force_last && !force_up;
+        hold_clear = 1'b1;
+      end
+
+      // A burst cut short by a load ends in START with the hold low
+      if (force_last && !force_up && !(pfd_hold && !hold_last) && !loaded_since($realtime))
+        check("pfd_hold rises as force falls", 1'b0);
+
+      if (pfd_hold) begin
+        hold_cycles++;
+        if (preset || force_up || closed)
+          hold_clear = 1'b0;
+      end
+
+      if (!pfd_hold && hold_last)
+        end_hold(loaded_since(hold_start));
+
+      if (closed && !closed_last)
+        check("pfd_hold falls before the loop closes", !pfd_hold && !hold_last);
+
+      hold_last = pfd_hold;
+      force_last = force_up;
+      closed_last = closed;
+    end
+  end
+
+  // A load a given number of cycles into the hold must drop pfd_hold on the second edge
+  task automatic interrupt_hold(string what, int cycles, logic integer_flag, int n, int k);
+    real limit;
+    int  edges;
+    limit = $realtime + 300000.0;
+    while ($realtime < limit && !pfd_hold)
+      @(posedge ref_clock);
+    check({what, ": hold reached"}, pfd_hold);
+    repeat (cycles) @(posedge ref_clock);
+    check({what, ": held until the load"}, pfd_hold);
+    load(integer_flag, n, k);
+    edges = 1;
+    while (pfd_hold && edges < 8) begin
+      @(posedge ref_clock);
+      #0.1 edges++;
+    end
+    check($sformatf("%s: pfd_hold falls on the load (edge %0d)", what, edges),
+          !pfd_hold && edges == 2);
   endtask
 
   function automatic real ratio(logic integer_flag, int n, int k);
@@ -504,6 +587,16 @@ module pll_sequence_tb;
     read_status(status);
     check("calibration failure", !locked && status[2] && status[1] && preset && icp == 0);
 
+    // A new channel in the hold and then in the count restarts the calibration
+    band_top = 6.3e9;
+    restart();
+    load(1'b0, 18, 77);
+    interrupt_hold("channel in the hold", 500, 1'b0, 18, -77);
+    interrupt_hold("channel in the count", 1024 + 6000, 1'b0, 18, 77);
+    wait_lock(400, locked);
+    report("relock after the interrupted counts", ratio(0, 18, 77));
+    check("relock after the interrupted counts", locked);
+
     // Overrides replace the calibrated codes
     band_top = 6.3e9;
     restart();
@@ -514,6 +607,7 @@ module pll_sequence_tb;
     report("overrides band 6, icp 12, ctrim 5", ratio(0, 18, 77));
     check("overrides applied", band == 6 && icp == 12 && ctrim == 5);
 
+    check($sformatf("pfd_hold pulses seen (%0d)", hold_pulses), hold_pulses > 0 && !pfd_hold);
     $display("sequence checks = %0d, failures = %0d", checks, failures);
     $finish_and_return(failures == 0 ? 0 : 1);
   end
