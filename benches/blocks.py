@@ -125,10 +125,18 @@ PUMP_TOP_CODE = 31
 SEQUENCER = os.path.join(spice.ROOT, "rtl/sequencer.sv")
 # The RC calibration forces the up current at the burst code with the detector still
 # running, so a deck of its own measures the current into out with force high, once
-# with dn low and once with dn high. The burst stays inside the window.
+# with dn low and once with dn high. The burst stays inside the window. The same deck
+# measures code 0 with force low, whose disabled slices leak into out through the
+# switch that up or dn closes, for the calibration's hold and count. Its vpre sits at
+# the burst level, as in the hold, because the off preset switch leaks too.
 FORCE_SEQUENCE = ((0.30, 700e-9), (0.20, 100e-9), (0.45, 200e-9))
+FORCE_CASES = (("force", None), ("force_dn", None), ("up", 0), ("dn", 0), ("idle", 0))
+# A code-0 level counts as settled once it moves less than 2e-3 of 10 nA in 30 ns, which
+# moves the held voltage by under 0.1 mV over the count
+LEAK_FLOOR = 10e-9
 # Pins up, dn and force of each held case
-PUMP_HELD = {"up": (1, 0, 0), "dn": (0, 1, 0), "force": (0, 0, 1), "force_dn": (0, 1, 1)}
+PUMP_HELD = {"up": (1, 0, 0), "dn": (0, 1, 0), "force": (0, 0, 1), "force_dn": (0, 1, 1),
+             "idle": (0, 0, 0)}
 
 PFD_PERIOD = 0.6e-9
 PFD_LEAD = 150e-12
@@ -656,9 +664,11 @@ def pump_groups():
             for start in range(0, len(codes), PUMP_CODES_PER_DECK)]
 
 
-def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "dn")):
+def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "dn"),
+              cases=None, vsel=0):
     """Each code with each held case (up alone and dn alone unless told) while out steps
-    through the sequence."""
+    through the sequence; cases, where given, are the (held case, code) pairs instead. The
+    bias block's vpre sits at level vsel, which the off preset switch sees."""
     levels = pump_levels(vdd, sequence)
     supply_up = PUMP_SUPPLY_START + BIAS_RAMP
     points = [(0.0, 0.0), (PUMP_SUPPLY_START, 0.0), (supply_up, levels[0][0])]
@@ -674,19 +684,21 @@ def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "
              f"Vdd vdd 0 PWL(0 0 {BIAS_RAMP:.3e} {{vdd}})", STARTUP_GUARD,
              f"Vdd_pump vdd_pump 0 PWL(0 0 {PUMP_SUPPLY_START:.3e} 0 {supply_up:.3e} {{vdd}})",
              f"Vout out 0 {_pwl([(time, f'{volts:.6f}') for time, volts in points])}",
-             "Xbias 0 0 0 nbias pbias nring vpre vdd 0 bias"]
+             f"Xbias {' '.join('vdd' if bit else '0' for bit in _bits(vsel, 3))} "
+             "nbias pbias nring vpre vdd 0 bias"]
     saves = ["v(out)"]
-    for held in helds:
+    if cases is None:
+        cases = [(held, code) for held in helds for code in codes]
+    for held, code in cases:
         up, dn, force = PUMP_HELD[held]
-        for code in codes:
-            label = f"{held}{code}"
-            icp = " ".join("vdd_pump" if bit else "0" for bit in _bits(code, 5))
-            lines += [f"Vsense_{label} out out_{label} 0",
-                      f"Xpump_{label} {_level(up, 'vdd_pump')} {_level(1 - up, 'vdd_pump')} "
-                      f"{_level(dn, 'vdd_pump')} {_level(1 - dn, 'vdd_pump')} 0 "
-                      f"{_level(force, 'vdd_pump')} {icp} "
-                      f"nbias pbias vpre out_{label} vdd_pump 0 chargepump"]
-            saves.append(f"i(vsense_{label})")
+        label = f"{held}{code}"
+        icp = " ".join("vdd_pump" if bit else "0" for bit in _bits(code, 5))
+        lines += [f"Vsense_{label} out out_{label} 0",
+                  f"Xpump_{label} {_level(up, 'vdd_pump')} {_level(1 - up, 'vdd_pump')} "
+                  f"{_level(dn, 'vdd_pump')} {_level(1 - dn, 'vdd_pump')} 0 "
+                  f"{_level(force, 'vdd_pump')} {icp} "
+                  f"nbias pbias vpre out_{label} vdd_pump 0 chargepump"]
+        saves.append(f"i(vsense_{label})")
     if probes:
         # two preset probes with opposite currents, so vpre carries none
         for sign, label in ((1, "plus"), (-1, "minus")):
@@ -704,12 +716,13 @@ def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "
     return "\n".join(lines), deck_name, saves, stop
 
 
-def held_table(times, waves, codes, vdd, sequence, helds):
+def held_table(times, waves, codes, vdd, sequence, helds, floor=None):
     """{code: [(vout, amps of each held case)]} from the end of every out level, sorted by out.
 
     i(Vsense) is the current from the out source into the pump's out, and each held case
     comes with the sign that makes its own current positive. A level whose current still
-    moves over its last PUMP_SETTLE_CHECK fails the table."""
+    moves over its last PUMP_SETTLE_CHECK, against the larger of its current and the floor
+    (a code step's current at the code unless given), fails the table."""
     levels = pump_levels(vdd, sequence)
     if times[-1] < levels[-1][1] * 0.999:
         raise MeasureError(f"pump run ended at {times[-1]:.4e} s")
@@ -720,13 +733,13 @@ def held_table(times, waves, codes, vdd, sequence, helds):
     limits = numpy.where(inside, PUMP_SETTLE_LIMIT, PUMP_EDGE_SETTLE_LIMIT)
     table = {}
     for code in codes:
-        floor = code * PUMP_STEP_AMPS
+        least = code * PUMP_STEP_AMPS if floor is None else floor
         rows = []
         for held, sign in helds:
             current = sign * numpy.asarray(waves[f"i(vsense_{held}{code})"])
             late = numpy.interp(samples, times, current)
             early = numpy.interp(samples - PUMP_SETTLE_CHECK, times, current)
-            moving = numpy.abs(late - early) / numpy.maximum(numpy.abs(late), floor)
+            moving = numpy.abs(late - early) / numpy.maximum(numpy.abs(late), least)
             moving = moving / limits
             if numpy.max(moving) > 1:
                 where = int(numpy.argmax(moving))
@@ -759,6 +772,17 @@ def force_table(times, waves, code, vdd, sequence=FORCE_SEQUENCE):
     return table
 
 
+def leak_table(times, waves, vdd, sequence=FORCE_SEQUENCE):
+    """[(vout, amps with up high, with dn high, with both low)] at code 0 with force low, each
+    into out. Leakage of a code step or more means a slice is not off and fails."""
+    table = held_table(times, waves, (0,), vdd, sequence, (("up", -1), ("dn", -1), ("idle", -1)),
+                       LEAK_FLOOR)
+    for row in table[0]:
+        if max(abs(amps) for amps in row[1:]) >= PUMP_STEP_AMPS:
+            raise MeasureError(f"code 0 carries {max(row[1:], key=abs):.3e} A at {row[0]:.3f} V")
+    return table[0]
+
+
 def sequencer_parameter(text, name):
     """The integer value of one localparam of the sequencer's source, in any base."""
     found = re.findall(rf"\b{name}\s*=\s*(?:\d*'([bdh]))?([0-9a-fA-F_]+)\s*;", text)
@@ -768,18 +792,28 @@ def sequencer_parameter(text, name):
     return int(digits.replace("_", ""), {"b": 2, "h": 16}.get(base, 10))
 
 
-def read_burst_code(path=SEQUENCER):
-    """The RC calibration's burst code, from the BURST_CODE parameter of the sequencer."""
+def read_sequencer_setting(name, lowest, highest, path=SEQUENCER):
+    """One localparam of the sequencer, which must lie from lowest to highest."""
     if not os.path.exists(path):
         raise ValueError(f"{path}: missing")
     with open(path) as source:
         try:
-            code = sequencer_parameter(source.read(), "BURST_CODE")
+            value = sequencer_parameter(source.read(), name)
         except ValueError as problem:
             raise ValueError(f"{path}: {problem}") from problem
-    if not 1 <= code <= PUMP_TOP_CODE:
-        raise ValueError(f"{path}: burst code {code} outside 1..{PUMP_TOP_CODE}")
-    return code
+    if not lowest <= value <= highest:
+        raise ValueError(f"{path}: {name} {value} outside {lowest}..{highest}")
+    return value
+
+
+def read_burst_code(path=SEQUENCER):
+    """The RC calibration's burst code, from the BURST_CODE parameter of the sequencer."""
+    return read_sequencer_setting("BURST_CODE", 1, PUMP_TOP_CODE, path)
+
+
+def read_burst_level(path=SEQUENCER):
+    """The vpre level that the RC calibration's burst starts from and its hold stays at."""
+    return read_sequencer_setting("BURST_LEVEL", 0, VPRE_LEVELS - 1, path)
 
 
 def merge_pump_tables(tables):
@@ -1164,8 +1198,8 @@ def check_parameters(record):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise MeasureError(f"{what} is {value!r}, not a positive number")
 
-    for key in ("corner", "vdd", "ref_hz", "filter", "vco", "pump", "force", "law", "law_vout",
-                "vpre") + SCALARS:
+    for key in ("corner", "vdd", "ref_hz", "filter", "vco", "pump", "force", "leak", "law",
+                "law_vout", "vpre") + SCALARS:
         if key not in record:
             raise MeasureError(f"no {key} in the parameters")
     if not re.fullmatch(r"\w+", str(record["corner"])):
@@ -1211,6 +1245,13 @@ def check_parameters(record):
             for row in rows:
                 if len(row) != 3 or not all(math.isfinite(value) for value in row):
                     raise MeasureError(f"{kind} code {code}: row {row!r}")
+    leak = record["leak"]
+    volts = [row[0] for row in leak]
+    if len(leak) < 2 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+        raise MeasureError("leak rows are fewer than two or not sorted by vout")
+    for row in leak:
+        if len(row) != 4 or not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"leak row {row!r}")
     if not record["law"]:
         raise MeasureError("no law rows")
     positive(record["law_vout"], "law_vout")
@@ -1239,6 +1280,9 @@ def format_parameters(record):
     for code in sorted(record["force"]):
         lines += [f"force {code} {volts:.4f} {amps:.6e} {amps_dn:.6e}"
                   for volts, amps, amps_dn in record["force"][code]]
+    lines.append("# out, current into out at code 0 with force low: up high, dn high, both low")
+    lines += [f"leak {volts:.4f} {up:.6e} {dn:.6e} {idle:.6e}"
+              for volts, up, dn, idle in record["leak"]]
     lines += format_law(record["law"], record["law_vout"])
     lines += [f"vpre {level} {volts:.5f}" for level, volts in enumerate(record["vpre"])]
     lines += [f"{key} {record[key]:.6e}" for key in SCALARS]
@@ -1261,7 +1305,7 @@ def write_parameters(path, record):
 
 def read_parameters(path):
     """The record of a parameter file; any unknown, short or garbled line fails."""
-    record = {"filter": {}, "vco": {}, "pump": {}, "force": {}, "law": {}, "vpre": {}}
+    record = {"filter": {}, "vco": {}, "pump": {}, "force": {}, "leak": [], "law": {}, "vpre": {}}
     try:
         with open(path) as text:
             lines = text.read().splitlines()
@@ -1286,6 +1330,8 @@ def read_parameters(path):
             elif key in ("pump", "force") and len(values) == 4:
                 record[key].setdefault(int(values[0]), []).append(
                     tuple(float(value) for value in values[1:]))
+            elif key == "leak" and len(values) == 4:
+                record["leak"].append(tuple(float(value) for value in values))
             elif key == "law" and len(values) == 3:
                 record["law"].setdefault(int(values[0]), []).append(
                     (float(values[1]), float(values[2])))
@@ -1391,9 +1437,10 @@ def characterise(folder, corner_name=None, log=print):
 
     pump_tables = {}
 
-    def pump_run(subfolder, codes, name, sequence, probes=False, helds=("up", "dn")):
+    def pump_run(subfolder, codes, name, sequence, probes=False, helds=("up", "dn"), cases=None,
+                 vsel=0):
         deck, deck_name, saves, stop = pump_deck(preamble, codes, vdd, sequence, name, probes,
-                                                 helds)
+                                                 helds, cases, vsel)
         run(deck_name, deck, subfolder)
         wave = loopmeasure.read_table(os.path.join(subfolder, f"{deck_name}.txt"),
                                       ["time"] + saves)
@@ -1420,12 +1467,17 @@ def characterise(folder, corner_name=None, log=print):
 
     def force_task():
         code = read_burst_code()
+        cases = [(held, code if at is None else at) for held, at in FORCE_CASES]
         wave = pump_run(os.path.join(folder, "force"), [code], "force", FORCE_SEQUENCE,
-                        helds=("force", "force_dn"))
+                        cases=cases, vsel=read_burst_level())
         record["force"] = force_table(wave["time"], wave, code, vdd)
         log(f"# forced current at code {code}: " + ", ".join(
             f"{volts:.2f} V {amps * 1e6:.3f} uA, with dn high {amps_dn * 1e6:.3f} uA"
             for volts, amps, amps_dn in record["force"][code]))
+        record["leak"] = leak_table(wave["time"], wave, vdd)
+        log("# code 0 into out, up high, dn high, both low: " + ", ".join(
+            f"{volts:.2f} V {up * 1e9:.2f} {dn * 1e9:.2f} {idle * 1e9:.2f} nA"
+            for volts, up, dn, idle in record["leak"]))
 
     # One deck a code: at ff a deck with three codes stopped at a detector edge with a
     # timestep too small, where a code alone runs through.

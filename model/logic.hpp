@@ -32,6 +32,7 @@ struct LogicOutputs {
     unsigned vsel = 3;
     bool preset = true;
     bool force = false;
+    bool pfd_hold = false;
     bool lock = false;
     bool lol = false;
     unsigned reg_rdata = 0;

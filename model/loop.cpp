@@ -9,17 +9,25 @@ namespace pllmodel {
 // Detector
 
 void Detector::reference_edge(double t) {
-    if (up_set_ || reset_at_ != kNever) return;
+    if (held_ || up_set_ || reset_at_ != kNever) return;
     up_set_ = true;
     up_at_ = t + up_delay_;
     reference_at_ = t;
 }
 
 void Detector::divider_edge(double t) {
-    if (dn_set_ || reset_at_ != kNever) return;
+    if (held_ || dn_set_ || reset_at_ != kNever) return;
     dn_set_ = true;
     dn_at_ = t + dn_delay_;
     divider_at_ = t;
+}
+
+void Detector::hold(bool on) {
+    held_ = on;
+    if (!on) return;
+    up_ = dn_ = up_set_ = dn_set_ = false;
+    up_at_ = dn_at_ = reset_at_ = kNever;
+    finished_.reset();
 }
 
 std::optional<double> Detector::take_finished_cycle() {
@@ -113,12 +121,15 @@ bool Loop::pump_varies() const {
     return out_.icp != 0 && (detector_.up() || detector_.dn() || out_.force);
 }
 
-// Under force the pump bench's forced currents hold, with dn low or high as the detector has it
+// Under force the pump bench's forced currents hold, with dn low or high as the detector has it,
+// and at code 0 the leakage that up and dn let through
 double Loop::pump_current(double vout) const {
     const int code = static_cast<int>(out_.icp & 0x1f);
     double amps = 0;
     if (out_.force) {
         amps = params_.pump_forced(code, vout, detector_.dn());
+    } else if (code == 0) {
+        amps = params_.pump_leak(vout, detector_.up(), detector_.dn());
     } else {
         if (detector_.up()) amps += params_.pump_up(code, vout);
         if (detector_.dn()) amps -= params_.pump_down(code, vout);
@@ -174,7 +185,10 @@ double Loop::next_event() const {
     return at;
 }
 
-void Loop::eval() { logic_->eval(in_, out_); }
+void Loop::eval() {
+    logic_->eval(in_, out_);
+    detector_.hold(out_.pfd_hold);
+}
 
 void Loop::count_edge() {
     div_ratios_.push_back(count_);

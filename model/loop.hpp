@@ -16,7 +16,7 @@
 namespace pllmodel {
 
 // Tri-state detector: up rises a delay after a reference edge, dn a delay after a divider edge,
-// and both fall one reset pulse after both are high
+// and both fall one reset pulse after both are high. While held it stays cleared and takes no edge.
 class Detector {
 public:
     static constexpr double kNever = std::numeric_limits<double>::infinity();
@@ -28,6 +28,7 @@ public:
     void divider_edge(double t);
     double next_event() const;
     void process(double t);  // every change due at or before t
+    void hold(bool on);
 
     bool up() const { return up_; }
     bool dn() const { return dn_; }
@@ -37,6 +38,7 @@ public:
 
 private:
     double up_delay_, dn_delay_, reset_pulse_;
+    bool held_ = false;
     bool up_set_ = false, dn_set_ = false;
     bool up_ = false, dn_ = false;
     double up_at_ = kNever, dn_at_ = kNever, reset_at_ = kNever;

@@ -103,6 +103,15 @@ double Parameters::pump_forced(int code, double vout, bool dn) const {
     return interpolate_rows(rows->second, vout, [dn](const ForcePoint& p) { return dn ? p.amps_dn : p.amps; });
 }
 
+double Parameters::pump_leak(double vout, bool up, bool dn) const {
+    if (leak.empty()) throw std::invalid_argument("no code-0 current measured");
+    const double idle = interpolate_rows(leak, vout, [](const LeakPoint& p) { return p.idle; });
+    double amps = idle;
+    if (up) amps += interpolate_rows(leak, vout, [](const LeakPoint& p) { return p.up; }) - idle;
+    if (dn) amps += interpolate_rows(leak, vout, [](const LeakPoint& p) { return p.dn; }) - idle;
+    return amps;
+}
+
 double Parameters::pump_up(int code, double vout) const {
     if (code <= 0) return 0.0;
     auto exact = pump.find(code);
@@ -252,7 +261,8 @@ const std::map<std::string, std::size_t>& fields_of_key() {
         {"filter", 6},         {"vco", 3},          {"pump", 4},
         {"vpre", 2},           {"preset_ohms", 1},  {"pfd_reset_s", 1},
         {"pfd_up_delay_s", 1}, {"pfd_dn_delay_s", 1}, {"divider_delay_s", 1},
-        {"law", 3},            {"law_vout", 1},     {"force", 4}};
+        {"law", 3},            {"law_vout", 1},     {"force", 4},
+        {"leak", 4}};
     return fields;
 }
 
@@ -273,6 +283,7 @@ Parameters read_parameters(const std::string& path) {
     std::map<int, int> pump_first_line;
     std::map<int, int> force_first_line;
     std::map<int, int> law_first_line;
+    int leak_first_line = 0;
 
     std::string text;
     int line = 0;
@@ -292,7 +303,8 @@ Parameters read_parameters(const std::string& path) {
             reader.fail(line, "'" + key + "' takes " + std::to_string(known->second) +
                                   " values, found " + std::to_string(tokens.size() - 1));
         const bool table =
-            key == "filter" || key == "vco" || key == "pump" || key == "force" || key == "law" || key == "vpre";
+            key == "filter" || key == "vco" || key == "pump" || key == "force" || key == "leak" || key == "law" ||
+            key == "vpre";
         if (!table && !seen.insert(key).second) reader.fail(line, "'" + key + "' given twice");
         seen.insert(key);
 
@@ -367,6 +379,13 @@ Parameters read_parameters(const std::string& path) {
                 reader.fail(line, "force rows of code " + tokens[1] + " not sorted by vout");
             if (rows.empty()) force_first_line[code] = line;
             rows.push_back(point);
+        } else if (key == "leak") {
+            LeakPoint point{reader.number(line, tokens[1]), reader.number(line, tokens[2]),
+                            reader.number(line, tokens[3]), reader.number(line, tokens[4])};
+            if (!params.leak.empty() && !(point.vout > params.leak.back().vout))
+                reader.fail(line, "leak rows not sorted by vout");
+            if (params.leak.empty()) leak_first_line = line;
+            params.leak.push_back(point);
         } else if (key == "vpre") {
             const int level = reader.index(line, tokens[1], Parameters::kPresetLevels, "vpre level");
             if (vpre_line[level]) reader.fail(line, "vpre level " + tokens[1] + " given twice");
@@ -411,6 +430,7 @@ Parameters read_parameters(const std::string& path) {
     for (const auto& [code, rows] : params.force)
         if (rows.size() < 2)
             reader.fail(force_first_line[code], "force rows of code " + std::to_string(code) + " need two or more levels");
+    if (params.leak.size() < 2) reader.fail(leak_first_line, "leak rows need two or more levels");
     if (!(params.law_vout > 0 && params.law_vout < params.vdd)) reader.fail(0, "law_vout must lie inside the supply");
     for (const auto& [code, rows] : params.law) {
         const std::string name = "law of code " + std::to_string(code);

@@ -41,6 +41,11 @@ struct ForcePoint {
     double vout, amps, amps_dn;
 };
 
+// Pump code 0 with force low: current into out with up high, with dn high, and with both low
+struct LeakPoint {
+    double vout, up, dn, idle;
+};
+
 struct LawPoint {
     double offset, charge;
 };
@@ -62,6 +67,7 @@ struct Parameters {
     std::array<MonotoneTable, kBands> vco{};
     std::map<int, std::vector<PumpPoint>> pump;
     std::map<int, std::vector<ForcePoint>> force;
+    std::vector<LeakPoint> leak;
     std::map<int, std::vector<LawPoint>> law;
     double law_vout = 0;
     std::array<double, kPresetLevels> vpre{};
@@ -81,6 +87,10 @@ struct Parameters {
     // Current into out while force is high, with dn low or high, at a code the pump bench forced.
     // The logic forces one code alone, so no other code is scaled from it.
     double pump_forced(int code, double vout, bool dn) const;
+
+    // Current into out at code 0 with force low, the disabled slices' leakage through the
+    // switches that up and dn close; with both high each adds its own share to the idle current
+    double pump_leak(double vout, bool up, bool dn) const;
 
     // Detector and pump law: net charge of one reference cycle against the divider edge
     // minus the reference edge. The pulses switch the table currents at law_vout in zero

@@ -195,6 +195,7 @@ void StandInLogic::update_outputs(LogicOutputs& out) const {
     out.vsel = 3;
     out.preset = !closed_;
     out.force = false;
+    out.pfd_hold = false;
     out.lock = lock_;
     out.lol = lol_;
     const unsigned status = (lock_ ? 1u : 0u) | (lol_ ? 2u : 0u) | (reg_error_ ? 8u : 0u) |

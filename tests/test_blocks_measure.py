@@ -430,6 +430,59 @@ def test_force_deck_holds_force_with_dn_low_and_high():
     assert blocks.STARTUP_GUARD in deck.splitlines()
 
 
+def leak_waves(vdd, up_amps, dn_amps, idle_amps, settle=10e-9):
+    """Code 0 at every level: up_amps into out with up high, dn_amps with dn high, idle_amps
+    with both low, each reached with the time constant settle."""
+    levels = blocks.pump_levels(vdd, blocks.FORCE_SEQUENCE)
+    times = numpy.linspace(0, levels[-1][1], 20001)
+    lag = numpy.zeros_like(times)
+    start = 0.0
+    for _, end in levels:
+        inside = (times >= start) & (times <= end)
+        lag[inside] = numpy.exp(-(times[inside] - start) / settle)
+        start = end
+    return times, {f"i(vsense_{held}0)": -amps * (1 - lag)
+                   for held, amps in (("up", up_amps), ("dn", dn_amps), ("idle", idle_amps))}
+
+
+def test_leak_table_keeps_each_sign_and_column():
+    times, waves = leak_waves(0.7, 22e-9, -46e-9, 0.3e-9)
+    table = blocks.leak_table(times, waves, 0.7)
+    assert [row[0] for row in table] == [0.2, 0.3, 0.45]
+    for _, up, dn, idle in table:
+        assert up == pytest.approx(22e-9, rel=1e-3)
+        assert dn == pytest.approx(-46e-9, rel=1e-3)
+        assert idle == pytest.approx(0.3e-9, rel=1e-2)
+
+
+def test_leak_table_refuses_a_slice_left_on_and_an_unsettled_run():
+    times, waves = leak_waves(0.7, 22e-9, -3e-6, 0.3e-9)
+    with pytest.raises(blocks.MeasureError, match="code 0 carries"):
+        blocks.leak_table(times, waves, 0.7)
+    times, waves = leak_waves(0.7, 22e-9, -46e-9, 0.3e-9, settle=60e-9)
+    with pytest.raises(blocks.MeasureError, match="still settling"):
+        blocks.leak_table(times, waves, 0.7)
+    times, waves = leak_waves(0.7, 22e-9, -46e-9, 0.3e-9)
+    del waves["i(vsense_idle0)"]
+    with pytest.raises(KeyError):
+        blocks.leak_table(times, waves, 0.7)
+
+
+def test_force_deck_also_holds_code_zero_with_up_dn_and_neither():
+    cases = [(held, 4 if at is None else at) for held, at in blocks.FORCE_CASES]
+    deck, _, saves, _ = blocks.pump_deck("* preamble", [4], 0.7, blocks.FORCE_SEQUENCE, "force",
+                                         cases=cases)
+    assert saves[1:6] == ["i(vsense_force4)", "i(vsense_force_dn4)", "i(vsense_up0)",
+                         "i(vsense_dn0)", "i(vsense_idle0)"]
+    pumps = {line.split()[0]: line.split()[1:12] for line in deck.splitlines()
+             if line.startswith("Xpump_")}
+    # up, upb, dn, dnb, preset, force, icp0 to icp4
+    assert pumps["Xpump_up0"] == ["vdd_pump", "0", "0", "vdd_pump", "0", "0"] + ["0"] * 5
+    assert pumps["Xpump_dn0"] == ["0", "vdd_pump", "vdd_pump", "0", "0", "0"] + ["0"] * 5
+    assert pumps["Xpump_idle0"] == ["0", "vdd_pump", "0", "vdd_pump", "0", "0"] + ["0"] * 5
+    assert pumps["Xpump_force4"][5:] == ["vdd_pump", "0", "0", "vdd_pump", "0", "0"]
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_check_pump_wants_rising_codes(swap):
     rows = lambda amps: [(0.3, amps, amps), (0.4, amps, amps)]  # noqa: E731
@@ -622,6 +675,8 @@ def record():
             "filter": {code: NOMINAL for code in blocks.FILTER_CODES},
             "vco": vco, "pump": pump, "vpre": [0.21 + 0.034 * level for level in range(8)],
             "force": {4: [(0.2, 10.1e-6, 10.0e-6), (0.3, 10.2e-6, 10.1e-6), (0.45, 10.3e-6, 10.2e-6)]},
+            "leak": [(0.2, 21e-9, -44e-9, 0.2e-9), (0.3, 22e-9, -46e-9, 0.3e-9),
+                     (0.45, 23e-9, -47e-9, 0.4e-9)],
             "law": {code: [(ps * 1e-12, 2.5e-6 * code * (ps - 2) * 1e-12)
                            for ps in (-450, -100, -10, 0, 10, 100, 450)] for code in (7, 13)},
             "law_vout": 0.31,
@@ -643,12 +698,14 @@ def test_parameter_file_round_trip(tmp_path):
     assert back["law"][13][4] == pytest.approx((10e-12, 2.6e-16))
     assert back["law_vout"] == pytest.approx(0.31)
     assert back["force"][4][1] == pytest.approx((0.3, 10.2e-6, 10.1e-6))
+    assert back["leak"][1] == pytest.approx((0.3, 22e-9, -46e-9, 0.3e-9))
 
 
 @pytest.mark.parametrize("spoil", ["no filter code", "unsorted band", "falling band", "no scalar",
                                    "nan", "no law", "no law_vout", "law short",
                                    "pump short of vdd", "seven levels", "bad corner", "no force",
-                                   "force one level", "force unsorted"])
+                                   "force one level", "force unsorted", "no leak", "leak one level",
+                                   "leak unsorted", "leak short row"])
 def test_parameter_writer_refuses_incomplete_records(tmp_path, spoil):
     bad = copy.deepcopy(record())
     if spoil == "no filter code":
@@ -679,6 +736,14 @@ def test_parameter_writer_refuses_incomplete_records(tmp_path, spoil):
         bad["force"][4] = bad["force"][4][:1]
     elif spoil == "force unsorted":
         bad["force"][4] = bad["force"][4][::-1]
+    elif spoil == "no leak":
+        del bad["leak"]
+    elif spoil == "leak one level":
+        bad["leak"] = bad["leak"][:1]
+    elif spoil == "leak unsorted":
+        bad["leak"] = bad["leak"][::-1]
+    elif spoil == "leak short row":
+        bad["leak"][1] = bad["leak"][1][:3]
     with pytest.raises(blocks.MeasureError):
         blocks.write_parameters(str(tmp_path / "params.txt"), bad)
     assert not (tmp_path / "params.txt").exists()
@@ -686,7 +751,8 @@ def test_parameter_writer_refuses_incomplete_records(tmp_path, spoil):
 
 @pytest.mark.parametrize("change", [("vdd 0.7", "vdd 0.7x"), ("ref_hz", "ref_rate"),
                                     ("vpre 3 ", "vpre 9 "), ("filter 4 ", "filter 4 1 "),
-                                    ("law 7 -4.5", "law 7 x4.5"), ("law 13 ", "law 13 1 ")])
+                                    ("law 7 -4.5", "law 7 x4.5"), ("law 13 ", "law 13 1 "),
+                                    ("leak 0.3000 ", "leak 0.3000 1 ")])
 def test_parameter_reader_refuses_garbled_files(tmp_path, change):
     path = tmp_path / "params.txt"
     blocks.write_parameters(str(path), record())

@@ -211,6 +211,13 @@ void parameter_reader() {
     } catch (const std::invalid_argument&) {
     }
 
+    check_near(params.pump_leak(0.30, true, false), 1.1e-10, 1e-15, "code 0 with up high");
+    check_near(params.pump_leak(0.25, false, true), -2.1e-9, 1e-15, "code 0 with dn high, between rows");
+    check_near(params.pump_leak(0.30, false, false), 1e-11, 1e-16, "code 0 with both low");
+    check_near(params.pump_leak(0.30, true, true), 1.1e-10 - 2.2e-9 - 1e-11, 1e-15,
+               "code 0 with both high adds each share to the idle current");
+    check_near(params.pump_leak(0.60, false, true), -2.4e-9, 1e-15, "code 0 held past the last row");
+
     const std::string text = read_text(example());
     const int garbled_line = line_of(text, "pfd_reset_s");
     expect_failure("garbled.txt", replace_line(text, "pfd_reset_s", "pfd_reset_s 60e-12x"),
@@ -227,6 +234,15 @@ void parameter_reader() {
                    "missing key 'force'");
     expect_failure("unsorted_force.txt", replace_line(text, "force 4 0.45", "force 4 0.10 1e-5 1e-5"),
                    "force rows of code 4 not sorted");
+    expect_failure("no_leak.txt", replace_line(replace_line(replace_line(text, "leak 0.20", ""), "leak 0.30", ""),
+                                               "leak 0.45", ""),
+                   "missing key 'leak'");
+    expect_failure("unsorted_leak.txt", replace_line(text, "leak 0.45", "leak 0.10 1e-10 -2e-9 1e-11"),
+                   "leak rows not sorted");
+    expect_failure("one_leak.txt", replace_line(replace_line(text, "leak 0.20", ""), "leak 0.30", ""),
+                   "two or more levels");
+    expect_failure("short_leak.txt", replace_line(text, "leak 0.30", "leak 0.30 1e-10 -2e-9"),
+                   "'leak' takes 4 values, found 3");
     const Parameters sinking = read_parameters(scratch(
         "force_sinking.txt", replace_line(text, "force 4 0.30", "force 4 0.30 1.00000e-05 0.00000e+00")));
     check_near(sinking.pump_forced(4, 0.30, true), 0.0, 1e-12, "the sink's share with dn high is read as given");
@@ -363,6 +379,24 @@ void detector_pulse_widths() {
     const Pulse lag = detector_pulses(1e-9 + 70e-12, 1e-9);
     check_near(lag.dn, 70e-12 + reset, 1e-15, "divider leading 70 ps: dn width");
     check_near(lag.up, reset, 1e-15, "divider leading 70 ps: up width");
+}
+
+void detector_hold() {
+    Detector detector(30e-12, 32e-12, 60e-12);
+    detector.reference_edge(1e-9);
+    detector.process(1.05e-9);
+    check(detector.up() && !detector.dn(), "up rises after a reference edge");
+    detector.hold(true);
+    check(!detector.up() && !detector.dn() && detector.next_event() == Detector::kNever,
+          "hold clears up and its pending events");
+    detector.divider_edge(1.1e-9);
+    detector.reference_edge(5e-9);
+    check(detector.next_event() == Detector::kNever, "a held detector takes no edge");
+    detector.hold(false);
+    detector.divider_edge(9e-9);
+    detector.process(9.1e-9);
+    check(detector.dn() && !detector.up(), "released, dn rises after a divider edge");
+    check(!detector.take_finished_cycle(), "no cycle finished across the hold");
 }
 
 // Closed loop with the stand-in
@@ -872,6 +906,7 @@ int main(int argc, char** argv) {
         parameter_reader();
         monotone_table();
         detector_pulse_widths();
+        detector_hold();
         law_reader_and_zero();
         loop_settles_at_law_zero();
         loop_corrects_phase();
