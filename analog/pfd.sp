@@ -1,5 +1,5 @@
-* Tri-state phase-frequency detector, two TSPC flops with a delayed AND reset
-.subckt pfd ref div up upb dn dnb vdd vss
+* Tri-state phase-frequency detector, two TSPC flops with a delayed AND reset and a hold input
+.subckt pfd ref div hold up upb dn dnb vdd vss
 
 * ref flop, arm node (high when ready for the next ref edge)
 Nua_ref ua_top ref vdd vdd pmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ rearms while ref is low, whole half period
@@ -69,7 +69,16 @@ Nrd1_down rd1 rstn vss vss nmos_rvt nfin=1 l=20n delvtrand={mismatch*agauss(0,si
 Nrd2_up rd2 rd1 vdd vdd pmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ 2x Lmin sets the delay
 Nrd2_down rd2 rd1 vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ 2x Lmin sets the delay
 Nrst_up rst rd2 vdd vdd pmos_rvt nfin=3 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(3),1)} $ drives six reset gates
-Nrst_down rst rd2 vss vss nmos_rvt nfin=3 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(3),1)} $ drives six reset gates
+Nrst_down rst rd2 rst_stack vss nmos_rvt nfin=3 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(3),1)} $ drives six reset gates
+
+* hold
+* These follow every other transistor, so that the mismatch draws above keep
+* their order. Hold adds only a footer under Nrst_down and a one-fin pull-up on
+* rst, so the rising edge of rst, which sets the pulse width, sees little more load.
+Nholdb_up holdb hold vdd vdd pmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ static, 2x Lmin for less leakage
+Nholdb_down holdb hold vss vss nmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ static, 2x Lmin for less leakage
+Nrst_foot rst_stack holdb vss vss nmos_rvt nfin=6 l=20n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} $ twice Nrst_down, so the stack slows only the end of reset a little
+Nrst_hold rst holdb vdd vdd pmos_rvt nfin=1 l=40n delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ one fin for little drain load on rst, 2x Lmin for less leakage
 
 * wire loads
 Cw_ua_top ua_top vss {cwire}
@@ -97,4 +106,6 @@ Cw_rstn_stack rstn_stack vss {cwire}
 Cw_rd1 rd1 vss {cwire}
 Cw_rd2 rd2 vss {cwire}
 Cw_rst rst vss {cwire}
+Cw_holdb holdb vss {cwire}
+Cw_rst_stack rst_stack vss {cwire}
 .ends pfd

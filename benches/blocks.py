@@ -861,7 +861,7 @@ def pfd_deck(preamble, state):
              f"Vref_source ref_source 0 {_clock_pwl(ref)}",
              f"Vdiv_source div_source 0 {_clock_pwl(div)}",
              _buffered("ref", "ref_source", "ref"), _buffered("div", "div_source", "div"),
-             "Xpfd ref div up upb dn dnb vdd_core 0 pfd",
+             "Xpfd ref div 0 up upb dn dnb vdd_core 0 pfd",
              "Xpump up upb dn dnb 0 0 vdd_bench 0 0 vdd_bench 0 nbias pbias vpre out vdd_core 0 "
              "chargepump",
              f"Vout out 0 {PUMP_HOLD_VOLTS}", bias_nodeset(state), ".option method=trap"]
@@ -1030,7 +1030,7 @@ def law_deck(preamble, vpre, process, codes=LAW_CODES):
         lines += [_driven(f"ref_{label}", "ref_source"), _driven(f"div_{label}", "div_source"),
                   f"Xbias_{label} {vsel} nbias_{label} pbias_{label} nring_{label} vpre_{label} "
                   "vdd 0 bias",
-                  f"Xpfd_{label} ref_{label} div_{label} up_{label} upb_{label} dn_{label} "
+                  f"Xpfd_{label} ref_{label} div_{label} 0 up_{label} upb_{label} dn_{label} "
                   f"dnb_{label} vdd_core 0 pfd",
                   f"Xpump_{label} up_{label} upb_{label} dn_{label} dnb_{label} preset 0 {icp} "
                   f"nbias_{label} pbias_{label} vpre_{label} out_{label} vdd_core 0 chargepump",

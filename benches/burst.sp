@@ -2,10 +2,10 @@
 .include preamble.spice
 
 * Timing
-* The sequencer's flops run on ref, so preset, force and icp change together
-* half a nanosecond after a ref edge. The clocks start two ref edges before the
-* burst and stop one after it, and the held step is read 50 to 80 ns after its
-* end.
+* The sequencer's flops run on ref, so preset, force, pfd_hold and icp change
+* together half a nanosecond after a ref edge. The clocks start two ref edges
+* before the burst and stop one after it, and the held step is read 50 to 80 ns
+* after its end.
 .param period=4n edge=25p ramp=30n lead=1n cycles=9
 .param first_edge=640n
 .param burst_start={first_edge + period + 0.5n}
@@ -29,6 +29,7 @@ Vdd vdd 0 PWL(0 0 {ramp} {vdd})
 Vpreset preset 0 PWL(0 0 {ramp} {vdd} {burst_start} {vdd} {burst_start + edge} 0)
 Vforce force 0 PWL(0 0 {burst_start} 0 {burst_start + edge} {vdd} {burst_end} {vdd} {burst_end + edge} 0)
 Vicp2 icp2 0 PWL(0 0 {burst_start} 0 {burst_start + edge} {vdd} {burst_end} {vdd} {burst_end + edge} 0)
+Vpfd_hold pfd_hold 0 PWL(0 0 {burst_end} 0 {burst_end + edge} {vdd})
 
 * Clocks
 * Each source rides on the supply and dips to 0 V, so its kit inverter rises at
@@ -36,11 +37,10 @@ Vicp2 icp2 0 PWL(0 0 {burst_start} 0 {burst_start + edge} {vdd} {burst_end} {vdd
 * three quarters of a period and div for one quarter, so every falling edge
 * meets a rising one and the guards below serve two instants a period. The
 * detector acts on rising edges alone.
-* div ahead stops one edge before ref, so both detectors hold up through the
-* hold, as they do when the ring runs slow of the reference. With up held, the
-* leakage of the disabled source slices (about 20 nA at ss) reaches the filter,
-* and with up held in one copy only the two read 3.3% apart at ss from that
-* leakage alone (development run).
+* div ahead stops one edge before ref, as when the ring runs slow of the
+* reference. pfd_hold rises as force falls and keeps both detectors in reset
+* through the hold, so neither copy's up or dn closes a steering switch after
+* the burst.
 Vref_clock ref_source vdd PULSE(0 {-vdd} {first_edge - edge/2} {edge} {edge} {period - lead - edge} {period} {cycles})
 Vahead_clock ahead_source vdd PULSE(0 {-vdd} {first_edge - lead - edge/2} {edge} {edge} {lead - edge} {period} {cycles - 1})
 
@@ -78,7 +78,7 @@ Vedge_guard11 edge_guard11 0 PULSE(0 1 {first_edge - lead + 200p} 10p 10p {lead 
 Xref_inverter_low 0 vdd ref_source ref_low INVx1_ASAP7_75t_R
 Xdiv_inverter_low 0 vdd vdd div_low INVx1_ASAP7_75t_R
 Xbias_low 0 vdd 0 nbias_low pbias_low nring_low vpre_low vdd 0 bias
-Xpfd_low ref_low div_low up_low upb_low dn_low dnb_low vdd 0 pfd
+Xpfd_low ref_low div_low pfd_hold up_low upb_low dn_low dnb_low vdd 0 pfd
 Xpump_low up_low upb_low dn_low dnb_low preset force 0 0 icp2 0 0 nbias_low pbias_low vpre_low
 + cpout_low vdd 0 chargepump
 Xfilter_low cpout_low vctrl_low 0 vdd vdd 0 vdd 0 loopfilter
@@ -87,7 +87,7 @@ Xfilter_low cpout_low vctrl_low 0 vdd vdd 0 vdd 0 loopfilter
 Xref_inverter_ahead 0 vdd ref_source ref_ahead INVx1_ASAP7_75t_R
 Xdiv_inverter_ahead 0 vdd ahead_source div_ahead INVx1_ASAP7_75t_R
 Xbias_ahead 0 vdd 0 nbias_ahead pbias_ahead nring_ahead vpre_ahead vdd 0 bias
-Xpfd_ahead ref_ahead div_ahead up_ahead upb_ahead dn_ahead dnb_ahead vdd 0 pfd
+Xpfd_ahead ref_ahead div_ahead pfd_hold up_ahead upb_ahead dn_ahead dnb_ahead vdd 0 pfd
 Xpump_ahead up_ahead upb_ahead dn_ahead dnb_ahead preset force 0 0 icp2 0 0 nbias_ahead pbias_ahead vpre_ahead
 + cpout_ahead vdd 0 chargepump
 Xfilter_ahead cpout_ahead vctrl_ahead 0 vdd vdd 0 vdd 0 loopfilter

@@ -154,7 +154,7 @@ def _driver(k):
 def _load(k):
     """The detector's div input, or a kit inverter until the detector exists."""
     if _has_cell("pfd"):
-        return f"Xload{k} vss out{k} up{k} upb{k} dn{k} dnb{k} vkit vss pfd\n"
+        return f"Xload{k} vss out{k} vss up{k} upb{k} dn{k} dnb{k} vkit vss pfd\n"
     return f"Xload{k} vss vkit out{k} load{k} INVx2_ASAP7_75t_R\n"
 
 

@@ -166,7 +166,7 @@ def _controls(codes, pump=True, ramped=True):
     lines = _code_sources("icp", codes["icp"], 5, ramped) if pump else ""
     lines += _code_sources("ctrim", codes["ctrim"], 4, ramped)
     lines += (_code_sources("vsel", codes["vsel"], 3, ramped)
-              + "Vpreset preset 0 0\nVforce force 0 0\n")
+              + "Vpreset preset 0 0\nVforce force 0 0\nVpfd_hold pfd_hold 0 0\n")
     if codes.get("band") is not None:
         lines += _code_sources("band", codes["band"], 4, ramped)
     return lines
@@ -323,7 +323,7 @@ def settling_deck(folder, corner_name, table, codes, cycles, state, standins=())
     deck.append(_supplies(False) + _controls(codes, ramped=False))
     deck.append(_reference_pulse(first_ref) + _buffered("ref", "ref_source", "ref"))
     trim = f" trim={codes['ctrim']}" if "loopfilter" in standins else ""
-    deck.append(f"""Xpfd ref div up upb dn dnb vdd 0 {cells['pfd']}
+    deck.append(f"""Xpfd ref div pfd_hold up upb dn dnb vdd 0 {cells['pfd']}
 Xpump up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre cpout vdd 0 {cells['chargepump']}
 Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 vdd 0 {cells['loopfilter']}{trim}
 Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 {cells['bias']}
@@ -590,7 +590,7 @@ def reference_centre(cycles=TRANSISTOR_CYCLES):
 
 
 TOP = """Xpll ref p0 p1 p2 p3 band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
-+ ctrim0 ctrim1 ctrim2 ctrim3 vsel0 vsel1 vsel2 preset force div clk_out vdd vdd_ring vdd_div 0 loop_top
++ ctrim0 ctrim1 ctrim2 ctrim3 vsel0 vsel1 vsel2 preset force pfd_hold div clk_out vdd vdd_ring vdd_div 0 loop_top
 Cclk_out clk_out 0 20f
 """
 
@@ -598,7 +598,7 @@ Cclk_out clk_out 0 20f
 SHARED_BLOCKS = ("xpfd.", "xpump.", "xfilter.", "xbias.")
 SHARED_NETS = {"up", "upb", "dn", "dnb", "nbias", "pbias", "vpre", "cpout", "vctrl", "nring"}
 SHARED_BENCH = ("ref", "ref_a", "ref_b", "xref_inverter.", "xref_driver.", "vdd", "vdd_bench",
-                "icp", "ctrim", "vsel", "preset", "force")
+                "icp", "ctrim", "vsel", "preset", "force", "pfd_hold")
 
 
 def powerup_deck(folder, corner_name, table, codes):

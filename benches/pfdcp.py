@@ -623,7 +623,7 @@ def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
             f"Xref_inverter{k} 0 vdd_kit ref_source ref{k} INVx1_ASAP7_75t_R",
             f"Xdiv_inverter{k} 0 vdd_kit div_source div{k} INVx1_ASAP7_75t_R",
             f"Xbias{k} vsel0 vsel1 vsel2 nbias{k} pbias{k} nring{k} vpre{k} vdd_bias 0 bias",
-            f"Xpfd{k} ref{k} div{k} up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
+            f"Xpfd{k} ref{k} div{k} 0 up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
             f"Xpump{k} up{k} upb{k} dn{k} dnb{k} preset force icp0 icp1 icp2 icp3 icp4 "
             f"nbias{k} pbias{k} vpre{k} out{k} vdd 0 chargepump",
             f"Vsense{k} out{k} in{k} 0",

@@ -1,16 +1,18 @@
 * Behavioural stand-ins with the ports of the transistor blocks
 
-.subckt pfd_standin ref div up upb dn dnb vdd vss
-Aref_in [ref div] [ref_d div_d] in_bridge
+.subckt pfd_standin ref div hold up upb dn dnb vdd vss
+Aref_in [ref div hold] [ref_d div_d hold_d] in_bridge
 Aup_flop one ref_d zero reset_d up_d upb_d flop
 Adn_flop one div_d zero reset_d dn_d dnb_d flop
-Areset [up_d dn_d] reset_d and_gate
+Aboth [up_d dn_d] both_d and_gate
+Areset [both_d hold_d] reset_d or_gate
 Aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] out_bridge
 Aone one high
 Azero zero low
 .model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-* about 40 ps of reset delay, as in the transistor detector
-.model and_gate d_and rise_delay=40p fall_delay=1p
+* about 40 ps of reset delay, as in the transistor detector, the AND and OR together
+.model and_gate d_and rise_delay=39p fall_delay=1p
+.model or_gate d_or rise_delay=1p fall_delay=1p
 .model flop d_dff clk_delay=10p set_delay=1p reset_delay=10p rise_delay=1p fall_delay=1p
 .model out_bridge dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
 .model high d_pullup

@@ -1,4 +1,4 @@
-* At ff (-40 C, 0.735 V) the settling run's detector, pump, filter and bias, started from the loop bench's power-up state on an integer channel, stop with "timestep too small" under trap (at 5.4 ns when this deck was made, at 1.61 ns on the netlists of 903c441, at 5.47 ns once the ring reference took its hot and supply sinks, where ngspice ignores the .ic lines of the removed xbias.pwarm nodes and starts the new ones from 0 V; run from this folder after make kit)
+* At ff (-40 C, 0.735 V) the settling run's detector, pump, filter and bias, started from the loop bench's power-up state on an integer channel, stop with "timestep too small" under trap (at 5.4 ns when this deck was made, at 1.61 ns on the netlists of 903c441, at 5.47 ns once the ring reference took its hot and supply sinks, where ngspice ignores the .ic lines of the removed xbias.pwarm nodes and starts the new ones from 0 V, and still at 5.47 ns once the detector took its hold input, tied low here with its two new nodes started at their idle levels; run from this folder after make kit)
 .include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
 .temp -40
 .param vdd=0.735
@@ -31,6 +31,7 @@ Vvsel1 vsel1 0 0
 Vvsel2 vsel2 0 0
 Vpreset preset 0 0
 Vforce force 0 0
+Vpfd_hold pfd_hold 0 0
 Vband0 band0 0 0
 Vband1 band1 0 {vdd}
 Vband2 band2 0 {vdd}
@@ -42,7 +43,7 @@ Cref_source ref_a 0 5f
 Xref_inverter 0 vdd_bench ref_a ref_b INVx1_ASAP7_75t_R
 Xref_driver 0 vdd_bench ref_b ref INVx2_ASAP7_75t_R
 
-Xpfd ref div up upb dn dnb vdd 0 pfd
+Xpfd ref div pfd_hold up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb preset force icp0 icp1 icp2 icp3 icp4 nbias pbias vpre cpout vdd 0 chargepump
 Xfilter cpout vctrl ctrim0 ctrim1 ctrim2 ctrim3 vdd 0 loopfilter
 Xbias vsel0 vsel1 vsel2 nbias pbias nring vpre vdd 0 bias
@@ -197,9 +198,11 @@ Bhold_xfilter_c1top xfilter.c1top 0 I={1.0e-03*(v(xfilter.c1top) - 0.312456)*0.5
 .ic v(xpfd.dh_stack)=1.63827903e-08
 .ic v(xpfd.dhb)=0.734999343
 .ic v(xpfd.dt)=2.25178683e-08
+.ic v(xpfd.holdb)=0.735
 .ic v(xpfd.rd1)=3.63240167e-09
 .ic v(xpfd.rd2)=0.734998505
 .ic v(xpfd.rst)=3.4866082e-09
+.ic v(xpfd.rst_stack)=0
 .ic v(xpfd.rstn)=0.734999575
 .ic v(xpfd.rstn_stack)=0.00132455098
 .ic v(xpfd.ua)=0.734996202
