@@ -52,7 +52,8 @@ Vahead_clock ahead_source vdd PULSE(0 {-vdd} {first_edge - lead - edge/2} {edge}
 * ngspice takes its first step after a breakpoint at a tenth of the gap to the
 * next one, so these sources only place corners: every 0.2 ns through the ramp,
 * every 1 ns through the bias start-up, and every 10 ps from 20 ps before to
-* 210 ps after each clock edge, falling edges included.
+* 210 ps after each clock edge, falling edges included, and after the rise of
+* pfd_hold, which resets the copy with div held low (ss stopped there without).
 Vramp_guard ramp_guard 0 PULSE(0 1 10n 0.2n 0.2n 0.2n 0.8n 19)
 Vstart_guard start_guard 0 PULSE(0 1 25n 1n 1n 1n 4n 32)
 Vedge_guard0 edge_guard0 0 PULSE(0 1 {first_edge - lead - 20p} 10p 10p {lead - 10p} {period} {cycles})
@@ -67,6 +68,7 @@ Vedge_guard8 edge_guard8 0 PULSE(0 1 {first_edge - lead + 140p} 10p 10p {lead - 
 Vedge_guard9 edge_guard9 0 PULSE(0 1 {first_edge - lead + 160p} 10p 10p {lead - 10p} {period} {cycles})
 Vedge_guard10 edge_guard10 0 PULSE(0 1 {first_edge - lead + 180p} 10p 10p {lead - 10p} {period} {cycles})
 Vedge_guard11 edge_guard11 0 PULSE(0 1 {first_edge - lead + 200p} 10p 10p {lead - 10p} {period} {cycles})
+Vhold_guard hold_guard 0 PULSE(0 1 {burst_end - 20p} 10p 10p 10p 40p 6)
 
 * Copies
 * In the chip vctrl drives only the ring's input gate, a few fF beside 12 pF, so
