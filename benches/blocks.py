@@ -128,7 +128,7 @@ SEQUENCER = os.path.join(spice.ROOT, "rtl/sequencer.sv")
 # with dn low and once with dn high. The burst stays inside the window. The same deck
 # measures code 0 with force low, whose disabled slices leak into out through the
 # switch that up or dn closes, for the calibration's hold and count. Its vpre sits at
-# the burst level, as in the hold, because the off preset switch leaks too.
+# the burst level, as in the hold.
 FORCE_SEQUENCE = ((0.30, 700e-9), (0.20, 100e-9), (0.45, 200e-9))
 FORCE_CASES = (("force", None), ("force_dn", None), ("up", 0), ("dn", 0), ("idle", 0))
 # A code-0 level counts as settled once it moves less than 2e-3 of 10 nA in 30 ns, which

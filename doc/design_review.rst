@@ -563,3 +563,10 @@ with the modulator's recurrence, a linear loop model and a one-device
      - serious
      - ``nring`` subtracts a hot and a supply sink.
      - The eight crossing rows.
+   * - 35
+     - The detector ran through the RC calibration's hold, so its pulses
+       joined ``out`` to leaking slices and cold starts failed at ss.
+     - serious
+     - ``pfd_hold`` holds the detector in reset through the hold and count.
+     - Rows ``cold_start`` and ``relock`` at ss, on the force deck's
+       code-0 currents.

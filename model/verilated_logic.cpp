@@ -36,6 +36,7 @@ public:
         out.vsel = top_->vsel;
         out.preset = top_->preset;
         out.force = top_->force;
+        out.pfd_hold = top_->pfd_hold;
         out.lock = top_->lock;
         out.lol = top_->lol;
         out.reg_rdata = top_->reg_rdata;

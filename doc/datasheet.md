@@ -110,7 +110,7 @@ The reference spur comes from the same dies. Each die deck ends with two short b
 
 The detector and pump law that the model uses comes from the model bench's law decks: the net charge per reference cycle against the reference-to-divider offset on the nominal die, at codes 7, 13 and 27, over ±450 ps and in 2 ps steps near zero. Its zero crossing is the static phase of the nominal die. In the CI run of bb2fb0e it crossed at −2.80, −1.71 and −1.07 ps at tt, −3.77, −2.18 and −1.57 ps at ss and −2.48, −1.44 and −0.87 ps at ff (codes 7, 13 and 27), and the model, between codes, gives −2.03 ps at the tt code 11. Zero-time pulses alone would cross at about +1.9 ps at tt, so the switching charge moves the lock point by about 4 ps.
 
-The RC calibration's burst (pump code 4 forced for 24 ns, see the logic notes) runs with the detector still running, because the divider runs on while the loop is open. While `force` is high the pump turns its sink slices off, so a `dn` pulse only joins `out` to an idle node. The `burst` bench (`benches/burst.sp`) runs two copies of bias, detector, pump and filter through the burst from the preset level 2 at trim 6, one with the divider held low and one with the divider edge 1 ns ahead of every reference edge, and compares the held steps. The model bench measures the same forced current with `dn` low and high, and the model uses it.
+The RC calibration's burst (pump code 4 forced for 24 ns, see the logic notes) runs with the detector still running, because the divider runs on while the loop is open. While `force` is high the pump turns its sink slices off, so a `dn` pulse only joins `out` to an idle node. The `burst` bench (`benches/burst.sp`) runs two copies of bias, detector, pump and filter through the burst from the preset level 2 at trim 6, one with the divider held low and one with the divider edge 1 ns ahead of every reference edge, and compares the held steps. The model bench measures the same forced current with `dn` low and high, and the model uses it. From the end of the burst to the end of the count the logic holds the detector in reset (`pfd_hold`), so no pulse joins `out` to the disabled slices, which leak tens of nA at 125 °C. The bench raises `pfd_hold` as the logic does, and the model bench measures the code-0 current with `up` high, with `dn` high and with both low, which the model uses at code 0.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -132,7 +132,7 @@ The same bench records the Verilated modulator's quantizer input v and bit y ove
 
 ### Loop, from the model
 
-The `model` bench measures the blocks at its corner (filter per trim code, every band's frequency against `vctrl` from 0.10 to 0.60 V, pump currents against the output voltage at codes 1, 8 and 31, the current forced at the burst code with `dn` low and high, the detector and pump law, `vpre` levels, preset switch, detector and divider delays) and runs the C++ loop model with the Verilated logic on them, cold start and calibration included. Bandwidth and peaking are printed for a set of channels that spans 4.0 to 5.0 GHz and puts the lock voltage near both ends of the window. Relock is the largest channel change inside the band that the calibration picks for 4.0, 4.5 and 5.0 GHz, up and down, to within 1 ps of a run that was on the new channel all along. The bench also cold-starts 45 channels (n = 16 to 19 with K = −400 to 400 in steps of 100 and K = 77 over M = 1000, and the integer channels) and counts those that end without lock (row `cold_start`, none at any corner). In the CI run of bb2fb0e:
+The `model` bench measures the blocks at its corner (filter per trim code, every band's frequency against `vctrl` from 0.10 to 0.60 V, pump currents against the output voltage at codes 1, 8 and 31, the current forced at the burst code with `dn` low and high, the code-0 current with `up`, `dn` or neither high, the detector and pump law, `vpre` levels, preset switch, detector and divider delays) and runs the C++ loop model with the Verilated logic on them, cold start and calibration included. Bandwidth and peaking are printed for a set of channels that spans 4.0 to 5.0 GHz and puts the lock voltage near both ends of the window. Relock is the largest channel change inside the band that the calibration picks for 4.0, 4.5 and 5.0 GHz, up and down, to within 1 ps of a run that was on the new channel all along. The bench also cold-starts 45 channels (n = 16 to 19 with K = −400 to 400 in steps of 100 and K = 77 over M = 1000, and the integer channels) and counts those that end without lock (row `cold_start`, none at any corner). In the CI run of bb2fb0e:
 
 | Corner | Band for 4.0 GHz, up / down | Band for 4.5 GHz, up / down | Band for 5.0 GHz, up / down |
 |---|---|---|---|
@@ -140,19 +140,17 @@ The `model` bench measures the blocks at its corner (filter per trim code, every
 | ss | band 4, 250 MHz: 776 / 844 ns | band 2, 637 MHz: 812 / 908 ns | band 0, 339 MHz: 844 / 828 ns |
 | ff | band 12, 364 MHz: 696 / 724 ns | band 8, 897 MHz: 784 / 768 ns | band 4, 425 MHz: 724 / 712 ns |
 
-The model carries no pump current at code 0. At ss the pump's leakage during the RC calibration's hold makes the calibration fail, so the `cold_start` and relock figures at ss do not hold on the chip (`rc_hold_leakage` in the pending list).
-
 The change in the bands for 4.0 and 5.0 GHz stops at the integer channel n = 16 or n = 20, so it is smaller than a whole window. Peaking is highest at the top of the window, where the tuning slope falls. Window-end figures and relock move with oscillator table changes of a few parts in 100,000, because the window-end channels and the 1 ps crossing move with the table (pending list, `model_noise`).
 
-Relock against the size of the change comes from `make relock-table` (`pllmodel relock-sizes` on the committed parameter files of each corner, written by the model bench's block decks in development runs of the netlists and benches of 51898af, which the CI run of bb2fb0e repeats). Each change starts at the bottom of the window of the band nearest 4.5 GHz and goes up by a share of the window, then back down.
+Relock against the size of the change comes from `make relock-table` (`pllmodel relock-sizes` on the committed parameter files of each corner, written by the model bench's block decks in development runs of the netlists and benches of 7fd134a). Each change starts at the bottom of the window of the band nearest 4.5 GHz and goes up by a share of the window, then back down.
 
 | Share of the window | tt change, up / down | ss change, up / down | ff change, up / down |
 |---|---|---|---|
-| 1/8 | 25 MHz, 508 / 548 ns | 62 MHz, 684 / 676 ns | 76 MHz, 572 / 592 ns |
-| 1/4 | 100 MHz, 648 / 652 ns | 137 MHz, 756 / 756 ns | 175 MHz, 648 / 660 ns |
-| 1/2 | 282 MHz, 740 / 736 ns | 312 MHz, 840 / 832 ns | 422 MHz, 736 / 720 ns |
-| 3/4 | 425 MHz, 776 / 772 ns | 507 MHz, 876 / 880 ns | 661 MHz, 756 / 752 ns |
-| Whole window | 600 MHz, 776 / 800 ns | 637 MHz, 812 / 908 ns | 897 MHz, 784 / 768 ns |
+| 1/8 | 25 MHz, 508 / 548 ns | 62 MHz, 592 / 584 ns | 76 MHz, 572 / 592 ns |
+| 1/4 | 100 MHz, 648 / 652 ns | 137 MHz, 664 / 656 ns | 175 MHz, 648 / 660 ns |
+| 1/2 | 282 MHz, 740 / 736 ns | 312 MHz, 728 / 716 ns | 422 MHz, 736 / 720 ns |
+| 3/4 | 425 MHz, 776 / 772 ns | 507 MHz, 764 / 880 ns | 661 MHz, 756 / 752 ns |
+| Whole window | 600 MHz, 776 / 800 ns | 637 MHz, 676 / 780 ns | 897 MHz, 784 / 768 ns |
 
 Small changes take almost as long as large ones, because a relock to within 1 ps ends on the decay of the filter zero, which does not depend on the size of the change.
 

@@ -363,3 +363,7 @@ With the hot and supply sinks in the bias block the model bench failed at two co
 ## Tuning table bulge at the top of the window
 
 After the ring change the logic bench's `lock_near_window_high` case read its crossover 10.7% high (band 6 at 0.430 V, tt, limit 10%). The model's monotone cubic had no point between 0.45 and 0.60 V, where the ring's slope falls to a third, and it bulged to 2.92 GHz/V at 0.435 V against chords of 2.79 and 2.62 GHz/V on either side. The ring decks now also read 0.475 V, the bulge is gone (2.67 GHz/V at 0.435 V), and the case reads +1.3%. The case had passed at +8.1% on the earlier table for the same reason.
+
+## RC calibration's hold through the detector's pulses
+
+The RC calibration holds the filter after its burst and counts the ring over 1024 + 12288 reference cycles with the pump at code 0 and the loop open. The detector kept running through the hold, and every `up` or `dn` pulse closed a steering switch that joined `out` to the source or sink node of the disabled slices. At 125 °C those nodes leak, 20.8 nA into `out` with `up` high and 46.7 nA out of it with `dn` high at ss and 0.30 V (force deck of the model bench, development run of e1508ac), and the model, which gave no current at code 0, could not see it. With those currents in the model every fractional channel at ss failed its RC check (40 of 45 cold starts), while tt and ff held. The sequencer now raises `pfd_hold` from the end of the burst to the end of the count, and the detector holds its reset high while `pfd_hold` is high, so neither switch closes. The model takes the code-0 currents from the force deck and holds its detector with the same pin. A transistor deck of detector, pump and bias at code 0, with the divider 4 MHz off the reference, gave +23.1 nA into `out` with the hold low and −0.07 nA with it high at ss, and +40.9 and −0.003 nA at ff and 125 °C (development runs). The hold adds a footer and a one-fin pull-up to the reset driver, which lengthens the reset pulse by 0.11 ps at tt and 0.18 ps at ss. Its first inverter and pull-up at 20 nm leaked 1.4 nA more at ss, so both use 40 nm. The rise of `pfd_hold` resets the `burst` bench's copy with the divider held low, and at ss that run stopped there with a timestep too small until a guard source placed corners around the edge.

@@ -19,6 +19,7 @@ At start-up the loop is open and the filter is held at a `vpre` level. The seque
 | `p` | out | 4 | Divider control n − 16 + b, from a `div` flip-flop |
 | `band`, `icp`, `ctrim`, `vsel` | out | 4, 5, 4, 3 | Oscillator band, pump code, filter trim, `vpre` level |
 | `preset`, `force` | out | 1 each | Filter preset and the pump's forced up current |
+| `pfd_hold` | out | 1 | Holds the phase detector in reset through the RC calibration's hold and count |
 | `lock`, `lol` | out | 1 each | Lock and loss of lock |
 
 `reg_read` is an addition to the port list of the architecture. Without a read strobe the logic cannot tell a read of STATUS from an address that merely sits at 3. The names `ref` and `force` are keywords in SystemVerilog, so the source declares them as escaped identifiers (`\ref `, `\force `). Verilator and Yosys keep the plain names.
@@ -59,11 +60,11 @@ Times are in reference cycles of 4 ns.
 
 | Step | Outputs | What happens |
 |---|---|---|
-| Reset | `icp` 0, `preset` 1, `vsel` 3 (0.313 V), `band` 8, `ctrim` 6, `force` 0, `p` 0 | The modulator is cleared and the divider runs at 16. `lock` and `lol` are low. The sequencer waits for a legal channel. |
+| Reset | `icp` 0, `preset` 1, `vsel` 3 (0.313 V), `band` 8, `ctrim` 6, `force` 0, `pfd_hold` 0, `p` 0 | The modulator is cleared and the divider runs at 16. `lock` and `lol` are low. The sequencer waits for a legal channel. |
 | Start | `preset` 1, `vsel` 3, `band` 8, `ctrim` 6 | The divider gets n with the modulator off. 512 cycles of settling. A handshake still open after them means that the divider does not run, which is a calibration failure. |
 | Band search | `band` trial | For each trial band: 16 cycles of wait, then a count C of divider edges over 512 cycles. Bands 8, then ±4, ±2, ±1 by the sign of the error, then the unmeasured neighbour of the last pair in the direction of the error (band 0 and band 15 included). The measured band with the smallest error wins. |
 | Gain calibration | `vsel` 0 to 7, then 2 | 512 cycles of settling at level 0 and 128 at each step up. An 8192-cycle count at levels 2 and 3 and a 3072-cycle count at the others give the tuning curve. The pump code follows from the slope around the lock voltage. |
-| RC calibration | 512 cycles of settling at level 2, then `preset` 0, `force` 1, `icp` 4 for 6 cycles, then `icp` 0, `force` 0 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level 2. |
+| RC calibration | 512 cycles of settling at level 2, then `preset` 0, `force` 1, `icp` 4 for 6 cycles, then `icp` 0, `force` 0, `pfd_hold` 1 | 1024 cycles for the charge to share between C1 and C2, then a 12288-cycle count (49.2 µs) of the held voltage, compared with the count at level 2. `pfd_hold` falls when the count ends or a new channel arrives. |
 | Close | `preset` 1 at the level nearest the predicted lock voltage, `ctrim` calibrated | 512 cycles of settling. The divider gets the channel with the modulator on, and once the divider domain acknowledges, `preset` falls and `icp` takes the calibrated code. |
 | Closed loop | `icp` calibrated | The lock detector runs. If lock has not been reached 8192 cycles (32.8 µs) after closing, `lol` rises as for a loss, and with autorelock the sequence starts again. |
 | Calibration failure | `preset` 1, `vsel` 3, `icp` 0, band and `ctrim` of the last good channel | `cal_fail` and `lol` rise. The divider goes back to the last good channel and the loop stays open until the next `channel_load`. |
@@ -112,6 +113,8 @@ The extrapolation matters at ss. There the `vpre` ladder tops out at 0.4275 V, w
 The burst starts from level 2 with `preset` released, at pump code 4 (10 µA) for 6 cycles (24 ns). That is 240 fC into C1 + C2 + C3, which is 12.2 pF at the reset trim 6 (0.74 of the nominal 16.48 pF), so the held voltage rises by about 20 mV at tt. The pump current follows 1/R and the capacitors follow the spread, so the step is about 14 mV at ss and 31 mV at ff, against a level span of 32.6 and 36.0 mV there. During the burst the output also carries the 100 mV drop across R1. From level 2 the peak is 0.279 + 0.020 + 0.100 = 0.40 V at tt and about 0.42 V at ff, inside the pump's window, and the held step stays inside the span of levels 2 and 3, whose slope was just measured.
 
 The detector keeps running through the burst, because the divider runs on and its phase against the reference is not controlled while the loop is open. The pump turns its sink slices off while `force` is high, so a `dn` pulse only connects `out` to an idle node and the held step does not depend on the divider's phase (row `burst_charge` of the `burst` bench).
+
+From the end of the burst to the end of the count the sequencer raises `pfd_hold`, which holds the detector in reset, so neither `up` nor `dn` closes a steering switch while the held voltage is counted. At code 0 those switches join `out` to the disabled slices, which leak at 125 °C (about 21 nA in with `up` high and 47 nA out with `dn` high at ss). With the divider a few MHz off the reference one of them is high much of the time, and over the 53 µs of hold and count that would move the held voltage by several times the step.
 
 The burst was 12 cycles long while the reset trim was 8. At trim 6 the capacitors are 38% smaller, and 12 cycles would leave 39 mV at tt and 62 mV at ff, past level 3 and with a peak of 0.45 V at ff, so we halved it. The burst runs at code 4 because the pump's current sigma is measured and budgeted at that code (1.48 to 1.71% in the `pfdcp` bench), while one unit alone has about twice the sigma. A shorter burst weighs the edges of `force` more, but 10 ps of skew is 0.04% of 24 ns.
 
@@ -166,7 +169,7 @@ With `band_override` the search counts only the override band. With `ctrim_overr
 
 ## Use from C++
 
-`make logic-verilated` Verilates `pll_logic` with the class name `Vpll_logic` into `build/logic/verilated/`. Link `Vpll_logic__ALL.a` and `libverilated.a` from that folder, with the include paths `build/logic/verilated`, `$VERILATOR_ROOT/include` and `$VERILATOR_ROOT/include/vltstd`. `mk/logic.mk` gives them as `LOGIC_VERILATED_LIBS` and `LOGIC_VERILATED_INCLUDES`. The link also needs `-pthread`. The ports are the members of the same names (`ref`, `div`, `rst_n`, `channel`, ..., `force`, `lock`, `lol`).
+`make logic-verilated` Verilates `pll_logic` with the class name `Vpll_logic` into `build/logic/verilated/`. Link `Vpll_logic__ALL.a` and `libverilated.a` from that folder, with the include paths `build/logic/verilated`, `$VERILATOR_ROOT/include` and `$VERILATOR_ROOT/include/vltstd`. `mk/logic.mk` gives them as `LOGIC_VERILATED_LIBS` and `LOGIC_VERILATED_INCLUDES`. The link also needs `-pthread`. The ports are the members of the same names (`ref`, `div`, `rst_n`, `channel`, ..., `force`, `pfd_hold`, `lock`, `lol`).
 
 Both clocks drive the one model. Set `ref` or `div` to its new level and call `eval()` once for each edge of either clock, in time order. Inputs of the reference domain (`channel`, `channel_load`, the register port) change between `ref` edges, followed by an `eval()`. `p` changes only on a rising `div` edge and is read right after that edge's `eval()`, for the divider cycle that starts there. For reset, hold `rst_n` low with an `eval()` and keep both clocks running. The reference domain leaves reset on the second `ref` edge after `rst_n` rises and the divider domain on the second `div` edge.
 
@@ -179,10 +182,10 @@ Both clocks drive the one model. Set `ref` or `div` to its new level and call `e
 | `verilator --lint-only -Wall` on `pll_logic` | Lint | Clean |
 | Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert` | Synthesizable, no multiple drivers or loops | Clean |
 | `tests/rtl/pll_registers_tb.sv` | Legal and illegal sets at both signs and at Kmax, M before K and K before M, shadowing, CONTROL and TRIM fields, STATUS read clearing `lol` and a loss on the read cycle | 150 checks, none failed |
-| `tests/rtl/pll_logic_reset_tb.sv` | Whole `pll_logic` with both clocks running, 40000 reference cycles through a channel load and the calibrations, then a second reset. It counts the samples, at every edge of either clock, at which any output bit is unknown or floating, and prints `reset_unknowns = N` | `reset_unknowns = 0` |
-| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 55 checks, none failed |
+| `tests/rtl/pll_logic_reset_tb.sv` | Whole `pll_logic` with both clocks running, 40000 reference cycles through a channel load and the calibrations, then a second reset. It counts the samples, at every edge of either clock, at which any output bit is unknown or floating, and prints `reset_unknowns = N`. `pfd_hold` must be low in reset and for 100 cycles after it | `reset_unknowns = 0` |
+| `tests/rtl/pll_sequence_tb.sv` | Whole `pll_logic` in a behavioural loop (16 bands, tri-state detector and pump as charge impulses, R1, C1 and C2 integrated exactly, passives and pump current scaled as by the bias) | 126 checks, none failed |
 
-The sequence testbench gave these results (Icarus, behavioural loop, 68 s of CPU for the whole run):
+The sequence testbench gave these results (Icarus, behavioural loop, 25 s of CPU for the whole run). Every RC calibration in it also checks `pfd_hold`, which must rise in the cycle in which `force` falls, stay high exactly 13312 cycles and be low before the loop closes:
 
 | Case | Band | Code | `ctrim` | Gain error | Result |
 |---|---|---|---|---|---|
@@ -195,6 +198,7 @@ The sequence testbench gave these results (Icarus, behavioural loop, 68 s of CPU
 | Kvco −30% at n = 20 | 6 | 18 | 6 | +0.3% | Lock |
 | Slope ±25% over the window, band forced to 7 and to 9 (lock at 0.27 and 0.40 V) | 7, 9 | 13, 10 | 6 | −2.8%, −2.3% | Lock |
 | Slope falling by 25% across the window, band 9 forced, change from 0.39 V to n = 16, K = −300 at 0.22 V | 9 | 8 | 6 | −4.0% | Band kept, lock 4.2 µs after the load. A straight line through the calibrated pair would have put the target at 0.18 V |
+| New channel 500 cycles into the hold, then 7024 cycles into the count of the restarted calibration | 8 | 12 | 6 | +3.0% | `pfd_hold` falls on the second reference edge after each load, lock 217.0 µs after the last |
 | Reference stopped for 500 ns, autorelock | 8 | 12 | 6 | | `lock` low and `lol` high within 100 ns, search and lock after, `lol` held until read |
 | Oscillator pinned 10 MHz short after lock, and from closure | | | | | `lock` never rises again, `lol` rises |
 | No band near the target | | 0 | | | `cal_fail`, `lol`, `preset` high |

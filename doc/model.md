@@ -14,7 +14,7 @@ The loop model is an event-driven simulator of the synthesizer's loop, written i
 i = up·Iup(code, vin) − dn·Idn(code, vin)
 ```
 
-with Iup and Idn read from the pump tables by linear interpolation in `vin`, the pump output. A code without its own rows is scaled from the nearest measured code. While `force` is high the current comes from the `force` table instead, the current that the block decks measure into `out` at the burst code with `force` high, once with `dn` low and once with `dn` high, so a detector that runs during the RC calibration's burst acts in the model as it does in the pump. A forced code without its own rows stops the model. `preset` adds a conductance 1/`preset_ohms` from `vin` to the selected `vpre` level. Because the currents depend on `vin`, a pump pulse is cut into sub-steps of 25 ps, each taking the current at its own midpoint. That keeps a relock that drives `vin` outside the 0.20 to 0.45 V window right.
+with Iup and Idn read from the pump tables by linear interpolation in `vin`, the pump output. A code without its own rows is scaled from the nearest measured code. While `force` is high the current comes from the `force` table instead, the current that the block decks measure into `out` at the burst code with `force` high, once with `dn` low and once with `dn` high, so a detector that runs during the RC calibration's burst acts in the model as it does in the pump. A forced code without its own rows stops the model. At code 0 with `force` low the current comes from the `leak` table, the current into `out` that the same deck measures with `up` high, with `dn` high and with both low, and each pulse adds its own share to the idle current. The disabled slices leak through the steering switches, tens of nA at 125 °C. `preset` adds a conductance 1/`preset_ohms` from `vin` to the selected `vpre` level. Because the currents depend on `vin`, a pump pulse is cut into sub-steps of 25 ps, each taking the current at its own midpoint. That keeps a relock that drives `vin` outside the 0.20 to 0.45 V window right.
 
 **Detector and pump law.** Pulses that switch the table currents in zero time carry none of the transistor pump's switching charge, nor the small skew between its up and down paths, and these set the phase at which the loop settles (about 4 ps at tt). So the model also reads the law of the transistor detector and pump: the net charge Qlaw that they deliver into the filter in one reference cycle, against the offset t = t_div − t_ref of the divider edge from the reference edge at the detector pins, measured with the pump output near `law_vout`. For each measured code we take the excess of the law over the model's own pulses at that voltage,
 
@@ -46,7 +46,7 @@ which is the matrix exponential of the state equations, with the constant input 
 
 **Oscillator and divider.** The frequency is f(band, vctrl), a monotone cubic (Fritsch-Carlson) through the band's rows, with the end slopes held outside them. The phase in oscillator cycles is the integral of f over the exact `vctrl(t)` of each interval, taken by four-point Gauss-Legendre quadrature on pieces of at most 0.5 ns. The divider counts n + b cycles, where 16 + `p` is sampled at the count edge. Its output rises `divider_delay_s` later and stays high for 1 ns. The count edge inside an interval is found by Newton steps on the phase, kept inside a bracket. Since the logic updates `p` on the delayed edge, the ratio of each cycle comes from the `p` written one divider cycle before, as in the 2/3 chain.
 
-Events are the reference edges, the detector transitions, the divider's count edges and its output edges. After every pin change the logic is evaluated, and a change of `band`, `icp`, `ctrim`, `vsel`, `preset` or `force` takes effect at that instant.
+Events are the reference edges, the detector transitions, the divider's count edges and its output edges. After every pin change the logic is evaluated, and a change of `band`, `icp`, `ctrim`, `vsel`, `preset` or `force` takes effect at that instant. While `pfd_hold` is high the detector is cleared and takes no edge, as the transistor detector is held in reset.
 
 ## Parameter file
 
@@ -61,6 +61,7 @@ One record a line, fields separated by white space, SI units, `#` starts a comme
 | `vco` | BAND VCTRL HZ | two or more per band 0 to 15, rising in `vctrl` and frequency |
 | `pump` | CODE VOUT UP_AMPS DOWN_AMPS | for each measured code, `vout` rising from 0 V to `vdd` |
 | `force` | CODE VOUT AMPS AMPS_WITH_DN | the burst code, `vout` rising, two or more levels |
+| `leak` | VOUT UP_AMPS DN_AMPS IDLE_AMPS | code 0 with `force` low, current into `out`, `vout` rising, two or more levels |
 | `vpre` | LEVEL VOLTS | 8, levels 0 to 7 |
 | `law` | CODE OFFSET COULOMBS | for each measured code, offset rising from −400 ps or less to +400 ps or more, charge rising through zero |
 | `law_vout` | volts | 1 |
