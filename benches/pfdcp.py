@@ -98,6 +98,12 @@ ATTEMPTS = [(TRAP, ((1.5e-9, 40e-9), (6e-9, 150e-9)), None),
 # Trap stopped every die of the CI run of b1990af at ff in the ramp (13.5 to
 # 16.6 ns, and one at 192 ns), so the dies there start under gear.
 GEAR_FIRST = {"ff"}
+# The code and force changes go unguarded, so a die that stops there under every
+# attempt runs once more with the pilot's small steps on them too. Die 13 at ff
+# stopped 160 ps after force rose under each of the gear attempts (CI run of
+# 1efeec8), and with both force edges guarded it ran through. The other dies keep
+# their steps, and with them their figures.
+SWITCHES_GUARDED = (GEAR, ((1.5e-9, 400e-9), (0.3e-9, *RAMP_WINDOW)), 10e-9, "switches")
 MAX_STEP = "5n"
 # The iv deck holds out and then sweeps it at 0.25 V/us, so its step is set by
 # the power-up and this ceiling alone. The up current at ss still recovers at
@@ -586,6 +592,7 @@ def die_schedule(low, high, burst):
     return {"ref": ref_edges, "div": div_edges, "phases": phases, "measured": measured,
             "lock": lock,
             "release": SETTLE + PERIOD / 4, "force_on": force_on, "force_off": force_off,
+            "switches": sorted({when for when, _ in phases[1:]} | {force_on, force_off}),
             "settled": (SETTLE - SETTLED_SPAN - EDGE, SETTLE - EDGE),
             "burst_window": (force_on + FORCE_WINDOW[0], force_on + FORCE_WINDOW[1]),
             "spans": (0.0, STARTED, SETTLE - PILOT_BEFORE, force_on, force_off + LOCK_IDLE,
@@ -599,6 +606,8 @@ def die_deck(folder, spec, samples, seed, plan, attempt=ATTEMPTS[0]):
     # Every clock edge needs the pilot's small steps to get through. The code
     # changes and force come well before anything is read, so they go without.
     guarded = plan["ref"] + plan["div"]
+    if attempt[3:] == ("switches",):
+        guarded += plan["switches"]
     lines = [f"* pfdcp detector and pump with mismatch, {spec['name']}",
              spice.preamble(folder, spec["name"], seed=seed),
              f"Vdd_bias vdd_bias 0 {_ramp()}", f"Vdd vdd 0 {_ramp()}",
@@ -706,8 +715,8 @@ def _pilot(edges, stages, settle_period=None):
 def die_attempts(corner_name):
     """The solver attempts of a die deck at a corner, in order."""
     if corner_name in GEAR_FIRST:
-        return [attempt for attempt in ATTEMPTS if attempt[0] != TRAP]
-    return ATTEMPTS
+        return [attempt for attempt in ATTEMPTS if attempt[0] != TRAP] + [SWITCHES_GUARDED]
+    return ATTEMPTS + [SWITCHES_GUARDED]
 
 
 def run_either(folder, name, make_deck, expect, attempts):
@@ -732,7 +741,7 @@ def run_either(folder, name, make_deck, expect, attempts):
 def attempt_text(attempt, stops):
     """How a deck ran, for the log: its attempt, where the others stopped and the
     CPU of all of them."""
-    method, stages, _ = attempt
+    method, stages = attempt[:2]
     parts = []
     for stage in stages:
         if len(stage) == 3:
@@ -741,6 +750,8 @@ def attempt_text(attempt, stops):
         else:
             parts.append(f"{stage[0] * 1e9:g} ns start period to {stage[1] * 1e9:g} ns")
     text = method.split()[0].split("=")[1] + ", " + ", then ".join(parts)
+    if attempt[3:] == ("switches",):
+        text += ", code and force edges guarded"
     stopped = [time for time, _ in stops if time is not None]
     if stopped:
         text += " (stopped at " + ", ".join(f"{time * 1e9:.1f} ns" for time in stopped) + " before)"

@@ -368,8 +368,8 @@ def test_pump_supply_and_probes_start_after_the_bias():
     assert blocks.PUMP_PROBE_START > blocks.PUMP_SUPPLY_START + blocks.BIAS_RAMP
 
 
-def force_waves(vdd, dn_share, settle=10e-9):
-    """Forced run at code 4: 10 uA sourced, and with dn high that less dn_share of a 9.5 uA sink."""
+def force_deck_lag(vdd, settle):
+    """Times of a force deck run and the share still to settle at each, restarting every level."""
     levels = blocks.pump_levels(vdd, blocks.FORCE_SEQUENCE)
     times = numpy.linspace(0, levels[-1][1], 20001)
     lag = numpy.zeros_like(times)
@@ -378,6 +378,12 @@ def force_waves(vdd, dn_share, settle=10e-9):
         inside = (times >= start) & (times <= end)
         lag[inside] = numpy.exp(-(times[inside] - start) / settle)
         start = end
+    return times, lag
+
+
+def force_waves(vdd, dn_share, settle=10e-9):
+    """Forced run at code 4: 10 uA sourced, and with dn high that less dn_share of a 9.5 uA sink."""
+    times, lag = force_deck_lag(vdd, settle)
     source = 10e-6 * (1 - lag)
     return times, {"i(vsense_force4)": -source,
                    "i(vsense_force_dn4)": -(source - dn_share * 9.5e-6 * (1 - lag))}
@@ -433,14 +439,7 @@ def test_force_deck_holds_force_with_dn_low_and_high():
 def leak_waves(vdd, up_amps, dn_amps, idle_amps, settle=10e-9):
     """Code 0 at every level: up_amps into out with up high, dn_amps with dn high, idle_amps
     with both low, each reached with the time constant settle."""
-    levels = blocks.pump_levels(vdd, blocks.FORCE_SEQUENCE)
-    times = numpy.linspace(0, levels[-1][1], 20001)
-    lag = numpy.zeros_like(times)
-    start = 0.0
-    for _, end in levels:
-        inside = (times >= start) & (times <= end)
-        lag[inside] = numpy.exp(-(times[inside] - start) / settle)
-        start = end
+    times, lag = force_deck_lag(vdd, settle)
     return times, {f"i(vsense_{held}0)": -amps * (1 - lag)
                    for held, amps in (("up", up_amps), ("dn", dn_amps), ("idle", idle_amps))}
 

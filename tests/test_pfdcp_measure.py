@@ -645,10 +645,30 @@ def test_iv_deck_steps_under_its_own_ceiling(monkeypatch):
 def test_ff_dies_start_under_gear_and_keep_the_fallbacks():
     assert pfdcp.die_attempts("ff")[0][0] == pfdcp.GEAR
     assert pfdcp.die_attempts("ff") == [attempt for attempt in pfdcp.ATTEMPTS
-                                        if attempt[0] == pfdcp.GEAR]
+                                        if attempt[0] == pfdcp.GEAR] + [pfdcp.SWITCHES_GUARDED]
     for name in ("tt", "ss"):
-        assert pfdcp.die_attempts(name) == pfdcp.ATTEMPTS
+        assert pfdcp.die_attempts(name) == pfdcp.ATTEMPTS + [pfdcp.SWITCHES_GUARDED]
         assert pfdcp.die_attempts(name)[0][0] == pfdcp.TRAP
+
+
+def test_only_the_last_attempt_guards_the_code_and_force_edges(monkeypatch):
+    monkeypatch.setattr(pfdcp.spice, "preamble", lambda folder, name, seed=None: "* models\n")
+    plan = pfdcp.die_schedule(8, 9, 4)
+    assert plan["switches"] == sorted({plan["force_on"], plan["force_off"],
+                                       *(when for when, _ in plan["phases"][1:])})
+    spec = {"name": "ff", "vdd": 0.735}
+
+    def pilot_windows(attempt):
+        deck = pfdcp.die_deck("here", spec, 1, 13, plan, attempt)
+        line = next(line for line in deck.splitlines() if line.startswith("Bpilot_distance"))
+        return line.count("-time,time-")
+
+    clocks = len(plan["ref"]) + len(plan["div"])
+    assert pilot_windows(pfdcp.ATTEMPTS[-1]) == clocks
+    assert pilot_windows(pfdcp.SWITCHES_GUARDED) == clocks + len(plan["switches"])
+    assert pfdcp.attempt_text(pfdcp.SWITCHES_GUARDED, [(9.35e-7, 40.0), (None, 50.0)]).startswith(
+        "gear, 1.5 ns start period to 400 ns, then 0.3 ns period from 10 to 25 ns, "
+        "code and force edges guarded (stopped at 935.0 ns before)")
 
 
 def test_pilot_holds_each_stage_then_widens():

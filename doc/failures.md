@@ -367,3 +367,7 @@ After the ring change the logic bench's `lock_near_window_high` case read its cr
 ## RC calibration's hold through the detector's pulses
 
 The RC calibration holds the filter after its burst and counts the ring over 1024 + 12288 reference cycles with the pump at code 0 and the loop open. The detector kept running through the hold, and every `up` or `dn` pulse closed a steering switch that joined `out` to the source or sink node of the disabled slices. At 125 °C those nodes leak, 20.8 nA into `out` with `up` high and 46.7 nA out of it with `dn` high at ss and 0.30 V (force deck of the model bench, development run of e1508ac), and the model, which gave no current at code 0, could not see it. With those currents in the model every fractional channel at ss failed its RC check (40 of 45 cold starts), while tt and ff held. The sequencer now raises `pfd_hold` from the end of the burst to the end of the count, and the detector holds its reset high while `pfd_hold` is high, so neither switch closes. The model takes the code-0 currents from the force deck and holds its detector with the same pin. A transistor deck of detector, pump and bias at code 0, with the divider 4 MHz off the reference, gave +23.1 nA into `out` with the hold low and −0.07 nA with it high at ss, and +40.9 and −0.003 nA at ff and 125 °C (development runs). The hold adds a footer and a one-fin pull-up to the reset driver, which lengthens the reset pulse by 0.11 ps at tt and 0.18 ps at ss. Its first inverter and pull-up at 20 nm leaked 1.4 nA more at ss, so both use 40 nm. The rise of `pfd_hold` resets the `burst` bench's copy with the divider held low, and at ss that run stopped there with a timestep too small until a guard source placed corners around the edge.
+
+## ff die that stops at the force edge
+
+With the detector's four hold devices every later mismatch draw of the `pfdcp` deck moved, and in the CI run of 1efeec8 die 13 at ff stopped under every attempt: at 187.8 ns under the first gear attempt and at 935.2 ns under the other three, 160 ps after `force` rose and the code stepped to the burst code, in a kit inverter of the reference. The code and force changes are the only edges the step pilot leaves unguarded, so a last attempt now also guards them, and die 13 runs through under it (38.3 s, development run at ff). The attempts before it are unchanged, so every other die keeps its steps and figures.
