@@ -977,3 +977,34 @@ def test_bad_burst_code_fails(tmp_path, text):
 def test_missing_sequencer_fails(tmp_path):
     with pytest.raises(ValueError):
         blocks.read_burst_code(str(tmp_path / "absent.sv"))
+
+
+@pytest.mark.parametrize("text, level", [
+    ("localparam logic [2:0] BURST_LEVEL = 3'd2;\n", 2),
+    ("localparam logic [2:0] BURST_LEVEL = 3'd7;\n", 7),
+    ("localparam logic [2:0] BURST_LEVEL = 3'd0;\n", 0),
+])
+def test_burst_level_from_the_sequencer(tmp_path, text, level):
+    path = tmp_path / "sequencer.sv"
+    path.write_text("module sequencer;\n  localparam logic [2:0] MIDDLE_LEVEL = 3'd3;\n"
+                    + text + "endmodule\n")
+    assert blocks.read_burst_level(str(path)) == level
+
+
+@pytest.mark.parametrize("text", [
+    "localparam logic [2:0] MIDDLE_LEVEL = 3'd3;\n",
+    "localparam logic [2:0] BURST_LEVEL = 3'd8;\n",
+    "localparam logic [2:0] BURST_LEVEL = 3'd2;\nlocalparam logic [2:0] BURST_LEVEL = 3'd3;\n",
+])
+def test_bad_burst_level_fails(tmp_path, text):
+    path = tmp_path / "sequencer.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        blocks.read_burst_level(str(path))
+
+
+def test_force_deck_bias_sits_at_its_vpre_level():
+    deck, _, _, _ = blocks.pump_deck("* preamble", [4], 0.7, blocks.FORCE_SEQUENCE, "force",
+                                     helds=("force",), vsel=6)
+    bias = next(line for line in deck.splitlines() if line.startswith("Xbias"))
+    assert bias.split()[1:4] == ["0", "vdd", "vdd"]
