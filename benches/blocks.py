@@ -668,7 +668,7 @@ def pump_deck(preamble, codes, vdd, sequence, name, probes=False, helds=("up", "
               cases=None, vsel=0):
     """Each code with each held case (up alone and dn alone unless told) while out steps
     through the sequence; cases, where given, are the (held case, code) pairs instead. The
-    bias block's vpre sits at level vsel, which the off preset switch sees."""
+    bias block's vpre sits at level vsel."""
     levels = pump_levels(vdd, sequence)
     supply_up = PUMP_SUPPLY_START + BIAS_RAMP
     points = [(0.0, 0.0), (PUMP_SUPPLY_START, 0.0), (supply_up, levels[0][0])]
