@@ -128,10 +128,30 @@ def preamble(folder, corner_name=None, overrides=None, parents=True, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def _write_spiceinit(folder):
+    """The folder's .spiceinit: one thread, and the kit's OSDI models.
+
+    Runs launched side by side share a folder, and ngspice reads this file as it
+    starts. Rewritten in place, it was empty for a moment while a run started,
+    which then had no models for its transistors. So the file is left alone when
+    it already holds this text, and otherwise replaced whole."""
+    text = f"set num_threads=1\nosdi {OSDI}\n"
+    path = os.path.join(folder, ".spiceinit")
+    try:
+        with open(path) as init:
+            if init.read() == text:
+                return
+    except FileNotFoundError:
+        pass
+    partial = f"{path}.{os.getpid()}"
+    with open(partial, "w") as init:
+        init.write(text)
+    os.replace(partial, path)
+
+
 def _write_run(folder, name, deck):
     folder = os.path.abspath(folder)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write(f"set num_threads=1\nosdi {OSDI}\n")
+    _write_spiceinit(folder)
     deck_path = os.path.join(folder, name + ".sp")
     with open(deck_path, "w") as out:
         out.write(deck)
@@ -143,10 +163,18 @@ def _checked(log_path, returncode, expect):
         text = log.read()
     # gmin and source stepping report their own failures before a fallback
     # that may still succeed; a final failure shows up as an abort.
-    problems = [line for line in text.splitlines()
-                if re.search(r"^\s*error|fatal|aborted|timestep too small"
-                             r"|failed|no such vector|not found", line, re.I)
-                and not re.search(r"stepping failed", line, re.I)]
+    lines = text.splitlines()
+    problems = []
+    for number, line in enumerate(lines):
+        if (re.search(r"^\s*error|fatal|aborted|timestep too small"
+                      r"|failed|no such vector|not found", line, re.I)
+                and not re.search(r"stepping failed", line, re.I)):
+            # a card that ngspice refuses is named on the next line, and
+            # the reason on the one after
+            if re.match(r"error on line \d+", line, re.I):
+                line = " ".join([line.rstrip(":")]
+                                + [rest.strip()[:160] for rest in lines[number + 1:number + 3]])
+            problems.append(line)
     if returncode != 0 or problems:
         raise SimulationError(f"{log_path}: exit {returncode}; "
                               + "; ".join(problems[:5]))

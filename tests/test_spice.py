@@ -87,3 +87,44 @@ def test_cancelled_run_ends_at_once(fake_ngspice):
     assert not spice.ended(launched)
     spice.cancel(launched)
     assert spice.ended(launched) and launched.process.returncode != 0
+
+
+# the folder's .spiceinit, which runs side by side in one folder share
+
+def test_spiceinit_is_left_alone_when_it_holds_the_text(tmp_path):
+    spice._write_run(str(tmp_path), "first", "* first\n")
+    path = tmp_path / ".spiceinit"
+    os.utime(path, ns=(10**18, 10**18))
+    before = os.stat(path)
+    spice._write_run(str(tmp_path), "second", "* second\n")
+    after = os.stat(path)
+    assert (after.st_ino, after.st_mtime_ns) == (before.st_ino, before.st_mtime_ns)
+    assert path.read_text() == f"set num_threads=1\nosdi {spice.OSDI}\n"
+
+
+def test_stale_spiceinit_is_replaced_whole(tmp_path):
+    path = tmp_path / ".spiceinit"
+    path.write_text("set num_threads=4\n")
+    stale = os.stat(path).st_ino
+    spice._write_run(str(tmp_path), "run", "* run\n")
+    assert path.read_text() == f"set num_threads=1\nosdi {spice.OSDI}\n"
+    # a new file put in place, not the old one truncated and written again
+    assert os.stat(path).st_ino != stale
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit", "run.sp"]
+
+
+def test_refused_card_is_named_with_its_reason(tmp_path):
+    # the log of a run that started with no models for its transistors
+    log = write(tmp_path / "run.log",
+                "Circuit: * loop settling run\n\n"
+                "Error on line 92 or its substitute:\n"
+                "  n.xref_inverter.n0 xref_inverter.n_m0_d xref_inverter.n_m0_g 0 0 nmos_rvt l=2e-08 nfin=3\n"
+                "Unable to find definition of model nmos_rvt\n"
+                "    Simulation interrupted due to error!\n\n"
+                "Error: incomplete or empty netlist\n")
+    with pytest.raises(spice.SimulationError) as problem:
+        spice._checked(log, 1, ["settling_done"])
+    text = str(problem.value)
+    assert "Error on line 92 or its substitute n.xref_inverter.n0" in text
+    assert "Unable to find definition of model nmos_rvt" in text
+    assert "incomplete or empty netlist" in text

@@ -346,7 +346,7 @@ To let the spectrum tool read the modulator's quantizer input and bit, `a3` and 
 
 ## A loop run that failed on another machine
 
-The CI run of 903c441 on the machine that submitted it ended SIGNOFF FAIL: the `loop` bench exited with 1 at tt, so `lock_typical` and `power_analog` had no value. The same commit ran through on a clean clone here (drift 0.420 ps), and again with the same figures in a second run, and a run with libm's AVX2 and FMA paths turned off (`GLIBC_TUNABLES`) also ran through with figures within 0.01 ps and 0.02%. The cause is not known. The sign-off quoted the first log line with "error" in it, which was the block decks' `filter fit error` line, and the log itself was not printed. That line now reads `largest filter fit deviation`, and CI prints the last three lines of every bench log that the sign-off names after a failure. The settling run and the ten transistor cycles now each run to their end when the other fails, so one stop no longer takes the other's figures, and a run that a signal ended (an exit code below zero, as from the kernel's out-of-memory killer) is run again once with the same deck. A numerical stop repeats exactly on the same host, so it is not run again.
+The CI run of 903c441 on the machine that submitted it ended SIGNOFF FAIL: the `loop` bench exited with 1 at tt, so `lock_typical` and `power_analog` had no value. The same commit ran through on a clean clone here (drift 0.420 ps), and again with the same figures in a second run, and a run with libm's AVX2 and FMA paths turned off (`GLIBC_TUNABLES`) also ran through with figures within 0.01 ps and 0.02%. The cause was not found then; it is the race on the run folder's `.spiceinit` described under "Two runs that shared a `.spiceinit`" below. The sign-off quoted the first log line with "error" in it, which was the block decks' `filter fit error` line, and the log itself was not printed. That line now reads `largest filter fit deviation`, and CI prints the last three lines of every bench log that the sign-off names after a failure. The settling run and the ten transistor cycles now each run to their end when the other fails, so one stop no longer takes the other's figures, and a run that a signal ended (an exit code below zero, as from the kernel's out-of-memory killer) is run again once with the same deck. A numerical stop repeats exactly on the same host, so it is not run again.
 
 ## Static offsets that follow the pilot's phase
 
@@ -371,3 +371,7 @@ The RC calibration holds the filter after its burst and counts the ring over 102
 ## ff die that stops at the force edge
 
 With the detector's four hold devices every later mismatch draw of the `pfdcp` deck moved, and in the CI run of 1efeec8 die 13 at ff stopped under every attempt: at 187.8 ns under the first gear attempt and at 935.2 ns under the other three, 160 ps after `force` rose and the code stepped to the burst code, in a kit inverter of the reference. The code and force changes are the only edges the step pilot leaves unguarded, so a last attempt now also guards them, and die 13 runs through under it (38.3 s, development run at ff). The attempts before it are unchanged, so every other die keeps its steps and figures.
+
+## Two runs that shared a `.spiceinit`
+
+The CI run of 9fa4d87 on the machine that submitted it ended SIGNOFF FAIL: the `loop` bench's settling run failed at tt and at one more corner with "Error on line 92 or its substitute" and "incomplete or empty netlist", while the same commit ran through on clean clones here, and its `loop` bench alone at tt ran through in a clone at the same path. Line 92 of the kit's cell netlist is the first transistor of `INVx1_ASAP7_75t_R`, and the settling deck of an earlier CI run, run again with an empty `.spiceinit` beside it, stopped with the same line and "Unable to find definition of model nmos_rvt". The settling run and the ten transistor cycles start side by side in one folder, and each start wrote the folder's `.spiceinit` again in place, truncating it first; a settling run whose ngspice read the file in that moment started with no OSDI models. The file is now left alone when it already holds its text and is otherwise replaced whole, and the bench's error now names the refused card and ngspice's reason after "Error on line".
